@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------------
+# Makefile      Build, benches and tests of the clock generator
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+JOBS    ?= 8
+CORNER  ?= typ
+
+export TMPDIR ?= /tmp
+
+.PHONY: all test pytest signoff pending loop loop-full bench plots clean
+
+all: rtl
+
+include rtl/rtl.mk
+
+# ==============================================================================
+# Tests run by CI
+# ==============================================================================
+
+test: rtl pytest signoff pending
+
+pytest: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# ==============================================================================
+# Benches while designing
+# ==============================================================================
+
+# One bench at one corner, e.g. make bench BENCH=osc CORNER=slow
+bench: rtl
+	$(SIGNOFF) sim signoff/clockgen.toml $(BENCH) --corner $(CORNER)
+
+loop: rtl
+	$(SIGNOFF) sim signoff/clockgen.toml loop --corner typ
+	$(PYTHON) model/plot_lock.py build/signoff/clockgen.sim.loop/spec/loop/typ doc/plots/lock_transient.png
+
+# Whole transistor loop, 64 reference cycles at typical; over an hour of CPU
+loop-full: rtl
+	$(SIGNOFF) sim benches/loop_full.toml full --corner typ
+	$(PYTHON) model/plot_lock.py build/signoff/loop_full.sim.full/spec/full/typ doc/plots/lock_transient_full.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+* ------------------------------------------------------------------------------
+* bias.sp      Resistor-referenced current bias with start-up
+* ------------------------------------------------------------------------------
+
+.subckt bias en ibias_cml ibias_rx vdd vss
+
+* ==============================================================================
+* Enable
+* ==============================================================================
+
+xmpe   enb  en   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ logic inverter, static
+xmne   enb  en   vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ logic inverter, static
+xmpd   pg   en   vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ holds the mirror gates off
+xmnd   ng   enb  vss  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ discharges ng when disabled
+
+* ==============================================================================
+* Reference loop
+* ==============================================================================
+
+* The current rises with temperature, from 31 uA in the slow process at -40 C
+* to 79 uA in the fast process at 125 C, and consumers must size for both.
+xmn1   ng   ng   vss  vss  sg13_lv_nmos  w=10u   l=1u     ng=2  as=3.4p   ad=1.9p   ps=21.4u  pd=10.8u  $ unit device, long for matching
+xmn2   pg   ng   rs   vss  sg13_lv_nmos  w=40u   l=1u     ng=8  as=9.1p   ad=7.6p   ps=53.6u  pd=43u    $ four units, sets delta vgs
+xr1    rs   vss  vss  rppd               w=1u    l=7.5u                                                $ 2 kohm sets 50 uA at typical
+xmp1   ng   pg   vdd  vdd  sg13_lv_pmos  w=20u   l=1u     ng=4  as=5.3p   ad=3.8p   ps=32.1u  pd=21.5u  $ 50 uA at 0.2 V overdrive
+xmp2   pg   pg   vdd  vdd  sg13_lv_pmos  w=20u   l=1u     ng=4  as=5.3p   ad=3.8p   ps=32.1u  pd=21.5u  $ matches xmp1
+xc1    vdd  pg   cap_cmim                w=10u   l=10u                                                 $ 150 fF keeps kickback off pg
+
+* ==============================================================================
+* Outputs
+* ==============================================================================
+
+xmp3   ibias_cml  pg  vdd  vdd  sg13_lv_pmos  w=20u  l=1u  ng=4  as=5.3p  ad=3.8p  ps=32.1u  pd=21.5u  $ 1:1 copy for cml_div2
+xmp4   ibias_rx   pg  vdd  vdd  sg13_lv_pmos  w=20u  l=1u  ng=4  as=5.3p  ad=3.8p  ps=32.1u  pd=21.5u  $ 1:1 copy for rx_amp
+
+* ==============================================================================
+* Start-up
+* ==============================================================================
+
+* With no current in the loop, ng rests at vss, su rises and xmnk pulls pg down
+* until the loop conducts. In operation su sits within 15 mV of vss.
+xmps   su   enb  vdd  vdd  sg13_lv_pmos  w=0.15u l=5u     ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u   $ about 1 uA pull-up
+xmns   su   ng   vss  vss  sg13_lv_nmos  w=2u    l=0.5u   ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ overpowers xmps once ng rises
+xmnz   su   enb  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ start-up off when disabled
+xmnk   pg   su   vss  vss  sg13_lv_nmos  w=0.5u  l=0.5u   ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ pulls pg down until the loop conducts
+
+* ==============================================================================
+* Estimated wire loads
+* ==============================================================================
+
+cw_pg    pg         vss  5f   $ estimated wire load
+cw_ng    ng         vss  5f   $ estimated wire load
+cw_su    su         vss  2f   $ estimated wire load
+cw_cml   ibias_cml  vss  20f  $ estimated wire load, route to the divider
+cw_rx    ibias_rx   vss  20f  $ estimated wire load, route to the amplifier
+
+.ends bias

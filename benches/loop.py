@@ -1,0 +1,204 @@
+# ------------------------------------------------------------------------------
+# loop.py      Closed-loop bench in the two-run form
+# ------------------------------------------------------------------------------
+
+import concurrent.futures
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from benches import loopdeck                                    # noqa: E402
+from model.measure import (MeasurementError, crossings,         # noqa: E402
+                           phase_errors, settle_cycles, supply_power)
+
+# ==============================================================================
+# Loop constants
+# ==============================================================================
+
+F_TARGET       = 4.0e9
+DIVIDE         = 32
+REF_PERIOD     = DIVIDE / F_TARGET
+PRESET_BAND    = 7
+FIT_CODES      = (96, 160)
+SETTLE_CYCLES  = 64
+SETTLE_HOLD    = 24
+SETTLE_TOL     = 5e-12
+START_ERROR    = 20e-12
+STEP_ERROR     = 20e-12
+STEP_CYCLE     = 2
+CLOSED_CYCLES  = 10
+
+
+def fail(message):
+    print(f"loop bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ==============================================================================
+# Oscillator gains of the preset band
+# ==============================================================================
+
+def fit_preset_band(bench):
+    """Frequency against fine and proportional code, oscillator and loads alone."""
+    result = bench.run("fit", loopdeck.fit_deck(bench, FIT_CODES))
+    points = []
+    for window, (fine, prop) in zip(loopdeck.FIT_WINDOWS, loopdeck.fit_settings(FIT_CODES)):
+        points.append((fine, prop, result.tank_frequency(*window)))
+
+    (c0, p0, f0), (c1, _, f1), (_, p2, f2) = points
+    fine_gain = (f1 - f0) / (c1 - c0)
+    prop_gain = (f2 - f0) / (p2 - p0)
+    if fine_gain <= 0 or prop_gain <= 0:
+        fail(f"codes do not raise the frequency (fine {fine_gain:.3e}, prop {prop_gain:.3e} Hz)")
+    return f0, c0, fine_gain, prop_gain
+
+
+# ==============================================================================
+# Preset codes measured in the loop deck, loop held open
+# ==============================================================================
+
+def measure_open_loop(bench, guess):
+    deck = loopdeck.transistor_deck(bench, preset=guess, hold_open=True,
+                                    ref_edges=loopdeck.free_ref_edges(bench.open_cycles),
+                                    hold_acquisition=False)
+    result = bench.run("open", deck)
+    window = (bench.open_measure_start, result.stop)
+    frequency = result.tank_frequency(*window)
+    div_edges = result.edges("div125_at_flop", "rise")
+    clk_edges = result.edges("clk_at_flop", "rise")
+    refbuf_delay = float(np.median(clk_edges - loopdeck.free_ref_edges(bench.open_cycles)[:clk_edges.size]))
+    rise = result.rise_time("div125_at_flop")
+    lag = result.lag("div125q_at_flop", "div125_at_flop")
+    return frequency, div_edges, refbuf_delay, rise, lag
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+def settling_run(bench, oscillator, preset, refbuf_delay, rise, lag):
+    deck = loopdeck.settle_deck(bench, oscillator, preset, SETTLE_CYCLES,
+                                START_ERROR, refbuf_delay, rise, lag)
+    result = bench.run("settle", deck)
+    ref = result.edges("clk_at_flop", "rise")
+    div = result.edges("div125_at_flop", "rise")
+    start = loopdeck.settle_first_edge(bench)
+    ref = ref[ref > start - REF_PERIOD / 4][:SETTLE_CYCLES]
+    if ref.size < SETTLE_CYCLES:
+        fail(f"settling run gave {ref.size} reference edges of {SETTLE_CYCLES}")
+    errors = phase_errors(ref, div, REF_PERIOD)
+    codes = result.codes_at(ref + REF_PERIOD / 2)
+    return errors, codes
+
+
+def closed_run(bench, preset, div_edges, frequency):
+    edges = loopdeck.aligned_ref_edges(div_edges, frequency, F_TARGET, preset.shift_hz,
+                                       CLOSED_CYCLES, STEP_CYCLE, STEP_ERROR)
+    release = edges[loopdeck.LEAD_EDGES - 1] + loopdeck.HOLD_RELEASE
+    deck = loopdeck.transistor_deck(bench, preset=preset, hold_open=True,
+                                    ref_edges=edges, hold_acquisition=True,
+                                    release_hold_at=release)
+    result = bench.run("closed", deck)
+    ref = result.edges("clk_at_flop", "rise")
+    ref = ref[ref >= edges[loopdeck.LEAD_EDGES] - REF_PERIOD / 4]
+    div = result.edges("div125_at_flop", "rise")
+    errors = phase_errors(ref[:CLOSED_CYCLES], div, REF_PERIOD)
+    counts = result.tank_counts(div)
+    codes = result.codes_at(ref[:CLOSED_CYCLES] + REF_PERIOD / 2)
+    power = supply_power(result.time, result.vector("i_vdd"), bench.vdd, ref[0], ref[min(ref.size, CLOSED_CYCLES) - 1])
+    return errors, counts, codes, power
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def main():
+    bench = loopdeck.Bench.from_environment()
+    guess = loopdeck.Preset(PRESET_BAND, 128)
+
+    # gains beside the open-loop run, each in its own folder
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        fit_job = pool.submit(fit_preset_band, bench)
+        open_job = pool.submit(measure_open_loop, bench, guess)
+        fitted_f0, fitted_code, fine_gain, prop_gain = fit_job.result()
+        open_frequency, div_edges, refbuf_delay, rise, lag = open_job.result()
+
+    preset_code = int(round(guess.fine + (F_TARGET - open_frequency) / fine_gain))
+    if not 0 <= preset_code <= 255:
+        fail(f"band {PRESET_BAND} cannot reach {F_TARGET:.4e} Hz (fine code {preset_code})")
+    preset = loopdeck.Preset(PRESET_BAND, preset_code,
+                             shift_hz=(preset_code - guess.fine) * fine_gain)
+    start_error_units = (open_frequency + preset.shift_hz - F_TARGET) / fine_gain
+
+    oscillator = loopdeck.Oscillator(anchor_hz=open_frequency, anchor_code=guess.fine,
+                                     fine_gain=fine_gain, prop_gain=prop_gain)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(settling_run, bench, oscillator, preset, refbuf_delay, rise, lag)
+        closed_job = pool.submit(closed_run, bench, preset, div_edges, open_frequency)
+        settle_errors, settle_codes = settle_job.result()
+        closed_errors, counts, closed_codes, power = closed_job.result()
+
+    # settling run
+    cycles = settle_cycles(settle_errors, SETTLE_TOL, SETTLE_HOLD)
+    final_mean = float(np.mean(settle_errors[-SETTLE_HOLD:]))
+
+    # transistor run: the step makes e negative, so the codes must fall and e recover
+    after = closed_errors[STEP_CYCLE:STEP_CYCLE + 8]
+    units = np.array([row["frequency_units"] for row in closed_codes])
+    code_move = float(np.mean(units[STEP_CYCLE + 1:STEP_CYCLE + 4]) - np.mean(units[:STEP_CYCLE + 1]))
+    recovery = float(closed_errors[STEP_CYCLE + 6] - closed_errors[STEP_CYCLE])
+    step_sign = np.sign(closed_errors[STEP_CYCLE] - closed_errors[STEP_CYCLE - 1])
+    sign_right = int(step_sign < 0 and code_move < 0 and recovery > 0)
+
+    figures = {
+        "fit_f0_ghz":             fitted_f0 / 1e9,
+        "fine_gain_mhz":          fine_gain / 1e6,
+        "prop_gain_mhz":          prop_gain / 1e6,
+        "open_f_ghz":             open_frequency / 1e9,
+        "preset_band":            PRESET_BAND,
+        "preset_fine":            preset_code,
+        "start_error_units":      start_error_units,
+        "refbuf_delay_ps":        refbuf_delay * 1e12,
+        "div125_rise_ps":         rise * 1e12,
+        "div125q_lag_ns":         lag * 1e9,
+        "settle_cycles":          cycles,
+        "settle_final_mean_ps":   final_mean * 1e12,
+        "settle_first_error_ps":  settle_errors[0] * 1e12,
+        "count_min":              int(min(counts)),
+        "count_max":              int(max(counts)),
+        "step_error_ps":          closed_errors[STEP_CYCLE] * 1e12,
+        "step_sum_abs_ps":        float(np.sum(np.abs(after))) * 1e12,
+        "step_code_move_units":   code_move,
+        "step_recovery_ps":       recovery * 1e12,
+        "correction_sign_right":  sign_right,
+        "power_mw":               power * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    record = {"settle_errors_ps": (settle_errors * 1e12).tolist(),
+              "settle_codes": settle_codes,
+              "closed_errors_ps": (closed_errors * 1e12).tolist(),
+              "closed_codes": closed_codes,
+              "figures": figures}
+    Path(bench.directory, "loop_result.json").write_text(json.dumps(record, indent=1))
+
+    if set(counts) != {DIVIDE}:
+        fail(f"divided period is not {DIVIDE} tank cycles: {counts}")
+    if not sign_right:
+        fail("the loop corrected the phase step in the wrong direction")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, loopdeck.RunError) as error:
+        fail(str(error))

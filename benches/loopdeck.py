@@ -1,0 +1,503 @@
+# ------------------------------------------------------------------------------
+# loopdeck.py      Decks and runs of the closed-loop benches
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from model.measure import MeasurementError, crossings
+
+F_TARGET   = 4.0e9
+REF_PERIOD = 32 / F_TARGET
+MAX_STEP   = 1.25e-12
+REF_EDGE   = 50e-12
+LEAD_EDGES   = 6
+LEAD_START   = 0.5e-9
+LEAD_SPACING = 2e-9
+RESET_AT     = 1e-9
+
+# Open loop released this long after the last lead-in edge
+HOLD_RELEASE = 1.5e-9
+
+# Reference pin to the logic's registers: refbuf, clock root and tree
+LOGIC_CLOCK_DELAY = 200e-12
+
+# Fit run: three code settings, each measured once the tank has settled
+FIT_WINDOWS = ((1.5e-9, 4e-9), (5.5e-9, 8e-9), (9.5e-9, 12e-9))
+FIT_STOP    = 12e-9
+
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Preset:
+    band: int
+    fine: int
+    shift_hz: float = 0.0
+
+
+@dataclasses.dataclass
+class Oscillator:
+    anchor_hz: float
+    anchor_code: int
+    fine_gain: float
+    prop_gain: float
+
+
+# ==============================================================================
+# Logic interface
+# ==============================================================================
+
+# Vectors of the cosimulated logic, most significant bit first
+def _bits(name, width):
+    return [f"{name}{k}" for k in reversed(range(width))]
+
+
+LOGIC_INPUTS = (["clk", "rst_n", "bb", "fd", "div_tap"] + _bits("preset_band", 4)
+                + _bits("preset_fine", 8) + _bits("band_step_init", 8)
+                + ["hold_acquisition", "hold_open"])
+
+CONTROL_LINES = (_bits("band", 14) + _bits("fseg", 15) + _bits("funit", 16) + _bits("prop", 32)
+                 + ["osc_en"])
+
+STATUS_LINES = (["gear", "lock", "cal_fail"] + _bits("wire_count", 4) + _bits("fine_code", 8)
+                + _bits("prop_code", 6))
+
+LOGIC_OUTPUTS = CONTROL_LINES + STATUS_LINES
+
+# Port order of the oscillator and the analog top
+SWO_CONTROLS = ([f"band{k}" for k in range(14)] + [f"fseg{k}" for k in range(15)]
+                + [f"funit{k}" for k in range(16)] + [f"prop{k}" for k in range(32)] + ["osc_en"])
+
+
+def cosim_block(inputs, constants):
+    """Logic through d_cosim; analog inputs by adc_bridge, constants by pull cells."""
+    lines = ["* logic",
+             ".model adc_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} "
+             "rise_delay=1e-12 fall_delay=1e-12)",
+             ".model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} "
+             "input_load=1e-15 t_rise=20e-12 t_fall=20e-12)",
+             ".model one_logic d_pullup(load=1e-15)",
+             ".model zero_logic d_pulldown(load=1e-15)",
+             ".model not_logic d_inverter(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)",
+             '.model ctrl_logic d_cosim(simulation="ivlng" sim_args=["clockgen_cosim.vvp"])']
+    for name in LOGIC_INPUTS:
+        if name in inputs:
+            lines.append(f"a_in_{name} [{inputs[name]}] [d_{name}] adc_logic")
+        else:
+            lines.append(f"a_in_{name} d_{name} {'one_logic' if constants[name] else 'zero_logic'}")
+    lines.append("a_ctrl [" + " ".join(f"d_{name}" for name in LOGIC_INPUTS) + "]")
+    lines.append("+ [" + " ".join(f"d_{name}" for name in LOGIC_OUTPUTS) + "] ctrl_logic")
+    return lines
+
+
+def constant_inputs(preset, hold_acquisition, hold_open, band_step):
+    values = {"hold_acquisition": int(hold_acquisition), "hold_open": int(hold_open)}
+    for k in range(4):
+        values[f"preset_band{k}"] = (preset.band >> k) & 1
+    for k in range(8):
+        values[f"preset_fine{k}"] = (preset.fine >> k) & 1
+        values[f"band_step_init{k}"] = (band_step >> k) & 1
+    return values
+
+
+def control_drivers(lines):
+    """Each control line leaves the logic as its complement and is restored by a
+    kit inverter, which stands for the logic's output driver."""
+    out = ["* control-line drivers"]
+    for name in lines:
+        out.append(f"a_not_{name} d_{name} d_{name}_n not_logic")
+        out.append(f"a_dac_{name} [d_{name}_n] [{name}_n] dac_logic")
+        out.append(f"x_drv_{name} {name} {name}_n vdd 0 sg13g2_inv_1")
+    return out
+
+
+def status_probes():
+    out = ["* status probes"]
+    for name in STATUS_LINES:
+        out.append(f"a_dac_{name} [d_{name}] [{name}] dac_logic")
+    return out
+
+
+# ==============================================================================
+# Reference source
+# ==============================================================================
+
+def reference_source(edges, node="ref_in"):
+    """Reference pulses with real edges behind a 50 ohm source impedance."""
+    return [f"vref ref_src 0 {_pulse_train(edges)}", f"rref ref_src {node} 50"]
+
+
+def logic_clock_source(edges):
+    """The logic's clock, on the reference edges delayed by the clock path.
+
+    d_cosim cannot roll Icarus back when ngspice rejects a time step, and an
+    edge taken from a transistor node left the run stuck on its time step.
+    The logic therefore takes its clock from a bench source, while refbuf still
+    drives the flops and the clock root's input load.
+    """
+    return [f"vclk_logic clk_logic 0 {_pulse_train(np.asarray(edges) + LOGIC_CLOCK_DELAY)}"]
+
+
+def _pulse_train(edges):
+    points = [(0.0, 0)]
+    for index, rise in enumerate(edges):
+        gap = edges[index + 1] - rise if index + 1 < len(edges) else REF_PERIOD
+        high = min(gap, REF_PERIOD) / 2
+        points += [(rise - REF_EDGE / 2, 0), (rise + REF_EDGE / 2, 1),
+                   (rise + high - REF_EDGE / 2, 1), (rise + high + REF_EDGE / 2, 0)]
+    return "pwl(" + " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in points) + ")"
+
+
+def lead_edges():
+    """Start-up edges at 2 ns, which take the sequencer through reset release,
+    enable and preset load in 10 ns instead of 40; the last starts the loop."""
+    return LEAD_START + LEAD_SPACING * np.arange(LEAD_EDGES)
+
+
+def free_ref_edges(cycles):
+    lead = lead_edges()
+    return np.concatenate([lead, lead[-1] + REF_PERIOD * np.arange(1, cycles + 1)])
+
+
+def aligned_ref_edges(div_edges, frequency, target, shift_hz, cycles, step_cycle, step):
+    """Lead-in edges as in the open run, then edges on the divided edges."""
+    lead = lead_edges()
+    first = div_edges[div_edges > lead[-1] + HOLD_RELEASE + 0.5e-9]
+    if first.size == 0:
+        raise RunError("open run has no divided edge after its lead-in")
+    start = first[0] - shift_hz / frequency * (first[0] - lead[-2])
+    active = start + REF_PERIOD * np.arange(cycles)
+    active[step_cycle:] += step
+    return np.concatenate([lead, active])
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+class Result:
+    def __init__(self, folder, vdd):
+        self.vdd = vdd
+        self.time, self.vectors = _read_table(folder / "waves.txt")
+        self.stop = self.time[-1]
+        codes_path = folder / "codes.txt"
+        self.code_time, self.code_vectors = (_read_table(codes_path)
+                                             if codes_path.exists() else (None, None))
+
+    def vector(self, name):
+        if name not in self.vectors:
+            raise MeasurementError(f"vector {name} was not written")
+        return self.vectors[name]
+
+    def edges(self, name, edge):
+        return crossings(self.time, self.vector(name), self.vdd / 2, edge)
+
+    def tank_frequency(self, start, stop):
+        tank = self.vector("tank")
+        rises = crossings(self.time, tank, 0.0, "rise")
+        rises = rises[(rises >= start) & (rises <= stop)]
+        if rises.size < 4:
+            raise MeasurementError(f"tank has {rises.size} cycles in {start:.3e}..{stop:.3e} s")
+        return (rises.size - 1) / (rises[-1] - rises[0])
+
+    def tank_counts(self, div_edges):
+        rises = crossings(self.time, self.vector("tank"), 0.0, "rise")
+        return [int(np.count_nonzero((rises > a) & (rises <= b)))
+                for a, b in zip(div_edges[:-1], div_edges[1:])]
+
+    def rise_time(self, name):
+        value = self.vector(name)
+        low = crossings(self.time, value, 0.1 * self.vdd, "rise")
+        high = crossings(self.time, value, 0.9 * self.vdd, "rise")
+        times = [h - low[low < h][-1] for h in high if np.any(low < h)]
+        if not times:
+            raise MeasurementError(f"no rising edge of {name}")
+        return float(np.median(times))
+
+    def lag(self, late, early):
+        late_edges = self.edges(late, "rise")
+        early_edges = self.edges(early, "rise")
+        lags = [t - early_edges[early_edges < t][-1] for t in late_edges if np.any(early_edges < t)]
+        if not lags:
+            raise MeasurementError(f"no edge of {late} after {early}")
+        return float(np.median(lags))
+
+    def codes_at(self, times):
+        if self.code_time is None:
+            raise MeasurementError("codes were not written")
+        rows = []
+        for t in times:
+            index = int(np.searchsorted(self.code_time, t))
+            index = min(index, self.code_time.size - 1)
+
+            def word(prefix, width):
+                return sum(int(self.code_vectors[f"{prefix}{k}"][index] > self.vdd / 2) << k
+                           for k in range(width))
+
+            fine, prop = word("fine_code", 8), word("prop_code", 6)
+            rows.append({"time": float(t), "band": word("wire_count", 4), "fine": fine,
+                         "prop": prop, "gear": int(self.code_vectors["gear"][index] > self.vdd / 2),
+                         "frequency_units": fine + (prop - 16) / 2})
+        return rows
+
+
+def _read_table(path):
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from error
+    if data.shape[1] != len(names) or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: garbled table")
+
+    # event breakpoints of the bridges repeat a time point
+    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+    if np.any(np.diff(data[keep, 0]) <= 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    data = data[keep]
+    return data[:, 0], {name: data[:, k] for k, name in enumerate(names) if k > 0}
+
+
+class Bench:
+    def __init__(self, directory, header, netlist, vdd, corner):
+        self.directory = Path(directory)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = vdd
+        self.corner = corner
+        self.root = Path.cwd()
+        self.vvp = self.root / "build" / "rtl" / "clockgen_cosim.vvp"
+        self.open_cycles = 1
+        self.open_measure_start = 10e-9
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                       os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+                       os.environ["SIGNOFF_CORNER"])
+        except KeyError as error:
+            raise RunError(f"environment variable {error} is not set") from error
+
+    def run(self, name, deck):
+        folder = self.directory / name
+        folder.mkdir(parents=True, exist_ok=True)
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+        init += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi" for name in OSDI]
+        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+        if not self.vvp.exists():
+            raise RunError(f"{self.vvp} is missing; run make rtl")
+        shutil.copy(self.vvp, folder / "clockgen_cosim.vvp")
+        (folder / "run.sp").write_text("\n".join(deck) + "\n")
+        with open(folder / "run.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT).returncode
+        text = (folder / "run.log").read_text(errors="replace")
+        if status != 0 or "error" in text.lower() and "Error" in text:
+            raise RunError(f"ngspice failed in {folder} (exit {status})")
+        if not (folder / "waves.txt").exists():
+            raise RunError(f"ngspice wrote no waveform in {folder}")
+        return Result(folder, self.vdd)
+
+    def preamble(self, title):
+        return [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
+
+
+def control_section(waves, stop, codes=None):
+    """Transient at the loop's step; waves are (name, expression) pairs."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {REF_PERIOD / 32:.4e} {stop:.6e} 0 {MAX_STEP:.4e}"]
+    lines += [f"let {name} = {expression}" for name, expression in waves]
+    lines.append(f"wrdata waves.txt {' '.join(name for name, _ in waves)}")
+    if codes:
+        lines += ["linearize " + " ".join(codes), f"wrdata codes.txt {' '.join(codes)}"]
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+
+# ==============================================================================
+# Code levels
+# ==============================================================================
+
+def control_levels(preset, prop):
+    levels = {f"band{k}": int(k < preset.band) for k in range(14)}
+    levels.update({f"fseg{k}": int(k < preset.fine // 16) for k in range(15)})
+    levels.update({f"funit{k}": int(k < preset.fine % 16) for k in range(16)})
+    levels.update({f"prop{k}": int(k < prop) for k in range(32)})
+    levels["osc_en"] = 1
+    return levels
+
+
+def stepped_source(name, node, times, levels):
+    """Complement of a control line, stepped at the given times."""
+    points = []
+    for when, level in zip(times, levels):
+        value = "0" if level else "{vdd}"
+        if points:
+            points.append(f"{when:.6e} {points[-1].split()[1]}")
+            points.append(f"{when + REF_EDGE:.6e} {value}")
+        else:
+            points.append(f"0 {value}")
+    return f"v_{name} {node} 0 pwl({' '.join(points)})"
+
+
+# ==============================================================================
+# Fit deck: oscillator with its loads, codes stepped by the bench
+# ==============================================================================
+
+def fit_settings(codes):
+    low, high = codes
+    return ((low, 16), (high, 16), (low, 24))
+
+
+def fit_deck(bench, codes):
+    settings = fit_settings(codes)
+    times = [0.0, FIT_WINDOWS[0][1], FIT_WINDOWS[1][1]]
+    states = [control_levels(Preset(7, fine), prop) for fine, prop in settings]
+
+    deck = bench.preamble("loop bench, preset-band fit") + [
+        f".include {bench.root}/analog/swo.sp",
+        "vdd vdd 0 {vdd}",
+        "",
+        "* oscillator and its loads",
+        "xswo p n " + " ".join(SWO_CONTROLS) + " vdd 0 swo",
+        "xbias vdd ibias_cml ibias_rx vdd 0 bias",
+        "xcml p n ibias_cml div2 div2_b vdd 0 cml_div2",
+        "xtspc div2 div4 div4_b vdd 0 tspc_div2",
+        "xrx p n ibias_rx clk_out vdd 0 rx_amp",
+        "cout clk_out 0 100f",
+        "",
+        "* control lines through kit inverters"]
+    for name in CONTROL_LINES:
+        deck.append(stepped_source(name, f"{name}_n", times, [s[name] for s in states]))
+        deck.append(f"x_drv_{name} {name} {name}_n vdd 0 sg13g2_inv_1")
+    deck += ["", ".ic v(p)={vdd/2+0.05} v(n)={vdd/2-0.05}"]
+    deck += control_section([("tank", "v(p) - v(n)")], FIT_STOP)
+    return deck
+
+
+# ==============================================================================
+# Transistor deck: every analog block, logic cosimulated
+# ==============================================================================
+
+def transistor_deck(bench, preset, hold_open, ref_edges, hold_acquisition, band_step=64,
+                    release_hold_at=None):
+    stop = ref_edges[-1] + REF_PERIOD * 0.75
+    reset_release = RESET_AT
+    inputs = {"clk": "clk_logic", "rst_n": "rst_n", "bb": "bb", "fd": "fd", "div_tap": "div_tap"}
+    constants = constant_inputs(preset, hold_acquisition, hold_open, band_step)
+    if release_hold_at is not None:
+        inputs["hold_open"] = "hold_open"
+
+    deck = bench.preamble("loop bench, transistor run") + [
+        f".include {bench.root}/analog/swo.sp",
+        f".include {bench.root}/analog/divider.sp",
+        f".include {bench.root}/analog/clockgen_analog.sp",
+        "vdd vdd 0 {vdd}",
+        "",
+        "* reference and reset"]
+    deck += reference_source(ref_edges)
+    deck += logic_clock_source(ref_edges)
+    deck += [f"vrst rst_n 0 pwl(0 0 {reset_release:.6e} 0 {reset_release + REF_EDGE:.6e} {{vdd}})"]
+    if release_hold_at is not None:
+        deck += [f"vhold hold_open 0 pwl(0 {{vdd}} {release_hold_at:.6e} {{vdd}} "
+                 f"{release_hold_at + REF_EDGE:.6e} 0)"]
+    deck += ["",
+             "* analog top",
+             "xtop ref_in " + " ".join(SWO_CONTROLS) + " vdd clk_ref bb fd div_tap clk_out vdd 0 "
+             "clockgen_analog",
+             "cout clk_out 0 100f",
+             "xroot clk_root clk_ref vdd 0 sg13g2_buf_4",
+             "croot clk_root 0 30f",
+             ""]
+    deck += cosim_block(inputs, constants)
+    deck += control_drivers(CONTROL_LINES)
+    deck += status_probes()
+    deck += ["", ".ic v(xtop.p)={vdd/2+0.05} v(xtop.n)={vdd/2-0.05}"]
+    waves = [("tank", "v(xtop.p) - v(xtop.n)"), ("clk_at_flop", "v(clk_ref)"),
+             ("div125_at_flop", "v(xtop.div125)"), ("div125q_at_flop", "v(xtop.div125q)"),
+             ("i_vdd", "i(vdd)")]
+    deck += control_section(waves, stop, STATUS_LINES)
+    return deck
+
+
+# ==============================================================================
+# Settling deck: behavioural oscillator and dividers, transistor detector
+# ==============================================================================
+
+def settle_first_edge(bench):
+    return lead_edges()[-1]
+
+
+def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, rise, lag):
+    edges = free_ref_edges(cycles - 1)
+    first = lead_edges()[-1]
+    switch = first - LEAD_SPACING / 2
+    reset_release = RESET_AT
+    stop = edges[-1] + REF_PERIOD * 0.75
+    phase0 = (-(first + refbuf_delay + start_error) / REF_PERIOD) % 1.0
+    sharpness = 2.797e-9 / rise * REF_PERIOD / 8e-9
+
+    fine = " + ".join(f"{1 << k}*v(fine_code{k})" for k in range(8))
+    prop = " + ".join(f"{1 << k}*v(prop_code{k})" for k in range(6))
+    inputs = {"clk": "clk_logic", "rst_n": "rst_n", "bb": "bb", "fd": "fd", "div_tap": "div_tap"}
+    constants = constant_inputs(preset, False, False, 64)
+
+    deck = bench.preamble("loop bench, settling run") + [
+        "vdd vdd 0 {vdd}",
+        "",
+        "* reference and reset"]
+    deck += reference_source(edges)
+    deck += logic_clock_source(edges)
+    deck += [f"vrst rst_n 0 pwl(0 0 {reset_release:.6e} 0 {reset_release + REF_EDGE:.6e} {{vdd}})",
+             "",
+             "* detector on transistors",
+             "xref ref_in clk_ref vdd 0 refbuf",
+             "xbb clk_ref div125 div125_b bb bb_b vdd 0 sa_flop",
+             "xfd clk_ref div125q div125q_b fd fd_b vdd 0 sa_flop",
+             "xroot clk_root clk_ref vdd 0 sg13g2_buf_4",
+             "croot clk_root 0 30f",
+             "xtap div_tap div125 vdd 0 sg13g2_buf_1",
+             "xdummy div_dummy div125_b vdd 0 sg13g2_buf_1",
+             "",
+             "* behavioural oscillator and dividers, fitted to the transistor runs",
+             "* phase node counts divided cycles, one volt a cycle; frequency node in GHz",
+             f".param f_anchor={oscillator.anchor_hz:.9e} c_anchor={oscillator.anchor_code} "
+             f"k_fine={oscillator.fine_gain:.6e} k_prop={oscillator.prop_gain:.6e}",
+             f"bcode_fine code_fine 0 v = ({fine}) / {{vdd}}",
+             f"bcode_prop code_prop 0 v = ({prop}) / {{vdd}}",
+             f"bfreq freq 0 v = 1e-9*(time < {switch:.6e} ? {F_TARGET:.6e} : "
+             "f_anchor + k_fine*(v(code_fine) - c_anchor) + k_prop*(v(code_prop) - 16))",
+             "bphase 0 phase i = time > 0 ? v(freq)/32 : 0",
+             "cphase phase 0 1n",
+             "rphase phase 0 1e12",
+             f"bdiv div_src 0 v = {{vdd}}/2*(1 + tanh({sharpness:.4f}*sin(2*pi*v(phase))))",
+             f"bdivb divb_src 0 v = {{vdd}}/2*(1 - tanh({sharpness:.4f}*sin(2*pi*v(phase))))",
+             f"bdivq divq_src 0 v = {{vdd}}/2*(1 + tanh({sharpness:.4f}*sin(2*pi*(v(phase) - {lag / REF_PERIOD:.6f}))))",
+             f"bdivqb divqb_src 0 v = {{vdd}}/2*(1 - tanh({sharpness:.4f}*sin(2*pi*(v(phase) - {lag / REF_PERIOD:.6f}))))",
+             "rdiv div_src div125 100",
+             "rdivb divb_src div125_b 100",
+             "rdivq divq_src div125q 100",
+             "rdivqb divqb_src div125q_b 100",
+             ""]
+    deck += cosim_block(inputs, constants)
+    # the behavioural oscillator reads the binary codes behind the thermometer lines
+    deck += status_probes()
+    deck += ["", f".ic v(phase)={phase0:.9f}"]
+    waves = [("clk_at_flop", "v(clk_ref)"), ("div125_at_flop", "v(div125)"), ("bb", "v(bb)"),
+             ("fd", "v(fd)")]
+    deck += control_section(waves, stop, STATUS_LINES)
+    return deck

@@ -1,0 +1,317 @@
+# ------------------------------------------------------------------------------
+# osc.py      Band table, Q, start-up and gains of the oscillator
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from model.measure import (MeasurementError, band_coverage, band_overlap,
+                           frequency, read_wrdata, supply_power)
+from model.osc_measure import loop_gain, read_ac, resonance_q, startup
+
+NS = 1e-9
+BANDS = 15
+STRIPS = 14
+TARGET = 4.0e9
+PROP_MID = 16
+
+# band table runs: code 0, then code 255 from the switch onward
+BAND_STOP = 3.5 * NS
+BAND_SWITCH = 2.2 * NS
+BAND_LOW = (1.2 * NS, 2.2 * NS)
+BAND_HIGH = (2.5 * NS, 3.5 * NS)
+
+# gain runs in band 7: code 128, then 144, then proportional 32 ones
+GAIN_STOP = 4.8 * NS
+GAIN_SWITCH = (2.2 * NS, 3.5 * NS)
+GAIN_PRESET = (1.2 * NS, 2.2 * NS)
+GAIN_FINE = (2.5 * NS, 3.5 * NS)
+GAIN_PROP = (3.8 * NS, 4.8 * NS)
+PRESET_BAND = 7
+
+EDGE = 20e-12
+AC_SWEEP = "ac lin 501 2g 7g"
+
+
+# ==============================================================================
+# Setup
+# ==============================================================================
+
+def environment():
+    try:
+        run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"osc: signoff environment incomplete ({error})")
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        "set ng_nomodcheck\n"
+        + "".join(f"osdi {osdi}/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    return run, header, netlist, vdd
+
+
+def simulate(run, name, text):
+    deck = run / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
+    (run / f"{name}.log").write_text(result.stdout + result.stderr)
+    failed = [line for line in (result.stdout + result.stderr).splitlines()
+              if "error" in line.lower() and "errors" not in line.lower()]
+    if result.returncode != 0 or failed:
+        sys.exit(f"osc: ngspice failed on {name}: {failed[:3] or result.returncode}")
+
+
+# ==============================================================================
+# Deck text
+# ==============================================================================
+
+STRIP_PORTS = " ".join(f"bw{k}" for k in range(STRIPS))
+CORE_INPUTS = (" ".join(f"band{k}" for k in range(STRIPS)) + " "
+               + " ".join(f"fseg{k}" for k in range(15)) + " "
+               + " ".join(f"funit{k}" for k in range(16)) + " "
+               + " ".join(f"prop{k}" for k in range(32)) + " osc_en")
+
+# Each kit inverter drives one group of control lines. The groups give fine
+# codes 0, 128, 144 and 255 and proportional codes 16 and 32.
+GROUPS = {
+    "fine_low":  [f"fseg{k}" for k in range(8)],
+    "fine_step": ["fseg8"],
+    "fine_high": [f"fseg{k}" for k in range(9, 15)],
+    "fine_unit": [f"funit{k}" for k in range(16)],
+    "prop_low":  [f"prop{k}" for k in range(PROP_MID)],
+    "prop_high": [f"prop{k}" for k in range(PROP_MID, 32)],
+    "enable":    ["osc_en"],
+}
+
+
+def head(title, header, netlist):
+    swo = ROOT / "analog" / "swo.sp"
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {swo}
+
+vcore   vcore   0  {{vdd}}
+vload   vload   0  {{vdd}}
+vlogic  vlogic  0  {{vdd}}
+"""
+
+
+def oscillator(group_sources):
+    """Oscillator, its drivers and its loads; group_sources maps group to a source line."""
+    lines = ["xosc p n " + " ".join(f"c_{net}" for net in CORE_INPUTS.split()) + " vcore 0 swo"]
+
+    # band lines, one kit inverter each
+    for k in range(STRIPS):
+        lines.append(f"vband{k:<2d} sband{k:<3d} 0 dc 0")
+        lines.append(f"xiband{k:<2d} c_band{k:<3d} sband{k:<3d} vlogic 0 sg13g2_inv_1")
+
+    # grouped fine, proportional and enable lines
+    for group, nets in GROUPS.items():
+        lines.append(group_sources[group])
+        for net in nets:
+            lines.append(f"xi{net:<8s} c_{net:<8s} s_{group:<10s} vlogic 0 sg13g2_inv_1")
+
+    lines += [
+        "",
+        "* next stages",
+        "xbias   vload   ibias_cml ibias_rx vload 0 bias",
+        "xdiv    p n ibias_cml div_out div_outb vload 0 cml_div2",
+        "xrx     p n ibias_rx clk_out vload 0 rx_amp",
+        "cout    clk_out 0 100f",
+        "",
+        "* small-signal probe, zero in transient",
+        "iprobe  n p dc 0 ac 1",
+        ".ic v(p)=0.65 v(n)=0.55",
+        "",
+        "* Newton tolerances are loosened to hold ten minutes of CPU a corner. The",
+        "* fixed maximum step still sets the trapezoidal error on frequency.",
+        ".option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def level(logic_one):
+    """Inverter input for a logic level at the core."""
+    return "0" if logic_one else "{vdd}"
+
+
+def step_source(group, start_one, switch):
+    """Source that holds a group at one level and flips it at switch."""
+    first, last = (0.0, "{vdd}") if start_one else ("{vdd}", 0.0)
+    a, b = (first, last)
+    return (f"v_{group:<10s} s_{group:<10s} 0 pwl(0 {a} {switch:.4g} {a} "
+            f"{switch + EDGE:.4g} {b})")
+
+
+def static_source(group, one):
+    return f"v_{group:<10s} s_{group:<10s} 0 dc {level(one)}"
+
+
+def band_alters(count):
+    return "\n".join(f"alter vband{k} dc = {0 if k < count else '$&vdd_value'}" for k in range(STRIPS))
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+def band_deck(header, netlist, vdd, lossiest):
+    sources = {
+        "fine_low": step_source("fine_low", False, BAND_SWITCH),
+        "fine_step": step_source("fine_step", False, BAND_SWITCH),
+        "fine_high": step_source("fine_high", False, BAND_SWITCH),
+        "fine_unit": step_source("fine_unit", False, BAND_SWITCH),
+        "prop_low": static_source("prop_low", True),
+        "prop_high": static_source("prop_high", False),
+        "enable": static_source("enable", True),
+    }
+    control = [".control"]
+    for count in range(BANDS):
+        control.append(band_alters(count))
+        if count == lossiest:
+            control += [AC_SWEEP, "let z = v(p) - v(n)", "wrdata ac_total.dat real(z) imag(z)"]
+        control += [f"tran 2.5p {BAND_STOP:.4g} 0 2.5p uic",
+                    f"wrdata tran_b{count:02d}.dat v(p)-v(n) i(vcore)"]
+    control += [".endc", ".end"]
+    text = head("oscillator band table", header, netlist) + oscillator(sources) + "\n".join(control) + "\n"
+    return text.replace("$&vdd_value", str(vdd))
+
+
+def gain_deck(header, netlist, vdd):
+    sources = {
+        "fine_low": static_source("fine_low", True),
+        "fine_step": step_source("fine_step", False, GAIN_SWITCH[0]),
+        "fine_high": static_source("fine_high", False),
+        "fine_unit": static_source("fine_unit", False),
+        "prop_low": static_source("prop_low", True),
+        "prop_high": step_source("prop_high", False, GAIN_SWITCH[1]),
+        "enable": static_source("enable", True),
+    }
+    control = [".control", band_alters(PRESET_BAND).replace("$&vdd_value", str(vdd))]
+    # the 2.5 ps run needs only the preset window
+    for step, tag, stop in (("2.5p", "2500fs", GAIN_PRESET[1]), ("1.25p", "1250fs", GAIN_STOP)):
+        control += [f"tran {step} {stop:.4g} 0 {step} uic",
+                    f"wrdata gain_{tag}.dat v(p)-v(n) i(vcore)"]
+    control += [".endc", ".end"]
+    return head("oscillator gains", header, netlist) + oscillator(sources) + "\n".join(control) + "\n"
+
+
+def ring_deck(header, netlist):
+    """Ring alone: strips open, and strips 0..K-1 shorted at their ports."""
+    lines = ["oscillator ring alone", f".include {header}", f".include {netlist}", ""]
+    for count in range(BANDS):
+        ports = " ".join("0" if k < count else f"open{count}_{k}" for k in range(STRIPS))
+        lines.append(f"xring{count:<2d} p{count} n{count} {ports} 0 swo_ring")
+        lines.append(f"iring{count:<2d} n{count} p{count} dc 0 ac 1")
+        lines.append(f"rbias{count}p p{count} 0 1g")
+        lines.append(f"rbias{count}n n{count} 0 1g")
+        for k in range(count, STRIPS):
+            lines.append(f"rfloat{count}_{k} open{count}_{k} 0 1g")
+    control = [".control", AC_SWEEP]
+    for count in range(BANDS):
+        control.append(f"let z{count} = v(p{count}) - v(n{count})")
+    vectors = " ".join(f"real(z{count}) imag(z{count})" for count in range(BANDS))
+    lines += control + [f"wrdata ac_ring.dat {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+def window(time, value, span):
+    keep = (time >= span[0]) & (time <= span[1])
+    return time[keep], value[keep]
+
+
+def admittance(freq, impedance):
+    if np.any(np.abs(impedance) == 0):
+        raise MeasurementError("zero impedance in AC data")
+    return 1 / impedance
+
+
+def main():
+    run, header, netlist, vdd = environment()
+    figures = {}
+
+    # ring alone, and the band whose strips lose most
+    simulate(run, "ring", ring_deck(header, netlist))
+    freq, ring = read_ac(run / "ac_ring.dat", [f"z{count}" for count in range(BANDS)])
+    ring_y = [admittance(freq, ring[f"z{count}"]) for count in range(BANDS)]
+    figures["ring_q"] = resonance_q(freq, ring_y[0], tune=TARGET)[1]
+    lossiest = int(np.argmin([resonance_q(freq, y, tune=TARGET)[1] for y in ring_y]))
+    figures["lossiest_band"] = lossiest
+
+    simulate(run, "band", band_deck(header, netlist, vdd, lossiest))
+    simulate(run, "gain", gain_deck(header, netlist, vdd))
+
+    # band table, start-up and loop gain
+    low, high, swings = [], [], []
+    for count in range(BANDS):
+        time, wave = read_wrdata(run / f"tran_b{count:02d}.dat", ["v", "i"])
+        f_low = frequency(*window(time, wave["v"], BAND_LOW), 0.0, skip=0)
+        f_high = frequency(*window(time, wave["v"], BAND_HIGH), 0.0, skip=0)
+        growth, swing = startup(*window(time, wave["v"], (0, BAND_LOW[1])), settle=BAND_LOW[0])
+        low.append(f_low)
+        high.append(f_high)
+        swings.append(swing)
+        figures[f"f_b{count:02d}_c000_ghz"] = f_low / 1e9
+        figures[f"f_b{count:02d}_c255_ghz"] = f_high / 1e9
+        figures[f"startup_growth_b{count:02d}"] = growth
+        figures[f"swing_b{count:02d}_v"] = swing
+
+        figures[f"q_b{count:02d}"] = resonance_q(freq, ring_y[count], tune=0.5 * (f_low + f_high))[1]
+
+    cover_min, cover_max = band_coverage(low, high, TARGET)
+    figures["cover_min_ghz"] = cover_min / 1e9
+    figures["cover_max_ghz"] = cover_max / 1e9
+    figures["overlap_min_pct"] = band_overlap(low, high)
+    centre = 0.5 * (np.array(low) + np.array(high))
+    steps = 100 * np.diff(centre) / centre[:-1]
+    spans = np.array(high) - np.array(low)
+    figures["band_step_min_pct"] = float(np.min(steps))
+    figures["band_step_max_pct"] = float(np.max(steps))
+    figures["span_over_step_min"] = float(np.min(spans) / np.max(np.diff(centre)))
+    freq_total, total = read_ac(run / "ac_total.dat", ["z"])
+    if not np.array_equal(freq_total, freq):
+        raise MeasurementError("AC sweeps of ring and oscillator differ")
+    figures["loop_gain_lossiest"] = loop_gain(freq, admittance(freq, total["z"]), ring_y[lossiest])[1]
+    figures["swing_min_v"] = float(np.min(swings))
+
+    # preset code and gains in band 7
+    for tag, step in (("2500fs", 2.5e-12), ("1250fs", 1.25e-12)):
+        time, wave = read_wrdata(run / f"gain_{tag}.dat", ["v", "i"])
+        preset = frequency(*window(time, wave["v"], GAIN_PRESET), 0.0, skip=0)
+        figures[f"preset_{tag}_ghz"] = preset / 1e9
+        if tag == "1250fs":
+            fine = frequency(*window(time, wave["v"], GAIN_FINE), 0.0, skip=0)
+            prop = frequency(*window(time, wave["v"], GAIN_PROP), 0.0, skip=0)
+            figures["fine_unit_mhz"] = (fine - preset) / 16 / 1e6
+            figures["prop_unit_mhz"] = (prop - fine) / (32 - PROP_MID) / 1e6
+            figures["power_core_mw"] = supply_power(time, wave["i"], vdd, *GAIN_PRESET) * 1e3
+    figures["fine_span_mhz"] = float(np.min(spans)) / 1e6
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"osc: {error}")

@@ -1,0 +1,119 @@
+# ------------------------------------------------------------------------------
+# div_measure.py      Edge counts and delays of the divider chain
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from model.measure import MeasurementError
+
+
+def _edges(values, name):
+    edges = np.asarray(values, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{name}: edge times must be a finite list")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name}: edge times are not increasing")
+    return edges
+
+
+# ==============================================================================
+# Division ratio
+# ==============================================================================
+
+def half_period_counts(input_edges, rises, falls, start):
+    """Input edges inside each half period of the output after start.
+
+    A half period runs from one output edge to the next, and only whole half
+    periods up to the last input edge are counted. Output edges that do not
+    alternate give None.
+    """
+    input_edges = _edges(input_edges, "input")
+    rises = _edges(rises, "rises")
+    falls = _edges(falls, "falls")
+    if input_edges.size < 2:
+        raise MeasurementError("too few input edges to count")
+    stop = input_edges[-1]
+    marks = sorted([(t, 1) for t in rises if start <= t <= stop]
+                   + [(t, 0) for t in falls if start <= t <= stop])
+    kinds = [kind for _, kind in marks]
+    if any(a == b for a, b in zip(kinds[:-1], kinds[1:])):
+        return None
+    times = np.array([t for t, _ in marks])
+    counts = np.diff(np.searchsorted(input_edges, times))
+    return counts
+
+
+def divides_by(input_edges, rises, falls, ratio, start, periods=1):
+    """True when every whole output period after start holds ratio input edges.
+
+    Periods run from rise to rise and from fall to fall, so unequal rise and
+    fall delays cannot move an edge across an input edge. Output edges that do
+    not alternate, or fewer than `periods` whole periods, count as a failure
+    to divide.
+    """
+    if ratio < 2 or ratio % 2:
+        raise MeasurementError(f"ratio {ratio} is not an even whole number")
+    halves = half_period_counts(input_edges, rises, falls, start)
+    if halves is None or halves.size < 2:
+        return False
+    whole = halves[:-1] + halves[1:]
+    return bool(whole.size >= periods and np.all(whole == ratio))
+
+
+# ==============================================================================
+# Delays and skew
+# ==============================================================================
+
+def stage_delay(triggers, outputs, limit):
+    """Mean time from each output edge's latest preceding trigger edge.
+
+    Output edges before the first trigger are left out. A delay at or above
+    limit means the pairing is ambiguous, which is an error.
+    """
+    triggers = _edges(triggers, "triggers")
+    outputs = _edges(outputs, "outputs")
+    outputs = outputs[outputs > triggers[0]] if triggers.size else outputs[:0]
+    if outputs.size == 0:
+        raise MeasurementError("no output edge follows a trigger edge")
+    latest = triggers[np.searchsorted(triggers, outputs) - 1]
+    delays = outputs - latest
+    if np.any(delays >= limit):
+        raise MeasurementError(f"a delay of {delays.max():.4g} s reaches the limit {limit:.4g} s")
+    return float(np.mean(delays))
+
+
+def chain_delay(stages):
+    """Sum of stage delays, each given as (triggers, outputs, limit)."""
+    if not stages:
+        raise MeasurementError("no stages")
+    return sum(stage_delay(*stage) for stage in stages)
+
+
+def worst_skew(first, second, window):
+    """Signed skew second - first of largest magnitude over paired edges.
+
+    Each edge of first pairs with the nearest edge of second, which must lie
+    within window.
+    """
+    first = _edges(first, "first")
+    second = _edges(second, "second")
+    if first.size == 0 or second.size == 0:
+        raise MeasurementError("no edges to pair")
+    skews = []
+    for t in first:
+        nearest = second[np.argmin(np.abs(second - t))]
+        if abs(nearest - t) > window:
+            raise MeasurementError(f"no edge within {window:.4g} s of {t:.4g} s")
+        skews.append(nearest - t)
+    skews = np.array(skews)
+    return float(skews[np.argmax(np.abs(skews))])
+
+
+def crossing_skew(rises, falls, rises_b, falls_b, window):
+    """Worst skew of a complementary pair, from either edge of the true side.
+
+    Rising edges of the true side pair with falling edges of the complement
+    and the other way round.
+    """
+    pairs = [worst_skew(rises, falls_b, window), worst_skew(falls, rises_b, window)]
+    return max(pairs, key=abs)

@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# osc_measure.py      Resonance, loop gain and start-up measurements
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from model.measure import MeasurementError, crossings
+
+
+# ==============================================================================
+# AC data
+# ==============================================================================
+
+def read_ac(path, names):
+    """Read an ngspice wrdata file of complex vectors written as real and imag.
+
+    Each name stands for two vectors (real part, imaginary part), and wrdata
+    writes a (frequency, value) column pair for every vector.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: cannot read AC data ({error})") from error
+    if data.shape[0] < 3 or data.shape[1] != 4 * len(names):
+        raise MeasurementError(
+            f"{path}: expected {4 * len(names)} columns for {names}, found "
+            f"{data.shape[1]} in {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: AC data holds nan or inf")
+    freq = data[:, 0]
+    if np.any(np.diff(freq) <= 0):
+        raise MeasurementError(f"{path}: frequency axis is not increasing")
+    values = {name: data[:, 4 * k + 1] + 1j * data[:, 4 * k + 3] for k, name in enumerate(names)}
+    return freq, values
+
+
+# ==============================================================================
+# Resonance
+# ==============================================================================
+
+def resonance_q(freq, admittance, tune=None):
+    """Peak frequency and Q of a one-port from its admittance.
+
+    With tune given, a lossless capacitance (or inductance, if negative) is
+    added at the port so that the port resonates at tune. Q is the peak
+    frequency over the -3 dB width of the impedance magnitude.
+    """
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if freq.size < 3 or freq.shape != admittance.shape:
+        raise MeasurementError("need equal frequency and admittance arrays of three or more points")
+    if np.any(admittance.real <= 0):
+        raise MeasurementError("port is not passive over the sweep")
+    if tune is not None:
+        if not freq[0] < tune < freq[-1]:
+            raise MeasurementError(f"tuning frequency {tune:.4g} lies outside the sweep")
+        susceptance = np.interp(tune, freq, admittance.imag)
+        if susceptance < 0:
+            admittance = admittance - 1j * susceptance * freq / tune
+        else:
+            admittance = admittance - 1j * susceptance * tune / freq
+    magnitude = np.abs(1 / admittance)
+    peak = int(np.argmax(magnitude))
+    if peak == 0 or peak == freq.size - 1:
+        raise MeasurementError("impedance peak lies at the edge of the sweep")
+    half = magnitude[peak] / np.sqrt(2)
+    below = np.nonzero(magnitude[:peak] < half)[0]
+    above = np.nonzero(magnitude[peak:] < half)[0]
+    if below.size == 0 or above.size == 0:
+        raise MeasurementError("the -3 dB points lie outside the sweep")
+    i = below[-1]
+    low = np.interp(half, [magnitude[i], magnitude[i + 1]], [freq[i], freq[i + 1]])
+    j = peak + above[0]
+    high = np.interp(half, [magnitude[j], magnitude[j - 1]], [freq[j], freq[j - 1]])
+    f0 = _vertex(freq, magnitude, peak)
+    return f0, f0 / (high - low)
+
+
+def _vertex(freq, magnitude, k):
+    """Peak of a parabola through three points around index k."""
+    f = freq[k - 1:k + 2]
+    m = magnitude[k - 1:k + 2]
+    denominator = m[0] - 2 * m[1] + m[2]
+    if denominator == 0:
+        return f[1]
+    return f[1] + 0.5 * (f[2] - f[0]) / 2 * (m[0] - m[2]) / denominator
+
+
+# ==============================================================================
+# Start-up
+# ==============================================================================
+
+def loop_gain(freq, total, passive):
+    """Small-signal loop gain of an oscillator at its operating point.
+
+    total is the admittance of the whole oscillator at the tank port, passive
+    that of the tank alone. At the frequency where the total susceptance
+    crosses zero upward, the gain is the active part's negative conductance
+    over the tank's conductance.
+    """
+    freq = np.asarray(freq, dtype=float)
+    total = np.asarray(total, dtype=complex)
+    passive = np.asarray(passive, dtype=complex)
+    if freq.size < 3 or freq.shape != total.shape or freq.shape != passive.shape:
+        raise MeasurementError("need equal frequency and admittance arrays of three or more points")
+    b = total.imag
+    rising = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
+    if rising.size != 1:
+        raise MeasurementError(f"total susceptance crosses zero upward {rising.size} times, expected once")
+    k = rising[0]
+    share = -b[k] / (b[k + 1] - b[k])
+    f0 = freq[k] + share * (freq[k + 1] - freq[k])
+    active = (total - passive).real
+    g_active = active[k] + share * (active[k + 1] - active[k])
+    g_tank = passive.real[k] + share * (passive.real[k + 1] - passive.real[k])
+    if g_tank <= 0:
+        raise MeasurementError("tank conductance is not positive at resonance")
+    return f0, -g_active / g_tank
+
+
+def cycle_amplitudes(time, value):
+    """Peak of |value| in each cycle between rising zero crossings."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = crossings(time, value, 0.0, "rise")
+    if edges.size < 3:
+        raise MeasurementError(f"too few cycles ({edges.size} rising edges) to follow the amplitude")
+    index = np.searchsorted(time, edges)
+    return edges[:-1], np.array([np.max(np.abs(value[a:b])) for a, b in zip(index[:-1], index[1:])])
+
+
+def startup(time, value, settle, tolerance=0.05):
+    """Growth and final amplitude of an oscillation started from rest.
+
+    Returns (growth, amplitude): the mean cycle peak after settle over the
+    first cycle's peak, and that mean. Raises when the oscillation does not
+    grow or when the cycle peaks after settle drift by more than tolerance.
+    """
+    starts, peaks = cycle_amplitudes(time, value)
+    late = peaks[starts >= settle]
+    if late.size < 3:
+        raise MeasurementError("fewer than three cycles after the settling time")
+    amplitude = float(np.mean(late))
+    if (late.max() - late.min()) > tolerance * amplitude:
+        raise MeasurementError(f"amplitude still moves by {(late.max() - late.min()) / amplitude:.1%} after settling")
+    growth = amplitude / peaks[0]
+    if growth <= 1:
+        raise MeasurementError("the oscillation did not grow")
+    return growth, amplitude

@@ -1,0 +1,109 @@
+// ------------------------------------------------------------------------------
+// tb_band_search.sv  Band steps, recentring and calibration failure
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tb_band_search;
+
+  `include "ctrl_harness.svh"
+
+  // Drives one constant decision until the wire count moves or the cycle
+  // limit runs out; returns the cycles spent above or below the threshold.
+  task automatic drive_until_step(input logic bb_value, input int limit,
+                                  output int excursion, output int word_before,
+                                  output int word_after, output logic [3:0] wires_before);
+    excursion    = 0;
+    wires_before = wire_count;
+    word_before  = integral();
+    for (int n = 0; n < limit && wire_count == wires_before; n++) begin
+      if (dut.integral_word[13:6] > 240 || dut.integral_word[13:6] < 15)
+        excursion++;
+      word_before = integral();
+      step(bb_value, 1'b0);
+    end
+    word_after = integral();
+  endtask
+
+  // Alternating decisions hold the integral word in place
+  task automatic dither(input int cycles, output int steps);
+    logic [3:0] wires;
+    wires = wire_count;
+    steps = 0;
+    for (int n = 0; n < cycles; n++) begin
+      step(n[0], 1'b0);
+      if (wire_count != wires)
+        steps++;
+      wires = wire_count;
+    end
+  endtask
+
+  int excursion;
+  int word_before;
+  int word_after;
+  int steps;
+  logic [3:0] wires_before;
+
+  initial begin
+    // Step up and recentre
+    start(4'd7, 8'd236, 8'd100);
+    drive_until_step(1'b0, 200, excursion, word_before, word_after, wires_before);
+    check(wires_before == 7 && wire_count == 8, "wire count steps up from 7 to 8");
+    check(excursion == 16, $sformatf("step up after 16 high cycles (%0d)", excursion));
+    check(word_after == word_before + 16 - 100 * 64, "integral recentres down by the band step");
+    check(cal_fail == 1'b0, "no calibration failure on a step up");
+
+    // No ping-pong at the widest band step
+    start(4'd7, 8'd238, 8'd225);
+    drive_until_step(1'b0, 200, excursion, word_before, word_after, wires_before);
+    check(wire_count == 8, "step up with a band step of 225");
+    check(word_after == word_before + 16 - 225 * 64, "recentre by 225 fine units");
+    dither(200, steps);
+    check(steps == 0 && wire_count == 8, "no step back after the widest recentre");
+
+    // Step down and recentre
+    start(4'd7, 8'd19, 8'd90);
+    drive_until_step(1'b1, 200, excursion, word_before, word_after, wires_before);
+    check(wires_before == 7 && wire_count == 6, "wire count steps down from 7 to 6");
+    check(excursion == 16, $sformatf("step down after 16 low cycles (%0d)", excursion));
+    check(word_after == word_before - 16 + 90 * 64, "integral recentres up by the band step");
+    dither(200, steps);
+    check(steps == 0 && wire_count == 6, "no step back after a step down");
+
+    // Interrupted excursions do not count
+    start(4'd7, 8'd240, 8'd100);
+    for (int n = 0; n < 4; n++)
+      step(1'b0, 1'b0);
+    check(integral() == 241 * 64, "integral word just above the threshold");
+    for (int n = 0; n < 200; n++)
+      step(!n[0], 1'b0);
+    check(wire_count == 7, "no step while the excursion is interrupted every cycle");
+
+    // Calibration failure at the top
+    start(4'd14, 8'd236, 8'd100);
+    for (int n = 0; n < 200; n++)
+      step(1'b0, 1'b0);
+    check(wire_count == 14, "wire count holds at 14");
+    check(cal_fail == 1'b1, "calibration failure flagged at the top");
+    check(integral() == 16383, "integral word saturates without a recentre");
+    for (int n = 0; n < 60; n++)
+      step(1'b1, 1'b0);
+    check(cal_fail == 1'b1, "calibration failure is sticky");
+
+    // Calibration failure at the bottom
+    start(4'd0, 8'd19, 8'd100);
+    check(cal_fail == 1'b0, "reset clears the calibration failure");
+    for (int n = 0; n < 200; n++)
+      step(1'b1, 1'b0);
+    check(wire_count == 0, "wire count holds at 0");
+    check(cal_fail == 1'b1, "calibration failure flagged at the bottom");
+    check(integral() == 0, "integral word saturates at zero");
+
+    // Preset band beyond the range
+    start(4'd15, 8'd128, 8'd100);
+    check(wire_count == 14, "preset band limited to 14");
+
+    summary();
+  end
+
+endmodule

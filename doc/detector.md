@@ -1,0 +1,60 @@
+# Bang-bang detector
+
+## 1. Design
+
+The detector is a pair of sense-amplifier flip-flops (sa_flop) clocked by the reference buffer (refbuf). The bb flop samples div125 against div125_b, and the fd flop samples div125q against div125q_b. Both take their clock from the same refbuf output, which also drives the clock root of the loop logic.
+
+sa_flop follows the sense-amplifier flip-flop of B. Nikolic et al., "Improved Sense-Amplifier-Based Flip-Flop: Design and Measurements" (IEEE JSSC, 2000). A clocked StrongARM stage with a weak always-on device between its input drains drives a symmetric output latch, in which setb pulls q up directly and, through an inverter, pulls qb down (and resetb the reverse). The stage differs from the cited design in two places. The input drains are equalised while the clock is low instead of being precharged to the rail, so the regenerative pair conducts as soon as the tail turns on. Each data input reaches the input pair through one inverter, crossed over so that q still follows d.
+
+The data inverters set the timing offset. At the slow corner the StrongARM stage keeps integrating its inputs for some 50 ps after its clock crossing, so a divided edge that arrives inside that window still decides. The inverter delay moves the data by about the same time, and both delays are gate delays that track over process and temperature. The inverters also keep the input pair's kickback off div125.
+
+refbuf is a chain of four inverters with a taper of about three. Its last stage (20/40 µm) gives the flops a clock edge near 20 ps at the slow corner.
+
+## 2. Ports
+
+The ports of the two cells are listed below.
+
+| Cell | Port | Direction | Description |
+|---|---|---|---|
+| sa_flop | clk | in | Sampling clock, rising edge |
+| sa_flop | d, db | in | Data pair, q = 1 when d is above db at the edge |
+| sa_flop | q, qb | out | Decision, held until the next rising edge |
+| sa_flop | vdd, vss | supply | 1.2 V and ground |
+| refbuf | in | in | Reference clock, 125 MHz, through its source impedance |
+| refbuf | out | out | Clock of both sa_flop instances and of the logic's clock root |
+| refbuf | vdd, vss | supply | 1.2 V and ground |
+
+## 3. Sizing
+
+The devices that set the offset and the speed are given below. All are sg13_lv devices.
+
+| Device | Size (W/L, µm) | Reason |
+|---|---|---|
+| Data inverter NMOS, PMOS | 0.8/0.28, 2/0.28 | Delay matches the aperture, long for trip-point matching |
+| Tail | 8/0.13 | Fast turn-on |
+| Input pair | 2/0.13 each | Offset well under the slope of the inverted data |
+| Regenerative NMOS, PMOS | 3/0.13, 4/0.13 | Gain near the metastable point at the slow corner |
+| Static path | 0.4/0.13 | Keeps the low side low after the data turn over |
+| Latch gates on setb, resetb | 0.3 to 0.6 | Light load, q is read half a period later |
+
+## 4. Timing offset bench
+
+The bbpd bench measures the timing offset, from the reference crossing vdd/2 at the flop's clk pin to the div125 crossing vdd/2 at its d pin where the decisions split evenly. A pulse source with 30 ps edges drives refbuf through 50 Ω. div125 and div125_b come from one tspc_div2 stage clocked at 250 MHz through a kit inverter, loaded by the logic's tap buffer (sg13g2_buf_1), a matched dummy buffer and the bb flop. The fd flop sits on the same clock root with its data held low through kit inverters, and the logic's clock root is modelled by an sg13g2_buf_4 input and 15 fF of estimated wire.
+
+One ngspice session serves one mismatch sample. The divider is read at its operating point so that the measured clock edge always gives a rising div125 edge. A first run places the reference well after div125, which gives the clock-to-output delay, the supply charge of one decision and precharge and the first estimate of the split. Six halvings of a ±32 ps bracket follow, each a transient with a maximum step of 1.25 ps, and the split is interpolated from the measured skews. Each decision is the sign of resetb minus setb 0.25 ns after the divided edge. Where the two still lie within 0.2 % of vdd, the skew of that run is taken as the split. The reference is held high for 0.3 ns only, so that one decision and its precharge fit in a short run. Power is the charge of that decision and precharge plus the precharged leakage for the rest of the 8 ns period.
+
+## 5. Results
+
+The figures below are from the schematic, run by `signoff sim signoff/clockgen.toml bbpd` at the corner given (`--samples 32` at slow, `--samples 0` at typ and fast). The power columns give one flop and refbuf, each at 125 MHz. The slow row covers 32 fixed-seed mismatch samples. The typ and fast rows are single runs without mismatch.
+
+| Corner | Samples | offset_ps | clock_to_q_ps | flop_power_uw | refbuf_power_uw |
+|---|---|---|---|---|---|
+| slow | 32 | −2.36 to 4.20 (σ 1.7) | 189 to 200 | 48.6 to 51.8 | 43.8 to 44.7 |
+| typ | none | 3.23 | 143 | 66.9 | 51.9 |
+| fast | none | 5.45 | 107 | 63.0 | 60.9 |
+
+The specification limits the offset to ±8 ps at the slow corner over every mismatch sample. The clock-to-output delay is long at the slow corner, but the logic captures bb and fd on the falling clock edge, 4 ns after sampling. refbuf and the two flops draw well under their 1 mW budget.
+
+## 6. Limits of the bench
+
+The bench takes about 28 s of CPU for one slow-corner sample (912 s for the 32 samples), against the plan's 10 s, because div125 must be brought low before the measured clock edge and the last divider stage takes about 0.46 ns from clock to output at the slow corner. Each of the seven transients therefore runs for 1.2 to 2 ns at 1.25 ps. The offset includes the skew between div125 and div125_b of the tspc_div2 schematic in use.
