@@ -42,14 +42,14 @@ xr_mqb       vdd      mqb      vss      rppd w=1u l=3.8u                        
 * ==============================================================================
 * Slave latch, tracks while clkb is high
 * ==============================================================================
-xm_ck_s      track_s  clkb     tail_s   vss  sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05  $ clock pair
-xm_ckb_s     hold_s   clk      tail_s   vss  sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05  $ clock pair
-xm_d_s       sqb      mq       track_s  vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06    $ sense pair
-xm_db_s      sq       mqb      track_s  vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06    $ sense pair
-xm_l_s       sqb      sq       hold_s   vss  sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05  $ latch pair
-xm_lb_s      sq       sqb      hold_s   vss  sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05  $ latch pair
-xr_sq        vdd      sq       vss      rppd w=1u l=3.8u                                                                      $ load
-xr_sqb       vdd      sqb      vss      rppd w=1u l=3.8u                                                                      $ load
+xm_ck_s      track_s  clkb     tail_s   vss  sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05  $ clock pair, as the master
+xm_ckb_s     hold_s   clk      tail_s   vss  sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05  $ clock pair, as the master
+xm_d_s       sqb      mq       track_s  vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06    $ sense pair, as the master
+xm_db_s      sq       mqb      track_s  vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06    $ sense pair, as the master
+xm_l_s       sqb      sq       hold_s   vss  sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05  $ latch pair, as the master
+xm_lb_s      sq       sqb      hold_s   vss  sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05  $ latch pair, as the master
+xr_sq        vdd      sq       vss      rppd w=1u l=3.8u                                                                      $ load, as the master
+xr_sqb       vdd      sqb      vss      rppd w=1u l=3.8u                                                                      $ load, as the master
 
 * estimated wire loads
 c_mq         mq       vss      4f
@@ -71,17 +71,17 @@ xr_a         ga       vmid     vss      rppd w=0.5u l=6.5u                      
 xr_b         gb       vmid     vss      rppd w=0.5u l=6.5u                                                                 $ 3.4 k, 310 MHz high-pass settles in 1.5 ns
 
 xm_a1n       a1       ga       vss      vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06    $ small-signal gain stage
-xm_a1p       a1       ga       vdd      vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06
-xm_a2n       a2       a1       vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
-xm_a2p       a2       a1       vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
+xm_a1p       a1       ga       vdd      vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06  $ twice the NMOS for the slow hot PMOS
+xm_a2n       a2       a1       vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06    $ light load on a1
+xm_a2p       a2       a1       vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06    $ light load on a1
 xm_a3n       outb     a2       vss      vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=3.8e-13 as=6.8e-13 pd=2.76e-06 ps=5.36e-06    $ drives a TSPC clock and wire
 xm_a3p       outb     a2       vdd      vdd  sg13_lv_pmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06   $ drives a TSPC clock and wire
-xm_b1n       b1       gb       vss      vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
-xm_b1p       b1       gb       vdd      vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06
-xm_b2n       b2       b1       vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
-xm_b2p       b2       b1       vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
-xm_b3n       out      b2       vss      vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=3.8e-13 as=6.8e-13 pd=2.76e-06 ps=5.36e-06
-xm_b3p       out      b2       vdd      vdd  sg13_lv_pmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06
+xm_b1n       b1       gb       vss      vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06    $ as xm_a1n
+xm_b1p       b1       gb       vdd      vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06  $ as xm_a1p
+xm_b2n       b2       b1       vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06    $ as xm_a2n
+xm_b2p       b2       b1       vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06    $ as xm_a2p
+xm_b3n       out      b2       vss      vss  sg13_lv_nmos w=2u l=0.13u ng=2 ad=3.8e-13 as=6.8e-13 pd=2.76e-06 ps=5.36e-06    $ as xm_a3n
+xm_b3p       out      b2       vdd      vdd  sg13_lv_pmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06   $ as xm_a3p
 
 * estimated wire loads
 c_ga         ga       vss      2f

@@ -11,10 +11,10 @@
 * The data reach the sense amplifier through one inverter each, crossed over
 * so that q still follows d. The inverter delay sets back the amplifier's
 * late aperture, and the inverters keep its kickback off div125.
-xdn    dbar   d      vss   vss  sg13_lv_nmos w=0.8u l=0.28u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u   $ delay matches the aperture, long for matching
-xdp    dbar   d      vdd   vdd  sg13_lv_pmos w=2u   l=0.28u ng=2 as=0.42p ad=0.34p ps=3.36u pd=2.68u   $ trip point near mid-rail
-xdbn   dbbar  db     vss   vss  sg13_lv_nmos w=0.8u l=0.28u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u   $ matched to xdn
-xdbp   dbbar  db     vdd   vdd  sg13_lv_pmos w=2u   l=0.28u ng=2 as=0.42p ad=0.34p ps=3.36u pd=2.68u   $ matched to xdp
+xdn    dbar   d      vss   vss  sg13_lv_nmos w=0.8u l=0.29u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u   $ delay matches the aperture, long for matching
+xdp    dbar   d      vdd   vdd  sg13_lv_pmos w=2u   l=0.29u ng=2 as=0.42p ad=0.34p ps=3.36u pd=2.68u   $ trip point near mid-rail
+xdbn   dbbar  db     vss   vss  sg13_lv_nmos w=0.8u l=0.29u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u   $ matched to xdn
+xdbp   dbbar  db     vdd   vdd  sg13_lv_pmos w=2u   l=0.29u ng=2 as=0.42p ad=0.34p ps=3.36u pd=2.68u   $ matched to xdp
 
 * ==============================================================================
 * Sense amplifier

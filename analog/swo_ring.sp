@@ -21,7 +21,7 @@
 
 * Lanes under the high-voltage end of the ring couple about 0.08 pF/mm each
 * to the conductor above, so a long strip closes through that capacitance even
-* with its gate open. The strips are therefore kept under 1.1 mm and the ring
+* with its gate open. The strips are therefore kept under 0.8 mm and the ring
 * is kept short and loaded at the core, where the ring current is nearly
 * uniform over the strips.
 
@@ -133,33 +133,33 @@
 * fixed by the ladder below. Strips alternate between the halves, and within
 * a half the outer lanes close first.
 
-.param reach0  =  1.27    $ half 0, lane 0
+.param reach0  =  1.02    $ half 0, lane 0
 .param frac0   = {reach0 - 1}
-.param reach1  =  1.27    $ half 1, lane 0
+.param reach1  =  1.02    $ half 1, lane 0
 .param frac1   = {reach1 - 1}
-.param reach2  =  1.40    $ half 0, lane 6
+.param reach2  =  1.12    $ half 0, lane 6
 .param frac2   = {reach2 - 1}
-.param reach3  =  1.40    $ half 1, lane 6
+.param reach3  =  1.12    $ half 1, lane 6
 .param frac3   = {reach3 - 1}
-.param reach4  =  1.83    $ half 0, lane 1
+.param reach4  =  1.46    $ half 0, lane 1
 .param frac4   = {reach4 - 1}
-.param reach5  =  1.83    $ half 1, lane 1
+.param reach5  =  1.46    $ half 1, lane 1
 .param frac5   = {reach5 - 1}
-.param reach6  =  2.17    $ half 0, lane 5
-.param frac6   = {reach6 - 2}
-.param reach7  =  2.17    $ half 1, lane 5
-.param frac7   = {reach7 - 2}
-.param reach8  =  2.51    $ half 0, lane 2
+.param reach6  =  1.74    $ half 0, lane 5
+.param frac6   = {reach6 - 1}
+.param reach7  =  1.74    $ half 1, lane 5
+.param frac7   = {reach7 - 1}
+.param reach8  =  2.01    $ half 0, lane 2
 .param frac8   = {reach8 - 2}
-.param reach9  =  2.51    $ half 1, lane 2
+.param reach9  =  2.01    $ half 1, lane 2
 .param frac9   = {reach9 - 2}
-.param reach10 =  3.15    $ half 0, lane 4
-.param frac10  = {reach10 - 3}
-.param reach11 =  3.15    $ half 1, lane 4
-.param frac11  = {reach11 - 3}
-.param reach12 =  3.91    $ half 0, lane 3
+.param reach10 =  2.52    $ half 0, lane 4
+.param frac10  = {reach10 - 2}
+.param reach11 =  2.52    $ half 1, lane 4
+.param frac11  = {reach11 - 2}
+.param reach12 =  3.13    $ half 0, lane 3
 .param frac12  = {reach12 - 3}
-.param reach13 =  3.91    $ half 1, lane 3
+.param reach13 =  3.13    $ half 1, lane 3
 .param frac13  = {reach13 - 3}
 
 * ==============================================================================
@@ -303,24 +303,16 @@ ra6_0   vss      at6_0      {r_lane_seg}
 la6_0   at6_0      sa6_1    {l_lane_seg}
 rb6_0   bw6      bt6_0      {r_lane_seg}
 lb6_0   bt6_0      sb6_1    {l_lane_seg}
-ra6_1   sa6_1    at6_1      {r_lane_seg}
-la6_1   at6_1      sa6_2    {l_lane_seg}
-rb6_1   sb6_1    bt6_1      {r_lane_seg}
-lb6_1   bt6_1      sb6_2    {l_lane_seg}
-ra6_2   sa6_2    at6_2      {frac6*r_lane_seg}
-la6_2   at6_2      f6       {frac6*l_lane_seg}
-rb6_2   sb6_2    bt6_2      {frac6*r_lane_seg}
-lb6_2   bt6_2      f6       {frac6*l_lane_seg}
+ra6_1   sa6_1    at6_1      {frac6*r_lane_seg}
+la6_1   at6_1      f6       {frac6*l_lane_seg}
+rb6_1   sb6_1    bt6_1      {frac6*r_lane_seg}
+lb6_1   bt6_1      f6       {frac6*l_lane_seg}
 
 * band 7
-ra7_13  f7       at7_13     {frac7*r_lane_seg}
-la7_13  at7_13     sa7_14   {frac7*l_lane_seg}
-rb7_13  f7       bt7_13     {frac7*r_lane_seg}
-lb7_13  bt7_13     sb7_14   {frac7*l_lane_seg}
-ra7_14  sa7_14   at7_14     {r_lane_seg}
-la7_14  at7_14     sa7_15   {l_lane_seg}
-rb7_14  sb7_14   bt7_14     {r_lane_seg}
-lb7_14  bt7_14     sb7_15   {l_lane_seg}
+ra7_14  f7       at7_14     {frac7*r_lane_seg}
+la7_14  at7_14     sa7_15   {frac7*l_lane_seg}
+rb7_14  f7       bt7_14     {frac7*r_lane_seg}
+lb7_14  bt7_14     sb7_15   {frac7*l_lane_seg}
 ra7_15  sa7_15   at7_15     {r_lane_seg}
 la7_15  at7_15     vss      {l_lane_seg}
 rb7_15  sb7_15   bt7_15     {r_lane_seg}
@@ -363,24 +355,16 @@ ra10_1   sa10_1   at10_1      {r_lane_seg}
 la10_1   at10_1      sa10_2   {l_lane_seg}
 rb10_1   sb10_1   bt10_1      {r_lane_seg}
 lb10_1   bt10_1      sb10_2   {l_lane_seg}
-ra10_2   sa10_2   at10_2      {r_lane_seg}
-la10_2   at10_2      sa10_3   {l_lane_seg}
-rb10_2   sb10_2   bt10_2      {r_lane_seg}
-lb10_2   bt10_2      sb10_3   {l_lane_seg}
-ra10_3   sa10_3   at10_3      {frac10*r_lane_seg}
-la10_3   at10_3      f10      {frac10*l_lane_seg}
-rb10_3   sb10_3   bt10_3      {frac10*r_lane_seg}
-lb10_3   bt10_3      f10      {frac10*l_lane_seg}
+ra10_2   sa10_2   at10_2      {frac10*r_lane_seg}
+la10_2   at10_2      f10      {frac10*l_lane_seg}
+rb10_2   sb10_2   bt10_2      {frac10*r_lane_seg}
+lb10_2   bt10_2      f10      {frac10*l_lane_seg}
 
 * band 11
-ra11_12  f11      at11_12     {frac11*r_lane_seg}
-la11_12  at11_12     sa11_13  {frac11*l_lane_seg}
-rb11_12  f11      bt11_12     {frac11*r_lane_seg}
-lb11_12  bt11_12     sb11_13  {frac11*l_lane_seg}
-ra11_13  sa11_13  at11_13     {r_lane_seg}
-la11_13  at11_13     sa11_14  {l_lane_seg}
-rb11_13  sb11_13  bt11_13     {r_lane_seg}
-lb11_13  bt11_13     sb11_14  {l_lane_seg}
+ra11_13  f11      at11_13     {frac11*r_lane_seg}
+la11_13  at11_13     sa11_14  {frac11*l_lane_seg}
+rb11_13  f11      bt11_13     {frac11*r_lane_seg}
+lb11_13  bt11_13     sb11_14  {frac11*l_lane_seg}
 ra11_14  sa11_14  at11_14     {r_lane_seg}
 la11_14  at11_14     sa11_15  {l_lane_seg}
 rb11_14  sb11_14  bt11_14     {r_lane_seg}
@@ -492,158 +476,134 @@ ka2_1   la1   la2_1   {sqrt(frac2)*k_lane6}
 kb2_1   lb1   lb2_1   {sqrt(frac2)*k_lane6}
 ka4_1   la1   la4_1   {sqrt(frac4)*k_lane1}
 kb4_1   lb1   lb4_1   {sqrt(frac4)*k_lane1}
-ka6_1   la1   la6_1   {k_lane5}
-kb6_1   lb1   lb6_1   {k_lane5}
+ka6_1   la1   la6_1   {sqrt(frac6)*k_lane5}
+kb6_1   lb1   lb6_1   {sqrt(frac6)*k_lane5}
 ka8_1   la1   la8_1   {k_lane2}
 kb8_1   lb1   lb8_1   {k_lane2}
 ka10_1   la1   la10_1   {k_lane4}
 kb10_1   lb1   lb10_1   {k_lane4}
 ka12_1   la1   la12_1   {k_lane3}
 kb12_1   lb1   lb12_1   {k_lane3}
-ka0x2_1   la0_1   la2_1   {0.8216*k_pair6}
-kb0x2_1   lb0_1   lb2_1   {0.8216*k_pair6}
-ka0x4_1   la0_1   la4_1   {0.5704*k_pair1}
-kb0x4_1   lb0_1   lb4_1   {0.5704*k_pair1}
-ka0x6_1   la0_1   la6_1   {0.5196*k_pair5}
-kb0x6_1   lb0_1   lb6_1   {0.5196*k_pair5}
-ka0x8_1   la0_1   la8_1   {0.5196*k_pair2}
-kb0x8_1   lb0_1   lb8_1   {0.5196*k_pair2}
-ka0x10_1   la0_1   la10_1   {0.5196*k_pair4}
-kb0x10_1   lb0_1   lb10_1   {0.5196*k_pair4}
-ka0x12_1   la0_1   la12_1   {0.5196*k_pair3}
-kb0x12_1   lb0_1   lb12_1   {0.5196*k_pair3}
-ka2x4_1   la2_1   la4_1   {0.6942*k_pair5}
-kb2x4_1   lb2_1   lb4_1   {0.6942*k_pair5}
-ka2x6_1   la2_1   la6_1   {0.6325*k_pair1}
-kb2x6_1   lb2_1   lb6_1   {0.6325*k_pair1}
-ka2x8_1   la2_1   la8_1   {0.6325*k_pair4}
-kb2x8_1   lb2_1   lb8_1   {0.6325*k_pair4}
-ka2x10_1   la2_1   la10_1   {0.6325*k_pair2}
-kb2x10_1   lb2_1   lb10_1   {0.6325*k_pair2}
-ka2x12_1   la2_1   la12_1   {0.6325*k_pair3}
-kb2x12_1   lb2_1   lb12_1   {0.6325*k_pair3}
-ka4x6_1   la4_1   la6_1   {0.9110*k_pair4}
-kb4x6_1   lb4_1   lb6_1   {0.9110*k_pair4}
-ka4x8_1   la4_1   la8_1   {0.9110*k_pair1}
-kb4x8_1   lb4_1   lb8_1   {0.9110*k_pair1}
-ka4x10_1   la4_1   la10_1   {0.9110*k_pair3}
-kb4x10_1   lb4_1   lb10_1   {0.9110*k_pair3}
-ka4x12_1   la4_1   la12_1   {0.9110*k_pair2}
-kb4x12_1   lb4_1   lb12_1   {0.9110*k_pair2}
-ka6x8_1   la6_1   la8_1   {k_pair3}
-kb6x8_1   lb6_1   lb8_1   {k_pair3}
-ka6x10_1   la6_1   la10_1   {k_pair1}
-kb6x10_1   lb6_1   lb10_1   {k_pair1}
-ka6x12_1   la6_1   la12_1   {k_pair2}
-kb6x12_1   lb6_1   lb12_1   {k_pair2}
+ka0x2_1   la0_1   la2_1   {0.4082*k_pair6}
+kb0x2_1   lb0_1   lb2_1   {0.4082*k_pair6}
+ka0x4_1   la0_1   la4_1   {0.2085*k_pair1}
+kb0x4_1   lb0_1   lb4_1   {0.2085*k_pair1}
+ka0x6_1   la0_1   la6_1   {0.1644*k_pair5}
+kb0x6_1   lb0_1   lb6_1   {0.1644*k_pair5}
+ka0x8_1   la0_1   la8_1   {0.1414*k_pair2}
+kb0x8_1   lb0_1   lb8_1   {0.1414*k_pair2}
+ka0x10_1   la0_1   la10_1   {0.1414*k_pair4}
+kb0x10_1   lb0_1   lb10_1   {0.1414*k_pair4}
+ka0x12_1   la0_1   la12_1   {0.1414*k_pair3}
+kb0x12_1   lb0_1   lb12_1   {0.1414*k_pair3}
+ka2x4_1   la2_1   la4_1   {0.5108*k_pair5}
+kb2x4_1   lb2_1   lb4_1   {0.5108*k_pair5}
+ka2x6_1   la2_1   la6_1   {0.4027*k_pair1}
+kb2x6_1   lb2_1   lb6_1   {0.4027*k_pair1}
+ka2x8_1   la2_1   la8_1   {0.3464*k_pair4}
+kb2x8_1   lb2_1   lb8_1   {0.3464*k_pair4}
+ka2x10_1   la2_1   la10_1   {0.3464*k_pair2}
+kb2x10_1   lb2_1   lb10_1   {0.3464*k_pair2}
+ka2x12_1   la2_1   la12_1   {0.3464*k_pair3}
+kb2x12_1   lb2_1   lb12_1   {0.3464*k_pair3}
+ka4x6_1   la4_1   la6_1   {0.7884*k_pair4}
+kb4x6_1   lb4_1   lb6_1   {0.7884*k_pair4}
+ka4x8_1   la4_1   la8_1   {0.6782*k_pair1}
+kb4x8_1   lb4_1   lb8_1   {0.6782*k_pair1}
+ka4x10_1   la4_1   la10_1   {0.6782*k_pair3}
+kb4x10_1   lb4_1   lb10_1   {0.6782*k_pair3}
+ka4x12_1   la4_1   la12_1   {0.6782*k_pair2}
+kb4x12_1   lb4_1   lb12_1   {0.6782*k_pair2}
+ka6x8_1   la6_1   la8_1   {0.8602*k_pair3}
+kb6x8_1   lb6_1   lb8_1   {0.8602*k_pair3}
+ka6x10_1   la6_1   la10_1   {0.8602*k_pair1}
+kb6x10_1   lb6_1   lb10_1   {0.8602*k_pair1}
+ka6x12_1   la6_1   la12_1   {0.8602*k_pair2}
+kb6x12_1   lb6_1   lb12_1   {0.8602*k_pair2}
 ka8x10_1   la8_1   la10_1   {k_pair2}
 kb8x10_1   lb8_1   lb10_1   {k_pair2}
 ka8x12_1   la8_1   la12_1   {k_pair1}
 kb8x12_1   lb8_1   lb12_1   {k_pair1}
 ka10x12_1   la10_1   la12_1   {k_pair1}
 kb10x12_1   lb10_1   lb12_1   {k_pair1}
-ka6_2   la2   la6_2   {sqrt(frac6)*k_lane5}
-kb6_2   lb2   lb6_2   {sqrt(frac6)*k_lane5}
 ka8_2   la2   la8_2   {sqrt(frac8)*k_lane2}
 kb8_2   lb2   lb8_2   {sqrt(frac8)*k_lane2}
-ka10_2   la2   la10_2   {k_lane4}
-kb10_2   lb2   lb10_2   {k_lane4}
+ka10_2   la2   la10_2   {sqrt(frac10)*k_lane4}
+kb10_2   lb2   lb10_2   {sqrt(frac10)*k_lane4}
 ka12_2   la2   la12_2   {k_lane3}
 kb12_2   lb2   lb12_2   {k_lane3}
-ka6x8_2   la6_2   la8_2   {0.5774*k_pair3}
-kb6x8_2   lb6_2   lb8_2   {0.5774*k_pair3}
-ka6x10_2   la6_2   la10_2   {0.4123*k_pair1}
-kb6x10_2   lb6_2   lb10_2   {0.4123*k_pair1}
-ka6x12_2   la6_2   la12_2   {0.4123*k_pair2}
-kb6x12_2   lb6_2   lb12_2   {0.4123*k_pair2}
-ka8x10_2   la8_2   la10_2   {0.7141*k_pair2}
-kb8x10_2   lb8_2   lb10_2   {0.7141*k_pair2}
-ka8x12_2   la8_2   la12_2   {0.7141*k_pair1}
-kb8x12_2   lb8_2   lb12_2   {0.7141*k_pair1}
-ka10x12_2   la10_2   la12_2   {k_pair1}
-kb10x12_2   lb10_2   lb12_2   {k_pair1}
-ka10_3   la3   la10_3   {sqrt(frac10)*k_lane4}
-kb10_3   lb3   lb10_3   {sqrt(frac10)*k_lane4}
+ka8x10_2   la8_2   la10_2   {0.1387*k_pair2}
+kb8x10_2   lb8_2   lb10_2   {0.1387*k_pair2}
+ka8x12_2   la8_2   la12_2   {0.1000*k_pair1}
+kb8x12_2   lb8_2   lb12_2   {0.1000*k_pair1}
+ka10x12_2   la10_2   la12_2   {0.7211*k_pair1}
+kb10x12_2   lb10_2   lb12_2   {0.7211*k_pair1}
 ka12_3   la3   la12_3   {sqrt(frac12)*k_lane3}
 kb12_3   lb3   lb12_3   {sqrt(frac12)*k_lane3}
-ka10x12_3   la10_3   la12_3   {0.4060*k_pair1}
-kb10x12_3   lb10_3   lb12_3   {0.4060*k_pair1}
-ka11_12  la12  la11_12  {sqrt(frac11)*k_lane4}
-kb11_12  lb12  lb11_12  {sqrt(frac11)*k_lane4}
 ka13_12  la12  la13_12  {sqrt(frac13)*k_lane3}
 kb13_12  lb12  lb13_12  {sqrt(frac13)*k_lane3}
-ka11x13_12  la11_12  la13_12  {0.4060*k_pair1}
-kb11x13_12  lb11_12  lb13_12  {0.4060*k_pair1}
-ka7_13  la13  la7_13  {sqrt(frac7)*k_lane5}
-kb7_13  lb13  lb7_13  {sqrt(frac7)*k_lane5}
 ka9_13  la13  la9_13  {sqrt(frac9)*k_lane2}
 kb9_13  lb13  lb9_13  {sqrt(frac9)*k_lane2}
-ka11_13  la13  la11_13  {k_lane4}
-kb11_13  lb13  lb11_13  {k_lane4}
+ka11_13  la13  la11_13  {sqrt(frac11)*k_lane4}
+kb11_13  lb13  lb11_13  {sqrt(frac11)*k_lane4}
 ka13_13  la13  la13_13  {k_lane3}
 kb13_13  lb13  lb13_13  {k_lane3}
-ka7x9_13  la7_13  la9_13  {0.5774*k_pair3}
-kb7x9_13  lb7_13  lb9_13  {0.5774*k_pair3}
-ka7x11_13  la7_13  la11_13  {0.4123*k_pair1}
-kb7x11_13  lb7_13  lb11_13  {0.4123*k_pair1}
-ka7x13_13  la7_13  la13_13  {0.4123*k_pair2}
-kb7x13_13  lb7_13  lb13_13  {0.4123*k_pair2}
-ka9x11_13  la9_13  la11_13  {0.7141*k_pair2}
-kb9x11_13  lb9_13  lb11_13  {0.7141*k_pair2}
-ka9x13_13  la9_13  la13_13  {0.7141*k_pair1}
-kb9x13_13  lb9_13  lb13_13  {0.7141*k_pair1}
-ka11x13_13  la11_13  la13_13  {k_pair1}
-kb11x13_13  lb11_13  lb13_13  {k_pair1}
+ka9x11_13  la9_13  la11_13  {0.1387*k_pair2}
+kb9x11_13  lb9_13  lb11_13  {0.1387*k_pair2}
+ka9x13_13  la9_13  la13_13  {0.1000*k_pair1}
+kb9x13_13  lb9_13  lb13_13  {0.1000*k_pair1}
+ka11x13_13  la11_13  la13_13  {0.7211*k_pair1}
+kb11x13_13  lb11_13  lb13_13  {0.7211*k_pair1}
 ka1_14  la14  la1_14  {sqrt(frac1)*k_lane0}
 kb1_14  lb14  lb1_14  {sqrt(frac1)*k_lane0}
 ka3_14  la14  la3_14  {sqrt(frac3)*k_lane6}
 kb3_14  lb14  lb3_14  {sqrt(frac3)*k_lane6}
 ka5_14  la14  la5_14  {sqrt(frac5)*k_lane1}
 kb5_14  lb14  lb5_14  {sqrt(frac5)*k_lane1}
-ka7_14  la14  la7_14  {k_lane5}
-kb7_14  lb14  lb7_14  {k_lane5}
+ka7_14  la14  la7_14  {sqrt(frac7)*k_lane5}
+kb7_14  lb14  lb7_14  {sqrt(frac7)*k_lane5}
 ka9_14  la14  la9_14  {k_lane2}
 kb9_14  lb14  lb9_14  {k_lane2}
 ka11_14  la14  la11_14  {k_lane4}
 kb11_14  lb14  lb11_14  {k_lane4}
 ka13_14  la14  la13_14  {k_lane3}
 kb13_14  lb14  lb13_14  {k_lane3}
-ka1x3_14  la1_14  la3_14  {0.8216*k_pair6}
-kb1x3_14  lb1_14  lb3_14  {0.8216*k_pair6}
-ka1x5_14  la1_14  la5_14  {0.5704*k_pair1}
-kb1x5_14  lb1_14  lb5_14  {0.5704*k_pair1}
-ka1x7_14  la1_14  la7_14  {0.5196*k_pair5}
-kb1x7_14  lb1_14  lb7_14  {0.5196*k_pair5}
-ka1x9_14  la1_14  la9_14  {0.5196*k_pair2}
-kb1x9_14  lb1_14  lb9_14  {0.5196*k_pair2}
-ka1x11_14  la1_14  la11_14  {0.5196*k_pair4}
-kb1x11_14  lb1_14  lb11_14  {0.5196*k_pair4}
-ka1x13_14  la1_14  la13_14  {0.5196*k_pair3}
-kb1x13_14  lb1_14  lb13_14  {0.5196*k_pair3}
-ka3x5_14  la3_14  la5_14  {0.6942*k_pair5}
-kb3x5_14  lb3_14  lb5_14  {0.6942*k_pair5}
-ka3x7_14  la3_14  la7_14  {0.6325*k_pair1}
-kb3x7_14  lb3_14  lb7_14  {0.6325*k_pair1}
-ka3x9_14  la3_14  la9_14  {0.6325*k_pair4}
-kb3x9_14  lb3_14  lb9_14  {0.6325*k_pair4}
-ka3x11_14  la3_14  la11_14  {0.6325*k_pair2}
-kb3x11_14  lb3_14  lb11_14  {0.6325*k_pair2}
-ka3x13_14  la3_14  la13_14  {0.6325*k_pair3}
-kb3x13_14  lb3_14  lb13_14  {0.6325*k_pair3}
-ka5x7_14  la5_14  la7_14  {0.9110*k_pair4}
-kb5x7_14  lb5_14  lb7_14  {0.9110*k_pair4}
-ka5x9_14  la5_14  la9_14  {0.9110*k_pair1}
-kb5x9_14  lb5_14  lb9_14  {0.9110*k_pair1}
-ka5x11_14  la5_14  la11_14  {0.9110*k_pair3}
-kb5x11_14  lb5_14  lb11_14  {0.9110*k_pair3}
-ka5x13_14  la5_14  la13_14  {0.9110*k_pair2}
-kb5x13_14  lb5_14  lb13_14  {0.9110*k_pair2}
-ka7x9_14  la7_14  la9_14  {k_pair3}
-kb7x9_14  lb7_14  lb9_14  {k_pair3}
-ka7x11_14  la7_14  la11_14  {k_pair1}
-kb7x11_14  lb7_14  lb11_14  {k_pair1}
-ka7x13_14  la7_14  la13_14  {k_pair2}
-kb7x13_14  lb7_14  lb13_14  {k_pair2}
+ka1x3_14  la1_14  la3_14  {0.4082*k_pair6}
+kb1x3_14  lb1_14  lb3_14  {0.4082*k_pair6}
+ka1x5_14  la1_14  la5_14  {0.2085*k_pair1}
+kb1x5_14  lb1_14  lb5_14  {0.2085*k_pair1}
+ka1x7_14  la1_14  la7_14  {0.1644*k_pair5}
+kb1x7_14  lb1_14  lb7_14  {0.1644*k_pair5}
+ka1x9_14  la1_14  la9_14  {0.1414*k_pair2}
+kb1x9_14  lb1_14  lb9_14  {0.1414*k_pair2}
+ka1x11_14  la1_14  la11_14  {0.1414*k_pair4}
+kb1x11_14  lb1_14  lb11_14  {0.1414*k_pair4}
+ka1x13_14  la1_14  la13_14  {0.1414*k_pair3}
+kb1x13_14  lb1_14  lb13_14  {0.1414*k_pair3}
+ka3x5_14  la3_14  la5_14  {0.5108*k_pair5}
+kb3x5_14  lb3_14  lb5_14  {0.5108*k_pair5}
+ka3x7_14  la3_14  la7_14  {0.4027*k_pair1}
+kb3x7_14  lb3_14  lb7_14  {0.4027*k_pair1}
+ka3x9_14  la3_14  la9_14  {0.3464*k_pair4}
+kb3x9_14  lb3_14  lb9_14  {0.3464*k_pair4}
+ka3x11_14  la3_14  la11_14  {0.3464*k_pair2}
+kb3x11_14  lb3_14  lb11_14  {0.3464*k_pair2}
+ka3x13_14  la3_14  la13_14  {0.3464*k_pair3}
+kb3x13_14  lb3_14  lb13_14  {0.3464*k_pair3}
+ka5x7_14  la5_14  la7_14  {0.7884*k_pair4}
+kb5x7_14  lb5_14  lb7_14  {0.7884*k_pair4}
+ka5x9_14  la5_14  la9_14  {0.6782*k_pair1}
+kb5x9_14  lb5_14  lb9_14  {0.6782*k_pair1}
+ka5x11_14  la5_14  la11_14  {0.6782*k_pair3}
+kb5x11_14  lb5_14  lb11_14  {0.6782*k_pair3}
+ka5x13_14  la5_14  la13_14  {0.6782*k_pair2}
+kb5x13_14  lb5_14  lb13_14  {0.6782*k_pair2}
+ka7x9_14  la7_14  la9_14  {0.8602*k_pair3}
+kb7x9_14  lb7_14  lb9_14  {0.8602*k_pair3}
+ka7x11_14  la7_14  la11_14  {0.8602*k_pair1}
+kb7x11_14  lb7_14  lb11_14  {0.8602*k_pair1}
+ka7x13_14  la7_14  la13_14  {0.8602*k_pair2}
+kb7x13_14  lb7_14  lb13_14  {0.8602*k_pair2}
 ka9x11_14  la9_14  la11_14  {k_pair2}
 kb9x11_14  lb9_14  lb11_14  {k_pair2}
 ka9x13_14  la9_14  la13_14  {k_pair1}
@@ -755,24 +715,24 @@ ca13_0   n     vss      {0.500*c_lane_seg}
 cb13_0   p     bw13     {0.500*c_lane_seg}
 cb13g0   bw13     vss   {0.500*c_lane_shield_seg}
 cab1   a1    b1    {2*0.5*c_pair_seg}
-cag1   a1    vss   {0.750*c_shield_seg}
-cbg1   b1    vss   {0.750*c_shield_seg}
-ca0_1   a1    sa0_1    {0.635*c_lane_seg}
-ca0g1   sa0_1    vss   {0.635*c_lane_shield_seg}
-cb0_1   b1    sb0_1    {0.635*c_lane_seg}
-cb0g1   sb0_1    vss   {0.635*c_lane_shield_seg}
-ca2_1   a1    sa2_1    {0.700*c_lane_seg}
-ca2g1   sa2_1    vss   {0.700*c_lane_shield_seg}
-cb2_1   b1    sb2_1    {0.700*c_lane_seg}
-cb2g1   sb2_1    vss   {0.700*c_lane_shield_seg}
-ca4_1   a1    sa4_1    {0.915*c_lane_seg}
-ca4g1   sa4_1    vss   {0.915*c_lane_shield_seg}
-cb4_1   b1    sb4_1    {0.915*c_lane_seg}
-cb4g1   sb4_1    vss   {0.915*c_lane_shield_seg}
-ca6_1   a1    sa6_1    {1.000*c_lane_seg}
-ca6g1   sa6_1    vss   {1.000*c_lane_shield_seg}
-cb6_1   b1    sb6_1    {1.000*c_lane_seg}
-cb6g1   sb6_1    vss   {1.000*c_lane_shield_seg}
+cag1   a1    vss   {1.330*c_shield_seg}
+cbg1   b1    vss   {1.330*c_shield_seg}
+ca0_1   a1    sa0_1    {0.510*c_lane_seg}
+ca0g1   sa0_1    vss   {0.510*c_lane_shield_seg}
+cb0_1   b1    sb0_1    {0.510*c_lane_seg}
+cb0g1   sb0_1    vss   {0.510*c_lane_shield_seg}
+ca2_1   a1    sa2_1    {0.560*c_lane_seg}
+ca2g1   sa2_1    vss   {0.560*c_lane_shield_seg}
+cb2_1   b1    sb2_1    {0.560*c_lane_seg}
+cb2g1   sb2_1    vss   {0.560*c_lane_shield_seg}
+ca4_1   a1    sa4_1    {0.730*c_lane_seg}
+ca4g1   sa4_1    vss   {0.730*c_lane_shield_seg}
+cb4_1   b1    sb4_1    {0.730*c_lane_seg}
+cb4g1   sb4_1    vss   {0.730*c_lane_shield_seg}
+ca6_1   a1    sa6_1    {0.870*c_lane_seg}
+ca6g1   sa6_1    vss   {0.870*c_lane_shield_seg}
+cb6_1   b1    sb6_1    {0.870*c_lane_seg}
+cb6g1   sb6_1    vss   {0.870*c_lane_shield_seg}
 ca8_1   a1    sa8_1    {1.000*c_lane_seg}
 ca8g1   sa8_1    vss   {1.000*c_lane_shield_seg}
 cb8_1   b1    sb8_1    {1.000*c_lane_seg}
@@ -786,66 +746,58 @@ ca12g1   sa12_1   vss   {1.000*c_lane_shield_seg}
 cb12_1   b1    sb12_1   {1.000*c_lane_seg}
 cb12g1   sb12_1   vss   {1.000*c_lane_shield_seg}
 cab2   a2    b2    {2*0.5*c_pair_seg}
-cag2   a2    vss   {2.910*c_shield_seg}
-cbg2   b2    vss   {2.910*c_shield_seg}
-ca0_2   a2    f0       {0.135*c_lane_seg}
-ca0g2   f0       vss   {0.135*c_lane_shield_seg}
-cb0_2   b2    f0       {0.135*c_lane_seg}
-cb0g2   f0       vss   {0.135*c_lane_shield_seg}
-ca2_2   a2    f2       {0.200*c_lane_seg}
-ca2g2   f2       vss   {0.200*c_lane_shield_seg}
-cb2_2   b2    f2       {0.200*c_lane_seg}
-cb2g2   f2       vss   {0.200*c_lane_shield_seg}
-ca4_2   a2    f4       {0.415*c_lane_seg}
-ca4g2   f4       vss   {0.415*c_lane_shield_seg}
-cb4_2   b2    f4       {0.415*c_lane_seg}
-cb4g2   f4       vss   {0.415*c_lane_shield_seg}
-ca6_2   a2    sa6_2    {0.585*c_lane_seg}
-ca6g2   sa6_2    vss   {0.585*c_lane_shield_seg}
-cb6_2   b2    sb6_2    {0.585*c_lane_seg}
-cb6g2   sb6_2    vss   {0.585*c_lane_shield_seg}
-ca8_2   a2    sa8_2    {0.755*c_lane_seg}
-ca8g2   sa8_2    vss   {0.755*c_lane_shield_seg}
-cb8_2   b2    sb8_2    {0.755*c_lane_seg}
-cb8g2   sb8_2    vss   {0.755*c_lane_shield_seg}
-ca10_2   a2    sa10_2   {1.000*c_lane_seg}
-ca10g2   sa10_2   vss   {1.000*c_lane_shield_seg}
-cb10_2   b2    sb10_2   {1.000*c_lane_seg}
-cb10g2   sb10_2   vss   {1.000*c_lane_shield_seg}
+cag2   a2    vss   {4.065*c_shield_seg}
+cbg2   b2    vss   {4.065*c_shield_seg}
+ca0_2   a2    f0       {0.010*c_lane_seg}
+ca0g2   f0       vss   {0.010*c_lane_shield_seg}
+cb0_2   b2    f0       {0.010*c_lane_seg}
+cb0g2   f0       vss   {0.010*c_lane_shield_seg}
+ca2_2   a2    f2       {0.060*c_lane_seg}
+ca2g2   f2       vss   {0.060*c_lane_shield_seg}
+cb2_2   b2    f2       {0.060*c_lane_seg}
+cb2g2   f2       vss   {0.060*c_lane_shield_seg}
+ca4_2   a2    f4       {0.230*c_lane_seg}
+ca4g2   f4       vss   {0.230*c_lane_shield_seg}
+cb4_2   b2    f4       {0.230*c_lane_seg}
+cb4g2   f4       vss   {0.230*c_lane_shield_seg}
+ca6_2   a2    f6       {0.370*c_lane_seg}
+ca6g2   f6       vss   {0.370*c_lane_shield_seg}
+cb6_2   b2    f6       {0.370*c_lane_seg}
+cb6g2   f6       vss   {0.370*c_lane_shield_seg}
+ca8_2   a2    sa8_2    {0.505*c_lane_seg}
+ca8g2   sa8_2    vss   {0.505*c_lane_shield_seg}
+cb8_2   b2    sb8_2    {0.505*c_lane_seg}
+cb8g2   sb8_2    vss   {0.505*c_lane_shield_seg}
+ca10_2   a2    sa10_2   {0.760*c_lane_seg}
+ca10g2   sa10_2   vss   {0.760*c_lane_shield_seg}
+cb10_2   b2    sb10_2   {0.760*c_lane_seg}
+cb10g2   sb10_2   vss   {0.760*c_lane_shield_seg}
 ca12_2   a2    sa12_2   {1.000*c_lane_seg}
 ca12g2   sa12_2   vss   {1.000*c_lane_shield_seg}
 cb12_2   b2    sb12_2   {1.000*c_lane_seg}
 cb12g2   sb12_2   vss   {1.000*c_lane_shield_seg}
 cab3   a3    b3    {2*0.5*c_pair_seg}
-cag3   a3    vss   {5.130*c_shield_seg}
-cbg3   b3    vss   {5.130*c_shield_seg}
-ca6_3   a3    f6       {0.085*c_lane_seg}
-ca6g3   f6       vss   {0.085*c_lane_shield_seg}
-cb6_3   b3    f6       {0.085*c_lane_seg}
-cb6g3   f6       vss   {0.085*c_lane_shield_seg}
-ca8_3   a3    f8       {0.255*c_lane_seg}
-ca8g3   f8       vss   {0.255*c_lane_shield_seg}
-cb8_3   b3    f8       {0.255*c_lane_seg}
-cb8g3   f8       vss   {0.255*c_lane_shield_seg}
-ca10_3   a3    sa10_3   {0.575*c_lane_seg}
-ca10g3   sa10_3   vss   {0.575*c_lane_shield_seg}
-cb10_3   b3    sb10_3   {0.575*c_lane_seg}
-cb10g3   sb10_3   vss   {0.575*c_lane_shield_seg}
-ca12_3   a3    sa12_3   {0.955*c_lane_seg}
-ca12g3   sa12_3   vss   {0.955*c_lane_shield_seg}
-cb12_3   b3    sb12_3   {0.955*c_lane_seg}
-cb12g3   sb12_3   vss   {0.955*c_lane_shield_seg}
+cag3   a3    vss   {6.170*c_shield_seg}
+cbg3   b3    vss   {6.170*c_shield_seg}
+ca8_3   a3    f8       {0.005*c_lane_seg}
+ca8g3   f8       vss   {0.005*c_lane_shield_seg}
+cb8_3   b3    f8       {0.005*c_lane_seg}
+cb8g3   f8       vss   {0.005*c_lane_shield_seg}
+ca10_3   a3    f10      {0.260*c_lane_seg}
+ca10g3   f10      vss   {0.260*c_lane_shield_seg}
+cb10_3   b3    f10      {0.260*c_lane_seg}
+cb10g3   f10      vss   {0.260*c_lane_shield_seg}
+ca12_3   a3    sa12_3   {0.565*c_lane_seg}
+ca12g3   sa12_3   vss   {0.565*c_lane_shield_seg}
+cb12_3   b3    sb12_3   {0.565*c_lane_seg}
+cb12g3   sb12_3   vss   {0.565*c_lane_shield_seg}
 cab4   a4    b4    {2*0.5*c_pair_seg}
-cag4   a4    vss   {6.470*c_shield_seg}
-cbg4   b4    vss   {6.470*c_shield_seg}
-ca10_4   a4    f10      {0.075*c_lane_seg}
-ca10g4   f10      vss   {0.075*c_lane_shield_seg}
-cb10_4   b4    f10      {0.075*c_lane_seg}
-cb10g4   f10      vss   {0.075*c_lane_shield_seg}
-ca12_4   a4    f12      {0.455*c_lane_seg}
-ca12g4   f12      vss   {0.455*c_lane_shield_seg}
-cb12_4   b4    f12      {0.455*c_lane_seg}
-cb12g4   f12      vss   {0.455*c_lane_shield_seg}
+cag4   a4    vss   {6.935*c_shield_seg}
+cbg4   b4    vss   {6.935*c_shield_seg}
+ca12_4   a4    f12      {0.065*c_lane_seg}
+ca12g4   f12      vss   {0.065*c_lane_shield_seg}
+cb12_4   b4    f12      {0.065*c_lane_seg}
+cb12g4   f12      vss   {0.065*c_lane_shield_seg}
 cab5   a5    b5    {2*0.5*c_pair_seg}
 cag5   a5    vss   {7.000*c_shield_seg}
 cbg5   b5    vss   {7.000*c_shield_seg}
@@ -868,85 +820,77 @@ cab11  a11   b11   {2*0.5*c_pair_seg}
 cag11  a11   vss   {7.000*c_shield_seg}
 cbg11  b11   vss   {7.000*c_shield_seg}
 cab12  a12   b12   {2*0.5*c_pair_seg}
-cag12  a12   vss   {6.470*c_shield_seg}
-cbg12  b12   vss   {6.470*c_shield_seg}
-ca11_12  a12   f11      {0.075*c_lane_seg}
-ca11g12  f11      vss   {0.075*c_lane_shield_seg}
-cb11_12  b12   f11      {0.075*c_lane_seg}
-cb11g12  f11      vss   {0.075*c_lane_shield_seg}
-ca13_12  a12   f13      {0.455*c_lane_seg}
-ca13g12  f13      vss   {0.455*c_lane_shield_seg}
-cb13_12  b12   f13      {0.455*c_lane_seg}
-cb13g12  f13      vss   {0.455*c_lane_shield_seg}
+cag12  a12   vss   {6.935*c_shield_seg}
+cbg12  b12   vss   {6.935*c_shield_seg}
+ca13_12  a12   f13      {0.065*c_lane_seg}
+ca13g12  f13      vss   {0.065*c_lane_shield_seg}
+cb13_12  b12   f13      {0.065*c_lane_seg}
+cb13g12  f13      vss   {0.065*c_lane_shield_seg}
 cab13  a13   b13   {2*0.5*c_pair_seg}
-cag13  a13   vss   {5.130*c_shield_seg}
-cbg13  b13   vss   {5.130*c_shield_seg}
-ca11_13  a13   sa11_13  {0.575*c_lane_seg}
-ca11g13  sa11_13  vss   {0.575*c_lane_shield_seg}
-cb11_13  b13   sb11_13  {0.575*c_lane_seg}
-cb11g13  sb11_13  vss   {0.575*c_lane_shield_seg}
-ca13_13  a13   sa13_13  {0.955*c_lane_seg}
-ca13g13  sa13_13  vss   {0.955*c_lane_shield_seg}
-cb13_13  b13   sb13_13  {0.955*c_lane_seg}
-cb13g13  sb13_13  vss   {0.955*c_lane_shield_seg}
-ca7_13  a13   f7       {0.085*c_lane_seg}
-ca7g13  f7       vss   {0.085*c_lane_shield_seg}
-cb7_13  b13   f7       {0.085*c_lane_seg}
-cb7g13  f7       vss   {0.085*c_lane_shield_seg}
-ca9_13  a13   f9       {0.255*c_lane_seg}
-ca9g13  f9       vss   {0.255*c_lane_shield_seg}
-cb9_13  b13   f9       {0.255*c_lane_seg}
-cb9g13  f9       vss   {0.255*c_lane_shield_seg}
+cag13  a13   vss   {6.170*c_shield_seg}
+cbg13  b13   vss   {6.170*c_shield_seg}
+ca13_13  a13   sa13_13  {0.565*c_lane_seg}
+ca13g13  sa13_13  vss   {0.565*c_lane_shield_seg}
+cb13_13  b13   sb13_13  {0.565*c_lane_seg}
+cb13g13  sb13_13  vss   {0.565*c_lane_shield_seg}
+ca9_13  a13   f9       {0.005*c_lane_seg}
+ca9g13  f9       vss   {0.005*c_lane_shield_seg}
+cb9_13  b13   f9       {0.005*c_lane_seg}
+cb9g13  f9       vss   {0.005*c_lane_shield_seg}
+ca11_13  a13   f11      {0.260*c_lane_seg}
+ca11g13  f11      vss   {0.260*c_lane_shield_seg}
+cb11_13  b13   f11      {0.260*c_lane_seg}
+cb11g13  f11      vss   {0.260*c_lane_shield_seg}
 cab14  a14   b14   {2*0.5*c_pair_seg}
-cag14  a14   vss   {2.910*c_shield_seg}
-cbg14  b14   vss   {2.910*c_shield_seg}
-ca7_14  a14   sa7_14   {0.585*c_lane_seg}
-ca7g14  sa7_14   vss   {0.585*c_lane_shield_seg}
-cb7_14  b14   sb7_14   {0.585*c_lane_seg}
-cb7g14  sb7_14   vss   {0.585*c_lane_shield_seg}
-ca9_14  a14   sa9_14   {0.755*c_lane_seg}
-ca9g14  sa9_14   vss   {0.755*c_lane_shield_seg}
-cb9_14  b14   sb9_14   {0.755*c_lane_seg}
-cb9g14  sb9_14   vss   {0.755*c_lane_shield_seg}
-ca11_14  a14   sa11_14  {1.000*c_lane_seg}
-ca11g14  sa11_14  vss   {1.000*c_lane_shield_seg}
-cb11_14  b14   sb11_14  {1.000*c_lane_seg}
-cb11g14  sb11_14  vss   {1.000*c_lane_shield_seg}
+cag14  a14   vss   {4.065*c_shield_seg}
+cbg14  b14   vss   {4.065*c_shield_seg}
+ca9_14  a14   sa9_14   {0.505*c_lane_seg}
+ca9g14  sa9_14   vss   {0.505*c_lane_shield_seg}
+cb9_14  b14   sb9_14   {0.505*c_lane_seg}
+cb9g14  sb9_14   vss   {0.505*c_lane_shield_seg}
+ca11_14  a14   sa11_14  {0.760*c_lane_seg}
+ca11g14  sa11_14  vss   {0.760*c_lane_shield_seg}
+cb11_14  b14   sb11_14  {0.760*c_lane_seg}
+cb11g14  sb11_14  vss   {0.760*c_lane_shield_seg}
 ca13_14  a14   sa13_14  {1.000*c_lane_seg}
 ca13g14  sa13_14  vss   {1.000*c_lane_shield_seg}
 cb13_14  b14   sb13_14  {1.000*c_lane_seg}
 cb13g14  sb13_14  vss   {1.000*c_lane_shield_seg}
-ca1_14  a14   f1       {0.135*c_lane_seg}
-ca1g14  f1       vss   {0.135*c_lane_shield_seg}
-cb1_14  b14   f1       {0.135*c_lane_seg}
-cb1g14  f1       vss   {0.135*c_lane_shield_seg}
-ca3_14  a14   f3       {0.200*c_lane_seg}
-ca3g14  f3       vss   {0.200*c_lane_shield_seg}
-cb3_14  b14   f3       {0.200*c_lane_seg}
-cb3g14  f3       vss   {0.200*c_lane_shield_seg}
-ca5_14  a14   f5       {0.415*c_lane_seg}
-ca5g14  f5       vss   {0.415*c_lane_shield_seg}
-cb5_14  b14   f5       {0.415*c_lane_seg}
-cb5g14  f5       vss   {0.415*c_lane_shield_seg}
+ca1_14  a14   f1       {0.010*c_lane_seg}
+ca1g14  f1       vss   {0.010*c_lane_shield_seg}
+cb1_14  b14   f1       {0.010*c_lane_seg}
+cb1g14  f1       vss   {0.010*c_lane_shield_seg}
+ca3_14  a14   f3       {0.060*c_lane_seg}
+ca3g14  f3       vss   {0.060*c_lane_shield_seg}
+cb3_14  b14   f3       {0.060*c_lane_seg}
+cb3g14  f3       vss   {0.060*c_lane_shield_seg}
+ca5_14  a14   f5       {0.230*c_lane_seg}
+ca5g14  f5       vss   {0.230*c_lane_shield_seg}
+cb5_14  b14   f5       {0.230*c_lane_seg}
+cb5g14  f5       vss   {0.230*c_lane_shield_seg}
+ca7_14  a14   f7       {0.370*c_lane_seg}
+ca7g14  f7       vss   {0.370*c_lane_shield_seg}
+cb7_14  b14   f7       {0.370*c_lane_seg}
+cb7g14  f7       vss   {0.370*c_lane_shield_seg}
 cab15  a15   b15   {2*0.5*c_pair_seg}
-cag15  a15   vss   {0.750*c_shield_seg}
-cbg15  b15   vss   {0.750*c_shield_seg}
-ca1_15  a15   sa1_15   {0.635*c_lane_seg}
-ca1g15  sa1_15   vss   {0.635*c_lane_shield_seg}
-cb1_15  b15   sb1_15   {0.635*c_lane_seg}
-cb1g15  sb1_15   vss   {0.635*c_lane_shield_seg}
-ca3_15  a15   sa3_15   {0.700*c_lane_seg}
-ca3g15  sa3_15   vss   {0.700*c_lane_shield_seg}
-cb3_15  b15   sb3_15   {0.700*c_lane_seg}
-cb3g15  sb3_15   vss   {0.700*c_lane_shield_seg}
-ca5_15  a15   sa5_15   {0.915*c_lane_seg}
-ca5g15  sa5_15   vss   {0.915*c_lane_shield_seg}
-cb5_15  b15   sb5_15   {0.915*c_lane_seg}
-cb5g15  sb5_15   vss   {0.915*c_lane_shield_seg}
-ca7_15  a15   sa7_15   {1.000*c_lane_seg}
-ca7g15  sa7_15   vss   {1.000*c_lane_shield_seg}
-cb7_15  b15   sb7_15   {1.000*c_lane_seg}
-cb7g15  sb7_15   vss   {1.000*c_lane_shield_seg}
+cag15  a15   vss   {1.330*c_shield_seg}
+cbg15  b15   vss   {1.330*c_shield_seg}
+ca1_15  a15   sa1_15   {0.510*c_lane_seg}
+ca1g15  sa1_15   vss   {0.510*c_lane_shield_seg}
+cb1_15  b15   sb1_15   {0.510*c_lane_seg}
+cb1g15  sb1_15   vss   {0.510*c_lane_shield_seg}
+ca3_15  a15   sa3_15   {0.560*c_lane_seg}
+ca3g15  sa3_15   vss   {0.560*c_lane_shield_seg}
+cb3_15  b15   sb3_15   {0.560*c_lane_seg}
+cb3g15  sb3_15   vss   {0.560*c_lane_shield_seg}
+ca5_15  a15   sa5_15   {0.730*c_lane_seg}
+ca5g15  sa5_15   vss   {0.730*c_lane_shield_seg}
+cb5_15  b15   sb5_15   {0.730*c_lane_seg}
+cb5g15  sb5_15   vss   {0.730*c_lane_shield_seg}
+ca7_15  a15   sa7_15   {0.870*c_lane_seg}
+ca7g15  sa7_15   vss   {0.870*c_lane_shield_seg}
+cb7_15  b15   sb7_15   {0.870*c_lane_seg}
+cb7g15  sb7_15   vss   {0.870*c_lane_shield_seg}
 ca9_15  a15   sa9_15   {1.000*c_lane_seg}
 ca9g15  sa9_15   vss   {1.000*c_lane_shield_seg}
 cb9_15  b15   sb9_15   {1.000*c_lane_seg}

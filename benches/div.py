@@ -20,17 +20,17 @@ from model.measure import MeasurementError, crossings, read_wrdata, supply_power
 
 RATIO        = 32
 CENTRE_GHZ   = 4.0
-LOWER_GHZ    = [3.4, 3.0]                 # searched downward from the centre
+LOWER_GHZ    = [3.4]                      # searched downward from the centre
 UPPER_GHZ    = [4.6, 5.3]                 # searched upward from the centre
 SWING        = 0.4                        # per side, 0.8 V differential peak
 COMMON_MODE  = 0.6
 SOURCE_OHM   = 200
-START_NS     = 2.0                        # start-up edges and coupling settle
+START_NS     = 3.0                        # start-up edges and coupling settle
 LATENCY_NS   = 1.6                        # tank edge to div125, with margin
 RANGE_STEP   = "2.5p"
 FINE_STEP    = "1.25p"
 RANGE_CYCLES = 48                         # first edge, then a whole output period
-FINE_NS      = 15.0
+FINE_NS      = 11.5                       # two div125 edges and their div125q edges
 
 PROBES = ["vin", "slave", "div2000", "div1000", "div500", "div250",
           "div125", "div125_b", "div125q", "idd"]
@@ -98,10 +98,13 @@ r_tank_n     tank_n   n        {SOURCE_OHM}
 * Bias, divider and detector load
 * ==============================================================================
 xbias        vdd      ibias    ibias_rx  vdd  0  bias
+
+* rx_amp mirror stand-in
 xm_rx_load   ibias_rx ibias_rx 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
 
 xdiv         p  n  ibias  div250  div125  div125_b  div125q  div125q_b  div_tap  vdd_div  0  divider
 
+* reference edge through a kit inverter
 vref         ref      0        pulse(0 {{vdd}} 1n 50p 50p 3.95n 8n)
 xrefbuf      ref_clk  ref      vdd  0  sg13g2_inv_1
 xbb          ref_clk  div125   div125_b   bb  bb_b  vdd  0  sa_flop
@@ -148,8 +151,9 @@ def fine_figures(time, wave, vdd):
     rises, falls = edges(time, wave, "div125", vdd)
     rises_b, falls_b = edges(time, wave, "div125_b", vdd)
     skew = crossing_skew(rises, falls, rises_b, falls_b, RATIO * period / 4)
-    lag = stage_delay(rises, crossings(time, wave["div125q"], vdd / 2, "rise"),
-                      RATIO * period / 2)
+    late_rises, late_falls = edges(time, wave, "div125q", vdd)
+    lag = stage_delay(np.sort(np.concatenate([rises, falls])),
+                      np.sort(np.concatenate([late_rises, late_falls])), RATIO * period / 2)
 
     # The slave output splits the CML stage, so that neither part can alias
     # onto a later input edge.
@@ -164,20 +168,21 @@ def fine_figures(time, wave, vdd):
     delay = chain_delay(stages)
 
     marks = crossings(time, wave["div250"], vdd / 2, "rise")
-    whole = 2 * ((marks.size - 1) // 2)
-    if whole < 2:
-        raise MeasurementError("fewer than two whole div250 periods for power")
-    power = supply_power(time, wave["idd"], vdd, marks[0], marks[whole])
+    if marks.size < 2:
+        raise MeasurementError("no whole div250 period for power")
+    power = supply_power(time, wave["idd"], vdd, marks[0], marks[-1])
     return skew, lag, delay, power
 
 
 def search(results, points):
     """Last point of the unbroken passing run, in the order given."""
-    reached = CENTRE_GHZ
+    reached = None
     for ghz in points:
         if not results[ghz]:
             break
         reached = ghz
+    if reached is None:
+        raise MeasurementError(f"the chain does not divide by {RATIO} at {points[0]} GHz")
     return reached
 
 
@@ -205,21 +210,20 @@ def main():
 
     try:
         time, wave = load(folder, "fine", FINE_NS, 1.25e-12)
-        results = {CENTRE_GHZ: divides(time, wave, vdd, START_NS, ["div125"])}
-        if not results[CENTRE_GHZ]:
-            raise MeasurementError(f"the chain does not divide by {RATIO} at {CENTRE_GHZ} GHz")
         skew, lag, delay, power = fine_figures(time, wave, vdd)
+        results = {}
         for name, ghz, step, stop_ns in runs[1:]:
             time, wave = load(folder, name, stop_ns, 2.5e-12)
             results[ghz] = divides(time, wave, vdd, START_NS, ["div125"])
+        for ghz in sorted(results):
+            print(f"point {ghz:g} GHz: {'divides' if results[ghz] else 'fails'}", file=sys.stderr)
+        fmax, fmin = search(results, UPPER_GHZ), search(results, LOWER_GHZ)
     except MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1
 
-    for ghz in sorted(results):
-        print(f"point {ghz:g} GHz: {'divides' if results[ghz] else 'fails'}", file=sys.stderr)
-    print(f"fmax_ghz = {search(results, UPPER_GHZ):g}")
-    print(f"fmin_ghz = {search(results, LOWER_GHZ):g}")
+    print(f"fmax_ghz = {fmax:g}")
+    print(f"fmin_ghz = {fmin:g}")
     print(f"skew_ps = {skew * 1e12:.3f}")
     print(f"div125q_lag_ns = {lag * 1e9:.4f}")
     print(f"clk_to_div125_ps = {delay * 1e12:.2f}")

@@ -97,22 +97,57 @@ def settling_run(bench, oscillator, preset, refbuf_delay, rise, lag):
     return errors, codes
 
 
-def closed_run(bench, preset, div_edges, frequency):
+def closed_run(bench, preset, div_edges, frequency, name="closed", cycles=CLOSED_CYCLES,
+               step_cycle=STEP_CYCLE, start_error=0.0, hold_acquisition=True):
     edges = loopdeck.aligned_ref_edges(div_edges, frequency, F_TARGET, preset.shift_hz,
-                                       CLOSED_CYCLES, STEP_CYCLE, STEP_ERROR)
+                                       cycles, step_cycle, STEP_ERROR, start_error)
     release = edges[loopdeck.LEAD_EDGES - 1] + loopdeck.HOLD_RELEASE
     deck = loopdeck.transistor_deck(bench, preset=preset, hold_open=True,
-                                    ref_edges=edges, hold_acquisition=True,
+                                    ref_edges=edges, hold_acquisition=hold_acquisition,
                                     release_hold_at=release)
-    result = bench.run("closed", deck)
+    result = bench.run(name, deck)
     ref = result.edges("clk_at_flop", "rise")
-    ref = ref[ref >= edges[loopdeck.LEAD_EDGES] - REF_PERIOD / 4]
+    ref = ref[ref >= edges[loopdeck.LEAD_EDGES] - REF_PERIOD / 4][:cycles]
+    if ref.size < cycles:
+        fail(f"{name} run gave {ref.size} reference edges of {cycles}")
     div = result.edges("div125_at_flop", "rise")
-    errors = phase_errors(ref[:CLOSED_CYCLES], div, REF_PERIOD)
-    counts = result.tank_counts(div)
-    codes = result.codes_at(ref[:CLOSED_CYCLES] + REF_PERIOD / 2)
-    power = supply_power(result.time, result.vector("i_vdd"), bench.vdd, ref[0], ref[min(ref.size, CLOSED_CYCLES) - 1])
+    errors = phase_errors(ref, div, REF_PERIOD)
+    counts = result.tank_counts(div[(div > ref[0] - REF_PERIOD / 2) & (div < ref[-1] + REF_PERIOD / 2)])
+    codes = result.codes_at(ref + REF_PERIOD / 2)
+    window = ref[-min(cycles, SETTLE_HOLD)], ref[-1]
+    power = supply_power(result.time, result.vector("i_vdd"), bench.vdd, *window)
     return errors, counts, codes, power
+
+
+def full_loop(bench):
+    """Whole transistor loop, 64 cycles from preset codes in the acquisition gear."""
+    guess = loopdeck.Preset(PRESET_BAND, 128)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        fit_job = pool.submit(fit_preset_band, bench)
+        open_job = pool.submit(measure_open_loop, bench, guess)
+        _, _, fine_gain, _ = fit_job.result()
+        open_frequency, div_edges, _, _, _ = open_job.result()
+    preset_code = int(round(guess.fine + (F_TARGET - open_frequency) / fine_gain))
+    preset = loopdeck.Preset(PRESET_BAND, preset_code,
+                             shift_hz=(preset_code - guess.fine) * fine_gain)
+    errors, counts, codes, power = closed_run(bench, preset, div_edges, open_frequency, name="full",
+                                              cycles=SETTLE_CYCLES, step_cycle=None,
+                                              start_error=START_ERROR, hold_acquisition=False)
+    cycles = settle_cycles(errors, SETTLE_TOL, SETTLE_HOLD)
+    figures = {"open_f_ghz": open_frequency / 1e9, "preset_fine": preset_code,
+               "fine_gain_mhz": fine_gain / 1e6,
+               "start_error_units": (open_frequency + preset.shift_hz - F_TARGET) / fine_gain,
+               "settle_cycles": cycles, "settle_final_mean_ps": float(np.mean(errors[-SETTLE_HOLD:])) * 1e12,
+               "settle_first_error_ps": errors[0] * 1e12, "count_min": int(min(counts)),
+               "count_max": int(max(counts)), "power_mw": power * 1e3}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    record = {"corner": bench.corner, "run": "settling run, behavioural oscillator and dividers",
+              "settle_errors_ps": (errors * 1e12).tolist(), "settle_codes": codes,
+              "figures": figures, "corner": bench.corner, "run": "whole transistor loop"}
+    Path(bench.directory, "loop_result.json").write_text(json.dumps(record, indent=1))
+    if set(counts) != {DIVIDE}:
+        fail(f"divided period is not {DIVIDE} tank cycles: {counts}")
 
 
 # ==============================================================================
@@ -184,7 +219,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    record = {"settle_errors_ps": (settle_errors * 1e12).tolist(),
+    record = {"corner": bench.corner, "run": "settling run, behavioural oscillator and dividers",
+              "settle_errors_ps": (settle_errors * 1e12).tolist(),
               "settle_codes": settle_codes,
               "closed_errors_ps": (closed_errors * 1e12).tolist(),
               "closed_codes": closed_codes,
@@ -199,6 +235,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        full_loop(loopdeck.Bench.from_environment()) if "--full" in sys.argv else main()
     except (MeasurementError, loopdeck.RunError) as error:
         fail(str(error))

@@ -21,6 +21,13 @@ LEAD_START   = 0.5e-9
 LEAD_SPACING = 2e-9
 RESET_AT     = 1e-9
 
+# The TSPC stages leave nodes floating at DC, which stalls the operating point
+DC_SHUNT = ".options rshunt=1e10"
+
+# A noiseless run can hold the CML latches balanced, and .ic on them defeats the
+# operating point, so one master wire load is made 10 % heavier to seed the toggle
+SEED_TOGGLE = "alter @c.{path}.c_mq[capacitance] = 4.4e-15"
+
 # Open loop released this long after the last lead-in edge
 HOLD_RELEASE = 1.5e-9
 
@@ -169,15 +176,18 @@ def free_ref_edges(cycles):
     return np.concatenate([lead, lead[-1] + REF_PERIOD * np.arange(1, cycles + 1)])
 
 
-def aligned_ref_edges(div_edges, frequency, target, shift_hz, cycles, step_cycle, step):
-    """Lead-in edges as in the open run, then edges on the divided edges."""
+def aligned_ref_edges(div_edges, frequency, target, shift_hz, cycles, step_cycle, step,
+                      start_error=0.0):
+    """Lead-in edges as in the open run, then edges on the divided edges, earlier
+    by start_error, with a step of the reference phase at step_cycle."""
     lead = lead_edges()
     first = div_edges[div_edges > lead[-1] + HOLD_RELEASE + 0.5e-9]
     if first.size == 0:
         raise RunError("open run has no divided edge after its lead-in")
     start = first[0] - shift_hz / frequency * (first[0] - lead[-2])
-    active = start + REF_PERIOD * np.arange(cycles)
-    active[step_cycle:] += step
+    active = start - start_error + REF_PERIOD * np.arange(cycles)
+    if step_cycle is not None:
+        active[step_cycle:] += step
     return np.concatenate([lead, active])
 
 
@@ -315,9 +325,9 @@ class Bench:
         return [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
 
 
-def control_section(waves, stop, codes=None):
+def control_section(waves, stop, codes=None, before=()):
     """Transient at the loop's step; waves are (name, expression) pairs."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames",
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", *before,
              f"tran {REF_PERIOD / 32:.4e} {stop:.6e} 0 {MAX_STEP:.4e}"]
     lines += [f"let {name} = {expression}" for name, expression in waves]
     lines.append(f"wrdata waves.txt {' '.join(name for name, _ in waves)}")
@@ -384,8 +394,9 @@ def fit_deck(bench, codes):
     for name in CONTROL_LINES:
         deck.append(stepped_source(name, f"{name}_n", times, [s[name] for s in states]))
         deck.append(f"x_drv_{name} {name} {name}_n vdd 0 sg13g2_inv_1")
-    deck += ["", ".ic v(p)={vdd/2+0.05} v(n)={vdd/2-0.05}"]
-    deck += control_section([("tank", "v(p) - v(n)")], FIT_STOP)
+    deck += ["", ".ic v(p)={vdd/2+0.05} v(n)={vdd/2-0.05}", DC_SHUNT]
+    deck += control_section([("tank", "v(p) - v(n)")], FIT_STOP,
+                            before=[SEED_TOGGLE.format(path="xcml")])
     return deck
 
 
@@ -426,11 +437,12 @@ def transistor_deck(bench, preset, hold_open, ref_edges, hold_acquisition, band_
     deck += cosim_block(inputs, constants)
     deck += control_drivers(CONTROL_LINES)
     deck += status_probes()
-    deck += ["", ".ic v(xtop.p)={vdd/2+0.05} v(xtop.n)={vdd/2-0.05}"]
+    deck += ["", ".ic v(xtop.p)={vdd/2+0.05} v(xtop.n)={vdd/2-0.05}", DC_SHUNT]
     waves = [("tank", "v(xtop.p) - v(xtop.n)"), ("clk_at_flop", "v(clk_ref)"),
              ("div125_at_flop", "v(xtop.div125)"), ("div125q_at_flop", "v(xtop.div125q)"),
              ("i_vdd", "i(vdd)")]
-    deck += control_section(waves, stop, STATUS_LINES)
+    deck += control_section(waves, stop, STATUS_LINES,
+                            before=[SEED_TOGGLE.format(path="xtop.x_div.x_cml")])
     return deck
 
 

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from model.measure import (MeasurementError, band_coverage, band_overlap,
                            frequency, read_wrdata, supply_power)
-from model.osc_measure import loop_gain, read_ac, resonance_q, startup
+from model.osc_measure import (loop_gain, read_ac, resonance_q, startup,
+                               startup_time)
 
 NS = 1e-9
 BANDS = 15
@@ -23,20 +24,21 @@ TARGET = 4.0e9
 PROP_MID = 16
 
 # band table runs: code 0, then code 255 from the switch onward
-BAND_STOP = 3.5 * NS
-BAND_SWITCH = 2.2 * NS
-BAND_LOW = (1.2 * NS, 2.2 * NS)
-BAND_HIGH = (2.5 * NS, 3.5 * NS)
+BAND_STOP   = 2.7 * NS
+BAND_SWITCH = 1.6 * NS
+BAND_LOW    = (0.8 * NS, 1.6 * NS)
+BAND_HIGH   = (1.9 * NS, 2.7 * NS)
 
 # gain runs in band 7: code 128, then 144, then proportional 32 ones
-GAIN_STOP = 4.8 * NS
-GAIN_SWITCH = (2.2 * NS, 3.5 * NS)
-GAIN_PRESET = (1.2 * NS, 2.2 * NS)
-GAIN_FINE = (2.5 * NS, 3.5 * NS)
-GAIN_PROP = (3.8 * NS, 4.8 * NS)
+GAIN_STOP   = 3.8 * NS
+GAIN_SWITCH = (1.6 * NS, 2.7 * NS)
+GAIN_PRESET = (0.8 * NS, 1.6 * NS)
+GAIN_FINE   = (1.9 * NS, 2.7 * NS)
+GAIN_PROP   = (3.0 * NS, 3.8 * NS)
 PRESET_BAND = 7
 
 EDGE = 20e-12
+OFFSET = 0.1
 AC_SWEEP = "ac lin 501 2g 7g"
 
 
@@ -77,14 +79,14 @@ def simulate(run, name, text):
 # Deck text
 # ==============================================================================
 
-STRIP_PORTS = " ".join(f"bw{k}" for k in range(STRIPS))
 CORE_INPUTS = (" ".join(f"band{k}" for k in range(STRIPS)) + " "
                + " ".join(f"fseg{k}" for k in range(15)) + " "
                + " ".join(f"funit{k}" for k in range(16)) + " "
                + " ".join(f"prop{k}" for k in range(32)) + " osc_en")
 
-# Each kit inverter drives one group of control lines. The groups give fine
-# codes 0, 128, 144 and 255 and proportional codes 16 and 32.
+# One kit inverter drives each group of control lines, standing in for the
+# logic's output cells. The groups give fine codes 0, 128, 144 and 255 and
+# proportional codes 16 and 32.
 GROUPS = {
     "fine_low":  [f"fseg{k}" for k in range(8)],
     "fine_step": ["fseg8"],
@@ -109,9 +111,11 @@ vlogic  vlogic  0  {{vdd}}
 """
 
 
-def oscillator(group_sources):
+def oscillator(group_sources, vdd):
     """Oscillator, its drivers and its loads; group_sources maps group to a source line."""
-    lines = ["xosc p n " + " ".join(f"c_{net}" for net in CORE_INPUTS.split()) + " vcore 0 swo"]
+    driver = {net: group for group, nets in GROUPS.items() for net in nets}
+    pins = [f"c_{driver.get(net, net)}" for net in CORE_INPUTS.split()]
+    lines = ["xosc p n " + " ".join(pins) + " vcore 0 swo"]
 
     # band lines, one kit inverter each
     for k in range(STRIPS):
@@ -121,8 +125,7 @@ def oscillator(group_sources):
     # grouped fine, proportional and enable lines
     for group, nets in GROUPS.items():
         lines.append(group_sources[group])
-        for net in nets:
-            lines.append(f"xi{net:<8s} c_{net:<8s} s_{group:<10s} vlogic 0 sg13g2_inv_1")
+        lines.append(f"xi{group:<10s} c_{group:<10s} s_{group:<10s} vlogic 0 sg13g2_inv_1")
 
     lines += [
         "",
@@ -134,11 +137,13 @@ def oscillator(group_sources):
         "",
         "* small-signal probe, zero in transient",
         "iprobe  n p dc 0 ac 1",
-        ".ic v(p)=0.65 v(n)=0.55",
         "",
-        "* Newton tolerances are loosened to hold ten minutes of CPU a corner. The",
-        "* fixed maximum step still sets the trapezoidal error on frequency.",
-        ".option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10",
+        "* The operating point is solved with p and n held apart, so the bias cell",
+        "* and the loads' coupling networks start settled. Their time constants",
+        "* reach 3 ns, and a start from zero moved the frequency by 1.5 %.",
+        f".ic v(p)={vdd / 2 + OFFSET / 2:.4g} v(n)={vdd / 2 - OFFSET / 2:.4g}",
+        "",
+        ".option method=trap",
     ]
     return "\n".join(lines) + "\n"
 
@@ -151,17 +156,17 @@ def level(logic_one):
 def step_source(group, start_one, switch):
     """Source that holds a group at one level and flips it at switch."""
     first, last = (0.0, "{vdd}") if start_one else ("{vdd}", 0.0)
-    a, b = (first, last)
-    return (f"v_{group:<10s} s_{group:<10s} 0 pwl(0 {a} {switch:.4g} {a} "
-            f"{switch + EDGE:.4g} {b})")
+    return (f"v_{group:<10s} s_{group:<10s} 0 pwl(0 {first} {switch:.4g} {first} "
+            f"{switch + EDGE:.4g} {last})")
 
 
 def static_source(group, one):
     return f"v_{group:<10s} s_{group:<10s} 0 dc {level(one)}"
 
 
-def band_alters(count):
-    return "\n".join(f"alter vband{k} dc = {0 if k < count else '$&vdd_value'}" for k in range(STRIPS))
+def band_alters(count, vdd):
+    """Thermometer band code at the inverter inputs, count strips closed."""
+    return "\n".join(f"alter vband{k} dc = {0 if k < count else vdd}" for k in range(STRIPS))
 
 
 # ==============================================================================
@@ -180,14 +185,13 @@ def band_deck(header, netlist, vdd, lossiest):
     }
     control = [".control"]
     for count in range(BANDS):
-        control.append(band_alters(count))
+        control.append(band_alters(count, vdd))
         if count == lossiest:
             control += [AC_SWEEP, "let z = v(p) - v(n)", "wrdata ac_total.dat real(z) imag(z)"]
-        control += [f"tran 2.5p {BAND_STOP:.4g} 0 2.5p uic",
+        control += [f"tran 2.5p {BAND_STOP:.4g} 0 2.5p",
                     f"wrdata tran_b{count:02d}.dat v(p)-v(n) i(vcore)"]
     control += [".endc", ".end"]
-    text = head("oscillator band table", header, netlist) + oscillator(sources) + "\n".join(control) + "\n"
-    return text.replace("$&vdd_value", str(vdd))
+    return head("oscillator band table", header, netlist) + oscillator(sources, vdd) + "\n".join(control) + "\n"
 
 
 def gain_deck(header, netlist, vdd):
@@ -200,13 +204,13 @@ def gain_deck(header, netlist, vdd):
         "prop_high": step_source("prop_high", False, GAIN_SWITCH[1]),
         "enable": static_source("enable", True),
     }
-    control = [".control", band_alters(PRESET_BAND).replace("$&vdd_value", str(vdd))]
+    control = [".control", band_alters(PRESET_BAND, vdd)]
     # the 2.5 ps run needs only the preset window
     for step, tag, stop in (("2.5p", "2500fs", GAIN_PRESET[1]), ("1.25p", "1250fs", GAIN_STOP)):
-        control += [f"tran {step} {stop:.4g} 0 {step} uic",
+        control += [f"tran {step} {stop:.4g} 0 {step}",
                     f"wrdata gain_{tag}.dat v(p)-v(n) i(vcore)"]
     control += [".endc", ".end"]
-    return head("oscillator gains", header, netlist) + oscillator(sources) + "\n".join(control) + "\n"
+    return head("oscillator gains", header, netlist) + oscillator(sources, vdd) + "\n".join(control) + "\n"
 
 
 def ring_deck(header, netlist):
@@ -264,13 +268,16 @@ def main():
         time, wave = read_wrdata(run / f"tran_b{count:02d}.dat", ["v", "i"])
         f_low = frequency(*window(time, wave["v"], BAND_LOW), 0.0, skip=0)
         f_high = frequency(*window(time, wave["v"], BAND_HIGH), 0.0, skip=0)
-        growth, swing = startup(*window(time, wave["v"], (0, BAND_LOW[1])), settle=BAND_LOW[0])
+        before = time <= BAND_SWITCH
+        growth, swing = startup(time[before], wave["v"][before], settle=BAND_LOW[0])
+        start = startup_time(time[before], wave["v"][before], swing)
         low.append(f_low)
         high.append(f_high)
         swings.append(swing)
         figures[f"f_b{count:02d}_c000_ghz"] = f_low / 1e9
         figures[f"f_b{count:02d}_c255_ghz"] = f_high / 1e9
         figures[f"startup_growth_b{count:02d}"] = growth
+        figures[f"startup_b{count:02d}_ns"] = start / NS
         figures[f"swing_b{count:02d}_v"] = swing
 
         figures[f"q_b{count:02d}"] = resonance_q(freq, ring_y[count], tune=0.5 * (f_low + f_high))[1]

@@ -133,9 +133,12 @@ def startup(time, value, settle, tolerance=0.05):
     """Growth and final amplitude of an oscillation started from rest.
 
     Returns (growth, amplitude): the mean cycle peak after settle over the
-    first cycle's peak, and that mean. Raises when the oscillation does not
-    grow or when the cycle peaks after settle drift by more than tolerance.
+    initial value, and that mean. Raises when the oscillation does not grow
+    or when the cycle peaks after settle drift by more than tolerance.
     """
+    value = np.asarray(value, dtype=float)
+    if value.size == 0 or value[0] == 0:
+        raise MeasurementError("no initial offset to grow from")
     starts, peaks = cycle_amplitudes(time, value)
     late = peaks[starts >= settle]
     if late.size < 3:
@@ -143,7 +146,22 @@ def startup(time, value, settle, tolerance=0.05):
     amplitude = float(np.mean(late))
     if (late.max() - late.min()) > tolerance * amplitude:
         raise MeasurementError(f"amplitude still moves by {(late.max() - late.min()) / amplitude:.1%} after settling")
-    growth = amplitude / peaks[0]
+    growth = amplitude / abs(value[0])
     if growth <= 1:
         raise MeasurementError("the oscillation did not grow")
     return growth, amplitude
+
+
+def startup_time(time, value, amplitude, fraction=0.9):
+    """Start of the first cycle from which every cycle peak stays above
+    fraction of amplitude. Raises when the oscillation never gets there or
+    starts there already."""
+    if not amplitude > 0 or not 0 < fraction < 1:
+        raise MeasurementError("amplitude must be positive and fraction between 0 and 1")
+    starts, peaks = cycle_amplitudes(time, value)
+    low = np.nonzero(peaks < fraction * amplitude)[0]
+    if low.size == 0:
+        raise MeasurementError("the first cycle already reaches the amplitude, no start-up seen")
+    if low[-1] == peaks.size - 1:
+        raise MeasurementError(f"the last cycle stays below {fraction:.0%} of the amplitude")
+    return float(starts[low[-1] + 1])

@@ -7,7 +7,7 @@ import pytest
 
 from model.measure import MeasurementError
 from model.osc_measure import (cycle_amplitudes, loop_gain, read_ac,
-                               resonance_q, startup)
+                               resonance_q, startup, startup_time)
 
 GHZ = 1e9
 
@@ -116,6 +116,28 @@ def test_startup_rejects_decay_and_drift():
         startup(time, value, settle=0.5e-9)
     with pytest.raises(MeasurementError):
         startup(time, np.zeros_like(time), settle=1e-9)
+
+
+@pytest.mark.parametrize("growth_time", [0.15e-9, 0.3e-9])
+def test_startup_time_known_envelope(growth_time):
+    # the logistic envelope reaches 0.9 of final at tau ln(9 (final/start - 1))
+    final, start = 0.9, 0.02
+    time, value = burst(growth_time, final, start=start)
+    expected = growth_time * np.log(9 * (final / start - 1))
+    found = startup_time(time, value, final)
+    assert expected - 0.25e-9 <= found <= expected
+
+
+def test_startup_time_rejects_no_growth():
+    time, value = burst(0.3e-9, 0.9)
+    with pytest.raises(MeasurementError):
+        startup_time(time, value, 2.0)
+    with pytest.raises(MeasurementError):
+        startup_time(time, 0.9 * np.sin(2 * np.pi * 4 * GHZ * time + 0.3), 0.9)
+    with pytest.raises(MeasurementError):
+        startup_time(time, value, -0.9)
+    with pytest.raises(MeasurementError):
+        startup_time(time[:100], value[:100], 0.9)
 
 
 # ==============================================================================

@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# test_div_measure.py      Known-answer and garbled-input cases for div_measure
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from model.div_measure import (chain_delay, crossing_skew, divides_by,
+                               half_period_counts, stage_delay, worst_skew)
+from model.measure import MeasurementError
+
+PS = 1e-12
+NS = 1e-9
+PERIOD = 250 * PS
+
+
+def divided(ratio, cycles=100, rise_delay=30 * PS, fall_delay=110 * PS, slip=None):
+    """Input edges and the rises and falls of a divide-by-ratio output."""
+    ticks = np.arange(cycles) * PERIOD
+    rises, falls = [], []
+    count = 0
+    for k, t in enumerate(ticks):
+        if slip is not None and k == slip:
+            continue
+        if count % (ratio // 2) == 0:
+            high = (count // (ratio // 2)) % 2 == 0
+            (rises if high else falls).append(t + (rise_delay if high else fall_delay))
+        count += 1
+    return ticks, np.array(rises), np.array(falls)
+
+
+# ==============================================================================
+# Division ratio
+# ==============================================================================
+
+def test_divides_by_32_with_unequal_edge_delays():
+    ticks, rises, falls = divided(32)
+    assert divides_by(ticks, rises, falls, 32, start=0.0)
+
+
+def test_half_periods_count_sixteen():
+    ticks, rises, falls = divided(32)
+    counts = half_period_counts(ticks, rises, falls, start=0.0)
+    assert list(counts) == [16] * counts.size and counts.size >= 4
+
+
+def test_divide_by_16_is_not_32():
+    ticks, rises, falls = divided(16)
+    assert not divides_by(ticks, rises, falls, 32, start=0.0)
+
+
+def test_divide_by_64_is_not_32():
+    ticks, rises, falls = divided(64, cycles=200)
+    assert not divides_by(ticks, rises, falls, 32, start=0.0)
+
+
+def test_swallowed_input_edge_fails():
+    ticks, rises, falls = divided(32, slip=40)
+    assert not divides_by(ticks, rises, falls, 32, start=0.0)
+
+
+def test_too_short_a_run_fails():
+    ticks, rises, falls = divided(32, cycles=30)
+    assert not divides_by(ticks, rises, falls, 32, start=0.0)
+
+
+def test_edges_that_do_not_alternate_fail():
+    ticks, rises, falls = divided(32)
+    assert not divides_by(ticks, rises, np.sort(np.append(falls, rises[1] + PS)), 32, 0.0)
+
+
+def test_odd_ratio_is_refused():
+    ticks, rises, falls = divided(32)
+    with pytest.raises(MeasurementError):
+        divides_by(ticks, rises, falls, 31, start=0.0)
+
+
+def test_garbled_edges_are_refused():
+    ticks, rises, falls = divided(32)
+    with pytest.raises(MeasurementError):
+        divides_by(ticks, rises[::-1], falls, 32, start=0.0)
+    with pytest.raises(MeasurementError):
+        divides_by(ticks, np.append(rises, np.nan), falls, 32, start=0.0)
+    with pytest.raises(MeasurementError):
+        divides_by([], rises, falls, 32, start=0.0)
+
+
+# ==============================================================================
+# Delays and skew
+# ==============================================================================
+
+def test_stage_delay_known_answer():
+    clock = np.arange(10) * 2 * PERIOD
+    output = clock[::2] + 120 * PS
+    assert stage_delay(clock, output, 2 * PERIOD) == pytest.approx(120 * PS)
+
+
+def test_stage_delay_is_not_the_gap_to_the_next_edge():
+    clock = np.arange(10) * 2 * PERIOD
+    output = clock[1:] - 40 * PS
+    assert stage_delay(clock, output, 2 * PERIOD) == pytest.approx(2 * PERIOD - 40 * PS)
+
+
+def test_stage_delay_at_the_limit_fails():
+    clock = np.arange(10) * PERIOD
+    with pytest.raises(MeasurementError):
+        stage_delay(clock[::4], clock[::4] + 1.5 * PERIOD, PERIOD)
+
+
+def test_stage_delay_needs_edges():
+    with pytest.raises(MeasurementError):
+        stage_delay([1 * NS], [0.5 * NS], PERIOD)
+    with pytest.raises(MeasurementError):
+        stage_delay([], [1 * NS], PERIOD)
+
+
+def test_chain_delay_sums_stages():
+    clock = np.arange(8) * PERIOD
+    first = clock + 50 * PS
+    second = first[::2] + 70 * PS
+    assert chain_delay([(clock, first, PERIOD), (first, second, 2 * PERIOD)]) == \
+        pytest.approx(120 * PS)
+    with pytest.raises(MeasurementError):
+        chain_delay([])
+
+
+def test_worst_skew_keeps_sign_in_both_orders():
+    first = np.array([1.0, 2.0, 3.0]) * NS
+    late = first + np.array([1, -4, 2]) * PS
+    early = first + np.array([-1, 4, -2]) * PS
+    assert worst_skew(first, late, 100 * PS) == pytest.approx(-4 * PS)
+    assert worst_skew(first, early, 100 * PS) == pytest.approx(4 * PS)
+
+
+def test_crossing_skew_picks_the_worse_edge_in_both_orders():
+    rises = np.array([1.0, 3.0]) * NS
+    falls = np.array([2.0, 4.0]) * NS
+    small, large = 1 * PS, -6 * PS
+    assert crossing_skew(rises, falls, falls + small, rises + large, 100 * PS) == \
+        pytest.approx(large)
+    assert crossing_skew(rises, falls, falls + large, rises + small, 100 * PS) == \
+        pytest.approx(large)
+
+
+def test_crossing_skew_without_a_partner_fails():
+    rises = np.array([1.0, 3.0]) * NS
+    falls = np.array([2.0, 4.0]) * NS
+    with pytest.raises(MeasurementError):
+        crossing_skew(rises, falls, rises + 500 * PS, falls, 100 * PS)

@@ -8,7 +8,7 @@ sa_flop follows the sense-amplifier flip-flop of B. Nikolic et al., "Improved Se
 
 The data inverters set the timing offset. At the slow corner the StrongARM stage keeps integrating its inputs for some 50 ps after its clock crossing, so a divided edge that arrives inside that window still decides. The inverter delay moves the data by about the same time, and both delays are gate delays that track over process and temperature. The inverters also keep the input pair's kickback off div125.
 
-refbuf is a chain of four inverters with a taper of about three. Its last stage (20/40 µm) gives the flops a clock edge near 20 ps at the slow corner.
+refbuf is a chain of four inverters with a taper of about three. Its last stage (20/40 µm) gives the flops a clock edge of 39 ps (10 to 90 %) at the slow corner (schematic, hand run of the bbpd deck, mismatch sample 25).
 
 ## 2. Ports
 
@@ -30,7 +30,7 @@ The devices that set the offset and the speed are given below. All are sg13_lv d
 
 | Device | Size (W/L, µm) | Reason |
 |---|---|---|
-| Data inverter NMOS, PMOS | 0.8/0.28, 2/0.28 | Delay matches the aperture, long for trip-point matching |
+| Data inverter NMOS, PMOS | 0.8/0.29, 2/0.29 | Delay matches the aperture, long for trip-point matching |
 | Tail | 8/0.13 | Fast turn-on |
 | Input pair | 2/0.13 each | Offset well under the slope of the inverted data |
 | Regenerative NMOS, PMOS | 3/0.13, 4/0.13 | Gain near the metastable point at the slow corner |
@@ -49,12 +49,12 @@ The figures below are from the schematic, run by `signoff sim signoff/clockgen.t
 
 | Corner | Samples | offset_ps | clock_to_q_ps | flop_power_uw | refbuf_power_uw |
 |---|---|---|---|---|---|
-| slow | 32 | −2.36 to 4.20 (σ 1.7) | 189 to 200 | 48.6 to 51.8 | 43.8 to 44.7 |
-| typ | none | 3.23 | 143 | 66.9 | 51.9 |
-| fast | none | 5.45 | 107 | 63.0 | 60.9 |
+| slow | 32 | −2.49 to 2.95 (σ 1.55) | 189 to 200 | 48.6 to 51.8 | 43.8 to 44.7 |
+| typ | none | 3.21 | 143 | 66.8 | 51.9 |
+| fast | none | 3.73 | 107 | 62.9 | 60.9 |
 
 The specification limits the offset to ±8 ps at the slow corner over every mismatch sample. The clock-to-output delay is long at the slow corner, but the logic captures bb and fd on the falling clock edge, 4 ns after sampling. refbuf and the two flops draw well under their 1 mW budget.
 
 ## 6. Limits of the bench
 
-The bench takes about 28 s of CPU for one slow-corner sample (912 s for the 32 samples), against the plan's 10 s, because div125 must be brought low before the measured clock edge and the last divider stage takes about 0.46 ns from clock to output at the slow corner. Each of the seven transients therefore runs for 1.2 to 2 ns at 1.25 ps. The offset includes the skew between div125 and div125_b of the tspc_div2 schematic in use.
+The bench takes about 27 s of CPU for one slow-corner sample (873 s for the 32 samples), against the plan's 10 s, because div125 must be brought low before the measured clock edge and the last divider stage takes about 0.46 ns from clock to output at the slow corner. Each of the seven transients therefore runs for 1.2 to 2 ns at 1.25 ps. The offset includes the skew between div125 and div125_b of the tspc_div2 schematic in use.

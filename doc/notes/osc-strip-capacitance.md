@@ -10,4 +10,4 @@ A TopMetal1 lane 2.8 µm below the conductor couples about 0.08 pF/mm to it. Ove
 
 ## 3. Fix
 
-The strips are kept under 1.1 mm and the ring is kept short (4 mm), with a fixed MIM load at the core. The ring current is then within about 10 % of uniform over its length, so short strips near the Moebius point have the leverage that long strips had, and an open strip's loop resonates well above the band. The ring perimeter lies below the 8 to 16 mm first estimated for an unloaded ring.
+The strips are kept under 0.8 mm and the ring is kept short (4 mm), with a fixed MIM load at the core. The ring current is then within about 10 % of uniform over its length, so short strips near the Moebius point have the leverage that long strips had, and an open strip's loop resonates well above the band. The ring perimeter lies below the 8 to 16 mm first estimated for an unloaded ring.

@@ -10,4 +10,4 @@ The feed pairs added 2 to 3 mm of series resistance and inductance to every stri
 
 ## 3. Fix
 
-The feeds were dropped and the strips start at the Moebius point again, kept short on a short, loaded ring (see osc-strip-capacitance).
+The feeds were dropped and the strips start at the Moebius point again, kept short on a short, loaded ring (see the note on band strips closed through their own capacitance).

@@ -1,0 +1,51 @@
+# chronowave-clockgen
+
+A 4.000 GHz core clock generator IP for IHP SG13G2. It multiplies a 125 MHz reference by 32 with a bang-bang digital PLL built around a Moebius standing-wave resonant oscillator, and runs from one 1.2 V supply (±5 %) over −40 to 125 °C.
+
+The oscillator is a two-conductor TopMetal2 ring closed with a half twist, sustained by one cross-coupled sg13_lv inverter pair at the Moebius point. TopMetal1 band strips beneath the conductors, closed to ground by pass gates at the Moebius point, set the coarse band. Thermometer banks of MOS capacitor units give the fine (integral) and proportional control. A CML divide-by-2 and four TSPC stages bring the tank down to 125 MHz, two sense-amplifier flops compare it with the reference, and the loop logic closes the loop at the reference rate.
+
+## 1. Block diagram
+
+```
+ ref_clk ─► refbuf ─┬──────────────────────────► sa_flop (bb) ◄── div125, div125_b
+                    ├──────────────────────────► sa_flop (fd) ◄── div125q, div125q_b
+                    └─► clk of clockgen_ctrl ◄── bb, fd, div_tap
+                                  │ band[13:0] fseg[14:0] funit[15:0] prop[31:0] osc_en
+ swo_ring ═══ p,n ═══ swo_core ◄──┘
+  (bw[13:0])   ║
+               ╠══► cml_div2 ─► tspc_div2 ─► tspc_div2 ─► tspc_div2 ─► tspc_div2 ─► div125
+               ║                                  div250 (falling) ─► tspc_dffn ─► div125q
+               ╚══► rx_amp ─► clk_out (4 GHz into 100 fF)
+ bias ─► cml_div2, rx_amp
+```
+
+## 2. Results
+
+@@RESULTS@@
+
+## 3. Use
+
+Two commands do all the work. Both need the tools listed in section 4.
+
+| Command | What it does |
+|---|---|
+| `make loop` | Loop bench at the typical corner; prints the lock figures and writes doc/plots/lock_transient.png |
+| `make test` | What CI runs: the logic build, pytest, `signoff run` on every configuration in signoff/, and the pending list |
+
+Other targets are `make bench BENCH=osc CORNER=slow` (one bench at one corner), `make rtl`, `make rtl-synth` and `make loop-full` (the whole transistor loop for 64 reference cycles at typical, over an hour of CPU; its result is kept in doc/loop_full.md).
+
+## 4. Tools
+
+The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus shim, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item is on the pending list, signoff/pending, which CI prints.
+
+## 5. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| analog/ | One SPICE subcircuit a file for each leaf block, and the parents swo.sp, divider.sp and clockgen_analog.sp |
+| benches/ | The ngspice decks and command benches named in signoff/clockgen.toml |
+| rtl/ | The loop logic in SystemVerilog and its make fragment |
+| model/ | Measurement code of the benches and the lock plot |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, unit testbenches of the logic, test cases and planted faults |
+| doc/ | Datasheet sections of each block, the design review and the design failure notes |

@@ -1,0 +1,70 @@
+# Divider chain
+
+## 1. Design
+
+The divider takes the 4 GHz tank voltage at p and n down to the 125 MHz pair div125 and div125_b that the detector samples. A current-mode divide-by-2 (cml_div2) is followed by four true single-phase clock stages (tspc_div2). A falling-edge TSPC flip-flop (tspc_dffn) clocked by div250 retimes div125 into div125q, a quarter period later, for the frequency-detector flop.
+
+cml_div2 is a master-slave pair of CML latches with resistor loads. Its clock pairs are AC-coupled to the tank through 150 fF MIM capacitors and biased at 0.79 vdd by a resistor divider, which keeps the tail devices out of deep triode at the 0.6 V tank common mode. Both tails mirror the 50 µA that the bias cell sources into ibias, 16 to 1. The slave outputs are AC-coupled onto two three-inverter chains biased at their switching point by a half-size replica, which give full-swing 2 GHz out and outb.
+
+Each TSPC stage is the nine-transistor rising-edge flip-flop with its state fed back as data. A small inverter buffers the state node, and q and qb are taken from the buffer through one inverter or one always-on pass gate, each followed by an equal output inverter. Both outputs therefore come from one node through two stages of matched delay, so div125 and div125_b cross together. The logic's tap buffer (sg13g2_buf_1) on div125 has a matched dummy on div125_b, and a kit inverter on div125_b matches the retiming flop's data gates on div125.
+
+## 2. Ports
+
+The ports of the parent subcircuit divider are listed below in netlist order.
+
+| Port | Direction | Description |
+|---|---|---|
+| p, n | in | Tank nodes, about 0.8 V differential peak at 0.6 V common mode |
+| ibias | in | Tail reference, about 50 µA sourced by the bias cell |
+| div250 | out | 250 MHz, clock of the last stage and of the retiming flop |
+| div125, div125_b | out | 125 MHz pair for the bb detector flop |
+| div125q, div125q_b | out | div125 retimed on the falling div250 edge, for the fd flop |
+| div_tap | out | div125 through sg13g2_buf_1, for the logic |
+| vdd, vss | supply | 1.2 V and ground |
+
+The leaf cells have the ports below.
+
+| Cell | Ports |
+|---|---|
+| cml_div2 | inp inn ibias out outb vdd vss |
+| tspc_div2 | clk q qb vdd vss |
+| tspc_dffn | clk d q qb vdd vss |
+
+## 3. Sizing
+
+The devices that set speed, swing and skew are given below. All are sg13_lv devices at 0.13 µm length unless stated.
+
+| Device | Size (W, µm) | Reason |
+|---|---|---|
+| CML tail | 16 x 2/0.5 | 0.6 mA a latch with its drain near 0.2 V |
+| CML clock, sense, latch pairs | 6, 4, 8 | Full steering, hold gain above one |
+| CML loads (rppd) | 1 by 3.8 | About 1 kΩ, 0.6 V swing |
+| First CMOS inverter, NMOS and PMOS | 2, 4 | Gain at 0.35 V input swing at the slow corner |
+| TSPC core PMOS, NMOS | 2.4, 1.6 | Divides a 3 GHz clock at the slow corner |
+| State buffer NMOS | 0.6 | Light load on the dynamic state node |
+| Pass gate NMOS, PMOS | 0.55, 1.6 | Delay equal to the inverting branch at the typical corner |
+
+## 4. Divider bench
+
+The div bench drives p and n from a 0.8 V differential-peak sine at 0.6 V common mode through 200 Ω on each side. The chain is loaded by two sa_flop instances clocked at 125 MHz through a kit inverter, ibias comes from a bias instance, and div_tap carries 15 fF. A point divides when every whole period of div125, rise to rise and fall to fall, holds exactly 32 input periods. The points are tried outward from 4.0 GHz (4.6 and 5.3 GHz upward, 3.4 GHz downward) with a 2.5 ps step, and each range figure is the last point of an unbroken passing run. Skew, lag, delay and power come from a 4.0 GHz run with a 1.25 ps step. Edges before 3 ns are left out, because the chain has no reset and its first edges carry start-up timing.
+
+The figures below come from `signoff sim signoff/clockgen.toml div --corner typ` (and slow, fast), schematic.
+
+| Figure | typ | slow | fast | Unit |
+|---|---|---|---|---|
+| fmax_ghz (highest point tried, 5.3) | 5.3 | 5.3 | 5.3 | GHz |
+| fmin_ghz (lowest point tried, 3.4) | 3.4 | 3.4 | 3.4 | GHz |
+| skew_ps, worse of both edges | -2.94 | 10.00 | -2.44 | ps |
+| div125q_lag_ns | 1.958 | 1.938 | 1.982 | ns |
+| clk_to_div125_ps | 1398 | 1968 | 1035 | ps |
+| power_mw at 4 GHz | 2.25 | 1.81 | 2.62 | mW |
+
+Skew is the time from a div125 crossing of vdd/2 to the opposite crossing of div125_b. It is -2.9 ps on the rising edge of div125 and 2.5 ps on the falling edge at the typical corner, -2.4 and 2.2 ps at the fast corner, and -7.9 and 10.0 ps at the slow corner. clk_to_div125_ps runs from the falling differential crossing at p, n through the slave output crossing to div125 rising. Power is that of the divider supply alone, averaged over whole div250 periods. The bench takes 158 s of CPU time at the typical corner, 223 s at the slow corner and 163 s at the fast corner.
+
+## 5. Load on the tank
+
+An AC analysis of cml_div2 alone at 4 GHz, in a deck run outside the benches (schematic), gives 21 to 22 fF and about 10 kΩ in parallel at each of p and n over the three corners. The MIM bottom-plate capacitance is not in the kit's cap_cmim model and adds a few femtofarads on the plate that faces the tank.
+
+## 6. Open items
+
+The skew at the slow corner (-7.9 ps on the rising edge of div125, 10.0 ps on the falling edge) exceeds the 1 ps line of the static phase error budget. The pass gate and the inverter of the splitter track differently over process and temperature, and the pass gate was sized for the typical corner. The range points stop at 3.4 and 5.3 GHz to keep the bench within four minutes a corner, so the printed range is the range tried and not the limit of the chain.
