@@ -33,6 +33,7 @@ HOLD_RELEASE = 1.5e-9
 
 # Reference pin to the logic's registers: refbuf, clock root and tree
 LOGIC_CLOCK_DELAY = 200e-12
+SAMPLE_DELAY      = 1e-9
 
 # Fit run: three code settings, each measured once the tank has settled
 FIT_WINDOWS = ((1.5e-9, 4e-9), (5.5e-9, 8e-9), (9.5e-9, 12e-9))
@@ -86,19 +87,30 @@ SWO_CONTROLS = ([f"band{k}" for k in range(14)] + [f"fseg{k}" for k in range(15)
                 + [f"funit{k}" for k in range(16)] + [f"prop{k}" for k in range(32)] + ["osc_en"])
 
 
-def cosim_block(inputs, constants):
-    """Logic through d_cosim; analog inputs by adc_bridge, constants by pull cells."""
+def cosim_block(inputs, constants, sampled=("bb", "fd", "div_tap")):
+    """Logic through d_cosim; analog inputs by adc_bridge, constants by pull cells.
+
+    d_cosim cannot roll Icarus back when ngspice rejects a time step, so every
+    input that a transistor node drives is retimed by an XSPICE flop on the
+    sample clock, whose edges are breakpoints of a source.
+    """
     lines = ["* logic",
+             ".model sample_logic d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 "
+             "ic=0 rise_delay=1e-12 fall_delay=1e-12)",
+             "a_in_sample [clk_sample] [d_clk_sample] adc_logic",
              ".model adc_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} "
              "rise_delay=1e-12 fall_delay=1e-12)",
              ".model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} "
              "input_load=1e-15 t_rise=20e-12 t_fall=20e-12)",
              ".model one_logic d_pullup(load=1e-15)",
              ".model zero_logic d_pulldown(load=1e-15)",
-             ".model not_logic d_inverter(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)",
              '.model ctrl_logic d_cosim(simulation="ivlng" sim_args=["clockgen_cosim.vvp"])']
     for name in LOGIC_INPUTS:
-        if name in inputs:
+        if name in inputs and name in sampled:
+            lines.append(f"a_in_{name} [{inputs[name]}] [d_{name}_raw] adc_logic")
+            lines.append(f"a_ff_{name} d_{name}_raw d_clk_sample null null d_{name} d_{name}_n "
+                         "sample_logic")
+        elif name in inputs:
             lines.append(f"a_in_{name} [{inputs[name]}] [d_{name}] adc_logic")
         else:
             lines.append(f"a_in_{name} d_{name} {'one_logic' if constants[name] else 'zero_logic'}")
@@ -117,14 +129,13 @@ def constant_inputs(preset, hold_acquisition, hold_open, band_step):
     return values
 
 
-def control_drivers(lines):
-    """Each control line leaves the logic as its complement and is restored by a
-    kit inverter, which stands for the logic's output driver."""
-    out = ["* control-line drivers"]
+def control_lines(lines):
+    """Control lines from the logic into the core, whose first stages are kit
+    standard-cell inverters."""
+    out = ["* control lines"]
     for name in lines:
-        out.append(f"a_not_{name} d_{name} d_{name}_n not_logic")
-        out.append(f"a_dac_{name} [d_{name}_n] [{name}_n] dac_logic")
-        out.append(f"x_drv_{name} {name} {name}_n vdd 0 sg13g2_inv_1")
+        out.append(f"a_dac_{name} [d_{name}] [{name}] dac_logic")
+        out.append(f"c_{name} {name} 0 2f")
     return out
 
 
@@ -145,21 +156,27 @@ def reference_source(edges, node="ref_in"):
 
 
 def logic_clock_source(edges):
-    """The logic's clock, on the reference edges delayed by the clock path.
+    """The logic's clock and the sample clock of its inputs, from bench sources.
 
     d_cosim cannot roll Icarus back when ngspice rejects a time step, and an
-    edge taken from a transistor node left the run stuck on its time step.
-    The logic therefore takes its clock from a bench source, while refbuf still
-    drives the flops and the clock root's input load.
+    edge taken from a transistor node left the run stuck on its time step. The
+    logic therefore takes its clock from a source on the reference edges,
+    delayed by the clock path, while refbuf still drives both flops and the
+    clock root's input load. The decisions are retimed 1 ns after each
+    reference edge, long after the flops resolve and long before the logic
+    reads them on its falling edge.
     """
-    return [f"vclk_logic clk_logic 0 {_pulse_train(np.asarray(edges) + LOGIC_CLOCK_DELAY)}"]
+    edges = np.asarray(edges)
+    return [f"vclk_logic clk_logic 0 {_pulse_train(edges + LOGIC_CLOCK_DELAY)}",
+            f"vclk_sample clk_sample 0 {_pulse_train(edges + SAMPLE_DELAY, high=0.2e-9)}"]
 
 
-def _pulse_train(edges):
+def _pulse_train(edges, high=None):
     points = [(0.0, 0)]
+    width = high
     for index, rise in enumerate(edges):
         gap = edges[index + 1] - rise if index + 1 < len(edges) else REF_PERIOD
-        high = min(gap, REF_PERIOD) / 2
+        high = width or min(gap, REF_PERIOD) / 2
         points += [(rise - REF_EDGE / 2, 0), (rise + REF_EDGE / 2, 1),
                    (rise + high - REF_EDGE / 2, 1), (rise + high + REF_EDGE / 2, 0)]
     return "pwl(" + " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in points) + ")"
@@ -272,10 +289,10 @@ def _read_table(path):
         raise MeasurementError(f"{path}: garbled table")
 
     # event breakpoints of the bridges repeat a time point
-    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
-    if np.any(np.diff(data[keep, 0]) <= 0):
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
         raise MeasurementError(f"{path}: time runs backwards")
-    data = data[keep]
+    data = data[np.concatenate([[True], steps > 0])]
     return data[:, 0], {name: data[:, k] for k, name in enumerate(names) if k > 0}
 
 
@@ -352,10 +369,10 @@ def control_levels(preset, prop):
 
 
 def stepped_source(name, node, times, levels):
-    """Complement of a control line, stepped at the given times."""
+    """A control line stepped at the given times."""
     points = []
     for when, level in zip(times, levels):
-        value = "0" if level else "{vdd}"
+        value = "{vdd}" if level else "0"
         if points:
             points.append(f"{when:.6e} {points[-1].split()[1]}")
             points.append(f"{when + REF_EDGE:.6e} {value}")
@@ -390,10 +407,10 @@ def fit_deck(bench, codes):
         "xrx p n ibias_rx clk_out vdd 0 rx_amp",
         "cout clk_out 0 100f",
         "",
-        "* control lines through kit inverters"]
+        "* control lines behind a logic output's source impedance"]
     for name in CONTROL_LINES:
-        deck.append(stepped_source(name, f"{name}_n", times, [s[name] for s in states]))
-        deck.append(f"x_drv_{name} {name} {name}_n vdd 0 sg13g2_inv_1")
+        deck.append(stepped_source(name, f"{name}_src", times, [s[name] for s in states]))
+        deck.append(f"r_{name} {name}_src {name} 2k")
     deck += ["", ".ic v(p)={vdd/2+0.05} v(n)={vdd/2-0.05}", DC_SHUNT]
     deck += control_section([("tank", "v(p) - v(n)")], FIT_STOP,
                             before=[SEED_TOGGLE.format(path="xcml")])
@@ -435,7 +452,7 @@ def transistor_deck(bench, preset, hold_open, ref_edges, hold_acquisition, band_
              "croot clk_root 0 30f",
              ""]
     deck += cosim_block(inputs, constants)
-    deck += control_drivers(CONTROL_LINES)
+    deck += control_lines(CONTROL_LINES)
     deck += status_probes()
     deck += ["", ".ic v(xtop.p)={vdd/2+0.05} v(xtop.n)={vdd/2-0.05}", DC_SHUNT]
     waves = [("tank", "v(xtop.p) - v(xtop.n)"), ("clk_at_flop", "v(clk_ref)"),

@@ -1,0 +1,147 @@
+# ------------------------------------------------------------------------------
+# test_loopdeck.py      Measurements and edge plans of the loop bench
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import loopdeck
+from model.measure import MeasurementError
+
+VDD = 1.2
+
+
+def write_table(path, time, columns):
+    names = ["time", *columns]
+    data = np.column_stack([time, *columns.values()])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+
+
+def square(time, period, delay=0.0, edge=20e-12):
+    """Trapezoid wave, rising at delay with linear edges of the given length."""
+    phase = np.mod(time - delay, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip(1 - (phase - period / 2) / edge, 0, 1)
+    return VDD * np.where(phase < period / 2, rising, falling)
+
+
+def run_folder(tmp_path, columns, time, codes=None):
+    write_table(tmp_path / "waves.txt", time, columns)
+    if codes is not None:
+        write_table(tmp_path / "codes.txt", codes.pop("time"), codes)
+    return loopdeck.Result(tmp_path, VDD)
+
+
+# ==============================================================================
+# Tank frequency and counts
+# ==============================================================================
+
+def test_tank_frequency_and_count(tmp_path):
+    time = np.arange(0, 20e-9, 1e-12)
+    tank = 0.8 * np.sin(2 * np.pi * 4.01e9 * time)
+    divided = square(time, 32 / 4.01e9, delay=0.3e-9)
+    result = run_folder(tmp_path, {"tank": tank, "div125_at_flop": divided}, time)
+
+    assert result.tank_frequency(2e-9, 18e-9) == pytest.approx(4.01e9, rel=1e-6)
+    edges = result.edges("div125_at_flop", "rise")
+    assert result.tank_counts(edges) == [32] * (edges.size - 1)
+
+
+def test_tank_frequency_needs_cycles(tmp_path):
+    time = np.arange(0, 2e-9, 1e-12)
+    result = run_folder(tmp_path, {"tank": np.sin(2 * np.pi * 4e9 * time)}, time)
+    with pytest.raises(MeasurementError):
+        result.tank_frequency(0, 0.5e-9)
+
+
+# ==============================================================================
+# Edge shape and lag
+# ==============================================================================
+
+def test_rise_time_and_lag(tmp_path):
+    time = np.arange(0, 40e-9, 0.5e-12)
+    early = square(time, 8e-9, delay=1e-9, edge=100e-12)
+    late = square(time, 8e-9, delay=3e-9, edge=100e-12)
+    result = run_folder(tmp_path, {"early": early, "late": late}, time)
+
+    assert result.rise_time("early") == pytest.approx(80e-12, abs=2e-12)
+    assert result.lag("late", "early") == pytest.approx(2e-9, abs=1e-12)
+    assert result.lag("early", "late") == pytest.approx(6e-9, abs=1e-12)
+
+
+def test_missing_vector_fails(tmp_path):
+    time = np.arange(0, 1e-9, 1e-12)
+    result = run_folder(tmp_path, {"tank": np.sin(2 * np.pi * 4e9 * time)}, time)
+    with pytest.raises(MeasurementError):
+        result.edges("div125_at_flop", "rise")
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "waves.txt").write_text("time tank\n0 0.1\n1e-12 nan\n")
+    with pytest.raises(MeasurementError):
+        loopdeck.Result(tmp_path, VDD)
+    (tmp_path / "waves.txt").write_text("time tank\n2e-12 0.1\n1e-12 0.2\n3e-12 0.3\n")
+    with pytest.raises(MeasurementError):
+        loopdeck.Result(tmp_path, VDD)
+
+
+def test_repeated_time_points_are_merged(tmp_path):
+    (tmp_path / "waves.txt").write_text("time tank\n0 0.1\n1e-12 0.2\n1e-12 0.2\n2e-12 0.3\n")
+    result = loopdeck.Result(tmp_path, VDD)
+    assert result.time.tolist() == [0, 1e-12, 2e-12]
+
+
+# ==============================================================================
+# Codes
+# ==============================================================================
+
+def test_codes_at_reads_binary_words(tmp_path):
+    time = np.arange(0, 10e-9, 1e-12)
+    code_time = np.array([0, 4e-9, 8e-9])
+    fine, prop, band = [200, 57, 0], [24, 8, 1], [7, 9, 14]
+    codes = {"time": code_time, "gear": np.array([0, VDD, 0])}
+    for k in range(8):
+        codes[f"fine_code{k}"] = np.array([VDD * ((value >> k) & 1) for value in fine])
+    for k in range(6):
+        codes[f"prop_code{k}"] = np.array([VDD * ((value >> k) & 1) for value in prop])
+    for k in range(4):
+        codes[f"wire_count{k}"] = np.array([VDD * ((value >> k) & 1) for value in band])
+    result = run_folder(tmp_path, {"tank": np.sin(2 * np.pi * 4e9 * time)}, time, codes)
+
+    rows = result.codes_at([0, 4e-9, 8e-9])
+    assert [row["fine"] for row in rows] == fine
+    assert [row["prop"] for row in rows] == prop
+    assert [row["band"] for row in rows] == band
+    assert [row["gear"] for row in rows] == [0, 1, 0]
+    assert rows[0]["frequency_units"] == 204
+    assert rows[1]["frequency_units"] == 53
+
+
+# ==============================================================================
+# Reference edge plans
+# ==============================================================================
+
+def test_aligned_edges_carry_start_error_and_step():
+    lead = loopdeck.lead_edges()
+    divided = lead[-1] + 3e-9 + 8e-9 * np.arange(4)
+    edges = loopdeck.aligned_ref_edges(divided, 4e9, 4e9, 0.0, cycles=6, step_cycle=2,
+                                       step=20e-12, start_error=5e-12)
+    active = edges[loopdeck.LEAD_EDGES:]
+    assert np.allclose(edges[:loopdeck.LEAD_EDGES], lead)
+    assert active[0] == pytest.approx(divided[0] - 5e-12)
+    assert np.allclose(np.diff(active), [8e-9, 8e-9 + 20e-12, 8e-9, 8e-9, 8e-9])
+
+
+def test_aligned_edges_need_a_divided_edge():
+    with pytest.raises(loopdeck.RunError):
+        loopdeck.aligned_ref_edges(np.array([1e-9]), 4e9, 4e9, 0.0, 4, 2, 20e-12)
+
+
+def test_reference_pulses_stay_inside_their_gaps():
+    edges = loopdeck.free_ref_edges(3)
+    source = loopdeck.reference_source(edges)[0]
+    values = source[source.index("pwl(") + 4:-1].split()
+    times = np.array([float(value) for value in values[0::2]])
+    assert np.all(np.diff(times) > 0)
