@@ -28,6 +28,14 @@ DC_SHUNT = ".options rshunt=1e10"
 # operating point, so one master wire load is made 10 % heavier to seed the toggle
 SEED_TOGGLE = "alter @c.{path}.c_mq[capacitance] = 4.4e-15"
 
+# ngspice cuts the truncation-error tolerance to 1 once XSPICE devices are
+# present, and the time step then collapsed at reference breakpoints; 7 is the
+# tolerance of a run without them
+XSPICE_TRTOL = ".options xtrtol=7"
+
+# Supply through its package resistance and on-chip decoupling
+SUPPLY = ["vdd vdd_pad 0 {vdd}", "rvdd vdd_pad vdd 0.2", "cvdd vdd 0 1n"]
+
 # Open loop released this long after the last lead-in edge
 HOLD_RELEASE = 1.5e-9
 
@@ -344,7 +352,7 @@ class Bench:
 
 def control_section(waves, stop, codes=None, before=()):
     """Transient at the loop's step; waves are (name, expression) pairs."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", *before,
+    lines = [XSPICE_TRTOL, ".control", "set wr_singlescale", "set wr_vecnames", *before,
              f"tran {REF_PERIOD / 32:.4e} {stop:.6e} 0 {MAX_STEP:.4e}"]
     lines += [f"let {name} = {expression}" for name, expression in waves]
     lines.append(f"wrdata waves.txt {' '.join(name for name, _ in waves)}")
@@ -397,7 +405,7 @@ def fit_deck(bench, codes):
 
     deck = bench.preamble("loop bench, preset-band fit") + [
         f".include {bench.root}/analog/swo.sp",
-        "vdd vdd 0 {vdd}",
+        *SUPPLY,
         "",
         "* oscillator and its loads",
         "xswo p n " + " ".join(SWO_CONTROLS) + " vdd 0 swo",
@@ -434,7 +442,7 @@ def transistor_deck(bench, preset, hold_open, ref_edges, hold_acquisition, band_
         f".include {bench.root}/analog/swo.sp",
         f".include {bench.root}/analog/divider.sp",
         f".include {bench.root}/analog/clockgen_analog.sp",
-        "vdd vdd 0 {vdd}",
+        *SUPPLY,
         "",
         "* reference and reset"]
     deck += reference_source(ref_edges)
@@ -486,7 +494,7 @@ def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, ri
     constants = constant_inputs(preset, False, False, 64)
 
     deck = bench.preamble("loop bench, settling run") + [
-        "vdd vdd 0 {vdd}",
+        *SUPPLY,
         "",
         "* reference and reset"]
     deck += reference_source(edges)

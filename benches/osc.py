@@ -111,7 +111,7 @@ vlogic  vlogic  0  {{vdd}}
 """
 
 
-def oscillator(group_sources, vdd):
+def oscillator(group_sources):
     """Oscillator, its drivers and its loads; group_sources maps group to a source line."""
     driver = {net: group for group, nets in GROUPS.items() for net in nets}
     pins = [f"c_{driver.get(net, net)}" for net in CORE_INPUTS.split()]
@@ -137,11 +137,6 @@ def oscillator(group_sources, vdd):
         "",
         "* small-signal probe, zero in transient",
         "iprobe  n p dc 0 ac 1",
-        "",
-        "* The operating point is solved with p and n held apart, so the bias cell",
-        "* and the loads' coupling networks start settled. Their time constants",
-        "* reach 3 ns, and a start from zero moved the frequency by 1.5 %.",
-        f".ic v(p)={vdd / 2 + OFFSET / 2:.4g} v(n)={vdd / 2 - OFFSET / 2:.4g}",
         "",
         ".option method=trap",
     ]
@@ -173,44 +168,80 @@ def band_alters(count, vdd):
 # Runs
 # ==============================================================================
 
-def band_deck(header, netlist, vdd, lossiest):
-    sources = {
-        "fine_low": step_source("fine_low", False, BAND_SWITCH),
-        "fine_step": step_source("fine_step", False, BAND_SWITCH),
-        "fine_high": step_source("fine_high", False, BAND_SWITCH),
-        "fine_unit": step_source("fine_unit", False, BAND_SWITCH),
-        "prop_low": static_source("prop_low", True),
-        "prop_high": static_source("prop_high", False),
-        "enable": static_source("enable", True),
-    }
+BAND_SOURCES = {
+    "fine_low":  step_source("fine_low", False, BAND_SWITCH),
+    "fine_step": step_source("fine_step", False, BAND_SWITCH),
+    "fine_high": step_source("fine_high", False, BAND_SWITCH),
+    "fine_unit": step_source("fine_unit", False, BAND_SWITCH),
+    "prop_low":  static_source("prop_low", True),
+    "prop_high": static_source("prop_high", False),
+    "enable":    static_source("enable", True),
+}
+
+GAIN_SOURCES = {
+    "fine_low":  static_source("fine_low", True),
+    "fine_step": step_source("fine_step", False, GAIN_SWITCH[0]),
+    "fine_high": static_source("fine_high", False),
+    "fine_unit": static_source("fine_unit", False),
+    "prop_low":  static_source("prop_low", True),
+    "prop_high": step_source("prop_high", False, GAIN_SWITCH[1]),
+    "enable":    static_source("enable", True),
+}
+
+
+def point_deck(header, netlist, vdd, sources, counts, ac_count, tag):
+    """Operating points of the oscillator at rest, one per band count."""
     control = [".control"]
-    for count in range(BANDS):
-        control.append(band_alters(count, vdd))
-        if count == lossiest:
+    for count in counts:
+        control += [band_alters(count, vdd), "op", f"print all > {tag}_op{count:02d}.txt"]
+        if count == ac_count:
             control += [AC_SWEEP, "let z = v(p) - v(n)", "wrdata ac_total.dat real(z) imag(z)"]
-        control += [f"tran 2.5p {BAND_STOP:.4g} 0 2.5p",
-                    f"wrdata tran_b{count:02d}.dat v(p)-v(n) i(vcore)"]
     control += [".endc", ".end"]
-    return head("oscillator band table", header, netlist) + oscillator(sources, vdd) + "\n".join(control) + "\n"
+    return head("oscillator at rest", header, netlist) + oscillator(sources) + "\n".join(control) + "\n"
 
 
-def gain_deck(header, netlist, vdd):
-    sources = {
-        "fine_low": static_source("fine_low", True),
-        "fine_step": step_source("fine_step", False, GAIN_SWITCH[0]),
-        "fine_high": static_source("fine_high", False),
-        "fine_unit": static_source("fine_unit", False),
-        "prop_low": static_source("prop_low", True),
-        "prop_high": step_source("prop_high", False, GAIN_SWITCH[1]),
-        "enable": static_source("enable", True),
-    }
+def initial_conditions(path):
+    """Every node at its operating point, with p and n split by the offset.
+
+    The ring joins p and n at DC, so holding them apart through the operating
+    point would store current in its inductance and kick the tank at the
+    start. The transient therefore starts with uic from these voltages and
+    no inductor current.
+    """
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: no operating point ({error})") from error
+    voltages = {}
+    for line in lines:
+        name, _, value = line.partition(" = ")
+        if value and "#" not in name and not name.startswith(("i(", "l.", "v.")):
+            voltages[name.strip()] = float(value)
+    if "p" not in voltages or "n" not in voltages:
+        raise MeasurementError(f"{path}: operating point lacks p or n")
+    middle = 0.5 * (voltages["p"] + voltages["n"])
+    voltages["p"] = middle + OFFSET / 2
+    voltages["n"] = middle - OFFSET / 2
+    return "".join(f".ic v({name})={value:.6g}\n" for name, value in voltages.items())
+
+
+def band_deck(header, netlist, vdd, count, start):
+    control = [".control", band_alters(count, vdd),
+               f"tran 2.5p {BAND_STOP:.4g} 0 2.5p uic",
+               f"wrdata tran_b{count:02d}.dat v(p)-v(n) i(vcore)", ".endc", ".end"]
+    return (head("oscillator band table", header, netlist) + oscillator(BAND_SOURCES)
+            + start + "\n".join(control) + "\n")
+
+
+def gain_deck(header, netlist, vdd, start):
     control = [".control", band_alters(PRESET_BAND, vdd)]
     # the 2.5 ps run needs only the preset window
     for step, tag, stop in (("2.5p", "2500fs", GAIN_PRESET[1]), ("1.25p", "1250fs", GAIN_STOP)):
-        control += [f"tran {step} {stop:.4g} 0 {step}",
+        control += [f"tran {step} {stop:.4g} 0 {step} uic",
                     f"wrdata gain_{tag}.dat v(p)-v(n) i(vcore)"]
     control += [".endc", ".end"]
-    return head("oscillator gains", header, netlist) + oscillator(sources, vdd) + "\n".join(control) + "\n"
+    return (head("oscillator gains", header, netlist) + oscillator(GAIN_SOURCES)
+            + start + "\n".join(control) + "\n")
 
 
 def ring_deck(header, netlist):
@@ -259,8 +290,13 @@ def main():
     lossiest = int(np.argmin([resonance_q(freq, y, tune=TARGET)[1] for y in ring_y]))
     figures["lossiest_band"] = lossiest
 
-    simulate(run, "band", band_deck(header, netlist, vdd, lossiest))
-    simulate(run, "gain", gain_deck(header, netlist, vdd))
+    simulate(run, "rest_band", point_deck(header, netlist, vdd, BAND_SOURCES, range(BANDS), lossiest, "band"))
+    for count in range(BANDS):
+        start = initial_conditions(run / f"band_op{count:02d}.txt")
+        simulate(run, f"band_b{count:02d}", band_deck(header, netlist, vdd, count, start))
+    simulate(run, "rest_gain", point_deck(header, netlist, vdd, GAIN_SOURCES, [PRESET_BAND], None, "gain"))
+    start = initial_conditions(run / f"gain_op{PRESET_BAND:02d}.txt")
+    simulate(run, "gain", gain_deck(header, netlist, vdd, start))
 
     # band table, start-up and loop gain
     low, high, swings = [], [], []

@@ -11,3 +11,5 @@ d_cosim advances Icarus to each time point that ngspice accepts and cannot roll 
 ## 3. Fix
 
 The logic takes its clock from a bench source on the reference edges, delayed by 200 ps for refbuf, the clock root and the tree. refbuf still drives both sense-amplifier flops and the clock root's input load, so the detector and its timing are unchanged. The logic reads bb and fd on the falling edge, half a period after the flops decide, so the exact insertion delay does not move a decision.
+
+A settling run with that clock still stopped at 11.7 ns, because bb itself reached Icarus inside a step that was later rejected. bb, fd and div_tap are now retimed by XSPICE flops on a sample clock 1 ns after each reference edge, so Icarus only sees changes at breakpoints of a source. The flops resolve within 0.4 ns at the slow corner and the logic reads them 3 ns after the retiming.
