@@ -32,8 +32,8 @@ xdrv_en_b     en_gate   en_bar    vdd       vss  sg13g2_inv_4    $ charges the f
 
 * The fixed MIM load keeps the ring short against its wavelength, so the ring
 * current is nearly uniform over the band strips near the Moebius point.
-xcmp          p         vss       cap_cmim w=17.5u l=17.5u    $ 0.46 pF, sets band 7 at 4.00 GHz
-xcmn          n         vss       cap_cmim w=17.5u l=17.5u    $ matches xcmp
+xcmp          p         vss       cap_cmim w=9.9u l=9.9u    $ 0.15 pF, sets band 7 at 4.00 GHz
+xcmn          n         vss       cap_cmim w=9.9u l=9.9u    $ matches xcmp
 
 * ==============================================================================
 * Band pass gates
@@ -94,100 +94,100 @@ xdrv_band13b  gate13    bandb13   vdd       vss  sg13g2_inv_2    $ holds the gat
 
 * fseg
 xdrv_fseg0    fsegb0    fseg0     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg0p      p         fsegb0    p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg0n      n         fsegb0    n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg0p      p         fsegb0    p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg0n      n         fsegb0    n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg1    fsegb1    fseg1     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg1p      p         fsegb1    p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg1n      n         fsegb1    n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg1p      p         fsegb1    p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg1n      n         fsegb1    n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg2    fsegb2    fseg2     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg2p      p         fsegb2    p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg2n      n         fsegb2    n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg2p      p         fsegb2    p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg2n      n         fsegb2    n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg3    fsegb3    fseg3     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg3p      p         fsegb3    p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg3n      n         fsegb3    n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg3p      p         fsegb3    p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg3n      n         fsegb3    n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg4    fsegb4    fseg4     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg4p      p         fsegb4    p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg4n      n         fsegb4    n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg4p      p         fsegb4    p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg4n      n         fsegb4    n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg5    fsegb5    fseg5     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg5p      p         fsegb5    p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg5n      n         fsegb5    n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg5p      p         fsegb5    p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg5n      n         fsegb5    n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg6    fsegb6    fseg6     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg6p      p         fsegb6    p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg6n      n         fsegb6    n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg6p      p         fsegb6    p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg6n      n         fsegb6    n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg7    fsegb7    fseg7     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg7p      p         fsegb7    p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg7n      n         fsegb7    n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg7p      p         fsegb7    p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg7n      n         fsegb7    n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg8    fsegb8    fseg8     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg8p      p         fsegb8    p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg8n      n         fsegb8    n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg8p      p         fsegb8    p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg8n      n         fsegb8    n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg9    fsegb9    fseg9     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg9p      p         fsegb9    p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg9n      n         fsegb9    n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg9p      p         fsegb9    p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg9n      n         fsegb9    n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg10   fsegb10   fseg10    vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg10p     p         fsegb10   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg10n     n         fsegb10   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg10p     p         fsegb10   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg10n     n         fsegb10   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg11   fsegb11   fseg11    vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg11p     p         fsegb11   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg11n     n         fsegb11   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg11p     p         fsegb11   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg11n     n         fsegb11   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg12   fsegb12   fseg12    vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg12p     p         fsegb12   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg12n     n         fsegb12   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg12p     p         fsegb12   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg12n     n         fsegb12   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg13   fsegb13   fseg13    vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg13p     p         fsegb13   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg13n     n         fsegb13   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg13p     p         fsegb13   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg13n     n         fsegb13   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 xdrv_fseg14   fsegb14   fseg14    vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg14p     p         fsegb14   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
-xcfseg14n     n         fsegb14   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 m=16 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ segment of 16 fine units
+xcfseg14p     p         fsegb14   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
+xcfseg14n     n         fsegb14   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 m=16 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ segment of 16 fine units
 
 * funit
 xdrv_funit0   funitb0   funit0    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit0p     p         funitb0   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit0n     n         funitb0   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit0p     p         funitb0   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit0n     n         funitb0   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit1   funitb1   funit1    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit1p     p         funitb1   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit1n     n         funitb1   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit1p     p         funitb1   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit1n     n         funitb1   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit2   funitb2   funit2    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit2p     p         funitb2   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit2n     n         funitb2   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit2p     p         funitb2   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit2n     n         funitb2   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit3   funitb3   funit3    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit3p     p         funitb3   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit3n     n         funitb3   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit3p     p         funitb3   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit3n     n         funitb3   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit4   funitb4   funit4    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit4p     p         funitb4   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit4n     n         funitb4   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit4p     p         funitb4   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit4n     n         funitb4   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit5   funitb5   funit5    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit5p     p         funitb5   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit5n     n         funitb5   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit5p     p         funitb5   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit5n     n         funitb5   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit6   funitb6   funit6    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit6p     p         funitb6   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit6n     n         funitb6   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit6p     p         funitb6   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit6n     n         funitb6   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit7   funitb7   funit7    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit7p     p         funitb7   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit7n     n         funitb7   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit7p     p         funitb7   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit7n     n         funitb7   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit8   funitb8   funit8    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit8p     p         funitb8   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit8n     n         funitb8   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit8p     p         funitb8   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit8n     n         funitb8   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit9   funitb9   funit9    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit9p     p         funitb9   p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit9n     n         funitb9   n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit9p     p         funitb9   p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit9n     n         funitb9   n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit10  funitb10  funit10   vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit10p    p         funitb10  p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit10n    n         funitb10  n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit10p    p         funitb10  p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit10n    n         funitb10  n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit11  funitb11  funit11   vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit11p    p         funitb11  p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit11n    n         funitb11  n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit11p    p         funitb11  p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit11n    n         funitb11  n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit12  funitb12  funit12   vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit12p    p         funitb12  p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit12n    n         funitb12  n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit12p    p         funitb12  p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit12n    n         funitb12  n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit13  funitb13  funit13   vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit13p    p         funitb13  p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit13n    n         funitb13  n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit13p    p         funitb13  p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit13n    n         funitb13  n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit14  funitb14  funit14   vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit14p    p         funitb14  p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit14n    n         funitb14  n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit14p    p         funitb14  p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit14n    n         funitb14  n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 xdrv_funit15  funitb15  funit15   vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit15p    p         funitb15  p         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
-xcfunit15n    n         funitb15  n         vss  sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u    $ one fine unit
+xcfunit15p    p         funitb15  p         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
+xcfunit15n    n         funitb15  n         vss  sg13_lv_nmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u    $ one fine unit
 
 * prop
 xdrv_prop0    propb0    prop0     vdd       vss  sg13g2_inv_1    $ static, sized to its gates

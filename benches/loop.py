@@ -24,7 +24,7 @@ from model.measure import (MeasurementError, crossings,         # noqa: E402
 F_TARGET       = 4.0e9
 DIVIDE         = 32
 REF_PERIOD     = DIVIDE / F_TARGET
-PRESET_BAND    = 7
+SURVEY_BANDS   = (3, 7, 11, 14)
 FIT_CODES      = (96, 160)
 SETTLE_CYCLES  = 64
 SETTLE_HOLD    = 24
@@ -44,19 +44,35 @@ def fail(message):
 # Oscillator gains of the preset band
 # ==============================================================================
 
-def fit_preset_band(bench):
-    """Frequency against fine and proportional code, oscillator and loads alone."""
-    result = bench.run("fit", loopdeck.fit_deck(bench, FIT_CODES))
-    points = []
-    for window, (fine, prop) in zip(loopdeck.FIT_WINDOWS, loopdeck.fit_settings(FIT_CODES)):
-        points.append((fine, prop, result.tank_frequency(*window)))
+def choose_band(bench):
+    """Band whose frequency at fine code 128 lies nearest the target, from a few
+    measured bands and straight lines between them."""
+    settings = [(band, 128, 16) for band in SURVEY_BANDS]
+    result = bench.run("survey", loopdeck.fit_deck(bench, settings))
+    measured = [result.tank_frequency(*window) for window in loopdeck.fit_windows(len(settings))]
+    if np.any(np.diff(measured) <= 0):
+        fail(f"band frequencies do not rise with the wire count: {measured}")
+    bands = np.arange(15)
+    estimate = np.interp(bands, SURVEY_BANDS, measured,
+                         left=np.nan, right=np.nan)
+    slope_low = (measured[1] - measured[0]) / (SURVEY_BANDS[1] - SURVEY_BANDS[0])
+    slope_high = (measured[-1] - measured[-2]) / (SURVEY_BANDS[-1] - SURVEY_BANDS[-2])
+    below, above = bands < SURVEY_BANDS[0], bands > SURVEY_BANDS[-1]
+    estimate[below] = measured[0] + slope_low * (bands[below] - SURVEY_BANDS[0])
+    estimate[above] = measured[-1] + slope_high * (bands[above] - SURVEY_BANDS[-1])
+    return int(np.argmin(np.abs(estimate - F_TARGET))), measured
 
-    (c0, p0, f0), (c1, _, f1), (_, p2, f2) = points
-    fine_gain = (f1 - f0) / (c1 - c0)
-    prop_gain = (f2 - f0) / (p2 - p0)
+
+def fit_preset_band(bench, band):
+    """Frequency against fine and proportional code in the preset band."""
+    settings = [(band, FIT_CODES[0], 16), (band, FIT_CODES[1], 16), (band, FIT_CODES[0], 24)]
+    result = bench.run("fit", loopdeck.fit_deck(bench, settings))
+    f0, f1, f2 = (result.tank_frequency(*window) for window in loopdeck.fit_windows(3))
+    fine_gain = (f1 - f0) / (FIT_CODES[1] - FIT_CODES[0])
+    prop_gain = (f2 - f0) / 8
     if fine_gain <= 0 or prop_gain <= 0:
         fail(f"codes do not raise the frequency (fine {fine_gain:.3e}, prop {prop_gain:.3e} Hz)")
-    return f0, c0, fine_gain, prop_gain
+    return f0, FIT_CODES[0], fine_gain, prop_gain
 
 
 # ==============================================================================
@@ -121,14 +137,15 @@ def closed_run(bench, preset, div_edges, frequency, name="closed", cycles=CLOSED
 
 def full_loop(bench):
     """Whole transistor loop, 64 cycles from preset codes in the acquisition gear."""
-    guess = loopdeck.Preset(PRESET_BAND, 128)
+    band, _ = choose_band(bench)
+    guess = loopdeck.Preset(band, 128)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        fit_job = pool.submit(fit_preset_band, bench)
+        fit_job = pool.submit(fit_preset_band, bench, band)
         open_job = pool.submit(measure_open_loop, bench, guess)
         _, _, fine_gain, _ = fit_job.result()
         open_frequency, div_edges, _, _, _ = open_job.result()
     preset_code = int(round(guess.fine + (F_TARGET - open_frequency) / fine_gain))
-    preset = loopdeck.Preset(PRESET_BAND, preset_code,
+    preset = loopdeck.Preset(band, preset_code,
                              shift_hz=(preset_code - guess.fine) * fine_gain)
     errors, counts, codes, power = closed_run(bench, preset, div_edges, open_frequency, name="full",
                                               cycles=SETTLE_CYCLES, step_cycle=None,
@@ -156,19 +173,20 @@ def full_loop(bench):
 
 def main():
     bench = loopdeck.Bench.from_environment()
-    guess = loopdeck.Preset(PRESET_BAND, 128)
+    band, survey = choose_band(bench)
+    guess = loopdeck.Preset(band, 128)
 
     # gains beside the open-loop run, each in its own folder
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        fit_job = pool.submit(fit_preset_band, bench)
+        fit_job = pool.submit(fit_preset_band, bench, band)
         open_job = pool.submit(measure_open_loop, bench, guess)
         fitted_f0, fitted_code, fine_gain, prop_gain = fit_job.result()
         open_frequency, div_edges, refbuf_delay, rise, lag = open_job.result()
 
     preset_code = int(round(guess.fine + (F_TARGET - open_frequency) / fine_gain))
     if not 0 <= preset_code <= 255:
-        fail(f"band {PRESET_BAND} cannot reach {F_TARGET:.4e} Hz (fine code {preset_code})")
-    preset = loopdeck.Preset(PRESET_BAND, preset_code,
+        fail(f"band {band} cannot reach {F_TARGET:.4e} Hz (fine code {preset_code})")
+    preset = loopdeck.Preset(band, preset_code,
                              shift_hz=(preset_code - guess.fine) * fine_gain)
     start_error_units = (open_frequency + preset.shift_hz - F_TARGET) / fine_gain
 
@@ -198,7 +216,11 @@ def main():
         "fine_gain_mhz":          fine_gain / 1e6,
         "prop_gain_mhz":          prop_gain / 1e6,
         "open_f_ghz":             open_frequency / 1e9,
-        "preset_band":            PRESET_BAND,
+        "preset_band":            band,
+        "survey_b03_ghz":         survey[0] / 1e9,
+        "survey_b07_ghz":         survey[1] / 1e9,
+        "survey_b11_ghz":         survey[2] / 1e9,
+        "survey_b14_ghz":         survey[3] / 1e9,
         "preset_fine":            preset_code,
         "start_error_units":      start_error_units,
         "refbuf_delay_ps":        refbuf_delay * 1e12,

@@ -33,8 +33,7 @@ SEED_TOGGLE = "alter @c.{path}.c_mq[capacitance] = 4.4e-15"
 # tolerance of a run without them
 XSPICE_TRTOL = ".options xtrtol=7"
 
-# Supply through its package resistance and on-chip decoupling
-SUPPLY = ["vdd vdd_pad 0 {vdd}", "rvdd vdd_pad vdd 0.2", "cvdd vdd 0 1n"]
+SUPPLY = ["vdd vdd 0 {vdd}"]
 
 # Open loop released this long after the last lead-in edge
 HOLD_RELEASE = 1.5e-9
@@ -43,9 +42,9 @@ HOLD_RELEASE = 1.5e-9
 LOGIC_CLOCK_DELAY = 200e-12
 SAMPLE_DELAY      = 1e-9
 
-# Fit run: three code settings, each measured once the tank has settled
-FIT_WINDOWS = ((1.5e-9, 4e-9), (5.5e-9, 8e-9), (9.5e-9, 12e-9))
-FIT_STOP    = 12e-9
+# Fit runs: each setting held 4 ns and measured once the tank has settled
+FIT_HOLD   = 4e-9
+FIT_SETTLE = 1.5e-9
 
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
@@ -393,17 +392,16 @@ def stepped_source(name, node, times, levels):
 # Fit deck: oscillator with its loads, codes stepped by the bench
 # ==============================================================================
 
-def fit_settings(codes):
-    low, high = codes
-    return ((low, 16), (high, 16), (low, 24))
+def fit_windows(count):
+    return [(FIT_HOLD * k + FIT_SETTLE, FIT_HOLD * (k + 1)) for k in range(count)]
 
 
-def fit_deck(bench, codes):
-    settings = fit_settings(codes)
-    times = [0.0, FIT_WINDOWS[0][1], FIT_WINDOWS[1][1]]
-    states = [control_levels(Preset(7, fine), prop) for fine, prop in settings]
+def fit_deck(bench, settings):
+    """Oscillator with its loads at each (band, fine, proportional) setting in turn."""
+    times = [FIT_HOLD * k for k in range(len(settings))]
+    states = [control_levels(Preset(band, fine), prop) for band, fine, prop in settings]
 
-    deck = bench.preamble("loop bench, preset-band fit") + [
+    deck = bench.preamble("loop bench, oscillator fit") + [
         f".include {bench.root}/analog/swo.sp",
         *SUPPLY,
         "",
@@ -420,7 +418,7 @@ def fit_deck(bench, codes):
         deck.append(stepped_source(name, f"{name}_src", times, [s[name] for s in states]))
         deck.append(f"r_{name} {name}_src {name} 2k")
     deck += ["", ".ic v(p)={vdd/2+0.05} v(n)={vdd/2-0.05}", DC_SHUNT]
-    deck += control_section([("tank", "v(p) - v(n)")], FIT_STOP,
+    deck += control_section([("tank", "v(p) - v(n)")], FIT_HOLD * len(settings),
                             before=[SEED_TOGGLE.format(path="xcml")])
     return deck
 

@@ -24,22 +24,29 @@ TARGET = 4.0e9
 PROP_MID = 16
 
 # band table runs: code 0, then code 255 from the switch onward
-BAND_STOP   = 2.7 * NS
-BAND_SWITCH = 1.6 * NS
-BAND_LOW    = (0.8 * NS, 1.6 * NS)
-BAND_HIGH   = (1.9 * NS, 2.7 * NS)
+BAND_STOP   = 3.1 * NS
+BAND_SWITCH = 2.0 * NS
+BAND_LOW    = (0.8 * NS, 2.0 * NS)
+BAND_HIGH   = (2.3 * NS, 3.1 * NS)
 
 # gain runs in band 7: code 128, then 144, then proportional 32 ones
-GAIN_STOP   = 3.8 * NS
-GAIN_SWITCH = (1.6 * NS, 2.7 * NS)
-GAIN_PRESET = (0.8 * NS, 1.6 * NS)
-GAIN_FINE   = (1.9 * NS, 2.7 * NS)
-GAIN_PROP   = (3.0 * NS, 3.8 * NS)
+GAIN_STOP   = 4.0 * NS
+GAIN_SWITCH = (1.8 * NS, 2.9 * NS)
+GAIN_PRESET = (1.0 * NS, 1.8 * NS)
+GAIN_FINE   = (2.1 * NS, 2.9 * NS)
+GAIN_PROP   = (3.2 * NS, 4.0 * NS)
 PRESET_BAND = 7
 
 EDGE = 20e-12
-OFFSET = 0.1
 AC_SWEEP = "ac lin 501 2g 7g"
+
+# The transient starts from the operating point at rest and a 60 fC kick
+# across the tank. An initial condition on p and n would hold them apart
+# through the operating point, and the ring, a DC short from p to n, would
+# then store current and kick the tank hard. A start with uic loses the
+# charge state of the OSDI devices.
+KICK = 2e-3
+KICK_END = 50e-12
 
 
 # ==============================================================================
@@ -135,8 +142,8 @@ def oscillator(group_sources):
         "xrx     p n ibias_rx clk_out vload 0 rx_amp",
         "cout    clk_out 0 100f",
         "",
-        "* small-signal probe, zero in transient",
-        "iprobe  n p dc 0 ac 1",
+        "* AC probe, and the kick that starts the transient",
+        f"iprobe  n p dc 0 ac 1 pwl(0 0 {EDGE:.4g} {KICK:.4g} {KICK_END - EDGE:.4g} {KICK:.4g} {KICK_END:.4g} 0)",
         "",
         ".option method=trap",
     ]
@@ -189,59 +196,26 @@ GAIN_SOURCES = {
 }
 
 
-def point_deck(header, netlist, vdd, sources, counts, ac_count, tag):
-    """Operating points of the oscillator at rest, one per band count."""
+def band_deck(header, netlist, vdd, lossiest):
     control = [".control"]
-    for count in counts:
-        control += [band_alters(count, vdd), "op", f"print all > {tag}_op{count:02d}.txt"]
-        if count == ac_count:
+    for count in range(BANDS):
+        control.append(band_alters(count, vdd))
+        if count == lossiest:
             control += [AC_SWEEP, "let z = v(p) - v(n)", "wrdata ac_total.dat real(z) imag(z)"]
+        control += [f"tran 2.5p {BAND_STOP:.4g} 0 2.5p",
+                    f"wrdata tran_b{count:02d}.dat v(p)-v(n) i(vcore)"]
     control += [".endc", ".end"]
-    return head("oscillator at rest", header, netlist) + oscillator(sources) + "\n".join(control) + "\n"
+    return head("oscillator band table", header, netlist) + oscillator(BAND_SOURCES) + "\n".join(control) + "\n"
 
 
-def initial_conditions(path):
-    """Every node at its operating point, with p and n split by the offset.
-
-    The ring joins p and n at DC, so holding them apart through the operating
-    point would store current in its inductance and kick the tank at the
-    start. The transient therefore starts with uic from these voltages and
-    no inductor current.
-    """
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: no operating point ({error})") from error
-    voltages = {}
-    for line in lines:
-        name, _, value = line.partition(" = ")
-        if value and "#" not in name and not name.startswith(("i(", "l.", "v.")):
-            voltages[name.strip()] = float(value)
-    if "p" not in voltages or "n" not in voltages:
-        raise MeasurementError(f"{path}: operating point lacks p or n")
-    middle = 0.5 * (voltages["p"] + voltages["n"])
-    voltages["p"] = middle + OFFSET / 2
-    voltages["n"] = middle - OFFSET / 2
-    return "".join(f".ic v({name})={value:.6g}\n" for name, value in voltages.items())
-
-
-def band_deck(header, netlist, vdd, count, start):
-    control = [".control", band_alters(count, vdd),
-               f"tran 2.5p {BAND_STOP:.4g} 0 2.5p uic",
-               f"wrdata tran_b{count:02d}.dat v(p)-v(n) i(vcore)", ".endc", ".end"]
-    return (head("oscillator band table", header, netlist) + oscillator(BAND_SOURCES)
-            + start + "\n".join(control) + "\n")
-
-
-def gain_deck(header, netlist, vdd, start):
+def gain_deck(header, netlist, vdd):
     control = [".control", band_alters(PRESET_BAND, vdd)]
     # the 2.5 ps run needs only the preset window
     for step, tag, stop in (("2.5p", "2500fs", GAIN_PRESET[1]), ("1.25p", "1250fs", GAIN_STOP)):
-        control += [f"tran {step} {stop:.4g} 0 {step} uic",
+        control += [f"tran {step} {stop:.4g} 0 {step}",
                     f"wrdata gain_{tag}.dat v(p)-v(n) i(vcore)"]
     control += [".endc", ".end"]
-    return (head("oscillator gains", header, netlist) + oscillator(GAIN_SOURCES)
-            + start + "\n".join(control) + "\n")
+    return head("oscillator gains", header, netlist) + oscillator(GAIN_SOURCES) + "\n".join(control) + "\n"
 
 
 def ring_deck(header, netlist):
@@ -290,13 +264,8 @@ def main():
     lossiest = int(np.argmin([resonance_q(freq, y, tune=TARGET)[1] for y in ring_y]))
     figures["lossiest_band"] = lossiest
 
-    simulate(run, "rest_band", point_deck(header, netlist, vdd, BAND_SOURCES, range(BANDS), lossiest, "band"))
-    for count in range(BANDS):
-        start = initial_conditions(run / f"band_op{count:02d}.txt")
-        simulate(run, f"band_b{count:02d}", band_deck(header, netlist, vdd, count, start))
-    simulate(run, "rest_gain", point_deck(header, netlist, vdd, GAIN_SOURCES, [PRESET_BAND], None, "gain"))
-    start = initial_conditions(run / f"gain_op{PRESET_BAND:02d}.txt")
-    simulate(run, "gain", gain_deck(header, netlist, vdd, start))
+    simulate(run, "band", band_deck(header, netlist, vdd, lossiest))
+    simulate(run, "gain", gain_deck(header, netlist, vdd))
 
     # band table, start-up and loop gain
     low, high, swings = [], [], []
@@ -304,7 +273,7 @@ def main():
         time, wave = read_wrdata(run / f"tran_b{count:02d}.dat", ["v", "i"])
         f_low = frequency(*window(time, wave["v"], BAND_LOW), 0.0, skip=0)
         f_high = frequency(*window(time, wave["v"], BAND_HIGH), 0.0, skip=0)
-        before = time <= BAND_SWITCH
+        before = (time >= KICK_END) & (time <= BAND_SWITCH)
         growth, swing = startup(time[before], wave["v"][before], settle=BAND_LOW[0])
         start = startup_time(time[before], wave["v"][before], swing)
         low.append(f_low)

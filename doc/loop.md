@@ -6,12 +6,13 @@ The loop is judged in two runs at every corner, because the whole transistor loo
 
 | Run | Analog blocks | Logic | Start | Figures |
 |---|---|---|---|---|
-| fit | swo with cml_div2, one tspc_div2, rx_amp, bias | codes from sources | band 7, fine 96 and 160, proportional 16 and 24 | fine and proportional gain |
-| open | every block on transistors | cosimulated, loop held open | band 7, fine 128 | frequency at the preset, divided edges, refbuf delay, div125 edge, div125q lag |
+| survey | swo with cml_div2, one tspc_div2, rx_amp, bias | codes from sources | bands 3, 7, 11 and 14 at fine 128 | preset band |
+| fit | as survey | codes from sources | preset band, fine 96 and 160, proportional 16 and 24 | fine and proportional gain |
+| open | every block on transistors | cosimulated, loop held open | preset band, fine 128 | frequency at the preset, divided edges, refbuf delay, div125 edge, div125q lag |
 | settling | refbuf, both sa_flop, clock-root and tap loads on transistors; oscillator and dividers behavioural | cosimulated | preset codes, acquisition gear, 20 ps of phase error | settle_cycles |
 | transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, 20 ps reference step at cycle 2 | count of 32, sign of the correction, power, step response |
 
-The fit and open runs go first, side by side. The preset fine code is then the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The settling and transistor runs follow, also side by side. Every run uses trapezoidal integration with a 1.25 ps maximum step.
+The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The settling and transistor runs follow, also side by side. Every run uses trapezoidal integration with a 1.25 ps maximum step.
 
 ## 2. Settling run
 
