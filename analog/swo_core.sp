@@ -30,8 +30,9 @@ xdrv_en_b     en_gate   en_bar    vdd       vss  sg13g2_inv_4    $ charges the f
 * Tank loading
 * ==============================================================================
 
-* The fixed MIM load keeps the ring short against its wavelength, so the ring
-* current is nearly uniform over the band strips near the Moebius point.
+* The pair and the banks load the ring at the core and keep it short against
+* its wavelength, so the ring current is nearly uniform over the band strips.
+* The MIM load only trims band 7 onto 4.00 GHz.
 xcmp          p         vss       cap_cmim w=9.9u l=9.9u    $ 0.15 pF, sets band 7 at 4.00 GHz
 xcmn          n         vss       cap_cmim w=9.9u l=9.9u    $ matches xcmp
 

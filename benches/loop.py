@@ -117,7 +117,9 @@ def closed_run(bench, preset, div_edges, frequency, name="closed", cycles=CLOSED
                step_cycle=STEP_CYCLE, start_error=0.0, hold_acquisition=True):
     edges = loopdeck.aligned_ref_edges(div_edges, frequency, F_TARGET, preset.shift_hz,
                                        cycles, step_cycle, STEP_ERROR, start_error)
-    release = edges[loopdeck.LEAD_EDGES - 1] + loopdeck.HOLD_RELEASE
+    # released after the first aligned edge, so that the frequency detector's
+    # previous quadrant is an aligned one and no slip is read at release
+    release = loopdeck.hold_release(edges[loopdeck.LEAD_EDGES])
     deck = loopdeck.transistor_deck(bench, preset=preset, hold_open=True,
                                     ref_edges=edges, hold_acquisition=hold_acquisition,
                                     release_hold_at=release)

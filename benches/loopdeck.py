@@ -35,12 +35,9 @@ XSPICE_TRTOL = ".options xtrtol=7"
 
 SUPPLY = ["vdd vdd 0 {vdd}"]
 
-# Open loop released this long after the last lead-in edge
-HOLD_RELEASE = 1.5e-9
-
 # Reference pin to the logic's registers: refbuf, clock root and tree
 LOGIC_CLOCK_DELAY = 200e-12
-SAMPLE_DELAY      = 1e-9
+SAMPLE_DELAY      = 3e-9
 
 # Fit runs: each setting held 4 ns and measured once the tank has settled
 FIT_HOLD   = 4e-9
@@ -169,9 +166,10 @@ def logic_clock_source(edges):
     edge taken from a transistor node left the run stuck on its time step. The
     logic therefore takes its clock from a source on the reference edges,
     delayed by the clock path, while refbuf still drives both flops and the
-    clock root's input load. The decisions are retimed 1 ns after each
-    reference edge, long after the flops resolve and long before the logic
-    reads them on its falling edge.
+    clock root's input load. The decisions are retimed 3 ns after each
+    reference edge, which leaves a flop near its balance point time to resolve
+    before the retiming, and 1 ns before the logic reads them on its falling
+    edge.
     """
     edges = np.asarray(edges)
     return [f"vclk_logic clk_logic 0 {_pulse_train(edges + LOGIC_CLOCK_DELAY)}",
@@ -205,7 +203,7 @@ def aligned_ref_edges(div_edges, frequency, target, shift_hz, cycles, step_cycle
     """Lead-in edges as in the open run, then edges on the divided edges, earlier
     by start_error, with a step of the reference phase at step_cycle."""
     lead = lead_edges()
-    first = div_edges[div_edges > lead[-1] + HOLD_RELEASE + 0.5e-9]
+    first = div_edges[div_edges > lead[-1] + 1e-9]
     if first.size == 0:
         raise RunError("open run has no divided edge after its lead-in")
     start = first[0] - shift_hz / frequency * (first[0] - lead[-2])
@@ -474,13 +472,20 @@ def transistor_deck(bench, preset, hold_open, ref_edges, hold_acquisition, band_
 # ==============================================================================
 
 def settle_first_edge(bench):
-    return lead_edges()[-1]
+    return lead_edges()[-1] + REF_PERIOD
+
+
+def hold_release(edge):
+    """After the logic has read the decision of this reference edge, whose
+    pulse is half a period long."""
+    return edge + LOGIC_CLOCK_DELAY + REF_PERIOD / 2 + 1e-9
 
 
 def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, rise, lag):
-    edges = free_ref_edges(cycles - 1)
-    first = lead_edges()[-1]
-    switch = first - LEAD_SPACING / 2
+    edges = free_ref_edges(cycles)
+    first = settle_first_edge(bench)
+    switch = first - REF_PERIOD / 2
+    release = hold_release(lead_edges()[-1])
     reset_release = RESET_AT
     stop = edges[-1] + REF_PERIOD * 0.75
     phase0 = (-(first + refbuf_delay + start_error) / REF_PERIOD) % 1.0
@@ -488,8 +493,9 @@ def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, ri
 
     fine = " + ".join(f"{1 << k}*v(fine_code{k})" for k in range(8))
     prop = " + ".join(f"{1 << k}*v(prop_code{k})" for k in range(6))
-    inputs = {"clk": "clk_logic", "rst_n": "rst_n", "bb": "bb", "fd": "fd", "div_tap": "div_tap"}
-    constants = constant_inputs(preset, False, False, 64)
+    inputs = {"clk": "clk_logic", "rst_n": "rst_n", "bb": "bb", "fd": "fd", "div_tap": "div_tap",
+              "hold_open": "hold_open"}
+    constants = constant_inputs(preset, False, True, 64)
 
     deck = bench.preamble("loop bench, settling run") + [
         *SUPPLY,
@@ -498,6 +504,7 @@ def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, ri
     deck += reference_source(edges)
     deck += logic_clock_source(edges)
     deck += [f"vrst rst_n 0 pwl(0 0 {reset_release:.6e} 0 {reset_release + REF_EDGE:.6e} {{vdd}})",
+             f"vhold hold_open 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + REF_EDGE:.6e} 0)",
              "",
              "* detector on transistors",
              "xref ref_in clk_ref vdd 0 refbuf",

@@ -24,17 +24,17 @@ TARGET = 4.0e9
 PROP_MID = 16
 
 # band table runs: code 0, then code 255 from the switch onward
-BAND_STOP   = 3.1 * NS
+BAND_STOP   = 3.3 * NS
 BAND_SWITCH = 2.0 * NS
 BAND_LOW    = (0.8 * NS, 2.0 * NS)
-BAND_HIGH   = (2.3 * NS, 3.1 * NS)
+BAND_HIGH   = (2.3 * NS, 3.3 * NS)
 
 # gain runs in band 7: code 128, then 144, then proportional 32 ones
-GAIN_STOP   = 4.0 * NS
-GAIN_SWITCH = (1.8 * NS, 2.9 * NS)
-GAIN_PRESET = (1.0 * NS, 1.8 * NS)
-GAIN_FINE   = (2.1 * NS, 2.9 * NS)
-GAIN_PROP   = (3.2 * NS, 4.0 * NS)
+GAIN_STOP   = 4.6 * NS
+GAIN_SWITCH = (2.0 * NS, 3.3 * NS)
+GAIN_PRESET = (1.0 * NS, 2.0 * NS)
+GAIN_FINE   = (2.3 * NS, 3.3 * NS)
+GAIN_PROP   = (3.6 * NS, 4.6 * NS)
 PRESET_BAND = 7
 
 EDGE = 20e-12

@@ -159,6 +159,12 @@ def startup_time(time, value, amplitude, fraction=0.9):
     if not amplitude > 0 or not 0 < fraction < 1:
         raise MeasurementError("amplitude must be positive and fraction between 0 and 1")
     starts, peaks = cycle_amplitudes(time, value)
+    # the stretch before the first rising edge counts as a cycle of its own
+    time = np.asarray(time, dtype=float)
+    first = np.abs(np.asarray(value, dtype=float)[time < starts[0]])
+    if first.size:
+        starts = np.concatenate([[time[0]], starts])
+        peaks = np.concatenate([[first.max()], peaks])
     low = np.nonzero(peaks < fraction * amplitude)[0]
     if low.size == 0:
         raise MeasurementError("the first cycle already reaches the amplitude, no start-up seen")

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The oscillator (swo) is a Möbius ring of two TopMetal2 conductors (swo_ring) sustained by one cross-coupled sg13_lv inverter pair at the Möbius point (swo_core). The ring is 4.0 mm long and is loaded at the core by fixed MIM capacitors, so that the ring current is nearly uniform along its length. Fourteen band strips on TopMetal1 lie beneath the conductors near the Möbius point. A closed strip carries the image of the ring current and lowers the ring's inductance, which raises the frequency by one band step. Fine and proportional control come from thermometer banks of sg13_lv MOS capacitor units in the core.
+The oscillator (swo) is a Möbius ring of two TopMetal2 conductors (swo_ring) sustained by one cross-coupled sg13_lv inverter pair at the Möbius point (swo_core). The ring is 4.0 mm long and is loaded at the core by the pair and the capacitor banks, so that the ring current is nearly uniform along its length. A small fixed MIM capacitor on each side trims the middle band onto 4.00 GHz. Fourteen band strips on TopMetal1 lie beneath the conductors near the Möbius point. A closed strip carries the image of the ring current and lowers the ring's inductance, which raises the frequency by one band step. Fine and proportional control come from thermometer banks of sg13_lv MOS capacitor units in the core.
 
 Each band strip is a pair of lanes, one beneath each conductor, bridged at its far end. At the Möbius point one lane ends on vss and the other on its port bwK, where the core's NMOS pass gate closes it to vss. The strip current therefore returns through its partner lane and the pass gate, and no strip current returns through ground. The ring model carries both lanes as coupled conductors with their own resistance and inductance, so every band step below includes the return path.
 
@@ -24,7 +24,7 @@ The parent cell swo instantiates swo_ring and swo_core and joins them on p, n an
 | osc_en | in | Logic 1 runs the oscillator |
 | vdd, vss | supply | 1.2 V and ground |
 
-The fine code is c_f = 16 (ones in fseg) + (ones in funit), from 0 to 255. All control inputs are logic levels from kit standard cells, and each has its own local driver in the core.
+The fine code is c_f = 16 (ones in fseg) + (ones in funit), from 0 to 255. All control inputs are logic levels. Each enters the core through its own kit standard-cell inverter, which is the logic's driver into the analog, so a deck connects the logic's outputs to these pins directly.
 
 ## 3. Ring geometry
 
@@ -80,88 +80,140 @@ The on-resistance is that of sg13_lv_nmos at a gate drive of 1.2 V (666 Ω·µm 
 
 ## 6. Core
 
-The core's main devices are listed below. Every pass gate and bank unit has its own static driver.
+The core's main devices are listed below. Every pass gate and bank unit has its own static driver, a kit standard-cell inverter.
 
 | Device | Size | Reason |
 |---|---|---|
-| Pair NMOS, PMOS | 112/0.13 µm, 224/0.13 µm | Loop gain in the lossiest band, mid-rail common mode |
-| Enable footer | 280/0.13 µm | Under 30 mV drop at full current |
-| Fixed load | cap_cmim 31.5 × 31.5 µm (1.49 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
-| Fine unit | sg13_lv_nmos 1.3/0.13 µm on p and on n | Gate on the driver, channel on the tank |
+| Pair NMOS, PMOS | 200/0.13 µm, 400/0.13 µm | Loop gain 2.5 or more in the lossiest band at slow, mid-rail common mode |
+| Enable footer | 500/0.13 µm | Under 30 mV drop at full current |
+| Fixed load | cap_cmim 9.9 × 9.9 µm (0.15 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
+| Fine unit | sg13_lv_nmos 1.9/0.13 µm on p and on n | Overlap of the lowest bands at slow |
 | Fine segment | the fine unit with m = 16 | One kit device a segment |
 | Proportional unit | sg13_lv_nmos 0.9/0.13 µm on p and on n | Half a fine unit in frequency |
+| Band driver | sg13g2_inv_1, then sg13g2_inv_2 | Logic 1 closes the strip, holds the gate against drain coupling |
+| Segment driver | sg13g2_inv_2 | 32 unit gates |
+| Unit and proportional driver | sg13g2_inv_1 | One or two unit gates |
+| Enable driver | sg13g2_inv_1, then sg13g2_inv_4 | Charges the footer gate within 1 ns |
 | Wire loads | 40 fF on p and n, 20 fF on each bw, 2 to 3 fF on control nets | Estimates until drawn |
 
 A unit's gate sits on its driver and its channel on the tank. A logic 1 pulls the gate low, the channel empties, and the tank loses capacitance, so the frequency rises.
 
+The core holds 145 sg13_lv devices, 2 MIM capacitors and 93 kit inverters (331 PSP devices in all, as before the drivers became kit cells).
+
 ## 7. Results
 
-All figures below come from the schematic (swo_ring, swo_core, cml_div2, rx_amp and bias as written), run by `signoff sim signoff/clockgen.toml osc --corner CORNER` with the corner named in each column. The typical run stopped at the bench's start-up check, whose settling window then held fewer than three cycles, so its column comes from that run's waveforms measured again by the corrected bench code.
+All figures below come from the schematic (swo_ring, swo_core, cml_div2, rx_amp and bias as written), run by `signoff sim signoff/clockgen.toml osc --corner CORNER` with the corner named in each column. The ring_q row is judged at the typical corner only, and the Q at the other corners is shown for the start-up budget.
+
+The typical and slow runs used the bench's earlier windows, 0.8 ns long for the code 255 window (2.3 to 3.1 ns) and the three gain windows (1.0, 2.1 and 3.2 ns onward). The first fast run stopped because a 0.8 ns window held only two rising edges at 3.77 GHz, and every window after the first is now 1.0 ns long. The fast column comes from the second fast run, with the 1.0 ns windows.
 
 ### 7.1 Specification rows
 
 The rows of the specification that the oscillator bench prints are listed below.
 
-| Figure | Limit | typ |
-|---|---|---|
-| cover_min_ghz | ≤ 3.90 GHz | 3.6287 |
-| cover_max_ghz | ≥ 4.10 GHz | 4.3740 |
-| overlap_min_pct | ≥ 25 % | 25.7 |
-| ring_q | 10 to 12 (typ) | 11.51 |
+| Figure | Limit | typ | slow | fast |
+| --- | --- | --- | --- | --- |
+| cover_min_ghz | ≤ 3.90 GHz | 3.5763 | 3.6877 | 3.3694 |
+| cover_max_ghz | ≥ 4.10 GHz | 4.4047 | 4.4941 | 4.1932 |
+| overlap_min_pct | ≥ 25 % | 30.3 | 26.1 | 31.7 |
+| ring_q | 10 to 12 (typ) | 11.51 | 8.48 | 15.47 |
 
-### 7.2 Band table
+### 7.2 Budgets
 
-The band table at the typical corner is listed below. Frequencies are at fine codes 0 and 255 with 16 proportional ones, at a 2.5 ps maximum step. Q is that of the ring alone with strips 0 to K-1 shorted at their ports, tuned by a lossless capacitance to the band's centre. Growth is the settled swing over the 0.1 V initial offset.
+The budget figures at each corner are listed below. The preset frequency is band 7 at fine code 128, and the gains are taken around it at a 1.25 ps maximum step. The loop gain is the small-signal one at the operating point at rest, in the band whose ring Q is lowest. CPU is the user time of the whole bench.
 
-| Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Q | Swing (V) | Growth |
-|---|---|---|---|---|---|---|
-| 0 | 3.6287 | 3.6918 | 63.1 | 10.52 | 1.251 | 20 |
-| 1 | 3.6732 | 3.7449 | 71.8 | 9.79 | 1.235 | 19 |
-| 2 | 3.7236 | 3.8066 | 83.1 | 9.14 | 1.217 | 19 |
-| 3 | 3.7681 | 3.8553 | 87.2 | 8.79 | 1.209 | 19 |
-| 4 | 3.8180 | 3.9100 | 92.0 | 8.47 | 1.201 | 19 |
-| 5 | 3.8655 | 3.9567 | 91.2 | 8.33 | 1.202 | 19 |
-| 6 | 3.9177 | 4.0074 | 89.7 | 8.19 | 1.203 | 19 |
-| 7 | 3.9640 | 4.0535 | 89.5 | 8.03 | 1.203 | 19 |
-| 8 | 4.0152 | 4.1034 | 88.2 | 7.89 | 1.204 | 19 |
-| 9 | 4.0570 | 4.1458 | 88.9 | 7.77 | 1.204 | 19 |
-| 10 | 4.1019 | 4.1910 | 89.2 | 7.67 | 1.206 | 19 |
-| 11 | 4.1460 | 4.2361 | 90.2 | 7.51 | 1.205 | 19 |
-| 12 | 4.1926 | 4.2839 | 91.3 | 7.35 | 1.203 | 19 |
-| 13 | 4.2358 | 4.3278 | 91.9 | 7.20 | 1.201 | 19 |
-| 14 | 4.2809 | 4.3740 | 93.1 | 7.05 | 1.199 | 19 |
+| Figure | Budget | typ | slow | fast |
+| --- | --- | --- | --- | --- |
+| band_step_min_pct | ≥ 1.0 % | 1.11 | 0.99 | 1.18 |
+| band_step_max_pct | ≤ 1.4 % | 1.79 | 1.62 | 1.86 |
+| span_over_step_min | ≥ 1.5 | 1.32 | 1.27 | 1.37 |
+| fine_span_mhz | smallest of the bands | 87.1 | 78.6 | 88.8 |
+| preset_2500fs_ghz | 4.00 GHz (typ) | 3.9987 | 4.1047 | 3.7763 |
+| preset_1250fs_ghz | 4.00 GHz (typ) | 3.9992 | 4.1055 | 3.7764 |
+| fine_unit_mhz | 0.35 to 0.45 MHz | 0.471 | 0.456 | 0.460 |
+| prop_unit_mhz | half a fine unit | 0.225 | 0.225 | 0.223 |
+| lossiest_band | wire count | 14 | 14 | 14 |
+| loop_gain_lossiest | ≥ 2.5 (slow) | 6.01 | 3.07 | 11.90 |
+| swing_min_v | ≥ 0.8 V (slow) | 1.293 | 1.141 | 1.416 |
+| power_core_mw | about 10 mW | 12.73 | 10.83 | 17.97 |
+| CPU | 10 min | 8 min 46 s | 8 min 15 s | 8 min 27 s |
 
-### 7.3 Budgets
+### 7.3 Band tables
 
-The budget figures at each corner are listed below. The preset frequency is band 7 at fine code 128, and the gains are taken around it at a 1.25 ps maximum step. The loop gain is the small-signal one at the operating point, in the band whose ring Q is lowest.
+The band tables are listed below, one for each corner. Frequencies are at fine codes 0 and 255 with 16 proportional ones, at a 2.5 ps maximum step. Q is that of the ring alone with strips 0 to K-1 shorted at their ports, tuned by a lossless capacitance to the band's centre. Start-up is the time after which every cycle peak stays above 90 % of the settled swing, and growth is the settled swing over the differential offset left by the kick.
 
-| Figure | Budget | typ |
-|---|---|---|
-| band_step_min_pct | ≥ 1.0 % | 1.03 |
-| band_step_max_pct | ≤ 1.4 % | 1.51 |
-| span_over_step_min | ≥ 1.5 | 1.13 |
-| fine_span_mhz | smallest of the bands | 63.1 |
-| preset_2500fs_ghz | 4.00 GHz (typ) | 4.0058 |
-| preset_1250fs_ghz | 4.00 GHz (typ) | 4.0067 |
-| fine_unit_mhz | 0.35 to 0.45 MHz | 0.671 |
-| prop_unit_mhz | half a fine unit | 0.302 |
-| lossiest_band | wire count | 14 |
-| loop_gain_lossiest | ≥ 2.5 (slow) | 3.11 |
-| swing_min_v | ≥ 0.8 V (slow) | 1.199 |
-| power_core_mw | about 10 mW | 12.55 |
+The table below is from the typ run.
 
-### 7.4 Slow corner
+| Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Q | Start-up (ns) | Swing (V) | Growth |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 3.5763 | 3.6634 | 87.1 | 10.40 | 0.53 | 1.329 | 28 |
+| 1 | 3.6313 | 3.7238 | 92.5 | 9.70 | 0.53 | 1.317 | 28 |
+| 2 | 3.6939 | 3.7927 | 98.8 | 9.09 | 0.52 | 1.307 | 28 |
+| 3 | 3.7437 | 3.8458 | 102.1 | 8.75 | 0.52 | 1.302 | 28 |
+| 4 | 3.7986 | 3.9040 | 105.3 | 8.44 | 0.51 | 1.298 | 28 |
+| 5 | 3.8446 | 3.9535 | 108.9 | 8.30 | 0.51 | 1.298 | 28 |
+| 6 | 3.8939 | 4.0042 | 110.3 | 8.16 | 0.51 | 1.298 | 28 |
+| 7 | 3.9406 | 4.0593 | 118.7 | 8.02 | 0.50 | 1.297 | 28 |
+| 8 | 3.9909 | 4.1127 | 121.8 | 7.87 | 0.50 | 1.297 | 28 |
+| 9 | 4.0348 | 4.1585 | 123.7 | 7.77 | 0.49 | 1.297 | 28 |
+| 10 | 4.0813 | 4.2070 | 125.8 | 7.67 | 0.49 | 1.297 | 28 |
+| 11 | 4.1285 | 4.2557 | 127.2 | 7.51 | 0.49 | 1.296 | 28 |
+| 12 | 4.1784 | 4.3081 | 129.7 | 7.36 | 0.48 | 1.295 | 28 |
+| 13 | 4.2251 | 4.3555 | 130.4 | 7.21 | 0.48 | 1.294 | 28 |
+| 14 | 4.2737 | 4.4047 | 131.0 | 7.07 | 0.47 | 1.293 | 28 |
 
-The run `signoff sim signoff/clockgen.toml osc --corner slow` (schematic) stopped at the bench's start-up check, because the oscillation was still growing inside the first frequency window. From its waveforms and AC data, the ring alone reaches a Q of 8.5 at 4 GHz, and the small-signal loop gain in band 14, the lossiest band, is 1.51 against the budget of 2.5. Band 14 reached 0.64 V at 2.5 ns and 0.95 V by 3.9 ns. At fine code 255 the bands reach 3.644 GHz (band 0), 3.958 GHz (band 7) and 4.268 GHz (band 14). The coverage and overlap rows are not measured at the slow corner, and the fast corner was not run.
+The table below is from the slow run.
 
-### 7.5 Budgets missed
+| Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Q | Start-up (ns) | Swing (V) | Growth |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 3.6877 | 3.7663 | 78.6 | 7.89 | 0.77 | 1.179 | 30 |
+| 1 | 3.7386 | 3.8210 | 82.4 | 7.45 | 0.76 | 1.166 | 30 |
+| 2 | 3.7990 | 3.8833 | 84.2 | 7.06 | 0.76 | 1.154 | 30 |
+| 3 | 3.8477 | 3.9385 | 90.8 | 6.81 | 0.75 | 1.148 | 30 |
+| 4 | 3.9027 | 4.0072 | 104.6 | 6.59 | 0.74 | 1.143 | 29 |
+| 5 | 3.9501 | 4.0568 | 106.7 | 6.46 | 0.74 | 1.142 | 30 |
+| 6 | 4.0012 | 4.1094 | 108.1 | 6.34 | 0.73 | 1.143 | 30 |
+| 7 | 4.0481 | 4.1574 | 109.3 | 6.21 | 0.73 | 1.143 | 30 |
+| 8 | 4.0987 | 4.2087 | 110.0 | 6.10 | 0.72 | 1.144 | 30 |
+| 9 | 4.1419 | 4.2515 | 109.5 | 6.01 | 0.72 | 1.145 | 30 |
+| 10 | 4.1878 | 4.3010 | 113.2 | 5.92 | 0.71 | 1.146 | 30 |
+| 11 | 4.2328 | 4.3452 | 112.4 | 5.80 | 0.70 | 1.145 | 30 |
+| 12 | 4.2804 | 4.3917 | 111.3 | 5.68 | 0.70 | 1.144 | 30 |
+| 13 | 4.3240 | 4.4337 | 109.7 | 5.57 | 0.69 | 1.143 | 30 |
+| 14 | 4.3695 | 4.4941 | 124.6 | 5.46 | 0.69 | 1.141 | 30 |
 
-At the typical corner the largest band step (1.51 %), the fine span over the largest step (1.13 against 1.5), the fine unit (0.67 MHz against 0.35 to 0.45 MHz) and the core power (12.6 mW against about 10 mW) miss their budgets. The overlap row holds with 0.7 % of margin, set by the small fine span of band 0.
+The table below is from the fast run.
 
-## 8. Model limits
+| Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Q | Start-up (ns) | Swing (V) | Growth |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 3.3694 | 3.4582 | 88.8 | 13.15 | 0.30 | 1.443 | 22 |
+| 1 | 3.4244 | 3.5172 | 92.8 | 12.17 | 0.29 | 1.438 | 22 |
+| 2 | 3.4855 | 3.5853 | 99.7 | 11.32 | 0.29 | 1.433 | 22 |
+| 3 | 3.5333 | 3.6361 | 102.8 | 10.90 | 0.29 | 1.433 | 22 |
+| 4 | 3.5852 | 3.6918 | 106.6 | 10.50 | 0.29 | 1.434 | 22 |
+| 5 | 3.6283 | 3.7379 | 109.6 | 10.33 | 0.29 | 1.435 | 22 |
+| 6 | 3.6742 | 3.7870 | 112.7 | 10.16 | 0.29 | 1.430 | 22 |
+| 7 | 3.7195 | 3.8355 | 116.0 | 9.97 | 0.28 | 1.425 | 22 |
+| 8 | 3.7683 | 3.8876 | 119.3 | 9.80 | 0.28 | 1.423 | 22 |
+| 9 | 3.8121 | 3.9339 | 121.8 | 9.67 | 0.28 | 1.422 | 22 |
+| 10 | 3.8584 | 3.9824 | 124.0 | 9.56 | 0.28 | 1.421 | 22 |
+| 11 | 3.9072 | 4.0330 | 125.8 | 9.37 | 0.28 | 1.419 | 22 |
+| 12 | 3.9586 | 4.0888 | 130.2 | 9.18 | 0.27 | 1.417 | 22 |
+| 13 | 4.0076 | 4.1397 | 132.2 | 9.01 | 0.27 | 1.416 | 22 |
+| 14 | 4.0587 | 4.1932 | 134.5 | 8.84 | 0.27 | 1.416 | 22 |
+
+
+### 7.4 Budgets missed
+
+The largest band step (1.79 % at typ, 1.62 % at slow, 1.86 % at fast, against 1.4 %) and the fine span over the largest step (1.32, 1.27 and 1.37 against 1.5) miss their budgets. The large steps lie between the lowest bands (wire counts 0 to 2 and 3 to 4), whose strips were sized for the earlier core. The smallest step at slow (0.99 %) lies just under 1.0 %. The fine unit reads 0.471 MHz at typ against 0.35 to 0.45 MHz, after the unit was widened for the overlap at slow. The core draws 12.7 mW at typ against the budget of about 10 mW (18.0 mW at fast). The overlap row holds with 1.1 % of margin at slow.
+
+The preset frequency moves from 4.105 GHz at slow to 3.776 GHz at fast, mostly through the pair's capacitance, which grows with the swing (1.14 V at slow, 1.42 V at fast). Band 14 still reaches 4.193 GHz at fast, 93 MHz above the band_cover_high row.
+
+## 8. Bench and model limits
 
 The ring model is a two-dimensional estimate. Currents are taken as uniform over each cross-section, so proximity crowding toward a closed lane is left out, and only the differential mode is modelled, with each conductor holding half of the loop inductance. The Metal1 shield is taken as slotted, with no eddy current, and the substrate below it adds no loss. The Moebius crossover and the lane bridges add no inductance of their own, and the core's wiring is an estimated load until the core is drawn.
 
-The fine span depends on the band. In the lowest bands every strip is open, and the drain capacitance of the wide pass gates loads the open strip loops, so the fine bank moves a smaller share of the tank's capacitance there.
+The fine span depends on the band. In the lowest bands every strip is open, and the drain capacitance of the wide pass gates loads the open strip loops, so the fine bank moves a smaller share of the tank's capacitance there. The pair's capacitance grows with the swing and changes with the corner, which shifts the bands between corners more than the ring alone would.
 
-Each transient starts from a 0.1 V differential offset (p at 0.65 V, n at 0.55 V) with every other node at zero. The supplies, the bias cell and the loads' input coupling networks settle over the first 2 ns, during which the frequency rises by about 1.5 %, so every frequency window starts at 2.0 ns. The bench's Newton tolerances are loosened (reltol 3e-3) to hold the CPU time near ten minutes a corner. The maximum step is fixed, so the trapezoidal error on frequency is unchanged.
+Each transient starts from the operating point at rest. A current of 2 mA across the tank for 50 ps (60 fC) gives the differential start, because an initial condition on p and n would hold them apart through the ring's DC path, and a start with uic loses the charge state of the kit's OSDI devices (see the failure note on frequency windows inside the start-up settling). The kick source is the bench's AC probe and carries no current afterwards. The bench uses ngspice's default Newton tolerances with trapezoidal integration, and no tolerance is loosened.
+
+The bench drives each group of static control lines from one kit inverter, which stands in for the logic's output cells, and loads the tank with cml_div2 and rx_amp with its 100 fF output load.
