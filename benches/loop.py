@@ -4,7 +4,6 @@
 
 import concurrent.futures
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from benches import loopdeck                                    # noqa: E402
-from model.measure import (MeasurementError, crossings,         # noqa: E402
+from model.measure import (MeasurementError,                    # noqa: E402
                            phase_errors, settle_cycles, supply_power)
 
 # ==============================================================================
@@ -137,33 +136,48 @@ def closed_run(bench, preset, div_edges, frequency, name="closed", cycles=CLOSED
     return errors, counts, codes, power
 
 
-def full_loop(bench):
-    """Whole transistor loop, 64 cycles from preset codes in the acquisition gear."""
-    band, _ = choose_band(bench)
+def find_preset(bench):
+    """Preset band and fine code, with the gains and the open-loop run behind them."""
+    band, survey = choose_band(bench)
     guess = loopdeck.Preset(band, 128)
+
+    # gains beside the open-loop run, each in its own folder
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         fit_job = pool.submit(fit_preset_band, bench, band)
         open_job = pool.submit(measure_open_loop, bench, guess)
-        _, _, fine_gain, _ = fit_job.result()
-        open_frequency, div_edges, _, _, _ = open_job.result()
+        fitted_f0, _, fine_gain, prop_gain = fit_job.result()
+        open_run = open_job.result()
+
+    open_frequency = open_run[0]
     preset_code = int(round(guess.fine + (F_TARGET - open_frequency) / fine_gain))
+    if not 0 <= preset_code <= 255:
+        fail(f"band {band} cannot reach {F_TARGET:.4e} Hz (fine code {preset_code})")
     preset = loopdeck.Preset(band, preset_code,
                              shift_hz=(preset_code - guess.fine) * fine_gain)
+    oscillator = loopdeck.Oscillator(anchor_hz=open_frequency, anchor_code=guess.fine,
+                                     fine_gain=fine_gain, prop_gain=prop_gain)
+    return preset, oscillator, survey, fitted_f0, open_run
+
+
+def full_loop(bench):
+    """Whole transistor loop, 64 cycles from preset codes in the acquisition gear."""
+    preset, oscillator, _, _, (open_frequency, div_edges, _, _, _) = find_preset(bench)
+    fine_gain = oscillator.fine_gain
     errors, counts, codes, power = closed_run(bench, preset, div_edges, open_frequency, name="full",
                                               cycles=SETTLE_CYCLES, step_cycle=None,
                                               start_error=START_ERROR, hold_acquisition=False)
     cycles = settle_cycles(errors, SETTLE_TOL, SETTLE_HOLD)
-    figures = {"open_f_ghz": open_frequency / 1e9, "preset_fine": preset_code,
-               "fine_gain_mhz": fine_gain / 1e6,
+    figures = {"open_f_ghz": open_frequency / 1e9, "preset_fine": preset.fine,
+               "fine_gain_mhz": fine_gain / 1e6, "preset_band": preset.band,
                "start_error_units": (open_frequency + preset.shift_hz - F_TARGET) / fine_gain,
                "settle_cycles": cycles, "settle_final_mean_ps": float(np.mean(errors[-SETTLE_HOLD:])) * 1e12,
                "settle_first_error_ps": errors[0] * 1e12, "count_min": int(min(counts)),
                "count_max": int(max(counts)), "power_mw": power * 1e3}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    record = {"corner": bench.corner, "run": "settling run, behavioural oscillator and dividers",
+    record = {"corner": bench.corner, "run": "whole transistor loop",
               "settle_errors_ps": (errors * 1e12).tolist(), "settle_codes": codes,
-              "figures": figures, "corner": bench.corner, "run": "whole transistor loop"}
+              "figures": figures}
     Path(bench.directory, "loop_result.json").write_text(json.dumps(record, indent=1))
     if set(counts) != {DIVIDE}:
         fail(f"divided period is not {DIVIDE} tank cycles: {counts}")
@@ -175,25 +189,10 @@ def full_loop(bench):
 
 def main():
     bench = loopdeck.Bench.from_environment()
-    band, survey = choose_band(bench)
-    guess = loopdeck.Preset(band, 128)
-
-    # gains beside the open-loop run, each in its own folder
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        fit_job = pool.submit(fit_preset_band, bench, band)
-        open_job = pool.submit(measure_open_loop, bench, guess)
-        fitted_f0, fitted_code, fine_gain, prop_gain = fit_job.result()
-        open_frequency, div_edges, refbuf_delay, rise, lag = open_job.result()
-
-    preset_code = int(round(guess.fine + (F_TARGET - open_frequency) / fine_gain))
-    if not 0 <= preset_code <= 255:
-        fail(f"band {band} cannot reach {F_TARGET:.4e} Hz (fine code {preset_code})")
-    preset = loopdeck.Preset(band, preset_code,
-                             shift_hz=(preset_code - guess.fine) * fine_gain)
+    preset, oscillator, survey, fitted_f0, open_run = find_preset(bench)
+    open_frequency, div_edges, refbuf_delay, rise, lag = open_run
+    fine_gain, prop_gain = oscillator.fine_gain, oscillator.prop_gain
     start_error_units = (open_frequency + preset.shift_hz - F_TARGET) / fine_gain
-
-    oscillator = loopdeck.Oscillator(anchor_hz=open_frequency, anchor_code=guess.fine,
-                                     fine_gain=fine_gain, prop_gain=prop_gain)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling_run, bench, oscillator, preset, refbuf_delay, rise, lag)
@@ -218,12 +217,12 @@ def main():
         "fine_gain_mhz":          fine_gain / 1e6,
         "prop_gain_mhz":          prop_gain / 1e6,
         "open_f_ghz":             open_frequency / 1e9,
-        "preset_band":            band,
+        "preset_band":            preset.band,
         "survey_b03_ghz":         survey[0] / 1e9,
         "survey_b07_ghz":         survey[1] / 1e9,
         "survey_b11_ghz":         survey[2] / 1e9,
         "survey_b14_ghz":         survey[3] / 1e9,
-        "preset_fine":            preset_code,
+        "preset_fine":            preset.fine,
         "start_error_units":      start_error_units,
         "refbuf_delay_ps":        refbuf_delay * 1e12,
         "div125_rise_ps":         rise * 1e12,

@@ -49,7 +49,7 @@ covers it. Severity "blocks" names a row the fault would fail; "degrades" a marg
      - The whole transistor loop needs about 400,000 steps for 64 cycles, far over 30 minutes a corner.
      - blocks CI
      - The two-run form at every corner, and `make loop-full` for the whole transistor loop at typical.
-     - loop bench at every corner in CI; the recorded `make loop-full` result in doc/loop_full.md.
+     - loop bench at every corner in CI; `make loop-full`, whose state is kept in doc/loop_full.md.
    * - R6
      - Coplanar band strips reach too little coupling, and strip loss at 125 C shrinks the range below 4.10 GHz.
      - blocks band_cover_high
@@ -102,7 +102,9 @@ A second reading of the plan found three more cases. Each is kept below with its
      - Closed band strips return their current through a vss node of no length, although the Moebius point
        and a strip's far end can be millimetres apart, so the band step is overstated.
      - The strip current's return is part of the stated ring geometry and of the ladder.
-     - See the oscillator datasheet, section on the band strips.
+     - Fixed. Each strip is a pair of lanes, one under each conductor, bridged at the far end, and the
+       ladder carries both lanes with their own R and L, so every band step includes the return
+       (oscillator datasheet, section 5). Covered by band_cover_low, band_cover_high and band_overlap.
    * - S3
      - In the tracking gear the ten-cycle phase-step run cannot tell a dead or reversed loop from a working
        one within the 20 % agreement limit.

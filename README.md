@@ -21,7 +21,23 @@ The oscillator is a two-conductor TopMetal2 ring closed with a half twist, susta
 
 ## 2. Results
 
-@@RESULTS@@
+The table below gives each row of the specification with its best figure so far. Every figure comes from the schematic (no block is drawn yet) and names the run that made it, which is `signoff sim signoff/clockgen.toml BENCH --corner C` on this revision unless stated. Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
+
+| Row | Limit | typ | slow | fast | Run | State |
+|---|---|---|---|---|---|---|
+| band_cover_low (GHz) | ≤ 3.90 | 3.576 | 3.688 | 3.369 | osc | met |
+| band_cover_high (GHz) | ≥ 4.10 | 4.405 | 4.494 | 4.193 | osc | met |
+| band_overlap (%) | ≥ 25 | 30.3 | 26.1 | 31.7 | osc | met |
+| ring_q | 10 to 12 at typ | 11.51 | | | osc | met |
+| static_phase_error (ps) | ±8 at slow, 32 samples | | −2.49 to 2.95 | | bbpd, 32 mismatch samples | met |
+| duty_cycle (%) | 47 to 53, 16 samples | 49.03 to 50.44 | 49.08 to 51.70 | 48.56 to 49.62 | rx, 16 mismatch samples | met |
+| divider_max_input (GHz) | ≥ 4.6 | 5.3 | 5.3 | 5.3 | div (highest point tried) | met |
+| divider_min_input (GHz) | ≤ 3.4 | 3.4 | 3.4 | 3.4 | div (lowest point tried) | met |
+@@LOOP_ROWS@@
+| cold_start, random_jitter | model | | | | | pending, model not built |
+| logic, reset and flow rows | | | | | | pending, not built |
+
+The figures behind each row, and the budgets of the plan that are missed, are in the datasheet sections doc/oscillator.md, doc/divider.md, doc/detector.md, doc/output.md, doc/loop.md and doc/logic.md. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds a short note for each design failure met.
 
 ## 3. Use
 
