@@ -26,14 +26,17 @@ The table below gives each row of the specification with its best figure so far.
 | Row | Limit | typ | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
 | band_cover_low (GHz) | ≤ 3.90 | 3.576 | 3.688 | 3.369 | osc | met |
-| band_cover_high (GHz) | ≥ 4.10 | 4.405 | 4.494 | 4.193 | osc | met |
-| band_overlap (%) | ≥ 25 | 30.3 | 26.1 | 31.7 | osc | met |
+| band_cover_high (GHz) | ≥ 4.10 | 4.406 | 4.495 | 4.193 | osc | met |
+| band_overlap (%) | ≥ 25 | 30.5 | 28.2 | 31.7 | osc | met |
 | ring_q | 10 to 12 at typ | 11.51 | | | osc | met |
 | static_phase_error (ps) | ±8 at slow, 32 samples | | −2.49 to 2.95 | | bbpd, 32 mismatch samples | met |
 | duty_cycle (%) | 47 to 53, 16 samples | 49.03 to 50.44 | 49.08 to 51.70 | 48.56 to 49.62 | rx, 16 mismatch samples | met |
 | divider_max_input (GHz) | ≥ 4.6 | 5.3 | 5.3 | 5.3 | div (highest point tried) | met |
 | divider_min_input (GHz) | ≤ 3.4 | 3.4 | 3.4 | 3.4 | div (lowest point tried) | met |
-@@LOOP_ROWS@@
+| lock_typical (cycles) | ≤ 40 at typ | no figure | | | loop | pending, settling run stops early |
+| lock_corners (cycles) | ≤ 40 | no figure | no figure | no figure | loop | pending |
+| power (mW) | ≤ 90 at typ | no figure | | | loop | pending; block benches sum to about 20 mW |
+| model_agreement (%) | ≤ 20 | | | | loop and model | pending, model not built |
 | cold_start, random_jitter | model | | | | | pending, model not built |
 | logic, reset and flow rows | | | | | | pending, not built |
 

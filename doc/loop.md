@@ -34,4 +34,12 @@ d_cosim cannot roll Icarus back when ngspice rejects a time step. The logic ther
 
 ## 5. Results
 
-@@LOOP_RESULTS@@
+The loop bench does not yet complete at any corner, so no row of the loop has a figure. On this revision, at typical and fast, the band survey, fit and open-loop runs completed and chose band 7 at typical and band 12 at fast, and the settling run stopped with "timestep too small" at 61.5 ns, at an edge of the clock that retimes the logic's inputs (doc/notes/loop-cosim-clock.md). At slow the open-loop run alone took over 35 minutes of CPU. The survey frequencies at fine code 128 are given below (loop bench, survey run, schematic).
+
+| Corner | Band 3 (GHz) | Band 7 (GHz) | Band 11 (GHz) | Band 14 (GHz) | Preset band |
+|---|---|---|---|---|---|
+| typ | 3.796 | 3.994 | 4.191 | 4.340 | 7 |
+| slow | 3.899 | 4.083 | 4.290 | 4.432 | 5 |
+| fast | 3.584 | 3.775 | 3.969 | 4.124 | 12 |
+
+An earlier settling deck, which let the logic run through the lead-in, reached 55 cycles at typical and fast before stopping the same way. Its frequency detector read slips from the 2 ns lead-in edges and moved the fine code from the preset 150 to 127, and the loop then walked back at the integral rate. That run is why the loop is now held open through the lead-in. It also showed the codes moving in the direction that corrects the phase error (loop bench, settling run, typical, schematic).

@@ -12,4 +12,8 @@ d_cosim advances Icarus to each time point that ngspice accepts and cannot roll 
 
 The logic takes its clock from a bench source on the reference edges, delayed by 200 ps for refbuf, the clock root and the tree. refbuf still drives both sense-amplifier flops and the clock root's input load, so the detector and its timing are unchanged. The logic reads bb and fd on the falling edge, half a period after the flops decide, so the exact insertion delay does not move a decision.
 
-A settling run with that clock still stopped at 11.7 ns, because bb itself reached Icarus inside a step that was later rejected. bb, fd and div_tap are now retimed by XSPICE flops on a sample clock 1 ns after each reference edge, so Icarus only sees changes at breakpoints of a source. The flops resolve within 0.4 ns at the slow corner and the logic reads them 3 ns after the retiming.
+A settling run with that clock still stopped at 11.7 ns, because bb itself reached Icarus inside a step that was later rejected. bb, fd and div_tap are now retimed by XSPICE flops on a sample clock after each reference edge, so Icarus only sees changes at breakpoints of a source, and ngspice's XSPICE truncation tolerance (xtrtol) is set back to 7.
+
+## 4. Still open
+
+The fix is not complete. With the retiming 1 ns after the reference edge, the 64-cycle settling runs at typical and fast stopped at 443.7 and 451.7 ns, at the falling edge of the sample clock, in the cycles where the phase error crossed zero. With the retiming moved to 3 ns, both stopped at 61.5 ns, at a rising edge of the sample clock (loop bench on this revision, typical and fast, schematic). Every stop is "timestep too small" at a breakpoint of one of the clock sources feeding the XSPICE side, so the next step is to generate the logic's clock, sample clock, reset and hold as digital sources (d_source) with no analog breakpoint behind them, or to move the logic to Verilator through vlnggen. Until then the settling run gives no settle_cycles figure, and lock_typical and lock_corners stay pending.
