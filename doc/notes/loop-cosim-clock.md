@@ -16,4 +16,4 @@ A settling run with that clock still stopped at 11.7 ns, because bb itself reach
 
 ## 4. Still open
 
-The fix is not complete. With the retiming 1 ns after the reference edge, the 64-cycle settling runs at typical and fast stopped at 443.7 and 451.7 ns, at the falling edge of the sample clock, in the cycles where the phase error crossed zero. With the retiming moved to 3 ns, both stopped at 61.5 ns, at a rising edge of the sample clock (loop bench on this revision, typical and fast, schematic). Every stop is "timestep too small" at a source breakpoint, with the step halved to 1.6e-24 s. Two hand runs of the typical settling deck did not help. In one, the logic's clock, the sample clock, reset and hold came from an XSPICE d_source with no analog source behind them, and the run stopped at 10.5 ns at a breakpoint of the reference source. The other added `.options minbreak=1e-14` and stopped at the same 61.5 ns. The next candidates are to move the logic to Verilator through vlnggen, or to replace the breakpoint-bearing sources with smooth ones. Until one works, the settling run gives no settle_cycles figure, and lock_typical and lock_corners stay pending.
+The fix is not complete. With the retiming 1 ns after the reference edge, the 64-cycle settling runs at typical and fast stopped at 443.7 and 451.7 ns, at the falling edge of the sample clock, in the cycles where the phase error crossed zero. With the retiming moved to 3 ns, both stopped at 61.5 ns, at a rising edge of the sample clock (loop bench on this revision, typical and fast, schematic). Every stop is "timestep too small" at a source breakpoint, with the step halved to 1.6e-24 s. Two hand runs of the typical settling deck did not help. In one, the logic's clock, the sample clock, reset and hold came from an XSPICE d_source with no analog source behind them, and the run stopped at 10.5 ns at a breakpoint of the reference source. The other added `.options minbreak=1e-14` and stopped at the same 61.5 ns. A third hand run used the same typical settling deck with the logic built by Verilator through vlnggen (-Wno-fatal) in place of Icarus, and it ran all 64 cycles with no step collapse. Its codes were scrambled, because vlnggen reorders the wrapper's four output ports, so that run says nothing about the loop. It does point at the Icarus shim, so the next step is a Verilator wrapper with one output vector. Until one works, the settling run gives no settle_cycles figure, and lock_typical and lock_corners stay pending.
