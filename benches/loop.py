@@ -103,7 +103,7 @@ def settling_run(bench, oscillator, preset, refbuf_delay, rise, lag):
     result = bench.run("settle", deck)
     ref = result.edges("clk_at_flop", "rise")
     div = result.edges("div125_at_flop", "rise")
-    start = loopdeck.settle_first_edge(bench)
+    start = loopdeck.settle_first_edge()
     ref = ref[ref > start - REF_PERIOD / 4][:SETTLE_CYCLES]
     if ref.size < SETTLE_CYCLES:
         fail(f"settling run gave {ref.size} reference edges of {SETTLE_CYCLES}")
@@ -114,7 +114,7 @@ def settling_run(bench, oscillator, preset, refbuf_delay, rise, lag):
 
 def closed_run(bench, preset, div_edges, frequency, name="closed", cycles=CLOSED_CYCLES,
                step_cycle=STEP_CYCLE, start_error=0.0, hold_acquisition=True):
-    edges = loopdeck.aligned_ref_edges(div_edges, frequency, F_TARGET, preset.shift_hz,
+    edges = loopdeck.aligned_ref_edges(div_edges, frequency, preset.shift_hz,
                                        cycles, step_cycle, STEP_ERROR, start_error)
     # released after the first aligned edge, so that the frequency detector's
     # previous quadrant is an aligned one and no slip is read at release

@@ -33,7 +33,6 @@ SEED_TOGGLE = "alter @c.{path}.c_mq[capacitance] = 4.4e-15"
 # tolerance of a run without them
 XSPICE_TRTOL = ".options xtrtol=7"
 
-SUPPLY = ["vdd vdd 0 {vdd}"]
 
 # Reference pin to the logic's registers: refbuf, clock root and tree
 LOGIC_CLOCK_DELAY = 200e-12
@@ -198,7 +197,7 @@ def free_ref_edges(cycles):
     return np.concatenate([lead, lead[-1] + REF_PERIOD * np.arange(1, cycles + 1)])
 
 
-def aligned_ref_edges(div_edges, frequency, target, shift_hz, cycles, step_cycle, step,
+def aligned_ref_edges(div_edges, frequency, shift_hz, cycles, step_cycle, step,
                       start_error=0.0):
     """Lead-in edges as in the open run, then edges on the divided edges, earlier
     by start_error, with a step of the reference phase at step_cycle."""
@@ -401,7 +400,7 @@ def fit_deck(bench, settings):
 
     deck = bench.preamble("loop bench, oscillator fit") + [
         f".include {bench.root}/analog/swo.sp",
-        *SUPPLY,
+        "vdd vdd 0 {vdd}",
         "",
         "* oscillator and its loads",
         "xswo p n " + " ".join(SWO_CONTROLS) + " vdd 0 swo",
@@ -438,7 +437,7 @@ def transistor_deck(bench, preset, hold_open, ref_edges, hold_acquisition, band_
         f".include {bench.root}/analog/swo.sp",
         f".include {bench.root}/analog/divider.sp",
         f".include {bench.root}/analog/clockgen_analog.sp",
-        *SUPPLY,
+        "vdd vdd 0 {vdd}",
         "",
         "* reference and reset"]
     deck += reference_source(ref_edges)
@@ -471,7 +470,7 @@ def transistor_deck(bench, preset, hold_open, ref_edges, hold_acquisition, band_
 # Settling deck: behavioural oscillator and dividers, transistor detector
 # ==============================================================================
 
-def settle_first_edge(bench):
+def settle_first_edge():
     return lead_edges()[-1] + REF_PERIOD
 
 
@@ -483,7 +482,7 @@ def hold_release(edge):
 
 def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, rise, lag):
     edges = free_ref_edges(cycles)
-    first = settle_first_edge(bench)
+    first = settle_first_edge()
     switch = first - REF_PERIOD / 2
     release = hold_release(lead_edges()[-1])
     reset_release = RESET_AT
@@ -498,7 +497,7 @@ def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, ri
     constants = constant_inputs(preset, False, True, 64)
 
     deck = bench.preamble("loop bench, settling run") + [
-        *SUPPLY,
+        "vdd vdd 0 {vdd}",
         "",
         "* reference and reset"]
     deck += reference_source(edges)

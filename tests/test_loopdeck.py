@@ -126,7 +126,7 @@ def test_codes_at_reads_binary_words(tmp_path):
 def test_aligned_edges_carry_start_error_and_step():
     lead = loopdeck.lead_edges()
     divided = lead[-1] + 3e-9 + 8e-9 * np.arange(4)
-    edges = loopdeck.aligned_ref_edges(divided, 4e9, 4e9, 0.0, cycles=6, step_cycle=2,
+    edges = loopdeck.aligned_ref_edges(divided, 4e9, 0.0, cycles=6, step_cycle=2,
                                        step=20e-12, start_error=5e-12)
     active = edges[loopdeck.LEAD_EDGES:]
     assert np.allclose(edges[:loopdeck.LEAD_EDGES], lead)
@@ -136,7 +136,7 @@ def test_aligned_edges_carry_start_error_and_step():
 
 def test_aligned_edges_need_a_divided_edge():
     with pytest.raises(loopdeck.RunError):
-        loopdeck.aligned_ref_edges(np.array([1e-9]), 4e9, 4e9, 0.0, 4, 2, 20e-12)
+        loopdeck.aligned_ref_edges(np.array([1e-9]), 4e9, 0.0, 4, 2, 20e-12)
 
 
 def test_reference_pulses_stay_inside_their_gaps():
