@@ -79,7 +79,7 @@ def fit_preset_band(bench, band):
 # ==============================================================================
 
 def measure_open_loop(bench, guess):
-    deck = loopdeck.transistor_deck(bench, preset=guess, hold_open=True,
+    deck = loopdeck.transistor_deck(bench, preset=guess,
                                     ref_edges=loopdeck.free_ref_edges(bench.open_cycles),
                                     hold_acquisition=False)
     result = bench.run("open", deck)
@@ -112,19 +112,20 @@ def settling_run(bench, oscillator, preset, refbuf_delay, rise, lag):
     return errors, codes
 
 
-def closed_run(bench, preset, div_edges, frequency, name="closed", cycles=CLOSED_CYCLES,
-               step_cycle=STEP_CYCLE, start_error=0.0, hold_acquisition=True):
-    edges = loopdeck.aligned_ref_edges(div_edges, frequency, preset.shift_hz,
+def closed_run(bench, preset, div_edges, frequency, refbuf_delay, name="closed",
+               cycles=CLOSED_CYCLES, step_cycle=STEP_CYCLE, start_error=0.0,
+               hold_acquisition=True):
+    edges = loopdeck.aligned_ref_edges(div_edges, frequency, preset.shift_hz, refbuf_delay,
                                        cycles, step_cycle, STEP_ERROR, start_error)
     # released after the first aligned edge, so that the frequency detector's
     # previous quadrant is an aligned one and no slip is read at release
     release = loopdeck.hold_release(edges[loopdeck.LEAD_EDGES])
-    deck = loopdeck.transistor_deck(bench, preset=preset, hold_open=True,
+    deck = loopdeck.transistor_deck(bench, preset=preset,
                                     ref_edges=edges, hold_acquisition=hold_acquisition,
                                     release_hold_at=release)
     result = bench.run(name, deck)
     ref = result.edges("clk_at_flop", "rise")
-    ref = ref[ref >= edges[loopdeck.LEAD_EDGES] - REF_PERIOD / 4][:cycles]
+    ref = ref[ref >= edges[loopdeck.LEAD_EDGES]][:cycles]
     if ref.size < cycles:
         fail(f"{name} run gave {ref.size} reference edges of {cycles}")
     div = result.edges("div125_at_flop", "rise")
@@ -161,9 +162,10 @@ def find_preset(bench):
 
 def full_loop(bench):
     """Whole transistor loop, 64 cycles from preset codes in the acquisition gear."""
-    preset, oscillator, _, _, (open_frequency, div_edges, _, _, _) = find_preset(bench)
+    preset, oscillator, _, _, (open_frequency, div_edges, refbuf_delay, _, _) = find_preset(bench)
     fine_gain = oscillator.fine_gain
-    errors, counts, codes, power = closed_run(bench, preset, div_edges, open_frequency, name="full",
+    errors, counts, codes, power = closed_run(bench, preset, div_edges, open_frequency,
+                                              refbuf_delay, name="full",
                                               cycles=SETTLE_CYCLES, step_cycle=None,
                                               start_error=START_ERROR, hold_acquisition=False)
     cycles = settle_cycles(errors, SETTLE_TOL, SETTLE_HOLD)
@@ -173,6 +175,7 @@ def full_loop(bench):
                "settle_cycles": cycles, "settle_final_mean_ps": float(np.mean(errors[-SETTLE_HOLD:])) * 1e12,
                "settle_first_error_ps": errors[0] * 1e12, "count_min": int(min(counts)),
                "count_max": int(max(counts)), "power_mw": power * 1e3}
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in bench.cpu_seconds.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     record = {"corner": bench.corner, "run": "whole transistor loop",
@@ -196,7 +199,8 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling_run, bench, oscillator, preset, refbuf_delay, rise, lag)
-        closed_job = pool.submit(closed_run, bench, preset, div_edges, open_frequency)
+        closed_job = pool.submit(closed_run, bench, preset, div_edges, open_frequency,
+                                 refbuf_delay)
         settle_errors, settle_codes = settle_job.result()
         closed_errors, counts, closed_codes, power = closed_job.result()
 
@@ -239,6 +243,7 @@ def main():
         "correction_sign_right":  sign_right,
         "power_mw":               power * 1e3,
     }
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in bench.cpu_seconds.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -12,17 +12,19 @@ import numpy as np
 
 from model.measure import MeasurementError, crossings
 
-F_TARGET   = 4.0e9
-REF_PERIOD = 32 / F_TARGET
-MAX_STEP   = 1.25e-12
-REF_EDGE   = 50e-12
+F_TARGET     = 4.0e9
+REF_PERIOD   = 32 / F_TARGET
+MAX_STEP     = 2.5e-12
+REF_EDGE     = 50e-12
 LEAD_EDGES   = 6
 LEAD_START   = 0.5e-9
 LEAD_SPACING = 2e-9
 RESET_AT     = 1e-9
 
-# The TSPC stages leave nodes floating at DC, which stalls the operating point
-DC_SHUNT = ".options rshunt=1e10"
+# The TSPC stages leave nodes floating at DC. At 10 G their leakage at 125 C
+# holds a state node near mid-rail and the slow operating point fails, so every
+# node gets 1 G.
+DC_SHUNT = ".options rshunt=1e9"
 
 # A noiseless run can hold the CML latches balanced, and .ic on them defeats the
 # operating point, so one master wire load is made 10 % heavier to seed the toggle
@@ -33,10 +35,25 @@ SEED_TOGGLE = "alter @c.{path}.c_mq[capacitance] = 4.4e-15"
 # tolerance of a run without them
 XSPICE_TRTOL = ".options xtrtol=7"
 
+# A noiseless tank can rest at its balance point, so a short current kick
+# across it starts every oscillator run, as in the oscillator bench
+KICK       = 2e-3
+KICK_WIDTH = 30e-12
+FIT_KICK   = 0.1e-9
 
-# Reference pin to the logic's registers: refbuf, clock root and tree
-LOGIC_CLOCK_DELAY = 200e-12
-SAMPLE_DELAY      = 3e-9
+# A step that lands within rounding of a source corner has stopped ngspice with
+# "timestep too small", so every corner of a bench source is moved off the
+# step grid by its own fraction of a step
+GRID_FRACTION = 0.6180339887
+
+# The logic reads a decision on its falling edge and updates the codes one
+# output delay of d_cosim after its next rising edge
+LOGIC_DELAY   = 1e-9
+LOGIC_LIBRARY = "clockgen_cosim.so"
+
+# The divider's delay still grows by 6 to 9 ps over the first divided cycle
+# after the tank starts, so a run started in lock skips that cycle
+DIVIDER_WARMUP = 9e-9
 
 # Fit runs: each setting held 4 ns and measured once the tank has settled
 FIT_HOLD   = 4e-9
@@ -47,6 +64,13 @@ OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 class RunError(RuntimeError):
     pass
+
+
+def off_grid(times):
+    """Source corners nudged off the step grid, each by its own fraction."""
+    times = np.asarray(times, dtype=float)
+    nudge = (0.2 + 0.25 * (np.arange(times.size) * GRID_FRACTION % 1.0)) * MAX_STEP
+    return times + nudge
 
 
 @dataclasses.dataclass
@@ -83,37 +107,25 @@ CONTROL_LINES = (_bits("band", 14) + _bits("fseg", 15) + _bits("funit", 16) + _b
 STATUS_LINES = (["gear", "lock", "cal_fail"] + _bits("wire_count", 4) + _bits("fine_code", 8)
                 + _bits("prop_code", 6))
 
-LOGIC_OUTPUTS = CONTROL_LINES + STATUS_LINES
+LOGIC_OUTPUTS = CONTROL_LINES + STATUS_LINES + _bits("spare", 29)
 
 # Port order of the oscillator and the analog top
 SWO_CONTROLS = ([f"band{k}" for k in range(14)] + [f"fseg{k}" for k in range(15)]
                 + [f"funit{k}" for k in range(16)] + [f"prop{k}" for k in range(32)] + ["osc_en"])
 
 
-def cosim_block(inputs, constants, sampled=("bb", "fd", "div_tap")):
-    """Logic through d_cosim; analog inputs by adc_bridge, constants by pull cells.
-
-    d_cosim cannot roll Icarus back when ngspice rejects a time step, so every
-    input that a transistor node drives is retimed by an XSPICE flop on the
-    sample clock, whose edges are breakpoints of a source.
-    """
+def cosim_block(inputs, constants):
+    """Logic through d_cosim; analog inputs by adc_bridge, constants by pull cells."""
     lines = ["* logic",
-             ".model sample_logic d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 "
-             "ic=0 rise_delay=1e-12 fall_delay=1e-12)",
-             "a_in_sample [clk_sample] [d_clk_sample] adc_logic",
              ".model adc_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} "
              "rise_delay=1e-12 fall_delay=1e-12)",
              ".model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} "
              "input_load=1e-15 t_rise=20e-12 t_fall=20e-12)",
              ".model one_logic d_pullup(load=1e-15)",
              ".model zero_logic d_pulldown(load=1e-15)",
-             '.model ctrl_logic d_cosim(simulation="ivlng" sim_args=["clockgen_cosim.vvp"])']
+             f'.model ctrl_logic d_cosim(simulation="./{LOGIC_LIBRARY}" delay={LOGIC_DELAY:.3e})']
     for name in LOGIC_INPUTS:
-        if name in inputs and name in sampled:
-            lines.append(f"a_in_{name} [{inputs[name]}] [d_{name}_raw] adc_logic")
-            lines.append(f"a_ff_{name} d_{name}_raw d_clk_sample null null d_{name} d_{name}_n "
-                         "sample_logic")
-        elif name in inputs:
+        if name in inputs:
             lines.append(f"a_in_{name} [{inputs[name]}] [d_{name}] adc_logic")
         else:
             lines.append(f"a_in_{name} d_{name} {'one_logic' if constants[name] else 'zero_logic'}")
@@ -158,32 +170,23 @@ def reference_source(edges, node="ref_in"):
     return [f"vref ref_src 0 {_pulse_train(edges)}", f"rref ref_src {node} 50"]
 
 
-def logic_clock_source(edges):
-    """The logic's clock and the sample clock of its inputs, from bench sources.
-
-    d_cosim cannot roll Icarus back when ngspice rejects a time step, and an
-    edge taken from a transistor node left the run stuck on its time step. The
-    logic therefore takes its clock from a source on the reference edges,
-    delayed by the clock path, while refbuf still drives both flops and the
-    clock root's input load. The decisions are retimed 3 ns after each
-    reference edge, which leaves a flop near its balance point time to resolve
-    before the retiming, and 1 ns before the logic reads them on its falling
-    edge.
-    """
-    edges = np.asarray(edges)
-    return [f"vclk_logic clk_logic 0 {_pulse_train(edges + LOGIC_CLOCK_DELAY)}",
-            f"vclk_sample clk_sample 0 {_pulse_train(edges + SAMPLE_DELAY, high=0.2e-9)}"]
+def kick_source(at, p="p", n="n"):
+    """Current kick across the tank, which starts it once the core is enabled."""
+    corners = off_grid([at, at + REF_EDGE / 5, at + KICK_WIDTH, at + KICK_WIDTH + REF_EDGE / 5])
+    points = zip(corners, (0, KICK, KICK, 0))
+    return [f"ikick {n} {p} pwl(0 0 " + " ".join(f"{t:.6e} {i:.4g}" for t, i in points) + ")"]
 
 
-def _pulse_train(edges, high=None):
-    points = [(0.0, 0)]
-    width = high
+def _pulse_train(edges):
+    times, levels = [0.0], [0]
     for index, rise in enumerate(edges):
         gap = edges[index + 1] - rise if index + 1 < len(edges) else REF_PERIOD
-        high = width or min(gap, REF_PERIOD) / 2
-        points += [(rise - REF_EDGE / 2, 0), (rise + REF_EDGE / 2, 1),
-                   (rise + high - REF_EDGE / 2, 1), (rise + high + REF_EDGE / 2, 0)]
-    return "pwl(" + " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in points) + ")"
+        high = min(gap, REF_PERIOD) / 2
+        times += [rise - REF_EDGE / 2, rise + REF_EDGE / 2,
+                  rise + high - REF_EDGE / 2, rise + high + REF_EDGE / 2]
+        levels += [0, 1, 1, 0]
+    times = np.concatenate([[0.0], off_grid(times[1:])])
+    return "pwl(" + " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in zip(times, levels)) + ")"
 
 
 def lead_edges():
@@ -197,16 +200,18 @@ def free_ref_edges(cycles):
     return np.concatenate([lead, lead[-1] + REF_PERIOD * np.arange(1, cycles + 1)])
 
 
-def aligned_ref_edges(div_edges, frequency, shift_hz, cycles, step_cycle, step,
+def aligned_ref_edges(div_edges, frequency, shift_hz, refbuf_delay, cycles, step_cycle, step,
                       start_error=0.0):
-    """Lead-in edges as in the open run, then edges on the divided edges, earlier
-    by start_error, with a step of the reference phase at step_cycle."""
+    """Lead-in edges as in the open run, then edges whose buffered crossings at
+    the flops fall on the divided edges, earlier by start_error, with a step of
+    the reference phase at step_cycle."""
     lead = lead_edges()
-    first = div_edges[div_edges > lead[-1] + 1e-9]
+    first = div_edges[div_edges > lead[-1] + DIVIDER_WARMUP]
     if first.size == 0:
         raise RunError("open run has no divided edge after its lead-in")
-    start = first[0] - shift_hz / frequency * (first[0] - lead[-2])
-    active = start - start_error + REF_PERIOD * np.arange(cycles)
+    # the preset takes effect one output delay after the edge that loads it
+    start = first[0] - shift_hz / frequency * (first[0] - lead[-2] - LOGIC_DELAY)
+    active = start - refbuf_delay - start_error + REF_PERIOD * np.arange(cycles)
     if step_cycle is not None:
         active[step_cycle:] += step
     return np.concatenate([lead, active])
@@ -308,9 +313,10 @@ class Bench:
         self.vdd = vdd
         self.corner = corner
         self.root = Path.cwd()
-        self.vvp = self.root / "build" / "rtl" / "clockgen_cosim.vvp"
-        self.open_cycles = 1
+        self.logic = self.root / "build" / "rtl" / LOGIC_LIBRARY
+        self.open_cycles = 2
         self.open_measure_start = 10e-9
+        self.cpu_seconds = {}
 
     @classmethod
     def from_environment(cls):
@@ -328,18 +334,25 @@ class Bench:
         init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
         init += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi" for name in OSDI]
         (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-        if not self.vvp.exists():
-            raise RunError(f"{self.vvp} is missing; run make rtl")
-        shutil.copy(self.vvp, folder / "clockgen_cosim.vvp")
+        if not self.logic.exists():
+            raise RunError(f"{self.logic} is missing; run make rtl")
+        shutil.copy(self.logic, folder / LOGIC_LIBRARY)
         (folder / "run.sp").write_text("\n".join(deck) + "\n")
+
+        # CPU time of this run alone, since two runs can go side by side
         with open(folder / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            _, wait_status, usage = os.wait4(process.pid, 0)
+        status = os.waitstatus_to_exitcode(wait_status)
+        process.returncode = status
+
         text = (folder / "run.log").read_text(errors="replace")
         if status != 0 or "error" in text.lower() and "Error" in text:
             raise RunError(f"ngspice failed in {folder} (exit {status})")
         if not (folder / "waves.txt").exists():
             raise RunError(f"ngspice wrote no waveform in {folder}")
+        self.cpu_seconds[name] = usage.ru_utime + usage.ru_stime
         return Result(folder, self.vdd)
 
     def preamble(self, title):
@@ -373,15 +386,11 @@ def control_levels(preset, prop):
 
 
 def stepped_source(name, node, times, levels):
-    """A control line stepped at the given times."""
-    points = []
-    for when, level in zip(times, levels):
-        value = "{vdd}" if level else "0"
-        if points:
-            points.append(f"{when:.6e} {points[-1].split()[1]}")
-            points.append(f"{when + REF_EDGE:.6e} {value}")
-        else:
-            points.append(f"0 {value}")
+    """A control line stepped at the given times, its corners off the step grid."""
+    points = [f"0 {{{levels[0]}*vdd}}"]
+    for when, before, after in zip(times[1:], levels, levels[1:]):
+        first, second = off_grid([when, when + REF_EDGE])
+        points += [f"{first:.6e} {{{before}*vdd}}", f"{second:.6e} {{{after}*vdd}}"]
     return f"v_{name} {node} 0 pwl({' '.join(points)})"
 
 
@@ -414,7 +423,7 @@ def fit_deck(bench, settings):
     for name in CONTROL_LINES:
         deck.append(stepped_source(name, f"{name}_src", times, [s[name] for s in states]))
         deck.append(f"r_{name} {name}_src {name} 2k")
-    deck += ["", ".ic v(p)={vdd/2+0.05} v(n)={vdd/2-0.05}", DC_SHUNT]
+    deck += ["", *kick_source(FIT_KICK), DC_SHUNT]
     deck += control_section([("tank", "v(p) - v(n)")], FIT_HOLD * len(settings),
                             before=[SEED_TOGGLE.format(path="xcml")])
     return deck
@@ -424,14 +433,20 @@ def fit_deck(bench, settings):
 # Transistor deck: every analog block, logic cosimulated
 # ==============================================================================
 
-def transistor_deck(bench, preset, hold_open, ref_edges, hold_acquisition, band_step=64,
+def transistor_deck(bench, preset, ref_edges, hold_acquisition, band_step=64,
                     release_hold_at=None):
+    """The loop is held open until release_hold_at, or through the run.
+
+    The CML divider runs free until the tank starts, and the tank cycle it
+    then locks to depends on the numerics of the run. Every transistor deck
+    therefore has the same sources and nodes until the preset takes effect,
+    so that a run started in lock finds the divided edges of the open run.
+    """
     stop = ref_edges[-1] + REF_PERIOD * 0.75
-    reset_release = RESET_AT
-    inputs = {"clk": "clk_logic", "rst_n": "rst_n", "bb": "bb", "fd": "fd", "div_tap": "div_tap"}
-    constants = constant_inputs(preset, hold_acquisition, hold_open, band_step)
-    if release_hold_at is not None:
-        inputs["hold_open"] = "hold_open"
+    inputs = {"clk": "clk_root", "rst_n": "rst_n", "bb": "bb", "fd": "fd", "div_tap": "div_tap",
+              "hold_open": "hold_open"}
+    constants = constant_inputs(preset, hold_acquisition, True, band_step)
+    hold = [0, release_hold_at] if release_hold_at is not None else [0]
 
     deck = bench.preamble("loop bench, transistor run") + [
         f".include {bench.root}/analog/swo.sp",
@@ -441,11 +456,8 @@ def transistor_deck(bench, preset, hold_open, ref_edges, hold_acquisition, band_
         "",
         "* reference and reset"]
     deck += reference_source(ref_edges)
-    deck += logic_clock_source(ref_edges)
-    deck += [f"vrst rst_n 0 pwl(0 0 {reset_release:.6e} 0 {reset_release + REF_EDGE:.6e} {{vdd}})"]
-    if release_hold_at is not None:
-        deck += [f"vhold hold_open 0 pwl(0 {{vdd}} {release_hold_at:.6e} {{vdd}} "
-                 f"{release_hold_at + REF_EDGE:.6e} 0)"]
+    deck += [stepped_source("rst_n", "rst_n", [0, RESET_AT], [0, 1])]
+    deck += [stepped_source("hold_open", "hold_open", hold, [1, 0][:len(hold)])]
     deck += ["",
              "* analog top",
              "xtop ref_in " + " ".join(SWO_CONTROLS) + " vdd clk_ref bb fd div_tap clk_out vdd 0 "
@@ -457,7 +469,7 @@ def transistor_deck(bench, preset, hold_open, ref_edges, hold_acquisition, band_
     deck += cosim_block(inputs, constants)
     deck += control_lines(CONTROL_LINES)
     deck += status_probes()
-    deck += ["", ".ic v(xtop.p)={vdd/2+0.05} v(xtop.n)={vdd/2-0.05}", DC_SHUNT]
+    deck += ["", *kick_source(enable_time() + 0.5e-9, "xtop.p", "xtop.n"), DC_SHUNT]
     waves = [("tank", "v(xtop.p) - v(xtop.n)"), ("clk_at_flop", "v(clk_ref)"),
              ("div125_at_flop", "v(xtop.div125)"), ("div125q_at_flop", "v(xtop.div125q)"),
              ("i_vdd", "i(vdd)")]
@@ -474,10 +486,16 @@ def settle_first_edge():
     return lead_edges()[-1] + REF_PERIOD
 
 
+def enable_time():
+    """osc_en rises one output delay after the lead edge that starts the
+    sequencer, two edges after reset release."""
+    return lead_edges()[3] + LOGIC_DELAY
+
+
 def hold_release(edge):
     """After the logic has read the decision of this reference edge, whose
     pulse is half a period long."""
-    return edge + LOGIC_CLOCK_DELAY + REF_PERIOD / 2 + 1e-9
+    return edge + REF_PERIOD / 2 + LOGIC_DELAY
 
 
 def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, rise, lag):
@@ -485,14 +503,13 @@ def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, ri
     first = settle_first_edge()
     switch = first - REF_PERIOD / 2
     release = hold_release(lead_edges()[-1])
-    reset_release = RESET_AT
     stop = edges[-1] + REF_PERIOD * 0.75
     phase0 = (-(first + refbuf_delay + start_error) / REF_PERIOD) % 1.0
     sharpness = 2.797e-9 / rise * REF_PERIOD / 8e-9
 
     fine = " + ".join(f"{1 << k}*v(fine_code{k})" for k in range(8))
     prop = " + ".join(f"{1 << k}*v(prop_code{k})" for k in range(6))
-    inputs = {"clk": "clk_logic", "rst_n": "rst_n", "bb": "bb", "fd": "fd", "div_tap": "div_tap",
+    inputs = {"clk": "clk_root", "rst_n": "rst_n", "bb": "bb", "fd": "fd", "div_tap": "div_tap",
               "hold_open": "hold_open"}
     constants = constant_inputs(preset, False, True, 64)
 
@@ -501,9 +518,8 @@ def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, ri
         "",
         "* reference and reset"]
     deck += reference_source(edges)
-    deck += logic_clock_source(edges)
-    deck += [f"vrst rst_n 0 pwl(0 0 {reset_release:.6e} 0 {reset_release + REF_EDGE:.6e} {{vdd}})",
-             f"vhold hold_open 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + REF_EDGE:.6e} 0)",
+    deck += [stepped_source("rst_n", "rst_n", [0, RESET_AT], [0, 1]),
+             stepped_source("hold_open", "hold_open", [0, release], [1, 0]),
              "",
              "* detector on transistors",
              "xref ref_in clk_ref vdd 0 refbuf",

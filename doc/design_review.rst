@@ -112,3 +112,152 @@ A second reading of the plan found three more cases. Each is kept below with its
        bench fails when the correction has the wrong sign.
      - Fixed in the loop bench: hold_acquisition is set in the transistor run, and the bench exits with an
        error when the step is corrected in the wrong direction.
+
+3. Findings of the first transistor loop review
+-----------------------------------------------
+
+The first transistor design (every leaf block, the loop logic and the two-run loop bench) was read again by
+reviewers with no part in it, one with a cycle-level model of the loop, and a whole sign-off run of the same
+revision was kept. A second reading of the revised loop states followed (R24 to R28). The table below keeps each
+finding with its fix and its state in this design. Findings whose fix is not built yet name the row that stays
+pending until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - State and coverage
+   * - R11
+     - The Icarus shim passes an edge between the bridge thresholds as x, so every register was clocked twice,
+       and a step landing on a source corner stopped ngspice with "timestep too small".
+     - blocks every loop row
+     - The logic runs under Verilator (vlnggen) in a wrapper of one 27-bit input vector and four 32-bit output
+       ports. Every corner of a bench source sits off the step grid by its own fraction of a step.
+     - Built. tests/test_cosim.py checks all 128 output lines in order on a known pattern;
+       tests/test_loopdeck.py checks the corners off the grid; the loop bench's settling and transistor runs.
+   * - R12
+     - The gear shift lands at the peak of the acquisition triangle with the word up to one unit off, which a
+       tracking loop cannot hold.
+     - blocks lock_typical, lock_corners
+     - Load the mean of the words at the last two sign changes at the shift, integral step 4/64 in the ramp,
+       settling run started within one fine unit of the target.
+     - Built. tb_gear (tests/rtl); tests/test_sampled_loop.py runs the start grid in the model, with one case
+       of 102 kept as a listed miss (doc/notes/loop-gear-shift.md); the loop bench prints start_error_units and
+       settle_cycles.
+   * - R13
+     - Pull-in from an arbitrary phase and a fixed frequency step per slip take 1,400 to 2,300 cycles.
+     - blocks cold_start
+     - Frequency state correcting by the slip interval, slew state toward the short side.
+     - Not built; cold_start stays pending.
+   * - R14
+     - One band-step register for every band edge swings the phase by nanoseconds after a band step.
+     - degrades R7's margin
+     - Fourteen step registers loaded from the band table.
+     - Not built; the logic holds one band step register.
+   * - R15
+     - A target in a gap between bands searches for ever.
+     - blocks calibration_failure
+     - A step that reverses the previous one before lock holds the band and sets cal_fail.
+     - Not built; calibration_failure stays pending.
+   * - R16
+     - Outputs are unknown until the first clock edge, and an unknown decision zeroes the integral word.
+     - blocks reset_known
+     - Reset asserted from power-up, outputs checked before the first edge, unknown inputs stop the bench.
+     - Not built; reset_known stays pending.
+   * - R17
+     - A one-unit sigma-delta dither doubles the tracking limit cycle.
+     - degrades random_jitter
+     - Half-unit dither on the proportional bank.
+     - Not built; random_jitter stays pending.
+   * - R18
+     - The output duty cycle reaches 57.8 % at ss, 1.14 V and -40 C.
+     - blocks duty_cycle_cold
+     - Duty-cycle correction or a differential chain, and a temperature share in the bias.
+     - Not built; duty_cycle_cold stays pending.
+   * - R19
+     - Open band-strip ports swing to -0.54 V, so open pass gates conduct.
+     - degrades ring_q and start-up
+     - Keep the open ports above -0.3 V and take Q per band on the loaded tank.
+     - Not built.
+   * - R20
+     - The ring ladder has no generator, and its resistance rests on an assumed current path.
+     - degrades ring_q
+     - A committed generator solving the cross-section for R and L.
+     - Not built.
+   * - R21
+     - div125 and div125_b come through unlike paths (-7.9 and +10.0 ps skew at slow).
+     - degrades static_phase_error
+     - q and qb from paths of one structure, bbpd samples at every corner.
+     - Not built; the skew stands in the pending list.
+   * - R22
+     - The transistor run clocks the logic from a bench source, retimes its inputs on an ideal clock and
+       releases 54 mA into the ring from an initial condition.
+     - degrades model_agreement
+     - Clock the logic from the clock root with its load, drop the retiming flops, start the tank with a
+       charge kick.
+     - Built in every loop deck (doc/loop.md).
+   * - R23
+     - The loop bench cannot finish within an hour a corner, and the slow deck's operating point fails.
+     - blocks every loop row and CI
+     - One maximum step of 2.5 ps in every loop run, presets and fits made at that step, a start that
+       converges, the Verilator logic.
+     - The step and the logic are built, and the bench prints each run's CPU time. The start at slow is not
+       mended yet; lock_corners stays pending.
+   * - R24 to R28
+     - Slip interval between any two fd changes, a loop stranded in a band, a slew the long way, a shift before
+       the integral moved, and a band step in tracking through the frequency state.
+     - blocks cold_start and lock_typical
+     - The loop states of the plan's revision 3. R27 (quiet cycles counted from the first sign change) is
+       built with R12.
+     - R27 built, covered as R12. R24, R25, R26 and R28 are not built, with the frequency and slew states.
+
+4. Findings of the loop runs
+----------------------------
+
+Running the loop bench and the sampled model on this design showed the cases below, which the plan's reviews had
+not. Each is kept with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the logic's codes taking effect 1.06 ns after the buffered reference edge, the shift of the plan's
+       revision 3 came as late as cycle 41 at typical: a wound-up integral gives an acquisition limit cycle
+       with runs of 3 and 5, and every run of 5 restarted the quiet count. The settling run then missed 40
+       cycles, and the sampled model with that delay missed in 22 of 476 cases of an extended start grid.
+     - blocks lock_typical, lock_corners
+     - The integral is held in acquisition until the first sign change after entry, a run of up to 5 is
+       quiet, and the shift loads the mean over the last limit-cycle period of the integral word plus half the
+       proportional code, so that the share of the frequency carried by an unequal limit cycle is kept.
+     - tb_gear (tests/rtl); tests/test_sampled_loop.py at delays of 0 and 0.133 of a cycle; the loop bench's
+       settle_cycles (doc/notes/loop-gear-shift.md).
+   * - L2
+     - The first settling run with the Verilator logic read a slip at release from a quadrant read during
+       the hold, and lowered the preset by eight units.
+     - blocks lock_typical
+     - freq_detect takes no quadrant read while the loop is not running as the previous one.
+     - tb_freq_detect (tests/rtl); the loop bench's settling run (doc/notes/loop-bench-start.md).
+   * - L3
+     - The transistor run started 142 ps from lock at typical, one refbuf delay, and 243 ps at fast, one tank
+       period, because the free-running divider locked to another tank cycle than in the open-loop run.
+     - blocks the transistor run at every corner
+     - Reference edges placed earlier by the measured refbuf delay, decks equal until the preset takes
+       effect, and the start in lock one divided cycle after the divider's warm-up.
+     - tests/test_loopdeck.py; the loop bench's step_error_ps and correction_sign_right
+       (doc/notes/loop-bench-start.md).
+   * - L4
+     - The whole transistor deck's operating point fails at slow, because unclocked TSPC state nodes leak to
+       mid-rail against the 10 G shunt.
+     - blocks lock_corners at slow and CI time
+     - A 1 G shunt in the loop decks. The static current of the unclocked chain in silicon is left open.
+     - The loop bench at slow (doc/notes/loop-slow-operating-point.md).

@@ -28,8 +28,8 @@ def main(run_folder, output):
         phase_axis.axhline(bound, color="grey", linewidth=0.6, linestyle="--")
     phase_axis.axvline(figures["settle_cycles"], color="tab:red", linewidth=0.8)
     phase_axis.set_ylabel("phase error e[n] (ps)")
-    phase_axis.set_title(f"Settling run, {record.get('corner', 'typ')}: "
-                         f"settled after {figures['settle_cycles']} cycles")
+    phase_axis.set_title(f"{record['run'].capitalize()}, {record['corner']} (schematic): "
+                         f"settled after {figures['settle_cycles']} cycles", fontsize=9)
 
     code_axis.plot(cycles, [c["frequency_units"] for c in codes], drawstyle="steps-post",
                    label="fine + proportional/2")

@@ -74,6 +74,7 @@ module clockgen_ctrl (
   freq_detect freq_detect (
     .clk       (clk),
     .rst_n     (reset_n),
+    .enable    (enable),
     .bb        (bb),
     .fd        (fd),
     .decision  (decision),

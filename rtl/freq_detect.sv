@@ -7,6 +7,7 @@
 module freq_detect (
   input  logic              clk,
   input  logic              rst_n,
+  input  logic              enable,
   input  logic              bb,
   input  logic              fd,
   output logic              decision,
@@ -43,6 +44,8 @@ module freq_detect (
   logic fd_previous;
   logic primed;
 
+  // A quadrant read while the loop is held or not yet running is never taken
+  // as the previous one, because the divided phase then moves freely.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       bb_previous <= 1'b0;
@@ -51,7 +54,7 @@ module freq_detect (
     end else begin
       bb_previous <= decision;
       fd_previous <= fd_state;
-      primed      <= captured;
+      primed      <= captured && enable;
     end
   end
 

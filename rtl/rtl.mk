@@ -11,9 +11,9 @@ RTL_BUILD     := build/rtl
 RTL_MODULES   := therm_decode sigma_delta freq_detect band_search loop_filter \
                  sequencer clockgen_ctrl
 RTL_SOURCES   := $(addprefix $(RTL_DIR)/,$(addsuffix .sv,$(RTL_MODULES)))
-RTL_COSIM     := $(RTL_DIR)/clockgen_cosim.sv
+RTL_COSIM     := $(RTL_DIR)/clockgen_cosim.v
 
-IVERILOG      ?= iverilog
+NGSPICE       ?= ngspice
 YOSYS         ?= yosys
 
 # ==============================================================================
@@ -22,11 +22,16 @@ YOSYS         ?= yosys
 
 .PHONY: rtl rtl-synth
 
-rtl: $(RTL_BUILD)/clockgen_cosim.vvp
+rtl: $(RTL_BUILD)/clockgen_cosim.so
 
-$(RTL_BUILD)/clockgen_cosim.vvp: $(RTL_SOURCES) $(RTL_COSIM)
+# Verilator through ngspice's vlnggen, which names the library after the .v
+# file and reports a failed build only in its log
+$(RTL_BUILD)/clockgen_cosim.so: $(RTL_SOURCES) $(RTL_COSIM)
+	@rm -rf $(RTL_BUILD)/clockgen_cosim_obj_dir $@
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s clockgen_cosim -o $@ $(RTL_SOURCES) $(RTL_COSIM)
+	cd $(RTL_BUILD) && $(NGSPICE) -- vlnggen -Wno-fatal --top-module clockgen_cosim \
+	  $(abspath $(RTL_COSIM)) $(abspath $(RTL_SOURCES)) > vlnggen.log 2>&1
+	@test -f $@ || { cat $(RTL_BUILD)/vlnggen.log; echo "vlnggen built no $@"; exit 1; }
 
 rtl-synth: $(RTL_SOURCES)
 	@mkdir -p $(RTL_BUILD)

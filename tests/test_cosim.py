@@ -1,59 +1,87 @@
 # ------------------------------------------------------------------------------
-# test_cosim.py      Loop logic in ngspice d_cosim under Icarus
+# test_cosim.py      Bit order of the logic in ngspice d_cosim
 # ------------------------------------------------------------------------------
 
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+import pytest
+
+from benches import loopdeck
+
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
+DECK = ROOT / "tests" / "cases" / "cosim_order.sp"
+LIBRARY = ROOT / "build" / "rtl" / "clockgen_cosim.so"
+VDD = 1.2
 
-MODULES = ["therm_decode", "sigma_delta", "freq_detect", "band_search",
-           "loop_filter", "sequencer", "clockgen_ctrl", "clockgen_cosim"]
-
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-
-
-def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not installed"
-    return path
+PRESET_BAND = 5
+PRESET_FINE = 166
 
 
-def test_cosim_smoke(tmp_path):
-    shim = Path("/usr/local/lib/ngspice/ivlng.so")
-    assert shim.is_file(), f"{shim} is missing"
+def thermometer(count, width):
+    return [int(k < count) for k in reversed(range(width))]
 
-    sources = [str(ROOT / "rtl" / f"{module}.sv") for module in MODULES]
-    build = subprocess.run(
-        [tool("iverilog"), "-g2012", "-Wall", "-s", "clockgen_cosim",
-         "-o", str(tmp_path / "clockgen_cosim.vvp"), *sources],
-        capture_output=True, text=True)
-    assert build.returncode == 0, build.stdout + build.stderr
 
-    # A port wider than 32 bits hangs the Icarus shim, so a hang must fail.
-    shutil.copy(DECK, tmp_path / DECK.name)
-    run = subprocess.run([tool("ngspice"), "-b", DECK.name], cwd=tmp_path,
+def binary(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def expected_outputs(wire_count, fine_code, prop_code, osc_en):
+    return (thermometer(wire_count, 14) + thermometer(fine_code // 16, 15)
+            + thermometer(fine_code % 16, 16) + thermometer(prop_code, 32)
+            + [osc_en, 0, 0, 0] + binary(wire_count, 4) + binary(fine_code, 8)
+            + binary(prop_code, 6) + [0] * 29)
+
+
+@pytest.fixture(scope="module")
+def outputs(tmp_path_factory):
+    assert LIBRARY.is_file(), f"{LIBRARY} is missing; run make rtl"
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed"
+    folder = tmp_path_factory.mktemp("cosim")
+    shutil.copy(DECK, folder / DECK.name)
+    shutil.copy(LIBRARY, folder / LIBRARY.name)
+    run = subprocess.run([ngspice, "-b", DECK.name], cwd=folder,
                          capture_output=True, text=True, timeout=600)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
+    assert run.returncode == 0, run.stdout + run.stderr
+    table = folder / "outputs.txt"
+    assert table.is_file(), run.stdout + run.stderr
+    names = table.read_text().split("\n", 1)[0].split()[1:]
+    data = np.loadtxt(table, skiprows=1, ndmin=2)
+    assert data.shape[1] == len(names) + 1
 
-    figures = {name: float(value) for name, value in FIGURE.findall(run.stdout)}
-    expected = ["fine_code_start", "fine_code_end", "prop_code_start",
-                "prop_code_end", "wire_count_end", "gear_end",
-                "osc_en_reset", "osc_en_end"]
-    missing = [name for name in expected if name not in figures]
-    assert not missing, f"missing figures {missing}\n{output}"
+    def at(time):
+        row = data[np.searchsorted(data[:, 0], time) - 1, 1:]
+        return dict(zip(names, (int(value > VDD / 2) for value in row)))
+    return names, at
 
-    # Six early decisions in eight lower the fine code by one unit per eight
-    # cycles over the 105 loop updates of the run.
-    assert figures["fine_code_start"] == 128
-    assert 112 <= figures["fine_code_end"] <= 118
-    assert figures["prop_code_start"] == 16
-    assert figures["prop_code_end"] in (8, 24)
-    assert figures["wire_count_end"] == 7
-    assert figures["gear_end"] == 0
-    assert figures["osc_en_reset"] == 0
-    assert abs(figures["osc_en_end"] - 1.2) < 1e-6
+
+def word(levels, prefix, width):
+    return sum(levels[f"{prefix}{k}"] << k for k in range(width))
+
+
+def test_names_match_the_loop_decks(outputs):
+    names, _ = outputs
+    assert names == loopdeck.LOGIC_OUTPUTS
+
+
+def test_presets_reach_every_line_in_order(outputs):
+    names, at = outputs
+    levels = at(100e-9)
+    assert [levels[name] for name in names] == expected_outputs(PRESET_BAND, PRESET_FINE, 16, 1)
+
+
+def test_reset_values_before_load(outputs):
+    names, at = outputs
+    levels = at(20e-9)
+    assert [levels[name] for name in names] == expected_outputs(7, 128, 16, 0)
+
+
+def test_early_decisions_lower_both_paths(outputs):
+    _, at = outputs
+    levels = at(200e-9)
+    assert word(levels, "prop_code", 6) == 8
+    assert word(levels, "fine_code", 8) < PRESET_FINE
+    assert word(levels, "wire_count", 4) == PRESET_BAND

@@ -126,17 +126,19 @@ def test_codes_at_reads_binary_words(tmp_path):
 def test_aligned_edges_carry_start_error_and_step():
     lead = loopdeck.lead_edges()
     divided = lead[-1] + 3e-9 + 8e-9 * np.arange(4)
-    edges = loopdeck.aligned_ref_edges(divided, 4e9, 0.0, cycles=6, step_cycle=2,
+    edges = loopdeck.aligned_ref_edges(divided, 4e9, 0.0, 150e-12, cycles=6, step_cycle=2,
                                        step=20e-12, start_error=5e-12)
     active = edges[loopdeck.LEAD_EDGES:]
     assert np.allclose(edges[:loopdeck.LEAD_EDGES], lead)
-    assert active[0] == pytest.approx(divided[0] - 5e-12)
+
+    # the divided edge 3 ns after the lead-in falls in the divider's warm-up
+    assert active[0] == pytest.approx(divided[1] - 150e-12 - 5e-12)
     assert np.allclose(np.diff(active), [8e-9, 8e-9 + 20e-12, 8e-9, 8e-9, 8e-9])
 
 
 def test_aligned_edges_need_a_divided_edge():
     with pytest.raises(loopdeck.RunError):
-        loopdeck.aligned_ref_edges(np.array([1e-9]), 4e9, 0.0, 4, 2, 20e-12)
+        loopdeck.aligned_ref_edges(np.array([1e-9]), 4e9, 0.0, 150e-12, 4, 2, 20e-12)
 
 
 def test_reference_pulses_stay_inside_their_gaps():
@@ -145,3 +147,21 @@ def test_reference_pulses_stay_inside_their_gaps():
     values = source[source.index("pwl(") + 4:-1].split()
     times = np.array([float(value) for value in values[0::2]])
     assert np.all(np.diff(times) > 0)
+
+
+def test_source_corners_leave_the_step_grid():
+    grid = loopdeck.MAX_STEP * np.arange(0, 4000, 40)
+    moved = loopdeck.off_grid(grid)
+    nudge = (moved - grid) / loopdeck.MAX_STEP
+    assert np.all((nudge > 0.1) & (nudge < 0.5))
+    spacing = np.diff(moved) / loopdeck.MAX_STEP
+    assert np.all(np.abs(spacing - np.round(spacing)) > 0.05)
+
+
+def test_stepped_source_holds_then_steps():
+    line = loopdeck.stepped_source("rst_n", "rst_n", [0, 1e-9], [0, 1])
+    values = line[line.index("pwl(") + 4:-1].split()
+    times = [float(value) for value in values[0::2]]
+    assert values[1::2] == ["{0*vdd}", "{0*vdd}", "{1*vdd}"]
+    assert 1e-9 < times[1] < 1e-9 + loopdeck.MAX_STEP
+    assert times[2] - times[1] == pytest.approx(loopdeck.REF_EDGE, abs=loopdeck.MAX_STEP)

@@ -8,11 +8,19 @@ module tb_band_search;
 
   `include "ctrl_harness.svh"
 
+  // The integral holds in acquisition until the first sign change after a
+  // load, so the opposite decision comes first.
+  task automatic open_integral(input logic bb_value);
+    step(!bb_value, 1'b0);
+    step(bb_value, 1'b0);
+  endtask
+
   // Drives one constant decision until the wire count moves or the cycle
   // limit runs out; returns the cycles spent above or below the threshold.
   task automatic drive_until_step(input logic bb_value, input int limit,
                                   output int excursion, output int word_before,
                                   output int word_after, output logic [3:0] wires_before);
+    open_integral(bb_value);
     excursion    = 0;
     wires_before = wire_count;
     word_before  = integral();
@@ -50,14 +58,14 @@ module tb_band_search;
     drive_until_step(1'b0, 200, excursion, word_before, word_after, wires_before);
     check(wires_before == 7 && wire_count == 8, "wire count steps up from 7 to 8");
     check(excursion == 16, $sformatf("step up after 16 high cycles (%0d)", excursion));
-    check(word_after == word_before + 16 - 100 * 64, "integral recentres down by the band step");
+    check(word_after == word_before - 100 * 64, "integral recentres down by the band step alone");
     check(cal_fail == 1'b0, "no calibration failure on a step up");
 
     // No ping-pong at the widest band step
     start(4'd7, 8'd238, 8'd225);
     drive_until_step(1'b0, 200, excursion, word_before, word_after, wires_before);
     check(wire_count == 8, "step up with a band step of 225");
-    check(word_after == word_before + 16 - 225 * 64, "recentre by 225 fine units");
+    check(word_after == word_before - 225 * 64, "recentre by 225 fine units");
     dither(200, steps);
     check(steps == 0 && wire_count == 8, "no step back after the widest recentre");
 
@@ -66,12 +74,13 @@ module tb_band_search;
     drive_until_step(1'b1, 200, excursion, word_before, word_after, wires_before);
     check(wires_before == 7 && wire_count == 6, "wire count steps down from 7 to 6");
     check(excursion == 16, $sformatf("step down after 16 low cycles (%0d)", excursion));
-    check(word_after == word_before - 16 + 90 * 64, "integral recentres up by the band step");
+    check(word_after == word_before + 90 * 64, "integral recentres up by the band step alone");
     dither(200, steps);
     check(steps == 0 && wire_count == 6, "no step back after a step down");
 
     // Interrupted excursions do not count
     start(4'd7, 8'd240, 8'd100);
+    step(1'b1, 1'b0);
     for (int n = 0; n < 4; n++)
       step(1'b0, 1'b0);
     check(integral() == 241 * 64, "integral word just above the threshold");
@@ -81,6 +90,7 @@ module tb_band_search;
 
     // Calibration failure at the top
     start(4'd14, 8'd236, 8'd100);
+    open_integral(1'b0);
     for (int n = 0; n < 200; n++)
       step(1'b0, 1'b0);
     check(wire_count == 14, "wire count holds at 14");
@@ -93,6 +103,7 @@ module tb_band_search;
     // Calibration failure at the bottom
     start(4'd0, 8'd19, 8'd100);
     check(cal_fail == 1'b0, "reset clears the calibration failure");
+    open_integral(1'b1);
     for (int n = 0; n < 200; n++)
       step(1'b1, 1'b0);
     check(wire_count == 0, "wire count holds at 0");

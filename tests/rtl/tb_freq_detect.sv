@@ -8,6 +8,7 @@ module tb_freq_detect;
 
   logic              clk   = 1'b0;
   logic              rst_n = 1'b0;
+  logic              enable = 1'b1;
   logic              bb    = 1'b0;
   logic              fd    = 1'b0;
   logic              decision;
@@ -101,6 +102,16 @@ module tb_freq_detect;
     sample(2'b10, result, toggle);
     sample(2'b01, result, toggle);
     check(result == 0 && toggle, "jump across two quadrants gives no slip");
+
+    // Quadrants read while the loop is held are no previous quadrant
+    sample(2'b11, result, toggle);
+    enable = 1'b0;
+    sample(2'b01, result, toggle);
+    sample(2'b11, result, toggle);
+    check(result == 0 && !toggle, "no slip against a quadrant read in a hold");
+    enable = 1'b1;
+    sample(2'b10, result, toggle);
+    check(result == 2'sd1 && toggle, "slips count again after a hold");
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0 || passed == 0)

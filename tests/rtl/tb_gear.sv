@@ -12,12 +12,54 @@ module tb_gear;
     return (prop_code > 16) ? prop_code - 16 : 16 - prop_code;
   endfunction
 
+  // Acquisition codes expected from the decisions alone
+  int   expected_word;
+  int   expected_prop;
+  logic last_decision;
+  logic counting;
+
+  // Held codes (1/64 unit) summed over the present and the previous run
+  int run_sum;
+  int run_cycles;
+  int last_run_sum;
+  int last_run_cycles;
+  int period_sum;
+  int period_cycles;
+
+  // Steps like step() and follows the codes and runs the decisions should give
+  task automatic step_followed(input logic bb_value, input int n);
+    int   held;
+    logic sign_change;
+    held        = expected_word + 32 * (expected_prop - 16);
+    sign_change = (n > 1 && bb_value != last_decision);
+    if (sign_change) begin
+      period_sum      = run_sum + last_run_sum;
+      period_cycles   = run_cycles + last_run_cycles;
+      last_run_sum    = run_sum;
+      last_run_cycles = run_cycles;
+      run_sum         = held;
+      run_cycles      = 1;
+    end else begin
+      run_sum    += held;
+      run_cycles += 1;
+    end
+
+    counting |= sign_change;
+    if (counting)
+      expected_word += bb_value ? -16 : 16;
+    expected_prop = bb_value ? 8 : 24;
+    last_decision = bb_value;
+    step(bb_value, 1'b0);
+  endtask
+
   int shift_cycle;
   int lock_cycle;
   int loss_cycle;
   int word;
+  int mean;
   int ramp [12];
   logic [3:0] wires;
+  logic late;
   logic ok;
 
   initial begin
@@ -30,34 +72,71 @@ module tb_gear;
     check(integral() == 128 * 64 && prop_code == 16, "codes loaded from the presets");
     word = integral();
     step(1'b1, 1'b0);
-    check(integral() == word - 16, "early edge lowers the integral by 1/4 unit");
     check(prop_code == 8, "early edge lowers the proportional code by 8");
+    check(integral() == word, "integral held before the first sign change");
     step(1'b0, 1'b0);
-    check(integral() == word && prop_code == 24, "late edge raises both paths");
+    check(integral() == word + 16 && prop_code == 24,
+          "late edge at the first sign change raises both paths");
+    step(1'b1, 1'b0);
+    check(integral() == word, "early edge lowers the integral by 1/4 unit");
+
+    // Integral held through a pull-in of five
+    start(4'd7, 8'd128, 8'd100);
+    ok = 1'b1;
+    for (int n = 1; n <= 5; n++) begin
+      step(1'b0, 1'b0);
+      ok &= (integral() == 128 * 64 && prop_code == 24);
+    end
+    check(ok, "integral held through a pull-in of five late edges");
+    step(1'b1, 1'b0);
+    check(integral() == 128 * 64 - 16, "first sign change starts the integral");
+
+    // A decision taken after one rising edge acts at the next one
+    start(4'd7, 8'd128, 8'd100);
+    bb = 1'b1;
+    @(negedge clk);
+    #1;
+    check(dut.freq_detect.decision == 1'b1 && prop_code == 16,
+          "decision captured on the falling edge, codes unchanged");
+    @(posedge clk);
+    #1;
+    check(prop_code == 8, "codes change on the next rising edge");
 
     // ==========================================================================
     // Frequency term on slips
     // ==========================================================================
 
+    // The slips of the pull-in act without the integral step
     start(4'd7, 8'd128, 8'd100);
     step(1'b1, 1'b0);
     word = integral();
     step(1'b1, 1'b1);
-    check(integral() == word - 16 - 512, "fast slip (10 to 11) subtracts 8 units");
+    check(integral() == word - 512, "fast slip (10 to 11) in the pull-in subtracts 8 units");
     word = integral();
     step(1'b1, 1'b0);
-    check(integral() == word - 16 + 512, "slow slip (11 to 10) adds 8 units");
+    check(integral() == word + 512, "slow slip (11 to 10) in the pull-in adds 8 units");
     word = integral();
     step(1'b0, 1'b0);
     check(integral() == word + 16, "bb-only boundary adds no frequency term");
     word = integral();
     step(1'b0, 1'b1);
     check(integral() == word + 16 + 512, "slow slip (00 to 01) adds 8 units");
+    step(1'b1, 1'b1);
+    step(1'b1, 1'b1);
+    word = integral();
+    step(1'b1, 1'b0);
+    check(integral() == word - 16 + 512, "slow slip (11 to 10) adds 8 units");
+    step(1'b0, 1'b0);
+    word = integral();
+    step(1'b0, 1'b1);
+    step(1'b0, 1'b0);
+    check(integral() == word + 16 + 512 + 16 - 512, "fast slip (01 to 00) subtracts 8 units");
 
     // ==========================================================================
-    // Shift after 12 quiet cycles at a sign change
+    // Shift after the first sign change, 12 quiet cycles and a sign change
     // ==========================================================================
 
+    // Cycle 1 follows the load and is no sign change, so counting starts at 2
     start(4'd7, 8'd128, 8'd100);
     shift_cycle = 0;
     for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
@@ -65,7 +144,26 @@ module tb_gear;
       if (gear)
         shift_cycle = n;
     end
-    check(shift_cycle == 13, $sformatf("alternating decisions shift at cycle 13 (%0d)", shift_cycle));
+    check(shift_cycle == 14, $sformatf("alternating decisions shift at cycle 14 (%0d)", shift_cycle));
+
+    start(4'd7, 8'd128, 8'd100);
+    shift_cycle = 0;
+    for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
+      step(!n[0], 1'b0);
+      if (gear)
+        shift_cycle = n;
+    end
+    check(shift_cycle == 14, $sformatf("alternating from a late edge shift at cycle 14 (%0d)", shift_cycle));
+
+    // A pull-in run of four is quiet but comes before the first sign change
+    start(4'd7, 8'd128, 8'd100);
+    shift_cycle = 0;
+    for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
+      step((n <= 4) ? 1'b0 : n[0], 1'b0);
+      if (gear)
+        shift_cycle = n;
+    end
+    check(shift_cycle == 17, $sformatf("pull-in of four, first sign change at 5, shift at 17 (%0d)", shift_cycle));
 
     // Runs of three: quiet, sign changes every third cycle
     start(4'd7, 8'd128, 8'd100);
@@ -75,7 +173,7 @@ module tb_gear;
       if (gear)
         shift_cycle = n;
     end
-    check(shift_cycle == 13, $sformatf("runs of three shift at the sign change of cycle 13 (%0d)", shift_cycle));
+    check(shift_cycle == 16, $sformatf("runs of three shift at the sign change of cycle 16 (%0d)", shift_cycle));
 
     // Runs of four with the count reaching 12 inside a run
     start(4'd7, 8'd128, 8'd100);
@@ -87,21 +185,29 @@ module tb_gear;
     end
     check(shift_cycle == 15, $sformatf("shift waits for the sign change at cycle 15 (%0d)", shift_cycle));
 
-    // A run of five restarts the qualification
+    // A run of five is quiet
     start(4'd7, 8'd128, 8'd100);
-    ok = 1'b1;
     for (int n = 1; n <= 10; n++)
       step(n[0], 1'b0);
     for (int n = 1; n <= 5; n++)
       step(1'b1, 1'b0);
+    check(gear == 1'b0, "no shift within a run");
+    step(1'b0, 1'b0);
+    check(gear == 1'b1, "run of five is quiet, shift at the sign change ending it");
+
+    // A run of six restarts the qualification
+    start(4'd7, 8'd128, 8'd100);
+    for (int n = 1; n <= 10; n++)
+      step(n[0], 1'b0);
+    for (int n = 1; n <= 6; n++)
+      step(1'b1, 1'b0);
     shift_cycle = 0;
     for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
-      step(n[0], 1'b0);
+      step(!n[0], 1'b0);
       if (gear)
         shift_cycle = n;
     end
-    // The first cycle continues the run, the second starts the count
-    check(shift_cycle == 14, $sformatf("run of five restarts qualification (%0d)", shift_cycle));
+    check(shift_cycle == 13, $sformatf("run of six restarts qualification (%0d)", shift_cycle));
 
     // An fd transition restarts the qualification
     start(4'd7, 8'd128, 8'd100);
@@ -121,19 +227,68 @@ module tb_gear;
     check(shift_cycle == 11, $sformatf("fd transition restarts qualification (%0d)", shift_cycle));
 
     // ==========================================================================
-    // Proportional ramp and tracking integral step
+    // Word at the shift, ramp and tracking steps
     // ==========================================================================
 
+    // Runs of three late and two early edges walk the acquisition triangle
+    // up, and the shift comes after a run of three and a run of two.
     start(4'd7, 8'd128, 8'd100);
-    for (int n = 1; n <= 12; n++)
+    expected_word   = 128 * 64;
+    expected_prop   = 16;
+    last_decision   = 1'b0;
+    counting        = 1'b0;
+    run_sum         = 0;
+    run_cycles      = 0;
+    last_run_sum    = 0;
+    last_run_cycles = 0;
+    shift_cycle     = 0;
+    for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
+      step_followed((n - 1) % 5 >= 3, n);
+      if (gear)
+        shift_cycle = n;
+      else
+        check(integral() == expected_word && prop_code == expected_prop,
+              $sformatf("acquisition codes %0d and %0d at cycle %0d (%0d, %0d)",
+                        expected_word, expected_prop, n, integral(), prop_code));
+    end
+
+    // Mean rounded to the nearest 1/64 unit
+    mean = (2 * period_sum + period_cycles) / (2 * period_cycles);
+    check(shift_cycle == 16, $sformatf("drifting triangle shifts at cycle 16 (%0d)", shift_cycle));
+    check(last_run_cycles == 2 && period_cycles == 5,
+          $sformatf("shift ends runs of 3 and 2 (%0d, %0d)",
+                    period_cycles - last_run_cycles, last_run_cycles));
+    check(integral() == mean && mean == 8253,
+          $sformatf("shift loads the mean held code of the period, 128.95 units (%0d, %0d)",
+                    mean, integral()));
+    check(deviation() == 3, "proportional step 3 on the shift edge");
+
+    // Ramp through cycle 23, tracking steps from cycle 24
+    for (int n = 17; n <= 32; n++) begin
+      word = integral();
+      late = ((n - 1) % 5 < 3);
+      step(!late, 1'b0);
+      check(gear && integral() - word == (late ? 1 : -1) * (n <= 23 ? 4 : 1),
+            $sformatf("integral step %0d/64 at cycle %0d", n <= 23 ? 4 : 1, n));
+      check(deviation() == (n <= 23 ? 3 : 1),
+            $sformatf("proportional step %0d at cycle %0d", n <= 23 ? 3 : 1, n));
+    end
+
+    // Alternating decisions: shift at cycle 14, steps of 3 then 1
+    start(4'd7, 8'd128, 8'd100);
+    for (int n = 1; n <= 13; n++)
       step(n[0], 1'b0);
     check(deviation() == 8 && gear == 1'b0, "acquisition step of 8 before the shift");
     for (int n = 0; n < 12; n++) begin
       word = integral();
-      step(!n[0], 1'b0);
+      step(n[0], 1'b0);
       ramp[n] = deviation();
-      check(gear && integral() == word + (n[0] ? 1 : -1),
-            $sformatf("tracking integral step at ramp cycle %0d", n));
+      if (n == 0)
+        check(gear && integral() == 128 * 64 + 8,
+              "shift loads the mean of 128.0 - 4 and 128.25 + 4 units");
+      else
+        check(gear && integral() == word + (n[0] ? (n < 8 ? -4 : -1) : (n < 8 ? 4 : 1)),
+              $sformatf("tracking integral step at ramp cycle %0d", n));
     end
     ok = 1'b1;
     for (int n = 0; n < 8; n++)
@@ -155,15 +310,15 @@ module tb_gear;
       if (lock)
         lock_cycle = n;
     end
-    check(lock_cycle == 32, $sformatf("lock status after 32 quiet cycles (%0d)", lock_cycle));
+    check(lock_cycle == 33, $sformatf("lock status after 32 quiet cycles from cycle 2 (%0d)", lock_cycle));
 
-    // Runs up to four keep the lock
+    // Runs up to five keep the lock
     ok = 1'b1;
     for (int n = 0; n < 100; n++) begin
-      step((n / 4) % 2, 1'b0);
+      step(((n / 5) % 2) == 0, 1'b0);
       ok &= (lock && gear);
     end
-    check(ok, "runs of four keep the lock");
+    check(ok, "runs of five keep the lock");
 
     // ==========================================================================
     // Loss of lock after 32 equal decisions
@@ -172,6 +327,7 @@ module tb_gear;
     wires      = wire_count;
     loss_cycle = 0;
     for (int n = 1; n <= 40 && loss_cycle == 0; n++) begin
+      word = integral();
       step(1'b1, 1'b0);
       if (!gear)
         loss_cycle = n;
@@ -180,10 +336,13 @@ module tb_gear;
     check(lock == 1'b0, "lock status cleared on loss of lock");
     check(deviation() == 8, "acquisition step restored on loss of lock");
     check(wire_count == wires, "band search not restarted");
+    check(integral() == word, "integral held on the loss edge");
+    step(1'b1, 1'b0);
+    check(integral() == word, "integral held after loss of lock until a sign change");
 
     // Requalifies afterwards
     shift_cycle = 0;
-    for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
+    for (int n = 2; n <= 40 && shift_cycle == 0; n++) begin
       step(n[0], 1'b0);
       if (gear)
         shift_cycle = n;
@@ -194,7 +353,8 @@ module tb_gear;
     // Band step in tracking
     // ==========================================================================
 
-    start(4'd7, 8'd241, 8'd100);
+    // The word loaded at the shift, 241.875 units, stays above the threshold
+    start(4'd7, 8'd242, 8'd100);
     shift_cycle = 0;
     loss_cycle  = 0;
     for (int n = 1; n <= 20 && loss_cycle == 0; n++) begin
@@ -204,15 +364,19 @@ module tb_gear;
       if (!gear && shift_cycle != 0)
         loss_cycle = n;
     end
-    check(shift_cycle == 13, "tracking before the band step");
+    check(shift_cycle == 14, "tracking before the band step");
     check(loss_cycle == 16 && wire_count == 8, "band step in tracking returns to acquisition");
+    word = integral();
+    step(1'b1, 1'b0);
+    check(integral() == word, "integral held after a band step until a sign change");
     shift_cycle = 0;
-    for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
+    for (int n = 2; n <= 40 && shift_cycle == 0; n++) begin
       step(n[0], 1'b0);
       if (gear)
         shift_cycle = n;
     end
-    check(shift_cycle == 13, $sformatf("tracking after one qualification period (%0d)", shift_cycle));
+    // The step edge leaves the count at zero and the next sign change is at 2
+    check(shift_cycle == 14, $sformatf("tracking after one qualification period (%0d)", shift_cycle));
 
     // ==========================================================================
     // Hold inputs
@@ -242,6 +406,31 @@ module tb_gear;
     hold_open = 1'b0;
     step(1'b0, 1'b0);
     check(integral() == word + 16, "loop resumes after hold_open");
+
+    // A hold within a run keeps the integral moving and the count open, so the
+    // quiet cycle that ends the run counts and the shift comes at cycle 18.
+    start(4'd7, 8'd128, 8'd100);
+    step(1'b1, 1'b0);
+    step(1'b0, 1'b0);
+    hold_acquisition = 1'b1;
+    ok = 1'b1;
+    for (int n = 3; n <= 5; n++) begin
+      word = integral();
+      step(1'b0, 1'b0);
+      ok &= (integral() == word + 16);
+    end
+    check(ok, "integral steps through hold_acquisition after a sign change");
+    hold_acquisition = 1'b0;
+    word = integral();
+    step(1'b0, 1'b0);
+    check(integral() == word + 16, "integral steps on after the release");
+    shift_cycle = 0;
+    for (int n = 7; n <= 40 && shift_cycle == 0; n++) begin
+      step(n[0], 1'b0);
+      if (gear)
+        shift_cycle = n;
+    end
+    check(shift_cycle == 18, $sformatf("hold_acquisition keeps the count open (%0d)", shift_cycle));
 
     summary();
   end

@@ -1,0 +1,239 @@
+# ------------------------------------------------------------------------------
+# test_controller.py Cycle model of the loop logic against the RTL
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.controller import Codes, Controller, ControllerError
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+BENCHES = ROOT / "tests" / "rtl"
+
+MODULES = ["therm_decode", "sigma_delta", "freq_detect", "band_search",
+           "loop_filter", "sequencer", "clockgen_ctrl"]
+
+LINE = re.compile(r"^codes (\d+) (\d+) (\d+) (\d+) (\d+) (\d+) (\d+) (\d+)$", re.MULTILINE)
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not installed"
+    return path
+
+
+@pytest.fixture(scope="module")
+def stream_bench(tmp_path_factory):
+    image = tmp_path_factory.mktemp("stream") / "tb_stream.vvp"
+    sources = [str(RTL / f"{module}.sv") for module in MODULES]
+    build = subprocess.run(
+        [tool("iverilog"), "-g2012", "-Wall", "-I", str(BENCHES), "-s", "tb_stream",
+         "-o", str(image), *sources, str(BENCHES / "tb_stream.sv")],
+        capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    return image
+
+
+def run_rtl(image, folder, stream, preset_band, preset_fine, band_step):
+    path = folder / "stream.mem"
+    path.write_text("".join(f"{o}{a}{f}{b}\n" for b, f, a, o in stream))
+
+    # A hang guard only; a stream of a few thousand cycles takes a second.
+    run = subprocess.run(
+        [tool("vvp"), "-n", str(image), f"+stream={path}", f"+cycles={len(stream)}",
+         f"+preset_band={preset_band}", f"+preset_fine={preset_fine}",
+         f"+band_step={band_step}"],
+        cwd=folder, capture_output=True, text=True, timeout=300)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    lines = LINE.findall(run.stdout)
+    assert len(lines) == len(stream), f"{len(lines)} code lines for {len(stream)} cycles\n{output[-2000:]}"
+    assert [int(line[0]) for line in lines] == list(range(len(stream)))
+    return [Codes(*(int(value) for value in line[1:])) for line in lines]
+
+
+def run_model(stream, preset_band, preset_fine, band_step):
+    controller = Controller(preset_band, preset_fine, band_step)
+    return [controller.step(b, f, a, o) for b, f, a, o in stream]
+
+
+def compare(rtl, model):
+    for cycle, (expected, modelled) in enumerate(zip(rtl, model)):
+        assert modelled == expected, f"cycle {cycle}: RTL {expected}, model {modelled}"
+
+
+# ==============================================================================
+# Streams
+# ==============================================================================
+
+def random_stream(seed, cycles):
+    """Segments of dithering, runs, drifts, slips and holds."""
+    rng = np.random.default_rng(seed)
+    stream = []
+    bb, fd = 0, 0
+    while len(stream) < cycles:
+        kind = rng.choice(["dither", "runs", "drift", "long", "slip", "hold"])
+        length = int(rng.integers(8, 120))
+        bias = rng.choice([0.15, 0.85])
+        hold_acquisition = int(kind == "hold" and rng.random() < 0.5)
+        for n in range(length):
+            if kind == "dither":
+                bb = 1 - bb if rng.random() < 0.9 else bb
+            elif kind == "runs":
+                bb = 1 - bb if rng.random() < 0.3 else bb
+            elif kind == "drift":
+                bb = int(rng.random() < bias)
+            elif kind == "long":
+                bb = int(bias > 0.5)
+            else:
+                bb = int(rng.random() < 0.5)
+            if (kind == "slip" and rng.random() < 0.2) or rng.random() < 0.01:
+                fd = 1 - fd
+            hold_open = int(kind == "hold" and not hold_acquisition and rng.random() < 0.3)
+            stream.append((bb, fd, hold_acquisition, hold_open))
+    return stream[:cycles]
+
+
+def structured_stream():
+    """Shifts, ramps, loss of lock, slips, holds and band steps in turn."""
+    stream = []
+
+    def add(decisions, fd=0, hold_acquisition=0, hold_open=0):
+        stream.extend((b, fd, hold_acquisition, hold_open) for b in decisions)
+
+    alternate = [n % 2 for n in range(40)]
+    add(alternate[:14] + [1, 0, 0] + [1, 1, 0, 0] * 6)    # shift, ramp, step within a run
+    add([1, 1, 1, 0, 0, 0, 0] * 6)                   # runs of four in tracking
+    add([1] * 40)                                    # loss of lock
+    add([1] * 4, fd=1)                               # fast slips in acquisition
+    add([0] * 4, fd=1)
+    add([0] * 4)
+    add([0] * 4, fd=1)                               # slow slip
+    add([1, 0, 0, 1] * 3, fd=1)
+    add([0] * 4 + [1] * 4 + alternate)               # pull-in, then shift
+    add([1, 0] * 6, hold_acquisition=1)
+    add([0, 0, 1, 1, 1] * 2, hold_open=1)
+    add([0, 1, 1, 0] * 2, fd=1, hold_open=1)
+    add([0, 0, 1, 1] * 6, fd=1)                      # release within a run
+    add(alternate)
+    add([0] * 32 + ([1] + [0] * 15) * 36)            # loss of lock, band step up
+    add(alternate)
+    add([0, 0, 1] * 200)                             # slow drift through a step
+    add([1] * 32 + ([0] + [1] * 15) * 44)            # loss of lock, band step down
+    add([1, 0, 0] * 300)
+    add(alternate)
+    add([1] * 36 + [1, 1, 1, 0, 0] * 6)              # pull-in, shift on runs of 3 and 2
+    add([0, 0, 0], hold_acquisition=1)               # hold within a run
+    add(([1] * 5 + [0] * 4) * 4)                     # shift on runs of 5 and 4
+    return stream
+
+
+PRESETS = {
+    "middle":           (7, 128, 100),
+    "near top":         (7, 236, 100),
+    "top band":         (14, 236, 100),
+    "bottom band":      (0, 19, 90),
+    "wide step":        (3, 240, 225),
+    "above threshold":  (7, 241, 100),
+    "narrow step":      (5, 250, 5),
+}
+
+
+# ==============================================================================
+# Comparisons
+# ==============================================================================
+
+@pytest.mark.parametrize("preset", PRESETS.values(), ids=PRESETS.keys())
+def test_structured_stream(stream_bench, tmp_path, preset):
+    stream = structured_stream()
+    compare(run_rtl(stream_bench, tmp_path, stream, *preset), run_model(stream, *preset))
+
+
+@pytest.mark.parametrize("seed, preset", [(11, PRESETS["middle"]), (12, PRESETS["near top"]),
+                                          (13, PRESETS["bottom band"])])
+def test_random_stream(stream_bench, tmp_path, seed, preset):
+    stream = random_stream(seed, 4000)
+    compare(run_rtl(stream_bench, tmp_path, stream, *preset), run_model(stream, *preset))
+
+
+@pytest.mark.parametrize("preset, pattern, word", [
+    ((0, 0, 90), [1, 1, 1, 0], 0),
+    ((14, 255, 100), [0, 0, 0, 1], (1 << 14) - 1),
+])
+def test_shift_at_the_word_limits(stream_bench, tmp_path, preset, pattern, word):
+    """Runs of 3 and 1 against an end of the word range take the period mean
+    beyond it at the shift of cycle 16, where it is clipped."""
+    stream = [(b, 0, 0, 0) for b in pattern * 8]
+    model = run_model(stream, *preset)
+    assert [c.gear for c in model[14:16]] == [0, 1] and model[15].integral_word == word
+    compare(run_rtl(stream_bench, tmp_path, stream, *preset), model)
+
+
+def test_streams_reach_every_state(stream_bench, tmp_path):
+    """The streams must shift, lose lock, slip, step bands and flag a failure."""
+    seen = set()
+    for preset in PRESETS.values():
+        codes = run_model(structured_stream(), *preset)
+        seen |= {"tracking" for c in codes if c.gear}
+        seen |= {"lock" for c in codes if c.lock}
+        seen |= {"cal_fail" for c in codes if c.cal_fail}
+        wires = [c.wire_count for c in codes]
+        seen |= {"step up" for a, b in zip(wires, wires[1:]) if b > a}
+        seen |= {"step down" for a, b in zip(wires, wires[1:]) if b < a}
+        gears = [c.gear for c in codes]
+        seen |= {"loss" for a, b in zip(gears, gears[1:]) if a and not b}
+    codes = run_model(random_stream(11, 4000), *PRESETS["middle"])
+    words = [c.integral_word for c in codes]
+    if any(abs(b - a) >= 512 for a, b in zip(words, words[1:])):
+        seen.add("slip")
+    assert seen == {"tracking", "lock", "cal_fail", "step up", "step down", "loss", "slip"}
+
+
+def test_compare_catches_one_bit(stream_bench, tmp_path):
+    stream = structured_stream()[:200]
+    rtl = run_rtl(stream_bench, tmp_path, stream, *PRESETS["middle"])
+    model = run_model(stream, *PRESETS["middle"])
+    changed = Codes(**{**model[150].__dict__, "integral_word": model[150].integral_word ^ 1})
+    with pytest.raises(AssertionError, match="cycle 150"):
+        compare(rtl, model[:150] + [changed] + model[151:])
+
+
+# ==============================================================================
+# Inputs
+# ==============================================================================
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"bb": 2, "fd": 0}, "bb"),
+    ({"bb": 0, "fd": None}, "fd"),
+    ({"bb": 0.5, "fd": 0}, "bb"),
+    ({"bb": 1, "fd": 0, "hold_open": "x"}, "hold_open"),
+])
+def test_unknown_decision_fails(arguments, message):
+    with pytest.raises(ControllerError, match=message):
+        Controller().step(**arguments)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"preset_fine": 256}, "preset_fine"),
+    ({"preset_band": -1}, "preset_band"),
+    ({"band_step_init": 100.0}, "band_step_init"),
+    ({"acquisition_gain": 8}, "unknown loop filter parameter"),
+])
+def test_garbled_preset_fails(arguments, message):
+    with pytest.raises(ControllerError, match=message):
+        Controller(**arguments)
+
+
+def test_missing_stream_fails(stream_bench, tmp_path):
+    run = subprocess.run(
+        [tool("vvp"), "-n", str(stream_bench), f"+stream={tmp_path / 'none.mem'}",
+         "+cycles=10", "+preset_band=7", "+preset_fine=128", "+band_step=100"],
+        cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "missing or unknown" in run.stdout + run.stderr

@@ -55,7 +55,7 @@ Other targets are `make bench BENCH=osc CORNER=slow` (one bench at one corner), 
 
 ## 4. Tools
 
-The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus shim, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45 with the XSPICE d_cosim model and its vlnggen script, Verilator and a C++ compiler (the logic in the loop decks), Icarus Verilog (the logic's unit benches), Yosys, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item is on the pending list, signoff/pending, which CI prints.
 
 ## 5. Layout of the repository
 

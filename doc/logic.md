@@ -6,7 +6,7 @@ The loop logic is clockgen_ctrl, a synchronous design clocked by the buffered 12
 
 The decisions are captured on the falling edge of clk, half a reference period after the detector sampled them, because the logic's clock tree delay would otherwise race the sense-amp outputs. Codes update on the next rising edge, so the loop latency is one reference cycle.
 
-The modules are listed below, one SystemVerilog file each in rtl/.
+The modules are listed below, one file each in rtl/. Every module is SystemVerilog except the cosimulation wrapper, which is Verilog.
 
 | Module | Function |
 |---|---|
@@ -17,7 +17,7 @@ The modules are listed below, one SystemVerilog file each in rtl/.
 | sigma_delta | First-order modulator from the integral word to the fine code |
 | therm_decode | Binary codes to band, fseg, funit and prop lines |
 | sequencer | Start-up order of osc_en, preset load and loop run |
-| clockgen_cosim | Vector wrapper for ngspice d_cosim (not synthesised) |
+| clockgen_cosim | Vector wrapper for ngspice d_cosim, built by Verilator (not synthesised) |
 
 ## 2. Ports
 
@@ -69,11 +69,12 @@ The integral word has 8 integer and 6 fraction bits, in fine units, and saturate
 | Parameter | Default | Unit | Use |
 |---|---|---|---|
 | ACQUISITION_PROPORTIONAL | 8 | half-unit | Proportional step in acquisition |
-| RAMP_PROPORTIONAL | 3 | half-unit | Proportional step for the first tracking cycles |
+| RAMP_PROPORTIONAL | 3 | half-unit | Proportional step in the ramp, from the shift edge |
 | TRACKING_PROPORTIONAL | 1 | half-unit | Proportional step after the ramp |
-| RAMP_CYCLES | 8 | cycle | Length of the ramp step |
+| RAMP_CYCLES | 8 | cycle | Length of the ramp, the shift edge included |
 | ACQUISITION_INTEGRAL | 16 | 1/64 fine unit | Integral step in acquisition (1/4 unit) |
-| TRACKING_INTEGRAL | 1 | 1/64 fine unit | Integral step in tracking |
+| RAMP_INTEGRAL | 4 | 1/64 fine unit | Integral step in the ramp cycles after the shift edge |
+| TRACKING_INTEGRAL | 1 | 1/64 fine unit | Integral step after the ramp |
 | FREQUENCY_STEP | 512 | 1/64 fine unit | Frequency term per slip (8 units) |
 | QUIET_RUN | 4 | cycle | Longest run of equal decisions in a quiet cycle |
 | SHIFT_QUIET | 12 | cycle | Quiet cycles before the shift to tracking |
@@ -82,9 +83,11 @@ The integral word has 8 integer and 6 fraction bits, in fine units, and saturate
 
 ### 3.3 Gear rules
 
-A cycle is quiet when the run of equal decisions ending in it is 4 or shorter and fd did not change. After 12 consecutive quiet cycles the gear shifts to tracking at the next quiet cycle whose decision differs from the one before. The update made on that edge already uses the tracking gains. The proportional step is 3 for the first 8 tracking cycles and 1 afterwards. The lock status is set in tracking once 32 consecutive quiet cycles have been counted, and stays set through later noisy cycles.
+A cycle is quiet when the run of equal decisions ending in it is 4 or shorter and fd did not change. A sign change is a cycle whose decision differs from the one before. The first update after a load has no earlier decision and is never a sign change. Quiet cycles are counted only from the first sign change after entry to acquisition, because the pull-in from a phase error is itself a short run of equal decisions. The flag counting marks that this first sign change has been seen. After 12 consecutive quiet cycles the gear shifts to tracking at the next quiet cycle that is a sign change.
 
-A run of 32 equal decisions in tracking is a loss of lock. It returns the loop to acquisition, clears the lock status and restarts the qualification, while the wire count is kept. A band step taken in tracking also returns the loop to acquisition, which then shifts again after one qualification period. The input hold_acquisition keeps the acquisition gear and the qualification count at zero. The input hold_open freezes the integral word, the proportional code, the modulator, the band search and the gear state, while the detector decode keeps running so that no false slip appears on release.
+On the shift edge the integral word is loaded with the mean of its values at the last two sign changes, the one at the shift included, truncated to 1/64 unit. The register change_word holds the word at the previous sign change. The mean is taken because the word at the shift sits at a peak of the acquisition triangle, up to one fine unit from the target. The proportional step is 3 for 8 cycles from the shift edge and 1 afterwards. The integral step is 4/64 unit on the 7 ramp cycles after the shift edge and 1/64 unit afterwards. The quiet count runs on through the shift, and the lock status is set in tracking once it reaches 32. The lock status stays set through later noisy cycles.
+
+A run of 32 equal decisions in tracking is a loss of lock. It returns the loop to acquisition and clears the lock status, while the wire count is kept. A band step taken in tracking also returns the loop to acquisition, with the recentred word. The input hold_acquisition keeps the acquisition gear. A loss of lock, a band step and hold_acquisition each clear the quiet count and counting, so the qualification starts again at the next sign change. The input hold_open freezes the integral word, the proportional code, the modulator, the band search and the gear state, while the detector decode keeps running so that no false slip appears on release.
 
 ### 3.4 Band search
 
@@ -113,6 +116,8 @@ The state of the loop logic is held in the registers below. The register block w
 | run_length | loop_filter | 6 | 0 | 0 |
 | quiet_count | loop_filter | 6 | 0 | 0 |
 | ramp_count | loop_filter | 4 | 0 | 0 |
+| counting | loop_filter | 1 | 0 | 0 |
+| change_word | loop_filter | 14 | 128.0 | preset_fine.0 |
 | wire_count | band_search | 4 | 7 | preset_band |
 | band_step | band_search | 8 | 128 | band_step_init |
 | persist_count | band_search | 5 | 0 | 0 |
@@ -121,7 +126,7 @@ The state of the loop logic is held in the registers below. The register block w
 
 ## 5. Cosimulation
 
-rtl/clockgen_cosim.sv wraps clockgen_ctrl for ngspice's d_cosim model with Icarus Verilog. Its input is one vector, stimulus[26:0]. Its output is one logical vector, observed[98:0], carried in four ports (observed_3 to observed_0) because the Icarus shim of ngspice 45 passes one 32-bit word per port. A port of 33 bits or more stops the simulation (see the note on cosimulation port width). Node k of the d_cosim input list is stimulus[26 - k], and node k of the output list is observed[98 - k], so the most significant bit comes first.
+rtl/clockgen_cosim.v wraps clockgen_ctrl for ngspice's d_cosim model. It is built by Verilator through ngspice's vlnggen into build/rtl/clockgen_cosim.so. Its input is one vector, stimulus[26:0]. Its output is one logical vector, observed[127:0], carried in four ports of 32 bits (observed_3 to observed_0, most significant slice first). The d_cosim shim masks each port with a 32-bit word, and ports of unequal width come out of the build sorted by width, so every port has the full 32 bits. The low 29 bits (observed[28:0]) are spare and held low. Node k of the d_cosim input list is stimulus[26 - k], and node k of the output list is observed[127 - k], so the most significant bit comes first.
 
 The input vector is laid out as follows.
 
@@ -142,52 +147,55 @@ The output vector is laid out as follows.
 
 | d_cosim output node | observed bits | Signal | Port |
 |---|---|---|---|
-| 0 to 13 | 98 to 85 | band[13:0] | observed_3 |
-| 14 to 28 | 84 to 70 | fseg[14:0] | observed_3 |
-| 29 to 31 | 69 to 67 | funit[15:13] | observed_3 |
-| 32 to 44 | 66 to 54 | funit[12:0] | observed_2 |
-| 45 to 63 | 53 to 35 | prop[31:13] | observed_2 |
-| 64 to 76 | 34 to 22 | prop[12:0] | observed_1 |
-| 77 | 21 | osc_en | observed_1 |
-| 78 | 20 | gear | observed_1 |
-| 79 | 19 | lock | observed_1 |
-| 80 | 18 | cal_fail | observed_1 |
-| 81 to 84 | 17 to 14 | wire_count[3:0] | observed_1 |
-| 85 to 92 | 13 to 6 | fine_code[7:0] | observed_1 |
-| 93 to 95 | 5 to 3 | prop_code[5:3] | observed_1 |
-| 96 to 98 | 2 to 0 | prop_code[2:0] | observed_0 |
+| 0 to 13 | 127 to 114 | band[13:0] | observed_3 |
+| 14 to 28 | 113 to 99 | fseg[14:0] | observed_3 |
+| 29 to 31 | 98 to 96 | funit[15:13] | observed_3 |
+| 32 to 44 | 95 to 83 | funit[12:0] | observed_2 |
+| 45 to 63 | 82 to 64 | prop[31:13] | observed_2 |
+| 64 to 76 | 63 to 51 | prop[12:0] | observed_1 |
+| 77 | 50 | osc_en | observed_1 |
+| 78 | 49 | gear | observed_1 |
+| 79 | 48 | lock | observed_1 |
+| 80 | 47 | cal_fail | observed_1 |
+| 81 to 84 | 46 to 43 | wire_count[3:0] | observed_1 |
+| 85 to 92 | 42 to 35 | fine_code[7:0] | observed_1 |
+| 93 to 95 | 34 to 32 | prop_code[5:3] | observed_1 |
+| 96 to 98 | 31 to 29 | prop_code[2:0] | observed_0 |
+| 99 to 127 | 28 to 0 | spare, low | observed_0 |
 
-The compiled wrapper is loaded by a model line of the form below, with sim_args naming the vvp file in the simulator's working folder. The bridges need explicit delays and loads, because XSPICE bridges default to 1 ns.
+The library is loaded by a model line of the form below, with the library copied into the simulator's working folder. The output list has all 128 nodes, the spare ones included. The bridges need explicit delays and loads, because XSPICE bridges default to 1 ns.
 
 ```
-acontrol [<27 input nodes, clk first>] [<99 output nodes, band13 first>] clockgen
-.model clockgen d_cosim simulation="ivlng" sim_args=["clockgen_cosim.vvp"]
+acontrol [<27 input nodes, clk first>] [<128 output nodes, band13 first>] clockgen
+.model clockgen d_cosim(simulation="./clockgen_cosim.so")
 .model to_logic adc_bridge(in_low=0.5 in_high=0.7 rise_delay=10p fall_delay=10p)
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 +                            input_load=1f t_rise=20p t_fall=20p)
 ```
 
-tests/cases/cosim_smoke.sp is a complete example. The wrapper has been run with Icarus only. The Verilator path (vlnggen) reorders ports and was not run.
+tests/cases/cosim_order.sp is a complete example.
 
 ## 6. Build and verification
 
-The make fragment rtl/rtl.mk provides two targets. `make rtl` compiles build/rtl/clockgen_cosim.vvp with `iverilog -g2012`. `make rtl-synth` reads the sources with yosys's built-in read_slang, runs `synth -top clockgen_ctrl` and prints the cell count.
+The make fragment rtl/rtl.mk provides two targets, both writing to the folder RTL_BUILD (default build/rtl). `make rtl` builds clockgen_cosim.so with `ngspice -- vlnggen -Wno-fatal --top-module clockgen_cosim`. vlnggen reports a failed build only in its log (vlnggen.log), so the target fails when no library is written. `make rtl-synth` reads the sources with yosys's built-in read_slang, runs `synth -top clockgen_ctrl` and prints the cell count.
 
-The results below come from the runs named in each row, on yosys 0.69, Icarus Verilog 13.0 and ngspice 45.
+model/controller.py is a bit-exact Python transcription of clockgen_ctrl. tests/test_controller.py compares its codes with those of the RTL in Icarus (bench tests/rtl/tb_stream.sv) cycle by cycle, on a structured stream at seven presets and on three random streams of 4,000 cycles. The sampled loop model (model/sampled_loop.py) runs the transcription in a sampled model of the loop, and tests/test_sampled_loop.py checks it on a grid of start cases.
+
+The results below come from the runs named in each row, on yosys 0.69 and Icarus Verilog 13.0. They are results of the logic alone.
 
 | Check | Run | Result |
 |---|---|---|
-| Synthesis of clockgen_ctrl | make rtl-synth, generic yosys cells | 696 cells, 76 flops |
+| Synthesis of clockgen_ctrl | make rtl-synth, generic yosys cells | 842 cells, 91 flops |
 | Thermometer decode, every code | tests/rtl/tb_therm_decode.sv | 816 passed, 0 failed |
 | Modulator mean and saturation | tests/rtl/tb_sigma_delta.sv | 41 passed, 0 failed |
 | Slips of both signs, none at lock | tests/rtl/tb_freq_detect.sv | 85 passed, 0 failed |
 | Band steps, recentring, calibration failure | tests/rtl/tb_band_search.sv | 22 passed, 0 failed |
-| Gear shift, ramp, lock, loss of lock, holds | tests/rtl/tb_gear.sv | 43 passed, 0 failed |
+| Decision timing, gear shift, word at the shift, ramp, lock, loss of lock, holds | tests/rtl/tb_gear.sv | 98 passed, 0 failed |
 | Reset values and start-up order | tests/rtl/tb_sequencer.sv | 9 passed, 0 failed |
-| d_cosim smoke run, six early decisions in eight | tests/cases/cosim_smoke.sp | fine code 128 to 115, gear 0 |
+| Transcription against RTL, cycle by cycle | tests/test_controller.py | 21 passed |
 
-tests/test_rtl.py and tests/test_cosim.py run these under pytest and fail when a tool is missing. The unit testbenches check the logic alone. The logic bench closed around the loop model is separate and is not part of these results.
+tests/test_rtl.py runs the unit testbenches under pytest and fails when a tool is missing. tests/test_cosim.py runs tests/cases/cosim_order.sp on the built library and checks every output line against known presets and reset values, in the node order of the loop decks. The library build, tests/test_cosim.py and tests/test_sampled_loop.py were not run for these results. The logic bench closed around the loop model is separate and is not part of them.
 
 ## 7. Planned modules
 
-The register block (APB subset, paddr[5:0], 16-bit data), lock_detect, freq_monitor and runlength_monitor are planned and not yet written. The frequency monitor's window and count must restart on entry to tracking, discarding any window that began earlier.
+The register block regfile (APB subset, paddr[5:0], 16-bit data), lock_detect, freq_monitor and runlength_monitor are planned and not yet written. The loop filter has only the acquisition and tracking gears. The frequency and slew states, the 14 band-step registers and the fine-gain register, the calibration-failure flag on a reversed band step and the half-unit dither on the proportional bank are not built yet. The logic built so far has one band_step register and dithers the fraction onto one fine unit. The frequency monitor's window and count must restart on entry to tracking, discarding any window that began earlier.
