@@ -168,7 +168,12 @@ def full_loop(bench):
                                               refbuf_delay, name="full",
                                               cycles=SETTLE_CYCLES, step_cycle=None,
                                               start_error=START_ERROR, hold_acquisition=False)
+    # the record is kept for a loop that does not settle too
+    record = {"corner": bench.corner, "run": "whole transistor loop",
+              "settle_errors_ps": (errors * 1e12).tolist(), "settle_codes": codes}
+    Path(bench.directory, "loop_result.json").write_text(json.dumps(record, indent=1))
     cycles = settle_cycles(errors, SETTLE_TOL, SETTLE_HOLD)
+
     figures = {"open_f_ghz": open_frequency / 1e9, "preset_fine": preset.fine,
                "fine_gain_mhz": fine_gain / 1e6, "preset_band": preset.band,
                "start_error_units": (open_frequency + preset.shift_hz - F_TARGET) / fine_gain,
@@ -178,9 +183,7 @@ def full_loop(bench):
     figures.update({f"cpu_{name}_s": seconds for name, seconds in bench.cpu_seconds.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    record = {"corner": bench.corner, "run": "whole transistor loop",
-              "settle_errors_ps": (errors * 1e12).tolist(), "settle_codes": codes,
-              "figures": figures}
+    record["figures"] = figures
     Path(bench.directory, "loop_result.json").write_text(json.dumps(record, indent=1))
     if set(counts) != {DIVIDE}:
         fail(f"divided period is not {DIVIDE} tank cycles: {counts}")

@@ -315,7 +315,10 @@ class Bench:
         self.root = Path.cwd()
         self.logic = self.root / "build" / "rtl" / LOGIC_LIBRARY
         self.open_cycles = 2
-        self.open_measure_start = 10e-9
+
+        # The tank runs up to 130 MHz fast while its amplitude builds, and
+        # settles within about 8 ns of the kick at the slow corner
+        self.open_measure_start = 18e-9
         self.cpu_seconds = {}
 
     @classmethod

@@ -145,9 +145,9 @@ pending until it is.
      - blocks lock_typical, lock_corners
      - Load the mean of the words at the last two sign changes at the shift, integral step 4/64 in the ramp,
        settling run started within one fine unit of the target.
-     - Built. tb_gear (tests/rtl); tests/test_sampled_loop.py runs the start grid in the model, with one case
-       of 102 kept as a listed miss (doc/notes/loop-gear-shift.md); the loop bench prints start_error_units and
-       settle_cycles.
+     - Built, with the mean taken over the last limit-cycle period instead of two sign changes (L1 below).
+       tb_gear (tests/rtl); tests/test_sampled_loop.py runs the start grid in the model; the loop bench prints
+       start_error_units and settle_cycles.
    * - R13
      - Pull-in from an arbitrary phase and a fixed frequency step per slip take 1,400 to 2,300 cycles.
      - blocks cold_start
@@ -205,8 +205,8 @@ pending until it is.
      - blocks every loop row and CI
      - One maximum step of 2.5 ps in every loop run, presets and fits made at that step, a start that
        converges, the Verilator logic.
-     - The step and the logic are built, and the bench prints each run's CPU time. The start at slow is not
-       mended yet; lock_corners stays pending.
+     - Built. The operating point at slow converges with a 1 G node shunt (L4 below), and the bench prints
+       each run's CPU time.
    * - R24 to R28
      - Slip interval between any two fd changes, a loop stranded in a band, a slew the long way, a shift before
        the integral moved, and a band step in tracking through the frequency state.

@@ -33,14 +33,16 @@ The table below gives each row of the specification with its best figure so far.
 | duty_cycle (%) | 47 to 53, 16 samples | 49.03 to 50.44 | 49.08 to 51.70 | 48.56 to 49.62 | rx, 16 mismatch samples | met |
 | divider_max_input (GHz) | ≥ 4.6 | 5.3 | 5.3 | 5.3 | div (highest point tried) | met |
 | divider_min_input (GHz) | ≤ 3.4 | 3.4 | 3.4 | 3.4 | div (lowest point tried) | met |
-| lock_typical (cycles) | ≤ 40 at typ | no figure | | | loop | pending, settling run stops early |
-| lock_corners (cycles) | ≤ 40 | no figure | no figure | no figure | loop | pending |
-| power (mW) | ≤ 90 at typ | no figure | | | loop | pending; block benches sum to about 20 mW |
-| model_agreement (%) | ≤ 20 | | | | loop and model | pending, model not built |
-| cold_start, random_jitter | model | | | | | pending, model not built |
+| duty_cycle_cold (%) | 47 to 53 at ss, 1.14 V, −40 °C, 16 samples | | 36.5 to 67.0, 4 samples with no clean toggle | | rx, 16 mismatch samples at −40 °C | pending |
+| lock_typical (cycles) | ≤ 40 at typ | 25 | | | loop, settling run | met |
+| lock_corners (cycles) | ≤ 40 | 25 | 12 | 22 | loop, settling run | met |
+| power (mW) | ≤ 90 at typ | 20.4 | 17.1 | 25.6 | loop, transistor run | met |
+| model_agreement (%) | ≤ 20 | | | | loop and model | pending, model bench not built |
+| cold_start, random_jitter | model | | | | | pending, model bench not built |
 | logic, reset and flow rows | | | | | | pending, not built |
+| core_band_overlap (%) | ≥ 25, extracted core | | | | core bench of signoff/swo_core.toml | pending, core not drawn |
 
-The figures behind each row, and the budgets of the plan that are missed, are in the datasheet sections doc/oscillator.md, doc/divider.md, doc/detector.md, doc/output.md, doc/loop.md and doc/logic.md. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds a short note for each design failure met.
+The loop rows come from the two-run form: settle_cycles from the settling run, whose oscillator and dividers are behavioural and fitted at that corner, and power from the ten-cycle transistor run, which has every analog block on transistors and shows 32 tank cycles in every divided period and a correction of the right sign. The figures behind each row, and the budgets of the plan that are missed, are in the datasheet sections doc/oscillator.md, doc/divider.md, doc/detector.md, doc/output.md, doc/loop.md and doc/logic.md. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds a short note for each design failure met.
 
 ## 3. Use
 

@@ -12,7 +12,7 @@ The modules are listed below, one file each in rtl/. Every module is SystemVeril
 |---|---|
 | clockgen_ctrl | Top level, reset synchroniser and connections |
 | freq_detect | Falling-edge capture of bb and fd, quadrant slip decode |
-| loop_filter | Integral word, proportional code, gear, lock and loss of lock |
+| loop_filter | Integral word, proportional code, gear, lock, loss of lock and the mean at the shift |
 | band_search | Wire count, band step register, calibration-failure flag |
 | sigma_delta | First-order modulator from the integral word to the fine code |
 | therm_decode | Binary codes to band, fseg, funit and prop lines |
@@ -62,6 +62,8 @@ The pair (bb, fd) is a Gray-coded quadrant of the divided phase. With x the time
 
 A step forward through 10, 11, 01, 00 means the divided edge arrives earlier every cycle, so the oscillator is fast. freq_detect reports a slip only on an fd transition between adjacent quadrants. The slip output is a signed 2-bit value, +1 when the oscillator is slow (11 to 10, 00 to 01) and -1 when it is fast (10 to 11, 01 to 00). The bb-only boundary at x = 0 is the lock point, where bb dithers every cycle, and is never counted. A jump across two quadrants gives no slip. Any change of fd is also reported as fd_toggle, which breaks the gear qualification.
 
+The decode compares quadrants only while the loop runs. freq_detect takes the loop's enable (sequencer run and not hold_open), and a quadrant read while hold_open is set or before the sequencer runs the loop is never taken as the previous quadrant, because the divided phase then moves freely. The first update after hold_open or a load therefore reports neither a slip nor fd_toggle.
+
 ### 3.2 Loop filter
 
 The integral word has 8 integer and 6 fraction bits, in fine units, and saturates at 0 and 255 63/64. The proportional code is 16 plus or minus the proportional step, in half-units of the 32-line bank. A decision bb = 1 lowers both paths, and bb = 0 raises both. In the acquisition gear every slip adds its frequency term to the integral word, +8 fine units when slow and -8 when fast. The gains are parameters of loop_filter with the defaults below.
@@ -72,22 +74,24 @@ The integral word has 8 integer and 6 fraction bits, in fine units, and saturate
 | RAMP_PROPORTIONAL | 3 | half-unit | Proportional step in the ramp, from the shift edge |
 | TRACKING_PROPORTIONAL | 1 | half-unit | Proportional step after the ramp |
 | RAMP_CYCLES | 8 | cycle | Length of the ramp, the shift edge included |
-| ACQUISITION_INTEGRAL | 16 | 1/64 fine unit | Integral step in acquisition (1/4 unit) |
+| ACQUISITION_INTEGRAL | 16 | 1/64 fine unit | Integral step in acquisition from the first sign change (1/4 unit) |
 | RAMP_INTEGRAL | 4 | 1/64 fine unit | Integral step in the ramp cycles after the shift edge |
 | TRACKING_INTEGRAL | 1 | 1/64 fine unit | Integral step after the ramp |
 | FREQUENCY_STEP | 512 | 1/64 fine unit | Frequency term per slip (8 units) |
-| QUIET_RUN | 4 | cycle | Longest run of equal decisions in a quiet cycle |
+| QUIET_RUN | 5 | cycle | Longest run of equal decisions in a quiet cycle |
 | SHIFT_QUIET | 12 | cycle | Quiet cycles before the shift to tracking |
 | LOCK_QUIET | 32 | cycle | Quiet cycles for the lock status |
 | LOSS_RUN | 32 | cycle | Run of equal decisions that ends tracking |
 
 ### 3.3 Gear rules
 
-A cycle is quiet when the run of equal decisions ending in it is 4 or shorter and fd did not change. A sign change is a cycle whose decision differs from the one before. The first update after a load has no earlier decision and is never a sign change. Quiet cycles are counted only from the first sign change after entry to acquisition, because the pull-in from a phase error is itself a short run of equal decisions. The flag counting marks that this first sign change has been seen. After 12 consecutive quiet cycles the gear shifts to tracking at the next quiet cycle that is a sign change.
+A sign change is a cycle whose decision differs from the one before. The first update after a load has no earlier decision and is never a sign change. A cycle is quiet when the run of equal decisions ending in it is 5 or shorter and fd did not change. The loop enters acquisition on a load, a band step or a loss of lock. Each entry clears the flag counting, which is set again by the first sign change after it. Until that sign change no quiet cycle is counted and the integral step is 0, because the pull-in from a phase error is itself a short run of equal decisions and no frequency error. Slips still add their frequency term. After 12 consecutive counted quiet cycles the gear shifts to tracking at the next quiet cycle that is a sign change.
 
-On the shift edge the integral word is loaded with the mean of its values at the last two sign changes, the one at the shift included, truncated to 1/64 unit. The register change_word holds the word at the previous sign change. The mean is taken because the word at the shift sits at a peak of the acquisition triangle, up to one fine unit from the target. The proportional step is 3 for 8 cycles from the shift edge and 1 afterwards. The integral step is 4/64 unit on the 7 ramp cycles after the shift edge and 1/64 unit afterwards. The quiet count runs on through the shift, and the lock status is set in tracking once it reaches 32. The lock status stays set through later noisy cycles.
+On the shift edge the integral word is loaded with the mean of the frequency code held through each cycle of the last two complete runs of decisions, which make one period of the acquisition limit cycle. The held code is the integral word plus 32 × (prop_code - 16), in 1/64 unit. The word itself is not kept, because at the shift it sits at a peak of the acquisition triangle, up to one fine unit from the target. The registers run_sum and run_cycles hold the sum of the held codes and the cycle count of the present run, and last_run_sum and last_run_cycles those of the run before. At every sign change the present run becomes the previous one, and a new run starts with the code held through that cycle. A run's count stops at 63, and its sum with it. The mean is the sum over both runs times a table entry of 2^20/N rounded to an integer, N being their total cycle count, divided by 2^20 with rounding to 1/64 unit and clipped to the word range. Both runs are quiet at the shift, so N is at most 10. The table covers N from 1 to 15, and a larger count takes the entry for 15. The product needs a multiplier of 23 by 22 bits.
 
-A run of 32 equal decisions in tracking is a loss of lock. It returns the loop to acquisition and clears the lock status, while the wire count is kept. A band step taken in tracking also returns the loop to acquisition, with the recentred word. The input hold_acquisition keeps the acquisition gear. A loss of lock, a band step and hold_acquisition each clear the quiet count and counting, so the qualification starts again at the next sign change. The input hold_open freezes the integral word, the proportional code, the modulator, the band search and the gear state, while the detector decode keeps running so that no false slip appears on release.
+The proportional step is 3 for 8 cycles from the shift edge and 1 afterwards. The integral step is 4/64 unit on the 7 ramp cycles after the shift edge and 1/64 unit afterwards. The quiet count runs on through the shift, and the lock status is set in tracking once it reaches 32. The lock status stays set through later noisy cycles.
+
+A run of 32 equal decisions in tracking is a loss of lock. It returns the loop to acquisition, while the wire count is kept. A band step taken in tracking also returns the loop to acquisition, with the recentred word. A loss of lock and a band step in either gear clear the quiet count and counting, so the qualification starts again at the next sign change. The input hold_acquisition forces the acquisition gear and clears the quiet count, but keeps counting, so the integral keeps stepping and the count restarts at the first quiet cycle after release. Every return to acquisition clears the lock status. The input hold_open freezes every register of the loop filter, the modulator and the band search, while the detector keeps capturing decisions (section 3.1).
 
 ### 3.4 Band search
 
@@ -105,7 +109,7 @@ In reset, osc_en is low and the codes sit at wire count 7, integral word 128.0 a
 
 ## 4. Registers
 
-The state of the loop logic is held in the registers below. The register block will map them to the bus.
+The state of the loop logic is held in the registers below. The register block will map them to the bus. run_sum and last_run_sum are signed and count in 1/64 fine unit.
 
 | Register | Module | Width | Reset value | Load value |
 |---|---|---|---|---|
@@ -117,7 +121,10 @@ The state of the loop logic is held in the registers below. The register block w
 | quiet_count | loop_filter | 6 | 0 | 0 |
 | ramp_count | loop_filter | 4 | 0 | 0 |
 | counting | loop_filter | 1 | 0 | 0 |
-| change_word | loop_filter | 14 | 128.0 | preset_fine.0 |
+| run_sum | loop_filter | 22 | 0 | 0 |
+| run_cycles | loop_filter | 6 | 0 | 0 |
+| last_run_sum | loop_filter | 22 | 0 | 0 |
+| last_run_cycles | loop_filter | 6 | 0 | 0 |
 | wire_count | band_search | 4 | 7 | preset_band |
 | band_step | band_search | 8 | 128 | band_step_init |
 | persist_count | band_search | 5 | 0 | 0 |
@@ -179,22 +186,25 @@ tests/cases/cosim_order.sp is a complete example.
 
 The make fragment rtl/rtl.mk provides two targets, both writing to the folder RTL_BUILD (default build/rtl). `make rtl` builds clockgen_cosim.so with `ngspice -- vlnggen -Wno-fatal --top-module clockgen_cosim`. vlnggen reports a failed build only in its log (vlnggen.log), so the target fails when no library is written. `make rtl-synth` reads the sources with yosys's built-in read_slang, runs `synth -top clockgen_ctrl` and prints the cell count.
 
-model/controller.py is a bit-exact Python transcription of clockgen_ctrl. tests/test_controller.py compares its codes with those of the RTL in Icarus (bench tests/rtl/tb_stream.sv) cycle by cycle, on a structured stream at seven presets and on three random streams of 4,000 cycles. The sampled loop model (model/sampled_loop.py) runs the transcription in a sampled model of the loop, and tests/test_sampled_loop.py checks it on a grid of start cases.
+model/controller.py is a bit-exact Python transcription of clockgen_ctrl. tests/test_controller.py compares its codes with those of the RTL in Icarus (bench tests/rtl/tb_stream.sv) cycle by cycle, on a structured stream at seven presets, on two shifts whose mean is clipped at the ends of the word range and on three random streams of 4,000 cycles. The sampled loop model (model/sampled_loop.py) runs the transcription in a sampled model of the loop, and tests/test_sampled_loop.py checks it against known answers and on two grids of start cases. The grids and their settling figures are given in "loop: gear shift at the peak of the acquisition triangle", section 3.
 
-The results below come from the runs named in each row, on yosys 0.69 and Icarus Verilog 13.0. They are results of the logic alone.
+The results below come from the runs named in each row, on yosys 0.69 and Icarus Verilog 13.0. They are results of the logic and its Python model alone. No schematic or extracted run is among them.
 
 | Check | Run | Result |
 |---|---|---|
-| Synthesis of clockgen_ctrl | make rtl-synth, generic yosys cells | 842 cells, 91 flops |
+| Synthesis of clockgen_ctrl | make rtl-synth, generic yosys cells | 4,228 cells, 133 flops |
 | Thermometer decode, every code | tests/rtl/tb_therm_decode.sv | 816 passed, 0 failed |
 | Modulator mean and saturation | tests/rtl/tb_sigma_delta.sv | 41 passed, 0 failed |
-| Slips of both signs, none at lock | tests/rtl/tb_freq_detect.sv | 85 passed, 0 failed |
+| Slips of both signs, none at lock, none against a quadrant read in a hold | tests/rtl/tb_freq_detect.sv | 91 passed, 0 failed |
 | Band steps, recentring, calibration failure | tests/rtl/tb_band_search.sv | 22 passed, 0 failed |
-| Decision timing, gear shift, word at the shift, ramp, lock, loss of lock, holds | tests/rtl/tb_gear.sv | 98 passed, 0 failed |
+| Decision timing, integral held in the pull-in, gear shift, mean at the shift, ramp, lock, loss of lock, holds | tests/rtl/tb_gear.sv | 111 passed, 0 failed |
 | Reset values and start-up order | tests/rtl/tb_sequencer.sv | 9 passed, 0 failed |
-| Transcription against RTL, cycle by cycle | tests/test_controller.py | 21 passed |
+| Transcription against RTL, cycle by cycle | tests/test_controller.py | 23 passed |
+| Known answers and start grids of the sampled loop (model) | tests/test_sampled_loop.py | 317 passed |
 
-tests/test_rtl.py runs the unit testbenches under pytest and fails when a tool is missing. tests/test_cosim.py runs tests/cases/cosim_order.sp on the built library and checks every output line against known presets and reset values, in the node order of the loop decks. The library build, tests/test_cosim.py and tests/test_sampled_loop.py were not run for these results. The logic bench closed around the loop model is separate and is not part of them.
+The multiplier of the mean dominates the cell count. Synthesised alone in the same flow, loop_filter gives 3,898 cells, and a copy of it with the product replaced by the plain sum gives 867, so the multiplier and its reciprocal table take about 3,000 of the 4,228 cells. No gate-level or timing run was made.
+
+tests/test_rtl.py runs the unit testbenches under pytest and fails when a tool is missing. tests/test_cosim.py runs tests/cases/cosim_order.sp on the built library and checks every output line against known presets and reset values, in the node order of the loop decks. The library build and tests/test_cosim.py were not run for these results. The logic bench closed around the loop model is separate and is not part of them.
 
 ## 7. Planned modules
 

@@ -2,7 +2,9 @@
 
 ## 1. Design
 
-The loop is judged in two runs at every corner, because the whole transistor loop needs about 400,000 time steps for 64 reference cycles at the 1.25 ps step, far over 30 minutes a corner. Both runs are made by one command bench, benches/loop.py, with its decks built in benches/loopdeck.py. The whole transistor loop at typical is a separate make target, described in doc/loop_full.md.
+The loop is judged in two runs at every corner, because the whole transistor loop needs over 200,000 time steps for 64 reference cycles at the 2.5 ps step, far over 30 minutes a corner. Both runs are made by one command bench, benches/loop.py, with its decks built in benches/loopdeck.py. The whole transistor loop at typical is a separate make target, described in doc/loop_full.md.
+
+The runs of the bench are listed below.
 
 | Run | Analog blocks | Logic | Start | Figures |
 |---|---|---|---|---|
@@ -12,34 +14,50 @@ The loop is judged in two runs at every corner, because the whole transistor loo
 | settling | refbuf, both sa_flop, clock-root and tap loads on transistors; oscillator and dividers behavioural | cosimulated | preset codes, acquisition gear, 20 ps of phase error | settle_cycles |
 | transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, 20 ps reference step at cycle 2 | count of 32, sign of the correction, power, step response |
 
-The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The settling and transistor runs follow, also side by side. Every run uses trapezoidal integration with a 1.25 ps maximum step.
+The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The settling and transistor runs follow, also side by side. Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
 
 ## 2. Settling run
 
 The behavioural oscillator integrates its frequency into a phase node, one volt a divided cycle, from the logic's binary fine and proportional codes. Its frequency is the open-loop frequency at fine code 128 plus the fitted gains times the code offsets. div125, div125_b, div125q and div125q_b are tanh-shaped edges of that phase with the 10 to 90 % time and the div125q lag measured in the open run, and each drives its flop pin through 100 ohm. The logic's tap buffer and its dummy load div125 and div125_b as in the divider.
 
-The run starts the loop at the preset codes with the divided edge 20 ps late at the first active reference edge and runs 64 cycles. settle_cycles is the first cycle after which the phase error stays within 5 ps of the mean of the last 24 cycles, which must all hold that.
+The run starts the loop at the preset codes with the divided edge 20 ps late at the first active reference edge and runs 64 cycles. The edge reaches the flop's pin 3 to 5 ps later than the phase node, so the first error printed is 23 to 25 ps. settle_cycles is the first cycle after which the phase error stays within 5 ps of the mean of the last 24 cycles, which must all hold that.
 
 ## 3. Transistor run
 
-The deck holds clockgen_analog (swo, divider, refbuf, both sa_flop, rx_amp into 100 fF and bias), the clock root's input load and the cosimulated logic. The logic drives the core's control pins, whose first stages are kit standard-cell inverters.
+The deck holds clockgen_analog (swo, divider, refbuf, both sa_flop, rx_amp into 100 fF and bias), the clock root with its 30 fF load and the cosimulated logic. The logic drives the core's control pins, whose first stages are kit standard-cell inverters. No behavioural block is in the deck.
 
-The run repeats the open run's start-up with the loop held open, then places the reference edges on the divided edges that the open run predicts, corrected for the preset's frequency shift, releases the loop in the acquisition gear and steps the reference 20 ps later at cycle 2. The bench fails unless every divided period holds 32 tank cycles and the step is corrected in the right direction, with the codes falling and the phase error recovering toward zero. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
+The run repeats the open run's start-up with the loop held open. It then places the reference edges so that their crossings at the flops fall on the divided edges that the open run predicts, earlier by the measured refbuf delay and corrected for the preset's frequency shift. It releases the loop in the acquisition gear and steps the reference 20 ps later at cycle 2. The bench fails unless every divided period holds 32 tank cycles and the step is corrected in the right direction, with the codes falling and the phase error recovering toward zero. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
 
 ## 4. Bench settings
 
-The sequencer needs five reference edges after reset before the loop runs. The lead-in edges are 2 ns apart, which takes it there in 10 ns instead of 40. Every transistor deck sets a 10 G shunt on every node and seeds the CML divider's toggle with one master wire load 10 % heavier, as the divider bench does.
+The sequencer needs five reference edges after reset before the loop runs. The lead-in edges are 2 ns apart, which takes it there in 10 ns instead of 40. The logic's osc_en starts the core at 7.5 ns, and a 2 mA current kick of 30 ps across the tank half a nanosecond later starts the oscillation, as in the oscillator bench. The open run measures the tank frequency from 18 ns, after the tank has settled from the 130 MHz excess that it shows while its amplitude builds at slow. The transistor run starts in lock at the second divided edge after the lead-in, because the divider's delay still grows by 6 to 9 ps over the first.
 
-d_cosim cannot roll Icarus back when ngspice rejects a time step. The logic therefore takes its clock from a bench source on the reference edges delayed by 200 ps, and its inputs bb, fd and div_tap are retimed by XSPICE flops 1 ns after each reference edge. refbuf still drives both flops and the clock root's input load. See doc/notes/loop-cosim-clock.md.
+The logic is built by Verilator and runs through d_cosim with a 1 ns output delay. That delay is an estimate of the logic's clock tree, flop and decoder from the kit's typical and slow timing tables (about 0.8 and 1.2 ns), and the sampled model holds the lock limit over it (doc/notes/loop-gear-shift.md). It is clocked from the clock root, and bb, fd and div_tap reach it through adc_bridge with no retiming. Every corner of a bench source is moved off the 2.5 ps step grid by its own fraction of a step, because a step that lands within rounding of a corner has stopped ngspice. Every transistor deck sets a 1 G shunt on every node, holds the loop open through a source of the same form and seeds the CML divider's toggle with one master wire load 10 % heavier, as the divider bench does. doc/notes/loop-cosim-clock.md, doc/notes/loop-bench-start.md and doc/notes/loop-slow-operating-point.md give the failures behind these settings.
 
 ## 5. Results
 
-The loop bench does not yet complete at any corner, so no row of the loop has a figure. On this revision, at typical and fast, the band survey, fit and open-loop runs completed and chose band 7 at typical and band 12 at fast, and the settling run stopped with "timestep too small" at 61.5 ns, at an edge of the clock that retimes the logic's inputs (doc/notes/loop-cosim-clock.md). At slow the open-loop run alone took over 35 minutes of CPU. The survey frequencies at fine code 128 are given below (loop bench, survey run, schematic).
+The loop bench completes at every corner, and both lock rows and power are met. The figures below come from `signoff sim signoff/clockgen.toml loop --corner C` on this revision (schematic). settle_cycles is a figure of the settling run, whose oscillator and dividers are behavioural and fitted at that corner. Count, correction sign, step response and power are figures of the transistor run, whose every analog block is on transistors.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Preset band, fine code | 7, 143 | 5, 133 | 12, 97 |
+| Start frequency error (fine units) | 0.08 | 0.18 | −0.33 |
+| settle_cycles (limit 40) | 25 | 12 | 22 |
+| Final mean of e (ps) | −2.9 | −6.3 | −0.6 |
+| Tank cycles in every divided period | 32 | 32 | 32 |
+| Phase error after the 20 ps step (ps) | −20.0 | −19.5 | −27.5 |
+| Code move after the step (fine units) | −7.3 | −7.3 | −1.3 |
+| Recovery over six cycles (ps) | 13.5 | 13.0 | 10.7 |
+| Power, locked (mW, limit 90 at typ) | 20.4 | 17.1 | 25.6 |
+
+The CPU time of each run is printed by the bench. At typical the survey, fit, open, settling and transistor runs took 124, 80, 359, 484 and 1,107 s, and the bench took 25 minutes of wall time with two runs side by side. The other corners took about the same.
+
+The survey frequencies at fine code 128 are given below (loop bench, survey run, schematic).
 
 | Corner | Band 3 (GHz) | Band 7 (GHz) | Band 11 (GHz) | Band 14 (GHz) | Preset band |
 |---|---|---|---|---|---|
-| typ | 3.796 | 3.994 | 4.191 | 4.340 | 7 |
-| slow | 3.899 | 4.083 | 4.290 | 4.432 | 5 |
+| typ | 3.795 | 3.993 | 4.190 | 4.340 | 7 |
+| slow | 3.898 | 4.086 | 4.288 | 4.431 | 5 |
 | fast | 3.584 | 3.775 | 3.969 | 4.124 | 12 |
 
-An earlier settling deck, which let the logic run through the lead-in, reached 55 cycles at typical and fast before stopping the same way. Its frequency detector read slips from the 2 ns lead-in edges and moved the fine code from the preset 150 to 127, and the loop then walked back at the integral rate. That run is why the loop is now held open through the lead-in. It also showed the codes moving in the direction that corrects the phase error (loop bench, settling run, typical, schematic).
+The lock transient of the typical settling run is plotted in doc/plots/lock_transient.png, made by `make loop`. The shift to tracking comes at cycle 24 there, after an acquisition limit cycle of about ±6 ps around the detector's offset.

@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-`make loop-full` runs the whole loop on transistors at the typical corner through `signoff sim benches/loop_full.toml full --corner typ`. It uses the loop bench's band survey, fit and open-loop runs to find the preset codes, then closes the loop for 64 reference cycles at a 1.25 ps maximum step, from the preset codes in the acquisition gear with the divided edge 20 ps late. It prints settle_cycles by the same rule as the settling run, the power over the last 24 cycles and the count of tank cycles in every divided period, and writes the lock transient to doc/plots/lock_transient_full.png.
+`make loop-full` runs the whole loop on transistors at the typical corner through `signoff sim benches/loop_full.toml full --corner typ`. It uses the loop bench's band survey, fit and open-loop runs to find the preset codes, then closes the loop for 64 reference cycles at the loop bench's 2.5 ps maximum step, from the preset codes in the acquisition gear with the divided edge 20 ps late. It prints settle_cycles by the same rule as the settling run, the power over the last 24 cycles and the count of tank cycles in every divided period, and writes the lock transient to doc/plots/lock_transient_full.png.
 
 ## 2. Cost
 
