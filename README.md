@@ -35,7 +35,7 @@ The table below gives each row of the specification with its best figure so far.
 | divider_min_input (GHz) | ≤ 3.4 | 3.4 | 3.4 | 3.4 | div (lowest point tried) | met |
 | duty_cycle_cold (%) | 47 to 53 at ss, 1.14 V, −40 °C, 16 samples | | 36.5 to 67.0, 4 samples with no clean toggle | | rx, 16 mismatch samples at −40 °C | pending |
 | lock_typical (cycles) | ≤ 40 at typ | 25 | | | loop, settling run | met |
-| lock_corners (cycles) | ≤ 40 | 25 | 12 | 22 | loop, settling run | met |
+| lock_corners (cycles) | ≤ 40 | 25 | 12 | 24 | loop, settling run | met |
 | power (mW) | ≤ 90 at typ | 20.4 | 17.1 | 25.6 | loop, transistor run | met |
 | model_agreement (%) | ≤ 20 | | | | loop and model | pending, model bench not built |
 | cold_start, random_jitter | model | | | | | pending, model bench not built |

@@ -40,17 +40,17 @@ The loop bench completes at every corner, and both lock rows and power are met. 
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Preset band, fine code | 7, 143 | 5, 133 | 12, 97 |
-| Start frequency error (fine units) | 0.08 | 0.18 | −0.33 |
-| settle_cycles (limit 40) | 25 | 12 | 22 |
-| Final mean of e (ps) | −2.9 | −6.3 | −0.6 |
+| Preset band, fine code | 7, 143 | 5, 133 | 12, 95 |
+| Start frequency error (fine units) | 0.08 | 0.18 | −0.28 |
+| settle_cycles (limit 40) | 25 | 12 | 24 |
+| Final mean of e (ps) | −2.9 | −6.3 | −0.8 |
 | Tank cycles in every divided period | 32 | 32 | 32 |
-| Phase error after the 20 ps step (ps) | −20.0 | −19.5 | −27.5 |
+| Phase error after the 20 ps step (ps) | −20.0 | −19.5 | −25.6 |
 | Code move after the step (fine units) | −7.3 | −7.3 | −1.3 |
-| Recovery over six cycles (ps) | 13.5 | 13.0 | 10.7 |
+| Recovery over six cycles (ps) | 13.5 | 13.0 | 19.9 |
 | Power, locked (mW, limit 90 at typ) | 20.4 | 17.1 | 25.6 |
 
-The CPU time of each run is printed by the bench. At typical the survey, fit, open, settling and transistor runs took 124, 80, 359, 484 and 1,107 s, and the bench took 25 minutes of wall time with two runs side by side. The other corners took about the same.
+The CPU time of each run is printed by the bench. At typical the survey, fit, open, settling and transistor runs took 124, 80, 359, 484 and 1,107 s, and the bench took 27 minutes of wall time with two runs side by side. At slow it took 26 minutes, and at fast 35 minutes while the machine also ran the continuous-integration run.
 
 The survey frequencies at fine code 128 are given below (loop bench, survey run, schematic).
 

@@ -51,4 +51,4 @@ The one loss, from +20 ps with an offset of +2 ps and 1.375 units fast, lies out
 
 The mean needs a multiplier of 23 by 22 bits. With it, yosys synthesis of clockgen_ctrl to generic gates gives 4,228 cells, against 696 for the rule of section 1. No gate-level or timing run was made.
 
-The output delay of the model weighs the phase steps of the old and new codes linearly. It applies the same delay to the fine and proportional codes. The logic still dithers the fraction by one fine unit (0.94 ps a cycle, twice the tracking proportional step), and the model follows it. The half-unit dither on the proportional bank, the frequency and slew states and the band-step registers are not yet in the logic and were not modelled. No logic bench closed around the model was run for this change. The loop bench was run with this rule at every corner, and its settling runs settled in 25, 12 and 22 cycles at typical, slow and fast (schematic, doc/loop.md).
+The output delay of the model weighs the phase steps of the old and new codes linearly. It applies the same delay to the fine and proportional codes. The logic still dithers the fraction by one fine unit (0.94 ps a cycle, twice the tracking proportional step), and the model follows it. The half-unit dither on the proportional bank, the frequency and slew states and the band-step registers are not yet in the logic and were not modelled. No logic bench closed around the model was run for this change. The loop bench was run with this rule at every corner, and its settling runs settled in 25, 12 and 24 cycles at typical, slow and fast (schematic, doc/loop.md).
