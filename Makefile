@@ -49,7 +49,7 @@ loop: rtl
 	$(SIGNOFF) sim signoff/clockgen.toml loop --corner typ
 	$(PYTHON) model/plot_lock.py build/signoff/clockgen.sim.loop/spec/loop/typ doc/plots/lock_transient.png
 
-# Whole transistor loop, 64 reference cycles at typical; over an hour of CPU
+# Whole transistor loop, 64 reference cycles at typical; about 100 minutes of CPU
 loop-full: rtl
 	$(SIGNOFF) sim benches/loop_full.toml full --corner typ
 	$(PYTHON) model/plot_lock.py build/signoff/loop_full.sim.full/spec/full/typ doc/plots/lock_transient_full.png

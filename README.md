@@ -53,7 +53,7 @@ Two commands do all the work. Both need the tools listed in section 4.
 | `make loop` | Loop bench at the typical corner; prints the lock figures and writes doc/plots/lock_transient.png |
 | `make test` | What CI runs: the logic build, pytest, `signoff run` on every configuration in signoff/, and the pending list |
 
-Other targets are `make bench BENCH=osc CORNER=slow` (one bench at one corner), `make rtl`, `make rtl-synth` and `make loop-full` (the whole transistor loop for 64 reference cycles at typical, over an hour of CPU; its result is kept in doc/loop_full.md).
+Other targets are `make bench BENCH=osc CORNER=slow` (one bench at one corner), `make rtl`, `make rtl-synth` and `make loop-full` (the whole transistor loop for 64 reference cycles at typical, about 100 minutes of CPU; it settled in 26 cycles, recorded in doc/loop_full.md).
 
 ## 4. Tools
 

@@ -6,8 +6,22 @@
 
 ## 2. Cost
 
-The whole transistor deck costs about 22 ms of CPU a time step on one thread (the loop bench's open-loop run at typical, 19,816 steps in 432 s, schematic). The 64-cycle run with its lead-in needs about 430,000 steps, so about 2.6 hours of CPU.
+The whole transistor deck costs about 27 ms of CPU a time step on one thread. The 64-cycle run with its lead-in, about 530 ns at the 2.5 ps maximum step, took 5,809 s of CPU at typical, and the whole target 109 minutes of wall time with the survey, fit and open-loop runs before it.
 
 ## 3. Results
 
-No complete run exists yet. The target was started twice at typical on this machine, on revisions 62d1345 and 89446fe. The first run was stopped to take up fixes of the loop decks, and the second was stopped after 40 minutes, during its closed-loop run, to free a core for the corner runs of the loop bench. Neither printed a figure, so no settle_cycles, power or CPU time of the whole loop is recorded here.
+One complete run exists, made by `make loop-full` on revision a04e444 at typical (schematic, every analog block on transistors, the logic cosimulated). That revision measured the open-loop frequency from 10 ns instead of the 18 ns of the loop bench now, which moves the typical preset by less than half a fine unit. Its figures are given below.
+
+| Figure | Value |
+|---|---|
+| Preset band, fine code | 7, 143 |
+| Start frequency error | 0.35 fine units |
+| First phase error at the flops | 25.7 ps |
+| settle_cycles (limit 40) | 26 |
+| Final mean of e | −4.0 ps |
+| Shift to tracking | cycle 22 |
+| Tank cycles in every divided period | 32 |
+| Power over the last 24 cycles | 20.4 mW |
+| CPU time of the 64-cycle run | 5,809 s |
+
+The loop is released one cycle after the first aligned reference edge, so the first two phase errors carry no correction. The lock transient is plotted in doc/plots/lock_transient_full.png. The settling run of the loop bench at typical gives 25 cycles from the same preset (doc/loop.md), so the behavioural oscillator and dividers of that run settle within one cycle of the transistors here.
