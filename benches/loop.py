@@ -117,8 +117,8 @@ def closed_run(bench, preset, div_edges, frequency, refbuf_delay, name="closed",
                hold_acquisition=True):
     edges = loopdeck.aligned_ref_edges(div_edges, frequency, preset.shift_hz, refbuf_delay,
                                        cycles, step_cycle, STEP_ERROR, start_error)
-    # released after the first aligned edge, so that the frequency detector's
-    # previous quadrant is an aligned one and no slip is read at release
+    # released after the first aligned edge, so that the first decision the
+    # loop acts on comes from an aligned edge and not from the lead-in
     release = loopdeck.hold_release(edges[loopdeck.LEAD_EDGES])
     deck = loopdeck.transistor_deck(bench, preset=preset,
                                     ref_edges=edges, hold_acquisition=hold_acquisition,

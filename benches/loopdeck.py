@@ -449,7 +449,6 @@ def transistor_deck(bench, preset, ref_edges, hold_acquisition, band_step=64,
     inputs = {"clk": "clk_root", "rst_n": "rst_n", "bb": "bb", "fd": "fd", "div_tap": "div_tap",
               "hold_open": "hold_open"}
     constants = constant_inputs(preset, hold_acquisition, True, band_step)
-    hold = [0, release_hold_at] if release_hold_at is not None else [0]
 
     deck = bench.preamble("loop bench, transistor run") + [
         f".include {bench.root}/analog/swo.sp",
@@ -460,7 +459,10 @@ def transistor_deck(bench, preset, ref_edges, hold_acquisition, band_step=64,
         "* reference and reset"]
     deck += reference_source(ref_edges)
     deck += [stepped_source("rst_n", "rst_n", [0, RESET_AT], [0, 1])]
-    deck += [stepped_source("hold_open", "hold_open", hold, [1, 0][:len(hold)])]
+    if release_hold_at is None:
+        deck += [stepped_source("hold_open", "hold_open", [0], [1])]
+    else:
+        deck += [stepped_source("hold_open", "hold_open", [0, release_hold_at], [1, 0])]
     deck += ["",
              "* analog top",
              "xtop ref_in " + " ".join(SWO_CONTROLS) + " vdd clk_ref bb fd div_tap clk_out vdd 0 "
