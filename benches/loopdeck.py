@@ -98,16 +98,15 @@ def _bits(name, width):
 
 
 LOGIC_INPUTS = (["clk", "rst_n", "bb", "fd", "div_tap"] + _bits("preset_band", 4)
-                + _bits("preset_fine", 8) + _bits("band_step_init", 8)
-                + ["hold_acquisition", "hold_open"])
+                + _bits("preset_fine", 8) + ["warm_start", "hold_acquisition", "hold_open"])
 
 CONTROL_LINES = (_bits("band", 14) + _bits("fseg", 15) + _bits("funit", 16) + _bits("prop", 32)
                  + ["osc_en"])
 
 STATUS_LINES = (["gear", "lock", "cal_fail"] + _bits("wire_count", 4) + _bits("fine_code", 8)
-                + _bits("prop_code", 6))
+                + _bits("prop_code", 6) + _bits("state", 2) + ["freq_flag"])
 
-LOGIC_OUTPUTS = CONTROL_LINES + STATUS_LINES + _bits("spare", 29)
+LOGIC_OUTPUTS = CONTROL_LINES + STATUS_LINES + _bits("spare", 26)
 
 # Port order of the oscillator and the analog top
 SWO_CONTROLS = ([f"band{k}" for k in range(14)] + [f"fseg{k}" for k in range(15)]
@@ -134,13 +133,14 @@ def cosim_block(inputs, constants):
     return lines
 
 
-def constant_inputs(preset, hold_acquisition, hold_open, band_step):
-    values = {"hold_acquisition": int(hold_acquisition), "hold_open": int(hold_open)}
+def constant_inputs(preset, hold_acquisition, hold_open):
+    """The loop decks start from the preset codes in acquisition."""
+    values = {"warm_start": 1, "hold_acquisition": int(hold_acquisition),
+              "hold_open": int(hold_open)}
     for k in range(4):
         values[f"preset_band{k}"] = (preset.band >> k) & 1
     for k in range(8):
         values[f"preset_fine{k}"] = (preset.fine >> k) & 1
-        values[f"band_step_init{k}"] = (band_step >> k) & 1
     return values
 
 
@@ -436,8 +436,7 @@ def fit_deck(bench, settings):
 # Transistor deck: every analog block, logic cosimulated
 # ==============================================================================
 
-def transistor_deck(bench, preset, ref_edges, hold_acquisition, band_step=64,
-                    release_hold_at=None):
+def transistor_deck(bench, preset, ref_edges, hold_acquisition, release_hold_at=None):
     """The loop is held open until release_hold_at, or through the run.
 
     The CML divider runs free until the tank starts, and the tank cycle it
@@ -448,7 +447,7 @@ def transistor_deck(bench, preset, ref_edges, hold_acquisition, band_step=64,
     stop = ref_edges[-1] + REF_PERIOD * 0.75
     inputs = {"clk": "clk_root", "rst_n": "rst_n", "bb": "bb", "fd": "fd", "div_tap": "div_tap",
               "hold_open": "hold_open"}
-    constants = constant_inputs(preset, hold_acquisition, True, band_step)
+    constants = constant_inputs(preset, hold_acquisition, True)
 
     deck = bench.preamble("loop bench, transistor run") + [
         f".include {bench.root}/analog/swo.sp",
@@ -516,7 +515,7 @@ def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, ri
     prop = " + ".join(f"{1 << k}*v(prop_code{k})" for k in range(6))
     inputs = {"clk": "clk_root", "rst_n": "rst_n", "bb": "bb", "fd": "fd", "div_tap": "div_tap",
               "hold_open": "hold_open"}
-    constants = constant_inputs(preset, False, True, 64)
+    constants = constant_inputs(preset, False, True)
 
     deck = bench.preamble("loop bench, settling run") + [
         "vdd vdd 0 {vdd}",

@@ -97,7 +97,9 @@ A second reading of the plan found three more cases. Each is kept below with its
        ends its first window with a difference of 3 or more and flags a loop that is already locked.
      - The monitor restarts its window and count on entry to tracking and discards any earlier window.
        monitor_false includes a cold start and a relock with slips.
-     - Not built yet. The rule stands in the logic datasheet's planned modules and monitor_false is pending.
+     - Built. freq_monitor restarts its window on every cycle outside tracking. The logic bench's locked run
+       of 100,000 cycles reads every window (monitor_false), and its cold starts and closed-loop offset cases
+       relock without a flag.
    * - S2
      - Closed band strips return their current through a vss node of no length, although the Moebius point
        and a strip's far end can be millimetres apart, so the band step is overstated.
@@ -135,7 +137,7 @@ pending until it is.
      - The Icarus shim passes an edge between the bridge thresholds as x, so every register was clocked twice,
        and a step landing on a source corner stopped ngspice with "timestep too small".
      - blocks every loop row
-     - The logic runs under Verilator (vlnggen) in a wrapper of one 27-bit input vector and four 32-bit output
+     - The logic runs under Verilator (vlnggen) in a wrapper of one 20-bit input vector and four 32-bit output
        ports. Every corner of a bench source sits off the step grid by its own fraction of a step.
      - Built. tests/test_cosim.py checks all 128 output lines in order on a known pattern;
        tests/test_loopdeck.py checks the corners off the grid; the loop bench's settling and transistor runs.
@@ -152,27 +154,35 @@ pending until it is.
      - Pull-in from an arbitrary phase and a fixed frequency step per slip take 1,400 to 2,300 cycles.
      - blocks cold_start
      - Frequency state correcting by the slip interval, slew state toward the short side.
-     - Not built; cold_start stays pending.
+     - Built (loop_filter). tb_gear checks the interval correction, its cap and the slew; the model bench's
+       cold start from every band and 16 phases at every corner (model.coldstart_us); the logic bench's cold
+       starts.
    * - R14
      - One band-step register for every band edge swings the phase by nanoseconds after a band step.
      - degrades R7's margin
      - Fourteen step registers loaded from the band table.
-     - Not built; the logic holds one band step register.
+     - Built (regfile, band_search), reset from the typical band table and written by the benches with the
+       measured steps. The model bench's drift across every band edge (model.drift_worst_ps); the logic
+       bench's 28 drift cases.
    * - R15
      - A target in a gap between bands searches for ever.
      - blocks calibration_failure
      - A step that reverses the previous one before lock holds the band and sets cal_fail.
-     - Not built; calibration_failure stays pending.
+     - Built (band_search). tb_band_search checks the reversal; the logic bench's gap case gives
+       logic.noband_flagged, and its range cases flag both ends.
    * - R16
      - Outputs are unknown until the first clock edge, and an unknown decision zeroes the integral word.
      - blocks reset_known
      - Reset asserted from power-up, outputs checked before the first edge, unknown inputs stop the bench.
-     - Not built; reset_known stays pending.
+     - Built. The outputs follow rst_n as a level, and freq_detect reports an unknown decision as an error.
+       The reset bench (reset.unknown_outputs) and every logic-bench case check the outputs before the first
+       edge.
    * - R17
      - A one-unit sigma-delta dither doubles the tracking limit cycle.
      - degrades random_jitter
      - Half-unit dither on the proportional bank.
-     - Not built; random_jitter stays pending.
+     - Built (sigma_delta, 0 to 2 half-units on the proportional code); tb_sigma_delta checks the mean. The
+       jitter estimate by source is not built yet, and random_jitter stays pending.
    * - R18
      - The output duty cycle reaches 57.8 % at ss, 1.14 V and -40 C.
      - blocks duty_cycle_cold
@@ -207,13 +217,34 @@ pending until it is.
        converges, the Verilator logic.
      - Built. The operating point at slow converges with a 1 G node shunt (L4 below), and the bench prints
        each run's CPU time.
-   * - R24 to R28
-     - Slip interval between any two fd changes, a loop stranded in a band, a slew the long way, a shift before
-       the integral moved, and a band step in tracking through the frequency state.
-     - blocks cold_start and lock_typical
-     - The loop states of the plan's revision 3. R27 (quiet cycles counted from the first sign change) is
-       built with R12.
-     - R27 built, covered as R12. R24, R25, R26 and R28 are not built, with the frequency and slew states.
+   * - R24
+     - The slip interval was taken between any two fd changes, so a phase turning back across the boundary gave
+       short intervals and capped corrections of the wrong sign.
+     - blocks cold_start
+     - 4 ns over the interval between slips of one direction; a reversed slip only restarts the interval.
+     - Built (loop_filter). tb_gear checks a reversed slip; the logic bench's slip cases of both signs at 0.1,
+       0.5, 1 and 4 %.
+   * - R25
+     - A loop could be stranded in a band that cannot hold the target.
+     - blocks cold_start
+     - Band search in every state, the frequency state left only with the word inside 15 to 240, and a word
+       at a rail for 64 cycles in acquisition returns to the frequency state.
+     - Built. The logic bench's rail and range cases; cold start from every band.
+   * - R26
+     - A slew the long way ends at the wrap, not at lock.
+     - blocks cold_start
+     - The slew goes the short way, clipped to the room left, and ends on a bb change with fd low.
+     - Built. tb_gear checks the offset and the end; the logic bench's slew cases clipped at both rails.
+   * - R27
+     - The shift could come before the integral had moved.
+     - blocks lock_typical at the edge of the start range
+     - Quiet cycles counted only from the first sign change after entry.
+     - Built with R12, covered as R12.
+   * - R28
+     - A band step in tracking went through the frequency and slew states.
+     - degrades a margin
+     - A band step in tracking returns to acquisition with the recentred word.
+     - Built. tb_gear checks the return; the drift cases of the model bench and the logic bench.
 
 4. Findings of the loop runs
 ----------------------------
@@ -236,10 +267,11 @@ not. Each is kept with its fix and the test or run that covers it.
        with runs of 3 and 5, and every run of 5 restarted the quiet count. The settling run then missed 40
        cycles, and the sampled model with that delay missed in 22 of 476 cases of an extended start grid.
      - blocks lock_typical, lock_corners
-     - The integral is held in acquisition until the first sign change after entry, a run of up to 5 is
-       quiet, and the shift loads the mean over the last limit-cycle period of the integral word plus half the
-       proportional code, so that the share of the frequency carried by an unequal limit cycle is kept.
-     - tb_gear (tests/rtl); tests/test_sampled_loop.py at delays of 0 and 0.133 of a cycle; the loop bench's
+     - After a warm start or a slew, the integral is held in acquisition until the first sign change (at most
+       16 cycles), a run of up to 5 is quiet, and the shift loads the mean over the last limit-cycle period of
+       the integral word plus half the proportional code, so that the share of the frequency carried by an
+       unequal limit cycle is kept.
+     - tb_gear (tests/rtl); the model bench's start grid (model.grid_worst_cycles); the loop bench's
        settle_cycles (doc/notes/loop-gear-shift.md).
    * - L2
      - The first settling run with the Verilator logic read a slip at release from a quadrant read during
@@ -261,3 +293,38 @@ not. Each is kept with its fix and the test or run that covers it.
      - blocks lock_corners at slow and CI time
      - A 1 G shunt in the loop decks. The static current of the unclocked chain in silicon is left open.
      - The loop bench at slow (doc/notes/loop-slow-operating-point.md).
+   * - L5
+     - A band step taken in acquisition after the frequency state left the phase 2.3 to 3.0 ns off, and the
+       proportional path alone took 700 to 950 cycles to pull it in. Cold starts from bands 0, 1, 2 and 5 then
+       locked after up to 11.1 us at typical (model, typical table).
+     - blocks cold_start
+     - The frequency state always ends in the slew, a band step taken in acquisition enters the slew with the
+       recentred word, and acquisition enters the slew when fd is high before its first sign change. The
+       model then gives 6.94 us at worst (doc/notes/loop-cold-start.md).
+     - tb_gear and tb_band_search; the model bench's cold start at every corner; the logic bench's cold
+       starts.
+   * - L6
+     - The frequency state lets through up to 33 units of residual error (31 ps a cycle). An integral held
+       until the first sign change would then never resume, because the phase runs to the slip boundary
+       with bb steady.
+     - blocks cold_start
+     - The pull-in hold applies only after a warm start or a slew and lasts at most 16 cycles, longer than
+       the pull-in from 20 ps with one unit of error (about 7 cycles). Entries after a loss of lock or a band
+       step integrate at once.
+     - tb_gear; the model bench's cold start and grid.
+   * - L7
+     - A slew whose rate is cancelled by a residual error outside the frequency state's bound, for example after
+       a band step with a mistaken step register, would never end.
+     - degrades a margin
+     - The slew returns to the frequency state after 511 cycles. The slowest legal slew, 45 ps a cycle against
+       31 ps of residual from 4 ns, takes about 290 cycles.
+     - tb_gear checks the slew; the time-out itself is run only in the logic bench's streams.
+   * - L8
+     - With the loop closed, a 0.5 % oscillator offset is corrected within a few hundred cycles: tracking is
+       left on the run of 32 equal decisions, and the monitor restarts on the next entry to tracking, so it
+       never flags. The monitor can only see an offset that the loop fails to correct.
+     - affects how monitor_detect is measured
+     - The detection cases hold the loop open from the offset, as a loop whose correction has failed, once one
+       cycle after a window opens and once 540 cycles in, where the rest of the window gathers under 3
+       counts. The same offsets with the loop closed must lock again without a flag.
+     - The logic bench's monitor and offset_closed cases.

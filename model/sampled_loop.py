@@ -2,76 +2,305 @@
 # sampled_loop.py    Loop sampled once per reference cycle
 # ------------------------------------------------------------------------------
 
+import argparse
 import math
 import sys
+import time
 from dataclasses import dataclass, fields
+from typing import NamedTuple
 
 import numpy as np
 
-from model.controller import MID_CODE, TRACKING, Controller
 from model.measure import MeasurementError, settle_cycles
+from model.oscillator_model import HIGH_THRESHOLD, LOW_THRESHOLD, TYPICAL as TYPICAL_TABLE
 
 DIVIDE           = 32
-SLIP_BOUNDARY    = 2e-9       # s, fd changes where the phase crosses +-2 ns
+TRACKING         = 3          # state code of the tracking state
+SEED             = 1
 
+# Delay of the codes after the rising edge, in reference cycles: 1.06 ns from
+# the buffered reference in the loop decks
+DECK_DELAY       = 0.133
+
+# Typical corner: bbpd offset, and div125q lag of 1.958 ns at 4.0 GHz less 2 ns
+TYPICAL = {
+    "t_ref":        8e-9,
+    "offset":       3.21e-12,
+    "noise":        0.0,
+    "retime_delay": -42e-12,
+    "output_delay": DECK_DELAY,
+}
+
+# Reference edges from reset release to the edge that loads the presets: two
+# synchroniser flops, the enable cycle and the load cycle
+RELEASE_CYCLES   = 4
+
+# Cold start
+COLD_TOLERANCE   = 5e-12      # s, mean of |e - offset|
+COLD_WINDOW      = 32         # cycles
+COLD_LIMIT       = 10e-6      # s
+COLD_CYCLES      = 2500
+COLD_PHASES      = 16
+COLD_FINE        = 128
+
+# Start grid
 SETTLE_TOLERANCE = 5e-12      # s
 SETTLE_RUN       = 64         # cycles
 SETTLE_HOLD      = 24
 SETTLE_LIMIT     = 40
 LOCK_RUN         = 1000
-
-PRESET_FINE      = 128
 START_ERRORS     = (20e-12, -20e-12)
 OFFSETS          = (0.0, 2e-12, -2e-12)
+DELAYED_OFFSETS  = (0.0, 2e-12, -2e-12, 4e-12, -4e-12)
 START_UNITS      = tuple(k / 8 for k in range(-8, 9))
 
-# Delay of the codes after the rising edge, in reference cycles: 1.06 ns from
-# the buffered reference in the loop decks
-DECK_DELAY       = 0.133
-DELAYED_OFFSETS  = (0.0, 2e-12, -2e-12, 4e-12, -4e-12)
-
-# Typical gains, a fine unit being 0.94 ps of phase a cycle
-TYPICAL = {"t_ref": 8e-9, "k_fine": 0.47e6, "k_prop": 0.235e6}
+# Band-edge drift, relative frequency a cycle
+DRIFT            = 2e-7
+DRIFT_MARGIN     = 12         # fine units from the threshold at the start
+DRIFT_CYCLES     = 16000
 
 
 class LoopError(ValueError):
     pass
 
 
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LoopError(f"{name} must be a finite number, not {value!r}")
+    return float(value)
+
+
 @dataclass(frozen=True)
 class LoopParameters:
-    t_ref:       float        # s
-    k_fine:      float        # Hz per fine unit
-    k_prop:      float        # Hz per proportional half-unit
-    fine_target: float        # fine code that puts the oscillator on target
-    offset:      float        # s, detector offset
+    t_ref:        float       # s
+    offset:       float       # s, detector offset; bb decides on e - offset
+    noise:        float       # s rms, detector noise
+    retime_delay: float       # s, div125q lag beyond eight oscillator periods
+    output_delay: float       # reference cycles from the rising edge to the codes
 
     def __post_init__(self):
         for field in fields(self):
-            value = getattr(self, field.name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value):
-                raise LoopError(f"loop parameter {field.name} must be a finite number, "
-                                f"not {value!r}")
-        for name in ("t_ref", "k_fine", "k_prop"):
-            if getattr(self, name) <= 0:
-                raise LoopError(f"loop parameter {name} must be positive, "
-                                f"not {getattr(self, name)!r}")
+            _finite(f"loop parameter {field.name}", getattr(self, field.name))
+        if self.t_ref <= 0:
+            raise LoopError(f"loop parameter t_ref must be positive, not {self.t_ref!r}")
+        if self.noise < 0:
+            raise LoopError(f"loop parameter noise must be zero or more, not {self.noise!r}")
+        if not 0 <= self.output_delay < 1:
+            raise LoopError(f"loop parameter output_delay must be a fraction of a cycle from 0 "
+                            f"to below 1, not {self.output_delay!r}")
+        if abs(self.retime_delay) >= self.t_ref / 16:
+            raise LoopError(f"loop parameter retime_delay must lie within a sixteenth of t_ref, "
+                            f"not {self.retime_delay!r}")
 
     @classmethod
     def from_mapping(cls, values):
         names = [field.name for field in fields(cls)]
         missing = [name for name in names if name not in values]
-        unknown = [name for name in values if name not in names]
+        unknown = [str(name) for name in values if name not in names]
         if missing:
             raise LoopError(f"missing loop parameter {', '.join(missing)}")
         if unknown:
-            raise LoopError(f"unknown loop parameter {', '.join(map(str, unknown))}")
+            raise LoopError(f"unknown loop parameter {', '.join(unknown)}")
         return cls(**values)
 
     @property
     def f_target(self):
         return DIVIDE / self.t_ref
+
+
+class Sample(NamedTuple):
+    bb:        int
+    fd:        int
+    div_count: int
+    error:     float
+
+
+class Setting(NamedTuple):
+    wire_count: int
+    fine_code:  int
+    prop_code:  int
+    state:      int = 0
+    gear:       int = 0
+    lock:       int = 0
+
+
+# ==============================================================================
+# Analog side
+# ==============================================================================
+
+class AnalogSide:
+    """Oscillator, divider and detector, stepped one reference cycle at a time.
+
+    AnalogSide(parameters, table, codes, start_error=0.0, seed=SEED,
+               frequency_offset=0.0, drift=0.0)
+        Stands at reference edge 0, the edge that loads the presets. codes
+        (any object with wire_count, fine_code and prop_code) hold through
+        cycle 0. start_error is e[0], the time from that edge to the nearest
+        div125 rising edge, within half a divided period. In cycle n the
+        oscillator runs at (1 + frequency_offset + drift * n) times the band
+        table.
+    sample() -> Sample(bb, fd, div_count, error)
+        The detector at the present reference edge n. error is e[n]; bb is 1
+        when e[n] - offset + noise < 0; fd is div125q sampled there, div125q
+        being div125 retimed eight oscillator periods later plus
+        retime_delay; div_count counts div125 rising edges from edge 0 up to
+        the falling clock edge half a cycle after edge n. Repeated calls in
+        one cycle return the same sample.
+    edges() -> ((time, level), ...)
+        div125 transitions from the present reference edge to the next, in s
+        after it, level 1 for a rising edge.
+    advance(codes)
+        Crosses to the next reference edge. codes are those the logic returns
+        for the decisions of the present edge, which it drives from the next
+        edge on; the codes held until then give way to them output_delay of
+        a cycle after that edge.
+
+    A closed loop runs sample(), the logic's step, then advance(codes), once a
+    cycle. A logic bench does the same at each rising clock edge after the
+    load: advance() with the codes the logic now drives, then sample() for bb
+    and fd and edges() for div_tap within the cycle.
+
+    The oscillator phase is counted in oscillator periods; div125 rises
+    where it crosses a multiple of 32 and falls 16 periods later.
+    """
+
+    def __init__(self, parameters, table, codes, start_error=0.0, seed=SEED,
+                 frequency_offset=0.0, drift=0.0):
+        if not isinstance(parameters, LoopParameters):
+            raise LoopError("parameters must be LoopParameters")
+        self.parameters = parameters
+        self.table = table
+        self.frequency_offset = _finite("frequency offset", frequency_offset)
+        self.drift = _finite("drift", drift)
+        if abs(self.frequency_offset) >= 0.5:
+            raise LoopError(f"frequency offset must lie within +-0.5, not {frequency_offset!r}")
+        self.random = np.random.default_rng(seed)
+        self._frequencies = {}
+
+        self.cycle = 0
+        self.held = self._check(codes)
+        self.previous = self.held
+        self._cycle_segments = None
+
+        # Phase at the first edge from the start error, the held codes running before it
+        frequency = self._frequency(self.held)
+        start_error = _finite("start error", start_error)
+        if not -DIVIDE / 2 <= start_error * frequency < DIVIDE / 2:
+            raise LoopError(f"start error {start_error!r} s lies beyond half a divided period")
+        if start_error <= 0:
+            self.phase = -start_error * frequency
+            self.last_rise = start_error
+        else:
+            self.phase = DIVIDE - start_error * frequency
+            self.last_rise = start_error - DIVIDE / frequency
+        self.count = 0
+        self._sample = None
+
+    # ==========================================================================
+    # Oscillator
+    # ==========================================================================
+
+    def _check(self, codes):
+        try:
+            key = (codes.wire_count, codes.fine_code, codes.prop_code)
+        except AttributeError as error:
+            raise LoopError(f"codes need wire_count, fine_code and prop_code ({error})") from error
+        if key not in self._frequencies:
+            self._frequencies[key] = self.table.frequency(*key)
+        return key
+
+    def _frequency(self, key):
+        return self._frequencies[key] * (1 + self.frequency_offset + self.drift * self.cycle)
+
+    def _segments(self):
+        if self._cycle_segments is None:
+            switch = self.parameters.output_delay * self.parameters.t_ref
+            self._cycle_segments = ((switch, self._frequency(self.previous)),
+                                    (self.parameters.t_ref - switch, self._frequency(self.held)))
+        return self._cycle_segments
+
+    def _phase_at(self, time):
+        """Phase time after the present edge (or a little before it)."""
+        segments = self._segments()
+        if time < 0:
+            return self.phase + time * segments[0][1]
+        phase = self.phase
+        for duration, frequency in segments:
+            if time <= duration:
+                return phase + time * frequency
+            phase += duration * frequency
+            time -= duration
+        return phase + time * segments[-1][1]
+
+    def _time_of(self, target):
+        """Time after the present edge at which the phase reaches target."""
+        start, phase = 0.0, self.phase
+        for duration, frequency in self._segments():
+            end = phase + duration * frequency
+            if target <= end:
+                return start + (target - phase) / frequency
+            start, phase = start + duration, end
+        return None
+
+    # ==========================================================================
+    # Detector
+    # ==========================================================================
+
+    @staticmethod
+    def _high(phase):
+        """div125 after a rising edge and up to its falling edge."""
+        return 0 < phase % DIVIDE <= DIVIDE / 2
+
+    def sample(self):
+        if self._sample is not None:
+            return self._sample
+        parameters = self.parameters
+        bb_noise = fd_noise = 0.0
+        if parameters.noise > 0:
+            bb_noise, fd_noise = self.random.normal(0.0, parameters.noise, 2)
+
+        if self.phase < DIVIDE / 2:
+            error = self.last_rise
+        else:
+            error = self._time_of(DIVIDE)
+
+        bb = int(self._high(self._phase_at(parameters.offset - bb_noise)))
+        retimed = self._phase_at(parameters.offset - fd_noise - parameters.retime_delay)
+        fd = int(self._high(retimed - DIVIDE / 4))
+        div_count = self.count + math.floor(self._phase_at(parameters.t_ref / 2) / DIVIDE)
+
+        self._sample = Sample(bb, fd, div_count, error)
+        return self._sample
+
+    def edges(self):
+        end = self._phase_at(self.parameters.t_ref)
+        half = DIVIDE / 2
+        level = math.floor(self.phase / half) + 1
+        transitions = []
+        while level * half <= end:
+            transitions.append((self._time_of(level * half), int(level % 2 == 0)))
+            level += 1
+        return tuple(transitions)
+
+    # ==========================================================================
+    # Cycle
+    # ==========================================================================
+
+    def advance(self, codes):
+        key = self._check(codes)
+        t_ref = self.parameters.t_ref
+        end = self._phase_at(t_ref)
+        rises = math.floor(end / DIVIDE)
+        if rises:
+            self.last_rise = self._time_of(rises * DIVIDE) - t_ref
+        else:
+            self.last_rise -= t_ref
+        self.count += rises
+        self.phase = end - rises * DIVIDE
+        self.previous, self.held = self.held, key
+        self.cycle += 1
+        self._sample = None
+        self._cycle_segments = None
 
 
 # ==============================================================================
@@ -80,80 +309,174 @@ class LoopParameters:
 
 @dataclass(frozen=True)
 class Trace:
-    errors:    np.ndarray     # e[n] at reference edge n, s
-    decisions: np.ndarray     # bb taken on e[n]
-    fine:      np.ndarray     # codes held through cycle n
-    prop:      np.ndarray
-    gear:      np.ndarray
+    errors:     np.ndarray    # e[n] at reference edge n, s
+    decisions:  np.ndarray    # bb sampled at edge n
+    fd:         np.ndarray
+    div_count:  np.ndarray
+    wire_count: np.ndarray    # codes held through cycle n
+    fine:       np.ndarray
+    prop:       np.ndarray
+    state:      np.ndarray
+    gear:       np.ndarray
+    lock:       np.ndarray
+    cal_fail:   np.ndarray
+    freq_flag:  np.ndarray
 
 
-def detect(parameters, error):
-    """bb and fd sampled at a reference edge with phase error e = t_div - t_ref."""
-    phase = (error + parameters.t_ref / 2) % parameters.t_ref - parameters.t_ref / 2
-    bb = int(phase - parameters.offset < 0)
-    fd = int(abs(phase) >= SLIP_BOUNDARY)
-    return bb, fd
+def _status(codes):
+    state = getattr(codes, "state", None)
+    gear = getattr(codes, "gear", None)
+    if state is None and gear is None:
+        raise LoopError("codes carry neither state nor gear")
+    if state is None:
+        state = TRACKING if gear else 0
+    if gear is None:
+        gear = int(state == TRACKING)
+    return (state, gear, getattr(codes, "lock", 0), getattr(codes, "cal_fail", 0),
+            getattr(codes, "freq_flag", 0))
 
 
-def frequency(parameters, codes):
-    return (parameters.f_target
-            + parameters.k_fine * (codes.fine_code - parameters.fine_target)
-            + parameters.k_prop * (codes.prop_code - MID_CODE))
+def run_loop(parameters, table, controller, cycles, start_codes, start_error=0.0, seed=SEED,
+             frequency_offset=0.0, drift=0.0, hold_acquisition=0, hold_open=0):
+    """Closes the loop around the controller for a count of cycles.
 
-
-def phase_step(parameters, codes):
-    """Phase moved in one cycle by codes held through all of it, 32 / f - T_ref."""
-    return DIVIDE / frequency(parameters, codes) - parameters.t_ref
-
-
-def check_delay(output_delay):
-    if isinstance(output_delay, bool) or not isinstance(output_delay, (int, float)) \
-            or not 0 <= output_delay < 1:
-        raise LoopError(f"output delay must be a fraction of a cycle from 0 to below 1, "
-                        f"not {output_delay!r}")
-    return float(output_delay)
-
-
-def run_loop(parameters, controller, start_error, cycles, output_delay=0.0):
-    """Steps the loop from the controller's present codes for a count of cycles.
-
-    The decision on e[n] is captured on the falling edge and the codes it
-    gives take effect output_delay of a cycle after the next rising edge, so
-    it first moves the oscillator during cycle n + 1 and first shows in
-    e[n + 2]. The codes before the start are the present ones.
+    controller.step(bb, fd, div_count=, hold_acquisition=, hold_open=) takes
+    the sample of edge n and returns the codes that hold from edge n + 1.
+    start_codes hold through cycle 0; they are the controller's codes after
+    the preset load.
     """
-    delay = check_delay(output_delay)
-    if cycles < 1:
-        raise LoopError(f"cycles must be positive, not {cycles!r}")
-    errors = np.empty(cycles)
-    decisions = np.empty(cycles, dtype=int)
-    fine = np.empty(cycles, dtype=int)
-    prop = np.empty(cycles, dtype=int)
-    gear = np.empty(cycles, dtype=int)
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise LoopError(f"cycles must be a positive integer, not {cycles!r}")
+    analog = AnalogSide(parameters, table, start_codes, start_error, seed, frequency_offset, drift)
+    columns = {field.name: np.empty(cycles, dtype=float if field.name == "errors" else int)
+               for field in fields(Trace)}
 
-    codes = controller.codes
-    previous = codes
-    wire_count = codes.wire_count
-    error = float(start_error)
+    codes = start_codes
     for n in range(cycles):
-        bb, fd = detect(parameters, error)
-        errors[n], decisions[n] = error, bb
-        fine[n], prop[n], gear[n] = codes.fine_code, codes.prop_code, codes.gear
+        bb, fd, div_count, error = analog.sample()
+        state, gear, lock, cal_fail, freq_flag = _status(codes)
+        for name, value in (("errors", error), ("decisions", bb), ("fd", fd),
+                            ("div_count", div_count), ("wire_count", codes.wire_count),
+                            ("fine", codes.fine_code), ("prop", codes.prop_code),
+                            ("state", state), ("gear", gear), ("lock", lock),
+                            ("cal_fail", cal_fail), ("freq_flag", freq_flag)):
+            columns[name][n] = value
 
-        # e[n + 1] = e[n] + (1 - delay) * step(codes n) + delay * step(codes n - 1)
-        error += (1 - delay) * phase_step(parameters, codes) \
-            + delay * phase_step(parameters, previous)
+        codes = controller.step(bb, fd, div_count=div_count, hold_acquisition=hold_acquisition,
+                                hold_open=hold_open)
+        analog.advance(codes)
 
-        previous = codes
-        codes = controller.step(bb, fd)
-        if codes.wire_count != wire_count:
-            raise LoopError(f"band stepped at cycle {n}; the sampled loop has no band table")
+    return Trace(**columns)
 
-    return Trace(errors, decisions, fine, prop, gear)
+
+def lock_cycle(errors, offset, tolerance=COLD_TOLERANCE, window=COLD_WINDOW):
+    """First edge n at which the mean of |e - offset| over edges n - window + 1
+    to n lies under tolerance and stays under it to the end of the run.
+    None when the last window is not under it."""
+    errors = np.asarray(errors, dtype=float)
+    if isinstance(window, bool) or not isinstance(window, int) or window < 1:
+        raise MeasurementError(f"window must be a positive integer, not {window!r}")
+    if errors.ndim != 1 or errors.size < window:
+        raise MeasurementError(f"{errors.size} cycles, fewer than the window of {window}")
+    if not np.all(np.isfinite(errors)) or not math.isfinite(offset):
+        raise MeasurementError("lock_cycle: input holds nan or inf")
+    if not tolerance > 0:
+        raise MeasurementError(f"tolerance must be positive, not {tolerance!r}")
+    means = np.convolve(np.abs(errors - offset), np.ones(window) / window, mode="valid")
+    above = np.nonzero(means >= tolerance)[0]
+    if above.size and above[-1] == means.size - 1:
+        return None
+    first = 0 if above.size == 0 else int(above[-1]) + 1
+    return first + window - 1
+
+
+def worst(results, key):
+    """Result with the largest key, a key of None counting as largest."""
+    if not results:
+        raise LoopError("no results to pick the worst from")
+    return max(results, key=lambda result: (key(result) is None, key(result) or 0))
 
 
 # ==============================================================================
-# Gear-shift grid
+# Controllers
+# ==============================================================================
+
+def controller_factory(table, t_ref=TYPICAL["t_ref"], reset_registers=False):
+    """Builds controllers whose band-step and fine-gain registers come from
+    table, or keep their reset values."""
+    from model.controller import Controller
+
+    band_steps = fine_gain = None
+    if not reset_registers:
+        target = DIVIDE / t_ref
+        band = table.band_holding(target)
+        band_steps = table.band_steps()
+        fine_gain = table.fine_gain(band, table.fine_code(band, target), t_ref, DIVIDE)
+
+    def build(preset_band, preset_fine, warm_start):
+        return Controller(preset_band=preset_band, preset_fine=preset_fine,
+                          warm_start=warm_start, band_steps=band_steps, fine_gain=fine_gain)
+    return build
+
+
+def start_codes(controller, preset_band, preset_fine):
+    """Codes just after the preset load."""
+    codes = getattr(controller, "codes", None)
+    if codes is not None:
+        return codes
+    return Setting(preset_band, preset_fine, 16)
+
+
+# ==============================================================================
+# Cold start
+# ==============================================================================
+
+@dataclass(frozen=True)
+class ColdResult:
+    band:        int
+    start_error: float        # s
+    lock_time:   float | None # s from reset release
+    cal_fail:    int
+    final_band:  int
+
+    @property
+    def passed(self):
+        return self.lock_time is not None and self.lock_time <= COLD_LIMIT
+
+    def describe(self):
+        time = "never" if self.lock_time is None else f"{self.lock_time * 1e6:.3f} us"
+        flag = ", cal_fail" if self.cal_fail else ""
+        return (f"band {self.band:2d}, start {self.start_error * 1e12:+7.0f} ps: "
+                f"locked at {time} in band {self.final_band}{flag}")
+
+
+def cold_case(parameters, table, factory, band, start_error, cycles=COLD_CYCLES, seed=SEED):
+    controller = factory(band, COLD_FINE, 0)
+    codes = start_codes(controller, band, COLD_FINE)
+    trace = run_loop(parameters, table, controller, cycles, codes, start_error, seed)
+    edge = lock_cycle(trace.errors, parameters.offset)
+    time = None if edge is None else (RELEASE_CYCLES + edge) * parameters.t_ref
+    return ColdResult(band, start_error, time, int(trace.cal_fail.max()),
+                      int(trace.wire_count[-1]))
+
+
+def cold_start(parameters, table, factory, bands=range(15), phases=COLD_PHASES,
+               cycles=COLD_CYCLES):
+    """Every start band and start phases evenly over the reference period."""
+    results = []
+    for band in bands:
+        frequency = table.frequency(band, COLD_FINE)
+        for k in range(phases):
+            # Phase k of the reference period, wrapped into the divided period
+            start = (k / phases - 0.5) * parameters.t_ref
+            period = DIVIDE / frequency
+            start = (start + period / 2) % period - period / 2
+            results.append(cold_case(parameters, table, factory, band, start, cycles))
+    return results
+
+
+# ==============================================================================
+# Start grid
 # ==============================================================================
 
 @dataclass(frozen=True)
@@ -178,12 +501,25 @@ class CaseResult:
                 f"start frequency {self.start_units:+.3f} units: settled {settle}, {shift}{loss}")
 
 
-def run_case(gains, start_error, offset, start_units, centred_shift=True, cycles=LOCK_RUN,
-             output_delay=0.0):
+def grid_start(parameters, table):
+    """Band and preset fine code nearest the target."""
+    band = table.band_holding(parameters.f_target)
+    return band, int(round(table.fine_code(band, parameters.f_target)))
+
+
+def run_case(parameters, table, factory, start_error, offset, start_units, cycles=LOCK_RUN):
+    """Warm start in acquisition at the preset codes, start_units fine units fast."""
     parameters = LoopParameters.from_mapping(
-        {**gains, "fine_target": PRESET_FINE - start_units, "offset": offset})
-    controller = Controller(preset_fine=PRESET_FINE, centred_shift=centred_shift)
-    trace = run_loop(parameters, controller, start_error, cycles, output_delay)
+        {**{field.name: getattr(parameters, field.name) for field in fields(parameters)},
+         "offset": offset})
+    band, fine = grid_start(parameters, table)
+    unit = table.fine_unit(band, fine)
+    frequency_offset = (parameters.f_target + start_units * unit) / table.frequency(band, fine) - 1
+
+    controller = factory(band, fine, 1)
+    codes = start_codes(controller, band, fine)
+    trace = run_loop(parameters, table, controller, cycles, codes, start_error,
+                     frequency_offset=frequency_offset)
 
     # The run is long enough that settle_cycles fails only on an unsettled loop
     try:
@@ -191,17 +527,17 @@ def run_case(gains, start_error, offset, start_units, centred_shift=True, cycles
     except MeasurementError:
         settle = None
 
-    tracking = np.nonzero(trace.gear == TRACKING)[0]
+    tracking = np.nonzero(trace.gear == 1)[0]
     shift_cycle = int(tracking[0]) if tracking.size else None
     loss_cycle = None
     if shift_cycle is not None:
-        left = np.nonzero(trace.gear[shift_cycle:] != TRACKING)[0]
+        left = np.nonzero(trace.gear[shift_cycle:] != 1)[0]
         loss_cycle = shift_cycle + int(left[0]) if left.size else None
     return CaseResult(start_error, offset, start_units, settle, shift_cycle, loss_cycle)
 
 
-def run_grid(gains, centred_shift=True, output_delay=0.0, offsets=OFFSETS):
-    return [run_case(gains, start_error, offset, units, centred_shift, output_delay=output_delay)
+def run_grid(parameters, table, factory, offsets=OFFSETS):
+    return [run_case(parameters, table, factory, start_error, offset, units)
             for start_error in START_ERRORS for offset in offsets for units in START_UNITS]
 
 
@@ -209,31 +545,148 @@ def worst_case(results):
     """Slowest case to settle, a case that never settles counting as slowest."""
     if not results:
         raise LoopError("no cases to pick the worst from")
-    return max(results, key=lambda result: (result.settle is None, result.settle or 0))
+    return worst(results, lambda result: result.settle)
+
+
+# ==============================================================================
+# Band-edge drift
+# ==============================================================================
+
+@dataclass(frozen=True)
+class DriftResult:
+    edge:          int        # band edge k between wire counts k and k + 1
+    upward:        bool
+    step_cycle:    int | None
+    largest_error: float | None  # s, largest |e| from the step to lock
+    to_tracking:   int | None # cycles from the step
+    to_lock:       int | None
+    locked_before: bool = True
+    flagged:       bool = False
+
+    def describe(self):
+        direction = f"{self.edge} to {self.edge + 1}" if self.upward \
+            else f"{self.edge + 1} to {self.edge}"
+        if self.step_cycle is None:
+            return f"band {direction}: no step"
+        tracking = "never" if self.to_tracking is None else f"{self.to_tracking}"
+        lock = "never" if self.to_lock is None else f"{self.to_lock}"
+        notes = ("" if self.locked_before else ", not locked before the step") \
+            + (", frequency monitor flagged" if self.flagged else "")
+        return (f"band {direction}: step at cycle {self.step_cycle}, largest |e| "
+                f"{self.largest_error * 1e12:.1f} ps, tracking after {tracking} cycles, "
+                f"lock after {lock}{notes}")
+
+
+def drift_case(parameters, table, factory, edge, upward, drift=DRIFT, cycles=DRIFT_CYCLES):
+    """Locked near a threshold, the oscillator drifts across band edge k.
+
+    A slowing oscillator raises the word, so an upward step needs a
+    negative drift.
+    """
+    if upward:
+        band, fine, sign = edge, HIGH_THRESHOLD - DRIFT_MARGIN, -1
+    else:
+        band, fine, sign = edge + 1, LOW_THRESHOLD + DRIFT_MARGIN, 1
+    frequency_offset = parameters.f_target / table.frequency(band, fine) - 1
+
+    controller = factory(band, fine, 1)
+    codes = start_codes(controller, band, fine)
+    analog_drift = sign * abs(drift) * (1 + frequency_offset)
+    trace = run_loop(parameters, table, controller, cycles, codes, 0.0,
+                     frequency_offset=frequency_offset, drift=analog_drift)
+
+    stepped = np.nonzero(trace.wire_count != band)[0]
+    if not stepped.size:
+        return DriftResult(edge, upward, None, None, None, None)
+    step = int(stepped[0])
+    tracking = np.nonzero(trace.gear[step:] == 1)[0]
+    locked = np.nonzero(trace.lock[step:] == 1)[0]
+    to_tracking = int(tracking[0]) if tracking.size else None
+    to_lock = int(locked[0]) if locked.size else None
+    end = step + (to_lock if to_lock is not None else trace.errors.size - step)
+    largest = float(np.max(np.abs(trace.errors[step:end + 1])))
+    return DriftResult(edge, upward, step, largest, to_tracking, to_lock,
+                       bool(step > 0 and trace.lock[step - 1]), bool(trace.freq_flag.any()))
+
+
+def band_drift(parameters, table, factory, edges=range(14), drift=DRIFT, cycles=DRIFT_CYCLES):
+    return [drift_case(parameters, table, factory, edge, upward, drift, cycles)
+            for edge in edges for upward in (True, False)]
 
 
 # ==============================================================================
 # Report
 # ==============================================================================
 
-def main():
-    rows = []
-    for rule, centred_shift in (("centred shift", True), ("shift at the peak", False)):
-        for delay, offsets in ((0.0, OFFSETS), (DECK_DELAY, DELAYED_OFFSETS)):
-            results = run_grid(TYPICAL, centred_shift, delay, offsets)
-            failed = [result for result in results if not result.passed]
-            passed = [result for result in results if result.passed]
-            rows.append((rule, delay, len(results), len(failed),
-                         worst_case(passed) if passed else None))
-            for result in failed:
-                print(f"{rule:18s} delay {delay:.3f} fails: {result.describe()}")
+def print_cold(results, phases=COLD_PHASES):
+    print(f"Cold start, us from reset release to a 32-cycle mean of |e - offset| under "
+          f"{COLD_TOLERANCE * 1e12:.0f} ps (-: never)")
+    starts = [result.start_error for result in results[:phases]]
+    print("band " + "".join(f"{start * 1e9:7.2f}" for start in starts))
+    for k in range(0, len(results), phases):
+        row = results[k:k + phases]
+        cells = "".join("      -" if result.lock_time is None else f"{result.lock_time * 1e6:7.2f}"
+                        for result in row)
+        print(f"{row[0].band:4d} {cells}")
+    failed = [result for result in results if not result.passed]
+    for result in failed:
+        print(f"cold start fails: {result.describe()}")
+    slowest = worst(results, lambda result: result.lock_time)
+    print(f"{len(results)} cases, {len(failed)} failed, worst {slowest.describe()}")
 
-    print()
-    print(f"{'Rule':18s} {'Delay':>6s} {'Cases':>6s} {'Failed':>7s}  Slowest passing case")
-    for rule, delay, cases, failed, worst in rows:
-        slowest = "none" if worst is None else worst.describe()
-        print(f"{rule:18s} {delay:6.3f} {cases:6d} {failed:7d}  {slowest}")
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Runs of the sampled loop at the typical corner")
+    parser.add_argument("runs", nargs="*", metavar="run",
+                        help="cold, grid or drift; all three when none is named")
+    parser.add_argument("--reset-registers", action="store_true",
+                        help="keep the reset band steps and fine gain instead of the table's")
+    options = parser.parse_args(arguments)
+    runs = options.runs or ("cold", "grid", "drift")
+    unknown = [run for run in runs if run not in ("cold", "grid", "drift")]
+    if unknown:
+        parser.error(f"unknown run {', '.join(unknown)}")
+
+    parameters = LoopParameters.from_mapping(TYPICAL)
+    table = TYPICAL_TABLE
+    factory = controller_factory(table, parameters.t_ref, options.reset_registers)
+
+    if "cold" in runs:
+        start = time.process_time()
+        print_cold(cold_start(parameters, table, factory))
+        print(f"CPU {time.process_time() - start:.1f} s\n")
+    if "grid" in runs:
+        run_grids(table, factory)
+    if "drift" in runs:
+        run_drift(parameters, table, factory)
     return 0
+
+
+def run_grids(table, factory):
+    for delay, offsets in ((0.0, OFFSETS), (DECK_DELAY, DELAYED_OFFSETS)):
+        start = time.process_time()
+        delayed = LoopParameters.from_mapping({**TYPICAL, "output_delay": delay})
+        results = run_grid(delayed, table, factory, offsets)
+        for result in results:
+            if not result.passed:
+                print(f"grid at delay {delay:.3f} fails: {result.describe()}")
+        print(f"Start grid at an output delay of {delay:.3f} cycles, {len(results)} cases, "
+              f"{sum(not result.passed for result in results)} failed, worst "
+              f"{worst_case(results).describe()}")
+        print(f"CPU {time.process_time() - start:.1f} s\n")
+
+
+def run_drift(parameters, table, factory):
+    start = time.process_time()
+    print(f"Drift of {DRIFT:.0e} a cycle across every band edge, from lock")
+    drifts = band_drift(parameters, table, factory)
+    for result in drifts:
+        print(result.describe())
+    stepped = [result for result in drifts if result.step_cycle is not None]
+    if stepped:
+        print(f"largest |e| {worst(stepped, lambda r: r.largest_error).describe()}")
+        print(f"slowest to lock {worst(stepped, lambda r: r.to_lock).describe()}")
+    print(f"CPU {time.process_time() - start:.1f} s")
 
 
 if __name__ == "__main__":

@@ -10,18 +10,19 @@ module band_search #(
   parameter int PERSIST_CYCLES = 16,
   parameter int WIRE_MAX       = 14
 ) (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic        enable,
-  input  logic        load,
-  input  logic [3:0]  preset_band,
-  input  logic [7:0]  band_step_init,
-  input  logic [13:0] integral_word,
-  output logic [3:0]  wire_count,
-  output logic [7:0]  band_step,
-  output logic        step_up,
-  output logic        step_down,
-  output logic        cal_fail
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic         enable,
+  input  logic         load,
+  input  logic [3:0]   preset_band,
+  input  logic [111:0] band_steps,
+  input  logic [13:0]  integral_word,
+  input  logic         lock_seen,
+  output logic [3:0]   wire_count,
+  output logic [7:0]   band_step,
+  output logic         step_up,
+  output logic         step_down,
+  output logic         cal_fail
 );
 
   // ============================================================================
@@ -36,6 +37,11 @@ module band_search #(
   logic [4:0] persist_next;
   logic       persisted;
   logic       at_end;
+  logic       stepped;
+  logic       last_up;
+  logic       reversal;
+  logic       refused;
+  logic [3:0] edge_index;
 
   assign integer_part = integral_word[13:6];
   assign high         = (integer_part > HIGH_THRESHOLD);
@@ -49,10 +55,17 @@ module band_search #(
     else
       persist_next = 5'd1;
 
+    // A step back before lock means that no band holds the target
     persisted = enable && (persist_next == PERSIST_CYCLES);
     at_end    = high ? (wire_count == WIRE_MAX) : (wire_count == 4'd0);
-    step_up   = persisted && high && !at_end;
-    step_down = persisted && low && !at_end;
+    reversal  = stepped && (high != last_up) && !lock_seen;
+    refused   = at_end || reversal || cal_fail;
+    step_up   = persisted && high && !refused;
+    step_down = persisted && low && !refused;
+
+    // Step register of the band edge crossed
+    edge_index = high ? wire_count : wire_count - 4'd1;
+    band_step  = (edge_index < WIRE_MAX) ? band_steps[edge_index * 8 +: 8] : 8'd0;
   end
 
   // ============================================================================
@@ -62,26 +75,30 @@ module band_search #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       wire_count    <= 4'd7;
-      band_step     <= 8'd128;
       direction_up  <= 1'b0;
       persist_count <= 5'd0;
+      stepped       <= 1'b0;
+      last_up       <= 1'b0;
       cal_fail      <= 1'b0;
     end else if (load) begin
       wire_count    <= (preset_band > WIRE_MAX) ? 4'(WIRE_MAX) : preset_band;
-      band_step     <= band_step_init;
       direction_up  <= 1'b0;
       persist_count <= 5'd0;
+      stepped       <= 1'b0;
+      last_up       <= 1'b0;
+      cal_fail      <= 1'b0;
     end else if (enable) begin
       direction_up  <= high;
       persist_count <= persisted ? 5'd0 : persist_next;
 
-      if (step_up)
-        wire_count <= wire_count + 4'd1;
-      else if (step_down)
-        wire_count <= wire_count - 4'd1;
+      if (step_up || step_down) begin
+        wire_count <= step_up ? wire_count + 4'd1 : wire_count - 4'd1;
+        stepped    <= 1'b1;
+        last_up    <= step_up;
+      end
 
-      // Held at the end of the range
-      if (persisted && at_end)
+      // Band held at the end of the range or on a reversal
+      if (persisted && refused)
         cal_fail <= 1'b1;
     end
   end

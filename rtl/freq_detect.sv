@@ -8,6 +8,7 @@ module freq_detect (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              enable,
+  input  logic              load,
   input  logic              bb,
   input  logic              fd,
   output logic              decision,
@@ -36,6 +37,15 @@ module freq_detect (
     end
   end
 
+  // An unknown decision would be taken as 0 by the codes below, so a
+  // simulation reports it as an error for the bench to act on.
+`ifndef SYNTHESIS
+  always @(negedge clk) begin
+    if (rst_n && ($isunknown(bb) || $isunknown(fd)))
+      $error("unknown decision input at %0t: bb = %b, fd = %b", $time, bb, fd);
+  end
+`endif
+
   // ============================================================================
   // Previous quadrant
   // ============================================================================
@@ -54,7 +64,7 @@ module freq_detect (
     end else begin
       bb_previous <= decision;
       fd_previous <= fd_state;
-      primed      <= captured && enable;
+      primed      <= captured && enable && !load;
     end
   end
 

@@ -8,8 +8,8 @@
 
 RTL_DIR       := rtl
 RTL_BUILD     := build/rtl
-RTL_MODULES   := therm_decode sigma_delta freq_detect band_search loop_filter \
-                 sequencer clockgen_ctrl
+RTL_MODULES   := therm_decode sigma_delta freq_detect band_search lock_detect loop_filter \
+                 sequencer freq_monitor runlength_monitor regfile clockgen_ctrl
 RTL_SOURCES   := $(addprefix $(RTL_DIR)/,$(addsuffix .sv,$(RTL_MODULES)))
 RTL_COSIM     := $(RTL_DIR)/clockgen_cosim.v
 

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// sigma_delta.sv     First-order dither of the integral fraction
+// sigma_delta.sv     Half-unit dither of the integral fraction
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -8,30 +8,28 @@ module sigma_delta (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,
+  input  logic        load,
   input  logic [13:0] integral_word,
-  output logic [7:0]  fine_code
+  output logic [1:0]  dither
 );
 
-  logic [7:0] integer_part;
-  logic [5:0] fraction;
-  logic [5:0] accumulator;
-  logic [6:0] sum;
-  logic       carry;
+  // The fraction (1/64 fine unit) is whole half-units in bit 5 and a
+  // remainder in 1/32 half-unit, which the accumulator carries out.
+  logic [4:0] remainder;
+  logic [4:0] accumulator;
+  logic [5:0] sum;
 
-  assign integer_part = integral_word[13:6];
-  assign fraction     = integral_word[5:0];
-  assign sum          = {1'b0, accumulator} + {1'b0, fraction};
-  assign carry        = sum[6];
-
-  // Carry applied in the same cycle
-  assign fine_code = (carry && integer_part != 8'd255) ? integer_part + 8'd1
-                                                       : integer_part;
+  assign remainder = integral_word[4:0];
+  assign sum       = {1'b0, accumulator} + {1'b0, remainder};
+  assign dither    = {1'b0, integral_word[5]} + {1'b0, sum[5]};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      accumulator <= 6'd0;
+      accumulator <= 5'd0;
+    else if (load)
+      accumulator <= 5'd0;
     else if (enable)
-      accumulator <= sum[5:0];
+      accumulator <= sum[4:0];
   end
 
 endmodule

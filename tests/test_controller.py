@@ -16,10 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 
-MODULES = ["therm_decode", "sigma_delta", "freq_detect", "band_search",
-           "loop_filter", "sequencer", "clockgen_ctrl"]
+MODULES = ["therm_decode", "sigma_delta", "freq_detect", "band_search", "lock_detect",
+           "loop_filter", "sequencer", "freq_monitor", "runlength_monitor", "regfile",
+           "clockgen_ctrl"]
 
-LINE = re.compile(r"^codes (\d+) (\d+) (\d+) (\d+) (\d+) (\d+) (\d+) (\d+)$", re.MULTILINE)
+LINE = re.compile(r"^codes" + r" (\d+)" * 10 + "$", re.MULTILINE)
 
 
 def tool(name):
@@ -40,15 +41,15 @@ def stream_bench(tmp_path_factory):
     return image
 
 
-def run_rtl(image, folder, stream, preset_band, preset_fine, band_step):
+def run_rtl(image, folder, stream, preset_band, preset_fine, band_step, warm_start=1):
     path = folder / "stream.mem"
-    path.write_text("".join(f"{o}{a}{f}{b}\n" for b, f, a, o in stream))
+    path.write_text("".join(f"{d}{o}{a}{f}{b}\n" for b, f, a, o, d in stream))
 
     # A hang guard only; a stream of a few thousand cycles takes a second.
     run = subprocess.run(
         [tool("vvp"), "-n", str(image), f"+stream={path}", f"+cycles={len(stream)}",
          f"+preset_band={preset_band}", f"+preset_fine={preset_fine}",
-         f"+band_step={band_step}"],
+         f"+band_step={band_step}", f"+warm_start={warm_start}"],
         cwd=folder, capture_output=True, text=True, timeout=300)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
@@ -58,9 +59,14 @@ def run_rtl(image, folder, stream, preset_band, preset_fine, band_step):
     return [Codes(*(int(value) for value in line[1:])) for line in lines]
 
 
-def run_model(stream, preset_band, preset_fine, band_step):
-    controller = Controller(preset_band, preset_fine, band_step)
-    return [controller.step(b, f, a, o) for b, f, a, o in stream]
+def run_model(stream, preset_band, preset_fine, band_step, warm_start=1):
+    controller = Controller(preset_band, preset_fine, warm_start, [band_step] * 14)
+    codes = []
+    edges = 0
+    for b, f, a, o, d in stream:
+        edges += d
+        codes.append(controller.step(b, f, edges, hold_acquisition=a, hold_open=o))
+    return codes
 
 
 def compare(rtl, model):
@@ -96,7 +102,8 @@ def random_stream(seed, cycles):
             if (kind == "slip" and rng.random() < 0.2) or rng.random() < 0.01:
                 fd = 1 - fd
             hold_open = int(kind == "hold" and not hold_acquisition and rng.random() < 0.3)
-            stream.append((bb, fd, hold_acquisition, hold_open))
+            divided = int(rng.random() > 0.003)
+            stream.append((bb, fd, hold_acquisition, hold_open, divided))
     return stream[:cycles]
 
 
@@ -104,8 +111,8 @@ def structured_stream():
     """Shifts, ramps, loss of lock, slips, holds and band steps in turn."""
     stream = []
 
-    def add(decisions, fd=0, hold_acquisition=0, hold_open=0):
-        stream.extend((b, fd, hold_acquisition, hold_open) for b in decisions)
+    def add(decisions, fd=0, hold_acquisition=0, hold_open=0, divided=1):
+        stream.extend((b, fd, hold_acquisition, hold_open, divided) for b in decisions)
 
     alternate = [n % 2 for n in range(40)]
     add(alternate[:14] + [1, 0, 0] + [1, 1, 0, 0] * 6)    # shift, ramp, step within a run
@@ -131,6 +138,30 @@ def structured_stream():
     add([1] * 36 + [1, 1, 1, 0, 0] * 6)              # pull-in, shift on runs of 3 and 2
     add([0, 0, 0], hold_acquisition=1)               # hold within a run
     add(([1] * 5 + [0] * 4) * 4)                     # shift on runs of 5 and 4
+    add(alternate * 30)                              # monitor window in lock
+    for _ in range(40):                              # missing edges, flag and relock
+        add(alternate[:20])
+        add([0], divided=0)
+        add(alternate[:19])
+    return stream
+
+
+def cold_stream():
+    """Slips of both directions, a slew and the way to tracking."""
+    stream = []
+
+    def add(pairs, count):
+        stream.extend((b, f, 0, 0, 1) for b, f in pairs * count)
+
+    fast = [(1, 0)] * 30 + [(1, 1)] * 30 + [(0, 1)] * 30 + [(0, 0)] * 30
+    add(fast, 2)
+    add([(1, 0)] * 50 + [(1, 1)] * 50 + [(0, 1)] * 50 + [(0, 0)] * 50, 1)
+    add([(0, 0)] * 10 + [(0, 1)] * 5 + [(0, 0)] * 5, 3)   # slips back and forth
+    add([(0, 1)], 140)                                     # slip-free with fd high
+    add([(0, 1)], 20)                                      # slew
+    add([(0, 0)], 5)
+    add([(1, 0)], 1)                                       # end of the slew
+    add([(0, 0), (1, 0)], 60)
     return stream
 
 
@@ -148,6 +179,15 @@ PRESETS = {
 # ==============================================================================
 # Comparisons
 # ==============================================================================
+
+@pytest.mark.parametrize("preset", [PRESETS["middle"], PRESETS["near top"], PRESETS["bottom band"]],
+                         ids=["middle", "near top", "bottom band"])
+def test_cold_stream(stream_bench, tmp_path, preset):
+    stream = cold_stream()
+    model = run_model(stream, *preset, warm_start=0)
+    assert {c.state for c in model} == {0, 1, 2, 3}
+    compare(run_rtl(stream_bench, tmp_path, stream, *preset, warm_start=0), model)
+
 
 @pytest.mark.parametrize("preset", PRESETS.values(), ids=PRESETS.keys())
 def test_structured_stream(stream_bench, tmp_path, preset):
@@ -169,7 +209,7 @@ def test_random_stream(stream_bench, tmp_path, seed, preset):
 def test_shift_at_the_word_limits(stream_bench, tmp_path, preset, pattern, word):
     """Runs of 3 and 1 against an end of the word range take the period mean
     beyond it at the shift of cycle 16, where it is clipped."""
-    stream = [(b, 0, 0, 0) for b in pattern * 8]
+    stream = [(b, 0, 0, 0, 1) for b in pattern * 8]
     model = run_model(stream, *preset)
     assert [c.gear for c in model[14:16]] == [0, 1] and model[15].integral_word == word
     compare(run_rtl(stream_bench, tmp_path, stream, *preset), model)
@@ -188,11 +228,14 @@ def test_streams_reach_every_state(stream_bench, tmp_path):
         seen |= {"step down" for a, b in zip(wires, wires[1:]) if b < a}
         gears = [c.gear for c in codes]
         seen |= {"loss" for a, b in zip(gears, gears[1:]) if a and not b}
-    codes = run_model(random_stream(11, 4000), *PRESETS["middle"])
-    words = [c.integral_word for c in codes]
-    if any(abs(b - a) >= 512 for a, b in zip(words, words[1:])):
+        seen |= {"monitor flag" for c in codes if c.freq_flag}
+    codes = run_model(cold_stream(), *PRESETS["middle"], warm_start=0)
+    seen |= {f"state {c.state}" for c in codes}
+    if any(abs(b.integral_word - a.integral_word) > 16 and a.wire_count == b.wire_count
+           for a, b in zip(codes, codes[1:])):
         seen.add("slip")
-    assert seen == {"tracking", "lock", "cal_fail", "step up", "step down", "loss", "slip"}
+    assert seen == {"tracking", "lock", "cal_fail", "step up", "step down", "loss", "slip",
+                    "monitor flag", "state 0", "state 1", "state 2", "state 3"}
 
 
 def test_compare_catches_one_bit(stream_bench, tmp_path):
@@ -222,7 +265,9 @@ def test_unknown_decision_fails(arguments, message):
 @pytest.mark.parametrize("arguments, message", [
     ({"preset_fine": 256}, "preset_fine"),
     ({"preset_band": -1}, "preset_band"),
-    ({"band_step_init": 100.0}, "band_step_init"),
+    ({"band_steps": [100.0] * 14}, "band_steps"),
+    ({"band_steps": [100] * 13}, "14 steps"),
+    ({"warm_start": 2}, "warm_start"),
     ({"acquisition_gain": 8}, "unknown loop filter parameter"),
 ])
 def test_garbled_preset_fails(arguments, message):
@@ -233,7 +278,7 @@ def test_garbled_preset_fails(arguments, message):
 def test_missing_stream_fails(stream_bench, tmp_path):
     run = subprocess.run(
         [tool("vvp"), "-n", str(stream_bench), f"+stream={tmp_path / 'none.mem'}",
-         "+cycles=10", "+preset_band=7", "+preset_fine=128", "+band_step=100"],
+         "+cycles=10", "+preset_band=7", "+preset_fine=128", "+band_step=100", "+warm_start=1"],
         cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert "missing or unknown" in run.stdout + run.stderr

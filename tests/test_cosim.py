@@ -28,11 +28,11 @@ def binary(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def expected_outputs(wire_count, fine_code, prop_code, osc_en):
+def expected_outputs(wire_count, fine_code, prop_code, osc_en, state=0):
     return (thermometer(wire_count, 14) + thermometer(fine_code // 16, 15)
             + thermometer(fine_code % 16, 16) + thermometer(prop_code, 32)
-            + [osc_en, 0, 0, 0] + binary(wire_count, 4) + binary(fine_code, 8)
-            + binary(prop_code, 6) + [0] * 29)
+            + [osc_en, int(state == 3), 0, 0] + binary(wire_count, 4) + binary(fine_code, 8)
+            + binary(prop_code, 6) + binary(state, 2) + [0] + [0] * 26)
 
 
 @pytest.fixture(scope="module")
@@ -82,6 +82,7 @@ def test_reset_values_before_load(outputs):
 def test_early_decisions_lower_both_paths(outputs):
     _, at = outputs
     levels = at(200e-9)
+    assert word(levels, "state", 2) == 0
     assert word(levels, "prop_code", 6) == 8
     assert word(levels, "fine_code", 8) < PRESET_FINE
     assert word(levels, "wire_count", 4) == PRESET_BAND

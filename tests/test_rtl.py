@@ -13,8 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 
-MODULES = ["therm_decode", "sigma_delta", "freq_detect", "band_search",
-           "loop_filter", "sequencer", "clockgen_ctrl"]
+MODULES = ["therm_decode", "sigma_delta", "freq_detect", "band_search", "lock_detect",
+           "loop_filter", "sequencer", "freq_monitor", "runlength_monitor", "regfile",
+           "clockgen_ctrl"]
 TESTBENCHES = ["therm_decode", "sigma_delta", "freq_detect", "band_search",
                "gear", "sequencer"]
 

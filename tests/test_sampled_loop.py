@@ -1,152 +1,503 @@
 # ------------------------------------------------------------------------------
-# test_sampled_loop.py Known answers and gear-shift grid of the sampled loop
+# test_sampled_loop.py Known answers and start grids of the sampled loop
 # ------------------------------------------------------------------------------
 
 import math
 
+import control
 import numpy as np
 import pytest
 
-from model.controller import MID_CODE, Codes, Controller
+from model.measure import MeasurementError
+from model.oscillator_model import TYPICAL as TABLE, OscillatorError
 from model.sampled_loop import (DECK_DELAY, DELAYED_OFFSETS, DIVIDE, OFFSETS, SETTLE_LIMIT,
-                                START_ERRORS, START_UNITS, TYPICAL, CaseResult, LoopError,
-                                LoopParameters, detect, frequency, run_case, run_grid,
-                                run_loop, worst_case)
+                                START_ERRORS, START_UNITS, TYPICAL, AnalogSide, CaseResult,
+                                ColdResult, DriftResult, LoopError, LoopParameters, Setting,
+                                cold_case, controller_factory, drift_case, lock_cycle,
+                                run_case, run_grid, run_loop, worst, worst_case)
 
 PS = 1e-12
+NS = 1e-9
 
-# Cases of the grids that the present logic misses, kept in and listed
+# Cases that the present logic misses, kept in and listed
 KNOWN_MISSES = {}
 DELAYED_MISSES = {}
+COLD_MISSES = {}
+
+BAND, FINE = 7, 130
+ON_TARGET = 4e9 / TABLE.frequency(BAND, FINE) - 1
 
 
-def first_order(step, offset=0.0, start_error=20 * PS, cycles=400):
-    """Loop with the integral path off and one proportional step in every gear."""
-    gains = dict(acquisition_proportional=step, ramp_proportional=step,
-                 tracking_proportional=step, acquisition_integral=0, ramp_integral=0,
-                 tracking_integral=0, frequency_step=0)
-    parameters = LoopParameters.from_mapping({**TYPICAL, "fine_target": 128.0, "offset": offset})
-    return parameters, run_loop(parameters, Controller(**gains), start_error, cycles)
+def parameters(**changes):
+    return LoopParameters.from_mapping({**TYPICAL, "offset": 0.0, "retime_delay": 0.0,
+                                        "output_delay": 0.0, **changes})
 
 
-def phase_step(parameters, step):
-    """Mean phase moved a cycle by a proportional code of 16 +- step."""
-    rising = DIVIDE / (parameters.f_target - parameters.k_prop * step) - parameters.t_ref
-    falling = parameters.t_ref - DIVIDE / (parameters.f_target + parameters.k_prop * step)
-    return (rising + falling) / 2
+def analog(start_error=0.0, codes=Setting(BAND, FINE, 16), offset=ON_TARGET, **changes):
+    return AnalogSide(parameters(**changes), TABLE, codes, start_error,
+                      frequency_offset=offset)
+
+
+class Scripted:
+    """Plays a list of codes, one a step."""
+
+    def __init__(self, codes):
+        self.codes = list(codes)
+
+    def step(self, bb, fd, div_count=None, hold_acquisition=0, hold_open=0):
+        return self.codes.pop(0)
+
+
+class Proportional:
+    """Proportional path only, with D cycles from the decision to the codes."""
+
+    def __init__(self, step, latency=1):
+        self.step_size = step
+        self.pending = [Setting(BAND, FINE, 16)] * (latency - 1)
+
+    def step(self, bb, fd, div_count=None, hold_acquisition=0, hold_open=0):
+        self.pending.append(Setting(BAND, FINE, 16 - self.step_size if bb
+                                    else 16 + self.step_size))
+        return self.pending.pop(0)
+
+
+def prop_phase(step):
+    """Mean phase moved a cycle by proportional codes of 16 +- step on target."""
+    scale = 4e9 / TABLE.frequency(BAND, FINE)
+    slow = 32 / (scale * TABLE.frequency(BAND, FINE, 16 - step)) - 8 * NS
+    fast = 8 * NS - 32 / (scale * TABLE.frequency(BAND, FINE, 16 + step))
+    return (slow + fast) / 2
 
 
 # ==============================================================================
-# Known answers
+# Detector
 # ==============================================================================
-
-@pytest.mark.parametrize("step", [8, 2])
-def test_first_order_limit_cycle(step):
-    """With one cycle of latency the limit cycle has a period of 6 cycles and
-    a peak-to-peak amplitude of 3 steps (4D + 2 and 2D + 1 for a latency D)."""
-    parameters, trace = first_order(step)
-    steady = trace.errors[100:]
-    decisions = trace.decisions[100:]
-
-    changes = np.nonzero(np.diff(decisions))[0]
-    runs = np.diff(changes)
-    assert np.all(runs == 3), f"runs of equal decisions {np.unique(runs)}"
-
-    amplitude = 3 * phase_step(parameters, step)
-    assert amplitude == pytest.approx(3 * step * 0.47 * PS, rel=1e-3)
-    periods = [steady[k:k + 6] for k in range(changes[0] + 1, steady.size - 6, 6)]
-    spans = np.array([period.max() - period.min() for period in periods])
-    assert spans == pytest.approx(amplitude, rel=0.01)
-
-
-@pytest.mark.parametrize("offset", [10 * PS, -10 * PS])
-def test_first_order_centres_on_offset(offset):
-    parameters, trace = first_order(8, offset)
-    half_step = phase_step(parameters, 8) / 2
-    assert abs(np.mean(trace.errors[100:]) - offset) <= half_step
-
-
-def test_phase_follows_held_codes():
-    """e[n + 1] - e[n] = 32 / f - T_ref with the codes held through cycle n, and
-    the decision on e[n] sets the codes held through cycle n + 1."""
-    parameters = LoopParameters.from_mapping({**TYPICAL, "fine_target": 127.5, "offset": 0.0})
-    controller = Controller()
-    trace = run_loop(parameters, controller, -20 * PS, 12)
-    assert trace.gear[:12].max() == 0
-
-    for n in range(11):
-        held = Codes(wire_count=7, fine_code=int(trace.fine[n]), prop_code=int(trace.prop[n]),
-                     gear=0, lock=0, cal_fail=0, integral_word=0)
-        expected = DIVIDE / frequency(parameters, held) - parameters.t_ref
-        assert trace.errors[n + 1] - trace.errors[n] == pytest.approx(expected, rel=1e-9)
-        assert trace.prop[n + 1] == MID_CODE + (-8 if trace.decisions[n] else 8)
-    assert trace.prop[0] == MID_CODE
-
-    # The early edge lowers the codes, which act from cycle 1; cycle 0 still
-    # runs half a unit fast on the presets and moves the edge earlier.
-    assert trace.decisions[0] == 1
-    assert trace.errors[1] < trace.errors[0] < trace.errors[2]
-
-
-@pytest.mark.parametrize("delay", [0.0, 0.133, 0.6])
-def test_phase_follows_delayed_codes(delay):
-    """e[n + 1] - e[n] = (1 - delay) * step(codes n) + delay * step(codes n - 1),
-    the codes before the start being the presets."""
-    parameters = LoopParameters.from_mapping({**TYPICAL, "fine_target": 127.5, "offset": 0.0})
-    trace = run_loop(parameters, Controller(), -20 * PS, 30, output_delay=delay)
-    steps = [DIVIDE / frequency(parameters, Codes(7, int(fine), int(prop), 0, 0, 0, 0))
-             - parameters.t_ref for fine, prop in zip(trace.fine, trace.prop)]
-    steps = [steps[0]] + steps
-    for n in range(29):
-        expected = (1 - delay) * steps[n + 1] + delay * steps[n]
-        assert trace.errors[n + 1] - trace.errors[n] == pytest.approx(expected, rel=1e-9)
-
-
-def test_zero_delay_is_the_undelayed_loop():
-    parameters = LoopParameters.from_mapping({**TYPICAL, "fine_target": 127.5, "offset": 0.0})
-    undelayed = run_loop(parameters, Controller(), -20 * PS, 200)
-    delayed = run_loop(parameters, Controller(), -20 * PS, 200, output_delay=0.0)
-    assert np.array_equal(undelayed.errors, delayed.errors)
-    assert np.array_equal(undelayed.gear, delayed.gear)
-
-
-def test_delay_two_cycles_by_hand():
-    """On target at the presets from -20 ps, the early edge sets a proportional
-    code of 8, which runs the oscillator 1.88 MHz slow and moves the edge
-    3.7618 ps a cycle. With a delay of a quarter cycle, cycle 1 moves it
-    3/4 of that and cycle 2 all of it."""
-    parameters = LoopParameters.from_mapping({**TYPICAL, "fine_target": 128.0, "offset": 0.0})
-    trace = run_loop(parameters, Controller(), -20 * PS, 4, output_delay=0.25)
-    assert list(trace.prop) == [16, 8, 8, 8] and list(trace.fine) == [128] * 4
-    assert trace.errors[1] == pytest.approx(-20 * PS, abs=1e-18)
-    assert trace.errors[2] == pytest.approx(-17.1787 * PS, abs=1e-4 * PS)
-    assert trace.errors[3] == pytest.approx(-13.4169 * PS, abs=1e-4 * PS)
-
-
-@pytest.mark.parametrize("delay", [-0.1, 1.0, math.nan, "0.133", None, True])
-def test_garbled_delay_fails(delay):
-    parameters = LoopParameters.from_mapping({**TYPICAL, "fine_target": 128.0, "offset": 0.0})
-    with pytest.raises(LoopError, match="output delay must be"):
-        run_loop(parameters, Controller(), 0.0, 10, output_delay=delay)
-
 
 @pytest.mark.parametrize("error, offset, expected", [
     (-1 * PS,   0.0,     (1, 0)),
     (1 * PS,    0.0,     (0, 0)),
     (1 * PS,    2 * PS,  (1, 0)),
     (-1 * PS,   -2 * PS, (0, 0)),
-    (2.5e-9,    0.0,     (0, 1)),
-    (-2.5e-9,   0.0,     (1, 1)),
-    (7e-9,      0.0,     (1, 0)),
+    (2.5 * NS,  0.0,     (0, 1)),
+    (-2.5 * NS, 0.0,     (1, 1)),
+    (-1 * NS,   0.0,     (1, 0)),
+    (3.99 * NS, 0.0,     (0, 1)),
+    (-3.99 * NS, 0.0,    (1, 1)),
 ])
 def test_detector_quadrants(error, offset, expected):
-    parameters = LoopParameters.from_mapping({**TYPICAL, "fine_target": 128.0, "offset": offset})
-    assert detect(parameters, error) == expected
+    sample = AnalogSide(parameters(offset=offset), TABLE, Setting(BAND, FINE, 16), error,
+                        frequency_offset=ON_TARGET).sample()
+    assert (sample.bb, sample.fd) == expected
+    assert sample.error == pytest.approx(error, abs=1e-18)
+
+
+@pytest.mark.parametrize("retime_delay, error, fd", [
+    # div125q lags div125 by 2 ns + retime_delay, so fd flips at -2 ns - retime_delay
+    # and at +2 ns - retime_delay
+    (0.0,        -1.99 * NS, 0),
+    (0.0,        -2.01 * NS, 1),
+    (0.0,        1.99 * NS,  0),
+    (0.0,        2.01 * NS,  1),
+    (-42 * PS,   -1.95 * NS, 0),
+    (-42 * PS,   -1.97 * NS, 1),
+    (-42 * PS,   2.03 * NS,  0),
+    (-42 * PS,   2.05 * NS,  1),
+    (42 * PS,    -2.03 * NS, 0),
+    (42 * PS,    -2.05 * NS, 1),
+    (42 * PS,    1.95 * NS,  0),
+    (42 * PS,    1.97 * NS,  1),
+])
+def test_fd_boundary_moves_with_the_retime_delay(retime_delay, error, fd):
+    side = AnalogSide(parameters(retime_delay=retime_delay), TABLE, Setting(BAND, FINE, 16),
+                      error, frequency_offset=ON_TARGET)
+    assert side.sample().fd == fd
+
+
+@pytest.mark.parametrize("sigma", [1 * PS, 3 * PS])
+def test_detector_noise(sigma):
+    """Held 1 sigma late, bb is 1 with the chance Phi(-1) = 0.1587; at 2 sigma
+    or 1/2 sigma it would be 0.023 or 0.31."""
+    side = AnalogSide(parameters(noise=sigma), TABLE, Setting(BAND, FINE, 16), sigma,
+                      frequency_offset=ON_TARGET, seed=5)
+    decisions = []
+    for _ in range(4000):
+        decisions.append(side.sample().bb)
+        assert side.sample().bb == decisions[-1]
+        side.advance(Setting(BAND, FINE, 16))
+    assert np.mean(decisions) == pytest.approx(0.1587, abs=0.02)
+
+
+def test_noise_is_seeded():
+    def run(seed):
+        side = AnalogSide(parameters(noise=2 * PS), TABLE, Setting(BAND, FINE, 16), 0.0,
+                          frequency_offset=ON_TARGET, seed=seed)
+        bits = []
+        for _ in range(200):
+            bits.append(side.sample().bb)
+            side.advance(Setting(BAND, FINE, 16))
+        return bits
+    assert run(3) == run(3)
+    assert run(3) != run(4)
 
 
 # ==============================================================================
-# Gear-shift grid
+# Divided edges
 # ==============================================================================
+
+def test_edges_in_a_cycle():
+    """On target from -1 ns, div125 falls at 3 ns and rises at 7 ns."""
+    side = analog(-1 * NS)
+    edges = side.edges()
+    assert [level for _, level in edges] == [0, 1]
+    assert [time for time, _ in edges] == pytest.approx([3 * NS, 7 * NS], abs=1e-18)
+    side.advance(Setting(BAND, FINE, 16))
+    assert side.sample().error == pytest.approx(-1 * NS, abs=1e-18)
+
+
+@pytest.mark.parametrize("start, first", [(3 * NS, 1), (-3 * NS, 0), (-1 * PS, 0), (1 * PS, 1)])
+def test_div_count_counts_to_the_falling_edge(start, first):
+    """An edge at +3 ns comes before the falling edge at 4 ns and is counted
+    in cycle 0; an edge at -3 ns came before the start."""
+    side = analog(start)
+    counts = []
+    for _ in range(5):
+        counts.append(side.sample().div_count)
+        side.advance(Setting(BAND, FINE, 16))
+    assert counts == [first + k for k in range(5)]
+
+
+@pytest.mark.parametrize("offset, expected", [(0.005, 1029), (-0.005, 1018)])
+def test_div_count_with_a_frequency_offset(offset, expected):
+    """1,024 cycles at 1.005 times the target hold 1,029.1 divided periods,
+    at 0.995 times 1,018.9."""
+    side = analog(0.0, offset=(1 + ON_TARGET) * (1 + offset) - 1)
+    first = side.sample().div_count
+    for _ in range(1024):
+        side.advance(Setting(BAND, FINE, 16))
+    assert side.sample().div_count - first in (expected, expected + 1)
+
+
+# ==============================================================================
+# Phase and codes
+# ==============================================================================
+
+def scripted_codes(count, seed=2):
+    generator = np.random.default_rng(seed)
+    return [Setting(int(band), int(fine), int(prop)) for band, fine, prop in
+            zip(generator.integers(6, 9, count), generator.integers(100, 160, count),
+                generator.integers(8, 25, count))]
+
+
+def periods_between(start, stop, frequencies, delay, t_ref=8 * NS):
+    """Oscillator periods from start to stop, frequencies[n] holding from
+    delay * t_ref after edge n and frequencies[0] before that."""
+    def frequency(n):
+        return frequencies[min(max(n, 0), len(frequencies) - 1)]
+
+    switches = [n * t_ref + delay * t_ref
+                for n in range(math.floor(start / t_ref) - 1, math.ceil(stop / t_ref) + 1)]
+    total = 0.0
+    for n, (begin, end) in enumerate(zip(switches[:-1], switches[1:]),
+                                     start=math.floor(start / t_ref) - 1):
+        overlap = min(end, stop) - max(begin, start)
+        if overlap > 0:
+            total += overlap * frequency(n)
+    return total
+
+
+def held_frequencies(trace, offset=0.0):
+    return [TABLE.frequency(int(band), int(fine), int(prop)) * (1 + offset)
+            for band, fine, prop in zip(trace.wire_count, trace.fine, trace.prop)]
+
+
+@pytest.mark.parametrize("delay", [0.0, DECK_DELAY, 0.6])
+def test_32_periods_between_divided_edges(delay):
+    """Codes jump by up to a band each cycle; however they fall, 32 periods
+    of the codes in force lie between divided edges n and n + 1, and the
+    codes held through cycle n are those the step of cycle n - 1 returned."""
+    codes = scripted_codes(40)
+    trace = run_loop(parameters(output_delay=delay), TABLE, Scripted(codes), 40,
+                     Setting(BAND, FINE, 16), -20 * PS)
+    held = [Setting(BAND, FINE, 16)] + codes[:-1]
+    assert [tuple(int(value) for value in row) for row in
+            zip(trace.wire_count, trace.fine, trace.prop)] == [code[:3] for code in held]
+    frequencies = held_frequencies(trace)
+    for n in range(39):
+        periods = periods_between(n * 8 * NS + trace.errors[n],
+                                  (n + 1) * 8 * NS + trace.errors[n + 1], frequencies, delay)
+        assert periods == pytest.approx(32, abs=1e-9)
+
+
+def test_decision_sets_the_next_codes():
+    """In acquisition the decision on e[n] sets the proportional code held
+    through cycle n + 1, below 16 for an early edge, and the early start edge
+    moves later from cycle 1 on."""
+    controller = FACTORY(BAND, FINE, 1)
+    trace = run_loop(parameters(), TABLE, controller, 12, controller.codes, -20 * PS,
+                     frequency_offset=ON_TARGET)
+    assert set(trace.state) == {2}
+    assert trace.prop[0] == 16
+    for n in range(11):
+        assert (trace.prop[n + 1] < 16) == bool(trace.decisions[n])
+    assert trace.decisions[0] == 1
+    assert trace.errors[1] == pytest.approx(trace.errors[0], abs=1e-18)
+    assert trace.errors[2] > trace.errors[1]
+
+
+@pytest.mark.parametrize("delay", [0.0, DECK_DELAY, 0.6])
+def test_phase_follows_delayed_codes(delay):
+    """To first order e[n + 1] - e[n] = (1 - delay) * step(codes n)
+    + delay * step(codes n - 1), with step(codes) = 32 / f - T_ref. The
+    remainder is (f[n] - f[n - 1]) / f[n] * (delay (T_ref - 32 / f[n - 1]) - e[n]),
+    of the order of 0.01 ps here."""
+    fine_codes = np.random.default_rng(3).integers(128, 133, 30)
+    codes = [Setting(BAND, int(fine), 16) for fine in fine_codes]
+    trace = run_loop(parameters(output_delay=delay), TABLE, Scripted(codes), 30,
+                     Setting(BAND, FINE, 16), -20 * PS, frequency_offset=ON_TARGET)
+    frequencies = held_frequencies(trace, ON_TARGET)
+    frequencies = [frequencies[0]] + frequencies
+    for n in range(29):
+        before, after = frequencies[n], frequencies[n + 1]
+        linear = (1 - delay) * (32 / after - 8 * NS) + delay * (32 / before - 8 * NS)
+        remainder = (after - before) / after * (delay * (8 * NS - 32 / before) - trace.errors[n])
+        assert abs(trace.errors[n + 1] - trace.errors[n] - linear) <= abs(remainder) + 1e-19
+        assert abs(trace.errors[n + 1] - trace.errors[n] - linear) <= 0.05 * PS
+
+
+def test_delay_two_cycles_by_hand():
+    """On target from -20 ps, codes of proportional 8 from cycle 1 run the
+    oscillator 8 * 0.4777 * 0.4656 MHz = 1.7784 MHz slow, which moves the edge
+    8 ns * 1.7784 / 3998.22 = 3.5584 ps a cycle. With the switch 2 ns into
+    cycle 1 and the divided period starting at -20 ps, 5.98 ns of 8 ns run
+    slow there (2.6601 ps) and all of cycle 2."""
+    slow = Setting(BAND, FINE, 8)
+    trace = run_loop(parameters(output_delay=0.25), TABLE, Scripted([slow] * 4), 4,
+                     Setting(BAND, FINE, 16), -20 * PS, frequency_offset=ON_TARGET)
+    assert list(trace.prop) == [16, 8, 8, 8]
+    assert trace.errors[1] == pytest.approx(-20 * PS, abs=1e-18)
+    assert trace.errors[2] == pytest.approx(-17.3401 * PS, abs=1e-4 * PS)
+    assert trace.errors[3] == pytest.approx(-13.7816 * PS, abs=1e-4 * PS)
+
+
+def test_band_step_follows_the_table():
+    """Band 8 at fine code 60 runs at 4.0186 GHz in the typical table, which
+    moves the edge 37.0 ps earlier a cycle."""
+    trace = run_loop(parameters(), TABLE, Scripted([Setting(8, 60, 16)] * 3), 3,
+                     Setting(BAND, FINE, 16), 0.0)
+    step = DIVIDE / TABLE.frequency(8, 60) - 8 * NS
+    assert step == pytest.approx(-37.0 * PS, abs=0.05 * PS)
+    assert trace.errors[2] - trace.errors[1] == pytest.approx(step, rel=1e-9)
+
+
+# ==============================================================================
+# First-order loop
+# ==============================================================================
+
+@pytest.mark.parametrize("step", [8, 2])
+@pytest.mark.parametrize("latency", [1, 2])
+def test_first_order_limit_cycle(step, latency):
+    """With the integral path off, e[n + 1] = e[n] + a u[n - D], u = +1 when
+    bb = 1. Once e crosses zero upward at n0 with e[n0] = x, 0 <= x < a, it
+    rises D more steps to x + D a and falls 2D + 1 steps to x - (D + 1) a,
+    crossing zero at n0 + 2D + 1. The runs of equal decisions are 2D + 1
+    long, the period is 4D + 2 cycles and the swing (2D + 1) a peak to peak:
+    6 cycles and 3 a for D = 1, 10 cycles and 5 a for D = 2."""
+    trace = run_loop(parameters(), TABLE, Proportional(step, latency), 400,
+                     Setting(BAND, FINE, 16), 20 * PS, frequency_offset=ON_TARGET)
+    steady = trace.errors[100:]
+    decisions = trace.decisions[100:]
+
+    changes = np.nonzero(np.diff(decisions))[0]
+    assert np.all(np.diff(changes) == 2 * latency + 1), np.unique(np.diff(changes))
+
+    a = prop_phase(step)
+    assert a == pytest.approx(step * 0.4448 * PS, rel=3e-3)
+    period = 4 * latency + 2
+    spans = [np.ptp(steady[k:k + period]) for k in range(0, steady.size - period, period)]
+    assert spans == pytest.approx([(2 * latency + 1) * a] * len(spans), rel=0.01)
+
+
+@pytest.mark.parametrize("offset", [10 * PS, -10 * PS])
+def test_first_order_centres_on_offset(offset):
+    trace = run_loop(parameters(offset=offset), TABLE, Proportional(8), 400,
+                     Setting(BAND, FINE, 16), 20 * PS, frequency_offset=ON_TARGET)
+    assert abs(np.mean(trace.errors[100:]) - offset) <= prop_phase(8) / 2
+
+
+# ==============================================================================
+# Linear loop against the control library
+# ==============================================================================
+
+def test_linear_loop_matches_the_step_response():
+    """A linear detector drives a proportional and integral path with one cycle
+    of latency, c[n] - c0 = kp e[n - 1] + ki sum(e[0..n - 1]), around a
+    frequency step d from cycle 0. With g the relative frequency of one fine
+    unit, e[n + 1] = e[n] - T d - T g (c[n] - c0), so
+    E / U = -T d (z^2 - z) / (z^3 - 2 z^2 + (1 + T g (kp + ki)) z - T g kp).
+    With T g kp = 0.4, T g ki = 0.05 and T d = 0.16 ps the first errors are
+    0, -0.16, -0.32 and -0.32 - 0.16 + 0.45 * 0.16 = -0.408 ps."""
+    t_ref, step = 8 * NS, 2e-5
+    gain = TABLE.fine_unit(BAND, FINE) / TABLE.frequency(BAND, FINE)
+    kp, ki = 0.4 / (t_ref * gain), 0.05 / (t_ref * gain)
+
+    side = AnalogSide(parameters(), TABLE, Setting(BAND, FINE, 16), 0.0,
+                      frequency_offset=(1 + ON_TARGET) * (1 + step) - 1)
+    errors, total = [], 0.0
+    for _ in range(80):
+        error = side.sample().error
+        errors.append(error)
+        total += error
+        side.advance(Setting(BAND, FINE + kp * error + ki * total, 16))
+
+    loop = control.tf([-t_ref * step, t_ref * step, 0],
+                      [1, -2, 1 + t_ref * gain * (kp + ki), -t_ref * gain * kp], dt=True)
+    response = control.step_response(loop, T=np.arange(80))
+    expected = np.squeeze(response.outputs)
+    peak = np.max(np.abs(expected))
+    assert expected[:4] == pytest.approx(np.array([0.0, -0.16, -0.32, -0.408]) * PS, abs=1e-18)
+    assert errors[:4] == pytest.approx([0.0, -0.16 * PS, -0.32 * PS, -0.408 * PS], abs=1e-3 * PS)
+    assert np.max(np.abs(np.array(errors) - expected)) < 2e-3 * peak
+    assert abs(errors[-1]) < 0.05 * peak
+
+
+# ==============================================================================
+# Measurement
+# ==============================================================================
+
+def test_lock_cycle_known_answer():
+    """|e - offset| is 8 ps up to edge 99 and 1 ps after. The window ending at
+    edge n holds 131 - n large cycles, so its mean (949 - 7 n) / 32 ps first
+    drops under 5 ps at n = 113 (4.94 ps; 5.16 ps at 112)."""
+    errors = np.r_[np.full(100, 11.0), np.full(200, 4.0)] * PS
+    assert lock_cycle(errors, 3 * PS) == 113
+    assert lock_cycle(-errors + 6 * PS, 3 * PS) == 113
+
+
+def test_lock_cycle_must_stay():
+    """A burst of 40 cycles at 9 ps lifts the mean to 5 ps or more while a
+    window holds 18 of them, up to the window ending at edge 153."""
+    errors = np.r_[np.zeros(100), np.full(40, 9.0), np.zeros(100)] * PS
+    assert lock_cycle(errors, 0.0) == 154
+    assert lock_cycle(np.r_[np.zeros(100), np.full(40, 9.0)] * PS, 0.0) is None
+
+
+@pytest.mark.parametrize("errors, window, message", [
+    (np.zeros(10), 32, "fewer than the window"),
+    (np.r_[np.zeros(40), math.nan], 32, "nan or inf"),
+    (np.zeros(40), 0, "window must be a positive integer"),
+    (np.zeros(40), 2.5, "window must be a positive integer"),
+])
+def test_lock_cycle_garbled_input_fails(errors, window, message):
+    with pytest.raises(MeasurementError, match=message):
+        lock_cycle(errors, 0.0, window=window)
+
+
+def cold(time):
+    return ColdResult(3, 0.0, time, 0, 7)
+
+
+@pytest.mark.parametrize("times, expected", [
+    ([2e-6, 7e-6, 4e-6], 7e-6),
+    ([4e-6, 7e-6, 2e-6], 7e-6),
+    ([7e-6, 2e-6, None], None),
+    ([None, 7e-6, 2e-6], None),
+])
+def test_worst_cold_start_in_both_orders(times, expected):
+    assert worst([cold(time) for time in times], lambda r: r.lock_time).lock_time == expected
+
+
+def make_result(settle):
+    return CaseResult(20 * PS, 0.0, 0.0, settle, 10, None)
+
+
+@pytest.mark.parametrize("settles, expected", [
+    ([12, 37, 20], 37),
+    ([20, 37, 12], 37),
+    ([37, 12, None], None),
+    ([None, 37, 12], None),
+])
+def test_worst_case_in_both_orders(settles, expected):
+    assert worst_case([make_result(settle) for settle in settles]).settle == expected
+
+
+@pytest.mark.parametrize("swings, expected", [([13e-12, 57e-12, 20e-12], 57e-12),
+                                              ([57e-12, 20e-12, 13e-12], 57e-12)])
+def test_worst_drift_in_both_orders(swings, expected):
+    results = [DriftResult(k, True, 100, swing, 20, 60) for k, swing in enumerate(swings)]
+    assert worst(results, lambda r: r.largest_error).largest_error == expected
+
+
+def test_worst_needs_results():
+    with pytest.raises(LoopError, match="no results"):
+        worst([], lambda r: r)
+
+
+# ==============================================================================
+# Parameters
+# ==============================================================================
+
+GOOD = dict(TYPICAL)
+
+
+@pytest.mark.parametrize("name", sorted(GOOD))
+def test_missing_parameter_fails(name):
+    values = {key: value for key, value in GOOD.items() if key != name}
+    with pytest.raises(LoopError, match=f"missing loop parameter {name}"):
+        LoopParameters.from_mapping(values)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("t_ref",        "8e-9",   "must be a finite number"),
+    ("offset",       math.nan, "must be a finite number"),
+    ("noise",        None,     "must be a finite number"),
+    ("retime_delay", True,     "must be a finite number"),
+    ("t_ref",        math.inf, "must be a finite number"),
+    ("t_ref",        -8e-9,    "must be positive"),
+    ("noise",        -1e-12,   "must be zero or more"),
+    ("output_delay", 1.0,      "must be a fraction of a cycle"),
+    ("output_delay", -0.1,     "must be a fraction of a cycle"),
+    ("retime_delay", 1.958e-9, "must lie within a sixteenth of t_ref"),
+])
+def test_garbled_parameter_fails(name, value, message):
+    with pytest.raises(LoopError, match=f"loop parameter {name} {message}"):
+        LoopParameters.from_mapping({**GOOD, name: value})
+
+
+def test_unknown_parameter_fails():
+    with pytest.raises(LoopError, match="unknown loop parameter div125q_lag_ns"):
+        LoopParameters.from_mapping({**GOOD, "div125q_lag_ns": 1.958})
+
+
+@pytest.mark.parametrize("codes, error, message", [
+    (Setting(15, 128, 16), OscillatorError, "wire count"),
+    (Setting(7, 256, 16),  OscillatorError, "fine code"),
+    (Setting(7, 128, 40),  OscillatorError, "proportional code"),
+    ((7, 128, 16),         LoopError,       "codes need wire_count"),
+])
+def test_garbled_codes_fail(codes, error, message):
+    side = analog()
+    with pytest.raises(error, match=message):
+        side.advance(codes)
+
+
+@pytest.mark.parametrize("start_error, message", [(4.2 * NS, "beyond half a divided period"),
+                                                  (math.nan, "start error must be a finite")])
+def test_garbled_start_fails(start_error, message):
+    with pytest.raises(LoopError, match=message):
+        analog(start_error)
+
+
+def test_run_needs_cycles():
+    with pytest.raises(LoopError, match="cycles"):
+        run_loop(parameters(), TABLE, Proportional(8), 0, Setting(BAND, FINE, 16))
+
+
+# ==============================================================================
+# Start grid with the logic's transcription
+# ==============================================================================
+
+FACTORY = controller_factory(TABLE)
+
 
 def case_id(start_error, offset, units):
     return f"start{start_error / PS:+.0f}ps-offset{offset / PS:+.0f}ps-units{units:+.3f}"
@@ -166,19 +517,16 @@ def grid_cases(offsets, misses):
 
 @pytest.mark.parametrize("start_error, offset, units", grid_cases(OFFSETS, KNOWN_MISSES))
 def test_grid_case(start_error, offset, units):
-    result = run_case(TYPICAL, start_error, offset, units)
+    result = run_case(parameters(retime_delay=TYPICAL["retime_delay"]), TABLE, FACTORY,
+                      start_error, offset, units)
     assert result.passed, result.describe()
 
 
 @pytest.mark.parametrize("start_error, offset, units", grid_cases(DELAYED_OFFSETS, DELAYED_MISSES))
 def test_delayed_grid_case(start_error, offset, units):
-    result = run_case(TYPICAL, start_error, offset, units, output_delay=DECK_DELAY)
+    result = run_case(LoopParameters.from_mapping(TYPICAL), TABLE, FACTORY,
+                      start_error, offset, units)
     assert result.passed, result.describe()
-
-
-@pytest.fixture(scope="module")
-def grids():
-    return {rule: run_grid(TYPICAL, rule) for rule in (True, False)}
 
 
 def worst_of_others(results, misses):
@@ -190,87 +538,44 @@ def worst_of_others(results, misses):
     return worst_case(others)
 
 
-def test_grid_worst_settling(grids, record_property):
-    results = grids[True]
+def test_grid_worst_settling(record_property):
+    results = run_grid(parameters(retime_delay=TYPICAL["retime_delay"]), TABLE, FACTORY)
     assert len(results) == len(START_ERRORS) * len(OFFSETS) * len(START_UNITS) == 102
-    worst = worst_of_others(results, KNOWN_MISSES)
-    print(f"worst settling of the grid, listed misses aside: {worst.describe()}")
-    record_property("worst_settling", worst.describe())
-    assert worst.settle is not None and worst.settle <= SETTLE_LIMIT
+    worst_result = worst_of_others(results, KNOWN_MISSES)
+    print(f"worst settling of the grid, listed misses aside: {worst_result.describe()}")
+    record_property("worst_settling", worst_result.describe())
+    assert worst_result.settle is not None and worst_result.settle <= SETTLE_LIMIT
 
 
 def test_delayed_grid_worst_settling(record_property):
-    results = run_grid(TYPICAL, output_delay=DECK_DELAY, offsets=DELAYED_OFFSETS)
+    results = run_grid(LoopParameters.from_mapping(TYPICAL), TABLE, FACTORY, DELAYED_OFFSETS)
     assert len(results) == len(START_ERRORS) * len(DELAYED_OFFSETS) * len(START_UNITS) == 170
-    worst = worst_of_others(results, DELAYED_MISSES)
-    print(f"worst settling of the delayed grid, listed misses aside: {worst.describe()}")
-    record_property("delayed_worst_settling", worst.describe())
-    assert worst.settle is not None and worst.settle <= SETTLE_LIMIT
-
-
-def test_earlier_shift_rule_fails(grids):
-    """Shifting at the peak of the triangle, with quiet cycles counted from
-    entry, must fail cases of the same grid, or the grid cannot tell the rules
-    apart."""
-    earlier = [result for result in grids[False] if not result.passed]
-    present = [result for result in grids[True] if not result.passed]
-    assert len(earlier) >= 10, [result.describe() for result in earlier]
-    assert len(earlier) > 5 * len(present)
-
-
-def make_result(settle):
-    return CaseResult(20 * PS, 0.0, 0.0, settle, 10, None)
-
-
-@pytest.mark.parametrize("settles, expected", [
-    ([12, 37, 20], 37),
-    ([20, 37, 12], 37),
-    ([37, 12, None], None),
-    ([None, 37, 12], None),
-])
-def test_worst_case_in_both_orders(settles, expected):
-    assert worst_case([make_result(settle) for settle in settles]).settle == expected
+    worst_result = worst_of_others(results, DELAYED_MISSES)
+    print(f"worst settling of the delayed grid, listed misses aside: {worst_result.describe()}")
+    record_property("delayed_worst_settling", worst_result.describe())
+    assert worst_result.settle is not None and worst_result.settle <= SETTLE_LIMIT
 
 
 # ==============================================================================
-# Parameters
+# Cold start and drift with the logic's transcription
 # ==============================================================================
 
-GOOD = {**TYPICAL, "fine_target": 128.0, "offset": 0.0}
+def cold_cases(cases):
+    return [pytest.param(band, start, id=f"band{band}-start{start / PS:+.0f}ps",
+                         marks=[pytest.mark.xfail(strict=True, reason=COLD_MISSES[band, start])]
+                         if (band, start) in COLD_MISSES else [])
+            for band, start in cases]
 
 
-@pytest.mark.parametrize("name", sorted(GOOD))
-def test_missing_parameter_fails(name):
-    values = {key: value for key, value in GOOD.items() if key != name}
-    with pytest.raises(LoopError, match=f"missing loop parameter {name}"):
-        LoopParameters.from_mapping(values)
+@pytest.mark.parametrize("band, start_error", cold_cases([(0, 3.0e-9), (0, -3.5e-9), (5, -3.5e-9),
+                                                          (7, 3.5e-9), (7, 0.0), (14, 0.5e-9)]))
+def test_cold_start_case(band, start_error):
+    result = cold_case(LoopParameters.from_mapping(TYPICAL), TABLE, FACTORY, band, start_error)
+    assert result.passed, result.describe()
 
 
-@pytest.mark.parametrize("name, value", [
-    ("k_fine",      "0.47e6"),
-    ("k_prop",      math.nan),
-    ("t_ref",       -8e-9),
-    ("k_fine",      0.0),
-    ("offset",      None),
-    ("fine_target", True),
-    ("t_ref",       math.inf),
-])
-def test_garbled_parameter_fails(name, value):
-    with pytest.raises(LoopError, match=f"loop parameter {name} must be"):
-        LoopParameters.from_mapping({**GOOD, name: value})
-
-
-def test_unknown_parameter_fails():
-    with pytest.raises(LoopError, match="unknown loop parameter k_fine_mhz"):
-        LoopParameters.from_mapping({**GOOD, "k_fine_mhz": 0.47})
-
-
-def test_band_step_stops_the_run():
-    parameters = LoopParameters.from_mapping({**GOOD, "fine_target": 300.0})
-    with pytest.raises(LoopError, match="band stepped"):
-        run_loop(parameters, Controller(), 0.0, 2000)
-
-
-def test_run_needs_cycles():
-    with pytest.raises(LoopError, match="cycles"):
-        run_loop(LoopParameters.from_mapping(GOOD), Controller(), 0.0, 0)
+@pytest.mark.parametrize("edge, upward", [(6, True), (7, False)])
+def test_drift_across_an_edge(edge, upward):
+    result = drift_case(LoopParameters.from_mapping(TYPICAL), TABLE, FACTORY, edge, upward)
+    assert result.step_cycle is not None, result.describe()
+    assert result.to_lock is not None, result.describe()

@@ -13,18 +13,27 @@ logic        fd               = 1'b0;
 logic        div_tap          = 1'b0;
 logic [3:0]  preset_band      = 4'd7;
 logic [7:0]  preset_fine      = 8'd128;
-logic [7:0]  band_step_init   = 8'd100;
+logic        warm_start       = 1'b1;
 logic        hold_acquisition = 1'b0;
 logic        hold_open        = 1'b0;
+logic        psel             = 1'b0;
+logic        penable          = 1'b0;
+logic        pwrite           = 1'b0;
+logic [5:0]  paddr            = 6'd0;
+logic [15:0] pwdata           = 16'd0;
+
+logic [15:0] prdata;
 
 logic [13:0] band;
 logic [14:0] fseg;
 logic [15:0] funit;
 logic [31:0] prop;
 logic        osc_en;
+logic [1:0]  state;
 logic        gear;
 logic        lock;
 logic        cal_fail;
+logic        freq_flag;
 logic [3:0]  wire_count;
 logic [7:0]  fine_code;
 logic [5:0]  prop_code;
@@ -38,45 +47,60 @@ always #4 clk = ~clk;
 // Checks
 // ============================================================================
 
-int passed = 0;
-int failed = 0;
-
-task automatic check(input logic condition, input string name);
-  if (condition === 1'b1) begin
-    passed++;
-  end else begin
-    failed++;
-    $display("FAIL %0t ns  %s", $time, name);
-  end
-endtask
-
-task automatic summary();
-  $display("%0d passed, %0d failed", passed, failed);
-  if (failed != 0 || passed == 0)
-    $fatal(1, "unit test failed");
-  $finish;
-endtask
+`include "unit_checks.svh"
 
 // ============================================================================
 // Stimulus
 // ============================================================================
 
+// Register writes between reference edges, setup then access phase
+task automatic apb_write(input logic [5:0] index, input logic [15:0] value);
+  psel    = 1'b1;
+  pwrite  = 1'b1;
+  paddr   = index;
+  pwdata  = value;
+  @(posedge clk);
+  #1 penable = 1'b1;
+  @(posedge clk);
+  #1;
+  psel    = 1'b0;
+  penable = 1'b0;
+  pwrite  = 1'b0;
+endtask
+
+task automatic apb_read(input logic [5:0] index, output logic [15:0] value);
+  psel   = 1'b1;
+  pwrite = 1'b0;
+  paddr  = index;
+  @(posedge clk);
+  #1 penable = 1'b1;
+  #2 value = prdata;
+  @(posedge clk);
+  #1;
+  psel    = 1'b0;
+  penable = 1'b0;
+endtask
+
 // Detector outputs change 1 ns after the reference edge, as a sense-amp
-// flop's would, and are captured by the logic on the falling edge.
+// flop's would, and are captured by the logic on the falling edge. The band
+// steps are written with the loop held open, which leaves it as at the load.
 task automatic start(input logic [3:0] band_value, input logic [7:0] fine_value,
                      input logic [7:0] step_value);
-  rst_n          = 1'b0;
-  preset_band    = band_value;
-  preset_fine    = fine_value;
-  band_step_init = step_value;
-  bb             = 1'b0;
-  fd             = 1'b0;
+  rst_n       = 1'b0;
+  preset_band = band_value;
+  preset_fine = fine_value;
+  bb          = 1'b0;
+  fd          = 1'b0;
   repeat (3) @(posedge clk);
   #1 rst_n = 1'b1;
   while (dut.run !== 1'b1) begin
     @(posedge clk);
     #1;
   end
+  hold_open = 1'b1;
+  for (int k = 0; k < 14; k++)
+    apb_write(6'h10 + 6'(k), {8'd0, step_value});
+  hold_open = 1'b0;
 endtask
 
 task automatic step(input logic bb_value, input logic fd_value);

@@ -59,6 +59,10 @@ module tb_band_search;
     check(wires_before == 7 && wire_count == 8, "wire count steps up from 7 to 8");
     check(excursion == 16, $sformatf("step up after 16 high cycles (%0d)", excursion));
     check(word_after == word_before - 100 * 64, "integral recentres down by the band step alone");
+    check(state == 2'd1 && int'(fine_code) == word_after / 64,
+          "slew after a band step in acquisition, its offset from the next cycle");
+    step(1'b0, 1'b0);
+    check(int'(fine_code) == integral() / 64 + 48, "slew offset against bb after the recentre");
     check(cal_fail == 1'b0, "no calibration failure on a step up");
 
     // No ping-pong at the widest band step
@@ -109,6 +113,18 @@ module tb_band_search;
     check(wire_count == 0, "wire count holds at 0");
     check(cal_fail == 1'b1, "calibration failure flagged at the bottom");
     check(integral() == 0, "integral word saturates at zero");
+
+    // Step back before lock
+    start(4'd7, 8'd236, 8'd100);
+    drive_until_step(1'b0, 200, excursion, word_before, word_after, wires_before);
+    check(wire_count == 8 && cal_fail == 1'b0, "step up from 7 to 8");
+    for (int n = 0; n < 800 && cal_fail == 1'b0; n++)
+      step(1'b1, 1'b0);
+    check(cal_fail == 1'b1, "a step back before lock flags a calibration failure");
+    check(wire_count == 8, "band held at 8 on the reversal");
+    for (int n = 0; n < 100; n++)
+      step(1'b1, 1'b0);
+    check(wire_count == 8, "no band step after the failure");
 
     // Preset band beyond the range
     start(4'd15, 8'd128, 8'd100);

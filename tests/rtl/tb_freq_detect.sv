@@ -9,6 +9,7 @@ module tb_freq_detect;
   logic              clk   = 1'b0;
   logic              rst_n = 1'b0;
   logic              enable = 1'b1;
+  logic              load  = 1'b0;
   logic              bb    = 1'b0;
   logic              fd    = 1'b0;
   logic              decision;
@@ -20,17 +21,7 @@ module tb_freq_detect;
 
   always #4 clk = ~clk;
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input logic condition, input string name);
-    if (condition === 1'b1) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %0t ns  %s", $time, name);
-    end
-  endtask
+  `include "unit_checks.svh"
 
   // Quadrants in the order of an early divided edge
   logic [1:0] forward [4] = '{2'b10, 2'b11, 2'b01, 2'b00};
@@ -113,10 +104,7 @@ module tb_freq_detect;
     sample(2'b10, result, toggle);
     check(result == 2'sd1 && toggle, "slips count again after a hold");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0 || passed == 0)
-      $fatal(1, "unit test failed");
-    $finish;
+    summary();
   end
 
 endmodule

@@ -9,7 +9,7 @@ module tb_gear;
   `include "ctrl_harness.svh"
 
   function automatic int deviation();
-    return (prop_code > 16) ? prop_code - 16 : 16 - prop_code;
+    return (dut.prop_base > 16) ? dut.prop_base - 16 : 16 - dut.prop_base;
   endfunction
 
   // Acquisition codes expected from the decisions alone
@@ -69,13 +69,13 @@ module tb_gear;
 
     start(4'd7, 8'd128, 8'd100);
     check(gear == 1'b0 && lock == 1'b0, "loop starts in acquisition");
-    check(integral() == 128 * 64 && prop_code == 16, "codes loaded from the presets");
+    check(integral() == 128 * 64 && dut.prop_base == 16, "codes loaded from the presets");
     word = integral();
     step(1'b1, 1'b0);
-    check(prop_code == 8, "early edge lowers the proportional code by 8");
+    check(dut.prop_base == 8, "early edge lowers the proportional code by 8");
     check(integral() == word, "integral held before the first sign change");
     step(1'b0, 1'b0);
-    check(integral() == word + 16 && prop_code == 24,
+    check(integral() == word + 16 && dut.prop_base == 24,
           "late edge at the first sign change raises both paths");
     step(1'b1, 1'b0);
     check(integral() == word, "early edge lowers the integral by 1/4 unit");
@@ -85,7 +85,7 @@ module tb_gear;
     ok = 1'b1;
     for (int n = 1; n <= 5; n++) begin
       step(1'b0, 1'b0);
-      ok &= (integral() == 128 * 64 && prop_code == 24);
+      ok &= (integral() == 128 * 64 && dut.prop_base == 24);
     end
     check(ok, "integral held through a pull-in of five late edges");
     step(1'b1, 1'b0);
@@ -96,41 +96,72 @@ module tb_gear;
     bb = 1'b1;
     @(negedge clk);
     #1;
-    check(dut.freq_detect.decision == 1'b1 && prop_code == 16,
+    check(dut.freq_detect.decision == 1'b1 && dut.prop_base == 16,
           "decision captured on the falling edge, codes unchanged");
     @(posedge clk);
     #1;
-    check(prop_code == 8, "codes change on the next rising edge");
+    check(dut.prop_base == 8, "codes change on the next rising edge");
 
     // ==========================================================================
-    // Frequency term on slips
+    // Frequency state: slip intervals, slew and acquisition
     // ==========================================================================
 
-    // The slips of the pull-in act without the integral step
+    // A fast oscillator walks (bb, fd) through 10, 11, 01 and 00, slipping
+    // on entry to 11 and to 00, which are a slip period apart.
+    warm_start = 1'b0;
     start(4'd7, 8'd128, 8'd100);
+    check(state == 2'd0, "cold start in the frequency state");
     step(1'b1, 1'b0);
     word = integral();
     step(1'b1, 1'b1);
-    check(integral() == word - 512, "fast slip (10 to 11) in the pull-in subtracts 8 units");
-    word = integral();
-    step(1'b1, 1'b0);
-    check(integral() == word + 512, "slow slip (11 to 10) in the pull-in adds 8 units");
+    check(integral() == word - 16, "first slip has no interval and no correction");
+    for (int n = 0; n < 40; n++)
+      step(1'b1, 1'b1);
+    for (int n = 0; n < 59; n++)
+      step(1'b0, 1'b1);
     word = integral();
     step(1'b0, 1'b0);
-    check(integral() == word + 16, "bb-only boundary adds no frequency term");
+    check(integral() == word + 16 - (4246 * 64) / 100,
+          $sformatf("fast slips 100 cycles apart lower the word by one period over 100 (%0d)",
+                    integral() - word));
+
+    // A slip of the other direction restarts the interval
+    for (int n = 0; n < 20; n++)
+      step(1'b0, 1'b0);
     word = integral();
     step(1'b0, 1'b1);
-    check(integral() == word + 16 + 512, "slow slip (00 to 01) adds 8 units");
-    step(1'b1, 1'b1);
-    step(1'b1, 1'b1);
+    check(integral() == word + 16, "reversed slip only restarts the interval");
+    for (int n = 0; n < 8; n++)
+      step(1'b1, 1'b1);
     word = integral();
     step(1'b1, 1'b0);
-    check(integral() == word - 16 + 512, "slow slip (11 to 10) adds 8 units");
-    step(1'b0, 1'b0);
+    check(integral() == word - 16 + 64 * 64, "correction capped at 64 units");
+    check(state == 2'd0, "still in the frequency state");
+
+    // 128 slip-free cycles with fd high end in a slew against bb
+    for (int n = 0; n < 12; n++)
+      step(1'b1, 1'b0);
+    for (int n = 0; n < 140 && state == 2'd0; n++)
+      step(1'b1, 1'b1);
+    check(state == 2'd1, "slew after 128 slip-free cycles with fd high");
+    check(int'(fine_code) == integral() / 64 - 48, "fine code 48 units below the word");
     word = integral();
-    step(1'b0, 1'b1);
+    step(1'b1, 1'b1);
+    step(1'b1, 1'b0);
+    check(state == 2'd1 && integral() == word, "slew holds the integral while bb stays");
     step(1'b0, 1'b0);
-    check(integral() == word + 16 + 512 + 16 - 512, "fast slip (01 to 00) subtracts 8 units");
+    check(state == 2'd2 && int'(fine_code) == integral() / 64,
+          "bb change with fd low ends the slew in acquisition");
+    warm_start = 1'b1;
+
+    // A phase beyond 2 ns before the first sign change is slewed in
+    start(4'd7, 8'd128, 8'd100);
+    step(1'b0, 1'b0);
+    check(state == 2'd2, "acquisition while fd is low");
+    step(1'b0, 1'b1);
+    check(state == 2'd1 && int'(fine_code) == 128 + 48, "slew when fd is high before a sign change");
+    step(1'b1, 1'b0);
+    check(state == 2'd2, "slew ends in acquisition");
 
     // ==========================================================================
     // Shift after the first sign change, 12 quiet cycles and a sign change
@@ -247,9 +278,9 @@ module tb_gear;
       if (gear)
         shift_cycle = n;
       else
-        check(integral() == expected_word && prop_code == expected_prop,
+        check(integral() == expected_word && dut.prop_base == expected_prop,
               $sformatf("acquisition codes %0d and %0d at cycle %0d (%0d, %0d)",
-                        expected_word, expected_prop, n, integral(), prop_code));
+                        expected_word, expected_prop, n, integral(), dut.prop_base));
     end
 
     // Mean rounded to the nearest 1/64 unit
@@ -336,9 +367,9 @@ module tb_gear;
     check(lock == 1'b0, "lock status cleared on loss of lock");
     check(deviation() == 8, "acquisition step restored on loss of lock");
     check(wire_count == wires, "band search not restarted");
-    check(integral() == word, "integral held on the loss edge");
+    check(integral() == word - 16, "integral runs on from the loss edge");
     step(1'b1, 1'b0);
-    check(integral() == word, "integral held after loss of lock until a sign change");
+    check(integral() == word - 32, "no pull-in hold after a loss of lock");
 
     // Requalifies afterwards
     shift_cycle = 0;
@@ -368,7 +399,7 @@ module tb_gear;
     check(loss_cycle == 16 && wire_count == 8, "band step in tracking returns to acquisition");
     word = integral();
     step(1'b1, 1'b0);
-    check(integral() == word, "integral held after a band step until a sign change");
+    check(integral() == word - 16, "no pull-in hold after a band step");
     shift_cycle = 0;
     for (int n = 2; n <= 40 && shift_cycle == 0; n++) begin
       step(n[0], 1'b0);
@@ -400,7 +431,7 @@ module tb_gear;
     ok = 1'b1;
     for (int n = 1; n <= 40; n++) begin
       step(1'b1, n[0]);
-      ok &= (integral() == word && prop_code == 8 && wire_count == wires && gear == 1'b0);
+      ok &= (integral() == word && dut.prop_base == 8 && wire_count == wires && gear == 1'b0);
     end
     check(ok, "hold_open freezes every code");
     hold_open = 1'b0;

@@ -8,21 +8,20 @@ module tb_sequencer;
 
   `include "ctrl_harness.svh"
 
-  logic [98:0] outputs;
+  logic [117:0] outputs;
   int          cycle;
   int          enable_cycle;
   int          load_cycle;
   int          unknown;
   int          seed = 7;
 
-  assign outputs = {band, fseg, funit, prop, osc_en, gear, lock, cal_fail,
-                    wire_count, fine_code, prop_code};
+  assign outputs = {band, fseg, funit, prop, osc_en, state, gear, lock, cal_fail,
+                    freq_flag, wire_count, fine_code, prop_code, prdata};
 
   initial begin
-    preset_band    = 4'd3;
-    preset_fine    = 8'd77;
-    band_step_init = 8'd110;
-    rst_n          = 1'b0;
+    preset_band = 4'd3;
+    preset_fine = 8'd77;
+    rst_n       = 1'b0;
     repeat (3) @(posedge clk);
     #1;
     check(!$isunknown(outputs), "outputs known in reset");
@@ -46,8 +45,9 @@ module tb_sequencer;
     end
     check(enable_cycle == 3, $sformatf("osc_en rises on the third edge after release (%0d)", enable_cycle));
     check(load_cycle == 4, $sformatf("presets load one cycle after osc_en (%0d)", load_cycle));
-    check(dut.band_step == 8'd110, "band step loaded from band_step_init");
-    check(gear == 1'b0 && lock == 1'b0 && cal_fail == 1'b0, "loop starts in acquisition");
+    check(dut.band_steps[7 * 8 +: 8] == 8'd111 && dut.fine_gain == 13'd4246,
+          "band steps and fine gain from the typical table");
+    check(state == 2'd2 && lock == 1'b0 && cal_fail == 1'b0, "warm start in acquisition");
 
     // Random decisions
     for (int n = 0; n < 500; n++) begin

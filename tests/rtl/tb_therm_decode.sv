@@ -16,17 +16,7 @@ module tb_therm_decode;
 
   therm_decode dut (.*);
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input logic condition, input string name);
-    if (condition === 1'b1) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", name);
-    end
-  endtask
+  `include "unit_checks.svh"
 
   initial begin
     wire_count = 4'd0;
@@ -57,10 +47,7 @@ module tb_therm_decode;
       check(prop == 32'((64'd1 << code) - 1), $sformatf("prop for code %0d", code));
     end
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0 || passed == 0)
-      $fatal(1, "unit test failed");
-    $finish;
+    summary();
   end
 
 endmodule

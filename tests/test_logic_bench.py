@@ -1,0 +1,312 @@
+# ------------------------------------------------------------------------------
+# test_logic_bench.py  Records, results and figures of the logic bench
+# ------------------------------------------------------------------------------
+
+import json
+from types import SimpleNamespace
+
+import pytest
+from cocotb.types import LogicArray
+
+from benches import logic
+from benches import logic_cases as cases
+from benches.logic import BenchError
+from model.sampled_loop import AnalogSide
+
+LIMIT = 4096
+
+
+def record(name, failures=(), figures=None, cycles=100):
+    return {"case": name, "cycles": cycles, "checks": 5, "failures": list(failures),
+            "figures": figures or {}, "notes": [], "cpu_s": 0.5}
+
+
+def records_text(*records):
+    return "\n".join(json.dumps(item) for item in records) + "\n"
+
+
+def full_records(fast=1024, slow=1030, flagged=1, false_flags=0, failures=None):
+    failures = failures or {}
+    names = ("cold", "gap", "locked_run", *logic.MONITOR_CASES)
+    items = {name: record(name, failures.get(name, ())) for name in names}
+    items["gap"]["figures"] = {"noband_flagged": flagged}
+    items["locked_run"]["figures"] = {"false_flags": false_flags}
+    items["monitor_fast"]["figures"] = {"detect_cycles": fast}
+    items["monitor_slow"]["figures"] = {"detect_cycles": slow}
+    items["monitor_fast_late"]["figures"] = {"detect_cycles": 1000}
+    items["monitor_slow_late"]["figures"] = {"detect_cycles": 1010}
+    return items
+
+
+def passed(items, failed=()):
+    return {name: name not in failed for name in items}
+
+
+# ==============================================================================
+# Records
+# ==============================================================================
+
+def test_records_parse():
+    text = records_text(record("a", ["miss"]), record("b"))
+    records = logic.read_records(text, ["a", "b"])
+    assert records["a"]["failures"] == ["miss"]
+    assert records["b"]["cycles"] == 100
+
+
+@pytest.mark.parametrize("line, message", [
+    ("{not json", "not JSON"),
+    ("[1, 2]", "not an object"),
+    (json.dumps({**record("a"), "cycles": "100"}), "no valid cycles"),
+    (json.dumps({key: value for key, value in record("a").items() if key != "failures"}),
+     "no valid failures"),
+    (json.dumps({**record("a"), "notes": None}), "no valid notes"),
+    (json.dumps(record("z")), "unknown case"),
+])
+def test_garbled_records_fail(line, message):
+    with pytest.raises(BenchError, match=message):
+        logic.read_records(line + "\n", ["a"])
+
+
+def test_missing_and_repeated_records_fail():
+    with pytest.raises(BenchError, match="no record of case b"):
+        logic.read_records(records_text(record("a")), ["a", "b"])
+    with pytest.raises(BenchError, match="recorded twice"):
+        logic.read_records(records_text(record("a"), record("a")), ["a"])
+    with pytest.raises(BenchError, match="no record"):
+        logic.read_records("", ["a"])
+
+
+# ==============================================================================
+# Results
+# ==============================================================================
+
+XUNIT = """<?xml version='1.0' encoding='utf-8'?>
+<testsuites name="cocotb tests"><testsuite name="benches.logic_cases">
+<testcase classname="benches.logic_cases" name="a" time="1.0" />
+<testcase classname="benches.logic_cases" name="b" time="1.0"><failure message="x" /></testcase>
+{extra}</testsuite></testsuites>
+"""
+
+
+def test_results_parse(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(XUNIT.format(extra=""))
+    assert logic.read_results(path, ["a", "b"]) == {"a": True, "b": False}
+
+
+def test_bad_results_fail(tmp_path):
+    path = tmp_path / "results.xml"
+    with pytest.raises(BenchError, match="no readable results"):
+        logic.read_results(path, ["a"])
+    path.write_text("<testsuites><testsuite>")
+    with pytest.raises(BenchError, match="no readable results"):
+        logic.read_results(path, ["a"])
+    path.write_text(XUNIT.format(extra=""))
+    with pytest.raises(BenchError, match="no result of case c"):
+        logic.read_results(path, ["a", "b", "c"])
+    path.write_text(XUNIT.format(
+        extra='<testcase classname="m" name="c" time="0"><skipped /></testcase>'))
+    with pytest.raises(BenchError, match="skipped"):
+        logic.read_results(path, ["a", "b", "c"])
+
+
+def test_rtl_error_lines():
+    log = ("     0.00ns INFO     cocotb.regression  running gap\n"
+           "ERROR: /work/rtl/freq_detect.sv:44: unknown decision input at 96001 ps\n"
+           "       Time: 96001  Scope: clockgen_ctrl.freq_detect\n"
+           "  8000.00ns ERROR    cocotb.regression  gap failed\n")
+    assert logic.rtl_errors(log) == [
+        "ERROR: /work/rtl/freq_detect.sv:44: unknown decision input at 96001 ps"]
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+def test_failures_add_up():
+    items = full_records(failures={"cold": ["one", "two"]})
+    values = logic.figures(items, passed(items, failed=("cold", "gap")), ["ERROR: x"], LIMIT)
+
+    # two recorded misses, a cocotb failure with none recorded, one RTL error
+    assert values["failures"] == 4
+    assert values["cases_failed"] == 2
+    assert values["cycles"] == 700
+
+
+def test_misses_behind_other_rows_count():
+    items = full_records(fast=None, failures={"monitor_fast": ["no monitor flag"]})
+    values = logic.figures(items, passed(items, failed=("monitor_fast",)), [], LIMIT)
+    assert values["failures"] == 1
+    assert values["cases_failed"] == 1
+    assert values["monitor_detect_cycles"] == LIMIT + 1
+
+
+def test_clean_figures():
+    items = full_records()
+    values = logic.figures(items, passed(items), [], LIMIT)
+    assert values["failures"] == 0
+    assert values["noband_flagged"] == 1
+    assert values["monitor_false_flags"] == 0
+    assert values["monitor_detect_cycles"] == 1030
+
+
+@pytest.mark.parametrize("fast, slow", [(1024, 1030), (1030, 1024)])
+def test_worst_detection_of_both_signs(fast, slow):
+    items = full_records(fast=fast, slow=slow)
+    assert logic.figures(items, passed(items), [], LIMIT)["monitor_detect_cycles"] == 1030
+
+
+@pytest.mark.parametrize("fast, slow", [(None, 1024), (1024, None)])
+def test_missed_detection_fails_the_row(fast, slow):
+    items = full_records(fast=fast, slow=slow)
+    assert logic.figures(items, passed(items), [], LIMIT)["monitor_detect_cycles"] == LIMIT + 1
+
+
+def test_missing_or_garbled_figures_fail():
+    items = full_records(flagged=2)
+    with pytest.raises(BenchError, match="not 0 or 1"):
+        logic.figures(items, passed(items), [], LIMIT)
+
+    items = full_records(false_flags=None)
+    with pytest.raises(BenchError, match="read no FREQ_FLAGS"):
+        logic.figures(items, passed(items), [], LIMIT)
+
+    items = full_records(fast="1024")
+    with pytest.raises(BenchError, match="not an integer"):
+        logic.figures(items, passed(items), [], LIMIT)
+
+    items = full_records()
+    items["gap"]["figures"] = {}
+    with pytest.raises(BenchError, match="gives no noband_flagged"):
+        logic.figures(items, passed(items), [], LIMIT)
+
+    items = full_records()
+    del items["locked_run"]
+    with pytest.raises(BenchError, match="did not run"):
+        logic.figures(items, passed(items), [], LIMIT)
+
+
+def test_figure_cases_are_registered():
+    names = set(cases.CASES)
+    for name in (logic.GAP_CASE, logic.LOCKED_CASE, *logic.MONITOR_CASES):
+        assert name in names
+    assert sum(name.startswith("drift_") for name in names) == 28
+
+
+# ==============================================================================
+# Loop around the RTL
+# ==============================================================================
+
+class Handle:
+
+    def __init__(self, value):
+        self.value = value
+
+
+def fake_loop(values):
+    dut = SimpleNamespace(**{name: Handle(LogicArray(value)) for name, value in values.items()})
+    for name in ("bb", "fd", "div_tap"):
+        setattr(dut, name, Handle(LogicArray("0")))
+    record = cases.Record("fake")
+    return cases.Loop(dut, record, cases.parameters(), cases.TYPICAL_TABLE), record
+
+
+KNOWN = {"osc_en": "1", "state": "11", "gear": "1", "lock": "1", "cal_fail": "0",
+         "freq_flag": "0", "wire_count": "0111", "fine_code": "10000010", "prop_code": "010001",
+         "band": "00000001111111", "fseg": "000000011111111", "funit": "0000000000000011",
+         "prop": "0" * 15 + "1" * 17, "prdata": "0" * 16}
+
+
+def test_known_outputs_read():
+    loop, record = fake_loop(KNOWN)
+    values = loop.read_outputs()
+    assert values["fine_code"] == 130
+    assert values["state"] == 3
+    loop.codes = cases.Codes(*(values[name] for name in cases.Codes._fields))
+    loop.check_lines(values)
+    assert not record.failures
+
+
+@pytest.mark.parametrize("name, value", [("fine_code", "1000x010"), ("osc_en", "z"),
+                                         ("prdata", "0" * 15 + "x")])
+def test_unknown_output_fails(name, value):
+    loop, record = fake_loop({**KNOWN, name: value})
+    with pytest.raises(cases.CaseEnd):
+        loop.read_outputs()
+    assert len(record.failures) == 1 and name in record.failures[0]
+
+
+@pytest.mark.parametrize("name, value", [("funit", "0000000000000111"), ("gear", "0"),
+                                         ("band", "00000000111111")])
+def test_wrong_lines_fail(name, value):
+    loop, record = fake_loop({**KNOWN, name: value})
+    values = loop.read_outputs()
+    loop.codes = cases.Codes(*(values[field] for field in cases.Codes._fields))
+    with pytest.raises(cases.CaseEnd):
+        loop.check_lines(values)
+    assert len(record.failures) == 1
+
+
+class Edges:
+
+    def __init__(self, transitions):
+        self.transitions = transitions
+
+    def edges(self):
+        return self.transitions
+
+
+def scheduled(transitions, div_count, rises=10):
+    loop, _ = fake_loop(KNOWN)
+    loop.analog = Edges(transitions)
+    loop.edge = 80_000
+    loop.now = loop.edge + cases.READ_PS
+    loop.rises = rises
+    loop.drive_edges(SimpleNamespace(div_count=div_count))
+    return sorted((when - loop.edge, value) for when, _, kind, value in loop.events), loop.rises
+
+
+def test_rises_keep_their_side_of_the_falling_edge():
+    # A rise the model counts before the falling edge that rounds onto it
+    # moves a picosecond ahead, one it does not count a picosecond after.
+    events, rises = scheduled([(3.9996e-9, 1), (7.9e-9, 0)], div_count=11)
+    assert events == [(3999, 1), (7900, 0)] and rises == 11
+    events, rises = scheduled([(3.9996e-9, 1), (7.9e-9, 0)], div_count=10)
+    assert events == [(4001, 1), (7900, 0)] and rises == 11
+
+
+def test_transitions_at_the_edge_are_driven_at_once():
+    events, _ = scheduled([(0.2e-12, 1), (4.2e-9, 0)], div_count=11)
+    assert events == [(cases.READ_PS, 1), (4200, 0)]
+
+
+def test_inconsistent_count_stops_the_case():
+    with pytest.raises(RuntimeError, match="counts 2 div125 rises"):
+        scheduled([(1e-9, 1), (5e-9, 0)], div_count=12)
+    with pytest.raises(RuntimeError, match="counts -1 div125 rises"):
+        scheduled([(1e-9, 1), (5e-9, 0)], div_count=9)
+
+
+# ==============================================================================
+# Case settings
+# ==============================================================================
+
+def test_gap_table_puts_the_target_in_the_gap():
+    table = cases.gap_table(cases.TYPICAL_TABLE, 7, 20)
+    assert table.fine_code(7, cases.F_TARGET) == pytest.approx(265, abs=1)
+    assert table.fine_code(8, cases.F_TARGET) == pytest.approx(-10, abs=1)
+    assert not any(cases.holds_target(table, band, 0.0) for band in range(15))
+
+
+@pytest.mark.parametrize("offset", [0.001, -0.001, 0.04, -0.04])
+def test_slip_start_lies_just_inside_the_boundary(offset):
+    start = cases.slip_start(cases.TYPICAL_TABLE, 7, 130, offset)
+    assert (start < 0) == (offset > 0)
+    codes = cases.Codes(7, 130, 16, 0, 0, 0, 0)
+
+    def fd(error):
+        return AnalogSide(cases.parameters(), cases.TYPICAL_TABLE, codes, error, 1,
+                          offset).sample().fd
+
+    beyond = start + (-2 if start < 0 else 2) * cases.SLIP_MARGIN
+    assert fd(start) == 0 and fd(beyond) == 1

@@ -1,0 +1,348 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py      Block fits and model boundary of the model bench
+# ------------------------------------------------------------------------------
+
+import sys
+import types
+
+import numpy as np
+import pytest
+
+from benches import model_bench as bench
+from model.block_fit import band_table, code_gains, retiming_delays, slip_boundaries
+from model.measure import MeasurementError
+
+PS = 1e-12
+NS = 1e-9
+VDD = 1.2
+
+LOW = 3.5763e9 + 50e6 * np.arange(15)
+HIGH = LOW + 255 * 0.47e6
+
+
+# ==============================================================================
+# Band table
+# ==============================================================================
+
+def test_band_table_passes_a_rising_table():
+    low, high = band_table(list(LOW), list(HIGH))
+    assert np.array_equal(low, LOW) and np.array_equal(high, HIGH)
+
+
+@pytest.mark.parametrize("low, high", [
+    (LOW, LOW),                                  # no span
+    (HIGH, LOW),                                 # code ends swapped
+    (LOW[::-1], HIGH[::-1]),                     # wire counts reversed
+    (LOW[:-1], HIGH),                            # one band short
+    (LOW[:1], HIGH[:1]),                         # a single band
+    (np.where(np.arange(15) == 4, np.nan, LOW), HIGH),
+    (["3.5e9"] * 14 + ["x"], HIGH),
+    (-LOW, HIGH),
+])
+def test_band_table_refuses_garbled_tables(low, high):
+    with pytest.raises(MeasurementError):
+        band_table(low, high)
+
+
+def test_band_table_names_the_band_that_falls():
+    low = LOW.copy()
+    low[9] = low[8] - 1e6
+    with pytest.raises(MeasurementError, match="wire count 8 to 9"):
+        band_table(low, low + 100e6)
+
+
+# ==============================================================================
+# Code gains
+# ==============================================================================
+
+def test_code_gains_known_answer():
+    preset = 3.9987e9
+    fine = preset + 16 * 0.4758e6
+    prop = fine + 16 * 0.2259e6
+    fine_unit, prop_unit = code_gains(preset, fine, prop, 16, 16)
+    assert fine_unit == pytest.approx(0.4758e6, rel=1e-6)
+    assert prop_unit == pytest.approx(0.2259e6, rel=1e-6)
+
+
+def test_code_gains_uses_each_step():
+    fine_unit, prop_unit = code_gains(4e9, 4e9 + 8e6, 4e9 + 12e6, 16, 8)
+    assert fine_unit == pytest.approx(0.5e6) and prop_unit == pytest.approx(0.5e6)
+
+
+@pytest.mark.parametrize("preset, fine, prop", [
+    (4.0e9, 4.0e9 - 7.5e6, 4.0e9),              # fine bank lowers the frequency
+    (4.0e9, 4.0e9 + 7.5e6, 4.0e9 + 3.0e6),      # proportional bank lowers it
+    (4.0e9, 4.0e9 + 7.5e6, np.nan),
+    (4.0e9, None, 4.0e9),
+    (True, 4.0e9, 4.0e9),
+])
+def test_code_gains_refuses_wrong_signs_and_garbage(preset, fine, prop):
+    with pytest.raises(MeasurementError):
+        code_gains(preset, fine, prop, 16, 16)
+
+
+# ==============================================================================
+# Divider retiming
+# ==============================================================================
+
+CLOCK_HIGH  = 1.97 * NS
+CLOCK_LOW   = 2.03 * NS
+STAGE_RISE  = 309 * PS
+STAGE_FALL  = 289 * PS
+FLOP_RISE   = 347 * PS
+FLOP_FALL   = 266 * PS
+
+
+def ramp(time, rises, falls, edge=30 * PS):
+    """Logic wave with linear edges centred on the given crossings."""
+    marks = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    wave = np.full(time.shape, 0.0 if marks[0][1] else VDD)
+    for when, level in marks:
+        share = np.clip((time - when) / edge + 0.5, 0, 1)
+        wave = np.where(time >= when - edge / 2, VDD * (share if level else 1 - share), wave)
+    return wave
+
+
+def chain(stage=(STAGE_RISE, STAGE_FALL), flop=(FLOP_RISE, FLOP_FALL), flop_on_fall=True):
+    """div250, div125 and div125q with the given delays, 0 to 20 ns."""
+    time = np.arange(0, 20 * NS, 0.5 * PS)
+    clock_rises = 1.0 * NS + (CLOCK_HIGH + CLOCK_LOW) * np.arange(5)
+    clock_falls = clock_rises + CLOCK_HIGH
+    div125_rises = clock_rises[0::2] + stage[0]
+    div125_falls = clock_rises[1::2] + stage[1]
+    trigger = clock_falls if flop_on_fall else clock_rises
+    q_rises = trigger[0::2] + flop[0]
+    q_falls = trigger[1::2] + flop[1]
+    return (time, ramp(time, clock_rises, clock_falls), ramp(time, div125_rises, div125_falls),
+            ramp(time, q_rises, q_falls))
+
+
+def test_retiming_delays_known_answer():
+    time, div250, div125, div125q = chain()
+    (stage_rise, stage_fall), (flop_rise, flop_fall) = retiming_delays(
+        time, div250, div125, div125q, VDD, 0.5 * NS, 2 * NS)
+    assert stage_rise == pytest.approx(STAGE_RISE, abs=0.1 * PS)
+    assert stage_fall == pytest.approx(STAGE_FALL, abs=0.1 * PS)
+    assert flop_rise == pytest.approx(FLOP_RISE, abs=0.1 * PS)
+    assert flop_fall == pytest.approx(FLOP_FALL, abs=0.1 * PS)
+
+
+def test_retiming_delays_keep_rise_and_fall_apart():
+    time, div250, div125, div125q = chain(flop=(FLOP_FALL, FLOP_RISE))
+    _, (flop_rise, flop_fall) = retiming_delays(time, div250, div125, div125q, VDD,
+                                                0.5 * NS, 2 * NS)
+    assert flop_rise == pytest.approx(FLOP_FALL, abs=0.1 * PS)
+    assert flop_fall == pytest.approx(FLOP_RISE, abs=0.1 * PS)
+
+
+def test_flop_on_the_rising_clock_edge_is_refused():
+    # each div125q edge then lies a whole clock high time after the last fall
+    time, div250, div125, div125q = chain(flop=(FLOP_RISE, FLOP_FALL), flop_on_fall=False)
+    with pytest.raises(MeasurementError):
+        retiming_delays(time, div250, div125, div125q, VDD, 0.5 * NS, 1.5 * NS)
+
+
+def test_retiming_delays_refuse_missing_edges():
+    time, div250, div125, _ = chain()
+    with pytest.raises(MeasurementError, match="div125q"):
+        retiming_delays(time, div250, div125, np.zeros_like(time), VDD, 0.5 * NS, 2 * NS)
+    with pytest.raises(MeasurementError, match="after the start"):
+        retiming_delays(time, div250, div125, div125, VDD, 30 * NS, 2 * NS)
+    with pytest.raises(MeasurementError, match="length"):
+        retiming_delays(time, div250[:-5], div125, div125, VDD, 0.5 * NS, 2 * NS)
+    with pytest.raises(MeasurementError):
+        retiming_delays(time, div250, div125, np.where(time > 9 * NS, np.nan, div125),
+                        VDD, 0.5 * NS, 2 * NS)
+
+
+def test_slip_boundaries_known_answer():
+    time, _, div125, div125q = chain()
+    early, late = slip_boundaries(time, div125, div125q, VDD, 0.5 * NS, 4 * NS)
+    assert early == pytest.approx(-(CLOCK_HIGH + FLOP_RISE - STAGE_RISE), abs=0.1 * PS)
+    assert late == pytest.approx(CLOCK_LOW + STAGE_RISE - FLOP_FALL, abs=0.1 * PS)
+
+
+def test_slip_boundaries_follow_the_clock_duty():
+    # a longer div250 high time moves both boundaries later by the same amount
+    time, _, div125, div125q = chain()
+    shifted = np.interp(time - 20 * PS, time, div125q)
+    early, late = slip_boundaries(time, div125, shifted, VDD, 0.5 * NS, 4 * NS)
+    assert early == pytest.approx(-(CLOCK_HIGH + FLOP_RISE - STAGE_RISE) - 20 * PS, abs=0.1 * PS)
+    assert late == pytest.approx(CLOCK_LOW + STAGE_RISE - FLOP_FALL - 20 * PS, abs=0.1 * PS)
+
+
+def test_slip_boundaries_refuse_a_missing_retimed_edge():
+    time, _, div125, _ = chain()
+    with pytest.raises(MeasurementError):
+        slip_boundaries(time, div125, np.full(time.shape, VDD), VDD, 0.5 * NS, 4 * NS)
+
+
+# ==============================================================================
+# ngspice runs
+# ==============================================================================
+
+RC_DECK = """rc divider
+v1 a 0 dc 1
+r1 a b 1k
+r2 b 0 3k
+.control
+op
+wrdata op.dat v(b)
+.endc
+.end
+"""
+
+
+def test_simulate_runs_a_deck_in_its_own_folder(tmp_path):
+    folder, log, seconds = bench.simulate(tmp_path, "rc", RC_DECK, "op.dat")
+    assert folder == tmp_path / "rc" and seconds >= 0
+    assert float((folder / "op.dat").read_text().split()[1]) == pytest.approx(0.75)
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+
+
+def test_simulate_refuses_a_failed_run(tmp_path):
+    deck = RC_DECK.replace("r2 b 0 3k", "x2 b 0 nosuch")
+    with pytest.raises(bench.RunError, match="ngspice failed on rc"):
+        bench.simulate(tmp_path, "rc", deck, "op.dat")
+
+
+def test_simulate_refuses_a_missing_output(tmp_path):
+    with pytest.raises(bench.RunError, match="wrote no v.dat"):
+        bench.simulate(tmp_path, "rc", RC_DECK, "v.dat")
+
+
+# ==============================================================================
+# Figures and the model boundary
+# ==============================================================================
+
+PARAMETERS = {
+    "t_ref": 8e-9, "band_low": list(LOW), "band_high": list(HIGH), "preset_band": 7,
+    "preset_fine": 128, "preset_frequency": 3.9987e9, "fine_unit": 0.4758e6,
+    "prop_unit": 0.2259e6, "offset": 3.2e-12, "stage_rise": 309e-12, "stage_fall": 289e-12,
+    "dffn_rise": 347e-12, "dffn_fall": 266e-12, "chain_delay": 1.397e-9,
+    "fd_early": -2.0116e-9, "fd_late": 2.067e-9,
+}
+
+
+def test_parameter_figures_units():
+    figures = bench.parameter_figures(PARAMETERS)
+    assert figures["fine_unit_mhz"] == pytest.approx(0.4758)
+    assert figures["prop_unit_mhz"] == pytest.approx(0.2259)
+    assert figures["offset_ps"] == pytest.approx(3.2)
+    assert figures["dffn_delay_ps"] == pytest.approx(306.5)
+    assert figures["fd_early_ps"] == pytest.approx(-2011.6)
+    assert figures["f_w14_c255_ghz"] == pytest.approx(HIGH[14] / 1e9)
+    assert figures["f_w00_c000_ghz"] == pytest.approx(LOW[0] / 1e9)
+
+
+def test_print_figures_refuses_nan():
+    with pytest.raises(MeasurementError, match="offset_ps"):
+        bench.print_figures({"fine_unit_mhz": 0.47, "offset_ps": float("nan")})
+
+
+class LoopError(ValueError):
+    pass
+
+
+class Case(types.SimpleNamespace):
+    def describe(self):
+        return f"case {self.name}"
+
+
+def fake_model(monkeypatch, cold=(), grid=(), drift=(), drop=None, stop=False):
+    """Stand-ins for the model modules; returns what the bench passed in."""
+    seen = {}
+
+    def loop_parameters(values):
+        seen["loop"] = values
+        return types.SimpleNamespace(**values)
+
+    def band_table(values):
+        seen["table"] = values
+        return types.SimpleNamespace(**values)
+
+    def cold_start(settings, table, factory):
+        if stop:
+            raise LoopError("band table cannot hold the target")
+        return list(cold)
+
+    loop = types.ModuleType("model.sampled_loop")
+    loop.__dict__.update(
+        LoopParameters=types.SimpleNamespace(from_mapping=loop_parameters), LoopError=LoopError,
+        DECK_DELAY=0.133, controller_factory=lambda table, t_ref: "factory",
+        cold_start=cold_start, run_grid=lambda settings, table, factory: list(grid),
+        band_drift=lambda settings, table, factory: list(drift))
+    oscillator = types.ModuleType("model.oscillator_model")
+    oscillator.__dict__.update(BandTable=types.SimpleNamespace(from_mapping=band_table),
+                               OscillatorError=ValueError)
+    if drop:
+        delattr(loop, drop)
+    monkeypatch.setitem(sys.modules, "model.sampled_loop", loop)
+    monkeypatch.setitem(sys.modules, "model.oscillator_model", oscillator)
+    return seen
+
+
+COLD = [Case(name="a", lock_time=3.0e-6), Case(name="b", lock_time=7.5e-6),
+        Case(name="c", lock_time=5.0e-6)]
+GRID = [Case(name="d", settle=21, passed=True), Case(name="e", settle=34, passed=True),
+        Case(name="f", settle=45, passed=False)]
+DRIFT = [Case(name="g", largest_error=13.0e-12), Case(name="h", largest_error=10.1e-12)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_run_model_picks_the_worst_in_either_order(monkeypatch, order):
+    fake_model(monkeypatch, COLD[::order], GRID[::order], DRIFT[::order])
+    figures, misses = bench.run_model(PARAMETERS)
+    assert misses == []
+    assert figures["coldstart_us"] == pytest.approx(7.5)
+    assert figures["grid_worst_cycles"] == 45
+    assert figures["drift_worst_ps"] == pytest.approx(13.0)
+    assert figures["coldstart_cases"] == 3 and figures["grid_failed"] == 1
+
+
+def test_run_model_maps_the_measured_parameters(monkeypatch):
+    seen = fake_model(monkeypatch, COLD, GRID, DRIFT)
+    figures, _ = bench.run_model(PARAMETERS)
+    assert seen["table"]["code0_hz"] == list(LOW) and seen["table"]["code255_hz"] == list(HIGH)
+    assert seen["table"]["prop_ratio"] == pytest.approx(0.2259 / 0.4758)
+    # window -2011.6 to +2067.0 ps, centred 27.7 ps late, so div125q leads by 27.7 ps
+    assert seen["loop"]["retime_delay"] == pytest.approx(-27.7e-12)
+    assert figures["retime_delay_ps"] == pytest.approx(-27.7)
+    assert seen["loop"]["offset"] == pytest.approx(3.2e-12)
+    assert seen["loop"]["noise"] == 0.0 and seen["loop"]["output_delay"] == 0.133
+
+
+def test_run_model_gives_a_miss_for_a_case_without_figure(monkeypatch):
+    cold = COLD + [Case(name="stranded", lock_time=None)]
+    fake_model(monkeypatch, cold, GRID, DRIFT)
+    figures, misses = bench.run_model(PARAMETERS)
+    assert "coldstart_us" not in figures
+    assert figures["grid_worst_cycles"] == 45
+    assert len(misses) == 1 and "1 of 4" in misses[0] and "stranded" in misses[0]
+
+
+def test_run_model_gives_a_miss_for_no_cases(monkeypatch):
+    fake_model(monkeypatch, COLD, GRID, [])
+    figures, misses = bench.run_model(PARAMETERS)
+    assert "drift_worst_ps" not in figures and misses == ["band-edge drift: no cases were run"]
+
+
+@pytest.mark.parametrize("part", ["cold_start", "run_grid", "band_drift", "LoopParameters"])
+def test_run_model_names_a_missing_model_part(monkeypatch, part):
+    fake_model(monkeypatch, COLD, GRID, DRIFT, drop=part)
+    with pytest.raises(bench.RunError, match=part):
+        bench.run_model(PARAMETERS)
+
+
+def test_run_model_reports_a_model_error(monkeypatch):
+    fake_model(monkeypatch, COLD, GRID, DRIFT, stop=True)
+    with pytest.raises(bench.RunError, match="cannot hold the target"):
+        bench.run_model(PARAMETERS)
+
+
+def test_the_model_offers_what_the_bench_calls():
+    loop, oscillator = bench.model_modules()
+    table, settings = bench.model_inputs(loop, oscillator, PARAMETERS)
+    assert settings.retime_delay == pytest.approx(-27.7e-12)
+    assert table.frequency(7, 0) == pytest.approx(LOW[7], rel=1e-9)
+    assert table.frequency(7, 255) == pytest.approx(HIGH[7], rel=1e-9)

@@ -37,12 +37,20 @@ The table below gives each row of the specification with its best figure so far.
 | lock_typical (cycles) | ≤ 40 at typ | 25 | | | loop, settling run | met |
 | lock_corners (cycles) | ≤ 40 | 25 | 12 | 24 | loop, settling run | met |
 | power (mW) | ≤ 90 at typ | 20.4 | 17.1 | 25.6 | loop, transistor run | met |
-| model_agreement (%) | ≤ 20 | | | | loop and model | pending, model bench not built |
-| cold_start, random_jitter | model | | | | | pending, model bench not built |
-| logic, reset and flow rows | | | | | | pending, not built |
+| model_agreement (%) | ≤ 20 | | | | loop and model | pending, the comparison is not built |
+| cold_start (µs) | ≤ 10, model | 6.968 | 8.496 | 7.512 | model, worst of 240 starts | met |
+| random_jitter (ps) | ≤ 1.5, model | | | | model | pending, no noise in the model yet |
+| logic_bench (failures) | 0 | 0 | | | logic, 56 cases around the model | met |
+| calibration_failure | flagged | 1 | | | logic, gap case | met |
+| monitor_detect (cycles) | ≤ 2,048 | 1,509 | | | logic, worst of 4 offsets | met |
+| monitor_false (flags) | 0 | 0 | | | logic, 100,003 cycles in lock | met |
+| reset_known (bits) | 0 | 0 | | | reset | met |
+| flow rows | | | | | | pending, not built |
 | core_band_overlap (%) | ≥ 25, extracted core | | | | core bench of signoff/swo_core.toml | pending, core not drawn |
 
-The loop rows come from the two-run form: settle_cycles from the settling run, whose oscillator and dividers are behavioural and fitted at that corner, and power from the ten-cycle transistor run, which has every analog block on transistors and shows 32 tank cycles in every divided period and a correction of the right sign. The figures behind each row, and the budgets of the plan that are missed, are in the datasheet sections doc/oscillator.md, doc/divider.md, doc/detector.md, doc/output.md, doc/loop.md and doc/logic.md. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds a short note for each design failure met.
+The model rows come from the sampled loop model (doc/model.md) with the band table, gains, detector offset and divider delays that the model bench measures on the schematic at the same corner. The logic rows come from the RTL in Icarus closed around the same model with the typical band table, and the reset row from the RTL alone (doc/logic.md).
+
+The loop rows come from the two-run form: settle_cycles from the settling run, whose oscillator and dividers are behavioural and fitted at that corner, and power from the ten-cycle transistor run, which has every analog block on transistors and shows 32 tank cycles in every divided period and a correction of the right sign. The figures behind each row, and the budgets of the plan that are missed, are in the datasheet sections doc/oscillator.md, doc/divider.md, doc/detector.md, doc/output.md, doc/loop.md, doc/logic.md and doc/model.md. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds a short note for each design failure met.
 
 ## 3. Use
 
@@ -57,7 +65,7 @@ Other targets are `make bench BENCH=osc CORNER=slow` (one bench at one corner), 
 
 ## 4. Tools
 
-The project needs ngspice 45 with the XSPICE d_cosim model and its vlnggen script, Verilator and a C++ compiler (the logic in the loop decks), Icarus Verilog (the logic's unit benches), Yosys, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45 with the XSPICE d_cosim model and its vlnggen script, Verilator and a C++ compiler (the logic in the loop decks), Icarus Verilog (the logic's unit benches, the reset test and the logic bench under cocotb), Yosys, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item is on the pending list, signoff/pending, which CI prints.
 
 ## 5. Layout of the repository
 
@@ -66,7 +74,7 @@ The project needs ngspice 45 with the XSPICE d_cosim model and its vlnggen scrip
 | analog/ | One SPICE subcircuit a file for each leaf block, and the parents swo.sp, divider.sp and clockgen_analog.sp |
 | benches/ | The ngspice decks and command benches named in signoff/clockgen.toml |
 | rtl/ | The loop logic in SystemVerilog and its make fragment |
-| model/ | Measurement code of the benches and the lock plot |
+| model/ | The sampled loop model, the bit-exact transcription of the logic, measurement code of the benches and the lock plot |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, unit testbenches of the logic, test cases and planted faults |
 | doc/ | Datasheet sections of each block, the design review and the design failure notes |

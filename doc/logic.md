@@ -2,50 +2,62 @@
 
 ## 1. Design
 
-The loop logic is clockgen_ctrl, a synchronous design clocked by the buffered 125 MHz reference. It decodes the two sense-amp decisions (bb and fd), runs the integral and proportional paths of the bang-bang loop in two gears, searches the band and dithers the integral word's fraction onto one fine unit. Its codes leave as thermometer lines, in which a logic 1 always raises the oscillator frequency. The reset input rst_n is asserted asynchronously and released through a two-flop synchroniser, so every flop is known from the first edge of reset.
+The loop logic is clockgen_ctrl, a synchronous design clocked by the buffered 125 MHz reference. It decodes the two sense-amp decisions (bb and fd) and runs the bang-bang loop in four states (frequency, slew, acquisition and tracking). It searches the band with one step register per band edge and dithers the integral word's fraction in half-units on the proportional bank. A frequency monitor and a run-length monitor watch the loop, and an APB register block gives access to the step registers, the fine gain and the status. The codes leave as thermometer lines, in which a logic 1 always raises the oscillator frequency.
 
-The decisions are captured on the falling edge of clk, half a reference period after the detector sampled them, because the logic's clock tree delay would otherwise race the sense-amp outputs. Codes update on the next rising edge, so the loop latency is one reference cycle.
+The decisions are captured on the falling edge of clk, half a reference period after the detector sampled them, because the logic's clock tree delay would otherwise race the sense-amp outputs. Codes change on the next rising edge, so the loop latency is one reference cycle. rst_n is asserted asynchronously from power-up and released through a two-flop synchroniser, and every output holds its reset value while rst_n is low.
 
 The modules are listed below, one file each in rtl/. Every module is SystemVerilog except the cosimulation wrapper, which is Verilog.
 
-| Module | Function |
-|---|---|
-| clockgen_ctrl | Top level, reset synchroniser and connections |
-| freq_detect | Falling-edge capture of bb and fd, quadrant slip decode |
-| loop_filter | Integral word, proportional code, gear, lock, loss of lock and the mean at the shift |
-| band_search | Wire count, band step register, calibration-failure flag |
-| sigma_delta | First-order modulator from the integral word to the fine code |
-| therm_decode | Binary codes to band, fseg, funit and prop lines |
-| sequencer | Start-up order of osc_en, preset load and loop run |
-| clockgen_cosim | Vector wrapper for ngspice d_cosim, built by Verilator (not synthesised) |
+| Module | Parent | Function |
+|---|---|---|
+| clockgen_ctrl | | Top level, reset synchroniser, outputs held in reset |
+| sequencer | clockgen_ctrl | Start-up order of osc_en, preset load and loop run |
+| freq_detect | clockgen_ctrl | Falling-edge capture of bb and fd, quadrant slip decode |
+| loop_filter | clockgen_ctrl | Loop states, integral word, proportional code, slip-interval correction, slew offset, mean at the shift |
+| lock_detect | loop_filter | Lock status and loss of lock |
+| band_search | clockgen_ctrl | Wire count, band-step selection, calibration-failure flag |
+| sigma_delta | clockgen_ctrl | First-order half-unit dither of the word's fraction |
+| freq_monitor | clockgen_ctrl | Divided edges counted over windows of 1,024 reference cycles |
+| runlength_monitor | clockgen_ctrl | Longest run and sign changes of the decisions over windows of 256 cycles |
+| regfile | clockgen_ctrl | APB register block, band-step and fine-gain registers, sticky flags |
+| therm_decode | clockgen_ctrl | Binary codes to band, fseg, funit and prop lines |
+| clockgen_cosim | | Vector wrapper for ngspice d_cosim, built by Verilator (not synthesised) |
 
 ## 2. Ports
 
-The ports of clockgen_ctrl are given in the table below. The status and binary code outputs are for probing and for the register block.
+The ports of clockgen_ctrl are given in the table below. The state, status and binary code outputs are for probing and for the loop benches.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
 | clk | in | 1 | Buffered reference clock, 125 MHz |
-| rst_n | in | 1 | Reset, active low |
+| rst_n | in | 1 | Reset, active low, asynchronous, asserted from power-up |
 | bb | in | 1 | Decision of the bb flop, 1 when the divided edge came early |
 | fd | in | 1 | Decision of the fd flop (div125q sampled by the reference) |
-| div_tap | in | 1 | div125 through its tap buffer, reserved for the frequency monitor |
+| div_tap | in | 1 | div125 through its tap buffer, counted by the frequency monitor |
 | preset_band | in | 4 | Wire count loaded at start-up, limited to 14 |
 | preset_fine | in | 8 | Fine code loaded at start-up |
-| band_step_init | in | 8 | Band step in fine units loaded at start-up |
-| hold_acquisition | in | 1 | Forces the acquisition gear |
+| warm_start | in | 1 | 1 starts the loop in acquisition, 0 in the frequency state |
+| hold_acquisition | in | 1 | Forces the acquisition state |
 | hold_open | in | 1 | Freezes every code and state at its present value |
+| psel | in | 1 | APB select |
+| penable | in | 1 | APB enable, high in the access phase |
+| pwrite | in | 1 | APB write |
+| paddr | in | 6 | APB register index (not a byte address) |
+| pwdata | in | 16 | APB write data |
+| prdata | out | 16 | APB read data, 0 outside a read access phase |
 | band | out | 14 | Band wires, thermometer of the wire count |
 | fseg | out | 15 | Fine segments of 16 units |
 | funit | out | 16 | Single fine units |
 | prop | out | 32 | Proportional half-units |
 | osc_en | out | 1 | Oscillator enable |
-| gear | out | 1 | 0 acquisition, 1 tracking |
+| state | out | 2 | Loop state, 0 frequency, 1 slew, 2 acquisition, 3 tracking |
+| gear | out | 1 | 1 in tracking |
 | lock | out | 1 | Lock status |
-| cal_fail | out | 1 | Calibration failure, sticky until reset |
+| cal_fail | out | 1 | Calibration failure, held until reset |
+| freq_flag | out | 1 | Sticky frequency-monitor flag (STATUS bit 8) |
 | wire_count | out | 4 | Binary wire count, 0 to 14 |
-| fine_code | out | 8 | Binary fine code after the modulator, 0 to 255 |
-| prop_code | out | 6 | Binary proportional code, 0 to 32 |
+| fine_code | out | 8 | Binary fine code, 0 to 255 |
+| prop_code | out | 6 | Binary proportional code with its dither, 8 to 26 |
 
 ## 3. Operation
 
@@ -60,95 +72,204 @@ The pair (bb, fd) is a Gray-coded quadrant of the divided phase. With x the time
 | 4 to 6 | 0 | 1 |
 | 6 to 8 | 0 | 0 |
 
-A step forward through 10, 11, 01, 00 means the divided edge arrives earlier every cycle, so the oscillator is fast. freq_detect reports a slip only on an fd transition between adjacent quadrants. The slip output is a signed 2-bit value, +1 when the oscillator is slow (11 to 10, 00 to 01) and -1 when it is fast (10 to 11, 01 to 00). The bb-only boundary at x = 0 is the lock point, where bb dithers every cycle, and is never counted. A jump across two quadrants gives no slip. Any change of fd is also reported as fd_toggle, which breaks the gear qualification.
+A step forward through 10, 11, 01, 00 means the divided edge arrives earlier every cycle, so the oscillator is fast. freq_detect reports a slip only on an fd transition between adjacent quadrants, with bb unchanged. The slip is +1 when the oscillator is slow (11 to 10, 00 to 01) and -1 when it is fast (10 to 11, 01 to 00). The bb-only boundary at x = 0 is the lock point, where bb dithers every cycle, and is never counted. A jump across two quadrants gives no slip. Any change of fd is also reported as fd_toggle, which breaks the quiet count of section 3.4.
 
-The decode compares quadrants only while the loop runs. freq_detect takes the loop's enable (sequencer run and not hold_open), and a quadrant read while hold_open is set or before the sequencer runs the loop is never taken as the previous quadrant, because the divided phase then moves freely. The first update after hold_open or a load therefore reports neither a slip nor fd_toggle.
+The decode compares quadrants only while the loop runs. A quadrant read while hold_open is set, or before the sequencer runs the loop, is never taken as the previous one, because the divided phase then moves freely. The first update after a hold or a load therefore reports neither a slip nor fd_toggle.
 
-### 3.2 Loop filter
+An unknown (x or z) bb or fd at a falling clock edge while rst_n is high is reported by a simulation-only block with $error("unknown decision input ..."). The codes would otherwise read it as 0.
 
-The integral word has 8 integer and 6 fraction bits, in fine units, and saturates at 0 and 255 63/64. The proportional code is 16 plus or minus the proportional step, in half-units of the 32-line bank. A decision bb = 1 lowers both paths, and bb = 0 raises both. In the acquisition gear every slip adds its frequency term to the integral word, +8 fine units when slow and -8 when fast. The gains are parameters of loop_filter with the defaults below.
+### 3.2 Loop states
+
+The integral word has 8 integer and 6 fraction bits, in fine units, and saturates at 0 and 255 63/64. fine_code is its integer part, plus the slew offset in the slew state. The proportional code is 16 plus or minus the proportional step, in half-units of the 32-line bank, with the dither of section 3.6 added. A decision bb = 1 lowers both paths, and bb = 0 raises both. The loop runs in the four states below.
+
+| State | Entered | Integral path | Proportional step | Fine offset | Left |
+|---|---|---|---|---|---|
+| 0 frequency | Load with warm_start 0, acquisition after 64 cycles at a rail, or slew after 511 cycles | bb step 1/4 unit, and at a slip of the same direction as the one before, the slip-interval correction | 8 | 0 | After 128 slip-free cycles with the integer part within 15 to 240, to slew. On hold_acquisition, to acquisition. |
+| 1 slew | Frequency; acquisition on a band step, or when fd is high before the first sign change after entry | Frozen | 0 | 48 units against bb, clipped to the room left, from the cycle after a band step | On a change of bb while fd is low, or on hold_acquisition, to acquisition. After 511 cycles, to frequency. |
+| 2 acquisition | Load with warm_start 1, slew, or tracking | bb step 1/4 unit, held through the pull-in after a slew or a warm start | 8 | 0 | By the shift rule to tracking. On a band step, or with fd high before the first sign change, to slew. After 64 cycles at a rail, to frequency. |
+| 3 tracking | Acquisition, by the shift rule | Mean loaded at the shift, then bb step 4/64 unit for 7 cycles and 1/64 unit afterwards | 3 for 8 cycles from the shift, then 1 | 0 | On loss of lock, a band step or hold_acquisition, to acquisition. |
+
+**Frequency state.** Two slips of one direction are one slip period (4 ns of divided phase) apart. At a slip of the same direction as the previous one, the word moves by the correction 64 × FINE_GAIN / n in 1/64 unit, rounded down, where n is the number of cycles since the previous slip. The correction is capped at 64 units and takes the sign of the slip. FINE_GAIN is one slip period in fine unit-cycles (reset value 4,246, so one fine unit of frequency error moves the divided phase 0.942 ps a reference cycle). A slip of the other direction only restarts the interval, and the first slip after entry has no interval and adds nothing. The cycle count saturates at 4,095. The state ends after 128 slip-free cycles, which bounds the residual error to 4,246 / 128 = 33 units, and only with the word inside the band-search thresholds and no band step on that edge.
+
+**Slew state.** The frequency state always ends in the slew, and with the phase already near lock the slew ends on the next change of bb. The integral word is frozen and the proportional code sits at 16 plus its dither. The fine code is offset by 48 units against bb, down when bb is 1, clipped to the room left between the word's integer part and the end of the fine range. Inside the thresholds the room is at least 15 units. The offset follows bb every cycle, so the slew always takes the short way to the lock point. At 48 units the phase moves about 45 ps a cycle. A change of bb while fd is low ends the slew, and the offset is removed on that edge. A slew still running after 511 cycles returns to the frequency state.
+
+**Acquisition state.** The integral steps 1/4 unit and the proportional code 8 half-units, both against bb. Acquisition has no frequency term. The slip-interval correction acts in the frequency state only, and a slip in acquisition only breaks the quiet count. After a slew or a warm start, the integral is held until the first sign change after entry, for at most 16 cycles (HOLD_LIMIT), because the pull-in from a phase error is no frequency error. The edge that ends a slew still takes one integral step, and the hold covers the cycles after it. Entry from the frequency state or from tracking has no hold. A word whose integer part sits at 0 or 255 for 64 consecutive cycles in acquisition returns the loop to the frequency state, so a loop can never be stranded in a band that cannot hold the target. A band step taken in acquisition enters the slew with the recentred word, and so does a phase beyond 2 ns (fd high) before the first sign change after entry, because the proportional path alone pulls a phase in at about 3.8 ps a cycle.
+
+**Holds.** The input hold_acquisition moves the loop to acquisition from any state. In acquisition it clears the quiet count but keeps the first sign change seen, so the integral keeps stepping and the count restarts at the first quiet cycle after release. The input hold_open freezes every register of the loop filter, the band search, the modulator, lock_detect and the run-length monitor, while the detector keeps capturing decisions (section 3.1). The frequency monitor and the register block keep running.
+
+### 3.3 Gains
+
+The gains and limits are parameters of loop_filter with the defaults below. Band search, the sequencer and the monitors have their own parameters, given in their sections.
 
 | Parameter | Default | Unit | Use |
 |---|---|---|---|
-| ACQUISITION_PROPORTIONAL | 8 | half-unit | Proportional step in acquisition |
+| ACQUISITION_PROPORTIONAL | 8 | half-unit | Proportional step in the frequency and acquisition states |
 | RAMP_PROPORTIONAL | 3 | half-unit | Proportional step in the ramp, from the shift edge |
 | TRACKING_PROPORTIONAL | 1 | half-unit | Proportional step after the ramp |
 | RAMP_CYCLES | 8 | cycle | Length of the ramp, the shift edge included |
-| ACQUISITION_INTEGRAL | 16 | 1/64 fine unit | Integral step in acquisition from the first sign change (1/4 unit) |
-| RAMP_INTEGRAL | 4 | 1/64 fine unit | Integral step in the ramp cycles after the shift edge |
-| TRACKING_INTEGRAL | 1 | 1/64 fine unit | Integral step after the ramp |
-| FREQUENCY_STEP | 512 | 1/64 fine unit | Frequency term per slip (8 units) |
+| ACQUISITION_INTEGRAL | 16 | 1/64 unit | Integral step in the frequency and acquisition states |
+| RAMP_INTEGRAL | 4 | 1/64 unit | Integral step in the ramp cycles after the shift edge |
+| TRACKING_INTEGRAL | 1 | 1/64 unit | Integral step after the ramp |
 | QUIET_RUN | 5 | cycle | Longest run of equal decisions in a quiet cycle |
 | SHIFT_QUIET | 12 | cycle | Quiet cycles before the shift to tracking |
-| LOCK_QUIET | 32 | cycle | Quiet cycles for the lock status |
+| LOCK_QUIET | 32 | cycle | Quiet count that sets the lock status |
 | LOSS_RUN | 32 | cycle | Run of equal decisions that ends tracking |
+| HOLD_LIMIT | 16 | cycle | Longest integral hold in the pull-in after a slew or a warm start |
+| SLIP_FREE | 128 | cycle | Slip-free cycles that end the frequency state |
+| CORRECTION_CAP | 64 | fine unit | Largest slip-interval correction |
+| SLEW_OFFSET | 48 | fine unit | Fine-code offset in the slew state |
+| SLEW_LIMIT | 511 | cycle | Time-out of the slew state |
+| RAIL_CYCLES | 64 | cycle | Cycles at a rail in acquisition before the frequency state |
+| HIGH_THRESHOLD | 240 | fine unit | Highest integer part with which the frequency state may end |
+| LOW_THRESHOLD | 15 | fine unit | Lowest integer part with which the frequency state may end |
 
-### 3.3 Gear rules
+### 3.4 Shift rule and lock
 
-A sign change is a cycle whose decision differs from the one before. The first update after a load has no earlier decision and is never a sign change. A cycle is quiet when the run of equal decisions ending in it is 5 or shorter and fd did not change. The loop enters acquisition on a load, a band step or a loss of lock. Each entry clears the flag counting, which is set again by the first sign change after it. Until that sign change no quiet cycle is counted and the integral step is 0, because the pull-in from a phase error is itself a short run of equal decisions and no frequency error. Slips still add their frequency term. After 12 consecutive counted quiet cycles the gear shifts to tracking at the next quiet cycle that is a sign change.
+A sign change is a cycle whose decision differs from the one before. The first update after a load has no earlier decision and is never a sign change. A cycle is quiet when the run of equal decisions ending in it is 5 or shorter and fd did not change. Quiet cycles are counted only from the first sign change after entry to acquisition. Every entry to the frequency, slew or acquisition state and every band step in acquisition clear the count and the flag that this sign change was seen. After 12 consecutive counted quiet cycles, the loop shifts to tracking at the next quiet cycle that is a sign change.
 
-On the shift edge the integral word is loaded with the mean of the frequency code held through each cycle of the last two complete runs of decisions, which make one period of the acquisition limit cycle. The held code is the integral word plus 32 × (prop_code - 16), in 1/64 unit. The word itself is not kept, because at the shift it sits at a peak of the acquisition triangle, up to one fine unit from the target. The registers run_sum and run_cycles hold the sum of the held codes and the cycle count of the present run, and last_run_sum and last_run_cycles those of the run before. At every sign change the present run becomes the previous one, and a new run starts with the code held through that cycle. A run's count stops at 63, and its sum with it. The mean is the sum over both runs times a table entry of 2^20/N rounded to an integer, N being their total cycle count, divided by 2^20 with rounding to 1/64 unit and clipped to the word range. Both runs are quiet at the shift, so N is at most 10. The table covers N from 1 to 15, and a larger count takes the entry for 15. The product needs a multiplier of 23 by 22 bits.
+On the shift edge the integral word is loaded with the mean of the frequency code held through each cycle of the last two complete runs of decisions, which make one period of the acquisition limit cycle. The held code is the integral word plus 32 × (proportional code − 16), in 1/64 unit, dither aside. The word itself is not kept, because at the shift it sits at a peak of the acquisition triangle, up to one fine unit from the target. The registers run_sum and run_cycles hold the sum of the held codes and the cycle count of the present run, and last_run_sum and last_run_cycles those of the run before. At every sign change the present run becomes the previous one, and a new run starts with the code held through that cycle. A run's count stops at 63, and its sum with it. The mean is the sum over both runs times a table entry of 2^20/N rounded to an integer, N being their total cycle count, divided by 2^20 with rounding to 1/64 unit and clipped to the word range. Both runs are quiet at the shift, so N is at most 10. The table covers N from 1 to 15, and a larger count takes the entry for 15. The product needs a multiplier of 23 by 22 bits.
 
-The proportional step is 3 for 8 cycles from the shift edge and 1 afterwards. The integral step is 4/64 unit on the 7 ramp cycles after the shift edge and 1/64 unit afterwards. The quiet count runs on through the shift, and the lock status is set in tracking once it reaches 32. The lock status stays set through later noisy cycles.
+The proportional step is 3 for 8 cycles from the shift edge and 1 afterwards. The integral step is 4/64 unit on the 7 ramp cycles after the shift edge and 1/64 unit afterwards.
 
-A run of 32 equal decisions in tracking is a loss of lock. It returns the loop to acquisition, while the wire count is kept. A band step taken in tracking also returns the loop to acquisition, with the recentred word. A loss of lock and a band step in either gear clear the quiet count and counting, so the qualification starts again at the next sign change. The input hold_acquisition forces the acquisition gear and clears the quiet count, but keeps counting, so the integral keeps stepping and the count restarts at the first quiet cycle after release. Every return to acquisition clears the lock status. The input hold_open freezes every register of the loop filter, the modulator and the band search, while the detector keeps capturing decisions (section 3.1).
+The quiet count is not restarted at the shift and saturates at 32. The lock status is set in tracking once the count reaches 32, which with alternating decisions is 19 cycles after the shift edge, and sooner when the shift waited for a sign change. It stays set through later noisy cycles and is cleared when the loop leaves tracking. A separate flag, lock_seen, is set with the first lock after a load and kept until the next load. Band search reads it.
 
-### 3.4 Band search
+Loss of lock is a run of 32 equal decisions in tracking or a flag of the frequency monitor in tracking. It returns the loop to acquisition with the wire count kept, and sets the sticky loss bit of STATUS.
 
-When the integer part of the integral word is above 240, or below 15, for 16 consecutive cycles, the wire count steps by one, up when the word is high. On the same edge the integral word moves by the band step, down after a step up and up after a step down, which keeps the frequency continuous. The band step is a register in fine units loaded from band_step_init at start-up. At wire count 14 (high) or 0 (low) the count holds, the integral word is not moved and cal_fail is set until the next reset. With thresholds of 15 and 240 a band step of 15 to 225 fine units cannot lead straight into a step back.
+### 3.5 Band search
 
-### 3.5 Fine code and thermometer lines
+Band search runs in every state while the loop runs. When the integer part of the integral word is above 240, or below 15, for 16 consecutive cycles (PERSIST_CYCLES), the wire count steps by one, up when the word is high. On the same edge the integral word moves by the step register of the band edge crossed, down after a step up and up after a step down, which keeps the frequency continuous. The register BAND_STEP_k holds the recentre in fine units for a step between wire counts k and k + 1, so a step up from wire count k uses BAND_STEP_k and a step down from k uses BAND_STEP_(k−1). The 14 registers are reset from the typical band table (section 4.1). The word moves by the recentre alone, and the bb integral step of that edge is left out.
 
-The modulator adds the 6-bit fraction to its accumulator every enabled cycle, and the carry adds one unit to the integer part on the same edge. The mean of the fine code over 64 cycles therefore equals the integral word exactly. Code 255 is never exceeded.
+A band step taken in tracking returns the loop to acquisition with the recentred word. In acquisition a step restarts the qualification, and the frequency state is not left on the edge of a step. The slew state cannot step, since it is entered with the word inside the thresholds and holds it there.
+
+A step is refused in three cases. It would pass either end of the range (wire count 14 high, or 0 low). It would reverse the previous step before the first lock since the load (lock_seen low). Or cal_fail is already set. A refused step holds the band, leaves the word unmoved and sets cal_fail, which stays set until the next reset and blocks every later step. A target in a gap between bands is then flagged instead of being searched for ever, and a word that runs on to a rail in acquisition returns the loop to the frequency state after 64 cycles. With thresholds of 15 and 240, a recentre of 15 to 225 units cannot lead straight into a step back, and the register block clips every step to that range.
+
+### 3.6 Dither and thermometer lines
+
+The modulator dithers the word's fraction onto the proportional bank in half-units. Bit 5 of the word (half a fine unit) adds one half-unit directly, and the 5-bit remainder in bits 4 to 0 is added to a 5-bit accumulator every enabled cycle, whose carry adds one more half-unit on the same edge. The dither is therefore 0, 1 or 2 half-units, and its mean over 32 cycles equals the fraction exactly, two half-units making one fine unit. With the proportional steps of section 3.3, prop_code stays from 8 to 26, inside the 32-line bank. A load clears the accumulator.
 
 The decoder turns the wire count into band[13:0] (wire_count ones), the fine code into fseg[14:0] (code/16 ones) and funit[15:0] (code modulo 16 ones), and the proportional code into prop[31:0] (prop_code ones). The lines are combinational from registered codes. They can glitch for a fraction of a nanosecond after a clock edge while the codes settle, which is well inside the reference period.
 
-### 3.6 Start-up
+### 3.7 Monitors
 
-In reset, osc_en is low and the codes sit at wire count 7, integral word 128.0 and proportional code 16. The synchronised reset is released on the second rising edge after rst_n rises. osc_en rises on the following edge, the presets (preset_band, preset_fine, band_step_init) load on the next one and the loop runs in the acquisition gear from then on. The sequencer parameter START_CYCLES (default 1) sets the cycles from osc_en to the first loop update.
+The frequency monitor counts div_tap rising edges with a 12-bit counter in the divided domain, whose Gray code comes straight from flops. Two flops synchronise the Gray word to clk, the first on the falling edge and the second on the rising edge, because at lock the divided edge sits near the rising reference edge. Windows of 1,024 reference cycles run only in tracking. The window restarts every cycle the loop is out of tracking, so the first window begins at the edge that enters tracking and no window spans a state change. At each window end the count of divided edges is published in FREQ_COUNT, and a count 3 or more away from 1,024 gives a one-cycle flag. The flag ends tracking (section 3.4), sets the sticky freq_flag and advances FREQ_FLAGS, which saturates at 65,535.
+
+The run-length monitor follows the captured decisions while the loop runs, over windows of 256 reference cycles. It tracks the present run of equal decisions (saturating at 63), the window's longest run and its sign changes (saturating at 511). At each window end it publishes RUN_MAX, RUN_CHANGES and the slewing bit, which is set when the longest run reached 16. A run that crosses a window boundary counts at its whole length in the new window. The monitor only reports and does not act on the loop.
+
+The monitors' parameters are given below.
+
+| Module | Parameter | Default | Use |
+|---|---|---|---|
+| freq_monitor | WINDOW_CYCLES | 1,024 | Reference cycles a window |
+| freq_monitor | EXPECTED | 1,024 | Divided edges expected in a window |
+| freq_monitor | TOLERANCE | 3 | Distance from EXPECTED that flags a window |
+| runlength_monitor | WINDOW_CYCLES | 256 | Reference cycles a window |
+| runlength_monitor | SLEW_RUN | 16 | Longest run that sets the slewing bit |
+
+### 3.8 Start-up and reset
+
+While rst_n is low every output holds its reset value combinationally, from time zero and before any clock edge. The values are osc_en 0, state 0 (frequency), gear 0, lock 0, cal_fail 0, freq_flag 0, wire_count 7, fine_code 128, prop_code 16 and prdata 0, and the thermometer lines follow from the codes. Every flop is cleared asynchronously through the synchroniser, whose output falls with rst_n, and the codes keep their reset values until the load.
+
+The synchronised reset is released on the second rising edge after rst_n rises. osc_en rises on the third edge, the presets load on the fourth and the loop updates from the fifth. The load takes the state from warm_start, acquisition when it is 1 and frequency when it is 0. warm_start 1 is the loop benches' start from preset codes near lock, and warm_start 0 the cold start. The sequencer parameter START_CYCLES (default 1) is the number of cycles spent in its start state, the first of which loads the presets. The register block leaves reset with the synchroniser, so a write in the first two cycles after rst_n rises is lost. Its registers are reset but not loaded, and a write before the load takes effect for the whole run.
+
+### 3.9 Departures from the architecture
+
+Findings R13 to R15, R17 and R24 to R28 of the design review are answered by the rules of this section as sections 2 and 3 of "Architecture of the 4 GHz standing-wave clock generator", revision 3, state them, and R16 by sections 3.1 and 3.8. R12 and some rules of section 2 are built with the changes below. Each row gives the reason that the design review, the failure notes or the RTL comments give, and where none is recorded it gives what the rule does.
+
+| Rule | Architecture | RTL | Reason |
+|---|---|---|---|
+| Quiet cycle | No run of equal decisions over 4 | Runs of up to 5 | With the codes taking effect 1.06 ns after the reference edge, a wound-up integral gave a limit cycle with runs of 3 and 5, and every run of 5 restarted the count (case L1 of the design review, section 4, and "loop: gear shift at the peak of the acquisition triangle") |
+| Integral in the pull-in | Not held | Held after a slew or a warm start, until the first sign change and for at most 16 cycles | The end of a slew leaves a phase error but no frequency error, and so does the benches' warm start from preset codes near lock. After the frequency state up to 33 units of frequency error remain, so the integral moves at once. Without the bound, a start that brings no sign change would hold the integral indefinitely. |
+| Word at the shift | Mean of the word at the last two sign changes | Mean of the held code, word plus proportional share, over the last two complete runs | Keeps the share of the frequency carried by an unequal limit cycle (case L1) |
+| Lock count | 32 quiet cycles in tracking | Quiet count carried on through the shift, lock 19 cycles after it with alternating decisions | No reason is recorded. The count is the one that qualified the shift. |
+| Slew end | A change of bb while fd is low | The same, or a time-out of 511 cycles to the frequency state | No reason is recorded. The full offset moves the phase about 23 ns in 511 cycles, nearly three divided periods against at most 4 ns on the short way, so the time-out ends only a slew that is not closing. |
+| Recentre on a band step | The word recentres by the step | The word moves by the recentre alone, without that edge's bb integral step | The move then equals the band-step register exactly, as tb_band_search checks |
+| End of the frequency state | To slew when fd is high, to acquisition when fd is low | Always to slew | With fd low the phase can still lie near 2 ns, which acquisition rang out over hundreds of cycles (case L5 of the design review, "loop: cold start slowed by the phase left after a band step") |
+| Band step in acquisition | The word recentres and acquisition goes on | Slew with the recentred word | The recentre keeps the frequency but not the phase, which could be 2 to 3 ns off (case L5) |
+| Phase beyond 2 ns in acquisition | No rule | Slew when fd is high before the first sign change after entry | A loss of lock can leave the phase beyond 2 ns (case L5) |
 
 ## 4. Registers
 
-The state of the loop logic is held in the registers below. The register block will map them to the bus. run_sum and last_run_sum are signed and count in 1/64 fine unit.
+### 4.1 APB register map
+
+The register block is an APB subset synchronous to clk, with no wait states. A transfer is a setup phase and an access phase. A write takes effect at the rising edge that ends its access phase, and read data is valid during the access phase and 0 at every other time. paddr is a register index. Reads of an unmapped index return 0, and writes to an unmapped index or to a read-only register are ignored. The map is given below.
+
+| Index | Name | Access | Bits | Reset value |
+|---|---|---|---|---|
+| 0x00 | STATUS | RO, W1C | [1:0] state, [2] lock, [3] cal_fail, [7:4] wire_count, [8] freq_flag (sticky), [9] slewing, [10] clip (sticky), [11] loss (sticky) | 0x0070 |
+| 0x01 | FINE_GAIN | RW | [12:0] one slip period (4 ns) in fine unit-cycles | 4,246 (0x1096) |
+| 0x02 | CODES | RO | [7:0] fine_code, [13:8] prop_code | 0x1080 |
+| 0x03 | FREQ_COUNT | RO | [11:0] divided edges in the last complete monitor window | 0 |
+| 0x04 | FREQ_FLAGS | RO | [15:0] windows flagged since the load, saturating | 0 |
+| 0x05 | RUN_MAX | RO | [5:0] longest run in the last run-length window, [6] slewing | 0 |
+| 0x06 | RUN_CHANGES | RO | [8:0] sign changes in the last run-length window | 0 |
+| 0x10 + k, k = 0 to 13 | BAND_STEP_k | RW | [7:0] recentre in fine units for a step between wire counts k and k + 1 | 166, 177, 132, 140, 115, 117, 117, 111, 94, 98, 97, 103, 93, 96 |
+
+Writing 1 to bit 8, 10 or 11 of STATUS clears that flag, and the other bits of a STATUS write are ignored. A flag raised in the same cycle as a write that clears it stays set, so no event is lost. The freq_flag bit is also the freq_flag output.
+
+A write to FINE_GAIN outside 1,024 to 8,191, or to a BAND_STEP register outside 15 to 225, is clipped to the nearer end of its range and sets the clip flag. The whole 16-bit word is compared, so a value beyond a field's width clips to the top rather than wrapping. The loop reads FINE_GAIN and the step registers directly, so a write acts from the next cycle.
+
+### 4.2 Internal state
+
+The state of the loop logic is held in the registers below. Each register takes its reset value in reset and its load value, where one is given, on the load edge. Sums count in 1/64 fine unit.
 
 | Register | Module | Width | Reset value | Load value |
 |---|---|---|---|---|
+| reset_stages | clockgen_ctrl | 2 | 0 | |
+| state, wait_count | sequencer | 2, 4 | idle, 0 | |
+| decision, fd_state, captured | freq_detect | 1 each, falling edge | 0 | kept |
+| bb_previous, fd_previous, primed | freq_detect | 1 each | 0 | follow the capture, primed 0 |
 | integral_word | loop_filter | 14 | 128.0 | preset_fine.0 |
-| prop_code | loop_filter | 6 | 16 | 16 |
-| gear | loop_filter | 1 | 0 | 0 |
-| lock | loop_filter | 1 | 0 | 0 |
+| prop_base | loop_filter | 6 | 16 | 16 |
+| fine_offset | loop_filter | 7, signed | 0 | 0 |
+| state | loop_filter | 2 | frequency | from warm_start |
+| decision_previous | loop_filter | 1 | 0 | kept |
 | run_length | loop_filter | 6 | 0 | 0 |
 | quiet_count | loop_filter | 6 | 0 | 0 |
-| ramp_count | loop_filter | 4 | 0 | 0 |
 | counting | loop_filter | 1 | 0 | 0 |
-| run_sum | loop_filter | 22 | 0 | 0 |
-| run_cycles | loop_filter | 6 | 0 | 0 |
-| last_run_sum | loop_filter | 22 | 0 | 0 |
-| last_run_cycles | loop_filter | 6 | 0 | 0 |
-| wire_count | band_search | 4 | 7 | preset_band |
-| band_step | band_search | 8 | 128 | band_step_init |
+| ramp_count | loop_filter | 4 | 0 | 0 |
+| hold_count | loop_filter | 5 | 0 | 0 |
+| rail_count | loop_filter | 7 | 0 | 0 |
+| slew_count | loop_filter | 9 | 0 | 0 |
+| since_slip | loop_filter | 12 | 0 | 0 |
+| last_slip | loop_filter | 2, signed | 0 | 0 |
+| slip_free | loop_filter | 8 | 0 | 0 |
+| run_sum, last_run_sum | loop_filter | 22 each, signed | 0 | 0 |
+| run_cycles, last_run_cycles | loop_filter | 6 each | 0 | 0 |
+| lock, lock_seen | lock_detect | 1 each | 0 | 0 |
+| wire_count | band_search | 4 | 7 | preset_band, at most 14 |
 | persist_count | band_search | 5 | 0 | 0 |
-| cal_fail | band_search | 1 | 0 | kept |
-| accumulator | sigma_delta | 6 | 0 | kept |
+| direction_up, stepped, last_up | band_search | 1 each | 0 | 0 |
+| cal_fail | band_search | 1 | 0 | 0 |
+| accumulator | sigma_delta | 5 | 0 | 0 |
+| div_binary, div_gray | freq_monitor | 12 each, div_tap domain | 0 | kept |
+| gray_first, gray_second | freq_monitor | 12 each, falling and rising edge | 0 | kept |
+| window_cycle, window_start | freq_monitor | 10, 12 | 0 | 0, synchronised count |
+| count, flag, flag_count | freq_monitor | 12, 1, 16 | 0 | 0 |
+| decision_previous | runlength_monitor | 1 | 0 | kept |
+| run_length, window_max, window_changes, window_cycle | runlength_monitor | 6, 6, 9, 8 | 0 | 0 |
+| run_max, changes, slewing | runlength_monitor | 6, 9, 1 | 0 | 0 |
+| fine_gain | regfile | 13 | 4,246 | kept |
+| band_steps | regfile | 14 × 8 | band table | kept |
+| freq_flag, clip_flag, loss_flag | regfile | 1 each | 0 | kept |
 
 ## 5. Cosimulation
 
-rtl/clockgen_cosim.v wraps clockgen_ctrl for ngspice's d_cosim model. It is built by Verilator through ngspice's vlnggen into build/rtl/clockgen_cosim.so. Its input is one vector, stimulus[26:0]. Its output is one logical vector, observed[127:0], carried in four ports of 32 bits (observed_3 to observed_0, most significant slice first). The d_cosim shim masks each port with a 32-bit word, and ports of unequal width come out of the build sorted by width, so every port has the full 32 bits. The low 29 bits (observed[28:0]) are spare and held low. Node k of the d_cosim input list is stimulus[26 - k], and node k of the output list is observed[127 - k], so the most significant bit comes first.
+rtl/clockgen_cosim.v wraps clockgen_ctrl for ngspice's d_cosim model. It is built by Verilator through ngspice's vlnggen into build/rtl/clockgen_cosim.so. Its input is one vector, stimulus[19:0]. Its output is one logical vector, observed[127:0], carried in four ports of 32 bits (observed_3 to observed_0, most significant slice first). The d_cosim shim masks each port with a 32-bit word, and ports of unequal width come out of the build sorted by width, so every port has the full 32 bits. The low 26 bits (observed[25:0]) are spare and held low. Node k of the d_cosim input list is stimulus[19 − k], and node k of the output list is observed[127 − k], so the most significant bit comes first. The register block is left idle in the wrapper, so the band steps and the fine gain keep their reset values.
 
 The input vector is laid out as follows.
 
 | d_cosim input node | stimulus bits | Signal |
 |---|---|---|
-| 0 | 26 | clk |
-| 1 | 25 | rst_n |
-| 2 | 24 | bb |
-| 3 | 23 | fd |
-| 4 | 22 | div_tap |
-| 5 to 8 | 21 to 18 | preset_band[3:0] |
-| 9 to 16 | 17 to 10 | preset_fine[7:0] |
-| 17 to 24 | 9 to 2 | band_step_init[7:0] |
-| 25 | 1 | hold_acquisition |
-| 26 | 0 | hold_open |
+| 0 | 19 | clk |
+| 1 | 18 | rst_n |
+| 2 | 17 | bb |
+| 3 | 16 | fd |
+| 4 | 15 | div_tap |
+| 5 to 8 | 14 to 11 | preset_band[3:0] |
+| 9 to 16 | 10 to 3 | preset_fine[7:0] |
+| 17 | 2 | warm_start |
+| 18 | 1 | hold_acquisition |
+| 19 | 0 | hold_open |
 
 The output vector is laid out as follows.
 
@@ -168,44 +289,75 @@ The output vector is laid out as follows.
 | 85 to 92 | 42 to 35 | fine_code[7:0] | observed_1 |
 | 93 to 95 | 34 to 32 | prop_code[5:3] | observed_1 |
 | 96 to 98 | 31 to 29 | prop_code[2:0] | observed_0 |
-| 99 to 127 | 28 to 0 | spare, low | observed_0 |
+| 99 to 100 | 28 to 27 | state[1:0] | observed_0 |
+| 101 | 26 | freq_flag | observed_0 |
+| 102 to 127 | 25 to 0 | spare, low | observed_0 |
 
-The library is loaded by a model line of the form below, with the library copied into the simulator's working folder. The output list has all 128 nodes, the spare ones included. The bridges need explicit delays and loads, because XSPICE bridges default to 1 ns.
+The library is loaded by a model line of the form below, with the library copied into the simulator's working folder. The output list has all 128 nodes, the spare ones included. The bridges need explicit delays and loads, because XSPICE bridges default to 1 ns. The loop decks add a d_cosim delay of 1 ns, their estimate of the logic's output delay (doc/loop.md).
 
 ```
-acontrol [<27 input nodes, clk first>] [<128 output nodes, band13 first>] clockgen
+acontrol [<20 input nodes, clk first>] [<128 output nodes, band13 first>] clockgen
 .model clockgen d_cosim(simulation="./clockgen_cosim.so")
 .model to_logic adc_bridge(in_low=0.5 in_high=0.7 rise_delay=10p fall_delay=10p)
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 +                            input_load=1f t_rise=20p t_fall=20p)
 ```
 
-tests/cases/cosim_order.sp is a complete example.
+tests/cases/cosim_order.sp is a complete example. It loads preset band 5 and preset fine code 166 with a cold start.
 
 ## 6. Build and verification
 
+### 6.1 Logic and model
+
 The make fragment rtl/rtl.mk provides two targets, both writing to the folder RTL_BUILD (default build/rtl). `make rtl` builds clockgen_cosim.so with `ngspice -- vlnggen -Wno-fatal --top-module clockgen_cosim`. vlnggen reports a failed build only in its log (vlnggen.log), so the target fails when no library is written. `make rtl-synth` reads the sources with yosys's built-in read_slang, runs `synth -top clockgen_ctrl` and prints the cell count.
 
-model/controller.py is a bit-exact Python transcription of clockgen_ctrl. tests/test_controller.py compares its codes with those of the RTL in Icarus (bench tests/rtl/tb_stream.sv) cycle by cycle, on a structured stream at seven presets, on two shifts whose mean is clipped at the ends of the word range and on three random streams of 4,000 cycles. The sampled loop model (model/sampled_loop.py) runs the transcription in a sampled model of the loop, and tests/test_sampled_loop.py checks it against known answers and on two grids of start cases. The grids and their settling figures are given in "loop: gear shift at the peak of the acquisition triangle", section 3.
+model/controller.py and model/monitors.py are a bit-exact Python transcription of clockgen_ctrl. tests/test_controller.py compares the codes, state, flags and integral word of model/controller.py with those of the RTL in Icarus (bench tests/rtl/tb_stream.sv) cycle by cycle. It runs a cold-start stream through all four states at three presets, a structured stream at seven presets, random streams of 4,000 cycles at three presets and two shifts whose mean is clipped at the ends of the word range. tests/test_monitors.py compares model/monitors.py with the monitors and the register block in the same way, on 30,000, 6,000 and 5,000 cycles.
 
-The results below come from the runs named in each row, on yosys 0.69 and Icarus Verilog 13.0. They are results of the logic and its Python model alone. No schematic or extracted run is among them.
+The results below come from the runs named in each row, on yosys 0.69, Icarus Verilog 13.0, Verilator 5.046, ngspice 45 and pytest 9.2. They are results of the logic and its Python model alone. No schematic or extracted run is among them.
 
 | Check | Run | Result |
 |---|---|---|
-| Synthesis of clockgen_ctrl | make rtl-synth, generic yosys cells | 4,228 cells, 133 flops |
+| Synthesis of clockgen_ctrl | `yosys -p "read_slang <rtl/*.sv but clockgen_cosim.v>; synth -top clockgen_ctrl; stat"`, generic cells | 7,074 cells, 450 flops, no warning from read_slang |
 | Thermometer decode, every code | tests/rtl/tb_therm_decode.sv | 816 passed, 0 failed |
-| Modulator mean and saturation | tests/rtl/tb_sigma_delta.sv | 41 passed, 0 failed |
+| Dither mean, range and hold | tests/rtl/tb_sigma_delta.sv | 44 passed, 0 failed |
 | Slips of both signs, none at lock, none against a quadrant read in a hold | tests/rtl/tb_freq_detect.sv | 91 passed, 0 failed |
-| Band steps, recentring, calibration failure | tests/rtl/tb_band_search.sv | 22 passed, 0 failed |
-| Decision timing, integral held in the pull-in, gear shift, mean at the shift, ramp, lock, loss of lock, holds | tests/rtl/tb_gear.sv | 111 passed, 0 failed |
-| Reset values and start-up order | tests/rtl/tb_sequencer.sv | 9 passed, 0 failed |
-| Transcription against RTL, cycle by cycle | tests/test_controller.py | 23 passed |
-| Known answers and start grids of the sampled loop (model) | tests/test_sampled_loop.py | 317 passed |
+| Band steps, recentring with the register alone, slew after a band step, ends of the range, reversal | tests/rtl/tb_band_search.sv | 28 passed, 0 failed |
+| Decision timing, pull-in hold, slip correction and cap, slew, slew from acquisition, shift and mean, ramp, lock, loss of lock, band step in tracking, holds | tests/rtl/tb_gear.sv | 118 passed, 0 failed |
+| Reset values, start-up order, typical table and fine gain | tests/rtl/tb_sequencer.sv | 9 passed, 0 failed |
+| Frequency monitor | tests/rtl/tb_freq_monitor.sv | 30 passed, 0 failed |
+| Run-length monitor | tests/rtl/tb_runlength_monitor.sv | 30 passed, 0 failed |
+| Register block, clipping, W1C | tests/rtl/tb_regfile.sv | 151 passed, 0 failed |
+| Outputs known from power-up through release, unknown bb reported | `python3 benches/reset.py` (tests/rtl/tb_reset.sv) | 64 passed, 0 failed, unknown_outputs = 0, unknown bb at 360 ns reported |
+| Unit benches under pytest | `python3 -m pytest -q tests/test_rtl.py` | 6 passed |
+| Transcription against RTL, cycle by cycle | `python3 -m pytest -q tests/test_controller.py` | 28 passed |
+| Monitors and registers against RTL, known answers | `python3 -m pytest -q tests/test_monitors.py` | 30 passed |
+| Reset bench parsing, failures and whole bench | `python3 -m pytest -q tests/test_reset.py` | 26 passed |
+| Bit order of the cosimulated logic | `python3 -m pytest -q tests/test_cosim.py` | 4 passed |
 
-The multiplier of the mean dominates the cell count. Synthesised alone in the same flow, loop_filter gives 3,898 cells, and a copy of it with the product replaced by the plain sum gives 867, so the multiplier and its reciprocal table take about 3,000 of the 4,228 cells. No gate-level or timing run was made.
+The five pytest files ran together in 45.5 s. tests/test_cosim.py runs on build/rtl/clockgen_cosim.so. A separate build from the present sources with the command of `make rtl` gave a library identical to it byte for byte, and Verilator reported only width-expansion warnings and two on the constant comparison of START_CYCLES.
 
-tests/test_rtl.py runs the unit testbenches under pytest and fails when a tool is missing. tests/test_cosim.py runs tests/cases/cosim_order.sp on the built library and checks every output line against known presets and reset values, in the node order of the loop decks. The library build and tests/test_cosim.py were not run for these results. The logic bench closed around the loop model is separate and is not part of them.
+The flops are 435 on rising edges, the divided-domain counter's included, and 15 on the falling edge of clk (the decision capture and the first stage of the monitor's synchroniser). Synthesised alone in the same flow, loop_filter gives 5,391 cells. Copies of an earlier revision of it (5,396 cells) with the product of the mean, or the quotient of the slip correction, replaced by an exclusive-or of the operands give 2,379 and 4,472 cells, so the multiplier and its reciprocal table take about 3,000 cells and the divider about 900. The register block gives 645 cells and the frequency monitor 348. No gate-level or timing run was made.
 
-## 7. Planned modules
+### 6.2 Logic bench
 
-The register block regfile (APB subset, paddr[5:0], 16-bit data), lock_detect, freq_monitor and runlength_monitor are planned and not yet written. The loop filter has only the acquisition and tracking gears. The frequency and slew states, the 14 band-step registers and the fine-gain register, the calibration-failure flag on a reversed band step and the half-unit dither on the proportional bank are not built yet. The logic built so far has one band_step register and dithers the fraction onto one fine unit. The frequency monitor's window and count must restart on entry to tracking, discarding any window that began earlier.
+The logic bench (benches/logic.py, cases in benches/logic_cases.py) runs clockgen_ctrl in Icarus under cocotb, closed around the analog side of the sampled model (doc/model.md) one reference cycle at a time. Each cycle it drives bb and fd from the model's sample, toggles div_tap at the model's divided edges and reads every output after the rising edge. The Python transcription is stepped with the same inputs, and any difference in the codes, state, lock, cal_fail or freq_flag ends the case as a failure, as does an unknown output. Every case starts from reset with the outputs checked before the first edge, and writes the band steps of the model's table and FINE_GAIN over APB. Register reads through APB are compared with the transcription's.
+
+The cases and their results are listed below, from `signoff sim signoff/clockgen.toml logic` on this revision (logic and model only, typical band table). A cold start passes when the mean of |e − offset| over 32 cycles settles under 5 ps within 10 µs of reset release.
+
+| Cases | Checks | Result |
+|---|---|---|
+| 6 cold starts from bands 0, 3, 7, 11 and 14 at several phases | Lock within 10 µs, codes equal every cycle | All pass |
+| rail_high, rail_low | Start with the word at 236 and 19 | Both pass |
+| slew_clip_high, slew_clip_low | Slews clipped at the ends of the fine range | Both pass |
+| 8 slip cases, 0.1, 0.5, 1 and 4 % fast and slow | Slips in the direction of the offset, corrections of the right sign, lock | All pass |
+| 28 drift cases, every band edge up and down | Band step, recentre from the step register, lock again | All pass |
+| gap | 20-unit gap above band 7: cal_fail set and the band held | Pass, cal_fail at cycle 227 |
+| range_high, range_low | Target above band 14 and below band 0: cal_fail, band held at the end | Both pass |
+| monitor_fast, monitor_slow | 0.5 % offset one cycle after a window opens, loop held open | Flag after 1,024 cycles |
+| monitor_fast_late, monitor_slow_late | The same offset 540 cycles into a window | Flag after 1,509 cycles |
+| offset_closed_fast, offset_closed_slow | The same offset with the loop closed: lock again, no flag | Lock lost after 32 cycles, back after about 1,100, no flag |
+| locked_run | 100,003 cycles in lock with 1 ps rms detector noise, every window read over APB | 98 windows of 1,024 counts, no flag |
+
+The figures printed are logic.failures = 0, logic.noband_flagged = 1, logic.monitor_detect_cycles = 1,509 (limit 2,048) and logic.monitor_false_flags = 0, over 56 cases and 170,546 cycles in about 110 s of CPU. The monitor can only flag an offset that the loop fails to correct, so the detection cases hold the loop open ("logic: the frequency monitor never flags an offset that the loop corrects").
+
+The logic fault of signoff/clockgen.toml, tests/faults/freq_detect_slip_sign.patch, swaps the sign of the slip in freq_detect in a copy. Run by hand on this revision, the bench then gave logic.failures = 13, every cold start and slip case among them, and logic.noband_flagged = 0.

@@ -10,4 +10,4 @@ Both shims keep one 32-bit word per port, so bits beyond the 32nd of a port cann
 
 ## Fix
 
-The wrapper, rtl/clockgen_cosim.v, keeps one input vector of 27 bits and cuts the output vector observed[127:0] into four ports of exactly 32 bits, so their order is the declaration order. The low 29 bits are spare and held low. Node k of the output list is observed[127 - k]. tests/test_cosim.py runs tests/cases/cosim_order.sp, which loads asymmetric presets through the built library, and checks every one of the 128 output lines in order, the reset values and the sign of the first correction.
+The wrapper, rtl/clockgen_cosim.v, keeps one input vector (now 20 bits) and cuts the output vector observed[127:0] into four ports of exactly 32 bits, so their order is the declaration order. The low 26 bits are spare and held low. Node k of the output list is observed[127 - k]. tests/test_cosim.py runs tests/cases/cosim_order.sp, which loads asymmetric presets through the built library, and checks every one of the 128 output lines in order, the reset values and the sign of the first correction.

@@ -17,7 +17,7 @@ Counting quiet cycles from entry also let the pull-in from a start error count t
 The gear rule of loop_filter is now as below. Counting quiet cycles from the first sign change follows section 2 (Loop operation) of "Architecture of the 4 GHz standing-wave clock generator", revision 3. The rest goes beyond it and answers case L1 of "Design review", section 4: with the codes taking effect 1.06 ns after the buffered reference edge, a wound-up integral gave a limit cycle with runs of 3 and 5, and the shift came as late as cycle 41.
 
 1. Quiet cycles are counted only from the first sign change after entry to acquisition. The first update after a load is never a sign change. A load, a band step or a loss of lock clears the flag that this sign change was seen. hold_acquisition forces the acquisition gear and clears the quiet count, but keeps the flag.
-2. Until that first sign change, the integral step in acquisition is 0, because the pull-in from a phase error is not a frequency error. Slips still add their frequency term.
+2. Until that first sign change, the integral step in acquisition is 0, because the pull-in from a phase error is not a frequency error.
 3. A quiet cycle allows a run of up to 5 equal decisions (4 before). The shift still needs 12 quiet cycles and then a sign change.
 4. On the shift edge, the integral word is loaded with the mean of the frequency code held through each cycle of the last two complete runs of decisions, which make one period of the limit cycle. The held code is the integral word plus 32 × (prop_code − 16), in 1/64 unit. The logic keeps the sum and the cycle count of the current run and the previous one, and forms the mean with a 16-entry table of 2^20/n. The mean is rounded to 1/64 unit and clipped to the word range.
 
@@ -49,6 +49,8 @@ A hand run of the same model covered a finer grid: start frequency errors from �
 
 The one loss, from +20 ps with an offset of +2 ps and 1.375 units fast, lies outside ±1 unit. At d = 0.133 the slowest case within ±1 unit settles after 34 cycles, a margin of 6, and beyond ±1 unit no margin is left.
 
-The mean needs a multiplier of 23 by 22 bits. With it, yosys synthesis of clockgen_ctrl to generic gates gives 4,228 cells, against 696 for the rule of section 1. No gate-level or timing run was made.
+The mean needs a multiplier of 23 by 22 bits. Synthesised alone with yosys to generic gates, loop_filter takes about 3,000 cells more with it than with a plain sum. No gate-level or timing run was made.
 
-The output delay of the model weighs the phase steps of the old and new codes linearly. It applies the same delay to the fine and proportional codes. The logic still dithers the fraction by one fine unit (0.94 ps a cycle, twice the tracking proportional step), and the model follows it. The half-unit dither on the proportional bank, the frequency and slew states and the band-step registers are not yet in the logic and were not modelled. No logic bench closed around the model was run for this change. The loop bench was run with this rule at every corner, and its settling runs settled in 25, 12 and 24 cycles at typical, slow and fast (schematic, doc/loop.md).
+The output delay of the model weighs the phase steps of the old and new codes linearly. It applies the same delay to the fine and proportional codes.
+
+Since these runs the logic has gained the frequency and slew states, the 14 band-step registers and the half-unit dither on the proportional bank (doc/logic.md). Two rules of this note changed with them. The integral is held through the pull-in only after a warm start or a slew, and for at most 16 cycles, because the frequency state lets through up to 33 units of error, under which a hold until the first sign change would never end. Slips no longer add a frequency term in acquisition. The start grid is now run by the model bench at every corner with the measured gains (model.grid_worst_cycles), and the logic bench checks the RTL against the transcription on every case (doc/model.md).

@@ -1,0 +1,121 @@
+# Sampled loop model
+
+## 1. Design
+
+The sampled loop model steps the whole loop once per reference cycle, as section 5 of "Architecture of the 4 GHz standing-wave clock generator" lays out. The oscillator, the divider and the detector are a few equations (model/sampled_loop.py with the band table of model/oscillator_model.py). They close around model/controller.py and model/monitors.py, a bit-exact transcription of clockgen_ctrl and its blocks in rtl/. Each cycle the model samples the detector at reference edge n, hands bb, fd and the divided-edge count to the controller, and advances to edge n + 1 with the codes that the controller returns.
+
+The oscillator phase φ is counted in oscillator periods, and div125 rises wherever φ crosses a multiple of 32. The codes c[n] held through cycle n take over from c[n − 1] at d·T after reference edge n, where T is the reference period and d the logic's output delay as a fraction of it. Cycle n therefore runs in two segments.
+
+```
+f(c, n)    = F(c) · (1 + δ + κ·n)
+φ(nT + t)  = φ[n] + f(c[n−1], n) · t                                 for 0 ≤ t < d·T
+φ(nT + t)  = φ[n] + f(c[n−1], n) · d·T + f(c[n], n) · (t − d·T)      for d·T ≤ t ≤ T
+```
+
+Here δ is a static frequency error and κ a drift per cycle, which the start grid and the band-edge drift use. With the codes held, each divided edge follows the last by 32 periods, t_div[k+1] = t_div[k] + 32 / f. Across a code change the edge time solves φ = 32k over the two segments. The phase error e[n] = t_div[n] − nT is the time from reference edge n to the nearest div125 rising edge, within half a divided period.
+
+F follows the LC law of each band, f = 1 / (2π √(L_b (C_b + c_f ΔC_f + c_p ΔC_p))). It makes 1/f² linear in both codes, so one band needs only its frequencies F0[b] and F255[b] at fine codes 0 and 255 with 16 proportional half-units on, and all bands share the ratio r of a proportional half-unit to a fine unit.
+
+```
+1 / F(b, c_f, c_p)²  = 1 / F0[b]² + (1 / F255[b]² − 1 / F0[b]²) · (c_f + r·(c_p − 16)) / 255
+```
+
+The detector outputs and the count of the frequency monitor follow from the phase at edge n. The detector offset is t_os, v_bb and v_fd are independent Gaussian detector noise of rms σ with a fixed seed, and t_rt is the retime delay.
+
+```
+bb[n]         = 1 when e[n] − t_os + v_bb[n] < 0                   (divided edge early, oscillator fast)
+fd[n]         = div125q at nT + t_os − v_fd[n], with div125q = div125 delayed by 8 periods + t_rt
+div_count[n]  = div125 rising edges from edge 0 to the falling clock edge at nT + T/2
+```
+
+fd is low at lock and changes where e − t_os crosses −2 ns − t_rt or +2 ns − t_rt, so the model's slip window is 4 ns wide at 4 GHz and t_rt places it. div_count feeds the frequency monitor's Gray counter, whose first synchroniser flop samples on the falling clock edge.
+
+The controller captures bb and fd at the falling clock edge and returns the codes that hold from the next rising edge, so a decision at edge n sets c[n + 1]. It holds freq_detect, loop_filter with its four states, band_search, lock_detect, sigma_delta, freq_monitor, runlength_monitor and regfile. tests/test_controller.py compares it with the RTL in Icarus cycle by cycle, a test not run for this document. A run starts at the edge that loads the presets, which comes four reference edges after reset release (two synchroniser flops, the enable cycle and the load cycle). Before each run the model writes the 14 band-step registers and the fine-gain register from the corner's own band table, so the runs below use registers matched to the corner and not their reset values.
+
+## 2. Parameters
+
+The model bench (benches/model_bench.py) measures the parameters in its own ngspice runs at each corner and then runs the model with them in the same command. The band table comes from 15 oscillator runs (band_w00 to band_w14, one per wire count, 2.5 ps step), which step the fine code from 0 to 255 at 2 ns. The gain run holds the preset band at fine code 128, then 144, then 32 proportional half-units. The detector run is the bbpd deck, one run at the corner. The divider run drives the chain at 4.0 GHz and gives the early and late boundaries of e at which fd flips. The model keeps its window 4 ns wide and centres it on the measured one, t_rt = −(early + late) / 2. The output delay is not measured by any run of this bench. Its 0.133 of a cycle (1.06 ns) is an estimate from the buffered reference to the codes in the loop decks. Detector noise is 0 in this round.
+
+The scalar parameters are listed below, all from `signoff sim signoff/clockgen.toml model --corner C` on the schematic. The fine and proportional units are those of the gain run at the preset. The model takes only their ratio and draws the size of a fine unit from the band table, which gives 0.466 MHz at the target in band 7 at typ.
+
+| Parameter | Symbol | Run | typ | slow | fast |
+|---|---|---|---|---|---|
+| Reference period | T | fixed | 8 ns | 8 ns | 8 ns |
+| Preset frequency, wire count 7, fine 128 | | gain | 3.9987 GHz | 4.1047 GHz | 3.7763 GHz |
+| Fine unit at the preset | | gain | 0.4758 MHz | 0.4606 MHz | 0.4588 MHz |
+| Proportional half-unit at the preset | | gain | 0.2259 MHz | 0.2107 MHz | 0.2238 MHz |
+| Proportional-to-fine ratio | r | gain | 0.4748 | 0.4575 | 0.4879 |
+| Detector offset | t_os | detector | 3.21 ps | 0.65 ps | 3.73 ps |
+| fd boundaries, early and late | | divider | −2011.6, +2067.0 ps | −1993.3, +2114.4 ps | −1998.1, +2054.4 ps |
+| Retime delay | t_rt | divider | −27.7 ps | −60.6 ps | −28.1 ps |
+| Output delay | d | not measured | 0.133 | 0.133 | 0.133 |
+| Detector noise | σ | not measured | 0 | 0 | 0 |
+| Band and fine code nearest 4 GHz | | band table | 7, 130 | 5, 120 | 12, 84 |
+| FINE_GAIN written | | band table | 4292 | 4739 | 3984 |
+
+The bench does not print the last two rows. They follow from its printed band table through model/oscillator_model.py, as the model computes them in the run. The measured fd window is 4.05 to 4.11 ns wide against the model's 4 ns. The band-step registers written differ from their reset values by up to 4 units at typ, 21 at slow and 13 at fast. The module's own typical set (TYPICAL in model/sampled_loop.py), which the known-answer tests use, carries t_rt = −42 ps from the divider chain's lag instead of the bench's −27.7 ps.
+
+The band table at each corner is given below in GHz, from the band runs of the same commands.
+
+| Wire count | typ, code 0 | typ, code 255 | slow, code 0 | slow, code 255 | fast, code 0 | fast, code 255 |
+|---|---|---|---|---|---|---|
+| 0 | 3.5763 | 3.6634 | 3.6877 | 3.7685 | 3.3694 | 3.4582 |
+| 1 | 3.6313 | 3.7242 | 3.7386 | 3.8240 | 3.4245 | 3.5172 |
+| 2 | 3.6939 | 3.7934 | 3.7990 | 3.8878 | 3.4855 | 3.5853 |
+| 3 | 3.7437 | 3.8468 | 3.8477 | 3.9385 | 3.5333 | 3.6361 |
+| 4 | 3.7986 | 3.9055 | 3.9027 | 4.0082 | 3.5852 | 3.6918 |
+| 5 | 3.8445 | 3.9535 | 3.9501 | 4.0581 | 3.6284 | 3.7379 |
+| 6 | 3.8939 | 4.0042 | 4.0012 | 4.1110 | 3.6742 | 3.7870 |
+| 7 | 3.9406 | 4.0594 | 4.0481 | 4.1596 | 3.7195 | 3.8355 |
+| 8 | 3.9909 | 4.1129 | 4.0987 | 4.2115 | 3.7682 | 3.8876 |
+| 9 | 4.0348 | 4.1589 | 4.1419 | 4.2552 | 3.8121 | 3.9339 |
+| 10 | 4.0812 | 4.2075 | 4.1878 | 4.3010 | 3.8584 | 3.9824 |
+| 11 | 4.1285 | 4.2565 | 4.2328 | 4.3482 | 3.9072 | 4.0330 |
+| 12 | 4.1784 | 4.3081 | 4.2804 | 4.3954 | 3.9586 | 4.0888 |
+| 13 | 4.2250 | 4.3563 | 4.3240 | 4.4382 | 4.0075 | 4.1397 |
+| 14 | 4.2737 | 4.4058 | 4.3695 | 4.4955 | 4.0587 | 4.1932 |
+
+## 3. Runs and results
+
+The cold start runs 240 cases, every one of the 15 bands at fine code 128 with 16 start phases. Phase k puts the first divided edge (k/16 − 1/2)·T from the load edge, −4 to +3.5 ns in steps of 0.5 ns, wrapped into half a divided period of that band. The logic starts cold in the frequency state and runs 2,500 cycles (20 µs). Each case is judged as the cold_start row describes, by the time from reset release to the first edge after which the mean of |e − t_os| over 32 reference cycles stays under 5 ps to the end of the run. A case that never gets there is a miss and fails the bench.
+
+The start grid runs 102 warm starts in acquisition from the codes nearest 4 GHz at that corner. The start error is +20 or −20 ps, the detector offset 0, +2 or −2 ps in place of the measured one, and the start frequency error −1 to +1 fine unit in steps of 1/8, each run for 1,000 cycles at d = 0.133. A case settles at the first cycle after which e stays within 5 ps of its mean over cycles 40 to 63. It passes when it settles within 40 cycles, the gear shifts to tracking and lock is never lost. The 40 cycles are those of the transistor lock rows (lock_typical, lock_corners). No row holds the grid itself.
+
+The band-edge drift runs 28 cases, each of the 14 band edges in both directions. A case starts on target with no phase error, in acquisition and 12 fine units inside the band-search threshold, at code 228 below an upward step or 27 above a downward one. The oscillator then drifts by 2·10⁻⁷ of its frequency a cycle (about 100 kHz per µs) in the sense that drives the integral word across the threshold, for 16,000 cycles. The figure is the largest |e| from the band step to the return of lock. A case that takes no step is a miss. The bench gives the time to tracking and to lock for the worst case alone and judges neither for the others.
+
+The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below. Every figure comes from the model with its parameters measured on the schematic at the same corner, in the run `signoff sim signoff/clockgen.toml model --corner C` on the present sources.
+
+| Figure (model) | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| Cold start, worst of 240 (model.coldstart_us) | 10 µs (cold_start) | 6.97 µs | 8.50 µs | 7.51 µs |
+| Worst cold start, start and band at lock | | band 0, +2.5 ns, locked in 7 | band 14, −2.0 ns, locked in 5 | band 0, −0.5 ns, locked in 11 |
+| Start grid, slowest settling (model.grid_worst_cycles) | 40 cycles (grid rule) | 38 | 37 | 33 |
+| Slowest grid case | | +20 ps, offset 0, −1 unit | +20 ps, offset −2 ps, −1 unit | −20 ps, offset 0, +1 unit |
+| Start grid, failed cases (model.grid_failed) | 0 (grid rule) | 0 of 102 | 0 of 102 | 0 of 102 |
+| Band-edge drift, largest \|e\| (model.drift_worst_ps) | none | 12.6 ps | 11.9 ps | 14.1 ps |
+| Worst drift case, edge | | 14 to 13 | 14 to 13 | 11 to 10 |
+| Worst drift case, cycles from the step to tracking and to lock | | 13, 32 | 32, 76 | 27, 64 |
+| CPU of the bench, of which the model runs | | 697 s, 82 s | 661 s, 88 s | 656 s, 76 s |
+
+cold_start is met at every corner, by 1.5 µs at slow. The grid leaves 2 cycles of margin at typ and 3 at slow, in both cases from a start one fine unit slow. Sign-off reports random_jitter and random_jitter_stretch as not measured at all three corners, because the bench prints no jitter figure.
+
+## 4. Known-answer tests
+
+The tests below check the model and the bench's measurements. `python3 -m pytest -q tests/test_sampled_loop.py tests/test_oscillator_model.py tests/test_model_bench.py` from the project root passed 447 tests (369, 38 and 40) in 47 s, with no listed miss. tests/test_sampled_loop.py uses the typical band table and the module's typical parameters, not those of a bench run.
+
+| File | Checks |
+|---|---|
+| test_sampled_loop.py | bb and fd in each quadrant and with offsets of ±2 ps, the fd boundaries at ±2 ns − t_rt for t_rt of 0 and ±42 ps, and bb = 1 with the chance Φ(−1) = 0.159 held 1σ late |
+| | div125 edges at 3 and 7 ns from −1 ns, div_count up to the falling clock edge, and 1,029 or 1,018 edges in 1,024 cycles at ±0.5 % |
+| | 32 periods between divided edges with codes jumping by up to a band at d = 0, 0.133 and 0.6, the phase step weighted by 1 − d and d within 0.05 ps, a hand-worked two-segment case at d = 0.25 (−17.3401 and −13.7816 ps) and the phase step of 37.0 ps a cycle in band 8 at code 60 |
+| | the bang-bang limit cycle of 4D + 2 cycles and (2D + 1) steps for latencies D of 1 and 2, the centre at offsets of ±10 ps, and a linear PI loop against the step response of the control library (0, −0.16, −0.32, −0.408 ps) |
+| | the lock edge of cold_start (edges 113 and 154), the worst in both orders, and failures on missing, garbled or unknown parameters and codes |
+| | the start grid case by case at d = 0 (102) and at d = 0.133 with offsets up to ±4 ps (170), six cold starts and two band-edge drifts |
+| test_oscillator_model.py | the LC law at 1 nH and 1 pF (5.0329 GHz), the fit against a table of known L and C, the inverse of the law, band 7 holding 4 GHz at code 130.44, a unit of 0.4656 MHz, band steps that recentre within 3 units, FINE_GAIN 4295, and failures on garbled tables and codes |
+| test_model_bench.py | the band table, the code gains (0.4758 and 0.2259 MHz), the retiming delays with unequal rise and fall, the fd boundaries, one ngspice run per folder, the figures' units, the worst in both orders, the mapping of the measured set (t_rt = −27.7 ps from −2011.6 and +2067.0 ps) and a failure or miss for each absent or garbled input |
+
+## 5. What is not modelled yet
+
+The oscillator is noiseless. The random walk of the period from the impulse sensitivity function and the flicker term of section 5 of the architecture are not in the model, and the only noise it has, that of the detector, is set to 0. The jitter estimate by source, the integral of the Welch spectrum of e over a run of 2¹⁷ cycles, is not built, so random_jitter stays pending. model_agreement, the comparison of the model with the transistor loop on the same 20 ps reference phase step, is not built either, and no figure of this document has been checked against a transistor loop.
+
+Three approximations remain. The output delay is an estimate that no run of this bench measures, and the model applies it alike to the fine and proportional codes. The slip window is held at 4 ns, against the 4.05 to 4.11 ns measured. The band-step and fine-gain registers are written from each corner's table, whereas the logic comes out of reset with the values of the typical table.
