@@ -333,8 +333,12 @@ def run_model(parameters):
             print(f"{what}, worst of {len(results)}: {worst.describe()}", file=sys.stderr)
         else:
             misses.append(miss)
+    for result in drift:
+        print(f"drift {result.describe()}", file=sys.stderr)
     figures["coldstart_cases"] = len(cold)
     figures["grid_failed"] = sum(not result.passed for result in grid)
+    figures["drift_not_relocked"] = sum(result.to_lock is None or result.flagged
+                                        for result in drift)
     figures["retime_delay_ps"] = settings.retime_delay * 1e12
     figures["output_delay_cycles"] = settings.output_delay
     return figures, misses

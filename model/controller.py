@@ -271,9 +271,9 @@ class LoopFilter:
 
         # State rules
         integer_part = self.integral_word >> 6
-        in_range   = self.low_threshold <= integer_part <= self.high_threshold
-        at_rail  = integer_part in (0, 255)
-        stepping = step_up or step_down
+        in_range     = self.low_threshold <= integer_part <= self.high_threshold
+        at_rail      = integer_part in (0, 255)
+        stepping     = step_up or step_down
 
         state_next    = self.state
         quiet_next    = quiet_advance

@@ -173,7 +173,7 @@ module loop_filter #(
   logic       band_step_taken;
   logic       enter_frequency;
 
-  assign in_range          = (integral_word[13:6] >= LOW_THRESHOLD)
+  assign in_range        = (integral_word[13:6] >= LOW_THRESHOLD)
                         && (integral_word[13:6] <= HIGH_THRESHOLD);
   assign at_rail         = (integral_word[13:6] == 8'd0) || (integral_word[13:6] == 8'd255);
   assign band_step_taken = step_up || step_down;

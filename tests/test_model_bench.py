@@ -286,7 +286,8 @@ COLD = [Case(name="a", lock_time=3.0e-6), Case(name="b", lock_time=7.5e-6),
         Case(name="c", lock_time=5.0e-6)]
 GRID = [Case(name="d", settle=21, passed=True), Case(name="e", settle=34, passed=True),
         Case(name="f", settle=45, passed=False)]
-DRIFT = [Case(name="g", largest_error=13.0e-12), Case(name="h", largest_error=10.1e-12)]
+DRIFT = [Case(name="g", largest_error=13.0e-12, to_lock=40, flagged=False),
+         Case(name="h", largest_error=10.1e-12, to_lock=None, flagged=False)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -298,6 +299,7 @@ def test_run_model_picks_the_worst_in_either_order(monkeypatch, order):
     assert figures["grid_worst_cycles"] == 45
     assert figures["drift_worst_ps"] == pytest.approx(13.0)
     assert figures["coldstart_cases"] == 3 and figures["grid_failed"] == 1
+    assert figures["drift_not_relocked"] == 1
 
 
 def test_run_model_maps_the_measured_parameters(monkeypatch):

@@ -32,7 +32,7 @@ The run repeats the open run's start-up with the loop held open. It then places 
 
 The sequencer needs five reference edges after reset before the loop runs. The lead-in edges are 2 ns apart, which takes it there in 10 ns instead of 40. The logic's osc_en starts the core at 7.5 ns, and a 2 mA current kick of 30 ps across the tank half a nanosecond later starts the oscillation, as in the oscillator bench. The open run measures the tank frequency from 18 ns, after the tank has settled from the 130 MHz excess that it shows while its amplitude builds at slow. The transistor run starts in lock at the second divided edge after the lead-in, because the divider's delay still grows by 6 to 9 ps over the first.
 
-The logic is built by Verilator and runs through d_cosim with a 1 ns output delay. That delay is an estimate of the logic's clock tree, flop and decoder from the kit's typical and slow timing tables (about 0.8 and 1.2 ns), and the sampled model holds the lock limit over it (doc/notes/loop-gear-shift.md). It is clocked from the clock root, and bb, fd and div_tap reach it through adc_bridge with no retiming. Every corner of a bench source is moved off the 2.5 ps step grid by its own fraction of a step, because a step that lands within rounding of a corner has stopped ngspice. Every transistor deck sets a 1 G shunt on every node, holds the loop open through a source of the same form and seeds the CML divider's toggle with one master wire load 10 % heavier, as the divider bench does. doc/notes/loop-cosim-clock.md, doc/notes/loop-bench-start.md and doc/notes/loop-slow-operating-point.md give the failures behind these settings.
+The logic is built by Verilator and runs through d_cosim with a 1 ns output delay. Its warm_start input is tied high in every deck, so the loop starts from the preset codes in acquisition and never enters the frequency state, and its register block is left idle with the band steps and fine gain at their reset values. That delay is an estimate of the logic's clock tree, flop and decoder from the kit's typical and slow timing tables (about 0.8 and 1.2 ns), and the sampled model holds the lock limit over it (doc/notes/loop-gear-shift.md). It is clocked from the clock root, and bb, fd and div_tap reach it through adc_bridge with no retiming. Every corner of a bench source is moved off the 2.5 ps step grid by its own fraction of a step, because a step that lands within rounding of a corner has stopped ngspice. Every transistor deck sets a 1 G shunt on every node, holds the loop open through a source of the same form and seeds the CML divider's toggle with one master wire load 10 % heavier, as the divider bench does. doc/notes/loop-cosim-clock.md, doc/notes/loop-bench-start.md and doc/notes/loop-slow-operating-point.md give the failures behind these settings.
 
 ## 5. Results
 
