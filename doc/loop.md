@@ -36,21 +36,21 @@ The logic is built by Verilator and runs through d_cosim with a 1 ns output dela
 
 ## 5. Results
 
-The loop bench completes at every corner, and both lock rows and power are met. The figures below come from `signoff sim signoff/clockgen.toml loop --corner C` on this revision (schematic). settle_cycles is a figure of the settling run, whose oscillator and dividers are behavioural and fitted at that corner. Count, correction sign, step response and power are figures of the transistor run, whose every analog block is on transistors.
+The loop bench completes at every corner, and both lock rows and power are met. The figures below come from `signoff sim signoff/clockgen.toml loop --corner C` on this revision, with the four-state logic (schematic). settle_cycles is a figure of the settling run, whose oscillator and dividers are behavioural and fitted at that corner. Count, correction sign, step response and power are figures of the transistor run, whose every analog block is on transistors.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | Preset band, fine code | 7, 143 | 5, 133 | 12, 95 |
-| Start frequency error (fine units) | 0.08 | 0.18 | −0.28 |
+| Start frequency error (fine units) | 0.07 | 0.18 | −0.28 |
 | settle_cycles (limit 40) | 25 | 12 | 24 |
-| Final mean of e (ps) | −2.9 | −6.3 | −0.8 |
+| Final mean of e (ps) | −2.9 | −6.1 | −1.0 |
 | Tank cycles in every divided period | 32 | 32 | 32 |
-| Phase error after the 20 ps step (ps) | −20.0 | −19.5 | −25.6 |
-| Code move after the step (fine units) | −7.3 | −7.3 | −1.3 |
-| Recovery over six cycles (ps) | 13.5 | 13.0 | 19.9 |
+| Phase error after the 20 ps step (ps) | −20.2 | −19.7 | −25.5 |
+| Code move after the step (fine units) | −7.2 | −7.2 | −1.3 |
+| Recovery over six cycles (ps) | 13.4 | 12.9 | 19.9 |
 | Power, locked (mW, limit 90 at typ) | 20.4 | 17.1 | 25.6 |
 
-The CPU time of each run is printed by the bench. At typical the survey, fit, open, settling and transistor runs took 124, 80, 359, 484 and 1,107 s, and the bench took 27 minutes of wall time with two runs side by side. At slow it took 26 minutes, and at fast 35 minutes while the machine also ran the continuous-integration run.
+The CPU time of each run is printed by the bench. At typical the survey, fit, open, settling and transistor runs took 142, 96, 397, 533 and 1,355 s, at slow 128, 94, 359, 499 and 1,090 s, and at fast 129, 114, 394, 474 and 1,214 s. The three corners ran side by side with the model bench, so each took about 40 to 60 minutes of wall time.
 
 The survey frequencies at fine code 128 are given below (loop bench, survey run, schematic).
 
