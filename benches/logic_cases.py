@@ -22,7 +22,7 @@ from model.monitors import (BAND_STEP, CODES, FINE_GAIN, FREQ_COUNT, FREQ_FLAGS,
 from model.oscillator_model import HIGH_THRESHOLD, LOW_THRESHOLD, TYPICAL as TYPICAL_TABLE
 from model.oscillator_model import BandTable
 from model.sampled_loop import (COLD_CYCLES, COLD_LIMIT, RELEASE_CYCLES, TYPICAL, AnalogSide,
-                                LoopParameters)
+                                LoopParameters, register_values)
 from model.sampled_loop import lock_cycle as lock_cycle_of
 
 # ==============================================================================
@@ -214,13 +214,11 @@ class Loop:
         self.analog = AnalogSide(self.parameters, self.table, self.expected, self.start_error,
                                  self.seed, self.frequency_offset, self.drift)
 
-        # Measured band steps and fine gain, as the benches load them
-        target_band = self.table.band_holding(F_TARGET)
-        target_fine = min(max(self.table.fine_code(target_band, F_TARGET), 0), 255)
-        for edge, step in enumerate(self.table.band_steps()):
-            self.write(BAND_STEP + edge, min(max(step, 0), 0xFFFF))
-        self.write(FINE_GAIN, self.table.fine_gain(target_band, target_fine,
-                                                   self.parameters.t_ref))
+        # Band steps and fine gain of the table, as the model bench loads them
+        band_steps, fine_gain = register_values(self.table, self.parameters.t_ref)
+        for edge, step in enumerate(band_steps):
+            self.write(BAND_STEP + edge, step)
+        self.write(FINE_GAIN, fine_gain)
 
     # ==========================================================================
     # Signals

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
-import importlib
 import os
 import resource
 import subprocess
@@ -17,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np                                                       # noqa: E402
 
 from benches import bbpd, div, osc                                       # noqa: E402
-from model.block_fit import (band_table, code_gains, retiming_delays,    # noqa: E402
-                             slip_boundaries)
+from model import oscillator_model, sampled_loop                         # noqa: E402
+from model.block_fit import code_gains, retiming_delays, slip_boundaries # noqa: E402
 from model.measure import MeasurementError, frequency, read_wrdata       # noqa: E402
 
 # ==============================================================================
@@ -198,7 +197,6 @@ def measure(directory, header, netlist, vdd):
         cpu[part] = cpu.get(part, 0.0) + seconds
 
     ends = [band_ends(done[f"band_w{count:02d}"][1]) for count in range(BANDS)]
-    low, high = band_table([pair[0] for pair in ends], [pair[1] for pair in ends])
     preset, fine_unit, prop_unit = gains(done["gain"][1])
     offset = detector(done["detector"][2], vdd)
     (stage_rise, stage_fall), (flop_rise, flop_fall), chain, fd_early, fd_late = \
@@ -206,8 +204,8 @@ def measure(directory, header, netlist, vdd):
 
     parameters = {
         "t_ref":            REF_PERIOD,
-        "band_low":         low.tolist(),
-        "band_high":        high.tolist(),
+        "band_low":         [pair[0] for pair in ends],
+        "band_high":        [pair[1] for pair in ends],
         "preset_band":      PRESET_BAND,
         "preset_fine":      PRESET_FINE,
         "preset_frequency": preset,
@@ -250,30 +248,9 @@ def parameter_figures(parameters):
 # Model runs
 # ==============================================================================
 
-# Parts of the model that the bench calls
-MODEL_PARTS = {
-    "model.sampled_loop":     ("LoopParameters", "LoopError", "DECK_DELAY", "controller_factory",
-                               "cold_start", "run_grid", "band_drift"),
-    "model.oscillator_model": ("BandTable", "OscillatorError"),
-}
-
-
-def model_modules():
-    modules = {}
-    for name, parts in MODEL_PARTS.items():
-        try:
-            modules[name] = importlib.import_module(name)
-        except ImportError as error:
-            raise RunError(f"{name} cannot be imported ({error})") from error
-        missing = [part for part in parts if not hasattr(modules[name], part)]
-        if missing:
-            raise RunError(f"{name} offers no {', '.join(missing)}; "
-                           "the cold-start, grid and drift runs cannot be made")
-    return modules["model.sampled_loop"], modules["model.oscillator_model"]
-
-
-def model_inputs(loop, oscillator, parameters):
-    """Band table and loop parameters of the model from the measured set.
+def model_inputs(parameters):
+    """Band table and loop parameters of the model from the measured set,
+    which the model checks.
 
     The model's div125q is div125 delayed by a quarter period plus one
     retime delay. The measured fd window is asymmetric, so the delay is
@@ -281,16 +258,16 @@ def model_inputs(loop, oscillator, parameters):
     take effect after the loop decks' logic output delay, an estimate that
     no run of this bench measures.
     """
-    table = oscillator.BandTable.from_mapping({
+    table = oscillator_model.BandTable.from_mapping({
         "code0_hz":   list(parameters["band_low"]),
         "code255_hz": list(parameters["band_high"]),
         "prop_ratio": parameters["prop_unit"] / parameters["fine_unit"]})
-    settings = loop.LoopParameters.from_mapping({
+    settings = sampled_loop.LoopParameters.from_mapping({
         "t_ref":        parameters["t_ref"],
         "offset":       parameters["offset"],
         "noise":        0.0,
         "retime_delay": -(parameters["fd_early"] + parameters["fd_late"]) / 2,
-        "output_delay": loop.DECK_DELAY})
+        "output_delay": sampled_loop.DECK_DELAY})
     return table, settings
 
 
@@ -311,14 +288,14 @@ def run_model(parameters):
     Returns the figures and the misses, each miss a case that gives no
     figure, so that the figures that exist are printed before the bench fails.
     """
-    loop, oscillator = model_modules()
+    loop = sampled_loop
     try:
-        table, settings = model_inputs(loop, oscillator, parameters)
+        table, settings = model_inputs(parameters)
         factory = loop.controller_factory(table, settings.t_ref)
         cold = loop.cold_start(settings, table, factory)
         grid = loop.run_grid(settings, table, factory)
         drift = loop.band_drift(settings, table, factory)
-    except (loop.LoopError, oscillator.OscillatorError, MeasurementError) as error:
+    except (loop.LoopError, oscillator_model.OscillatorError, MeasurementError) as error:
         raise RunError(f"the model runs stopped: {error}") from error
 
     figures, misses = {}, []

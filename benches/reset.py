@@ -13,7 +13,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 TESTBENCH = ROOT / "tests" / "rtl" / "tb_reset.sv"
-COSIM     = "clockgen_cosim.v"
 RUN_LIMIT = 600                           # seconds, a hang guard; the run takes about one
 
 COUNT   = re.compile(r"^largest count of unknown output bits: (.*)$", re.MULTILINE)
@@ -67,7 +66,7 @@ def parse(log):
 # ==============================================================================
 
 def sources(root=ROOT):
-    return [path for path in sorted((root / "rtl").glob("*.sv")) if path.name != COSIM]
+    return sorted((root / "rtl").glob("*.sv"))
 
 
 def simulate(folder, files, testbench=TESTBENCH):

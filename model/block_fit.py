@@ -10,38 +10,6 @@ from model.div_measure import stage_delay
 from model.measure import MeasurementError, crossings
 
 # ==============================================================================
-# Band table
-# ==============================================================================
-
-def band_table(low, high):
-    """Band table as two arrays of Hz, checked.
-
-    low[k] and high[k] are wire count k at fine codes 0 and 255. Every band
-    must rise with its fine code, and both ends must rise with the wire count.
-    """
-    try:
-        low = np.asarray(low, dtype=float)
-        high = np.asarray(high, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"band table is not numeric ({error})") from error
-    if low.ndim != 1 or low.size < 2 or low.shape != high.shape:
-        raise MeasurementError("band table needs equal low and high lists of two or more bands")
-    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
-        raise MeasurementError("band table holds nan or inf")
-    if np.any(low <= 0):
-        raise MeasurementError("band table holds a frequency that is not positive")
-    falling = np.nonzero(high <= low)[0]
-    if falling.size:
-        raise MeasurementError(f"wire count {falling[0]} does not rise with its fine code")
-    for name, ends in (("code 0", low), ("code 255", high)):
-        down = np.nonzero(np.diff(ends) <= 0)[0]
-        if down.size:
-            raise MeasurementError(f"{name} does not rise from wire count {down[0]} "
-                                   f"to {down[0] + 1}")
-    return low, high
-
-
-# ==============================================================================
 # Code gains
 # ==============================================================================
 

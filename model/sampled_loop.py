@@ -11,6 +11,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from model.controller import Controller
 from model.measure import MeasurementError, settle_cycles
 from model.oscillator_model import HIGH_THRESHOLD, LOW_THRESHOLD, TYPICAL as TYPICAL_TABLE
 
@@ -401,17 +402,20 @@ def worst(results, key):
 # Controllers
 # ==============================================================================
 
+def register_values(table, t_ref=TYPICAL["t_ref"]):
+    """Band steps and FINE_GAIN that the benches write, from table."""
+    target = DIVIDE / t_ref
+    band = table.band_holding(target)
+    fine = min(max(table.fine_code(band, target), 0), 255)
+    return table.band_steps(), table.fine_gain(band, fine, t_ref, DIVIDE)
+
+
 def controller_factory(table, t_ref=TYPICAL["t_ref"], reset_registers=False):
     """Builds controllers whose band-step and fine-gain registers come from
     table, or keep their reset values."""
-    from model.controller import Controller
-
     band_steps = fine_gain = None
     if not reset_registers:
-        target = DIVIDE / t_ref
-        band = table.band_holding(target)
-        band_steps = table.band_steps()
-        fine_gain = table.fine_gain(band, table.fine_code(band, target), t_ref, DIVIDE)
+        band_steps, fine_gain = register_values(table, t_ref)
 
     def build(preset_band, preset_fine, warm_start):
         return Controller(preset_band=preset_band, preset_fine=preset_fine,

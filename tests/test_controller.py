@@ -16,9 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 
-MODULES = ["therm_decode", "sigma_delta", "freq_detect", "band_search", "lock_detect",
-           "loop_filter", "sequencer", "freq_monitor", "runlength_monitor", "regfile",
-           "clockgen_ctrl"]
 
 LINE = re.compile(r"^codes" + r" (\d+)" * 10 + "$", re.MULTILINE)
 
@@ -32,7 +29,7 @@ def tool(name):
 @pytest.fixture(scope="module")
 def stream_bench(tmp_path_factory):
     image = tmp_path_factory.mktemp("stream") / "tb_stream.vvp"
-    sources = [str(RTL / f"{module}.sv") for module in MODULES]
+    sources = [str(path) for path in sorted(RTL.glob("*.sv"))]
     build = subprocess.run(
         [tool("iverilog"), "-g2012", "-Wall", "-I", str(BENCHES), "-s", "tb_stream",
          "-o", str(image), *sources, str(BENCHES / "tb_stream.sv")],

@@ -2,14 +2,13 @@
 # test_model_bench.py      Block fits and model boundary of the model bench
 # ------------------------------------------------------------------------------
 
-import sys
 import types
 
 import numpy as np
 import pytest
 
 from benches import model_bench as bench
-from model.block_fit import band_table, code_gains, retiming_delays, slip_boundaries
+from model.block_fit import code_gains, retiming_delays, slip_boundaries
 from model.measure import MeasurementError
 
 PS = 1e-12
@@ -18,37 +17,6 @@ VDD = 1.2
 
 LOW = 3.5763e9 + 50e6 * np.arange(15)
 HIGH = LOW + 255 * 0.47e6
-
-
-# ==============================================================================
-# Band table
-# ==============================================================================
-
-def test_band_table_passes_a_rising_table():
-    low, high = band_table(list(LOW), list(HIGH))
-    assert np.array_equal(low, LOW) and np.array_equal(high, HIGH)
-
-
-@pytest.mark.parametrize("low, high", [
-    (LOW, LOW),                                  # no span
-    (HIGH, LOW),                                 # code ends swapped
-    (LOW[::-1], HIGH[::-1]),                     # wire counts reversed
-    (LOW[:-1], HIGH),                            # one band short
-    (LOW[:1], HIGH[:1]),                         # a single band
-    (np.where(np.arange(15) == 4, np.nan, LOW), HIGH),
-    (["3.5e9"] * 14 + ["x"], HIGH),
-    (-LOW, HIGH),
-])
-def test_band_table_refuses_garbled_tables(low, high):
-    with pytest.raises(MeasurementError):
-        band_table(low, high)
-
-
-def test_band_table_names_the_band_that_falls():
-    low = LOW.copy()
-    low[9] = low[8] - 1e6
-    with pytest.raises(MeasurementError, match="wire count 8 to 9"):
-        band_table(low, low + 100e6)
 
 
 # ==============================================================================
@@ -249,7 +217,7 @@ class Case(types.SimpleNamespace):
         return f"case {self.name}"
 
 
-def fake_model(monkeypatch, cold=(), grid=(), drift=(), drop=None, stop=False):
+def fake_model(monkeypatch, cold=(), grid=(), drift=(), stop=False):
     """Stand-ins for the model modules; returns what the bench passed in."""
     seen = {}
 
@@ -275,10 +243,8 @@ def fake_model(monkeypatch, cold=(), grid=(), drift=(), drop=None, stop=False):
     oscillator = types.ModuleType("model.oscillator_model")
     oscillator.__dict__.update(BandTable=types.SimpleNamespace(from_mapping=band_table),
                                OscillatorError=ValueError)
-    if drop:
-        delattr(loop, drop)
-    monkeypatch.setitem(sys.modules, "model.sampled_loop", loop)
-    monkeypatch.setitem(sys.modules, "model.oscillator_model", oscillator)
+    monkeypatch.setattr(bench, "sampled_loop", loop)
+    monkeypatch.setattr(bench, "oscillator_model", oscillator)
     return seen
 
 
@@ -329,22 +295,26 @@ def test_run_model_gives_a_miss_for_no_cases(monkeypatch):
     assert "drift_worst_ps" not in figures and misses == ["band-edge drift: no cases were run"]
 
 
-@pytest.mark.parametrize("part", ["cold_start", "run_grid", "band_drift", "LoopParameters"])
-def test_run_model_names_a_missing_model_part(monkeypatch, part):
-    fake_model(monkeypatch, COLD, GRID, DRIFT, drop=part)
-    with pytest.raises(bench.RunError, match=part):
-        bench.run_model(PARAMETERS)
-
-
 def test_run_model_reports_a_model_error(monkeypatch):
     fake_model(monkeypatch, COLD, GRID, DRIFT, stop=True)
     with pytest.raises(bench.RunError, match="cannot hold the target"):
         bench.run_model(PARAMETERS)
 
 
+@pytest.mark.parametrize("name, band, value, message", [
+    ("band_low", 9, 3.0e9, "not monotonic in the wire count"),
+    ("band_high", 4, 3.0e9, "not monotonic in the fine code"),
+    ("band_low", 2, float("nan"), "finite"),
+])
+def test_run_model_refuses_a_garbled_band_table(name, band, value, message):
+    values = list(PARAMETERS[name])
+    values[band] = value
+    with pytest.raises(bench.RunError, match=message):
+        bench.run_model({**PARAMETERS, name: values})
+
+
 def test_the_model_offers_what_the_bench_calls():
-    loop, oscillator = bench.model_modules()
-    table, settings = bench.model_inputs(loop, oscillator, PARAMETERS)
+    table, settings = bench.model_inputs(PARAMETERS)
     assert settings.retime_delay == pytest.approx(-27.7e-12)
     assert table.frequency(7, 0) == pytest.approx(LOW[7], rel=1e-9)
     assert table.frequency(7, 255) == pytest.approx(HIGH[7], rel=1e-9)

@@ -13,9 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 
-MODULES = ["therm_decode", "sigma_delta", "freq_detect", "band_search", "lock_detect",
-           "loop_filter", "sequencer", "freq_monitor", "runlength_monitor", "regfile",
-           "clockgen_ctrl"]
 TESTBENCHES = ["therm_decode", "sigma_delta", "freq_detect", "band_search",
                "gear", "sequencer"]
 
@@ -31,7 +28,7 @@ def tool(name):
 @pytest.mark.parametrize("bench", TESTBENCHES)
 def test_unit(bench, tmp_path):
     image = tmp_path / f"tb_{bench}.vvp"
-    sources = [str(RTL / f"{module}.sv") for module in MODULES]
+    sources = [str(path) for path in sorted(RTL.glob("*.sv"))]
     build = subprocess.run(
         [tool("iverilog"), "-g2012", "-Wall", "-I", str(BENCHES),
          "-s", f"tb_{bench}", "-o", str(image),

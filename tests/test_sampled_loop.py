@@ -14,7 +14,8 @@ from model.sampled_loop import (DECK_DELAY, DELAYED_OFFSETS, DIVIDE, OFFSETS, SE
                                 START_ERRORS, START_UNITS, TYPICAL, AnalogSide, CaseResult,
                                 ColdResult, DriftResult, LoopError, LoopParameters, Setting,
                                 cold_case, controller_factory, drift_case, lock_cycle,
-                                run_case, run_grid, run_loop, worst, worst_case)
+                                register_values, run_case, run_grid, run_loop, worst,
+                                worst_case)
 
 PS = 1e-12
 NS = 1e-9
@@ -579,3 +580,11 @@ def test_drift_across_an_edge(edge, upward):
     result = drift_case(LoopParameters.from_mapping(TYPICAL), TABLE, FACTORY, edge, upward)
     assert result.step_cycle is not None, result.describe()
     assert result.to_lock is not None, result.describe()
+
+
+def test_register_values_come_from_the_table():
+    steps, gain = register_values(TABLE)
+    assert steps == TABLE.band_steps() and len(steps) == 14
+    band = TABLE.band_holding(4.0e9)
+    assert gain == TABLE.fine_gain(band, TABLE.fine_code(band, 4.0e9))
+    assert 4000 < gain < 4600

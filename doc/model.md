@@ -81,7 +81,7 @@ The cold start runs 240 cases, every one of the 15 bands at fine code 128 with 1
 
 The start grid runs 102 warm starts in acquisition from the codes nearest 4 GHz at that corner. The start error is +20 or −20 ps, the detector offset 0, +2 or −2 ps in place of the measured one, and the start frequency error −1 to +1 fine unit in steps of 1/8, each run for 1,000 cycles at d = 0.133. A case settles at the first cycle after which e stays within 5 ps of its mean over cycles 40 to 63. It passes when it settles within 40 cycles, the gear shifts to tracking and lock is never lost. The 40 cycles are those of the transistor lock rows (lock_typical, lock_corners). No row holds the grid itself.
 
-The band-edge drift runs 28 cases, each of the 14 band edges in both directions. A case starts on target with no phase error, in acquisition and 12 fine units inside the band-search threshold, at code 228 below an upward step or 27 above a downward one. The oscillator then drifts by 2·10⁻⁷ of its frequency a cycle (about 100 kHz per µs) in the sense that drives the integral word across the threshold, for 16,000 cycles. The figure is the largest |e| from the band step to the return of lock. A case that takes no step is a miss. The bench lists every case with its time to tracking and to lock, and prints model.drift_not_relocked, the count of cases that never lock again or raise a monitor flag. That count was added after the runs of this section, so the table below gives the worst case only.
+The band-edge drift runs 28 cases, each of the 14 band edges in both directions. A case starts on target with no phase error, in acquisition and 12 fine units inside the band-search threshold, at code 228 below an upward step or 27 above a downward one. The oscillator then drifts by 2·10⁻⁷ of its frequency a cycle (about 100 kHz per µs) in the sense that drives the integral word across the threshold, for 16,000 cycles. The figure is the largest |e| from the band step to the return of lock. A case that takes no step is a miss. The bench lists every case with its time to tracking and to lock, and prints model.drift_not_relocked, the count of cases that never lock again or raise a monitor flag. That count was added after the runs of this section. A rerun at typ with it gave 0 and the same cold-start, grid and drift figures; slow and fast were not rerun, so the table below gives their worst case only.
 
 The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below. Every figure comes from the model with its parameters measured on the schematic at the same corner, in the run `signoff sim signoff/clockgen.toml model --corner C` on the present sources.
 
