@@ -9,7 +9,7 @@ CORNER  ?= typ
 
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest signoff pending loop loop-full bench plots clean
+.PHONY: all test pytest signoff pending loop loop-full crossings bench plots clean
 
 all: rtl
 
@@ -53,6 +53,20 @@ loop: rtl
 loop-full: rtl
 	$(SIGNOFF) sim benches/loop_full.toml full --corner typ
 	$(PYTHON) model/plot_lock.py build/signoff/loop_full.sim.full/spec/full/typ doc/plots/lock_transient_full.png
+
+# Shortest bench of each block at the crossings of the specification's ranges,
+# outside CI; the figures go into doc/crossings.md
+CROSSING_BENCHES = rx div bbpd osc
+
+crossings:
+	$(SIGNOFF) sim signoff/clockgen.toml $(CROSSING_BENCHES) -j $(JOBS) --corner slow \
+	  --at temp=-40 --out build/crossings/slow_cold
+	$(SIGNOFF) sim signoff/clockgen.toml $(CROSSING_BENCHES) -j $(JOBS) --corner fast \
+	  --at temp=125 --at vdd=1.14 --out build/crossings/fast_hot_low
+	$(SIGNOFF) sim signoff/clockgen.toml osc -j $(JOBS) --corner slow \
+	  --at ring_r=0.90 --at ring_c=0.95 --out build/crossings/slow_ring_fast
+	$(SIGNOFF) sim signoff/clockgen.toml osc -j $(JOBS) --corner fast \
+	  --at ring_r=1.10 --at ring_c=1.05 --out build/crossings/fast_ring_slow
 
 clean:
 	rm -rf build

@@ -12,9 +12,11 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from benches import loopdeck                                    # noqa: E402
+from benches import loopdeck, model_bench                       # noqa: E402
+from model import oscillator_model, sampled_loop                # noqa: E402
+from model.controller import Controller, ControllerError        # noqa: E402
 from model.measure import (MeasurementError,                    # noqa: E402
-                           phase_errors, settle_cycles, supply_power)
+                           phase_errors, settle_cycles, step_mismatch, supply_power)
 
 # ==============================================================================
 # Loop constants
@@ -25,6 +27,7 @@ DIVIDE         = 32
 REF_PERIOD     = DIVIDE / F_TARGET
 SURVEY_BANDS   = (3, 7, 11, 14)
 FIT_CODES      = (96, 160)
+FIT_UNITS      = 15
 SETTLE_CYCLES  = 64
 SETTLE_HOLD    = 24
 SETTLE_TOL     = 5e-12
@@ -63,15 +66,23 @@ def choose_band(bench):
 
 
 def fit_preset_band(bench, band):
-    """Frequency against fine and proportional code in the preset band."""
-    settings = [(band, FIT_CODES[0], 16), (band, FIT_CODES[1], 16), (band, FIT_CODES[0], 24)]
+    """Frequency against fine and proportional code in the preset band.
+
+    Both fit codes are whole segments, and the fourth setting adds single
+    units to the first, because a unit need not move the frequency by a
+    sixteenth of a segment.
+    """
+    settings = [(band, FIT_CODES[0], 16), (band, FIT_CODES[1], 16), (band, FIT_CODES[0], 24),
+                (band, FIT_CODES[0] + FIT_UNITS, 16)]
     result = bench.run("fit", loopdeck.fit_deck(bench, settings))
-    f0, f1, f2 = (result.tank_frequency(*window) for window in loopdeck.fit_windows(3))
+    f0, f1, f2, f3 = (result.tank_frequency(*window) for window in loopdeck.fit_windows(4))
     fine_gain = (f1 - f0) / (FIT_CODES[1] - FIT_CODES[0])
     prop_gain = (f2 - f0) / 8
-    if fine_gain <= 0 or prop_gain <= 0:
-        fail(f"codes do not raise the frequency (fine {fine_gain:.3e}, prop {prop_gain:.3e} Hz)")
-    return f0, FIT_CODES[0], fine_gain, prop_gain
+    unit_gain = (f3 - f0) / FIT_UNITS
+    if fine_gain <= 0 or prop_gain <= 0 or unit_gain <= 0:
+        fail(f"codes do not raise the frequency (fine {fine_gain:.3e}, prop {prop_gain:.3e}, "
+             f"unit {unit_gain:.3e} Hz)")
+    return f0, FIT_CODES[0], fine_gain, prop_gain, unit_gain
 
 
 # ==============================================================================
@@ -91,6 +102,65 @@ def measure_open_loop(bench, guess):
     rise = result.rise_time("div125_at_flop")
     lag = result.lag("div125q_at_flop", "div125_at_flop")
     return frequency, div_edges, refbuf_delay, rise, lag
+
+
+# ==============================================================================
+# Sampled model beside the transistor run
+# ==============================================================================
+
+def model_settings(bench):
+    """Detector offset and fd window from the model bench's own decks."""
+    header, netlist = str(bench.header), str(bench.netlist)
+    jobs = (("detector", model_bench.detector_deck(header, netlist, bench.vdd), None),
+            ("divider", model_bench.divider_deck(), "fine.dat"))
+    done = {}
+    for name, text, output in jobs:
+        folder, log, seconds = model_bench.simulate(bench.directory, f"model_{name}", text, output)
+        bench.cpu_seconds[f"model_{name}"] = seconds
+        done[name] = folder, log
+    offset = model_bench.detector(done["detector"][1], bench.vdd)
+    _, _, _, fd_early, fd_late = model_bench.divider(done["divider"][0], bench.vdd)
+    return sampled_loop.LoopParameters(t_ref=REF_PERIOD, offset=offset, noise=0.0,
+                                       retime_delay=-(fd_early + fd_late) / 2,
+                                       output_delay=sampled_loop.DECK_DELAY)
+
+
+class LeadDecisions:
+    """The logic, given the transistor run's own decisions before the step.
+
+    The closed run starts within about a picosecond of the detector's
+    threshold, where the offset in the loop and the one of the bbpd deck
+    differ by as much. Both runs therefore reach the step from the same
+    codes, and only the response to the step is compared.
+    """
+
+    def __init__(self, controller, decisions):
+        self.controller = controller
+        self.decisions = list(decisions)
+
+    @property
+    def codes(self):
+        return self.controller.codes
+
+    def step(self, bb, fd, **inputs):
+        if self.decisions:
+            bb = self.decisions.pop(0)
+        return self.controller.step(bb, fd, **inputs)
+
+
+def model_step(settings, oscillator, preset, start_error, lead_decisions):
+    """The model's run of the closed transistor run: same preset codes, same
+    first error, the loop held in acquisition and the same reference step.
+    The logic's registers keep their reset values, as in the loop decks."""
+    band = oscillator_model.PresetBand(preset.band, oscillator.anchor_hz, oscillator.anchor_code,
+                                       oscillator.fine_gain, oscillator.prop_gain,
+                                       oscillator.unit_gain)
+    controller = LeadDecisions(Controller(preset_band=preset.band, preset_fine=preset.fine,
+                                          warm_start=1), lead_decisions)
+    trace = sampled_loop.run_loop(settings, band, controller, CLOSED_CYCLES, controller.codes,
+                                  start_error=start_error, hold_acquisition=1,
+                                  reference_step=(STEP_CYCLE, STEP_ERROR))
+    return trace.errors
 
 
 # ==============================================================================
@@ -134,7 +204,9 @@ def closed_run(bench, preset, div_edges, frequency, refbuf_delay, name="closed",
     codes = result.codes_at(ref + REF_PERIOD / 2)
     window = ref[-min(cycles, SETTLE_HOLD)], ref[-1]
     power = supply_power(result.time, result.vector("i_vdd"), bench.vdd, *window)
-    return errors, counts, codes, power
+    # bb as the logic captures it on the falling clock edge
+    decisions = result.levels_at("bb_at_logic", ref + REF_PERIOD / 2)
+    return errors, counts, codes, power, decisions
 
 
 def find_preset(bench):
@@ -146,7 +218,7 @@ def find_preset(bench):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         fit_job = pool.submit(fit_preset_band, bench, band)
         open_job = pool.submit(measure_open_loop, bench, guess)
-        fitted_f0, _, fine_gain, prop_gain = fit_job.result()
+        fitted_f0, _, fine_gain, prop_gain, unit_gain = fit_job.result()
         open_run = open_job.result()
 
     open_frequency = open_run[0]
@@ -156,7 +228,8 @@ def find_preset(bench):
     preset = loopdeck.Preset(band, preset_code,
                              shift_hz=(preset_code - guess.fine) * fine_gain)
     oscillator = loopdeck.Oscillator(anchor_hz=open_frequency, anchor_code=guess.fine,
-                                     fine_gain=fine_gain, prop_gain=prop_gain)
+                                     fine_gain=fine_gain, prop_gain=prop_gain,
+                                     unit_gain=unit_gain)
     return preset, oscillator, survey, fitted_f0, open_run
 
 
@@ -164,10 +237,10 @@ def full_loop(bench):
     """Whole transistor loop, 64 cycles from preset codes in the acquisition gear."""
     preset, oscillator, _, _, (open_frequency, div_edges, refbuf_delay, _, _) = find_preset(bench)
     fine_gain = oscillator.fine_gain
-    errors, counts, codes, power = closed_run(bench, preset, div_edges, open_frequency,
-                                              refbuf_delay, name="full",
-                                              cycles=SETTLE_CYCLES, step_cycle=None,
-                                              start_error=START_ERROR, hold_acquisition=False)
+    errors, counts, codes, power, _ = closed_run(bench, preset, div_edges, open_frequency,
+                                                 refbuf_delay, name="full",
+                                                 cycles=SETTLE_CYCLES, step_cycle=None,
+                                                 start_error=START_ERROR, hold_acquisition=False)
     # the record is kept for a loop that does not settle too
     record = {"corner": bench.corner, "run": "whole transistor loop",
               "settle_errors_ps": (errors * 1e12).tolist(), "settle_codes": codes}
@@ -204,8 +277,16 @@ def main():
         settle_job = pool.submit(settling_run, bench, oscillator, preset, refbuf_delay, rise, lag)
         closed_job = pool.submit(closed_run, bench, preset, div_edges, open_frequency,
                                  refbuf_delay)
+        # the settling run is the shorter; the model's decks follow it
         settle_errors, settle_codes = settle_job.result()
-        closed_errors, counts, closed_codes, power = closed_job.result()
+        settings = model_settings(bench)
+        closed_errors, counts, closed_codes, power, decisions = closed_job.result()
+
+    try:
+        model_errors = model_step(settings, oscillator, preset, closed_errors[0],
+                                  decisions[:STEP_CYCLE])
+    except (sampled_loop.LoopError, oscillator_model.OscillatorError, ControllerError) as error:
+        fail(f"the model's step run stopped: {error}")
 
     # settling run
     cycles = settle_cycles(settle_errors, SETTLE_TOL, SETTLE_HOLD)
@@ -213,6 +294,7 @@ def main():
 
     # transistor run: the step makes e negative, so the codes must fall and e recover
     after = closed_errors[STEP_CYCLE:STEP_CYCLE + 8]
+    model_after = model_errors[STEP_CYCLE:STEP_CYCLE + 8]
     units = np.array([row["frequency_units"] for row in closed_codes])
     code_move = float(np.mean(units[STEP_CYCLE + 1:STEP_CYCLE + 4]) - np.mean(units[:STEP_CYCLE + 1]))
     recovery = float(closed_errors[STEP_CYCLE + 6] - closed_errors[STEP_CYCLE])
@@ -223,6 +305,7 @@ def main():
         "fit_f0_ghz":             fitted_f0 / 1e9,
         "fine_gain_mhz":          fine_gain / 1e6,
         "prop_gain_mhz":          prop_gain / 1e6,
+        "unit_gain_mhz":          oscillator.unit_gain / 1e6,
         "open_f_ghz":             open_frequency / 1e9,
         "preset_band":            preset.band,
         "survey_b03_ghz":         survey[0] / 1e9,
@@ -244,6 +327,10 @@ def main():
         "step_code_move_units":   code_move,
         "step_recovery_ps":       recovery * 1e12,
         "correction_sign_right":  sign_right,
+        "model_offset_ps":        settings.offset * 1e12,
+        "model_retime_delay_ps":  settings.retime_delay * 1e12,
+        "model_step_sum_abs_ps":  float(np.sum(np.abs(model_after))) * 1e12,
+        "step_mismatch_pct":      step_mismatch(model_after, after),
         "power_mw":               power * 1e3,
     }
     figures.update({f"cpu_{name}_s": seconds for name, seconds in bench.cpu_seconds.items()})
@@ -255,6 +342,8 @@ def main():
               "settle_codes": settle_codes,
               "closed_errors_ps": (closed_errors * 1e12).tolist(),
               "closed_codes": closed_codes,
+              "closed_decisions": decisions.tolist(),
+              "model_errors_ps": (model_errors * 1e12).tolist(),
               "figures": figures}
     Path(bench.directory, "loop_result.json").write_text(json.dumps(record, indent=1))
 

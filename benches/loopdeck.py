@@ -84,8 +84,9 @@ class Preset:
 class Oscillator:
     anchor_hz: float
     anchor_code: int
-    fine_gain: float
-    prop_gain: float
+    fine_gain: float              # Hz per fine unit, over whole segments
+    prop_gain: float              # Hz per proportional half-unit
+    unit_gain: float              # Hz per single fine unit within a segment
 
 
 # ==============================================================================
@@ -245,6 +246,14 @@ class Result:
         if rises.size < 4:
             raise MeasurementError(f"tank has {rises.size} cycles in {start:.3e}..{stop:.3e} s")
         return (rises.size - 1) / (rises[-1] - rises[0])
+
+    def levels_at(self, name, times):
+        """Logic level of a vector at each time, 1 above vdd/2."""
+        value = self.vector(name)
+        times = np.asarray(times, dtype=float)
+        if times.size == 0 or times.min() < self.time[0] or times.max() > self.stop:
+            raise MeasurementError(f"{name} is not written over the times asked")
+        return (np.interp(times, self.time, value) > self.vdd / 2).astype(int)
 
     def tank_counts(self, div_edges):
         rises = crossings(self.time, self.vector("tank"), 0.0, "rise")
@@ -476,7 +485,7 @@ def transistor_deck(bench, preset, ref_edges, hold_acquisition, release_hold_at=
     deck += ["", *kick_source(enable_time() + 0.5e-9, "xtop.p", "xtop.n"), DC_SHUNT]
     waves = [("tank", "v(xtop.p) - v(xtop.n)"), ("clk_at_flop", "v(clk_ref)"),
              ("div125_at_flop", "v(xtop.div125)"), ("div125q_at_flop", "v(xtop.div125q)"),
-             ("i_vdd", "i(vdd)")]
+             ("bb_at_logic", "v(bb)"), ("i_vdd", "i(vdd)")]
     deck += control_section(waves, stop, STATUS_LINES,
                             before=[SEED_TOGGLE.format(path="xtop.x_div.x_cml")])
     return deck

@@ -9,6 +9,7 @@ BANDS     = 15
 FINE_MAX  = 255
 PROP_MAX  = 32
 PROP_MID  = 16
+SEGMENT   = 16            # fine units a segment
 
 LOW_THRESHOLD  = 15
 HIGH_THRESHOLD = 240
@@ -171,5 +172,44 @@ class BandTable:
         phase_per_unit = t_ref * self.fine_unit(wire_count, fine_code) / target
         return int(round((t_ref / 2) / phase_per_unit))
 
+
+# ==============================================================================
+# One band, linear about an anchor
+# ==============================================================================
+
+@dataclass(frozen=True)
+class PresetBand:
+    """Frequency of one band about a measured anchor, for runs short enough
+    that the loop leaves neither the band nor a few units of the anchor.
+
+    The fine code drives segments of 16 units and single units, and the two
+    move the frequency by their own gains, so the law is straight in the
+    segments, the single units and the proportional code.
+    """
+
+    wire_count:  int
+    anchor_hz:   float        # frequency at anchor_code, PROP_MID half-units on
+    anchor_code: int
+    fine_gain:   float        # Hz per fine unit, over whole segments
+    prop_gain:   float        # Hz per proportional half-unit
+    unit_gain:   float        # Hz per single unit within a segment
+
+    def __post_init__(self):
+        _code("wire count", self.wire_count, BANDS - 1)
+        _code("anchor code", self.anchor_code, FINE_MAX)
+        for name in ("anchor_hz", "fine_gain", "prop_gain", "unit_gain"):
+            if _number(name, getattr(self, name)) <= 0:
+                raise OscillatorError(f"{name} must be positive, not {getattr(self, name)!r}")
+
+    def frequency(self, wire_count, fine_code, prop_code=PROP_MID):
+        if wire_count != self.wire_count:
+            raise OscillatorError(f"wire count {wire_count!r} lies outside the fitted band "
+                                  f"{self.wire_count}")
+        segments, units = divmod(_code("fine code", fine_code, FINE_MAX), SEGMENT)
+        anchor_segments, anchor_units = divmod(self.anchor_code, SEGMENT)
+        return (self.anchor_hz
+                + self.fine_gain * SEGMENT * (segments - anchor_segments)
+                + self.unit_gain * (units - anchor_units)
+                + self.prop_gain * (_code("proportional code", prop_code, PROP_MAX) - PROP_MID))
 
 TYPICAL = BandTable.from_mapping(TYPICAL_TABLE)

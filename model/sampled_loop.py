@@ -150,6 +150,9 @@ class AnalogSide:
     edges() -> ((time, level), ...)
         div125 transitions from the present reference edge to the next, in s
         after it, level 1 for a rising edge.
+    delay_reference(delay)
+        Delays the present reference edge and every later one, a phase step
+        of the reference, before the edge is sampled.
     advance(codes)
         Crosses to the next reference edge. codes are those the logic returns
         for the decisions of the present edge, which it drives from the next
@@ -287,20 +290,35 @@ class AnalogSide:
     # Cycle
     # ==========================================================================
 
+    def delay_reference(self, delay):
+        """Moves the present reference edge and every later one by delay, a
+        phase step of the reference, before the edge is sampled."""
+        delay = _finite("reference delay", delay)
+        if not 0 <= delay < self.parameters.t_ref / 4:
+            raise LoopError(f"reference delay must lie from 0 to a quarter of t_ref, "
+                            f"not {delay!r}")
+        if self._sample is not None:
+            raise LoopError("the reference edge was sampled before its delay")
+        self._move_edge(delay)
+
     def advance(self, codes):
         key = self._check(codes)
-        t_ref = self.parameters.t_ref
-        end = self._phase_at(t_ref)
-        rises = math.floor(end / DIVIDE)
-        if rises:
-            self.last_rise = self._time_of(rises * DIVIDE) - t_ref
-        else:
-            self.last_rise -= t_ref
-        self.count += rises
-        self.phase = end - rises * DIVIDE
+        self._move_edge(self.parameters.t_ref)
         self.previous, self.held = self.held, key
         self.cycle += 1
         self._sample = None
+        self._cycle_segments = None
+
+    def _move_edge(self, time):
+        """Takes the present edge time later, counting the div125 rises passed."""
+        phase = self._phase_at(time)
+        rises = math.floor(phase / DIVIDE)
+        if rises:
+            self.last_rise = self._time_of(rises * DIVIDE) - time
+        else:
+            self.last_rise -= time
+        self.count += rises
+        self.phase = phase - rises * DIVIDE
         self._cycle_segments = None
 
 
@@ -338,13 +356,15 @@ def _status(codes):
 
 
 def run_loop(parameters, table, controller, cycles, start_codes, start_error=0.0, seed=SEED,
-             frequency_offset=0.0, drift=0.0, hold_acquisition=0, hold_open=0):
+             frequency_offset=0.0, drift=0.0, hold_acquisition=0, hold_open=0,
+             reference_step=None):
     """Closes the loop around the controller for a count of cycles.
 
     controller.step(bb, fd, div_count=, hold_acquisition=, hold_open=) takes
     the sample of edge n and returns the codes that hold from edge n + 1.
     start_codes hold through cycle 0; they are the controller's codes after
-    the preset load.
+    the preset load. reference_step = (n, delay) delays reference edge n and
+    every later one.
     """
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
         raise LoopError(f"cycles must be a positive integer, not {cycles!r}")
@@ -352,8 +372,11 @@ def run_loop(parameters, table, controller, cycles, start_codes, start_error=0.0
     columns = {field.name: np.empty(cycles, dtype=float if field.name == "errors" else int)
                for field in fields(Trace)}
 
+    step_cycle, step_delay = reference_step if reference_step is not None else (None, 0.0)
     codes = start_codes
     for n in range(cycles):
+        if n == step_cycle:
+            analog.delay_reference(step_delay)
         bb, fd, div_count, error = analog.sample()
         state, gear, lock, cal_fail, freq_flag = _status(codes)
         for name, value in (("errors", error), ("decisions", bb), ("fd", fd),

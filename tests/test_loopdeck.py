@@ -119,6 +119,22 @@ def test_codes_at_reads_binary_words(tmp_path):
     assert rows[1]["frequency_units"] == 53
 
 
+def test_levels_at_reads_logic_levels(tmp_path):
+    time = np.arange(0, 16e-9, 1e-12)
+    decision = square(time, 8e-9, delay=1e-9)
+    result = run_folder(tmp_path, {"tank": np.sin(2 * np.pi * 4e9 * time),
+                                   "bb_at_logic": decision}, time)
+    assert list(result.levels_at("bb_at_logic", [0.5e-9, 3e-9, 6e-9, 10e-9])) == [0, 1, 0, 1]
+
+
+@pytest.mark.parametrize("times", [[], [-1e-9], [20e-9]], ids=["none", "before", "after"])
+def test_levels_at_outside_the_run_fails(tmp_path, times):
+    time = np.arange(0, 16e-9, 1e-12)
+    result = run_folder(tmp_path, {"bb_at_logic": square(time, 8e-9)}, time)
+    with pytest.raises(MeasurementError):
+        result.levels_at("bb_at_logic", times)
+
+
 # ==============================================================================
 # Reference edge plans
 # ==============================================================================

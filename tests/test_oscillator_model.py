@@ -7,7 +7,7 @@ import math
 import pytest
 
 from model.oscillator_model import (TYPICAL, TYPICAL_TABLE, BandTable, OscillatorError,
-                                    lc_frequency)
+                                    PresetBand, lc_frequency)
 
 
 def lc_table(inductance=0.5e-9, capacitance=3.2e-12, fine_step=0.2e-15, prop_step=0.1e-15,
@@ -155,3 +155,49 @@ def test_codes_out_of_range_fail(wire_count, fine, prop, message):
 def test_lc_frequency_needs_positive_values(inductance, capacitance):
     with pytest.raises(OscillatorError, match="must be positive"):
         lc_frequency(inductance, capacitance)
+
+
+# ==============================================================================
+# One band about an anchor
+# ==============================================================================
+
+PRESET = PresetBand(wire_count=7, anchor_hz=3.993e9, anchor_code=128, fine_gain=0.46e6,
+                    prop_gain=0.22e6, unit_gain=0.46e6)
+
+
+@pytest.mark.parametrize("fine, prop, expected", [
+    (128, 16, 3.993e9), (143, 16, 3.993e9 + 15 * 0.46e6),
+    (100, 24, 3.993e9 - 28 * 0.46e6 + 8 * 0.22e6), (128, 8, 3.993e9 - 8 * 0.22e6)])
+def test_preset_band_is_linear_with_matched_units(fine, prop, expected):
+    assert PRESET.frequency(7, fine, prop) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("fine, expected", [
+    (128, 3.993e9), (144, 3.993e9 + 16 * 0.46e6), (143, 3.993e9 + 15 * 0.40e6),
+    (95, 3.993e9 - 48 * 0.46e6 + 15 * 0.40e6), (96, 3.993e9 - 32 * 0.46e6)])
+def test_preset_band_takes_units_by_their_own_gain(fine, expected):
+    band = PresetBand(wire_count=7, anchor_hz=3.993e9, anchor_code=128, fine_gain=0.46e6,
+                      prop_gain=0.22e6, unit_gain=0.40e6)
+    assert band.frequency(7, fine, 16) == pytest.approx(expected, rel=1e-12)
+
+
+def test_preset_band_anchor_inside_a_segment():
+    band = PresetBand(wire_count=7, anchor_hz=4.0e9, anchor_code=133, fine_gain=0.5e6,
+                      prop_gain=0.2e6, unit_gain=0.3e6)
+    assert band.frequency(7, 128, 16) == pytest.approx(4.0e9 - 5 * 0.3e6, rel=1e-12)
+    assert band.frequency(7, 144, 16) == pytest.approx(4.0e9 + 8e6 - 5 * 0.3e6, rel=1e-12)
+
+
+def test_preset_band_holds_one_band():
+    with pytest.raises(OscillatorError, match="outside the fitted band"):
+        PRESET.frequency(8, 128, 16)
+
+
+@pytest.mark.parametrize("changes", [
+    {"anchor_hz": 0.0}, {"fine_gain": -0.46e6}, {"prop_gain": float("nan")},
+    {"unit_gain": 0.0}, {"anchor_code": 300}, {"wire_count": 15}])
+def test_garbled_preset_band_fails(changes):
+    values = {"wire_count": 7, "anchor_hz": 3.993e9, "anchor_code": 128, "fine_gain": 0.46e6,
+              "prop_gain": 0.22e6, "unit_gain": 0.46e6, **changes}
+    with pytest.raises(OscillatorError):
+        PresetBand(**values)

@@ -588,3 +588,39 @@ def test_register_values_come_from_the_table():
     band = TABLE.band_holding(4.0e9)
     assert gain == TABLE.fine_gain(band, TABLE.fine_code(band, 4.0e9))
     assert 4000 < gain < 4600
+
+
+# ==============================================================================
+# Reference phase step
+# ==============================================================================
+
+@pytest.mark.parametrize("step", [20 * PS, 1.5 * NS])
+def test_reference_step_lowers_e_from_its_cycle(step):
+    """With the codes held on target, a later reference edge lowers e by the
+    step from the step cycle on, across a div125 edge for the large step."""
+    held = Setting(BAND, FINE, 16)
+    trace = run_loop(parameters(), TABLE, Scripted([held] * 8), 8, held, 1 * PS,
+                     frequency_offset=ON_TARGET, reference_step=(3, step))
+    expected = np.where(np.arange(8) < 3, 1 * PS, 1 * PS - step)
+    assert trace.errors == pytest.approx(expected, abs=1e-3 * PS)
+
+
+def test_reference_step_keeps_the_divided_count():
+    held = Setting(BAND, FINE, 16)
+    trace = run_loop(parameters(), TABLE, Scripted([held] * 6), 6, held, -0.2 * NS,
+                     frequency_offset=ON_TARGET, reference_step=(2, 0.5 * NS))
+    assert list(np.diff(trace.div_count)) == [1] * 5
+
+
+@pytest.mark.parametrize("delay, message", [(-1 * PS, "from 0"), (3 * NS, "from 0"),
+                                            (float("nan"), "finite")])
+def test_garbled_reference_step_fails(delay, message):
+    with pytest.raises(LoopError, match=message):
+        analog().delay_reference(delay)
+
+
+def test_reference_step_after_the_sample_fails():
+    side = analog()
+    side.sample()
+    with pytest.raises(LoopError, match="sampled before"):
+        side.delay_reference(20 * PS)
