@@ -328,3 +328,11 @@ not. Each is kept with its fix and the test or run that covers it.
        cycle after a window opens and once 540 cycles in, where the rest of the window gathers under 3
        counts. The same offsets with the loop closed must lock again without a flag.
      - The logic bench's monitor and offset_closed cases.
+   * - L9
+     - The loop bench's transistor run starts within about a picosecond of the detector's threshold, so the
+       first two decisions of the model and of the transistors differed, and the model's step response then
+       differed by 53 % at typical and 47 % at slow.
+     - affects how model_agreement is measured
+     - The model takes the transistor run's own decisions at the edges before the step, and the fit run
+       measures the gain of single fine units apart from whole segments.
+     - The loop bench's step_mismatch_pct at every corner (doc/notes/loop-model-agreement.md).

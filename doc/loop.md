@@ -13,6 +13,7 @@ The runs of the bench are listed below.
 | open | every block on transistors | cosimulated, loop held open | preset band, fine 128 | frequency at the preset, divided edges, refbuf delay, div125 edge, div125q lag |
 | settling | refbuf, both sa_flop, clock-root and tap loads on transistors; oscillator and dividers behavioural | cosimulated | preset codes, acquisition gear, 20 ps of phase error | settle_cycles |
 | transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, 20 ps reference step at cycle 2 | count of 32, sign of the correction, power, step response |
+| model detector and divider | refbuf and both sa_flop; the divider chain | none | the model bench's decks | detector offset and fd window of the model |
 
 The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The settling and transistor runs follow, also side by side. Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
 
@@ -28,13 +29,17 @@ The deck holds clockgen_analog (swo, divider, refbuf, both sa_flop, rx_amp into 
 
 The run repeats the open run's start-up with the loop held open. It then places the reference edges so that their crossings at the flops fall on the divided edges that the open run predicts, earlier by the measured refbuf delay and corrected for the preset's frequency shift. It releases the loop in the acquisition gear and steps the reference 20 ps later at cycle 2. The bench fails unless every divided period holds 32 tank cycles and the step is corrected in the right direction, with the codes falling and the phase error recovering toward zero. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
 
-## 4. Bench settings
+## 4. Model agreement
+
+The bench runs the sampled model of doc/model.md beside the transistor run and prints loop.step_mismatch_pct, the difference between the two sums of |e| over the eight cycles from the step, relative to the transistors'. The model's logic is model/controller.py, bit-exact to the RTL, with the registers at their reset values and warm_start high as in the decks. Its oscillator is the preset band as straight lines about the open run's frequency at fine code 128, with the fitted gains of whole segments, single units and the proportional code. Its detector offset and fd window come from the model bench's detector and divider decks, run by this bench at the same corner. It starts from the transistor run's first phase error and takes the transistor run's own decisions at the two edges before the step, read from bb half a cycle after each edge, because the run starts within a picosecond of the detector's threshold (doc/notes/loop-model-agreement.md). From the step on it decides on its own, and the same 20 ps step delays its reference edges.
+
+## 5. Bench settings
 
 The sequencer needs five reference edges after reset before the loop runs. The lead-in edges are 2 ns apart, which takes it there in 10 ns instead of 40. The logic's osc_en starts the core at 7.5 ns, and a 2 mA current kick of 30 ps across the tank half a nanosecond later starts the oscillation, as in the oscillator bench. The open run measures the tank frequency from 18 ns, after the tank has settled from the 130 MHz excess that it shows while its amplitude builds at slow. The transistor run starts in lock at the second divided edge after the lead-in, because the divider's delay still grows by 6 to 9 ps over the first.
 
 The logic is built by Verilator and runs through d_cosim with a 1 ns output delay. Its warm_start input is tied high in every deck, so the loop starts from the preset codes in acquisition and never enters the frequency state, and its register block is left idle with the band steps and fine gain at their reset values. That delay is an estimate of the logic's clock tree, flop and decoder from the kit's typical and slow timing tables (about 0.8 and 1.2 ns), and the sampled model holds the lock limit over it (doc/notes/loop-gear-shift.md). It is clocked from the clock root, and bb, fd and div_tap reach it through adc_bridge with no retiming. Every corner of a bench source is moved off the 2.5 ps step grid by its own fraction of a step, because a step that lands within rounding of a corner has stopped ngspice. Every transistor deck sets a 1 G shunt on every node, holds the loop open through a source of the same form and seeds the CML divider's toggle with one master wire load 10 % heavier, as the divider bench does. doc/notes/loop-cosim-clock.md, doc/notes/loop-bench-start.md and doc/notes/loop-slow-operating-point.md give the failures behind these settings.
 
-## 5. Results
+## 6. Results
 
 The loop bench completes at every corner, and both lock rows and power are met. The figures below come from `signoff sim signoff/clockgen.toml loop --corner C` on this revision, with the four-state logic (schematic). settle_cycles is a figure of the settling run, whose oscillator and dividers are behavioural and fitted at that corner. Count, correction sign, step response and power are figures of the transistor run, whose every analog block is on transistors.
 
