@@ -175,17 +175,12 @@ class Solution:
         except ValueError:
             raise GeometryError(f"no conductor named {name}") from None
 
-    def currents(self, net):
-        """Filament currents (A) for net currents given by conductor name."""
-        drive = np.zeros(len(self.names), dtype=complex)
-        for name, value in net.items():
-            drive[self.index(name)] = value
-        return self.transfer @ (self.impedance @ drive)
-
     def loops(self, pairs):
         """Loop impedance matrix per unit length; each loop is (go, return)."""
         incidence = np.zeros((len(self.names), len(pairs)))
         for k, (go, back) in enumerate(pairs):
+            if go == back:
+                raise GeometryError(f"loop {k} goes out and back on {go}")
             incidence[self.index(go), k] += 1
             incidence[self.index(back), k] -= 1
         return incidence.T @ self.impedance @ incidence

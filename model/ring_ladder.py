@@ -35,13 +35,13 @@ DENSITY = 0.75
 # technology file at 27 C. Lane 0 lies under the outer edge of its conductor.
 
 GEOMETRY = {
-    "perimeter":    4.0 * MM,
+    "perimeter":    4.81 * MM,
     "segments":     16,
     "width_ring":   28.0 * UM,
-    "space_ring":   28.0 * UM,
+    "space_ring":   18.0 * UM,
     "thick_ring":   3.0 * UM,
-    "width_lane":   2.8 * UM,
-    "space_lane":   1.4 * UM,
+    "width_lane":   2.59 * UM,
+    "space_lane":   1.64 * UM,
     "thick_lane":   2.0 * UM,
     "height_ring":  9.73 * UM,
     "height_lane":  4.93 * UM,
@@ -54,7 +54,10 @@ GEOMETRY = {
 # Strips 2m and 2m+1 share a lane and a length, one in each half. Within a
 # half the outer lanes close first.
 STRIP_LANES   = (0, 6, 1, 5, 2, 4, 3)
-STRIP_LENGTHS = (0.255 * MM, 0.280 * MM, 0.365 * MM, 0.435 * MM, 0.5025 * MM, 0.630 * MM, 0.7825 * MM)
+STRIP_LENGTHS = (0.115 * MM, 0.250 * MM, 0.280 * MM, 0.435 * MM, 0.560 * MM, 0.745 * MM, 0.800 * MM)
+
+# Minimum width and space of the kit's layout rules TM1.a, TM1.b, TM2.a, TM2.b
+RULES = {"width_lane": 1.64 * UM, "space_lane": 1.64 * UM, "width_ring": 2.0 * UM, "space_ring": 2.0 * UM}
 
 
 def strips(lanes=STRIP_LANES, lengths=STRIP_LENGTHS):
@@ -73,6 +76,9 @@ def check_geometry(geometry, layout):
     for name, value in geometry.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise GeometryError(f"{name} must be a positive finite number, not {value!r}")
+    for name, least in RULES.items():
+        if geometry[name] < least * (1 - 1e-9):
+            raise GeometryError(f"{name} of {geometry[name] / UM:.3g} um is under the layout rule's {least / UM:.3g} um")
     if geometry["segments"] != int(geometry["segments"]) or geometry["segments"] % 2:
         raise GeometryError("segments must be an even whole number")
     span = LANES * geometry["width_lane"] + (LANES - 1) * geometry["space_lane"]
@@ -152,11 +158,12 @@ def per_unit(geometry, density=DENSITY):
     # ring conductor, no lane beneath
     value = {"r_ring": bulk.real / 2, "l_ring": bulk.imag / omega}
     value["alpha_ring"] = exponent(scales, [r[0].real for r in results])
+    value["beta_ring"] = exponent(scales, [r[0].imag for r in results])
 
     # each lane pair alone: eddy loss of the open lanes, and lane self values
     # matched so that the strip closed alone gives the solved ring impedance
     value["r_eddy"], value["alpha_eddy"] = [], []
-    value["r_lane"], value["l_lane"], value["alpha_lane"], value["k_ring"] = [], [], [], []
+    value["r_lane"], value["l_lane"], value["alpha_lane"], value["beta_lane"], value["k_ring"] = [], [], [], [], []
     matched_all = []
     for i in range(LANES):
         eddy = [r[1][i][0, 0].real / 2 - r[0].real / 2 for r in results]
@@ -168,6 +175,7 @@ def per_unit(geometry, density=DENSITY):
         value["r_lane"].append(lane[1].real / 2)
         value["l_lane"].append(lane[1].imag / omega)
         value["alpha_lane"].append(exponent(scales, [v.real for v in lane]))
+        value["beta_lane"].append(exponent(scales, [v.imag for v in lane]))
         value["k_ring"].append(z[0, 1].imag / math.sqrt(z[0, 0].imag * lane[1].imag))
     value["k_lane"] = [[full[1 + i, 1 + j].imag / math.sqrt(matched_all[i][1].imag * matched_all[j][1].imag)
                         for j in range(LANES)] for i in range(LANES)]
@@ -308,17 +316,21 @@ def netlist(geometry, layout, value):
     emit("* Per-unit values at 4 GHz")
     emit("* " + "=" * 78)
     emit("")
-    emit("* R and L come from a filament solution of the cross-section at 4 GHz")
-    emit(f"* ({solved['filaments']} filaments, model/ring_cross_section.py), solved at -40, 27")
-    emit("* and 125 C. Each resistance follows the resistivity scale to the power fitted")
-    emit("* over those three solutions. The ring's R and L are those with no lane")
-    emit("* beneath it. An open lane pair adds its eddy loss to the ring over its own")
-    emit("* length. Lane self values are matched so that a strip closed alone gives the")
-    emit("* solved ring impedance, which holds the mutual resistance that coupled")
-    emit("* inductors cannot carry. Capacitance is the Sakurai-Tamaru line-over-plane")
-    emit("* formula with its coupled-line term (T. Sakurai and K. Tamaru, \"Simple")
-    emit("* Formulas for Two- and Three-Dimensional Capacitances\", IEEE Trans. Electron")
-    emit("* Devices, 1983).")
+    notes = [
+        "R and L come from a filament solution of the cross-section at 4 GHz",
+        f"({solved['filaments']} filaments, model/ring_cross_section.py), solved at -40, 27",
+        "and 125 C. Each R and L follows the resistivity scale to the power fitted",
+        "over those three solutions, and the coupling factors are those at 27 C.",
+        "The ring's R and L are those with no lane beneath it. An open lane pair",
+        "adds its eddy loss to the ring over its own length. Lane self values are",
+        "matched so that a strip closed alone gives the solved ring impedance,",
+        "because coupled inductors cannot carry the mutual resistance. Capacitance",
+        "is the Sakurai-Tamaru line-over-plane formula with its coupled-line term",
+        "(T. Sakurai and K. Tamaru, \"Simple Formulas for Two- and Three-Dimensional",
+        "Capacitances\", IEEE Trans. Electron Devices, 1983).",
+    ]
+    for line in notes:
+        emit("* " + line)
     emit("")
     open_z, closed_z, ladder_z = solved["open"], solved["closed"], solved["closed_ladder"]
     emit("* Solved per mm at 27 C, ring_r = 1, for the record:")
@@ -336,13 +348,13 @@ def netlist(geometry, layout, value):
     emit(".param tscale       = {1 + %s*(temper - 27)}" % number(geometry["tcr_al"]))
     emit(f".param seg          = {number(seg)}")
     emit(".param r_ring       = {ring_r*%s*pwr(tscale, %.4f)}" % (number(value["r_ring"]), value["alpha_ring"]))
-    emit(f".param l_ring       = {number(value['l_ring'])}")
+    emit(".param l_ring       = {%s*pwr(tscale, %.4f)}" % (number(value["l_ring"]), value["beta_ring"]))
     for i in range(LANES):
         emit(".param r_eddy%d      = {ring_r*%s*pwr(tscale, %.4f)}" % (i, number(value["r_eddy"][i]), value["alpha_eddy"][i]))
     for i in range(LANES):
         emit(".param r_lane%d      = {ring_r*%s*pwr(tscale, %.4f)}" % (i, number(value["r_lane"][i]), value["alpha_lane"][i]))
     for i in range(LANES):
-        emit(f".param l_lane{i}      = {number(value['l_lane'][i])}")
+        emit(".param l_lane%d      = {%s*pwr(tscale, %.4f)}" % (i, number(value["l_lane"][i]), value["beta_lane"][i]))
     emit(".param c_lanes      = {ring_c*%s}" % number(value["c_lanes"]))
     emit(".param c_shield     = {ring_c*%s}" % number(value["c_shield"]))
     emit(".param c_lane_gnd   = {ring_c*%s}" % number(value["c_lane_shield"]))

@@ -133,6 +133,8 @@ def test_unknown_conductor_fails():
     solution = solve([Bar("a", 0.0, 0.0, 1 * UM, 1 * UM, RHO), Bar("b", 3 * UM, 0.0, 1 * UM, 1 * UM, RHO)], 1e9)
     with pytest.raises(GeometryError, match="no conductor named c"):
         solution.loops([("a", "c")])
+    with pytest.raises(GeometryError, match="out and back on a"):
+        solution.loops([("a", "b"), ("a", "a")])
 
 
 def edited(**changes):
@@ -148,7 +150,8 @@ def edited(**changes):
     (edited(width_ring=20 * UM), None, "wider than"),
     (edited(height_lane=8 * UM), None, "reach into"),
     (edited(segments=15), None, "even"),
-    (None, ring_ladder.strips(lengths=(0.255e-3,) * 6 + (2.1e-3,)), "within half"),
+    (edited(space_lane=1.4 * UM), None, "under the layout rule"),
+    (None, ring_ladder.strips(lengths=(0.255e-3,) * 6 + (2.5e-3,)), "within half"),
     (None, ring_ladder.strips(lanes=(0, 6, 1, 5, 2, 4, 4)), "taken twice"),
     (None, ring_ladder.strips()[:13], "need 14 strips"),
 ])
@@ -164,9 +167,9 @@ def test_garbled_ring_geometry_fails(geometry, layout, message):
 def placeholder_values():
     lanes = ring_ladder.LANES
     return {
-        "r_ring": 700.0, "alpha_ring": 0.7, "l_ring": 7.7e-7,
+        "r_ring": 700.0, "alpha_ring": 0.7, "l_ring": 7.7e-7, "beta_ring": 0.01,
         "r_eddy": [5.0] * lanes, "alpha_eddy": [-0.8] * lanes,
-        "r_lane": [6500.0] * lanes, "alpha_lane": [0.95] * lanes, "l_lane": [1.45e-6] * lanes,
+        "r_lane": [6500.0] * lanes, "alpha_lane": [0.95] * lanes, "beta_lane": [0.01] * lanes, "l_lane": [1.45e-6] * lanes,
         "k_ring": [0.6] * lanes,
         "k_lane": [[1.0 if i == j else 0.6 ** abs(i - j) for j in range(lanes)] for i in range(lanes)],
         "c_lanes": 5.2e-10, "c_shield": 2.0e-10, "c_lane_shield": 1.1e-10, "c_pair": 1.9e-12,
@@ -189,7 +192,8 @@ def test_shares_of_the_stated_reaches():
     # The 4.0 mm ring of 16 segments with strips of 0.255 to 0.7825 mm, whose
     # shares were first worked out by hand for the typed ladder.
     geometry = edited(perimeter=4.0e-3, segments=16)
-    text = ring_ladder.netlist(geometry, ring_ladder.strips(), placeholder_values())
+    lengths = (0.255e-3, 0.280e-3, 0.365e-3, 0.435e-3, 0.5025e-3, 0.630e-3, 0.7825e-3)
+    text = ring_ladder.netlist(geometry, ring_ladder.strips(lengths=lengths), placeholder_values())
     shield = shares(text, r"cag\d+")
     assert [shield.get(f"cag{j}", 0.0) for j in range(9)] == pytest.approx(
         [0.0, 1.33, 4.065, 6.17, 6.935, 7.0, 7.0, 7.0, 7.0])
