@@ -158,12 +158,11 @@ def per_unit(geometry, density=DENSITY):
     # ring conductor, no lane beneath
     value = {"r_ring": bulk.real / 2, "l_ring": bulk.imag / omega}
     value["alpha_ring"] = exponent(scales, [r[0].real for r in results])
-    value["beta_ring"] = exponent(scales, [r[0].imag for r in results])
 
     # each lane pair alone: eddy loss of the open lanes, and lane self values
     # matched so that the strip closed alone gives the solved ring impedance
     value["r_eddy"], value["alpha_eddy"] = [], []
-    value["r_lane"], value["l_lane"], value["alpha_lane"], value["beta_lane"], value["k_ring"] = [], [], [], [], []
+    value["r_lane"], value["l_lane"], value["alpha_lane"], value["k_ring"] = [], [], [], []
     matched_all = []
     for i in range(LANES):
         eddy = [r[1][i][0, 0].real / 2 - r[0].real / 2 for r in results]
@@ -175,7 +174,6 @@ def per_unit(geometry, density=DENSITY):
         value["r_lane"].append(lane[1].real / 2)
         value["l_lane"].append(lane[1].imag / omega)
         value["alpha_lane"].append(exponent(scales, [v.real for v in lane]))
-        value["beta_lane"].append(exponent(scales, [v.imag for v in lane]))
         value["k_ring"].append(z[0, 1].imag / math.sqrt(z[0, 0].imag * lane[1].imag))
     value["k_lane"] = [[full[1 + i, 1 + j].imag / math.sqrt(matched_all[i][1].imag * matched_all[j][1].imag)
                         for j in range(LANES)] for i in range(LANES)]
@@ -319,15 +317,17 @@ def netlist(geometry, layout, value):
     notes = [
         "R and L come from a filament solution of the cross-section at 4 GHz",
         f"({solved['filaments']} filaments, model/ring_cross_section.py), solved at -40, 27",
-        "and 125 C. Each R and L follows the resistivity scale to the power fitted",
-        "over those three solutions, and the coupling factors are those at 27 C.",
-        "The ring's R and L are those with no lane beneath it. An open lane pair",
-        "adds its eddy loss to the ring over its own length. Lane self values are",
-        "matched so that a strip closed alone gives the solved ring impedance,",
-        "because coupled inductors cannot carry the mutual resistance. Capacitance",
-        "is the Sakurai-Tamaru line-over-plane formula with its coupled-line term",
-        "(T. Sakurai and K. Tamaru, \"Simple Formulas for Two- and Three-Dimensional",
-        "Capacitances\", IEEE Trans. Electron Devices, 1983).",
+        "and 125 C. Each resistance follows the resistivity scale to the power",
+        "fitted over those three solutions. Inductances and coupling factors are",
+        "those at 27 C, because ngspice loses coupled inductors whose value",
+        "depends on temper. The ring's R and L are those with no lane beneath it.",
+        "An open lane pair adds its eddy loss to the ring over its own length.",
+        "Lane self values are matched so that a strip closed alone gives the",
+        "solved ring impedance, because coupled inductors cannot carry the mutual",
+        "resistance. Capacitance is the Sakurai-Tamaru line-over-plane formula",
+        "with its coupled-line term (T. Sakurai and K. Tamaru, \"Simple Formulas",
+        "for Two- and Three-Dimensional Capacitances\", IEEE Trans. Electron",
+        "Devices, 1983).",
     ]
     for line in notes:
         emit("* " + line)
@@ -343,18 +343,21 @@ def netlist(geometry, layout, value):
          f"{ladder_z.imag / omega * 1e6:5.3f} nH)")
     emit(f"*   conductor at DC            {solved['dc_ring'] / 1e3:6.3f} ohm, skin depth "
          f"{solved['skin_ring'] / UM:4.2f} um")
+    cold, hot = solved["bulk_by_temperature"][0], solved["bulk_by_temperature"][2]
+    emit(f"*   loop inductance            {cold.imag / omega * 1e6:5.3f} nH at -40 C, "
+         f"{hot.imag / omega * 1e6:5.3f} nH at 125 C")
     emit("")
 
     emit(".param tscale       = {1 + %s*(temper - 27)}" % number(geometry["tcr_al"]))
     emit(f".param seg          = {number(seg)}")
     emit(".param r_ring       = {ring_r*%s*pwr(tscale, %.4f)}" % (number(value["r_ring"]), value["alpha_ring"]))
-    emit(".param l_ring       = {%s*pwr(tscale, %.4f)}" % (number(value["l_ring"]), value["beta_ring"]))
+    emit(f".param l_ring       = {number(value['l_ring'])}")
     for i in range(LANES):
         emit(".param r_eddy%d      = {ring_r*%s*pwr(tscale, %.4f)}" % (i, number(value["r_eddy"][i]), value["alpha_eddy"][i]))
     for i in range(LANES):
         emit(".param r_lane%d      = {ring_r*%s*pwr(tscale, %.4f)}" % (i, number(value["r_lane"][i]), value["alpha_lane"][i]))
     for i in range(LANES):
-        emit(".param l_lane%d      = {%s*pwr(tscale, %.4f)}" % (i, number(value["l_lane"][i]), value["beta_lane"][i]))
+        emit(f".param l_lane{i}      = {number(value['l_lane'][i])}")
     emit(".param c_lanes      = {ring_c*%s}" % number(value["c_lanes"]))
     emit(".param c_shield     = {ring_c*%s}" % number(value["c_shield"]))
     emit(".param c_lane_gnd   = {ring_c*%s}" % number(value["c_lane_shield"]))

@@ -167,9 +167,9 @@ def test_garbled_ring_geometry_fails(geometry, layout, message):
 def placeholder_values():
     lanes = ring_ladder.LANES
     return {
-        "r_ring": 700.0, "alpha_ring": 0.7, "l_ring": 7.7e-7, "beta_ring": 0.01,
+        "r_ring": 700.0, "alpha_ring": 0.7, "l_ring": 7.7e-7,
         "r_eddy": [5.0] * lanes, "alpha_eddy": [-0.8] * lanes,
-        "r_lane": [6500.0] * lanes, "alpha_lane": [0.95] * lanes, "beta_lane": [0.01] * lanes, "l_lane": [1.45e-6] * lanes,
+        "r_lane": [6500.0] * lanes, "alpha_lane": [0.95] * lanes, "l_lane": [1.45e-6] * lanes,
         "k_ring": [0.6] * lanes,
         "k_lane": [[1.0 if i == j else 0.6 ** abs(i - j) for j in range(lanes)] for i in range(lanes)],
         "c_lanes": 5.2e-10, "c_shield": 2.0e-10, "c_lane_shield": 1.1e-10, "c_pair": 1.9e-12,
