@@ -7,6 +7,7 @@ import math
 import os
 import pathlib
 import sys
+import textwrap
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
@@ -319,8 +320,9 @@ def netlist(geometry, layout, value):
         f"({solved['filaments']} filaments, model/ring_cross_section.py), solved at -40, 27",
         "and 125 C. Each resistance follows the resistivity scale to the power",
         "fitted over those three solutions. Inductances and coupling factors are",
-        "those at 27 C, because ngspice loses coupled inductors whose value",
-        "depends on temper. The ring's R and L are those with no lane beneath it.",
+        "those at 27 C, because ngspice stops with a coupling to a non-existent",
+        "inductor when an inductance depends on temper. The ring's R and L are",
+        "those with no lane beneath it.",
         "An open lane pair adds its eddy loss to the ring over its own length.",
         "Lane self values are matched so that a strip closed alone gives the",
         "solved ring impedance, because coupled inductors cannot carry the mutual",
@@ -329,7 +331,7 @@ def netlist(geometry, layout, value):
         "for Two- and Three-Dimensional Capacitances\", IEEE Trans. Electron",
         "Devices, 1983).",
     ]
-    for line in notes:
+    for line in textwrap.wrap(" ".join(notes), 76, break_on_hyphens=False):
         emit("* " + line)
     emit("")
     open_z, closed_z, ladder_z = solved["open"], solved["closed"], solved["closed_ladder"]

@@ -2,13 +2,13 @@
 
 ## 1. Design
 
-The oscillator (swo) is a Möbius ring of two TopMetal2 conductors (swo_ring) sustained by one cross-coupled sg13_lv inverter pair at the Möbius point (swo_core). The ring is 4.0 mm long and is loaded at the core by the pair and the capacitor banks, so that the ring current is nearly uniform along its length. A small fixed MIM capacitor on each side trims the middle band onto 4.00 GHz. Fourteen band strips on TopMetal1 lie beneath the conductors near the Möbius point. A closed strip carries the image of the ring current and lowers the ring's inductance, which raises the frequency by one band step. Fine and proportional control come from thermometer banks of sg13_lv MOS capacitor units in the core.
+The oscillator (swo) is a Möbius ring of two TopMetal2 conductors (swo_ring) sustained by one cross-coupled sg13_lv inverter pair at the Möbius point (swo_core). The ring is 4.81 mm long and is loaded at the core by the pair and the capacitor banks, so that the ring current is nearly uniform along its length. A small fixed MIM capacitor on each side trims the middle band onto 4.00 GHz. Fourteen band strips on TopMetal1 lie beneath the conductors near the Möbius point. A closed strip carries the image of the ring current and lowers the ring's inductance, which raises the frequency by one band step. Fine and proportional control come from thermometer banks of sg13_lv MOS capacitor units in the core.
 
 Each band strip is a pair of lanes, one beneath each conductor, bridged at its far end. At the Möbius point one lane ends on vss and the other on its port bwK, where the core's NMOS pass gate closes it to vss. The strip current therefore returns through its partner lane and the pass gate, and no strip current returns through ground. The ring model carries both lanes as coupled conductors with their own resistance and inductance, so every band step below includes the return path.
 
 The strips alternate between the two halves of the ring. Within each half the seven lanes share the conductor's footprint, and the outer lanes close first. Strip lengths grow with the band number so that the steps stay roughly equal as the earlier strips take up the flux near the Möbius point.
 
-The ring first planned was an unloaded ring of 8 to 16 mm with strips along most of each half. Lanes 2.8 µm beneath the conductors couple about 0.08 pF/mm to them, and a long strip closes through that capacitance whether its pass gate is open or not. The short, loaded ring keeps every strip under 0.8 mm, where the gate decides. Both earlier attempts are recorded in the failure notes on band strips closed through their own capacitance and on strips fed from the Moebius point.
+The ring first planned was an unloaded ring of 8 to 16 mm with strips along most of each half. Lanes 2.8 µm beneath the conductors couple about 0.08 pF/mm to them, and a long strip closes through that capacitance whether its pass gate is open or not. The short, loaded ring keeps every strip at or under 0.8 mm, where the gate decides. Both earlier attempts are recorded in the failure notes on band strips closed through their own capacitance and on strips fed from the Moebius point.
 
 ## 2. Ports
 
@@ -28,55 +28,86 @@ The fine code is c_f = 16 (ones in fseg) + (ones in funit), from 0 to 255. All c
 
 ## 3. Ring geometry
 
-The geometry below sets every per-unit value of the ring. Thicknesses, sheet resistances and dielectric heights are those of the SG13G2 typical interconnect technology file.
+The geometry below sets every per-unit value of the ring. It is held in model/ring_ladder.py, and `make ring` writes analog/swo_ring.sp from it, so the ladder is never edited by hand. Thicknesses, sheet resistances and dielectric heights are those of the SG13G2 typical interconnect technology file.
 
 | Item | Value |
 |---|---|
-| Perimeter | 4.0 mm, 16 segments of 0.25 mm |
-| Conductors | TopMetal2, 28 µm wide, 3.0 µm thick, 28 µm apart (56 µm pitch) |
-| Lanes | TopMetal1, 2.8 µm wide, 2.0 µm thick, 1.4 µm apart, seven beneath each conductor in each half |
+| Perimeter | 4.81 mm, 16 segments of 0.301 mm |
+| Conductors | TopMetal2, 28 µm wide, 3.0 µm thick, 18 µm apart (46 µm pitch) |
+| Lanes | TopMetal1, 2.59 µm wide, 2.0 µm thick, 1.64 µm apart (the kit's minimum space), seven beneath each conductor in each half |
 | Lane to conductor | 2.8 µm of oxide (εr 4.1) |
 | Shield | Slotted Metal1 beneath the ring, 9.73 µm below TopMetal2 and 4.93 µm below TopMetal1 |
 | Sheet resistance | 11 mΩ/sq (TopMetal2), 18 mΩ/sq (TopMetal1) at 27 °C |
 | Temperature coefficient | 3.9e-3 /K on resistivity (aluminium) |
 
+The conductor space and the perimeter were chosen for the ring Q and the band 7 frequency, as recorded in the failure note on the ring Q once the cross-section was solved. The figures in section 7 were taken with the earlier typed ladder (28 µm space, 4.0 mm), and those of this ring at the typical corner are in section 5.
+
 ## 4. Per-unit values
 
-The derivation sits in swo_ring.sp as parameter expressions, evaluated at the corner's temperature and with its ring_r and ring_c. Resistance uses one skin depth of current on the face toward the lanes, R' = ρ / (w δ (1 − e^(−t/δ))), with δ = √(ρ / (π f µ0)) at 4 GHz. Loop inductances use geometric mean distances, L' = (µ0/π) ln(d/g), with d the 56 µm pair pitch, g = 0.2235 (w + t) for a section's own distance, and numerically integrated distances between the conductor and each lane. Capacitance uses the Sakurai-Tamaru line-over-plane formula (T. Sakurai and K. Tamaru, "Simple Formulas for Two- and Three-Dimensional Capacitances", IEEE Trans. Electron Devices, 1983).
+The resistance and inductance per unit length come from a filament solution of the cross-section at 4 GHz (model/ring_cross_section.py). Each conductor is split into filaments across its width and thickness, finer toward its faces, and the partial inductances of the filaments use the exact log-mean distance of rectangles. The system R + jωL is solved for the current split with each conductor's net current given, which yields the loop impedances of the ring and of every lane pair. The shield is slotted and is left out.
+
+The generator uses these solutions as follows.
+
+1. The ring's R and L are those with no lane beneath it.
+2. An open lane pair carries no net current but its own eddy current, which adds 0.003 to 0.018 Ω/mm to each conductor over the length of the lane.
+3. A closed strip is the ring and one lane pair with the lane loop shorted. The lane's self values are matched so that the ladder's coupled inductors give the solved ring impedance with that strip closed alone, because a coupled inductor cannot carry the mutual resistance of the solution.
+4. Each resistance follows the resistivity scale, 1 + 3.9e-3 (T − 27 °C), to a power fitted over solutions at −40, 27 and 125 °C (0.67 for the ring, 0.94 to 0.99 for the lanes, about −0.8 for the eddy loss), and scales with ring_r.
+5. Inductances and coupling factors are those at 27 °C. The solved loop inductance of the ring is 0.666 nH/mm at −40 °C and 0.676 nH/mm at 125 °C, and this change is left out because ngspice stops with a coupling to a non-existent inductor when an inductance depends on temper.
+
+Capacitance uses the Sakurai-Tamaru line-over-plane formula with its coupled-line term (T. Sakurai and K. Tamaru, "Simple Formulas for Two- and Three-Dimensional Capacitances", IEEE Trans. Electron Devices, 1983), and scales with ring_c.
 
 The values per mm of ring are listed below.
 
 | Quantity | 27 °C, ring_r 1.0 | 125 °C, ring_r 1.10 | −40 °C, ring_r 0.90 |
 |---|---|---|---|
 | Skin depth, TopMetal2 | 1.45 µm | 1.70 µm | 1.24 µm |
-| Conductor resistance (each) | 0.93 Ω | 1.27 Ω | 0.69 Ω |
-| Conductor resistance, DC | 0.39 Ω | 0.54 Ω | 0.29 Ω |
-| Ring loop inductance | 0.836 nH | 0.836 nH | 0.836 nH |
-| Line Q, ωL'/R' at 4 GHz | 11.3 | 8.3 | 15.2 |
-| Lane resistance (each) | 11.6 Ω | 16.3 Ω | 8.4 Ω |
-| Lane pair loop inductance | 1.58 nH | 1.58 nH | 1.58 nH |
+| Conductor resistance (each), no lane | 0.736 Ω | 1.006 Ω | 0.540 Ω |
+| Conductor resistance, DC | 0.393 Ω | 0.597 Ω | 0.261 Ω |
+| Ring loop inductance | 0.670 nH | 0.670 nH | 0.670 nH |
+| Line Q, ωL'/R' at 4 GHz | 11.45 | 8.37 | 15.59 |
+| Lane resistance (each, matched) | 6.14 to 7.69 Ω | 9.30 to 11.48 Ω | 4.10 to 5.20 Ω |
+| Lane pair loop inductance (matched) | 1.12 to 1.42 nH | same | same |
 | Conductor to its lanes | 0.52 pF | 0.52 pF | 0.52 pF |
 | Conductor to shield, no lane | 0.20 pF | 0.20 pF | 0.20 pF |
-| Lane to shield | 0.11 pF | 0.11 pF | 0.11 pF |
-| Ring to lane coupling k | 0.52 (outer) to 0.65 (centre) | same | same |
+| Lane to shield | 0.105 pF | 0.105 pF | 0.105 pF |
+| Conductor to conductor | 3.4 fF | 3.4 fF | 3.4 fF |
+| Ring to lane coupling k | 0.49 (lane 6) to 0.59 (lane 2) | same | same |
 
-Capacitances scale with ring_c (1.05 at slow, 0.95 at fast).
+Lane 0 lies under the outer edge of its conductor and lane 6 under the edge that faces the other conductor. With every lane open beneath it the solved conductor has 0.784 Ω and 0.669 nH per mm (Q 10.73). With every lane closed it has 1.211 Ω and 0.264 nH per mm, where the ladder's coupled inductors give 1.338 Ω and 0.265 nH, so a ring with many strips closed is about 10 % lossier in the ladder than in the solution.
 
 ## 5. Band strips
 
-The strips, their lengths and their pass gates are listed below. A strip's loop resistance is that of both lanes at 27 °C, and each pass gate stays under a tenth of it.
+The strips, their lengths and their pass gates are listed below. A strip's loop resistance is that of both lanes at 27 °C from the ladder's lane values.
 
-| Band K | Half | Lane | Length (mm) | Loop resistance (Ω) | Pass gate W (µm) | On-resistance (Ω) |
-|---|---|---|---|---|---|---|
-| 0, 1 | 0, 1 | 0 (outer) | 0.26 | 5.9 | 1410 | 0.47 |
-| 2, 3 | 0, 1 | 6 (outer) | 0.28 | 6.5 | 1290 | 0.52 |
-| 4, 5 | 0, 1 | 1 | 0.36 | 8.5 | 990 | 0.67 |
-| 6, 7 | 0, 1 | 5 | 0.43 | 10.1 | 830 | 0.80 |
-| 8, 9 | 0, 1 | 2 | 0.50 | 11.7 | 720 | 0.93 |
-| 10, 11 | 0, 1 | 4 | 0.63 | 14.6 | 570 | 1.17 |
-| 12, 13 | 0, 1 | 3 (centre) | 0.78 | 18.2 | 460 | 1.45 |
+| Band K | Half | Lane | Length (mm) | Loop resistance (Ω) | Pass gate W (µm) | On-resistance (Ω) | Gate over loop |
+|---|---|---|---|---|---|---|---|
+| 0, 1 | 0, 1 | 0 (outer) | 0.115 | 1.59 | 1410 | 0.47 | 0.30 |
+| 2, 3 | 0, 1 | 6 (inner) | 0.250 | 3.85 | 1290 | 0.52 | 0.14 |
+| 4, 5 | 0, 1 | 1 | 0.280 | 3.56 | 990 | 0.67 | 0.19 |
+| 6, 7 | 0, 1 | 5 | 0.435 | 5.93 | 830 | 0.80 | 0.13 |
+| 8, 9 | 0, 1 | 2 | 0.560 | 6.88 | 720 | 0.93 | 0.14 |
+| 10, 11 | 0, 1 | 4 | 0.745 | 9.44 | 570 | 1.17 | 0.12 |
+| 12, 13 | 0, 1 | 3 (centre) | 0.800 | 9.84 | 460 | 1.45 | 0.15 |
 
-The on-resistance is that of sg13_lv_nmos at a gate drive of 1.2 V (666 Ω·µm at the typical corner). The drain capacitance of these gates loads the open strips, which lowers the fine span in the lowest bands (section 7).
+The on-resistance is that of sg13_lv_nmos at a gate drive of 1.2 V (666 Ω·µm at the typical corner). Every pass gate now lies between 0.12 and 0.30 of its strip loop's resistance, above the tenth it was sized for, because the solved lanes have less resistance than the typed ones and strips 0 and 1 became shorter. The gates belong to swo_core and were not resized with the ring. The drain capacitance of these gates loads the open strips, which lowers the fine span in the lowest bands (section 7).
+
+The oscillator bench at the typical corner gave the figures below with this ring (schematic, `signoff sim signoff/clockgen.toml osc --corner typ`).
+
+| Figure | Limit or budget | typ |
+|---|---|---|
+| ring_q | 10 to 12 | 11.51 |
+| cover_min_ghz | ≤ 3.90 GHz | 3.727 |
+| cover_max_ghz | ≥ 4.10 GHz | 4.359 |
+| overlap_min_pct | ≥ 25 % | 56.2 |
+| band_step_min_pct | ≥ 1.0 % | 0.57 |
+| band_step_max_pct | ≤ 1.4 % | 1.29 |
+| span_over_step_min | ≥ 1.5 | 1.84 |
+| preset_2500fs_ghz | 4.00 GHz | 4.0025 |
+| fine_unit_mhz | 0.35 to 0.45 MHz | 0.467 |
+| lossiest_band | wire count | 12 |
+| loop_gain_lossiest | ≥ 2.5 (slow) | 7.30 |
+| swing_min_v | ≥ 0.8 V (slow) | 1.304 |
+| power_core_mw | about 10 mW | 12.04 |
 
 ## 6. Core
 
@@ -210,7 +241,7 @@ The preset frequency moves from 4.105 GHz at slow to 3.776 GHz at fast, mostly t
 
 ## 8. Bench and model limits
 
-The ring model is a two-dimensional estimate. Currents are taken as uniform over each cross-section, so proximity crowding toward a closed lane is left out, and only the differential mode is modelled, with each conductor holding half of the loop inductance. The Metal1 shield is taken as slotted, with no eddy current, and the substrate below it adds no loss. The Moebius crossover and the lane bridges add no inductance of their own, and the core's wiring is an estimated load until the core is drawn.
+The ring model is a two-dimensional estimate. Its R and L come from the solved cross-section at 4 GHz and are used at every frequency of a run. The mutual resistance between the ring and the lanes is carried only through the matched lane values, inductance between neighbouring segments is left out, and only the differential mode is modelled, with each conductor holding half of the loop inductance. The Metal1 shield is taken as slotted, with no eddy current, and the substrate below it adds no loss. The Moebius crossover and the lane bridges add no inductance of their own, and the core's wiring is an estimated load until the core is drawn.
 
 The fine span depends on the band. In the lowest bands every strip is open, and the drain capacitance of the wide pass gates loads the open strip loops, so the fine bank moves a smaller share of the tank's capacitance there. The pair's capacitance grows with the swing and changes with the corner, which shifts the bands between corners more than the ring alone would.
 
