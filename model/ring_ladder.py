@@ -202,9 +202,7 @@ def per_unit(geometry, density=DENSITY):
         "closed_ladder": shorted(ladder, [0], closed)[0, 0],
         "bulk_by_temperature": [r[0] for r in results],
         "dc_ring": geometry["rsheet_tm2"] / geometry["width_ring"],
-        "dc_lane": geometry["rsheet_tm1"] / geometry["width_lane"],
         "skin_ring": skin_depth(geometry["rsheet_tm2"] * geometry["thick_ring"], FREQ),
-        "skin_lane": skin_depth(geometry["rsheet_tm1"] * geometry["thick_lane"], FREQ),
         "filaments": len(section.cells),
     }
 

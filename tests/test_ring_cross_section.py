@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import ring_cross_section, ring_ladder
-from model.ring_cross_section import MU0, Bar, GeometryError, Section, check, log_mean_distance, solve
+from model.ring_cross_section import MU0, Bar, GeometryError, Section, check, log_mean_distance, shorted, solve
 
 UM = 1e-6
 RHO_TM2 = 0.011 * 3.0 * UM
@@ -161,8 +161,16 @@ def test_garbled_ring_geometry_fails(geometry, layout, message):
 
 
 # ==============================================================================
-# Ladder shares
+# Ladder values
 # ==============================================================================
+
+def test_matched_lane_gives_the_shorted_ring_impedance():
+    solved = np.array([[1.4 + 20.0j, 0.6 + 12.0j], [0.6 + 12.0j, 15.0 + 36.0j]])
+    ladder = np.array([[solved[0, 0], 12.0j], [12.0j, ring_ladder.matched(solved)]])
+    assert shorted(ladder, [0], [1])[0, 0] == pytest.approx(shorted(solved, [0], [1])[0, 0], rel=1e-12)
+    plain = np.array([[solved[0, 0], 12.0j], [12.0j, solved[1, 1]]])
+    assert abs(shorted(plain, [0], [1])[0, 0].real / shorted(solved, [0], [1])[0, 0].real - 1) > 0.05
+
 
 def placeholder_values():
     lanes = ring_ladder.LANES
