@@ -44,7 +44,7 @@ The conductor space and the perimeter were chosen for the ring Q and the band 7 
 
 ## 4. Per-unit values
 
-The resistance and inductance per unit length come from a filament solution of the cross-section at 4 GHz (model/ring_cross_section.py). Each conductor is split into filaments across its width and thickness, finer toward its faces, and the partial inductances of the filaments use the exact log-mean distance of rectangles. The system R + jωL is solved for the current split with each conductor's net current given, which yields the loop impedances of the ring and of every lane pair. The shield is slotted and is left out.
+The resistance and inductance per unit length come from a filament solution of the cross-section at 4 GHz (model/ring_cross_section.py). Each conductor is split into filaments across its width and thickness, finer toward its faces, and the partial inductances of the filaments use the exact log-mean distance of rectangles. The system R + jωL is solved for the current split with each conductor's net current given, which yields the loop impedances of the ring and of every lane pair. The shield is slotted and is left out. The generator's mesh has 2,112 filaments, and a finer one of 3,688 moved every R, L and k by under 0.1 % and the eddy loss by under 2 %.
 
 The generator uses these solutions as follows.
 
@@ -91,23 +91,26 @@ The strips, their lengths and their pass gates are listed below. A strip's loop 
 
 The on-resistance is that of sg13_lv_nmos at a gate drive of 1.2 V (666 Ω·µm at the typical corner). Every pass gate now lies between 0.12 and 0.30 of its strip loop's resistance, above the tenth it was sized for, because the solved lanes have less resistance than the typed ones and strips 0 and 1 became shorter. The gates belong to swo_core and were not resized with the ring. The drain capacitance of these gates loads the open strips, which lowers the fine span in the lowest bands (section 7).
 
-The oscillator bench at the typical corner gave the figures below with this ring (schematic, `signoff sim signoff/clockgen.toml osc --corner typ`).
+The oscillator bench gave the figures below with this ring (schematic, `signoff sim signoff/clockgen.toml osc --corner CORNER` with the corner named in each column). The ring_q row is judged at the typical corner only.
 
-| Figure | Limit or budget | typ |
-|---|---|---|
-| ring_q | 10 to 12 | 11.51 |
-| cover_min_ghz | ≤ 3.90 GHz | 3.727 |
-| cover_max_ghz | ≥ 4.10 GHz | 4.359 |
-| overlap_min_pct | ≥ 25 % | 56.2 |
-| band_step_min_pct | ≥ 1.0 % | 0.57 |
-| band_step_max_pct | ≤ 1.4 % | 1.29 |
-| span_over_step_min | ≥ 1.5 | 1.84 |
-| preset_2500fs_ghz | 4.00 GHz | 4.0025 |
-| fine_unit_mhz | 0.35 to 0.45 MHz | 0.467 |
-| lossiest_band | wire count | 12 |
-| loop_gain_lossiest | ≥ 2.5 (slow) | 7.30 |
-| swing_min_v | ≥ 0.8 V (slow) | 1.304 |
-| power_core_mw | about 10 mW | 12.04 |
+| Figure | Limit or budget | typ | slow | fast |
+|---|---|---|---|---|
+| ring_q | 10 to 12 (typ) | 11.51 | 8.48 | 15.57 |
+| cover_min_ghz | ≤ 3.90 GHz | 3.7270 | 3.8454 | 3.5105 |
+| cover_max_ghz | ≥ 4.10 GHz | 4.3585 | 4.4616 | 4.1445 |
+| overlap_min_pct | ≥ 25 % | 56.2 | 52.5 | 55.8 |
+| band_step_min_pct | ≥ 1.0 % | 0.57 | 0.53 | 0.62 |
+| band_step_max_pct | ≤ 1.4 % | 1.29 | 1.23 | 1.36 |
+| span_over_step_min | ≥ 1.5 | 1.84 | 1.56 | 1.85 |
+| fine_span_mhz | smallest of the bands | 96.8 | 80.8 | 98.9 |
+| preset_2500fs_ghz | 4.00 GHz (typ) | 4.0025 | 4.1099 | 3.7785 |
+| fine_unit_mhz | 0.35 to 0.45 MHz | 0.467 | 0.438 | 0.459 |
+| lossiest_band | wire count | 12 | 14 | 12 |
+| loop_gain_lossiest | ≥ 2.5 (slow) | 7.30 | 3.61 | 14.97 |
+| swing_min_v | ≥ 0.8 V (slow) | 1.304 | 1.162 | 1.436 |
+| power_core_mw | about 10 mW | 12.04 | 9.62 | 16.85 |
+
+Every row of the specification that the bench prints is met at all three corners. The smallest band steps (wire counts 0 to 2 and 12 to 14) lie under the 1.0 % budget line at every corner, and the fine unit stays above 0.45 MHz at typ and fast.
 
 ## 6. Core
 

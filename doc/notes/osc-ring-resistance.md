@@ -21,4 +21,4 @@ The two runs are listed below. Both are typical corner, schematic, `signoff sim 
 | 1 | 28 µm | 4.00 mm | 0.255, 0.280, 0.365, 0.435, 0.5025, 0.630, 0.7825 | 13.99 | 3.940 | 4.636 | −8.5 | 4.236 GHz |
 | 2 | 18 µm | 4.81 mm | 0.115, 0.250, 0.280, 0.435, 0.560, 0.745, 0.800 | 11.51 | 3.727 | 4.359 | 56.2 | 4.002 GHz |
 
-The second run meets all four rows at the typical corner. Its band steps run from 0.57 to 1.29 %, so the smallest steps (wire counts 0 to 2 and 12 to 14) lie under the 1.0 % budget line, while the fine span over the largest step rose to 1.84.
+The second run meets all four rows at the typical corner, and the same ring meets the three band rows at slow and fast (section 5 of the oscillator datasheet). Its band steps run from 0.57 to 1.29 %, so the smallest steps (wire counts 0 to 2 and 12 to 14) lie under the 1.0 % budget line, while the fine span over the largest step rose to 1.84.
