@@ -9,7 +9,7 @@ CORNER  ?= typ
 
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest signoff pending loop loop-full bench ring plots clean
+.PHONY: all test pytest signoff pending loop loop-full bench plots clean
 
 all: rtl
 
@@ -55,6 +55,7 @@ loop-full: rtl
 	$(PYTHON) model/plot_lock.py build/signoff/loop_full.sim.full/spec/full/typ doc/plots/lock_transient_full.png
 
 # Ring ladder from its geometry and the cross-section solver
+.PHONY: ring
 ring:
 	$(PYTHON) model/ring_ladder.py analog/swo_ring.sp
 
