@@ -45,6 +45,11 @@ pending:
 bench: rtl
 	$(SIGNOFF) sim signoff/clockgen.toml $(BENCH) --corner $(CORNER)
 
+# Ring ladder from its geometry and the cross-section solver
+.PHONY: ring
+ring:
+	$(PYTHON) model/ring_ladder.py analog/swo_ring.sp
+
 loop: rtl
 	$(SIGNOFF) sim signoff/clockgen.toml loop --corner typ
 	$(PYTHON) model/plot_lock.py build/signoff/clockgen.sim.loop/spec/loop/typ doc/plots/lock_transient.png
@@ -53,11 +58,6 @@ loop: rtl
 loop-full: rtl
 	$(SIGNOFF) sim benches/loop_full.toml full --corner typ
 	$(PYTHON) model/plot_lock.py build/signoff/loop_full.sim.full/spec/full/typ doc/plots/lock_transient_full.png
-
-# Ring ladder from its geometry and the cross-section solver
-.PHONY: ring
-ring:
-	$(PYTHON) model/ring_ladder.py analog/swo_ring.sp
 
 clean:
 	rm -rf build
