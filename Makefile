@@ -45,6 +45,11 @@ pending:
 bench: rtl
 	$(SIGNOFF) sim signoff/clockgen.toml $(BENCH) --corner $(CORNER)
 
+# Ring ladder from its geometry and the cross-section solver
+.PHONY: ring
+ring:
+	$(PYTHON) model/ring_ladder.py analog/swo_ring.sp
+
 loop: rtl
 	$(SIGNOFF) sim signoff/clockgen.toml loop --corner typ
 	$(PYTHON) model/plot_lock.py build/signoff/clockgen.sim.loop/spec/loop/typ doc/plots/lock_transient.png
