@@ -50,24 +50,37 @@ xna1  a1  a0  vss  vss  sg13_lv_nmos  w=6u     l=0.13u  ng=3   as=1.44p  ad=1.44
 xpb1  b1  b0  vdd  vdd  sg13_lv_pmos  w=11.1u  l=0.13u  ng=6   as=2.66p  ad=2.11p  ps=17.7u  pd=13.4u  $ matches xpa1
 xnb1  b1  b0  vss  vss  sg13_lv_nmos  w=6u     l=0.13u  ng=3   as=1.44p  ad=1.44p  ps=9.44u  pd=9.44u  $ matches xna1
 
-* The slow corner's duty cycle moves about 1.2 % for each 0.1 of this stage's
-* pmos ratio, so its width is the trim for the whole chain.
-xpa2  a2  a1  vdd  vdd  sg13_lv_pmos  w=9.3u   l=0.13u  ng=5   as=2.05p  ad=2.05p  ps=13.4u  pd=13.4u  $ 1.86 to the nmos, centres slow duty
+xpa2  a2  a1  vdd  vdd  sg13_lv_pmos  w=9.3u   l=0.13u  ng=5   as=2.05p  ad=2.05p  ps=13.4u  pd=13.4u  $ 1.86 to the nmos, threshold near vdd/2
 xna2  a2  a1  vss  vss  sg13_lv_nmos  w=5u     l=0.13u  ng=3   as=1.2p   ad=1.2p   ps=8.11u  pd=8.11u  $ fanout 0.8 sharpens a1
 xpb2  b2  b1  vdd  vdd  sg13_lv_pmos  w=9.3u   l=0.13u  ng=5   as=2.05p  ad=2.05p  ps=13.4u  pd=13.4u  $ matches xpa2
 xnb2  b2  b1  vss  vss  sg13_lv_nmos  w=5u     l=0.13u  ng=3   as=1.2p   ad=1.2p   ps=8.11u  pd=8.11u  $ matches xna2
 
-xpa3  a3  a2  vdd  vdd  sg13_lv_pmos  w=18.5u  l=0.13u  ng=9   as=3.82p  ad=3.82p  ps=24.3u  pd=24.3u  $ predriver, fanout 2.5
-xna3  a3  a2  vss  vss  sg13_lv_nmos  w=10u    l=0.13u  ng=5   as=2.2p   ad=2.2p   ps=14.2u  pd=14.2u  $ predriver, fanout 2.5
-xpb3  b3  b2  vdd  vdd  sg13_lv_pmos  w=18.5u  l=0.13u  ng=9   as=3.82p  ad=3.82p  ps=24.3u  pd=24.3u  $ matches xpa3
-xnb3  b3  b2  vss  vss  sg13_lv_nmos  w=10u    l=0.13u  ng=5   as=2.2p   ad=2.2p   ps=14.2u  pd=14.2u  $ matches xna3
+* The predriver is AC-coupled and biased at its own threshold, so its output
+* sits near half duty whatever duty a2 carries. Without it a duty error grew
+* about twofold in each stage at ss and -40 C, and pulses were lost.
+xcpa  a2  a2c  cap_cmim       w=13u   l=13u   $ 250 fF, a2c keeps 80 % of a2
+xcpb  b2  b2c  cap_cmim       w=13u   l=13u   $ matches xcpa
+xrpa  a2c a3   vss  rppd      w=0.5u  l=40u   $ 21 kohm, set at the operating point
+xrpb  b2c b3   vss  rppd      w=0.5u  l=40u   $ matches xrpa
 
-* A weak inverter pair ties a3 to b3 and pulls their crossings together. The
-* same pairs on a1 and a2 latched at the slow corner, so those nodes have none.
-xpx3  b3  a3  vdd  vdd  sg13_lv_pmos  w=2.8u   l=0.13u  ng=2   as=0.952p ad=0.532p ps=6.96u  pd=3.56u  $ an eighth of the predriver
-xnx3  b3  a3  vss  vss  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1   as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  $ an eighth of the predriver
-xpy3  a3  b3  vdd  vdd  sg13_lv_pmos  w=2.8u   l=0.13u  ng=2   as=0.952p ad=0.532p ps=6.96u  pd=3.56u  $ matches xpx3
-xny3  a3  b3  vss  vss  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1   as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  $ matches xnx3
+xpa3  a3  a2c  vdd  vdd  sg13_lv_pmos  w=18.5u  l=0.13u  ng=9   as=3.82p  ad=3.82p  ps=24.3u  pd=24.3u  $ predriver, fanout 2.5
+xna3  a3  a2c  vss  vss  sg13_lv_nmos  w=10u    l=0.13u  ng=5   as=2.2p   ad=2.2p   ps=14.2u  pd=14.2u  $ predriver, fanout 2.5
+xpb3  b3  b2c  vdd  vdd  sg13_lv_pmos  w=18.5u  l=0.13u  ng=9   as=3.82p  ad=3.82p  ps=24.3u  pd=24.3u  $ matches xpa3
+xnb3  b3  b2c  vss  vss  sg13_lv_nmos  w=10u    l=0.13u  ng=5   as=2.2p   ad=2.2p   ps=14.2u  pd=14.2u  $ matches xna3
+
+* ==============================================================================
+* Duty-cycle correction
+* ==============================================================================
+
+* The driver input is AC-coupled and takes its level from the correction loop,
+* which moves both output crossings by the same time in opposite directions.
+* The dummy driver is self-biased like the predriver.
+xcda  a3  a3c  cap_cmim       w=16u   l=16u   $ 380 fF, a3c keeps 80 % of a3
+xcdb  b3  b3c  cap_cmim       w=16u   l=16u   $ matches xcda
+xrda  a3c ctrl vss  rppd      w=0.5u  l=3.8u  $ 2 kohm, 1 ns pole inside the loop
+xrdb  b3c dum  vss  rppd      w=0.5u  l=40u   $ 21 kohm, set at the operating point
+
+xdcc  out  ctrl  ibias  vdd  vss  rx_dcc
 
 * ==============================================================================
 * Output driver and dummy
@@ -75,10 +88,10 @@ xny3  a3  b3  vss  vss  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1   as=0.51p  ad=0.51
 
 * Fingers stay near 2 um. A single 30 um pmos finger gives half the current
 * in this kit's model.
-xpd  out  a3  vdd  vdd  sg13_lv_pmos  w=29.6u  l=0.13u  ng=14  as=6.26p  ad=5.62p  ps=39.7u  pd=34.9u  $ 100 fF in about 25 ps
-xnd  out  a3  vss  vss  sg13_lv_nmos  w=16u    l=0.13u  ng=8   as=3.64p  ad=3.04p  ps=23.6u  pd=19u    $ 100 fF in about 25 ps
-xpe  dum  b3  vdd  vdd  sg13_lv_pmos  w=29.6u  l=0.13u  ng=14  as=6.26p  ad=5.62p  ps=39.7u  pd=34.9u  $ dummy, loads b3 like a3
-xne  dum  b3  vss  vss  sg13_lv_nmos  w=16u    l=0.13u  ng=8   as=3.64p  ad=3.04p  ps=23.6u  pd=19u    $ dummy, loads b3 like a3
+xpd  out  a3c  vdd  vdd  sg13_lv_pmos  w=29.6u  l=0.13u  ng=14  as=6.26p  ad=5.62p  ps=39.7u  pd=34.9u  $ 100 fF in about 25 ps
+xnd  out  a3c  vss  vss  sg13_lv_nmos  w=16u    l=0.13u  ng=8   as=3.64p  ad=3.04p  ps=23.6u  pd=19u    $ 100 fF in about 25 ps
+xpe  dum  b3c  vdd  vdd  sg13_lv_pmos  w=29.6u  l=0.13u  ng=14  as=6.26p  ad=5.62p  ps=39.7u  pd=34.9u  $ dummy, loads b3 like a3
+xne  dum  b3c  vss  vss  sg13_lv_nmos  w=16u    l=0.13u  ng=8   as=3.64p  ad=3.04p  ps=23.6u  pd=19u    $ dummy, loads b3 like a3
 
 * ==============================================================================
 * Estimated wire loads
@@ -95,6 +108,10 @@ cw_a2    a2    vss  3f   $ estimated wire load
 cw_b2    b2    vss  3f   $ estimated wire load
 cw_a3    a3    vss  5f   $ estimated wire load
 cw_b3    b3    vss  5f   $ estimated wire load
+cw_a2c   a2c   vss  2f   $ estimated wire load
+cw_b2c   b2c   vss  2f   $ estimated wire load
+cw_a3c   a3c   vss  3f   $ estimated wire load
+cw_b3c   b3c   vss  3f   $ estimated wire load
 cw_out   out   vss  8f   $ estimated wire load, driver to pin
 cw_dum   dum   vss  8f   $ estimated wire load, matches out
 

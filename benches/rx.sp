@@ -45,10 +45,11 @@ cload  out  0  100f  $ output load of the specification
 * Run and figures
 * ==============================================================================
 
-* The window holds exactly eight periods from 5 ns, after the buffer's
-* self-bias has settled. Duty is the share of a 0.1 ps grid above vdd/2.
+* The window holds exactly eight periods from 18 ns. The duty-cycle loop
+* starts from the operating point and settles within 15 ns at ss and -40 C.
+* Duty is the share of a 0.1 ps grid above vdd/2.
 .control
-tran 0.1p 7n 5n 1.25p
+tran 0.1p 20n 18n 1.25p
 linearize v(out) v(vdd_rx) i(vsupply_rx) i(vsupply_bias)
 
 let half     = 0.5*mean(v(vdd_rx))
