@@ -34,7 +34,7 @@ xmp3   ibias_cml  pg  vdd  vdd  sg13_lv_pmos  w=20u  l=1u  ng=4  as=5.3p  ad=3.8
 xmp4   ibias_rx   pg  vdd  vdd  sg13_lv_pmos  w=20u  l=1u  ng=4  as=5.3p  ad=3.8p  ps=32.1u  pd=21.5u  $ 1:1 copy for rx_amp
 
 * rx_amp alone gets a share that falls with temperature. The long pmos is held
-* fully on, so its mobility sets the current, 20 uA at -40 C against 14 uA at
+* fully on, so its mobility sets the current, 18 uA at -40 C against 12 uA at
 * 125 C in the slow process. ibias_cml and pg do not see it.
 xmpt   ibias_rx   enb  vdd  vdd  sg13_lv_pmos  w=2.8u l=4u  ng=1  as=0.952p ad=0.952p ps=6.28u  pd=6.28u  $ off with en low
 

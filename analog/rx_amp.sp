@@ -20,8 +20,8 @@ xcbin  vbin  vss   cap_cmim        w=10u   l=10u   $ 150 fF holds vbin against t
 * Differential stage
 * ==============================================================================
 
-xmref   ibias  ibias  vss   vss  sg13_lv_nmos  w=2u   l=0.5u   ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ takes the 50 uA bias
-xmtail  tail   ibias  vss   vss  sg13_lv_nmos  w=32u  l=0.5u   ng=8  as=7.28p  ad=6.08p  ps=43.6u  pd=35u    $ 1:16, 800 uA tail
+xmref   ibias  ibias  vss   vss  sg13_lv_nmos  w=2u   l=0.5u   ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ takes ibias_rx, 68 uA at typical
+xmtail  tail   ibias  vss   vss  sg13_lv_nmos  w=32u  l=0.5u   ng=8  as=7.28p  ad=6.08p  ps=43.6u  pd=35u    $ 1:16, 1.1 mA tail at typical
 xm1     on     gp     tail  vss  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=3.64p  ad=3.04p  ps=23.6u  pd=19u    $ wide, leaves the tail 0.2 V at slow
 xm2     op     gn     tail  vss  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=3.64p  ad=3.04p  ps=23.6u  pd=19u    $ wide, leaves the tail 0.2 V at slow
 xrl1    vdd    op     vss   rppd               w=2u   l=10u                                                 $ 1.3 kohm, limits at 0.65 V swing

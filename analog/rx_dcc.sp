@@ -24,9 +24,9 @@ xcr   ref   vss    cap_cmim       w=6.8u l=6.8u   $ 70 fF, 0.35 ns with 5 kohm
 * Tail current
 * ==============================================================================
 
-xmnb  pbias  nbias  vss  vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ half the amplifier's reference, 25 uA
+xmnb  pbias  nbias  vss  vss  sg13_lv_nmos  w=1u  l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ half the amplifier's reference, 34 uA at typical
 xmpb  pbias  pbias  vdd  vdd  sg13_lv_pmos  w=4u  l=1u    ng=2  as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u  $ long for matching
-xmpt  tail   pbias  vdd  vdd  sg13_lv_pmos  w=4u  l=1u    ng=2  as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u  $ 1:1, 25 uA tail
+xmpt  tail   pbias  vdd  vdd  sg13_lv_pmos  w=4u  l=1u    ng=2  as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u  $ 1:1 with xmpb
 
 * ==============================================================================
 * Error integrator
@@ -40,9 +40,9 @@ xmn1  mirror  mirror  vss   vss  sg13_lv_nmos  w=4u  l=1u  ng=2  as=1.36p  ad=0.
 xmn2  stage1  mirror  vss   vss  sg13_lv_nmos  w=4u  l=1u  ng=2  as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u  $ matches xmn1
 
 * A second stage lets ctrl sit at the driver threshold, clear of the pair's
-* drain level. A single stage settled 1.7 % off target at typ.
+* drain level.
 xmn3  ctrl    stage1  vss   vss  sg13_lv_nmos  w=32u l=1u  ng=16 as=6.68p  ad=6.08p  ps=42.7u  pd=38.1u  $ eight times xmn2 at eight times its current, so no systematic offset
-xmp3  ctrl    pbias   vdd   vdd  sg13_lv_pmos  w=16u l=1u  ng=8  as=3.64p  ad=3.04p  ps=23.6u  pd=19u    $ 100 uA, puts the output pole above 2 GHz beside 1 pF
+xmp3  ctrl    pbias   vdd   vdd  sg13_lv_pmos  w=16u l=1u  ng=8  as=3.64p  ad=3.04p  ps=23.6u  pd=19u    $ four times the tail, keeps the output pole far above the crossover
 xrz   ctrl    comp    vss   rppd               w=0.5u l=9.5u                                         $ 5 kohm moves the Miller zero to the left half plane
 xcc   comp    stage1  cap_cmim                 w=20u  l=20u                                          $ 600 fF, settled within 15 ns at ss and -40 C
 xcl   ctrl    vss     cap_cmim                 w=26u  l=26u                                          $ 1 pF takes the 4 GHz current of the driver bias
