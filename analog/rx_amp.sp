@@ -58,7 +58,7 @@ xnb2  b2  b1  vss  vss  sg13_lv_nmos  w=5u     l=0.13u  ng=3   as=1.2p   ad=1.2p
 * The predriver is AC-coupled and biased at its own threshold, so its output
 * sits near half duty whatever duty a2 carries. Without it a duty error grew
 * about twofold in each stage at ss and -40 C, and pulses were lost.
-xcpa  a2  a2c  cap_cmim       w=13u   l=13u   $ 250 fF, a2c keeps 80 % of a2
+xcpa  a2  a2c  cap_cmim       w=13u   l=13u   $ 250 fF, about four times the predriver gates
 xcpb  b2  b2c  cap_cmim       w=13u   l=13u   $ matches xcpa
 xrpa  a2c a3   vss  rppd      w=0.5u  l=40u   $ 21 kohm, set at the operating point
 xrpb  b2c b3   vss  rppd      w=0.5u  l=40u   $ matches xrpa
@@ -75,7 +75,7 @@ xnb3  b3  b2c  vss  vss  sg13_lv_nmos  w=10u    l=0.13u  ng=5   as=2.2p   ad=2.2
 * The driver input is AC-coupled and takes its level from the correction loop,
 * which moves both output crossings by the same time in opposite directions.
 * The dummy driver is self-biased like the predriver.
-xcda  a3  a3c  cap_cmim       w=16u   l=16u   $ 380 fF, a3c keeps 80 % of a3
+xcda  a3  a3c  cap_cmim       w=16u   l=16u   $ 380 fF, about four times the driver gates
 xcdb  b3  b3c  cap_cmim       w=16u   l=16u   $ matches xcda
 xrda  a3c ctrl vss  rppd      w=0.5u  l=3.8u  $ 2 kohm, 1 ns pole inside the loop
 xrdb  b3c dum  vss  rppd      w=0.5u  l=40u   $ 21 kohm, set at the operating point

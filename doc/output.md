@@ -4,7 +4,7 @@
 
 The bias cell is a beta-multiplier current reference. A 1:4 pair of 10/1 µm NMOS devices (four units against one) with a kit rppd resistor of about 2 kΩ in the wide device's source sets about 50 µA, and a 1:1 PMOS mirror closes the loop. Two further copies of the PMOS mirror source the outputs ibias_cml and ibias_rx from vdd into each consumer's diode-connected sg13_lv_nmos. A start-up branch senses the reference gate node. While no current flows, a weak pull-up raises the sense node and a small NMOS pulls the mirror gate down until the loop conducts, after which the sense node stays within 15 mV of vss. With en low the mirror gate is held at vdd, the reference gate at vss and the start-up branch off. A 150 fF MIM capacitor from vdd to the mirror gate keeps the 4 GHz kickback of the consumers off the reference.
 
-The reference current rises with temperature, so ibias_rx alone carries a second share that falls with temperature. It comes from a 2.8/4 µm PMOS whose gate is the enable inverter's output, so it is fully on while en is high and off while en is low. Its current is set by the channel's mobility and falls from 17.8 µA at −40 °C to 12.0 µA at 125 °C in the slow process. ibias_cml, its mirror device and the mirror gate pg are the same as before, so cml_div2 sees no change except the enable inverter's added gate load.
+The reference current rises with temperature, so ibias_rx alone carries a second share that falls with temperature. It comes from a 2.8/4 µm PMOS whose gate is the enable inverter's output, so it is fully on while en is high and off while en is low. Its current is set by the channel's mobility and falls from 17.8 µA at −40 °C to 12.0 µA at 125 °C in the slow process. ibias_cml, its mirror device and the mirror gate pg are the same as before, so cml_div2 sees the same current. The only other change in the cell is one more gate on the enable inverter's output.
 
 rx_amp recovers the 4 GHz tank voltage into a CMOS clock. The tank nets p and n reach a differential pair through 150 fF MIM capacitors, and 10 kΩ rppd resistors bias both gates from a resistor divider at 0.9 V (typical). The pair (16/0.13 µm each) has a tail of 16 times ibias_rx and 1.3 kΩ loads. Its outputs are AC-coupled again into two identical inverter chains, whose first inverters are biased at their own switching threshold by 21 kΩ feedback resistors. In each chain the predriver is AC-coupled and self-biased in the same way, so it restores its output near half duty whatever duty the second inverter hands on. Chain a ends in the output driver, whose input is AC-coupled as well and takes its level from the correction loop. Chain b ends in an identical dummy driver, self-biased like the predrivers, so that both stage 1 outputs see the same load.
 
@@ -54,7 +54,7 @@ The devices of rx_dcc are given below.
 
 ## 4. Results
 
-The bench rx drives p and n from a 4 GHz differential sine of 0.8 V peak around 0.6 V through 200 Ω kit resistors on each side, loads out with 100 fF and measures the duty cycle at vdd/2 over eight periods from 18 ns. The power figure is rx_amp's supply with its load and the correction loop, and the bias cell with its enable buffer is reported apart. The figures below come from `signoff sim signoff/clockgen.toml rx` with 16 fixed-seed mismatch samples in each run (schematic). The last two rows are crossings of the specification's ranges, set by `--at temp=-40` at the slow corner and by `--at temp=125 --at vdd=1.14` at the fast corner.
+The bench rx drives p and n from a 4 GHz differential sine of 0.8 V peak around 0.6 V through 200 Ω kit resistors on each side, loads out with 100 fF and measures the duty cycle at vdd/2 over eight periods from 18 ns. The power figure is rx_amp's supply with its load and the correction loop, and the bias cell with its enable buffer is reported apart. The figures below come from `signoff sim signoff/clockgen.toml rx` with 16 fixed-seed mismatch samples in each run (schematic). The last five rows are crossings of the specification's ranges, set by `--at` at a corner.
 
 | Run | Corner | Duty cycle (%) | rx_amp power (mW) | Bias power (mW) |
 |---|---|---|---|---|
@@ -63,8 +63,11 @@ The bench rx drives p and n from a 4 GHz differential sine of 0.8 V peak around 
 | `--corner fast --samples 16` | ff, 1.26 V, −40 °C | 49.63 to 51.10 | 5.85 to 6.02 | 0.26 to 0.28 |
 | `--corner slow --samples 16`, row at −40 °C | ss, 1.14 V, −40 °C | 49.40 to 51.87 | 3.72 to 3.95 | 0.15 to 0.17 |
 | `--corner fast --at temp=125 --at vdd=1.14 --samples 16` | ff, 1.14 V, 125 °C | 49.63 to 50.94 | 5.02 to 5.08 | 0.36 to 0.39 |
+| `--corner typ --at temp=125 --samples 16` | tt, 1.20 V, 125 °C | 49.82 to 51.01 | 5.14 to 5.21 | 0.34 to 0.36 |
+| `--corner fast --at vdd=1.14 --samples 16` | ff, 1.14 V, −40 °C | 49.52 to 51.30 | 4.62 to 4.76 | 0.22 to 0.23 |
+| `--corner slow --at temp=-40 --at vdd=1.26 --samples 16` | ss, 1.26 V, −40 °C | 49.96 to 51.30 | 5.07 to 5.24 | 0.19 to 0.21 |
 
-The typical run also ran its 16 samples at −40 °C, for the cold row, and gave 49.72 to 51.29 %. Sample 11 gives the highest duty cycle in every run, which points to the offset of the loop's input pair. Before the change the same bench gave 4.62 to 4.75 mW at typ, so the loop, the predriver coupling and the larger tail cost about 0.3 mW there.
+The typical run also ran its 16 samples at −40 °C, for the cold row, and gave 49.72 to 51.29 %. Sample 11 gives the highest duty cycle in every run, and its cause was not traced. Before the change the same bench gave 4.62 to 4.75 mW at typ, so the loop, the predriver coupling and the larger tail cost about 0.3 mW there.
 
 The bias output currents below come from a hand run of the bias cell alone with 4/1 µm diode loads (schematic, no mismatch, operating point).
 
@@ -80,6 +83,6 @@ ibias_cml agrees with the cell before the change. The div bench at slow (`signof
 
 ## 5. Open items
 
-The loop has no reset and starts from the operating point at power-up. Until it has settled, about 15 ns at ss, 1.14 V and −40 °C, the output duty cycle is not held, and the first windows of that run gave 57 to 58 %. The loop settles long before the PLL can lock.
+The loop has no reset and starts from the operating point at power-up. Until it has settled, about 15 ns at ss, 1.14 V and −40 °C, the output duty cycle is not held. Hand runs of samples 6 and 7 there gave 57 to 58 % over the first 5 ns (schematic). The loop settles long before the PLL can lock.
 
-Only the corners and crossings in the table of section 4 were run. Other combinations of process, supply and temperature, such as tt at 125 °C or ff at 1.14 V and −40 °C, were not run. The duty cycle with the 1.2 V differential tank drive that the typical tank gives was not rerun after the change.
+Only the corners and crossings in the table of section 4 were run. Other combinations of process, supply and temperature, such as ss at 1.26 V and 125 °C or tt at 1.14 V, were not run. The duty cycle with the 1.2 V differential tank drive that the typical tank gives was not rerun after the change.
