@@ -10,4 +10,4 @@ The beta multiplier's current rises with temperature, because its pair sits betw
 
 ## 3. Fix
 
-Not done. The reference needs a share of current that falls with temperature, added at the mirror so that the 50 µA at typical holds. A plain resistor across the reference diode, tried as that share, overcompensated and moved the typical current to 24 to 38 µA, so it was not kept.
+A plain resistor across the reference diode, tried first as a share of current that falls with temperature, overcompensated and moved the typical current to 24 to 38 µA, so it was not kept. The bias cell now adds such a share to ibias_rx alone, through a 2.8/4 µm pmos gated by the enable, and leaves ibias_cml as it was. ibias_rx is then 68.2 µA at typical and 49.0 µA at ss, −40 °C (hand run of the bias cell with diode loads, schematic), and rx_dcc sets the duty cycle at the output (doc/notes/rx-cold-crossing.md).

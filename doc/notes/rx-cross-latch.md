@@ -11,3 +11,5 @@ The first two stages rest at their switching threshold, where the main inverters
 ## 3. Fix
 
 Only the predriver outputs a3 and b3 carry a cross-coupled pair, at an eighth of the predriver's width. Those nodes swing rail to rail, so the pair aligns their crossings without latching.
+
+The pair was later removed, when the predriver became AC-coupled and self-biased and rx_dcc took over the output's duty cycle (doc/notes/rx-cold-crossing.md).

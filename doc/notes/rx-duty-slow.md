@@ -11,3 +11,5 @@ The first inverters saw only 0.41 V peak to peak, because 54 fF coupling capacit
 ## 3. Fix
 
 The coupling capacitors were raised to 150 fF, which keeps 80 % of the stage 1 swing, and the stage 1 loads to 1.3 kΩ. The input bias point was raised from 0.75 to 0.9 V and the input pair widened from 8 to 16 µm, which leaves the tail 0.2 V at the slow corner. The second inverter's PMOS was then set to 1.86 times its NMOS, which centres the slow corner. The same bench now gives 49.08 to 51.70 % at slow, 49.03 to 50.44 % at typical and 48.56 to 49.62 % at fast (16 samples each, schematic).
+
+That ratio no longer sets the duty cycle. The predriver is now self-biased at its own threshold, and rx_dcc sets the output driver's level (doc/notes/rx-cold-crossing.md).
