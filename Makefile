@@ -9,7 +9,7 @@ CORNER  ?= typ
 
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest signoff pending loop loop-full bench plots clean
+.PHONY: all test pytest signoff pending loop loop-full jitter-plot bench plots clean
 
 all: rtl
 
@@ -53,6 +53,11 @@ loop: rtl
 loop-full: rtl
 	$(SIGNOFF) sim benches/loop_full.toml full --corner typ
 	$(PYTHON) model/plot_lock.py build/signoff/loop_full.sim.full/spec/full/typ doc/plots/lock_transient_full.png
+
+# Phase noise by source from the model bench's data at one corner
+jitter-plot: rtl
+	$(SIGNOFF) sim signoff/clockgen.toml model --corner $(CORNER)
+	$(PYTHON) model/plot_phase_noise.py build/signoff/clockgen.sim.model/spec/model/$(CORNER) doc/plots/phase_noise.png $(CORNER)
 
 clean:
 	rm -rf build

@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
+import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -16,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np                                                       # noqa: E402
 
 from benches import bbpd, div, osc                                       # noqa: E402
-from model import oscillator_model, sampled_loop                         # noqa: E402
+from model import oscillator_model, phase_noise, sampled_loop            # noqa: E402
 from model.block_fit import code_gains, retiming_delays, slip_boundaries # noqa: E402
 from model.measure import MeasurementError, frequency, read_wrdata       # noqa: E402
 
@@ -31,8 +33,31 @@ PRESET_FINE  = 128
 FINE_STEP    = 16                 # fine units, 128 to 144
 PROP_STEP    = 32 - osc.PROP_MID  # half-units, 16 to 32
 OSC_STEP     = "2.5p"
-WORKERS      = 4
+WORKERS      = int(os.environ.get("MODEL_BENCH_WORKERS", "4"))
 OSDI         = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+# Oscillator sensitivity, as set in benches/osc_isf.sp
+KICK_PEAK     = 4e-3
+KICK_RISE     = 4.0003e-12
+KICK_WIDTH    = 1.0001e-12
+KICK_CHARGE   = KICK_PEAK * (KICK_RISE + KICK_WIDTH)
+KICK_START    = 2.0007e-9
+KICK_STRIDE   = 762.9e-12
+KICK_COUNT    = 20
+KICK_SETTLE   = 0.5e-9            # two periods
+SWING_SETTLED = 1.2e-9
+ISF_HARMONICS = 5
+BIAS_POINTS   = 16
+
+# Jitter run of the sampled loop
+JITTER_BAND   = (1e4, 62.5e6)
+JITTER_CYCLES = 2 ** 17
+JITTER_WARMUP = 2048
+JITTER_SEED   = 7
+
+# The reference generator is not part of the IP. Its floor is an assumed
+# -150 dBc/Hz at 125 MHz, white up to half the reference rate.
+REFERENCE_FLOOR_DBC = -150.0
 
 
 class RunError(RuntimeError):
@@ -113,6 +138,32 @@ def gain_deck(header, netlist, vdd):
             + osc.oscillator(osc.GAIN_SOURCES) + "\n".join(control) + "\n")
 
 
+def deck_file(name, **tokens):
+    """Deck text of benches/NAME.sp with its @TOKEN@ fields filled in."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    for key, value in tokens.items():
+        text = text.replace(f"@{key.upper()}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise RunError(f"benches/{name}.sp keeps {left[0]}, which the bench did not fill")
+    return text
+
+
+def isf_deck(header, netlist):
+    return deck_file("osc_isf", header=header, netlist=netlist, root=ROOT)
+
+
+def edge_deck(header, netlist):
+    return deck_file("edge_noise", header=header, netlist=netlist)
+
+
+def pair_deck(header, netlist, points_p, points_n):
+    # compose reads "0.1 -0.2" as one difference, so each value is bracketed
+    return deck_file("osc_pair_noise", header=header, netlist=netlist,
+                     points_p=" ".join(f"({value:.6f})" for value in points_p),
+                     points_n=" ".join(f"({value:.6f})" for value in points_n))
+
+
 def detector_deck(header, netlist, vdd):
     return bbpd.DECK.format(vdd=vdd, header=header, netlist=netlist, half=vdd / 2,
                             max_step=bbpd.MAX_STEP, bracket=bbpd.BRACKET,
@@ -173,8 +224,11 @@ def divider(folder, vdd):
 # ==============================================================================
 
 def measure(directory, header, netlist, vdd):
-    """Every parameter of the sampled loop, with the CPU seconds of each part."""
-    jobs = [("divider", "divider", divider_deck(), "fine.dat"),
+    """Every parameter of the sampled loop, with the CPU seconds of each part
+    and the finished runs by name."""
+    jobs = [("isf", "isf", isf_deck(header, netlist), "tank_noise.dat"),
+            ("edge", "edge", edge_deck(header, netlist), "refbuf_edge.dat"),
+            ("divider", "divider", divider_deck(), "fine.dat"),
             ("gain", "gain", gain_deck(header, netlist, vdd), "gain.dat"),
             ("detector", "detector", detector_deck(header, netlist, vdd), None)]
     jobs += [("band", f"band_w{count:02d}", band_deck(header, netlist, vdd, count), "tran.dat")
@@ -220,7 +274,7 @@ def measure(directory, header, netlist, vdd):
         "fd_early":         fd_early,
         "fd_late":          fd_late,
     }
-    return parameters, cpu
+    return parameters, cpu, done
 
 
 def parameter_figures(parameters):
@@ -329,6 +383,204 @@ def print_figures(figures):
 
 
 # ==============================================================================
+# Noise of the blocks
+# ==============================================================================
+
+def kick_times():
+    """Centre of each charge kick in osc_isf.sp."""
+    return KICK_START + KICK_RISE + KICK_WIDTH / 2 + KICK_STRIDE * np.arange(KICK_COUNT)
+
+
+def sensitivity(folder):
+    """ISF from the kick run, and the tank voltages at points along one cycle."""
+    time_axis, wave = read_wrdata(folder / "isf.dat", ["v", "p", "n"])
+    phases, values, period = phase_noise.kick_sensitivities(
+        time_axis, wave["v"], kick_times(), KICK_CHARGE, KICK_SETTLE, SWING_SETTLED)
+    isf = phase_noise.fit_isf(phases, values, ISF_HARMONICS, period)
+
+    # one cycle from a rising crossing before the first kick
+    times, directions = phase_noise.crossings(time_axis, wave["v"])
+    before = times[(directions > 0) & (times > SWING_SETTLED) & (times + period < KICK_START)]
+    if not before.size:
+        raise MeasurementError("no whole cycle between the settled swing and the first kick")
+    points = np.arange(BIAS_POINTS) / BIAS_POINTS
+    moments = before[0] + points * period
+    bias_p = np.interp(moments, time_axis, wave["p"])
+    bias_n = np.interp(moments, time_axis, wave["n"])
+    return isf, points, bias_p, bias_n
+
+
+def read_blocks(path, columns):
+    """Sweeps that wrdata appended to one file, split where the frequency
+    starts again; each block is an array of rows."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: cannot read noise data ({error})") from error
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise MeasurementError(f"{path}: expected {2 * columns} columns, found {data.shape[1]} "
+                               f"in {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: noise data hold nan or inf")
+    starts = np.concatenate(([0], np.nonzero(np.diff(data[:, 0]) <= 0)[0] + 1, [data.shape[0]]))
+    blocks = [data[a:b] for a, b in zip(starts[:-1], starts[1:])]
+    if len({block.shape[0] for block in blocks}) != 1:
+        raise MeasurementError(f"{path}: noise sweeps of unequal length")
+    return blocks
+
+
+def core_noise(folder, count, sense=1e-3):
+    """(W, K) of the short-circuit noise current at p and at n per bias point."""
+    result = []
+    for node in ("p", "n"):
+        blocks = read_blocks(folder / f"pair_{node}.dat", 1)
+        if len(blocks) != count:
+            raise MeasurementError(f"pair_{node}.dat holds {len(blocks)} sweeps for {count} points")
+        result.append([phase_noise.white_and_flicker(block[:, 0], (block[:, 1] / sense) ** 2)
+                       for block in blocks])
+    return result
+
+
+def tank_noise(folder):
+    (block,) = read_blocks(folder / "tank_noise.dat", 1)
+    return block[:, 0], block[:, 1] ** 2
+
+
+def edge_sigmas(edge_folder, divider_folder, vdd):
+    """Timing noise of the reference buffer and the detector, in s rms."""
+    (refbuf,) = read_blocks(edge_folder / "refbuf_noise.dat", 2)
+    time_axis, wave = read_wrdata(edge_folder / "refbuf_edge.dat", ["in", "out"])
+    slope, edge = phase_noise.slope_at(time_axis, wave["in"], vdd / 2)
+    reference = phase_noise.edge_jitter(refbuf[:, 0], refbuf[:, 1] ** 2, slope, edge)
+
+    # The latch held at balance has little gain at low frequencies, which the
+    # clocked flop never sees, so only its white level above 1 GHz is taken.
+    (detector_data,) = read_blocks(edge_folder / "detector_noise.dat", 2)
+    high = detector_data[:, 0] >= 1e9
+    if np.count_nonzero(high) < 3:
+        raise MeasurementError("detector noise sweep holds fewer than three points above 1 GHz")
+    white = float(np.median(detector_data[high, 1] ** 2))
+    time_axis, wave = div.load(divider_folder, "fine", DIVIDER_NS, 2.5e-12)
+    after = time_axis >= div.START_NS * 1e-9
+    slope, edge = phase_noise.slope_at(time_axis[after], wave["div125"][after], vdd / 2)
+    detector_sigma = math.sqrt(white / (2 * edge)) / abs(slope)
+    return {"ref": reference, "bbpd": detector_sigma}, {"div125_slope": slope, "div125_edge": edge}
+
+
+def reference_floor(t_ref, floor_dbc=REFERENCE_FLOOR_DBC):
+    """rms time noise a cycle of a reference with a white phase-noise floor."""
+    rate = 1 / t_ref
+    return math.sqrt(2 * 10 ** (floor_dbc / 10) * rate / 2) / (2 * math.pi * rate)
+
+
+def noise_inputs(directory, done, header, netlist, vdd):
+    """Oscillator noise and detector-side timing noise of this corner."""
+    isf, points, bias_p, bias_n = sensitivity(done["isf"][1])
+    folder, _, seconds = simulate(directory, "pair", pair_deck(header, netlist, bias_p, bias_n),
+                                  "pair_n.dat")
+    core_p, core_n = core_noise(folder, BIAS_POINTS)
+    tank_frequency, tank_density = tank_noise(done["isf"][1])
+    noise = phase_noise.oscillator_noise(isf, points, core_p, core_n, tank_frequency, tank_density)
+    sigmas, slopes = edge_sigmas(done["edge"][1], done["divider"][1], vdd)
+    sigmas["refsrc"] = reference_floor(REF_PERIOD)
+    return {"isf": isf, "noise": noise, "sigmas": sigmas, "slopes": slopes,
+            "pair_seconds": seconds}
+
+
+# ==============================================================================
+# Jitter of the sampled loop
+# ==============================================================================
+
+def run_jitter(parameters, inputs, cycles=JITTER_CYCLES, warmup=JITTER_WARMUP):
+    """Locked loop in the tracking gear with every noise source, and the
+    share of each source through the linearised loop."""
+    loop = sampled_loop
+    noise, sigmas = inputs["noise"], inputs["sigmas"]
+    detector_sigma = math.sqrt(sum(sigma ** 2 for sigma in sigmas.values()))
+    try:
+        table, settings = model_inputs(parameters)
+        noisy = loop.LoopParameters.from_mapping(
+            {**{name: getattr(settings, name) for name in ("t_ref", "offset", "retime_delay",
+                                                         "output_delay")},
+             "noise": detector_sigma})
+        factory = loop.controller_factory(table, noisy.t_ref)
+        band, fine = loop.grid_start(noisy, table)
+        random = np.random.default_rng(JITTER_SEED)
+        increments = phase_noise.oscillator_increments(noise, warmup + cycles, noisy.t_ref, random)
+        controller = factory(band, fine, 1)
+        codes = loop.start_codes(controller, band, fine)
+        trace = loop.run_loop(noisy, table, controller, warmup + cycles, codes, 0.0,
+                              seed=JITTER_SEED, oscillator_noise=increments)
+    except (loop.LoopError, oscillator_model.OscillatorError, MeasurementError) as error:
+        raise RunError(f"the jitter run stopped: {error}") from error
+
+    left = np.nonzero(trace.gear[warmup:] != 1)[0]
+    if left.size:
+        raise RunError(f"the jitter run left the tracking gear at cycle {warmup + int(left[0])}")
+    errors = trace.errors[warmup:]
+    total, welch_frequency, welch_density = phase_noise.welch_jitter(
+        errors, 1 / noisy.t_ref, *JITTER_BAND)
+
+    # linearised loop at the codes held after the warm-up
+    unit = table.fine_unit(int(trace.wire_count[warmup]), float(np.mean(trace.fine[warmup:])))
+    settings_filter = controller.filter
+    tracking = phase_noise.TrackingLoop(
+        period=noisy.t_ref, frequency=noisy.f_target,
+        prop=settings_filter.tracking_proportional * table.prop_ratio * unit,
+        integral=settings_filter.tracking_integral * unit / 64,
+        delay=noisy.output_delay,
+        sigma=math.sqrt(float(np.var(errors)) + detector_sigma ** 2))
+    parts, grid, densities = phase_noise.closed_loop_parts(tracking, noise, sigmas, *JITTER_BAND)
+
+    figures = {"rj_ps": total * 1e12}
+    figures.update({f"rj_{name}_ps": value * 1e12 for name, value in parts.items()})
+    linear = math.sqrt(sum(value ** 2 for value in parts.values()))
+    figures["rj_linear_ps"] = linear * 1e12
+    figures["rj_dither_ps"] = math.sqrt(max(total ** 2 - linear ** 2, 0.0)) * 1e12
+    figures["bb_gain_per_ps"] = tracking.gain * 1e-12
+    figures["detector_sigma_ps"] = detector_sigma * 1e12
+    spectra = {"welch": (welch_frequency, welch_density), "grid": grid, "parts": densities,
+               "carrier": noisy.f_target}
+    return figures, spectra
+
+
+def noise_figures(inputs):
+    isf, noise, sigmas = inputs["isf"], inputs["noise"], inputs["sigmas"]
+    figures = {
+        "isf_dc_ps_per_fc":     isf.dc * 1e12 * 1e-15,
+        "isf_rms_ps_per_fc":    isf.rms * 1e12 * 1e-15,
+        "isf_residual_ps_per_fc": isf.residual * 1e12 * 1e-15,
+        "isf_period_ps":        isf.period * 1e12,
+        "osc_pn_1mhz_dbc":      float(noise.phase_noise(1e6)),
+        "osc_pn_10mhz_dbc":     float(noise.phase_noise(10e6)),
+        "osc_flicker_corner_khz": noise.flicker / noise.white / 1e3,
+        "osc_tank_share":       noise.parts["tank"] / noise.white,
+        "div125_slope_v_per_ps": inputs["slopes"]["div125_slope"] * 1e-12,
+    }
+    figures.update({f"sigma_{name}_fs": value * 1e15 for name, value in sigmas.items()})
+    return figures
+
+
+def write_spectra(path, spectra, noise):
+    """Phase noise at the 4 GHz output by source, for doc/plots."""
+    grid, carrier = spectra["grid"], spectra["carrier"]
+    scale = (2 * math.pi * carrier) ** 2 / 2
+    names = list(spectra["parts"])
+    lines = ["# Estimates from simulated sensitivities and device noise (model), dBc/Hz",
+             "offset_hz,free_running," + ",".join(names)]
+    for k, offset in enumerate(grid):
+        values = [noise.phase_noise(offset)] + [
+            10 * math.log10(max(scale * spectra["parts"][name][k], 1e-300)) for name in names]
+        lines.append(f"{offset:.6g}," + ",".join(f"{value:.3f}" for value in values))
+    frequency, density = spectra["welch"]
+    lines.append("# sampled loop, every source")
+    lines.append("offset_hz,sampled")
+    for offset, value in zip(frequency[1:], density[1:]):
+        lines.append(f"{offset:.6g},{10 * math.log10(max(scale * value, 1e-300)):.3f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ==============================================================================
 # Main
 # ==============================================================================
 
@@ -337,8 +589,11 @@ def main():
     directory.mkdir(parents=True, exist_ok=True)
 
     try:
-        parameters, cpu = measure(directory, header, netlist, vdd)
+        parameters, cpu, done = measure(directory, header, netlist, vdd)
+        inputs = noise_inputs(directory, done, header, netlist, vdd)
+        cpu["pair"] = inputs["pair_seconds"]
         figures = parameter_figures(parameters)
+        figures.update(noise_figures(inputs))
         figures.update({f"cpu_{part}_s": seconds for part, seconds in cpu.items()})
         print_figures(figures)
 
@@ -346,6 +601,11 @@ def main():
         start = time.process_time()
         results, misses = run_model(parameters)
         results["cpu_model_s"] = time.process_time() - start
+        start = time.process_time()
+        jitter, spectra = run_jitter(parameters, inputs)
+        write_spectra(directory / "phase_noise.csv", spectra, inputs["noise"])
+        results.update(jitter)
+        results["cpu_jitter_s"] = time.process_time() - start
         own = resource.getrusage(resource.RUSAGE_SELF)
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
         results["cpu_total_s"] = (own.ru_utime + own.ru_stime

@@ -133,13 +133,15 @@ class AnalogSide:
     """Oscillator, divider and detector, stepped one reference cycle at a time.
 
     AnalogSide(parameters, table, codes, start_error=0.0, seed=SEED,
-               frequency_offset=0.0, drift=0.0)
+               frequency_offset=0.0, drift=0.0, oscillator_noise=None)
         Stands at reference edge 0, the edge that loads the presets. codes
         (any object with wire_count, fine_code and prop_code) hold through
         cycle 0. start_error is e[0], the time from that edge to the nearest
         div125 rising edge, within half a divided period. In cycle n the
         oscillator runs at (1 + frequency_offset + drift * n) times the band
-        table.
+        table, and at (1 - oscillator_noise[n] / t_ref) times that when a
+        noise sequence is given, so oscillator_noise[n] is the time by which
+        cycle n delays the oscillator (s).
     sample() -> Sample(bb, fd, div_count, error)
         The detector at the present reference edge n. error is e[n]; bb is 1
         when e[n] - offset + noise < 0; fd is div125q sampled there, div125q
@@ -166,7 +168,7 @@ class AnalogSide:
     """
 
     def __init__(self, parameters, table, codes, start_error=0.0, seed=SEED,
-                 frequency_offset=0.0, drift=0.0):
+                 frequency_offset=0.0, drift=0.0, oscillator_noise=None):
         if not isinstance(parameters, LoopParameters):
             raise LoopError("parameters must be LoopParameters")
         self.parameters = parameters
@@ -175,6 +177,14 @@ class AnalogSide:
         self.drift = _finite("drift", drift)
         if abs(self.frequency_offset) >= 0.5:
             raise LoopError(f"frequency offset must lie within +-0.5, not {frequency_offset!r}")
+        self.oscillator_noise = None
+        if oscillator_noise is not None:
+            noise = np.asarray(oscillator_noise, dtype=float)
+            if noise.ndim != 1 or not np.all(np.isfinite(noise)):
+                raise LoopError("oscillator noise must be a finite sequence of delays")
+            if np.any(np.abs(noise) >= parameters.t_ref / 1000):
+                raise LoopError("oscillator noise holds a delay of a thousandth of t_ref or more")
+            self.oscillator_noise = noise
         self.random = np.random.default_rng(seed)
         self._frequencies = {}
 
@@ -211,7 +221,12 @@ class AnalogSide:
         return key
 
     def _frequency(self, key):
-        return self._frequencies[key] * (1 + self.frequency_offset + self.drift * self.cycle)
+        scale = 1 + self.frequency_offset + self.drift * self.cycle
+        if self.oscillator_noise is not None:
+            if self.cycle >= self.oscillator_noise.size:
+                raise LoopError(f"oscillator noise ends before cycle {self.cycle}")
+            scale *= 1 - self.oscillator_noise[self.cycle] / self.parameters.t_ref
+        return self._frequencies[key] * scale
 
     def _segments(self):
         if self._cycle_segments is None:
@@ -338,7 +353,8 @@ def _status(codes):
 
 
 def run_loop(parameters, table, controller, cycles, start_codes, start_error=0.0, seed=SEED,
-             frequency_offset=0.0, drift=0.0, hold_acquisition=0, hold_open=0):
+             frequency_offset=0.0, drift=0.0, hold_acquisition=0, hold_open=0,
+             oscillator_noise=None):
     """Closes the loop around the controller for a count of cycles.
 
     controller.step(bb, fd, div_count=, hold_acquisition=, hold_open=) takes
@@ -348,7 +364,8 @@ def run_loop(parameters, table, controller, cycles, start_codes, start_error=0.0
     """
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
         raise LoopError(f"cycles must be a positive integer, not {cycles!r}")
-    analog = AnalogSide(parameters, table, start_codes, start_error, seed, frequency_offset, drift)
+    analog = AnalogSide(parameters, table, start_codes, start_error, seed, frequency_offset, drift,
+                        oscillator_noise)
     columns = {field.name: np.empty(cycles, dtype=float if field.name == "errors" else int)
                for field in fields(Trace)}
 

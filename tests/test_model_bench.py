@@ -2,6 +2,7 @@
 # test_model_bench.py      Block fits and model boundary of the model bench
 # ------------------------------------------------------------------------------
 
+import math
 import types
 
 import numpy as np
@@ -318,3 +319,64 @@ def test_the_model_offers_what_the_bench_calls():
     assert settings.retime_delay == pytest.approx(-27.7e-12)
     assert table.frequency(7, 0) == pytest.approx(LOW[7], rel=1e-9)
     assert table.frequency(7, 255) == pytest.approx(HIGH[7], rel=1e-9)
+
+
+# ==============================================================================
+# Noise decks and jitter
+# ==============================================================================
+
+@pytest.mark.parametrize("deck", [
+    lambda: bench.isf_deck("header.spice", "cells.spice"),
+    lambda: bench.edge_deck("header.spice", "cells.spice"),
+    lambda: bench.pair_deck("header.spice", "cells.spice", [0.6, 1.1], [0.6, 0.1]),
+])
+def test_noise_decks_are_filled(deck):
+    text = deck()
+    assert ".include header.spice" in text and "@" not in text.replace("@c.", "")
+
+
+def test_pair_deck_lists_the_bias_points():
+    text = bench.pair_deck("h", "c", [0.6, 1.1], [0.6, -0.04])
+    assert "compose points_p values (0.600000) (1.100000)" in text
+    assert "compose points_n values (0.600000) (-0.040000)" in text
+
+
+def test_deck_file_refuses_an_unfilled_field():
+    with pytest.raises(bench.RunError, match="@HEADER@"):
+        bench.deck_file("edge_noise", netlist="cells.spice")
+
+
+def test_read_blocks_splits_appended_sweeps(tmp_path):
+    rows = [f"{f:.1e} {value:.1e}" for value in (1.0, 2.0) for f in (1e3, 1e4, 1e5)]
+    (tmp_path / "n.dat").write_text("\n".join(rows) + "\n")
+    blocks = bench.read_blocks(tmp_path / "n.dat", 1)
+    assert len(blocks) == 2 and blocks[1][0, 1] == 2.0 and blocks[0][-1, 0] == 1e5
+
+
+def test_read_blocks_refuses_sweeps_of_unequal_length(tmp_path):
+    (tmp_path / "n.dat").write_text("1e3 1\n1e4 1\n1e3 1\n")
+    with pytest.raises(MeasurementError, match="unequal"):
+        bench.read_blocks(tmp_path / "n.dat", 1)
+
+
+def test_read_blocks_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        bench.read_blocks(tmp_path / "none.dat", 1)
+
+
+def test_reference_floor_known_answer():
+    # -150 dBc/Hz white to 62.5 MHz: sqrt(2e-15 * 62.5e6) / (2 pi 125 MHz)
+    assert bench.reference_floor(8e-9) == pytest.approx(0.4502 * PS, rel=1e-3)
+    assert bench.reference_floor(8e-9, -156.0206) == pytest.approx(0.2251 * PS, rel=1e-3)
+
+
+def test_run_jitter_by_source():
+    from model.phase_noise import OscillatorNoise
+    noise = OscillatorNoise(white=1e-19, flicker=1e-14, frequency=4e9, parts={})
+    sigmas = {"bbpd": 0.15 * PS, "ref": 0.04 * PS, "refsrc": 0.2 * PS}
+    figures, spectra = bench.run_jitter(PARAMETERS, {"noise": noise, "sigmas": sigmas},
+                                        cycles=2 ** 15, warmup=1024)
+    assert set(figures) >= {"rj_ps", "rj_osc_ps", "rj_bbpd_ps", "rj_ref_ps", "rj_refsrc_ps"}
+    assert figures["rj_bbpd_ps"] > figures["rj_ref_ps"] > 0
+    assert 0.2 < figures["rj_ps"] < 2.0
+    assert figures["detector_sigma_ps"] == pytest.approx(math.sqrt(0.15 ** 2 + 0.04 ** 2 + 0.2 ** 2))

@@ -1,0 +1,130 @@
+osc_isf: impulse sensitivity of the oscillator by charge kicks
+* ------------------------------------------------------------------------------
+* osc_isf.sp      Charge kicks across the tank for the oscillator ISF
+* ------------------------------------------------------------------------------
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/analog/swo.sp
+
+* ==============================================================================
+* Kick train
+* ==============================================================================
+
+* The kicks repeat every three periods plus about a twentieth of one, so the
+* 20 kicks walk once round the cycle. The period after a kick settles within
+* one period, and the phase is read from the third. Every corner lies off
+* the 1.25 ps step grid, because a breakpoint on the grid stops ngspice.
+.param kick_peak   = 4m          $ 20 fC in a 9 ps trapezoid
+.param kick_rise   = 4.0003p
+.param kick_width  = 1.0001p     $ not 0, which ngspice reads as the whole run
+.param kick_start  = 2.0007n     $ period settled after the start kick
+.param kick_stride = 762.9p
+.param kick_count  = 20
+.param stop_time   = {kick_start + kick_count * kick_stride - 0.3p}
+
+* ==============================================================================
+* Supplies and codes
+* ==============================================================================
+
+vcore        vcore        0  {vdd}
+vload        vload        0  {vdd}
+vlogic       vlogic       0  {vdd}
+
+* Wire count 7, fine code 128 and 16 proportional half-units, each group
+* through one kit inverter as in the oscillator bench
+.param wires = 7
+vband0       sband0       0  {0 < wires ? 0 : vdd}
+vband1       sband1       0  {1 < wires ? 0 : vdd}
+vband2       sband2       0  {2 < wires ? 0 : vdd}
+vband3       sband3       0  {3 < wires ? 0 : vdd}
+vband4       sband4       0  {4 < wires ? 0 : vdd}
+vband5       sband5       0  {5 < wires ? 0 : vdd}
+vband6       sband6       0  {6 < wires ? 0 : vdd}
+vband7       sband7       0  {7 < wires ? 0 : vdd}
+vband8       sband8       0  {8 < wires ? 0 : vdd}
+vband9       sband9       0  {9 < wires ? 0 : vdd}
+vband10      sband10      0  {10 < wires ? 0 : vdd}
+vband11      sband11      0  {11 < wires ? 0 : vdd}
+vband12      sband12      0  {12 < wires ? 0 : vdd}
+vband13      sband13      0  {13 < wires ? 0 : vdd}
+v_fine_low   s_fine_low   0  0
+v_fine_high  s_fine_high  0  {vdd}
+v_prop_low   s_prop_low   0  0
+v_prop_high  s_prop_high  0  {vdd}
+v_enable     s_enable     0  0
+
+xiband0      c_band0      sband0       vlogic 0 sg13g2_inv_1
+xiband1      c_band1      sband1       vlogic 0 sg13g2_inv_1
+xiband2      c_band2      sband2       vlogic 0 sg13g2_inv_1
+xiband3      c_band3      sband3       vlogic 0 sg13g2_inv_1
+xiband4      c_band4      sband4       vlogic 0 sg13g2_inv_1
+xiband5      c_band5      sband5       vlogic 0 sg13g2_inv_1
+xiband6      c_band6      sband6       vlogic 0 sg13g2_inv_1
+xiband7      c_band7      sband7       vlogic 0 sg13g2_inv_1
+xiband8      c_band8      sband8       vlogic 0 sg13g2_inv_1
+xiband9      c_band9      sband9       vlogic 0 sg13g2_inv_1
+xiband10     c_band10     sband10      vlogic 0 sg13g2_inv_1
+xiband11     c_band11     sband11      vlogic 0 sg13g2_inv_1
+xiband12     c_band12     sband12      vlogic 0 sg13g2_inv_1
+xiband13     c_band13     sband13      vlogic 0 sg13g2_inv_1
+xifine_low   c_fine_low   s_fine_low   vlogic 0 sg13g2_inv_1
+xifine_high  c_fine_high  s_fine_high  vlogic 0 sg13g2_inv_1
+xiprop_low   c_prop_low   s_prop_low   vlogic 0 sg13g2_inv_1
+xiprop_high  c_prop_high  s_prop_high  vlogic 0 sg13g2_inv_1
+xienable     c_enable     s_enable     vlogic 0 sg13g2_inv_1
+
+* ==============================================================================
+* Oscillator and its next stages
+* ==============================================================================
+
+xosc p n
++ c_band0 c_band1 c_band2 c_band3 c_band4 c_band5 c_band6 c_band7 c_band8
++ c_band9 c_band10 c_band11 c_band12 c_band13
++ c_fine_low c_fine_low c_fine_low c_fine_low c_fine_low c_fine_low c_fine_low
++ c_fine_low c_fine_high c_fine_high c_fine_high c_fine_high c_fine_high
++ c_fine_high c_fine_high
++ c_fine_high c_fine_high c_fine_high c_fine_high c_fine_high c_fine_high
++ c_fine_high c_fine_high c_fine_high c_fine_high c_fine_high c_fine_high
++ c_fine_high c_fine_high c_fine_high c_fine_high
++ c_prop_low c_prop_low c_prop_low c_prop_low c_prop_low c_prop_low c_prop_low
++ c_prop_low c_prop_low c_prop_low c_prop_low c_prop_low c_prop_low c_prop_low
++ c_prop_low c_prop_low
++ c_prop_high c_prop_high c_prop_high c_prop_high c_prop_high c_prop_high
++ c_prop_high c_prop_high c_prop_high c_prop_high c_prop_high c_prop_high
++ c_prop_high c_prop_high c_prop_high c_prop_high
++ c_enable vcore 0 swo
+
+xbias        vload  ibias_cml ibias_rx vload 0 bias
+xdiv         p n ibias_cml div_out div_outb vload 0 cml_div2
+xrx          p n ibias_rx clk_out vload 0 rx_amp
+cout         clk_out 0 100f
+
+* ==============================================================================
+* Start kick and kick train
+* ==============================================================================
+
+* 60 fC across the tank starts the oscillator from its operating point
+istart       n p pwl(0 0 20p 2m 30p 2m 50p 0)
+ikick        n p dc 0 ac 1 pulse(0 {kick_peak} {kick_start} {kick_rise} {kick_rise} {kick_width} {kick_stride})
+
+.option method=trap
+.tran 1.25p {stop_time} 0 1.25p
+
+.csparam supply = {vdd}
+
+.control
+run
+wrdata isf.dat v(p)-v(n) v(p) v(n)
+
+* Tank noise with the pair switched off, referred to a current across the
+* tank. The banks then sit at the rail, not at the swinging tank voltage.
+* Without the reset the operating point starts from the transient's end and
+* the noise reads 45 times higher.
+reset
+alter v_enable dc = $&supply
+noise v(p, n) ikick dec 10 1meg 40g 1
+setplot previous
+wrdata tank_noise.dat inoise_spectrum
+.endc
+.end

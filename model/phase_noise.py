@@ -1,0 +1,445 @@
+# ------------------------------------------------------------------------------
+# phase_noise.py     Jitter estimate from sensitivities and device noise
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import signal
+
+from model.measure import MeasurementError
+
+BOLTZMANN = 1.380649e-23
+
+
+def _array(name, values, minimum=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < minimum:
+        raise MeasurementError(f"{name} needs at least {minimum} values, not {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds nan or inf")
+    return array
+
+
+# ==============================================================================
+# Crossings
+# ==============================================================================
+
+def crossings(time, wave, level=0.0):
+    """Times and directions (+1 rising, -1 falling) of every crossing of level,
+    each placed by a cubic through the four samples around it."""
+    time = _array("time", time, 4)
+    wave = _array("wave", wave, 4) - level
+    if time.size != wave.size:
+        raise MeasurementError(f"time has {time.size} samples and the wave {wave.size}")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+
+    above = wave >= 0
+    found = np.nonzero(above[1:] != above[:-1])[0]
+    times, directions = [], []
+    for k in found:
+        if k < 1 or k + 2 >= wave.size:
+            continue
+        span = time[k - 1:k + 3] - time[k]
+        fit = np.polyfit(span, wave[k - 1:k + 3], 3)
+        roots = np.roots(fit)
+        width = time[k + 1] - time[k]
+        real = [root.real for root in roots
+                if abs(root.imag) < 1e-6 * width and -1e-9 * width <= root.real <= width * (1 + 1e-9)]
+        if real:
+            times.append(time[k] + min(real, key=lambda root: abs(root - width / 2)))
+        else:
+            times.append(time[k] - wave[k] * width / (wave[k + 1] - wave[k]))
+        directions.append(1 if wave[k + 1] > wave[k] else -1)
+    return np.array(times), np.array(directions, dtype=int)
+
+
+# ==============================================================================
+# Impulse sensitivity function
+# ==============================================================================
+
+@dataclass(frozen=True)
+class Isf:
+    """Delay of the tank's crossings per charge injected into p and out of n,
+    against the phase at the kick in cycles from a rising crossing of p - n.
+
+    h(x) = a[0] + sum_k a[k] cos(2 pi k x) + b[k] sin(2 pi k x), in s/C.
+    """
+
+    a:         tuple
+    b:         tuple
+    period:    float          # s
+    phases:    tuple          # cycles, one per kick
+    values:    tuple          # s/C, one per kick
+    residual:  float          # s/C rms, kicks against the fit
+
+    def __call__(self, phase):
+        phase = np.asarray(phase, dtype=float)
+        total = np.full_like(phase, self.a[0])
+        for k in range(1, len(self.a)):
+            total = total + self.a[k] * np.cos(2 * np.pi * k * phase) \
+                + self.b[k] * np.sin(2 * np.pi * k * phase)
+        return total
+
+    @property
+    def dc(self):
+        return self.a[0]
+
+    @property
+    def rms(self):
+        return math.sqrt(self.a[0] ** 2 + sum((a * a + b * b) / 2
+                                              for a, b in zip(self.a[1:], self.b[1:])))
+
+    def harmonic_power(self, k):
+        """Mean square weight of the noise near k times the oscillation frequency."""
+        if k == 0:
+            return self.a[0] ** 2
+        return (self.a[k] ** 2 + self.b[k] ** 2) / 2
+
+
+def fit_isf(phases, values, harmonics=4, period=1.0):
+    phases = _array("kick phases", phases, 2 * harmonics + 2)
+    values = _array("kick sensitivities", values, phases.size)
+    if values.size != phases.size:
+        raise MeasurementError(f"{phases.size} phases against {values.size} sensitivities")
+    columns = [np.ones_like(phases)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * k * phases), np.sin(2 * np.pi * k * phases)]
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasurementError("kick phases too clustered to fit the ISF harmonics")
+    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    residual = float(np.sqrt(np.mean((matrix @ solution - values) ** 2)))
+    a = (solution[0],) + tuple(solution[1::2])
+    b = (0.0,) + tuple(solution[2::2])
+    return Isf(tuple(float(x) for x in a), tuple(float(x) for x in b), float(period),
+               tuple(phases), tuple(values), residual)
+
+
+def kick_sensitivities(time, wave, kick_times, charge, settle, settled):
+    """Phase at each kick and the delay of the crossings per charge.
+
+    The crossings between one kick's settle time and the next kick fix the
+    phase of that window. All windows share one period and one offset of
+    the falling crossings against the rising ones, fitted together. The
+    window before the first kick starts at settled.
+    """
+    kick_times = _array("kick times", kick_times, 2)
+    if np.any(np.diff(kick_times) <= settle):
+        raise MeasurementError("kicks come closer together than the settle time")
+    if not charge:
+        raise MeasurementError("kick charge must not be zero")
+    times, directions = crossings(time, wave)
+    if times.size < 4:
+        raise MeasurementError(f"only {times.size} crossings of p - n")
+
+    if not settled < kick_times[0]:
+        raise MeasurementError("the swing settles after the first kick")
+    starts = np.concatenate(([settled], kick_times + settle))
+    ends = np.concatenate((kick_times, [time[-1]]))
+    if ends[-1] <= starts[-1]:
+        raise MeasurementError("the run ends before the last kick has settled")
+
+    # half-period index of each crossing from a first period guess
+    first = (times >= starts[0]) & (times < ends[0])
+    rising = times[first & (directions > 0)]
+    if rising.size < 2:
+        raise MeasurementError("fewer than two rising crossings before the first kick")
+    guess = float(np.mean(np.diff(rising)))
+    origin = rising[0]
+
+    rows, targets, windows = [], [], len(starts)
+    for window, (start, end) in enumerate(zip(starts, ends)):
+        inside = (times >= start) & (times < end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"window {window} after kick {window - 1} holds "
+                                   f"{np.count_nonzero(inside)} crossings")
+        for moment, direction in zip(times[inside], directions[inside]):
+            index = round((moment - origin) / (guess / 2))
+            if (index % 2 == 0) != (direction > 0):
+                index += 1 if moment - origin > index * guess / 2 else -1
+            row = np.zeros(windows + 2)
+            row[window] = 1.0
+            row[windows] = index / 2
+            row[windows + 1] = 0.0 if direction > 0 else 1.0
+            rows.append(row)
+            targets.append(moment - origin)
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
+    offsets, period = solution[:windows], solution[windows]
+
+    delays = np.diff(offsets)
+    phases = ((kick_times - origin - offsets[:-1]) / period) % 1.0
+    return phases, delays / charge, period
+
+
+# ==============================================================================
+# Noise spectra
+# ==============================================================================
+
+def white_and_flicker(frequency, density, top=1e9):
+    """Fits S(f) = W + K / f to a current or voltage density squared below top.
+
+    Weighted by 1/S, so every decade counts alike. Returns (W, K)."""
+    frequency = _array("frequency", frequency, 2)
+    density = _array("noise density", density, frequency.size)
+    keep = frequency <= top
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError(f"fewer than two noise points at or below {top:.3g} Hz")
+    if np.any(density[keep] <= 0):
+        raise MeasurementError("noise density of zero or less")
+    frequency, density = frequency[keep], density[keep]
+    matrix = np.column_stack((1 / density, 1 / (frequency * density)))
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(density), rcond=None)
+    return max(float(white), 0.0), max(float(flicker), 0.0)
+
+
+def interpolate_log(frequency, density, at):
+    frequency = _array("frequency", frequency, 2)
+    density = _array("noise density", density, frequency.size)
+    if np.any(density <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("noise density must be positive on increasing frequencies")
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if np.any(at < frequency[0]) or np.any(at > frequency[-1]):
+        raise MeasurementError(f"frequency {at} outside the noise sweep "
+                               f"{frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(density)))
+
+
+@dataclass(frozen=True)
+class OscillatorNoise:
+    """Time deviation of the free-running oscillator, dx/dt = white + flicker / f.
+
+    white in 1/Hz and flicker dimensionless, both one-sided."""
+
+    white:       float
+    flicker:     float
+    frequency:   float        # Hz, oscillation
+    parts:       dict         # white share by source, 1/Hz
+
+    def rate_density(self, offset):
+        offset = np.asarray(offset, dtype=float)
+        return self.white + self.flicker / offset
+
+    def time_density(self, offset):
+        """One-sided S_x(f) in s^2/Hz."""
+        offset = np.asarray(offset, dtype=float)
+        return self.rate_density(offset) / (2 * np.pi * offset) ** 2
+
+    def phase_noise(self, offset):
+        """L(f) in dBc/Hz."""
+        return 10 * np.log10((2 * np.pi * self.frequency) ** 2 * self.time_density(offset) / 2)
+
+
+def oscillator_noise(isf, points, core_p, core_n, tank_frequency, tank_density):
+    """Combines the ISF with the core's noise at points along the cycle and
+    the tank's stationary noise.
+
+    points are the phases of the bias points in cycles; core_p and core_n
+    hold (W, K) of the short-circuit current at p and at n at each point.
+    A current i at p counts as i/2 across the tank, at n as -i/2. The white
+    parts add in power over the cycle. Each node's flicker is taken as one
+    source modulated along the cycle, so it adds in amplitude with the ISF.
+    The tank's noise is taken at each harmonic that the ISF weights.
+    """
+    points = _array("bias point phases", points, 2)
+    if len(core_p) != points.size or len(core_n) != points.size:
+        raise MeasurementError("one (W, K) pair per bias point is needed at p and at n")
+    weight = isf(points)
+    white_p = np.array([pair[0] for pair in core_p])
+    white_n = np.array([pair[0] for pair in core_n])
+    flicker_p = np.sqrt([pair[1] for pair in core_p])
+    flicker_n = np.sqrt([pair[1] for pair in core_n])
+
+    core_white = float(np.mean(weight ** 2 * (white_p + white_n)) / 4)
+    core_flicker = float((np.mean(weight * flicker_p) ** 2 + np.mean(weight * flicker_n) ** 2) / 4)
+
+    period = isf.period
+    harmonics = len(isf.a)
+    tank_white = 0.0
+    for k in range(harmonics):
+        at = max(k / period, tank_frequency[0])
+        tank_white += isf.harmonic_power(k) * float(interpolate_log(tank_frequency, tank_density, at)[0])
+
+    return OscillatorNoise(core_white + tank_white, core_flicker, 1 / period,
+                           {"core": core_white, "tank": tank_white})
+
+
+# ==============================================================================
+# Edge jitter
+# ==============================================================================
+
+def edge_jitter(frequency, input_density, slope, edge_time, low=1e4):
+    """rms jitter of an edge from the noise referred to the block's input.
+
+    The density (V^2/Hz) is integrated from low to the edge's own bandwidth,
+    1 / (2 edge_time), and divided by the input slope at the crossing."""
+    if not slope or not math.isfinite(slope):
+        raise MeasurementError(f"edge slope must be finite and non-zero, not {slope!r}")
+    if not edge_time > 0:
+        raise MeasurementError(f"edge time must be positive, not {edge_time!r}")
+    top = 1 / (2 * edge_time)
+    frequency = _array("frequency", frequency, 2)
+    density = _array("noise density", input_density, frequency.size)
+    if frequency[0] > low or frequency[-1] < top:
+        raise MeasurementError(f"noise sweep {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does "
+                               f"not span {low:.3g} to {top:.3g} Hz")
+    grid = np.geomspace(low, top, 400)
+    variance = np.trapezoid(interpolate_log(frequency, density, grid), grid)
+    return math.sqrt(variance) / abs(slope)
+
+
+def slope_at(time, wave, level, rising=True):
+    """Slope and 20-80 % edge time at the first crossing of level."""
+    time = _array("time", time, 3)
+    wave = _array("wave", wave, time.size)
+    low, high = float(np.min(wave)), float(np.max(wave))
+    if not low < level < high:
+        raise MeasurementError(f"the wave never crosses {level:.3g}")
+    sign = 1 if rising else -1
+    found = np.nonzero((sign * (wave[:-1] - level) < 0) & (sign * (wave[1:] - level) >= 0))[0]
+    if not found.size:
+        raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g}")
+    k = int(found[0])
+    slope = (wave[k + 1] - wave[k]) / (time[k + 1] - time[k])
+    swing = high - low
+    first = low + 0.2 * swing if rising else high - 0.2 * swing
+    last = low + 0.8 * swing if rising else high - 0.8 * swing
+    edge = abs(last - first) / abs(slope)
+    return float(slope), float(edge)
+
+
+# ==============================================================================
+# Integration
+# ==============================================================================
+
+def integrate_power_law(frequency, density, low, high):
+    """Integral of a density known on a grid, log-log interpolated, so that
+    each power-law segment is integrated exactly."""
+    frequency = _array("frequency", frequency, 2)
+    density = _array("density", density, frequency.size)
+    if np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise MeasurementError("density must be positive on increasing frequencies")
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise MeasurementError(f"band {low:.3g} to {high:.3g} Hz lies outside the grid "
+                               f"{frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    edges = np.unique(np.concatenate(([low, high], frequency[(frequency > low) & (frequency < high)])))
+    values = interpolate_log(frequency, density, edges)
+    total = 0.0
+    for f1, f2, s1, s2 in zip(edges[:-1], edges[1:], values[:-1], values[1:]):
+        exponent = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(exponent + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
+    return total
+
+
+def jitter_from_phase_noise(offset, phase_noise_dbc, carrier, low, high):
+    """rms time jitter in s of a carrier with L(f) in dBc/Hz over [low, high]."""
+    if not carrier > 0:
+        raise MeasurementError(f"carrier must be positive, not {carrier!r}")
+    density = 2 * 10 ** (np.asarray(phase_noise_dbc, dtype=float) / 10)
+    return math.sqrt(integrate_power_law(offset, density, low, high)) / (2 * math.pi * carrier)
+
+
+def welch_jitter(errors, rate, low, high, segment=2 ** 14):
+    """rms of a sampled time error over [low, high] from its Welch spectrum.
+
+    Returns (rms, frequency, density)."""
+    errors = _array("time errors", errors, 2 * segment)
+    frequency, density = signal.welch(errors - np.mean(errors), fs=rate, window="hann",
+                                      nperseg=segment, detrend="constant",
+                                      return_onesided=True, scaling="density")
+    # the top bin lands a rounding error below half the rate
+    top = frequency[-1] * (1 + 1e-9)
+    if low < frequency[1] or high > top:
+        raise MeasurementError(f"band {low:.3g} to {high:.3g} Hz lies outside the spectrum "
+                               f"{frequency[1]:.3g} to {frequency[-1]:.3g} Hz")
+    keep = (frequency >= low) & (frequency <= min(high, top))
+    rms = math.sqrt(np.trapezoid(density[keep], frequency[keep]))
+    return rms, frequency, density
+
+
+# ==============================================================================
+# Sampled noise sequences
+# ==============================================================================
+
+def shaped_noise(density, count, rate, random):
+    """Real Gaussian sequence whose one-sided spectrum is density(f), with
+    nothing at DC. density takes an array of frequencies in Hz."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 4:
+        raise MeasurementError(f"count must be an integer of 4 or more, not {count!r}")
+    frequency = np.fft.rfftfreq(count, 1 / rate)
+    levels = np.zeros_like(frequency)
+    levels[1:] = np.asarray(density(frequency[1:]), dtype=float)
+    if np.any(levels < 0) or not np.all(np.isfinite(levels)):
+        raise MeasurementError("noise density must be finite and not negative")
+    amplitude = np.sqrt(levels * count * rate / 4)
+    spectrum = amplitude * (random.normal(size=frequency.size) + 1j * random.normal(size=frequency.size))
+    if count % 2 == 0:
+        spectrum[-1] = amplitude[-1] * random.normal() * math.sqrt(2)
+    return np.fft.irfft(spectrum, n=count)
+
+
+def oscillator_increments(noise, count, period, random):
+    """Change of the oscillator's time deviation over each reference cycle."""
+    rate = 1 / period
+    return shaped_noise(lambda f: period ** 2 * noise.rate_density(f), count, rate, random)
+
+
+# ==============================================================================
+# Linearised tracking loop
+# ==============================================================================
+
+@dataclass(frozen=True)
+class TrackingLoop:
+    """Bang-bang loop in the tracking gear with the detector replaced by its
+    gain for Gaussian input, sqrt(2/pi) / sigma.
+
+    prop and integral are the frequency steps in Hz of one decision, delay
+    the codes' output delay as a fraction of a cycle. The codes answer a
+    decision one cycle later.
+    """
+
+    period:     float         # s, reference
+    frequency:  float         # Hz, oscillator
+    prop:       float         # Hz a decision
+    integral:   float         # Hz a decision, accumulated
+    delay:      float         # cycles
+    sigma:      float         # s rms at the detector
+
+    @property
+    def gain(self):
+        return math.sqrt(2 / math.pi) / self.sigma
+
+    def open_loop(self, offset):
+        z = np.exp(2j * np.pi * np.asarray(offset, dtype=float) * self.period)
+        codes = (self.prop + self.integral / (1 - 1 / z)) / z
+        weight = (1 - self.delay) + self.delay / z
+        return self.gain * (self.period / self.frequency) * weight * codes / (z - 1)
+
+    def detector_transfer(self, offset):
+        """|E / N|^2 for noise at the detector input."""
+        loop = self.open_loop(offset)
+        return np.abs(loop / (1 + loop)) ** 2
+
+    def oscillator_transfer(self, offset):
+        """|E / W|^2 for the oscillator's increments a cycle."""
+        z = np.exp(2j * np.pi * np.asarray(offset, dtype=float) * self.period)
+        return np.abs(1 / ((z - 1) * (1 + self.open_loop(offset)))) ** 2
+
+
+def closed_loop_parts(loop, noise, detector_sigmas, low, high, points=2000):
+    """rms of each source at the output over [low, high].
+
+    detector_sigmas maps a source to its white timing noise per decision
+    (s rms). Returns (rms by source, frequency grid, density by source)."""
+    grid = np.geomspace(low, high, points)
+    rate = 1 / loop.period
+    densities = {"osc": loop.period ** 2 * noise.rate_density(grid) * loop.oscillator_transfer(grid)}
+    for name, sigma in detector_sigmas.items():
+        densities[name] = 2 * sigma ** 2 / rate * loop.detector_transfer(grid)
+    parts = {name: math.sqrt(np.trapezoid(density, grid)) for name, density in densities.items()}
+    return parts, grid, densities

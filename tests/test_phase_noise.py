@@ -1,0 +1,331 @@
+# ------------------------------------------------------------------------------
+# test_phase_noise.py      Known answers of the jitter estimate
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from model import phase_noise as pn
+from model.measure import MeasurementError
+
+PS = 1e-12
+FC = 1e-15
+
+
+# ==============================================================================
+# Integration
+# ==============================================================================
+
+def closed_form(level_dbc, corner, carrier, low, high):
+    """rms jitter of L(f) = L0 (corner / f)^2 over [low, high]."""
+    level = 10 ** (level_dbc / 10)
+    return math.sqrt(2 * level * corner ** 2 * (1 / low - 1 / high)) / (2 * math.pi * carrier)
+
+
+@pytest.mark.parametrize("per_decade", [2, 50])
+def test_one_over_f_squared_known_answer(per_decade):
+    offset = np.logspace(3, 9, 6 * per_decade + 1)
+    level = -110 - 20 * np.log10(offset / 1e6)
+    result = pn.jitter_from_phase_noise(offset, level, 4e9, 1e4, 62.5e6)
+    expected = closed_form(-110, 1e6, 4e9, 1e4, 62.5e6)
+    assert result == pytest.approx(expected, rel=1e-6)
+    # sqrt(2e-11 * 1e12 * 1e-4) / (2 pi 4 GHz), worked by hand
+    assert expected == pytest.approx(1.7794 * PS, rel=1e-4)
+
+
+def test_one_over_f_squared_band_edges_count():
+    offset = np.logspace(3, 9, 61)
+    level = -110 - 20 * np.log10(offset / 1e6)
+    wide = pn.jitter_from_phase_noise(offset, level, 4e9, 1e4, 62.5e6)
+    narrow = pn.jitter_from_phase_noise(offset, level, 4e9, 4e4, 62.5e6)
+    # 1/f^2 is dominated by the lower edge: a four times higher edge halves it
+    assert narrow / wide == pytest.approx(closed_form(-110, 1e6, 4e9, 4e4, 62.5e6)
+                                          / closed_form(-110, 1e6, 4e9, 1e4, 62.5e6), rel=1e-6)
+    assert narrow / wide == pytest.approx(0.5, rel=0.01)
+
+
+def test_flat_density_integrates_to_its_width():
+    assert pn.integrate_power_law([1, 10, 100], [2.0, 2.0, 2.0], 5, 50) == pytest.approx(90.0)
+
+
+def test_one_over_f_integrates_to_a_logarithm():
+    frequency = np.array([1e3, 1e6])
+    assert pn.integrate_power_law(frequency, 1e-3 / frequency, 1e3, 1e6) == \
+        pytest.approx(1e-3 * math.log(1e3))
+
+
+@pytest.mark.parametrize("low, high", [(1e2, 1e6), (1e4, 1e10)])
+def test_integration_refuses_a_band_outside_the_grid(low, high):
+    with pytest.raises(MeasurementError, match="outside"):
+        pn.integrate_power_law(np.logspace(3, 9, 7), np.ones(7), low, high)
+
+
+def test_integration_refuses_garbage():
+    with pytest.raises(MeasurementError, match="nan"):
+        pn.jitter_from_phase_noise([1e3, 1e6], [-100, float("nan")], 4e9, 1e3, 1e6)
+    with pytest.raises(MeasurementError, match="positive"):
+        pn.integrate_power_law([1e3, 1e6], [1.0, 0.0], 1e3, 1e6)
+
+
+def test_welch_jitter_of_a_known_tone():
+    rate = 125e6
+    count = 2 ** 16
+    time = np.arange(count) / rate
+    tone = 0.8 * PS * np.sin(2 * np.pi * 1.0e6 * time)
+    rms, _, _ = pn.welch_jitter(tone, rate, 1e4, 62.5e6)
+    assert rms == pytest.approx(0.8 * PS / math.sqrt(2), rel=0.02)
+    outside, _, _ = pn.welch_jitter(tone, rate, 5e6, 62.5e6)
+    assert outside < 0.05 * PS
+
+
+def test_welch_jitter_refuses_a_short_run():
+    with pytest.raises(MeasurementError, match="at least"):
+        pn.welch_jitter(np.zeros(1000), 125e6, 1e4, 62.5e6)
+
+
+# ==============================================================================
+# Crossings and the ISF
+# ==============================================================================
+
+PERIOD = 250 * PS
+STEP = 1.25 * PS
+
+
+def test_crossings_of_a_sine():
+    time = np.arange(0, 2e-9, STEP)
+    times, directions = pn.crossings(time, np.sin(2 * np.pi * (time - 17 * PS) / PERIOD))
+    rising = times[directions > 0]
+    falling = times[directions < 0]
+    assert rising[0] == pytest.approx(17 * PS, abs=1e-16)
+    assert falling[0] == pytest.approx(17 * PS + PERIOD / 2, abs=1e-16)
+    assert np.allclose(np.diff(rising), PERIOD, atol=1e-16)
+
+
+def kicked_sine(h0, h1, charge, kicks, stop=25e-9, settle=0.0):
+    """Sine whose phase steps by h(x) q at each kick, h(x) = h0 + h1 sin(2 pi x);
+    settle spreads the step over that time."""
+    time = np.arange(0, stop, STEP)
+    delay = np.zeros_like(time)
+    total = 0.0
+    for moment in kicks:
+        phase = ((moment - total) / PERIOD) % 1.0
+        step = (h0 + h1 * math.sin(2 * math.pi * phase)) * charge
+        if settle:
+            delay += step * np.clip((time - moment) / settle, 0, 1)
+        else:
+            delay += step * (time >= moment)
+        total += step
+    return time, np.sin(2 * np.pi * (time - delay) / PERIOD)
+
+
+KICKS = 2.0007e-9 + 1012.9 * PS * np.arange(20)
+
+
+def test_kick_sensitivities_known_answer():
+    h0, h1 = 0.4, 10.0                      # s/C, 8 and 200 fs for 20 fC
+    time, wave = kicked_sine(h0, h1, 20 * FC, KICKS, settle=0.3e-9)
+    phases, values, period = pn.kick_sensitivities(time, wave, KICKS, 20 * FC, 0.75e-9, 1.2e-9)
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    expected = h0 + h1 * np.sin(2 * np.pi * phases)
+    assert np.allclose(values, expected, atol=0.01)
+    isf = pn.fit_isf(phases, values, 4, period)
+    assert isf.dc == pytest.approx(h0, abs=0.01)
+    assert isf.b[1] == pytest.approx(h1, rel=1e-3)
+    assert isf.rms == pytest.approx(math.sqrt(h0 ** 2 + h1 ** 2 / 2), rel=1e-3)
+
+
+def test_kick_sensitivities_sign_of_a_delay():
+    time, wave = kicked_sine(5.0, 0.0, 20 * FC, KICKS)
+    _, values, _ = pn.kick_sensitivities(time, wave, KICKS, 20 * FC, 0.75e-9, 1.2e-9)
+    assert np.allclose(values, 5.0, rtol=1e-3)
+    _, values, _ = pn.kick_sensitivities(time, wave, KICKS, -20 * FC, 0.75e-9, 1.2e-9)
+    assert np.allclose(values, -5.0, rtol=1e-3)
+
+
+def test_kick_sensitivities_refuse_a_flat_wave():
+    time = np.arange(0, 25e-9, STEP)
+    with pytest.raises(MeasurementError, match="crossings"):
+        pn.kick_sensitivities(time, np.zeros_like(time), KICKS, 20 * FC, 0.75e-9, 1.2e-9)
+
+
+def test_kick_sensitivities_refuse_a_run_cut_short():
+    time, wave = kicked_sine(1e12, 0.0, 20 * FC, KICKS, stop=20e-9)
+    with pytest.raises(MeasurementError, match="ends before"):
+        pn.kick_sensitivities(time, wave, KICKS, 20 * FC, 0.75e-9, 1.2e-9)
+
+
+def test_fit_isf_refuses_clustered_phases():
+    with pytest.raises(MeasurementError, match="clustered"):
+        pn.fit_isf(np.full(20, 0.25), np.ones(20), 4)
+
+
+# ==============================================================================
+# Noise sources
+# ==============================================================================
+
+def test_white_and_flicker_known_answer():
+    frequency = np.logspace(3, 10, 36)
+    white, flicker = pn.white_and_flicker(frequency, 4e-22 + 2e-15 / frequency)
+    assert white == pytest.approx(4e-22, rel=1e-6)
+    assert flicker == pytest.approx(2e-15, rel=1e-6)
+
+
+def test_oscillator_noise_known_answer():
+    isf = pn.fit_isf(np.arange(20) / 20, np.full(20, 3.0), 2, PERIOD)
+    points = np.arange(16) / 16
+    core_p = [(4e-22, 1e-15)] * 16
+    core_n = [(2e-22, 4e-15)] * 16
+    tank = (np.array([1e6, 1e11]), np.array([1e-23, 1e-23]))
+    noise = pn.oscillator_noise(isf, points, core_p, core_n, *tank)
+    # i at p counts as i/2 across the tank, each node's flicker coherent
+    assert noise.white == pytest.approx(9 * (6e-22 / 4 + 1e-23), rel=1e-6)
+    assert noise.flicker == pytest.approx(9 * (1e-15 + 4e-15) / 4, rel=1e-6)
+    assert noise.frequency == pytest.approx(4e9)
+
+
+def test_oscillator_noise_odd_isf_cancels_even_flicker():
+    phases = np.arange(20) / 20
+    isf = pn.fit_isf(phases, 10 * np.sin(2 * np.pi * phases), 2, PERIOD)
+    points = np.arange(16) / 16
+    noise = pn.oscillator_noise(isf, points, [(0.0, 1e-15)] * 16, [(0.0, 1e-15)] * 16,
+                                np.array([1e6, 1e11]), np.array([1e-30, 1e-30]))
+    assert noise.flicker < 1e-6 * 25 * 1e-15
+
+
+def test_phase_noise_of_a_known_random_walk():
+    noise = pn.OscillatorNoise(white=1e-19, flicker=0.0, frequency=4e9, parts={})
+    # S_x = 1e-19 / (2 pi 1e6)^2, L = (2 pi 4e9)^2 S_x / 2
+    expected = 10 * math.log10((2 * math.pi * 4e9) ** 2 * 1e-19 / (2 * math.pi * 1e6) ** 2 / 2)
+    assert noise.phase_noise(1e6) == pytest.approx(expected)
+    assert noise.phase_noise(2e6) == pytest.approx(expected - 6.0206, abs=1e-3)
+
+
+def test_edge_jitter_of_a_flat_density():
+    slope = 30e-3 / PS
+    sigma = pn.edge_jitter([1e3, 1e12], [1e-16, 1e-16], slope, 20 * PS, low=1e4)
+    assert sigma == pytest.approx(math.sqrt(1e-16 * (25e9 - 1e4)) / slope, rel=1e-3)
+    assert pn.edge_jitter([1e3, 1e12], [1e-16, 1e-16], -slope, 20 * PS, low=1e4) == \
+        pytest.approx(sigma)
+
+
+def test_edge_jitter_refuses_a_short_sweep():
+    with pytest.raises(MeasurementError, match="span"):
+        pn.edge_jitter([1e5, 1e9], [1e-16, 1e-16], 0.03 / PS, 20 * PS)
+
+
+def test_slope_at_a_known_ramp():
+    time = np.arange(0, 200 * PS, 0.5 * PS)
+    wave = np.clip((time - 50 * PS) / (40 * PS), 0, 1) * 1.2
+    slope, edge = pn.slope_at(time, wave, 0.6)
+    assert slope == pytest.approx(1.2 / (40 * PS), rel=1e-6)
+    assert edge == pytest.approx(0.6 * 40 * PS, rel=1e-6)
+
+
+def test_slope_at_refuses_the_wrong_edge():
+    time = np.arange(0, 200 * PS, 0.5 * PS)
+    falling = 1.2 - np.clip((time - 50 * PS) / (40 * PS), 0, 1) * 1.2
+    with pytest.raises(MeasurementError, match="rising"):
+        pn.slope_at(time, falling, 0.6)
+    slope, _ = pn.slope_at(time, falling, 0.6, rising=False)
+    assert slope < 0
+
+
+# ==============================================================================
+# Sequences and the linearised loop
+# ==============================================================================
+
+def test_shaped_noise_white_level():
+    random = np.random.default_rng(3)
+    sequence = pn.shaped_noise(lambda f: np.full_like(f, 2e-24), 2 ** 16, 125e6, random)
+    assert np.var(sequence) == pytest.approx(2e-24 * 62.5e6, rel=0.05)
+
+
+def test_shaped_noise_flicker_slope():
+    random = np.random.default_rng(5)
+    sequence = pn.shaped_noise(lambda f: 1e-20 / f, 2 ** 17, 125e6, random)
+    _, frequency, density = pn.welch_jitter(sequence, 125e6, 1e4, 62.5e6)
+    low = np.mean(density[(frequency > 1e5) & (frequency < 2e5)])
+    high = np.mean(density[(frequency > 1e7) & (frequency < 2e7)])
+    assert low / high == pytest.approx(100, rel=0.3)
+    assert low == pytest.approx(1e-20 / 1.5e5, rel=0.3)
+
+
+def test_oscillator_increments_are_a_random_walk():
+    noise = pn.OscillatorNoise(white=1e-19, flicker=0.0, frequency=4e9, parts={})
+    random = np.random.default_rng(11)
+    steps = pn.oscillator_increments(noise, 2 ** 16, 8e-9, random)
+    # variance a cycle of S/2 T for a one-sided rate density S
+    assert np.var(steps) == pytest.approx(1e-19 * 8e-9 / 2, rel=0.05)
+
+
+def linear_run(loop, count, sigma, random):
+    """Time-domain linear loop with white detector noise."""
+    noise = random.normal(0, sigma, count)
+    error = np.zeros(count)
+    word = 0.0
+    codes = [0.0, 0.0]
+    for n in range(count - 1):
+        decision = loop.gain * (error[n] + noise[n])
+        held = (1 - loop.delay) * codes[-1] + loop.delay * codes[-2]
+        error[n + 1] = error[n] - loop.period / loop.frequency * held
+        word += loop.integral * decision
+        codes.append(loop.prop * decision + word)
+    return error
+
+
+def test_closed_loop_matches_a_time_domain_run():
+    loop = pn.TrackingLoop(period=8e-9, frequency=4e9, prop=0.23e6, integral=0.47e6 / 64,
+                           delay=0.133, sigma=0.8 * PS)
+    noise = pn.OscillatorNoise(white=0.0, flicker=0.0, frequency=4e9, parts={})
+    parts, _, _ = pn.closed_loop_parts(loop, noise, {"bbpd": 0.3 * PS}, 1e4, 62.5e6)
+    run = linear_run(loop, 2 ** 17, 0.3 * PS, np.random.default_rng(2))
+    measured, _, _ = pn.welch_jitter(run[4096:], 125e6, 1e4, 62.5e6)
+    assert parts["bbpd"] == pytest.approx(measured, rel=0.1)
+    assert parts["osc"] == 0.0
+
+
+def test_closed_loop_tracks_the_detector_and_rejects_the_oscillator_in_band():
+    loop = pn.TrackingLoop(period=8e-9, frequency=4e9, prop=0.23e6, integral=0.47e6 / 64,
+                           delay=0.133, sigma=0.8 * PS)
+    assert loop.detector_transfer(1e4) == pytest.approx(1.0, rel=0.01)
+    assert loop.oscillator_transfer(1e4) < 1e-2 * loop.oscillator_transfer(30e6)
+
+
+# ==============================================================================
+# Oscillator noise in the sampled loop
+# ==============================================================================
+
+from model import sampled_loop                                   # noqa: E402
+from model.oscillator_model import TYPICAL as TABLE              # noqa: E402
+
+
+def open_errors(noise, cycles=40):
+    parameters = sampled_loop.LoopParameters.from_mapping(sampled_loop.TYPICAL)
+    codes = sampled_loop.Setting(7, 130, 16)
+    analog = sampled_loop.AnalogSide(parameters, TABLE, codes, -20 * PS, oscillator_noise=noise)
+    errors = []
+    for _ in range(cycles):
+        errors.append(analog.sample().error)
+        analog.advance(codes)
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("delay", [0.05 * PS, -0.05 * PS])
+def test_oscillator_noise_delays_each_cycle(delay):
+    quiet = open_errors(None)
+    noisy = open_errors(np.full(40, delay))
+    # each cycle's delay adds to every later divided edge
+    assert np.allclose(noisy - quiet, delay * np.arange(40), rtol=1e-3, atol=1e-17)
+
+
+def test_oscillator_noise_must_cover_the_run():
+    with pytest.raises(sampled_loop.LoopError, match="ends before cycle 10"):
+        open_errors(np.zeros(10), cycles=12)
+
+
+@pytest.mark.parametrize("noise", [[0.0, float("nan")], [0.0, 1e-11], [[0.0]]])
+def test_oscillator_noise_refuses_garbage(noise):
+    with pytest.raises(sampled_loop.LoopError, match="oscillator noise"):
+        open_errors(noise)
