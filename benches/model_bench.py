@@ -447,14 +447,21 @@ def tank_noise(folder):
 
 
 def edge_sigmas(edge_folder, divider_folder, vdd):
-    """Timing noise of the reference buffer and the detector, in s rms."""
+    """Timing noise of the reference buffer and the detector, in s rms.
+
+    Each takes the white and flicker levels of its input-referred noise. Above
+    a few GHz the buffer's input-referred density rises as its gain falls,
+    which counts its later stages against the slow input edge, so the fit
+    stops at 1 GHz. The latch held at balance has little gain at low
+    frequencies, which the clocked flop never sees, so the detector takes
+    only its white level above 1 GHz.
+    """
     (refbuf,) = read_blocks(edge_folder / "refbuf_noise.dat", 2)
+    white, flicker = phase_noise.white_and_flicker(refbuf[:, 0], refbuf[:, 1] ** 2, top=1e9)
     time_axis, wave = read_wrdata(edge_folder / "refbuf_edge.dat", ["in", "out"])
     slope, edge = phase_noise.slope_at(time_axis, wave["in"], vdd / 2)
-    reference = phase_noise.edge_jitter(refbuf[:, 0], refbuf[:, 1] ** 2, slope, edge)
+    reference = phase_noise.edge_jitter(white, flicker, slope, edge)
 
-    # The latch held at balance has little gain at low frequencies, which the
-    # clocked flop never sees, so only its white level above 1 GHz is taken.
     (detector_data,) = read_blocks(edge_folder / "detector_noise.dat", 2)
     high = detector_data[:, 0] >= 1e9
     if np.count_nonzero(high) < 3:
@@ -462,9 +469,11 @@ def edge_sigmas(edge_folder, divider_folder, vdd):
     white = float(np.median(detector_data[high, 1] ** 2))
     time_axis, wave = div.load(divider_folder, "fine", DIVIDER_NS, 2.5e-12)
     after = time_axis >= div.START_NS * 1e-9
-    slope, edge = phase_noise.slope_at(time_axis[after], wave["div125"][after], vdd / 2)
-    detector_sigma = math.sqrt(white / (2 * edge)) / abs(slope)
-    return {"ref": reference, "bbpd": detector_sigma}, {"div125_slope": slope, "div125_edge": edge}
+    div_slope, div_edge = phase_noise.slope_at(time_axis[after], wave["div125"][after], vdd / 2)
+    detector_sigma = phase_noise.edge_jitter(white, 0.0, div_slope, div_edge)
+    return ({"ref": reference, "bbpd": detector_sigma},
+            {"div125_slope": div_slope, "div125_edge": div_edge,
+             "reference_slope": slope, "reference_edge": edge})
 
 
 def reference_floor(t_ref, floor_dbc=REFERENCE_FLOOR_DBC):
@@ -547,15 +556,18 @@ def run_jitter(parameters, inputs, cycles=JITTER_CYCLES, warmup=JITTER_WARMUP):
 def noise_figures(inputs):
     isf, noise, sigmas = inputs["isf"], inputs["noise"], inputs["sigmas"]
     figures = {
-        "isf_dc_ps_per_fc":     isf.dc * 1e12 * 1e-15,
-        "isf_rms_ps_per_fc":    isf.rms * 1e12 * 1e-15,
-        "isf_residual_ps_per_fc": isf.residual * 1e12 * 1e-15,
+        # 1 s/C is 1 fs/fC
+        "isf_dc_fs_per_fc":     isf.dc,
+        "isf_rms_fs_per_fc":    isf.rms,
+        "isf_residual_fs_per_fc": isf.residual,
         "isf_period_ps":        isf.period * 1e12,
         "osc_pn_1mhz_dbc":      float(noise.phase_noise(1e6)),
         "osc_pn_10mhz_dbc":     float(noise.phase_noise(10e6)),
         "osc_flicker_corner_khz": noise.flicker / noise.white / 1e3,
         "osc_tank_share":       noise.parts["tank"] / noise.white,
         "div125_slope_v_per_ps": inputs["slopes"]["div125_slope"] * 1e-12,
+        "div125_edge_ps":       inputs["slopes"]["div125_edge"] * 1e12,
+        "reference_slope_v_per_ps": inputs["slopes"]["reference_slope"] * 1e-12,
     }
     figures.update({f"sigma_{name}_fs": value * 1e15 for name, value in sigmas.items()})
     return figures

@@ -270,23 +270,22 @@ def oscillator_noise(isf, points, core_p, core_n, tank_frequency, tank_density):
 # Edge jitter
 # ==============================================================================
 
-def edge_jitter(frequency, input_density, slope, edge_time, low=1e4):
+def edge_jitter(white, flicker, slope, edge_time, low=1e4):
     """rms jitter of an edge from the noise referred to the block's input.
 
-    The density (V^2/Hz) is integrated from low to the edge's own bandwidth,
-    1 / (2 edge_time), and divided by the input slope at the crossing."""
+    The density W + K / f (V^2/Hz) is integrated from low to the edge's own
+    bandwidth, 1 / (2 edge_time), and divided by the input slope at the
+    crossing."""
     if not slope or not math.isfinite(slope):
         raise MeasurementError(f"edge slope must be finite and non-zero, not {slope!r}")
     if not edge_time > 0:
         raise MeasurementError(f"edge time must be positive, not {edge_time!r}")
+    if not (white >= 0 and flicker >= 0):
+        raise MeasurementError(f"noise levels must be zero or more, not {white!r} and {flicker!r}")
     top = 1 / (2 * edge_time)
-    frequency = _array("frequency", frequency, 2)
-    density = _array("noise density", input_density, frequency.size)
-    if frequency[0] > low or frequency[-1] < top:
-        raise MeasurementError(f"noise sweep {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does "
-                               f"not span {low:.3g} to {top:.3g} Hz")
-    grid = np.geomspace(low, top, 400)
-    variance = np.trapezoid(interpolate_log(frequency, density, grid), grid)
+    if not top > low:
+        raise MeasurementError(f"edge bandwidth {top:.3g} Hz lies below {low:.3g} Hz")
+    variance = white * (top - low) + flicker * math.log(top / low)
     return math.sqrt(variance) / abs(slope)
 
 

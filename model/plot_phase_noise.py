@@ -50,9 +50,16 @@ def main(run_folder, output, corner):
         style = "--" if name == "free_running" else "-"
         axis.semilogx(parts[:, 0], parts[:, column], style, linewidth=1.0,
                       label=LABELS.get(name, name))
-    keep = sampled[:, 0] >= parts[0, 0]
-    axis.semilogx(sampled[keep, 0], sampled[keep, 1], color="grey", linewidth=0.5,
-                  label=LABELS["sampled"])
+    # mean power in log-spaced bins keeps the Welch spectrum readable
+    edges = np.geomspace(parts[0, 0], parts[-1, 0], 120)
+    index = np.digitize(sampled[:, 0], edges)
+    centres, levels = [], []
+    for k in range(1, edges.size):
+        inside = index == k
+        if np.any(inside):
+            centres.append(np.sqrt(edges[k - 1] * edges[k]))
+            levels.append(10 * np.log10(np.mean(10 ** (sampled[inside, 1] / 10))))
+    axis.semilogx(centres, levels, color="grey", linewidth=1.0, label=LABELS["sampled"])
     axis.set_xlim(parts[0, 0], parts[-1, 0])
     axis.set_ylim(-170, -60)
     axis.set_xlabel("offset from 4 GHz (Hz)")

@@ -204,15 +204,26 @@ def test_phase_noise_of_a_known_random_walk():
 
 def test_edge_jitter_of_a_flat_density():
     slope = 30e-3 / PS
-    sigma = pn.edge_jitter([1e3, 1e12], [1e-16, 1e-16], slope, 20 * PS, low=1e4)
-    assert sigma == pytest.approx(math.sqrt(1e-16 * (25e9 - 1e4)) / slope, rel=1e-3)
-    assert pn.edge_jitter([1e3, 1e12], [1e-16, 1e-16], -slope, 20 * PS, low=1e4) == \
-        pytest.approx(sigma)
+    sigma = pn.edge_jitter(1e-16, 0.0, slope, 20 * PS, low=1e4)
+    assert sigma == pytest.approx(math.sqrt(1e-16 * (25e9 - 1e4)) / slope, rel=1e-9)
+    assert pn.edge_jitter(1e-16, 0.0, -slope, 20 * PS, low=1e4) == pytest.approx(sigma)
+    # twice the edge time halves the bandwidth
+    assert pn.edge_jitter(1e-16, 0.0, slope, 40 * PS) == pytest.approx(sigma / math.sqrt(2),
+                                                                      rel=1e-6)
 
 
-def test_edge_jitter_refuses_a_short_sweep():
-    with pytest.raises(MeasurementError, match="span"):
-        pn.edge_jitter([1e5, 1e9], [1e-16, 1e-16], 0.03 / PS, 20 * PS)
+def test_edge_jitter_adds_flicker_as_a_logarithm():
+    slope = 30e-3 / PS
+    sigma = pn.edge_jitter(0.0, 1e-9, slope, 50 * PS, low=1e4)
+    assert sigma == pytest.approx(math.sqrt(1e-9 * math.log(1e10 / 1e4)) / slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("white, flicker, slope, edge", [
+    (1e-16, 0.0, 0.0, 20 * PS), (-1e-16, 0.0, 0.03 / PS, 20 * PS),
+    (1e-16, 0.0, 0.03 / PS, 0.0), (1e-16, 0.0, 0.03 / PS, 1.0)])
+def test_edge_jitter_refuses_garbage(white, flicker, slope, edge):
+    with pytest.raises(MeasurementError):
+        pn.edge_jitter(white, flicker, slope, edge)
 
 
 def test_slope_at_a_known_ramp():
