@@ -514,7 +514,9 @@ def run_jitter(parameters, inputs, cycles=JITTER_CYCLES, warmup=JITTER_WARMUP):
              "noise": detector_sigma})
         factory = loop.controller_factory(table, noisy.t_ref)
         band, fine = loop.grid_start(noisy, table)
-        random = np.random.default_rng(JITTER_SEED)
+        # The detector's draws take JITTER_SEED itself, so the oscillator
+        # takes the next seed to keep the two streams apart.
+        random = np.random.default_rng(JITTER_SEED + 1)
         increments = phase_noise.oscillator_increments(noise, warmup + cycles, noisy.t_ref, random)
         controller = factory(band, fine, 1)
         codes = loop.start_codes(controller, band, fine)

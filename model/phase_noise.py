@@ -10,8 +10,6 @@ from scipy import signal
 
 from model.measure import MeasurementError
 
-BOLTZMANN = 1.380649e-23
-
 
 def _array(name, values, minimum=1):
     array = np.asarray(values, dtype=float)

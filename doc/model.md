@@ -34,7 +34,7 @@ The controller captures bb and fd at the falling clock edge and returns the code
 
 ## 2. Parameters
 
-The model bench (benches/model_bench.py) measures the parameters in its own ngspice runs at each corner and then runs the model with them in the same command. The band table comes from 15 oscillator runs (band_w00 to band_w14, one per wire count, 2.5 ps step), which step the fine code from 0 to 255 at 2 ns. The gain run holds the preset band at fine code 128, then 144, then 32 proportional half-units. The detector run is the bbpd deck, one run at the corner. The divider run drives the chain at 4.0 GHz and gives the early and late boundaries of e at which fd flips. The model keeps its window 4 ns wide and centres it on the measured one, t_rt = −(early + late) / 2. The output delay is not measured by any run of this bench. Its 0.133 of a cycle (1.06 ns) is an estimate from the buffered reference to the codes in the loop decks. Detector noise is 0 in this round.
+The model bench (benches/model_bench.py) measures the parameters in its own ngspice runs at each corner and then runs the model with them in the same command. The band table comes from 15 oscillator runs (band_w00 to band_w14, one per wire count, 2.5 ps step), which step the fine code from 0 to 255 at 2 ns. The gain run holds the preset band at fine code 128, then 144, then 32 proportional half-units. The detector run is the bbpd deck, one run at the corner. The divider run drives the chain at 4.0 GHz and gives the early and late boundaries of e at which fd flips. The model keeps its window 4 ns wide and centres it on the measured one, t_rt = −(early + late) / 2. The output delay is not measured by any run of this bench. Its 0.133 of a cycle (1.06 ns) is an estimate from the buffered reference to the codes in the loop decks. Detector noise is 0 in the runs of section 3. The jitter run of section 5 sets it from the noise of the detector and the reference buffer and from an assumed reference floor.
 
 The scalar parameters are listed below, all from `signoff sim signoff/clockgen.toml model --corner C` on the schematic. The fine and proportional units are those of the gain run at the preset. The model takes only their ratio and draws the size of a fine unit from the band table, which gives 0.466 MHz at the target in band 7 at typ.
 
@@ -49,7 +49,8 @@ The scalar parameters are listed below, all from `signoff sim signoff/clockgen.t
 | fd boundaries, early and late | | divider | −2011.6, +2067.0 ps | −1993.3, +2114.4 ps | −1998.1, +2054.4 ps |
 | Retime delay | t_rt | divider | −27.7 ps | −60.6 ps | −28.1 ps |
 | Output delay | d | not measured | 0.133 | 0.133 | 0.133 |
-| Detector noise | σ | not measured | 0 | 0 | 0 |
+| Detector noise, runs of section 3 | σ | none | 0 | 0 | 0 |
+| Detector noise, jitter run (model.detector_sigma_ps) | σ | edge, divider | @TYP_DSIG@ ps | 0.568 ps | 0.469 ps |
 | Band and fine code nearest 4 GHz | | band table | 7, 130 | 5, 120 | 12, 84 |
 | FINE_GAIN written | | band table | 4292 | 4739 | 3984 |
 
@@ -95,13 +96,13 @@ The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff
 | Band-edge drift, largest \|e\| (model.drift_worst_ps) | none | 12.6 ps | 11.9 ps | 14.1 ps |
 | Worst drift case, edge | | 14 to 13 | 14 to 13 | 11 to 10 |
 | Worst drift case, cycles from the step to tracking and to lock | | 13, 32 | 32, 76 | 27, 64 |
-| CPU of the bench, of which the model runs | | 697 s, 82 s | 661 s, 88 s | 656 s, 76 s |
+| CPU of the bench, of which the model runs | | @TYP_CPUB@ | 918 s, 78 s | 865 s, 99 s |
 
-cold_start is met at every corner, by 1.5 µs at slow. The grid leaves 2 cycles of margin at typ and 3 at slow, in both cases from a start one fine unit slow. Sign-off reports random_jitter and random_jitter_stretch as not measured at all three corners, because the bench prints no jitter figure.
+cold_start is met at every corner, by 1.5 µs at slow. The grid leaves 2 cycles of margin at typ and 3 at slow, in both cases from a start one fine unit slow. The figures above are those of the reruns with the jitter estimate of section 5, which gave the same cold-start, grid and drift figures as the runs before it. Their CPU includes the noise runs and the jitter run.
 
 ## 4. Known-answer tests
 
-The tests below check the model and the bench's measurements. `python3 -m pytest -q tests/test_sampled_loop.py tests/test_oscillator_model.py tests/test_model_bench.py` from the project root passed 447 tests (369, 38 and 40) in 47 s, with no listed miss. tests/test_sampled_loop.py uses the typical band table and the module's typical parameters, not those of a bench run.
+The tests below check the model and the bench's measurements. `python3 -m pytest -q tests/test_sampled_loop.py tests/test_oscillator_model.py tests/test_model_bench.py tests/test_phase_noise.py` from the project root passed 486 tests (370, 38, 39 and 39) in 99 s, with no listed miss. tests/test_sampled_loop.py uses the typical band table and the module's typical parameters, not those of a bench run.
 
 | File | Checks |
 |---|---|
@@ -113,9 +114,75 @@ The tests below check the model and the bench's measurements. `python3 -m pytest
 | | the start grid case by case at d = 0 (102) and at d = 0.133 with offsets up to ±4 ps (170), six cold starts and two band-edge drifts |
 | test_oscillator_model.py | the LC law at 1 nH and 1 pF (5.0329 GHz), the fit against a table of known L and C, the inverse of the law, band 7 holding 4 GHz at code 130.44, a unit of 0.4656 MHz, band steps that recentre within 3 units, FINE_GAIN 4295, and failures on garbled tables and codes |
 | test_model_bench.py | the band table, the code gains (0.4758 and 0.2259 MHz), the retiming delays with unequal rise and fall, the fd boundaries, one ngspice run per folder, the figures' units, the worst in both orders, the mapping of the measured set (t_rt = −27.7 ps from −2011.6 and +2067.0 ps) and a failure or miss for each absent or garbled input |
+| | the noise decks filled, bias points bracketed for compose, appended noise sweeps split and refused when unequal or missing, the reference floor (0.4502 ps a cycle at −150 dBc/Hz) and a short jitter run with every share present |
+| test_phase_noise.py | the rms jitter of L(f) = −110 dBc/Hz · (1 MHz/f)² from 10 kHz to 62.5 MHz against its closed form (1.7794 ps at 4 GHz), a four times higher lower edge halving it, a tone of 0.8 ps in the Welch integral |
+| | crossings of a sine, the ISF of a kicked sine (0.4 + 10 sin 2πx s/C) with the sign of a delay and of the charge, and failures on a flat wave, a cut run and clustered phases |
+| | W + K/f fitted exactly, the oscillator noise of a flat ISF (i/2 per node, flicker coherent per node), an odd ISF cancelling even flicker, L(f) of a known random walk falling 6.02 dB an octave, edge jitter of flat and 1/f densities, slopes of a known ramp and a refused wrong edge |
+| | white and 1/f sequences at their level, a random walk of S·T/2 a cycle, the linearised loop against a time-domain run within 10 %, and the sampled loop delayed by each cycle's noise, in both signs, with failures on short or garbled sequences |
 
-## 5. What is not modelled yet
+## 5. Random jitter
 
-The oscillator is noiseless. The random walk of the period from the impulse sensitivity function and the flicker term of section 5 of the architecture are not in the model, and the only noise it has, that of the detector, is set to 0. The jitter estimate by source, the integral of the Welch spectrum of e over a run of 2¹⁷ cycles, is not built, so random_jitter stays pending. model_agreement, the comparison of the model with the transistor loop on the same 20 ps reference phase step, is not built either, and no figure of this document has been checked against a transistor loop.
+### 5.1 Method
+
+Random jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench measures the oscillator's impulse sensitivity function (ISF) in a transient, the device noise in .noise runs at bias points, and combines the two in the model. Every run below is part of `signoff sim signoff/clockgen.toml model --corner C` on the schematic, in the same command as the band table.
+
+The ISF run (benches/osc_isf.sp) holds the oscillator at wire count 7, fine code 128 and 16 proportional half-units, with its drivers and next stages as in the oscillator bench, at a 1.25 ps step. After the start kick it injects 20 charge kicks of 20.0 fC across the tank, into p and out of n, from 2.0 ns on and 762.9 ps apart (three periods and about a twentieth). The kicks therefore fall at 20 phases spread over the cycle. The crossings of p − n from 0.5 ns after a kick up to the next kick fix the phase of that window, and all windows share one fitted period. The delay of the crossings per kick charge, against the phase of the kick from a rising crossing of p − n, is fitted with five harmonics. This is h(x) in s/C, where 1 s/C is 1 fs of delay per fC.
+
+The core noise run (benches/osc_pair_noise.sp) holds p and n of swo_core at 16 points of one cycle of the same transient, through 1 mΩ sensing resistors without noise, and runs .noise from 1 kHz to 40 GHz at each point. Each sweep gives the short-circuit noise current at p and at n, fitted below 1 GHz as W + K/f. The tank noise (ring, pass gates, banks and next stages) comes from a .noise run of the ISF deck with the pair disabled, referred to the current across the tank.
+
+The oscillator's time deviation x then follows a rate density S(f) = S_w + C/f, and L(f) = (2π f₀)² S(f) / (2πf)² / 2.
+
+```
+S_w  = mean over the cycle of h(x)² (W_p(x) + W_n(x)) / 4  +  Σ_k |h_k|² S_tank(k f₀)
+C    = ( mean of h(x) √K_p(x) )² / 4  +  ( mean of h(x) √K_n(x) )² / 4
+```
+
+A current at p counts as half of it across the tank. The white parts add in power over the cycle, with the tank's stationary noise weighted by the ISF's power at each harmonic k. Each node's flicker is taken as one source modulated along the cycle, so its upconversion follows the mean of h(x) √K(x), the DC value of the node's effective ISF.
+
+The detector and the reference buffer add white timing noise at the detector input. The edge noise run (benches/edge_noise.sp) holds sa_flop in evaluation with both data pins at half the supply and takes its input-referred density at the data pin. Only its white level above 1 GHz is used, because the latch held at balance has little gain at low frequencies, which the clocked flop never sees. That level is integrated to 1/(2 t_e), where t_e is the 20 to 80 % edge time of div125 in the divider run, and divided by the div125 slope at half the supply. refbuf is set to its trip point to 1 µV, with its detector and logic loads. Its input-referred density is fitted below 1 GHz as W + K/f, integrated from 10 kHz to 1/(2 t_e) of the reference edge at its input, and divided by that slope. The reference generator is not part of the IP. Its floor is an assumed −150 dBc/Hz at 125 MHz, white up to half the reference rate.
+
+The sampled model then runs 2,048 + 131,072 cycles from the codes nearest 4 GHz, with the corner's parameters and seed 7. The oscillator takes a delay each cycle drawn from S(f) (a random walk of the period and flicker FM), and the detector takes Gaussian noise of the root sum of squares of the detector-side sources. The run must stay in the tracking gear after the first 2,048 cycles. model.rj_ps is the root of the integral of the Welch spectrum of e (Hann window, segments of 16,384 cycles) from 10 kHz to 62.5 MHz.
+
+The share of each source comes from the loop linearised at the same corner. The detector becomes a gain of √(2/π)/σ, with σ the rms at the detector in the sampled run, the codes answer one cycle later after the output delay, and the tracking gear's steps are one proportional half-unit and 1/64 of a fine unit a decision. model.rj_dither_ps is what the sampled run holds beyond the root sum of squares of the linear shares. It is the loop's own quantisation (the bang-bang limit cycle and the sigma-delta dither) with the noise present.
+
+### 5.2 Results
+
+The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) is given below. Every figure comes from the model with its sensitivities and noise measured on the schematic at the same corner, in the run `signoff sim signoff/clockgen.toml model --corner C`. The shares by source are the linearised ones, so they add in power to model.rj_linear_ps and not to model.rj_ps.
+
+| Figure (model, estimate) | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| Random jitter, 10 kHz to 62.5 MHz (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | @TYP_RJ@ ps | 0.545 ps | 0.632 ps |
+| Oscillator share (model.rj_osc_ps) | | @TYP_OSC@ ps | 0.055 ps | 0.062 ps |
+| Detector share (model.rj_bbpd_ps) | | @TYP_BBPD@ ps | 0.224 ps | 0.107 ps |
+| Reference buffer share (model.rj_ref_ps) | | @TYP_REF@ ps | 0.027 ps | 0.015 ps |
+| Reference floor share, assumed (model.rj_refsrc_ps) | | @TYP_REFSRC@ ps | 0.293 ps | 0.367 ps |
+| Root sum of squares of the shares (model.rj_linear_ps) | | @TYP_LIN@ ps | 0.374 ps | 0.387 ps |
+| Loop quantisation with the noise present (model.rj_dither_ps) | | @TYP_DITHER@ ps | 0.397 ps | 0.499 ps |
+| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | | @TYP_PN1@ dBc/Hz | −114.8 dBc/Hz | −111.7 dBc/Hz |
+| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | | @TYP_PN10@ dBc/Hz | −136.4 dBc/Hz | −136.3 dBc/Hz |
+| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | | @TYP_CORNER@ MHz | 0.52 MHz | 2.64 MHz |
+| Tank share of the oscillator's white noise (model.osc_tank_share) | | @TYP_TANK@ % | 0.8 % | 0.4 % |
+| ISF, rms and DC value (model.isf_rms_fs_per_fc, model.isf_dc_fs_per_fc) | | @TYP_ISF@ fs/fC | 14.12, −0.36 fs/fC | 12.64, −0.92 fs/fC |
+| ISF fit residual (model.isf_residual_fs_per_fc) | | @TYP_RES@ fs/fC | 0.21 fs/fC | 0.67 fs/fC |
+| Detector timing noise a decision (model.sigma_bbpd_fs) | | @TYP_SBBPD@ fs | 344 fs | 131 fs |
+| div125 slope and 20 to 80 % edge time at the detector | | @TYP_DIV@ | 7.19 mV/ps, 97 ps | 14.2 mV/ps, 54 ps |
+| Reference buffer timing noise an edge (model.sigma_ref_fs) | | @TYP_SREF@ fs | 41 fs | 18 fs |
+| Reference floor a cycle, assumed (model.sigma_refsrc_fs) | | 450 fs | 450 fs | 450 fs |
+| Detector gain of the linearised loop (model.bb_gain_per_ps) | | @TYP_GAIN@ /ps | 1.01 /ps | 1.01 /ps |
+| CPU of the ISF run, and of the whole bench | 20 min (bench) | @TYP_CPU@ | 263 s, 918 s | 222 s, 865 s |
+
+random_jitter and its stretch row are met at every corner on this estimate, the worst being fast at 0.632 ps. The loop's own quantisation and the assumed reference floor are the largest terms. The detector share is largest at slow, where div125 has its slowest edge (97 ps from 20 to 80 %). The oscillator's share stays under 0.07 ps, because the loop follows its 1/f² and 1/f³ noise up to a few MHz. The runs took 2 ngspice workers (MODEL_BENCH_WORKERS=2) in place of the bench's 4, which changes the wall time and not the CPU.
+
+The plot below (doc/plots/phase_noise.png, from the typ run above through `python3 model/plot_phase_noise.py build/signoff/clockgen.sim.model/spec/model/typ doc/plots/phase_noise.png typ`, the second step of `make jitter-plot`) gives each share as phase noise of the 4 GHz output, the free-running oscillator, and the sampled loop's Welch spectrum in log-spaced bins.
+
+![Phase noise by source, estimate at typ](plots/phase_noise.png)
+
+### 5.3 What the estimate leaves out
+
+The divider chain's own noise is not in the estimate. The TSPC stages have no static operating point at their switching point, so neither a noise run at a trip point nor one at a held balance applies, and the CML stage was not run either. The architecture budgets 0.3 ps for the divider chain. The pass gates and banks are in the tank run with the pair disabled, so the banks sit at the rail there, and they are counted a second time in the core run at the tank voltage. The flicker of the footer, which is common to both nodes, is left out, since it moves p and n together. The white noise of the core is taken as flat at every harmonic of the ISF, from its fit below 1 GHz. Each node's flicker counts its NMOS and PMOS as one modulated source. The detector's density is that of the latch held at balance, integrated over the div125 edge's bandwidth, and its low-frequency part is left out as above.
+
+## 6. What is not modelled yet
+
+model_agreement, the comparison of the model with the transistor loop on the same 20 ps reference phase step, is not built, and no figure of this document has been checked against a transistor loop. The runs of section 3 stay noiseless, and only the jitter run of section 5 carries noise.
 
 Three approximations remain. The output delay is an estimate that no run of this bench measures, and the model applies it alike to the fine and proportional codes. The slip window is held at 4 ns, against the 4.05 to 4.11 ns measured. The band-step and fine-gain registers are written from each corner's table, whereas the logic comes out of reset with the values of the typical table.
