@@ -50,7 +50,7 @@ The scalar parameters are listed below, all from `signoff sim signoff/clockgen.t
 | Retime delay | t_rt | divider | −27.7 ps | −60.6 ps | −28.1 ps |
 | Output delay | d | not measured | 0.133 | 0.133 | 0.133 |
 | Detector noise, runs of section 3 | σ | none | 0 | 0 | 0 |
-| Detector noise, jitter run (model.detector_sigma_ps) | σ | edge, divider | @TYP_DSIG@ ps | 0.568 ps | 0.469 ps |
+| Detector noise, jitter run (model.detector_sigma_ps) | σ | edge, divider | 0.497 ps | 0.568 ps | 0.469 ps |
 | Band and fine code nearest 4 GHz | | band table | 7, 130 | 5, 120 | 12, 84 |
 | FINE_GAIN written | | band table | 4292 | 4739 | 3984 |
 
@@ -96,7 +96,7 @@ The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff
 | Band-edge drift, largest \|e\| (model.drift_worst_ps) | none | 12.6 ps | 11.9 ps | 14.1 ps |
 | Worst drift case, edge | | 14 to 13 | 14 to 13 | 11 to 10 |
 | Worst drift case, cycles from the step to tracking and to lock | | 13, 32 | 32, 76 | 27, 64 |
-| CPU of the bench, of which the model runs | | @TYP_CPUB@ | 918 s, 78 s | 865 s, 99 s |
+| CPU of the bench, of which the model runs | | 989 s, 75 s | 918 s, 78 s | 865 s, 99 s |
 
 cold_start is met at every corner, by 1.5 µs at slow. The grid leaves 2 cycles of margin at typ and 3 at slow, in both cases from a start one fine unit slow. The figures above are those of the reruns with the jitter estimate of section 5, which gave the same cold-start, grid and drift figures as the runs before it. Their CPU includes the noise runs and the jitter run.
 
@@ -141,7 +141,7 @@ A current at p counts as half of it across the tank. The white parts add in powe
 
 The detector and the reference buffer add white timing noise at the detector input. The edge noise run (benches/edge_noise.sp) holds sa_flop in evaluation with both data pins at half the supply and takes its input-referred density at the data pin. Only its white level above 1 GHz is used, because the latch held at balance has little gain at low frequencies, which the clocked flop never sees. That level is integrated to 1/(2 t_e), where t_e is the 20 to 80 % edge time of div125 in the divider run, and divided by the div125 slope at half the supply. refbuf is set to its trip point to 1 µV, with its detector and logic loads. Its input-referred density is fitted below 1 GHz as W + K/f, integrated from 10 kHz to 1/(2 t_e) of the reference edge at its input, and divided by that slope. The reference generator is not part of the IP. Its floor is an assumed −150 dBc/Hz at 125 MHz, white up to half the reference rate.
 
-The sampled model then runs 2,048 + 131,072 cycles from the codes nearest 4 GHz, with the corner's parameters and seed 7. The oscillator takes a delay each cycle drawn from S(f) (a random walk of the period and flicker FM), and the detector takes Gaussian noise of the root sum of squares of the detector-side sources. The run must stay in the tracking gear after the first 2,048 cycles. model.rj_ps is the root of the integral of the Welch spectrum of e (Hann window, segments of 16,384 cycles) from 10 kHz to 62.5 MHz.
+The sampled model then runs 2,048 + 131,072 cycles from the codes nearest 4 GHz, with the corner's parameters, seed 7 for the detector and seed 8 for the oscillator. The oscillator takes a delay each cycle drawn from S(f) (a random walk of the period and flicker FM), and the detector takes Gaussian noise of the root sum of squares of the detector-side sources. The run must stay in the tracking gear after the first 2,048 cycles. model.rj_ps is the root of the integral of the Welch spectrum of e (Hann window, segments of 16,384 cycles) from 10 kHz to 62.5 MHz.
 
 The share of each source comes from the loop linearised at the same corner. The detector becomes a gain of √(2/π)/σ, with σ the rms at the detector in the sampled run, the codes answer one cycle later after the output delay, and the tracking gear's steps are one proportional half-unit and 1/64 of a fine unit a decision. model.rj_dither_ps is what the sampled run holds beyond the root sum of squares of the linear shares. It is the loop's own quantisation (the bang-bang limit cycle and the sigma-delta dither) with the noise present.
 
@@ -151,29 +151,29 @@ The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (f
 
 | Figure (model, estimate) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 62.5 MHz (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | @TYP_RJ@ ps | 0.545 ps | 0.632 ps |
-| Oscillator share (model.rj_osc_ps) | | @TYP_OSC@ ps | 0.055 ps | 0.062 ps |
-| Detector share (model.rj_bbpd_ps) | | @TYP_BBPD@ ps | 0.224 ps | 0.107 ps |
-| Reference buffer share (model.rj_ref_ps) | | @TYP_REF@ ps | 0.027 ps | 0.015 ps |
-| Reference floor share, assumed (model.rj_refsrc_ps) | | @TYP_REFSRC@ ps | 0.293 ps | 0.367 ps |
-| Root sum of squares of the shares (model.rj_linear_ps) | | @TYP_LIN@ ps | 0.374 ps | 0.387 ps |
-| Loop quantisation with the noise present (model.rj_dither_ps) | | @TYP_DITHER@ ps | 0.397 ps | 0.499 ps |
-| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | | @TYP_PN1@ dBc/Hz | −114.8 dBc/Hz | −111.7 dBc/Hz |
-| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | | @TYP_PN10@ dBc/Hz | −136.4 dBc/Hz | −136.3 dBc/Hz |
-| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | | @TYP_CORNER@ MHz | 0.52 MHz | 2.64 MHz |
-| Tank share of the oscillator's white noise (model.osc_tank_share) | | @TYP_TANK@ % | 0.8 % | 0.4 % |
-| ISF, rms and DC value (model.isf_rms_fs_per_fc, model.isf_dc_fs_per_fc) | | @TYP_ISF@ fs/fC | 14.12, −0.36 fs/fC | 12.64, −0.92 fs/fC |
-| ISF fit residual (model.isf_residual_fs_per_fc) | | @TYP_RES@ fs/fC | 0.21 fs/fC | 0.67 fs/fC |
-| Detector timing noise a decision (model.sigma_bbpd_fs) | | @TYP_SBBPD@ fs | 344 fs | 131 fs |
-| div125 slope and 20 to 80 % edge time at the detector | | @TYP_DIV@ | 7.19 mV/ps, 97 ps | 14.2 mV/ps, 54 ps |
-| Reference buffer timing noise an edge (model.sigma_ref_fs) | | @TYP_SREF@ fs | 41 fs | 18 fs |
+| Random jitter, 10 kHz to 62.5 MHz (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.590 ps | 0.545 ps | 0.632 ps |
+| Oscillator share (model.rj_osc_ps) | | 0.056 ps | 0.055 ps | 0.062 ps |
+| Detector share (model.rj_bbpd_ps) | | 0.157 ps | 0.224 ps | 0.107 ps |
+| Reference buffer share (model.rj_ref_ps) | | 0.021 ps | 0.027 ps | 0.015 ps |
+| Reference floor share, assumed (model.rj_refsrc_ps) | | 0.338 ps | 0.293 ps | 0.367 ps |
+| Root sum of squares of the shares (model.rj_linear_ps) | | 0.377 ps | 0.374 ps | 0.387 ps |
+| Loop quantisation with the noise present (model.rj_dither_ps) | | 0.453 ps | 0.397 ps | 0.499 ps |
+| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | | −113.4 dBc/Hz | −114.8 dBc/Hz | −111.7 dBc/Hz |
+| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | | −136.5 dBc/Hz | −136.4 dBc/Hz | −136.3 dBc/Hz |
+| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | | 1.34 MHz | 0.52 MHz | 2.64 MHz |
+| Tank share of the oscillator's white noise (model.osc_tank_share) | | 0.5 % | 0.8 % | 0.4 % |
+| ISF, rms and DC value (model.isf_rms_fs_per_fc, model.isf_dc_fs_per_fc) | | 12.97, −0.28 fs/fC | 14.12, −0.36 fs/fC | 12.64, −0.92 fs/fC |
+| ISF fit residual (model.isf_residual_fs_per_fc) | | 0.15 fs/fC | 0.21 fs/fC | 0.67 fs/fC |
+| Detector timing noise a decision (model.sigma_bbpd_fs) | | 210 fs | 344 fs | 131 fs |
+| div125 slope and 20 to 80 % edge time at the detector | | 10.3 mV/ps, 71 ps | 7.19 mV/ps, 97 ps | 14.2 mV/ps, 54 ps |
+| Reference buffer timing noise an edge (model.sigma_ref_fs) | | 28 fs | 41 fs | 18 fs |
 | Reference floor a cycle, assumed (model.sigma_refsrc_fs) | | 450 fs | 450 fs | 450 fs |
-| Detector gain of the linearised loop (model.bb_gain_per_ps) | | @TYP_GAIN@ /ps | 1.01 /ps | 1.01 /ps |
-| CPU of the ISF run, and of the whole bench | 20 min (bench) | @TYP_CPU@ | 263 s, 918 s | 222 s, 865 s |
+| Detector gain of the linearised loop (model.bb_gain_per_ps) | | 1.03 /ps | 1.01 /ps | 1.01 /ps |
+| CPU of the ISF run, and of the whole bench | 20 min (bench) | 286 s, 989 s | 263 s, 918 s | 222 s, 865 s |
 
 random_jitter and its stretch row are met at every corner on this estimate, the worst being fast at 0.632 ps. The loop's own quantisation and the assumed reference floor are the largest terms. The detector share is largest at slow, where div125 has its slowest edge (97 ps from 20 to 80 %). The oscillator's share stays under 0.07 ps, because the loop follows its 1/f² and 1/f³ noise up to a few MHz. The runs took 2 ngspice workers (MODEL_BENCH_WORKERS=2) in place of the bench's 4, which changes the wall time and not the CPU.
 
-The plot below (doc/plots/phase_noise.png, from the typ run above through `python3 model/plot_phase_noise.py build/signoff/clockgen.sim.model/spec/model/typ doc/plots/phase_noise.png typ`, the second step of `make jitter-plot`) gives each share as phase noise of the 4 GHz output, the free-running oscillator, and the sampled loop's Welch spectrum in log-spaced bins.
+The plot below (doc/plots/phase_noise.png) was made from the phase_noise.csv of the typ run above by model/plot_phase_noise.py, the second step of `make jitter-plot`. It gives each share as phase noise of the 4 GHz output, with the free-running oscillator and the sampled loop's Welch spectrum in log-spaced bins.
 
 ![Phase noise by source, estimate at typ](plots/phase_noise.png)
 
