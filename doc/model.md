@@ -96,7 +96,7 @@ The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff
 | Band-edge drift, largest \|e\| (model.drift_worst_ps) | none | 12.6 ps | 11.9 ps | 14.1 ps |
 | Worst drift case, edge | | 14 to 13 | 14 to 13 | 11 to 10 |
 | Worst drift case, cycles from the step to tracking and to lock | | 13, 32 | 32, 76 | 27, 64 |
-| CPU of the bench, of which the model runs | | 989 s, 75 s | 918 s, 78 s | 865 s, 99 s |
+| CPU of the bench, of which the model runs | | 989 s, 75 s | 874 s, 88 s | 1,030 s, 97 s |
 
 cold_start is met at every corner, by 1.5 µs at slow. The grid leaves 2 cycles of margin at typ and 3 at slow, in both cases from a start one fine unit slow. The figures above are those of the reruns with the jitter estimate of section 5, which gave the same cold-start, grid and drift figures as the runs before it. Their CPU includes the noise runs and the jitter run.
 
@@ -151,27 +151,27 @@ The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (f
 
 | Figure (model, estimate) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 62.5 MHz (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.590 ps | 0.545 ps | 0.632 ps |
+| Random jitter, 10 kHz to 62.5 MHz (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.590 ps | 0.549 ps | 0.631 ps |
 | Oscillator share (model.rj_osc_ps) | | 0.056 ps | 0.055 ps | 0.062 ps |
-| Detector share (model.rj_bbpd_ps) | | 0.157 ps | 0.224 ps | 0.107 ps |
+| Detector share (model.rj_bbpd_ps) | | 0.157 ps | 0.223 ps | 0.107 ps |
 | Reference buffer share (model.rj_ref_ps) | | 0.021 ps | 0.027 ps | 0.015 ps |
-| Reference floor share, assumed (model.rj_refsrc_ps) | | 0.338 ps | 0.293 ps | 0.367 ps |
-| Root sum of squares of the shares (model.rj_linear_ps) | | 0.377 ps | 0.374 ps | 0.387 ps |
-| Loop quantisation with the noise present (model.rj_dither_ps) | | 0.453 ps | 0.397 ps | 0.499 ps |
+| Reference floor share, assumed (model.rj_refsrc_ps) | | 0.338 ps | 0.292 ps | 0.367 ps |
+| Root sum of squares of the shares (model.rj_linear_ps) | | 0.377 ps | 0.373 ps | 0.388 ps |
+| Loop quantisation with the noise present (model.rj_dither_ps) | | 0.453 ps | 0.403 ps | 0.498 ps |
 | Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | | −113.4 dBc/Hz | −114.8 dBc/Hz | −111.7 dBc/Hz |
 | Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | | −136.5 dBc/Hz | −136.4 dBc/Hz | −136.3 dBc/Hz |
-| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | | 1.34 MHz | 0.52 MHz | 2.64 MHz |
+| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | | 1,341 kHz | 518 kHz | 2,640 kHz |
 | Tank share of the oscillator's white noise (model.osc_tank_share) | | 0.5 % | 0.8 % | 0.4 % |
 | ISF, rms and DC value (model.isf_rms_fs_per_fc, model.isf_dc_fs_per_fc) | | 12.97, −0.28 fs/fC | 14.12, −0.36 fs/fC | 12.64, −0.92 fs/fC |
 | ISF fit residual (model.isf_residual_fs_per_fc) | | 0.15 fs/fC | 0.21 fs/fC | 0.67 fs/fC |
 | Detector timing noise a decision (model.sigma_bbpd_fs) | | 210 fs | 344 fs | 131 fs |
-| div125 slope and 20 to 80 % edge time at the detector | | 10.3 mV/ps, 71 ps | 7.19 mV/ps, 97 ps | 14.2 mV/ps, 54 ps |
+| div125 slope and 20 to 80 % edge time at the detector (model.div125_slope_v_per_ps, model.div125_edge_ps) | | 10.3 mV/ps, 71 ps | 7.19 mV/ps, 97 ps | 14.2 mV/ps, 54 ps |
 | Reference buffer timing noise an edge (model.sigma_ref_fs) | | 28 fs | 41 fs | 18 fs |
 | Reference floor a cycle, assumed (model.sigma_refsrc_fs) | | 450 fs | 450 fs | 450 fs |
 | Detector gain of the linearised loop (model.bb_gain_per_ps) | | 1.03 /ps | 1.01 /ps | 1.01 /ps |
-| CPU of the ISF run, and of the whole bench | 20 min (bench) | 286 s, 989 s | 263 s, 918 s | 222 s, 865 s |
+| CPU of the ISF run and of the whole bench (model.cpu_isf_s, model.cpu_total_s) | 20 min (bench) | 286 s, 989 s | 239 s, 874 s | 291 s, 1,030 s |
 
-random_jitter and its stretch row are met at every corner on this estimate, the worst being fast at 0.632 ps. The loop's own quantisation and the assumed reference floor are the largest terms. The detector share is largest at slow, where div125 has its slowest edge (97 ps from 20 to 80 %). The oscillator's share stays under 0.07 ps, because the loop follows its 1/f² and 1/f³ noise up to a few MHz. The runs took 2 ngspice workers (MODEL_BENCH_WORKERS=2) in place of the bench's 4, which changes the wall time and not the CPU.
+random_jitter and its stretch row are met at every corner on this estimate, the worst being fast at 0.631 ps. The loop's own quantisation and the assumed reference floor are the largest terms. The detector share is largest at slow, where div125 has its slowest edge (97 ps from 20 to 80 %). The oscillator's share stays under 0.07 ps, because the loop follows its 1/f² and 1/f³ noise up to a few MHz. The runs took 2 ngspice workers (MODEL_BENCH_WORKERS=2) in place of the bench's 4 on a shared machine, which changes the wall time and not the CPU. The bench's CPU rose by 210 to 370 s with the noise runs and stays under its 20 minutes, with the least margin at fast (1,030 s).
 
 The plot below (doc/plots/phase_noise.png) was made from the phase_noise.csv of the typ run above by model/plot_phase_noise.py, the second step of `make jitter-plot`. It gives each share as phase noise of the 4 GHz output, with the free-running oscillator and the sampled loop's Welch spectrum in log-spaced bins.
 
@@ -179,7 +179,7 @@ The plot below (doc/plots/phase_noise.png) was made from the phase_noise.csv of 
 
 ### 5.3 What the estimate leaves out
 
-The divider chain's own noise is not in the estimate. The TSPC stages have no static operating point at their switching point, so neither a noise run at a trip point nor one at a held balance applies, and the CML stage was not run either. The architecture budgets 0.3 ps for the divider chain. The pass gates and banks are in the tank run with the pair disabled, so the banks sit at the rail there, and they are counted a second time in the core run at the tank voltage. The flicker of the footer, which is common to both nodes, is left out, since it moves p and n together. The white noise of the core is taken as flat at every harmonic of the ISF, from its fit below 1 GHz. Each node's flicker counts its NMOS and PMOS as one modulated source. The detector's density is that of the latch held at balance, integrated over the div125 edge's bandwidth, and its low-frequency part is left out as above.
+The divider chain's own noise is not in the estimate. The TSPC stages have no static operating point at their switching point, so neither a noise run at a trip point nor one at a held balance applies, and the CML stage was not run either. Section 4 of "Architecture of the 4 GHz standing-wave clock generator" budgets 0.3 ps for it. The pass gates and banks are in the tank run with the pair disabled, so the banks sit at the rail there, and they are counted a second time in the core run at the tank voltage. The footer's noise reaches p and n alike and so cancels across the tank, but the two nodes are added as independent, which counts it. The white noise of the core is taken as flat at every harmonic of the ISF, from its fit below 1 GHz. Each node's flicker counts its NMOS and PMOS as one modulated source. The detector's density is that of the latch held at balance, integrated over the div125 edge's bandwidth, and its low-frequency part is left out as above.
 
 ## 6. What is not modelled yet
 

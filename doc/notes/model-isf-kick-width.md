@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The first ISF run read the first kick at 70 s/C, against 25 s/C or less for the other 19, and the fit of four harmonics left a residual as large as the ISF itself (12.9 s/C rms against 12.5 s/C). The period after the first kick was 1.2 ps long, where every other kick moved it by under 0.1 ps (typical corner, schematic, scratch run of benches/osc_isf.sp with the kicks three periods apart).
+The first ISF run read the first kick at 76 s/C, against 15 s/C or less for the other 19, and the fit of four harmonics left a residual larger than the ISF itself (13.1 s/C rms against 12.4 s/C). The period after the first kick was 1.2 ps longer than the others, where every later kick moved it by under 0.3 ps (typical corner, schematic, scratch run of benches/osc_isf.sp with the kicks three periods apart).
 
 ## 2. Cause
 
