@@ -102,7 +102,7 @@ cold_start is met at every corner, by 1.5 µs at slow. The grid leaves 2 cycles 
 
 ## 4. Known-answer tests
 
-The tests below check the model and the bench's measurements. `python3 -m pytest -q tests/test_sampled_loop.py tests/test_oscillator_model.py tests/test_model_bench.py tests/test_phase_noise.py` from the project root passed 486 tests (370, 38, 39 and 39) in 99 s, with no listed miss. tests/test_sampled_loop.py uses the typical band table and the module's typical parameters, not those of a bench run.
+The tests below check the model and the bench's measurements. `python3 -m pytest -q tests/test_sampled_loop.py tests/test_oscillator_model.py tests/test_model_bench.py tests/test_phase_noise.py` from the project root passed 486 tests (370, 38, 39 and 39) in 54 s, with no listed miss. tests/test_sampled_loop.py uses the typical band table and the module's typical parameters, not those of a bench run.
 
 | File | Checks |
 |---|---|
