@@ -9,7 +9,7 @@ CORNER  ?= typ
 
 export TMPDIR ?= /tmp
 
-.PHONY: all test pytest signoff pending loop loop-full crossings bench plots clean
+.PHONY: all test pytest signoff pending loop loop-full crossings jitter-plot bench plots clean
 
 all: rtl
 
@@ -72,6 +72,11 @@ crossings:
 	  --at ring_r=0.90 --at ring_c=0.95 --out build/crossings/slow_ring_fast
 	$(SIGNOFF) sim signoff/clockgen.toml osc -j $(JOBS) --corner fast \
 	  --at ring_r=1.10 --at ring_c=1.05 --out build/crossings/fast_ring_slow
+
+# Phase noise by source from the model bench's data at one corner
+jitter-plot: rtl
+	$(SIGNOFF) sim signoff/clockgen.toml model --corner $(CORNER)
+	$(PYTHON) model/plot_phase_noise.py build/signoff/clockgen.sim.model/spec/model/$(CORNER) doc/plots/phase_noise.png $(CORNER)
 
 clean:
 	rm -rf build
