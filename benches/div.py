@@ -4,6 +4,7 @@
 
 import os
 import pathlib
+import string
 import subprocess
 import sys
 
@@ -11,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from model.div_measure import chain_delay, crossing_skew, divides_by, stage_delay
+from model.div_measure import chain_delay, divides_by, range_edge, stage_delay, worst_skew
 from model.measure import MeasurementError, crossings, read_wrdata, supply_power
 
 # ==============================================================================
@@ -20,17 +21,18 @@ from model.measure import MeasurementError, crossings, read_wrdata, supply_power
 
 RATIO        = 32
 CENTRE_GHZ   = 4.0
-LOWER_GHZ    = [3.4]                      # searched downward from the centre
-UPPER_GHZ    = [4.6, 5.3]                 # searched upward from the centre
-SWING        = 0.4                        # per side, 0.8 V differential peak
+UPPER_GHZ    = [4.6, 5.5, 6.6, 8.0]               # searched upward from the limit
+LOWER_GHZ    = [3.4, 2.5, 1.8, 1.2]               # searched downward from the limit
+BISECTIONS   = 0                                 # halvings after the first failure
+SWING        = 0.4                               # per side, 0.8 V differential peak
 COMMON_MODE  = 0.6
 SOURCE_OHM   = 200
-START_NS     = 3.0                        # start-up edges and coupling settle
-LATENCY_NS   = 1.6                        # tank edge to div125, with margin
-RANGE_STEP   = "2.5p"
-FINE_STEP    = "1.25p"
-RANGE_CYCLES = 48                         # first edge, then a whole output period
-FINE_NS      = 11.5                       # two div125 edges and their div125q edges
+START_NS     = 3.0                               # start-up edges and coupling settle
+LATENCY_NS   = 1.6                               # tank edge to div125, with margin
+STEPS        = 50                                # time steps an input period
+FINE_STEP    = 1.25e-12
+RANGE_CYCLES = 48                                # first edge, then a whole output period
+FINE_NS      = 11.5                              # two div125 edges and their div125q edges
 
 PROBES = ["vin", "slave", "div2000", "div1000", "div500", "div250",
           "div125", "div125_b", "div125q", "idd"]
@@ -39,7 +41,7 @@ OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 
 
 # ==============================================================================
-# Deck
+# Runs
 # ==============================================================================
 
 def spiceinit(folder):
@@ -49,75 +51,22 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def sine(source, ghz, sign):
-    return f"alter @{source}[sin] = [ {COMMON_MODE} {sign * SWING} {ghz}e9 0 0 0 ]"
-
-
-def run_lines(name, ghz, step, stop_ns):
-    return [sine("vtank_p", ghz, 1), sine("vtank_n", ghz, -1),
-            f"tran {step} {stop_ns:.4f}n 0 {step}",
-            "let vin = v(p) - v(n)",
-            "let idd = i(vdd_div)",
-            "let slave = v(xdiv.x_cml.sq) - v(xdiv.x_cml.sqb)",
-            f"wrdata {name}.dat vin slave v(xdiv.div2000) v(xdiv.div1000) v(xdiv.div500) "
-            "v(div250) v(div125) v(div125_b) v(div125q) idd",
-            "destroy all"]
-
-
 def range_stop_ns(ghz):
     return START_NS + RANGE_CYCLES / ghz + LATENCY_NS
 
 
-def deck(root, runs):
-    # A noiseless run can hold the CML latches at their balanced point, and
-    # .ic on them defeats the operating point, so one master wire load is
-    # made 10 % heavier to seed the toggle.
-    control = ["alter @c.xdiv.x_cml.c_mq[capacitance] = 4.4e-15"]
-    for name, ghz, step, stop_ns in runs:
-        control += run_lines(name, ghz, step, stop_ns)
-    return f"""divider chain bench
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-.include {root}/analog/divider.sp
-
-* The TSPC stages leave nodes floating at DC, which stalls the operating
-* point. A 10 G shunt on every node (0.1 nA) settles it.
-.options method=trap rshunt=1e10
-
-* ==============================================================================
-* Supplies and tank source
-* ==============================================================================
-vdd_div      vdd_div  0        {{vdd}}
-vdd_aux      vdd      0        {{vdd}}
-vtank_p      tank_p   0        dc {COMMON_MODE} sin({COMMON_MODE} {SWING} {CENTRE_GHZ}e9 0 0 0)
-vtank_n      tank_n   0        dc {COMMON_MODE} sin({COMMON_MODE} {-SWING} {CENTRE_GHZ}e9 0 0 0)
-r_tank_p     tank_p   p        {SOURCE_OHM}
-r_tank_n     tank_n   n        {SOURCE_OHM}
-
-* ==============================================================================
-* Bias, divider and detector load
-* ==============================================================================
-xbias        vdd      ibias    ibias_rx  vdd  0  bias
-
-* rx_amp mirror stand-in
-xm_rx_load   ibias_rx ibias_rx 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
-
-xdiv         p  n  ibias  div250  div125  div125_b  div125q  div125q_b  div_tap  vdd_div  0  divider
-
-* reference edge through a kit inverter
-vref         ref      0        pulse(0 {{vdd}} 1n 50p 50p 3.95n 8n)
-xrefbuf      ref_clk  ref      vdd  0  sg13g2_inv_1
-xbb          ref_clk  div125   div125_b   bb  bb_b  vdd  0  sa_flop
-xfd          ref_clk  div125q  div125q_b  fd  fd_b  vdd  0  sa_flop
-xbb_load     bb_in    bb       vdd  0  sg13g2_inv_1
-xfd_load     fd_in    fd       vdd  0  sg13g2_inv_1
-c_tap_wire   div_tap  0        15f
-
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+def simulate(root, folder, name, ghz, step, stop_ns):
+    deck = string.Template((root / "benches/div.sp").read_text()).substitute(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        root=root, name=name, ghz=f"{ghz:.6g}", step=f"{step:.4g}", stop=f"{stop_ns:.4f}n",
+        swing=SWING, common_mode=COMMON_MODE, source_ohm=SOURCE_OHM)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise MeasurementError(f"ngspice exited with {status}; see {folder / name}.log")
+    return load(folder, name, stop_ns, step)
 
 
 # ==============================================================================
@@ -142,6 +91,14 @@ def divides(time, wave, vdd, start_ns, outputs):
                for name in outputs)
 
 
+def idle_current(time, wave):
+    # The run starts from the operating point, where the sine sources sit at
+    # their common mode, so its first sample is the chain with the tank stopped.
+    if time[0] != 0:
+        raise MeasurementError(f"the run starts at {time[0]:.4g} s, not at its operating point")
+    return -wave["idd"][0]
+
+
 def fine_figures(time, wave, vdd):
     period = 1e-9 / CENTRE_GHZ
     start = START_NS * 1e-9
@@ -150,7 +107,8 @@ def fine_figures(time, wave, vdd):
 
     rises, falls = edges(time, wave, "div125", vdd)
     rises_b, falls_b = edges(time, wave, "div125_b", vdd)
-    skew = crossing_skew(rises, falls, rises_b, falls_b, RATIO * period / 4)
+    window = RATIO * period / 4
+    skews = (worst_skew(rises, falls_b, window), worst_skew(falls, rises_b, window))
     late_rises, late_falls = edges(time, wave, "div125q", vdd)
     lag = stage_delay(np.sort(np.concatenate([rises, falls])),
                       np.sort(np.concatenate([late_rises, late_falls])), RATIO * period / 2)
@@ -171,19 +129,7 @@ def fine_figures(time, wave, vdd):
     if marks.size < 2:
         raise MeasurementError("no whole div250 period for power")
     power = supply_power(time, wave["idd"], vdd, marks[0], marks[-1])
-    return skew, lag, delay, power
-
-
-def search(results, points):
-    """Last point of the unbroken passing run, in the order given."""
-    reached = None
-    for ghz in points:
-        if not results[ghz]:
-            break
-        reached = ghz
-    if reached is None:
-        raise MeasurementError(f"the chain does not divide by {RATIO} at {points[0]} GHz")
-    return reached
+    return skews, lag, delay, power
 
 
 # ==============================================================================
@@ -196,38 +142,42 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     spiceinit(folder)
 
-    runs = [("fine", CENTRE_GHZ, FINE_STEP, FINE_NS)]
-    for ghz in LOWER_GHZ + UPPER_GHZ:
-        runs.append((f"range_{ghz:g}", ghz, RANGE_STEP, range_stop_ns(ghz)))
-    (folder / "div.sp").write_text(deck(root, runs))
-
-    with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "div.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        print(f"ngspice exited with {status}; see {folder / 'ngspice.log'}", file=sys.stderr)
-        return 1
+    def divides_at(ghz):
+        name = f"range_{ghz:.4g}"
+        step = 1 / (STEPS * ghz * 1e9)
+        time, wave = simulate(root, folder, name, ghz, step, range_stop_ns(ghz))
+        result = divides(time, wave, vdd, START_NS, ["div125"])
+        print(f"point {ghz:.4g} GHz: {'divides' if result else 'fails'}", file=sys.stderr)
+        return result
 
     try:
-        time, wave = load(folder, "fine", FINE_NS, 1.25e-12)
-        skew, lag, delay, power = fine_figures(time, wave, vdd)
-        results = {}
-        for name, ghz, step, stop_ns in runs[1:]:
-            time, wave = load(folder, name, stop_ns, 2.5e-12)
-            results[ghz] = divides(time, wave, vdd, START_NS, ["div125"])
-        for ghz in sorted(results):
-            print(f"point {ghz:g} GHz: {'divides' if results[ghz] else 'fails'}", file=sys.stderr)
-        fmax, fmin = search(results, UPPER_GHZ), search(results, LOWER_GHZ)
+        time, wave = simulate(root, folder, "fine", CENTRE_GHZ, FINE_STEP, FINE_NS)
+        idle = idle_current(time, wave)
+        skews, lag, delay, power = fine_figures(time, wave, vdd)
+        fmax, fmax_fails = range_edge(divides_at, UPPER_GHZ, BISECTIONS)
+        fmin, fmin_fails = range_edge(divides_at, LOWER_GHZ, BISECTIONS)
     except MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"fmax_ghz = {fmax:g}")
-    print(f"fmin_ghz = {fmin:g}")
-    print(f"skew_ps = {skew * 1e12:.3f}")
+    # Where every point divides, the edge lies beyond the last point tried.
+    for figure, fails, points in (("fmax", fmax_fails, UPPER_GHZ), ("fmin", fmin_fails, LOWER_GHZ)):
+        if fails is None:
+            print(f"{figure}: every point to {points[-1]:g} GHz divides", file=sys.stderr)
+
+    print(f"fmax_ghz = {fmax:.4g}")
+    print(f"fmin_ghz = {fmin:.4g}")
+    if fmax_fails is not None:
+        print(f"fmax_fails_ghz = {fmax_fails:.4g}")
+    if fmin_fails is not None:
+        print(f"fmin_fails_ghz = {fmin_fails:.4g}")
+    print(f"skew_rise_ps = {skews[0] * 1e12:.3f}")
+    print(f"skew_fall_ps = {skews[1] * 1e12:.3f}")
+    print(f"skew_ps = {max(skews, key=abs) * 1e12:.3f}")
     print(f"div125q_lag_ns = {lag * 1e9:.4f}")
     print(f"clk_to_div125_ps = {delay * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"idle_current_ua = {idle * 1e6:.2f}")
     return 0
 
 

@@ -117,3 +117,44 @@ def crossing_skew(rises, falls, rises_b, falls_b, window):
     """
     pairs = [worst_skew(rises, falls_b, window), worst_skew(falls, rises_b, window)]
     return max(pairs, key=abs)
+
+
+# ==============================================================================
+# Input range
+# ==============================================================================
+
+def range_edge(divides, points, bisections):
+    """Edge of the unbroken dividing run along points, from the first.
+
+    points run outward from the centre, rising for the upper edge and falling
+    for the lower. After the first point that fails, the gap to the last
+    passing point is halved `bisections` times. Returns the last passing
+    frequency and the nearest failing one, or None where every point divides.
+    """
+    points = [float(point) for point in points]
+    if not points:
+        raise MeasurementError("no points to search")
+    steps = np.diff(points)
+    if steps.size and not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasurementError(f"points {points} do not run one way")
+    if bisections < 0:
+        raise MeasurementError("bisections must not be negative")
+
+    passed, failed = None, None
+    for point in points:
+        if not divides(point):
+            failed = point
+            break
+        passed = point
+    if passed is None:
+        raise MeasurementError(f"the chain does not divide at {points[0]:g} GHz")
+    if failed is None:
+        return passed, None
+
+    for _ in range(bisections):
+        middle = (passed + failed) / 2
+        if divides(middle):
+            passed = middle
+        else:
+            failed = middle
+    return passed, failed

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model.div_measure import (chain_delay, crossing_skew, divides_by,
+from model.div_measure import (chain_delay, crossing_skew, divides_by, range_edge,
                                half_period_counts, stage_delay, worst_skew)
 from model.measure import MeasurementError
 
@@ -147,3 +147,50 @@ def test_crossing_skew_without_a_partner_fails():
     falls = np.array([2.0, 4.0]) * NS
     with pytest.raises(MeasurementError):
         crossing_skew(rises, falls, rises + 500 * PS, falls, 100 * PS)
+
+
+# ==============================================================================
+# Input range
+# ==============================================================================
+
+def counted(test):
+    tried = []
+
+    def divides(ghz):
+        tried.append(ghz)
+        return test(ghz)
+    return divides, tried
+
+
+def test_upper_edge_is_refined_between_pass_and_failure():
+    divides, tried = counted(lambda ghz: ghz <= 6.3)
+    passed, failed = range_edge(divides, [4.6, 5.3, 6.1, 7.0, 8.0], 2)
+    assert (passed, failed) == pytest.approx((6.1, 6.325))
+    assert tried == pytest.approx([4.6, 5.3, 6.1, 7.0, 6.55, 6.325])
+
+
+def test_lower_edge_runs_downward():
+    divides, _ = counted(lambda ghz: ghz >= 2.45)
+    passed, failed = range_edge(divides, [3.4, 2.8, 2.2, 1.6], 2)
+    assert (passed, failed) == pytest.approx((2.5, 2.35))
+
+
+def test_edge_stops_at_the_first_failure():
+    divides, tried = counted(lambda ghz: ghz != 5.3)
+    passed, failed = range_edge(divides, [4.6, 5.3, 6.1], 0)
+    assert (passed, failed) == (4.6, 5.3)
+    assert tried == [4.6, 5.3]
+
+
+def test_every_point_dividing_gives_no_failure():
+    divides, _ = counted(lambda ghz: True)
+    assert range_edge(divides, [4.6, 5.3], 3) == (5.3, None)
+
+
+def test_failing_first_point_and_bad_points_are_refused():
+    with pytest.raises(MeasurementError):
+        range_edge(lambda ghz: False, [4.6, 5.3], 1)
+    with pytest.raises(MeasurementError):
+        range_edge(lambda ghz: True, [4.6, 5.3, 5.0], 1)
+    with pytest.raises(MeasurementError):
+        range_edge(lambda ghz: True, [], 1)
