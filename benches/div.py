@@ -12,7 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from model.div_measure import chain_delay, divides_by, range_edge, stage_delay, worst_skew
+from model.div_measure import (chain_delay, divides_by, range_edge, stage_delay,
+                               start_current, worst_skew)
 from model.measure import MeasurementError, crossings, read_wrdata, supply_power
 
 # ==============================================================================
@@ -21,8 +22,8 @@ from model.measure import MeasurementError, crossings, read_wrdata, supply_power
 
 RATIO        = 32
 CENTRE_GHZ   = 4.0
-UPPER_GHZ    = [4.6, 5.5, 6.6, 8.0]               # searched upward from the limit
-LOWER_GHZ    = [3.4, 2.5, 1.8, 1.2]               # searched downward from the limit
+UPPER_GHZ    = [4.6, 6.0, 8.0, 10.0]             # searched upward from the limit
+LOWER_GHZ    = [3.4, 2.4, 1.6, 1.0]              # searched downward from the limit
 BISECTIONS   = 0                                 # halvings after the first failure
 SWING        = 0.4                               # per side, 0.8 V differential peak
 COMMON_MODE  = 0.6
@@ -91,14 +92,6 @@ def divides(time, wave, vdd, start_ns, outputs):
                for name in outputs)
 
 
-def idle_current(time, wave):
-    # The run starts from the operating point, where the sine sources sit at
-    # their common mode, so its first sample is the chain with the tank stopped.
-    if time[0] != 0:
-        raise MeasurementError(f"the run starts at {time[0]:.4g} s, not at its operating point")
-    return -wave["idd"][0]
-
-
 def fine_figures(time, wave, vdd):
     period = 1e-9 / CENTRE_GHZ
     start = START_NS * 1e-9
@@ -152,7 +145,9 @@ def main():
 
     try:
         time, wave = simulate(root, folder, "fine", CENTRE_GHZ, FINE_STEP, FINE_NS)
-        idle = idle_current(time, wave)
+        # The run starts from its operating point, where the sine sources sit
+        # at their common mode, so its first sample is the chain with the tank stopped.
+        idle = start_current(time, wave["idd"])
         skews, lag, delay, power = fine_figures(time, wave, vdd)
         fmax, fmax_fails = range_edge(divides_at, UPPER_GHZ, BISECTIONS)
         fmin, fmin_fails = range_edge(divides_at, LOWER_GHZ, BISECTIONS)

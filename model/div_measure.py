@@ -119,6 +119,23 @@ def crossing_skew(rises, falls, rises_b, falls_b, window):
     return max(pairs, key=abs)
 
 
+def start_current(time, current):
+    """Supply current drawn at the first sample, which must lie at time 0.
+
+    The current is that of an ngspice voltage source, negative while the
+    source delivers, so the result is positive for a drawing load.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size == 0 or time.shape != current.shape:
+        raise MeasurementError("time and current must be equal, non-empty arrays")
+    if not np.isfinite(current[0]):
+        raise MeasurementError("the first current sample is not finite")
+    if time[0] != 0:
+        raise MeasurementError(f"the run starts at {time[0]:.4g} s, not at its operating point")
+    return float(-current[0])
+
+
 # ==============================================================================
 # Input range
 # ==============================================================================

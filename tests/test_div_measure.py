@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from model.div_measure import (chain_delay, crossing_skew, divides_by, range_edge,
-                               half_period_counts, stage_delay, worst_skew)
+                               half_period_counts, stage_delay, start_current,
+                               worst_skew)
 from model.measure import MeasurementError
 
 PS = 1e-12
@@ -147,6 +148,22 @@ def test_crossing_skew_without_a_partner_fails():
     falls = np.array([2.0, 4.0]) * NS
     with pytest.raises(MeasurementError):
         crossing_skew(rises, falls, rises + 500 * PS, falls, 100 * PS)
+
+
+def test_start_current_is_the_drawn_current_at_time_zero():
+    time = np.array([0.0, 1.0, 2.0]) * NS
+    assert start_current(time, np.array([-65e-6, -2e-3, -1e-3])) == pytest.approx(65e-6)
+    assert start_current(time, np.array([30e-6, -2e-3, -1e-3])) == pytest.approx(-30e-6)
+
+
+def test_start_current_needs_the_operating_point():
+    time = np.array([0.0, 1.0]) * NS
+    with pytest.raises(MeasurementError):
+        start_current(time + 1 * PS, np.array([-1e-6, -1e-6]))
+    with pytest.raises(MeasurementError):
+        start_current(time, np.array([np.nan, -1e-6]))
+    with pytest.raises(MeasurementError):
+        start_current([], [])
 
 
 # ==============================================================================
