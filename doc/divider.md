@@ -6,7 +6,7 @@ The divider takes the 4 GHz tank voltage at p and n down to the 125 MHz pair div
 
 cml_div2 is a master-slave pair of CML latches with resistor loads. Its clock pairs are AC-coupled to the tank through 150 fF MIM capacitors and biased at 0.79 vdd by a resistor divider, which keeps the tail devices out of deep triode at the 0.6 V tank common mode. Both tails mirror the 50 µA that the bias cell sources into ibias, 16 to 1. The slave outputs are AC-coupled onto two three-inverter chains biased at their switching point by a half-size replica, which give full-swing 2 GHz out and outb.
 
-Each TSPC stage is the nine-transistor rising-edge flip-flop with its state fed back as data. A small inverter buffers the state node, and q and qb are taken from the buffer through one inverter or one always-on pass gate, each followed by an equal output inverter. Both outputs therefore come from one node through two stages of matched delay, so div125 and div125_b cross together. The logic's tap buffer (sg13g2_buf_1) on div125 has a matched dummy on div125_b, and a kit inverter on div125_b matches the retiming flop's data gates on div125.
+Each TSPC stage is the nine-transistor rising-edge flip-flop with its state fed back as data. q comes from state and qb from its complement, each through two equal inverting stages, and cross-coupled pairs on the middle level and at the outputs pull the two branches into one crossing. Every PMOS of the split is about 2.05 times its NMOS, the ratio at which the rising and the falling edge of the pair cross together at all three corners. A weak, long keeper fed from the complement holds state at its rail while the clock is low. A stopped clock therefore leaves no state node at mid-rail, and the operating point has one answer. tspc_dffn has the same keeper. The logic's tap buffer (sg13g2_buf_1) on div125 has a matched dummy on div125_b, and a kit inverter on div125_b matches the retiming flop's data gates on div125.
 
 ## 2. Ports
 
@@ -41,8 +41,10 @@ The devices that set speed, swing and skew are given below. All are sg13_lv devi
 | CML loads (rppd) | 1 by 3.8 | About 1 kΩ, 0.6 V swing |
 | First CMOS inverter, NMOS and PMOS | 2, 4 | Gain at 0.35 V input swing at the slow corner |
 | TSPC core PMOS, NMOS | 2.4, 1.6 | Divides a 3 GHz clock at the slow corner |
-| State buffer NMOS | 0.6 | Light load on the dynamic state node |
-| Pass gate NMOS, PMOS | 0.55, 1.6 | Delay equal to the inverting branch at the typical corner |
+| Complement and first stages, NMOS and PMOS | 0.6, 1.23 | Light load on the dynamic state node |
+| Cross-coupled pairs, NMOS and PMOS | 1, 2.05 | Take up the complement's delay |
+| Output stages, NMOS and PMOS | 1.5, 3.08 | Drive the next clock or the detector |
+| State keeper, NMOS and PMOS | 0.15, 0.3 at 1 µm length | Hold the state without slowing the core |
 
 ## 4. Divider bench
 
