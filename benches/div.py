@@ -22,8 +22,8 @@ from model.measure import MeasurementError, crossings, read_wrdata, supply_power
 
 RATIO        = 32
 CENTRE_GHZ   = 4.0
-UPPER_GHZ    = [4.6, 5.3, 6.0, 8.0, 10.0]        # searched upward from the limit
-LOWER_GHZ    = [3.4, 2.4, 1.6, 1.0]              # searched downward from the limit
+UPPER_GHZ    = [4.6, 5.3, 6.0, 8.0]              # searched upward from the limit
+LOWER_GHZ    = [3.4, 2.4, 1.6]                   # searched downward from the limit
 BISECTIONS   = 0                                 # halvings after the first failure
 SWING        = 0.4                               # per side, 0.8 V differential peak
 COMMON_MODE  = 0.6
