@@ -17,8 +17,8 @@ xm_n4        state    b        vss      vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 ad
 xm_p4        state    clk      n3       vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06  $ pulls state high in the low phase
 xm_p5        n3       b        vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06  $ series with xm_p4
 
-* State keeper. While the clock is high nothing drives state, which leaks to
-* mid-rail when the clock stops; the weak long pair holds it at its rail.
+* State keeper. While the clock is high nothing drives state, so a stopped clock
+* lets it leak to mid-rail. The weak long pair holds it at its rail.
 xm_ksn       state    split    vss      vss  sg13_lv_nmos w=0.15u l=1u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07      $ weak, yields to the core
 xm_ksp       state    split    vdd      vdd  sg13_lv_pmos w=0.3u l=1u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06     $ weak, yields to the core
 

@@ -17,9 +17,9 @@ xm_p4        state    b        vdd      vdd  sg13_lv_pmos w=2.4u l=0.13u ng=1 ad
 xm_n4        state    clk      n3       vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=5.44e-13 as=5.44e-13 pd=3.88e-06 ps=3.88e-06  $ pulls state low in the high phase
 xm_n5        n3       b        vss      vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=5.44e-13 as=5.44e-13 pd=3.88e-06 ps=3.88e-06  $ series with xm_n4
 
-* State keeper. While the clock is low nothing drives state, which leaks to
-* mid-rail when the clock stops and leaves the split drawing current; the weak
-* long pair holds it at its rail and gives the operating point one answer.
+* State keeper. While the clock is low nothing drives state, so a stopped clock
+* lets it leak to mid-rail, where the split draws current. The weak long pair
+* holds it at its rail and gives the operating point one answer.
 xm_ksn       state    state_b  vss      vss  sg13_lv_nmos w=0.15u l=1u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07      $ weak, yields to the core
 xm_ksp       state    state_b  vdd      vdd  sg13_lv_pmos w=0.3u l=1u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06     $ weak, yields to the core
 

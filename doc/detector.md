@@ -45,16 +45,16 @@ One ngspice session serves one mismatch sample. The divider is read at its opera
 
 ## 5. Results
 
-The figures below are from the schematic, run by `signoff sim signoff/clockgen.toml bbpd` at the corner given (`--samples 32` at slow, `--samples 0` at typ and fast). The power columns give one flop and refbuf, each at 125 MHz. The slow row covers 32 fixed-seed mismatch samples. The typ and fast rows are single runs without mismatch.
+The figures below are from the schematic, run by `signoff sim signoff/clockgen.toml bbpd --corner C --samples 32` at each corner. Each row covers the same 32 fixed-seed mismatch samples, and the specification's row judges the slow corner only. The power columns give one flop and refbuf, each at 125 MHz.
 
-| Corner | Samples | offset_ps | clock_to_q_ps | flop_power_uw | refbuf_power_uw |
+| Corner | offset_ps | Mean offset | clock_to_q_ps | flop_power_uw | refbuf_power_uw |
 |---|---|---|---|---|---|
-| slow | 32 | −2.49 to 2.95 (σ 1.55) | 189 to 200 | 48.6 to 51.8 | 43.8 to 44.7 |
-| typ | none | 3.21 | 143 | 66.8 | 51.9 |
-| fast | none | 3.73 | 107 | 62.9 | 60.9 |
+| slow | 0.13 to 5.49 (σ 1.31) | 2.70 | 188 to 200 | 48.0 to 52.3 | 43.7 to 44.8 |
+| typ | 2.32 to 5.75 (σ 0.90) | 3.70 | 138 to 147 | 65.0 to 69.5 | 51.5 to 52.4 |
+| fast | 2.48 to 4.87 (σ 0.68) | 3.83 | 103 to 110 | 57.3 to 69.5 | 60.4 to 61.4 |
 
-The specification limits the offset to ±8 ps at the slow corner over every mismatch sample. The clock-to-output delay is long at the slow corner, but the logic captures bb and fd on the falling clock edge, 4 ns after sampling. refbuf and the two flops draw well under their 1 mW budget.
+The specification limits the offset to ±8 ps at the slow corner over every mismatch sample, and every sample at all three corners lies within that. The offsets now include a div125 pair whose skew is under 1 ps at every corner. With the former divider stage the slow corner gave −2.49 to 2.95 ps, because the data inverters had been sized to centre the offset with that stage's −7.9 ps skew on the rising edge. The mean offset is now 2.7 to 3.8 ps at the three corners, and the detector is not yet re-centred on the new stage. The clock-to-output delay is long at the slow corner, but the logic captures bb and fd on the falling clock edge, 4 ns after sampling. refbuf and the two flops draw well under their 1 mW budget.
 
 ## 6. Limits of the bench
 
-The bench takes about 27 s of CPU for one slow-corner sample (873 s for the 32 samples), against the plan's 10 s, because div125 must be brought low before the measured clock edge and the last divider stage takes about 0.46 ns from clock to output at the slow corner. Each of the seven transients therefore runs for 1.2 to 2 ns at 1.25 ps. The offset includes the skew between div125 and div125_b of the tspc_div2 schematic in use.
+The bench takes about 27 s of CPU for one slow-corner sample (850 s of CPU for the 32 samples, 669 s at typ and 744 s at fast), against the plan's 10 s, because div125 must be brought low before the measured clock edge and the last divider stage takes about 0.46 ns from clock to output at the slow corner. Each of the seven transients therefore runs for 1.2 to 2 ns at 1.25 ps. The six halvings of the ±32 ps bracket leave the offsets on steps of about 1.1 ps, which the interpolation between the last two decisions does not smooth out. The offset includes the skew between div125 and div125_b of the tspc_div2 schematic in use.

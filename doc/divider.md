@@ -44,24 +44,31 @@ The devices that set speed, swing and skew are given below. All are sg13_lv devi
 | Complement and first stages, NMOS and PMOS | 0.6, 1.23 | Light load on the dynamic state node |
 | Cross-coupled pairs, NMOS and PMOS | 1, 2.05 | Take up the complement's delay |
 | Output stages, NMOS and PMOS | 1.5, 3.08 | Drive the next clock or the detector |
-| State keeper, NMOS and PMOS | 0.15, 0.3 at 1 µm length | Hold the state without slowing the core |
+| State keeper, NMOS and PMOS | 0.15, 0.3 at 1 µm length | Holds state at its rail, weak against the core |
 
 ## 4. Divider bench
 
-The div bench drives p and n from a 0.8 V differential-peak sine at 0.6 V common mode through 200 Ω on each side. The chain is loaded by two sa_flop instances clocked at 125 MHz through a kit inverter, ibias comes from a bias instance, and div_tap carries 15 fF. A point divides when every whole period of div125, rise to rise and fall to fall, holds exactly 32 input periods. The points are tried outward from 4.0 GHz (4.6 and 5.3 GHz upward, 3.4 GHz downward) with a 2.5 ps step, and each range figure is the last point of an unbroken passing run. Skew, lag, delay and power come from a 4.0 GHz run with a 1.25 ps step. Edges before 3 ns are left out, because the chain has no reset and its first edges carry start-up timing.
+The div bench drives p and n from a 0.8 V differential-peak sine at 0.6 V common mode through 200 Ω on each side. The chain is loaded by two sa_flop instances clocked at 125 MHz through a kit inverter, ibias comes from a bias instance, and div_tap carries 15 fF. Each input frequency is one ngspice run of the deck benches/div.sp. A point divides when every whole period of div125, rise to rise and fall to fall, holds exactly 32 input periods. Edges before 3 ns are left out, because the chain has no reset and its first edges carry start-up timing.
+
+The range is searched outward from each limit, upward through 4.6, 5.3, 6.0 and 8.0 GHz and downward through 3.4, 2.4 and 1.6 GHz, with 50 time steps an input period. After the first point that fails, the gap to the last dividing point is halved once. Each range figure is the last point of the unbroken dividing run from its limit, and the nearest failing point is printed beside it (fmax_fails_ghz, fmin_fails_ghz). Where every point divides, the figure is the last point tried and the range reaches beyond it.
+
+Skew, lag, delay and power come from a 4.0 GHz run with a 1.25 ps step. idle_current_ua is the divider supply current at that run's operating point, where the sine sources sit at their common mode as with the oscillator disabled.
 
 The figures below come from `signoff sim signoff/clockgen.toml div --corner typ` (and slow, fast), schematic.
 
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
-| fmax_ghz (highest point tried, 5.3) | 5.3 | 5.3 | 5.3 | GHz |
-| fmin_ghz (lowest point tried, 3.4) | 3.4 | 3.4 | 3.4 | GHz |
-| skew_ps, worse of both edges | -2.94 | 10.00 | -2.44 | ps |
-| div125q_lag_ns | 1.958 | 1.938 | 1.982 | ns |
-| clk_to_div125_ps | 1398 | 1968 | 1035 | ps |
-| power_mw at 4 GHz | 2.25 | 1.81 | 2.62 | mW |
+| fmax_ghz | 7.0 | 4.95 | 8.0 (every point) | GHz |
+| fmax_fails_ghz | 8.0 | 5.3 | none | GHz |
+| fmin_ghz | 1.6 (every point) | 1.6 (every point) | 1.6 (every point) | GHz |
+| skew_rise_ps | −0.46 | 0.27 | 0.86 | ps |
+| skew_fall_ps | 0.91 | 0.36 | −0.54 | ps |
+| div125q_lag_ns | 1.969 | 1.949 | 1.981 | ns |
+| clk_to_div125_ps | 1510 | 2121 | 1116 | ps |
+| power_mw at 4 GHz | 2.53 | 2.05 | 2.94 | mW |
+| idle_current_ua | 1391 | 1123 | 1657 | µA |
 
-Skew is the time from a div125 crossing of vdd/2 to the opposite crossing of div125_b. It is -2.9 ps on the rising edge of div125 and 2.5 ps on the falling edge at the typical corner, -2.4 and 2.2 ps at the fast corner, and -7.9 and 10.0 ps at the slow corner. clk_to_div125_ps runs from the falling differential crossing at p, n through the slave output crossing to div125 rising. Power is that of the divider supply alone, averaged over whole div250 periods. The bench takes 158 s of CPU time at the typical corner, 223 s at the slow corner and 163 s at the fast corner.
+Skew is the time from a div125 crossing of vdd/2 to the opposite crossing of div125_b, on the rising and on the falling edge of div125, worst over the edges of the run. clk_to_div125_ps runs from the falling differential crossing at p, n through the slave output crossing to div125 rising. Power is that of the divider supply alone, averaged over whole div250 periods. The idle current is almost all in the CML tails and their bias. The bench takes 313 s of CPU time at the typical corner, 313 s at the slow corner and 284 s at the fast corner.
 
 ## 5. Load on the tank
 
@@ -69,4 +76,4 @@ An AC analysis of cml_div2 alone at 4 GHz, in a deck run outside the benches (sc
 
 ## 6. Open items
 
-The skew at the slow corner (-7.9 ps on the rising edge of div125, 10.0 ps on the falling edge) exceeds the 1 ps line of the static phase error budget. The pass gate and the inverter of the splitter track differently over process and temperature, and the pass gate was sized for the typical corner. The range points stop at 3.4 and 5.3 GHz to keep the bench within four minutes a corner, so the printed range is the range tried and not the limit of the chain.
+The skew is within the 1 ps line at every corner, with the least margin on the falling edge at the typical corner (0.91 ps). It was not run over mismatch. The reach at the slow corner fell from the 5.3 GHz point to between 4.95 and 5.3 GHz with the new split and the state keeper, still above the 4.6 GHz row. tspc_dffn still splits div125q and div125q_b through an inverter and a pass gate, and their skew is not measured. With the first clock stopped high, the first stage's input node floats and the stopped chain draws 23.8 µA at the slow corner (hand deck, doc/notes/div-state-keeper.md).

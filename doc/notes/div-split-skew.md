@@ -29,4 +29,4 @@ Both branches are two equal inverting stages, with cross-coupled pairs of 1 µm 
 | slow | 0.27 | 0.36 |
 | fast | 0.86 | −0.54 |
 
-The margin is smallest at the typical corner. The stage now costs about 30 % more power, and the chain's clock to div125 delay grew from 1398 to 1510 ps at the typical corner.
+The margin is smallest on the falling edge at the typical corner. These runs include the state keeper of doc/notes/div-state-keeper.md. With both changes the chain's power at 4 GHz rose from 2.25 to 2.53 mW at the typical corner (1.81 to 2.05 mW at slow, 2.62 to 2.94 mW at fast), and its clock to div125 delay from 1398 to 1510 ps at the typical corner.
