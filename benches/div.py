@@ -12,8 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from model.div_measure import (chain_delay, divides_by, range_edge, stage_delay,
-                               start_current, worst_skew)
+from model.div_measure import (chain_delay, crossing_skew, divides_by, range_edge,
+                               stage_delay, start_current, worst_skew)
 from model.measure import MeasurementError, crossings, read_wrdata, supply_power
 
 # ==============================================================================
@@ -101,7 +101,8 @@ def fine_figures(time, wave, vdd):
     rises, falls = edges(time, wave, "div125", vdd)
     rises_b, falls_b = edges(time, wave, "div125_b", vdd)
     window = RATIO * period / 4
-    skews = (worst_skew(rises, falls_b, window), worst_skew(falls, rises_b, window))
+    skews = (worst_skew(rises, falls_b, window), worst_skew(falls, rises_b, window),
+             crossing_skew(rises, falls, rises_b, falls_b, window))
     late_rises, late_falls = edges(time, wave, "div125q", vdd)
     lag = stage_delay(np.sort(np.concatenate([rises, falls])),
                       np.sort(np.concatenate([late_rises, late_falls])), RATIO * period / 2)
@@ -168,7 +169,7 @@ def main():
         print(f"fmin_fails_ghz = {fmin_fails:.4g}")
     print(f"skew_rise_ps = {skews[0] * 1e12:.3f}")
     print(f"skew_fall_ps = {skews[1] * 1e12:.3f}")
-    print(f"skew_ps = {max(skews, key=abs) * 1e12:.3f}")
+    print(f"skew_ps = {skews[2] * 1e12:.3f}")
     print(f"div125q_lag_ns = {lag * 1e9:.4f}")
     print(f"clk_to_div125_ps = {delay * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
