@@ -23,7 +23,7 @@ SETTLE            = 0.25e-9     # run past the divided edge until the latch hold
 BALANCED          = 0.002       # sense nodes closer than this share of vdd
 MAX_STEP          = "1.25p"     # decision runs
 REFERENCE_PERIOD  = 8e-9
-DECK              = ROOT / "benches/bbpd.sp"
+DECK              = (ROOT / "benches/bbpd.sp").read_text()
 
 
 # ==============================================================================
@@ -95,7 +95,7 @@ def main():
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
-    deck = DECK.read_text().format(vdd=vdd, header=header, netlist=netlist, half=vdd / 2,
+    deck = DECK.format(vdd=vdd, header=header, netlist=netlist, half=vdd / 2,
                        max_step=MAX_STEP, bracket=BRACKET,
                        steps=BISECTION_STEPS, settle=SETTLE)
     (folder / "bbpd.sp").write_text(deck)

@@ -56,12 +56,20 @@ def range_stop_ns(ghz):
     return START_NS + RANGE_CYCLES / ghz + LATENCY_NS
 
 
-def simulate(root, folder, name, ghz, step, stop_ns):
-    deck = string.Template((root / "benches/div.sp").read_text()).substitute(
+def deck(root, runs):
+    """Text of benches/div.sp for one run given as (name, ghz, step, stop_ns)."""
+    if len(runs) != 1:
+        raise MeasurementError(f"the divider deck holds one run, not {len(runs)}")
+    (name, ghz, step, stop_ns), = runs
+    step = step if isinstance(step, str) else f"{step:.4g}"
+    return string.Template((root / "benches/div.sp").read_text()).substitute(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=root, name=name, ghz=f"{ghz:.6g}", step=f"{step:.4g}", stop=f"{stop_ns:.4f}n",
+        root=root, name=name, ghz=f"{ghz:.6g}", step=step, stop=f"{stop_ns:.4f}n",
         swing=SWING, common_mode=COMMON_MODE, source_ohm=SOURCE_OHM)
-    (folder / f"{name}.sp").write_text(deck)
+
+
+def simulate(root, folder, name, ghz, step, stop_ns):
+    (folder / f"{name}.sp").write_text(deck(root, [(name, ghz, step, stop_ns)]))
     with open(folder / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
