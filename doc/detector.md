@@ -53,7 +53,7 @@ The figures below are from the schematic, run by `signoff sim signoff/clockgen.t
 | typ | 2.32 to 5.75 (σ 0.90) | 3.70 | 138 to 147 | 65.0 to 69.5 | 51.5 to 52.4 |
 | fast | 2.48 to 4.87 (σ 0.68) | 3.83 | 103 to 110 | 57.3 to 69.5 | 60.4 to 61.4 |
 
-The specification limits the offset to ±8 ps at the slow corner over every mismatch sample, and every sample at all three corners lies within that. The offsets now include a div125 pair whose skew is under 1 ps at every corner. With the former divider stage the slow corner gave −2.49 to 2.95 ps, because the data inverters had been sized to centre the offset with that stage's −7.9 ps skew on the rising edge. The mean offset is now 2.7 to 3.8 ps at the three corners, and the detector is not yet re-centred on the new stage. The clock-to-output delay is long at the slow corner, but the logic captures bb and fd on the falling clock edge, 4 ns after sampling. refbuf and the two flops draw well under their 1 mW budget.
+The specification limits the offset to ±8 ps at the slow corner over every mismatch sample, and every sample at all three corners lies within that. The offsets now include a div125 pair whose skew is under 1 ps at every corner. With the former divider stage the slow corner gave −2.49 to 2.95 ps, because the data inverters had been sized to centre the offset with that stage's −7.9 ps skew on the rising edge. The mean offset is now 2.7 to 3.8 ps at the three corners, and the detector is not yet re-centred on the new stage. Without mismatch (`--samples 0`) the offset is 2.22 ps at slow, 3.45 ps at typ and 3.64 ps at fast, against 3.21 and 3.73 ps at typ and fast with the former stage. The clock-to-output delay is long at the slow corner, but the logic captures bb and fd on the falling clock edge, 4 ns after sampling. refbuf and the two flops draw well under their 1 mW budget.
 
 ## 6. Limits of the bench
 
