@@ -256,9 +256,22 @@ class Result:
         return (np.interp(times, self.time, value) > self.vdd / 2).astype(int)
 
     def tank_counts(self, div_edges):
+        """Tank cycles in each divided period, as its length over the tank
+        periods within it.
+
+        A count of crossings between the divided edges would read 31 or 33
+        whenever a divided edge falls within a few picoseconds of a tank
+        crossing while the codes move the divider's delay.
+        """
         rises = crossings(self.time, self.vector("tank"), 0.0, "rise")
-        return [int(np.count_nonzero((rises > a) & (rises <= b)))
-                for a, b in zip(div_edges[:-1], div_edges[1:])]
+        counts = []
+        for a, b in zip(div_edges[:-1], div_edges[1:]):
+            inside = rises[(rises > a) & (rises <= b)]
+            if inside.size < 3:
+                raise MeasurementError(f"tank has {inside.size} cycles between divided edges "
+                                       f"at {a:.4e} and {b:.4e} s")
+            counts.append(int(round((b - a) / np.mean(np.diff(inside)))))
+        return counts
 
     def rise_time(self, name):
         value = self.vector(name)

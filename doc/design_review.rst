@@ -182,27 +182,39 @@ pending until it is.
      - degrades random_jitter
      - Half-unit dither on the proportional bank.
      - Built (sigma_delta, 0 to 2 half-units on the proportional code); tb_sigma_delta checks the mean. The
-       jitter estimate by source is not built yet, and random_jitter stays pending.
+       model bench's jitter run carries the dither, and model.rj_dither_ps is 0.45 ps at typical and 0.50 ps
+       at fast within model.rj_ps of 0.59 and 0.63 ps (model, doc/model.md section 5).
    * - R18
      - The output duty cycle reaches 57.8 % at ss, 1.14 V and -40 C.
      - blocks duty_cycle_cold
      - Duty-cycle correction or a differential chain, and a temperature share in the bias.
-     - Not built; duty_cycle_cold stays pending.
+     - Built. rx_dcc sets the output driver's level, the predriver is self-biased, and the bias cell adds a
+       share to ibias_rx that falls with temperature. duty_cycle_cold is 49.40 to 51.87 % over 16 samples at
+       ss, 1.14 V, -40 C (rx bench, schematic, doc/output.md).
    * - R19
      - Open band-strip ports swing to -0.54 V, so open pass gates conduct.
      - degrades ring_q and start-up
      - Keep the open ports above -0.3 V and take Q per band on the loaded tank.
-     - Not built.
+     - Measured, not mended. The osc bench prints each band's open-port swing, open-gate current and Q on
+       the loaded tank, and takes the lossiest band from that Q. A strip return on its own reference at vdd/3
+       kept the ports above -0.3 V in scratch runs at typical and slow, but needs a port on the generated
+       ring and is not in the design (doc/notes/osc-strip-port-swing.md); it stays in signoff/pending.
    * - R20
      - The ring ladder has no generator, and its resistance rests on an assumed current path.
      - degrades ring_q
      - A committed generator solving the cross-section for R and L.
-     - Not built.
+     - Built. model/ring_ladder.py (make ring) writes swo_ring.sp from the geometry, with R and L from a
+       filament solution of the cross-section at 4 GHz, strips open and closed. The conductors are now 18 um
+       apart on a 4.81 mm ring. tests/test_ring_cross_section.py; ring_q 11.51 at typical (osc bench,
+       doc/notes/osc-ring-resistance.md).
    * - R21
      - div125 and div125_b come through unlike paths (-7.9 and +10.0 ps skew at slow).
      - degrades static_phase_error
      - q and qb from paths of one structure, bbpd samples at every corner.
-     - Not built; the skew stands in the pending list.
+     - Built. q and qb come through two equal inverting stages with cross-coupled pairs. The div bench gives
+       skew_rise_ps and skew_fall_ps of -0.46 and 0.91 at typical, 0.27 and 0.36 at slow and 0.86 and -0.54
+       at fast, and doc/detector.md holds the bbpd offsets over 32 samples at every corner
+       (doc/notes/div-split-skew.md).
    * - R22
      - The transistor run clocks the logic from a bench source, retimes its inputs on an ideal clock and
        releases 54 mA into the ring from an initial condition.
@@ -291,8 +303,9 @@ not. Each is kept with its fix and the test or run that covers it.
      - The whole transistor deck's operating point fails at slow, because unclocked TSPC state nodes leak to
        mid-rail against the 10 G shunt.
      - blocks lock_corners at slow and CI time
-     - A 1 G shunt in the loop decks. The static current of the unclocked chain in silicon is left open.
-     - The loop bench at slow (doc/notes/loop-slow-operating-point.md).
+     - A 1 G shunt in the loop decks. State keepers in tspc_div2 and tspc_dffn now hold the unclocked state,
+       and the divider bench's operating point converges at slow; the loop decks' shunt was kept.
+     - The loop bench at slow (doc/notes/loop-slow-operating-point.md, doc/notes/div-state-keeper.md).
    * - L5
      - A band step taken in acquisition after the frequency state left the phase 2.3 to 3.0 ns off, and the
        proportional path alone took 700 to 950 cycles to pull it in. Cold starts from bands 0, 1, 2 and 5 then

@@ -49,6 +49,26 @@ def test_tank_frequency_and_count(tmp_path):
     assert result.tank_counts(edges) == [32] * (edges.size - 1)
 
 
+def test_tank_count_with_a_divided_edge_on_a_tank_crossing(tmp_path):
+    """Divided edges a picosecond either side of tank crossings, the first
+    period 3 ps long, still give 32 cycles, and a period of 33 or 31 tank
+    cycles is counted as such."""
+    period = 1 / 4e9
+    time = np.arange(0, 40e-9, 0.5e-12)
+    tank = 0.8 * np.sin(2 * np.pi * time / period)
+    edges = np.array([1e-9 - 1e-12, 1e-9 + 32 * period + 2e-12, 1e-9 + 65 * period,
+                      1e-9 + 96 * period])
+    result = run_folder(tmp_path, {"tank": tank}, time)
+    assert result.tank_counts(edges) == [32, 33, 31]
+
+
+def test_tank_count_needs_tank_cycles(tmp_path):
+    time = np.arange(0, 10e-9, 1e-12)
+    result = run_folder(tmp_path, {"tank": np.zeros_like(time)}, time)
+    with pytest.raises(MeasurementError):
+        result.tank_counts(np.array([1e-9, 9e-9]))
+
+
 def test_tank_frequency_needs_cycles(tmp_path):
     time = np.arange(0, 2e-9, 1e-12)
     result = run_folder(tmp_path, {"tank": np.sin(2 * np.pi * 4e9 * time)}, time)
