@@ -14,8 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 from model.measure import (MeasurementError, band_coverage, band_overlap,
                            frequency, read_wrdata, supply_power)
-from model.osc_measure import (loop_gain, read_ac, resonance_q, startup,
-                               startup_time)
+from model.osc_measure import (gate_conduction, loaded_admittance, loop_gain,
+                               port_extremes, read_ac, resonance_q, startup,
+                               startup_time, swing_q)
 
 NS = 1e-9
 BANDS = 15
@@ -39,6 +40,13 @@ PRESET_BAND = 7
 
 EDGE = 20e-12
 AC_SWEEP = "ac lin 501 2g 7g"
+
+# The pair's transconductance and the pass gates' currents are read from the
+# model inside the kit's wrapper, by the schematic's instance names. An
+# extracted core renames its devices, and these names must follow it.
+PAIR = (("xmnp", "nmos"), ("xmnn", "nmos"), ("xmpp", "pmos"), ("xmpn", "pmos"))
+UA = 1e-6
+UW = 1e-6
 
 # The transient starts from the operating point at rest and a 60 fC kick
 # across the tank. An initial condition on p and n would hold them apart
@@ -196,14 +204,33 @@ GAIN_SOURCES = {
 }
 
 
-def band_deck(header, netlist, vdd, lossiest):
-    control = [".control"]
+def device(name, kind="nmos"):
+    return f"@n.xosc.xcore.{name}.nsg13_lv_{kind}"
+
+
+def strip_vectors(count):
+    """Open strip ports of a band, then their gates' channel and drain-bulk currents."""
+    open_strips = range(count, STRIPS)
+    return ([f"v(xosc.bw{k})" for k in open_strips]
+            + [f"{device(f'xmsw{k}')}[ids]" for k in open_strips]
+            + [f"{device(f'xmsw{k}')}[idb]" for k in open_strips])
+
+
+def band_deck(header, netlist, vdd):
+    saved = ["p", "n", "vcore#branch"] + [v[2:-1] if v.startswith("v(") else v for v in strip_vectors(0)]
+    control = [".control", "save " + " ".join(saved)]
     for count in range(BANDS):
         control.append(band_alters(count, vdd))
-        if count == lossiest:
-            control += [AC_SWEEP, "let z = v(p) - v(n)", "wrdata ac_total.dat real(z) imag(z)"]
+
+        # whole oscillator at rest, and the pair's transconductance
+        control += [AC_SWEEP, "let z = v(p) - v(n)", f"wrdata ac_b{count:02d}.dat real(z) imag(z)"]
+        control += [f"let gm{k} = real(z) * 0 + {device(name, kind)}[gm]" for k, (name, kind) in enumerate(PAIR)]
+        control.append(f"wrdata pair_b{count:02d}.dat " + " ".join(f"gm{k}" for k in range(len(PAIR))))
+
         control += [f"tran 2.5p {BAND_STOP:.4g} 0 2.5p",
                     f"wrdata tran_b{count:02d}.dat v(p)-v(n) i(vcore)"]
+        if count < STRIPS:
+            control.append(f"wrdata strips_b{count:02d}.dat " + " ".join(strip_vectors(count)))
     control += [".endc", ".end"]
     return head("oscillator band table", header, netlist) + oscillator(BAND_SOURCES) + "\n".join(control) + "\n"
 
@@ -252,23 +279,48 @@ def admittance(freq, impedance):
     return 1 / impedance
 
 
+def strip_figures(run, count, figures):
+    """Open strip ports and pass gates of one band, over both settled windows."""
+    open_strips = range(count, STRIPS)
+    names = ([f"bw{k}" for k in open_strips] + [f"ids{k}" for k in open_strips]
+             + [f"idb{k}" for k in open_strips])
+    time, wave = read_wrdata(run / f"strips_b{count:02d}.dat", names)
+    settled = ((time >= BAND_LOW[0]) & (time <= BAND_LOW[1])) | ((time >= BAND_HIGH[0]) & (time <= BAND_HIGH[1]))
+    low, high, _, _ = port_extremes({f"bw{k}": wave[f"bw{k}"][settled] for k in open_strips})
+    figures[f"strip_min_v_b{count:02d}"] = low
+    figures[f"strip_max_v_b{count:02d}"] = high
+
+    # worst gate over both codes, and the loss at code 0, where the AC run sits
+    worst, peak, loss = 0.0, 0.0, 0.0
+    for span in (BAND_LOW, BAND_HIGH):
+        keep = (time >= span[0]) & (time <= span[1])
+        for k in open_strips:
+            mean, top, power = gate_conduction(time[keep], wave[f"bw{k}"][keep],
+                                               wave[f"ids{k}"][keep], wave[f"idb{k}"][keep])
+            worst, peak = max(worst, mean), max(peak, top)
+            if span is BAND_LOW:
+                loss += power
+    figures[f"gate_leak_ua_b{count:02d}"] = worst / UA
+    figures[f"gate_peak_ua_b{count:02d}"] = peak / UA
+    figures[f"gate_loss_uw_b{count:02d}"] = loss / UW
+    return loss
+
+
 def main():
     run, header, netlist, vdd = environment()
     figures = {}
 
-    # ring alone, and the band whose strips lose most
+    # ring alone, for its Q with every strip open
     simulate(run, "ring", ring_deck(header, netlist))
     freq, ring = read_ac(run / "ac_ring.dat", [f"z{count}" for count in range(BANDS)])
     ring_y = [admittance(freq, ring[f"z{count}"]) for count in range(BANDS)]
     figures["ring_q"] = resonance_q(freq, ring_y[0], tune=TARGET)[1]
-    lossiest = int(np.argmin([resonance_q(freq, y, tune=TARGET)[1] for y in ring_y]))
-    figures["lossiest_band"] = lossiest
 
-    simulate(run, "band", band_deck(header, netlist, vdd, lossiest))
+    simulate(run, "band", band_deck(header, netlist, vdd))
     simulate(run, "gain", gain_deck(header, netlist, vdd))
 
-    # band table, start-up and loop gain
-    low, high, swings = [], [], []
+    # band table, start-up, strips and loaded Q
+    low, high, swings, totals, loaded, q_swing = [], [], [], [], [], []
     for count in range(BANDS):
         time, wave = read_wrdata(run / f"tran_b{count:02d}.dat", ["v", "i"])
         f_low = frequency(*window(time, wave["v"], BAND_LOW), 0.0, skip=0)
@@ -284,8 +336,24 @@ def main():
         figures[f"startup_growth_b{count:02d}"] = growth
         figures[f"startup_b{count:02d}_ns"] = start / NS
         figures[f"swing_b{count:02d}_v"] = swing
+        figures[f"q_ring_b{count:02d}"] = resonance_q(freq, ring_y[count], tune=0.5 * (f_low + f_high))[1]
 
-        figures[f"q_b{count:02d}"] = resonance_q(freq, ring_y[count], tune=0.5 * (f_low + f_high))[1]
+        # the whole oscillator at rest less the pair's transconductance
+        freq_band, total = read_ac(run / f"ac_b{count:02d}.dat", ["z"])
+        if not np.array_equal(freq_band, freq):
+            raise MeasurementError(f"AC sweeps of ring and band {count} differ")
+        _, pair = read_wrdata(run / f"pair_b{count:02d}.dat", [f"gm{k}" for k in range(len(PAIR))])
+        y_total = admittance(freq, total["z"])
+        y_loaded = loaded_admittance(y_total, [pair[f"gm{k}"][0] for k in range(len(PAIR))])
+        f_peak, q_loaded = resonance_q(freq, y_loaded)
+        totals.append(y_total)
+        loaded.append(y_loaded)
+        figures[f"q_loaded_b{count:02d}"] = q_loaded
+
+        loss = strip_figures(run, count, figures) if count < STRIPS else 0.0
+        conductance = float(np.interp(f_peak, freq, y_loaded.real))
+        q_swing.append(swing_q(q_loaded, conductance, swing, loss))
+        figures[f"q_b{count:02d}"] = q_swing[-1]
 
     cover_min, cover_max = band_coverage(low, high, TARGET)
     figures["cover_min_ghz"] = cover_min / 1e9
@@ -297,11 +365,15 @@ def main():
     figures["band_step_min_pct"] = float(np.min(steps))
     figures["band_step_max_pct"] = float(np.max(steps))
     figures["span_over_step_min"] = float(np.min(spans) / np.max(np.diff(centre)))
-    freq_total, total = read_ac(run / "ac_total.dat", ["z"])
-    if not np.array_equal(freq_total, freq):
-        raise MeasurementError("AC sweeps of ring and oscillator differ")
-    figures["loop_gain_lossiest"] = loop_gain(freq, admittance(freq, total["z"]), ring_y[lossiest])[1]
+
+    # lossiest band from the loaded Q at full swing
+    lossiest = int(np.argmin(q_swing))
+    figures["lossiest_band"] = lossiest
+    figures["loop_gain_lossiest"] = loop_gain(freq, totals[lossiest], loaded[lossiest])[1]
     figures["swing_min_v"] = float(np.min(swings))
+    figures["strip_min_v"] = min(figures[f"strip_min_v_b{count:02d}"] for count in range(STRIPS))
+    figures["strip_max_v"] = max(figures[f"strip_max_v_b{count:02d}"] for count in range(STRIPS))
+    figures["gate_leak_max_ua"] = max(figures[f"gate_leak_ua_b{count:02d}"] for count in range(STRIPS))
 
     # preset code and gains in band 7
     for tag, step in (("2500fs", 2.5e-12), ("1250fs", 1.25e-12)):

@@ -171,3 +171,85 @@ def startup_time(time, value, amplitude, fraction=0.9):
     if low[-1] == peaks.size - 1:
         raise MeasurementError(f"the last cycle stays below {fraction:.0%} of the amplitude")
     return float(starts[low[-1] + 1])
+
+
+# ==============================================================================
+# Band strips
+# ==============================================================================
+
+def port_extremes(ports):
+    """Lowest and highest voltage over a set of strip ports, and the ports
+    that reach them. ports maps a port name to its waveform."""
+    if not ports:
+        raise MeasurementError("no strip port to measure")
+    low, high = None, None
+    for name, value in ports.items():
+        value = np.asarray(value, dtype=float)
+        if value.size == 0 or not np.all(np.isfinite(value)):
+            raise MeasurementError(f"strip port {name} has no finite samples")
+        if low is None or value.min() < low[0]:
+            low = (float(value.min()), name)
+        if high is None or value.max() > high[0]:
+            high = (float(value.max()), name)
+    return low[0], high[0], low[1], high[1]
+
+
+def time_mean(time, value):
+    """Mean of value over time, weighted by the (uneven) time steps."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise MeasurementError("need equal time and value arrays of two or more points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time axis is not increasing")
+    step = np.diff(time)
+    return float(np.sum(0.5 * (value[1:] + value[:-1]) * step) / (time[-1] - time[0]))
+
+
+def gate_conduction(time, drain, channel, junction):
+    """Mean and peak conduction current of an open pass gate, and the power
+    it takes from its strip.
+
+    drain is the drain voltage over the source, channel and junction the
+    model's channel and drain-bulk currents. Both are taken as magnitudes,
+    because the model reports the channel current in its own source-drain
+    orientation, which turns over with the sign of the drain voltage.
+    """
+    drain = np.asarray(drain, dtype=float)
+    current = np.abs(np.asarray(channel, dtype=float)) + np.abs(np.asarray(junction, dtype=float))
+    if drain.shape != current.shape or not np.all(np.isfinite(current)) or not np.all(np.isfinite(drain)):
+        raise MeasurementError("gate current and drain voltage differ in length or are not finite")
+    return time_mean(time, current), float(current.max()), time_mean(time, current * np.abs(drain))
+
+
+# ==============================================================================
+# Loaded tank
+# ==============================================================================
+
+def loaded_admittance(total, pair_gm):
+    """Admittance of the tank with every load at the tank port, from that of
+    the whole oscillator at rest.
+
+    pair_gm lists the transconductances of the four pair devices. At the
+    differential port the cross-coupled pair adds -(gm_n + gm_p)/2, which is
+    a quarter of their sum, and everything else it adds stays in the tank.
+    """
+    gm = np.abs(np.asarray(pair_gm, dtype=float))
+    if gm.size != 4 or not np.all(np.isfinite(gm)) or np.any(gm == 0):
+        raise MeasurementError(f"need four finite, non-zero pair transconductances, got {list(gm)}")
+    return np.asarray(total, dtype=complex) + gm.sum() / 4
+
+
+def swing_q(q, conductance, amplitude, loss):
+    """Q of a tank whose small-signal Q and port conductance are known, with
+    a further loss at a differential peak amplitude.
+
+    The tank's own loss at that amplitude is conductance * amplitude**2 / 2,
+    and Q falls by the ratio of that loss to the whole.
+    """
+    if not (q > 0 and conductance > 0 and amplitude > 0):
+        raise MeasurementError("Q, conductance and amplitude must be positive")
+    if loss < 0:
+        raise MeasurementError(f"negative loss {loss:.4g} W")
+    tank = 0.5 * conductance * amplitude ** 2
+    return q * tank / (tank + loss)

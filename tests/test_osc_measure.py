@@ -6,8 +6,10 @@ import numpy as np
 import pytest
 
 from model.measure import MeasurementError
-from model.osc_measure import (cycle_amplitudes, loop_gain, read_ac,
-                               resonance_q, startup, startup_time)
+from model.osc_measure import (cycle_amplitudes, gate_conduction,
+                               loaded_admittance, loop_gain, port_extremes,
+                               read_ac, resonance_q, startup, startup_time,
+                               swing_q, time_mean)
 
 GHZ = 1e9
 
@@ -161,3 +163,127 @@ def test_read_ac_rejects_garbled(tmp_path):
         read_ac(path, ["z"])
     with pytest.raises(MeasurementError):
         read_ac(tmp_path / "missing.dat", ["z"])
+
+
+# ==============================================================================
+# Band strips
+# ==============================================================================
+
+def strip_wave(low, high, f0=4 * GHZ, cycles=8):
+    time = np.arange(0, cycles / f0, 1e-12)
+    middle, half = 0.5 * (high + low), 0.5 * (high - low)
+    return time, middle + half * np.sin(2 * np.pi * f0 * time)
+
+
+def test_port_extremes_known_ports():
+    _, deep = strip_wave(-0.54, 0.63)
+    _, shallow = strip_wave(-0.33, 0.37)
+    low, high, low_port, high_port = port_extremes({"bw6": shallow, "bw12": deep})
+    assert low == pytest.approx(-0.54, abs=1e-3)
+    assert high == pytest.approx(0.63, abs=1e-3)
+    assert (low_port, high_port) == ("bw12", "bw12")
+
+
+def test_port_extremes_in_both_orders():
+    # the lowest and the highest port differ, and the order given must not matter
+    _, lower = strip_wave(-0.50, 0.20)
+    _, higher = strip_wave(-0.10, 0.70)
+    for ports in ({"bw1": lower, "bw2": higher}, {"bw2": higher, "bw1": lower}):
+        low, high, low_port, high_port = port_extremes(ports)
+        assert low == pytest.approx(-0.50, abs=1e-3)
+        assert high == pytest.approx(0.70, abs=1e-3)
+        assert (low_port, high_port) == ("bw1", "bw2")
+
+
+def test_port_extremes_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        port_extremes({})
+    with pytest.raises(MeasurementError):
+        port_extremes({"bw0": np.array([])})
+    with pytest.raises(MeasurementError):
+        port_extremes({"bw0": np.array([0.1, np.nan])})
+
+
+def test_time_mean_weights_uneven_steps():
+    # 1 for the first 3 ps and 0 for the last 1 ps gives 3/4, not the
+    # sample mean of 2/3 or 1/2
+    time = np.array([0.0, 1e-12, 3e-12, 3.5e-12, 4e-12])
+    value = np.array([1.0, 1.0, 1.0, 0.0, 0.0])
+    assert time_mean(time, value) == pytest.approx((3.0 + 0.25) / 4, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        time_mean(time[::-1], value)
+    with pytest.raises(MeasurementError):
+        time_mean(time[:1], value[:1])
+
+
+def test_gate_conduction_known_half_wave():
+    # a channel that carries 2 mA peak in the negative half only averages
+    # 2 mA / pi, and with the drain at 0.5 V peak takes 0.5 mW / 4
+    time = np.arange(0, 8 / (4 * GHZ), 0.25e-12)
+    phase = 2 * np.pi * 4 * GHZ * time
+    drain = 0.5 * np.sin(phase)
+    channel = np.where(drain < 0, 2e-3 * np.sin(phase), 0.0)
+    mean, peak, power = gate_conduction(time, drain, channel, np.zeros_like(time))
+    assert mean == pytest.approx(2e-3 / np.pi, rel=0.01)
+    assert peak == pytest.approx(2e-3, rel=1e-3)
+    assert power == pytest.approx(0.5 * 2e-3 / 4, rel=0.01)
+
+
+def test_gate_conduction_sign_free_and_adds_junction():
+    # the model's orientation flips the channel sign, the magnitude must not change
+    time = np.arange(0, 8 / (4 * GHZ), 0.25e-12)
+    drain = -0.4 * np.ones_like(time)
+    up = gate_conduction(time, drain, 1e-4 * np.ones_like(time), 1e-6 * np.ones_like(time))
+    down = gate_conduction(time, drain, -1e-4 * np.ones_like(time), -1e-6 * np.ones_like(time))
+    assert up == pytest.approx(down)
+    assert up[0] == pytest.approx(101e-6, rel=1e-9)
+    assert up[2] == pytest.approx(0.4 * 101e-6, rel=1e-9)
+
+
+def test_gate_conduction_rejects_bad_input():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        gate_conduction(time, np.zeros(time.size - 1), np.zeros_like(time), np.zeros_like(time))
+    with pytest.raises(MeasurementError):
+        gate_conduction(time, np.zeros_like(time), np.full_like(time, np.nan), np.zeros_like(time))
+
+
+# ==============================================================================
+# Loaded tank
+# ==============================================================================
+
+def test_loaded_admittance_takes_out_the_pair():
+    # a tank of Q 8 at 80 ohm with a pair of gm_n 20 mS and gm_p 12 mS:
+    # the pair adds -16 mS, and the loaded tank comes back with Q 8
+    passive = tank(FREQ, 4 * GHZ, 8.0, resistance=80.0)
+    total = passive - (20e-3 + 12e-3) / 2
+    loaded = loaded_admittance(total, [20e-3, 20e-3, -12e-3, -12e-3])
+    assert np.allclose(loaded, passive)
+    assert resonance_q(FREQ, loaded)[1] == pytest.approx(8.0, rel=0.02)
+    _, gain = loop_gain(FREQ, total, loaded)
+    assert gain == pytest.approx(16e-3 * 80.0, rel=1e-3)
+
+
+def test_loaded_admittance_rejects_bad_input():
+    total = tank(FREQ, 4 * GHZ, 8.0)
+    with pytest.raises(MeasurementError):
+        loaded_admittance(total, [1e-3, 1e-3, 1e-3])
+    with pytest.raises(MeasurementError):
+        loaded_admittance(total, [1e-3, 1e-3, 0.0, 1e-3])
+    with pytest.raises(MeasurementError):
+        loaded_admittance(total, [1e-3, 1e-3, np.nan, 1e-3])
+
+
+@pytest.mark.parametrize("loss, expected", [(0.0, 10.0), (0.5e-3, 10.0 / 1.5), (1.5e-3, 4.0)])
+def test_swing_q_known_losses(loss, expected):
+    # 2 mS at 1.0 V peak loses 1 mW in the tank
+    assert swing_q(10.0, 2e-3, 1.0, loss) == pytest.approx(expected, rel=1e-9)
+
+
+def test_swing_q_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        swing_q(10.0, 2e-3, 1.0, -1e-6)
+    with pytest.raises(MeasurementError):
+        swing_q(10.0, 0.0, 1.0, 0.0)
+    with pytest.raises(MeasurementError):
+        swing_q(-1.0, 2e-3, 1.0, 0.0)
