@@ -25,12 +25,18 @@ The swing hardly moves with the gate's capacitance, so it is the strip's own ind
 
 ## 4. Fix
 
-The strip's return end has to sit on a reference above ground, shared with the pass gates' sources, so that an open port swings around that reference. A scratch ring with the fourteen return ends on a new port sret, and a core with its pass-gate sources on sret, held at vdd/3 by a divider of rhigh with a 2 pF cap_cmim to vss and gates 1.5 times as wide, gave the figures below for band 0 (2 ns scratch transients).
+The strip's return end has to sit on a reference above ground, shared with the pass gates' sources, so that an open port swings around that reference. Scratch copies of three files were run through the osc bench. In swo_ring the fourteen return ends, and the capacitance of those lane ends to the conductors, moved to a new port sret. In swo_core the pass-gate sources moved to sret, held at vdd/3 by a divider of rhigh (about 300 and 150 kΩ) with a 2 pF cap_cmim to vss, with the gates' widths unchanged. swo.sp joined ring and core on sret, and the parent's own ports stayed as they are. The figures of those runs are listed below against the design as it is.
 
-| Corner | Worst port minimum (V) | Worst gate mean current (µA) | Band 0 at code 0 (GHz) |
-|---|---|---|---|
-| slow | −0.249 | 0.05 | 3.566 |
-| fast | −0.330 | 0.00 | 3.265 |
-| fast, 125 °C | −0.282 | 1.74 | 3.331 |
+| Figure | typ, now | typ, sret | slow, now | slow, sret |
+|---|---|---|---|---|
+| strip_min_v (V) | −0.632 | −0.252 | −0.577 | −0.212 |
+| gate_leak_max_ua | 500 | 0.005 | 307 | 0.023 |
+| overlap_min_pct | 30.5 | 38.8 | 28.2 | 40.2 |
+| cover_min_ghz, cover_max_ghz | 3.576, 4.406 | 3.601, 4.399 | 3.688, 4.495 | 3.725, 4.485 |
+| band_step_max_pct | 1.79 | 1.54 | 1.64 | 1.39 |
+| span_over_step_min | 1.32 | 1.56 | 1.30 | 1.47 |
+| loop_gain_lossiest | 4.53 | 4.59 | 2.68 | 2.72 |
 
-The reference removes the conduction, but vdd/3 leaves the fast corner 30 mV short of −0.3 V, and the wider gates move band 0 down by 120 MHz at slow. The fix needs the port on swo_ring, written by its generator, and swo.sp joining ring and core on it; the parent's own ports do not change. It is not in the design yet.
+The conduction had been pulling the lowest bands down and narrowing their fine span, so the reference also evens the band steps. The gates' on-resistance rises about threefold, because their drive falls by the reference (5.5 Ω for xmsw12 at slow with its source at 0.38 V, against 1.87 Ω), which breaks the rule of a tenth of the strip loop but moved band 14 down by only 11 MHz at slow. Gates twice as wide, tried first, loaded the open strips, raised their swing to −0.42 V at fast and opened a gap between the lowest bands (overlap −45.7 % at fast), so the gates should not grow.
+
+At the fast corner the scratch bench did not finish within its 20 minutes, stalling in the band deck at wire count 6, although band 6 alone ran in 32 s. Scratch transients of 3 ns at fast gave ports down to −0.275 V in bands 0 and 1, and at fast and 125 °C down to −0.241 V with 0.53 µA in the worst gate. The fix needs the port on swo_ring, written by its generator, and swo.sp joining ring and core on it. It is not in the design yet.
