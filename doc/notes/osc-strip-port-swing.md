@@ -25,18 +25,21 @@ The swing hardly moves with the gate's capacitance, so it is the strip's own ind
 
 ## 4. Fix
 
-The strip's return end has to sit on a reference above ground, shared with the pass gates' sources, so that an open port swings around that reference. Scratch copies of three files were run through the osc bench. In swo_ring the fourteen return ends, and the capacitance of those lane ends to the conductors, moved to a new port sret. In swo_core the pass-gate sources moved to sret, held at vdd/3 by a divider of rhigh (about 300 and 150 kΩ) with a 2 pF cap_cmim to vss, with the gates' widths unchanged. swo.sp joined ring and core on sret, and the parent's own ports stayed as they are. The figures of those runs are listed below against the design as it is.
+The strip's return end has to sit on a reference above ground, shared with the pass gates' sources, so that an open port swings around that reference. Scratch copies of three files were run through the osc bench with the four commands of the oscillator datasheet's results, each with its own output folder. In swo_ring the fourteen return ends, and the capacitance of those lane ends to the conductors, moved to a new port sret. In swo_core the pass-gate sources moved to sret, held at vdd/3 by a divider of rppd (about 19 and 10 kΩ, 41 µA) with a 2 pF cap_cmim to vss, with the gates' widths unchanged. swo.sp joined ring and core on sret, and the parent's own ports stayed as they are. The figures of those runs are listed below against the design as drawn.
 
-| Figure | typ, now | typ, sret | slow, now | slow, sret |
-|---|---|---|---|---|
-| strip_min_v (V) | −0.632 | −0.252 | −0.577 | −0.212 |
-| gate_leak_max_ua | 500 | 0.005 | 307 | 0.023 |
-| overlap_min_pct | 30.5 | 38.8 | 28.2 | 40.2 |
-| cover_min_ghz, cover_max_ghz | 3.576, 4.406 | 3.601, 4.399 | 3.688, 4.495 | 3.725, 4.485 |
-| band_step_max_pct | 1.79 | 1.54 | 1.64 | 1.39 |
-| span_over_step_min | 1.32 | 1.56 | 1.30 | 1.47 |
-| loop_gain_lossiest | 4.53 | 4.59 | 2.68 | 2.72 |
+| Run | Strips | strip_min_v | gate_leak_max_ua | overlap_min_pct | cover_min_ghz | cover_max_ghz | band_step_max_pct | span_over_step_min | loop_gain_lossiest |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | as drawn | −0.632 | 500 | 30.5 | 3.576 | 4.406 | 1.79 | 1.32 | 4.53 |
+| typ | on sret | −0.250 | 0.005 | 38.9 | 3.601 | 4.399 | 1.54 | 1.56 | 4.59 |
+| slow | as drawn | −0.577 | 307 | 28.2 | 3.688 | 4.495 | 1.64 | 1.30 | 2.68 |
+| slow | on sret | −0.210 | 0.022 | 40.3 | 3.725 | 4.485 | 1.39 | 1.47 | 2.72 |
+| fast | as drawn | −0.659 | 583 | 31.7 | 3.369 | 4.193 | 1.86 | 1.37 | 7.18 |
+| fast | on sret | −0.273 | 0.001 | 38.3 | 3.390 | 4.188 | 1.68 | 1.52 | 7.24 |
+| fast, 125 °C | as drawn | −0.541 | 1,163 | 50.9 | 3.454 | 4.236 | 1.46 | 1.92 | 5.57 |
+| fast, 125 °C | on sret | −0.239 | 0.645 | 50.7 | 3.460 | 4.231 | 1.32 | 1.89 | 5.63 |
 
-The conduction had been pulling the lowest bands down and narrowing their fine span, so the reference also evens the band steps. The gates' on-resistance rises about threefold, because their drive falls by the reference (5.5 Ω for xmsw12 at slow with its source at 0.38 V, against 1.87 Ω), which breaks the rule of a tenth of the strip loop but moved band 14 down by only 11 MHz at slow. Gates twice as wide, tried first, loaded the open strips, raised their swing to −0.42 V at fast and opened a gap between the lowest bands (overlap −45.7 % at fast), so the gates should not grow.
+Every port stays above −0.3 V, with 27 mV to spare at fast, and no open gate conducts. The conduction had been pulling the lowest bands down and narrowing their fine span, so the reference also evens the band steps. The gates' on-resistance rises about threefold, because their drive falls by the reference (5.5 Ω for xmsw12 at slow with its source at 0.38 V, against 1.87 Ω), which breaks the rule of a tenth of the strip loop but moves band 14 down by 5 to 11 MHz. Band 0 rises by 6 to 37 MHz.
 
-At the fast corner the scratch bench did not finish within its 20 minutes, stalling in the band deck at wire count 6, although band 6 alone ran in 32 s. Scratch transients of 3 ns at fast gave ports down to −0.275 V in bands 0 and 1, and at fast and 125 °C down to −0.241 V with 0.53 µA in the worst gate. The fix needs the port on swo_ring, written by its generator, and swo.sp joining ring and core on it. It is not in the design yet.
+Two other forms failed in scratch runs. Gates twice as wide loaded the open strips, raised their swing to −0.42 V at fast and opened a gap between the lowest bands (overlap −45.7 % at fast). A divider of rhigh (about 300 and 150 kΩ) made the fast run stall in the band deck at wire count 6 until the bench's 20 minutes ran out, although band 6 alone ran in 32 s.
+
+The fix needs the port on swo_ring, written by its generator, and swo.sp joining ring and core on it. It is not in the design yet.
