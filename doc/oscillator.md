@@ -112,7 +112,7 @@ The oscillator bench gave the figures below with this ring (schematic, `signoff 
 
 Every row of the specification that the bench prints is met at all three corners. The smallest band steps (wire counts 0 to 2 and 12 to 14) lie under the 1.0 % budget line at every corner, and the fine unit stays above 0.45 MHz at typ and fast.
 
-An open strip's port is tied to vss at DC through its own lanes, so it swings around ground with the voltage induced around the strip loop. Its pass gate, held at 0 V by its driver, follows about 0.45 of that swing through its drain overlap, and it turns on from the drain side in one half cycle and from the source side in the other. The open ports must stay above −0.3 V so that no open gate turns on or forward-biases its drain. The schematic misses that in wire counts 0 to 11 in every run, with ports down to −0.659 V at fast and single gates carrying up to 583 µA on average at fast and 1,163 µA at fast and 125 °C (section 7.2). The core alone cannot lift an open port, because the port's DC level is set by its strip. The fix needs the strips' return ends on a reference above ground, on a port of the ring shared with the pass gates' sources. Scratch runs of the bench with such a reference at vdd/3 kept every open port above −0.26 V at typ and slow, left no conduction and widened the overlap, as the failure note on open strip ports swinging below ground records.
+An open strip's port is tied to vss at DC through its own lanes, so it swings around ground with the voltage induced around the strip loop. Its pass gate, held at 0 V by its driver, follows about 0.45 of that swing through its drain overlap, and it turns on from the drain side in one half cycle and from the source side in the other. The open ports must stay above −0.3 V so that no open gate turns on or forward-biases its drain. The schematic misses that in wire counts 0 to 11 in every run, with ports down to −0.659 V at fast and single gates carrying up to 583 µA on average at fast and 1,163 µA at fast and 125 °C (section 7.2). The core alone cannot lift an open port, because the port's DC level is set by its strip. The fix needs the strips' return ends on a reference above ground, on a port of the ring shared with the pass gates' sources. Scratch runs of the bench with such a reference at vdd/3 kept every open port above −0.28 V in all four runs of section 7, left no conduction and widened the overlap, as the failure note on open strip ports swinging below ground records.
 
 ## 6. Core
 
