@@ -38,7 +38,7 @@ The strip's return end has to sit on a reference above ground, shared with the p
 | fast, 125 °C | as drawn | −0.541 | 1,163 | 50.9 | 3.454 | 4.236 | 1.46 | 1.92 | 5.57 |
 | fast, 125 °C | on sret | −0.239 | 0.645 | 50.7 | 3.460 | 4.231 | 1.32 | 1.89 | 5.63 |
 
-Every port stays above −0.3 V, with 27 mV to spare at fast, and no open gate conducts. The conduction had been pulling the lowest bands down and narrowing their fine span, so the reference also evens the band steps. The gates' on-resistance rises about threefold, because their drive falls by the reference (5.5 Ω for xmsw12 at slow with its source at 0.38 V, against 1.87 Ω), which breaks the rule of a tenth of the strip loop but moves band 14 down by 5 to 11 MHz. Band 0 rises by 6 to 37 MHz.
+Every port stays above −0.3 V, with 27 mV to spare at fast, and no open gate carries more than 0.65 µA. The conduction had been pulling the lowest bands down, so the reference also evens the band steps, while the fine spans stay within 1.6 MHz of their values as drawn. The gates' on-resistance rises about threefold, because their drive falls by the reference (5.5 Ω for xmsw12 at slow with its source at 0.38 V, against 1.87 Ω), which breaks the rule of a tenth of the strip loop but moves band 14 down by 5 to 11 MHz. Band 0 rises by 6 to 37 MHz.
 
 Two other forms failed in scratch runs. Gates twice as wide loaded the open strips, raised their swing to −0.42 V at fast and opened a gap between the lowest bands (overlap −45.7 % at fast). A divider of rhigh (about 300 and 150 kΩ) made the fast run stall in the band deck at wire count 6 until the bench's 20 minutes ran out, although band 6 alone ran in 32 s.
 
