@@ -220,7 +220,10 @@ def band_deck(header, netlist, vdd):
     saved = ["p", "n", "vcore#branch"] + [v[2:-1] if v.startswith("v(") else v for v in strip_vectors(0)]
     control = [".control", "save " + " ".join(saved)]
     for count in range(BANDS):
-        control.append(band_alters(count, vdd))
+        # A transient that follows another one in the same deck stalled in
+        # wire count 1 of the generated ring, while that band alone ran in
+        # 20 s, so every band starts from a reset circuit.
+        control += ["reset", band_alters(count, vdd)]
 
         # whole oscillator at rest, and the pair's transconductance
         control += [AC_SWEEP, "let z = v(p) - v(n)", f"wrdata ac_b{count:02d}.dat real(z) imag(z)"]
