@@ -40,7 +40,7 @@ The geometry below sets every per-unit value of the ring. It is held in model/ri
 | Sheet resistance | 11 mΩ/sq (TopMetal2), 18 mΩ/sq (TopMetal1) at 27 °C |
 | Temperature coefficient | 3.9e-3 /K on resistivity (aluminium) |
 
-The conductor space and the perimeter were chosen for the ring Q and the band 7 frequency, as recorded in the failure note on the ring Q once the cross-section was solved. The figures in section 7 were taken with the earlier typed ladder (28 µm space, 4.0 mm), and those of this ring at the typical corner are in section 5.
+The conductor space and the perimeter were chosen for the ring Q and the band 7 frequency, as recorded in the failure note on the ring Q once the cross-section was solved. The figures in section 7 are those of this ring.
 
 ## 4. Per-unit values
 
@@ -91,28 +91,9 @@ The strips, their lengths and their pass gates are listed below. A strip's loop 
 
 The on-resistance is that of sg13_lv_nmos at a gate drive of 1.2 V (666 Ω·µm at the typical corner). Every pass gate now lies between 0.12 and 0.30 of its strip loop's resistance, above the tenth it was sized for, because the solved lanes have less resistance than the typed ones and strips 0 and 1 became shorter. The gates belong to swo_core and were not resized with the ring. The drain capacitance of these gates loads the open strips, which lowers the fine span in the lowest bands (section 7).
 
-The oscillator bench gave the figures below with this ring (schematic, `signoff sim signoff/clockgen.toml osc --corner CORNER` with the corner named in each column). The ring_q row is judged at the typical corner only.
+The figures of this ring with the core are in section 7.
 
-| Figure | Limit or budget | typ | slow | fast |
-|---|---|---|---|---|
-| ring_q | 10 to 12 (typ) | 11.51 | 8.48 | 15.57 |
-| cover_min_ghz | ≤ 3.90 GHz | 3.7270 | 3.8454 | 3.5105 |
-| cover_max_ghz | ≥ 4.10 GHz | 4.3585 | 4.4616 | 4.1445 |
-| overlap_min_pct | ≥ 25 % | 56.2 | 52.5 | 55.8 |
-| band_step_min_pct | ≥ 1.0 % | 0.57 | 0.53 | 0.62 |
-| band_step_max_pct | ≤ 1.4 % | 1.29 | 1.23 | 1.36 |
-| span_over_step_min | ≥ 1.5 | 1.84 | 1.56 | 1.85 |
-| fine_span_mhz | smallest of the bands | 96.8 | 80.8 | 98.9 |
-| preset_2500fs_ghz | 4.00 GHz (typ) | 4.0025 | 4.1099 | 3.7785 |
-| fine_unit_mhz | 0.35 to 0.45 MHz | 0.467 | 0.438 | 0.459 |
-| lossiest_band | wire count | 12 | 14 | 12 |
-| loop_gain_lossiest | ≥ 2.5 (slow) | 7.30 | 3.61 | 14.97 |
-| swing_min_v | ≥ 0.8 V (slow) | 1.304 | 1.162 | 1.436 |
-| power_core_mw | about 10 mW | 12.04 | 9.62 | 16.85 |
-
-Every row of the specification that the bench prints is met at all three corners. The smallest band steps (wire counts 0 to 2 and 12 to 14) lie under the 1.0 % budget line at every corner, and the fine unit stays above 0.45 MHz at typ and fast.
-
-An open strip's port is tied to vss at DC through its own lanes, so it swings around ground with the voltage induced around the strip loop. Its pass gate, held at 0 V by its driver, follows about 0.45 of that swing through its drain overlap, and it turns on from the drain side in one half cycle and from the source side in the other. The open ports must stay above −0.3 V so that no open gate turns on or forward-biases its drain. The schematic misses that in wire counts 0 to 11 in every run, with ports down to −0.659 V at fast and single gates carrying up to 583 µA on average at fast and 1,163 µA at fast and 125 °C (section 7.2). The core alone cannot lift an open port, because the port's DC level is set by its strip. The fix needs the strips' return ends on a reference above ground, on a port of the ring shared with the pass gates' sources. Scratch runs of the bench with such a reference at vdd/3 kept every open port above −0.28 V in all four runs of section 7, left no conduction and widened the overlap, as the failure note on open strip ports swinging below ground records.
+An open strip's port is tied to vss at DC through its own lanes, so it swings around ground with the voltage induced around the strip loop. Its pass gate, held at 0 V by its driver, follows about 0.45 of that swing through its drain overlap, and it turns on from the drain side in one half cycle and from the source side in the other. The open ports must stay above −0.3 V so that no open gate turns on or forward-biases its drain. The schematic misses that in wire counts 0 to 9 in every run, with ports down to −0.559 V at fast and single gates carrying up to 892 µA on average at fast and 985 µA at fast and 125 °C (section 7.2). The core alone cannot lift an open port, because the port's DC level is set by its strip. The fix needs the strips' return ends on a reference above ground, on a port of the ring shared with the pass gates' sources. Scratch runs of the bench on the earlier typed ladder, with such a reference at vdd/3, kept every open port above −0.28 V at typ, slow, fast and fast at 125 °C and left no conduction, as the failure note on open strip ports swinging below ground records.
 
 ## 6. Core
 
@@ -142,10 +123,10 @@ All figures below come from the schematic (swo_ring, swo_core, cml_div2, rx_amp 
 
 | Run | Command | CPU |
 | --- | --- | --- |
-| typ | `signoff sim signoff/clockgen.toml osc --corner typ` | 8 min 38 s |
-| slow | `signoff sim signoff/clockgen.toml osc --corner slow --out build/signoff/osc_slow` | 8 min 22 s |
-| fast | `signoff sim signoff/clockgen.toml osc --corner fast --out build/signoff/osc_fast` | 8 min 59 s |
-| fast, 125 °C | `signoff sim signoff/clockgen.toml osc --corner fast --at temp=125 --out build/signoff/osc_fast125` | 8 min 10 s |
+| typ | `signoff sim signoff/clockgen.toml osc --corner typ --out build/signoff/osc_typ` | 8 min 45 s |
+| slow | `signoff sim signoff/clockgen.toml osc --corner slow --out build/signoff/osc_slow` | 9 min 5 s |
+| fast | `signoff sim signoff/clockgen.toml osc --corner fast --out build/signoff/osc_fast` | 9 min 29 s |
+| fast, 125 °C | `signoff sim signoff/clockgen.toml osc --corner fast --at temp=125 --out build/signoff/osc_fast125` | 9 min 52 s |
 
 ### 7.1 Specification rows
 
@@ -153,10 +134,10 @@ The rows of the specification that the oscillator bench prints are listed below.
 
 | Figure | Limit | typ | slow | fast | fast, 125 °C |
 | --- | --- | --- | --- | --- | --- |
-| cover_min_ghz | ≤ 3.90 GHz | 3.5763 | 3.6877 | 3.3694 | 3.4542 |
-| cover_max_ghz | ≥ 4.10 GHz | 4.4058 | 4.4955 | 4.1932 | 4.2365 |
-| overlap_min_pct | ≥ 25 % | 30.5 | 28.2 | 31.7 | 50.9 |
-| ring_q | 10 to 12 (typ) | 11.51 | 8.48 | 15.47 | 10.32 |
+| cover_min_ghz | ≤ 3.90 GHz | 3.7262 | 3.8452 | 3.5095 | 3.5855 |
+| cover_max_ghz | ≥ 4.10 GHz | 4.3575 | 4.4612 | 4.1430 | 4.2053 |
+| overlap_min_pct | ≥ 25 % | 56.0 | 52.5 | 55.7 | 59.6 |
+| ring_q | 10 to 12 (typ) | 11.51 | 8.48 | 15.57 | 10.33 |
 
 ### 7.2 Budgets
 
@@ -164,22 +145,22 @@ The budget figures of each run are listed below. The preset frequency is band 7 
 
 | Figure | Budget | typ | slow | fast | fast, 125 °C |
 | --- | --- | --- | --- | --- | --- |
-| band_step_min_pct | ≥ 1.0 % | 1.11 | 0.99 | 1.18 | 1.12 |
-| band_step_max_pct | ≤ 1.4 % | 1.79 | 1.64 | 1.86 | 1.46 |
-| span_over_step_min | ≥ 1.5 | 1.32 | 1.30 | 1.37 | 1.92 |
-| fine_span_mhz | smallest of the bands | 87.1 | 80.9 | 88.8 | 100.0 |
-| preset_2500fs_ghz | 4.00 GHz (typ) | 3.9987 | 4.1047 | 3.7763 | 3.8301 |
-| preset_1250fs_ghz | 4.00 GHz (typ) | 3.9993 | 4.1055 | 3.7764 | 3.8302 |
-| fine_unit_mhz | 0.35 to 0.45 MHz | 0.471 | 0.460 | 0.460 | 0.499 |
-| prop_unit_mhz | half a fine unit | 0.226 | 0.215 | 0.223 | 0.247 |
-| lossiest_band | wire count | 4 | 5 | 4 | 4 |
-| loop_gain_lossiest | ≥ 2.5 (slow) | 4.53 | 2.68 | 7.18 | 5.57 |
-| swing_min_v | ≥ 0.8 V (slow) | 1.293 | 1.141 | 1.416 | 1.368 |
-| strip_min_v | ≥ −0.3 V | −0.632 | −0.577 | −0.659 | −0.541 |
-| strip_max_v | – | 0.747 | 0.687 | 0.768 | 0.670 |
-| gate_leak_max_ua | no conduction | 500 | 307 | 583 | 1163 |
-| power_core_mw | about 10 mW | 13.16 | 10.67 | 17.97 | 21.72 |
-| CPU | 20 min | 8 min 38 s | 8 min 22 s | 8 min 59 s | 8 min 10 s |
+| band_step_min_pct | ≥ 1.0 % | 0.57 | 0.53 | 0.62 | 0.55 |
+| band_step_max_pct | ≤ 1.4 % | 1.29 | 1.23 | 1.36 | 1.31 |
+| span_over_step_min | ≥ 1.5 | 1.83 | 1.56 | 1.86 | 2.09 |
+| fine_span_mhz | smallest of the bands | 96.7 | 80.8 | 98.6 | 108.3 |
+| preset_2500fs_ghz | 4.00 GHz (typ) | 4.0015 | 4.1096 | 3.7771 | 3.8399 |
+| preset_1250fs_ghz | 4.00 GHz (typ) | 4.0014 | 4.1108 | 3.7779 | 3.8403 |
+| fine_unit_mhz | 0.35 to 0.45 MHz | 0.461 | 0.422 | 0.389 | 0.474 |
+| prop_unit_mhz | half a fine unit | 0.221 | 0.210 | 0.223 | 0.236 |
+| lossiest_band | wire count | 12 | 12 | 10 | 9 |
+| loop_gain_lossiest | ≥ 2.5 (slow) | 5.11 | 3.00 | 8.15 | 6.17 |
+| swing_min_v | ≥ 0.8 V (slow) | 1.304 | 1.162 | 1.435 | 1.393 |
+| strip_min_v | ≥ −0.3 V | −0.537 | −0.503 | −0.559 | −0.487 |
+| strip_max_v | – | 0.589 | 0.565 | 0.621 | 0.571 |
+| gate_leak_max_ua | no conduction | 230 | 133 | 892 | 985 |
+| power_core_mw | about 10 mW | 12.05 | 9.67 | 14.71 | 18.49 |
+| CPU | 20 min | 8 min 45 s | 9 min 5 s | 9 min 29 s | 9 min 52 s |
 
 ### 7.3 Band tables
 
@@ -191,145 +172,145 @@ The tables below are from the typ run.
 
 | Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Start-up (ns) | Swing (V) | Growth |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 3.5763 | 3.6634 | 87.1 | 0.53 | 1.329 | 28 |
-| 1 | 3.6313 | 3.7242 | 92.9 | 0.53 | 1.317 | 28 |
-| 2 | 3.6939 | 3.7934 | 99.5 | 0.52 | 1.307 | 28 |
-| 3 | 3.7437 | 3.8468 | 103.1 | 0.52 | 1.302 | 28 |
-| 4 | 3.7986 | 3.9055 | 106.9 | 0.51 | 1.298 | 28 |
-| 5 | 3.8446 | 3.9535 | 108.9 | 0.51 | 1.298 | 28 |
-| 6 | 3.8939 | 4.0042 | 110.3 | 0.51 | 1.298 | 28 |
-| 7 | 3.9406 | 4.0594 | 118.8 | 0.50 | 1.297 | 28 |
-| 8 | 3.9909 | 4.1129 | 122.0 | 0.50 | 1.297 | 28 |
-| 9 | 4.0348 | 4.1589 | 124.0 | 0.49 | 1.297 | 28 |
-| 10 | 4.0812 | 4.2075 | 126.3 | 0.49 | 1.297 | 28 |
-| 11 | 4.1284 | 4.2565 | 128.0 | 0.49 | 1.296 | 28 |
-| 12 | 4.1784 | 4.3081 | 129.7 | 0.48 | 1.295 | 28 |
-| 13 | 4.2250 | 4.3563 | 131.3 | 0.48 | 1.294 | 28 |
-| 14 | 4.2737 | 4.4058 | 132.1 | 0.47 | 1.293 | 28 |
+| 0 | 3.7262 | 3.8228 | 96.7 | 0.52 | 1.338 | 29 |
+| 1 | 3.7489 | 3.8473 | 98.4 | 0.52 | 1.335 | 29 |
+| 2 | 3.7728 | 3.8731 | 100.3 | 0.52 | 1.331 | 29 |
+| 3 | 3.8023 | 3.9047 | 102.4 | 0.51 | 1.328 | 29 |
+| 4 | 3.8340 | 3.9388 | 104.8 | 0.51 | 1.324 | 29 |
+| 5 | 3.8676 | 3.9740 | 106.3 | 0.51 | 1.323 | 29 |
+| 6 | 3.9038 | 4.0178 | 114.0 | 0.51 | 1.323 | 29 |
+| 7 | 3.9441 | 4.0606 | 116.5 | 0.50 | 1.323 | 29 |
+| 8 | 3.9882 | 4.1068 | 118.7 | 0.50 | 1.323 | 29 |
+| 9 | 4.0372 | 4.1575 | 120.4 | 0.49 | 1.324 | 29 |
+| 10 | 4.0886 | 4.2117 | 123.1 | 0.49 | 1.321 | 29 |
+| 11 | 4.1337 | 4.2576 | 123.9 | 0.48 | 1.314 | 29 |
+| 12 | 4.1816 | 4.3077 | 126.1 | 0.48 | 1.306 | 29 |
+| 13 | 4.2055 | 4.3326 | 127.1 | 0.48 | 1.305 | 29 |
+| 14 | 4.2297 | 4.3575 | 127.7 | 0.47 | 1.304 | 29 |
 
 | Wire count | Ring Q | Loaded Q | Q at swing | Port min (V) | Port max (V) | Gate mean (µA) | Gate peak (µA) | Gate loss (µW) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 10.40 | 6.68 | 6.33 | −0.612 | 0.705 | 366.3 | 1947.2 | 407.1 |
-| 1 | 9.70 | 6.11 | 5.85 | −0.632 | 0.747 | 500.4 | 2532.0 | 348.6 |
-| 2 | 9.09 | 5.40 | 5.28 | −0.571 | 0.640 | 176.3 | 1071.0 | 180.0 |
-| 3 | 8.75 | 5.20 | 5.11 | −0.590 | 0.670 | 236.3 | 1412.0 | 139.6 |
-| 4 | 8.45 | 4.96 | 4.92 | −0.529 | 0.584 | 79.3 | 526.6 | 67.5 |
-| 5 | 8.30 | 4.95 | 4.92 | −0.545 | 0.605 | 105.2 | 704.3 | 52.3 |
-| 6 | 8.16 | 4.96 | 4.95 | −0.477 | 0.519 | 28.1 | 193.0 | 23.5 |
-| 7 | 8.02 | 4.96 | 4.95 | −0.492 | 0.539 | 38.6 | 264.9 | 18.9 |
-| 8 | 7.87 | 4.98 | 4.97 | −0.416 | 0.449 | 8.7 | 51.4 | 5.8 |
-| 9 | 7.77 | 5.01 | 5.01 | −0.428 | 0.465 | 10.1 | 67.8 | 4.2 |
-| 10 | 7.67 | 5.06 | 5.06 | −0.338 | 0.353 | 1.4 | 8.5 | 0.9 |
-| 11 | 7.51 | 5.07 | 5.07 | −0.348 | 0.364 | 1.8 | 10.8 | 0.6 |
-| 12 | 7.36 | 5.10 | 5.10 | −0.254 | 0.252 | 0.3 | 1.2 | 0.1 |
-| 13 | 7.21 | 5.11 | 5.11 | −0.260 | 0.259 | 0.3 | 1.4 | 0.1 |
-| 14 | 7.07 | 5.13 | 5.13 | none open | none open | – | – | – |
+| 0 | 10.86 | 7.18 | 7.18 | −0.527 | 0.578 | 0.7 | 0.7 | 0.5 |
+| 1 | 10.60 | 6.90 | 6.90 | −0.537 | 0.589 | 0.1 | 0.1 | 0.1 |
+| 2 | 10.36 | 6.60 | 6.60 | −0.501 | 0.546 | 5.8 | 5.8 | 4.4 |
+| 3 | 10.05 | 6.35 | 6.24 | −0.514 | 0.562 | 230.0 | 230.0 | 117.9 |
+| 4 | 9.75 | 6.07 | 6.03 | −0.466 | 0.506 | 120.9 | 120.9 | 53.1 |
+| 5 | 9.67 | 6.04 | 6.03 | −0.480 | 0.523 | 8.2 | 8.2 | 4.1 |
+| 6 | 9.61 | 6.00 | 6.00 | −0.419 | 0.454 | 0.0 | 0.0 | 0.0 |
+| 7 | 9.40 | 5.92 | 5.91 | −0.434 | 0.470 | 2.2 | 2.2 | 1.6 |
+| 8 | 9.21 | 5.82 | 5.82 | −0.357 | 0.384 | 12.0 | 12.0 | 3.9 |
+| 9 | 9.05 | 5.80 | 5.80 | −0.370 | 0.401 | 0.1 | 0.1 | 0.0 |
+| 10 | 8.89 | 5.78 | 5.78 | −0.257 | 0.268 | 0.1 | 0.1 | 0.1 |
+| 11 | 8.71 | 5.77 | 5.77 | −0.266 | 0.276 | 1.5 | 1.5 | 0.4 |
+| 12 | 8.53 | 5.77 | 5.77 | −0.159 | 0.157 | 0.1 | 0.1 | 0.0 |
+| 13 | 8.60 | 5.84 | 5.84 | −0.165 | 0.161 | 0.0 | 0.0 | 0.0 |
+| 14 | 8.67 | 5.92 | 5.92 | none open | none open | – | – | – |
 
 The tables below are from the slow run.
 
 | Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Start-up (ns) | Swing (V) | Growth |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 3.6877 | 3.7685 | 80.9 | 0.77 | 1.179 | 30 |
-| 1 | 3.7386 | 3.8240 | 85.5 | 0.76 | 1.166 | 30 |
-| 2 | 3.7990 | 3.8878 | 88.8 | 0.76 | 1.154 | 30 |
-| 3 | 3.8477 | 3.9384 | 90.8 | 0.75 | 1.148 | 30 |
-| 4 | 3.9027 | 4.0082 | 105.5 | 0.74 | 1.143 | 29 |
-| 5 | 3.9501 | 4.0580 | 107.9 | 0.74 | 1.142 | 30 |
-| 6 | 4.0012 | 4.1110 | 109.8 | 0.73 | 1.143 | 30 |
-| 7 | 4.0481 | 4.1596 | 111.5 | 0.73 | 1.143 | 30 |
-| 8 | 4.0987 | 4.2115 | 112.8 | 0.72 | 1.144 | 30 |
-| 9 | 4.1419 | 4.2552 | 113.2 | 0.72 | 1.145 | 30 |
-| 10 | 4.1878 | 4.3010 | 113.2 | 0.71 | 1.146 | 30 |
-| 11 | 4.2328 | 4.3482 | 115.4 | 0.70 | 1.145 | 30 |
-| 12 | 4.2804 | 4.3954 | 115.0 | 0.70 | 1.144 | 30 |
-| 13 | 4.3240 | 4.4380 | 114.0 | 0.69 | 1.143 | 30 |
-| 14 | 4.3695 | 4.4955 | 125.9 | 0.69 | 1.141 | 30 |
+| 0 | 3.8452 | 3.9259 | 80.8 | 0.75 | 1.209 | 32 |
+| 1 | 3.8655 | 3.9472 | 81.7 | 0.75 | 1.203 | 32 |
+| 2 | 3.8871 | 3.9820 | 94.9 | 0.75 | 1.198 | 31 |
+| 3 | 3.9140 | 4.0114 | 97.4 | 0.74 | 1.192 | 31 |
+| 4 | 3.9432 | 4.0437 | 100.6 | 0.74 | 1.186 | 31 |
+| 5 | 3.9781 | 4.0811 | 102.9 | 0.74 | 1.185 | 31 |
+| 6 | 4.0162 | 4.1211 | 104.9 | 0.73 | 1.182 | 31 |
+| 7 | 4.0555 | 4.1620 | 106.5 | 0.73 | 1.178 | 31 |
+| 8 | 4.0985 | 4.2068 | 108.2 | 0.72 | 1.173 | 31 |
+| 9 | 4.1459 | 4.2551 | 109.1 | 0.71 | 1.169 | 31 |
+| 10 | 4.1975 | 4.3072 | 109.7 | 0.71 | 1.167 | 31 |
+| 11 | 4.2419 | 4.3538 | 112.0 | 0.70 | 1.164 | 31 |
+| 12 | 4.2890 | 4.4007 | 111.7 | 0.69 | 1.162 | 31 |
+| 13 | 4.3141 | 4.4249 | 110.8 | 0.69 | 1.163 | 31 |
+| 14 | 4.3397 | 4.4612 | 121.5 | 0.69 | 1.164 | 32 |
 
 | Wire count | Ring Q | Loaded Q | Q at swing | Port min (V) | Port max (V) | Gate mean (µA) | Gate peak (µA) | Gate loss (µW) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 7.89 | 5.93 | 5.69 | −0.556 | 0.652 | 245.1 | 1236.9 | 278.8 |
-| 1 | 7.45 | 5.39 | 5.22 | −0.577 | 0.687 | 307.1 | 1618.8 | 229.3 |
-| 2 | 7.06 | 4.72 | 4.64 | −0.511 | 0.582 | 119.2 | 660.3 | 119.5 |
-| 3 | 6.81 | 4.49 | 4.43 | −0.528 | 0.612 | 159.4 | 874.6 | 104.7 |
-| 4 | 6.59 | 4.23 | 4.20 | −0.470 | 0.526 | 58.6 | 333.0 | 53.3 |
-| 5 | 6.46 | 4.21 | 4.19 | −0.486 | 0.549 | 77.2 | 443.6 | 44.6 |
-| 6 | 6.34 | 4.22 | 4.21 | −0.424 | 0.468 | 27.9 | 142.9 | 20.9 |
-| 7 | 6.22 | 4.22 | 4.21 | −0.438 | 0.487 | 32.3 | 187.6 | 16.6 |
-| 8 | 6.10 | 4.25 | 4.25 | −0.372 | 0.406 | 9.7 | 53.0 | 6.8 |
-| 9 | 6.01 | 4.29 | 4.28 | −0.384 | 0.421 | 13.0 | 66.0 | 5.1 |
-| 10 | 5.92 | 4.34 | 4.34 | −0.306 | 0.325 | 3.4 | 14.2 | 1.8 |
-| 11 | 5.80 | 4.36 | 4.36 | −0.315 | 0.335 | 3.8 | 16.8 | 1.2 |
-| 12 | 5.69 | 4.39 | 4.39 | −0.236 | 0.240 | 0.9 | 3.6 | 0.3 |
-| 13 | 5.57 | 4.41 | 4.41 | −0.243 | 0.248 | 0.9 | 4.0 | 0.2 |
-| 14 | 5.47 | 4.43 | 4.43 | none open | none open | – | – | – |
+| 0 | 8.24 | 6.57 | 6.49 | −0.491 | 0.554 | 133.4 | 133.4 | 76.6 |
+| 1 | 8.05 | 6.27 | 6.26 | −0.503 | 0.565 | 14.8 | 14.8 | 9.3 |
+| 2 | 7.89 | 5.95 | 5.95 | −0.464 | 0.516 | 0.2 | 0.2 | 0.1 |
+| 3 | 7.67 | 5.68 | 5.67 | −0.478 | 0.531 | 2.2 | 2.2 | 2.6 |
+| 4 | 7.47 | 5.38 | 5.36 | −0.430 | 0.475 | 59.4 | 59.4 | 32.7 |
+| 5 | 7.39 | 5.31 | 5.29 | −0.445 | 0.495 | 50.9 | 50.9 | 28.7 |
+| 6 | 7.31 | 5.24 | 5.24 | −0.385 | 0.422 | 9.1 | 9.1 | 4.6 |
+| 7 | 7.15 | 5.14 | 5.14 | −0.399 | 0.440 | 0.1 | 0.1 | 0.1 |
+| 8 | 6.99 | 5.04 | 5.03 | −0.330 | 0.357 | 7.2 | 7.2 | 2.9 |
+| 9 | 6.86 | 5.01 | 5.00 | −0.343 | 0.374 | 25.7 | 25.7 | 8.5 |
+| 10 | 6.72 | 4.98 | 4.98 | −0.240 | 0.254 | 0.3 | 0.3 | 0.1 |
+| 11 | 6.58 | 4.97 | 4.97 | −0.248 | 0.263 | 0.3 | 0.3 | 0.1 |
+| 12 | 6.44 | 4.96 | 4.96 | −0.160 | 0.157 | 0.7 | 0.7 | 0.1 |
+| 13 | 6.47 | 5.03 | 5.03 | −0.163 | 0.161 | 0.2 | 0.2 | 0.0 |
+| 14 | 6.51 | 5.10 | 5.10 | none open | none open | – | – | – |
 
 The tables below are from the fast run.
 
 | Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Start-up (ns) | Swing (V) | Growth |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 3.3694 | 3.4582 | 88.8 | 0.30 | 1.443 | 22 |
-| 1 | 3.4244 | 3.5172 | 92.8 | 0.29 | 1.438 | 22 |
-| 2 | 3.4855 | 3.5853 | 99.7 | 0.29 | 1.433 | 22 |
-| 3 | 3.5333 | 3.6361 | 102.8 | 0.29 | 1.433 | 22 |
-| 4 | 3.5852 | 3.6918 | 106.6 | 0.29 | 1.434 | 22 |
-| 5 | 3.6283 | 3.7379 | 109.6 | 0.29 | 1.435 | 22 |
-| 6 | 3.6742 | 3.7870 | 112.7 | 0.29 | 1.430 | 22 |
-| 7 | 3.7195 | 3.8355 | 116.0 | 0.28 | 1.425 | 22 |
-| 8 | 3.7683 | 3.8876 | 119.3 | 0.28 | 1.423 | 22 |
-| 9 | 3.8121 | 3.9339 | 121.8 | 0.28 | 1.422 | 22 |
-| 10 | 3.8584 | 3.9824 | 124.0 | 0.28 | 1.421 | 22 |
-| 11 | 3.9072 | 4.0330 | 125.8 | 0.28 | 1.419 | 22 |
-| 12 | 3.9586 | 4.0888 | 130.2 | 0.27 | 1.417 | 22 |
-| 13 | 4.0076 | 4.1397 | 132.2 | 0.27 | 1.416 | 22 |
-| 14 | 4.0587 | 4.1932 | 134.5 | 0.27 | 1.416 | 22 |
+| 0 | 3.5095 | 3.6081 | 98.6 | 0.29 | 1.450 | 23 |
+| 1 | 3.5320 | 3.6324 | 100.5 | 0.29 | 1.448 | 23 |
+| 2 | 3.5556 | 3.6580 | 102.4 | 0.29 | 1.445 | 23 |
+| 3 | 3.5849 | 3.6899 | 105.0 | 0.29 | 1.443 | 23 |
+| 4 | 3.6163 | 3.7236 | 107.3 | 0.29 | 1.440 | 23 |
+| 5 | 3.6480 | 3.7575 | 109.5 | 0.29 | 1.439 | 23 |
+| 6 | 3.6816 | 3.7936 | 112.0 | 0.28 | 1.438 | 23 |
+| 7 | 3.7209 | 3.8355 | 114.6 | 0.28 | 1.435 | 23 |
+| 8 | 3.7631 | 3.8804 | 117.3 | 0.28 | 1.436 | 23 |
+| 9 | 3.8116 | 3.9313 | 119.6 | 0.28 | 1.437 | 23 |
+| 10 | 3.8630 | 3.9856 | 122.6 | 0.28 | 1.436 | 23 |
+| 11 | 3.9111 | 4.0356 | 124.5 | 0.27 | 1.436 | 23 |
+| 12 | 3.9619 | 4.0910 | 129.1 | 0.27 | 1.437 | 23 |
+| 13 | 3.9862 | 4.1168 | 130.6 | 0.27 | 1.438 | 23 |
+| 14 | 4.0108 | 4.1430 | 132.2 | 0.27 | 1.440 | 23 |
 
 | Wire count | Ring Q | Loaded Q | Q at swing | Port min (V) | Port max (V) | Gate mean (µA) | Gate peak (µA) | Gate loss (µW) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 13.15 | 6.63 | 6.19 | −0.645 | 0.735 | 474.1 | 2792.4 | 627.5 |
-| 1 | 12.17 | 6.17 | 5.83 | −0.659 | 0.768 | 583.0 | 3427.3 | 539.6 |
-| 2 | 11.32 | 5.58 | 5.43 | −0.600 | 0.672 | 268.8 | 1553.0 | 262.5 |
-| 3 | 10.90 | 5.43 | 5.32 | −0.612 | 0.694 | 302.9 | 1865.2 | 207.0 |
-| 4 | 10.50 | 5.24 | 5.19 | −0.555 | 0.614 | 122.0 | 759.1 | 94.2 |
-| 5 | 10.33 | 5.24 | 5.20 | −0.570 | 0.634 | 157.2 | 960.6 | 73.4 |
-| 6 | 10.16 | 5.24 | 5.22 | −0.505 | 0.557 | 42.4 | 283.0 | 32.2 |
-| 7 | 9.97 | 5.24 | 5.23 | −0.521 | 0.578 | 57.3 | 399.6 | 22.9 |
-| 8 | 9.80 | 5.25 | 5.24 | −0.444 | 0.485 | 10.1 | 70.4 | 7.3 |
-| 9 | 9.67 | 5.28 | 5.28 | −0.458 | 0.500 | 13.0 | 94.6 | 4.8 |
-| 10 | 9.56 | 5.32 | 5.32 | −0.363 | 0.378 | 1.3 | 8.6 | 0.8 |
-| 11 | 9.37 | 5.34 | 5.34 | −0.371 | 0.386 | 1.6 | 10.7 | 0.5 |
-| 12 | 9.18 | 5.36 | 5.36 | −0.272 | 0.277 | 0.1 | 0.7 | 0.1 |
-| 13 | 9.01 | 5.38 | 5.38 | −0.274 | 0.281 | 0.1 | 0.8 | 0.0 |
-| 14 | 8.84 | 5.41 | 5.41 | none open | none open | – | – | – |
+| 0 | 13.82 | 6.96 | 6.86 | −0.553 | 0.609 | 228.8 | 228.8 | 115.6 |
+| 1 | 13.50 | 6.76 | 6.40 | −0.559 | 0.621 | 892.2 | 892.2 | 463.5 |
+| 2 | 13.19 | 6.54 | 6.48 | −0.528 | 0.582 | 186.0 | 186.0 | 82.9 |
+| 3 | 12.78 | 6.36 | 6.36 | −0.535 | 0.592 | 2.9 | 2.9 | 1.4 |
+| 4 | 12.39 | 6.15 | 6.15 | −0.483 | 0.525 | 0.0 | 0.0 | 0.0 |
+| 5 | 12.30 | 6.15 | 6.14 | −0.494 | 0.539 | 1.8 | 1.8 | 1.4 |
+| 6 | 12.25 | 6.13 | 6.12 | −0.435 | 0.474 | 50.9 | 50.9 | 19.7 |
+| 7 | 12.00 | 6.08 | 6.08 | −0.449 | 0.486 | 2.5 | 2.5 | 0.8 |
+| 8 | 11.76 | 6.01 | 6.01 | −0.372 | 0.404 | 0.0 | 0.0 | 0.0 |
+| 9 | 11.57 | 6.01 | 6.01 | −0.380 | 0.419 | 2.5 | 2.5 | 0.7 |
+| 10 | 11.40 | 6.00 | 6.00 | −0.268 | 0.281 | 0.5 | 0.5 | 0.2 |
+| 11 | 11.18 | 6.01 | 6.01 | −0.278 | 0.288 | 0.0 | 0.0 | 0.0 |
+| 12 | 10.98 | 6.01 | 6.01 | −0.159 | 0.168 | 0.0 | 0.0 | 0.0 |
+| 13 | 11.08 | 6.08 | 6.08 | −0.169 | 0.176 | 0.0 | 0.0 | 0.0 |
+| 14 | 11.18 | 6.16 | 6.16 | none open | none open | – | – | – |
 
 The table below is from the fast run at 125 °C, whose band frequencies lie between those of the slow and fast runs.
 
 | Wire count | Ring Q | Loaded Q | Q at swing | Port min (V) | Port max (V) | Gate mean (µA) | Gate peak (µA) | Gate loss (µW) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 9.02 | 4.96 | 4.24 | −0.533 | 0.652 | 1138.4 | 3842.6 | 1887.5 |
-| 1 | 8.45 | 4.60 | 4.04 | −0.541 | 0.670 | 1163.2 | 4150.6 | 1590.6 |
-| 2 | 7.92 | 4.12 | 3.77 | −0.506 | 0.610 | 839.4 | 2935.1 | 1125.5 |
-| 3 | 7.62 | 3.97 | 3.70 | −0.515 | 0.625 | 924.1 | 3191.8 | 922.4 |
-| 4 | 7.33 | 3.78 | 3.60 | −0.480 | 0.570 | 589.7 | 2243.6 | 650.9 |
-| 5 | 7.19 | 3.77 | 3.61 | −0.488 | 0.585 | 651.5 | 2450.8 | 545.5 |
-| 6 | 7.05 | 3.76 | 3.65 | −0.447 | 0.526 | 390.0 | 1552.3 | 392.2 |
-| 7 | 6.91 | 3.76 | 3.67 | −0.455 | 0.541 | 437.1 | 1716.8 | 295.4 |
-| 8 | 6.78 | 3.76 | 3.70 | −0.406 | 0.471 | 222.7 | 932.3 | 180.2 |
-| 9 | 6.68 | 3.78 | 3.74 | −0.411 | 0.484 | 244.5 | 1020.6 | 124.3 |
-| 10 | 6.59 | 3.80 | 3.79 | −0.344 | 0.382 | 91.6 | 389.6 | 63.4 |
-| 11 | 6.45 | 3.82 | 3.80 | −0.349 | 0.392 | 100.3 | 429.4 | 42.1 |
-| 12 | 6.32 | 3.84 | 3.83 | −0.269 | 0.284 | 30.7 | 118.5 | 14.4 |
-| 13 | 6.20 | 3.85 | 3.85 | −0.273 | 0.290 | 33.0 | 128.4 | 8.0 |
-| 14 | 6.08 | 3.87 | 3.87 | none open | none open | – | – | – |
+| 0 | 9.40 | 5.17 | 4.92 | −0.482 | 0.565 | 803.8 | 803.8 | 525.5 |
+| 1 | 9.16 | 4.99 | 4.94 | −0.487 | 0.571 | 184.8 | 184.8 | 114.2 |
+| 2 | 8.94 | 4.81 | 4.81 | −0.465 | 0.543 | 5.0 | 5.0 | 4.0 |
+| 3 | 8.67 | 4.65 | 4.61 | −0.471 | 0.553 | 83.0 | 83.0 | 75.8 |
+| 4 | 8.41 | 4.47 | 4.23 | −0.440 | 0.513 | 984.8 | 984.8 | 632.1 |
+| 5 | 8.31 | 4.43 | 4.22 | −0.447 | 0.525 | 800.6 | 800.6 | 560.1 |
+| 6 | 8.22 | 4.39 | 4.34 | −0.405 | 0.468 | 268.1 | 268.1 | 145.1 |
+| 7 | 8.03 | 4.33 | 4.33 | −0.411 | 0.481 | 1.9 | 1.9 | 1.0 |
+| 8 | 7.85 | 4.27 | 4.24 | −0.356 | 0.406 | 145.8 | 145.8 | 65.6 |
+| 9 | 7.69 | 4.25 | 4.18 | −0.366 | 0.424 | 491.8 | 491.8 | 190.3 |
+| 10 | 7.54 | 4.23 | 4.23 | −0.269 | 0.294 | 11.4 | 11.4 | 4.5 |
+| 11 | 7.38 | 4.23 | 4.23 | −0.277 | 0.302 | 11.3 | 11.3 | 4.2 |
+| 12 | 7.23 | 4.23 | 4.23 | −0.173 | 0.185 | 21.7 | 21.7 | 3.6 |
+| 13 | 7.28 | 4.28 | 4.28 | −0.181 | 0.192 | 5.8 | 5.8 | 0.7 |
+| 14 | 7.34 | 4.34 | 4.34 | none open | none open | – | – | – |
 
 ### 7.4 Budgets missed
 
-The largest band step (1.79 % at typ, 1.64 % at slow, 1.86 % at fast, against 1.4 %) and the fine span over the largest step (1.32, 1.30 and 1.37 against 1.5) miss their budgets. The large steps lie between the lowest bands (wire counts 0 to 2 and 3 to 4), whose strips were sized for the earlier core. The smallest step at slow (0.99 %) lies just under 1.0 %. The fine unit reads 0.471 MHz at typ against 0.35 to 0.45 MHz, after the unit was widened for the overlap at slow. The core draws 13.2 mW at typ against the budget of about 10 mW (18.0 mW at fast). The overlap row holds with 3.2 % of margin at slow.
+The smallest band step misses 1.0 % in every run (0.57 % at typ, 0.53 % at slow, 0.62 % at fast), between wire counts 0 and 2 and between 12 and 14. The largest step, 1.36 % at fast, and the fine span over it, 1.56 or more, hold their budgets. The fine unit reads 0.461 MHz at typ against 0.35 to 0.45 MHz. The core draws 12.1 mW at typ against the budget of about 10 mW (14.7 mW at fast).
 
-Open strip ports fall below −0.3 V in wire counts 0 to 11 at typ, slow and fast and at the fast corner at 125 °C, down to −0.659 V at fast. The open pass gates conduct from their drain side, one gate up to 583 µA on average at fast and 1,163 µA at fast and 125 °C, and in band 0 the open gates take 0.28 mW from the tank at slow and 1.89 mW at fast and 125 °C. That lowers the Q of band 0 at swing from 5.93 to 5.69 at slow and from 4.96 to 4.24 at fast and 125 °C. The failure note on open strip ports swinging below ground gives the cause and the fix, which needs a port on the ring.
+Open strip ports fall below −0.3 V in wire counts 0 to 9 in every run, down to −0.537 V at typ, −0.503 V at slow and −0.559 V at fast. The open pass gates conduct from their drain side, one gate up to 230 µA on average at typ, 892 µA at fast and 985 µA at fast and 125 °C, and the open gates of one band take up to 118 µW from the tank at typ and 632 µW at fast and 125 °C. That lowers the Q at swing of band 4 at fast and 125 °C from 4.47 to 4.23. The failure note on open strip ports swinging below ground gives the cause and the fix, which needs a port on the ring.
 
-The loaded Q lies between 4.21 and 6.68 in every band at typ, slow and fast, 49 to 81 % of the ring's Q in the same band, so the core and its loads take a fifth to a half of the tank's loss. The lossiest band is now wire count 4 or 5, not 14, and the loop gain there is 2.68 at slow, 7 % above its budget of 2.5.
+The loaded Q lies between 4.96 and 7.18 in every band at typ, slow and fast, 50 to 80 % of the ring's Q in the same band, so the core and its loads take a fifth to a half of the tank's loss. The lossiest band is wire count 12 at typ and slow and 10 at fast, and the loop gain there is 3.00 at slow against its budget of 2.5.
 
-The preset frequency moves from 4.105 GHz at slow to 3.776 GHz at fast, mostly through the pair's capacitance, which grows with the swing (1.14 V at slow, 1.42 V at fast). Band 14 still reaches 4.193 GHz at fast, 93 MHz above the band_cover_high row.
+The preset frequency moves from 4.110 GHz at slow to 3.777 GHz at fast, mostly through the pair's capacitance, which grows with the swing (1.16 V at slow, 1.44 V at fast). Band 14 still reaches 4.143 GHz at fast, 43 MHz above the band_cover_high row.
 
 ## 8. Bench and model limits
 
@@ -341,4 +322,4 @@ Each transient starts from the operating point at rest. A current of 2 mA across
 
 The bench drives each group of static control lines from one kit inverter, which stands in for the logic's output cells, and loads the tank with cml_div2 and rx_amp with its 100 fF output load.
 
-The loaded Q and the loop gain come from one AC run of the whole oscillator in each band, at its operating point at rest. The four pair devices' transconductances are read from the model at that point, and a quarter of their sum, the pair's negative conductance at the differential port, is added back to the oscillator's admittance. Everything else that the pair adds stays in the loaded tank. The kit's PSP model is quasi-static, so that conductance is real over the sweep. Open gates conduct only at full swing, so the bench reads each open gate's channel and drain-junction currents from the model during the transient, and charges their power to the tank's loss at the settled swing. Both readings use the schematic's instance names, which an extracted core renames. An earlier form of the bench took the ring alone as the passive part of the loop gain and counted the core's losses against the pair, which gave 3.07 at slow in band 14.
+The loaded Q and the loop gain come from one AC run of the whole oscillator in each band, at its operating point at rest. The four pair devices' transconductances are read from the model at that point, and a quarter of their sum, the pair's negative conductance at the differential port, is added back to the oscillator's admittance. Everything else that the pair adds stays in the loaded tank. The kit's PSP model is quasi-static, so that conductance is real over the sweep. Open gates conduct only at full swing, so the bench reads each open gate's channel and drain-junction currents from the model during the transient, and charges their power to the tank's loss at the settled swing. Both readings use the schematic's instance names, which an extracted core renames. An earlier form of the bench took the ring alone as the passive part of the loop gain and counted the core's losses against the pair, which gave 3.61 at slow in band 14 on this ring.

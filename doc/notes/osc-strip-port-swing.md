@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-With every strip open (wire count 0) at the slow corner, the open ports bw12 and bw13 swung from −0.56 to +0.65 V, and in band 1 an open port reached −0.58 V (schematic, `signoff sim signoff/clockgen.toml osc --corner slow --out build/signoff/osc_slow`). Every band up to wire count 11 left an open port below −0.3 V. The open pass gates conducted from their drain side, one gate up to 1,619 µA at its peak and 307 µA on average, and in band 0 the open gates took 279 µW from the tank. At the fast corner the ports reached −0.66 V, and at the fast corner at 125 °C (`--at temp=125`) a single gate carried 1,163 µA on average.
+On the typed ladder (a 4.0 mm ring with conductors 28 µm apart), with every strip open (wire count 0) at the slow corner, the open ports bw12 and bw13 swung from −0.56 to +0.65 V, and in band 1 an open port reached −0.58 V (schematic, `signoff sim signoff/clockgen.toml osc --corner slow --out build/signoff/osc_slow`). Every band up to wire count 11 left an open port below −0.3 V. The open pass gates conducted from their drain side, one gate up to 1,619 µA at its peak and 307 µA on average, and in band 0 the open gates took 279 µW from the tank. At the fast corner the ports reached −0.66 V, and at the fast corner at 125 °C (`--at temp=125`) a single gate carried 1,163 µA on average.
 
 The bench took the Q of each band from the ring alone with the closed strips tied to ground, so neither the gates' on-resistance nor this conduction reached the Q, the loop gain or the choice of the lossiest band.
 
@@ -25,7 +25,7 @@ The swing hardly moves with the gate's capacitance, so it is the strip's own ind
 
 ## 4. Fix
 
-The strip's return end has to sit on a reference above ground, shared with the pass gates' sources, so that an open port swings around that reference. Scratch copies of three files were run through the osc bench with the four commands of the oscillator datasheet's results, each with its own output folder. In swo_ring the fourteen return ends, and the capacitance of those lane ends to the conductors, moved to a new port sret. In swo_core the pass-gate sources moved to sret, held at vdd/3 by a divider of rppd (about 19 and 10 kΩ, 41 µA) with a 2 pF cap_cmim to vss, with the gates' widths unchanged. swo.sp joined ring and core on sret, and the parent's own ports stayed as they are. The figures of those runs are listed below against the design as drawn.
+The strip's return end has to sit on a reference above ground, shared with the pass gates' sources, so that an open port swings around that reference. Scratch copies of three files of that typed ladder were run through the osc bench at typ, slow, fast and fast at 125 °C, each with its own output folder. In swo_ring the fourteen return ends, and the capacitance of those lane ends to the conductors, moved to a new port sret. In swo_core the pass-gate sources moved to sret, held at vdd/3 by a divider of rppd (about 19 and 10 kΩ, 41 µA) with a 2 pF cap_cmim to vss, with the gates' widths unchanged. swo.sp joined ring and core on sret, and the parent's own ports stayed as they are. The figures of those runs are listed below against the typed ladder as drawn.
 
 | Run | Strips | strip_min_v | gate_leak_max_ua | overlap_min_pct | cover_min_ghz | cover_max_ghz | band_step_max_pct | span_over_step_min | loop_gain_lossiest |
 |---|---|---|---|---|---|---|---|---|---|
