@@ -64,14 +64,16 @@ loop-full: rtl
 CROSSING_BENCHES = rx div bbpd osc
 
 crossings:
+	@status=0; \
 	$(SIGNOFF) sim signoff/clockgen.toml $(CROSSING_BENCHES) -j $(JOBS) --corner slow \
-	  --at temp=-40 --out build/crossings/slow_cold
+	  --at temp=-40 --out build/crossings/slow_cold || status=1; \
 	$(SIGNOFF) sim signoff/clockgen.toml $(CROSSING_BENCHES) -j $(JOBS) --corner fast \
-	  --at temp=125 --at vdd=1.14 --out build/crossings/fast_hot_low
+	  --at temp=125 --at vdd=1.14 --out build/crossings/fast_hot_low || status=1; \
 	$(SIGNOFF) sim signoff/clockgen.toml osc -j $(JOBS) --corner slow \
-	  --at ring_r=0.90 --at ring_c=0.95 --out build/crossings/slow_ring_fast
+	  --at ring_r=0.90 --at ring_c=0.95 --out build/crossings/slow_ring_fast || status=1; \
 	$(SIGNOFF) sim signoff/clockgen.toml osc -j $(JOBS) --corner fast \
-	  --at ring_r=1.10 --at ring_c=1.05 --out build/crossings/fast_ring_slow
+	  --at ring_r=1.10 --at ring_c=1.05 --out build/crossings/fast_ring_slow || status=1; \
+	exit $$status
 
 # Phase noise by source from the model bench's data at one corner
 jitter-plot: rtl

@@ -21,25 +21,26 @@ The oscillator is a two-conductor TopMetal2 ring closed with a half twist, susta
 
 ## 2. Results
 
-The table below gives each row of the specification with its best figure so far. Every figure comes from the schematic (no block is drawn yet) and names the run that made it, which is `signoff sim signoff/clockgen.toml BENCH --corner C` on this revision unless stated. Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
+The table below gives each row of the specification with its best figure so far. Every figure comes from the schematic (no block is drawn yet) and names the run that made it, which is `signoff sim signoff/clockgen.toml BENCH --corner C` with the generated ring, rx_dcc and the mended dividers unless stated. Rows marked pending are listed with their reasons in signoff/pending, which CI prints. The loop, model, divider and detector figures come from runs at revision d8b07d5, whose circuits are those of this revision. The slow loop run then stopped on a tank count of 33, which was a miscount of the bench (doc/notes/loop-tank-count.md), and its figures are the ones that run printed. The shifts with the generated ring are given in doc/oscillator.md and doc/model.md.
 
 | Row | Limit | typ | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
-| band_cover_low (GHz) | ≤ 3.90 | 3.576 | 3.688 | 3.369 | osc | met |
-| band_cover_high (GHz) | ≥ 4.10 | 4.406 | 4.495 | 4.193 | osc | met |
-| band_overlap (%) | ≥ 25 | 30.5 | 28.2 | 31.7 | osc | met |
+| band_cover_low (GHz) | ≤ 3.90 | 3.726 | 3.845 | 3.509 | osc | met |
+| band_cover_high (GHz) | ≥ 4.10 | 4.357 | 4.461 | 4.143 | osc | met |
+| band_overlap (%) | ≥ 25 | 56.0 | 52.5 | 55.7 | osc | met |
 | ring_q | 10 to 12 at typ | 11.51 | | | osc | met |
-| static_phase_error (ps) | ±8 at slow, 32 samples | | −2.49 to 2.95 | | bbpd, 32 mismatch samples | met |
-| duty_cycle (%) | 47 to 53, 16 samples | 49.03 to 50.44 | 49.08 to 51.70 | 48.56 to 49.62 | rx, 16 mismatch samples | met |
-| divider_max_input (GHz) | ≥ 4.6 | 5.3 | 5.3 | 5.3 | div (highest point tried) | met |
-| divider_min_input (GHz) | ≤ 3.4 | 3.4 | 3.4 | 3.4 | div (lowest point tried) | met |
-| duty_cycle_cold (%) | 47 to 53 at ss, 1.14 V, −40 °C, 16 samples | | 36.5 to 67.0, 4 samples with no clean toggle | | rx, 16 mismatch samples at −40 °C | pending |
-| lock_typical (cycles) | ≤ 40 at typ | 25 | | | loop, settling run | met |
-| lock_corners (cycles) | ≤ 40 | 25 | 12 | 24 | loop, settling run | met |
-| power (mW) | ≤ 90 at typ | 20.4 | 17.1 | 25.6 | loop, transistor run | met |
-| model_agreement (%) | ≤ 20 | | | | loop and model | pending, the comparison is not built |
-| cold_start (µs) | ≤ 10, model | 6.968 | 8.496 | 7.512 | model, worst of 240 starts | met |
-| random_jitter (ps) | ≤ 1.5, model | | | | model | pending, no noise in the model yet |
+| static_phase_error (ps) | ±8 at slow, 32 samples | 2.32 to 5.75 | 0.13 to 5.49 | 2.48 to 4.87 | bbpd, 32 mismatch samples at each corner | met |
+| duty_cycle (%) | 47 to 53, 16 samples | 49.77 to 51.19 | 49.68 to 51.27 | 49.63 to 51.10 | rx, 16 mismatch samples | met |
+| divider_max_input (GHz) | ≥ 4.6 | 7.0 | 4.95 | 8.0 | div, searched up to 8.0 GHz | met |
+| divider_min_input (GHz) | ≤ 3.4 | 1.6 | 1.6 | 1.6 | div, searched down to 1.6 GHz | met |
+| duty_cycle_cold (%) | 47 to 53 at ss, 1.14 V, −40 °C, 16 samples | | 49.40 to 51.87 | | rx, 16 mismatch samples at −40 °C | met |
+| lock_typical (cycles) | ≤ 40 at typ | 18 | | | loop, settling run | met |
+| lock_corners (cycles) | ≤ 40 | 18 | 19 | 19 | loop, settling run | met |
+| power (mW) | ≤ 90 at typ | 19.97 | 16.26 | 25.58 | loop, transistor run | met |
+| model_agreement (%) | ≤ 20 | 0.84 | 17.43 | 19.55 | loop, transistor run and model | met |
+| cold_start (µs) | ≤ 10, model | 6.696 | 10.800 | 7.200 | model, worst of 240 starts | pending at slow |
+| random_jitter (ps) | ≤ 1.5, model | 0.586 | 0.524 | 0.621 | model, estimate from simulated sensitivities and device noise, divider chain not included | met |
+| random_jitter_stretch (ps) | ≤ 1.2, model, gates nothing | 0.586 | 0.524 | 0.621 | as random_jitter | met |
 | logic_bench (failures) | 0 | 0 | | | logic, 56 cases around the model | met |
 | calibration_failure | flagged | 1 | | | logic, gap case | met |
 | monitor_detect (cycles) | ≤ 2,048 | 1,509 | | | logic, worst of 4 offsets | met |
@@ -61,7 +62,7 @@ Two commands do all the work. Both need the tools listed in section 4.
 | `make loop` | Loop bench at the typical corner; prints the lock figures and writes doc/plots/lock_transient.png |
 | `make test` | What CI runs: the logic build, pytest, `signoff run` on every configuration in signoff/, and the pending list |
 
-Other targets are `make bench BENCH=osc CORNER=slow` (one bench at one corner), `make rtl`, `make rtl-synth` and `make loop-full` (the whole transistor loop for 64 reference cycles at typical, about 100 minutes of CPU; it settled in 26 cycles, recorded in doc/loop_full.md).
+Other targets are `make bench BENCH=osc CORNER=slow` (one bench at one corner), `make rtl`, `make rtl-synth`, `make ring` (writes analog/swo_ring.sp from its geometry), `make crossings` (the shortest bench of each block at the crossings of the specification's ranges, recorded in doc/crossings.md), `make jitter-plot` (the model bench at CORNER and doc/plots/phase_noise.png) and `make loop-full` (the whole transistor loop for 64 reference cycles at typical, about 100 minutes of CPU; it settled in 26 cycles, recorded in doc/loop_full.md).
 
 ## 4. Tools
 

@@ -41,28 +41,34 @@ The logic is built by Verilator and runs through d_cosim with a 1 ns output dela
 
 ## 6. Results
 
-The loop bench completes at every corner, and both lock rows and power are met. The figures below come from `signoff sim signoff/clockgen.toml loop --corner C` on this revision, with the four-state logic (schematic). settle_cycles is a figure of the settling run, whose oscillator and dividers are behavioural and fitted at that corner. Count, correction sign, step response and power are figures of the transistor run, whose every analog block is on transistors.
+The loop bench completes at every corner, and both lock rows, power and model agreement are met. The figures below come from `signoff sim signoff/clockgen.toml loop --corner C` at revision d8b07d5, with the generated ring, rx_dcc and the mended dividers (schematic), whose circuits are those of this revision. settle_cycles is a figure of the settling run, whose oscillator and dividers are behavioural and fitted at that corner. Count, correction sign, step response and power are figures of the transistor run, whose every analog block is on transistors. The slow run stopped on a tank count of 33 in its first divided period, which was a miscount of the bench (doc/notes/loop-tank-count.md); its other figures are those it printed, and the same run's periods count 32 each with the mended count.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Preset band, fine code | 7, 143 | 5, 133 | 12, 95 |
-| Start frequency error (fine units) | 0.07 | 0.18 | −0.28 |
-| settle_cycles (limit 40) | 25 | 12 | 24 |
-| Final mean of e (ps) | −2.9 | −6.1 | −1.0 |
+| Preset band, fine code | 7, 137 | 4, 159 | 12, 90 |
+| Start frequency error (fine units) | −0.20 | 0.35 | −0.09 |
+| settle_cycles (limit 40) | 18 | 19 | 19 |
+| Final mean of e (ps) | −1.8 | −4.0 | −0.1 |
 | Tank cycles in every divided period | 32 | 32 | 32 |
-| Phase error after the 20 ps step (ps) | −20.2 | −19.7 | −25.5 |
+| Phase error after the 20 ps step (ps) | −20.4 | −12.7 | −26.6 |
 | Code move after the step (fine units) | −7.2 | −7.2 | −1.3 |
-| Recovery over six cycles (ps) | 13.4 | 12.9 | 19.9 |
-| Power, locked (mW, limit 90 at typ) | 20.4 | 17.1 | 25.6 |
+| Recovery over six cycles (ps) | 15.7 | 10.4 | 19.5 |
+| Sum of \|e\| over eight cycles from the step, transistors and model (ps) | 113.4, 112.5 | 76.9, 90.3 | 122.2, 98.3 |
+| step_mismatch_pct (limit 20) | 0.84 | 17.43 | 19.55 |
+| Detector offset and retime delay of the model (ps) | 3.44, −43.0 | 2.22, −74.6 | 3.64, −35.7 |
+| Gains of whole segments and single units (MHz a unit) | 0.458, 0.461 | 0.401, 0.404 | 0.501, 0.507 |
+| Power, locked (mW, limit 90 at typ) | 19.97 | 16.26 | 25.58 |
 
-The CPU time of each run is printed by the bench. At typical the survey, fit, open, settling and transistor runs took 142, 96, 397, 533 and 1,355 s, at slow 128, 94, 359, 499 and 1,090 s, and at fast 129, 114, 394, 474 and 1,214 s. The three corners ran side by side with the model bench, so each took about 40 to 60 minutes of wall time.
+model_agreement holds at fast with 0.45 % to spare. There the transistor run starts 7 ps early and its bb stays at 1 through the step, so only the proportional step acts and the model's preset frequency, extrapolated from fine code 128 to 90, sets the recovery rate. The rerun at fast at revision 4807e10, before the ring and dividers changed, gave 19.78 %.
+
+The CPU time of each run is printed by the bench. At typical the survey, fit, open, settling and transistor runs took 104, 117, 318, 385 and 1,130 s, at slow 130, 116, 309, 375 and 1,042 s, and at fast 147, 124, 327, 366 and 1,146 s. The model's detector and divider runs took 18 to 58 s more. The three corners ran side by side with other benches, so each took about 50 to 60 minutes of wall time.
 
 The survey frequencies at fine code 128 are given below (loop bench, survey run, schematic).
 
 | Corner | Band 3 (GHz) | Band 7 (GHz) | Band 11 (GHz) | Band 14 (GHz) | Preset band |
 |---|---|---|---|---|---|
-| typ | 3.795 | 3.993 | 4.190 | 4.340 | 7 |
-| slow | 3.898 | 4.086 | 4.288 | 4.431 | 5 |
-| fast | 3.584 | 3.775 | 3.969 | 4.124 | 12 |
+| typ | 3.854 | 3.996 | 4.193 | 4.293 | 7 |
+| slow | 3.963 | 4.091 | 4.295 | 4.399 | 4 |
+| fast | 3.636 | 3.776 | 3.972 | 4.075 | 12 |
 
-The lock transient of the typical settling run is plotted in doc/plots/lock_transient.png, made by `make loop`. The shift to tracking comes at cycle 24 there, after an acquisition limit cycle of about ±6 ps around the detector's offset.
+The lock transient of the typical settling run is plotted in doc/plots/lock_transient.png, made from the run above by model/plot_lock.py, the second step of `make loop`.

@@ -84,21 +84,23 @@ The start grid runs 102 warm starts in acquisition from the codes nearest 4 GHz 
 
 The band-edge drift runs 28 cases, each of the 14 band edges in both directions. A case starts on target with no phase error, in acquisition and 12 fine units inside the band-search threshold, at code 228 below an upward step or 27 above a downward one. The oscillator then drifts by 2·10⁻⁷ of its frequency a cycle (about 100 kHz per µs) in the sense that drives the integral word across the threshold, for 16,000 cycles. The figure is the largest |e| from the band step to the return of lock. A case that takes no step is a miss. The bench lists every case with its time to tracking and to lock, and prints model.drift_not_relocked, the count of cases that never lock again or raise a monitor flag. That count was added after the runs of this section. A rerun at typ with it gave 0 and the same cold-start, grid and drift figures; slow and fast were not rerun, so the table below gives their worst case only.
 
-The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below. Every figure comes from the model with its parameters measured on the schematic at the same corner, in the run `signoff sim signoff/clockgen.toml model --corner C` on the present sources.
+The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below. Every figure comes from the model with its parameters measured on the schematic at the same corner, in the run `signoff sim signoff/clockgen.toml model --corner C` at revision d8b07d5, with the generated ring, rx_dcc and the mended dividers. Those circuits are the ones of this revision.
 
 | Figure (model) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Cold start, worst of 240 (model.coldstart_us) | 10 µs (cold_start) | 6.97 µs | 8.50 µs | 7.51 µs |
-| Worst cold start, start and band at lock | | band 0, +2.5 ns, locked in 7 | band 14, −2.0 ns, locked in 5 | band 0, −0.5 ns, locked in 11 |
-| Start grid, slowest settling (model.grid_worst_cycles) | 40 cycles (grid rule) | 38 | 37 | 33 |
-| Slowest grid case | | +20 ps, offset 0, −1 unit | +20 ps, offset −2 ps, −1 unit | −20 ps, offset 0, +1 unit |
+| Cold start, worst of 240 (model.coldstart_us) | 10 µs (cold_start) | 6.70 µs | 10.80 µs | 7.20 µs |
+| Worst cold start, start and band at lock | | band 14, +3.0 ns, locked in 7 | band 14, +2.0 ns, locked in 5 | band 0, +3.0 ns, locked in 11 |
+| Start grid, slowest settling (model.grid_worst_cycles) | 40 cycles (grid rule) | 30 | 32 | 37 |
+| Slowest grid case | | −20 ps, offset 0, +0.875 unit | +20 ps, offset +2 ps, −0.875 unit | +20 ps, offset 0, −1 unit |
 | Start grid, failed cases (model.grid_failed) | 0 (grid rule) | 0 of 102 | 0 of 102 | 0 of 102 |
-| Band-edge drift, largest \|e\| (model.drift_worst_ps) | none | 12.6 ps | 11.9 ps | 14.1 ps |
-| Worst drift case, edge | | 14 to 13 | 14 to 13 | 11 to 10 |
-| Worst drift case, cycles from the step to tracking and to lock | | 13, 32 | 32, 76 | 27, 64 |
-| CPU of the bench, of which the model runs | | 989 s, 75 s | 874 s, 88 s | 1,030 s, 97 s |
+| Band-edge drift, largest \|e\| (model.drift_worst_ps) | none | 12.9 ps | 70.0 ps | 14.0 ps |
+| Worst drift case, edge | | 9 to 10 | 1 to 2 | 11 to 10 |
+| Worst drift case, cycles from the step to tracking and to lock | | 16, 32 | 77, 125 | 22, 60 |
+| Drift cases not locked again or flagged (model.drift_not_relocked) | | 0 | 0 | 0 |
+| Detector offset and retime delay of the model | | 3.44 ps, −43.0 ps | 2.22 ps, −74.6 ps | 3.64 ps, −35.7 ps |
+| CPU of the bench, of which the model runs | | 966 s, 91 s | 988 s, 88 s | 996 s, 82 s |
 
-cold_start is met at every corner, by 1.5 µs at slow. The grid leaves 2 cycles of margin at typ and 3 at slow, in both cases from a start one fine unit slow. The figures above are those of the reruns with the jitter estimate of section 5, which gave the same cold-start, grid and drift figures as the runs before it. Their CPU includes the noise runs and the jitter run.
+cold_start is missed at slow by 0.8 µs and listed in signoff/pending. The generated ring's bands step by 0.53 to 0.62 % against 1.2 to 1.8 % before, so the start from band 14 at slow takes nine band steps down to band 5, and each step needs the integral word to reach its threshold. With the typed ring the same bench gave 6.97, 8.50 and 7.51 µs (revision 0bafbf0). The grid leaves 3 cycles of margin at fast. The drift at slow across edge 1 to 2 swings the phase by 70 ps before it locks again, because the bands there overlap by more than half of their span and the recentre in the band-step register is the mean of both directions.
 
 ## 4. Known-answer tests
 
@@ -147,31 +149,31 @@ The share of each source comes from the loop linearised at the same corner. The 
 
 ### 5.2 Results
 
-The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) is given below. Every figure comes from the model with its sensitivities and noise measured on the schematic at the same corner, in the run `signoff sim signoff/clockgen.toml model --corner C`. The shares by source are the linearised ones, so they add in power to model.rj_linear_ps and not to model.rj_ps.
+The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) is given below. Every figure comes from the model with its sensitivities and noise measured on the schematic at the same corner, in the run `signoff sim signoff/clockgen.toml model --corner C` at revision d8b07d5 (generated ring, rx_dcc, mended dividers), whose circuits are those of this revision. The shares by source are the linearised ones, so they add in power to model.rj_linear_ps and not to model.rj_ps.
 
 | Figure (model, estimate) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 62.5 MHz (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.590 ps | 0.549 ps | 0.631 ps |
-| Oscillator share (model.rj_osc_ps) | | 0.056 ps | 0.055 ps | 0.062 ps |
-| Detector share (model.rj_bbpd_ps) | | 0.157 ps | 0.223 ps | 0.107 ps |
+| Random jitter, 10 kHz to 62.5 MHz (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.586 ps | 0.524 ps | 0.621 ps |
+| Oscillator share (model.rj_osc_ps) | | 0.054 ps | 0.051 ps | 0.060 ps |
+| Detector share (model.rj_bbpd_ps) | | 0.134 ps | 0.188 ps | 0.088 ps |
 | Reference buffer share (model.rj_ref_ps) | | 0.021 ps | 0.027 ps | 0.015 ps |
-| Reference floor share, assumed (model.rj_refsrc_ps) | | 0.338 ps | 0.292 ps | 0.367 ps |
-| Root sum of squares of the shares (model.rj_linear_ps) | | 0.377 ps | 0.373 ps | 0.388 ps |
-| Loop quantisation with the noise present (model.rj_dither_ps) | | 0.453 ps | 0.403 ps | 0.498 ps |
-| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | | −113.4 dBc/Hz | −114.8 dBc/Hz | −111.7 dBc/Hz |
-| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | | −136.5 dBc/Hz | −136.4 dBc/Hz | −136.3 dBc/Hz |
-| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | | 1,341 kHz | 518 kHz | 2,640 kHz |
+| Reference floor share, assumed (model.rj_refsrc_ps) | | 0.345 ps | 0.295 ps | 0.368 ps |
+| Root sum of squares of the shares (model.rj_linear_ps) | | 0.374 ps | 0.354 ps | 0.383 ps |
+| Loop quantisation with the noise present (model.rj_dither_ps) | | 0.450 ps | 0.386 ps | 0.488 ps |
+| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | | −113.9 dBc/Hz | −115.6 dBc/Hz | −112.0 dBc/Hz |
+| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | | −136.8 dBc/Hz | −137.0 dBc/Hz | −136.5 dBc/Hz |
+| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | | 1,177 kHz | 477 kHz | 2,625 kHz |
 | Tank share of the oscillator's white noise (model.osc_tank_share) | | 0.5 % | 0.8 % | 0.4 % |
-| ISF, rms and DC value (model.isf_rms_fs_per_fc, model.isf_dc_fs_per_fc) | | 12.97, −0.28 fs/fC | 14.12, −0.36 fs/fC | 12.64, −0.92 fs/fC |
-| ISF fit residual (model.isf_residual_fs_per_fc) | | 0.15 fs/fC | 0.21 fs/fC | 0.67 fs/fC |
-| Detector timing noise a decision (model.sigma_bbpd_fs) | | 210 fs | 344 fs | 131 fs |
-| div125 slope and 20 to 80 % edge time at the detector (model.div125_slope_v_per_ps, model.div125_edge_ps) | | 10.3 mV/ps, 71 ps | 7.19 mV/ps, 97 ps | 14.2 mV/ps, 54 ps |
+| ISF, rms and DC value (model.isf_rms_fs_per_fc, model.isf_dc_fs_per_fc) | | 12.51, −0.38 fs/fC | 12.99, −0.40 fs/fC | 12.33, 0.35 fs/fC |
+| ISF fit residual (model.isf_residual_fs_per_fc) | | 0.21 fs/fC | 0.29 fs/fC | 0.18 fs/fC |
+| Detector timing noise a decision (model.sigma_bbpd_fs) | | 174 fs | 287 fs | 107 fs |
+| div125 slope and 20 to 80 % edge time at the detector (model.div125_slope_v_per_ps, model.div125_edge_ps) | | 15.1 mV/ps, 48 ps | 10.4 mV/ps, 67 ps | 21.6 mV/ps, 35 ps |
 | Reference buffer timing noise an edge (model.sigma_ref_fs) | | 28 fs | 41 fs | 18 fs |
 | Reference floor a cycle, assumed (model.sigma_refsrc_fs) | | 450 fs | 450 fs | 450 fs |
-| Detector gain of the linearised loop (model.bb_gain_per_ps) | | 1.03 /ps | 1.01 /ps | 1.01 /ps |
-| CPU of the ISF run and of the whole bench (model.cpu_isf_s, model.cpu_total_s) | 20 min (bench) | 286 s, 989 s | 239 s, 874 s | 291 s, 1,030 s |
+| Detector gain of the linearised loop (model.bb_gain_per_ps) | | 1.05 /ps | 1.06 /ps | 1.03 /ps |
+| CPU of the ISF run and of the whole bench (model.cpu_isf_s, model.cpu_total_s) | 20 min (bench) | 288 s, 966 s | 283 s, 988 s | 267 s, 996 s |
 
-random_jitter and its stretch row are met at every corner on this estimate, the worst being fast at 0.631 ps. The loop's own quantisation and the assumed reference floor are the largest terms. The detector share is largest at slow, where div125 has its slowest edge (97 ps from 20 to 80 %). The oscillator's share stays under 0.07 ps, because the loop follows its 1/f² and 1/f³ noise up to a few MHz. The runs took 2 ngspice workers (MODEL_BENCH_WORKERS=2) in place of the bench's 4 on a shared machine, which changes the wall time and not the CPU. The bench's CPU rose by 210 to 370 s with the noise runs and stays under its 20 minutes, with the least margin at fast (1,030 s).
+random_jitter and its stretch row are met at every corner on this estimate, the worst being fast at 0.621 ps. The loop's own quantisation and the assumed reference floor are the largest terms. The detector share is largest at slow, where div125 has its slowest edge (67 ps from 20 to 80 %). The oscillator's share stays under 0.07 ps, because the loop follows its 1/f² and 1/f³ noise up to a few MHz. The typ and fast runs took 2 ngspice workers (MODEL_BENCH_WORKERS=2) and the slow run 4 on a shared machine, which changes the wall time and not the CPU. With the typed ring and the former dividers (revision 0bafbf0 with the jitter runs added) the same bench gave 0.590, 0.549 and 0.631 ps.
 
 The plot below (doc/plots/phase_noise.png) was made from the phase_noise.csv of the typ run above by model/plot_phase_noise.py, the second step of `make jitter-plot`. It gives each share as phase noise of the 4 GHz output, with the free-running oscillator and the sampled loop's Welch spectrum in log-spaced bins.
 
