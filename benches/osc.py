@@ -239,10 +239,11 @@ def band_deck(header, netlist, vdd):
 
 
 def gain_deck(header, netlist, vdd):
-    control = [".control", band_alters(PRESET_BAND, vdd)]
-    # the 2.5 ps run needs only the preset window
+    control = [".control"]
+    # the 2.5 ps run needs only the preset window, and the 1.25 ps run after
+    # it stalled at ss and -40 C unless the circuit is reset, as in the band deck
     for step, tag, stop in (("2.5p", "2500fs", GAIN_PRESET[1]), ("1.25p", "1250fs", GAIN_STOP)):
-        control += [f"tran {step} {stop:.4g} 0 {step}",
+        control += ["reset", band_alters(PRESET_BAND, vdd), f"tran {step} {stop:.4g} 0 {step}",
                     f"wrdata gain_{tag}.dat v(p)-v(n) i(vcore)"]
     control += [".endc", ".end"]
     return head("oscillator gains", header, netlist) + oscillator(GAIN_SOURCES) + "\n".join(control) + "\n"

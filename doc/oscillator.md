@@ -119,7 +119,7 @@ The core holds 145 sg13_lv devices, 2 MIM capacitors and 93 kit inverters (331 P
 
 ## 7. Results
 
-All figures below come from the schematic (swo_ring, swo_core, cml_div2, rx_amp and bias as written). The runs are listed below. The fourth run is the fast corner with its temperature raised to 125 °C, for the strip ports and pass gates, and its rows are not judged against the limits. CPU is the user time of the whole bench.
+All figures below come from the schematic (swo_ring, swo_core, cml_div2, rx_amp with rx_dcc, and bias as written), in runs at revision 9df6845. The runs are listed below. The bench has since reset the circuit before its second gain run too, because that run stalled at the slow, cold crossing (doc/crossings.md), and the figures were not taken again. The fourth run is the fast corner with its temperature raised to 125 °C, for the strip ports and pass gates, and its rows are not judged against the limits. CPU is the user time of the whole bench.
 
 | Run | Command | CPU |
 | --- | --- | --- |
