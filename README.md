@@ -21,7 +21,7 @@ The oscillator is a two-conductor TopMetal2 ring closed with a half twist, susta
 
 ## 2. Results
 
-The table below gives each row of the specification with its best figure so far. Every figure comes from the schematic (no block is drawn yet) and names the run that made it, which is `signoff sim signoff/clockgen.toml BENCH --corner C` with the generated ring, rx_dcc and the mended dividers unless stated. Rows marked pending are listed with their reasons in signoff/pending, which CI prints. The oscillator figures come from runs at revision 9df6845 and the loop, model, divider and detector figures from runs at revision d8b07d5, whose circuits are those of this revision; the oscillator bench has since reset its circuit between its two gain runs as well. The slow loop run then stopped on a tank count of 33, which was a miscount of the bench (doc/notes/loop-tank-count.md), and its figures are the ones that run printed. The shifts with the generated ring are given in doc/oscillator.md and doc/model.md.
+The table below gives each row of the specification with its best figure so far. Every figure comes from the schematic (no block is drawn yet) and names the run that made it, which is `signoff sim signoff/clockgen.toml BENCH --corner C` with the generated ring, rx_dcc and the mended dividers unless stated. Rows marked pending are listed with their reasons in signoff/pending, which CI prints. The oscillator figures come from runs at revision 9df6845, the rx figures from revision 6976088, the divider and detector figures from revision 19e97f4, and the loop and model figures from revision d8b07d5. The blocks each bench holds are the same as in this revision, except that the rx runs had the former dividers, which they do not contain, and the divider runs the former bias, whose output to the divider is unchanged. The oscillator bench has since reset its circuit between its two gain runs as well. The slow loop run then stopped on a tank count of 33, which was a miscount of the bench (doc/notes/loop-tank-count.md), and its figures are the ones that run printed. The shifts with the generated ring are given in doc/oscillator.md and doc/model.md.
 
 | Row | Limit | typ | slow | fast | Run | State |
 |---|---|---|---|---|---|---|

@@ -61,7 +61,7 @@ The loop bench completes at every corner, and both lock rows, power and model ag
 
 model_agreement holds at fast with 0.45 % to spare. There the transistor run starts 7 ps early and its bb stays at 1 through the step, so only the proportional step acts and the model's preset frequency, extrapolated from fine code 128 to 90, sets the recovery rate. The rerun at fast at revision 4807e10, before the ring and dividers changed, gave 19.78 %.
 
-The CPU time of each run is printed by the bench. At typical the survey, fit, open, settling and transistor runs took 104, 117, 318, 385 and 1,130 s, at slow 130, 116, 309, 375 and 1,042 s, and at fast 147, 124, 327, 366 and 1,146 s. The model's detector and divider runs took 18 to 58 s more. The three corners ran side by side with other benches, so each took about 50 to 60 minutes of wall time.
+The CPU time of each run is printed by the bench. At typical the survey, fit, open, settling and transistor runs took 104, 117, 318, 385 and 1,130 s, at slow 130, 116, 309, 375 and 1,042 s, and at fast 147, 124, 327, 366 and 1,146 s. The model's detector and divider runs took 18 to 58 s more. The three corners ran side by side with the model bench, and each took 28 to 30 minutes of wall time.
 
 The survey frequencies at fine code 128 are given below (loop bench, survey run, schematic).
 
