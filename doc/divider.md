@@ -68,7 +68,7 @@ The figures below come from `signoff sim signoff/clockgen.toml div --corner typ`
 | power_mw at 4 GHz | 2.53 | 2.05 | 2.94 | mW |
 | idle_current_ua | 1391 | 1123 | 1657 | µA |
 
-Skew is the time from a div125 crossing of vdd/2 to the opposite crossing of div125_b, on the rising and on the falling edge of div125, worst over the edges of the run. clk_to_div125_ps runs from the falling differential crossing at p, n through the slave output crossing to div125 rising. Power is that of the divider supply alone, averaged over whole div250 periods. The idle current is almost all in the CML tails and their bias. The bench took 313 and 410 s of CPU time in two runs at the typical corner, 313 s at the slow corner and 284 s at the fast corner, against a bench limit of 10 minutes.
+Skew is the time from a div125 crossing of vdd/2 to the opposite crossing of div125_b, on the rising and on the falling edge of div125, worst over the edges of the run. clk_to_div125_ps runs from the falling differential crossing at p, n through the slave output crossing to div125 rising. Power is that of the divider supply alone, averaged over whole div250 periods. The idle current is almost all in the CML tails and their bias. The bench took 313 and 410 s of CPU time in two runs at the typical corner, 313 s at the slow corner and 284 s at the fast corner, against a bench limit of 30 minutes. The limit was 10 minutes until a sign-off run, with the other benches beside it, stopped the bench at that limit at every corner (CI on revision 3ea3180).
 
 ## 5. Load on the tank
 
