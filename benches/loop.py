@@ -120,9 +120,8 @@ def model_settings(bench):
         done[name] = folder, log
     offset = model_bench.detector(done["detector"][1], bench.vdd)
     _, _, _, fd_early, fd_late = model_bench.divider(done["divider"][0], bench.vdd)
-    return sampled_loop.LoopParameters(t_ref=REF_PERIOD, offset=offset, noise=0.0,
-                                       retime_delay=-(fd_early + fd_late) / 2,
-                                       output_delay=sampled_loop.DECK_DELAY)
+    return model_bench.loop_settings({"t_ref": REF_PERIOD, "offset": offset,
+                                      "fd_early": fd_early, "fd_late": fd_late})
 
 
 class LeadDecisions:

@@ -316,13 +316,17 @@ def model_inputs(parameters):
         "code0_hz":   list(parameters["band_low"]),
         "code255_hz": list(parameters["band_high"]),
         "prop_ratio": parameters["prop_unit"] / parameters["fine_unit"]})
-    settings = sampled_loop.LoopParameters.from_mapping({
+    return table, loop_settings(parameters)
+
+
+def loop_settings(parameters):
+    """Loop parameters from the measured offset and fd window."""
+    return sampled_loop.LoopParameters.from_mapping({
         "t_ref":        parameters["t_ref"],
         "offset":       parameters["offset"],
         "noise":        0.0,
         "retime_delay": -(parameters["fd_early"] + parameters["fd_late"]) / 2,
         "output_delay": sampled_loop.DECK_DELAY})
-    return table, settings
 
 
 def worst_case(results, key, what):
