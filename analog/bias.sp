@@ -2,7 +2,7 @@
 * bias.sp      Resistor-referenced current bias with start-up
 * ------------------------------------------------------------------------------
 
-.subckt bias en ibias_cml ibias_rx vdd vss
+.subckt bias en ibias_cml ibias_rx ibias_osc vdd vss
 
 * ==============================================================================
 * Enable
@@ -32,6 +32,7 @@ xc1    vdd  pg   cap_cmim                w=10u   l=10u                          
 
 xmp3   ibias_cml  pg  vdd  vdd  sg13_lv_pmos  w=20u  l=1u  ng=4  as=5.3p  ad=3.8p  ps=32.1u  pd=21.5u  $ 1:1 copy for cml_div2
 xmp4   ibias_rx   pg  vdd  vdd  sg13_lv_pmos  w=20u  l=1u  ng=4  as=5.3p  ad=3.8p  ps=32.1u  pd=21.5u  $ 1:1 copy for rx_amp
+xmp5   ibias_osc  pg  vdd  vdd  sg13_lv_pmos  w=20u  l=1u  ng=4  as=5.3p  ad=3.8p  ps=32.1u  pd=21.5u  $ 1:1 copy for the core's pair current
 
 * rx_amp alone gets a share that falls with temperature. The long pmos is held
 * fully on, so its mobility sets the current, 18 uA at -40 C against 12 uA at
@@ -58,5 +59,6 @@ cw_ng    ng         vss  5f   $ estimated wire load
 cw_su    su         vss  2f   $ estimated wire load
 cw_cml   ibias_cml  vss  20f  $ estimated wire load, route to the divider
 cw_rx    ibias_rx   vss  20f  $ estimated wire load, route to the amplifier
+cw_osc   ibias_osc  vss  20f  $ estimated wire load, route to the core
 
 .ends bias

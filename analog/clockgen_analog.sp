@@ -28,7 +28,7 @@ x_swo  p n
 * ==============================================================================
 * Divider, detector and reference
 * ==============================================================================
-x_bias     bias_en  ibias_cml  ibias_rx  vdd  vss  bias
+x_bias     bias_en  ibias_cml  ibias_rx  ibias_osc  vdd  vss  bias
 x_div      p  n  ibias_cml  div250  div125  div125_b  div125q  div125q_b  div_tap  vdd  vss  divider
 x_refbuf   ref_in   clk_ref  vdd  vss  refbuf
 x_bb       clk_ref  div125   div125_b   bb  bb_b  vdd  vss  sa_flop

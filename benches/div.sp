@@ -26,10 +26,11 @@ r_tank_n     tank_n   n        ${source_ohm}
 * Bias, divider and detector load
 * ==============================================================================
 
-xbias        vdd      ibias    ibias_rx  vdd  0  bias
+xbias        vdd      ibias    ibias_rx  ibias_osc  vdd  0  bias
 
-* rx_amp mirror stand-in
+* rx_amp and swo_core mirror stand-ins
 xm_rx_load   ibias_rx ibias_rx 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
+xm_osc_load  ibias_osc ibias_osc 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
 
 xdiv         p  n  ibias  div250  div125  div125_b  div125q  div125q_b  div_tap  vdd_div  0  divider
 

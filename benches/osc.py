@@ -145,7 +145,7 @@ def oscillator(group_sources):
     lines += [
         "",
         "* next stages",
-        "xbias   vload   ibias_cml ibias_rx vload 0 bias",
+        "xbias   vload   ibias_cml ibias_rx ibias_osc vload 0 bias",
         "xdiv    p n ibias_cml div_out div_outb vload 0 cml_div2",
         "xrx     p n ibias_rx clk_out vload 0 rx_amp",
         "cout    clk_out 0 100f",

@@ -18,10 +18,11 @@ xenable  en  vdd_bias  vdd_bias  0  sg13g2_buf_1
 * Bias and its second consumer
 * ==============================================================================
 
-xbias  en  ibias_cml  ibias_rx  vdd_bias  0  bias
+xbias  en  ibias_cml  ibias_rx  ibias_osc  vdd_bias  0  bias
 
-* Stand-in for the current input of cml_div2
+* Stand-ins for the current inputs of cml_div2 and swo_core
 xcml_input  ibias_cml  ibias_cml  0  0  sg13_lv_nmos  w=2u  l=0.5u
+xosc_input  ibias_osc  ibias_osc  0  0  sg13_lv_nmos  w=2u  l=0.5u
 
 * ==============================================================================
 * Tank drive
