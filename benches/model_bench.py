@@ -43,7 +43,7 @@ KICK_WIDTH    = 1.0001e-12
 KICK_CHARGE   = KICK_PEAK * (KICK_RISE + KICK_WIDTH)
 KICK_START    = 2.0007e-9
 KICK_STRIDE   = 762.9e-12
-KICK_COUNT    = 20
+KICK_COUNT    = 20                # each train, differential and then common mode
 KICK_SETTLE   = 0.5e-9            # two periods
 SWING_SETTLED = 1.2e-9
 ISF_HARMONICS = 5
@@ -226,13 +226,14 @@ def divider(folder, vdd):
 def measure(directory, header, netlist, vdd):
     """Every parameter of the sampled loop, with the CPU seconds of each part
     and the finished runs by name."""
-    jobs = [("isf", "isf", isf_deck(header, netlist), "tank_noise.dat"),
+    jobs = [("isf", "isf", isf_deck(header, netlist), "tank_impedance.dat"),
             ("edge", "edge", edge_deck(header, netlist), "refbuf_edge.dat"),
             ("divider", "divider", divider_deck(), "fine.dat"),
             ("gain", "gain", gain_deck(header, netlist, vdd), "gain.dat"),
             ("detector", "detector", detector_deck(header, netlist, vdd), None)]
     jobs += [("band", f"band_w{count:02d}", band_deck(header, netlist, vdd, count), "tran.dat")
              for count in range(BANDS)]
+    jobs.append(("divider_wave", "divider_wave", divider_wave_deck(header, netlist), "wave_x_div125.dat"))
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: (part, pool.submit(simulate, directory, name, text, output))
@@ -391,16 +392,18 @@ def print_figures(figures):
 # ==============================================================================
 
 def kick_times():
-    """Centre of each charge kick in osc_isf.sp."""
-    return KICK_START + KICK_RISE + KICK_WIDTH / 2 + KICK_STRIDE * np.arange(KICK_COUNT)
+    """Centre of each charge kick in osc_isf.sp, both trains."""
+    return KICK_START + KICK_RISE + KICK_WIDTH / 2 + KICK_STRIDE * np.arange(2 * KICK_COUNT)
 
 
 def sensitivity(folder):
-    """ISF from the kick run, and the tank voltages at points along one cycle."""
+    """Differential and common-mode ISFs from the kick run, and the tank
+    voltages at points along one cycle."""
     time_axis, wave = read_wrdata(folder / "isf.dat", ["v", "p", "n"])
     phases, values, period = phase_noise.kick_sensitivities(
         time_axis, wave["v"], kick_times(), KICK_CHARGE, KICK_SETTLE, SWING_SETTLED)
-    isf = phase_noise.fit_isf(phases, values, ISF_HARMONICS, period)
+    isf = phase_noise.fit_isf(phases[:KICK_COUNT], values[:KICK_COUNT], ISF_HARMONICS, period)
+    cm_isf = phase_noise.fit_isf(phases[KICK_COUNT:], values[KICK_COUNT:], ISF_HARMONICS, period)
 
     # one cycle from a rising crossing before the first kick
     times, directions = phase_noise.crossings(time_axis, wave["v"])
@@ -411,7 +414,7 @@ def sensitivity(folder):
     moments = before[0] + points * period
     bias_p = np.interp(moments, time_axis, wave["p"])
     bias_n = np.interp(moments, time_axis, wave["n"])
-    return isf, points, bias_p, bias_n
+    return isf, cm_isf, points, bias_p, bias_n
 
 
 def read_blocks(path, columns):
@@ -434,20 +437,27 @@ def read_blocks(path, columns):
 
 
 def core_noise(folder, count, sense=1e-3):
-    """(W, K) of the short-circuit noise current at p and at n per bias point."""
-    result = []
-    for node in ("p", "n"):
+    """(W, K) of the short-circuit noise current at p, at n and of i_p - i_n,
+    for each bias point."""
+    sweeps = []
+    for node in ("p", "n", "d"):
         blocks = read_blocks(folder / f"pair_{node}.dat", 1)
         if len(blocks) != count:
             raise MeasurementError(f"pair_{node}.dat holds {len(blocks)} sweeps for {count} points")
-        result.append([phase_noise.white_and_flicker(block[:, 0], (block[:, 1] / sense) ** 2)
+        sweeps.append([phase_noise.white_and_flicker(block[:, 0], (block[:, 1] / sense) ** 2)
                        for block in blocks])
-    return result
+    return list(zip(*sweeps))
 
 
-def tank_noise(folder):
-    (block,) = read_blocks(folder / "tank_noise.dat", 1)
-    return block[:, 0], block[:, 1] ** 2
+def tank_noise(folder, temperature):
+    """4kT Re(Y) of the loaded tank across p and n, in A^2/Hz."""
+    (block,) = read_blocks(folder / "tank_impedance.dat", 2)
+    if np.any(block[:, 0] != block[:, 2]):
+        raise MeasurementError("tank_impedance.dat: the two columns of frequency differ")
+    frequency = block[:, 0]
+    density = phase_noise.tank_current_noise(frequency, block[:, 1] + 1j * block[:, 3],
+                                             temperature)
+    return frequency, density
 
 
 def edge_sigmas(edge_folder, divider_folder, vdd):
@@ -486,55 +496,377 @@ def reference_floor(t_ref, floor_dbc=REFERENCE_FLOOR_DBC):
     return math.sqrt(2 * 10 ** (floor_dbc / 10) * rate / 2) / (2 * math.pi * rate)
 
 
+def corner_temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"no corner temperature in SIGNOFF_TEMP ({error})") from error
+
+
 def noise_inputs(directory, done, header, netlist, vdd):
     """Oscillator noise and detector-side timing noise of this corner."""
-    isf, points, bias_p, bias_n = sensitivity(done["isf"][1])
+    isf, cm_isf, points, bias_p, bias_n = sensitivity(done["isf"][1])
     folder, _, seconds = simulate(directory, "pair", pair_deck(header, netlist, bias_p, bias_n),
-                                  "pair_n.dat")
-    core_p, core_n = core_noise(folder, BIAS_POINTS)
-    tank_frequency, tank_density = tank_noise(done["isf"][1])
-    noise = phase_noise.oscillator_noise(isf, points, core_p, core_n, tank_frequency, tank_density)
+                                  "pair_d.dat")
+    core = core_noise(folder, BIAS_POINTS)
+    tank_frequency, tank_density = tank_noise(done["isf"][1], corner_temperature())
+    noise = phase_noise.oscillator_noise(isf, cm_isf, points, core, tank_frequency, tank_density)
     sigmas, slopes = edge_sigmas(done["edge"][1], done["divider"][1], vdd)
+    stages, divider_seconds = divider_sigmas(directory, done["divider_wave"][1], header, netlist, vdd)
+    sigmas["div"] = math.sqrt(sum(value ** 2 for value in stages.values()))
     sigmas["refsrc"] = reference_floor(REF_PERIOD)
-    return {"isf": isf, "noise": noise, "sigmas": sigmas, "slopes": slopes,
-            "pair_seconds": seconds}
+    return {"isf": isf, "cm_isf": cm_isf, "noise": noise, "sigmas": sigmas, "slopes": slopes,
+            "tank": (tank_frequency, tank_density), "stages": stages,
+            "pair_seconds": seconds, "divider_noise_seconds": divider_seconds}
+
+
+# ==============================================================================
+# Divider edge noise
+# ==============================================================================
+
+# Stages from the tank to div125, and the nodes of each cell that carry the
+# divided edge in order, a pair being one differential node.
+DIVIDER_STAGES = [("x_cml", "cml_div2"), ("x_div1000", "tspc_div2"), ("x_div500", "tspc_div2"),
+                  ("x_div250", "tspc_div2"), ("x_div125", "tspc_div2")]
+EDGE_PATHS = {
+    "cml_div2":  [("sq", "sqb"), ("gb",), ("b1",), ("b2",), ("out",)],
+    "tspc_div2": [("b",), ("state",), ("mid",), ("q",)],
+}
+STAGE_CLOCK   = {"cml_div2": None, "tspc_div2": "clk"}
+# nets of the divider's ports in benches/divider_wave.sp
+DIVIDER_NETS  = ["p", "n", "ibias", "div250", "div125", "div125_b", "div125q", "div125q_b",
+                 "div_tap", "vdd_div", "0"]
+EDGE_HOP      = 250e-12           # longest delay from one path node to the next
+EDGE_LEAD     = 25e-12            # an AC-coupled node may cross before its source
+EDGE_SENSE    = 1e-3
+EDGE_TOP      = 1e9               # white level fitted below this
+EDGE_AC       = 1e9               # node capacitance and conductance taken here
+
+
+def element_nodes(line):
+    """Nodes of one element line of a flat cell netlist."""
+    tokens = line.split()
+    kind = tokens[0][0].lower()
+    if kind in "rcl":
+        return tokens[1:3]
+    if kind == "x":
+        plain = [token for token in tokens[1:] if "=" not in token]
+        if len(plain) < 2:
+            raise MeasurementError(f"cannot read the nodes of {tokens[0]}")
+        return plain[:-1]
+    raise MeasurementError(f"element {tokens[0]} of a kind the held copy does not know")
+
+
+def cell_text(netlist, name):
+    """Ports, every node and the element lines of one cell in the netlist."""
+    lines, inside, ports = [], False, None
+    for raw in Path(netlist).read_text().splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        lines.append(line)
+    body = []
+    for line in lines:
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt" and tokens[1] == name:
+            inside, ports = True, tokens[2:]
+            continue
+        if inside and tokens[0].lower() == ".ends":
+            break
+        if inside:
+            body.append(line)
+    if ports is None or not body:
+        raise MeasurementError(f"{netlist} holds no cell {name}")
+    nodes = list(ports)
+    for line in body:
+        for node in element_nodes(line):
+            if node not in nodes:
+                nodes.append(node)
+    return ports, nodes, body
+
+
+def held_cell(name, nodes, body):
+    """The cell with every node a port, as the held copy NAME_held."""
+    return "\n".join([f".subckt {name}_held {' '.join(nodes)}", *body, f".ends {name}_held"])
+
+
+def divider_instances(root=ROOT):
+    """Port nets of each stage in analog/divider.sp, and the divider's ports."""
+    ports, nodes, body = cell_text(root / "analog" / "divider.sp", "divider")
+    stages = {}
+    for line in body:
+        tokens = line.split()
+        if tokens[0] in dict(DIVIDER_STAGES):
+            stages[tokens[0]] = element_nodes(line)
+    missing = [name for name, _ in DIVIDER_STAGES if name not in stages]
+    if missing:
+        raise MeasurementError(f"analog/divider.sp has no stage {missing[0]}")
+    if len(ports) != len(DIVIDER_NETS):
+        raise MeasurementError(f"the divider has {len(ports)} ports, the wave deck wires "
+                               f"{len(DIVIDER_NETS)}")
+    return stages, dict(zip(ports, DIVIDER_NETS))
+
+
+def stage_vectors(instance, cell_ports, cell_nodes, stages, top):
+    """ngspice vector of each node of one stage in the wave deck, None for ground."""
+    vectors = {}
+    for node in cell_nodes:
+        if node in cell_ports:
+            net = stages[instance][cell_ports.index(node)]
+            if net in top:
+                vectors[node] = None if top[net] == "0" else f"v({top[net]})"
+            else:
+                vectors[node] = f"v(xdiv.{net})"
+        else:
+            vectors[node] = f"v(xdiv.{instance}.{node})"
+    return vectors
+
+
+def divider_cells(netlist):
+    stages, top = divider_instances()
+    cells = {}
+    for instance, cell in DIVIDER_STAGES:
+        ports, nodes, body = cell_text(netlist, cell)
+        cells[instance] = (cell, ports, nodes, body,
+                           stage_vectors(instance, ports, nodes, stages, top))
+    return cells
+
+
+def divider_wave_deck(header, netlist):
+    writes = []
+    for instance, (_, _, nodes, _, vectors) in divider_cells(netlist).items():
+        listed = " ".join(vectors[node] for node in nodes if vectors[node])
+        writes.append(f"wrdata wave_{instance}.dat {listed}")
+    return deck_file("divider_wave", header=header, netlist=netlist, root=ROOT,
+                     writes="\n".join(writes))
+
+
+def node_crossings(time_axis, wave, after):
+    """Crossings of the middle of the wave's own swing after a time."""
+    keep = time_axis >= after
+    level = (np.max(wave[keep]) + np.min(wave[keep])) / 2
+    times, _ = phase_noise.crossings(time_axis, wave, level)
+    return times[times >= after], level
+
+
+def edge_points(folder, netlist, vdd, start=div.START_NS * 1e-9):
+    """Points of the last divided rising edge along its path back to the
+    tank, each a stage, the nodes that cross there, every node's value, the
+    slope of the crossing and the distance it moved to get there."""
+    cells = divider_cells(netlist)
+    waves = {}
+    for instance, (_, _, nodes, _, vectors) in cells.items():
+        names = [node for node in nodes if vectors[node]]
+        time_axis, columns = read_wrdata(folder / f"wave_{instance}.dat", names)
+        waves[instance] = (time_axis, {node: columns.get(node, np.zeros_like(time_axis))
+                                       for node in nodes})
+
+    def signal_of(instance, group):
+        columns = waves[instance][1]
+        return columns[group[0]] - (columns[group[1]] if len(group) > 1 else 0.0)
+
+    points = []
+    until = None
+    for instance, cell in reversed(DIVIDER_STAGES):
+        time_axis, columns = waves[instance]
+        path = EDGE_PATHS[cell]
+        found = []
+        for index, group in enumerate(reversed(path)):
+            wave = signal_of(instance, group)
+            times, level = node_crossings(time_axis, wave, start)
+            if until is not None:
+                if index:
+                    times = times[(times >= until - EDGE_HOP) & (times <= until + EDGE_LEAD)]
+                else:
+                    times = times[times <= until + 1e-15]
+            if not times.size:
+                if index == 0:
+                    raise MeasurementError(f"{instance}: {group[0]} does not cross where the "
+                                           f"edge needs it")
+                continue
+            moment = float(times[-1])
+            if index == 0 and instance == DIVIDER_STAGES[-1][0]:
+                rising = np.interp(moment + 5e-12, time_axis, wave) > level
+                if not rising:
+                    earlier = times[:-1]
+                    if not earlier.size:
+                        raise MeasurementError("no rising div125 edge in the divider wave run")
+                    moment = float(earlier[-1])
+            slope = float(np.interp(moment, time_axis, np.gradient(wave, time_axis)))
+            values = {node: float(np.interp(moment, time_axis, column))
+                      for node, column in columns.items()}
+            before = np.interp(moment - 1 / (2 * 4e9), time_axis, wave)
+            distance = abs(level - float(before))
+            found.append({"instance": instance, "cell": cell, "nodes": group, "time": moment,
+                          "slope": slope, "distance": min(distance, vdd / 2), "values": values})
+            until = moment
+        points += found
+        clock = STAGE_CLOCK[cell]
+        if clock is not None:
+            times, _ = node_crossings(time_axis, columns[clock], start)
+            times = times[times <= until]
+            if not times.size:
+                raise MeasurementError(f"{instance}: no clock edge before its output edge")
+            until = float(times[-1])
+    return points
+
+
+def edge_noise_deck(header, netlist, points):
+    cells = divider_cells(netlist)
+    texts = {}
+    holds, currents, admittances, sweeps = [], [], [], []
+    for k, point in enumerate(points):
+        cell, _, nodes, body, _ = cells[point["instance"]]
+        texts[cell] = held_cell(cell, nodes, body)
+        pins = []
+        for node in nodes:
+            net = f"h{k}_{node}"
+            pins.append(net)
+            value = point["values"][node]
+            if node in point["nodes"]:
+                alternating = " ac 1" if node == point["nodes"][0] else ""
+                holds.append(f"vh{k}_{node} s{k}_{node} 0 dc {value:.6f}{alternating}")
+                holds.append(f"rh{k}_{node} s{k}_{node} {net} {EDGE_SENSE:g} noisy=0")
+                currents.append(f"i(vh{k}_{node})")
+            else:
+                holds.append(f"vh{k}_{node} {net} 0 dc {value:.6f}")
+        holds.append(f"xh{k} {' '.join(pins)} {cell}_held")
+        first = point["nodes"][0]
+        admittances.append(f"real(i(vh{k}_{first})) imag(i(vh{k}_{first}))")
+        sensed = ", ".join(f"h{k}_{node}" for node in point["nodes"])
+        sweeps += [f"noise v({sensed}) vh{k}_{point['nodes'][0]} dec 5 10k 10g 1",
+                   "setplot previous", "wrdata edge_noise.dat onoise_spectrum", "destroy all"]
+    return deck_file("divider_edge_noise", header=header, netlist=netlist,
+                     cells="\n\n".join(texts.values()), holds="\n".join(holds),
+                     currents=" ".join(currents), frequency=f"{EDGE_AC:g}",
+                     admittances=" ".join(admittances),
+                     sweeps="\n".join(sweeps))
+
+
+def edge_sigma(white, capacitance, conductance, slope, distance):
+    """Timing noise of one switching node.
+
+    White current noise W (A^2/Hz) on the node's capacitance C integrates
+    over the time tau the node takes to reach its crossing, W tau / (2 C^2),
+    but never past the W / (4 G C) that its conductance G holds it to. That
+    voltage over the slope is the delay of the crossing."""
+    for name, value in (("capacitance", capacitance), ("slope", slope)):
+        if not (value and math.isfinite(value)):
+            raise MeasurementError(f"an edge needs a finite, non-zero {name}, not {value!r}")
+    if not white >= 0 or not distance > 0 or not conductance >= 0:
+        raise MeasurementError(f"edge noise {white!r} A^2/Hz over {distance!r} V "
+                               f"with {conductance!r} S")
+    capacitance = abs(capacitance)
+    duration = distance / abs(slope)
+    variance = white * duration / (2 * capacitance ** 2)
+    if conductance > 0:
+        variance = min(variance, white / (4 * conductance * capacitance))
+    return math.sqrt(variance) / abs(slope)
+
+
+def one_row(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path.name} cannot be read ({error})") from error
+    if data.shape != (1, columns) or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path.name} holds {data.shape} values where one row of "
+                               f"{columns} finite values belongs")
+    return data[0]
+
+
+def divider_sigmas(directory, wave_folder, header, netlist, vdd):
+    """Timing noise of the divided edge by stage, in s rms, and the CPU
+    seconds of the held run."""
+    points = edge_points(wave_folder, netlist, vdd)
+    # the deck appends, so a rerun in the same folder must start empty
+    for name in ("edge_noise.dat", "edge_currents.dat", "edge_admittance.dat"):
+        (directory / "divider_noise" / name).unlink(missing_ok=True)
+    folder, _, seconds = simulate(directory, "divider_noise",
+                                  edge_noise_deck(header, netlist, points), "edge_noise.dat")
+    blocks = read_blocks(folder / "edge_noise.dat", 1)
+    if len(blocks) != len(points):
+        raise MeasurementError(f"edge_noise.dat holds {len(blocks)} sweeps for {len(points)} points")
+    count = sum(len(point["nodes"]) for point in points)
+    currents = one_row(folder / "edge_currents.dat", 2 * count)[1::2]
+    admittance = one_row(folder / "edge_admittance.dat", 4 * len(points))
+    if not math.isclose(admittance[0], EDGE_AC, rel_tol=1e-6):
+        raise MeasurementError(f"edge_admittance.dat is taken at {admittance[0]:.4g} Hz")
+    # the source's current flows into the node, so the node draws its negative
+    values = -admittance[1::4] - 1j * admittance[3::4]
+
+    stages, used = {}, 0
+    for point, block, value in zip(points, blocks, values):
+        white, _ = phase_noise.white_and_flicker(block[:, 0], (block[:, 1] / EDGE_SENSE) ** 2,
+                                                 top=EDGE_TOP)
+        group = currents[used:used + len(point["nodes"])]
+        used += len(point["nodes"])
+        current = group[0] - (group[1] if len(group) > 1 else 0.0)
+        # A port also drives the next stage, which the held copy leaves out,
+        # and its devices' current over the slope counts that load. A node
+        # driven through a capacitor draws no such current, so the larger wins.
+        capacitance = max(value.imag / (2 * math.pi * EDGE_AC), abs(current / point["slope"]))
+        sigma = edge_sigma(white, capacitance, max(value.real, 0.0), point["slope"],
+                           point["distance"])
+        point.update(white=white, capacitance=capacitance, conductance=value.real, sigma=sigma)
+        stages[point["instance"]] = stages.get(point["instance"], 0.0) + sigma ** 2
+    missing = [name for name, _ in DIVIDER_STAGES if name not in stages]
+    if missing:
+        raise MeasurementError(f"no edge point in stage {missing[0]}")
+    return {name: math.sqrt(value) for name, value in stages.items()}, seconds
 
 
 # ==============================================================================
 # Jitter of the sampled loop
 # ==============================================================================
 
-def run_jitter(parameters, inputs, cycles=JITTER_CYCLES, warmup=JITTER_WARMUP):
-    """Locked loop in the tracking gear with every noise source, and the
-    share of each source through the linearised loop."""
+def sampled_jitter(parameters, noise, detector_sigma, cycles, warmup):
+    """Locked loop in the tracking gear with the oscillator's noise and white
+    timing noise of detector_sigma at the detector. Returns the run's errors
+    after the warm-up, its settings, table, controller and trace."""
     loop = sampled_loop
-    noise, sigmas = inputs["noise"], inputs["sigmas"]
-    detector_sigma = math.sqrt(sum(sigma ** 2 for sigma in sigmas.values()))
-    try:
-        table, settings = model_inputs(parameters)
-        noisy = loop.LoopParameters.from_mapping(
-            {**{name: getattr(settings, name) for name in ("t_ref", "offset", "retime_delay",
-                                                         "output_delay")},
-             "noise": detector_sigma})
-        factory = loop.controller_factory(table, noisy.t_ref)
-        band, fine = loop.grid_start(noisy, table)
-        # The detector's draws take JITTER_SEED itself, so the oscillator
-        # takes the next seed to keep the two streams apart.
-        random = np.random.default_rng(JITTER_SEED + 1)
-        increments = phase_noise.oscillator_increments(noise, warmup + cycles, noisy.t_ref, random)
-        controller = factory(band, fine, 1)
-        codes = loop.start_codes(controller, band, fine)
-        trace = loop.run_loop(noisy, table, controller, warmup + cycles, codes, 0.0,
-                              seed=JITTER_SEED, oscillator_noise=increments)
-    except (loop.LoopError, oscillator_model.OscillatorError, MeasurementError) as error:
-        raise RunError(f"the jitter run stopped: {error}") from error
-
+    table, settings = model_inputs(parameters)
+    noisy = loop.LoopParameters.from_mapping(
+        {**{name: getattr(settings, name) for name in ("t_ref", "offset", "retime_delay",
+                                                     "output_delay")},
+         "noise": detector_sigma})
+    factory = loop.controller_factory(table, noisy.t_ref)
+    band, fine = loop.grid_start(noisy, table)
+    # The detector's draws take JITTER_SEED itself, so the oscillator
+    # takes the next seed to keep the two streams apart.
+    random = np.random.default_rng(JITTER_SEED + 1)
+    increments = phase_noise.oscillator_increments(noise, warmup + cycles, noisy.t_ref, random)
+    controller = factory(band, fine, 1)
+    codes = loop.start_codes(controller, band, fine)
+    trace = loop.run_loop(noisy, table, controller, warmup + cycles, codes, 0.0,
+                          seed=JITTER_SEED, oscillator_noise=increments)
     left = np.nonzero(trace.gear[warmup:] != 1)[0]
     if left.size:
         raise RunError(f"the jitter run left the tracking gear at cycle {warmup + int(left[0])}")
-    errors = trace.errors[warmup:]
+    return trace.errors[warmup:], noisy, table, controller, trace
+
+
+def run_jitter(parameters, inputs, cycles=JITTER_CYCLES, warmup=JITTER_WARMUP):
+    """Locked loop in the tracking gear with every noise source, the same run
+    without the reference source, and the share of each source through the
+    linearised loop."""
+    loop = sampled_loop
+    noise, sigmas = inputs["noise"], inputs["sigmas"]
+    detector_sigma = math.sqrt(sum(sigma ** 2 for sigma in sigmas.values()))
+    ip_sigma = math.sqrt(sum(sigma ** 2 for name, sigma in sigmas.items()
+                             if name != "refsrc"))
+    try:
+        errors, noisy, table, controller, trace = sampled_jitter(
+            parameters, noise, detector_sigma, cycles, warmup)
+        ip_errors, *_ = sampled_jitter(parameters, noise, ip_sigma, cycles, warmup)
+    except (loop.LoopError, oscillator_model.OscillatorError, MeasurementError) as error:
+        raise RunError(f"the jitter run stopped: {error}") from error
     total, welch_frequency, welch_density = phase_noise.welch_jitter(
         errors, 1 / noisy.t_ref, *JITTER_BAND)
+    ip_total, _, _ = phase_noise.welch_jitter(ip_errors, 1 / noisy.t_ref, *JITTER_BAND)
 
     # linearised loop at the codes held after the warm-up
     unit = table.fine_unit(int(trace.wire_count[warmup]), float(np.mean(trace.fine[warmup:])))
@@ -547,11 +879,18 @@ def run_jitter(parameters, inputs, cycles=JITTER_CYCLES, warmup=JITTER_WARMUP):
         sigma=math.sqrt(float(np.var(errors)) + detector_sigma ** 2))
     parts, grid, densities = phase_noise.closed_loop_parts(tracking, noise, sigmas, *JITTER_BAND)
 
-    figures = {"rj_ps": total * 1e12}
+    def power(value):
+        return math.copysign(value ** 2, value)
+
+    figures = {"rj_ps": total * 1e12, "rj_ip_ps": ip_total * 1e12}
     figures.update({f"rj_{name}_ps": value * 1e12 for name, value in parts.items()})
-    linear = math.sqrt(sum(value ** 2 for value in parts.values()))
-    figures["rj_linear_ps"] = linear * 1e12
-    figures["rj_dither_ps"] = math.sqrt(max(total ** 2 - linear ** 2, 0.0)) * 1e12
+    oscillator = sum(power(value) for name, value in parts.items() if name.startswith("osc_"))
+    figures["rj_osc_ps"] = math.copysign(math.sqrt(abs(oscillator)), oscillator) * 1e12
+    linear = sum(power(value) for value in parts.values())
+    if not linear > 0:
+        raise RunError(f"the linear shares add to {linear:.3g} s^2, which is not positive")
+    figures["rj_linear_ps"] = math.sqrt(linear) * 1e12
+    figures["rj_dither_ps"] = math.sqrt(max(total ** 2 - linear, 0.0)) * 1e12
     figures["bb_gain_per_ps"] = tracking.gain * 1e-12
     figures["detector_sigma_ps"] = detector_sigma * 1e12
     spectra = {"welch": (welch_frequency, welch_density), "grid": grid, "parts": densities,
@@ -560,22 +899,32 @@ def run_jitter(parameters, inputs, cycles=JITTER_CYCLES, warmup=JITTER_WARMUP):
 
 
 def noise_figures(inputs):
-    isf, noise, sigmas = inputs["isf"], inputs["noise"], inputs["sigmas"]
+    isf, cm_isf, noise, sigmas = inputs["isf"], inputs["cm_isf"], inputs["noise"], inputs["sigmas"]
+    tank_frequency, tank_density = inputs["tank"]
     figures = {
         # 1 s/C is 1 fs/fC
         "isf_dc_fs_per_fc":     isf.dc,
         "isf_rms_fs_per_fc":    isf.rms,
         "isf_residual_fs_per_fc": isf.residual,
+        "isf_cm_dc_fs_per_fc":  cm_isf.dc,
+        "isf_cm_rms_fs_per_fc": cm_isf.rms,
+        "isf_cm_residual_fs_per_fc": cm_isf.residual,
         "isf_period_ps":        isf.period * 1e12,
         "osc_pn_1mhz_dbc":      float(noise.phase_noise(1e6)),
         "osc_pn_10mhz_dbc":     float(noise.phase_noise(10e6)),
         "osc_flicker_corner_khz": noise.flicker / noise.white / 1e3,
-        "osc_tank_share":       noise.parts["tank"] / noise.white,
+        "osc_tank_share":       noise.share("tank"),
+        "osc_cm_share":         noise.share("cm"),
+        "osc_flicker_cm_share": noise.parts["cm"][1] / noise.flicker if noise.flicker else 0.0,
+        "tank_noise_1mhz_a":    math.sqrt(float(phase_noise.interpolate_log(
+                                    tank_frequency, tank_density, 1e6)[0])),
         "div125_slope_v_per_ps": inputs["slopes"]["div125_slope"] * 1e-12,
         "div125_edge_ps":       inputs["slopes"]["div125_edge"] * 1e12,
         "reference_slope_v_per_ps": inputs["slopes"]["reference_slope"] * 1e-12,
     }
     figures.update({f"sigma_{name}_fs": value * 1e15 for name, value in sigmas.items()})
+    figures.update({f"sigma_div_{name.removeprefix('x_')}_fs": value * 1e15
+                    for name, value in inputs["stages"].items()})
     return figures
 
 
@@ -610,6 +959,7 @@ def main():
         parameters, cpu, done = measure(directory, header, netlist, vdd)
         inputs = noise_inputs(directory, done, header, netlist, vdd)
         cpu["pair"] = inputs["pair_seconds"]
+        cpu["divider_noise"] = inputs["divider_noise_seconds"]
         figures = parameter_figures(parameters)
         figures.update(noise_figures(inputs))
         figures.update({f"cpu_{part}_s": seconds for part, seconds in cpu.items()})

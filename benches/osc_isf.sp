@@ -11,17 +11,20 @@ osc_isf: impulse sensitivity of the oscillator by charge kicks
 * Kick train
 * ==============================================================================
 
-* The kicks repeat every three periods plus about a twentieth of one, so the
-* 20 kicks walk once round the cycle. The period after a kick settles within
-* one period, and the phase is read from the third. Every corner lies off
-* the 1.25 ps step grid, because a breakpoint on the grid stops ngspice.
+* The kicks repeat every three periods plus about a twentieth of one, so each
+* train of 20 walks once round the cycle. The period after a kick settles
+* within one period, and the phase is read from the third. The differential
+* train comes first, and the common-mode train follows on the same stride.
+* Every corner lies off the 1.25 ps step grid, because a breakpoint on the
+* grid stops ngspice.
 .param kick_peak   = 4m          $ 20 fC in a 9 ps trapezoid
 .param kick_rise   = 4.0003p
 .param kick_width  = 1.0001p     $ not 0, which ngspice reads as the whole run
 .param kick_start  = 2.0007n     $ period settled after the start kick
 .param kick_stride = 762.9p
 .param kick_count  = 20
-.param stop_time   = {kick_start + kick_count * kick_stride - 0.3p}
+.param cm_start    = {kick_start + kick_count * kick_stride}
+.param stop_time   = {kick_start + 2 * kick_count * kick_stride - 0.3p}
 
 * ==============================================================================
 * Supplies and codes
@@ -101,12 +104,18 @@ xrx          p n ibias_rx clk_out vload 0 rx_amp
 cout         clk_out 0 100f
 
 * ==============================================================================
-* Start kick and kick train
+* Start kick and kick trains
 * ==============================================================================
 
 * 60 fC across the tank starts the oscillator from its operating point
 istart       n p pwl(0 0 20p 2m 30p 2m 50p 0)
-ikick        n p dc 0 ac 1 pulse(0 {kick_peak} {kick_start} {kick_rise} {kick_rise} {kick_width} {kick_stride})
+
+* differential, into p and out of n
+ikick        n p dc 0 ac 1 pulse(0 {kick_peak} {kick_start} {kick_rise} {kick_rise} {kick_width} {kick_stride} {kick_count})
+
+* common mode, the same charge into p and into n
+ikick_cm_p   0 p pulse(0 {kick_peak} {cm_start} {kick_rise} {kick_rise} {kick_width} {kick_stride} {kick_count})
+ikick_cm_n   0 n pulse(0 {kick_peak} {cm_start} {kick_rise} {kick_rise} {kick_width} {kick_stride} {kick_count})
 
 .option method=trap
 .tran 1.25p {stop_time} 0 1.25p
@@ -117,14 +126,15 @@ ikick        n p dc 0 ac 1 pulse(0 {kick_peak} {kick_start} {kick_rise} {kick_ri
 run
 wrdata isf.dat v(p)-v(n) v(p) v(n)
 
-* Tank noise with the pair switched off, referred to a current across the
-* tank. The banks then sit at the rail, not at the swinging tank voltage.
-* Without the reset the operating point starts from the transient's end and
-* the noise reads 45 times higher.
+* Impedance of the loaded tank across p and n with the pair switched off,
+* from 1 A into p and out of n. The banks then sit at the rail, not at the
+* swinging tank voltage. The reset makes the analysis start from the deck's
+* own operating point, not from the transient's end.
 reset
 alter v_enable dc = $&supply
-noise v(p, n) ikick dec 10 1meg 40g 1
-setplot previous
-wrdata tank_noise.dat inoise_spectrum
+ac dec 10 1meg 40g
+let impedance_real = real(v(p) - v(n))
+let impedance_imag = imag(v(p) - v(n))
+wrdata tank_impedance.dat impedance_real impedance_imag
 .endc
 .end

@@ -60,7 +60,8 @@ xienable     c_enable     s_enable     vlogic 0 sg13g2_inv_1
 
 * p and n are held by sources through 1 mOhm sensing resistors without noise,
 * so the output voltage is 1 mOhm times the core's short-circuit noise current
-* at that node. The strip ports end in noiseless 1 GOhm, since the ring's own
+* at that node. The sweep across both resistors gives i_p - i_n, which sets
+* how much of the two currents is common to p and n. The strip ports end in noiseless 1 GOhm, since the ring's own
 * noise is taken from the oscillator deck.
 vp           hold_p       0  dc 0.6 ac 1
 vn           hold_n       0  dc 0.6
@@ -113,6 +114,9 @@ while k < length(points_p)
   noise v(n) vp dec 5 1k 40g 1
   setplot previous
   wrdata pair_n.dat onoise_spectrum
+  noise v(p, n) vp dec 5 1k 40g 1
+  setplot previous
+  wrdata pair_d.dat onoise_spectrum
   destroy all
   let k = k + 1
 end

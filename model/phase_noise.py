@@ -205,20 +205,25 @@ def interpolate_log(frequency, density, at):
     return np.exp(np.interp(np.log(at), np.log(frequency), np.log(density)))
 
 
+BOLTZMANN = 1.380649e-23
+
+
 @dataclass(frozen=True)
 class OscillatorNoise:
     """Time deviation of the free-running oscillator, dx/dt = white + flicker / f.
 
-    white in 1/Hz and flicker dimensionless, both one-sided."""
+    white in 1/Hz and flicker dimensionless, both one-sided. parts maps each
+    source to its (white, flicker) pair, and the pairs add to the totals."""
 
     white:       float
     flicker:     float
     frequency:   float        # Hz, oscillation
-    parts:       dict         # white share by source, 1/Hz
+    parts:       dict         # (white, flicker) by source
 
-    def rate_density(self, offset):
+    def rate_density(self, offset, source=None):
         offset = np.asarray(offset, dtype=float)
-        return self.white + self.flicker / offset
+        white, flicker = (self.white, self.flicker) if source is None else self.parts[source]
+        return white + flicker / offset
 
     def time_density(self, offset):
         """One-sided S_x(f) in s^2/Hz."""
@@ -229,39 +234,93 @@ class OscillatorNoise:
         """L(f) in dBc/Hz."""
         return 10 * np.log10((2 * np.pi * self.frequency) ** 2 * self.time_density(offset) / 2)
 
+    def share(self, source):
+        """Fraction of the white level from one source."""
+        return self.parts[source][0] / self.white
 
-def oscillator_noise(isf, points, core_p, core_n, tank_frequency, tank_density):
-    """Combines the ISF with the core's noise at points along the cycle and
-    the tank's stationary noise.
 
-    points are the phases of the bias points in cycles; core_p and core_n
-    hold (W, K) of the short-circuit current at p and at n at each point.
-    A current i at p counts as i/2 across the tank, at n as -i/2. The white
-    parts add in power over the cycle. Each node's flicker is taken as one
-    source modulated along the cycle, so it adds in amplitude with the ISF.
-    The tank's noise is taken at each harmonic that the ISF weights.
+def tank_current_noise(frequency, impedance, temperature):
+    """4kT Re(Y) in A^2/Hz of the tank seen across p and n, from its
+    impedance in ohm (complex) at each frequency."""
+    frequency = _array("frequency", frequency, 2)
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.shape != frequency.shape or not np.all(np.isfinite(impedance)):
+        raise MeasurementError("one finite tank impedance is needed at each frequency")
+    if np.any(impedance == 0):
+        raise MeasurementError("tank impedance of zero")
+    if not -273.15 < temperature < 500:
+        raise MeasurementError(f"temperature {temperature!r} C is out of range")
+    conductance = np.real(1 / impedance)
+    if np.any(conductance <= 0):
+        worst = frequency[int(np.argmin(conductance))]
+        raise MeasurementError(f"the passive tank shows Re(Y) of zero or less at {worst:.3g} Hz")
+    return 4 * BOLTZMANN * (temperature + 273.15) * conductance
+
+
+def mode_noise(node_p, node_n, difference):
+    """Differential and common-mode parts of the core's noise at one point.
+
+    node_p and node_n are the densities of the short-circuit currents at p
+    and at n, difference that of i_p - i_n. The modes are i_d = (i_p - i_n)/2,
+    which a differential kick weighs, and i_c = (i_p + i_n)/2, which a
+    common-mode kick weighs. Returns (S_dd, S_cc, S_dc), the last the real
+    cross density, limited to what a positive matrix allows, because three
+    fitted sweeps can leave it a rounding error outside."""
+    dd = difference / 4
+    cc = (2 * node_p + 2 * node_n - difference) / 4
+    dc = (node_p - node_n) / 4
+    values, vectors = np.linalg.eigh(np.array([[dd, dc], [dc, cc]]))
+    matrix = vectors @ np.diag(np.maximum(values, 0.0)) @ vectors.T
+    return float(matrix[0, 0]), float(matrix[1, 1]), float(matrix[0, 1])
+
+
+def oscillator_noise(isf, cm_isf, points, core, tank_frequency, tank_density):
+    """Combines both ISFs with the core's noise at points along the cycle
+    and the tank's stationary noise.
+
+    points are the phases of the bias points in cycles. core holds, for each
+    point, the (W, K) pairs of the short-circuit current at p, at n and of
+    i_p - i_n. isf weighs the differential mode and cm_isf the common mode.
+    The white parts add in power over the cycle. Each mode's flicker is one
+    source modulated along the cycle, so it adds in amplitude with its ISF,
+    and the two modes' flicker are taken as independent. The tank's noise is
+    taken at each harmonic that the differential ISF weights.
     """
     points = _array("bias point phases", points, 2)
-    if len(core_p) != points.size or len(core_n) != points.size:
-        raise MeasurementError("one (W, K) pair per bias point is needed at p and at n")
-    weight = isf(points)
-    white_p = np.array([pair[0] for pair in core_p])
-    white_n = np.array([pair[0] for pair in core_n])
-    flicker_p = np.sqrt([pair[1] for pair in core_p])
-    flicker_n = np.sqrt([pair[1] for pair in core_n])
+    if len(core) != points.size:
+        raise MeasurementError(f"{len(core)} core noise points for {points.size} bias points")
+    if not math.isclose(isf.period, cm_isf.period, rel_tol=1e-3):
+        raise MeasurementError(f"the ISFs hold periods of {isf.period:.4g} and {cm_isf.period:.4g} s")
+    differential, common = isf(points), cm_isf(points)
 
-    core_white = float(np.mean(weight ** 2 * (white_p + white_n)) / 4)
-    core_flicker = float((np.mean(weight * flicker_p) ** 2 + np.mean(weight * flicker_n) ** 2) / 4)
+    white, flicker = [], []
+    for point in core:
+        if len(point) != 3 or any(len(pair) != 2 for pair in point):
+            raise MeasurementError("each core noise point needs (W, K) at p, at n and of p - n")
+        (white_p, flicker_p), (white_n, flicker_n), (white_d, flicker_d) = point
+        white.append(mode_noise(white_p, white_n, white_d))
+        flicker.append(mode_noise(flicker_p, flicker_n, flicker_d))
+    white, flicker = np.array(white), np.array(flicker)
+
+    core_white = float(np.mean(differential ** 2 * white[:, 0]))
+    cm_white = float(np.mean(common ** 2 * white[:, 1] + 2 * differential * common * white[:, 2]))
+    core_flicker = float(np.mean(differential * np.sqrt(flicker[:, 0])) ** 2)
+    cm_flicker = float(np.mean(common * np.sqrt(flicker[:, 1])) ** 2)
 
     period = isf.period
-    harmonics = len(isf.a)
     tank_white = 0.0
-    for k in range(harmonics):
+    for k in range(len(isf.a)):
         at = max(k / period, tank_frequency[0])
         tank_white += isf.harmonic_power(k) * float(interpolate_log(tank_frequency, tank_density, at)[0])
 
-    return OscillatorNoise(core_white + tank_white, core_flicker, 1 / period,
-                           {"core": core_white, "tank": tank_white})
+    # The common mode's cross term with the differential one can be negative,
+    # so its part is signed and only the total must be positive.
+    parts = {"core": (core_white, core_flicker), "cm": (cm_white, cm_flicker),
+             "tank": (tank_white, 0.0)}
+    total = sum(pair[0] for pair in parts.values())
+    if not total > 0:
+        raise MeasurementError(f"oscillator white noise of {total:.3g} /Hz is not positive")
+    return OscillatorNoise(total, sum(pair[1] for pair in parts.values()), 1 / period, parts)
 
 
 # ==============================================================================
@@ -341,21 +400,39 @@ def jitter_from_phase_noise(offset, phase_noise_dbc, carrier, low, high):
     return math.sqrt(integrate_power_law(offset, density, low, high)) / (2 * math.pi * carrier)
 
 
-def welch_jitter(errors, rate, low, high, segment=2 ** 14):
+def welch_segment(count, rate, low):
+    """Shortest power-of-two segment whose bins lie a quarter of low apart or
+    closer, so the band's lower edge falls past the window's own spread."""
+    segment = 2 ** math.ceil(math.log2(4 * rate / low))
+    if segment > count // 2:
+        raise MeasurementError(f"{count} samples are too few for a segment of {segment}, "
+                               f"which a band from {low:.3g} Hz needs")
+    return segment
+
+
+def welch_jitter(errors, rate, low, high, segment=None):
     """rms of a sampled time error over [low, high] from its Welch spectrum.
 
-    Returns (rms, frequency, density)."""
-    errors = _array("time errors", errors, 2 * segment)
+    The density is integrated from exactly low to high, linearly between the
+    bins. Returns (rms, frequency, density)."""
+    errors = _array("time errors", errors, 8)
+    if segment is None:
+        segment = welch_segment(errors.size, rate, low)
+    if errors.size < 2 * segment:
+        raise MeasurementError(f"{errors.size} samples are too few for a segment of {segment}")
     frequency, density = signal.welch(errors - np.mean(errors), fs=rate, window="hann",
-                                      nperseg=segment, detrend="constant",
+                                      nperseg=segment, detrend="linear",
                                       return_onesided=True, scaling="density")
     # the top bin lands a rounding error below half the rate
     top = frequency[-1] * (1 + 1e-9)
-    if low < frequency[1] or high > top:
+    if low < 2 * frequency[1] or high > top or not low < high:
         raise MeasurementError(f"band {low:.3g} to {high:.3g} Hz lies outside the spectrum "
-                               f"{frequency[1]:.3g} to {frequency[-1]:.3g} Hz")
-    keep = (frequency >= low) & (frequency <= min(high, top))
-    rms = math.sqrt(np.trapezoid(density[keep], frequency[keep]))
+                               f"{2 * frequency[1]:.3g} to {frequency[-1]:.3g} Hz")
+    high = min(high, frequency[-1])
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate(([low], frequency[inside], [high]))
+    values = np.interp(grid, frequency, density)
+    rms = math.sqrt(np.trapezoid(values, grid))
     return rms, frequency, density
 
 
@@ -431,12 +508,20 @@ class TrackingLoop:
 def closed_loop_parts(loop, noise, detector_sigmas, low, high, points=2000):
     """rms of each source at the output over [low, high].
 
-    detector_sigmas maps a source to its white timing noise per decision
-    (s rms). Returns (rms by source, frequency grid, density by source)."""
+    Each part of the oscillator noise is a source of its own, named osc_
+    and its part. detector_sigmas maps a source to its white timing noise
+    per decision (s rms). A part whose density is negative, as the common
+    mode's cross term can be, gives a negative rms. Returns (rms by
+    source, frequency grid, density by source)."""
     grid = np.geomspace(low, high, points)
     rate = 1 / loop.period
-    densities = {"osc": loop.period ** 2 * noise.rate_density(grid) * loop.oscillator_transfer(grid)}
+    transfer = loop.oscillator_transfer(grid)
+    densities = {f"osc_{name}": loop.period ** 2 * noise.rate_density(grid, name) * transfer
+                 for name in noise.parts}
     for name, sigma in detector_sigmas.items():
         densities[name] = 2 * sigma ** 2 / rate * loop.detector_transfer(grid)
-    parts = {name: math.sqrt(np.trapezoid(density, grid)) for name, density in densities.items()}
+    parts = {}
+    for name, density in densities.items():
+        power = float(np.trapezoid(density, grid))
+        parts[name] = math.copysign(math.sqrt(abs(power)), power)
     return parts, grid, densities

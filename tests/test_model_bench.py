@@ -339,6 +339,57 @@ def test_pair_deck_lists_the_bias_points():
     text = bench.pair_deck("h", "c", [0.6, 1.1], [0.6, -0.04])
     assert "compose points_p values (0.600000) (1.100000)" in text
     assert "compose points_n values (0.600000) (-0.040000)" in text
+    assert "noise v(p, n) vp" in text and "wrdata pair_d.dat" in text
+
+
+def test_isf_deck_runs_both_kick_trains_and_the_tank_ac():
+    text = bench.isf_deck("h", "c")
+    assert "ikick_cm_p   0 p pulse" in text and "ikick_cm_n   0 n pulse" in text
+    assert "{kick_stride} {kick_count})" in text
+    assert "ac dec 10 1meg 40g" in text and "tank_impedance.dat" in text
+    assert bench.kick_times().size == 2 * bench.KICK_COUNT
+
+
+def write_sweeps(path, frequency, levels):
+    rows = [f"{f:.6e} {level:.6e}" for level in levels for f in frequency]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_core_noise_reads_three_sweeps_per_point(tmp_path):
+    frequency = np.logspace(3, 9, 13)
+    # 1 mOhm sensing: 1e-14 V/sqrt(Hz) is 1e-11 A/sqrt(Hz)
+    write_sweeps(tmp_path / "pair_p.dat", frequency, [1e-14, 2e-14])
+    write_sweeps(tmp_path / "pair_n.dat", frequency, [3e-14, 4e-14])
+    write_sweeps(tmp_path / "pair_d.dat", frequency, [5e-14, 6e-14])
+    points = bench.core_noise(tmp_path, 2)
+    assert len(points) == 2 and len(points[1]) == 3
+    assert points[1][2][0] == pytest.approx(36e-22, rel=1e-6)
+    assert points[0][0][0] == pytest.approx(1e-22, rel=1e-6)
+    with pytest.raises(MeasurementError, match="3 points"):
+        bench.core_noise(tmp_path, 3)
+    (tmp_path / "pair_d.dat").unlink()
+    with pytest.raises(MeasurementError, match="pair_d.dat"):
+        bench.core_noise(tmp_path, 2)
+
+
+def test_tank_noise_is_four_kt_re_y(tmp_path):
+    rows = ["1e6 1.8 1e6 0.0", "1e9 1.8 1e9 1.8"]
+    (tmp_path / "tank_impedance.dat").write_text("\n".join(rows) + "\n")
+    frequency, density = bench.tank_noise(tmp_path, 27.0)
+    assert list(frequency) == [1e6, 1e9]
+    assert math.sqrt(density[0]) == pytest.approx(9.596e-11, rel=1e-3)
+    assert density[1] == pytest.approx(density[0] / 2, rel=1e-9)
+    (tmp_path / "tank_impedance.dat").write_text("1e6 1.8 1e6 0.0\n1e9 1.8 2e9 1.8\n")
+    with pytest.raises(MeasurementError, match="frequency differ"):
+        bench.tank_noise(tmp_path, 27.0)
+
+
+def test_corner_temperature_must_be_given(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    assert bench.corner_temperature() == 125.0
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(MeasurementError, match="SIGNOFF_TEMP"):
+        bench.corner_temperature()
 
 
 def test_deck_file_refuses_an_unfilled_field():
@@ -370,13 +421,173 @@ def test_reference_floor_known_answer():
     assert bench.reference_floor(8e-9, -156.0206) == pytest.approx(0.2251 * PS, rel=1e-3)
 
 
-def test_run_jitter_by_source():
+def test_run_jitter_by_source(monkeypatch):
     from model.phase_noise import OscillatorNoise
-    noise = OscillatorNoise(white=1e-19, flicker=1e-14, frequency=4e9, parts={})
-    sigmas = {"bbpd": 0.15 * PS, "ref": 0.04 * PS, "refsrc": 0.2 * PS}
+    # a band from 40 kHz lets a run of 2^15 cycles stand in for 2^17
+    monkeypatch.setattr(bench, "JITTER_BAND", (4e4, 62.5e6))
+    noise = OscillatorNoise(white=1e-19, flicker=1e-14, frequency=4e9,
+                            parts={"core": (6e-20, 1e-14), "cm": (2e-20, 0.0),
+                                   "tank": (2e-20, 0.0)})
+    sigmas = {"bbpd": 0.15 * PS, "ref": 0.04 * PS, "div": 0.1 * PS, "refsrc": 0.4 * PS}
     figures, spectra = bench.run_jitter(PARAMETERS, {"noise": noise, "sigmas": sigmas},
                                         cycles=2 ** 15, warmup=1024)
-    assert set(figures) >= {"rj_ps", "rj_osc_ps", "rj_bbpd_ps", "rj_ref_ps", "rj_refsrc_ps"}
-    assert figures["rj_bbpd_ps"] > figures["rj_ref_ps"] > 0
+    assert set(figures) >= {"rj_ps", "rj_ip_ps", "rj_osc_ps", "rj_osc_core_ps", "rj_osc_cm_ps",
+                            "rj_osc_tank_ps", "rj_bbpd_ps", "rj_ref_ps", "rj_div_ps",
+                            "rj_refsrc_ps"}
+    assert figures["rj_bbpd_ps"] > figures["rj_div_ps"] > figures["rj_ref_ps"] > 0
+    assert figures["rj_osc_ps"] ** 2 == pytest.approx(
+        sum(figures[f"rj_osc_{name}_ps"] ** 2 for name in ("core", "cm", "tank")), rel=1e-9)
     assert 0.2 < figures["rj_ps"] < 2.0
-    assert figures["detector_sigma_ps"] == pytest.approx(math.sqrt(0.15 ** 2 + 0.04 ** 2 + 0.2 ** 2))
+    # without the assumed floor the estimate must drop by about its share
+    assert figures["rj_ip_ps"] < figures["rj_ps"]
+    assert figures["rj_ps"] ** 2 - figures["rj_ip_ps"] ** 2 == pytest.approx(
+        figures["rj_refsrc_ps"] ** 2, rel=0.5)
+    assert figures["detector_sigma_ps"] == pytest.approx(
+        math.sqrt(0.15 ** 2 + 0.04 ** 2 + 0.1 ** 2 + 0.4 ** 2))
+
+
+# ==============================================================================
+# Divider edge noise
+# ==============================================================================
+
+def project_cells(tmp_path):
+    """A netlist of the divider's two cells, as the project writes them."""
+    path = tmp_path / "cells.spice"
+    path.write_text("".join((bench.ROOT / "analog" / f"{name}.sp").read_text()
+                            for name in ("cml_div2", "tspc_div2")))
+    return path
+
+
+def test_element_nodes_known_answers():
+    assert bench.element_nodes("xm_n1 a state vss vss sg13_lv_nmos w=0.8u l=0.13u") == \
+        ["a", "state", "vss", "vss"]
+    assert bench.element_nodes("xc_a sq ga cap_cmim w=10u l=10u") == ["sq", "ga"]
+    assert bench.element_nodes("c_mq mq vss 4f") == ["mq", "vss"]
+    with pytest.raises(MeasurementError, match="kind"):
+        bench.element_nodes("v1 a 0 dc 1")
+    with pytest.raises(MeasurementError, match="nodes"):
+        bench.element_nodes("xbad nosuch")
+
+
+def test_cell_text_lists_each_node_once(tmp_path):
+    ports, nodes, body = bench.cell_text(project_cells(tmp_path), "cml_div2")
+    assert ports == ["inp", "inn", "ibias", "out", "outb", "vdd", "vss"]
+    assert nodes[:7] == ports and nodes.count("vmid") == 1 and "sq" in nodes
+    held = bench.held_cell("cml_div2", nodes, body)
+    assert held.startswith(".subckt cml_div2_held inp inn ibias out outb vdd vss clk")
+    assert held.endswith(".ends cml_div2_held")
+    with pytest.raises(MeasurementError, match="no cell nokit_cell"):
+        bench.cell_text(project_cells(tmp_path), "nokit_cell")
+
+
+def test_stage_vectors_follow_the_divider_nets(tmp_path):
+    cells = bench.divider_cells(project_cells(tmp_path))
+    vectors = cells["x_div125"][4]
+    assert vectors["clk"] == "v(div250)" and vectors["q"] == "v(div125)"
+    assert vectors["vss"] is None and vectors["vdd"] == "v(vdd_div)"
+    assert cells["x_div1000"][4]["clk"] == "v(xdiv.div2000)"
+    assert cells["x_cml"][4]["sq"] == "v(xdiv.x_cml.sq)"
+    text = bench.divider_wave_deck("header.spice", project_cells(tmp_path))
+    assert "wrdata wave_x_cml.dat v(p) v(n) v(ibias) v(xdiv.div2000)" in text
+    assert "@" not in text.replace("@c.", "")
+
+
+# Crossing times of the edge path, from the tank side to div125
+EDGE_TIMES = [
+    ("v(xdiv.x_cml.sq)", 8.185), ("v(xdiv.x_cml.gb)", 8.170), ("v(xdiv.x_cml.b1)", 8.230),
+    ("v(xdiv.x_cml.b2)", 8.280), ("v(xdiv.div2000)", 8.320),
+    ("v(xdiv.x_div1000.b)", 8.370), ("v(xdiv.x_div1000.state)", 8.415),
+    ("v(xdiv.x_div1000.mid)", 8.580), ("v(xdiv.div1000)", 8.650),
+    ("v(xdiv.x_div500.b)", 8.700), ("v(xdiv.x_div500.state)", 8.745),
+    ("v(xdiv.x_div500.mid)", 8.910), ("v(xdiv.div500)", 8.975),
+    ("v(xdiv.x_div250.b)", 9.020), ("v(xdiv.x_div250.state)", 9.070),
+    ("v(xdiv.x_div250.mid)", 9.235), ("v(div250)", 9.310),
+    ("v(xdiv.x_div125.b)", 9.355), ("v(xdiv.x_div125.state)", 9.405),
+    ("v(xdiv.x_div125.mid)", 9.570), ("v(div125)", 9.645),
+]
+
+
+def write_waves(folder, cells, times, falling_last=False):
+    axis = np.arange(0, 12e-9, 1.25e-12)
+    waves = {}
+    for vector, moment in times:
+        sign = -1 if falling_last and vector == "v(div125)" else 1
+        waves[vector] = 0.6 + 0.6 * sign * np.tanh((axis - moment * NS) / (20 * PS))
+    # the latch pair crosses where sq - sqb does, after the coupled gb
+    waves["v(xdiv.x_cml.sqb)"] = 1.2 - waves["v(xdiv.x_cml.sq)"]
+    for instance, (_, _, nodes, _, vectors) in cells.items():
+        columns = []
+        for node in nodes:
+            if vectors[node]:
+                columns += [axis, waves.get(vectors[node], np.full_like(axis, 0.6))]
+        np.savetxt(folder / f"wave_{instance}.dat", np.column_stack(columns))
+
+
+def test_edge_points_walk_back_from_div125(tmp_path):
+    netlist = project_cells(tmp_path)
+    write_waves(tmp_path, bench.divider_cells(netlist), EDGE_TIMES)
+    points = bench.edge_points(tmp_path, netlist, VDD)
+    found = [(point["instance"], point["nodes"], round(point["time"] / NS, 4))
+             for point in points]
+    assert found[0] == ("x_div125", ("q",), 9.645)
+    assert found[4] == ("x_div250", ("q",), 9.31)
+    assert found[-1] == ("x_cml", ("sq", "sqb"), 8.185)
+    assert len(found) == 21
+    assert all(point["slope"] > 0 for point in points)
+    assert points[0]["values"]["clk"] == pytest.approx(1.2, abs=1e-3)
+    assert points[0]["distance"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_edge_points_refuse_a_falling_div125_alone(tmp_path):
+    netlist = project_cells(tmp_path)
+    write_waves(tmp_path, bench.divider_cells(netlist), EDGE_TIMES, falling_last=True)
+    with pytest.raises(MeasurementError, match="no rising div125"):
+        bench.edge_points(tmp_path, netlist, VDD)
+
+
+def test_edge_points_refuse_a_broken_path(tmp_path):
+    netlist = project_cells(tmp_path)
+    times = [(vector, moment) for vector, moment in EDGE_TIMES if vector != "v(xdiv.div500)"]
+    write_waves(tmp_path, bench.divider_cells(netlist), times)
+    with pytest.raises(MeasurementError, match="x_div250: no clock edge"):
+        bench.edge_points(tmp_path, netlist, VDD)
+
+
+def test_edge_noise_deck_holds_every_node(tmp_path):
+    netlist = project_cells(tmp_path)
+    write_waves(tmp_path, bench.divider_cells(netlist), EDGE_TIMES)
+    points = bench.edge_points(tmp_path, netlist, VDD)
+    text = bench.edge_noise_deck("header.spice", netlist, points)
+    assert ".subckt tspc_div2_held clk q qb vdd vss" in text
+    assert "rh0_q s0_q h0_q 0.001 noisy=0" in text and "vh0_q s0_q 0 dc" in text
+    assert "noise v(h20_sq, h20_sqb) vh20_sq" in text
+    assert text.count("_held\n") >= 2 and "@" not in text
+
+
+def test_edge_sigma_known_answer():
+    # 2e-23 A^2/Hz on 20 fF for 60 ps: 1.2247 mV, over 10 mV/ps
+    assert bench.edge_sigma(2e-23, 20e-15, 0.0, 1e10, 0.6) == pytest.approx(122.47e-15, rel=1e-4)
+    # 1 mS holds the node to W / (4 G C), 0.5 mV
+    assert bench.edge_sigma(2e-23, 20e-15, 1e-3, 1e10, 0.6) == pytest.approx(50e-15, rel=1e-6)
+    assert bench.edge_sigma(2e-23, 20e-15, 0.0, -1e10, 0.6) == \
+        bench.edge_sigma(2e-23, 20e-15, 0.0, 1e10, 0.6)
+
+
+@pytest.mark.parametrize("arguments", [
+    (2e-23, 0.0, 0.0, 1e10, 0.6), (2e-23, 20e-15, 0.0, 0.0, 0.6),
+    (-1e-23, 20e-15, 0.0, 1e10, 0.6), (2e-23, 20e-15, 0.0, 1e10, 0.0),
+    (2e-23, float("nan"), 0.0, 1e10, 0.6),
+])
+def test_edge_sigma_refuses_garbage(arguments):
+    with pytest.raises(MeasurementError):
+        bench.edge_sigma(*arguments)
+
+
+def test_one_row_refuses_a_wrong_shape(tmp_path):
+    (tmp_path / "row.dat").write_text("1 2 3 4\n")
+    assert list(bench.one_row(tmp_path / "row.dat", 4)) == [1, 2, 3, 4]
+    with pytest.raises(MeasurementError, match="one row"):
+        bench.one_row(tmp_path / "row.dat", 6)
+    (tmp_path / "row.dat").write_text("1 2 3 4\n5 6 7 8\n")
+    with pytest.raises(MeasurementError, match="one row"):
+        bench.one_row(tmp_path / "row.dat", 4)

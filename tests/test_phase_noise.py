@@ -71,7 +71,7 @@ def test_integration_refuses_garbage():
 
 def test_welch_jitter_of_a_known_tone():
     rate = 125e6
-    count = 2 ** 16
+    count = 2 ** 17
     time = np.arange(count) / rate
     tone = 0.8 * PS * np.sin(2 * np.pi * 1.0e6 * time)
     rms, _, _ = pn.welch_jitter(tone, rate, 1e4, 62.5e6)
@@ -81,8 +81,41 @@ def test_welch_jitter_of_a_known_tone():
 
 
 def test_welch_jitter_refuses_a_short_run():
-    with pytest.raises(MeasurementError, match="at least"):
+    with pytest.raises(MeasurementError, match="too few"):
         pn.welch_jitter(np.zeros(1000), 125e6, 1e4, 62.5e6)
+
+
+def fixed_spectrum(level, count, rate, random):
+    """Sequence whose every bin holds exactly level(f), at random phases."""
+    frequency = np.fft.rfftfreq(count, 1 / rate)
+    amplitude = np.zeros_like(frequency)
+    amplitude[1:] = np.sqrt(level(frequency[1:]) * count * rate / 2)
+    spectrum = amplitude * np.exp(2j * np.pi * random.uniform(size=frequency.size))
+    spectrum[-1] = amplitude[-1]
+    return np.fft.irfft(spectrum, n=count)
+
+
+def test_welch_jitter_reaches_the_band_edge_of_a_one_over_f_squared_spectrum():
+    level = 1e-30
+    exact = level * (1 / 1e4 - 1 / 62.5e6)
+    random = np.random.default_rng(17)
+    powers = [pn.welch_jitter(fixed_spectrum(lambda f: level / f ** 2, 2 ** 17, 125e6, random),
+                              125e6, 1e4, 62.5e6)[0] ** 2 for _ in range(64)]
+    # a segment of 2^14 starting at its 15.3 kHz bin gave 0.884 of this
+    assert math.sqrt(np.mean(powers) / exact) == pytest.approx(1.0, abs=0.03)
+
+
+def test_welch_segment_puts_four_bins_below_the_band():
+    assert pn.welch_segment(2 ** 17, 125e6, 1e4) == 2 ** 16
+    assert pn.welch_segment(2 ** 17, 125e6, 4e4) == 2 ** 14
+    with pytest.raises(MeasurementError, match="too few"):
+        pn.welch_segment(2 ** 16, 125e6, 1e4)
+
+
+def test_welch_jitter_refuses_a_segment_that_misses_the_band_edge():
+    with pytest.raises(MeasurementError, match="outside the spectrum"):
+        pn.welch_jitter(np.random.default_rng(1).normal(size=2 ** 17), 125e6, 1e4, 62.5e6,
+                        segment=2 ** 14)
 
 
 # ==============================================================================
@@ -172,26 +205,87 @@ def test_white_and_flicker_known_answer():
     assert flicker == pytest.approx(2e-15, rel=1e-6)
 
 
+FLAT_TANK = (np.array([1e6, 1e11]), np.array([1e-23, 1e-23]))
+
+
+def flat_isf(value):
+    return pn.fit_isf(np.arange(20) / 20, np.full(20, value), 2, PERIOD)
+
+
 def test_oscillator_noise_known_answer():
-    isf = pn.fit_isf(np.arange(20) / 20, np.full(20, 3.0), 2, PERIOD)
     points = np.arange(16) / 16
-    core_p = [(4e-22, 1e-15)] * 16
-    core_n = [(2e-22, 4e-15)] * 16
-    tank = (np.array([1e6, 1e11]), np.array([1e-23, 1e-23]))
-    noise = pn.oscillator_noise(isf, points, core_p, core_n, *tank)
-    # i at p counts as i/2 across the tank, each node's flicker coherent
-    assert noise.white == pytest.approx(9 * (6e-22 / 4 + 1e-23), rel=1e-6)
-    assert noise.flicker == pytest.approx(9 * (1e-15 + 4e-15) / 4, rel=1e-6)
+    # uncorrelated p and n, so i_p - i_n carries the sum of both
+    core = [((4e-22, 1e-15), (2e-22, 4e-15), (6e-22, 5e-15))] * 16
+    noise = pn.oscillator_noise(flat_isf(3.0), flat_isf(2.0), points, core, *FLAT_TANK)
+    # modes of (i_p -+ i_n)/2: S_dd = S_cc = 1.5e-22, cross (S_p - S_n)/4 = 0.5e-22
+    assert noise.parts["core"][0] == pytest.approx(9 * 1.5e-22, rel=1e-6)
+    assert noise.parts["cm"][0] == pytest.approx(4 * 1.5e-22 + 2 * 3 * 2 * 0.5e-22, rel=1e-6)
+    assert noise.parts["tank"][0] == pytest.approx(9 * 1e-23, rel=1e-6)
+    assert noise.white == pytest.approx(1.35e-21 + 1.2e-21 + 9e-23, rel=1e-6)
+    assert noise.parts["core"][1] == pytest.approx(9 * 1.25e-15, rel=1e-6)
+    assert noise.parts["cm"][1] == pytest.approx(4 * 1.25e-15, rel=1e-6)
     assert noise.frequency == pytest.approx(4e9)
+
+
+def test_oscillator_noise_common_source_reaches_only_the_common_mode():
+    points = np.arange(16) / 16
+    # a footer's current reaches p and n alike, so i_p - i_n holds none of it
+    core = [((1e-22, 2e-15), (1e-22, 2e-15), (1e-40, 1e-40))] * 16
+    noise = pn.oscillator_noise(flat_isf(3.0), flat_isf(2.0), points, core, *FLAT_TANK)
+    assert noise.parts["core"][0] == pytest.approx(0.0, abs=1e-30)
+    assert noise.parts["cm"][0] == pytest.approx(4 * 1e-22, rel=1e-6)
+    assert noise.parts["cm"][1] == pytest.approx(4 * 2e-15, rel=1e-6)
+    swapped = pn.oscillator_noise(flat_isf(2.0), flat_isf(3.0), points, core, *FLAT_TANK)
+    assert swapped.parts["cm"][0] == pytest.approx(9 * 1e-22, rel=1e-6)
 
 
 def test_oscillator_noise_odd_isf_cancels_even_flicker():
     phases = np.arange(20) / 20
     isf = pn.fit_isf(phases, 10 * np.sin(2 * np.pi * phases), 2, PERIOD)
     points = np.arange(16) / 16
-    noise = pn.oscillator_noise(isf, points, [(0.0, 1e-15)] * 16, [(0.0, 1e-15)] * 16,
+    core = [((0.0, 1e-15), (0.0, 1e-15), (0.0, 2e-15))] * 16
+    noise = pn.oscillator_noise(isf, flat_isf(0.0), points, core,
                                 np.array([1e6, 1e11]), np.array([1e-30, 1e-30]))
     assert noise.flicker < 1e-6 * 25 * 1e-15
+
+
+def test_oscillator_noise_refuses_a_missing_sweep_and_unequal_periods():
+    points = np.arange(16) / 16
+    with pytest.raises(MeasurementError, match="p - n"):
+        pn.oscillator_noise(flat_isf(3.0), flat_isf(2.0), points,
+                            [((1e-22, 0.0), (1e-22, 0.0))] * 16, *FLAT_TANK)
+    other = pn.fit_isf(np.arange(20) / 20, np.full(20, 2.0), 2, 1.1 * PERIOD)
+    with pytest.raises(MeasurementError, match="periods"):
+        pn.oscillator_noise(flat_isf(3.0), other, points,
+                            [((1e-22, 0.0), (1e-22, 0.0), (2e-22, 0.0))] * 16, *FLAT_TANK)
+
+
+def test_mode_noise_clips_a_cross_term_past_the_bound():
+    # p and n fully correlated but fitted a little apart
+    dd, cc, dc = pn.mode_noise(1.0, 1.0, -0.01)
+    assert dd >= 0 and cc >= 0 and dc ** 2 <= dd * cc * (1 + 1e-9)
+    assert pn.mode_noise(1.0, 0.0, 1.0) == pytest.approx((0.25, 0.25, 0.25))
+
+
+def test_tank_current_noise_known_answer():
+    # 4kT / 1.8 ohm at 27 C, about 9.6e-11 A/sqrt(Hz)
+    density = pn.tank_current_noise([1e6, 1e9], [1.8, 1.8 + 1.8j], 27.0)
+    assert math.sqrt(density[0]) == pytest.approx(9.596e-11, rel=1e-3)
+    assert density[1] == pytest.approx(density[0] / 2, rel=1e-9)
+    hot = pn.tank_current_noise([1e6, 1e9], [1.8, 1.8], 125.0)
+    assert hot[0] / density[0] == pytest.approx(398.15 / 300.15, rel=1e-9)
+
+
+@pytest.mark.parametrize("impedance, temperature, message", [
+    ([1.8, -5.0], 27.0, "Re\\(Y\\)"),
+    ([1.8, 0.0], 27.0, "zero"),
+    ([1.8, float("nan")], 27.0, "finite"),
+    ([1.8], 27.0, "finite"),
+    ([1.8, 1.8], -300.0, "temperature"),
+])
+def test_tank_current_noise_refuses_garbage(impedance, temperature, message):
+    with pytest.raises(MeasurementError, match=message):
+        pn.tank_current_noise([1e6, 1e9], impedance, temperature)
 
 
 def test_phase_noise_of_a_known_random_walk():
@@ -291,10 +385,22 @@ def test_closed_loop_matches_a_time_domain_run():
                            delay=0.133, sigma=0.8 * PS)
     noise = pn.OscillatorNoise(white=0.0, flicker=0.0, frequency=4e9, parts={})
     parts, _, _ = pn.closed_loop_parts(loop, noise, {"bbpd": 0.3 * PS}, 1e4, 62.5e6)
-    run = linear_run(loop, 2 ** 17, 0.3 * PS, np.random.default_rng(2))
+    run = linear_run(loop, 2 ** 17 + 4096, 0.3 * PS, np.random.default_rng(2))
     measured, _, _ = pn.welch_jitter(run[4096:], 125e6, 1e4, 62.5e6)
     assert parts["bbpd"] == pytest.approx(measured, rel=0.1)
-    assert parts["osc"] == 0.0
+    assert set(parts) == {"bbpd"}
+
+
+def test_closed_loop_parts_name_each_oscillator_source_and_keep_a_negative_sign():
+    loop = pn.TrackingLoop(period=8e-9, frequency=4e9, prop=0.23e6, integral=0.47e6 / 64,
+                           delay=0.133, sigma=0.8 * PS)
+    noise = pn.OscillatorNoise(white=3e-19, flicker=0.0, frequency=4e9,
+                               parts={"core": (4e-19, 0.0), "cm": (-1e-19, 0.0),
+                                      "tank": (0.0, 0.0)})
+    parts, _, _ = pn.closed_loop_parts(loop, noise, {}, 1e4, 62.5e6)
+    assert set(parts) == {"osc_core", "osc_cm", "osc_tank"}
+    assert parts["osc_cm"] == pytest.approx(-parts["osc_core"] / 2, rel=1e-9)
+    assert parts["osc_tank"] == 0.0
 
 
 def test_closed_loop_tracks_the_detector_and_rejects_the_oscillator_in_band():
