@@ -12,12 +12,18 @@ import numpy as np                                               # noqa: E402
 
 LABELS = {
     "free_running": "oscillator, free running",
-    "osc":          "oscillator, in the loop",
+    "osc_core":     "oscillator core, differential",
+    "osc_cm":       "oscillator core, common mode",
+    "osc_tank":     "tank, 4kT Re(Y)",
     "bbpd":         "detector",
     "ref":          "reference buffer",
+    "div":          "divider chain",
     "refsrc":       "reference floor (assumed)",
     "sampled":      "sampled loop, every source",
 }
+
+# a share whose density is negative is written at this level or below
+NOT_DRAWN_DBC = -250.0
 
 
 def read_tables(path):
@@ -47,6 +53,8 @@ def main(run_folder, output, corner):
 
     figure, axis = plt.subplots(figsize=(6.4, 4.2))
     for column, name in enumerate(parts_header[1:], start=1):
+        if np.max(parts[:, column]) <= NOT_DRAWN_DBC:
+            continue
         style = "--" if name == "free_running" else "-"
         axis.semilogx(parts[:, 0], parts[:, column], style, linewidth=1.0,
                       label=LABELS.get(name, name))
@@ -59,7 +67,7 @@ def main(run_folder, output, corner):
         if np.any(inside):
             centres.append(np.sqrt(edges[k - 1] * edges[k]))
             levels.append(10 * np.log10(np.mean(10 ** (sampled[inside, 1] / 10))))
-    axis.semilogx(centres, levels, color="grey", linewidth=1.0, label=LABELS["sampled"])
+    axis.semilogx(centres, levels, color="black", linewidth=1.0, label=LABELS["sampled"])
     axis.set_xlim(parts[0, 0], parts[-1, 0])
     axis.set_ylim(-170, -60)
     axis.set_xlabel("offset from 4 GHz (Hz)")
