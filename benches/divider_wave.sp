@@ -51,7 +51,9 @@ c_tap_wire   div_tap  0        15f
 * master wire load is made 10 % heavier to seed the toggle.
 alter @c.xdiv.x_cml.c_mq[capacitance] = 4.4e-15
 
-tran 1.25p 12n 0 1.25p
+* A div125 period past the 6 ns that start-up and the longest edge path take,
+* so the last rising edge has its whole path after the start-up edges.
+tran 1.25p 14n 0 1.25p
 @WRITES@
 .endc
 .end
