@@ -150,10 +150,11 @@ def kick_sensitivities(time, wave, kick_times, charge, settle, settled):
 
     rows, targets, windows = [], [], len(starts)
     for window, (start, end) in enumerate(zip(starts, ends)):
+        # A window of three periods less the settle time can hold a single
+        # crossing when the tank runs slow, and one crossing fixes its offset.
         inside = (times >= start) & (times < end)
-        if np.count_nonzero(inside) < 2:
-            raise MeasurementError(f"window {window} after kick {window - 1} holds "
-                                   f"{np.count_nonzero(inside)} crossings")
+        if not np.any(inside):
+            raise MeasurementError(f"window {window} after kick {window - 1} holds no crossing")
         for moment, direction in zip(times[inside], directions[inside]):
             index = round((moment - origin) / (guess / 2))
             if (index % 2 == 0) != (direction > 0):

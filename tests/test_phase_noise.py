@@ -169,6 +169,16 @@ def test_kick_sensitivities_known_answer():
     assert isf.rms == pytest.approx(math.sqrt(h0 ** 2 + h1 ** 2 / 2), rel=1e-3)
 
 
+def test_kick_sensitivities_from_windows_of_one_crossing():
+    # 130 ps windows hold a single crossing of a 250 ps sine, or two
+    h0, h1 = 0.4, 10.0
+    time, wave = kicked_sine(h0, h1, 20 * FC, KICKS, settle=0.3e-9)
+    phases, values, _ = pn.kick_sensitivities(time, wave, KICKS, 20 * FC, 882.9 * PS, 1.2e-9)
+    assert np.allclose(values, h0 + h1 * np.sin(2 * np.pi * phases), atol=0.01)
+    with pytest.raises(MeasurementError, match="no crossing"):
+        pn.kick_sensitivities(time, wave, KICKS, 20 * FC, 962.9 * PS, 1.2e-9)
+
+
 def test_kick_sensitivities_sign_of_a_delay():
     time, wave = kicked_sine(5.0, 0.0, 20 * FC, KICKS)
     _, values, _ = pn.kick_sensitivities(time, wave, KICKS, 20 * FC, 0.75e-9, 1.2e-9)
