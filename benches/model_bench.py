@@ -173,7 +173,7 @@ def detector_deck(header, netlist, vdd):
 # The divider bench's fine run ends before the second div125q rise after its
 # start-up edges, and both div125q edges set where fd flips. The run takes the
 # loop decks' step, which halves its cost against the divider bench's. At slow
-# the second div125q edge comes 12.63 ns in, past a stop at 12.6 ns.
+# the second div125q crossing comes 12.63 ns in, past a stop at 12.6 ns.
 DIVIDER_NS = div.FINE_NS + 1.6
 
 
@@ -539,6 +539,7 @@ DIVIDER_NETS  = ["p", "n", "ibias", "div250", "div125", "div125_b", "div125q", "
                  "div_tap", "vdd_div", "0"]
 EDGE_HOP      = 250e-12           # longest delay from one path node to the next
 EDGE_LEAD     = 25e-12            # an AC-coupled node may cross before its source
+EDGE_BACK     = 1 / (2 * 4e9)     # half a tank period before a crossing
 EDGE_SENSE    = 1e-3
 EDGE_TOP      = 1e9               # white level fitted below this
 EDGE_AC       = 1e9               # node capacitance and conductance taken here
@@ -699,10 +700,12 @@ def edge_points(folder, netlist, vdd, start=div.START_NS * 1e-9):
             slope = float(np.interp(moment, time_axis, np.gradient(wave, time_axis)))
             values = {node: float(np.interp(moment, time_axis, column))
                       for node, column in columns.items()}
-            before = np.interp(moment - 1 / (2 * 4e9), time_axis, wave)
-            distance = abs(level - float(before))
+            # A node can still be swinging from its last edge half a tank
+            # period back, so the distance to the crossing is held to vdd/2.
+            before = np.interp(moment - EDGE_BACK, time_axis, wave)
+            distance = min(abs(level - float(before)), vdd / 2)
             found.append({"instance": instance, "cell": cell, "nodes": group, "time": moment,
-                          "slope": slope, "distance": min(distance, vdd / 2), "values": values})
+                          "slope": slope, "distance": distance, "values": values})
             until = moment
         points += found
         clock = STAGE_CLOCK[cell]

@@ -34,7 +34,7 @@ The controller captures bb and fd at the falling clock edge and returns the code
 
 ## 2. Parameters
 
-The model bench (benches/model_bench.py) measures the parameters in its own ngspice runs at each corner and then runs the model with them in the same command. The band table comes from 15 oscillator runs (band_w00 to band_w14, one per wire count, 2.5 ps step), which step the fine code from 0 to 255 at 2 ns. The gain run holds the preset band at fine code 128, then 144, then 32 proportional half-units. The detector run is the bbpd deck, one run at the corner. The divider run drives the chain at 4.0 GHz and gives the early and late boundaries of e at which fd flips. The model keeps its window 4 ns wide and centres it on the measured one, t_rt = −(early + late) / 2. The output delay is not measured by any run of this bench. Its 0.133 of a cycle (1.06 ns) is an estimate from the buffered reference to the codes in the loop decks. Detector noise is 0 in the runs of section 3. The jitter run of section 5 sets it from the noise of the detector and the reference buffer and from an assumed reference floor.
+The model bench (benches/model_bench.py) measures the parameters in its own ngspice runs at each corner and then runs the model with them in the same command. The band table comes from 15 oscillator runs (band_w00 to band_w14, one per wire count, 2.5 ps step), which step the fine code from 0 to 255 at 2 ns. The gain run holds the preset band at fine code 128, then 144, then 32 proportional half-units. The detector run is the bbpd deck, one run at the corner. The divider run drives the chain at 4.0 GHz and gives the early and late boundaries of e at which fd flips. The model keeps its window 4 ns wide and centres it on the measured one, t_rt = −(early + late) / 2. The output delay is not measured by any run of this bench. Its 0.133 of a cycle (1.06 ns) is an estimate from the buffered reference to the codes in the loop decks. Detector noise is 0 in the runs of section 3. The jitter run of section 5 sets it from the noise of the detector, the reference buffer and the divider chain and from an assumed reference floor.
 
 The scalar parameters are listed below, all from `signoff sim signoff/clockgen.toml model --corner C` on the schematic. The fine and proportional units are those of the gain run at the preset. The model takes only their ratio and draws the size of a fine unit from the band table, which gives 0.466 MHz at the target in band 7 at typ.
 
@@ -50,7 +50,7 @@ The scalar parameters are listed below, all from `signoff sim signoff/clockgen.t
 | Retime delay | t_rt | divider | −27.7 ps | −60.6 ps | −28.1 ps |
 | Output delay | d | not measured | 0.133 | 0.133 | 0.133 |
 | Detector noise, runs of section 3 | σ | none | 0 | 0 | 0 |
-| Detector noise, jitter run (model.detector_sigma_ps) | σ | edge, divider | 0.497 ps | 0.568 ps | 0.469 ps |
+| Detector noise, jitter run (model.detector_sigma_ps) | σ | edge, divider, divider_wave, divider_noise | section 5.2 | section 5.2 | section 5.2 |
 | Band and fine code nearest 4 GHz | | band table | 7, 130 | 5, 120 | 12, 84 |
 | FINE_GAIN written | | band table | 4292 | 4739 | 3984 |
 
@@ -104,7 +104,7 @@ cold_start is missed at slow by 0.8 µs and listed in signoff/pending. The gener
 
 ## 4. Known-answer tests
 
-The tests below check the model and the bench's measurements. `python3 -m pytest -q tests/test_sampled_loop.py tests/test_oscillator_model.py tests/test_model_bench.py tests/test_phase_noise.py` from the project root passed 486 tests (370, 38, 39 and 39) in 54 s, with no listed miss. tests/test_sampled_loop.py uses the typical band table and the module's typical parameters, not those of a bench run.
+The tests below check the model and the bench's measurements. `python3 -m pytest -q tests/test_sampled_loop.py tests/test_oscillator_model.py tests/test_model_bench.py tests/test_phase_noise.py` from the project root passed 542 tests (377, 55, 57 and 53) in 36 s, with no listed miss. tests/test_sampled_loop.py uses the typical band table and the module's typical parameters, not those of a bench run.
 
 | File | Checks |
 |---|---|
@@ -116,72 +116,109 @@ The tests below check the model and the bench's measurements. `python3 -m pytest
 | | the start grid case by case at d = 0 (102) and at d = 0.133 with offsets up to ±4 ps (170), six cold starts and two band-edge drifts |
 | test_oscillator_model.py | the LC law at 1 nH and 1 pF (5.0329 GHz), the fit against a table of known L and C, the inverse of the law, band 7 holding 4 GHz at code 130.44, a unit of 0.4656 MHz, band steps that recentre within 3 units, FINE_GAIN 4295, and failures on garbled tables and codes |
 | test_model_bench.py | the band table, the code gains (0.4758 and 0.2259 MHz), the retiming delays with unequal rise and fall, the fd boundaries, one ngspice run per folder, the figures' units, the worst in both orders, the mapping of the measured set (t_rt = −27.7 ps from −2011.6 and +2067.0 ps) and a failure or miss for each absent or garbled input |
-| | the noise decks filled, bias points bracketed for compose, appended noise sweeps split and refused when unequal or missing, the reference floor (0.4502 ps a cycle at −150 dBc/Hz) and a short jitter run with every share present |
-| test_phase_noise.py | the rms jitter of L(f) = −110 dBc/Hz · (1 MHz/f)² from 10 kHz to 62.5 MHz against its closed form (1.7794 ps at 4 GHz), a four times higher lower edge halving it, a tone of 0.8 ps in the Welch integral |
-| | crossings of a sine, the ISF of a kicked sine (0.4 + 10 sin 2πx s/C) with the sign of a delay and of the charge, and failures on a flat wave, a cut run and clustered phases |
-| | W + K/f fitted exactly, the oscillator noise of a flat ISF (i/2 per node, flicker coherent per node), an odd ISF cancelling even flicker, L(f) of a known random walk falling 6.02 dB an octave, edge jitter of flat and 1/f densities, slopes of a known ramp and a refused wrong edge |
-| | white and 1/f sequences at their level, a random walk of S·T/2 a cycle, the linearised loop against a time-domain run within 10 %, and the sampled loop delayed by each cycle's noise, in both signs, with failures on short or garbled sequences |
+| | the noise decks filled, both kick trains and the tank's AC run in the ISF deck, bias points bracketed for compose, the p − n sweep read with p and n, appended noise sweeps split and refused when unequal or missing, 4kT·Re(Y) of 1.8 Ω (9.596·10⁻¹¹ A/√Hz at 27 °C) and a missing corner temperature refused, the reference floor (0.4502 ps a cycle at −150 dBc/Hz) and a short jitter run with every share present and the IP's own jitter below the total by about the floor's share |
+| | the divider's cells read from the netlist with each node once, their held copies, the nets of each stage in the wave deck, the edge path walked back from a synthetic div125 edge through 21 nodes, a falling div125 and a broken path refused, and the edge noise of 2·10⁻²³ A²/Hz on 20 fF over 60 ps at 10 mV/ps (122.5 fs, 50 fs when 1 mS holds the node) |
+| test_phase_noise.py | the rms jitter of L(f) = −110 dBc/Hz · (1 MHz/f)² from 10 kHz to 62.5 MHz against its closed form (1.7794 ps at 4 GHz), a four times higher lower edge halving it, a tone of 0.8 ps in the Welch integral, and 64 sequences of a known 1/f² spectrum within 3 % of their closed form from 10 kHz, where the former segment of 2^14 cycles gave 0.888 and is now refused |
+| | crossings of a sine, the ISF of a kicked sine (0.4 + 10 sin 2πx s/C) with the sign of a delay and of the charge, windows of a single crossing, and failures on a flat wave, a window with no crossing, a cut run and clustered phases |
+| | W + K/f fitted exactly, the differential and common-mode noise of flat ISFs from uncorrelated p and n, a current common to p and n reaching only the common mode (and the other ISF when the two are swapped), an odd ISF cancelling even flicker, the cross term held to its bound, 4kT·Re(Y) with a refused non-positive Re(Y), L(f) of a known random walk falling 6.02 dB an octave, edge jitter of flat and 1/f densities, slopes of a known ramp and a refused wrong edge |
+| | white and 1/f sequences at their level, a random walk of S·T/2 a cycle, the linearised loop against a time-domain run within 10 %, each oscillator source named in the loop's shares with a negative part kept negative, and the sampled loop delayed by each cycle's noise, in both signs, with failures on short or garbled sequences |
 
 ## 5. Random jitter
 
 ### 5.1 Method
 
-Random jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench measures the oscillator's impulse sensitivity function (ISF) in a transient, the device noise in .noise runs at bias points, and combines the two in the model. Every run below is part of `signoff sim signoff/clockgen.toml model --corner C` on the schematic, in the same command as the band table.
+Random jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench measures the oscillator's impulse sensitivity functions (ISF) and the divider's switching slopes in transients, the device noise in .noise runs at bias points, and combines them in the model. Every run below is part of `signoff sim signoff/clockgen.toml model --corner C` on the schematic, in the same command as the band table.
 
-The ISF run (benches/osc_isf.sp) holds the oscillator at wire count 7, fine code 128 and 16 proportional half-units, with its drivers and next stages as in the oscillator bench, at a 1.25 ps step. After the start kick it injects 20 charge kicks of 20.0 fC across the tank, into p and out of n, from 2.0 ns on and 762.9 ps apart (three periods and about a twentieth). The kicks therefore fall at 20 phases spread over the cycle. The crossings of p − n from 0.5 ns after a kick up to the next kick fix the phase of that window, and all windows share one fitted period. The delay of the crossings per kick charge, against the phase of the kick from a rising crossing of p − n, is fitted with five harmonics. This is h(x) in s/C, where 1 s/C is 1 fs of delay per fC.
+The ISF run (benches/osc_isf.sp) holds the oscillator at wire count 7, fine code 128 and 16 proportional half-units, with its drivers and next stages as in the oscillator bench, at a 1.25 ps step. After the start kick it injects two trains of 20 charge kicks of 20.0 fC, 762.9 ps apart (three periods and about a twentieth), so each train falls at 20 phases spread over the cycle. The first train goes into p and out of n (differential), and the second goes into p and into n together (common mode). The crossings of p − n from 0.5 ns after a kick up to the next kick fix the phase of that window, and all windows share one fitted period. The delay per kick charge against the phase of the kick, from a rising crossing of p − n, is fitted with five harmonics for each train. These are h(x) and h_c(x) in s/C, where 1 s/C is 1 fs of delay per fC.
 
-The core noise run (benches/osc_pair_noise.sp) holds p and n of swo_core at 16 points of one cycle of the same transient, through 1 mΩ sensing resistors without noise, and runs .noise from 1 kHz to 40 GHz at each point. Each sweep gives the short-circuit noise current at p and at n, fitted below 1 GHz as W + K/f. The tank noise (ring, pass gates, banks and next stages) comes from a .noise run of the ISF deck with the pair disabled, referred to the current across the tank.
+The core noise run (benches/osc_pair_noise.sp) holds p and n of swo_core at 16 points of one cycle of the same transient, through 1 mΩ sensing resistors without noise, and runs .noise from 1 kHz to 40 GHz at each point. Each point gives the short-circuit noise current at p, at n and of i_p − i_n, each fitted below 1 GHz as W + K/f. From these follow the differential current i_d = (i_p − i_n)/2, the common-mode current i_c = (i_p + i_n)/2 and their cross density, so a source that reaches p and n alike (the footer, or a current-limiting device in series with the pair) is weighted by h_c and not by h.
+
+The tank's noise is 4kT·Re(Y) of the loaded tank across p and n, at the corner's temperature. Y comes from an AC run of the ISF deck with the pair disabled, from 1 MHz to 40 GHz, so it holds the ring, the pass gates, the banks and the next stages.
 
 The oscillator's time deviation x then follows a rate density S(f) = S_w + C/f, and L(f) = (2π f₀)² S(f) / (2πf)² / 2.
 
 ```
-S_w  = mean over the cycle of h(x)² (W_p(x) + W_n(x)) / 4  +  Σ_k |h_k|² S_tank(k f₀)
-C    = ( mean of h(x) √K_p(x) )² / 4  +  ( mean of h(x) √K_n(x) )² / 4
+S_w  = mean over the cycle of [ h² S_dd + h_c² S_cc + 2 h h_c S_dc ]  +  Σ_k |h_k|² 4kT Re Y(k f₀)
+C    = ( mean of h √K_dd )²  +  ( mean of h_c √K_cc )²
 ```
 
-A current at p counts as half of it across the tank. The white parts add in power over the cycle, with the tank's stationary noise weighted by the ISF's power at each harmonic k. Each node's flicker is taken as one source modulated along the cycle, so its upconversion follows the mean of h(x) √K(x), the DC value of the node's effective ISF.
+The white parts add in power over the cycle, with the tank's stationary noise weighted by the differential ISF's power at each harmonic k. The flicker of each mode is taken as one source modulated along the cycle, so its upconversion follows the DC value of that mode's effective ISF, and the two modes' flicker are taken as independent. The common-mode part of S_w holds the cross term, so it is signed, and only the sum must be positive.
+
+The divider's share is the timing noise of the div125 rising edge that the detector samples. The divider wave run (benches/divider_wave.sp) drives the chain as the divider bench does, with 0.8 V differential peak at 4 GHz through 200 Ω a side, at a 1.25 ps step, and writes every node of cml_div2 and the four tspc_div2 stages. From the last div125 rising edge the bench walks back through the chain. In each TSPC stage the edge passes b, state, mid and q, and in the CML stage sq − sqb, gb, b1, b2 and out, and each stage starts at the crossing of its clock. The divider edge noise run (benches/divider_edge_noise.sp) takes a copy of each stage with every inner node brought out as a port, and holds every node at its value in the wave run at the moment one path node crosses. That node is held through 1 mΩ without noise, so .noise gives the short-circuit noise current W of the devices on it. With every other node held, an AC run at 1 GHz gives its capacitance C and conductance G. A port also drives the next stage, which the copy leaves out, so C is the larger of that value and the held devices' current over the node's slope. The crossing moves by
+
+```
+σ_node² = min( W τ / (2 C²),  W / (4 G C) ) / slope²,    τ = ΔV / slope
+```
+
+where ΔV is the distance that the node travelled to its crossing. The nodes add in power along the path, and the divided edge carries white timing noise of that total into the model at the detector.
 
 The detector and the reference buffer add white timing noise at the detector input. The edge noise run (benches/edge_noise.sp) holds sa_flop in evaluation with both data pins at half the supply and takes its input-referred density at the data pin. Only its white level above 1 GHz is used, because the latch held at balance has little gain at low frequencies, which the clocked flop never sees. That level is integrated to 1/(2 t_e), where t_e is the 20 to 80 % edge time of div125 in the divider run, and divided by the div125 slope at half the supply. refbuf is set to its trip point to 1 µV, with its detector and logic loads. Its input-referred density is fitted below 1 GHz as W + K/f, integrated from 10 kHz to 1/(2 t_e) of the reference edge at its input, and divided by that slope. The reference generator is not part of the IP. Its floor is an assumed −150 dBc/Hz at 125 MHz, white up to half the reference rate.
 
-The sampled model then runs 2,048 + 131,072 cycles from the codes nearest 4 GHz, with the corner's parameters, seed 7 for the detector and seed 8 for the oscillator. The oscillator takes a delay each cycle drawn from S(f) (a random walk of the period and flicker FM), and the detector takes Gaussian noise of the root sum of squares of the detector-side sources. The run must stay in the tracking gear after the first 2,048 cycles. model.rj_ps is the root of the integral of the Welch spectrum of e (Hann window, segments of 16,384 cycles) from 10 kHz to 62.5 MHz.
+The sampled model then runs 2,048 + 131,072 cycles from the codes nearest 4 GHz, with the corner's parameters, seed 7 for the detector and seed 8 for the oscillator. The oscillator takes a delay each cycle drawn from S(f) (a random walk of the period and flicker FM), and the detector takes Gaussian noise of the root sum of squares of the detector-side sources. The run must stay in the tracking gear after the first 2,048 cycles. model.rj_ps is the root of the integral of the Welch spectrum of e from 10 kHz to 62.5 MHz. The Welch segments are 65,536 cycles long (Hann window, linear trend removed), so the bins lie 1.9 kHz apart, and the density is interpolated to the band's exact edges. model.rj_ip_ps is the same run without the reference floor, with the same seeds. It is the IP's own jitter, because the floor is an assumption and not a simulation.
 
 The share of each source comes from the loop linearised at the same corner. The detector becomes a gain of √(2/π)/σ, with σ the rms at the detector in the sampled run, the codes answer one cycle later after the output delay, and the tracking gear's steps are one proportional half-unit and 1/64 of a fine unit a decision. model.rj_dither_ps is what the sampled run holds beyond the root sum of squares of the linear shares. It is the loop's own quantisation (the bang-bang limit cycle and the sigma-delta dither) with the noise present.
 
 ### 5.2 Results
 
-The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) is given below. Every figure comes from the model with its sensitivities and noise measured on the schematic at the same corner, in the run `signoff sim signoff/clockgen.toml model --corner C` at revision d8b07d5 (generated ring, rx_dcc, mended dividers), whose circuits are those of this revision. The shares by source are the linearised ones, so they add in power to model.rj_linear_ps and not to model.rj_ps.
+The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) is given below. Every figure comes from the model, with its sensitivities and noise measured on the schematic at the same corner, at revision 633361d. The typ run is `make jitter-plot CORNER=typ`, whose first step is `signoff sim signoff/clockgen.toml model --corner typ`, with two ngspice workers (MODEL_BENCH_WORKERS=2). The slow and fast runs are `signoff sim signoff/clockgen.toml model --corner C` with one worker each. The worker count changes the wall time and not the CPU. The shares are those of the linearised loop, so they add in power to model.rj_linear_ps and not to model.rj_ps. A negative share comes from a negative density, which only the common mode's cross term with the differential mode can give.
+
+The jitter and its shares by source are given below.
 
 | Figure (model, estimate) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Random jitter, 10 kHz to 62.5 MHz (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.586 ps | 0.524 ps | 0.621 ps |
-| Oscillator share (model.rj_osc_ps) | | 0.054 ps | 0.051 ps | 0.060 ps |
-| Detector share (model.rj_bbpd_ps) | | 0.134 ps | 0.188 ps | 0.088 ps |
-| Reference buffer share (model.rj_ref_ps) | | 0.021 ps | 0.027 ps | 0.015 ps |
-| Reference floor share, assumed (model.rj_refsrc_ps) | | 0.345 ps | 0.295 ps | 0.368 ps |
-| Root sum of squares of the shares (model.rj_linear_ps) | | 0.374 ps | 0.354 ps | 0.383 ps |
-| Loop quantisation with the noise present (model.rj_dither_ps) | | 0.450 ps | 0.386 ps | 0.488 ps |
-| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | | −113.9 dBc/Hz | −115.6 dBc/Hz | −112.0 dBc/Hz |
-| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | | −136.8 dBc/Hz | −137.0 dBc/Hz | −136.5 dBc/Hz |
-| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | | 1,177 kHz | 477 kHz | 2,625 kHz |
-| Tank share of the oscillator's white noise (model.osc_tank_share) | | 0.5 % | 0.8 % | 0.4 % |
-| ISF, rms and DC value (model.isf_rms_fs_per_fc, model.isf_dc_fs_per_fc) | | 12.51, −0.38 fs/fC | 12.99, −0.40 fs/fC | 12.33, 0.35 fs/fC |
-| ISF fit residual (model.isf_residual_fs_per_fc) | | 0.21 fs/fC | 0.29 fs/fC | 0.18 fs/fC |
-| Detector timing noise a decision (model.sigma_bbpd_fs) | | 174 fs | 287 fs | 107 fs |
-| div125 slope and 20 to 80 % edge time at the detector (model.div125_slope_v_per_ps, model.div125_edge_ps) | | 15.1 mV/ps, 48 ps | 10.4 mV/ps, 67 ps | 21.6 mV/ps, 35 ps |
-| Reference buffer timing noise an edge (model.sigma_ref_fs) | | 28 fs | 41 fs | 18 fs |
-| Reference floor a cycle, assumed (model.sigma_refsrc_fs) | | 450 fs | 450 fs | 450 fs |
-| Detector gain of the linearised loop (model.bb_gain_per_ps) | | 1.05 /ps | 1.06 /ps | 1.03 /ps |
-| CPU of the ISF run and of the whole bench (model.cpu_isf_s, model.cpu_total_s) | 20 min (bench) | 288 s, 966 s | 283 s, 988 s | 267 s, 996 s |
+| Random jitter, every source (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.615 ps | 0.581 ps | 0.632 ps |
+| The IP's own jitter, without the assumed floor (model.rj_ip_ps) |  | 0.566 ps | 0.549 ps | 0.568 ps |
+| Oscillator core, differential mode (model.rj_osc_core_ps) |  | 0.050 ps | 0.051 ps | 0.052 ps |
+| Oscillator core, common mode (model.rj_osc_cm_ps) |  | 0.006 ps | 0.004 ps | −0.006 ps |
+| Tank, 4kT·Re(Y) (model.rj_osc_tank_ps) |  | 0.015 ps | 0.018 ps | 0.010 ps |
+| Oscillator, all three (model.rj_osc_ps) |  | 0.052 ps | 0.054 ps | 0.052 ps |
+| Detector (model.rj_bbpd_ps) |  | 0.121 ps | 0.156 ps | 0.083 ps |
+| Reference buffer (model.rj_ref_ps) |  | 0.019 ps | 0.022 ps | 0.014 ps |
+| Divider chain (model.rj_div_ps) |  | 0.228 ps | 0.291 ps | 0.165 ps |
+| Reference floor, assumed (model.rj_refsrc_ps) |  | 0.312 ps | 0.244 ps | 0.350 ps |
+| Root sum of squares of the shares (model.rj_linear_ps) |  | 0.409 ps | 0.414 ps | 0.399 ps |
+| Loop quantisation with the noise present (model.rj_dither_ps) |  | 0.460 ps | 0.407 ps | 0.490 ps |
 
-random_jitter and its stretch row are met at every corner on this estimate, the worst being fast at 0.621 ps. The loop's own quantisation and the assumed reference floor are the largest terms. The detector share is largest at slow, where div125 has its slowest edge (67 ps from 20 to 80 %). The oscillator's share stays under 0.07 ps, because the loop follows its 1/f² and 1/f³ noise up to a few MHz. The typ and fast runs took 2 ngspice workers (MODEL_BENCH_WORKERS=2) and the slow run 4 on a shared machine, which changes the wall time and not the CPU. With the typed ring and the former dividers (revision 0bafbf0 with the jitter runs added) the same bench gave 0.590, 0.549 and 0.631 ps.
+random_jitter and its stretch row are met at every corner on this estimate, the worst being fast at 0.632 ps, and the IP's own jitter is 0.549 to 0.568 ps. The loop's own quantisation, the assumed reference floor and the divider chain are the largest terms. The divider's share is largest at slow, where its edges are slowest, and stays under the 0.3 ps of the jitter budget in section 4 of "Architecture of the 4 GHz standing-wave clock generator". The oscillator's share stays near 0.05 ps, because the loop follows its 1/f² and 1/f³ noise up to a few MHz.
 
-The plot below (doc/plots/phase_noise.png) was made from the phase_noise.csv of the typ run above by model/plot_phase_noise.py, the second step of `make jitter-plot`. It gives each share as phase noise of the 4 GHz output, with the free-running oscillator and the sampled loop's Welch spectrum in log-spaced bins.
+The oscillator's noise and the timing noise at the detector behind those shares are given below.
+
+| Figure (model, estimate) | typ | slow | fast |
+|---|---|---|---|
+| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | −116.5 dBc/Hz | −116.6 dBc/Hz | −117.4 dBc/Hz |
+| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | −136.9 dBc/Hz | −136.7 dBc/Hz | −137.5 dBc/Hz |
+| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | 125 kHz | 44 kHz | 11 kHz |
+| Tank share of the oscillator's white noise (model.osc_tank_share) | 7.8 % | 11.8 % | 3.6 % |
+| Common-mode share of its white noise (model.osc_cm_share) | −0.1 % | −0.2 % | −1.5 % |
+| Common-mode share of its flicker (model.osc_flicker_cm_share) | 67.4 % | 88.3 % | 39.2 % |
+| Tank noise at 1 MHz (model.tank_noise_1mhz_a) | 9.63·10⁻¹¹ A/√Hz | 9.50·10⁻¹¹ A/√Hz | 9.87·10⁻¹¹ A/√Hz |
+| Differential ISF, rms and DC value (model.isf_rms_fs_per_fc, model.isf_dc_fs_per_fc) | 12.51, −0.71 fs/fC | 12.98, −0.33 fs/fC | 12.33, 0.17 fs/fC |
+| Common-mode ISF, rms and DC value (model.isf_cm_rms_fs_per_fc, model.isf_cm_dc_fs_per_fc) | 0.97, −0.96 fs/fC | 0.81, −0.81 fs/fC | 0.42, −0.10 fs/fC |
+| ISF fit residuals, differential and common mode | 0.20, 0.06 fs/fC | 0.29, 0.03 fs/fC | 0.18, 0.10 fs/fC |
+| Detector timing noise a decision (model.sigma_bbpd_fs) | 174 fs | 288 fs | 107 fs |
+| Reference buffer timing noise an edge (model.sigma_ref_fs) | 28 fs | 41 fs | 18 fs |
+| Divider chain timing noise an edge (model.sigma_div_fs) | 330 fs | 538 fs | 212 fs |
+| Of which cml_div2, div1000, div500, div250, div125 (model.sigma_div_cml_fs and so on) | 172, 134, 141, 141, 146 fs | 275, 229, 229, 229, 237 fs | 114, 88, 89, 89, 92 fs |
+| Reference floor a cycle, assumed (model.sigma_refsrc_fs) | 450 fs | 450 fs | 450 fs |
+| div125 slope and 20 to 80 % edge time (model.div125_slope_v_per_ps, model.div125_edge_ps) | 15.1 mV/ps, 48 ps | 10.4 mV/ps, 67 ps | 21.6 mV/ps, 35 ps |
+| Detector gain of the linearised loop (model.bb_gain_per_ps) | 0.94 /ps | 0.83 /ps | 0.98 /ps |
+| CPU of the ISF run, the divider wave and edge noise runs, and the whole bench | 346 s, 57 s, 5 s, 864 s | 355 s, 69 s, 7 s, 941 s | 364 s, 67 s, 7 s, 956 s |
+
+The tank gives 3.6 to 11.8 % of the oscillator's white noise, against 0.4 to 0.8 % from the former .noise run, and its noise at 1 MHz is that of the ring's 1.8 Ω path. The common mode adds almost no white noise, but it carries 39 to 88 % of the flicker, because the footer's current reaches p and n alike and the common-mode ISF is nearly all DC at typ and slow. The former estimate counted that flicker at each node through the differential ISF and gave 1/f³ corners of 477 to 2,625 kHz. Each divider stage gives 88 to 275 fs, and the CML stage gives the most at every corner. With the former estimate (revision d8b07d5, no divider share, the tank from .noise, the differential ISF alone and the Welch integral from 15.3 kHz) the same bench gave 0.586, 0.524 and 0.621 ps.
+
+The plot below (doc/plots/phase_noise.png) was made from the phase_noise.csv of the typ run above by model/plot_phase_noise.py, the second step of `make jitter-plot`. It gives each share as phase noise of the 4 GHz output, with the free-running oscillator and the sampled loop's Welch spectrum in log-spaced bins. A share with a negative density is not drawn.
 
 ![Phase noise by source, estimate at typ](plots/phase_noise.png)
 
 ### 5.3 What the estimate leaves out
 
-The divider chain's own noise is not in the estimate. The TSPC stages have no static operating point at their switching point, so neither a noise run at a trip point nor one at a held balance applies, and the CML stage was not run either. Section 4 of "Architecture of the 4 GHz standing-wave clock generator" budgets 0.3 ps for it. The pass gates and banks are in the tank run with the pair disabled, so the banks sit at the rail there, and they are counted a second time in the core run at the tank voltage. The footer's noise reaches p and n alike and so cancels across the tank, but the two nodes are added as independent, which counts it. The white noise of the core is taken as flat at every harmonic of the ISF, from its fit below 1 GHz. Each node's flicker counts its NMOS and PMOS as one modulated source. The detector's density is that of the latch held at balance, integrated over the div125 edge's bandwidth, and its low-frequency part is left out as above.
+The tank's noise takes 4kT·Re(Y) for every loss of the loaded tank at the corner's temperature, so the channels of the pass gates, the banks and the next stages' input devices count as resistors. The pair is disabled in that run, so the banks sit at the rail and not at the tank voltage, and they are counted a second time in the core run. Only the differential port is taken, and the tank's common-mode noise is left out. The ring's resistors are silent in any .noise run, because their values depend on temper, which is why the tank's share comes from the AC run.
+
+The white noise of the core is taken as flat at every harmonic of the ISF, from its fit below 1 GHz. The flicker of the two modes is taken as independent, and each mode's flicker counts its NMOS and PMOS as one modulated source.
+
+The divider's share is the q path of each stage and the CML stage's out path. div125_b comes through its own qb path, and the detector decides between the two, so the estimate counts the q path alone. tspc_dffn is left out, because fd stays low at lock. Only the white part of the divider's noise is taken, over the time each node takes to reach its crossing. The held copy treats every other node as an AC ground, so the capacitance of a node coupled to a floating node (sq through 150 fF to ga) is counted in full. The chain is driven by a sine of 0.8 V differential peak through 200 Ω a side, as in the divider bench, and not by the tank.
+
+The detector's density is that of the latch held at balance, integrated over the div125 edge's bandwidth, and its low-frequency part is left out as above. The output delay that the dither share depends on is still the estimate of 0.133 of a cycle, and no run of this bench measures it.
 
 ## 6. What is not modelled yet
 
