@@ -11,7 +11,7 @@ xc_inp       inp      clk      cap_cmim w=10u l=10u        $ 150 fF, over 10x th
 xc_inn       inn      clkb     cap_cmim w=10u l=10u        $ 150 fF, over 10x the clock-pair gate
 xr_clk       clk      vclk     vss      rppd w=0.5u l=19u  $ 10 k, 100 MHz high-pass with 150 fF
 xr_clkb      clkb     vclk     vss      rppd w=0.5u l=19u  $ 10 k, 100 MHz high-pass with 150 fF
-xr_top       vdd      vclk     vss      rppd w=1u l=10u    $ 2.6 k, clock bias at 0.79 vdd for tail headroom
+xr_top       vdd      vclk     vss      rppd w=1u l=6.3u   $ 1.6 k, clock bias at 0.86 vdd for tail headroom
 xr_bottom    vclk     vss      vss      rppd w=0.5u l=19u  $ 10 k, 95 uA divider current
 xc_vclk      vclk     vss      cap_cmim w=12u l=12u        $ 216 fF, holds vclk against clock kickback
 
@@ -22,7 +22,7 @@ c_clkb       clkb     vss      3f
 * ==============================================================================
 * Tail mirror
 * ==============================================================================
-* ibias carries about 50 uA sourced by the bias cell
+* ibias carries the bias cell's constant-swing current, 37 to 55 uA
 xm_diode     ibias    ibias    vss      vss  sg13_lv_nmos w=2u l=0.5u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06       $ mirror reference, long for output resistance
 xm_tail_m    tail_m   ibias    vss      vss  sg13_lv_nmos w=2u l=0.5u ng=1 m=16 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  $ 16x, 0.6 mA with its drain near 0.2 V
 xm_tail_s    tail_s   ibias    vss      vss  sg13_lv_nmos w=2u l=0.5u ng=1 m=16 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  $ 16x, 0.6 mA with its drain near 0.2 V
@@ -65,10 +65,10 @@ c_sqb        sqb      vss      4f
 xm_rep_n     vmid     vmid     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06  $ replica of the first inverter at half width
 xm_rep_p     vmid     vmid     vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  $ replica of the first inverter at half width
 xc_vmid      vmid     vss      cap_cmim w=8u l=8u                                                                          $ 96 fF decoupling
-xc_a         sq       ga       cap_cmim w=10u l=10u                                                                        $ 150 fF, over 10x the inverter gate
-xc_b         sqb      gb       cap_cmim w=10u l=10u                                                                        $ 150 fF, over 10x the inverter gate
-xr_a         ga       vmid     vss      rppd w=0.5u l=6.5u                                                                 $ 3.4 k, 310 MHz high-pass settles in 1.5 ns
-xr_b         gb       vmid     vss      rppd w=0.5u l=6.5u                                                                 $ 3.4 k, 310 MHz high-pass settles in 1.5 ns
+xc_a         sq       ga       cap_cmim w=7u l=7u                                                                          $ 75 fF, light load on the slave outputs
+xc_b         sqb      gb       cap_cmim w=7u l=7u                                                                          $ 75 fF, light load on the slave outputs
+xr_a         ga       vmid     vss      rppd w=0.5u l=6.5u                                                                 $ 3.4 k, settles a start offset within 0.3 ns
+xr_b         gb       vmid     vss      rppd w=0.5u l=6.5u                                                                 $ 3.4 k, settles a start offset within 0.3 ns
 
 xm_a1n       a1       ga       vss      vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06    $ small-signal gain stage
 xm_a1p       a1       ga       vdd      vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06  $ twice the NMOS for the slow hot PMOS
