@@ -34,8 +34,9 @@ c_state      state    vss      1f
 * Each output comes through two equal inverting stages, from state for q and
 * from its complement for qb. The cross-coupled pairs on both levels pull the
 * two branches into one crossing, which takes up the complement's delay. The
-* PMOS are about 2.05 times their NMOS, where the rising and falling edges of
-* the pair cross together at every corner.
+* PMOS are about 2.05 times their NMOS (2.09 in the output stage), where the
+* rising and falling edges of the pair cross together at every corner. The
+* skew moves by about 1 ps for 5 % on the output PMOS.
 xm_sbn       state_b  state    vss      vss  sg13_lv_nmos w=0.6u   l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06  $ light load on the dynamic state node
 xm_sbp       state_b  state    vdd      vdd  sg13_lv_pmos w=1.23u  l=0.13u ng=1 ad=4.182e-13 as=4.182e-13 pd=3.14e-06 ps=3.14e-06  $ as xm_sbn
 
@@ -50,14 +51,14 @@ xm_kmbn      mid_b    mid      vss      vss  sg13_lv_nmos w=1u     l=0.13u ng=1 
 xm_kmbp      mid_b    mid      vdd      vdd  sg13_lv_pmos w=2.05u  l=0.13u ng=1 ad=6.97e-13 as=6.97e-13 pd=4.78e-06 ps=4.78e-06  $ equal to xm_kmp
 
 * output stages, equal
-xm_qn        q        mid      vss      vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06  $ drives the next clock or the detector
-xm_qp        q        mid      vdd      vdd  sg13_lv_pmos w=3.08u  l=0.13u ng=1 ad=1.047e-12 as=1.047e-12 pd=6.84e-06 ps=6.84e-06  $ as xm_qn
-xm_qbn       qb       mid_b    vss      vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06  $ equal to xm_qn
-xm_qbp       qb       mid_b    vdd      vdd  sg13_lv_pmos w=3.08u  l=0.13u ng=1 ad=1.047e-12 as=1.047e-12 pd=6.84e-06 ps=6.84e-06  $ equal to xm_qp
-xm_kqn       q        qb       vss      vss  sg13_lv_nmos w=1u     l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06  $ two thirds of the output stage, aligns q and qb
-xm_kqp       q        qb       vdd      vdd  sg13_lv_pmos w=2.05u  l=0.13u ng=1 ad=6.97e-13 as=6.97e-13 pd=4.78e-06 ps=4.78e-06  $ as xm_kqn
-xm_kqbn      qb       q        vss      vss  sg13_lv_nmos w=1u     l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06  $ equal to xm_kqn
-xm_kqbp      qb       q        vdd      vdd  sg13_lv_pmos w=2.05u  l=0.13u ng=1 ad=6.97e-13 as=6.97e-13 pd=4.78e-06 ps=4.78e-06  $ equal to xm_kqp
+xm_qn        q        mid      vss      vss  sg13_lv_nmos w=2.25u  l=0.13u ng=1 ad=7.65e-13 as=7.65e-13 pd=5.18e-06 ps=5.18e-06  $ sets the div125 slope at the detector
+xm_qp        q        mid      vdd      vdd  sg13_lv_pmos w=4.7u   l=0.13u ng=2 ad=7.99e-13 as=1.598e-12 pd=5.38e-06 ps=10.76e-06  $ as xm_qn
+xm_qbn       qb       mid_b    vss      vss  sg13_lv_nmos w=2.25u  l=0.13u ng=1 ad=7.65e-13 as=7.65e-13 pd=5.18e-06 ps=5.18e-06  $ equal to xm_qn
+xm_qbp       qb       mid_b    vdd      vdd  sg13_lv_pmos w=4.7u   l=0.13u ng=2 ad=7.99e-13 as=1.598e-12 pd=5.38e-06 ps=10.76e-06  $ equal to xm_qp
+xm_kqn       q        qb       vss      vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06  $ two thirds of the output stage, aligns q and qb
+xm_kqp       q        qb       vdd      vdd  sg13_lv_pmos w=3.08u  l=0.13u ng=1 ad=1.047e-12 as=1.047e-12 pd=6.84e-06 ps=6.84e-06  $ as xm_kqn
+xm_kqbn      qb       q        vss      vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06  $ equal to xm_kqn
+xm_kqbp      qb       q        vdd      vdd  sg13_lv_pmos w=3.08u  l=0.13u ng=1 ad=1.047e-12 as=1.047e-12 pd=6.84e-06 ps=6.84e-06  $ equal to xm_kqp
 
 * estimated wire loads
 c_state_b    state_b  vss      1f
