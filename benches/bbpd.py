@@ -48,6 +48,12 @@ def read_log(text, vdd):
         fail("the run did not print its early-edge line and every decision")
 
     clock_time, q_time, charge_bb, charge_ref, leak_bb, leak_ref, start, stop, div_high = map(float, early[0])
+    buffer = re.findall(r"(?m)^refbuf (\S+) (\S+)\s*$", text)
+    if len(buffer) != 1:
+        fail("the run did not print the refbuf crossing times")
+    refbuf_delay = float(buffer[0][1]) - float(buffer[0][0])
+    if not 0 < refbuf_delay < 1e-9:
+        fail(f"refbuf delay of {refbuf_delay:.4g} s is not a buffer delay")
     if div_high > 0.1 * vdd:
         fail("div125 was not low before the measured clock edge")
     if q_time <= clock_time:
@@ -72,9 +78,10 @@ def read_log(text, vdd):
     if ones[0] != 1.0 or skews[0] >= 0 or abs(float(decisions[0][1]) - float(decisions[0][2])) < 0.8 * vdd:
         fail("the detector did not decide a clean 1 with the divided edge early")
     if balanced:
-        return balanced[0], q_time - clock_time, flop_power, refbuf_power
+        return balanced[0], q_time - clock_time, flop_power, refbuf_power, refbuf_delay
 
-    return offset_from_decisions(skews, ones), q_time - clock_time, flop_power, refbuf_power
+    return (offset_from_decisions(skews, ones), q_time - clock_time, flop_power, refbuf_power,
+            refbuf_delay)
 
 
 # ==============================================================================
@@ -109,7 +116,7 @@ def main():
         fail(f"ngspice exited with {done.returncode}; see {folder / 'bbpd.log'}")
 
     try:
-        offset, clock_to_q, flop_power, refbuf_power = read_log(text, vdd)
+        offset, clock_to_q, flop_power, refbuf_power, refbuf_delay = read_log(text, vdd)
     except MeasurementError as error:
         fail(str(error))
 
@@ -117,6 +124,7 @@ def main():
     print(f"clock_to_q_ps = {clock_to_q * 1e12:.2f}")
     print(f"flop_power_uw = {flop_power * 1e6:.2f}")
     print(f"refbuf_power_uw = {refbuf_power * 1e6:.2f}")
+    print(f"refbuf_delay_ps = {refbuf_delay * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -137,6 +137,7 @@ tran 1p $&tstop 0 {max_step}
 meas tran tclock when v(clockroot)=$&half rise=1
 meas tran tdiv when v(div125)=$&half rise=1
 meas tran tq when v(bb)=$&half rise=1
+meas tran tin when v(referencein)=$&half rise=1
 let before = measured - 0.1e-9
 meas tran divlow max v(div125) from=$&before to=$&measured
 meas tran qend find v(bb) at=$&tend
@@ -151,6 +152,7 @@ meas tran leakref avg i(vsupplyref) from=$&idle to=$&to
 let measuredskew = tdiv - tclock
 echo "early $&tclock $&tq $&chargebb $&chargeref $&leakbb $&leakref $&from $&to $&divlow"
 echo "decision $&measuredskew $&qend $&qbend"
+echo "refbuf $&tin $&tclock"
 let latency = tclock - tref
 let centre = tdiv - latency
 let divedge = tdiv

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from model.div_measure import (chain_delay, crossing_skew, divides_by, range_edge,
-                               stage_delay, start_current, worst_skew)
+                               stage_delay, start_current, transition_time, worst_skew)
 from model.measure import MeasurementError, crossings, read_wrdata, supply_power
 
 # ==============================================================================
@@ -134,6 +134,12 @@ def fine_figures(time, wave, vdd):
     return skews, lag, delay, power
 
 
+def edge_figures(time, wave, vdd):
+    after = time >= START_NS * 1e-9
+    return (transition_time(time[after], wave["div125"][after], vdd, "rise"),
+            transition_time(time[after], wave["div125"][after], vdd, "fall"))
+
+
 # ==============================================================================
 # Main
 # ==============================================================================
@@ -158,6 +164,7 @@ def main():
         # at their common mode, so its first sample is the chain with the tank stopped.
         idle = start_current(time, wave["idd"])
         skews, lag, delay, power = fine_figures(time, wave, vdd)
+        edge = edge_figures(time, wave, vdd)
         fmax, fmax_fails = range_edge(divides_at, UPPER_GHZ, BISECTIONS)
         fmin, fmin_fails = range_edge(divides_at, LOWER_GHZ, BISECTIONS)
     except MeasurementError as error:
@@ -179,6 +186,8 @@ def main():
     print(f"skew_fall_ps = {skews[1] * 1e12:.3f}")
     print(f"skew_ps = {skews[2] * 1e12:.3f}")
     print(f"div125q_lag_ns = {lag * 1e9:.4f}")
+    print(f"div125_rise_ps = {edge[0] * 1e12:.2f}")
+    print(f"div125_fall_ps = {edge[1] * 1e12:.2f}")
     print(f"clk_to_div125_ps = {delay * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"idle_current_ua = {idle * 1e6:.2f}")

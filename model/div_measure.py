@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from model.measure import MeasurementError
+from model.measure import MeasurementError, crossings
 
 
 def _edges(values, name):
@@ -117,6 +117,35 @@ def crossing_skew(rises, falls, rises_b, falls_b, window):
     """
     pairs = [worst_skew(rises, falls_b, window), worst_skew(falls, rises_b, window)]
     return max(pairs, key=abs)
+
+
+def transition_time(time, value, vdd, edge="rise", low=0.1, high=0.9):
+    """Worst 10 to 90 % time of the edges of one kind, as a positive time.
+
+    Each crossing of the lower level pairs with the next crossing of the
+    upper one for a rising edge, and the other way round for a falling edge.
+    An edge that starts but never finishes is an error.
+    """
+    if not 0 < low < high < 1:
+        raise MeasurementError(f"levels {low} and {high} are not a rising pair inside (0, 1)")
+    if vdd <= 0:
+        raise MeasurementError(f"supply {vdd} is not positive")
+    first, last = (low, high) if edge == "rise" else (high, low)
+    starts = crossings(time, value, first * vdd, edge)
+    ends = crossings(time, value, last * vdd, edge)
+    if starts.size == 0 or ends.size == 0:
+        raise MeasurementError(f"no whole {edge} edge between {low:.0%} and {high:.0%} of vdd")
+    times = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size == 0:
+            if start == starts[-1]:
+                break
+            raise MeasurementError(f"a {edge} edge from {start:.4g} s never reaches {last:.0%} of vdd")
+        times.append(later[0] - start)
+    if not times:
+        raise MeasurementError(f"no whole {edge} edge between {low:.0%} and {high:.0%} of vdd")
+    return float(max(times))
 
 
 def start_current(time, current):

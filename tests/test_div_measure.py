@@ -7,7 +7,7 @@ import pytest
 
 from model.div_measure import (chain_delay, crossing_skew, divides_by, range_edge,
                                half_period_counts, stage_delay, start_current,
-                               worst_skew)
+                               transition_time, worst_skew)
 from model.measure import MeasurementError
 
 PS = 1e-12
@@ -211,3 +211,56 @@ def test_failing_first_point_and_bad_points_are_refused():
         range_edge(lambda ghz: True, [4.6, 5.3, 5.0], 1)
     with pytest.raises(MeasurementError):
         range_edge(lambda ghz: True, [], 1)
+
+
+# ==============================================================================
+# Edge time
+# ==============================================================================
+
+def trapezoid(rise, fall, vdd=1.2, period=8 * NS, cycles=3, step=0.5 * PS):
+    """A clock of ramps with the given 0 to 100 % rise and fall times."""
+    time = np.arange(0, cycles * period, step)
+    phase = np.mod(time, period)
+    high = period / 2
+    value = np.clip(phase / rise, 0, 1)
+    value = np.where(phase >= high, np.clip(1 - (phase - high) / fall, 0, 1), value)
+    return time, vdd * value
+
+
+def test_transition_time_known_answer():
+    time, value = trapezoid(50 * PS, 100 * PS)
+    assert transition_time(time, value, 1.2, "rise") == pytest.approx(40 * PS, abs=0.1 * PS)
+    assert transition_time(time, value, 1.2, "fall") == pytest.approx(80 * PS, abs=0.1 * PS)
+
+
+def test_transition_time_keeps_edges_apart_in_both_orders():
+    time, value = trapezoid(100 * PS, 50 * PS)
+    assert transition_time(time, value, 1.2, "rise") == pytest.approx(80 * PS, abs=0.1 * PS)
+    assert transition_time(time, value, 1.2, "fall") == pytest.approx(40 * PS, abs=0.1 * PS)
+
+
+def test_transition_time_takes_the_slowest_edge():
+    time, value = trapezoid(50 * PS, 50 * PS)
+    slow = (time > 8 * NS) & (time < 8 * NS + 100 * PS)
+    value = value.copy()
+    value[slow] = 1.2 * np.clip((time[slow] - 8 * NS) / (100 * PS), 0, 1)
+    assert transition_time(time, value, 1.2, "rise") == pytest.approx(80 * PS, abs=0.1 * PS)
+
+
+def test_transition_time_needs_a_whole_edge():
+    time = np.arange(0, 1 * NS, PS)
+    with pytest.raises(MeasurementError):
+        transition_time(time, np.full(time.size, 0.6), 1.2)
+    half = np.clip(time / (200 * PS), 0, 0.5) * 1.2
+    with pytest.raises(MeasurementError):
+        transition_time(time, half, 1.2)
+
+
+def test_transition_time_refuses_garbled_levels():
+    time, value = trapezoid(50 * PS, 50 * PS)
+    with pytest.raises(MeasurementError):
+        transition_time(time, value, 1.2, low=0.9, high=0.1)
+    with pytest.raises(MeasurementError):
+        transition_time(time, value, 0.0)
+    with pytest.raises(MeasurementError):
+        transition_time(time, value, 1.2, edge="sideways")
