@@ -51,6 +51,9 @@ xpr    resetb setb   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u  ng=2  as=0.84p  ad
 * The input pair drains are not precharged to the rail. They rest one
 * threshold below it, so the regenerative pair conducts as soon as the tail
 * turns on, and the equaliser leaves no charge from the last decision.
+* These gates take clk itself, two stages ahead of the tail, so the sense
+* nodes are released before the tail turns on. At the falling edge both
+* conduct for those two stages, which the output latch rides out.
 xprel  setb   clk    vdd   vdd  sg13_lv_pmos w=0.8u  l=0.13u  ng=1  as=0.27p  ad=0.27p  ps=2.28u  pd=2.28u  $ restores within a half period
 xprer  resetb clk    vdd   vdd  sg13_lv_pmos w=0.8u  l=0.13u  ng=1  as=0.27p  ad=0.27p  ps=2.28u  pd=2.28u  $ matched to xprel
 xequal left   clk    right vdd  sg13_lv_pmos w=0.6u  l=0.13u  ng=1  as=0.2p   ad=0.2p   ps=1.88u  pd=1.88u  $ equalises the drains while clk is low
