@@ -22,7 +22,7 @@ c_clkb       clkb     vss      3f
 * ==============================================================================
 * Tail mirror
 * ==============================================================================
-* ibias carries the bias cell's constant-swing current, 37 to 55 uA
+* ibias carries the bias cell's constant-swing current, 43 to 64 uA
 xm_diode     ibias    ibias    vss      vss  sg13_lv_nmos w=2u l=0.5u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06       $ mirror reference, long for output resistance
 xm_tail_m    tail_m   ibias    vss      vss  sg13_lv_nmos w=2u l=0.5u ng=1 m=16 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  $ 16x, 0.6 mA with its drain near 0.2 V
 xm_tail_s    tail_s   ibias    vss      vss  sg13_lv_nmos w=2u l=0.5u ng=1 m=16 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  $ 16x, 0.6 mA with its drain near 0.2 V

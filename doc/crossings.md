@@ -2,7 +2,7 @@
 
 ## 1. Runs
 
-The three corners of the sign-off pair slow silicon with the low supply and 125 °C, and fast silicon with the high supply and −40 °C. The crossings below pair them the other way, and the ring's own spread against the devices'. Each block's shortest bench was run once at each crossing, on the schematic, by the commands of `make crossings`. The runs are listed below. Every run took the circuits of this revision: the rx, divider and detector runs were made from revision e669e10 and the oscillator runs from revision ba234a7, whose circuits are the same.
+The three corners of the sign-off pair slow silicon with the low supply and 125 °C, and fast silicon with the high supply and −40 °C. The crossings below pair them the other way, and the ring's own spread against the devices'. Each block's shortest bench was run once at each crossing, on the schematic, by the commands of `make crossings`. The runs are listed below. The rx, divider and detector runs of this section were made from revision e669e10 and the oscillator runs from revision ba234a7. The detector and the divider have since been redesigned for the slow, cold crossing, and section 4 gives their second run there.
 
 | Crossing | Devices | Supply | Temperature | ring_r, ring_c | Command |
 |---|---|---|---|---|---|
@@ -36,12 +36,35 @@ The figures of each run are given below, with the limit of the row that the figu
 
 ## 3. Misses
 
-Two rows miss at the slow, cold crossing, and the oscillator bench gives no figure there. They are listed in signoff/pending under crossings_run.
+Two rows missed at the slow, cold crossing in the first run, and the oscillator bench gave no figure there. The detector and the divider were then redesigned for that crossing, and section 4 gives the second run.
 
-The detector's offset reaches 11.10 ps over 32 samples at ss, 1.14 V and −40 °C, with 10 samples outside ±8 ps. Its data inverters were sized to the divider's former skew of −7.9 ps, and the divider's outputs now match within 1 ps at the three corners, so the detector is no longer centred (the pending line detector_centre).
+The detector's offset reached 11.10 ps over 32 samples at ss, 1.14 V and −40 °C, with 10 samples outside ±8 ps. A 50 to 80 ps sense-amplifier aperture was set back by one weak data inverter, whose delay followed the div125 slope and not the aperture.
 
-The divider chain does not divide by 32 at 4.6 GHz at ss, 1.14 V and −40 °C, and the bench stops there, so its range and skew at that crossing are not measured. The same bench with the former tspc_div2 and tspc_dffn (revision 0bafbf0) found no divided edges to pair at that crossing either, so the miss is not new with the split outputs. At 125 °C the slow corner divides up to 4.95 GHz.
+The divider chain did not divide by 32 at 4.6 GHz at ss, 1.14 V and −40 °C, so its range and skew at that crossing were not measured. The bias current fell to 31 µA there, the CML swing to 0.34 V, and the converter lost its pulses after the start (the note "Divider note: CML-to-CMOS converter at the slow, cold crossing").
 
 The fast silicon with the slow ring reaches 4.111 GHz at the top of band 14, 11 MHz above band_cover_high. ring_q is 12.76 there, above 12, but that row is judged at the typical corner only.
 
 The oscillator bench stops at the slow, cold crossing: in one band the tank's amplitude still moves by 5.0 % over the window after its settling time, the bench's own limit for a settled start, so the band rows are not measured there. At the fast, hot, low-supply crossing the bands hold every row, but one open pass gate carries 1,751 µA on average, the worst of any run (the pending line osc_strip_swing).
+
+## 4. Second run of the slow, cold crossing
+
+The detector now has clock and data buffers of one structure and an input pair of four times the area, the last divider stage a stronger output stage, and the CML stage a constant-swing current from the bias cell. The detector and divider benches were run again at ss, 1.14 V and −40 °C on the schematic, by the commands below on revision 09ee59b, whose circuits are those of this revision. The two crossings are now rows of the project's configuration (static_phase_error_cold and divider_max_input_cold), so that a change that breaks them fails.
+
+| Bench | Command |
+|---|---|
+| bbpd | `signoff sim signoff/clockgen.toml bbpd --corner slow --at temp=-40 --samples 32` |
+| div | `signoff sim signoff/clockgen.toml div --corner slow --at temp=-40` |
+
+The figures of that run are given below with the limit of each row.
+
+| Figure | Limit | First run | Second run |
+|---|---|---|---|
+| bbpd.offset_ps, 32 samples | ±8 ps | 5.23 to 11.10, 10 samples outside | −7.50 to 4.50, mean −1.13, σ 2.33 |
+| bbpd.refbuf_delay_ps | none | not measured | 181 to 191 |
+| div.fmax_ghz | ≥ 4.6 GHz | does not divide at 4.6 GHz | 4.95, fails at 5.3 |
+| div.fmin_ghz | ≤ 3.4 GHz | not reached | 1.6, nothing failed |
+| div125 skew, rising and falling | 1 ps budget line | not reached | −0.19, 0.73 ps |
+| div125 edge, 10 to 90 %, rising and falling | none | not measured | 74.0, 75.1 ps |
+| div.div125q_lag_ns | none | not measured | 1.967 |
+
+Both rows are met at the crossing. The detector's margin is small (−7.50 ps against −8), and the oscillator bench was not run again. The rx bench and the fast, hot, low-supply crossing were not run again either, so the detector and divider figures of section 2 at that crossing are those of the former cells.

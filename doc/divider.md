@@ -4,9 +4,9 @@
 
 The divider takes the 4 GHz tank voltage at p and n down to the 125 MHz pair div125 and div125_b that the detector samples. A current-mode divide-by-2 (cml_div2) is followed by four true single-phase clock stages (tspc_div2). A falling-edge TSPC flip-flop (tspc_dffn) clocked by div250 retimes div125 into div125q, a quarter period later, for the frequency-detector flop.
 
-cml_div2 is a master-slave pair of CML latches with resistor loads. Its clock pairs are AC-coupled to the tank through 150 fF MIM capacitors and biased at 0.79 vdd by a resistor divider, which keeps the tail devices out of deep triode at the 0.6 V tank common mode. Both tails mirror the 50 µA that the bias cell sources into ibias, 16 to 1. The slave outputs are AC-coupled onto two three-inverter chains biased at their switching point by a half-size replica, which give full-swing 2 GHz out and outb.
+cml_div2 is a master-slave pair of CML latches with resistor loads. Its clock pairs are AC-coupled to the tank through 150 fF MIM capacitors and biased at 0.86 vdd by a resistor divider, which keeps the tail devices out of deep triode at the 0.6 V tank common mode. Both tails mirror the current that the bias cell sources into ibias, 16 to 1. That current is a constant-swing current. An amplifier in the bias cell holds vdd/5 across four copies of the CML load resistor in series, so the tail current times the load, which sets the swing, follows the supply but neither process nor temperature. The former current came from the bias cell's beta multiplier and fell to 31 µA at ss, 1.14 V and −40 °C, where the chain stopped dividing at 4.6 GHz. The slave outputs are AC-coupled through 75 fF onto two three-inverter chains biased at their switching point by a half-size replica, which give full-swing 2 GHz out and outb.
 
-Each TSPC stage is the nine-transistor rising-edge flip-flop with its state fed back as data. q comes from state and qb from its complement, each through two equal inverting stages, and cross-coupled pairs on the middle level and at the outputs pull the two branches into one crossing. Every PMOS of the split is about 2.05 times its NMOS, the ratio at which the rising and the falling edge of the pair cross together at all three corners. A weak, long keeper fed from the complement holds state at its rail while the clock is low. A stopped clock therefore leaves no state node at mid-rail, and the operating point has one answer. tspc_dffn has the same keeper. The logic's tap buffer (sg13g2_buf_1) on div125 has a matched dummy on div125_b, and a kit inverter on div125_b matches the retiming flop's data gates on div125.
+Each TSPC stage is the nine-transistor rising-edge flip-flop with its state fed back as data. q comes from state and qb from its complement, each through two equal inverting stages, and cross-coupled pairs on the middle level and at the outputs pull the two branches into one crossing. Every PMOS of the split is about 2.05 times its NMOS (2.09 in the output stage), the ratio at which the rising and the falling edge of the pair cross together at all three corners. The output stage (2.25/4.7 µm) sets the slope of div125 at the detector, whose data buffers see that edge while their clock buffer sees refbuf's. A weak, long keeper fed from the complement holds state at its rail while the clock is low. A stopped clock therefore leaves no state node at mid-rail, and the operating point has one answer. tspc_dffn has the same keeper. The logic's tap buffer (sg13g2_buf_1) on div125 has a matched dummy on div125_b, and a kit inverter on div125_b matches the retiming flop's data gates on div125.
 
 ## 2. Ports
 
@@ -15,7 +15,7 @@ The ports of the parent subcircuit divider are listed below in netlist order.
 | Port | Direction | Description |
 |---|---|---|
 | p, n | in | Tank nodes, about 0.8 V differential peak at 0.6 V common mode |
-| ibias | in | Tail reference, about 50 µA sourced by the bias cell |
+| ibias | in | Tail reference, the bias cell's constant-swing current (43 to 64 µA) |
 | div250 | out | 250 MHz, clock of the last stage and of the retiming flop |
 | div125, div125_b | out | 125 MHz pair for the bb detector flop |
 | div125q, div125q_b | out | div125 retimed on the falling div250 edge, for the fd flop |
@@ -36,14 +36,16 @@ The devices that set speed, swing and skew are given below. All are sg13_lv devi
 
 | Device | Size (W, µm) | Reason |
 |---|---|---|
-| CML tail | 16 x 2/0.5 | 0.6 mA a latch with its drain near 0.2 V |
+| CML tail | 16 x 2/0.5 | 16 times the constant-swing current, a latch |
 | CML clock, sense, latch pairs | 6, 4, 8 | Full steering, hold gain above one |
 | CML loads (rppd) | 1 by 3.8 | About 1 kΩ, 0.6 V swing |
+| Converter coupling | 75 fF (MIM 7 by 7) | Light load on the slave outputs, settles a start offset within 0.3 ns |
 | First CMOS inverter, NMOS and PMOS | 2, 4 | Gain at 0.35 V input swing at the slow corner |
 | TSPC core PMOS, NMOS | 2.4, 1.6 | Divides a 3 GHz clock at the slow corner |
 | Complement and first stages, NMOS and PMOS | 0.6, 1.23 | Light load on the dynamic state node |
 | Cross-coupled pairs, NMOS and PMOS | 1, 2.05 | Take up the complement's delay |
-| Output stages, NMOS and PMOS | 1.5, 3.08 | Drive the next clock or the detector |
+| Output stages, NMOS and PMOS | 2.25, 4.7 | Sharp div125 edge at the detector |
+| Output cross-coupled pair, NMOS and PMOS | 1.5, 3.08 | Two thirds of the output stage, aligns q and qb |
 | State keeper, NMOS and PMOS | 0.15, 0.3 at 1 µm length | Holds state at its rail, weak against the core |
 
 ## 4. Divider bench
@@ -54,26 +56,41 @@ The range is searched outward from each limit, upward through 4.6, 5.3, 6.0 and 
 
 Skew, lag, delay and power come from a 4.0 GHz run with a 1.25 ps step. idle_current_ua is the divider supply current at that run's operating point, where the sine sources sit at their common mode as with the oscillator disabled.
 
-The figures below come from `signoff sim signoff/clockgen.toml div --corner typ` (and slow, fast), schematic.
+The figures below come from `signoff sim signoff/clockgen.toml div --corner C --at temp=T` at each corner's own temperature and at the slow, cold crossing (ss, 1.14 V, −40 °C), on revision 09ee59b, whose circuits are those of this revision (schematic).
 
-| Figure | typ | slow | fast | Unit |
-|---|---|---|---|---|
-| fmax_ghz | 7.0 | 4.95 | 8.0 (every point) | GHz |
-| fmax_fails_ghz | 8.0 | 5.3 | none | GHz |
-| fmin_ghz | 1.6 (every point) | 1.6 (every point) | 1.6 (every point) | GHz |
-| skew_rise_ps | −0.46 | 0.27 | 0.86 | ps |
-| skew_fall_ps | 0.91 | 0.36 | −0.54 | ps |
-| div125q_lag_ns | 1.969 | 1.949 | 1.981 | ns |
-| clk_to_div125_ps | 1510 | 2121 | 1116 | ps |
-| power_mw at 4 GHz | 2.53 | 2.05 | 2.94 | mW |
-| idle_current_ua | 1391 | 1123 | 1657 | µA |
+| Figure | typ | slow | fast | slow, cold | Unit |
+|---|---|---|---|---|---|
+| fmax_ghz | 7.0 | 4.95 | 8.0 (every point) | 4.95 | GHz |
+| fmax_fails_ghz | 8.0 | 5.3 | none | 5.3 | GHz |
+| fmin_ghz | 1.6 (every point) | 1.6 (every point) | 1.6 (every point) | 1.6 (every point) | GHz |
+| skew_rise_ps | −0.24 | −0.01 | 0.59 | −0.19 | ps |
+| skew_fall_ps | 0.59 | 0.50 | −0.33 | 0.73 | ps |
+| div125_rise_ps, 10 to 90 % | 62.6 | 85.3 | 46.3 | 74.0 | ps |
+| div125_fall_ps, 90 to 10 % | 61.8 | 88.3 | 47.3 | 75.1 | ps |
+| div125q_lag_ns | 1.959 | 1.936 | 1.974 | 1.967 | ns |
+| clk_to_div125_ps | 1529 | 2159 | 1122 | 2021 | ps |
+| power_mw at 4 GHz | 2.77 | 2.10 | 3.57 | 2.12 | mW |
+| idle_current_ua | 1491 | 1110 | 1989 | 1066 | µA |
 
-Skew is the time from a div125 crossing of vdd/2 to the opposite crossing of div125_b, on the rising and on the falling edge of div125, worst over the edges of the run. clk_to_div125_ps runs from the falling differential crossing at p, n through the slave output crossing to div125 rising. Power is that of the divider supply alone, averaged over whole div250 periods. The idle current is almost all in the CML tails and their bias. The bench took 313 and 410 s of CPU time in two runs at the typical corner, 313 s at the slow corner and 284 s at the fast corner, against a bench limit of 30 minutes. The limit was 10 minutes until a sign-off run, with the other benches beside it, stopped the bench at that limit at every corner (CI on revision 3ea3180).
+Skew is the time from a div125 crossing of vdd/2 to the opposite crossing of div125_b, on the rising and on the falling edge of div125, worst over the edges of the run. The edge times are the slowest 10 to 90 % transition of div125 after the 3 ns start window, loaded by the chain's own flops and taps. clk_to_div125_ps runs from the falling differential crossing at p, n through the slave output crossing to div125 rising. Power is that of the divider supply alone, averaged over whole div250 periods. The idle current is almost all in the CML tails and their bias, which now carry the constant-swing current (section 5), so it rises from 1391 to 1491 µA at typ and from 1657 to 1989 µA at fast against the former bias. The bench took 240 to 304 s of wall time a corner on one thread in the runs above, against 284 to 410 s of CPU time with the former cells and a bench limit of 30 minutes. The limit was 10 minutes until a sign-off run, with the other benches beside it, stopped the bench at that limit at every corner (CI on revision 3ea3180).
 
-## 5. Load on the tank
+## 5. Constant-swing bias
+
+The bias cell feeds ibias from a reference of its own. An rppd divider sets vdd/5, a PMOS-input amplifier holds the top of four copies of the CML load resistor in series at that voltage through a 5/1 µm PMOS, and an equal PMOS copies the current to ibias. The amplifier's tail comes from the beta multiplier, and a 150 fF capacitor on the pass gate sets its dominant pole. With en low the pass gate is held at vdd and the divider is switched off. The swing then follows the supply and the match of the rppd units, and not the temperature or the process of the transistors.
+
+The current at each corner is given below, from an operating point of the bias cell with diode loads (hand run, schematic). The error is the replica voltage less the reference.
+
+| Corner | ibias (µA) | Former ibias (µA) | Replica error (mV) |
+|---|---|---|---|
+| typ | 53.1 | 49.1 | −4.4 |
+| slow | 42.9 | 57.2 | −13.1 |
+| fast | 64.4 | not recorded | 2.3 |
+| ss, 1.14 V, −40 °C | 45.4 | 31.1 | −7.1 |
+
+## 6. Load on the tank
 
 An AC analysis of cml_div2 alone at 4 GHz, in a deck run outside the benches (schematic), gives 21 to 22 fF and about 10 kΩ in parallel at each of p and n over the three corners. The MIM bottom-plate capacitance is not in the kit's cap_cmim model and adds a few femtofarads on the plate that faces the tank.
 
-## 6. Open items
+## 7. Open items
 
-The skew is within the 1 ps line at every corner, with the least margin on the falling edge at the typical corner (0.91 ps). It was not run over mismatch. The reach at the slow corner fell from the 5.3 GHz point to between 4.95 and 5.3 GHz with the new split and the state keeper, still above the 4.6 GHz row. tspc_dffn still splits div125q and div125q_b through an inverter and a pass gate, and their skew is not measured. With the first clock stopped high, the first stage's input node floats and the stopped chain draws 23.8 µA at the slow corner (hand deck, doc/notes/div-state-keeper.md).
+The skew is within the 1 ps line at every corner and at the slow, cold crossing, with the least margin on the falling edge there (0.73 ps). It was not run over mismatch. The reach at the slow corner and at the slow, cold crossing lies between 4.95 and 5.3 GHz, above the 4.6 GHz row. The chain needs about 2.5 ns after its start at the cold crossing before div2000 toggles at full swing (the note "Divider note: CML-to-CMOS converter at the slow, cold crossing"), which the bench's 3 ns start window covers. tspc_dffn still splits div125q and div125q_b through an inverter and a pass gate, and their skew is not measured. With the first clock stopped high, the first stage's input node floats and the stopped chain draws 23.8 µA at the slow corner (hand deck, the note "Divider note: unclocked TSPC state and the operating point"), and that node has no keeper yet.

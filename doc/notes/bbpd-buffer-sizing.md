@@ -10,4 +10,4 @@ Each buffer stage turns a threshold mismatch into a delay mismatch of a few perc
 
 ## 3. Fix
 
-Every buffer stage was made three times wider (first inverters 1.5/3 µm, second 4.5/9 µm, third 3/6 µm), which keeps the gate load on div125 near that of the former data inverter and needs no dummy loads, because the data second stage then drives about the same gate as the clock second stage. The σ fell to 2.35 ps at the cold crossing. The last tspc_div2 stage was given a stronger output stage (2.25/4.7 µm), so that div125 keeps a sharp edge under that load.
+Every buffer stage was made three times wider (first inverters 1.5/3 µm, second 4.5/9 µm, third 3/6 µm), which keeps the gate load on div125 near that of the former data inverter and needs no dummy loads, because the data second stage then drives about the same gate as the clock second stage. The σ then fell to 2.33 ps at the cold crossing, with every sample between −7.50 and 4.50 ps (same command as above). The last tspc_div2 stage was given a stronger output stage (2.25/4.7 µm), so that div125 keeps a sharp edge under that load.
