@@ -62,6 +62,18 @@ noise v(clockroot) vreference dec 10 10k 100g 1
 setplot previous
 wrdata refbuf_noise.dat inoise_spectrum onoise_spectrum
 
+* Both data pins go to the trip point of the data buffers, coarse and then to
+* a microvolt, because three inverters in series saturate half a supply away.
+dc vdata 0.3 0.9 0.5m
+meas dc dcoarse find v(data) when v(xbb.dbar)=$&half
+let low = dcoarse - 1m
+let high = dcoarse + 1m
+dc vdata $&low $&high 1u
+meas dc dfine find v(data) when v(xbb.dbar)=$&half
+let trip = dfine
+alter vdata dc = $&trip
+alter vdatab dc = $&trip
+
 * detector noise referred to its data pin
 noise v(xbb.setb, xbb.resetb) vdata dec 10 10k 100g 1
 setplot previous
