@@ -8,7 +8,7 @@ sa_flop follows the sense-amplifier flip-flop of B. Nikolic et al., "Improved Se
 
 The clock and both data inputs reach the sense amplifier through buffers of one structure. The clock passes two inverters into the tail gate, and each data input passes the same two inverters into a third inverter of about the same gate area, which drives the input pair. The data are crossed over at the third inverter, so q still follows d. At the slow corner the StrongARM stage keeps integrating its inputs for some 50 ps after the tail turns on, so a divided edge that arrives inside that window still decides. The third inverter delays the data by about that time. Because the clock and the data see the same stages, and the third stage is driven by an edge of the cell's own making, the offset no longer follows the div125 slope. The former cell set the aperture against one weak inverter on the data alone, whose delay followed the div125 slope, and its offset reached 11.1 ps at ss, 1.14 V and −40 °C.
 
-The input pair has four times the area of the former pair (4/0.26 µm), so its share of the offset under mismatch halves. The buffer stages are three times the minimum width that the speed needs, because each stage turns a threshold mismatch into a delay mismatch (the note "bbpd: buffer sizing of the one-structure detector"). The last tspc_div2 stage drives div125 with a 2.25/4.7 µm output stage, which keeps a sharp edge under the two flop inputs, the logic's tap and the retiming flop.
+The input pair has four times the area of the former pair (4/0.26 µm), so its share of the offset under mismatch halves. The buffer stages are three times as wide as in the first cut of this structure, because each stage turns a threshold mismatch into a delay mismatch (the note "bbpd: buffer sizing of the one-structure detector"). The output stage of tspc_div2 (2.25/4.7 µm), which drives div125 in the last stage, keeps a sharp edge under the two flop inputs, the logic's tap and the retiming flop.
 
 refbuf is a chain of four inverters with a taper of about three. Its last stage (20/40 µm) drives the clock pins of both flops and the logic's clock root.
 
