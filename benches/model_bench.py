@@ -59,6 +59,9 @@ JITTER_SEED   = 7
 # -150 dBc/Hz at 125 MHz, white up to half the reference rate.
 REFERENCE_FLOOR_DBC = -150.0
 
+# detector white-noise band
+DETECTOR_BAND = (1e9, 3.2e9)    # Hz
+
 
 class RunError(RuntimeError):
     pass
@@ -469,7 +472,8 @@ def edge_sigmas(edge_folder, divider_folder, vdd):
     which counts its later stages against the slow input edge, so the fit
     stops at 1 GHz. The latch held at balance has little gain at low
     frequencies, which the clocked flop never sees, so the detector takes
-    only its white level above 1 GHz.
+    only its white level from 1 to 3.2 GHz. Above that its input buffers'
+    gain falls and the input-referred density rises in the same way.
     """
     (refbuf,) = read_blocks(edge_folder / "refbuf_noise.dat", 2)
     white, flicker = phase_noise.white_and_flicker(refbuf[:, 0], refbuf[:, 1] ** 2, top=1e9)
@@ -478,10 +482,7 @@ def edge_sigmas(edge_folder, divider_folder, vdd):
     reference = phase_noise.edge_jitter(white, flicker, slope, edge)
 
     (detector_data,) = read_blocks(edge_folder / "detector_noise.dat", 2)
-    high = detector_data[:, 0] >= 1e9
-    if np.count_nonzero(high) < 3:
-        raise MeasurementError("detector noise sweep holds fewer than three points above 1 GHz")
-    white = float(np.median(detector_data[high, 1] ** 2))
+    white = detector_white(detector_data)
     time_axis, wave = div.load(divider_folder, "fine", DIVIDER_NS, 2.5e-12)
     after = time_axis >= div.START_NS * 1e-9
     div_slope, div_edge = phase_noise.slope_at(time_axis[after], wave["div125"][after], vdd / 2)
@@ -489,6 +490,15 @@ def edge_sigmas(edge_folder, divider_folder, vdd):
     return ({"ref": reference, "bbpd": detector_sigma},
             {"div125_slope": div_slope, "div125_edge": div_edge,
              "reference_slope": slope, "reference_edge": edge})
+
+
+def detector_white(data, band=DETECTOR_BAND):
+    """Median of the detector's input-referred density squared in its band."""
+    inside = (data[:, 0] >= band[0]) & (data[:, 0] <= band[1])
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"detector noise sweep holds fewer than three points from "
+                               f"{band[0]:.3g} to {band[1]:.3g} Hz")
+    return float(np.median(data[inside, 1] ** 2))
 
 
 def reference_floor(t_ref, floor_dbc=REFERENCE_FLOOR_DBC):

@@ -591,3 +591,30 @@ def test_one_row_refuses_a_wrong_shape(tmp_path):
     (tmp_path / "row.dat").write_text("1 2 3 4\n5 6 7 8\n")
     with pytest.raises(MeasurementError, match="one row"):
         bench.one_row(tmp_path / "row.dat", 4)
+
+
+# ==============================================================================
+# Detector white level
+# ==============================================================================
+
+def detector_sweep(low_level, high_level):
+    frequency = np.logspace(4, 11, 71)
+    density = np.where(frequency <= 4e9, low_level, high_level * frequency / 1e10)
+    return np.column_stack((frequency, density))
+
+
+def test_detector_white_takes_its_band():
+    data = detector_sweep(1.1e-8, 2.0e-7)
+    assert bench.detector_white(data) == pytest.approx(1.1e-8 ** 2)
+
+
+def test_detector_white_ignores_the_rise_above_its_band():
+    low = bench.detector_white(detector_sweep(1e-8, 1e-6))
+    high = bench.detector_white(detector_sweep(1e-8, 1e-9))
+    assert low == pytest.approx(high)
+
+
+def test_detector_white_needs_points_in_its_band():
+    data = detector_sweep(1e-8, 1e-8)
+    with pytest.raises(MeasurementError):
+        bench.detector_white(data[data[:, 0] < 5e8])
