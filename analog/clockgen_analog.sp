@@ -23,7 +23,7 @@ x_swo  p n
 + prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 prop8 prop9 prop10 prop11 prop12 prop13 prop14 prop15
 + prop16 prop17 prop18 prop19 prop20 prop21 prop22 prop23 prop24 prop25 prop26 prop27 prop28 prop29
 + prop30 prop31
-+ osc_en vdd vss swo
++ osc_en ibias_osc vdd vdd vss swo
 
 * ==============================================================================
 * Divider, detector and reference

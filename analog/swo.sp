@@ -12,11 +12,20 @@
 + prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 prop8 prop9 prop10 prop11
 + prop12 prop13 prop14 prop15 prop16 prop17 prop18 prop19 prop20 prop21 prop22
 + prop23 prop24 prop25 prop26 prop27 prop28 prop29 prop30 prop31
-+ osc_en vdd vss
++ osc_en ibias_osc vdd_osc vdd_logic vss
 
-xring  p n bw0 bw1 bw2 bw3 bw4 bw5 bw6 bw7 bw8 bw9 bw10 bw11 bw12 bw13 vss swo_ring
+* The core's instance has over 100 nodes, and ngspice 45 then replaces a node
+* named like a parameter (vdd in every corner header) with that parameter, so
+* the logic supply is called vdd_logic here.
 
-xcore  p n bw0 bw1 bw2 bw3 bw4 bw5 bw6 bw7 bw8 bw9 bw10 bw11 bw12 bw13
+xring  p n
++ bwa0 bwa1 bwa2 bwa3 bwa4 bwa5 bwa6 bwa7 bwa8 bwa9 bwa10 bwa11 bwa12 bwa13
++ bwb0 bwb1 bwb2 bwb3 bwb4 bwb5 bwb6 bwb7 bwb8 bwb9 bwb10 bwb11 bwb12 bwb13
++ vss swo_ring
+
+xcore  p n
++ bwa0 bwa1 bwa2 bwa3 bwa4 bwa5 bwa6 bwa7 bwa8 bwa9 bwa10 bwa11 bwa12 bwa13
++ bwb0 bwb1 bwb2 bwb3 bwb4 bwb5 bwb6 bwb7 bwb8 bwb9 bwb10 bwb11 bwb12 bwb13
 + band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11
 + band12 band13
 + fseg0 fseg1 fseg2 fseg3 fseg4 fseg5 fseg6 fseg7 fseg8 fseg9 fseg10 fseg11
@@ -26,6 +35,6 @@ xcore  p n bw0 bw1 bw2 bw3 bw4 bw5 bw6 bw7 bw8 bw9 bw10 bw11 bw12 bw13
 + prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 prop8 prop9 prop10 prop11
 + prop12 prop13 prop14 prop15 prop16 prop17 prop18 prop19 prop20 prop21 prop22
 + prop23 prop24 prop25 prop26 prop27 prop28 prop29 prop30 prop31
-+ osc_en vdd vss swo_core
++ osc_en ibias_osc vdd_osc vdd_logic vss swo_core
 
 .ends swo

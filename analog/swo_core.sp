@@ -3,28 +3,40 @@
 * ------------------------------------------------------------------------------
 
 .subckt swo_core
-+ p n bw0 bw1 bw2 bw3 bw4 bw5 bw6 bw7 bw8 bw9 bw10 bw11 bw12 bw13 band0 band1
-+ band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13
-+ fseg0 fseg1 fseg2 fseg3 fseg4 fseg5 fseg6 fseg7 fseg8 fseg9 fseg10 fseg11
-+ fseg12 fseg13 fseg14 funit0 funit1 funit2 funit3 funit4 funit5 funit6 funit7
-+ funit8 funit9 funit10 funit11 funit12 funit13 funit14 funit15 prop0 prop1
-+ prop2 prop3 prop4 prop5 prop6 prop7 prop8 prop9 prop10 prop11 prop12 prop13
-+ prop14 prop15 prop16 prop17 prop18 prop19 prop20 prop21 prop22 prop23 prop24
-+ prop25 prop26 prop27 prop28 prop29 prop30 prop31 osc_en vdd vss
++ p n bwa0 bwa1 bwa2 bwa3 bwa4 bwa5 bwa6 bwa7 bwa8 bwa9 bwa10 bwa11 bwa12 bwa13
++ bwb0 bwb1 bwb2 bwb3 bwb4 bwb5 bwb6 bwb7 bwb8 bwb9 bwb10 bwb11 bwb12 bwb13
++ band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11
++ band12 band13 fseg0 fseg1 fseg2 fseg3 fseg4 fseg5 fseg6 fseg7 fseg8 fseg9
++ fseg10 fseg11 fseg12 fseg13 fseg14 funit0 funit1 funit2 funit3 funit4 funit5
++ funit6 funit7 funit8 funit9 funit10 funit11 funit12 funit13 funit14 funit15
++ prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 prop8 prop9 prop10 prop11
++ prop12 prop13 prop14 prop15 prop16 prop17 prop18 prop19 prop20 prop21 prop22
++ prop23 prop24 prop25 prop26 prop27 prop28 prop29 prop30 prop31 osc_en
++ ibias_osc vdd_osc vdd vss
 
 * ==============================================================================
 * Sustaining pair
 * ==============================================================================
 
-xmnp          p         n         foot      vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ gm for loop gain 2.5 in band 14 at slow
-xmnn          n         p         foot      vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ matches xmnp
-xmpp          p         n         vdd       vdd  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ twice the NMOS width for a mid-rail common mode
-xmpn          n         p         vdd       vdd  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ matches xmpp
+* The PMOS wells sit on top, so their drain junctions keep one reverse bias
+* whatever vdd_osc does, and the tank common mode rests at the NMOS gate-source
+* voltage. Neither then follows the rail.
+xmnp          p         n         vss       vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ gm for loop gain 2.5 in the lossiest band at slow
+xmnn          n         p         vss       vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ matches xmnp
+xmpp          p         n         top       top  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ twice the NMOS width for a balanced swing
+xmpn          n         p         top       top  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ matches xmpp
 
-* enable footer
-xmfoot        foot      en_gate   vss       vss  sg13_lv_nmos w=500u l=0.13u ng=100 as=96.5p ad=95p ps=548.6u pd=538u    $ drops under 30 mV at full current
+* current source
+xmtop         top       pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=2400u l=1u ng=240 as=456.0p ad=456.0p ps=2491u pd=2491u    $ 120 times the diode, the swing set by current
+xmpdiode      pgate     pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=20u l=1u ng=2 as=3.8p ad=3.8p ps=21.5u pd=21.5u    $ low overdrive leaves the source saturated at 1.14 V
+xmnmirror     pgate     ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    $ 1:1 copy of ibias_osc
+xmndiode      ibias_osc ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    $ takes ibias_osc from the bias cell
+xcpgate       pgate     vdd_osc   cap_cmim w=20u l=20u    $ 0.6 pF, holds the source's gate-source voltage through supply steps
+
+* enable
+xmoff         pgate     en_gate   vdd_osc   vdd_osc  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ turns the source off with osc_en low
 xdrv_en_a     en_bar    osc_en    vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
-xdrv_en_b     en_gate   en_bar    vdd       vss  sg13g2_inv_4    $ charges the footer gate within 1 ns
+xdrv_en_b     en_gate   en_bar    vdd       vss  sg13g2_inv_1    $ one small gate
 
 * ==============================================================================
 * Tank loading
@@ -33,57 +45,107 @@ xdrv_en_b     en_gate   en_bar    vdd       vss  sg13g2_inv_4    $ charges the f
 * The pair and the banks load the ring at the core and keep it short against
 * its wavelength, so the ring current is nearly uniform over the band strips.
 * The MIM load only trims band 7 onto 4.00 GHz.
-xcmp          p         vss       cap_cmim w=9.9u l=9.9u    $ 0.15 pF, sets band 7 at 4.00 GHz
-xcmn          n         vss       cap_cmim w=9.9u l=9.9u    $ matches xcmp
+xcmp          p         vss       cap_cmim w=21.3u l=21.3u    $ 0.68 pF, sets band 7 at 4.00 GHz
+xcmn          n         vss       cap_cmim w=21.3u l=21.3u    $ matches xcmp
 
 * ==============================================================================
-* Band pass gates
+* Band switches
 * ==============================================================================
 
-* Each gate sits at ground potential, so it has the whole supply as drive.
-xmsw0         bw0       gate0     vss       vss  sg13_lv_nmos w=1410u l=0.13u ng=282 as=269.4p ad=267.9p ps=1528u pd=1517u    $ 0.47 ohm, under a tenth of the 5.9 ohm strip loop
-xmsw1         bw1       gate1     vss       vss  sg13_lv_nmos w=1410u l=0.13u ng=282 as=269.4p ad=267.9p ps=1528u pd=1517u    $ 0.47 ohm, under a tenth of the 5.9 ohm strip loop
-xmsw2         bw2       gate2     vss       vss  sg13_lv_nmos w=1290u l=0.13u ng=258 as=246.6p ad=245.1p ps=1399u pd=1388u    $ 0.52 ohm, under a tenth of the 6.5 ohm strip loop
-xmsw3         bw3       gate3     vss       vss  sg13_lv_nmos w=1290u l=0.13u ng=258 as=246.6p ad=245.1p ps=1399u pd=1388u    $ 0.52 ohm, under a tenth of the 6.5 ohm strip loop
-xmsw4         bw4       gate4     vss       vss  sg13_lv_nmos w=990u l=0.13u ng=198 as=189.6p ad=188.1p ps=1076u pd=1065u    $ 0.67 ohm, under a tenth of the 8.5 ohm strip loop
-xmsw5         bw5       gate5     vss       vss  sg13_lv_nmos w=990u l=0.13u ng=198 as=189.6p ad=188.1p ps=1076u pd=1065u    $ 0.67 ohm, under a tenth of the 8.5 ohm strip loop
-xmsw6         bw6       gate6     vss       vss  sg13_lv_nmos w=830u l=0.13u ng=166 as=159.2p ad=157.7p ps=903.7u pd=893.1u    $ 0.80 ohm, under a tenth of the 10.1 ohm strip loop
-xmsw7         bw7       gate7     vss       vss  sg13_lv_nmos w=830u l=0.13u ng=166 as=159.2p ad=157.7p ps=903.7u pd=893.1u    $ 0.80 ohm, under a tenth of the 10.1 ohm strip loop
-xmsw8         bw8       gate8     vss       vss  sg13_lv_nmos w=720u l=0.13u ng=144 as=138.3p ad=136.8p ps=785.3u pd=774.7u    $ 0.93 ohm, under a tenth of the 11.7 ohm strip loop
-xmsw9         bw9       gate9     vss       vss  sg13_lv_nmos w=720u l=0.13u ng=144 as=138.3p ad=136.8p ps=785.3u pd=774.7u    $ 0.93 ohm, under a tenth of the 11.7 ohm strip loop
-xmsw10        bw10      gate10    vss       vss  sg13_lv_nmos w=570u l=0.13u ng=114 as=109.8p ad=108.3p ps=623.9u pd=613.3u    $ 1.17 ohm, under a tenth of the 14.6 ohm strip loop
-xmsw11        bw11      gate11    vss       vss  sg13_lv_nmos w=570u l=0.13u ng=114 as=109.8p ad=108.3p ps=623.9u pd=613.3u    $ 1.17 ohm, under a tenth of the 14.6 ohm strip loop
-xmsw12        bw12      gate12    vss       vss  sg13_lv_nmos w=460u l=0.13u ng=92 as=88.9p ad=87.4p ps=505.6u pd=495u    $ 1.45 ohm, under a tenth of the 18.2 ohm strip loop
-xmsw13        bw13      gate13    vss       vss  sg13_lv_nmos w=460u l=0.13u ng=92 as=88.9p ad=87.4p ps=505.6u pd=495u    $ 1.45 ohm, under a tenth of the 18.2 ohm strip loop
+* Each switch floats across its strip's two lane ends, whose rppd pair follows
+* the inverse of the band. Open, both ends rest at vdd with the gate at 0 V, so
+* the strip's swing keeps the junctions reverse-biased and the channel off.
+* Closed, both ends rest at 0 V with the gate at vdd.
+
+* A 0 V source in each switch's source leg lets a bench read the channel
+* current as a branch current. It is a wire in the layout.
+xmsw0         bwa0      gate0     sw0       vss  sg13_lv_nmos w=1520u l=0.13u ng=304 as=288.8p ad=288.8p ps=1636u pd=1636u    $ 0.41 ohm, 0.08 of the 5.10 ohm strip loop
+vsense0       bwb0      sw0       dc 0
+xmsw1         bwa1      gate1     sw1       vss  sg13_lv_nmos w=1630u l=0.13u ng=326 as=309.7p ad=309.7p ps=1754u pd=1754u    $ 0.38 ohm, 0.08 of the 4.76 ohm strip loop
+vsense1       bwb1      sw1       dc 0
+xmsw2         bwa2      gate2     sw2       vss  sg13_lv_nmos w=700u l=0.13u ng=140 as=133.0p ad=133.0p ps=753u pd=753u    $ 0.89 ohm, 0.08 of the 11.15 ohm strip loop
+vsense2       bwb2      sw2       dc 0
+xmsw3         bwa3      gate3     sw3       vss  sg13_lv_nmos w=740u l=0.13u ng=148 as=140.6p ad=140.6p ps=796u pd=796u    $ 0.84 ohm, 0.08 of the 10.46 ohm strip loop
+vsense3       bwb3      sw3       dc 0
+xmsw4         bwa4      gate4     sw4       vss  sg13_lv_nmos w=940u l=0.13u ng=188 as=178.6p ad=178.6p ps=1011u pd=1011u    $ 0.66 ohm, 0.08 of the 8.27 ohm strip loop
+vsense4       bwb4      sw4       dc 0
+xmsw5         bwa5      gate5     sw5       vss  sg13_lv_nmos w=1000u l=0.13u ng=200 as=190.0p ad=190.0p ps=1076u pd=1076u    $ 0.62 ohm, 0.08 of the 7.76 ohm strip loop
+vsense5       bwb5      sw5       dc 0
+xmsw6         bwa6      gate6     sw6       vss  sg13_lv_nmos w=630u l=0.13u ng=126 as=119.7p ad=119.7p ps=678u pd=678u    $ 0.99 ohm, 0.08 of the 12.41 ohm strip loop
+vsense6       bwb6      sw6       dc 0
+xmsw7         bwa7      gate7     sw7       vss  sg13_lv_nmos w=670u l=0.13u ng=134 as=127.3p ad=127.3p ps=721u pd=721u    $ 0.93 ohm, 0.08 of the 11.59 ohm strip loop
+vsense7       bwb7      sw7       dc 0
+xmsw8         bwa8      gate8     sw8       vss  sg13_lv_nmos w=640u l=0.13u ng=128 as=121.6p ad=121.6p ps=689u pd=689u    $ 0.97 ohm, 0.08 of the 12.10 ohm strip loop
+vsense8       bwb8      sw8       dc 0
+xmsw9         bwa9      gate9     sw9       vss  sg13_lv_nmos w=680u l=0.13u ng=136 as=129.2p ad=129.2p ps=732u pd=732u    $ 0.91 ohm, 0.08 of the 11.36 ohm strip loop
+vsense9       bwb9      sw9       dc 0
+xmsw10        bwa10     gate10    sw10      vss  sg13_lv_nmos w=510u l=0.13u ng=102 as=96.9p ad=96.9p ps=549u pd=549u    $ 1.22 ohm, 0.08 of the 15.39 ohm strip loop
+vsense10      bwb10     sw10      dc 0
+xmsw11        bwa11     gate11    sw11      vss  sg13_lv_nmos w=540u l=0.13u ng=108 as=102.6p ad=102.6p ps=581u pd=581u    $ 1.15 ohm, 0.08 of the 14.50 ohm strip loop
+vsense11      bwb11     sw11      dc 0
+xmsw12        bwa12     gate12    sw12      vss  sg13_lv_nmos w=440u l=0.13u ng=88 as=83.6p ad=83.6p ps=473u pd=473u    $ 1.41 ohm, 0.08 of the 17.71 ohm strip loop
+vsense12      bwb12     sw12      dc 0
+xmsw13        bwa13     gate13    sw13      vss  sg13_lv_nmos w=460u l=0.13u ng=92 as=87.4p ad=87.4p ps=495u pd=495u    $ 1.35 ohm, 0.08 of the 16.73 ohm strip loop
+vsense13      bwb13     sw13      dc 0
+
+* strip bias
+xrbiasa0      bwa0      bandb0    vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb0      bwb0      bandb0    vss  rppd w=0.5u l=20u    $ matches xrbiasa0
+xrbiasa1      bwa1      bandb1    vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb1      bwb1      bandb1    vss  rppd w=0.5u l=20u    $ matches xrbiasa1
+xrbiasa2      bwa2      bandb2    vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb2      bwb2      bandb2    vss  rppd w=0.5u l=20u    $ matches xrbiasa2
+xrbiasa3      bwa3      bandb3    vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb3      bwb3      bandb3    vss  rppd w=0.5u l=20u    $ matches xrbiasa3
+xrbiasa4      bwa4      bandb4    vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb4      bwb4      bandb4    vss  rppd w=0.5u l=20u    $ matches xrbiasa4
+xrbiasa5      bwa5      bandb5    vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb5      bwb5      bandb5    vss  rppd w=0.5u l=20u    $ matches xrbiasa5
+xrbiasa6      bwa6      bandb6    vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb6      bwb6      bandb6    vss  rppd w=0.5u l=20u    $ matches xrbiasa6
+xrbiasa7      bwa7      bandb7    vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb7      bwb7      bandb7    vss  rppd w=0.5u l=20u    $ matches xrbiasa7
+xrbiasa8      bwa8      bandb8    vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb8      bwb8      bandb8    vss  rppd w=0.5u l=20u    $ matches xrbiasa8
+xrbiasa9      bwa9      bandb9    vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb9      bwb9      bandb9    vss  rppd w=0.5u l=20u    $ matches xrbiasa9
+xrbiasa10     bwa10     bandb10   vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb10     bwb10     bandb10   vss  rppd w=0.5u l=20u    $ matches xrbiasa10
+xrbiasa11     bwa11     bandb11   vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb11     bwb11     bandb11   vss  rppd w=0.5u l=20u    $ matches xrbiasa11
+xrbiasa12     bwa12     bandb12   vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb12     bwb12     bandb12   vss  rppd w=0.5u l=20u    $ matches xrbiasa12
+xrbiasa13     bwa13     bandb13   vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
+xrbiasb13     bwb13     bandb13   vss  rppd w=0.5u l=20u    $ matches xrbiasa13
 
 * band drivers
-xdrv_band0a   bandb0    band0     vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
-xdrv_band0b   gate0     bandb0    vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band1a   bandb1    band1     vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
-xdrv_band1b   gate1     bandb1    vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band2a   bandb2    band2     vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
+xdrv_band0a   bandb0    band0     vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
+xdrv_band0b   gate0     bandb0    vdd       vss  sg13g2_inv_4    $ holds the gate against drain coupling
+xdrv_band1a   bandb1    band1     vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
+xdrv_band1b   gate1     bandb1    vdd       vss  sg13g2_inv_4    $ holds the gate against drain coupling
+xdrv_band2a   bandb2    band2     vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band2b   gate2     bandb2    vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band3a   bandb3    band3     vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
+xdrv_band3a   bandb3    band3     vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band3b   gate3     bandb3    vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band4a   bandb4    band4     vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
+xdrv_band4a   bandb4    band4     vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band4b   gate4     bandb4    vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band5a   bandb5    band5     vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
+xdrv_band5a   bandb5    band5     vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band5b   gate5     bandb5    vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band6a   bandb6    band6     vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
+xdrv_band6a   bandb6    band6     vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band6b   gate6     bandb6    vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band7a   bandb7    band7     vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
+xdrv_band7a   bandb7    band7     vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band7b   gate7     bandb7    vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band8a   bandb8    band8     vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
+xdrv_band8a   bandb8    band8     vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band8b   gate8     bandb8    vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band9a   bandb9    band9     vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
+xdrv_band9a   bandb9    band9     vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band9b   gate9     bandb9    vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band10a  bandb10   band10    vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
+xdrv_band10a  bandb10   band10    vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band10b  gate10    bandb10   vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band11a  bandb11   band11    vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
+xdrv_band11a  bandb11   band11    vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band11b  gate11    bandb11   vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band12a  bandb12   band12    vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
+xdrv_band12a  bandb12   band12    vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band12b  gate12    bandb12   vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
-xdrv_band13a  bandb13   band13    vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
+xdrv_band13a  bandb13   band13    vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band13b  gate13    bandb13   vdd       vss  sg13g2_inv_2    $ holds the gate against drain coupling
 
 * ==============================================================================
@@ -294,34 +356,49 @@ xcprop31n     n         propb31   n         vss  sg13_lv_nmos w=0.9u l=0.13u ng=
 
 cwp        p         vss       40f
 cwn        n         vss       40f
-cwfoot     foot      vss       10f
-cwbw0      bw0       vss       20f
+cwtop      top       vss       10f
+cwpgate    pgate     vss       5f
+cwbwa0     bwa0      vss       20f
+cwbwb0     bwb0      vss       20f
 cwgate0    gate0     vss       3f
-cwbw1      bw1       vss       20f
+cwbwa1     bwa1      vss       20f
+cwbwb1     bwb1      vss       20f
 cwgate1    gate1     vss       3f
-cwbw2      bw2       vss       20f
+cwbwa2     bwa2      vss       20f
+cwbwb2     bwb2      vss       20f
 cwgate2    gate2     vss       3f
-cwbw3      bw3       vss       20f
+cwbwa3     bwa3      vss       20f
+cwbwb3     bwb3      vss       20f
 cwgate3    gate3     vss       3f
-cwbw4      bw4       vss       20f
+cwbwa4     bwa4      vss       20f
+cwbwb4     bwb4      vss       20f
 cwgate4    gate4     vss       3f
-cwbw5      bw5       vss       20f
+cwbwa5     bwa5      vss       20f
+cwbwb5     bwb5      vss       20f
 cwgate5    gate5     vss       3f
-cwbw6      bw6       vss       20f
+cwbwa6     bwa6      vss       20f
+cwbwb6     bwb6      vss       20f
 cwgate6    gate6     vss       3f
-cwbw7      bw7       vss       20f
+cwbwa7     bwa7      vss       20f
+cwbwb7     bwb7      vss       20f
 cwgate7    gate7     vss       3f
-cwbw8      bw8       vss       20f
+cwbwa8     bwa8      vss       20f
+cwbwb8     bwb8      vss       20f
 cwgate8    gate8     vss       3f
-cwbw9      bw9       vss       20f
+cwbwa9     bwa9      vss       20f
+cwbwb9     bwb9      vss       20f
 cwgate9    gate9     vss       3f
-cwbw10     bw10      vss       20f
+cwbwa10    bwa10     vss       20f
+cwbwb10    bwb10     vss       20f
 cwgate10   gate10    vss       3f
-cwbw11     bw11      vss       20f
+cwbwa11    bwa11     vss       20f
+cwbwb11    bwb11     vss       20f
 cwgate11   gate11    vss       3f
-cwbw12     bw12      vss       20f
+cwbwa12    bwa12     vss       20f
+cwbwb12    bwb12     vss       20f
 cwgate12   gate12    vss       3f
-cwbw13     bw13      vss       20f
+cwbwa13    bwa13     vss       20f
+cwbwb13    bwb13     vss       20f
 cwgate13   gate13    vss       3f
 cwfseg0    fsegb0   vss       2f
 cwfseg1    fsegb1   vss       2f

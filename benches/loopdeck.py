@@ -437,7 +437,7 @@ def fit_deck(bench, settings):
         "vdd vdd 0 {vdd}",
         "",
         "* oscillator and its loads",
-        "xswo p n " + " ".join(SWO_CONTROLS) + " vdd 0 swo",
+        "xswo p n " + " ".join(SWO_CONTROLS) + " ibias_osc vdd vdd 0 swo",
         "xbias vdd ibias_cml ibias_rx ibias_osc vdd 0 bias",
         "xcml p n ibias_cml div2 div2_b vdd 0 cml_div2",
         "xtspc div2 div4 div4_b vdd 0 tspc_div2",

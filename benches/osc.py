@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.measure import (MeasurementError, band_coverage, band_overlap,
                            frequency, read_wrdata, supply_power)
-from model.osc_measure import (gate_conduction, loaded_admittance, loop_gain,
+from model.osc_measure import (channel_current, loaded_admittance, loop_gain,
                                port_extremes, read_ac, resonance_q, startup,
                                startup_time, swing_q)
 
@@ -38,12 +38,16 @@ GAIN_FINE   = (2.3 * NS, 3.3 * NS)
 GAIN_PROP   = (3.6 * NS, 4.6 * NS)
 PRESET_BAND = 7
 
+# pushing runs in band 7 at code 128, every supply moved each way
+PUSH_VOLTS  = 0.03
+
 EDGE = 20e-12
 AC_SWEEP = "ac lin 501 2g 7g"
 
-# The pair's transconductance and the pass gates' currents are read from the
-# model inside the kit's wrapper, by the schematic's instance names. An
-# extracted core renames its devices, and these names must follow it.
+# The pair's transconductance is read from the model inside the kit's wrapper,
+# and the switch currents from the core's sense sources, by the schematic's
+# instance names. An extracted core renames its devices, and these names must
+# follow it.
 PAIR = (("xmnp", "nmos"), ("xmnn", "nmos"), ("xmpp", "pmos"), ("xmpn", "pmos"))
 UA = 1e-6
 UW = 1e-6
@@ -130,7 +134,7 @@ def oscillator(group_sources):
     """Oscillator, its drivers and its loads; group_sources maps group to a source line."""
     driver = {net: group for group, nets in GROUPS.items() for net in nets}
     pins = [f"c_{driver.get(net, net)}" for net in CORE_INPUTS.split()]
-    lines = ["xosc p n " + " ".join(pins) + " vcore 0 swo"]
+    lines = ["xosc p n " + " ".join(pins) + " ibias_osc vcore vcore 0 swo"]
 
     # band lines, one kit inverter each
     for k in range(STRIPS):
@@ -208,16 +212,19 @@ def device(name, kind="nmos"):
     return f"@n.xosc.xcore.{name}.nsg13_lv_{kind}"
 
 
+def sense(k):
+    return f"v.xosc.xcore.vsense{k}#branch"
+
+
 def strip_vectors(count):
-    """Open strip ports of a band, then their gates' channel and drain-bulk currents."""
+    """Both ends of the open strips of a band, then their switches' source currents."""
     open_strips = range(count, STRIPS)
-    return ([f"v(xosc.bw{k})" for k in open_strips]
-            + [f"{device(f'xmsw{k}')}[ids]" for k in open_strips]
-            + [f"{device(f'xmsw{k}')}[idb]" for k in open_strips])
+    return ([f"xosc.bwa{k}" for k in open_strips] + [f"xosc.bwb{k}" for k in open_strips]
+            + [sense(k) for k in open_strips])
 
 
 def band_deck(header, netlist, vdd):
-    saved = ["p", "n", "vcore#branch"] + [v[2:-1] if v.startswith("v(") else v for v in strip_vectors(0)]
+    saved = ["p", "n", "vcore#branch"] + strip_vectors(0)
     control = [".control", "save " + " ".join(saved)]
     for count in range(BANDS):
         # A transient that follows another one in the same deck stalled in
@@ -245,21 +252,28 @@ def gain_deck(header, netlist, vdd):
     for step, tag, stop in (("2.5p", "2500fs", GAIN_PRESET[1]), ("1.25p", "1250fs", GAIN_STOP)):
         control += ["reset", band_alters(PRESET_BAND, vdd), f"tran {step} {stop:.4g} 0 {step}",
                     f"wrdata gain_{tag}.dat v(p)-v(n) i(vcore)"]
+
+    # supply pushing, the core, its loads and the logic's drivers moved together
+    for tag, supply in (("low", vdd - PUSH_VOLTS), ("high", vdd + PUSH_VOLTS)):
+        control += ["reset", band_alters(PRESET_BAND, vdd)]
+        control += [f"alter {source} dc = {supply:.4f}" for source in ("vcore", "vload", "vlogic")]
+        control += [f"tran 2.5p {GAIN_PRESET[1]:.4g} 0 2.5p", f"wrdata push_{tag}.dat v(p)-v(n)"]
     control += [".endc", ".end"]
     return head("oscillator gains", header, netlist) + oscillator(GAIN_SOURCES) + "\n".join(control) + "\n"
 
 
 def ring_deck(header, netlist):
-    """Ring alone: strips open, and strips 0..K-1 shorted at their ports."""
+    """Ring alone: strips open, and strips 0..K-1 shorted across their ends."""
     lines = ["oscillator ring alone", f".include {header}", f".include {netlist}", ""]
     for count in range(BANDS):
-        ports = " ".join("0" if k < count else f"open{count}_{k}" for k in range(STRIPS))
-        lines.append(f"xring{count:<2d} p{count} n{count} {ports} 0 swo_ring")
+        ends = {side: [f"{side if k >= count else 's'}{count}_{k}" for k in range(STRIPS)] for side in "ab"}
+        lines.append(f"xring{count:<2d} p{count} n{count} {' '.join(ends['a'])} {' '.join(ends['b'])} 0 swo_ring")
         lines.append(f"iring{count:<2d} n{count} p{count} dc 0 ac 1")
         lines.append(f"rbias{count}p p{count} 0 1g")
         lines.append(f"rbias{count}n n{count} 0 1g")
-        for k in range(count, STRIPS):
-            lines.append(f"rfloat{count}_{k} open{count}_{k} 0 1g")
+        for k in range(STRIPS):
+            for side in "ab" if k >= count else "s":
+                lines.append(f"rfloat{side}{count}_{k} {side}{count}_{k} 0 1g")
     control = [".control", AC_SWEEP]
     for count in range(BANDS):
         control.append(f"let z{count} = v(p{count}) - v(n{count})")
@@ -284,28 +298,28 @@ def admittance(freq, impedance):
 
 
 def strip_figures(run, count, figures):
-    """Open strip ports and pass gates of one band, over both settled windows."""
+    """Open strip ends and switches of one band, over both settled windows."""
     open_strips = range(count, STRIPS)
-    names = ([f"bw{k}" for k in open_strips] + [f"ids{k}" for k in open_strips]
-             + [f"idb{k}" for k in open_strips])
+    names = ([f"bwa{k}" for k in open_strips] + [f"bwb{k}" for k in open_strips]
+             + [f"isw{k}" for k in open_strips])
     time, wave = read_wrdata(run / f"strips_b{count:02d}.dat", names)
     settled = ((time >= BAND_LOW[0]) & (time <= BAND_LOW[1])) | ((time >= BAND_HIGH[0]) & (time <= BAND_HIGH[1]))
-    low, high, _, _ = port_extremes({f"bw{k}": wave[f"bw{k}"][settled] for k in open_strips})
+    ends = {f"bw{side}{k}": wave[f"bw{side}{k}"][settled] for k in open_strips for side in "ab"}
+    low, high, _, _ = port_extremes(ends)
     figures[f"strip_min_v_b{count:02d}"] = low
     figures[f"strip_max_v_b{count:02d}"] = high
 
-    # worst gate over both codes, and the loss at code 0, where the AC run sits
-    worst, peak, loss = 0.0, 0.0, 0.0
+    # worst switch over both codes, and the loss at code 0, where the AC run sits
+    worst, loss = 0.0, 0.0
     for span in (BAND_LOW, BAND_HIGH):
         keep = (time >= span[0]) & (time <= span[1])
         for k in open_strips:
-            mean, top, power = gate_conduction(time[keep], wave[f"bw{k}"][keep],
-                                               wave[f"ids{k}"][keep], wave[f"idb{k}"][keep])
-            worst, peak = max(worst, mean), max(peak, top)
+            across = wave[f"bwa{k}"][keep] - wave[f"bwb{k}"][keep]
+            current, power = channel_current(time[keep], across, wave[f"isw{k}"][keep], settle=span[0])
+            worst = max(worst, current)
             if span is BAND_LOW:
                 loss += power
-    figures[f"gate_leak_ua_b{count:02d}"] = worst / UA
-    figures[f"gate_peak_ua_b{count:02d}"] = peak / UA
+    figures[f"gate_current_ua_b{count:02d}"] = worst / UA
     figures[f"gate_loss_uw_b{count:02d}"] = loss / UW
     return loss
 
@@ -377,7 +391,7 @@ def main():
     figures["swing_min_v"] = float(np.min(swings))
     figures["strip_min_v"] = min(figures[f"strip_min_v_b{count:02d}"] for count in range(STRIPS))
     figures["strip_max_v"] = max(figures[f"strip_max_v_b{count:02d}"] for count in range(STRIPS))
-    figures["gate_leak_max_ua"] = max(figures[f"gate_leak_ua_b{count:02d}"] for count in range(STRIPS))
+    figures["gate_current_max_ua"] = max(figures[f"gate_current_ua_b{count:02d}"] for count in range(STRIPS))
 
     # preset code and gains in band 7
     for tag, step in (("2500fs", 2.5e-12), ("1250fs", 1.25e-12)):
@@ -391,6 +405,14 @@ def main():
             figures["prop_unit_mhz"] = (prop - fine) / (32 - PROP_MID) / 1e6
             figures["power_core_mw"] = supply_power(time, wave["i"], vdd, *GAIN_PRESET) * 1e3
     figures["fine_span_mhz"] = float(np.min(spans)) / 1e6
+
+    # pushing in band 7 at code 128
+    pushed = []
+    for tag in ("low", "high"):
+        time, wave = read_wrdata(run / f"push_{tag}.dat", ["v"])
+        pushed.append(frequency(*window(time, wave["v"], GAIN_PRESET), 0.0, skip=0))
+        figures[f"push_{tag}_ghz"] = pushed[-1] / 1e9
+    figures["pushing_mhz_per_v"] = (pushed[1] - pushed[0]) / (2 * PUSH_VOLTS) / 1e6
 
     for name, value in figures.items():
         if not np.isfinite(value):

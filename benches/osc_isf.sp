@@ -93,7 +93,7 @@ xosc p n
 + c_prop_high c_prop_high c_prop_high c_prop_high c_prop_high c_prop_high
 + c_prop_high c_prop_high c_prop_high c_prop_high c_prop_high c_prop_high
 + c_prop_high c_prop_high c_prop_high c_prop_high
-+ c_enable vcore 0 swo
++ c_enable ibias_osc vcore vcore 0 swo
 
 xbias        vload  ibias_cml ibias_rx ibias_osc vload 0 bias
 xdiv         p n ibias_cml div_out div_outb vload 0 cml_div2

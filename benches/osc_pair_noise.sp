@@ -68,6 +68,7 @@ rsense_p     hold_p       p  1m noisy=0
 rsense_n     hold_n       n  1m noisy=0
 
 xcore p n bw0 bw1 bw2 bw3 bw4 bw5 bw6 bw7 bw8 bw9 bw10 bw11 bw12 bw13
++ bwb0 bwb1 bwb2 bwb3 bwb4 bwb5 bwb6 bwb7 bwb8 bwb9 bwb10 bwb11 bwb12 bwb13
 + c_band0 c_band1 c_band2 c_band3 c_band4 c_band5 c_band6 c_band7 c_band8
 + c_band9 c_band10 c_band11 c_band12 c_band13
 + c_fine_low c_fine_low c_fine_low c_fine_low c_fine_low c_fine_low c_fine_low
@@ -82,7 +83,8 @@ xcore p n bw0 bw1 bw2 bw3 bw4 bw5 bw6 bw7 bw8 bw9 bw10 bw11 bw12 bw13
 + c_prop_high c_prop_high c_prop_high c_prop_high c_prop_high c_prop_high
 + c_prop_high c_prop_high c_prop_high c_prop_high c_prop_high c_prop_high
 + c_prop_high c_prop_high c_prop_high c_prop_high
-+ c_enable vcore 0 swo_core
++ c_enable ibias_osc vcore vcore 0 swo_core
+xbias        vlogic  ibias_cml ibias_rx ibias_osc vlogic 0 bias
 
 rbw0         bw0          0  1g noisy=0
 rbw1         bw1          0  1g noisy=0

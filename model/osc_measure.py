@@ -206,20 +206,38 @@ def time_mean(time, value):
     return float(np.sum(0.5 * (value[1:] + value[:-1]) * step) / (time[-1] - time[0]))
 
 
-def gate_conduction(time, drain, channel, junction):
-    """Mean and peak conduction current of an open pass gate, and the power
-    it takes from its strip.
+def channel_current(time, across, current, settle=None):
+    """Conduction current of an open switch, and the power it takes.
 
-    drain is the drain voltage over the source, channel and junction the
-    model's channel and drain-bulk currents. Both are taken as magnitudes,
-    because the model reports the channel current in its own source-drain
-    orientation, which turns over with the sign of the drain voltage.
+    across is the voltage from one switch terminal to the other, current the
+    branch current in one of its legs. Over whole cycles of across, a
+    reactive current (linear or not) carries no mean power, so the in-phase
+    part of the current is conduction alone. The result is the rms of that
+    part plus the magnitude of the mean current, and the mean power.
     """
-    drain = np.asarray(drain, dtype=float)
-    current = np.abs(np.asarray(channel, dtype=float)) + np.abs(np.asarray(junction, dtype=float))
-    if drain.shape != current.shape or not np.all(np.isfinite(current)) or not np.all(np.isfinite(drain)):
-        raise MeasurementError("gate current and drain voltage differ in length or are not finite")
-    return time_mean(time, current), float(current.max()), time_mean(time, current * np.abs(drain))
+    time = np.asarray(time, dtype=float)
+    across = np.asarray(across, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != across.shape or time.shape != current.shape or time.size < 3:
+        raise MeasurementError("time, voltage and current differ in length or are too short")
+    if not (np.all(np.isfinite(across)) and np.all(np.isfinite(current))):
+        raise MeasurementError("switch voltage or current is not finite")
+    if settle is not None:
+        keep = time >= settle
+        time, across, current = time[keep], across[keep], current[keep]
+    swing = across - np.mean(across)
+    if np.ptp(swing) <= 0:
+        raise MeasurementError("no swing across the switch")
+    edges = crossings(time, swing, 0.0, "rise")
+    if edges.size < 2:
+        raise MeasurementError(f"too few cycles ({edges.size} rising edges) across the switch")
+    keep = (time >= edges[0]) & (time <= edges[-1])
+    time, across, current = time[keep], across[keep], current[keep]
+    swing = across - time_mean(time, across)
+    flow = current - time_mean(time, current)
+    rms = np.sqrt(time_mean(time, swing ** 2))
+    in_phase = abs(time_mean(time, flow * swing)) / rms
+    return in_phase + abs(time_mean(time, current)), abs(time_mean(time, current * across))
 
 
 # ==============================================================================

@@ -52,10 +52,13 @@ GEOMETRY = {
     "tcr_al":       3.9e-3,
 }
 
-# Strips 2m and 2m+1 share a lane and a length, one in each half. Within a
-# half the outer lanes close first.
+# Strips 2m and 2m+1 share a lane, one in each half, and within a half the
+# outer lanes close first. Each strip has its own length, set for a step of
+# 1.2 % with the core's off and on switches in place, because a strip that
+# closes beside closed ones takes a smaller share of the flux.
 STRIP_LANES   = (0, 6, 1, 5, 2, 4, 3)
-STRIP_LENGTHS = (0.115 * MM, 0.250 * MM, 0.280 * MM, 0.435 * MM, 0.560 * MM, 0.745 * MM, 0.800 * MM)
+STRIP_LENGTHS = (0.370 * MM, 0.345 * MM, 0.725 * MM, 0.680 * MM, 0.650 * MM, 0.610 * MM, 0.910 * MM,
+                 0.850 * MM, 0.985 * MM, 0.925 * MM, 1.215 * MM, 1.145 * MM, 1.440 * MM, 1.360 * MM)
 
 # Minimum width and space of the kit's layout rules TM1.a, TM1.b, TM2.a, TM2.b
 RULES = {"width_lane": 1.64 * UM, "space_lane": 1.64 * UM, "width_ring": 2.0 * UM, "space_ring": 2.0 * UM}
@@ -63,7 +66,9 @@ RULES = {"width_lane": 1.64 * UM, "space_lane": 1.64 * UM, "width_ring": 2.0 * U
 
 def strips(lanes=STRIP_LANES, lengths=STRIP_LENGTHS):
     """(band, half, lane, length) of every strip."""
-    return [(band, band % 2, lanes[band // 2], lengths[band // 2]) for band in range(STRIPS)]
+    if len(lengths) != STRIPS:
+        raise GeometryError(f"need {STRIPS} strip lengths, found {len(lengths)}")
+    return [(band, band % 2, lanes[band // 2], lengths[band]) for band in range(STRIPS)]
 
 
 def check_geometry(geometry, layout):
@@ -275,15 +280,16 @@ def netlist(geometry, layout, value):
     emit("* This file is written by `make ring` from the geometry in model/ring_ladder.py.")
     emit("* Edit the geometry there and regenerate, because every value below follows it.")
     emit("")
-    emit(".subckt swo_ring p n " + " ".join(f"bw{k}" for k in range(STRIPS)) + " vss")
+    emit(".subckt swo_ring p n " + " ".join(f"bwa{k}" for k in range(STRIPS)) + " "
+         + " ".join(f"bwb{k}" for k in range(STRIPS)) + " vss")
     emit("")
     section("* Geometry")
     emit("* Two TopMetal2 conductors run side by side around the ring. Beneath each, on")
     emit("* TopMetal1, seven band lanes share the conductor's footprint in each half of")
     emit("* the ring, starting at the Moebius point. Band strip K is a lane pair, one")
-    emit("* lane under each conductor, bridged at its far end. At the Moebius point one")
-    emit("* end goes to vss and the other to bwK, so a closed strip carries the image of")
-    emit("* the differential ring current and returns it through the core's pass gate.")
+    emit("* lane under each conductor, bridged at its far end. At the Moebius point its")
+    emit("* two ends come out on bwaK and bwbK, so a closed strip carries the image of")
+    emit("* the differential ring current and returns it through the core's band switch.")
     emit("* The Metal1 shield under the ring is slotted and carries no eddy current.")
     emit("")
     rows = [("perimeter", geometry["perimeter"] / MM, "mm"),
@@ -402,7 +408,7 @@ def netlist(geometry, layout, value):
     # lanes: node at ring node j of strip band, for lane a or b
     def lane_node(band, half, side, j, first, last):
         if (half == 0 and j == first) or (half == 1 and j == last):
-            return "vss" if side == "a" else f"bw{band}"
+            return f"bw{side}{band}"
         if (half == 0 and j == last) or (half == 1 and j == first):
             return f"f{band}"
         return f"s{side}{band}_{j}"
@@ -475,8 +481,7 @@ def netlist(geometry, layout, value):
                 ring = ring_node(side, end)
                 lane = lane_node(band, half_of[band], side, end, first, last)
                 emit(f"{f'c{side}{band}_{j}':<12s}{ring:<9s}{lane:<10s}{{{number(share)}*c_lane_seg}}")
-                if lane != "vss":
-                    emit(f"{f'c{side}{band}g{j}':<12s}{lane:<9s}{'vss':<10s}{{{number(share)}*c_lgnd_seg}}")
+                emit(f"{f'c{side}{band}g{j}':<12s}{lane:<9s}{'vss':<10s}{{{number(share)}*c_lgnd_seg}}")
     emit("")
     emit(".ends swo_ring")
     return "\n".join(out) + "\n"

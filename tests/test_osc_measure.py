@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.measure import MeasurementError
-from model.osc_measure import (cycle_amplitudes, gate_conduction,
+from model.osc_measure import (channel_current, cycle_amplitudes,
                                loaded_admittance, loop_gain, port_extremes,
                                read_ac, resonance_q, startup, startup_time,
                                swing_q, time_mean)
@@ -216,36 +216,53 @@ def test_time_mean_weights_uneven_steps():
         time_mean(time[:1], value[:1])
 
 
-def test_gate_conduction_known_half_wave():
-    # a channel that carries 2 mA peak in the negative half only averages
-    # 2 mA / pi, and with the drain at 0.5 V peak takes 0.5 mW / 4
-    time = np.arange(0, 8 / (4 * GHZ), 0.25e-12)
-    phase = 2 * np.pi * 4 * GHZ * time
-    drain = 0.5 * np.sin(phase)
-    channel = np.where(drain < 0, 2e-3 * np.sin(phase), 0.0)
-    mean, peak, power = gate_conduction(time, drain, channel, np.zeros_like(time))
-    assert mean == pytest.approx(2e-3 / np.pi, rel=0.01)
-    assert peak == pytest.approx(2e-3, rel=1e-3)
-    assert power == pytest.approx(0.5 * 2e-3 / 4, rel=0.01)
+def switch_wave(resistance, capacitance, offset=0.0, cycles=8):
+    """0.5 V peak at 4 GHz across a switch of the given resistance and
+    terminal capacitance, and its leg current with a mean offset."""
+    time = np.arange(0, cycles / (4 * GHZ), 0.25e-12)
+    omega = 2 * np.pi * 4 * GHZ
+    across = 0.5 * np.sin(omega * time)
+    current = across / resistance + capacitance * 0.5 * omega * np.cos(omega * time) + offset
+    return time, across, current
 
 
-def test_gate_conduction_sign_free_and_adds_junction():
-    # the model's orientation flips the channel sign, the magnitude must not change
-    time = np.arange(0, 8 / (4 * GHZ), 0.25e-12)
-    drain = -0.4 * np.ones_like(time)
-    up = gate_conduction(time, drain, 1e-4 * np.ones_like(time), 1e-6 * np.ones_like(time))
-    down = gate_conduction(time, drain, -1e-4 * np.ones_like(time), -1e-6 * np.ones_like(time))
-    assert up == pytest.approx(down)
-    assert up[0] == pytest.approx(101e-6, rel=1e-9)
-    assert up[2] == pytest.approx(0.4 * 101e-6, rel=1e-9)
+def test_channel_current_known_resistor():
+    # 0.5 V peak over 10 kohm is 35.4 uA rms and 12.5 uW
+    current, power = channel_current(*switch_wave(10e3, 0.0))
+    assert current == pytest.approx(0.5 / np.sqrt(2) / 10e3, rel=0.01)
+    assert power == pytest.approx(0.25 / 2 / 10e3, rel=0.01)
 
 
-def test_gate_conduction_rejects_bad_input():
-    time = np.arange(0, 1e-9, 1e-12)
+def test_channel_current_ignores_capacitive_current():
+    # 1 pF at 4 GHz carries 12.6 mA peak, which must not show, while a
+    # 40 kohm channel beside it still reads 8.8 uA
+    time, across, current = switch_wave(40e3, 1e-12)
+    found, _ = channel_current(time, across, current)
+    assert found == pytest.approx(0.5 / np.sqrt(2) / 40e3, rel=0.02)
+    alone, _ = channel_current(*switch_wave(1e12, 1e-12))
+    assert alone < 0.05e-6
+
+
+def test_channel_current_sign_free_and_adds_mean():
+    # the leg's orientation flips the current, the figure must not change,
+    # and a 3 uA leak adds to the in-phase part
+    time, across, current = switch_wave(100e3, 0.2e-12, offset=3e-6)
+    up = channel_current(time, across, current)
+    down = channel_current(time, -across, -current)
+    assert up[0] == pytest.approx(down[0], rel=1e-6)
+    assert up[0] == pytest.approx(0.5 / np.sqrt(2) / 100e3 + 3e-6, rel=0.02)
+
+
+def test_channel_current_rejects_bad_input():
+    time, across, current = switch_wave(10e3, 0.0)
     with pytest.raises(MeasurementError):
-        gate_conduction(time, np.zeros(time.size - 1), np.zeros_like(time), np.zeros_like(time))
+        channel_current(time, across[:-1], current)
     with pytest.raises(MeasurementError):
-        gate_conduction(time, np.zeros_like(time), np.full_like(time, np.nan), np.zeros_like(time))
+        channel_current(time, across, np.full_like(current, np.nan))
+    with pytest.raises(MeasurementError):
+        channel_current(time, np.zeros_like(across), current)
+    with pytest.raises(MeasurementError):
+        channel_current(time[:200], across[:200], current[:200])
 
 
 # ==============================================================================
