@@ -27,7 +27,7 @@ PROP_MID = 16
 # band table runs: code 0, then code 255 from the switch onward
 BAND_STOP   = 3.3 * NS
 BAND_SWITCH = 2.0 * NS
-BAND_LOW    = (0.8 * NS, 2.0 * NS)
+BAND_LOW    = (1.0 * NS, 2.0 * NS)
 BAND_HIGH   = (2.3 * NS, 3.3 * NS)
 
 # gain runs in band 7: code 128, then 144, then proportional 32 ones
@@ -52,12 +52,12 @@ PAIR = (("xmnp", "nmos"), ("xmnn", "nmos"), ("xmpp", "pmos"), ("xmpn", "pmos"))
 UA = 1e-6
 UW = 1e-6
 
-# The transient starts from the operating point at rest and a 60 fC kick
-# across the tank. An initial condition on p and n would hold them apart
+# The transient starts from the operating point at rest and a 0.2 pC kick
+# across the tank, which starts the current-limited pair close to its swing. An initial condition on p and n would hold them apart
 # through the operating point, and the ring, a DC short from p to n, would
 # then store current and kick the tank hard. A start with uic loses the
 # charge state of the OSDI devices.
-KICK = 2e-3
+KICK = 6e-3
 KICK_END = 50e-12
 
 
@@ -314,8 +314,7 @@ def strip_figures(run, count, figures):
     for span in (BAND_LOW, BAND_HIGH):
         keep = (time >= span[0]) & (time <= span[1])
         for k in open_strips:
-            across = wave[f"bwa{k}"][keep] - wave[f"bwb{k}"][keep]
-            current, power = channel_current(time[keep], across, wave[f"isw{k}"][keep], settle=span[0])
+            current, power = channel_current(time[keep], wave[f"bwb{k}"][keep], wave[f"isw{k}"][keep])
             worst = max(worst, current)
             if span is BAND_LOW:
                 loss += power

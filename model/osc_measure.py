@@ -206,38 +206,49 @@ def time_mean(time, value):
     return float(np.sum(0.5 * (value[1:] + value[:-1]) * step) / (time[-1] - time[0]))
 
 
-def channel_current(time, across, current, settle=None):
+def clip(time, values, start, stop):
+    """Samples from start to stop, with both ends interpolated onto the span."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("span lies outside the samples")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate([[start], time[inside], [stop]])
+    return span, [np.concatenate([[np.interp(start, time, v)], np.asarray(v, dtype=float)[inside],
+                                  [np.interp(stop, time, v)]]) for v in values]
+
+
+def channel_current(time, terminal, current, settle=None):
     """Conduction current of an open switch, and the power it takes.
 
-    across is the voltage from one switch terminal to the other, current the
-    branch current in one of its legs. Over whole cycles of across, a
-    reactive current (linear or not) carries no mean power, so the in-phase
-    part of the current is conduction alone. The result is the rms of that
-    part plus the magnitude of the mean current, and the mean power.
+    terminal is the voltage at one switch terminal and current the branch
+    current in that terminal's leg. Over whole cycles, current into a
+    capacitance (linear or not) from that terminal to any fixed node carries
+    no mean power against the terminal's voltage, so the in-phase part of the
+    current is conduction alone. The result is the rms of that part plus the
+    magnitude of the mean current, and the mean power.
     """
     time = np.asarray(time, dtype=float)
-    across = np.asarray(across, dtype=float)
+    terminal = np.asarray(terminal, dtype=float)
     current = np.asarray(current, dtype=float)
-    if time.shape != across.shape or time.shape != current.shape or time.size < 3:
+    if time.shape != terminal.shape or time.shape != current.shape or time.size < 3:
         raise MeasurementError("time, voltage and current differ in length or are too short")
-    if not (np.all(np.isfinite(across)) and np.all(np.isfinite(current))):
+    if not (np.all(np.isfinite(terminal)) and np.all(np.isfinite(current))):
         raise MeasurementError("switch voltage or current is not finite")
     if settle is not None:
         keep = time >= settle
-        time, across, current = time[keep], across[keep], current[keep]
-    swing = across - np.mean(across)
+        time, terminal, current = time[keep], terminal[keep], current[keep]
+    swing = terminal - np.mean(terminal)
     if np.ptp(swing) <= 0:
-        raise MeasurementError("no swing across the switch")
+        raise MeasurementError("no swing at the switch terminal")
     edges = crossings(time, swing, 0.0, "rise")
     if edges.size < 2:
-        raise MeasurementError(f"too few cycles ({edges.size} rising edges) across the switch")
-    keep = (time >= edges[0]) & (time <= edges[-1])
-    time, across, current = time[keep], across[keep], current[keep]
-    swing = across - time_mean(time, across)
+        raise MeasurementError(f"too few cycles ({edges.size} rising edges) at the switch terminal")
+    time, (terminal, current) = clip(time, [terminal, current], edges[0], edges[-1])
+    swing = terminal - time_mean(time, terminal)
     flow = current - time_mean(time, current)
     rms = np.sqrt(time_mean(time, swing ** 2))
     in_phase = abs(time_mean(time, flow * swing)) / rms
-    return in_phase + abs(time_mean(time, current)), abs(time_mean(time, current * across))
+    return in_phase + abs(time_mean(time, current)), abs(time_mean(time, flow * swing))
 
 
 # ==============================================================================

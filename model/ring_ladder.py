@@ -57,8 +57,8 @@ GEOMETRY = {
 # 1.2 % with the core's off and on switches in place, because a strip that
 # closes beside closed ones takes a smaller share of the flux.
 STRIP_LANES   = (0, 6, 1, 5, 2, 4, 3)
-STRIP_LENGTHS = (0.370 * MM, 0.345 * MM, 0.725 * MM, 0.680 * MM, 0.650 * MM, 0.610 * MM, 0.910 * MM,
-                 0.850 * MM, 0.985 * MM, 0.925 * MM, 1.215 * MM, 1.145 * MM, 1.440 * MM, 1.360 * MM)
+STRIP_LENGTHS = (0.260 * MM, 0.260 * MM, 0.485 * MM, 0.460 * MM, 0.545 * MM, 0.535 * MM, 0.750 * MM,
+                 0.725 * MM, 0.850 * MM, 0.810 * MM, 1.050 * MM, 1.020 * MM, 1.275 * MM, 1.235 * MM)
 
 # Minimum width and space of the kit's layout rules TM1.a, TM1.b, TM2.a, TM2.b
 RULES = {"width_lane": 1.64 * UM, "space_lane": 1.64 * UM, "width_ring": 2.0 * UM, "space_ring": 2.0 * UM}

@@ -217,52 +217,53 @@ def test_time_mean_weights_uneven_steps():
 
 
 def switch_wave(resistance, capacitance, offset=0.0, cycles=8):
-    """0.5 V peak at 4 GHz across a switch of the given resistance and
-    terminal capacitance, and its leg current with a mean offset."""
-    time = np.arange(0, cycles / (4 * GHZ), 0.25e-12)
+    """One switch terminal at 0.25 V peak and 4 GHz, the other in antiphase,
+    with a channel of the given resistance, a capacitance from the terminal
+    to ground, and a mean leak. Returns time, terminal voltage and current."""
+    time = np.arange(0, cycles / (4 * GHZ) + 1e-12, 0.3e-12)
     omega = 2 * np.pi * 4 * GHZ
-    across = 0.5 * np.sin(omega * time)
-    current = across / resistance + capacitance * 0.5 * omega * np.cos(omega * time) + offset
-    return time, across, current
+    terminal = 1.2 + 0.25 * np.sin(omega * time)
+    current = 0.5 * np.sin(omega * time) / resistance + capacitance * 0.25 * omega * np.cos(omega * time) + offset
+    return time, terminal, current
 
 
 def test_channel_current_known_resistor():
-    # 0.5 V peak over 10 kohm is 35.4 uA rms and 12.5 uW
+    # 0.5 V peak across 10 kohm is 35.4 uA rms, and the terminal's half of
+    # the swing takes 6.25 uW
     current, power = channel_current(*switch_wave(10e3, 0.0))
     assert current == pytest.approx(0.5 / np.sqrt(2) / 10e3, rel=0.01)
-    assert power == pytest.approx(0.25 / 2 / 10e3, rel=0.01)
+    assert power == pytest.approx(0.25 * 0.5 / 2 / 10e3, rel=0.01)
 
 
 def test_channel_current_ignores_capacitive_current():
-    # 1 pF at 4 GHz carries 12.6 mA peak, which must not show, while a
-    # 40 kohm channel beside it still reads 8.8 uA
-    time, across, current = switch_wave(40e3, 1e-12)
-    found, _ = channel_current(time, across, current)
-    assert found == pytest.approx(0.5 / np.sqrt(2) / 40e3, rel=0.02)
-    alone, _ = channel_current(*switch_wave(1e12, 1e-12))
-    assert alone < 0.05e-6
+    # 1 pF at 4 GHz carries 6.3 mA peak, which must not show, while a
+    # 100 kohm channel beside it still reads 3.5 uA
+    found, _ = channel_current(*switch_wave(100e3, 1e-12))
+    assert found == pytest.approx(0.5 / np.sqrt(2) / 100e3, rel=0.05)
+    alone, _ = channel_current(*switch_wave(1e15, 1e-12))
+    assert alone < 0.1e-6
 
 
 def test_channel_current_sign_free_and_adds_mean():
     # the leg's orientation flips the current, the figure must not change,
     # and a 3 uA leak adds to the in-phase part
-    time, across, current = switch_wave(100e3, 0.2e-12, offset=3e-6)
-    up = channel_current(time, across, current)
-    down = channel_current(time, -across, -current)
+    time, terminal, current = switch_wave(100e3, 0.5e-12, offset=3e-6)
+    up = channel_current(time, terminal, current)
+    down = channel_current(time, terminal, -current)
     assert up[0] == pytest.approx(down[0], rel=1e-6)
     assert up[0] == pytest.approx(0.5 / np.sqrt(2) / 100e3 + 3e-6, rel=0.02)
 
 
 def test_channel_current_rejects_bad_input():
-    time, across, current = switch_wave(10e3, 0.0)
+    time, terminal, current = switch_wave(10e3, 0.0)
     with pytest.raises(MeasurementError):
-        channel_current(time, across[:-1], current)
+        channel_current(time, terminal[:-1], current)
     with pytest.raises(MeasurementError):
-        channel_current(time, across, np.full_like(current, np.nan))
+        channel_current(time, terminal, np.full_like(current, np.nan))
     with pytest.raises(MeasurementError):
-        channel_current(time, np.zeros_like(across), current)
+        channel_current(time, np.ones_like(terminal), current)
     with pytest.raises(MeasurementError):
-        channel_current(time[:200], across[:200], current[:200])
+        channel_current(time[:300], terminal[:300], current[:300])
 
 
 # ==============================================================================

@@ -151,13 +151,18 @@ def edited(**changes):
     (edited(height_lane=8 * UM), None, "reach into"),
     (edited(segments=15), None, "even"),
     (edited(space_lane=1.4 * UM), None, "under the layout rule"),
-    (None, ring_ladder.strips(lengths=(0.255e-3,) * 6 + (2.5e-3,)), "within half"),
+    (None, ring_ladder.strips(lengths=(0.255e-3,) * 13 + (2.5e-3,)), "within half"),
     (None, ring_ladder.strips(lanes=(0, 6, 1, 5, 2, 4, 4)), "taken twice"),
     (None, ring_ladder.strips()[:13], "need 14 strips"),
 ])
 def test_garbled_ring_geometry_fails(geometry, layout, message):
     with pytest.raises(GeometryError, match=message):
         ring_ladder.check_geometry(geometry or ring_ladder.GEOMETRY, layout or ring_ladder.strips())
+
+
+def test_a_missing_strip_length_fails():
+    with pytest.raises(GeometryError, match="need 14 strip lengths"):
+        ring_ladder.strips(lengths=(0.255e-3,) * 13)
 
 
 # ==============================================================================
@@ -200,7 +205,8 @@ def test_shares_of_the_stated_reaches():
     # The 4.0 mm ring of 16 segments with strips of 0.255 to 0.7825 mm, whose
     # shares were first worked out by hand for the typed ladder.
     geometry = edited(perimeter=4.0e-3, segments=16)
-    lengths = (0.255e-3, 0.280e-3, 0.365e-3, 0.435e-3, 0.5025e-3, 0.630e-3, 0.7825e-3)
+    pairs = (0.255e-3, 0.280e-3, 0.365e-3, 0.435e-3, 0.5025e-3, 0.630e-3, 0.7825e-3)
+    lengths = tuple(length for length in pairs for half in (0, 1))
     text = ring_ladder.netlist(geometry, ring_ladder.strips(lengths=lengths), placeholder_values())
     shield = shares(text, r"cag\d+")
     assert [shield.get(f"cag{j}", 0.0) for j in range(9)] == pytest.approx(
@@ -215,15 +221,26 @@ def test_shares_of_the_stated_reaches():
 
 def test_shares_follow_an_edited_reach():
     values = placeholder_values()
-    layout = ring_ladder.strips(lengths=ring_ladder.STRIP_LENGTHS[:6] + (0.70e-3,))
+    layout = ring_ladder.strips(lengths=ring_ladder.STRIP_LENGTHS[:12] + (0.70e-3, 0.70e-3))
     text = ring_ladder.netlist(ring_ladder.GEOMETRY, layout, values)
     seg = ring_ladder.GEOMETRY["perimeter"] / ring_ladder.GEOMETRY["segments"]
     lane = sum(v for k, v in shares(text, r"ca\d+_\d+").items())
     shield = sum(shares(text, r"cag\d+").values())
-    strip_total = 2 * sum(ring_ladder.STRIP_LENGTHS[:6]) + 2 * 0.70e-3
+    strip_total = sum(ring_ladder.STRIP_LENGTHS[:12]) + 2 * 0.70e-3
     assert lane == pytest.approx(strip_total / seg, rel=1e-6)
     assert lane + shield == pytest.approx(ring_ladder.LANES * ring_ladder.GEOMETRY["segments"], rel=1e-6)
     fraction = 0.70e-3 / seg - math.floor(0.70e-3 / seg)
     couplings = dict(re.findall(r"^(k\S+)\s+\S+\s+\S+\s+([0-9.]+)$", text, re.M))
     last = int(math.floor(0.70e-3 / seg))
     assert float(couplings[f"ka12_{last}"]) == pytest.approx(math.sqrt(fraction) * 0.6, abs=1e-5)
+
+
+def test_both_lane_ends_are_ports():
+    # every strip leaves the ring on its own two ports, and no lane ends on vss
+    text = ring_ladder.netlist(ring_ladder.GEOMETRY, ring_ladder.strips(), placeholder_values())
+    header = next(line for line in text.splitlines() if line.startswith(".subckt swo_ring"))
+    ports = header.split()[2:]
+    assert ports == (["p", "n"] + [f"bwa{k}" for k in range(14)] + [f"bwb{k}" for k in range(14)] + ["vss"])
+    for band in range(14):
+        lane_lines = [line.split() for line in text.splitlines() if re.match(rf"r[ab]{band}_\d+\s", line)]
+        assert lane_lines and all("vss" not in fields[1:3] for fields in lane_lines)
