@@ -21,13 +21,13 @@
 * The PMOS wells sit on top, so their drain junctions keep one reverse bias
 * whatever vdd_osc does, and the tank common mode rests at the NMOS gate-source
 * voltage. Neither then follows the rail.
-xmnp          p         n         vss       vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ gm for loop gain 2.5 in the lossiest band at slow
-xmnn          n         p         vss       vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ matches xmnp
-xmpp          p         n         top       top  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ twice the NMOS width for a balanced swing
-xmpn          n         p         top       top  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ matches xmpp
+xmnp          p         n         vss       vss  sg13_lv_nmos w=320u l=0.13u ng=64 as=61.6p ad=60.8p ps=352u pd=344u    $ gm for loop gain 2.5 in the lossiest band at slow
+xmnn          n         p         vss       vss  sg13_lv_nmos w=320u l=0.13u ng=64 as=61.6p ad=60.8p ps=352u pd=344u    $ matches xmnp
+xmpp          p         n         top       top  sg13_lv_pmos w=470u l=0.13u ng=94 as=90.2p ad=89.3p ps=515u pd=506u    $ low gate drive leaves the source headroom
+xmpn          n         p         top       top  sg13_lv_pmos w=470u l=0.13u ng=94 as=90.2p ad=89.3p ps=515u pd=506u    $ matches xmpp
 
 * current source
-xmtop         top       pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=3000u l=1u ng=300 as=570.0p ad=570.0p ps=3114u pd=3114u    $ 120 times the diode, the swing set by current
+xmtop         top       pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=3500u l=1u ng=350 as=665.0p ad=665.0p ps=3633u pd=3633u    $ 140 times the diode, the swing set by current
 xmpdiode      pgate     pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=25u l=1u ng=2 as=4.8p ad=4.8p ps=26.5u pd=26.5u    $ low overdrive leaves the source saturated at 1.14 V
 xmnmirror     pgate     ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    $ 1:1 copy of ibias_osc
 xmndiode      ibias_osc ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    $ takes ibias_osc from the bias cell
@@ -45,8 +45,8 @@ xdrv_en_b     en_gate   en_bar    vdd       vss  sg13g2_inv_1    $ one small gat
 * The pair and the banks load the ring at the core and keep it short against
 * its wavelength, so the ring current is nearly uniform over the band strips.
 * The MIM load only trims band 7 onto 4.00 GHz.
-xcmp          p         vss       cap_cmim w=22u l=22u    $ 0.73 pF, sets band 7 at 4.00 GHz
-xcmn          n         vss       cap_cmim w=22u l=22u    $ matches xcmp
+xcmp          p         vss       cap_cmim w=8u l=8u    $ 0.10 pF, sets band 7 at 4.00 GHz
+xcmn          n         vss       cap_cmim w=8u l=8u    $ matches xcmp
 
 * ==============================================================================
 * Band switches
@@ -157,198 +157,198 @@ xdrv_band13b  gate13    bandb13   vdd       vss  sg13g2_inv_2    $ holds the gat
 
 * fseg
 xdrv_fseg0    fsegb0    fseg0     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg0p      p         fsegb0    p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg0n      n         fsegb0    n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg0p      p         fsegb0    p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg0n      n         fsegb0    n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg1    fsegb1    fseg1     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg1p      p         fsegb1    p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg1n      n         fsegb1    n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg1p      p         fsegb1    p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg1n      n         fsegb1    n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg2    fsegb2    fseg2     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg2p      p         fsegb2    p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg2n      n         fsegb2    n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg2p      p         fsegb2    p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg2n      n         fsegb2    n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg3    fsegb3    fseg3     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg3p      p         fsegb3    p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg3n      n         fsegb3    n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg3p      p         fsegb3    p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg3n      n         fsegb3    n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg4    fsegb4    fseg4     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg4p      p         fsegb4    p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg4n      n         fsegb4    n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg4p      p         fsegb4    p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg4n      n         fsegb4    n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg5    fsegb5    fseg5     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg5p      p         fsegb5    p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg5n      n         fsegb5    n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg5p      p         fsegb5    p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg5n      n         fsegb5    n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg6    fsegb6    fseg6     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg6p      p         fsegb6    p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg6n      n         fsegb6    n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg6p      p         fsegb6    p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg6n      n         fsegb6    n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg7    fsegb7    fseg7     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg7p      p         fsegb7    p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg7n      n         fsegb7    n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg7p      p         fsegb7    p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg7n      n         fsegb7    n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg8    fsegb8    fseg8     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg8p      p         fsegb8    p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg8n      n         fsegb8    n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg8p      p         fsegb8    p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg8n      n         fsegb8    n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg9    fsegb9    fseg9     vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg9p      p         fsegb9    p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg9n      n         fsegb9    n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg9p      p         fsegb9    p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg9n      n         fsegb9    n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg10   fsegb10   fseg10    vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg10p     p         fsegb10   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg10n     n         fsegb10   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg10p     p         fsegb10   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg10n     n         fsegb10   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg11   fsegb11   fseg11    vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg11p     p         fsegb11   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg11n     n         fsegb11   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg11p     p         fsegb11   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg11n     n         fsegb11   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg12   fsegb12   fseg12    vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg12p     p         fsegb12   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg12n     n         fsegb12   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg12p     p         fsegb12   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg12n     n         fsegb12   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg13   fsegb13   fseg13    vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg13p     p         fsegb13   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg13n     n         fsegb13   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg13p     p         fsegb13   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg13n     n         fsegb13   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 xdrv_fseg14   fsegb14   fseg14    vdd       vss  sg13g2_inv_2    $ static, sized to its gates
-xcfseg14p     p         fsegb14   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
-xcfseg14n     n         fsegb14   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 m=16 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ segment of 16 fine units
+xcfseg14p     p         fsegb14   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
+xcfseg14n     n         fsegb14   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ segment of 16 fine units
 
 * funit
 xdrv_funit0   funitb0   funit0    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit0p     p         funitb0   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit0n     n         funitb0   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit0p     p         funitb0   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit0n     n         funitb0   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit1   funitb1   funit1    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit1p     p         funitb1   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit1n     n         funitb1   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit1p     p         funitb1   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit1n     n         funitb1   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit2   funitb2   funit2    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit2p     p         funitb2   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit2n     n         funitb2   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit2p     p         funitb2   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit2n     n         funitb2   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit3   funitb3   funit3    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit3p     p         funitb3   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit3n     n         funitb3   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit3p     p         funitb3   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit3n     n         funitb3   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit4   funitb4   funit4    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit4p     p         funitb4   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit4n     n         funitb4   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit4p     p         funitb4   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit4n     n         funitb4   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit5   funitb5   funit5    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit5p     p         funitb5   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit5n     n         funitb5   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit5p     p         funitb5   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit5n     n         funitb5   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit6   funitb6   funit6    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit6p     p         funitb6   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit6n     n         funitb6   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit6p     p         funitb6   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit6n     n         funitb6   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit7   funitb7   funit7    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit7p     p         funitb7   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit7n     n         funitb7   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit7p     p         funitb7   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit7n     n         funitb7   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit8   funitb8   funit8    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit8p     p         funitb8   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit8n     n         funitb8   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit8p     p         funitb8   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit8n     n         funitb8   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit9   funitb9   funit9    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit9p     p         funitb9   p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit9n     n         funitb9   n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit9p     p         funitb9   p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit9n     n         funitb9   n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit10  funitb10  funit10   vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit10p    p         funitb10  p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit10n    n         funitb10  n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit10p    p         funitb10  p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit10n    n         funitb10  n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit11  funitb11  funit11   vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit11p    p         funitb11  p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit11n    n         funitb11  n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit11p    p         funitb11  p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit11n    n         funitb11  n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit12  funitb12  funit12   vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit12p    p         funitb12  p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit12n    n         funitb12  n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit12p    p         funitb12  p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit12n    n         funitb12  n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit13  funitb13  funit13   vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit13p    p         funitb13  p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit13n    n         funitb13  n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit13p    p         funitb13  p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit13n    n         funitb13  n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit14  funitb14  funit14   vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit14p    p         funitb14  p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit14n    n         funitb14  n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit14p    p         funitb14  p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit14n    n         funitb14  n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 xdrv_funit15  funitb15  funit15   vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcfunit15p    p         funitb15  p         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
-xcfunit15n    n         funitb15  n         vss  sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u    $ one fine unit
+xcfunit15p    p         funitb15  p         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
+xcfunit15n    n         funitb15  n         vss  sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ one fine unit
 
 * prop
 xdrv_prop0    propb0    prop0     vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop0p      p         propb0    p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop0n      n         propb0    n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop0p      p         propb0    p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop0n      n         propb0    n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop1    propb1    prop1     vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop1p      p         propb1    p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop1n      n         propb1    n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop1p      p         propb1    p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop1n      n         propb1    n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop2    propb2    prop2     vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop2p      p         propb2    p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop2n      n         propb2    n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop2p      p         propb2    p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop2n      n         propb2    n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop3    propb3    prop3     vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop3p      p         propb3    p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop3n      n         propb3    n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop3p      p         propb3    p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop3n      n         propb3    n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop4    propb4    prop4     vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop4p      p         propb4    p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop4n      n         propb4    n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop4p      p         propb4    p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop4n      n         propb4    n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop5    propb5    prop5     vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop5p      p         propb5    p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop5n      n         propb5    n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop5p      p         propb5    p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop5n      n         propb5    n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop6    propb6    prop6     vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop6p      p         propb6    p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop6n      n         propb6    n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop6p      p         propb6    p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop6n      n         propb6    n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop7    propb7    prop7     vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop7p      p         propb7    p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop7n      n         propb7    n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop7p      p         propb7    p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop7n      n         propb7    n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop8    propb8    prop8     vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop8p      p         propb8    p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop8n      n         propb8    n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop8p      p         propb8    p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop8n      n         propb8    n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop9    propb9    prop9     vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop9p      p         propb9    p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop9n      n         propb9    n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop9p      p         propb9    p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop9n      n         propb9    n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop10   propb10   prop10    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop10p     p         propb10   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop10n     n         propb10   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop10p     p         propb10   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop10n     n         propb10   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop11   propb11   prop11    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop11p     p         propb11   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop11n     n         propb11   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop11p     p         propb11   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop11n     n         propb11   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop12   propb12   prop12    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop12p     p         propb12   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop12n     n         propb12   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop12p     p         propb12   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop12n     n         propb12   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop13   propb13   prop13    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop13p     p         propb13   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop13n     n         propb13   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop13p     p         propb13   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop13n     n         propb13   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop14   propb14   prop14    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop14p     p         propb14   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop14n     n         propb14   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop14p     p         propb14   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop14n     n         propb14   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop15   propb15   prop15    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop15p     p         propb15   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop15n     n         propb15   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop15p     p         propb15   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop15n     n         propb15   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop16   propb16   prop16    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop16p     p         propb16   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop16n     n         propb16   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop16p     p         propb16   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop16n     n         propb16   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop17   propb17   prop17    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop17p     p         propb17   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop17n     n         propb17   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop17p     p         propb17   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop17n     n         propb17   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop18   propb18   prop18    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop18p     p         propb18   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop18n     n         propb18   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop18p     p         propb18   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop18n     n         propb18   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop19   propb19   prop19    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop19p     p         propb19   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop19n     n         propb19   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop19p     p         propb19   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop19n     n         propb19   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop20   propb20   prop20    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop20p     p         propb20   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop20n     n         propb20   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop20p     p         propb20   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop20n     n         propb20   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop21   propb21   prop21    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop21p     p         propb21   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop21n     n         propb21   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop21p     p         propb21   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop21n     n         propb21   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop22   propb22   prop22    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop22p     p         propb22   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop22n     n         propb22   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop22p     p         propb22   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop22n     n         propb22   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop23   propb23   prop23    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop23p     p         propb23   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop23n     n         propb23   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop23p     p         propb23   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop23n     n         propb23   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop24   propb24   prop24    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop24p     p         propb24   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop24n     n         propb24   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop24p     p         propb24   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop24n     n         propb24   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop25   propb25   prop25    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop25p     p         propb25   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop25n     n         propb25   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop25p     p         propb25   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop25n     n         propb25   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop26   propb26   prop26    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop26p     p         propb26   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop26n     n         propb26   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop26p     p         propb26   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop26n     n         propb26   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop27   propb27   prop27    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop27p     p         propb27   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop27n     n         propb27   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop27p     p         propb27   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop27n     n         propb27   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop28   propb28   prop28    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop28p     p         propb28   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop28n     n         propb28   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop28p     p         propb28   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop28n     n         propb28   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop29   propb29   prop29    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop29p     p         propb29   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop29n     n         propb29   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop29p     p         propb29   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop29n     n         propb29   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop30   propb30   prop30    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop30p     p         propb30   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop30n     n         propb30   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop30p     p         propb30   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop30n     n         propb30   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 xdrv_prop31   propb31   prop31    vdd       vss  sg13g2_inv_1    $ static, sized to its gates
-xcprop31p     p         propb31   p         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
-xcprop31n     n         propb31   n         vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half a fine unit
+xcprop31p     p         propb31   p         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
+xcprop31n     n         propb31   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng=1 as=0.279p ad=0.279p ps=2.32u pd=2.32u    $ half a fine unit
 
 * ==============================================================================
 * Estimated wire loads

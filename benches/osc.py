@@ -25,10 +25,10 @@ TARGET = 4.0e9
 PROP_MID = 16
 
 # band table runs: code 0, then code 255 from the switch onward
-BAND_STOP   = 3.3 * NS
-BAND_SWITCH = 2.0 * NS
-BAND_LOW    = (1.0 * NS, 2.0 * NS)
-BAND_HIGH   = (2.3 * NS, 3.3 * NS)
+BAND_STOP   = 3.6 * NS
+BAND_SWITCH = 2.3 * NS
+BAND_LOW    = (1.0 * NS, 2.3 * NS)
+BAND_HIGH   = (2.6 * NS, 3.6 * NS)
 
 # gain runs in band 7: code 128, then 144, then proportional 32 ones
 GAIN_STOP   = 4.6 * NS

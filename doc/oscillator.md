@@ -2,27 +2,34 @@
 
 ## 1. Design
 
-The oscillator (swo) is a Möbius ring of two TopMetal2 conductors (swo_ring) sustained by one cross-coupled sg13_lv inverter pair at the Möbius point (swo_core). The ring is 4.81 mm long and is loaded at the core by the pair and the capacitor banks, so that the ring current is nearly uniform along its length. A small fixed MIM capacitor on each side trims the middle band onto 4.00 GHz. Fourteen band strips on TopMetal1 lie beneath the conductors near the Möbius point. A closed strip carries the image of the ring current and lowers the ring's inductance, which raises the frequency by one band step. Fine and proportional control come from thermometer banks of sg13_lv MOS capacitor units in the core.
+The oscillator (swo) is a Möbius ring of two TopMetal2 conductors (swo_ring) sustained by one cross-coupled sg13_lv inverter pair at the Möbius point (swo_core). The ring is 4.81 mm long and is loaded at the core by the pair and the capacitor banks, so that the ring current is nearly uniform along its length. A fixed MIM capacitor on each side trims the middle band onto 4.00 GHz. Fourteen band strips on TopMetal1 lie beneath the conductors near the Möbius point. A closed strip carries the image of the ring current and lowers the ring's inductance, which raises the frequency by one band step. Fine and proportional control come from thermometer banks of sg13_lv MOS capacitor units in the core.
 
-Each band strip is a pair of lanes, one beneath each conductor, bridged at its far end. At the Möbius point one lane ends on vss and the other on its port bwK, where the core's NMOS pass gate closes it to vss. The strip current therefore returns through its partner lane and the pass gate, and no strip current returns through ground. The ring model carries both lanes as coupled conductors with their own resistance and inductance, so every band step below includes the return path.
+The pair draws its current from its own supply, vdd_osc, through a PMOS source mirrored 120:1 from the bias cell's ibias_osc. The swing is then set by the current and the tank's loss rather than by the rail. The PMOS wells sit on the pair's top node, so the pair's junctions and the tank's common mode, one NMOS gate-source voltage above ground, do not follow the supply.
 
-The strips alternate between the two halves of the ring. Within each half the seven lanes share the conductor's footprint, and the outer lanes close first. Strip lengths grow with the band number so that the steps stay roughly equal as the earlier strips take up the flux near the Möbius point.
+Each band strip is a pair of lanes, one beneath each conductor, bridged at its far end. Both lane ends come out at the Möbius point on bwaK and bwbK, where a floating NMOS switch in the core closes the strip into a loop. Two kit rppd resistors hold both switch terminals at the inverse of the band. An open switch therefore rests with its terminals at vdd and its gate at 0 V, so the voltage induced around the open strip swings its terminals about vdd, its junctions stay reverse-biased and its channel stays off. A closed switch has its terminals at 0 V and its gate at vdd, so it has the whole supply as drive. No strip current returns through ground.
 
-The ring first planned was an unloaded ring of 8 to 16 mm with strips along most of each half. Lanes 2.8 µm beneath the conductors couple about 0.08 pF/mm to them, and a long strip closes through that capacitance whether its pass gate is open or not. The short, loaded ring keeps every strip at or under 0.8 mm, where the gate decides. Both earlier attempts are recorded in the failure notes on band strips closed through their own capacitance and on strips fed from the Moebius point.
+The strips alternate between the two halves of the ring, and within each half the outer lanes close first. Each strip has its own length, chosen for an even step, because a strip that closes beside closed strips takes a smaller share of the ring's flux.
+
+The ring first planned was an unloaded ring of 8 to 16 mm with strips along most of each half. Lanes 2.8 µm beneath the conductors couple about 0.08 pF/mm to them, and a long strip closes through that capacitance whether its switch is open or not. The short, loaded ring keeps every strip at or under 1.3 mm, where the switch decides. Both earlier attempts are recorded in the failure notes on band strips closed through their own capacitance and on strips fed from the Moebius point.
 
 ## 2. Ports
 
-The parent cell swo instantiates swo_ring and swo_core and joins them on p, n and the band wires bw0 to bw13, which stay inside. Its ports are listed below.
+The parent cell swo instantiates swo_ring and swo_core and joins them on p, n and the strip ends bwa0 to bwa13 and bwb0 to bwb13, which stay inside. Its ports are listed below in order.
 
 | Port | Direction | Description |
 |---|---|---|
-| p, n | inout | Tank, 4 GHz differential, common mode near vdd/2 |
+| p, n | inout | Tank, 4 GHz differential, common mode near 0.47 V |
 | band0..band13 | in | Thermometer band code, logic 1 closes strip K and raises the frequency |
 | fseg0..fseg14 | in | Fine segments of 16 units, logic 1 raises the frequency |
 | funit0..funit15 | in | Single fine units, logic 1 raises the frequency |
 | prop0..prop31 | in | Proportional half-units, logic 1 raises the frequency |
 | osc_en | in | Logic 1 runs the oscillator |
-| vdd, vss | supply | 1.2 V and ground |
+| ibias_osc | in | Current from the bias cell's ibias_osc output (about 50 µA at typ), into an NMOS diode |
+| vdd_osc | supply | Supply of the pair's current source, 1.2 V, tied to vdd in every deck |
+| vdd | supply | Supply of the drivers and the strip bias, 1.2 V |
+| vss | supply | Ground |
+
+Inside swo.sp the fourth supply port is named vdd_logic, because ngspice 45 replaces a node named like a parameter (vdd in every corner header) in an instance line of 100 nodes or more, and the core's instance has 112. Parents connect by position, so the name does not reach them. The core's own ports follow the same order with the strip ends after p and n.
 
 The fine code is c_f = 16 (ones in fseg) + (ones in funit), from 0 to 255. All control inputs are logic levels. Each enters the core through its own kit standard-cell inverter, which is the logic's driver into the analog, so a deck connects the logic's outputs to these pins directly.
 
@@ -77,45 +84,60 @@ Lane 0 lies under the outer edge of its conductor and lane 6 under the edge that
 
 ## 5. Band strips
 
-The strips, their lengths and their pass gates are listed below. A strip's loop resistance is that of both lanes at 27 °C from the ladder's lane values.
+The strips, their lengths and their switches are listed below. A strip's loop resistance is that of both lanes at 27 °C from the ladder's lane values, and the on-resistance is that of sg13_lv_nmos at a gate drive of 1.2 V (622 Ω·µm at the typical corner, 852 Ω·µm at ss, 1.14 V and 125 °C, where the loop resistance rises by about the same factor).
 
-| Band K | Half | Lane | Length (mm) | Loop resistance (Ω) | Pass gate W (µm) | On-resistance (Ω) | Gate over loop |
+| Strip K | Half | Lane | Length (mm) | Loop resistance (Ω) | Switch W (µm) | On-resistance (Ω) | Switch over loop |
 |---|---|---|---|---|---|---|---|
-| 0, 1 | 0, 1 | 0 (outer) | 0.115 | 1.59 | 1410 | 0.47 | 0.30 |
-| 2, 3 | 0, 1 | 6 (inner) | 0.250 | 3.85 | 1290 | 0.52 | 0.14 |
-| 4, 5 | 0, 1 | 1 | 0.280 | 3.56 | 990 | 0.67 | 0.19 |
-| 6, 7 | 0, 1 | 5 | 0.435 | 5.93 | 830 | 0.80 | 0.13 |
-| 8, 9 | 0, 1 | 2 | 0.560 | 6.88 | 720 | 0.93 | 0.14 |
-| 10, 11 | 0, 1 | 4 | 0.745 | 9.44 | 570 | 1.17 | 0.12 |
-| 12, 13 | 0, 1 | 3 (centre) | 0.800 | 9.84 | 460 | 1.45 | 0.15 |
+| 0 | 0 | 0 | 0.260 | 3.58 | 2170 | 0.29 | 0.080 |
+| 1 | 1 | 0 | 0.260 | 3.58 | 2170 | 0.29 | 0.080 |
+| 2 | 0 | 6 | 0.485 | 7.46 | 1040 | 0.60 | 0.080 |
+| 3 | 1 | 6 | 0.460 | 7.08 | 1100 | 0.56 | 0.080 |
+| 4 | 0 | 1 | 0.545 | 6.93 | 1120 | 0.56 | 0.080 |
+| 5 | 1 | 1 | 0.535 | 6.81 | 1140 | 0.55 | 0.080 |
+| 6 | 0 | 5 | 0.750 | 10.23 | 760 | 0.82 | 0.080 |
+| 7 | 1 | 5 | 0.725 | 9.89 | 790 | 0.79 | 0.080 |
+| 8 | 0 | 2 | 0.850 | 10.44 | 740 | 0.84 | 0.081 |
+| 9 | 1 | 2 | 0.810 | 9.95 | 780 | 0.80 | 0.080 |
+| 10 | 0 | 4 | 1.050 | 13.30 | 580 | 1.07 | 0.081 |
+| 11 | 1 | 4 | 1.020 | 12.92 | 600 | 1.04 | 0.080 |
+| 12 | 0 | 3 | 1.275 | 15.68 | 500 | 1.24 | 0.079 |
+| 13 | 1 | 3 | 1.235 | 15.19 | 510 | 1.22 | 0.080 |
 
-The on-resistance is that of sg13_lv_nmos at a gate drive of 1.2 V (666 Ω·µm at the typical corner). Every pass gate now lies between 0.12 and 0.30 of its strip loop's resistance, above the tenth it was sized for, because the solved lanes have less resistance than the typed ones and strips 0 and 1 became shorter. The gates belong to swo_core and were not resized with the ring. The drain capacitance of these gates loads the open strips, which lowers the fine span in the lowest bands (section 7).
+Each switch is sized for an on-resistance of 0.08 of its strip loop's. An open switch loads its strip with about 0.5 fF/µm on each terminal, so the switch's off capacitance appears across the open strip in series with its loop inductance. The strip loop's ωL/R is about 2.6 for every strip, so a switch sized this way raises the open strip's current by about 13 % through that capacitance, whatever the strip's length. A switch of 1.5 pF across a strip of 0.8 mm would resonate with it near 4 GHz.
+
+The lengths were placed in two rounds. The first round solved each length for a step of 1.2 % in a lumped model, the generated ring with the switches and a load of 2.0 pF across p and n, which reproduced the steps of the earlier core within 0.05 % per step. That placement stepped by 1.22 to 1.78 % on the schematic at typ, the first four strips 1.3 to 1.5 times the model's step and the others 1.02 to 1.14 times. The second round asked the model for 1.2 % divided by each strip's measured ratio. Both rounds are recorded in the failure note on band steps off the lumped model.
+
+An open strip's ends carry the voltage induced around the strip loop, split between the two ends about vdd. The open switch's terminals therefore swing from about 0.8 to 1.7 V (section 7), so its drain and source junctions stay reverse-biased and its gate sits 0.8 V or more below both terminals. The top of that swing puts up to about 1.7 V across the gate oxide of an sg13_lv device, 0.5 V over its nominal supply, for the time the strip is open.
 
 The figures of this ring with the core are in section 7.
 
-An open strip's port is tied to vss at DC through its own lanes, so it swings around ground with the voltage induced around the strip loop. Its pass gate, held at 0 V by its driver, follows about 0.45 of that swing through its drain overlap, and it turns on from the drain side in one half cycle and from the source side in the other. The open ports must stay above −0.3 V so that no open gate turns on or forward-biases its drain. The schematic misses that in wire counts 0 to 9 in every run, with ports down to −0.559 V at fast and single gates carrying up to 892 µA on average at fast and 985 µA at fast and 125 °C (section 7.2). The core alone cannot lift an open port, because the port's DC level is set by its strip. The fix needs the strips' return ends on a reference above ground, on a port of the ring shared with the pass gates' sources. Scratch runs of the bench on the earlier typed ladder, with such a reference at vdd/3, kept every open port above −0.28 V at typ, slow, fast and fast at 125 °C and left no conduction, as the failure note on open strip ports swinging below ground records.
-
 ## 6. Core
 
-The core's main devices are listed below. Every pass gate and bank unit has its own static driver, a kit standard-cell inverter.
+The core's main devices are listed below. Every switch and bank unit has its own static driver, a kit standard-cell inverter.
 
 | Device | Size | Reason |
 |---|---|---|
-| Pair NMOS, PMOS | 200/0.13 µm, 400/0.13 µm | Loop gain 2.5 or more in the lossiest band at slow, mid-rail common mode |
-| Enable footer | 500/0.13 µm | Under 30 mV drop at full current |
-| Fixed load | cap_cmim 9.9 × 9.9 µm (0.15 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
-| Fine unit | sg13_lv_nmos 1.9/0.13 µm on p and on n | Overlap of the lowest bands at slow |
+| Pair NMOS, PMOS | 200/0.13 µm, 400/0.13 µm | Loop gain 2.5 or more in the lossiest band at slow, balanced swing |
+| Pair source | sg13_lv_pmos 3000/1 µm from vdd_osc | 120 times its diode, so the swing is set by current |
+| Mirror | NMOS diode and 1:1 copy of 5/1 µm, PMOS diode of 25/1 µm | Low overdrive leaves the source some headroom at 1.14 V |
+| Mirror gate capacitor | cap_cmim 20 × 20 µm (0.6 pF) to vdd_osc | Holds the source's gate-source voltage through supply steps |
+| Enable | sg13_lv_pmos 2/0.13 µm from the mirror gate to vdd_osc | Turns the source off with osc_en low |
+| Fixed load | cap_cmim 21.4 × 21.4 µm (0.69 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
+| Band switch | sg13_lv_nmos, 500 to 2170 µm (section 5) | On-resistance 0.08 of the strip loop's |
+| Sense source | 0 V in each switch's source leg | Gives a bench the channel current as a branch current, a wire in the layout |
+| Strip bias | two rppd of 0.5 × 20 µm (about 10 kΩ) a strip | Holds both switch terminals at the inverse of the band, 9 µW at an open strip's swing |
+| Fine unit | sg13_lv_nmos 1.75/0.13 µm on p and on n | Fine span 1.5 times the largest band step at slow |
 | Fine segment | the fine unit with m = 16 | One kit device a segment |
-| Proportional unit | sg13_lv_nmos 0.9/0.13 µm on p and on n | Half a fine unit in frequency |
-| Band driver | sg13g2_inv_1, then sg13g2_inv_2 | Logic 1 closes the strip, holds the gate against drain coupling |
+| Proportional unit | sg13_lv_nmos 0.82/0.13 µm on p and on n | Half a fine unit in frequency |
+| Band driver | sg13g2_inv_1, then sg13g2_inv_2 (inv_4 above 1200 µm) | Logic 1 closes the strip, holds the gate against drain coupling |
 | Segment driver | sg13g2_inv_2 | 32 unit gates |
 | Unit and proportional driver | sg13g2_inv_1 | One or two unit gates |
-| Enable driver | sg13g2_inv_1, then sg13g2_inv_4 | Charges the footer gate within 1 ns |
-| Wire loads | 40 fF on p and n, 20 fF on each bw, 2 to 3 fF on control nets | Estimates until drawn |
+| Enable driver | two sg13g2_inv_1 | One small gate |
+| Wire loads | 40 fF on p and n, 20 fF on each strip end, 2 to 10 fF on internal nets | Estimates until drawn |
 
-A unit's gate sits on its driver and its channel on the tank. A logic 1 pulls the gate low, the channel empties, and the tank loses capacitance, so the frequency rises.
+An open switch sees its two terminals swing in antiphase, so the drain and source overlaps move its gate in opposite directions and its driver holds the gate with little ripple. A unit's gate sits on its driver and its channel on the tank. A logic 1 pulls the gate low, the channel empties, and the tank loses capacitance, so the frequency rises.
 
-The core holds 145 sg13_lv devices, 2 MIM capacitors and 93 kit inverters (331 PSP devices in all, as before the drivers became kit cells).
+The core holds 149 sg13_lv devices, 3 MIM capacitors, 28 rppd, 14 sense sources and 93 kit inverters.
 
 ## 7. Results
 
@@ -316,10 +338,14 @@ The preset frequency moves from 4.110 GHz at slow to 3.777 GHz at fast, mostly t
 
 The ring model is a two-dimensional estimate. Its R and L come from the solved cross-section at 4 GHz and are used at every frequency of a run. The mutual resistance between the ring and the lanes is carried only through the matched lane values, inductance between neighbouring segments is left out, and only the differential mode is modelled, with each conductor holding half of the loop inductance. The Metal1 shield is taken as slotted, with no eddy current, and the substrate below it adds no loss. The Moebius crossover and the lane bridges add no inductance of their own, and the core's wiring is an estimated load until the core is drawn.
 
-The fine span depends on the band. In the lowest bands every strip is open, and the drain capacitance of the wide pass gates loads the open strip loops, so the fine bank moves a smaller share of the tank's capacitance there. The pair's capacitance grows with the swing and changes with the corner, which shifts the bands between corners more than the ring alone would.
+The fine span grows with the band, roughly as the cube of the frequency, because a closed strip lowers the ring's inductance while the bank's capacitance step stays the same. The pair's capacitance depends on its swing, which now follows the tank's loss and the pair current, so the bands move between corners with the bias current as well as with the devices.
 
-Each transient starts from the operating point at rest. A current of 2 mA across the tank for 50 ps (60 fC) gives the differential start, because an initial condition on p and n would hold them apart through the ring's DC path, and a start with uic loses the charge state of the kit's OSDI devices (see the failure note on frequency windows inside the start-up settling). The kick source is the bench's AC probe and carries no current afterwards. The bench uses ngspice's default Newton tolerances with trapezoidal integration, and no tolerance is loosened.
+Each transient starts from the operating point at rest. A current of 6 mA across the tank for 50 ps (about 0.2 pC) gives the differential start, so the current-limited pair starts close to its swing, because its swing settles with the tank's envelope time of about 0.5 ns instead of clipping at once. The first frequency window opens at 1.0 ns. An initial condition on p and n would hold them apart through the ring's DC path, and a start with uic loses the charge state of the kit's OSDI devices (see the failure note on frequency windows inside the start-up settling). The kick source is the bench's AC probe and carries no current afterwards. The bench uses ngspice's default Newton tolerances with trapezoidal integration, and no tolerance is loosened.
+
+The pushing runs repeat the 2.5 ps preset run of band 7 at code 128 with the core's supply, the loads' supply and the logic drivers' supply all 30 mV low and then 30 mV high, and the pushing is the difference of the two frequencies over 60 mV. The bias cell moves with the loads' supply, so its current's dependence on the supply is part of the figure.
 
 The bench drives each group of static control lines from one kit inverter, which stands in for the logic's output cells, and loads the tank with cml_div2 and rx_amp with its 100 fF output load.
 
-The loaded Q and the loop gain come from one AC run of the whole oscillator in each band, at its operating point at rest. The four pair devices' transconductances are read from the model at that point, and a quarter of their sum, the pair's negative conductance at the differential port, is added back to the oscillator's admittance. Everything else that the pair adds stays in the loaded tank. The kit's PSP model is quasi-static, so that conductance is real over the sweep. Open gates conduct only at full swing, so the bench reads each open gate's channel and drain-junction currents from the model during the transient, and charges their power to the tank's loss at the settled swing. Both readings use the schematic's instance names, which an extracted core renames. An earlier form of the bench took the ring alone as the passive part of the loop gain and counted the core's losses against the pair, which gave 3.61 at slow in band 14 on this ring.
+The loaded Q and the loop gain come from one AC run of the whole oscillator in each band, at its operating point at rest. The four pair devices' transconductances are read from the model at that point, and a quarter of their sum, the pair's negative conductance at the differential port, is added back to the oscillator's admittance. Everything else that the pair adds stays in the loaded tank. The kit's PSP model is quasi-static, so that conductance is real over the sweep.
+
+An open switch's channel current is read from the 0 V sense source in its source leg, as a branch current, together with the voltage at that terminal. That leg carries about 6 mA peak of displacement current into the switch's junction and overlap capacitance. Over whole cycles of the terminal's voltage, with both ends of the window interpolated onto its zero crossings, a current into any capacitance from the terminal to a fixed node carries no mean power against that voltage, so the figure is the rms of the current's in-phase part plus the magnitude of its mean. The power that the open switches take is charged to the tank's loss at the settled swing of code 0. On the schematic this figure reads 1 to 2.4 µA where the channel, held 0.8 V or more below both terminals, conducts far less, so it is an upper bound set by the residual of the displacement current. The earlier form read the model's channel and junction currents, which kept their operating-point values through the transient (mean equal to peak in every band). The sense sources and the model's pair transconductances use the schematic's instance names, which an extracted core renames. An earlier form of the bench took the ring alone as the passive part of the loop gain and counted the core's losses against the pair, which gave 3.61 at slow in band 14 on the first generated ring.
