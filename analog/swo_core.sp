@@ -21,13 +21,13 @@
 * The PMOS wells sit on top, so their drain junctions keep one reverse bias
 * whatever vdd_osc does, and the tank common mode rests at the NMOS gate-source
 * voltage. Neither then follows the rail.
-xmnp          p         n         vss       vss  sg13_lv_nmos w=320u l=0.13u ng=64 as=61.6p ad=60.8p ps=352u pd=344u    $ gm for loop gain 2.5 in the lossiest band at slow
-xmnn          n         p         vss       vss  sg13_lv_nmos w=320u l=0.13u ng=64 as=61.6p ad=60.8p ps=352u pd=344u    $ matches xmnp
-xmpp          p         n         top       top  sg13_lv_pmos w=470u l=0.13u ng=94 as=90.2p ad=89.3p ps=515u pd=506u    $ low gate drive leaves the source headroom
-xmpn          n         p         top       top  sg13_lv_pmos w=470u l=0.13u ng=94 as=90.2p ad=89.3p ps=515u pd=506u    $ matches xmpp
+xmnp          p         n         vss       vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ gm for loop gain 2.5 in the lossiest band at slow
+xmnn          n         p         vss       vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ matches xmnp
+xmpp          p         n         top       top  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ twice the NMOS width for a balanced swing
+xmpn          n         p         top       top  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ matches xmpp
 
 * current source
-xmtop         top       pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=3500u l=1u ng=350 as=665.0p ad=665.0p ps=3633u pd=3633u    $ 140 times the diode, the swing set by current
+xmtop         top       pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=3000u l=1u ng=300 as=570.0p ad=570.0p ps=3114u pd=3114u    $ 120 times the diode, the swing set by current
 xmpdiode      pgate     pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=25u l=1u ng=2 as=4.8p ad=4.8p ps=26.5u pd=26.5u    $ low overdrive leaves the source saturated at 1.14 V
 xmnmirror     pgate     ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    $ 1:1 copy of ibias_osc
 xmndiode      ibias_osc ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    $ takes ibias_osc from the bias cell
@@ -45,8 +45,8 @@ xdrv_en_b     en_gate   en_bar    vdd       vss  sg13g2_inv_1    $ one small gat
 * The pair and the banks load the ring at the core and keep it short against
 * its wavelength, so the ring current is nearly uniform over the band strips.
 * The MIM load only trims band 7 onto 4.00 GHz.
-xcmp          p         vss       cap_cmim w=8u l=8u    $ 0.10 pF, sets band 7 at 4.00 GHz
-xcmn          n         vss       cap_cmim w=8u l=8u    $ matches xcmp
+xcmp          p         vss       cap_cmim w=20.8u l=20.8u    $ 0.65 pF, sets band 7 at 4.00 GHz
+xcmn          n         vss       cap_cmim w=20.8u l=20.8u    $ matches xcmp
 
 * ==============================================================================
 * Band switches

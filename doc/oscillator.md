@@ -122,7 +122,7 @@ The core's main devices are listed below. Every switch and bank unit has its own
 | Mirror | NMOS diode and 1:1 copy of 5/1 µm, PMOS diode of 25/1 µm | Low overdrive leaves the source some headroom at 1.14 V |
 | Mirror gate capacitor | cap_cmim 20 × 20 µm (0.6 pF) to vdd_osc | Holds the source's gate-source voltage through supply steps |
 | Enable | sg13_lv_pmos 2/0.13 µm from the mirror gate to vdd_osc | Turns the source off with osc_en low |
-| Fixed load | cap_cmim 21.4 × 21.4 µm (0.69 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
+| Fixed load | cap_cmim 20.8 × 20.8 µm (0.65 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
 | Band switch | sg13_lv_nmos, 500 to 2170 µm (section 5) | On-resistance 0.08 of the strip loop's |
 | Sense source | 0 V in each switch's source leg | Gives a bench the channel current as a branch current, a wire in the layout |
 | Strip bias | two rppd of 0.5 × 20 µm (about 10 kΩ) a strip | Holds both switch terminals at the inverse of the band, 9 µW at an open strip's swing |
