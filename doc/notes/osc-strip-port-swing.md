@@ -42,4 +42,8 @@ Every port stays above −0.3 V, with 27 mV to spare at fast, and no open gate c
 
 Two other forms failed in scratch runs. Gates twice as wide loaded the open strips, raised their swing to −0.42 V at fast and opened a gap between the lowest bands (overlap −45.7 % at fast). A divider of rhigh (about 300 and 150 kΩ) made the fast run stall in the band deck at wire count 6 until the bench's 20 minutes ran out, although band 6 alone ran in 32 s.
 
-The fix needs the port on swo_ring, written by its generator, and swo.sp joining ring and core on it. It is not in the design yet.
+The fix needs the port on swo_ring, written by its generator, and swo.sp joining ring and core on it.
+
+## 5. Floating switches
+
+The design took another form of the same idea. The ring now brings both lane ends of every strip to the core, and a floating NMOS closes each strip across them. Two rppd hold both switch terminals at the inverse of the band, so an open strip swings about vdd rather than about ground, and a closed switch keeps the whole supply as drive, which a reference at vdd/3 would have cost. The oscillator datasheet, section 7, gives the strip ends and switch currents of that design at typ, slow and fast.
