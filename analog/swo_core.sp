@@ -21,14 +21,14 @@
 * The PMOS wells sit on top, so their drain junctions keep one reverse bias
 * whatever vdd_osc does, and the tank common mode rests at the NMOS gate-source
 * voltage. Neither then follows the rail.
-xmnp          p         n         vss       vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ gm for loop gain 2.5 in the lossiest band at slow
+xmnp          p         n         vss       vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ a wider pair costs the tank resistance and the source its headroom
 xmnn          n         p         vss       vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ matches xmnp
 xmpp          p         n         top       top  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ twice the NMOS width for a balanced swing
 xmpn          n         p         top       top  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ matches xmpp
 
 * current source
 xmtop         top       pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=3000u l=1u ng=300 as=570.0p ad=570.0p ps=3114u pd=3114u    $ 120 times the diode, the swing set by current
-xmpdiode      pgate     pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=25u l=1u ng=2 as=4.8p ad=4.8p ps=26.5u pd=26.5u    $ low overdrive leaves the source saturated at 1.14 V
+xmpdiode      pgate     pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=25u l=1u ng=2 as=4.8p ad=4.8p ps=26.5u pd=26.5u    $ low overdrive for the source's headroom
 xmnmirror     pgate     ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    $ 1:1 copy of ibias_osc
 xmndiode      ibias_osc ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    $ takes ibias_osc from the bias cell
 xcpgate       pgate     vdd_osc   cap_cmim w=20u l=20u    $ 0.6 pF, holds the source's gate-source voltage through supply steps

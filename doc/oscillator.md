@@ -29,7 +29,7 @@ The parent cell swo instantiates swo_ring and swo_core and joins them on p, n an
 | vdd | supply | Supply of the drivers and the strip bias, 1.2 V |
 | vss | supply | Ground |
 
-Inside swo.sp the fourth supply port is named vdd_logic, because ngspice 45 replaces a node named like a parameter (vdd in every corner header) in an instance line of 100 nodes or more, and the core's instance has 112. Parents connect by position, so the name does not reach them. The core's own ports follow the same order with the strip ends after p and n.
+Inside swo.sp the port vdd is named vdd_logic, because ngspice 45 replaces a node named like a parameter (vdd in every corner header) in an instance line of 100 nodes or more, and the core's instance has 112. Parents connect by position, so the name does not reach them. The core's own ports follow the same order with the strip ends after p and n.
 
 The fine code is c_f = 16 (ones in fseg) + (ones in funit), from 0 to 255. All control inputs are logic levels. Each enters the core through its own kit standard-cell inverter, which is the logic's driver into the analog, so a deck connects the logic's outputs to these pins directly.
 
@@ -117,7 +117,7 @@ The core's main devices are listed below. Every switch and bank unit has its own
 
 | Device | Size | Reason |
 |---|---|---|
-| Pair NMOS, PMOS | 200/0.13 µm, 400/0.13 µm | Loop gain 2.5 or more in the lossiest band at slow, balanced swing |
+| Pair NMOS, PMOS | 200/0.13 µm, 400/0.13 µm | Balanced swing, and no wider, because a wider pair lowered the tank resistance and the source's headroom (section 7.4) |
 | Pair source | sg13_lv_pmos 3000/1 µm from vdd_osc | 120 times its diode, so the swing is set by current |
 | Mirror | NMOS diode and 1:1 copy of 5/1 µm, PMOS diode of 25/1 µm | Low overdrive leaves the source some headroom at 1.14 V |
 | Mirror gate capacitor | cap_cmim 20 × 20 µm (0.6 pF) to vdd_osc | Holds the source's gate-source voltage through supply steps |
