@@ -338,4 +338,4 @@ The bench drives each group of static control lines from one kit inverter, which
 
 The loaded Q and the loop gain come from one AC run of the whole oscillator in each band, at its operating point at rest. The four pair devices' transconductances are read from the model at that point, and a quarter of their sum, the pair's negative conductance at the differential port, is added back to the oscillator's admittance. Everything else that the pair adds stays in the loaded tank. The kit's PSP model is quasi-static, so that conductance is real over the sweep.
 
-An open switch's channel current is read from the 0 V sense source in its source leg, as a branch current, together with the voltage at that terminal. That leg carries about 6 mA peak of displacement current into the switch's junction and overlap capacitance. Over whole cycles of the terminal's voltage, with both ends of the window interpolated onto its zero crossings, a current into any capacitance from the terminal to a fixed node carries no mean power against that voltage, so the figure is the rms of the current's in-phase part plus the magnitude of its mean. The power that the open switches take is charged to the tank's loss at the settled swing of code 0. On the schematic this figure reads 0.5 to 2.5 µA where the channel, held 0.8 V or more below both terminals, conducts far less, so it is an upper bound set by the residual of the displacement current. The earlier form read the model's channel and junction currents, which kept their operating-point values through the transient (mean equal to peak in every band). The sense sources and the model's pair transconductances use the schematic's instance names, which an extracted core renames. An earlier form of the bench took the ring alone as the passive part of the loop gain and counted the core's losses against the pair, which gave 3.61 at slow in band 14 on the first generated ring.
+An open switch's channel current is read from the 0 V sense source in its source leg, as a branch current, together with the voltage at that terminal. That leg carries about 6 mA peak of displacement current into the switch's junction and overlap capacitance. Over whole cycles of the terminal's voltage, with both ends of the window interpolated onto its zero crossings, a current into any capacitance from the terminal to a fixed node carries no mean power against that voltage, so the figure is the rms of the current's in-phase part plus the magnitude of its mean. The power that the open switches take is charged to the tank's loss at the settled swing of code 0. On the schematic this figure reads 0.5 to 2.5 µA with the gate 0.85 V or more below both terminals. It is an upper bound that holds the residual of the displacement current, and the channel's own conduction was not separated from it. The earlier form read the model's channel and junction currents, which kept their operating-point values through the transient (mean equal to peak in every band). The sense sources and the model's pair transconductances use the schematic's instance names, which an extracted core renames. An earlier form of the bench took the ring alone as the passive part of the loop gain and counted the core's losses against the pair, which gave 3.61 at slow in band 14 on the first generated ring.
