@@ -6,7 +6,7 @@ At ss, 1.14 V and −40 °C the oscillator bench stops with "amplitude still mov
 
 ## 2. Cause
 
-The start is late, not unstable. From the 0.2 pC kick the swing grows by only 1.3 to 1.6 times a cycle, where typ grows by about 3 times, because the pair's transconductance at rest is lowest with slow devices at −40 °C and the source partly in triode at 1.14 V. The swing reaches within 2 % of its final value between 1.6 ns (band 0) and 2.0 ns (band 14), and rises monotonically with no squegging. After the fine-code step at 2.3 ns every band recovers within three cycles. The check opens at 1.0 ns and so catches the end of the growth. The earlier voltage-limited core stopped at the same crossing by 5.0 %.
+The start is late, not unstable. From the 0.2 pC kick the swing grows by only 1.3 to 1.6 times a cycle, where at typ it grew about threefold in the first cycle from a third of that kick, because the pair's transconductance at rest is lowest with slow devices at −40 °C and the source partly in triode at 1.14 V. The swing reaches within 2 % of its final value between 1.6 ns (band 0) and 2.0 ns (band 14), and rises monotonically with no squegging. After the fine-code step at 2.3 ns every band recovers within three cycles. The check opens at 1.0 ns and so catches the end of the growth. The earlier voltage-limited core stopped at the same crossing by 5.0 %.
 
 ## 3. Fix
 
