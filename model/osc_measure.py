@@ -206,20 +206,49 @@ def time_mean(time, value):
     return float(np.sum(0.5 * (value[1:] + value[:-1]) * step) / (time[-1] - time[0]))
 
 
-def gate_conduction(time, drain, channel, junction):
-    """Mean and peak conduction current of an open pass gate, and the power
-    it takes from its strip.
+def clip(time, values, start, stop):
+    """Samples from start to stop, with both ends interpolated onto the span."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("span lies outside the samples")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate([[start], time[inside], [stop]])
+    return span, [np.concatenate([[np.interp(start, time, v)], np.asarray(v, dtype=float)[inside],
+                                  [np.interp(stop, time, v)]]) for v in values]
 
-    drain is the drain voltage over the source, channel and junction the
-    model's channel and drain-bulk currents. Both are taken as magnitudes,
-    because the model reports the channel current in its own source-drain
-    orientation, which turns over with the sign of the drain voltage.
+
+def channel_current(time, terminal, current, settle=None):
+    """Conduction current of an open switch, and the power it takes.
+
+    terminal is the voltage at one switch terminal and current the branch
+    current in that terminal's leg. Over whole cycles, current into a
+    capacitance (linear or not) from that terminal to any fixed node carries
+    no mean power against the terminal's voltage, so the in-phase part of the
+    current is conduction alone. The result is the rms of that part plus the
+    magnitude of the mean current, and the mean power.
     """
-    drain = np.asarray(drain, dtype=float)
-    current = np.abs(np.asarray(channel, dtype=float)) + np.abs(np.asarray(junction, dtype=float))
-    if drain.shape != current.shape or not np.all(np.isfinite(current)) or not np.all(np.isfinite(drain)):
-        raise MeasurementError("gate current and drain voltage differ in length or are not finite")
-    return time_mean(time, current), float(current.max()), time_mean(time, current * np.abs(drain))
+    time = np.asarray(time, dtype=float)
+    terminal = np.asarray(terminal, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != terminal.shape or time.shape != current.shape or time.size < 3:
+        raise MeasurementError("time, voltage and current differ in length or are too short")
+    if not (np.all(np.isfinite(terminal)) and np.all(np.isfinite(current))):
+        raise MeasurementError("switch voltage or current is not finite")
+    if settle is not None:
+        keep = time >= settle
+        time, terminal, current = time[keep], terminal[keep], current[keep]
+    swing = terminal - np.mean(terminal)
+    if np.ptp(swing) <= 0:
+        raise MeasurementError("no swing at the switch terminal")
+    edges = crossings(time, swing, 0.0, "rise")
+    if edges.size < 2:
+        raise MeasurementError(f"too few cycles ({edges.size} rising edges) at the switch terminal")
+    time, (terminal, current) = clip(time, [terminal, current], edges[0], edges[-1])
+    swing = terminal - time_mean(time, terminal)
+    flow = current - time_mean(time, current)
+    rms = np.sqrt(time_mean(time, swing ** 2))
+    in_phase = abs(time_mean(time, flow * swing)) / rms
+    return in_phase + abs(time_mean(time, current)), abs(time_mean(time, flow * swing))
 
 
 # ==============================================================================
