@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
+import dataclasses
 import json
 import sys
 from pathlib import Path
@@ -14,9 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 from benches import loopdeck, model_bench                       # noqa: E402
 from model import oscillator_model, sampled_loop                # noqa: E402
-from model.controller import Controller, ControllerError        # noqa: E402
+from model.controller import ControllerError                    # noqa: E402
 from model.measure import (MeasurementError,                    # noqa: E402
-                           phase_errors, settle_cycles, step_mismatch, supply_power)
+                           phase_errors, settle_cycles, supply_power)
 
 # ==============================================================================
 # Loop constants
@@ -33,8 +34,19 @@ SETTLE_HOLD    = 24
 SETTLE_TOL     = 5e-12
 START_ERROR    = 20e-12
 STEP_ERROR     = 20e-12
-STEP_CYCLE     = 2
-CLOSED_CYCLES  = 10
+
+# The closed run steps the reference 20 ps later at the second cycle and back
+# at the tenth, so each step has eight cycles of response in one run
+STEPS          = ((1, STEP_ERROR), (9, -STEP_ERROR))
+RESPONSE       = 8
+CLOSED_CYCLES  = 17
+START_DRIFT    = loopdeck.START_DRIFT
+START_LIMIT    = 1e-12
+ANSWER         = 1e-12
+
+# Fit settings (band given by the survey): the proportional code up and back
+# down, then whole segments and single units
+FIT_SETTINGS   = ((96, 16), (96, 24), (96, 16), (160, 16), (96 + FIT_UNITS, 16))
 
 
 def fail(message):
@@ -66,28 +78,46 @@ def choose_band(bench):
 
 
 def fit_preset_band(bench, band):
-    """Frequency against fine and proportional code in the preset band.
+    """Frequency against fine and proportional code in the preset band, and
+    the phase step of the tank where the proportional code rises and falls.
 
-    Both fit codes are whole segments, and the fourth setting adds single
+    Both fit codes are whole segments, and the last setting adds single
     units to the first, because a unit need not move the frequency by a
     sixteenth of a segment.
     """
-    settings = [(band, FIT_CODES[0], 16), (band, FIT_CODES[1], 16), (band, FIT_CODES[0], 24),
-                (band, FIT_CODES[0] + FIT_UNITS, 16)]
+    settings = [(band, fine, prop) for fine, prop in FIT_SETTINGS]
     result = bench.run("fit", loopdeck.fit_deck(bench, settings))
-    f0, f1, f2, f3 = (result.tank_frequency(*window) for window in loopdeck.fit_windows(4))
-    fine_gain = (f1 - f0) / (FIT_CODES[1] - FIT_CODES[0])
-    prop_gain = (f2 - f0) / 8
-    unit_gain = (f3 - f0) / FIT_UNITS
+    windows = loopdeck.fit_windows(len(settings))
+    f0, f_up, f_down, f_high, f_units = (result.tank_frequency(*window) for window in windows)
+    fine_gain = (f_high - f_down) / (FIT_CODES[1] - FIT_CODES[0])
+    prop_gain = (f_up - (f0 + f_down) / 2) / 8
+    unit_gain = (f_units - f_down) / FIT_UNITS
     if fine_gain <= 0 or prop_gain <= 0 or unit_gain <= 0:
         fail(f"codes do not raise the frequency (fine {fine_gain:.3e}, prop {prop_gain:.3e}, "
              f"unit {unit_gain:.3e} Hz)")
-    return f0, FIT_CODES[0], fine_gain, prop_gain, unit_gain
+
+    # feedthrough in seconds a fine unit, a proportional half-unit being half a unit
+    rises = result.tank_rises()
+    up = loopdeck.phase_step(rises, windows[0], windows[1], loopdeck.FIT_HOLD)
+    down = loopdeck.phase_step(rises, windows[1], windows[2], 2 * loopdeck.FIT_HOLD)
+    feedthrough = (up / 4, down / -4)
+    return f0, FIT_CODES[0], fine_gain, prop_gain, unit_gain, feedthrough
 
 
 # ==============================================================================
 # Preset codes measured in the loop deck, loop held open
 # ==============================================================================
+
+@dataclasses.dataclass
+class OpenRun:
+    frequency:    float       # tank, from open_measure_start to the end
+    div_edges:    np.ndarray
+    refbuf_delay: float
+    rise:         float       # div125 at the flop, 10 to 90 %
+    lag:          float       # div125q after div125
+    start:        float       # divided edge on which the closed run starts
+    period:       float       # divided period ending at that edge
+
 
 def measure_open_loop(bench, guess):
     deck = loopdeck.transistor_deck(bench, preset=guess,
@@ -101,7 +131,10 @@ def measure_open_loop(bench, guess):
     refbuf_delay = float(np.median(clk_edges - loopdeck.free_ref_edges(bench.open_cycles)[:clk_edges.size]))
     rise = result.rise_time("div125_at_flop")
     lag = result.lag("div125q_at_flop", "div125_at_flop")
-    return frequency, div_edges, refbuf_delay, rise, lag
+    start = loopdeck.start_edge(div_edges, result.tank_rises())
+    index = int(np.argmin(np.abs(div_edges - start)))
+    period = float(div_edges[index] - div_edges[index - 1])
+    return OpenRun(frequency, div_edges, refbuf_delay, rise, lag, start, period)
 
 
 # ==============================================================================
@@ -109,10 +142,11 @@ def measure_open_loop(bench, guess):
 # ==============================================================================
 
 def model_settings(bench):
-    """Detector offset and fd window from the model bench's own decks."""
+    """Detector offset, fd window and kickback from the model bench's own decks."""
     header, netlist = str(bench.header), str(bench.netlist)
     jobs = (("detector", model_bench.detector_deck(header, netlist, bench.vdd), None),
-            ("divider", model_bench.divider_deck(), "fine.dat"))
+            ("divider", model_bench.divider_deck(), "fine.dat"),
+            ("shift", model_bench.shift_deck(header, netlist, bench.vdd), "shift.dat"))
     done = {}
     for name, text, output in jobs:
         folder, log, seconds = model_bench.simulate(bench.directory, f"model_{name}", text, output)
@@ -120,46 +154,126 @@ def model_settings(bench):
         done[name] = folder, log
     offset = model_bench.detector(done["detector"][1], bench.vdd)
     _, _, _, fd_early, fd_late = model_bench.divider(done["divider"][0], bench.vdd)
-    return model_bench.loop_settings({"t_ref": REF_PERIOD, "offset": offset,
-                                      "fd_early": fd_early, "fd_late": fd_late})
+    leads, shifts = model_bench.edge_shift(done["shift"][0], bench.vdd)
+    return {"t_ref": REF_PERIOD, "offset": offset, "fd_early": fd_early, "fd_late": fd_late,
+            "kickback_leads": leads, "kickback_shifts": shifts}
 
 
-class LeadDecisions:
-    """The logic, given the transistor run's own decisions before the step.
+def band_parameters(oscillator, band, survey):
+    """Band table of the model from the loop bench's own runs.
 
-    The closed run starts within about a picosecond of the detector's
-    threshold, where the offset in the loop and the one of the bbpd deck
-    differ by as much. Both runs therefore reach the step from the same
-    codes, and only the response to the step is compared.
+    The preset band follows the LC law through the open run's frequency at
+    fine code 128 with the fitted gain of whole segments. The other bands
+    keep its shape, scaled by the survey's straight lines at code 128; the
+    ten-cycle run never leaves the preset band.
     """
-
-    def __init__(self, controller, decisions):
-        self.controller = controller
-        self.decisions = list(decisions)
-
-    @property
-    def codes(self):
-        return self.controller.codes
-
-    def step(self, bb, fd, **inputs):
-        if self.decisions:
-            bb = self.decisions.pop(0)
-        return self.controller.step(bb, fd, **inputs)
+    f_anchor, gain = oscillator.anchor_hz, oscillator.fine_gain
+    slope = -2 * gain / f_anchor ** 3
+    low = (1 / f_anchor ** 2 - slope * oscillator.anchor_code) ** -0.5
+    high = (1 / f_anchor ** 2 + slope * (255 - oscillator.anchor_code)) ** -0.5
+    estimate = survey_lines(survey)
+    scale = estimate / estimate[band]
+    return {"band_low": list(low * scale), "band_high": list(high * scale),
+            "fine_unit": gain, "prop_unit": oscillator.prop_gain}
 
 
-def model_step(settings, oscillator, preset, start_error, lead_decisions):
-    """The model's run of the closed transistor run: same preset codes, same
-    first error, the loop held in acquisition and the same reference step.
-    The logic's registers keep their reset values, as in the loop decks."""
-    band = oscillator_model.PresetBand(preset.band, oscillator.anchor_hz, oscillator.anchor_code,
-                                       oscillator.fine_gain, oscillator.prop_gain,
-                                       oscillator.unit_gain)
-    controller = LeadDecisions(Controller(preset_band=preset.band, preset_fine=preset.fine,
-                                          warm_start=1), lead_decisions)
-    trace = sampled_loop.run_loop(settings, band, controller, CLOSED_CYCLES, controller.codes,
+def survey_lines(survey):
+    """Frequency at fine code 128 of every band, on straight lines through
+    the surveyed bands."""
+    bands = np.arange(15)
+    measured = np.asarray(survey, dtype=float)
+    estimate = np.interp(bands, SURVEY_BANDS, measured)
+    slope_low = (measured[1] - measured[0]) / (SURVEY_BANDS[1] - SURVEY_BANDS[0])
+    slope_high = (measured[-1] - measured[-2]) / (SURVEY_BANDS[-1] - SURVEY_BANDS[-2])
+    below, above = bands < SURVEY_BANDS[0], bands > SURVEY_BANDS[-1]
+    estimate[below] = measured[0] + slope_low * (bands[below] - SURVEY_BANDS[0])
+    estimate[above] = measured[-1] + slope_high * (bands[above] - SURVEY_BANDS[-1])
+    return estimate
+
+
+def model_step(parameters, preset, start_error, cycles=CLOSED_CYCLES, steps=STEPS,
+               hold_open=0):
+    """The model's run of the closed transistor run: the band-table model of
+    the model rows with its controller, from the same preset codes and first
+    error, held in acquisition, with the same reference steps. The logic's
+    registers keep their reset values, as in the loop decks."""
+    table, settings = model_bench.model_inputs(parameters)
+    factory = sampled_loop.controller_factory(table, settings.t_ref, reset_registers=True)
+    controller = factory(preset.band, preset.fine, 1)
+    codes = sampled_loop.start_codes(controller, preset.band, preset.fine)
+    trace = sampled_loop.run_loop(settings, table, controller, cycles, codes,
                                   start_error=start_error, hold_acquisition=1,
-                                  reference_step=(STEP_CYCLE, STEP_ERROR))
-    return trace.errors
+                                  hold_open=hold_open, reference_steps=steps)
+    return trace, table, settings
+
+
+# ==============================================================================
+# Step response
+# ==============================================================================
+
+def open_errors(first_error, slip, cycles, steps):
+    """e of a run held open: the first error, the slip of a cycle, and the
+    reference steps."""
+    errors = first_error + slip * np.arange(cycles)
+    for cycle, delay in steps:
+        errors[cycle:] -= delay
+    return errors
+
+
+def correction(errors, first_error, slip, steps):
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("the phase errors are empty or hold nan or inf")
+    return errors - open_errors(first_error, slip, errors.size, steps)
+
+
+def correction_mismatch(model, transistors):
+    """rms of the model's correction less the transistors', in percent of
+    the rms of the transistors' correction."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.ndim != 1 or model.size == 0 or model.shape != transistors.shape:
+        raise MeasurementError(f"corrections of {model.shape} and {transistors.shape} cycles "
+                               f"cannot be compared")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise MeasurementError("a correction holds nan or inf")
+    reference = float(np.sqrt(np.mean(transistors ** 2)))
+    if reference == 0:
+        raise MeasurementError("the transistor run has no correction after the step")
+    return 100 * float(np.sqrt(np.mean((model - transistors) ** 2))) / reference
+
+
+def response(errors, corrections, step_cycle, delay, length=RESPONSE):
+    """Peak |e|, recovery slope of the correction (s a cycle, positive when
+    it undoes the step) and the first cycle after the step whose correction
+    has moved by ANSWER toward undoing it, None when none has."""
+    window = slice(step_cycle, step_cycle + length)
+    errors, corrections = np.asarray(errors)[window], np.asarray(corrections)[window]
+    if errors.size < length:
+        raise MeasurementError(f"{errors.size} cycles after the step, fewer than {length}")
+    undo = np.sign(delay)
+    peak = float(np.max(np.abs(errors)))
+    slope = undo * float(np.polyfit(np.arange(length), corrections, 1)[0])
+    moved = np.nonzero(undo * (corrections - corrections[0]) > ANSWER)[0]
+    answer = int(moved[0]) if moved.size else None
+    return peak, slope, answer
+
+
+def sign_check(errors, units, decisions, step_cycle, delay):
+    """The step edge's own decision and the code move from the step cycle's
+    codes must both oppose the step, and e must recover over six cycles.
+
+    A later reference (positive delay) makes e negative, so bb is 1 and the
+    codes fall."""
+    later = delay > 0
+    units = np.asarray(units, dtype=float)
+    move = float(np.mean(units[step_cycle + 1:step_cycle + 4]) - units[step_cycle])
+    recovery = float(errors[step_cycle + 6] - errors[step_cycle])
+    jump = float(errors[step_cycle] - errors[step_cycle - 1])
+    decision = int(decisions[step_cycle])
+    right = (decision == int(later) and (move < 0) == later and move != 0
+             and (recovery > 0) == later and (jump < 0) == later)
+    return right, move, recovery, decision
 
 
 # ==============================================================================
@@ -181,11 +295,22 @@ def settling_run(bench, oscillator, preset, refbuf_delay, rise, lag):
     return errors, codes
 
 
-def closed_run(bench, preset, div_edges, frequency, refbuf_delay, name="closed",
-               cycles=CLOSED_CYCLES, step_cycle=STEP_CYCLE, start_error=0.0,
-               hold_acquisition=True):
-    edges = loopdeck.aligned_ref_edges(div_edges, frequency, preset.shift_hz, refbuf_delay,
-                                       cycles, step_cycle, STEP_ERROR, start_error)
+@dataclasses.dataclass
+class ClosedRun:
+    errors:      np.ndarray
+    counts:      list
+    codes:       list
+    power:       float
+    decisions:   np.ndarray
+    drift:       float        # largest divided period less 32 tank periods before the step
+    logic_delay: float        # clock root to the bank gates
+    code_delay:  float        # reference at the flop to the bank gates
+
+
+def closed_run(bench, preset, open_run, name="closed", cycles=CLOSED_CYCLES, steps=STEPS,
+               start_error=loopdeck.START_AIM, hold_acquisition=True):
+    edges = loopdeck.aligned_ref_edges(open_run.start, open_run.frequency, preset.shift_hz,
+                                       open_run.refbuf_delay, cycles, steps, start_error)
     # released after the first aligned edge, so that the first decision the
     # loop acts on comes from an aligned edge and not from the lead-in
     release = loopdeck.hold_release(edges[loopdeck.LEAD_EDGES])
@@ -205,7 +330,15 @@ def closed_run(bench, preset, div_edges, frequency, refbuf_delay, name="closed",
     power = supply_power(result.time, result.vector("i_vdd"), bench.vdd, *window)
     # bb as the logic captures it on the falling clock edge
     decisions = result.levels_at("bb_at_logic", ref + REF_PERIOD / 2)
-    return errors, counts, codes, power, decisions
+
+    # two divided periods before the first step, the first ending at e[0]
+    before = div[(div > ref[0] - 1.5 * REF_PERIOD) & (div < ref[0] + (steps[0][0] - 0.5) * REF_PERIOD)]
+    drift = loopdeck.divider_drift(before, result.tank_rises())
+    gates = [f"gate_{gate}" for gate in loopdeck.BANK_GATES]
+    logic_delay = result.output_delay("clk_root", gates, REF_PERIOD / 2)
+    code_delay = result.output_delay("clk_at_flop", gates, REF_PERIOD / 2)
+    return ClosedRun(errors, counts, codes, power, decisions,
+                     float(np.max(np.abs(drift))), logic_delay, code_delay)
 
 
 def find_preset(bench):
@@ -217,41 +350,39 @@ def find_preset(bench):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         fit_job = pool.submit(fit_preset_band, bench, band)
         open_job = pool.submit(measure_open_loop, bench, guess)
-        fitted_f0, _, fine_gain, prop_gain, unit_gain = fit_job.result()
+        fitted_f0, _, fine_gain, prop_gain, unit_gain, feedthrough = fit_job.result()
         open_run = open_job.result()
 
-    open_frequency = open_run[0]
-    preset_code = int(round(guess.fine + (F_TARGET - open_frequency) / fine_gain))
+    preset_code = int(round(guess.fine + (F_TARGET - open_run.frequency) / fine_gain))
     if not 0 <= preset_code <= 255:
         fail(f"band {band} cannot reach {F_TARGET:.4e} Hz (fine code {preset_code})")
     preset = loopdeck.Preset(band, preset_code,
                              shift_hz=(preset_code - guess.fine) * fine_gain)
-    oscillator = loopdeck.Oscillator(anchor_hz=open_frequency, anchor_code=guess.fine,
+    oscillator = loopdeck.Oscillator(anchor_hz=open_run.frequency, anchor_code=guess.fine,
                                      fine_gain=fine_gain, prop_gain=prop_gain,
                                      unit_gain=unit_gain)
-    return preset, oscillator, survey, fitted_f0, open_run
+    return preset, oscillator, survey, fitted_f0, open_run, feedthrough
 
 
 def full_loop(bench):
     """Whole transistor loop, 64 cycles from preset codes in the acquisition gear."""
-    preset, oscillator, _, _, (open_frequency, div_edges, refbuf_delay, _, _) = find_preset(bench)
+    preset, oscillator, _, _, open_run, _ = find_preset(bench)
     fine_gain = oscillator.fine_gain
-    errors, counts, codes, power, _ = closed_run(bench, preset, div_edges, open_frequency,
-                                                 refbuf_delay, name="full",
-                                                 cycles=SETTLE_CYCLES, step_cycle=None,
-                                                 start_error=START_ERROR, hold_acquisition=False)
+    run = closed_run(bench, preset, open_run, name="full", cycles=SETTLE_CYCLES, steps=(),
+                     start_error=START_ERROR, hold_acquisition=False)
+    errors, counts, codes = run.errors, run.counts, run.codes
     # the record is kept for a loop that does not settle too
     record = {"corner": bench.corner, "run": "whole transistor loop",
               "settle_errors_ps": (errors * 1e12).tolist(), "settle_codes": codes}
     Path(bench.directory, "loop_result.json").write_text(json.dumps(record, indent=1))
     cycles = settle_cycles(errors, SETTLE_TOL, SETTLE_HOLD)
 
-    figures = {"open_f_ghz": open_frequency / 1e9, "preset_fine": preset.fine,
+    figures = {"open_f_ghz": open_run.frequency / 1e9, "preset_fine": preset.fine,
                "fine_gain_mhz": fine_gain / 1e6, "preset_band": preset.band,
-               "start_error_units": (open_frequency + preset.shift_hz - F_TARGET) / fine_gain,
+               "start_error_units": (open_run.frequency + preset.shift_hz - F_TARGET) / fine_gain,
                "settle_cycles": cycles, "settle_final_mean_ps": float(np.mean(errors[-SETTLE_HOLD:])) * 1e12,
                "settle_first_error_ps": errors[0] * 1e12, "count_min": int(min(counts)),
-               "count_max": int(max(counts)), "power_mw": power * 1e3}
+               "count_max": int(max(counts)), "power_mw": run.power * 1e3}
     figures.update({f"cpu_{name}_s": seconds for name, seconds in bench.cpu_seconds.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -267,45 +398,47 @@ def full_loop(bench):
 
 def main():
     bench = loopdeck.Bench.from_environment()
-    preset, oscillator, survey, fitted_f0, open_run = find_preset(bench)
-    open_frequency, div_edges, refbuf_delay, rise, lag = open_run
+    preset, oscillator, survey, fitted_f0, open_run, feedthrough = find_preset(bench)
     fine_gain, prop_gain = oscillator.fine_gain, oscillator.prop_gain
-    start_error_units = (open_frequency + preset.shift_hz - F_TARGET) / fine_gain
+    start_error_units = (open_run.frequency + preset.shift_hz - F_TARGET) / fine_gain
 
+    # the closed run is the longer; the settling run and the model's decks follow each other
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(settling_run, bench, oscillator, preset, refbuf_delay, rise, lag)
-        closed_job = pool.submit(closed_run, bench, preset, div_edges, open_frequency,
-                                 refbuf_delay)
-        # the settling run is the shorter; the model's decks follow it
-        settle_errors, settle_codes = settle_job.result()
-        settings = model_settings(bench)
-        closed_errors, counts, closed_codes, power, decisions = closed_job.result()
+        closed_job = pool.submit(closed_run, bench, preset, open_run)
+        settle_errors, settle_codes = settling_run(bench, oscillator, preset,
+                                                   open_run.refbuf_delay, open_run.rise,
+                                                   open_run.lag)
+        model_parameters = model_settings(bench)
+        closed = closed_job.result()
+    model_parameters.update(band_parameters(oscillator, preset.band, survey))
+    model_parameters.update({"feedthrough_rise": feedthrough[0],
+                             "feedthrough_fall": feedthrough[1],
+                             "output_delay": closed.code_delay / REF_PERIOD})
 
+    # slip a cycle of each run held open at the preset codes
+    errors = closed.errors
+    slip = open_run.period * open_run.frequency / (open_run.frequency + preset.shift_hz) \
+        - REF_PERIOD
     try:
-        model_errors = model_step(settings, oscillator, preset, closed_errors[0],
-                                  decisions[:STEP_CYCLE])
+        model, table, settings = model_step(model_parameters, preset, errors[0])
     except (sampled_loop.LoopError, oscillator_model.OscillatorError, ControllerError) as error:
         fail(f"the model's step run stopped: {error}")
+    model_slip = DIVIDE / table.frequency(preset.band, preset.fine) - REF_PERIOD
+    transistor_correction = correction(errors, errors[0], slip, STEPS)
+    model_correction = correction(model.errors, model.errors[0], model_slip, STEPS)
 
     # settling run
     cycles = settle_cycles(settle_errors, SETTLE_TOL, SETTLE_HOLD)
     final_mean = float(np.mean(settle_errors[-SETTLE_HOLD:]))
-
-    # transistor run: the step makes e negative, so the codes must fall and e recover
-    after = closed_errors[STEP_CYCLE:STEP_CYCLE + 8]
-    model_after = model_errors[STEP_CYCLE:STEP_CYCLE + 8]
-    units = np.array([row["frequency_units"] for row in closed_codes])
-    code_move = float(np.mean(units[STEP_CYCLE + 1:STEP_CYCLE + 4]) - np.mean(units[:STEP_CYCLE + 1]))
-    recovery = float(closed_errors[STEP_CYCLE + 6] - closed_errors[STEP_CYCLE])
-    step_sign = np.sign(closed_errors[STEP_CYCLE] - closed_errors[STEP_CYCLE - 1])
-    sign_right = int(step_sign < 0 and code_move < 0 and recovery > 0)
 
     figures = {
         "fit_f0_ghz":             fitted_f0 / 1e9,
         "fine_gain_mhz":          fine_gain / 1e6,
         "prop_gain_mhz":          prop_gain / 1e6,
         "unit_gain_mhz":          oscillator.unit_gain / 1e6,
-        "open_f_ghz":             open_frequency / 1e9,
+        "feedthrough_rise_ps":    feedthrough[0] * 1e12,
+        "feedthrough_fall_ps":    feedthrough[1] * 1e12,
+        "open_f_ghz":             open_run.frequency / 1e9,
         "preset_band":            preset.band,
         "survey_b03_ghz":         survey[0] / 1e9,
         "survey_b07_ghz":         survey[1] / 1e9,
@@ -313,25 +446,47 @@ def main():
         "survey_b14_ghz":         survey[3] / 1e9,
         "preset_fine":            preset.fine,
         "start_error_units":      start_error_units,
-        "refbuf_delay_ps":        refbuf_delay * 1e12,
-        "div125_rise_ps":         rise * 1e12,
-        "div125q_lag_ns":         lag * 1e9,
+        "refbuf_delay_ps":        open_run.refbuf_delay * 1e12,
+        "div125_rise_ps":         open_run.rise * 1e12,
+        "div125q_lag_ns":         open_run.lag * 1e9,
         "settle_cycles":          cycles,
         "settle_final_mean_ps":   final_mean * 1e12,
         "settle_first_error_ps":  settle_errors[0] * 1e12,
-        "count_min":              int(min(counts)),
-        "count_max":              int(max(counts)),
-        "step_error_ps":          closed_errors[STEP_CYCLE] * 1e12,
-        "step_sum_abs_ps":        float(np.sum(np.abs(after))) * 1e12,
-        "step_code_move_units":   code_move,
-        "step_recovery_ps":       recovery * 1e12,
-        "correction_sign_right":  sign_right,
+        "start_after_lead_ns":    (open_run.start - loopdeck.lead_edges()[-1]) * 1e9,
+        "start_drift_ps":         closed.drift * 1e12,
+        "start_error_ps":         errors[0] * 1e12,
+        "count_min":              int(min(closed.counts)),
+        "count_max":              int(max(closed.counts)),
+        "logic_delay_ns":         closed.logic_delay * 1e9,
+        "model_output_delay_cycles": settings.output_delay,
         "model_offset_ps":        settings.offset * 1e12,
         "model_retime_delay_ps":  settings.retime_delay * 1e12,
-        "model_step_sum_abs_ps":  float(np.sum(np.abs(model_after))) * 1e12,
-        "step_mismatch_pct":      step_mismatch(model_after, after),
-        "power_mw":               power * 1e3,
+        "model_kickback_max_ps":  max(settings.edge_shift.shifts) * 1e12,
+        "power_mw":               closed.power * 1e3,
     }
+
+    units = np.array([row["frequency_units"] for row in closed.codes])
+    mismatches, signs = [], []
+    for (step_cycle, delay), tag in zip(STEPS, ("later", "earlier")):
+        window = slice(step_cycle, step_cycle + RESPONSE)
+        right, move, recovery, decision = sign_check(errors, units, closed.decisions,
+                                                     step_cycle, delay)
+        signs.append(right)
+        mismatch = correction_mismatch(model_correction[window], transistor_correction[window])
+        mismatches.append(mismatch)
+        figures[f"step_{tag}_error_ps"] = errors[step_cycle] * 1e12
+        figures[f"step_{tag}_decision"] = decision
+        figures[f"step_{tag}_code_move_units"] = move
+        figures[f"step_{tag}_recovery_ps"] = recovery * 1e12
+        for run, values, corrections in (("transistor", errors, transistor_correction),
+                                         ("model", model.errors, model_correction)):
+            peak, slope, answer = response(values, corrections, step_cycle, delay)
+            figures[f"step_{tag}_{run}_peak_ps"] = peak * 1e12
+            figures[f"step_{tag}_{run}_slope_ps"] = slope * 1e12
+            figures[f"step_{tag}_{run}_answer_cycle"] = -1 if answer is None else answer
+        figures[f"step_{tag}_mismatch_pct"] = mismatch
+    figures["correction_sign_right"] = int(all(signs))
+    figures["step_mismatch_pct"] = mismatches[0]
     figures.update({f"cpu_{name}_s": seconds for name, seconds in bench.cpu_seconds.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -339,17 +494,29 @@ def main():
     record = {"corner": bench.corner, "run": "settling run, behavioural oscillator and dividers",
               "settle_errors_ps": (settle_errors * 1e12).tolist(),
               "settle_codes": settle_codes,
-              "closed_errors_ps": (closed_errors * 1e12).tolist(),
-              "closed_codes": closed_codes,
-              "closed_decisions": decisions.tolist(),
-              "model_errors_ps": (model_errors * 1e12).tolist(),
+              "closed_errors_ps": (errors * 1e12).tolist(),
+              "closed_codes": closed.codes,
+              "closed_decisions": closed.decisions.tolist(),
+              "open_slip_ps": slip * 1e12,
+              "model_errors_ps": (model.errors * 1e12).tolist(),
+              "model_decisions": model.decisions.tolist(),
+              "model_slip_ps": model_slip * 1e12,
+              "transistor_correction_ps": (transistor_correction * 1e12).tolist(),
+              "model_correction_ps": (model_correction * 1e12).tolist(),
+              "model_parameters": model_parameters,
+              "preset": dataclasses.asdict(preset),
+              "oscillator": dataclasses.asdict(oscillator),
               "figures": figures}
     Path(bench.directory, "loop_result.json").write_text(json.dumps(record, indent=1))
 
-    if set(counts) != {DIVIDE}:
-        fail(f"divided period is not {DIVIDE} tank cycles: {counts}")
-    if not sign_right:
-        fail("the loop corrected the phase step in the wrong direction")
+    if set(closed.counts) != {DIVIDE}:
+        fail(f"divided period is not {DIVIDE} tank cycles: {closed.counts}")
+    if not closed.drift < START_DRIFT:
+        fail(f"the divided period drifted {closed.drift * 1e12:.2f} ps before the step")
+    if not abs(errors[0]) < START_LIMIT:
+        fail(f"the closed run started {errors[0] * 1e12:.2f} ps from lock")
+    if not all(signs):
+        fail("the loop corrected a phase step in the wrong direction")
 
 
 if __name__ == "__main__":

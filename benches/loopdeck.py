@@ -52,8 +52,15 @@ LOGIC_DELAY   = 1e-9
 LOGIC_LIBRARY = "clockgen_cosim.so"
 
 # The divider's delay still grows by 6 to 9 ps over the first divided cycle
-# after the tank starts, so a run started in lock skips that cycle
+# after the tank starts, and at the slow corner by 3 ps over the second, so a
+# run started in lock starts on the first divided edge whose period in the open
+# run holds 32 tank periods within START_DRIFT
 DIVIDER_WARMUP = 9e-9
+START_DRIFT    = 0.3e-12
+
+# Kickback of the detector delays div125's crossing while the reference leads
+# it, so the first aligned edge is aimed this far behind the divided edge
+START_AIM = -0.5e-12
 
 # Fit runs: each setting held 4 ns and measured once the tank has settled
 FIT_HOLD   = 4e-9
@@ -108,6 +115,10 @@ STATUS_LINES = (["gear", "lock", "cal_fail"] + _bits("wire_count", 4) + _bits("f
                 + _bits("prop_code", 6) + _bits("state", 2) + ["freq_flag"])
 
 LOGIC_OUTPUTS = CONTROL_LINES + STATUS_LINES + _bits("spare", 26)
+
+# Proportional bank gates either side of the mid code, one of which changes
+# with every move of the proportional code
+BANK_GATES = ("propb15", "propb16")
 
 # Port order of the oscillator and the analog top
 SWO_CONTROLS = ([f"band{k}" for k in range(14)] + [f"fseg{k}" for k in range(15)]
@@ -201,20 +212,43 @@ def free_ref_edges(cycles):
     return np.concatenate([lead, lead[-1] + REF_PERIOD * np.arange(1, cycles + 1)])
 
 
-def aligned_ref_edges(div_edges, frequency, shift_hz, refbuf_delay, cycles, step_cycle, step,
-                      start_error=0.0):
-    """Lead-in edges as in the open run, then edges whose buffered crossings at
-    the flops fall on the divided edges, earlier by start_error, with a step of
-    the reference phase at step_cycle."""
+def divider_drift(div_edges, tank_rises):
+    """Each divided period less 32 tank periods, the tank's mean period
+    taken within that divided period; one value for each edge after the first."""
+    drift = []
+    for a, b in zip(div_edges[:-1], div_edges[1:]):
+        inside = tank_rises[(tank_rises > a) & (tank_rises <= b)]
+        if inside.size < 3:
+            raise MeasurementError(f"tank has {inside.size} cycles between divided edges "
+                                   f"at {a:.4e} and {b:.4e} s")
+        drift.append((b - a) - 32 * float(np.mean(np.diff(inside))))
+    return np.array(drift)
+
+
+def start_edge(div_edges, tank_rises):
+    """First divided edge after the warm-up whose period in the open run holds
+    32 tank periods within START_DRIFT."""
     lead = lead_edges()
-    first = div_edges[div_edges > lead[-1] + DIVIDER_WARMUP]
-    if first.size == 0:
-        raise RunError("open run has no divided edge after its lead-in")
+    drift = divider_drift(div_edges, tank_rises)
+    for edge, value in zip(div_edges[1:], drift):
+        if edge > lead[-1] + DIVIDER_WARMUP and abs(value) < START_DRIFT:
+            return float(edge)
+    raise RunError(f"open run has no divided edge after its lead-in with a drift under "
+                   f"{START_DRIFT * 1e12:.1f} ps (last {drift[-1] * 1e12:.2f} ps)")
+
+
+def aligned_ref_edges(first, frequency, shift_hz, refbuf_delay, cycles, steps,
+                      start_error=START_AIM):
+    """Lead-in edges as in the open run, then edges whose buffered crossings at
+    the flops fall on the divided edges from the open run's edge first, earlier
+    by start_error. steps holds (cycle, delay) pairs of reference phase steps,
+    each delaying that edge and every later one."""
+    lead = lead_edges()
     # the preset takes effect one output delay after the edge that loads it
-    start = first[0] - shift_hz / frequency * (first[0] - lead[-2] - LOGIC_DELAY)
+    start = first - shift_hz / frequency * (first - lead[-2] - LOGIC_DELAY)
     active = start - refbuf_delay - start_error + REF_PERIOD * np.arange(cycles)
-    if step_cycle is not None:
-        active[step_cycle:] += step
+    for cycle, delay in steps:
+        active[cycle:] += delay
     return np.concatenate([lead, active])
 
 
@@ -239,9 +273,11 @@ class Result:
     def edges(self, name, edge):
         return crossings(self.time, self.vector(name), self.vdd / 2, edge)
 
+    def tank_rises(self):
+        return crossings(self.time, self.vector("tank"), 0.0, "rise")
+
     def tank_frequency(self, start, stop):
-        tank = self.vector("tank")
-        rises = crossings(self.time, tank, 0.0, "rise")
+        rises = self.tank_rises()
         rises = rises[(rises >= start) & (rises <= stop)]
         if rises.size < 4:
             raise MeasurementError(f"tank has {rises.size} cycles in {start:.3e}..{stop:.3e} s")
@@ -290,6 +326,21 @@ class Result:
             raise MeasurementError(f"no edge of {late} after {early}")
         return float(np.median(lags))
 
+    def output_delay(self, clock, gates, window):
+        """Median time from each rising edge of the clock vector to the first
+        crossing of any of the gate vectors within window after it."""
+        delays = []
+        changes = np.sort(np.concatenate([np.concatenate([self.edges(name, "rise"),
+                                                          self.edges(name, "fall")])
+                                          for name in gates]))
+        for edge in self.edges(clock, "rise"):
+            after = changes[(changes > edge) & (changes < edge + window)]
+            if after.size:
+                delays.append(after[0] - edge)
+        if not delays:
+            raise MeasurementError(f"no change of {', '.join(gates)} after an edge of {clock}")
+        return float(np.median(delays))
+
     def codes_at(self, times):
         if self.code_time is None:
             raise MeasurementError("codes were not written")
@@ -336,7 +387,7 @@ class Bench:
         self.corner = corner
         self.root = Path.cwd()
         self.logic = self.root / "build" / "rtl" / LOGIC_LIBRARY
-        self.open_cycles = 2
+        self.open_cycles = 3
 
         # The tank runs up to 130 MHz fast while its amplitude builds, and
         # settles within about 8 ns of the kick at the slow corner
@@ -427,6 +478,21 @@ def fit_windows(count):
     return [(FIT_HOLD * k + FIT_SETTLE, FIT_HOLD * (k + 1)) for k in range(count)]
 
 
+def phase_step(rises, before, after, switch):
+    """Shift of the tank's later crossings at a code change at switch, from
+    straight lines through its rising crossings in the windows before and
+    after; positive when they come later."""
+    lines = []
+    for start, stop in (before, after):
+        index = np.nonzero((rises >= start) & (rises <= stop))[0]
+        if index.size < 4:
+            raise MeasurementError(f"tank has {index.size} cycles in {start:.3e}..{stop:.3e} s")
+        lines.append(np.polyfit(index, rises[index], 1))
+    (period_before, offset_before), (period_after, offset_after) = lines
+    count = (switch - offset_before) / period_before
+    return float(offset_after + period_after * count - switch)
+
+
 def fit_deck(bench, settings):
     """Oscillator with its loads at each (band, fine, proportional) setting in turn."""
     times = [FIT_HOLD * k for k in range(len(settings))]
@@ -498,7 +564,8 @@ def transistor_deck(bench, preset, ref_edges, hold_acquisition, release_hold_at=
     deck += ["", *kick_source(enable_time() + 0.5e-9, "xtop.p", "xtop.n"), DC_SHUNT]
     waves = [("tank", "v(xtop.p) - v(xtop.n)"), ("clk_at_flop", "v(clk_ref)"),
              ("div125_at_flop", "v(xtop.div125)"), ("div125q_at_flop", "v(xtop.div125q)"),
-             ("bb_at_logic", "v(bb)"), ("i_vdd", "i(vdd)")]
+             ("bb_at_logic", "v(bb)"), ("i_vdd", "i(vdd)"), ("clk_root", "v(clk_root)")]
+    waves += [(f"gate_{name}", f"v(xtop.x_swo.xcore.{name})") for name in BANK_GATES]
     deck += control_section(waves, stop, STATUS_LINES,
                             before=[SEED_TOGGLE.format(path="xtop.x_div.x_cml")])
     return deck

@@ -20,7 +20,8 @@ import numpy as np                                                       # noqa:
 from benches import bbpd, div, osc                                       # noqa: E402
 from model import oscillator_model, phase_noise, sampled_loop            # noqa: E402
 from model.block_fit import code_gains, retiming_delays, slip_boundaries # noqa: E402
-from model.measure import MeasurementError, frequency, read_wrdata       # noqa: E402
+from model.measure import (MeasurementError, crossings,                 # noqa: E402
+                           frequency, read_wrdata)
 
 # ==============================================================================
 # Settings
@@ -180,6 +181,32 @@ def divider_deck():
     return div.deck(ROOT, [("fine", div.CENTRE_GHZ, OSC_STEP, DIVIDER_NS)])
 
 
+# Leads of the reference over div125 in the shift deck, one a divided cycle.
+# The first two and the last lie 2 ns out, where no kickback reaches the edge.
+SHIFT_FAR    = 2e-9
+SHIFT_LEADS  = (-SHIFT_FAR, -SHIFT_FAR, -50e-12, -35e-12, -25e-12, -17e-12, -10e-12, -5e-12,
+                0.0, 5e-12, 10e-12, 17e-12, 25e-12, 35e-12, 50e-12, SHIFT_FAR)
+SHIFT_EDGE   = 50e-12             # reference rise and fall, as in the loop decks
+SHIFT_QUIET  = 0.02e-12           # largest shift of the copies at a far lead
+
+
+def shift_deck(header, netlist, vdd):
+    half = SHIFT_EDGE / 2
+
+    def pulse(midpoints):
+        points = ["0 0"]
+        for mid in midpoints:
+            points += [f"{{{mid}-{half:.4e}}} 0", f"{{{mid}+{half:.4e}}} {vdd}",
+                       f"{{{mid}+{REF_PERIOD / 2 - half:.4e}}} {vdd}",
+                       f"{{{mid}+{REF_PERIOD / 2 + half:.4e}}} 0"]
+        return " ".join(points)
+
+    quiet = [f"tdiv+{SHIFT_FAR + REF_PERIOD * k:.4e}-dly" for k in range(len(SHIFT_LEADS) + 2)]
+    probe = [f"tdiv+{REF_PERIOD * (k + 1) - lead:.4e}-dly" for k, lead in enumerate(SHIFT_LEADS)]
+    return deck_file("shift", header=header, netlist=netlist, vdd=vdd, quiet=pulse(quiet),
+                     probe=pulse(probe), span=f"{REF_PERIOD * len(SHIFT_LEADS) + 0.5e-9:.4e}")
+
+
 # ==============================================================================
 # Figures of each run
 # ==============================================================================
@@ -199,6 +226,32 @@ def gains(folder):
     fine = tank_frequency(folder, "gain.dat", osc.GAIN_FINE)
     prop = tank_frequency(folder, "gain.dat", osc.GAIN_PROP)
     return preset, *code_gains(preset, fine, prop, FINE_STEP, PROP_STEP)
+
+
+def edge_shift(folder, vdd):
+    """Leads within +-50 ps and the shift of div125's crossing at each, in s,
+    from the probe copy against the quiet one."""
+    time_axis, wave = read_wrdata(folder / "shift.dat", ["quiet", "probe", "clock"])
+    quiet = crossings(time_axis, wave["quiet"], vdd / 2, "rise")
+    probe = crossings(time_axis, wave["probe"], vdd / 2, "rise")
+    clock = crossings(time_axis, wave["clock"], vdd / 2, "rise")
+    if clock.size != len(SHIFT_LEADS):
+        raise MeasurementError(f"shift deck gave {clock.size} reference edges of "
+                               f"{len(SHIFT_LEADS)}")
+    leads, shifts = [], []
+    for edge in clock:
+        near = np.argmin(np.abs(quiet - edge))
+        undisturbed = quiet[near]
+        moved = probe[np.argmin(np.abs(probe - undisturbed))]
+        leads.append(undisturbed - edge)
+        shifts.append(moved - undisturbed)
+    leads, shifts = np.array(leads), np.array(shifts)
+    far = np.abs(leads) > SHIFT_FAR / 2
+    if np.count_nonzero(far) != 3 or np.any(np.abs(shifts[far][:2]) > SHIFT_QUIET):
+        raise MeasurementError(f"the probe and quiet copies differ at a far lead "
+                               f"({shifts[far] * 1e12} ps)")
+    order = np.argsort(leads[~far])
+    return list(leads[~far][order]), list(shifts[~far][order])
 
 
 def detector(log, vdd):
@@ -230,7 +283,8 @@ def measure(directory, header, netlist, vdd):
             ("edge", "edge", edge_deck(header, netlist), "refbuf_edge.dat"),
             ("divider", "divider", divider_deck(), "fine.dat"),
             ("gain", "gain", gain_deck(header, netlist, vdd), "gain.dat"),
-            ("detector", "detector", detector_deck(header, netlist, vdd), None)]
+            ("detector", "detector", detector_deck(header, netlist, vdd), None),
+            ("shift", "shift", shift_deck(header, netlist, vdd), "shift.dat")]
     jobs += [("band", f"band_w{count:02d}", band_deck(header, netlist, vdd, count), "tran.dat")
              for count in range(BANDS)]
 
@@ -255,6 +309,7 @@ def measure(directory, header, netlist, vdd):
     offset = detector(done["detector"][2], vdd)
     (stage_rise, stage_fall), (flop_rise, flop_fall), chain, fd_early, fd_late = \
         divider(done["divider"][1], vdd)
+    leads, shifts = edge_shift(done["shift"][1], vdd)
 
     parameters = {
         "t_ref":            REF_PERIOD,
@@ -273,6 +328,8 @@ def measure(directory, header, netlist, vdd):
         "chain_delay":      chain,
         "fd_early":         fd_early,
         "fd_late":          fd_late,
+        "kickback_leads":   leads,
+        "kickback_shifts":  shifts,
     }
     return parameters, cpu, done
 
@@ -295,6 +352,8 @@ def parameter_figures(parameters):
         "fd_early_ps":        parameters["fd_early"] * 1e12,
         "fd_late_ps":         parameters["fd_late"] * 1e12,
     })
+    for lead, shift in zip(parameters["kickback_leads"], parameters["kickback_shifts"]):
+        figures[f"kickback_{'m' if lead < 0 else 'p'}{abs(lead) * 1e12:02.0f}_ps"] = shift * 1e12
     return figures
 
 
@@ -310,7 +369,7 @@ def model_inputs(parameters):
     retime delay. The measured fd window is asymmetric, so the delay is
     the one that centres the model's window on the measured one. The codes
     take effect after the loop decks' logic output delay, an estimate that
-    no run of this bench measures.
+    no run of this bench measures, unless the set holds a measured one.
     """
     table = oscillator_model.BandTable.from_mapping({
         "code0_hz":   list(parameters["band_low"]),
@@ -320,13 +379,22 @@ def model_inputs(parameters):
 
 
 def loop_settings(parameters):
-    """Loop parameters from the measured offset and fd window."""
+    """Loop parameters from the measured offset, fd window and edge shifts.
+
+    Kickback comes from the shift deck. Code feedthrough is measured only by
+    the loop bench's fit run, so this bench's model carries none.
+    """
+    shift = sampled_loop.EdgeShift(leads=tuple(parameters["kickback_leads"]),
+                                   shifts=tuple(parameters["kickback_shifts"]),
+                                   rise=parameters.get("feedthrough_rise", 0.0),
+                                   fall=parameters.get("feedthrough_fall", 0.0))
     return sampled_loop.LoopParameters.from_mapping({
         "t_ref":        parameters["t_ref"],
         "offset":       parameters["offset"],
         "noise":        0.0,
         "retime_delay": -(parameters["fd_early"] + parameters["fd_late"]) / 2,
-        "output_delay": sampled_loop.DECK_DELAY})
+        "output_delay": parameters.get("output_delay", sampled_loop.DECK_DELAY),
+        "edge_shift":   shift})
 
 
 def worst_case(results, key, what):

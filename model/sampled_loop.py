@@ -72,16 +72,63 @@ def _finite(name, value):
 
 
 @dataclass(frozen=True)
+class EdgeShift:
+    """Shifts of div125's crossing at the detector's data pin.
+
+    leads and shifts tabulate kickback: with the reference leading the
+    undisturbed crossing by leads[k] (that is, e = leads[k]), the crossing
+    comes shifts[k] later, and the shift falls linearly to zero one table
+    step beyond either end. A code change moves every later crossing by
+    rise (or fall) seconds a fine unit of rise (or fall), a proportional
+    half-unit counting half a fine unit.
+    """
+
+    leads:  tuple = ()
+    shifts: tuple = ()
+    rise:   float = 0.0
+    fall:   float = 0.0
+
+    def __post_init__(self):
+        leads = tuple(_finite("kickback lead", value) for value in self.leads)
+        shifts = tuple(_finite("kickback shift", value) for value in self.shifts)
+        if len(leads) != len(shifts):
+            raise LoopError(f"kickback table of {len(leads)} leads and {len(shifts)} shifts")
+        if len(leads) == 1 or any(b <= a for a, b in zip(leads, leads[1:])):
+            raise LoopError("kickback leads must be two or more, in rising order")
+        object.__setattr__(self, "leads", leads)
+        object.__setattr__(self, "shifts", shifts)
+        for name in ("rise", "fall"):
+            _finite(f"feedthrough {name}", getattr(self, name))
+
+    def kickback(self, error):
+        if not self.leads:
+            return 0.0
+        first, last = self.leads[0] - (self.leads[1] - self.leads[0]), \
+            self.leads[-1] + (self.leads[-1] - self.leads[-2])
+        return float(np.interp(error, (first, *self.leads, last), (0.0, *self.shifts, 0.0)))
+
+    def feedthrough(self, units):
+        return units * (self.rise if units > 0 else self.fall)
+
+
+NO_SHIFT = EdgeShift()
+
+
+@dataclass(frozen=True)
 class LoopParameters:
     t_ref:        float       # s
     offset:       float       # s, detector offset; bb decides on e - offset
     noise:        float       # s rms, detector noise
     retime_delay: float       # s, div125q lag beyond eight oscillator periods
     output_delay: float       # reference cycles from the rising edge to the codes
+    edge_shift:   EdgeShift = NO_SHIFT
 
     def __post_init__(self):
         for field in fields(self):
-            _finite(f"loop parameter {field.name}", getattr(self, field.name))
+            if field.name != "edge_shift":
+                _finite(f"loop parameter {field.name}", getattr(self, field.name))
+        if not isinstance(self.edge_shift, EdgeShift):
+            raise LoopError("loop parameter edge_shift must be an EdgeShift")
         if self.t_ref <= 0:
             raise LoopError(f"loop parameter t_ref must be positive, not {self.t_ref!r}")
         if self.noise < 0:
@@ -96,7 +143,7 @@ class LoopParameters:
     @classmethod
     def from_mapping(cls, values):
         names = [field.name for field in fields(cls)]
-        missing = [name for name in names if name not in values]
+        missing = [name for name in names if name not in values and name != "edge_shift"]
         unknown = [str(name) for name in values if name not in names]
         if missing:
             raise LoopError(f"missing loop parameter {', '.join(missing)}")
@@ -232,11 +279,20 @@ class AnalogSide:
         return self._frequencies[key] * scale
 
     def _segments(self):
+        """(duration, frequency, phase jump at its start) of the two parts
+        of the present cycle, before and after the codes change."""
         if self._cycle_segments is None:
             switch = self.parameters.output_delay * self.parameters.t_ref
-            self._cycle_segments = ((switch, self._frequency(self.previous)),
-                                    (self.parameters.t_ref - switch, self._frequency(self.held)))
+            after = self._frequency(self.held)
+            jump = -self.parameters.edge_shift.feedthrough(self._units_moved()) * after
+            self._cycle_segments = ((switch, self._frequency(self.previous), 0.0),
+                                    (self.parameters.t_ref - switch, after, jump))
         return self._cycle_segments
+
+    def _units_moved(self):
+        fine = self.held[1] - self.previous[1]
+        prop = self.held[2] - self.previous[2]
+        return fine + prop / 2
 
     def _phase_at(self, time):
         """Phase time after the present edge (or a little before it)."""
@@ -244,17 +300,20 @@ class AnalogSide:
         if time < 0:
             return self.phase + time * segments[0][1]
         phase = self.phase
-        for duration, frequency in segments:
-            if time <= duration:
+        for index, (duration, frequency, jump) in enumerate(segments):
+            phase += jump
+            if time <= duration or index == len(segments) - 1:
                 return phase + time * frequency
             phase += duration * frequency
             time -= duration
-        return phase + time * segments[-1][1]
 
     def _time_of(self, target):
-        """Time after the present edge at which the phase reaches target."""
+        """Time after the present edge at which the phase first reaches target."""
         start, phase = 0.0, self.phase
-        for duration, frequency in self._segments():
+        for duration, frequency, jump in self._segments():
+            phase += jump
+            if target <= phase:
+                return start
             end = phase + duration * frequency
             if target <= end:
                 return start + (target - phase) / frequency
@@ -282,6 +341,7 @@ class AnalogSide:
             error = self.last_rise
         else:
             error = self._time_of(DIVIDE)
+        error += parameters.edge_shift.kickback(error)
 
         bb = int(self._high(self._phase_at(parameters.offset - bb_noise)))
         retimed = self._phase_at(parameters.offset - fd_noise - parameters.retime_delay)
@@ -307,14 +367,28 @@ class AnalogSide:
 
     def delay_reference(self, delay):
         """Moves the present reference edge and every later one by delay, a
-        phase step of the reference, before the edge is sampled."""
+        phase step of the reference, before the edge is sampled. A negative
+        delay brings the edges earlier."""
         delay = _finite("reference delay", delay)
-        if not 0 <= delay < self.parameters.t_ref / 4:
-            raise LoopError(f"reference delay must lie from 0 to a quarter of t_ref, "
+        if not -self.parameters.t_ref / 4 < delay < self.parameters.t_ref / 4:
+            raise LoopError(f"reference delay must lie within a quarter of t_ref either way, "
                             f"not {delay!r}")
         if self._sample is not None:
             raise LoopError("the reference edge was sampled before its delay")
-        self._move_edge(delay)
+        if delay >= 0:
+            self._move_edge(delay)
+            return
+
+        # back over a div125 rise when the phase falls below zero
+        phase = self._phase_at(delay)
+        if phase < 0:
+            self.count -= 1
+            self.phase = phase + DIVIDE
+            self.last_rise = self.last_rise - delay - DIVIDE / self._segments()[0][1]
+        else:
+            self.phase = phase
+            self.last_rise -= delay
+        self._cycle_segments = None
 
     def advance(self, codes):
         key = self._check(codes)
@@ -372,14 +446,14 @@ def _status(codes):
 
 def run_loop(parameters, table, controller, cycles, start_codes, start_error=0.0, seed=SEED,
              frequency_offset=0.0, drift=0.0, hold_acquisition=0, hold_open=0,
-             reference_step=None, oscillator_noise=None):
+             reference_step=None, oscillator_noise=None, reference_steps=()):
     """Closes the loop around the controller for a count of cycles.
 
     controller.step(bb, fd, div_count=, hold_acquisition=, hold_open=) takes
     the sample of edge n and returns the codes that hold from edge n + 1.
     start_codes hold through cycle 0; they are the controller's codes after
     the preset load. reference_step = (n, delay) delays reference edge n and
-    every later one.
+    every later one, and reference_steps holds any number of such pairs.
     """
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
         raise LoopError(f"cycles must be a positive integer, not {cycles!r}")
@@ -388,11 +462,14 @@ def run_loop(parameters, table, controller, cycles, start_codes, start_error=0.0
     columns = {field.name: np.empty(cycles, dtype=float if field.name == "errors" else int)
                for field in fields(Trace)}
 
-    step_cycle, step_delay = reference_step if reference_step is not None else (None, 0.0)
+    steps = {}
+    for step_cycle, step_delay in ([reference_step] if reference_step is not None else []) \
+            + list(reference_steps):
+        steps[step_cycle] = steps.get(step_cycle, 0.0) + step_delay
     codes = start_codes
     for n in range(cycles):
-        if n == step_cycle:
-            analog.delay_reference(step_delay)
+        if n in steps:
+            analog.delay_reference(steps[n])
         bb, fd, div_count, error = analog.sample()
         state, gear, lock, cal_fail, freq_flag = _status(codes)
         for name, value in (("errors", error), ("decisions", bb), ("fd", fd),

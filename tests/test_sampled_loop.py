@@ -605,6 +605,17 @@ def test_reference_step_lowers_e_from_its_cycle(step):
     assert trace.errors == pytest.approx(expected, abs=1e-3 * PS)
 
 
+@pytest.mark.parametrize("start", [1 * PS, 30 * PS, -3 * PS])
+def test_earlier_reference_raises_e_from_its_cycle(start):
+    """A step of -20 ps raises e by 20 ps, also where it takes the edge back
+    over a div125 rise, and a later +20 ps step takes it back."""
+    held = Setting(BAND, FINE, 16)
+    trace = run_loop(parameters(), TABLE, Scripted([held] * 8), 8, held, start,
+                     frequency_offset=ON_TARGET, reference_steps=((2, -20 * PS), (5, 20 * PS)))
+    expected = np.where((np.arange(8) >= 2) & (np.arange(8) < 5), start + 20 * PS, start)
+    assert trace.errors == pytest.approx(expected, abs=1e-3 * PS)
+
+
 def test_reference_step_keeps_the_divided_count():
     held = Setting(BAND, FINE, 16)
     trace = run_loop(parameters(), TABLE, Scripted([held] * 6), 6, held, -0.2 * NS,
@@ -612,7 +623,8 @@ def test_reference_step_keeps_the_divided_count():
     assert list(np.diff(trace.div_count)) == [1] * 5
 
 
-@pytest.mark.parametrize("delay, message", [(-1 * PS, "from 0"), (3 * NS, "from 0"),
+@pytest.mark.parametrize("delay, message", [(-3 * NS, "within a quarter"),
+                                            (3 * NS, "within a quarter"),
                                             (float("nan"), "finite")])
 def test_garbled_reference_step_fails(delay, message):
     with pytest.raises(LoopError, match=message):
