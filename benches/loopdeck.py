@@ -387,7 +387,7 @@ class Bench:
         self.corner = corner
         self.root = Path.cwd()
         self.logic = self.root / "build" / "rtl" / LOGIC_LIBRARY
-        self.open_cycles = 3
+        self.open_cycles = 4
 
         # The tank runs up to 130 MHz fast while its amplitude builds, and
         # settles within about 8 ns of the kick at the slow corner

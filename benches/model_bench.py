@@ -182,29 +182,26 @@ def divider_deck():
 
 
 # Leads of the reference over div125 in the shift deck, one a divided cycle.
-# The first two and the last lie 2 ns out, where no kickback reaches the edge.
-SHIFT_FAR    = 2e-9
-SHIFT_LEADS  = (-SHIFT_FAR, -SHIFT_FAR, -50e-12, -35e-12, -25e-12, -17e-12, -10e-12, -5e-12,
-                0.0, 5e-12, 10e-12, 17e-12, 25e-12, 35e-12, 50e-12, SHIFT_FAR)
+# The first two and the last lie 2 ns behind, where the detector leaves the
+# edge alone, and set the undisturbed crossing.
+SHIFT_FAR    = -2e-9
+SHIFT_LEADS  = (SHIFT_FAR, SHIFT_FAR, -50e-12, -25e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12,
+                17e-12, 25e-12, 35e-12, 50e-12, SHIFT_FAR)
 SHIFT_EDGE   = 50e-12             # reference rise and fall, as in the loop decks
-SHIFT_QUIET  = 0.02e-12           # largest shift of the copies at a far lead
+SHIFT_QUIET  = 0.05e-12           # largest shift at the last far lead
 
 
 def shift_deck(header, netlist, vdd):
     half = SHIFT_EDGE / 2
-
-    def pulse(midpoints):
-        points = ["0 0"]
-        for mid in midpoints:
-            points += [f"{{{mid}-{half:.4e}}} 0", f"{{{mid}+{half:.4e}}} {vdd}",
-                       f"{{{mid}+{REF_PERIOD / 2 - half:.4e}}} {vdd}",
-                       f"{{{mid}+{REF_PERIOD / 2 + half:.4e}}} 0"]
-        return " ".join(points)
-
-    quiet = [f"tdiv+{SHIFT_FAR + REF_PERIOD * k:.4e}-dly" for k in range(len(SHIFT_LEADS) + 2)]
-    probe = [f"tdiv+{REF_PERIOD * (k + 1) - lead:.4e}-dly" for k, lead in enumerate(SHIFT_LEADS)]
-    return deck_file("shift", header=header, netlist=netlist, vdd=vdd, quiet=pulse(quiet),
-                     probe=pulse(probe), span=f"{REF_PERIOD * len(SHIFT_LEADS) + 0.5e-9:.4e}")
+    points = ["0 0"]
+    for k, lead in enumerate(SHIFT_LEADS):
+        mid = f"tdiv+{REF_PERIOD * (k + 1) - lead:.9e}-dly"
+        points += [f"{{{mid}-{half:.4e}}} 0", f"{{{mid}+{half:.4e}}} {vdd}",
+                   f"{{{mid}+{REF_PERIOD / 2 - half:.4e}}} {vdd}",
+                   f"{{{mid}+{REF_PERIOD / 2 + half:.4e}}} 0"]
+    return deck_file("shift", header=header, netlist=netlist, vdd=vdd, step=OSC_STEP,
+                     reference=" ".join(points), first=f"{REF_PERIOD - SHIFT_FAR:.9e}",
+                     span=f"{REF_PERIOD * len(SHIFT_LEADS) - SHIFT_FAR + 0.5e-9:.4e}")
 
 
 # ==============================================================================
@@ -229,29 +226,28 @@ def gains(folder):
 
 
 def edge_shift(folder, vdd):
-    """Leads within +-50 ps and the shift of div125's crossing at each, in s,
-    from the probe copy against the quiet one."""
-    time_axis, wave = read_wrdata(folder / "shift.dat", ["quiet", "probe", "clock"])
-    quiet = crossings(time_axis, wave["quiet"], vdd / 2, "rise")
-    probe = crossings(time_axis, wave["probe"], vdd / 2, "rise")
+    """Leads within +-50 ps and the shift of div125's crossing at each, in s.
+
+    The first two cycles set the undisturbed crossing, and the last, at the
+    same far lead, must come back to it.
+    """
+    time_axis, wave = read_wrdata(folder / "shift.dat", ["div125", "clock"])
+    divided = crossings(time_axis, wave["div125"], vdd / 2, "rise")
     clock = crossings(time_axis, wave["clock"], vdd / 2, "rise")
     if clock.size != len(SHIFT_LEADS):
         raise MeasurementError(f"shift deck gave {clock.size} reference edges of "
                                f"{len(SHIFT_LEADS)}")
-    leads, shifts = [], []
-    for edge in clock:
-        near = np.argmin(np.abs(quiet - edge))
-        undisturbed = quiet[near]
-        moved = probe[np.argmin(np.abs(probe - undisturbed))]
-        leads.append(undisturbed - edge)
-        shifts.append(moved - undisturbed)
-    leads, shifts = np.array(leads), np.array(shifts)
-    far = np.abs(leads) > SHIFT_FAR / 2
-    if np.count_nonzero(far) != 3 or np.any(np.abs(shifts[far][:2]) > SHIFT_QUIET):
-        raise MeasurementError(f"the probe and quiet copies differ at a far lead "
-                               f"({shifts[far] * 1e12} ps)")
-    order = np.argsort(leads[~far])
-    return list(leads[~far][order]), list(shifts[~far][order])
+    crossing = np.array([divided[np.argmin(np.abs(divided - edge - lead))]
+                         for edge, lead in zip(clock, SHIFT_LEADS)])
+    cycles = np.arange(crossing.size)
+    base = np.mean(crossing[:2] - REF_PERIOD * cycles[:2])
+    shifts = crossing - (base + REF_PERIOD * cycles)
+    leads = crossing - shifts - clock
+    if abs(shifts[-1]) > SHIFT_QUIET:
+        raise MeasurementError(f"div125 did not come back to its undisturbed crossing at the "
+                               f"last far lead ({shifts[-1] * 1e12:.3f} ps)")
+    inside = slice(2, crossing.size - 1)
+    return list(leads[inside]), list(shifts[inside])
 
 
 def detector(log, vdd):
