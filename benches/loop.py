@@ -201,8 +201,13 @@ def model_step(parameters, preset, start_error, cycles=CLOSED_CYCLES, steps=STEP
     factory = sampled_loop.controller_factory(table, settings.t_ref, reset_registers=True)
     controller = factory(preset.band, preset.fine, 1)
     codes = sampled_loop.start_codes(controller, preset.band, preset.fine)
+
+    # the undisturbed edge whose crossing, kickback included, is the first error
+    undisturbed = start_error
+    for _ in range(4):
+        undisturbed = start_error - settings.edge_shift.kickback(undisturbed)
     trace = sampled_loop.run_loop(settings, table, controller, cycles, codes,
-                                  start_error=start_error, hold_acquisition=1,
+                                  start_error=undisturbed, hold_acquisition=1,
                                   hold_open=hold_open, reference_steps=steps)
     return trace, table, settings
 
@@ -259,20 +264,26 @@ def response(errors, corrections, step_cycle, delay, length=RESPONSE):
     return peak, slope, answer
 
 
-def sign_check(errors, units, decisions, step_cycle, delay):
-    """The step edge's own decision and the code move from the step cycle's
-    codes must both oppose the step, and e must recover over six cycles.
+def sign_check(errors, units, decisions, step_cycle, delay, preset_units):
+    """The step edge's own decision must oppose the step, the codes of the
+    three cycles after it must lie on the step's side of the preset and
+    must not have moved back from the step cycle's own codes, and e must
+    recover over six cycles.
 
     A later reference (positive delay) makes e negative, so bb is 1 and the
-    codes fall."""
-    later = delay > 0
+    codes fall. In acquisition the codes hold while the decisions repeat,
+    so a step whose decision repeats the one before it moves no code, and a
+    loop frozen after its first cycle passes one sign at most."""
+    down = delay > 0
+    side = -1 if down else 1
     units = np.asarray(units, dtype=float)
-    move = float(np.mean(units[step_cycle + 1:step_cycle + 4]) - units[step_cycle])
+    after = float(np.mean(units[step_cycle + 1:step_cycle + 4]))
+    move = after - float(units[step_cycle])
     recovery = float(errors[step_cycle + 6] - errors[step_cycle])
     jump = float(errors[step_cycle] - errors[step_cycle - 1])
     decision = int(decisions[step_cycle])
-    right = (decision == int(later) and (move < 0) == later and move != 0
-             and (recovery > 0) == later and (jump < 0) == later)
+    right = (decision == int(down) and side * (after - preset_units) > 0 and side * move >= 0
+             and -side * recovery > 0 and side * jump > 0)
     return right, move, recovery, decision
 
 
@@ -331,12 +342,14 @@ def closed_run(bench, preset, open_run, name="closed", cycles=CLOSED_CYCLES, ste
     # bb as the logic captures it on the falling clock edge
     decisions = result.levels_at("bb_at_logic", ref + REF_PERIOD / 2)
 
-    # two divided periods before the first step, the first ending at e[0]
-    before = div[(div > ref[0] - 1.5 * REF_PERIOD) & (div < ref[0] + (steps[0][0] - 0.5) * REF_PERIOD)]
+    # the divided periods ending at e[0] and at the first step, before any code change
+    first_step = steps[0][0] if steps else 1
+    before = div[(div > ref[0] - 1.5 * REF_PERIOD) & (div < ref[0] + (first_step + 0.5) * REF_PERIOD)]
     drift = loopdeck.divider_drift(before, result.tank_rises())
     gates = [f"gate_{gate}" for gate in loopdeck.BANK_GATES]
-    logic_delay = result.output_delay("clk_root", gates, REF_PERIOD / 2)
-    code_delay = result.output_delay("clk_at_flop", gates, REF_PERIOD / 2)
+    start = ref[0] - REF_PERIOD / 4
+    logic_delay = result.output_delay("clk_root", gates, REF_PERIOD / 2, start)
+    code_delay = result.output_delay("clk_at_flop", gates, REF_PERIOD / 2, start)
     return ClosedRun(errors, counts, codes, power, decisions,
                      float(np.max(np.abs(drift))), logic_delay, code_delay)
 
@@ -470,7 +483,7 @@ def main():
     for (step_cycle, delay), tag in zip(STEPS, ("later", "earlier")):
         window = slice(step_cycle, step_cycle + RESPONSE)
         right, move, recovery, decision = sign_check(errors, units, closed.decisions,
-                                                     step_cycle, delay)
+                                                     step_cycle, delay, units[0])
         signs.append(right)
         mismatch = correction_mismatch(model_correction[window], transistor_correction[window])
         mismatches.append(mismatch)

@@ -326,14 +326,14 @@ class Result:
             raise MeasurementError(f"no edge of {late} after {early}")
         return float(np.median(lags))
 
-    def output_delay(self, clock, gates, window):
-        """Median time from each rising edge of the clock vector to the first
-        crossing of any of the gate vectors within window after it."""
+    def output_delay(self, clock, gates, window, start=0.0):
+        """Median time from each rising edge of the clock vector from start on
+        to the first crossing of any of the gate vectors within window after it."""
         delays = []
         changes = np.sort(np.concatenate([np.concatenate([self.edges(name, "rise"),
                                                           self.edges(name, "fall")])
                                           for name in gates]))
-        for edge in self.edges(clock, "rise"):
+        for edge in self.edges(clock, "rise")[self.edges(clock, "rise") >= start]:
             after = changes[(changes > edge) & (changes < edge + window)]
             if after.size:
                 delays.append(after[0] - edge)

@@ -1,14 +1,14 @@
 # ------------------------------------------------------------------------------
-# test_loop_bench.py    The model's run beside the closed transistor run
+# test_loop_bench.py    Step response and model agreement of the loop bench
 # ------------------------------------------------------------------------------
+
+import dataclasses
 
 import numpy as np
 import pytest
 
-from benches import loop, loopdeck
-from model import sampled_loop
-from model.measure import step_mismatch
-from model.oscillator_model import OscillatorError
+from benches import loop, loopdeck, model_bench
+from model.measure import MeasurementError
 
 PS = 1e-12
 
@@ -16,64 +16,264 @@ PS = 1e-12
 OSCILLATOR = loopdeck.Oscillator(anchor_hz=3.99308e9, anchor_code=128, fine_gain=0.46361e6,
                                  prop_gain=0.22085e6, unit_gain=0.46361e6)
 PRESET = loopdeck.Preset(band=7, fine=143)
+SURVEY = (3.854e9, 3.996e9, 4.193e9, 4.293e9)
+
+# Kickback as the shift deck gave it at slow, and feedthrough of the size the
+# transistor runs showed
+MEASURED = {"t_ref": 8e-9, "offset": 3.21 * PS, "fd_early": 40 * PS, "fd_late": 44 * PS,
+            "kickback_leads": [-50 * PS, -10 * PS, 0.0, 10 * PS, 17 * PS, 50 * PS],
+            "kickback_shifts": [0.0, -0.41 * PS, -0.49 * PS, 0.64 * PS, 2.09 * PS, 0.96 * PS],
+            "feedthrough_rise": 0.21 * PS, "feedthrough_fall": 0.15 * PS,
+            "output_delay": 0.133}
 
 
-def settings(offset=0.0):
-    return sampled_loop.LoopParameters(t_ref=8e-9, offset=offset, noise=0.0,
-                                       retime_delay=-42 * PS,
-                                       output_delay=sampled_loop.DECK_DELAY)
+def parameters(oscillator=OSCILLATOR, **changes):
+    values = {**MEASURED, **loop.band_parameters(oscillator, PRESET.band, SURVEY)}
+    values.update(changes)
+    return values
 
 
-class Recorder:
-    def __init__(self):
-        self.seen = []
-        self.codes = "codes"
-
-    def step(self, bb, fd, **inputs):
-        self.seen.append(bb)
-        return bb
+def model_correction(values, start_error=-0.5 * PS, steps=loop.STEPS):
+    trace, table, _ = loop.model_step(values, PRESET, start_error, steps=steps)
+    slip = 32 / table.frequency(PRESET.band, PRESET.fine) - 8e-9
+    return trace, loop.correction(trace.errors, trace.errors[0], slip, steps)
 
 
-def test_lead_decisions_replace_the_first_samples_only():
-    recorder = Recorder()
-    lead = loop.LeadDecisions(recorder, [0, 1])
-    assert [lead.step(bb, 0) for bb in (1, 0, 1, 0)] == [0, 1, 1, 0]
-    assert recorder.seen == [0, 1, 1, 0]
-    assert lead.codes == "codes"
+def first_window(values):
+    step = loop.STEPS[0][0]
+    return values[step:step + loop.RESPONSE]
 
 
-def test_model_step_follows_the_reference_step():
-    """e falls by the step at the step cycle, the codes then fall, and e
-    recovers by the end of the run."""
-    errors = loop.model_step(settings(), OSCILLATOR, PRESET, 2 * PS, [0] * loop.STEP_CYCLE)
-    assert errors.size == loop.CLOSED_CYCLES
-    drop = errors[loop.STEP_CYCLE] - errors[loop.STEP_CYCLE - 1]
-    assert drop == pytest.approx(-20 * PS, abs=6 * PS)
-    assert errors[-1] > errors[loop.STEP_CYCLE] + 10 * PS
+# ==============================================================================
+# Agreement figure
+# ==============================================================================
+
+TRANSISTORS = np.array([0.2, 2.6, 6.1, 9.7, 13.2, 16.7, 20.2, 24.1]) * PS
 
 
-def test_lead_decisions_set_the_codes_before_the_step():
-    """Two decisions of bb = 0 before the step raise the frequency, so the
-    divided edge comes earlier and e sits lower at the step than after two
-    of bb = 1."""
-    up = loop.model_step(settings(), OSCILLATOR, PRESET, 2 * PS, [0, 0])
-    down = loop.model_step(settings(), OSCILLATOR, PRESET, 2 * PS, [1, 1])
-    assert up[loop.STEP_CYCLE] < down[loop.STEP_CYCLE] - 3 * PS
+@pytest.mark.parametrize("scale, expected", [(0.75, 25.0), (2.0, 100.0), (-1.0, 200.0),
+                                             (1.0, 0.0)])
+def test_mismatch_known_answers(scale, expected):
+    """A gain error, a factor of 2 and a swapped sign of the correction."""
+    assert loop.correction_mismatch(scale * TRANSISTORS, TRANSISTORS) == pytest.approx(expected)
 
 
-def test_model_step_outside_the_band_fails():
-    wide = loopdeck.Oscillator(anchor_hz=3.99308e9, anchor_code=128, fine_gain=0.0,
-                               prop_gain=0.22085e6, unit_gain=0.46361e6)
-    with pytest.raises(OscillatorError):
-        loop.model_step(settings(), wide, PRESET, 2 * PS, [0, 0])
+def test_mismatch_is_relative_to_the_transistors():
+    assert loop.correction_mismatch(TRANSISTORS, 0.75 * TRANSISTORS) == pytest.approx(100 / 3)
 
 
-def test_record_of_the_typical_run_agrees():
-    """Closed-run errors of the typical loop bench (schematic, revision
-    0bafbf0) against the model with the same start, within the row's 20 %.
-    That run had no unit fit, so the units take the segments' gain here."""
-    transistors = np.array([2.28, 1.83, -20.23, -24.19, -22.70, -19.08, -15.19, -11.37,
-                            -6.81, -2.35]) * PS
-    model = loop.model_step(settings(3.21 * PS), OSCILLATOR, PRESET, transistors[0], [0, 0])
-    after = slice(loop.STEP_CYCLE, loop.STEP_CYCLE + 8)
-    assert step_mismatch(model[after], transistors[after]) < 20
+@pytest.mark.parametrize("model, transistors", [
+    (TRANSISTORS[:7], TRANSISTORS),
+    (np.array([]), np.array([])),
+    (TRANSISTORS, np.zeros(8)),
+    (np.where(np.arange(8) == 3, np.nan, TRANSISTORS), TRANSISTORS),
+    (TRANSISTORS.reshape(2, 4), TRANSISTORS.reshape(2, 4)),
+], ids=["lengths", "empty", "no correction", "nan", "shape"])
+def test_garbled_mismatch_fails(model, transistors):
+    with pytest.raises(MeasurementError):
+        loop.correction_mismatch(model, transistors)
+
+
+def test_correction_removes_the_open_loop_run():
+    """A run that only slips and steps, as it would held open, has no
+    correction; with the step sign swapped it has twice the step."""
+    steps = ((1, 20 * PS), (5, -20 * PS))
+    errors = loop.open_errors(-0.5 * PS, 0.1 * PS, 9, steps)
+    assert errors[:3] == pytest.approx(np.array([-0.5, -20.4, -20.3]) * PS)
+    assert loop.correction(errors, errors[0], 0.1 * PS, steps) == pytest.approx(np.zeros(9))
+    swapped = loop.correction(errors, errors[0], 0.1 * PS, ((1, -20 * PS), (5, 20 * PS)))
+    assert swapped[1:5] == pytest.approx(np.full(4, -40 * PS))
+
+
+def test_garbled_errors_fail():
+    with pytest.raises(MeasurementError):
+        loop.correction([0.0, np.inf], 0.0, 0.0, ())
+
+
+# ==============================================================================
+# Model copies with known faults
+# ==============================================================================
+
+def test_model_copies_score_their_faults():
+    """Against the model itself: the same run scores 0, a start 2 ps apart
+    with the same decisions under 2 %, and a proportional gain 25 % low or
+    half a cycle more output delay well above either."""
+    _, reference = model_correction(parameters())
+    _, same = model_correction(parameters())
+    _, apart = model_correction(parameters(), start_error=-2.5 * PS)
+    weak = dataclasses.replace(OSCILLATOR, prop_gain=0.75 * OSCILLATOR.prop_gain)
+    _, low_gain = model_correction(parameters(weak))
+    _, late = model_correction(parameters(output_delay=0.633))
+
+    def score(run):
+        return loop.correction_mismatch(first_window(run), first_window(reference))
+
+    assert score(same) == 0
+    assert score(apart) < 2
+    assert 18 < score(low_gain) < 35
+    assert score(late) > 8
+
+
+def test_model_starts_from_the_first_error():
+    """The reported first error, kickback included, is the one given."""
+    trace, _ = model_correction(parameters(), start_error=8 * PS)
+    assert trace.errors[0] == pytest.approx(8 * PS, abs=1e-4 * PS)
+
+
+def test_model_held_open_has_only_the_kickback():
+    trace, table, _ = loop.model_step(parameters(), PRESET, -0.5 * PS, hold_open=1)
+    slip = 32 / table.frequency(PRESET.band, PRESET.fine) - 8e-9
+    moved = loop.correction(trace.errors, trace.errors[0], slip, loop.STEPS)
+    assert np.max(np.abs(moved)) < 0.5 * PS
+    assert list(trace.prop) == [16] * loop.CLOSED_CYCLES
+
+
+def test_model_answers_each_step_against_it():
+    trace, corrections = model_correction(parameters())
+    for cycle, delay in loop.STEPS:
+        peak, slope, answer = loop.response(trace.errors, corrections, cycle, delay)
+        assert peak > 15 * PS
+        assert slope > 1 * PS
+        assert answer is not None and answer <= 3
+
+
+# ==============================================================================
+# Step response and sign
+# ==============================================================================
+
+def test_response_known_answer():
+    """A later reference at cycle 1, answered from cycle 3 at 3 ps a cycle."""
+    corrections = np.array([0, 0, 0, 3, 6, 9, 12, 15, 18, 21]) * PS
+    errors = loop.open_errors(0.0, 0.0, 10, ((1, 20 * PS),)) + corrections
+    peak, slope, answer = loop.response(errors, corrections, 1, 20 * PS)
+    assert peak == pytest.approx(20 * PS)
+    assert slope == pytest.approx(20 / 7 * PS, rel=0.2)
+    assert answer == 2
+
+
+def test_response_of_an_earlier_reference():
+    corrections = -np.array([0, 0, 3, 6, 9, 12, 15, 18, 21]) * PS
+    errors = loop.open_errors(0.0, 0.0, 9, ((1, -20 * PS),)) + corrections
+    peak, slope, answer = loop.response(errors, corrections, 1, -20 * PS)
+    assert peak == pytest.approx(20 * PS)
+    assert slope > 2 * PS
+    assert answer == 1
+
+
+def test_frozen_loop_never_answers():
+    errors = loop.open_errors(0.0, 0.0, 10, ((1, 20 * PS),))
+    peak, slope, answer = loop.response(errors, np.zeros(10), 1, 20 * PS)
+    assert answer is None and slope == 0
+
+
+def test_short_response_fails():
+    with pytest.raises(MeasurementError):
+        loop.response(np.zeros(5), np.zeros(5), 1, 20 * PS)
+
+
+def sign_case(later=True, frozen=False, decision=None):
+    """e and codes around a step at cycle 1 of a loop that starts at the
+    preset, 143 units, and whose first decision already lowered the codes."""
+    sign = 1 if later else -1
+    errors = np.array([0.0, -20, -20, -17, -14, -11, -8, -5, -2]) * PS * sign
+    units = np.full(9, 139.0 if later else 147.0)
+    units[:2] = (143, 139)
+    if frozen:
+        units[2:] = 139
+    decisions = np.full(9, int(later))
+    decisions[0] = 1
+    if decision is not None:
+        decisions[1] = decision
+    return errors, units, decisions
+
+
+@pytest.mark.parametrize("later, move", [(True, 0.0), (False, 8.0)])
+def test_sign_check_passes_a_working_loop(later, move):
+    errors, units, decisions = sign_case(later)
+    right, moved, _, _ = loop.sign_check(errors, units, decisions, 1,
+                                         20 * PS if later else -20 * PS, 143)
+    assert right
+    assert moved == pytest.approx(move)
+
+
+def test_sign_check_fails_a_loop_frozen_after_its_first_cycle():
+    """Codes that moved on the first decision and never after it pass the
+    later reference's step and fail the earlier one's."""
+    errors, units, decisions = sign_case(later=False, frozen=True)
+    assert not loop.sign_check(errors, units, decisions, 1, -20 * PS, 143)[0]
+
+
+def test_sign_check_fails_a_wrong_decision():
+    errors, units, decisions = sign_case(decision=0)
+    assert not loop.sign_check(errors, units, decisions, 1, 20 * PS, 143)[0]
+
+
+def test_sign_check_fails_codes_that_move_back():
+    errors, units, decisions = sign_case(later=False)
+    units[2:5] = (145, 145, 145)
+    units[1] = 147
+    assert not loop.sign_check(errors, units, decisions, 1, -20 * PS, 143)[0]
+
+
+def test_sign_check_fails_the_other_step():
+    errors, units, decisions = sign_case(later=True)
+    assert not loop.sign_check(errors, units, decisions, 1, -20 * PS, 143)[0]
+
+
+# ==============================================================================
+# Band table of the loop bench
+# ==============================================================================
+
+def test_band_parameters_hold_the_anchor_and_gain():
+    table, _ = model_bench.model_inputs(parameters())
+    assert table.frequency(7, 128) == pytest.approx(OSCILLATOR.anchor_hz, rel=1e-9)
+    assert table.fine_unit(7, 128) == pytest.approx(OSCILLATOR.fine_gain, rel=1e-3)
+    assert table.frequency(11, 128) == pytest.approx(SURVEY[2], rel=1e-3)
+    assert table.prop_ratio == pytest.approx(OSCILLATOR.prop_gain / OSCILLATOR.fine_gain)
+
+
+def test_band_parameters_need_rising_bands():
+    with pytest.raises(Exception):
+        model_bench.model_inputs(parameters(oscillator=OSCILLATOR) | {
+            "band_low": [4e9] * 15})
+
+
+# ==============================================================================
+# Shift deck
+# ==============================================================================
+
+def write_shift(folder, shifts, vdd=1.2, far_shift=0.0):
+    """Shift deck output with div125 periodic at 8 ns except for shifts."""
+    leads = np.array(model_bench.SHIFT_LEADS)
+    moved = np.concatenate([[0.0, 0.0], shifts, [far_shift]])
+    time = np.arange(0, 8e-9 * (leads.size + 2), 1e-12)
+    divided = np.zeros_like(time)
+    clock = np.zeros_like(time)
+    for k, (lead, shift) in enumerate(zip(leads, moved)):
+        crossing = 10e-9 + 8e-9 * k + shift
+        divided += np.clip((time - crossing) / 40e-12 + 0.5, 0, 1) \
+            - np.clip((time - crossing - 4e-9) / 40e-12 + 0.5, 0, 1)
+        edge = crossing - shift - lead
+        clock += np.clip((time - edge) / 40e-12 + 0.5, 0, 1) \
+            - np.clip((time - edge - 4e-9) / 40e-12 + 0.5, 0, 1)
+    data = np.column_stack([time, vdd * divided, time, vdd * clock])
+    np.savetxt(folder / "shift.dat", data)
+
+
+def test_edge_shift_known_answer(tmp_path):
+    shifts = np.linspace(-0.5, 2.0, len(model_bench.SHIFT_LEADS) - 3) * PS
+    write_shift(tmp_path, shifts)
+    leads, measured = model_bench.edge_shift(tmp_path, 1.2)
+    assert leads == pytest.approx(list(model_bench.SHIFT_LEADS[2:-1]), abs=0.01 * PS)
+    assert measured == pytest.approx(list(shifts), abs=0.01 * PS)
+
+
+def test_edge_shift_that_does_not_come_back_fails(tmp_path):
+    write_shift(tmp_path, np.zeros(len(model_bench.SHIFT_LEADS) - 3), far_shift=0.2 * PS)
+    with pytest.raises(MeasurementError, match="undisturbed"):
+        model_bench.edge_shift(tmp_path, 1.2)
+
+
+def test_edge_shift_needs_its_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_bench.edge_shift(tmp_path, 1.2)

@@ -159,22 +159,109 @@ def test_levels_at_outside_the_run_fails(tmp_path, times):
 # Reference edge plans
 # ==============================================================================
 
-def test_aligned_edges_carry_start_error_and_step():
+def test_aligned_edges_carry_start_error_and_steps():
     lead = loopdeck.lead_edges()
-    divided = lead[-1] + 3e-9 + 8e-9 * np.arange(4)
-    edges = loopdeck.aligned_ref_edges(divided, 4e9, 0.0, 150e-12, cycles=6, step_cycle=2,
-                                       step=20e-12, start_error=5e-12)
+    first = lead[-1] + 27e-9
+    edges = loopdeck.aligned_ref_edges(first, 4e9, 0.0, 150e-12, cycles=6,
+                                       steps=((1, 20e-12), (4, -20e-12)), start_error=5e-12)
     active = edges[loopdeck.LEAD_EDGES:]
     assert np.allclose(edges[:loopdeck.LEAD_EDGES], lead)
-
-    # the divided edge 3 ns after the lead-in falls in the divider's warm-up
-    assert active[0] == pytest.approx(divided[1] - 150e-12 - 5e-12)
-    assert np.allclose(np.diff(active), [8e-9, 8e-9 + 20e-12, 8e-9, 8e-9, 8e-9])
+    assert active[0] == pytest.approx(first - 150e-12 - 5e-12)
+    assert np.allclose(np.diff(active), [8e-9 + 20e-12, 8e-9, 8e-9, 8e-9 - 20e-12, 8e-9])
 
 
-def test_aligned_edges_need_a_divided_edge():
-    with pytest.raises(loopdeck.RunError):
-        loopdeck.aligned_ref_edges(np.array([1e-9]), 4e9, 0.0, 150e-12, 4, 2, 20e-12)
+def test_aligned_edges_follow_the_preset_shift():
+    """A preset 4 MHz fast brings the divided edge earlier by the shift over
+    the time from the preset load."""
+    lead = loopdeck.lead_edges()
+    first = lead[-1] + 27e-9
+    edges = loopdeck.aligned_ref_edges(first, 4e9, 4e6, 0.0, 2, (), 0.0)
+    elapsed = first - lead[-2] - loopdeck.LOGIC_DELAY
+    assert edges[loopdeck.LEAD_EDGES] == pytest.approx(first - 1e-3 * elapsed)
+
+
+# ==============================================================================
+# Divider drift and start edge
+# ==============================================================================
+
+def growing_edges(growth, tank=1 / 4e9):
+    """Divided edges 32 tank periods apart plus a divider delay that grows by
+    growth[k] in period k, and the tank's rising crossings."""
+    start = loopdeck.lead_edges()[-1] + 1e-9
+    count = len(growth) + 1
+    edges = start + 32 * tank * np.arange(count) + np.concatenate([[0], np.cumsum(growth)])
+    rises = np.arange(start - 2e-9, edges[-1] + 1e-9, tank) + tank / 3
+    return edges, rises
+
+
+def test_divider_drift_known_answer():
+    edges, rises = growing_edges([3e-12, 0.4e-12, 0.05e-12, 0.0])
+    assert loopdeck.divider_drift(edges, rises) == pytest.approx(
+        [3e-12, 0.4e-12, 0.05e-12, 0.0], abs=1e-16)
+
+
+def test_start_edge_waits_for_the_drift():
+    """The first edge after the warm-up whose period drifts under 0.3 ps,
+    not an earlier one of 0.4 ps."""
+    edges, rises = growing_edges([3e-12, 0.4e-12, 0.05e-12, 0.0])
+    edges = edges + loopdeck.DIVIDER_WARMUP
+    rises = rises + loopdeck.DIVIDER_WARMUP
+    assert loopdeck.start_edge(edges, rises) == pytest.approx(edges[3])
+
+
+def test_start_edge_without_a_settled_period_fails():
+    edges, rises = growing_edges([3e-12, 2e-12, 1e-12, 0.5e-12])
+    with pytest.raises(loopdeck.RunError, match="drift under"):
+        loopdeck.start_edge(edges + loopdeck.DIVIDER_WARMUP, rises + loopdeck.DIVIDER_WARMUP)
+
+
+def test_divider_drift_needs_the_tank():
+    edges, _ = growing_edges([0.0, 0.0])
+    with pytest.raises(MeasurementError):
+        loopdeck.divider_drift(edges, np.array([edges[0] + 1e-12]))
+
+
+# ==============================================================================
+# Code feedthrough and output delay
+# ==============================================================================
+
+@pytest.mark.parametrize("jump", [0.84e-12, -1.31e-12])
+def test_phase_step_known_answer(jump):
+    """Crossings at 4.000 GHz up to 4 ns, then at 4.002 GHz and jump later;
+    the sign of the jump survives and the frequency change does not leak."""
+    before = np.arange(0, 4e-9, 1 / 4e9) + 10e-12
+    start = before[-1] + 1 / 4e9
+    after = start + jump + 4e-9 * 0.0005 + np.arange(16) / 4.002e9
+    rises = np.concatenate([before, after[after > 4e-9]])
+    step = loopdeck.phase_step(rises, (1e-9, 4e-9), (5.5e-9, 8e-9), 4e-9)
+    expected = jump + (start - 4e-9) * (1 - 4e9 / 4.002e9) + 4e-9 * 0.0005
+    assert step == pytest.approx(expected, abs=2e-15)
+
+
+def test_phase_step_needs_cycles():
+    with pytest.raises(MeasurementError):
+        loopdeck.phase_step(np.array([1e-9, 2e-9]), (0, 3e-9), (3e-9, 6e-9), 3e-9)
+
+
+def test_output_delay_known_answer(tmp_path):
+    """Gates change 1.1 ns after every other clock edge; a change 5 ns after
+    an edge lies outside the window and is not counted."""
+    time = np.arange(0, 40e-9, 2e-12)
+    clock = square(time, 8e-9, delay=1e-9)
+    gate = square(time, 16e-9, delay=2.1e-9)
+    late = square(time, 32e-9, delay=14e-9)
+    result = run_folder(tmp_path, {"clk_root": clock, "gate_a": gate, "gate_b": late}, time)
+    assert result.output_delay("clk_root", ["gate_a"], 4e-9) == pytest.approx(1.1e-9, abs=2e-12)
+    assert result.output_delay("clk_root", ["gate_a", "gate_b"], 4e-9) == pytest.approx(
+        1.1e-9, abs=2e-12)
+
+
+def test_output_delay_without_a_change_fails(tmp_path):
+    time = np.arange(0, 20e-9, 2e-12)
+    result = run_folder(tmp_path, {"clk_root": square(time, 8e-9),
+                                   "gate_a": np.zeros_like(time)}, time)
+    with pytest.raises(MeasurementError):
+        result.output_delay("clk_root", ["gate_a"], 4e-9)
 
 
 def test_reference_pulses_stay_inside_their_gaps():
