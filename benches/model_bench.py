@@ -348,7 +348,7 @@ def parameter_figures(parameters):
         "fd_early_ps":        parameters["fd_early"] * 1e12,
         "fd_late_ps":         parameters["fd_late"] * 1e12,
     })
-    for lead, shift in zip(parameters["kickback_leads"], parameters["kickback_shifts"]):
+    for lead, shift in zip(SHIFT_LEADS[2:-1], parameters.get("kickback_shifts", ())):
         figures[f"kickback_{'m' if lead < 0 else 'p'}{abs(lead) * 1e12:02.0f}_ps"] = shift * 1e12
     return figures
 
@@ -377,20 +377,23 @@ def model_inputs(parameters):
 def loop_settings(parameters):
     """Loop parameters from the measured offset, fd window and edge shifts.
 
-    Kickback comes from the shift deck. Code feedthrough is measured only by
-    the loop bench's fit run, so this bench's model carries none.
+    Kickback comes from the shift deck, which both benches run. Code
+    feedthrough and the output delay are measured only by the loop bench, so
+    this bench's model carries no feedthrough and the estimated delay.
     """
-    shift = sampled_loop.EdgeShift(leads=tuple(parameters["kickback_leads"]),
-                                   shifts=tuple(parameters["kickback_shifts"]),
-                                   rise=parameters.get("feedthrough_rise", 0.0),
-                                   fall=parameters.get("feedthrough_fall", 0.0))
-    return sampled_loop.LoopParameters.from_mapping({
+    settings = {
         "t_ref":        parameters["t_ref"],
         "offset":       parameters["offset"],
         "noise":        0.0,
         "retime_delay": -(parameters["fd_early"] + parameters["fd_late"]) / 2,
-        "output_delay": parameters.get("output_delay", sampled_loop.DECK_DELAY),
-        "edge_shift":   shift})
+        "output_delay": parameters.get("output_delay", sampled_loop.DECK_DELAY)}
+    if "kickback_leads" in parameters:
+        settings["edge_shift"] = sampled_loop.EdgeShift(
+            leads=tuple(parameters["kickback_leads"]),
+            shifts=tuple(parameters["kickback_shifts"]),
+            rise=parameters.get("feedthrough_rise", 0.0),
+            fall=parameters.get("feedthrough_fall", 0.0))
+    return sampled_loop.LoopParameters.from_mapping(settings)
 
 
 def worst_case(results, key, what):

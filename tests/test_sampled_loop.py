@@ -12,7 +12,8 @@ from model.measure import MeasurementError
 from model.oscillator_model import TYPICAL as TABLE, OscillatorError
 from model.sampled_loop import (DECK_DELAY, DELAYED_OFFSETS, DIVIDE, OFFSETS, SETTLE_LIMIT,
                                 START_ERRORS, START_UNITS, TYPICAL, AnalogSide, CaseResult,
-                                ColdResult, DriftResult, LoopError, LoopParameters, Setting,
+                                ColdResult, DriftResult, EdgeShift, LoopError, LoopParameters,
+                                Setting,
                                 cold_case, controller_factory, drift_case, lock_cycle,
                                 register_values, run_case, run_grid, run_loop, worst,
                                 worst_case)
@@ -636,3 +637,66 @@ def test_reference_step_after_the_sample_fails():
     side.sample()
     with pytest.raises(LoopError, match="sampled before"):
         side.delay_reference(20 * PS)
+
+
+# ==============================================================================
+# Shifts of the divided edge at the detector
+# ==============================================================================
+
+KICKBACK = EdgeShift(leads=(-10 * PS, 0.0, 17 * PS, 50 * PS),
+                     shifts=(0.0, -0.5 * PS, 2.0 * PS, 1.0 * PS))
+
+
+@pytest.mark.parametrize("error, expected", [(-40 * PS, 0.0), (-5 * PS, -0.25 * PS),
+                                             (17 * PS, 2.0 * PS), (80 * PS, 1.0 * PS)])
+def test_kickback_table(error, expected):
+    """Interpolated inside the table, held at its ends."""
+    assert KICKBACK.kickback(error) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("start", [17 * PS, -5 * PS])
+def test_kickback_moves_the_reported_error_only(start):
+    """e carries the shift at its own lead, and the decision and the next
+    cycle's error do not."""
+    held = Setting(BAND, FINE, 16)
+    plain = run_loop(parameters(offset=3 * PS), TABLE, Scripted([held] * 3), 3, held, start,
+                     frequency_offset=ON_TARGET)
+    kicked = run_loop(parameters(offset=3 * PS, edge_shift=KICKBACK), TABLE,
+                      Scripted([held] * 3), 3, held, start, frequency_offset=ON_TARGET)
+    shift = KICKBACK.kickback(start)
+    assert kicked.errors == pytest.approx(plain.errors + shift, abs=1e-4 * PS)
+    assert list(kicked.decisions) == list(plain.decisions)
+
+
+@pytest.mark.parametrize("prop, shift", [(24, 0.84 * PS), (8, -1.2 * PS), (16, 0.0)])
+def test_feedthrough_moves_the_edges_after_a_code_change(prop, shift):
+    """A rise of 4 units at 0.21 ps a unit delays every later edge by
+    0.84 ps, a fall of 4 at 0.3 ps a unit brings them 1.2 ps earlier, and
+    no change moves nothing."""
+    held, moved = Setting(BAND, FINE, 16), Setting(BAND, FINE, prop)
+    plan = [moved] * 6
+    feed = EdgeShift(rise=0.21 * PS, fall=0.3 * PS)
+    plain = run_loop(parameters(output_delay=0.133), TABLE, Scripted(plan), 6, held, 1 * PS,
+                     frequency_offset=ON_TARGET)
+    fed = run_loop(parameters(output_delay=0.133, edge_shift=feed), TABLE, Scripted(list(plan)),
+                   6, held, 1 * PS, frequency_offset=ON_TARGET)
+    difference = fed.errors - plain.errors
+    assert difference[:2] == pytest.approx([0.0, 0.0], abs=1e-4 * PS)
+    assert difference[2:] == pytest.approx(np.full(4, shift), abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"leads": (0.0,), "shifts": (1e-12,)}, "two or more"),
+    ({"leads": (1e-12, 0.0), "shifts": (0.0, 0.0)}, "rising order"),
+    ({"leads": (0.0, 1e-12), "shifts": (0.0,)}, "leads and"),
+    ({"leads": (0.0, math.nan), "shifts": (0.0, 0.0)}, "finite"),
+    ({"rise": None}, "finite"),
+])
+def test_garbled_edge_shift_fails(values, message):
+    with pytest.raises(LoopError, match=message):
+        EdgeShift(**values)
+
+
+def test_edge_shift_of_the_wrong_kind_fails():
+    with pytest.raises(LoopError, match="EdgeShift"):
+        LoopParameters.from_mapping({**TYPICAL, "edge_shift": (0.0, 1.0)})
