@@ -79,7 +79,7 @@ def choose_band(bench):
 
 def fit_preset_band(bench, band):
     """Frequency against fine and proportional code in the preset band, and
-    the phase step of the tank where the proportional code rises and falls.
+    the shift of the divided edge a fine unit where the codes change.
 
     Both fit codes are whole segments, and the last setting adds single
     units to the first, because a unit need not move the frequency by a
@@ -96,11 +96,18 @@ def fit_preset_band(bench, band):
         fail(f"codes do not raise the frequency (fine {fine_gain:.3e}, prop {prop_gain:.3e}, "
              f"unit {unit_gain:.3e} Hz)")
 
-    # feedthrough in seconds a fine unit, a proportional half-unit being half a unit
-    rises = result.tank_rises()
-    up = loopdeck.phase_step(rises, windows[0], windows[1], loopdeck.FIT_HOLD)
-    down = loopdeck.phase_step(rises, windows[1], windows[2], 2 * loopdeck.FIT_HOLD)
-    feedthrough = (up / 4, down / -4)
+    # feedthrough in seconds a fine unit, a proportional half-unit being half a unit:
+    # the tank's phase step and the change of the CML stage's delay behind the tank
+    rises, divided = result.tank_rises(), result.edges("div2", "rise")
+
+    def shift(index, units):
+        before, after = windows[index], windows[index + 1]
+        switch = loopdeck.FIT_HOLD * (index + 1)
+        return (loopdeck.phase_step(rises, before, after, switch)
+                + loopdeck.divider_step(rises, divided, before, after)) / units
+
+    # proportional rise and fall, and whole segments
+    feedthrough = (shift(0, 4), shift(1, -4), shift(2, FIT_CODES[1] - FIT_CODES[0]))
     return f0, FIT_CODES[0], fine_gain, prop_gain, unit_gain, feedthrough
 
 
@@ -321,7 +328,8 @@ class ClosedRun:
 def closed_run(bench, preset, open_run, name="closed", cycles=CLOSED_CYCLES, steps=STEPS,
                start_error=loopdeck.START_AIM, hold_acquisition=True):
     edges = loopdeck.aligned_ref_edges(open_run.start, open_run.frequency, preset.shift_hz,
-                                       open_run.refbuf_delay, cycles, steps, start_error)
+                                       open_run.refbuf_delay, cycles, steps, start_error,
+                                       preset.delay)
     # released after the first aligned edge, so that the first decision the
     # loop acts on comes from an aligned edge and not from the lead-in
     release = loopdeck.hold_release(edges[loopdeck.LEAD_EDGES])
@@ -370,7 +378,8 @@ def find_preset(bench):
     if not 0 <= preset_code <= 255:
         fail(f"band {band} cannot reach {F_TARGET:.4e} Hz (fine code {preset_code})")
     preset = loopdeck.Preset(band, preset_code,
-                             shift_hz=(preset_code - guess.fine) * fine_gain)
+                             shift_hz=(preset_code - guess.fine) * fine_gain,
+                             delay=(preset_code - guess.fine) * feedthrough[2])
     oscillator = loopdeck.Oscillator(anchor_hz=open_run.frequency, anchor_code=guess.fine,
                                      fine_gain=fine_gain, prop_gain=prop_gain,
                                      unit_gain=unit_gain)
@@ -451,6 +460,8 @@ def main():
         "unit_gain_mhz":          oscillator.unit_gain / 1e6,
         "feedthrough_rise_ps":    feedthrough[0] * 1e12,
         "feedthrough_fall_ps":    feedthrough[1] * 1e12,
+        "feedthrough_fine_ps":    feedthrough[2] * 1e12,
+        "preset_delay_ps":        preset.delay * 1e12,
         "open_f_ghz":             open_run.frequency / 1e9,
         "preset_band":            preset.band,
         "survey_b03_ghz":         survey[0] / 1e9,

@@ -85,6 +85,7 @@ class Preset:
     band: int
     fine: int
     shift_hz: float = 0.0
+    delay: float = 0.0            # change of the divided edge's delay from fine code 128
 
 
 @dataclasses.dataclass
@@ -238,14 +239,16 @@ def start_edge(div_edges, tank_rises):
 
 
 def aligned_ref_edges(first, frequency, shift_hz, refbuf_delay, cycles, steps,
-                      start_error=START_AIM):
+                      start_error=START_AIM, preset_delay=0.0):
     """Lead-in edges as in the open run, then edges whose buffered crossings at
     the flops fall on the divided edges from the open run's edge first, earlier
-    by start_error. steps holds (cycle, delay) pairs of reference phase steps,
-    each delaying that edge and every later one."""
+    by start_error. The preset moves the divided edges by its frequency shift
+    and by preset_delay, the change of the divider's delay. steps holds
+    (cycle, delay) pairs of reference phase steps, each delaying that edge
+    and every later one."""
     lead = lead_edges()
     # the preset takes effect one output delay after the edge that loads it
-    start = first - shift_hz / frequency * (first - lead[-2] - LOGIC_DELAY)
+    start = first - shift_hz / frequency * (first - lead[-2] - LOGIC_DELAY) + preset_delay
     active = start - refbuf_delay - start_error + REF_PERIOD * np.arange(cycles)
     for cycle, delay in steps:
         active[cycle:] += delay
@@ -493,6 +496,24 @@ def phase_step(rises, before, after, switch):
     return float(offset_after + period_after * count - switch)
 
 
+def divider_step(rises, divided, before, after):
+    """Change of the divided edge's delay behind the tank's rising crossings
+    from the window before to the one after, folded into half a tank period
+    either way."""
+    delays = []
+    for start, stop in (before, after):
+        index = np.nonzero((rises >= start) & (rises <= stop))[0]
+        edges = divided[(divided >= start) & (divided <= stop)]
+        if index.size < 4 or edges.size < 2:
+            raise MeasurementError(f"too few tank or divided edges in {start:.3e}..{stop:.3e} s")
+        period, offset = np.polyfit(index, rises[index], 1)
+        angle = 2 * np.pi * ((edges - offset) / period % 1.0)
+        mean = np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)
+        delays.append((mean / (2 * np.pi) * period, period))
+    (first, period), (second, _) = delays
+    return float((second - first + period / 2) % period - period / 2)
+
+
 def fit_deck(bench, settings):
     """Oscillator with its loads at each (band, fine, proportional) setting in turn."""
     times = [FIT_HOLD * k for k in range(len(settings))]
@@ -515,7 +536,8 @@ def fit_deck(bench, settings):
         deck.append(stepped_source(name, f"{name}_src", times, [s[name] for s in states]))
         deck.append(f"r_{name} {name}_src {name} 2k")
     deck += ["", *kick_source(FIT_KICK), DC_SHUNT]
-    deck += control_section([("tank", "v(p) - v(n)")], FIT_HOLD * len(settings),
+    deck += control_section([("tank", "v(p) - v(n)"), ("div2", "v(div2)")],
+                            FIT_HOLD * len(settings),
                             before=[SEED_TOGGLE.format(path="xcml")])
     return deck
 

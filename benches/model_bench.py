@@ -174,7 +174,7 @@ def detector_deck(header, netlist, vdd):
 # The divider bench's fine run ends before the second div125q rise after its
 # start-up edges, and both div125q edges set where fd flips. The run takes the
 # loop decks' step, which halves its cost against the divider bench's.
-DIVIDER_NS = div.FINE_NS + 1.1
+DIVIDER_NS = div.FINE_NS + 1.6
 
 
 def divider_deck():

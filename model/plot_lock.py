@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# plot_lock.py      Lock-transient plot from a loop bench run
+# plot_lock.py      Lock-transient and step plots from a loop bench run
 # ------------------------------------------------------------------------------
 
 import json
@@ -43,7 +43,37 @@ def main(run_folder, output):
     figure.savefig(output, dpi=90)
 
 
+def step(run_folder, output):
+    """Corrections of the closed transistor run and of the model, cycle by cycle."""
+    record = json.loads((Path(run_folder) / "loop_result.json").read_text())
+    for key in ("transistor_correction_ps", "model_correction_ps", "closed_errors_ps",
+                "model_errors_ps"):
+        if key not in record:
+            sys.exit(f"plot_lock: the run's record has no {key}")
+    figures = record["figures"]
+
+    figure, (error_axis, correction_axis) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    cycles = range(len(record["closed_errors_ps"]))
+    for axis, transistor, model in (
+            (error_axis, record["closed_errors_ps"], record["model_errors_ps"]),
+            (correction_axis, record["transistor_correction_ps"], record["model_correction_ps"])):
+        axis.plot(cycles, transistor, marker=".", linewidth=0.8, label="transistors")
+        axis.plot(cycles, model, marker="x", linewidth=0.8, label="model")
+    error_axis.set_ylabel("phase error e[n] (ps)")
+    error_axis.set_title(f"Transistor run and model, {record['corner']} (schematic): "
+                         f"step_mismatch_pct {figures['step_mismatch_pct']:.1f}", fontsize=9)
+    correction_axis.set_ylabel("correction (ps)")
+    correction_axis.set_xlabel("reference cycle")
+    correction_axis.legend(fontsize=8)
+
+    figure.tight_layout()
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=90)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png [STEP_OUTPUT.png]")
     main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) == 4:
+        step(sys.argv[1], sys.argv[3])

@@ -238,6 +238,24 @@ def test_phase_step_known_answer(jump):
     assert step == pytest.approx(expected, abs=2e-15)
 
 
+@pytest.mark.parametrize("delay, step", [(40e-12, 0.7e-12), (249.8e-12, 0.5e-12),
+                                         (100e-12, -1.1e-12)])
+def test_divider_step_known_answer(delay, step):
+    """div2 rises every other tank period at a delay behind the tank, which
+    grows by step at 4 ns, also where it wraps past a tank period."""
+    period = 1 / 4e9
+    rises = np.arange(0, 8e-9, period) + 10e-12
+    divided = rises[::2] + delay + np.where(rises[::2] > 4e-9, step, 0.0)
+    assert loopdeck.divider_step(rises, divided, (1e-9, 4e-9), (5e-9, 8e-9)) == pytest.approx(
+        step, abs=1e-16)
+
+
+def test_divider_step_needs_edges():
+    rises = np.arange(0, 8e-9, 0.25e-9)
+    with pytest.raises(MeasurementError):
+        loopdeck.divider_step(rises, np.array([1e-9]), (0.0, 3e-9), (4e-9, 7e-9))
+
+
 def test_phase_step_needs_cycles():
     with pytest.raises(MeasurementError):
         loopdeck.phase_step(np.array([1e-9, 2e-9]), (0, 3e-9), (3e-9, 6e-9), 3e-9)

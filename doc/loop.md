@@ -9,13 +9,13 @@ The runs of the bench are listed below.
 | Run | Analog blocks | Logic | Start | Figures |
 |---|---|---|---|---|
 | survey | swo with cml_div2, one tspc_div2, rx_amp, bias | codes from sources | bands 3, 7, 11 and 14 at fine 128 | preset band |
-| fit | as survey | codes from sources | preset band, fine 96 and 160, proportional 16 and 24 | fine and proportional gain |
-| open | every block on transistors | cosimulated, loop held open | preset band, fine 128 | frequency at the preset, divided edges, refbuf delay, div125 edge, div125q lag |
+| fit | as survey | codes from sources | preset band, fine 96 with the proportional code 16, 24 and 16 again, fine 160, fine 111 | fine, unit and proportional gain, code feedthrough |
+| open | every block on transistors | cosimulated, loop held open | preset band, fine 128, four cycles after the lead-in | frequency at the preset, divided edges and their drift, refbuf delay, div125 edge, div125q lag |
 | settling | refbuf, both sa_flop, clock-root and tap loads on transistors; oscillator and dividers behavioural | cosimulated | preset codes, acquisition gear, 20 ps of phase error | settle_cycles |
-| transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, 20 ps reference step at cycle 2 | count of 32, sign of the correction, power, step response |
-| model detector and divider | refbuf and both sa_flop; the divider chain | none | the model bench's decks | detector offset and fd window of the model |
+| transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, reference 20 ps later at cycle 1 and 20 ps earlier at cycle 9 | start drift and error, count of 32, sign of each correction, logic output delay, power, step response |
+| model detector, divider and shift | refbuf and both sa_flop; the divider chain; the last divider stage with both sa_flop | none | the model bench's decks | detector offset, fd window and kickback of the model |
 
-The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The settling and transistor runs follow, also side by side. Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
+The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The transistor run follows, and the settling run and the model's three decks go one after another beside it. Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
 
 ## 2. Settling run
 
@@ -27,17 +27,38 @@ The run starts the loop at the preset codes with the divided edge 20 ps late at 
 
 The deck holds clockgen_analog (swo, divider, refbuf, both sa_flop, rx_amp into 100 fF and bias), the clock root with its 30 fF load and the cosimulated logic. The logic drives the core's control pins, whose first stages are kit standard-cell inverters. No behavioural block is in the deck.
 
-The run repeats the open run's start-up with the loop held open. It then places the reference edges so that their crossings at the flops fall on the divided edges that the open run predicts, earlier by the measured refbuf delay and corrected for the preset's frequency shift. It releases the loop in the acquisition gear and steps the reference 20 ps later at cycle 2. The bench fails unless every divided period holds 32 tank cycles and the step is corrected in the right direction, with the codes falling and the phase error recovering toward zero. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
+The run repeats the open run's start-up with the loop held open. It starts on the first divided edge of the open run, more than 9 ns after the lead-in, whose period holds 32 tank periods within 0.3 ps, because the divider's delay keeps growing for two to three divided cycles after the tank starts. The reference edges are placed so that their crossings at the flops fall 0.5 ps behind the divided edges that the open run predicts, earlier by the measured refbuf delay and corrected for the preset's frequency shift. The offset keeps the first edge clear of the detector's kickback, which delays div125 while the reference leads it. The loop is released in the acquisition gear, the reference steps 20 ps later at cycle 1 and 20 ps earlier at cycle 9, and the run lasts 17 cycles. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
+
+The run must meet the start and sign conditions below, or the bench fails.
+
+| Condition | Rule |
+|---|---|
+| Start drift | both divided periods before the first step within 0.3 ps of 32 tank periods |
+| Start error | \|e[0]\| under 1 ps |
+| Count | 32 tank cycles in every divided period |
+| Decision | bb of the step edge itself is 1 for the later reference and 0 for the earlier |
+| Code move | the codes of the three cycles after the step lie on the step's side of the preset and have not moved back from the step cycle's own codes |
+| Recovery | e moves back toward zero over the six cycles after the step |
+
+In acquisition the proportional code follows the latest decision and the integral is held until the first sign change, so the codes do not move at a step whose decision repeats the one before it. The run's first decision is bb = 1, as is the later reference's, so that step shows no code move, while the earlier reference's must raise the codes above the preset. A loop frozen after its first cycle fails one of the two (doc/notes/loop-step-sign.md).
+
+The logic's output delay is measured in the same run, from each rising edge of the clock root to the first change of the proportional bank's gates (propb15 or propb16 inside the core) within half a cycle, and its median is printed as loop.logic_delay_ns. The same delay from the reference crossing at the flops sets the model's output delay.
 
 ## 4. Model agreement
 
-The bench runs the sampled model of doc/model.md beside the transistor run and prints loop.step_mismatch_pct, the difference between the two sums of |e| over the eight cycles from the step, relative to the transistors'. The model's logic is model/controller.py, bit-exact to the RTL, with the registers at their reset values and warm_start high as in the decks. Its oscillator is the preset band as straight lines about the open run's frequency at fine code 128, with the fitted gains of whole segments, single units and the proportional code. Its detector offset and fd window come from the model bench's detector and divider decks, run by this bench at the same corner. It starts from the transistor run's first phase error and takes the transistor run's own decisions at the two edges before the step, read from bb half a cycle after each edge, because the run starts within a picosecond of the detector's threshold (doc/notes/loop-model-agreement.md). From the step on it decides on its own, and the same 20 ps step delays its reference edges.
+The bench runs the sampled model of doc/model.md beside the transistor run. It is the model of the model rows: the band table, loop parameters and controller that benches/model_bench.py builds through model_inputs and loop_settings, with the registers at their reset values and warm_start high as in the decks. The preset band follows the LC law through the open run's frequency at fine code 128 with the fitted gain of whole segments, and the other bands keep its shape, scaled by the survey. The detector offset, fd window and kickback come from the model bench's detector, divider and shift decks, run by this bench at the same corner. The feedthrough comes from the fit run and the output delay from the transistor run. The model starts from the preset codes with the transistor run's first phase error and meets the same two reference steps.
+
+Each run's correction is its e less the e that the same run would have with the loop held open, that is its first error, the slip of a cycle at the preset codes and the reference steps. The transistors' slip comes from the open run's divided period at its start edge, scaled to the preset's frequency, and the model's from its band table. loop.step_mismatch_pct is the rms over the eight cycles from the later reference's step (cycles 1 to 8) of the model's correction less the transistors', over the rms of the transistors' correction. The same figure over cycles 9 to 16 is printed as loop.step_earlier_mismatch_pct. Beside each, the bench prints for both runs the peak |e|, the recovery slope (the least-squares slope of the correction over the eight cycles) and the first cycle after the step whose correction has moved 1 ps toward undoing it.
+
+The second window follows the first step's recovery, and its decision at cycle 8 lies within a few picoseconds of the detector's offset in both runs, so it can differ between them by chance. The figure of the row is therefore taken from the first window, which both runs enter from the same codes and first error.
+
+The shift deck drives one last divider stage (tspc_div2 with the tap buffer, its dummy, the retiming flop and the wire loads of the divider) from a 250 MHz source through a kit inverter, and the reference through 50 ohm into refbuf, both sa_flop and the clock root, as in the analog top. Its reference edges lead the divided edge by −50 to +50 ps, one lead a divided cycle, after two cycles 2 ns behind that give the undisturbed crossing. A last cycle 2 ns behind must return within 0.05 ps. The sampled model adds the shift at each cycle's lead to the error it reports, holding the end values beyond ±50 ps, and leaves the decision alone. A code change moves every later divided edge by the fit run's feedthrough, the step of the tank's phase where the proportional code rises or falls by 8 half-units, per fine unit of the change.
 
 ## 5. Bench settings
 
-The sequencer needs five reference edges after reset before the loop runs. The lead-in edges are 2 ns apart, which takes it there in 10 ns instead of 40. The logic's osc_en starts the core at 7.5 ns, and a 2 mA current kick of 30 ps across the tank half a nanosecond later starts the oscillation, as in the oscillator bench. The open run measures the tank frequency from 18 ns, after the tank has settled from the 130 MHz excess that it shows while its amplitude builds at slow. The transistor run starts in lock at the second divided edge after the lead-in, because the divider's delay still grows by 6 to 9 ps over the first.
+The sequencer needs five reference edges after reset before the loop runs. The lead-in edges are 2 ns apart, which takes it there in 10 ns instead of 40. The logic's osc_en starts the core at 7.5 ns, and a 2 mA current kick of 30 ps across the tank half a nanosecond later starts the oscillation, as in the oscillator bench. The open run measures the tank frequency from 18 ns, after the tank has settled from the 130 MHz excess that it shows while its amplitude builds at slow. The open run lasts four cycles after the lead-in so that it holds the transistor run's start edge (doc/notes/loop-start-drift.md).
 
-The logic is built by Verilator and runs through d_cosim with a 1 ns output delay. Its warm_start input is tied high in every deck, so the loop starts from the preset codes in acquisition and never enters the frequency state, and its register block is left idle with the band steps and fine gain at their reset values. That delay is an estimate of the logic's clock tree, flop and decoder from the kit's typical and slow timing tables (about 0.8 and 1.2 ns), and the sampled model holds the lock limit over it (doc/notes/loop-gear-shift.md). It is clocked from the clock root, and bb, fd and div_tap reach it through adc_bridge with no retiming. Every corner of a bench source is moved off the 2.5 ps step grid by its own fraction of a step, because a step that lands within rounding of a corner has stopped ngspice. Every transistor deck sets a 1 G shunt on every node, holds the loop open through a source of the same form and seeds the CML divider's toggle with one master wire load 10 % heavier, as the divider bench does. doc/notes/loop-cosim-clock.md, doc/notes/loop-bench-start.md and doc/notes/loop-slow-operating-point.md give the failures behind these settings.
+The logic is built by Verilator and runs through d_cosim with a 1 ns output delay. Its warm_start input is tied high in every deck, so the loop starts from the preset codes in acquisition and never enters the frequency state, and its register block is left idle with the band steps and fine gain at their reset values. That delay is an estimate of the logic's clock tree, flop and decoder from the kit's typical and slow timing tables (about 0.8 and 1.2 ns), and the sampled model holds the lock limit over it (doc/notes/loop-gear-shift.md). The transistor run measures the delay that results in the deck, with the dac_bridge edges and the core's driver inverters. It is clocked from the clock root, and bb, fd and div_tap reach it through adc_bridge with no retiming. Every corner of a bench source is moved off the 2.5 ps step grid by its own fraction of a step, because a step that lands within rounding of a corner has stopped ngspice. Every transistor deck sets a 1 G shunt on every node, holds the loop open through a source of the same form and seeds the CML divider's toggle with one master wire load 10 % heavier, as the divider bench does. doc/notes/loop-cosim-clock.md, doc/notes/loop-bench-start.md and doc/notes/loop-slow-operating-point.md give the failures behind these settings.
 
 ## 6. Results
 

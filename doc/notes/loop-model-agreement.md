@@ -12,4 +12,9 @@ The transistor run starts in lock, with the first phase error 2.3 ps at typical 
 
 Before the step, the model now takes the transistor run's own decisions, read from bb as the logic captures it half a cycle after each reference edge (the wave bb_at_logic of the transistor deck). Both runs reach the step from the same codes, and from the step on the model decides on its own. The same records then give 7.7 % at typical and 13.0 % at slow.
 
-At fast the figure stayed at 22.2 %, because the transistors recovered 3.3 ps a cycle after the step and the model 4.1 ps. The fit run now also measures 15 single fine units within one segment, so the model takes the units by their own gain. The rerun at fast (`signoff sim signoff/clockgen.toml loop --corner fast`, schematic) gave a unit gain of 0.513 MHz against 0.506 MHz a unit over whole segments, and step_mismatch_pct = 19.8 %. The rest of the difference at fast is a frequency error of the model at the preset fine code 95, about 0.5 MHz, which comes from extrapolating the open run's frequency at code 128 over 33 codes. At typical and slow the first cycle after a code change also moves the transistor's phase by about 1.5 ps less than the model's, so the oscillator's frequency follows the codes later than the 1.06 ns output delay that the model assumes. No run measures that delay yet.
+At fast the figure stayed at 22.2 %, because the transistors recovered 3.3 ps a cycle after the step and the model 4.1 ps. The fit run now also measures 15 single fine units within one segment, so the model takes the units by their own gain. The rerun at fast (`signoff sim signoff/clockgen.toml loop --corner fast`, schematic) gave a unit gain of 0.513 MHz against 0.506 MHz a unit over whole segments, and step_mismatch_pct = 19.8 %. The rest of the difference at fast is a frequency error of the model at the preset fine code 95, about 0.5 MHz, which comes from extrapolating the open run's frequency at code 128 over 33 codes. At typical and slow the first cycle after a code change also moved the transistor's phase by about 1.5 ps less than the model's. This note first put that down to the oscillator following the codes later than the model's output delay, but the tank's period follows the codes at that delay within 0.1 ps. The difference is the step of the tank's phase at a code change (code feedthrough, +0.84 ps for a rise of 4 units and −1.31 ps for a fall of 8.5 in the transistor runs of design review finding R47) and the detector's kickback on div125 (bbpd-kickback).
+
+## 4. Later change
+
+The model no longer takes the transistor run's decisions. The agreement figure now compares each run's correction, its e less the e of the same run held open, with the model of the model rows (the band table, loop parameters and controller of the model bench). The closed run starts 0.5 ps behind lock, below the detector's offset, so both runs take bb = 1 at the first edge, and the step comes at the second. The model carries the kickback measured by the shift deck, the feedthrough measured in the fit run and the output delay measured in the closed run (doc/loop.md, section 4).
+
