@@ -40,6 +40,10 @@ STEP_ERROR     = 20e-12
 STEPS          = ((1, STEP_ERROR), (9, -STEP_ERROR))
 RESPONSE       = 8
 CLOSED_CYCLES  = 17
+
+# Fewest fine units between the preset and code 128 that give the divided
+# edge's delay a unit; nearer presets take the fit run's figure
+MIN_UNITS      = 4
 START_DRIFT    = loopdeck.START_DRIFT
 START_LIMIT    = 1e-12
 ANSWER         = 1e-12
@@ -124,13 +128,14 @@ class OpenRun:
     lag:          float       # div125q after div125
     start:        float       # divided edge on which the closed run starts
     period:       float       # divided period ending at that edge
+    tank_rises:   np.ndarray
 
 
-def measure_open_loop(bench, guess):
-    deck = loopdeck.transistor_deck(bench, preset=guess,
+def measure_open_loop(bench, preset, name="open"):
+    deck = loopdeck.transistor_deck(bench, preset=preset,
                                     ref_edges=loopdeck.free_ref_edges(bench.open_cycles),
                                     hold_acquisition=False)
-    result = bench.run("open", deck)
+    result = bench.run(name, deck)
     window = (bench.open_measure_start, result.stop)
     frequency = result.tank_frequency(*window)
     div_edges = result.edges("div125_at_flop", "rise")
@@ -141,7 +146,26 @@ def measure_open_loop(bench, guess):
     start = loopdeck.start_edge(div_edges, result.tank_rises())
     index = int(np.argmin(np.abs(div_edges - start)))
     period = float(div_edges[index] - div_edges[index - 1])
-    return OpenRun(frequency, div_edges, refbuf_delay, rise, lag, start, period)
+    return OpenRun(frequency, div_edges, refbuf_delay, rise, lag, start, period,
+                   result.tank_rises())
+
+
+def preset_delay(anchor, at_preset):
+    """Change of the divided edge's delay behind the tank that the preset
+    brings, from the open runs at fine code 128 and at the preset, at the
+    closed run's start edge."""
+    index = int(np.argmin(np.abs(at_preset.div_edges - at_preset.start)))
+    if index >= anchor.div_edges.size:
+        raise MeasurementError("the open run at fine code 128 ends before the start edge")
+    moved = at_preset.start - anchor.div_edges[index]
+
+    # the tank's shift between the crossings either side of the start edge
+    tank = int(np.searchsorted(at_preset.tank_rises, at_preset.start)) - 1
+    if not 0 <= tank < min(anchor.tank_rises.size, at_preset.tank_rises.size) - 1:
+        raise MeasurementError("the open runs hold no tank crossings around the start edge")
+    around = at_preset.tank_rises[tank:tank + 2]
+    shifts = around - anchor.tank_rises[tank:tank + 2]
+    return float(moved - np.interp(at_preset.start, around, shifts))
 
 
 # ==============================================================================
@@ -327,9 +351,8 @@ class ClosedRun:
 
 def closed_run(bench, preset, open_run, name="closed", cycles=CLOSED_CYCLES, steps=STEPS,
                start_error=loopdeck.START_AIM, hold_acquisition=True):
-    edges = loopdeck.aligned_ref_edges(open_run.start, open_run.frequency, preset.shift_hz,
-                                       open_run.refbuf_delay, cycles, steps, start_error,
-                                       preset.delay)
+    edges = loopdeck.aligned_ref_edges(open_run.start, open_run.frequency, 0.0,
+                                       open_run.refbuf_delay, cycles, steps, start_error)
     # released after the first aligned edge, so that the first decision the
     # loop acts on comes from an aligned edge and not from the lead-in
     release = loopdeck.hold_release(edges[loopdeck.LEAD_EDGES])
@@ -362,8 +385,15 @@ def closed_run(bench, preset, open_run, name="closed", cycles=CLOSED_CYCLES, ste
                      float(np.max(np.abs(drift))), logic_delay, code_delay)
 
 
-def find_preset(bench):
-    """Preset band and fine code, with the gains and the open-loop run behind them."""
+def find_preset(bench, beside=None):
+    """Preset band and fine code, with the gains and the open-loop runs behind them.
+
+    The second open run holds the preset codes, so the closed run, whose
+    deck is the same until the release, starts on its divided edges. The
+    preset moves the divided edge by more than its frequency shift, about
+    0.2 ps a fine unit at slow, which no oscillator run shows. beside(preset,
+    oscillator, open_run) runs in this thread beside the second open run.
+    """
     band, survey = choose_band(bench)
     guess = loopdeck.Preset(band, 128)
 
@@ -372,23 +402,27 @@ def find_preset(bench):
         fit_job = pool.submit(fit_preset_band, bench, band)
         open_job = pool.submit(measure_open_loop, bench, guess)
         fitted_f0, _, fine_gain, prop_gain, unit_gain, feedthrough = fit_job.result()
-        open_run = open_job.result()
+        anchor = open_job.result()
 
-    preset_code = int(round(guess.fine + (F_TARGET - open_run.frequency) / fine_gain))
+    preset_code = int(round(guess.fine + (F_TARGET - anchor.frequency) / fine_gain))
     if not 0 <= preset_code <= 255:
         fail(f"band {band} cannot reach {F_TARGET:.4e} Hz (fine code {preset_code})")
-    preset = loopdeck.Preset(band, preset_code,
-                             shift_hz=(preset_code - guess.fine) * fine_gain,
-                             delay=(preset_code - guess.fine) * feedthrough[2])
-    oscillator = loopdeck.Oscillator(anchor_hz=open_run.frequency, anchor_code=guess.fine,
+    oscillator = loopdeck.Oscillator(anchor_hz=anchor.frequency, anchor_code=guess.fine,
                                      fine_gain=fine_gain, prop_gain=prop_gain,
                                      unit_gain=unit_gain)
-    return preset, oscillator, survey, fitted_f0, open_run, feedthrough
+    preset = loopdeck.Preset(band, preset_code, shift_hz=(preset_code - guess.fine) * fine_gain)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        open_job = pool.submit(measure_open_loop, bench, preset, "open_preset")
+        done = beside(preset, oscillator, anchor) if beside is not None else None
+        open_run = open_job.result()
+    preset.delay = preset_delay(anchor, open_run)
+    return preset, oscillator, survey, fitted_f0, open_run, feedthrough, anchor, done
 
 
 def full_loop(bench):
     """Whole transistor loop, 64 cycles from preset codes in the acquisition gear."""
-    preset, oscillator, _, _, open_run, _ = find_preset(bench)
+    preset, oscillator, _, _, open_run, _, _, _ = find_preset(bench)
     fine_gain = oscillator.fine_gain
     run = closed_run(bench, preset, open_run, name="full", cycles=SETTLE_CYCLES, steps=(),
                      start_error=START_ERROR, hold_acquisition=False)
@@ -401,7 +435,7 @@ def full_loop(bench):
 
     figures = {"open_f_ghz": open_run.frequency / 1e9, "preset_fine": preset.fine,
                "fine_gain_mhz": fine_gain / 1e6, "preset_band": preset.band,
-               "start_error_units": (open_run.frequency + preset.shift_hz - F_TARGET) / fine_gain,
+               "start_error_units": (open_run.frequency - F_TARGET) / fine_gain,
                "settle_cycles": cycles, "settle_final_mean_ps": float(np.mean(errors[-SETTLE_HOLD:])) * 1e12,
                "settle_first_error_ps": errors[0] * 1e12, "count_min": int(min(counts)),
                "count_max": int(max(counts)), "power_mw": run.power * 1e3}
@@ -420,27 +454,35 @@ def full_loop(bench):
 
 def main():
     bench = loopdeck.Bench.from_environment()
-    preset, oscillator, survey, fitted_f0, open_run, feedthrough = find_preset(bench)
-    fine_gain, prop_gain = oscillator.fine_gain, oscillator.prop_gain
-    start_error_units = (open_run.frequency + preset.shift_hz - F_TARGET) / fine_gain
 
-    # the closed run is the longer; the settling run and the model's decks follow each other
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    def settle(preset, oscillator, anchor):
+        return settling_run(bench, oscillator, preset, anchor.refbuf_delay, anchor.rise,
+                            anchor.lag)
+
+    preset, oscillator, survey, fitted_f0, open_run, feedthrough, anchor, settled = \
+        find_preset(bench, settle)
+    settle_errors, settle_codes = settled
+    fine_gain, prop_gain = oscillator.fine_gain, oscillator.prop_gain
+    start_error_units = (open_run.frequency - F_TARGET) / fine_gain
+
+    # the model's decks go beside the closed run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         closed_job = pool.submit(closed_run, bench, preset, open_run)
-        settle_errors, settle_codes = settling_run(bench, oscillator, preset,
-                                                   open_run.refbuf_delay, open_run.rise,
-                                                   open_run.lag)
         model_parameters = model_settings(bench)
         closed = closed_job.result()
-    model_parameters.update(band_parameters(oscillator, preset.band, survey))
-    model_parameters.update({"feedthrough_rise": feedthrough[0],
-                             "feedthrough_fall": feedthrough[1],
+
+    # the model's preset band is anchored on the open run at the preset codes
+    at_preset = dataclasses.replace(oscillator, anchor_hz=open_run.frequency,
+                                    anchor_code=preset.fine)
+    model_parameters.update(band_parameters(at_preset, preset.band, survey))
+    unit_delay = preset.delay / (preset.fine - 128) if abs(preset.fine - 128) >= MIN_UNITS \
+        else feedthrough[2]
+    model_parameters.update({"feedthrough_rise": unit_delay, "feedthrough_fall": unit_delay,
                              "output_delay": closed.code_delay / REF_PERIOD})
 
     # slip a cycle of each run held open at the preset codes
     errors = closed.errors
-    slip = open_run.period * open_run.frequency / (open_run.frequency + preset.shift_hz) \
-        - REF_PERIOD
+    slip = open_run.period - REF_PERIOD
     try:
         model, table, settings = model_step(model_parameters, preset, errors[0])
     except (sampled_loop.LoopError, oscillator_model.OscillatorError, ControllerError) as error:
@@ -462,7 +504,9 @@ def main():
         "feedthrough_fall_ps":    feedthrough[1] * 1e12,
         "feedthrough_fine_ps":    feedthrough[2] * 1e12,
         "preset_delay_ps":        preset.delay * 1e12,
-        "open_f_ghz":             open_run.frequency / 1e9,
+        "model_feedthrough_ps":   unit_delay * 1e12,
+        "open_f_ghz":             anchor.frequency / 1e9,
+        "open_preset_f_ghz":      open_run.frequency / 1e9,
         "preset_band":            preset.band,
         "survey_b03_ghz":         survey[0] / 1e9,
         "survey_b07_ghz":         survey[1] / 1e9,
@@ -470,9 +514,9 @@ def main():
         "survey_b14_ghz":         survey[3] / 1e9,
         "preset_fine":            preset.fine,
         "start_error_units":      start_error_units,
-        "refbuf_delay_ps":        open_run.refbuf_delay * 1e12,
-        "div125_rise_ps":         open_run.rise * 1e12,
-        "div125q_lag_ns":         open_run.lag * 1e9,
+        "refbuf_delay_ps":        anchor.refbuf_delay * 1e12,
+        "div125_rise_ps":         anchor.rise * 1e12,
+        "div125q_lag_ns":         anchor.lag * 1e9,
         "settle_cycles":          cycles,
         "settle_final_mean_ps":   final_mean * 1e12,
         "settle_first_error_ps":  settle_errors[0] * 1e12,

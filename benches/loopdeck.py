@@ -239,16 +239,16 @@ def start_edge(div_edges, tank_rises):
 
 
 def aligned_ref_edges(first, frequency, shift_hz, refbuf_delay, cycles, steps,
-                      start_error=START_AIM, preset_delay=0.0):
+                      start_error=START_AIM):
     """Lead-in edges as in the open run, then edges whose buffered crossings at
     the flops fall on the divided edges from the open run's edge first, earlier
-    by start_error. The preset moves the divided edges by its frequency shift
-    and by preset_delay, the change of the divider's delay. steps holds
-    (cycle, delay) pairs of reference phase steps, each delaying that edge
-    and every later one."""
+    by start_error. A preset shift_hz away from the open run's codes moves
+    the divided edges by its frequency shift. steps holds (cycle, delay)
+    pairs of reference phase steps, each delaying that edge and every later
+    one."""
     lead = lead_edges()
     # the preset takes effect one output delay after the edge that loads it
-    start = first - shift_hz / frequency * (first - lead[-2] - LOGIC_DELAY) + preset_delay
+    start = first - shift_hz / frequency * (first - lead[-2] - LOGIC_DELAY)
     active = start - refbuf_delay - start_error + REF_PERIOD * np.arange(cycles)
     for cycle, delay in steps:
         active[cycle:] += delay

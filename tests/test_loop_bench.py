@@ -277,3 +277,34 @@ def test_edge_shift_that_does_not_come_back_fails(tmp_path):
 def test_edge_shift_needs_its_file(tmp_path):
     with pytest.raises(MeasurementError):
         model_bench.edge_shift(tmp_path, 1.2)
+
+
+# ==============================================================================
+# Preset's delay change
+# ==============================================================================
+
+def open_run(start, div_edges, tank_rises):
+    return loop.OpenRun(frequency=4e9, div_edges=np.asarray(div_edges), refbuf_delay=0.2e-9,
+                        rise=0.1e-9, lag=2e-9, start=start, period=8e-9,
+                        tank_rises=np.asarray(tank_rises))
+
+
+@pytest.mark.parametrize("delay", [6.7 * PS, -2.0 * PS])
+def test_preset_delay_known_answer(delay):
+    """The preset brings the tank 106 ps earlier by the start edge and the
+    divided edge by 106 ps less the delay change."""
+    tank = np.arange(0, 50e-9, 250e-12) + 30e-12
+    edges = tank[::32][1:] + 150e-12
+    anchor = open_run(edges[-1], edges, tank)
+    moved = tank - np.where(tank > 10e-9, (tank - 10e-9) * 3.1e-3, 0.0)
+    shifted = edges - (edges - 10e-9) * 3.1e-3 + delay
+    preset = open_run(shifted[-1], shifted, moved)
+    assert loop.preset_delay(anchor, preset) == pytest.approx(delay, abs=0.2 * PS)
+
+
+def test_preset_delay_needs_the_start_edge():
+    tank = np.arange(0, 20e-9, 250e-12)
+    anchor = open_run(8e-9, np.array([8e-9]), tank)
+    preset = open_run(16e-9, np.array([8e-9, 16e-9]), tank)
+    with pytest.raises(MeasurementError):
+        loop.preset_delay(anchor, preset)
