@@ -128,6 +128,7 @@ class OpenRun:
     lag:          float       # div125q after div125
     start:        float       # divided edge on which the closed run starts
     period:       float       # divided period ending at that edge
+    drift:        float       # that period less 32 tank periods
     tank_rises:   np.ndarray
 
 
@@ -146,7 +147,8 @@ def measure_open_loop(bench, preset, name="open"):
     start = loopdeck.start_edge(div_edges, result.tank_rises())
     index = int(np.argmin(np.abs(div_edges - start)))
     period = float(div_edges[index] - div_edges[index - 1])
-    return OpenRun(frequency, div_edges, refbuf_delay, rise, lag, start, period,
+    drift = float(loopdeck.divider_drift(div_edges[index - 1:index + 1], result.tank_rises())[0])
+    return OpenRun(frequency, div_edges, refbuf_delay, rise, lag, start, period, drift,
                    result.tank_rises())
 
 
@@ -344,7 +346,8 @@ class ClosedRun:
     codes:       list
     power:       float
     decisions:   np.ndarray
-    drift:       float        # largest divided period less 32 tank periods before the step
+    drift:       float        # largest divided period less 32 tank periods before the step,
+                              # kickback of the aligned reference included
     logic_delay: float        # clock root to the bank gates
     code_delay:  float        # reference at the flop to the bank gates
 
@@ -521,7 +524,8 @@ def main():
         "settle_final_mean_ps":   final_mean * 1e12,
         "settle_first_error_ps":  settle_errors[0] * 1e12,
         "start_after_lead_ns":    (open_run.start - loopdeck.lead_edges()[-1]) * 1e9,
-        "start_drift_ps":         closed.drift * 1e12,
+        "start_drift_ps":         open_run.drift * 1e12,
+        "closed_drift_ps":        closed.drift * 1e12,
         "start_error_ps":         errors[0] * 1e12,
         "count_min":              int(min(closed.counts)),
         "count_max":              int(max(closed.counts)),
@@ -579,8 +583,8 @@ def main():
 
     if set(closed.counts) != {DIVIDE}:
         fail(f"divided period is not {DIVIDE} tank cycles: {closed.counts}")
-    if not closed.drift < START_DRIFT:
-        fail(f"the divided period drifted {closed.drift * 1e12:.2f} ps before the step")
+    if not abs(open_run.drift) < START_DRIFT:
+        fail(f"the divided period drifted {open_run.drift * 1e12:.2f} ps at the start edge")
     if not abs(errors[0]) < START_LIMIT:
         fail(f"the closed run started {errors[0] * 1e12:.2f} ps from lock")
     if not all(signs):

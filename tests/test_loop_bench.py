@@ -285,7 +285,7 @@ def test_edge_shift_needs_its_file(tmp_path):
 
 def open_run(start, div_edges, tank_rises):
     return loop.OpenRun(frequency=4e9, div_edges=np.asarray(div_edges), refbuf_delay=0.2e-9,
-                        rise=0.1e-9, lag=2e-9, start=start, period=8e-9,
+                        rise=0.1e-9, lag=2e-9, start=start, period=8e-9, drift=0.0,
                         tank_rises=np.asarray(tank_rises))
 
 

@@ -10,12 +10,13 @@ The runs of the bench are listed below.
 |---|---|---|---|---|
 | survey | swo with cml_div2, one tspc_div2, rx_amp, bias | codes from sources | bands 3, 7, 11 and 14 at fine 128 | preset band |
 | fit | as survey | codes from sources | preset band, fine 96 with the proportional code 16, 24 and 16 again, fine 160, fine 111 | fine, unit and proportional gain, code feedthrough |
-| open | every block on transistors | cosimulated, loop held open | preset band, fine 128, four cycles after the lead-in | frequency at the preset, divided edges and their drift, refbuf delay, div125 edge, div125q lag |
+| open | every block on transistors | cosimulated, loop held open | preset band, fine 128, four cycles after the lead-in | frequency at fine 128, refbuf delay, div125 edge, div125q lag |
+| open at the preset | as open | as open | preset codes, four cycles after the lead-in | frequency at the preset, divided edges and their drift, the preset's delay change |
 | settling | refbuf, both sa_flop, clock-root and tap loads on transistors; oscillator and dividers behavioural | cosimulated | preset codes, acquisition gear, 20 ps of phase error | settle_cycles |
 | transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, reference 20 ps later at cycle 1 and 20 ps earlier at cycle 9 | start drift and error, count of 32, sign of each correction, logic output delay, power, step response |
 | model detector, divider and shift | refbuf and both sa_flop; the divider chain; the last divider stage with both sa_flop | none | the model bench's decks | detector offset, fd window and kickback of the model |
 
-The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The transistor run follows, and the settling run and the model's three decks go one after another beside it. Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
+The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The open run at the preset codes and the settling run go side by side next, and the transistor run follows with the model's three decks beside it. Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
 
 ## 2. Settling run
 
@@ -27,7 +28,7 @@ The run starts the loop at the preset codes with the divided edge 20 ps late at 
 
 The deck holds clockgen_analog (swo, divider, refbuf, both sa_flop, rx_amp into 100 fF and bias), the clock root with its 30 fF load and the cosimulated logic. The logic drives the core's control pins, whose first stages are kit standard-cell inverters. No behavioural block is in the deck.
 
-The run repeats the open run's start-up with the loop held open. It starts on the first divided edge of the open run, more than 9 ns after the lead-in, whose period holds 32 tank periods within 0.3 ps, because the divider's delay keeps growing for two to three divided cycles after the tank starts. The reference edges are placed so that their crossings at the flops fall 0.5 ps behind the divided edges that the open run predicts, earlier by the measured refbuf delay and corrected for the preset's frequency shift. The offset keeps the first edge clear of the detector's kickback, which delays div125 while the reference leads it. The loop is released in the acquisition gear, the reference steps 20 ps later at cycle 1 and 20 ps earlier at cycle 9, and the run lasts 17 cycles. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
+The run repeats the start-up of the open run at the preset codes with the loop held open, so its deck is the same as that run's until the release. It starts on the first divided edge of that run, more than 9 ns after the lead-in, whose period holds 32 tank periods within 0.3 ps, because the divider's delay keeps growing for two to three divided cycles after the tank starts. The reference edges are placed so that their crossings at the flops fall 0.5 ps behind those divided edges, earlier by the measured refbuf delay. The offset keeps the first edge clear of the detector's kickback, which delays div125 while the reference leads it. The loop is released in the acquisition gear, the reference steps 20 ps later at cycle 1 and 20 ps earlier at cycle 9, and the run lasts 17 cycles. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
 
 The run must meet the start and sign conditions below, or the bench fails.
 
@@ -46,17 +47,17 @@ The logic's output delay is measured in the same run, from each rising edge of t
 
 ## 4. Model agreement
 
-The bench runs the sampled model of doc/model.md beside the transistor run. It is the model of the model rows: the band table, loop parameters and controller that benches/model_bench.py builds through model_inputs and loop_settings, with the registers at their reset values and warm_start high as in the decks. The preset band follows the LC law through the open run's frequency at fine code 128 with the fitted gain of whole segments, and the other bands keep its shape, scaled by the survey. The detector offset, fd window and kickback come from the model bench's detector, divider and shift decks, run by this bench at the same corner. The feedthrough comes from the fit run and the output delay from the transistor run. The model starts from the preset codes with the transistor run's first phase error and meets the same two reference steps.
+The bench runs the sampled model of doc/model.md beside the transistor run. It is the model of the model rows: the band table, loop parameters and controller that benches/model_bench.py builds through model_inputs and loop_settings, with the registers at their reset values and warm_start high as in the decks. The preset band follows the LC law through the frequency of the open run at the preset codes with the fitted gain of whole segments, and the other bands keep its shape, scaled by the survey. The detector offset, fd window and kickback come from the model bench's detector, divider and shift decks, run by this bench at the same corner. The code feedthrough comes from the two open runs and the output delay from the transistor run. With a preset within 4 units of code 128 the feedthrough would come from the fit run's step over whole segments, which none of the three corners needs. The model starts from the preset codes with the transistor run's first phase error and meets the same two reference steps.
 
-Each run's correction is its e less the e that the same run would have with the loop held open, that is its first error, the slip of a cycle at the preset codes and the reference steps. The transistors' slip comes from the open run's divided period at its start edge, scaled to the preset's frequency, and the model's from its band table. loop.step_mismatch_pct is the rms over the eight cycles from the later reference's step (cycles 1 to 8) of the model's correction less the transistors', over the rms of the transistors' correction. The same figure over cycles 9 to 16 is printed as loop.step_earlier_mismatch_pct. Beside each, the bench prints for both runs the peak |e|, the recovery slope (the least-squares slope of the correction over the eight cycles) and the first cycle after the step whose correction has moved 1 ps toward undoing it.
+Each run's correction is its e less the e that the same run would have with the loop held open, that is its first error, the slip of a cycle at the preset codes and the reference steps. The transistors' slip comes from the divided period at the start edge in the open run at the preset codes, and the model's from its band table. loop.step_mismatch_pct is the rms over the eight cycles from the later reference's step (cycles 1 to 8) of the model's correction less the transistors', over the rms of the transistors' correction. The same figure over cycles 9 to 16 is printed as loop.step_earlier_mismatch_pct. Beside each, the bench prints for both runs the peak |e|, the recovery slope (the least-squares slope of the correction over the eight cycles) and the first cycle after the step whose correction has moved 1 ps toward undoing it.
 
 The second window follows the first step's recovery, and its decision at cycle 8 lies within a few picoseconds of the detector's offset in both runs, so it can differ between them by chance. The figure of the row is therefore taken from the first window, which both runs enter from the same codes and first error.
 
-The shift deck drives one last divider stage (tspc_div2 with the tap buffer, its dummy, the retiming flop and the wire loads of the divider) from a 250 MHz source through a kit inverter, and the reference through 50 ohm into refbuf, both sa_flop and the clock root, as in the analog top. Its reference edges lead the divided edge by −50 to +50 ps, one lead a divided cycle, after two cycles 2 ns behind that give the undisturbed crossing. A last cycle 2 ns behind must return within 0.05 ps. The sampled model adds the shift at each cycle's lead to the error it reports, holding the end values beyond ±50 ps, and leaves the decision alone. A code change moves every later divided edge by the fit run's feedthrough, the step of the tank's phase where the proportional code rises or falls by 8 half-units, per fine unit of the change.
+The shift deck drives one last divider stage (tspc_div2 with the tap buffer, its dummy, the retiming flop and the wire loads of the divider) from a 250 MHz source through a kit inverter, and the reference through 50 ohm into refbuf, both sa_flop and the clock root, as in the analog top. Its reference edges lead the divided edge by −50 to +50 ps, one lead a divided cycle, after two cycles 2 ns behind that give the undisturbed crossing. A last cycle 2 ns behind must return within 0.05 ps. The sampled model adds the shift at each cycle's lead to the error it reports, holding the end values beyond ±50 ps, and leaves the decision alone. A code change moves every later divided edge by the code feedthrough times the fine units of the change, a proportional half-unit counting half a unit. The feedthrough is the preset's delay change, the divided edge's shift at the start edge between the two open runs less the tank's, over the fine units from code 128 to the preset (doc/notes/loop-preset-delay.md). The fit run also prints the tank's phase step and the CML stage's delay change a fine unit where its codes change. Its windows begin 1.5 ns after each change, while the divider still settles from the tank's start, so these figures only show that neither the tank nor the CML stage carries a shift of the preset's size.
 
 ## 5. Bench settings
 
-The sequencer needs five reference edges after reset before the loop runs. The lead-in edges are 2 ns apart, which takes it there in 10 ns instead of 40. The logic's osc_en starts the core at 7.5 ns, and a 2 mA current kick of 30 ps across the tank half a nanosecond later starts the oscillation, as in the oscillator bench. The open run measures the tank frequency from 18 ns, after the tank has settled from the 130 MHz excess that it shows while its amplitude builds at slow. The open run lasts four cycles after the lead-in so that it holds the transistor run's start edge (doc/notes/loop-start-drift.md).
+The sequencer needs five reference edges after reset before the loop runs. The lead-in edges are 2 ns apart, which takes it there in 10 ns instead of 40. The logic's osc_en starts the core at 7.5 ns, and a 2 mA current kick of 30 ps across the tank half a nanosecond later starts the oscillation, as in the oscillator bench. The open run measures the tank frequency from 18 ns, after the tank has settled from the 130 MHz excess that it shows while its amplitude builds at slow. Both open runs last four cycles after the lead-in so that they hold the transistor run's start edge (doc/notes/loop-start-drift.md).
 
 The logic is built by Verilator and runs through d_cosim with a 1 ns output delay. Its warm_start input is tied high in every deck, so the loop starts from the preset codes in acquisition and never enters the frequency state, and its register block is left idle with the band steps and fine gain at their reset values. That delay is an estimate of the logic's clock tree, flop and decoder from the kit's typical and slow timing tables (about 0.8 and 1.2 ns), and the sampled model holds the lock limit over it (doc/notes/loop-gear-shift.md). The transistor run measures the delay that results in the deck, with the dac_bridge edges and the core's driver inverters. It is clocked from the clock root, and bb, fd and div_tap reach it through adc_bridge with no retiming. Every corner of a bench source is moved off the 2.5 ps step grid by its own fraction of a step, because a step that lands within rounding of a corner has stopped ngspice. Every transistor deck sets a 1 G shunt on every node, holds the loop open through a source of the same form and seeds the CML divider's toggle with one master wire load 10 % heavier, as the divider bench does. doc/notes/loop-cosim-clock.md, doc/notes/loop-bench-start.md and doc/notes/loop-slow-operating-point.md give the failures behind these settings.
 
