@@ -28,7 +28,7 @@ The run starts the loop at the preset codes with the divided edge 20 ps late at 
 
 The deck holds clockgen_analog (swo, divider, refbuf, both sa_flop, rx_amp into 100 fF and bias), the clock root with its 30 fF load and the cosimulated logic. The logic drives the core's control pins, whose first stages are kit standard-cell inverters. No behavioural block is in the deck.
 
-The run repeats the start-up of the open run at the preset codes with the loop held open, so its deck is the same as that run's until the release. It starts on the first divided edge of that run, more than 9 ns after the lead-in, whose period holds 32 tank periods within 0.3 ps, because the divider's delay keeps growing for two to three divided cycles after the tank starts. The reference edges are placed so that their crossings at the flops fall 0.5 ps behind those divided edges, earlier by the measured refbuf delay. The offset keeps the first edge clear of the detector's kickback, which delays div125 while the reference leads it. The loop is released in the acquisition gear, the reference steps 20 ps later at cycle 1 and 20 ps earlier at cycle 9, and the run lasts 17 cycles. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
+The run repeats the start-up of the open run at the preset codes with the loop held open, so its deck is the same as that run's until the release. It starts on the first divided edge of that run, more than 9 ns after the lead-in, whose period holds 32 tank periods within 0.3 ps, because the divider's delay keeps growing for two to three divided cycles after the tank starts. The reference edges are placed so that their crossings at the flops fall 0.5 ps behind those divided edges, earlier by the measured refbuf delay. The offset keeps the first edge clear of the detector's kickback, which delays div125 while the reference leads it. The drift is judged at the start edge of the open run at the preset codes, because in the transistor run the aligned reference's kickback moves the divided edges by up to 0.5 ps; the transistor run's own figure is printed beside it (loop.closed_drift_ps). The loop is released in the acquisition gear, the reference steps 20 ps later at cycle 1 and 20 ps earlier at cycle 9, and the run lasts 17 cycles. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
 
 The run must meet the start and sign conditions below, or the bench fails.
 
@@ -41,7 +41,7 @@ The run must meet the start and sign conditions below, or the bench fails.
 | Code move | the codes of the three cycles after the step lie on the step's side of the preset and have not moved back from the step cycle's own codes |
 | Recovery | e moves back toward zero over the six cycles after the step |
 
-In acquisition the proportional code follows the latest decision and the integral is held until the first sign change, so the codes do not move at a step whose decision repeats the one before it. The run's first decision is bb = 1, as is the later reference's, so that step shows no code move, while the earlier reference's must raise the codes above the preset. A loop frozen after its first cycle fails one of the two (doc/notes/loop-step-sign.md).
+In acquisition the proportional code follows the latest decision and the integral is held until the first sign change, so the codes do not move at a step whose decision repeats the one before it. One of the two steps always follows a decision of the other sign, and a loop frozen after its first cycle fails one of the two (doc/notes/loop-step-sign.md).
 
 The logic's output delay is measured in the same run, from each rising edge of the clock root to the first change of the proportional bank's gates (propb15 or propb16 inside the core) within half a cycle, and its median is printed as loop.logic_delay_ns. The same delay from the reference crossing at the flops sets the model's output delay.
 
@@ -51,9 +51,9 @@ The bench runs the sampled model of doc/model.md beside the transistor run. It i
 
 Each run's correction is its e less the e that the same run would have with the loop held open, that is its first error, the slip of a cycle at the preset codes and the reference steps. The transistors' slip comes from the divided period at the start edge in the open run at the preset codes, and the model's from its band table. loop.step_mismatch_pct is the rms over the eight cycles from the later reference's step (cycles 1 to 8) of the model's correction less the transistors', over the rms of the transistors' correction. The same figure over cycles 9 to 16 is printed as loop.step_earlier_mismatch_pct. Beside each, the bench prints for both runs the peak |e|, the recovery slope (the least-squares slope of the correction over the eight cycles) and the first cycle after the step whose correction has moved 1 ps toward undoing it.
 
-The second window follows the first step's recovery, and its decision at cycle 8 lies within a few picoseconds of the detector's offset in both runs, so it can differ between them by chance. The figure of the row is therefore taken from the first window, which both runs enter from the same codes and first error.
+The second window follows the first step's recovery, so it starts from whatever codes that recovery left. The figure of the row is therefore taken from the first window, which both runs enter from the same codes and first error.
 
-The shift deck drives one last divider stage (tspc_div2 with the tap buffer, its dummy, the retiming flop and the wire loads of the divider) from a 250 MHz source through a kit inverter, and the reference through 50 ohm into refbuf, both sa_flop and the clock root, as in the analog top. Its reference edges lead the divided edge by −50 to +50 ps, one lead a divided cycle, after two cycles 2 ns behind that give the undisturbed crossing. A last cycle 2 ns behind must return within 0.05 ps. The sampled model adds the shift at each cycle's lead to the error it reports, holding the end values beyond ±50 ps, and leaves the decision alone. A code change moves every later divided edge by the code feedthrough times the fine units of the change, a proportional half-unit counting half a unit. The feedthrough is the preset's delay change, the divided edge's shift at the start edge between the two open runs less the tank's, over the fine units from code 128 to the preset (doc/notes/loop-preset-delay.md). The fit run also prints the tank's phase step and the CML stage's delay change a fine unit where its codes change. Its windows begin 1.5 ns after each change, while the divider still settles from the tank's start, so these figures only show that neither the tank nor the CML stage carries a shift of the preset's size.
+The shift deck drives one last divider stage (tspc_div2 with the tap buffer, its dummy, the retiming flop and the wire loads of the divider) from a 250 MHz source through a kit inverter, and the reference through 50 ohm into refbuf, both sa_flop and the clock root, as in the analog top. Its reference edges lead the divided edge by −50 to +50 ps, one lead a divided cycle, after two cycles 2 ns behind that give the undisturbed crossing. A last cycle 2 ns behind must return within 0.05 ps. The sampled model adds the shift at each cycle's lead to the error it reports, holding the end values beyond ±50 ps, and leaves the decision alone. A code change moves every later divided edge by the code feedthrough times the fine units of the change, a proportional half-unit counting half a unit. The feedthrough is the preset's delay change, the divided edge's shift at the start edge between the two open runs less the tank's, over the fine units from code 128 to the preset (doc/notes/loop-preset-delay.md). The fit run also prints the tank's phase step and the CML stage's delay change a fine unit where its codes change. Its windows begin 1.5 ns after each change, while the divider still settles from the tank's start, and at slow they gave 0.55 and −0.15 ps a unit for the proportional rise and fall and 0.03 ps a unit over whole segments. They are printed and not used.
 
 ## 5. Bench settings
 
@@ -63,29 +63,62 @@ The logic is built by Verilator and runs through d_cosim with a 1 ns output dela
 
 ## 6. Results
 
-The loop bench completes at every corner, and both lock rows, power and model agreement are met. The figures below come from `signoff sim signoff/clockgen.toml loop --corner C` at revision d8b07d5, with the generated ring, rx_dcc and the mended dividers (schematic), whose circuits are those of this revision. settle_cycles is a figure of the settling run, whose oscillator and dividers are behavioural and fitted at that corner. Count, correction sign, step response and power are figures of the transistor run, whose every analog block is on transistors. The slow run stopped on a tank count of 33 in its first divided period, which was a miscount of the bench (doc/notes/loop-tank-count.md); its other figures are those it printed, and the same run's periods count 32 each with the mended count.
+The figures below come from the loop bench at slow, `signoff sim signoff/clockgen.toml loop --corner slow` at revision 197e48b (schematic). That run stopped on its start drift, measured then in the transistor run, where the aligned reference's kickback counts as drift. Its records were passed again through the bench's own measurement at revision 6cc545e, which judges the drift in the open run at the preset codes. Every figure below but the two drifts is the same in both. settle_cycles is a figure of the settling run, whose oscillator and dividers are behavioural and fitted at that corner. The transistor-run figures come from the run whose every analog block is on transistors. Typical and fast were not run with this revision of the bench.
 
-| Figure | typ | slow | fast |
-|---|---|---|---|
-| Preset band, fine code | 7, 137 | 4, 159 | 12, 90 |
-| Start frequency error (fine units) | −0.20 | 0.35 | −0.09 |
-| settle_cycles (limit 40) | 18 | 19 | 19 |
-| Final mean of e (ps) | −1.8 | −4.0 | −0.1 |
-| Tank cycles in every divided period | 32 | 32 | 32 |
-| Phase error after the 20 ps step (ps) | −20.4 | −12.7 | −26.6 |
-| Code move after the step (fine units) | −7.2 | −7.2 | −1.3 |
-| Recovery over six cycles (ps) | 15.7 | 10.4 | 19.5 |
-| Sum of \|e\| over eight cycles from the step, transistors and model (ps) | 113.4, 112.5 | 76.9, 90.3 | 122.2, 98.3 |
-| step_mismatch_pct (limit 20) | 0.84 | 17.43 | 19.55 |
-| Detector offset and retime delay of the model (ps) | 3.44, −43.0 | 2.22, −74.6 | 3.64, −35.7 |
-| Gains of whole segments and single units (MHz a unit) | 0.458, 0.461 | 0.401, 0.404 | 0.501, 0.507 |
-| Power, locked (mW, limit 90 at typ) | 19.97 | 16.26 | 25.58 |
+| Figure | slow |
+|---|---|
+| Preset band, fine code | 4, 159 |
+| Start frequency error, open run at the preset (fine units) | 0.58 |
+| settle_cycles (limit 40) | 27 |
+| Final mean of e, settling run (ps) | −4.07 |
+| Start edge after the last lead-in edge (ns) | 33.04 |
+| Start drift, open run at the preset, and in the transistor run (ps) | 0.020, 0.354 |
+| First phase error e[0] (ps) | −0.92 |
+| Tank cycles in every divided period | 32 |
+| Logic output delay, clock root to bank gates (ns) | 1.055 |
+| Model output delay, reference at the flops to bank gates (cycles) | 0.148 |
+| Preset's delay change (ps), and a fine unit (ps) | 6.70, 0.216 |
+| Power, transistor run (mW) | 16.26 |
 
-model_agreement holds at fast with 0.45 % to spare. There the transistor run starts 7 ps early and its bb stays at 1 through the step, so only the proportional step acts and the model's preset frequency, extrapolated from fine code 128 to 90, sets the recovery rate. The rerun at fast at revision 4807e10, before the ring and dividers changed, gave 19.78 %.
+The two steps are compared in the table below, transistors first and the model second.
 
-The CPU time of each run is printed by the bench. At typical the survey, fit, open, settling and transistor runs took 104, 117, 318, 385 and 1,130 s, at slow 130, 116, 309, 375 and 1,042 s, and at fast 147, 124, 327, 366 and 1,146 s. The model's detector and divider runs took 18 to 58 s more. The three corners ran side by side with the model bench, and each took 28 to 30 minutes of wall time.
+| Figure | Later reference, cycle 1 | Earlier reference, cycle 9 |
+|---|---|---|
+| e at the step (ps) | −21.15 | 21.10 |
+| Decision of the step edge | 1 | 0 |
+| Code move from the step cycle (fine units) | −8.5 | 8.5 |
+| Recovery over six cycles (ps) | 11.61 | −5.52 |
+| Peak \|e\| (ps) | 23.13, 21.11 | 25.97, 23.21 |
+| Recovery slope (ps a cycle) | 2.86, 2.91 | 1.25, 3.10 |
+| First cycle that answers the step | 3, 1 | 6, 4 |
+| Mismatch of the corrections (%) | 43.86 | 27.10 |
 
-The survey frequencies at fine code 128 are given below (loop bench, survey run, schematic).
+step_mismatch_pct is 43.86 % at slow against the limit of 20 %, so model_agreement is missed there. The transistors decided bb = 0 at the first edge, with e[0] = −0.92 ps, while the model, with the bbpd deck's offset of +2.22 ps, decided bb = 1. The two loops then met the step with their codes 8 half-units apart. The settling run holds its final mean at −4.07 ps, so the detector's offset in the loop lies about 6 ps below the bbpd deck's at slow (doc/notes/loop-detector-offset.md). The same records, passed through the bench's measurement with the model's offset set to the settling run's final mean, give 1.91 % for the later reference and 2.13 % for the earlier one. That replay is a check of the cause only, and the row's figure stays the one of the model bench's offset.
+
+The kickback measured by the shift deck in this run is given below, as the shift of div125's crossing at each lead of the reference.
+
+| Lead (ps) | −50 | −25 | −10 | −5 | 0 | 5 | 10 | 17 | 25 | 35 | 50 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Shift (ps) | −0.03 | −0.14 | −0.41 | −0.50 | −0.49 | −0.21 | 0.64 | 2.09 | 2.08 | 1.63 | 0.96 |
+
+The CPU time of each run at slow is given below. The bench took 41 minutes of wall time with at most two runs at once.
+
+| Run | CPU (s) |
+|---|---|
+| survey | 77 |
+| fit | 86 |
+| open at fine code 128 | 347 |
+| open at the preset | 414 |
+| settling | 293 |
+| transistor | 1,549 |
+| model detector, divider and shift decks | 24, 49, 129 |
+| Total | 2,968 |
+
+Against the former bench at slow (2,010 s with the model's two decks), the later start adds about 20 % to the transistor run, the second step another 47 %, the second open run 414 s and the shift deck 129 s. The survey, fit and settling runs took less CPU than in the former run at the same corner.
+
+The correction of each run at slow, cycle by cycle, is plotted in doc/plots/step_response_slow.png, made from the records above by `python3 model/plot_lock.py RUN LOCK.png doc/plots/step_response_slow.png`.
+
+The survey frequencies at fine code 128 of the former bench at revision d8b07d5 are given below (loop bench, survey run, schematic). The slow survey of this revision gave the same values.
 
 | Corner | Band 3 (GHz) | Band 7 (GHz) | Band 11 (GHz) | Band 14 (GHz) | Preset band |
 |---|---|---|---|---|---|
@@ -93,4 +126,4 @@ The survey frequencies at fine code 128 are given below (loop bench, survey run,
 | slow | 3.963 | 4.091 | 4.295 | 4.399 | 4 |
 | fast | 3.636 | 3.776 | 3.972 | 4.075 | 12 |
 
-The lock transient of the typical settling run is plotted in doc/plots/lock_transient.png, made from the run above by model/plot_lock.py, the second step of `make loop`.
+The lock transient of the typical settling run at revision d8b07d5 is plotted in doc/plots/lock_transient.png, made by model/plot_lock.py, the second step of `make loop`.

@@ -16,5 +16,5 @@ At fast the figure stayed at 22.2 %, because the transistors recovered 3.3 ps a 
 
 ## 4. Later change
 
-The model no longer takes the transistor run's decisions. The agreement figure now compares each run's correction, its e less the e of the same run held open, with the model of the model rows (the band table, loop parameters and controller of the model bench). The closed run starts 0.5 ps behind lock, below the detector's offset, so both runs take bb = 1 at the first edge, and the step comes at the second. The model carries the kickback measured by the shift deck, the feedthrough measured in the fit run and the output delay measured in the closed run (doc/loop.md, section 4).
+The model no longer takes the transistor run's decisions. The agreement figure now compares each run's correction, its e less the e of the same run held open, with the model of the model rows (the band table, loop parameters and controller of the model bench). The closed run starts 0.5 ps behind lock, and the step comes at the second edge. Both runs decide the first edge on their own, which at slow exposed a detector offset in the loop about 6 ps below the bbpd deck's (loop-detector-offset). The model carries the kickback measured by the shift deck, the feedthrough measured in the fit run and the output delay measured in the closed run (doc/loop.md, section 4).
 
