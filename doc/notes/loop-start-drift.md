@@ -10,4 +10,4 @@ The divider's delay keeps growing after the tank starts, while the bias and the 
 
 ## 3. Fix
 
-The open run now runs four cycles after its lead-in, and the closed run starts on the first divided edge after the warm-up whose period in the open run drifts under 0.3 ps. The closed run measures the drift of its own two periods before the step again and prints it with its first error (loop.start_drift_ps and loop.start_error_ps). The bench fails when either limit is missed.
+The open run now runs four cycles after its lead-in, and the closed run starts on the first divided edge after the warm-up whose period in the open run drifts under 0.3 ps. The bench prints that drift and the closed run's first error (loop.start_drift_ps and loop.start_error_ps) and fails when either limit is missed. The closed run's own drift before the step is printed beside them (loop.closed_drift_ps), but it is not judged, because the aligned reference's kickback moves its divided edges by up to 0.5 ps (0.354 ps at slow against 0.020 ps in the open run at the preset codes).
