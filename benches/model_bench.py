@@ -20,7 +20,8 @@ import numpy as np                                                       # noqa:
 from benches import bbpd, div, osc                                       # noqa: E402
 from model import oscillator_model, phase_noise, sampled_loop            # noqa: E402
 from model.block_fit import code_gains, retiming_delays, slip_boundaries # noqa: E402
-from model.measure import MeasurementError, frequency, read_wrdata       # noqa: E402
+from model.measure import (MeasurementError, crossings,                 # noqa: E402
+                           frequency, read_wrdata)
 
 # ==============================================================================
 # Settings
@@ -184,6 +185,29 @@ def divider_deck():
     return div.deck(ROOT, [("fine", div.CENTRE_GHZ, OSC_STEP, DIVIDER_NS)])
 
 
+# Leads of the reference over div125 in the shift deck, one a divided cycle.
+# The first two and the last lie 2 ns behind, where the detector leaves the
+# edge alone, and set the undisturbed crossing.
+SHIFT_FAR    = -2e-9
+SHIFT_LEADS  = (SHIFT_FAR, SHIFT_FAR, -50e-12, -25e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12,
+                17e-12, 25e-12, 35e-12, 50e-12, SHIFT_FAR)
+SHIFT_EDGE   = 50e-12             # reference rise and fall, as in the loop decks
+SHIFT_QUIET  = 0.05e-12           # largest shift at the last far lead
+
+
+def shift_deck(header, netlist, vdd):
+    half = SHIFT_EDGE / 2
+    points = ["0 0"]
+    for k, lead in enumerate(SHIFT_LEADS):
+        mid = f"tdiv+{REF_PERIOD * (k + 1) - lead:.9e}-dly"
+        points += [f"{{{mid}-{half:.4e}}} 0", f"{{{mid}+{half:.4e}}} {vdd}",
+                   f"{{{mid}+{REF_PERIOD / 2 - half:.4e}}} {vdd}",
+                   f"{{{mid}+{REF_PERIOD / 2 + half:.4e}}} 0"]
+    return deck_file("shift", header=header, netlist=netlist, vdd=vdd, step=OSC_STEP,
+                     reference=" ".join(points), first=f"{REF_PERIOD - SHIFT_FAR:.9e}",
+                     span=f"{REF_PERIOD * len(SHIFT_LEADS) - SHIFT_FAR + 0.5e-9:.4e}")
+
+
 # ==============================================================================
 # Figures of each run
 # ==============================================================================
@@ -203,6 +227,31 @@ def gains(folder):
     fine = tank_frequency(folder, "gain.dat", osc.GAIN_FINE)
     prop = tank_frequency(folder, "gain.dat", osc.GAIN_PROP)
     return preset, *code_gains(preset, fine, prop, FINE_STEP, PROP_STEP)
+
+
+def edge_shift(folder, vdd):
+    """Leads within +-50 ps and the shift of div125's crossing at each, in s.
+
+    The first two cycles set the undisturbed crossing, and the last, at the
+    same far lead, must come back to it.
+    """
+    time_axis, wave = read_wrdata(folder / "shift.dat", ["div125", "clock"])
+    divided = crossings(time_axis, wave["div125"], vdd / 2, "rise")
+    clock = crossings(time_axis, wave["clock"], vdd / 2, "rise")
+    if clock.size != len(SHIFT_LEADS):
+        raise MeasurementError(f"shift deck gave {clock.size} reference edges of "
+                               f"{len(SHIFT_LEADS)}")
+    crossing = np.array([divided[np.argmin(np.abs(divided - edge - lead))]
+                         for edge, lead in zip(clock, SHIFT_LEADS)])
+    cycles = np.arange(crossing.size)
+    base = np.mean(crossing[:2] - REF_PERIOD * cycles[:2])
+    shifts = crossing - (base + REF_PERIOD * cycles)
+    leads = crossing - shifts - clock
+    if abs(shifts[-1]) > SHIFT_QUIET:
+        raise MeasurementError(f"div125 did not come back to its undisturbed crossing at the "
+                               f"last far lead ({shifts[-1] * 1e12:.3f} ps)")
+    inside = slice(2, crossing.size - 1)
+    return list(leads[inside]), list(shifts[inside])
 
 
 def detector(log, vdd):
@@ -234,7 +283,8 @@ def measure(directory, header, netlist, vdd):
             ("edge", "edge", edge_deck(header, netlist), "refbuf_edge.dat"),
             ("divider", "divider", divider_deck(), "fine.dat"),
             ("gain", "gain", gain_deck(header, netlist, vdd), "gain.dat"),
-            ("detector", "detector", detector_deck(header, netlist, vdd), None)]
+            ("detector", "detector", detector_deck(header, netlist, vdd), None),
+            ("shift", "shift", shift_deck(header, netlist, vdd), "shift.dat")]
     jobs += [("band", f"band_w{count:02d}", band_deck(header, netlist, vdd, count), "tran.dat")
              for count in range(BANDS)]
     jobs.append(("divider_wave", "divider_wave", divider_wave_deck(header, netlist), "wave_x_div125.dat"))
@@ -260,6 +310,7 @@ def measure(directory, header, netlist, vdd):
     offset = detector(done["detector"][2], vdd)
     (stage_rise, stage_fall), (flop_rise, flop_fall), chain, fd_early, fd_late = \
         divider(done["divider"][1], vdd)
+    leads, shifts = edge_shift(done["shift"][1], vdd)
 
     parameters = {
         "t_ref":            REF_PERIOD,
@@ -278,6 +329,8 @@ def measure(directory, header, netlist, vdd):
         "chain_delay":      chain,
         "fd_early":         fd_early,
         "fd_late":          fd_late,
+        "kickback_leads":   leads,
+        "kickback_shifts":  shifts,
     }
     return parameters, cpu, done
 
@@ -300,6 +353,8 @@ def parameter_figures(parameters):
         "fd_early_ps":        parameters["fd_early"] * 1e12,
         "fd_late_ps":         parameters["fd_late"] * 1e12,
     })
+    for lead, shift in zip(SHIFT_LEADS[2:-1], parameters.get("kickback_shifts", ())):
+        figures[f"kickback_{'m' if lead < 0 else 'p'}{abs(lead) * 1e12:02.0f}_ps"] = shift * 1e12
     return figures
 
 
@@ -315,7 +370,7 @@ def model_inputs(parameters):
     retime delay. The measured fd window is asymmetric, so the delay is
     the one that centres the model's window on the measured one. The codes
     take effect after the loop decks' logic output delay, an estimate that
-    no run of this bench measures.
+    no run of this bench measures, unless the set holds a measured one.
     """
     table = oscillator_model.BandTable.from_mapping({
         "code0_hz":   list(parameters["band_low"]),
@@ -325,13 +380,25 @@ def model_inputs(parameters):
 
 
 def loop_settings(parameters):
-    """Loop parameters from the measured offset and fd window."""
-    return sampled_loop.LoopParameters.from_mapping({
+    """Loop parameters from the measured offset, fd window and edge shifts.
+
+    Kickback comes from the shift deck, which both benches run. Code
+    feedthrough and the output delay are measured only by the loop bench, so
+    this bench's model carries no feedthrough and the estimated delay.
+    """
+    settings = {
         "t_ref":        parameters["t_ref"],
         "offset":       parameters["offset"],
         "noise":        0.0,
         "retime_delay": -(parameters["fd_early"] + parameters["fd_late"]) / 2,
-        "output_delay": sampled_loop.DECK_DELAY})
+        "output_delay": parameters.get("output_delay", sampled_loop.DECK_DELAY)}
+    if "kickback_leads" in parameters:
+        settings["edge_shift"] = sampled_loop.EdgeShift(
+            leads=tuple(parameters["kickback_leads"]),
+            shifts=tuple(parameters["kickback_shifts"]),
+            rise=parameters.get("feedthrough_rise", 0.0),
+            fall=parameters.get("feedthrough_fall", 0.0))
+    return sampled_loop.LoopParameters.from_mapping(settings)
 
 
 def worst_case(results, key, what):
