@@ -144,23 +144,6 @@ def settle_cycles(errors, tolerance, hold):
     return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
-
-def step_mismatch(model_errors, transistor_errors):
-    """Percentage by which the model's sum of |e| over the cycles after a
-    phase step differs from the transistors', relative to the transistors'."""
-    model_errors = np.asarray(model_errors, dtype=float)
-    transistor_errors = np.asarray(transistor_errors, dtype=float)
-    if model_errors.ndim != 1 or model_errors.size == 0 \
-            or model_errors.shape != transistor_errors.shape:
-        raise MeasurementError(f"step responses of {model_errors.shape} and "
-                               f"{transistor_errors.shape} cycles cannot be compared")
-    _finite("step response", model_errors, transistor_errors)
-    reference = float(np.sum(np.abs(transistor_errors)))
-    if reference == 0:
-        raise MeasurementError("the transistor run has no phase error after the step")
-    return 100 * abs(float(np.sum(np.abs(model_errors))) - reference) / reference
-
-
 def supply_power(time, current, vdd, start, stop):
     """Mean power drawn from a supply over [start, stop].
 

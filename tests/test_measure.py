@@ -8,7 +8,7 @@ import pytest
 from model.measure import (MeasurementError, band_coverage, band_overlap,
                            crossings, duty_cycle, frequency,
                            offset_from_decisions, phase_errors, read_wrdata,
-                           settle_cycles, step_mismatch, supply_power)
+                           settle_cycles, supply_power)
 
 PS = 1e-12
 NS = 1e-9
@@ -259,36 +259,3 @@ def test_offset_from_decisions(ones, split):
 def test_offset_from_decisions_garbled(skews, ones):
     with pytest.raises(MeasurementError):
         offset_from_decisions(skews, ones)
-
-
-# ==============================================================================
-# Step response mismatch
-# ==============================================================================
-
-STEP_RESPONSE = np.array([-20.0, -24.0, -22.0, -18.0, -14.0, -10.0, -6.0, -2.0]) * PS
-
-
-@pytest.mark.parametrize("scale, expected", [(1.0, 0.0), (2.0, 100.0), (0.5, 50.0), (1.1, 10.0)])
-def test_step_mismatch_known_answers(scale, expected):
-    assert step_mismatch(scale * STEP_RESPONSE, STEP_RESPONSE) == pytest.approx(expected)
-
-
-def test_step_mismatch_is_relative_to_the_transistors():
-    assert step_mismatch(2 * STEP_RESPONSE, STEP_RESPONSE) == pytest.approx(100.0)
-    assert step_mismatch(STEP_RESPONSE, 2 * STEP_RESPONSE) == pytest.approx(50.0)
-
-
-def test_step_mismatch_counts_both_signs():
-    flipped = -STEP_RESPONSE
-    assert step_mismatch(flipped, STEP_RESPONSE) == pytest.approx(0.0)
-    ringing = STEP_RESPONSE * np.array([1, -1, 1, -1, 1, -1, 1, -1])
-    assert step_mismatch(ringing, STEP_RESPONSE) == pytest.approx(0.0)
-
-
-@pytest.mark.parametrize("model, transistors", [
-    (STEP_RESPONSE[:7], STEP_RESPONSE), ([], []), (np.zeros(8), np.zeros(8)),
-    (np.where(STEP_RESPONSE == -14 * PS, np.nan, STEP_RESPONSE), STEP_RESPONSE)],
-    ids=["lengths differ", "empty", "no error", "nan"])
-def test_step_mismatch_garbled(model, transistors):
-    with pytest.raises(MeasurementError):
-        step_mismatch(model, transistors)
