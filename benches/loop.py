@@ -65,9 +65,14 @@ def fail(message):
 def choose_band(bench):
     """Band whose frequency at fine code 128 lies nearest the target, from a few
     measured bands and straight lines between them."""
-    settings = [(band, 128, 16) for band in SURVEY_BANDS]
-    result = bench.run("survey", loopdeck.fit_deck(bench, settings))
-    measured = [result.tank_frequency(*window) for window in loopdeck.fit_windows(len(settings))]
+    # A band switch's terminals settle through its bias resistors in tens of
+    # nanoseconds, so each band gets a run of its own from its operating point.
+    def survey_band(band):
+        deck = loopdeck.fit_deck(bench, [(band, 128, 16)])
+        return bench.run(f"survey_w{band:02d}", deck).tank_frequency(*loopdeck.fit_windows(1)[0])
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        measured = list(pool.map(survey_band, SURVEY_BANDS))
     if np.any(np.diff(measured) <= 0):
         fail(f"band frequencies do not rise with the wire count: {measured}")
     bands = np.arange(15)

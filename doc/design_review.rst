@@ -195,10 +195,8 @@ pending until it is.
      - Open band-strip ports swing to -0.54 V, so open pass gates conduct.
      - degrades ring_q and start-up
      - Keep the open ports above -0.3 V and take Q per band on the loaded tank.
-     - Measured, not mended. The osc bench prints each band's open-port swing, open-gate current and Q on
-       the loaded tank, and takes the lossiest band from that Q. A strip return on its own reference at vdd/3
-       kept the ports above -0.3 V in scratch runs at typical and slow, but needs a port on the generated
-       ring and is not in the design (doc/notes/osc-strip-port-swing.md); it stays in signoff/pending.
+     - Built with R30 below. The osc bench prints each band's open strip ends, open-switch current and Q on
+       the loaded tank, and takes the lossiest band from that Q (doc/notes/osc-strip-port-swing.md).
    * - R20
      - The ring ladder has no generator, and its resistance rests on an assumed current path.
      - degrades ring_q
@@ -349,3 +347,120 @@ not. Each is kept with its fix and the test or run that covers it.
      - The model takes the transistor run's own decisions at the edges before the step, and the fit run
        measures the gain of single fine units apart from whole segments.
      - The loop bench's step_mismatch_pct at every corner (doc/notes/loop-model-agreement.md).
+
+5. Findings of the review of the loop at three corners
+------------------------------------------------------
+
+The design that locked at three corners in the two-run form was read and run again by reviewers with no part in
+it: one for the analog blocks, one that ran the model and the logic against cases of its own, one that ran the
+loop bench's transistor run with other phase steps, and one for the logic's synthesis and the kit's flow. Their
+findings are kept below with the fix and the state in this design. R31 to R34, R38 to R44 and R49 are fixes of
+the logic and the model, which are not built yet and stay in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - State and coverage
+   * - R29
+     - The voltage-limited core moved about 1 GHz per volt of supply (4.0596, 4.0015 and 3.9410 GHz at 1.14,
+       1.20 and 1.26 V in band 7 at typical).
+     - degrades every loop row on a real supply
+     - The pair gets its own supply port and a current-limited device fed from the bias cell, and the
+       oscillator bench prints the pushing.
+     - Built. swo_core has vdd_osc and a PMOS source of 120 times ibias_osc (a new output of bias). The osc
+       bench prints pushing_mhz_per_v: -288, -333 and -270 MHz/V at typ, slow and fast, against the plan's
+       300 (doc/oscillator.md, section 8). The miss at slow is listed in signoff/pending.
+   * - R30
+     - Open strip ports swing to -0.56 V, so open pass gates conduct, the on-resistance is 0.12 to 0.30 of
+       the strip loop's, and the bench's gate current did not follow the transient.
+     - degrades ring_q, start-up, Q per band and cold_start
+     - A floating NMOS across both lane ends of each strip, its terminals biased through rppd from the
+       inverted band driver, sized to the solved loop resistance, and the gate current read as a branch
+       current.
+     - Built. swo_ring brings bwaK and bwbK of every strip to the core. The worst open strip end is 0.849 V
+       and the worst open switch carries 2.51 uA at fast; each switch is 0.08 of its loop. The current comes
+       from a 0 V source in each switch's source leg, with known-answer cases in tests/test_osc_measure.py.
+   * - R31
+     - Band steps of 0.53 % between equal strips, and one band a dwell, left the slow corner's worst cold start
+       at 10.8 us.
+     - blocks cold_start at slow
+     - Strips placed for even steps on the solved ring, and multi-band steps in the frequency state.
+     - Strips built: steps of 1.14 to 1.37 % at typ, 0.87 to 1.30 % at slow and 1.19 to 1.61 % at fast (osc
+       bench). The worst cold start at slow is then 7.576 us (model bench). Multi-band steps in the logic are
+       not built.
+   * - R32 to R34
+     - Band-step registers never learned; no lock at the outer 15 codes of the range; no lock under a steady
+       drift that the tracking gear follows.
+     - blocks or degrades the self-calibration and the lock flag
+     - Learned step registers, end-band rules, lock on 32 cycles of tracking with fd low.
+     - Not built (signoff/pending).
+   * - R35
+     - The agreement figure compared two sums of \|e\|, and the model it checked was a special one.
+     - blocks model_agreement as the specification means it
+     - Compare corrections cycle by cycle, with the model of the model rows.
+     - Built. loop.step_mismatch_pct is the rms of the difference of the corrections over the rms of the
+       transistors' over eight cycles, with the band-table model and controller of the model bench, started
+       from the same codes and first error (doc/loop.md, section 4).
+   * - R36
+     - The jitter estimate dropped the tank's own noise and the common-mode path, assumed the logic output
+       delay, left out the divider and missed 10 to 15 kHz.
+     - degrades random_jitter
+     - 4kT Re(Y) of the loaded tank, a common-mode ISF, the divider's share, the IP's own jitter apart from the
+       reference floor, and the Welch integral from 10 kHz.
+     - Built but for the output delay, which stays an estimate in the model bench. model.rj_ps and
+       model.rj_ip_ps by source (doc/model.md, section 5); the 1/f^2 case of tests/test_phase_noise.py.
+   * - R37
+     - At ss, 1.14 V and -40 C the detector's offset reached 11.1 ps and the divider stopped dividing at
+       4.6 GHz.
+     - blocks static_phase_error and divider_max_input there
+     - Clock and data paths of one structure and four times the input area in sa_flop, a sharper div125, and a
+       constant-swing bias for the CML stage.
+     - Built. Kept as the rows static_phase_error_cold and divider_max_input_cold of signoff/clockgen.toml:
+       -7.50 to 4.50 ps over 32 samples and 4.95 GHz there (doc/crossings.md).
+   * - R38 to R40
+     - The logic cannot run at 125 MHz on the kit's cells, its code lines pass through other codes, and
+       div_tap is an unconstrained second clock.
+     - blocks the slack rows
+     - Pipelined quotient and mean, next state for both decisions, code lines from flops, constraints on the
+       crossing.
+     - Not built (signoff/pending).
+   * - R41 to R44
+     - A multi-band jump flagged as a gap, registers learned from unsettled steps, a late quotient's second
+       jump, and cal_fail on targets that the end bands hold.
+     - blocks cold_start with R31's logic
+     - Rules of architecture revision 4, section 2.
+     - Not built (signoff/pending).
+   * - R45
+     - Over raw e a model with a proportional gain 25 % low scored 11.8 %.
+     - blocks model_agreement as a test
+     - Each run's correction is its e less the same run held open.
+     - Built with R35. tests/test_loop_bench.py scores known gain, delay and start differences.
+   * - R46
+     - The slow corner's transistor run started while the divider's delay still grew, 7.2 ps from lock.
+     - blocks model_agreement at slow
+     - Start later, with the divided period's drift under 0.3 ps and \|e[0]\| under 1 ps, printed.
+     - Built. loop.start_drift_ps and loop.start_error_ps, checked by the bench at every corner.
+   * - R47
+     - The model lacked the shifts of div125's crossing with the reference's lead (kickback) and with a code
+       change (feedthrough).
+     - degrades model_agreement
+     - Characterise both with the real divider output stage and carry them in the model.
+     - Built. benches/shift.sp, run by the model and loop benches; the feedthrough from the two open runs
+       (doc/notes/loop-preset-delay.md, doc/notes/bbpd-kickback.md).
+   * - R48
+     - The sign check compared codes moved by a decision taken before the step.
+     - blocks the transistor run's sign figure
+     - Code move from the step cycle's codes, the step edge's own decision of the step's sign, steps of both
+       signs.
+     - Built. One closed run steps the reference 20 ps later at cycle 1 and 20 ps earlier at cycle 9, and
+       loop.correction_sign_right holds both.
+   * - R49
+     - A held integral leaves acquisition deaf to a frequency error beyond the proportional path.
+     - degrades lock and model_agreement
+     - End the hold once a run of equal decisions exceeds what a start-range phase error gives.
+     - Not built (signoff/pending).
