@@ -21,8 +21,8 @@
 * The PMOS wells sit on top, so their drain junctions keep one reverse bias
 * whatever vdd_osc does, and the tank common mode rests at the NMOS gate-source
 * voltage. Neither then follows the rail.
-xmnp          p         n         vss       vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ a wider pair costs the tank resistance and the source its headroom
-xmnn          n         p         vss       vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ matches xmnp
+xmnp          p         n         foot      vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ a wider pair costs the tank resistance and the source its headroom
+xmnn          n         p         foot      vss  sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u    $ matches xmnp
 xmpp          p         n         top       top  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ twice the NMOS width for a balanced swing
 xmpn          n         p         top       top  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ matches xmpp
 
@@ -34,9 +34,12 @@ xmndiode      ibias_osc ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=
 xcpgate       pgate     vdd_osc   cap_cmim w=20u l=20u    $ 0.6 pF, holds the source's gate-source voltage through supply steps
 
 * enable
-xmoff         pgate     en_gate   vdd_osc   vdd_osc  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ turns the source off with osc_en low
+* The source's gate carries about 20 pF and its mirror 50 uA, so it would
+* take some 200 ns to turn on. It stays biased, and a footer under the pair
+* starts and stops the oscillator within a nanosecond.
+xmfoot        foot      en_gate   vss       vss  sg13_lv_nmos w=500u l=0.13u ng=100 as=96.5p ad=95p ps=548.6u pd=538u    $ drops under 30 mV at full current
 xdrv_en_a     en_bar    osc_en    vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
-xdrv_en_b     en_gate   en_bar    vdd       vss  sg13g2_inv_1    $ one small gate
+xdrv_en_b     en_gate   en_bar    vdd       vss  sg13g2_inv_4    $ charges the footer gate within 1 ns
 
 * ==============================================================================
 * Tank loading
@@ -357,6 +360,7 @@ xcprop31n     n         propb31   n         vss  sg13_lv_nmos w=0.82u l=0.13u ng
 cwp        p         vss       40f
 cwn        n         vss       40f
 cwtop      top       vss       10f
+cwfoot     foot      vss       10f
 cwpgate    pgate     vss       5f
 cwbwa0     bwa0      vss       20f
 cwbwb0     bwb0      vss       20f

@@ -31,11 +31,13 @@ BAND_LOW    = (1.0 * NS, 2.3 * NS)
 BAND_HIGH   = (2.6 * NS, 3.6 * NS)
 
 # gain runs in band 7: code 128, then 144, then proportional 32 ones
-GAIN_STOP   = 4.6 * NS
-GAIN_SWITCH = (2.0 * NS, 3.3 * NS)
-GAIN_PRESET = (1.0 * NS, 2.0 * NS)
-GAIN_FINE   = (2.3 * NS, 3.3 * NS)
-GAIN_PROP   = (3.6 * NS, 4.6 * NS)
+# The current-limited tank's frequency settles about 2 ns after the kick at
+# fast, and a preset window from 1 ns read 5 MHz high there.
+GAIN_STOP   = 5.6 * NS
+GAIN_SWITCH = (3.0 * NS, 4.3 * NS)
+GAIN_PRESET = (2.0 * NS, 3.0 * NS)
+GAIN_FINE   = (3.3 * NS, 4.3 * NS)
+GAIN_PROP   = (4.6 * NS, 5.6 * NS)
 PRESET_BAND = 7
 
 # pushing runs in band 7 at code 128, every supply moved each way
