@@ -121,7 +121,7 @@ The core's main devices are listed below. Every switch and bank unit has its own
 | Pair source | sg13_lv_pmos 3000/1 µm from vdd_osc | 120 times its diode, so the swing is set by current |
 | Mirror | NMOS diode and 1:1 copy of 5/1 µm, PMOS diode of 25/1 µm | Low overdrive leaves the source some headroom at 1.14 V |
 | Mirror gate capacitor | cap_cmim 20 × 20 µm (0.6 pF) to vdd_osc | Holds the source's gate-source voltage through supply steps |
-| Enable | sg13_lv_pmos 2/0.13 µm from the mirror gate to vdd_osc | Turns the source off with osc_en low |
+| Footer | sg13_lv_nmos 500/0.13 µm under the pair | Starts and stops the oscillator within a nanosecond, under 30 mV at full current |
 | Fixed load | cap_cmim 20.8 × 20.8 µm (0.65 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
 | Band switch | sg13_lv_nmos, 500 to 2170 µm (section 5) | On-resistance 0.08 of the strip loop's |
 | Sense source | 0 V in each switch's source leg | Gives a bench the channel current as a branch current, a wire in the layout |
@@ -132,10 +132,12 @@ The core's main devices are listed below. Every switch and bank unit has its own
 | Band driver | sg13g2_inv_1, then sg13g2_inv_2 (inv_4 above 1200 µm) | Logic 1 closes the strip, holds the gate against drain coupling |
 | Segment driver | sg13g2_inv_2 | 32 unit gates |
 | Unit and proportional driver | sg13g2_inv_1 | One or two unit gates |
-| Enable driver | two sg13g2_inv_1 | One small gate |
+| Enable driver | sg13g2_inv_1, then sg13g2_inv_4 | Charges the footer gate within 1 ns |
 | Wire loads | 40 fF on p and n, 20 fF on each strip end, 2 to 10 fF on internal nets | Estimates until drawn |
 
 An open switch sees its two terminals swing in antiphase, so the drain and source overlaps move its gate in opposite directions and its driver holds the gate with little ripple. A unit's gate sits on its driver and its channel on the tank. A logic 1 pulls the gate low, the channel empties, and the tank loses capacitance, so the frequency rises.
+
+The source's gate carries about 20 pF, which its 50 µA mirror would take some 200 ns to charge, so the source stays biased while the oscillator is disabled and the footer starts it. The first form switched the source's gate instead, and the loop decks' oscillator then never started (doc/notes/osc-enable-time.md).
 
 The core holds 149 sg13_lv devices, 3 MIM capacitors, 28 rppd, 14 sense sources and 93 kit inverters.
 
