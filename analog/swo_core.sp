@@ -121,6 +121,39 @@ xrbiasb12     bwb12     bandb12   vss  rppd w=0.5u l=20u    $ matches xrbiasa12
 xrbiasa13     bwa13     bandb13   vss  rppd w=0.5u l=20u    $ 10 kohm, 9 uW at the open strip's swing
 xrbiasb13     bwb13     bandb13   vss  rppd w=0.5u l=20u    $ matches xrbiasa13
 
+* strip pull-downs
+* The bias rppd alone would take 30 ns to bring a closing switch's terminals
+* down through its junctions and channel. These pull both ends to vss once the
+* gate is up, and a closed strip's ends carry little swing to ground.
+xmpda0       bwa0      gate0     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb0       bwb0      gate0     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda0
+xmpda1       bwa1      gate1     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb1       bwb1      gate1     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda1
+xmpda2       bwa2      gate2     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb2       bwb2      gate2     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda2
+xmpda3       bwa3      gate3     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb3       bwb3      gate3     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda3
+xmpda4       bwa4      gate4     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb4       bwb4      gate4     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda4
+xmpda5       bwa5      gate5     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb5       bwb5      gate5     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda5
+xmpda6       bwa6      gate6     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb6       bwb6      gate6     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda6
+xmpda7       bwa7      gate7     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb7       bwb7      gate7     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda7
+xmpda8       bwa8      gate8     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb8       bwb8      gate8     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda8
+xmpda9       bwa9      gate9     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb9       bwb9      gate9     vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda9
+xmpda10      bwa10     gate10    vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb10      bwb10     gate10    vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda10
+xmpda11      bwa11     gate11    vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb11      bwb11     gate11    vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda11
+xmpda12      bwa12     gate12    vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb12      bwb12     gate12    vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda12
+xmpda13      bwa13     gate13    vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ about 150 ohm, ends settle within 1 ns
+xmpdb13      bwb13     gate13    vss       vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ matches xmpda13
+
 * band drivers
 xdrv_band0a   bandb0    band0     vdd       vss  sg13g2_inv_1    $ static, drives the strip bias
 xdrv_band0b   gate0     bandb0    vdd       vss  sg13g2_inv_4    $ holds the gate against drain coupling

@@ -126,6 +126,7 @@ The core's main devices are listed below. Every switch and bank unit has its own
 | Band switch | sg13_lv_nmos, 500 to 2170 µm (section 5) | On-resistance 0.08 of the strip loop's |
 | Sense source | 0 V in each switch's source leg | Gives a bench the channel current as a branch current, a wire in the layout |
 | Strip bias | two rppd of 0.5 × 20 µm (about 10 kΩ) a strip | Holds both switch terminals at the inverse of the band, 9 µW at an open strip's swing |
+| Strip pull-down | two sg13_lv_nmos 4/0.13 µm a strip, on the switch's gate | Brings a closing switch's terminals to vss within about 5 ns of the code (doc/notes/osc-band-switch-settling.md) |
 | Fine unit | sg13_lv_nmos 1.75/0.13 µm on p and on n | Fine span 1.5 times the largest band step at slow |
 | Fine segment | the fine unit with m = 16 | One kit device a segment |
 | Proportional unit | sg13_lv_nmos 0.82/0.13 µm on p and on n | Half a fine unit in frequency |
@@ -139,7 +140,7 @@ An open switch sees its two terminals swing in antiphase, so the drain and sourc
 
 The source's gate carries about 20 pF, which its 50 µA mirror would take some 200 ns to charge, so the source stays biased while the oscillator is disabled and the footer starts it. The first form switched the source's gate instead, and the loop decks' oscillator then never started (doc/notes/osc-enable-time.md).
 
-The core holds 149 sg13_lv devices, 3 MIM capacitors, 28 rppd, 14 sense sources and 93 kit inverters.
+The core holds 177 sg13_lv devices, 3 MIM capacitors, 28 rppd, 14 sense sources and 93 kit inverters.
 
 ## 7. Results
 

@@ -10,4 +10,4 @@ A closed switch conducts only once both strip ends have fallen from vdd, and the
 
 ## 3. Fix
 
-The survey now starts each band from its own operating point, two runs side by side. The slow step itself is not mended. The logic recentres the integral word at once while the band arrives over about four reference cycles, so a band step taken in tracking will show a phase transient that the sampled model, which steps the band at once, does not carry. A faster strip bias (lower rppd, or a pull-down that acts only while a switch closes) is for the core before it is drawn, and is listed in signoff/pending.
+Each strip end now has a 4 µm NMOS to vss on the switch's own gate, so a closing switch's ends follow its gate. In the same scratch deck bwa6 then fell to a tenth 4.8 ns after the code, most of it the gate's own rise behind its driver. The survey also starts each band from its own operating point, two runs side by side. A switch that opens still recharges its ends through the 10 kohm bias, in about 20 ns, and the sampled model steps the band at once in both directions.
