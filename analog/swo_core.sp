@@ -27,9 +27,9 @@ xmpp          p         n         top       top  sg13_lv_pmos w=400u l=0.13u ng=
 xmpn          n         p         top       top  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ matches xmpp
 
 * current source
-xmtop         top       pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=3000u l=1u ng=300 as=570.0p ad=570.0p ps=3114u pd=3114u    $ 120 times the diode, the swing set by current
-xmpdiode      pgate     pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=25u l=1u ng=2 as=4.8p ad=4.8p ps=26.5u pd=26.5u    $ low overdrive for the source's headroom
-xmnmirror     pgate     ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    $ 1:1 copy of ibias_osc
+xmtop         top       pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=3000u l=1u ng=300 as=570.0p ad=570.0p ps=3114u pd=3114u    $ 12 times the diode, the swing set by current
+xmpdiode      pgate     pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=250u l=1u ng=20 as=44.6p ad=42.5p ps=297u pd=285u    $ low overdrive for the source's headroom
+xmnmirror     pgate     ibias_osc vss       vss  sg13_lv_nmos w=50u l=1u ng=5 as=10.2p ad=8.5p ps=62u pd=51.7u    $ ten times ibias_osc, so the source's 20 pF gate settles in a few ns
 xmndiode      ibias_osc ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    $ takes ibias_osc from the bias cell
 xcpgate       pgate     vdd_osc   cap_cmim w=20u l=20u    $ 0.6 pF, holds the source's gate-source voltage through supply steps
 

@@ -118,8 +118,8 @@ The core's main devices are listed below. Every switch and bank unit has its own
 | Device | Size | Reason |
 |---|---|---|
 | Pair NMOS, PMOS | 200/0.13 µm, 400/0.13 µm | Balanced swing, and no wider, because a wider pair lowered the tank resistance and the source's headroom (section 7.4) |
-| Pair source | sg13_lv_pmos 3000/1 µm from vdd_osc | 120 times its diode, so the swing is set by current |
-| Mirror | NMOS diode and 1:1 copy of 5/1 µm, PMOS diode of 25/1 µm | Low overdrive leaves the source some headroom at 1.14 V |
+| Pair source | sg13_lv_pmos 3000/1 µm from vdd_osc | 12 times its diode, so the swing is set by current |
+| Mirror | NMOS diode of 5/1 µm and a copy of 50/1 µm, PMOS diode of 250/1 µm | Low overdrive leaves the source some headroom at 1.14 V, and ten times ibias_osc settles the source's gate within a few nanoseconds (doc/notes/osc-enable-time.md) |
 | Mirror gate capacitor | cap_cmim 20 × 20 µm (0.6 pF) to vdd_osc | Holds the source's gate-source voltage through supply steps |
 | Footer | sg13_lv_nmos 500/0.13 µm under the pair | Starts and stops the oscillator within a nanosecond, under 30 mV at full current |
 | Fixed load | cap_cmim 20.8 × 20.8 µm (0.65 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
@@ -138,7 +138,7 @@ The core's main devices are listed below. Every switch and bank unit has its own
 
 An open switch sees its two terminals swing in antiphase, so the drain and source overlaps move its gate in opposite directions and its driver holds the gate with little ripple. A unit's gate sits on its driver and its channel on the tank. A logic 1 pulls the gate low, the channel empties, and the tank loses capacitance, so the frequency rises.
 
-The source's gate carries about 20 pF, which its 50 µA mirror would take some 200 ns to charge, so the source stays biased while the oscillator is disabled and the footer starts it. The first form switched the source's gate instead, and the loop decks' oscillator then never started (doc/notes/osc-enable-time.md).
+The source's gate carries about 20 pF, which a 50 µA mirror would take some 200 ns to charge, so the source stays biased while the oscillator is disabled and the footer starts it. The first form switched the source's gate instead, and the loop decks' oscillator then never started (doc/notes/osc-enable-time.md).
 
 The core holds 177 sg13_lv devices, 3 MIM capacitors, 28 rppd, 14 sense sources and 93 kit inverters.
 

@@ -11,3 +11,5 @@ osc_en turned the pair's source off by pulling its gate to vdd_osc. The source i
 ## 3. Fix
 
 The source stays biased, and osc_en drives a 500 µm footer under the pair through an sg13g2_inv_4, as in the first core, so the pair draws its current within a nanosecond.
+
+With the footer the tank started at once, but the open runs then stopped on their drift check at every corner (0.55 to 1.70 ps a divided cycle, revision a086a2d). The footer's turn-on pulls the source's drain down, its gate follows through the overlap capacitance, and the 50 µA diode brought it back with a time constant near 40 ns, so the swing and the frequency crept for several reference cycles. The mirror now runs ten times ibias_osc through a diode ten times wider, for 0.5 mW, and the gate settles in a few nanoseconds.
