@@ -2,7 +2,7 @@
 
 A 4.000 GHz core clock generator IP for IHP SG13G2. It multiplies a 125 MHz reference by 32 with a bang-bang digital PLL built around a Moebius standing-wave resonant oscillator, and runs from one 1.2 V supply (±5 %) over −40 to 125 °C.
 
-The oscillator is a two-conductor TopMetal2 ring closed with a half twist, sustained by one cross-coupled sg13_lv inverter pair at the Moebius point. TopMetal1 band strips beneath the conductors, closed to ground by pass gates at the Moebius point, set the coarse band. Thermometer banks of MOS capacitor units give the fine (integral) and proportional control. A CML divide-by-2 and four TSPC stages bring the tank down to 125 MHz, two sense-amplifier flops compare it with the reference, and the loop logic closes the loop at the reference rate.
+The oscillator is a two-conductor TopMetal2 ring closed with a half twist, sustained by one cross-coupled sg13_lv inverter pair at the Moebius point, which is fed on its own supply pin through a current source from the bias cell. TopMetal1 band strips beneath the conductors, each closed across its two lane ends by a floating NMOS at the Moebius point, set the coarse band. Thermometer banks of MOS capacitor units give the fine (integral) and proportional control. A CML divide-by-2 and four TSPC stages bring the tank down to 125 MHz, two sense-amplifier flops compare it with the reference, and the loop logic closes the loop at the reference rate.
 
 ## 1. Block diagram
 
@@ -12,11 +12,11 @@ The oscillator is a two-conductor TopMetal2 ring closed with a half twist, susta
                     └─► clk of clockgen_ctrl ◄── bb, fd, div_tap
                                   │ band[13:0] fseg[14:0] funit[15:0] prop[31:0] osc_en
  swo_ring ═══ p,n ═══ swo_core ◄──┘
-  (bw[13:0])   ║
+ (bwa, bwb)    ║
                ╠══► cml_div2 ─► tspc_div2 ─► tspc_div2 ─► tspc_div2 ─► tspc_div2 ─► div125
                ║                                  div250 (falling) ─► tspc_dffn ─► div125q
                ╚══► rx_amp ─► clk_out (4 GHz into 100 fF)
- bias ─► cml_div2, rx_amp
+ bias ─► cml_div2, rx_amp, swo_core
 ```
 
 ## 2. Results
