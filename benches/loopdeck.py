@@ -390,7 +390,10 @@ class Bench:
         self.corner = corner
         self.root = Path.cwd()
         self.logic = self.root / "build" / "rtl" / LOGIC_LIBRARY
-        self.open_cycles = 4
+        # The divider's delay settles by about 0.4 a cycle after the tank
+        # starts, and at typ it first holds 32 tank periods within
+        # START_DRIFT in the sixth divided period
+        self.open_cycles = 6
 
         # The tank runs up to 130 MHz fast while its amplitude builds, and
         # settles within about 8 ns of the kick at the slow corner
