@@ -8,15 +8,15 @@ The runs of the bench are listed below.
 
 | Run | Analog blocks | Logic | Start | Figures |
 |---|---|---|---|---|
-| survey | swo with cml_div2, one tspc_div2, rx_amp, bias | codes from sources | bands 3, 7, 11 and 14 at fine 128 | preset band |
+| survey | swo with cml_div2, one tspc_div2, rx_amp, bias | codes from sources | bands 3, 7, 11 and 14 at fine 128, one run each | preset band |
 | fit | as survey | codes from sources | preset band, fine 96 with the proportional code 16, 24 and 16 again, fine 160, fine 111 | fine, unit and proportional gain, code feedthrough |
-| open | every block on transistors | cosimulated, loop held open | preset band, fine 128, four cycles after the lead-in | frequency at fine 128, refbuf delay, div125 edge, div125q lag |
-| open at the preset | as open | as open | preset codes, four cycles after the lead-in | frequency at the preset, divided edges and their drift, the preset's delay change |
+| open | every block on transistors | cosimulated, loop held open | preset band, fine 128, six cycles after the lead-in | frequency at fine 128, refbuf delay, div125 edge, div125q lag |
+| open at the preset | as open | as open | preset codes, six cycles after the lead-in | frequency at the preset, divided edges and their drift, the preset's delay change |
 | settling | refbuf, both sa_flop, clock-root and tap loads on transistors; oscillator and dividers behavioural | cosimulated | preset codes, acquisition gear, 20 ps of phase error | settle_cycles |
 | transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, reference 20 ps later at cycle 1 and 20 ps earlier at cycle 9 | start drift and error, count of 32, sign of each correction, logic output delay, power, step response |
 | model detector, divider and shift | refbuf and both sa_flop; the divider chain; the last divider stage with both sa_flop | none | the model bench's decks | detector offset, fd window and kickback of the model |
 
-The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The open run at the preset codes and the settling run go side by side next, and the transistor run follows with the model's three decks beside it. Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
+Each surveyed band starts from its own operating point, because a band switch needs several nanoseconds to close and a band stepped within one transient was read before it had arrived (doc/notes/osc-band-switch-settling.md). The open runs hold six divided cycles, because with the current-limited core the divider's delay settles by about 0.4 a cycle and at typ first holds 32 tank periods within 0.3 ps in the sixth. The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The open run at the preset codes and the settling run go side by side next, and the transistor run follows with the model's three decks beside it. Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
 
 ## 2. Settling run
 
