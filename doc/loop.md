@@ -16,7 +16,7 @@ The runs of the bench are listed below.
 | transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, reference 20 ps later at cycle 1 and 20 ps earlier at cycle 9 | start drift and error, count of 32, sign of each correction, logic output delay, power, step response |
 | model detector, divider and shift | refbuf and both sa_flop; the divider chain; the last divider stage with both sa_flop | none | the model bench's decks | detector offset, fd window and kickback of the model |
 
-Each surveyed band starts from its own operating point, because a band switch needs several nanoseconds to close and a band stepped within one transient was read before it had arrived (doc/notes/osc-band-switch-settling.md). The open runs hold six divided cycles, because with the current-limited core the divider's delay settles by about 0.4 a cycle and at typ first holds 32 tank periods within 0.3 ps in the sixth. The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The open run at the preset codes and the settling run go side by side next, and the transistor run follows with the model's three decks beside it. Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
+Each surveyed band starts from its own operating point, because a band switch needs several nanoseconds to close and a band stepped within one transient was read before it had arrived (doc/notes/osc-band-switch-settling.md). The open runs hold six divided cycles. With the current-limited core and four cycles, the divider's delay still changed by 0.43, 0.87 and 0.32 ps in the last period at slow, typ and fast (loop bench, open runs at revision 5ffc8c0, schematic), shrinking by about 0.4 a cycle, so two more periods were added. The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The open run at the preset codes and the settling run go side by side next, and the transistor run follows with the model's three decks beside it. Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
 
 ## 2. Settling run
 
