@@ -373,8 +373,8 @@ the logic and the model, which are not built yet and stay in signoff/pending.
      - The pair gets its own supply port and a current-limited device fed from the bias cell, and the
        oscillator bench prints the pushing.
      - Built. swo_core has vdd_osc and a PMOS source of 120 times ibias_osc (a new output of bias). The osc
-       bench prints pushing_mhz_per_v: -288, -333 and -270 MHz/V at typ, slow and fast, against the plan's
-       300 (doc/oscillator.md, section 8). The miss at slow is listed in signoff/pending.
+       bench prints pushing_mhz_per_v: -288, -333 and -270 MHz/V at typ, slow and fast at revision f6d6bfc,
+       against the plan's 300 (doc/oscillator.md, section 8). The miss at slow is listed in signoff/pending.
    * - R30
      - Open strip ports swing to -0.56 V, so open pass gates conduct, the on-resistance is 0.12 to 0.30 of
        the strip loop's, and the bench's gate current did not follow the transient.
@@ -383,7 +383,9 @@ the logic and the model, which are not built yet and stay in signoff/pending.
        inverted band driver, sized to the solved loop resistance, and the gate current read as a branch
        current.
      - Built. swo_ring brings bwaK and bwbK of every strip to the core. The worst open strip end is 0.849 V
-       and the worst open switch carries 2.51 uA at fast; each switch is 0.08 of its loop. The current comes
+       and the worst open switch carries 2.51 uA at fast (osc bench at revision f6d6bfc); each switch is 0.08 of
+       its loop. Strip pull-downs on each switch's gate close a band within a reference cycle
+       (doc/notes/osc-band-switch-settling.md). The current comes
        from a 0 V source in each switch's source leg, with known-answer cases in tests/test_osc_measure.py.
    * - R31
      - Band steps of 0.53 % between equal strips, and one band a dwell, left the slow corner's worst cold start
