@@ -43,7 +43,7 @@ KICK_RISE     = 4.0003e-12
 KICK_WIDTH    = 1.0001e-12
 KICK_CHARGE   = KICK_PEAK * (KICK_RISE + KICK_WIDTH)
 KICK_START    = 2.0007e-9
-KICK_STRIDE   = 762.9e-12
+KICK_STRIDE   = 780.1e-12
 KICK_COUNT    = 20                # each train, differential and then common mode
 KICK_SETTLE   = 0.5e-9            # two periods
 SWING_SETTLED = 1.2e-9
@@ -1046,20 +1046,22 @@ def main():
         figures.update({f"cpu_{part}_s": seconds for part, seconds in cpu.items()})
         print_figures(figures)
 
-        # the model runs in this process
+        # the model runs in this process, its figures printed before the
+        # jitter run so that a failed jitter run leaves them judged
         start = time.process_time()
         results, misses = run_model(parameters)
         results["cpu_model_s"] = time.process_time() - start
+        print_figures(results)
+
         start = time.process_time()
         jitter, spectra = run_jitter(parameters, inputs)
         write_spectra(directory / "phase_noise.csv", spectra, inputs["noise"])
-        results.update(jitter)
-        results["cpu_jitter_s"] = time.process_time() - start
+        jitter["cpu_jitter_s"] = time.process_time() - start
         own = resource.getrusage(resource.RUSAGE_SELF)
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        results["cpu_total_s"] = (own.ru_utime + own.ru_stime
-                                  + children.ru_utime + children.ru_stime)
-        print_figures(results)
+        jitter["cpu_total_s"] = (own.ru_utime + own.ru_stime
+                                 + children.ru_utime + children.ru_stime)
+        print_figures(jitter)
         if misses:
             fail("; ".join(misses))
     except (MeasurementError, RunError) as error:

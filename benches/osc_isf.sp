@@ -11,8 +11,10 @@ osc_isf: impulse sensitivity of the oscillator by charge kicks
 * Kick train
 * ==============================================================================
 
-* The kicks repeat every three periods plus about a twentieth of one, so each
-* train of 20 walks once round the cycle. The period after a kick settles
+* The kicks repeat every three periods plus a tenth of one at 4 GHz, so each
+* train of 20 walks round the cycle at least once for tanks from 3.90 to
+* 4.08 GHz. A twentieth (762.9 ps) left the kicks within a fifth of a cycle
+* at 3.95 GHz, too close to fit the harmonics. The period after a kick settles
 * within one period, and the phase is read from the third. The differential
 * train comes first, and the common-mode train follows on the same stride.
 * Every corner lies off the 1.25 ps step grid, because a breakpoint on the
@@ -21,7 +23,7 @@ osc_isf: impulse sensitivity of the oscillator by charge kicks
 .param kick_rise   = 4.0003p
 .param kick_width  = 1.0001p     $ not 0, which ngspice reads as the whole run
 .param kick_start  = 2.0007n     $ period settled after the start kick
-.param kick_stride = 762.9p
+.param kick_stride = 780.1p
 .param kick_count  = 20
 .param cm_start    = {kick_start + kick_count * kick_stride}
 .param stop_time   = {kick_start + 2 * kick_count * kick_stride - 0.3p}
