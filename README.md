@@ -21,26 +21,28 @@ The oscillator is a two-conductor TopMetal2 ring closed with a half twist, susta
 
 ## 2. Results
 
-The table below gives each row of the specification with its best figure so far. Every figure comes from the schematic (no block is drawn yet) and names the run that made it, which is `signoff sim signoff/clockgen.toml BENCH --corner C` with the generated ring, rx_dcc and the mended dividers unless stated. Rows marked pending are listed with their reasons in signoff/pending, which CI prints. The oscillator figures come from runs at revision 9df6845, the rx figures from revision 6976088, the divider and detector figures from revision 19e97f4, and the loop and model figures from revision d8b07d5. The blocks each bench holds are the same as in this revision, except that the rx runs had the former dividers, which they do not contain, and the divider runs the former bias, whose output to the divider is unchanged. The oscillator bench has since reset its circuit between its two gain runs as well. The slow loop run then stopped on a tank count of 33, which was a miscount of the bench (doc/notes/loop-tank-count.md), and its figures are the ones that run printed. The shifts with the generated ring are given in doc/oscillator.md and doc/model.md.
+The table below gives each row of the specification with its figure on this design. Every figure comes from the schematic (no block is drawn yet). Unless stated, it comes from the sign-off run of revision 4472c04 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits are those of this revision. Later revisions changed the model bench's kick stride and the order in which it prints, and the fast model figures come from `signoff sim signoff/clockgen.toml model --corner fast` at revision a1d4179. Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
-| band_cover_low (GHz) | ≤ 3.90 | 3.726 | 3.845 | 3.509 | osc | met |
-| band_cover_high (GHz) | ≥ 4.10 | 4.357 | 4.461 | 4.143 | osc | met |
-| band_overlap (%) | ≥ 25 | 56.0 | 52.5 | 55.7 | osc | met |
-| ring_q | 10 to 12 at typ | 11.51 | | | osc | met |
-| static_phase_error (ps) | ±8 at slow, 32 samples | 2.32 to 5.75 | 0.13 to 5.49 | 2.48 to 4.87 | bbpd, 32 mismatch samples at each corner | met |
-| duty_cycle (%) | 47 to 53, 16 samples | 49.77 to 51.19 | 49.68 to 51.27 | 49.63 to 51.10 | rx, 16 mismatch samples | met |
+| band_cover_low (GHz) | ≤ 3.90 | 3.622 | 3.680 | 3.529 | osc | met |
+| band_cover_high (GHz) | ≥ 4.10 | 4.425 | 4.397 | 4.386 | osc | met |
+| band_overlap (%) | ≥ 25 | 53.0 | 49.9 | 50.9 | osc | met |
+| ring_q | 10 to 12 at typ | 11.08 | | | osc | met |
+| static_phase_error (ps) | ±8 at slow, 32 samples | | −2.51 to 6.49 | | bbpd, 32 mismatch samples | met |
+| static_phase_error_cold (ps) | ±8 at ss, 1.14 V, −40 °C, 32 samples | | −7.50 to 4.50 | | bbpd, 32 mismatch samples at −40 °C | met |
+| duty_cycle (%) | 47 to 53, 16 samples | 49.56 to 50.94 | 49.72 to 50.90 | 49.48 to 50.87 | rx, 16 mismatch samples | met |
+| duty_cycle_cold (%) | 47 to 53 at ss, 1.14 V, −40 °C, 16 samples | | 49.88 to 51.36 | | rx, 16 mismatch samples at −40 °C | met |
 | divider_max_input (GHz) | ≥ 4.6 | 7.0 | 4.95 | 8.0 | div, searched up to 8.0 GHz | met |
+| divider_max_input_cold (GHz) | ≥ 4.6 at ss, 1.14 V, −40 °C | | 4.95 | | div at −40 °C | met |
 | divider_min_input (GHz) | ≤ 3.4 | 1.6 | 1.6 | 1.6 | div, searched down to 1.6 GHz | met |
-| duty_cycle_cold (%) | 47 to 53 at ss, 1.14 V, −40 °C, 16 samples | | 49.40 to 51.87 | | rx, 16 mismatch samples at −40 °C | met |
-| lock_typical (cycles) | ≤ 40 at typ | 18 | | | loop, settling run | met |
-| lock_corners (cycles) | ≤ 40 | 18 | 19 | 19 | loop, settling run | met |
-| power (mW) | ≤ 90 at typ | 19.97 | 16.26 | 25.58 | loop, transistor run | met |
-| model_agreement (%) | ≤ 20 | 0.84 | 17.43 | 19.55 | loop, transistor run and model | met |
-| cold_start (µs) | ≤ 10, model | 6.696 | 10.800 | 7.200 | model, worst of 240 starts | pending at slow |
-| random_jitter (ps) | ≤ 1.5, model | 0.586 | 0.524 | 0.621 | model, estimate from simulated sensitivities and device noise, divider chain not included | met |
-| random_jitter_stretch (ps) | ≤ 1.2, model, gates nothing | 0.586 | 0.524 | 0.621 | as random_jitter | met |
+| lock_typical (cycles) | ≤ 40 at typ | 25 | | | loop, settling run, before the bench stopped | pending |
+| lock_corners (cycles) | ≤ 40 | 25 | 8 | 26 | as lock_typical | pending |
+| power (mW) | ≤ 90 at typ | 16.81 | 14.65 | 19.40 | loop, transistor run, before the bench stopped | pending |
+| model_agreement (%) | ≤ 20 | 170.5 | 140.4 | 79.9 | loop, transistor run and model, before the bench stopped | pending |
+| cold_start (µs) | ≤ 10, model | 6.584 | 7.512 | 6.032 | model, worst of 240 starts; at typ printed before the bench stopped | pending at typ |
+| random_jitter (ps) | ≤ 1.5, model | | 0.651 | 0.723 | model, estimate from simulated sensitivities and device noise | pending at typ |
+| random_jitter_stretch (ps) | ≤ 1.2, model, gates nothing | | 0.651 | 0.723 | as random_jitter | printed |
 | logic_bench (failures) | 0 | 0 | | | logic, 56 cases around the model | met |
 | calibration_failure | flagged | 1 | | | logic, gap case | met |
 | monitor_detect (cycles) | ≤ 2,048 | 1,509 | | | logic, worst of 4 offsets | met |
@@ -49,9 +51,9 @@ The table below gives each row of the specification with its best figure so far.
 | flow rows | | | | | | pending, not built |
 | core_band_overlap (%) | ≥ 25, extracted core | | | | core bench of signoff/swo_core.toml | pending, core not drawn |
 
-The model rows come from the sampled loop model (doc/model.md) with the band table, gains, detector offset and divider delays that the model bench measures on the schematic at the same corner. The logic rows come from the RTL in Icarus closed around the same model with the typical band table, and the reset row from the RTL alone (doc/logic.md).
+The oscillator's current-limited core, with floating band switches and evenly placed strips, meets the band rows at every corner. Two faults of that core keep the loop rows open. Its tank still creeps by about 20 MHz over the first 40 ns after start, so the loop bench's transistor run starts off frequency and stops on its sign check at every corner (doc/notes/loop-tank-creep.md). Its common-mode flicker moves the frequency faster than the tracking gear follows at typ, so the model bench's jitter run leaves tracking there (doc/notes/osc-common-mode-flicker.md). The voltage-limited core that came before met every loop row and random_jitter (revision d8b07d5 and doc/model.md), but it moved about 1 GHz per volt of supply and its open band switches conducted.
 
-The loop rows come from the two-run form: settle_cycles from the settling run, whose oscillator and dividers are behavioural and fitted at that corner, and power from the ten-cycle transistor run, which has every analog block on transistors and shows 32 tank cycles in every divided period and a correction of the right sign. The figures behind each row, and the budgets of the plan that are missed, are in the datasheet sections doc/oscillator.md, doc/divider.md, doc/detector.md, doc/output.md, doc/loop.md, doc/logic.md and doc/model.md. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds a short note for each design failure met.
+The model rows come from the sampled loop model (doc/model.md) with the band table, gains, detector offset, edge shifts and divider delays that the model bench measures on the schematic at the same corner. The logic rows come from the RTL in Icarus closed around the same model with the typical band table, and the reset row from the RTL alone (doc/logic.md). The loop rows come from the two-run form: settle_cycles from the settling run, whose oscillator and dividers are behavioural and fitted at that corner, and power and the agreement from the transistor run, which has every analog block on transistors. The figures behind each row, and the budgets of the plan that are missed, are in the datasheet sections doc/oscillator.md, doc/divider.md, doc/detector.md, doc/output.md, doc/loop.md, doc/logic.md and doc/model.md. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds a short note for each design failure met.
 
 ## 3. Use
 
