@@ -374,7 +374,10 @@ the logic and the model, which are not built yet and stay in signoff/pending.
        oscillator bench prints the pushing.
      - Built. swo_core has vdd_osc and a PMOS source of 120 times ibias_osc (a new output of bias). The osc
        bench prints pushing_mhz_per_v: -288, -333 and -270 MHz/V at typ, slow and fast at revision f6d6bfc,
-       against the plan's 300 (doc/oscillator.md, section 8). The miss at slow is listed in signoff/pending.
+       against the plan's 300 (doc/oscillator.md, section 8). The sign-off run of revision 4472c04 gave -413, -322 and -327
+       MHz/V, listed in signoff/pending. The current-limited core's tank creeps for about 40 ns after its
+       start and its common-mode flicker is strong at typ, which keeps the loop rows and random_jitter at typ
+       open (doc/notes/loop-tank-creep.md, doc/notes/osc-common-mode-flicker.md). The miss at slow is listed in signoff/pending.
    * - R30
      - Open strip ports swing to -0.56 V, so open pass gates conduct, the on-resistance is 0.12 to 0.30 of
        the strip loop's, and the bench's gate current did not follow the transient.
@@ -407,7 +410,8 @@ the logic and the model, which are not built yet and stay in signoff/pending.
      - Compare corrections cycle by cycle, with the model of the model rows.
      - Built. loop.step_mismatch_pct is the rms of the difference of the corrections over the rms of the
        transistors' over eight cycles, with the band-table model and controller of the model bench, started
-       from the same codes and first error (doc/loop.md, section 4).
+       from the same codes and first error (doc/loop.md, section 4). With the current-limited core the
+       bench stops at every corner on the sign check (R48), and the row stays in signoff/pending.
    * - R36
      - The jitter estimate dropped the tank's own noise and the common-mode path, assumed the logic output
        delay, left out the divider and missed 10 to 15 kHz.
