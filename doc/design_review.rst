@@ -374,10 +374,10 @@ the logic and the model, which are not built yet and stay in signoff/pending.
        oscillator bench prints the pushing.
      - Built. swo_core has vdd_osc and a PMOS source of 120 times ibias_osc (a new output of bias). The osc
        bench prints pushing_mhz_per_v: -288, -333 and -270 MHz/V at typ, slow and fast at revision f6d6bfc,
-       against the plan's 300 (doc/oscillator.md, section 8). The sign-off run of revision 4472c04 gave -413, -322 and -327
-       MHz/V, listed in signoff/pending. The current-limited core's tank creeps for about 40 ns after its
+       against the plan's 300 (doc/oscillator.md, section 8). The sign-off run of revision 4472c04 gave
+       -413, -322 and -327 MHz/V, listed in signoff/pending. The current-limited core's tank creeps for about 40 ns after its
        start and its common-mode flicker is strong at typ, which keeps the loop rows and random_jitter at typ
-       open (doc/notes/loop-tank-creep.md, doc/notes/osc-common-mode-flicker.md). The miss at slow is listed in signoff/pending.
+       open (doc/notes/loop-tank-creep.md, doc/notes/osc-common-mode-flicker.md).
    * - R30
      - Open strip ports swing to -0.56 V, so open pass gates conduct, the on-resistance is 0.12 to 0.30 of
        the strip loop's, and the bench's gate current did not follow the transient.
