@@ -63,6 +63,8 @@ The logic is built by Verilator and runs through d_cosim with a 1 ns output dela
 
 ## 6. Results
 
+With the current-limited core the bench stops at every corner. In the sign-off run of revision 4472c04 (schematic) the open runs met the drift check (0.134, 0.189 and 0.125 ps at typ, slow and fast) and the settling runs settled in 25, 8 and 26 cycles, but every transistor run failed its sign check, because the tank still crept when the closed run started (doc/notes/loop-tank-creep.md). That run printed power of 16.81, 14.65 and 19.40 mW and step_mismatch_pct of 170.5, 140.4 and 79.9 % before it stopped. The figures below are those of the voltage-limited core.
+
 The figures below come from the loop bench at slow, `signoff sim signoff/clockgen.toml loop --corner slow` at revision 197e48b (schematic). That run stopped on its start drift, measured then in the transistor run, where the aligned reference's kickback counts as drift. Its records were passed again through the bench's own measurement at revision 6cc545e, which judges the drift in the open run at the preset codes. Every figure below but the two drifts is the same in both. settle_cycles is a figure of the settling run, whose oscillator and dividers are behavioural and fitted at that corner. The transistor-run figures come from the run whose every analog block is on transistors. Typical and fast were not run with this revision of the bench.
 
 | Figure | slow |

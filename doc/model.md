@@ -160,6 +160,8 @@ The share of each source comes from the loop linearised at the same corner. The 
 
 ### 5.2 Results
 
+The figures of this section come from the voltage-limited core at revision 633361d. With the current-limited core of this revision the sign-off run of revision 4472c04 gave 0.651 ps at slow, `signoff sim` at revision a1d4179 gave 0.723 ps at fast, and at typ the jitter run left the tracking gear at cycle 2207, so no figure exists there (doc/notes/osc-common-mode-flicker.md).
+
 The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) is given below. Every figure comes from the model, with its sensitivities and noise measured on the schematic at the same corner, at revision 633361d. The typ run is `make jitter-plot CORNER=typ`, whose first step is `signoff sim signoff/clockgen.toml model --corner typ`, with two ngspice workers (MODEL_BENCH_WORKERS=2). The slow and fast runs are `signoff sim signoff/clockgen.toml model --corner C` with one worker each. The worker count changes the wall time and not the CPU. The shares are those of the linearised loop, so they add in power to model.rj_linear_ps and not to model.rj_ps. A negative share comes from a negative density, which only the common mode's cross term with the differential mode can give.
 
 The jitter and its shares by source are given below.
