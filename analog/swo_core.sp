@@ -34,9 +34,9 @@ xmndiode      ibias_osc ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=
 xcpgate       pgate     vdd_osc   cap_cmim w=20u l=20u    $ 0.6 pF, holds the source's gate-source voltage through supply steps
 
 * enable
-* The source's gate carries about 20 pF and its mirror 50 uA, so it would
-* take some 200 ns to turn on. It stays biased, and a footer under the pair
-* starts and stops the oscillator within a nanosecond.
+* The source's gate carries about 20 pF, which its mirror cannot swing in a
+* few nanoseconds. It stays biased, and a footer under the pair starts and
+* stops the oscillator within a nanosecond.
 xmfoot        foot      en_gate   vss       vss  sg13_lv_nmos w=500u l=0.13u ng=100 as=96.5p ad=95p ps=548.6u pd=538u    $ drops under 30 mV at full current
 xdrv_en_a     en_bar    osc_en    vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
 xdrv_en_b     en_gate   en_bar    vdd       vss  sg13g2_inv_4    $ charges the footer gate within 1 ns
