@@ -11,11 +11,21 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt                                  # noqa: E402
 
 
-def main(run_folder, output):
+def read_record(run_folder):
     result_path = Path(run_folder) / "loop_result.json"
     if not result_path.exists():
         sys.exit(f"plot_lock: {result_path} is missing; run the loop bench first")
-    record = json.loads(result_path.read_text())
+    return json.loads(result_path.read_text())
+
+
+def save(figure, output):
+    figure.tight_layout()
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=90)
+
+
+def main(run_folder, output):
+    record = read_record(run_folder)
     errors = record["settle_errors_ps"]
     codes = record["settle_codes"]
     figures = record["figures"]
@@ -38,14 +48,12 @@ def main(run_folder, output):
     code_axis.set_ylabel("code (fine units)")
     code_axis.legend(fontsize=8)
 
-    figure.tight_layout()
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=90)
+    save(figure, output)
 
 
 def step(run_folder, output):
     """Corrections of the closed transistor run and of the model, cycle by cycle."""
-    record = json.loads((Path(run_folder) / "loop_result.json").read_text())
+    record = read_record(run_folder)
     for key in ("transistor_correction_ps", "model_correction_ps", "closed_errors_ps",
                 "model_errors_ps"):
         if key not in record:
@@ -66,9 +74,7 @@ def step(run_folder, output):
     correction_axis.set_xlabel("reference cycle")
     correction_axis.legend(fontsize=8)
 
-    figure.tight_layout()
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=90)
+    save(figure, output)
 
 
 if __name__ == "__main__":
