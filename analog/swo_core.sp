@@ -27,16 +27,23 @@ xmpp          p         n         top       top  sg13_lv_pmos w=400u l=0.13u ng=
 xmpn          n         p         top       top  sg13_lv_pmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=446.6u pd=438u    $ matches xmpp
 
 * current source
-xmtop         top       pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=3000u l=1u ng=300 as=570.0p ad=570.0p ps=3114u pd=3114u    $ 12 times the diode, the swing set by current
-xmpdiode      pgate     pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=250u l=1u ng=20 as=44.6p ad=42.5p ps=297u pd=285u    $ low overdrive for the source's headroom
-xmnmirror     pgate     ibias_osc vss       vss  sg13_lv_nmos w=50u l=1u ng=5 as=10.2p ad=8.5p ps=62u pd=51.7u    $ ten times ibias_osc, so the source's 20 pF gate settles in a few ns
-xmndiode      ibias_osc ibias_osc vss       vss  sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    $ takes ibias_osc from the bias cell
+* The source's gate is held by a wide diode, so that the start of the
+* oscillation, which moves the top node and couples into the gate through
+* the source's gate-drain capacitance, settles within a few nanoseconds. The
+* NMOS mirror feeding it takes ibias_osc through an RC low-pass, whose
+* capacitance is the mirror's own gate, so the bias cell's flicker does not
+* reach the tank's common mode above about 200 kHz.
+xmtop         top       pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=3000u l=1u ng=300 as=570.0p ad=570.0p ps=3114u pd=3114u    $ twice the diode, the swing set by current
+xmpdiode      pgate     pgate     vdd_osc   vdd_osc  sg13_lv_pmos w=1500u l=1u ng=150 as=288.8p ad=285p ps=1577.8u pd=1557u    $ 3 mA: its 1/gm holds the 30 pF gate with a 1 ns time constant
+xmnmirror     pgate     ngate     vss       vss  sg13_lv_nmos w=448u l=4u ng=64 as=87.8p ad=85.1p ps=487.1u pd=472.3u    $ 64 fingers of the diode; long and strongly inverted for low relative flicker, its gate is the filter capacitance
+xmndiode      ibias_osc ibias_osc vss       vss  sg13_lv_nmos w=7u l=4u ng=1 as=3.4p ad=3.4p ps=15u pd=15u    $ one finger of the mirror, takes ibias_osc from the bias cell
+xrfilt        ibias_osc ngate     vss  rppd w=0.5u l=100u    $ 50 kohm with the mirror's gate, about 200 kHz
 xcpgate       pgate     vdd_osc   cap_cmim w=20u l=20u    $ 0.6 pF, holds the source's gate-source voltage through supply steps
 
 * enable
-* The source's gate carries about 20 pF, which its mirror cannot swing in a
-* few nanoseconds. It stays biased, and a footer under the pair starts and
-* stops the oscillator within a nanosecond.
+* The source's gate stays biased while the bias cell runs, since its filtered
+* mirror settles in microseconds, and a footer under the pair starts and stops
+* the oscillator within a nanosecond.
 xmfoot        foot      en_gate   vss       vss  sg13_lv_nmos w=500u l=0.13u ng=100 as=96.5p ad=95p ps=548.6u pd=538u    $ drops under 30 mV at full current
 xdrv_en_a     en_bar    osc_en    vdd       vss  sg13g2_inv_1    $ static, smallest kit cell
 xdrv_en_b     en_gate   en_bar    vdd       vss  sg13g2_inv_4    $ charges the footer gate within 1 ns
@@ -395,6 +402,7 @@ cwn        n         vss       40f
 cwtop      top       vss       10f
 cwfoot     foot      vss       10f
 cwpgate    pgate     vss       5f
+cwngate    ngate     vss       3f
 cwbwa0     bwa0      vss       20f
 cwbwb0     bwb0      vss       20f
 cwgate0    gate0     vss       3f
