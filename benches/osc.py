@@ -54,12 +54,14 @@ PAIR = (("xmnp", "nmos"), ("xmnn", "nmos"), ("xmpp", "pmos"), ("xmpn", "pmos"))
 UA = 1e-6
 UW = 1e-6
 
-# The transient starts from the operating point at rest and a 0.2 pC kick
-# across the tank, which starts the current-limited pair close to its swing. An initial condition on p and n would hold them apart
+# The transient starts from the operating point at rest and a 0.5 pC kick
+# across the tank, which starts the current-limited pair close to its swing,
+# at the slow, cold crossing too, where a 0.2 pC kick left band 14 still
+# growing through the first window. An initial condition on p and n would hold them apart
 # through the operating point, and the ring, a DC short from p to n, would
 # then store current and kick the tank hard. A start with uic loses the
 # charge state of the OSDI devices.
-KICK = 6e-3
+KICK = 18e-3
 KICK_END = 50e-12
 
 
