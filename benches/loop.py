@@ -111,7 +111,7 @@ def fit_preset_band(bench, band):
 
     def shift(index, units):
         before, after = windows[index], windows[index + 1]
-        switch = loopdeck.FIT_HOLD * (index + 1)
+        switch = loopdeck.fit_switch(index)
         return (loopdeck.phase_step(rises, before, after, switch)
                 + loopdeck.divider_step(rises, divided, before, after)) / units
 

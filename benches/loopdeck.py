@@ -62,7 +62,11 @@ START_DRIFT    = 0.3e-12
 # it, so the first aligned edge is aimed this far behind the divided edge
 START_AIM = -0.5e-12
 
-# Fit runs: each setting held 4 ns and measured once the tank has settled
+# Fit runs: each setting held 4 ns and measured once the tank has settled.
+# The first setting is held FIT_LEAD longer, because the start moves the
+# current source's gate and the frequency settles over about 6 ns after it
+# (doc/notes/loop-fit-start.md).
+FIT_LEAD   = 6e-9
 FIT_HOLD   = 4e-9
 FIT_SETTLE = 1.5e-9
 
@@ -480,8 +484,13 @@ def stepped_source(name, node, times, levels):
 # Fit deck: oscillator with its loads, codes stepped by the bench
 # ==============================================================================
 
+def fit_switch(index):
+    """Time at which the fit run leaves setting index for the next."""
+    return FIT_LEAD + FIT_HOLD * (index + 1)
+
+
 def fit_windows(count):
-    return [(FIT_HOLD * k + FIT_SETTLE, FIT_HOLD * (k + 1)) for k in range(count)]
+    return [(FIT_LEAD + FIT_HOLD * k + FIT_SETTLE, fit_switch(k)) for k in range(count)]
 
 
 def phase_step(rises, before, after, switch):
@@ -519,7 +528,7 @@ def divider_step(rises, divided, before, after):
 
 def fit_deck(bench, settings):
     """Oscillator with its loads at each (band, fine, proportional) setting in turn."""
-    times = [FIT_HOLD * k for k in range(len(settings))]
+    times = [0.0] + [fit_switch(k) for k in range(len(settings) - 1)]
     states = [control_levels(Preset(band, fine), prop) for band, fine, prop in settings]
 
     deck = bench.preamble("loop bench, oscillator fit") + [
@@ -540,7 +549,7 @@ def fit_deck(bench, settings):
         deck.append(f"r_{name} {name}_src {name} 2k")
     deck += ["", *kick_source(FIT_KICK), DC_SHUNT]
     deck += control_section([("tank", "v(p) - v(n)"), ("div2", "v(div2)")],
-                            FIT_HOLD * len(settings),
+                            fit_switch(len(settings) - 1),
                             before=[SEED_TOGGLE.format(path="xcml")])
     return deck
 

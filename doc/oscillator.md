@@ -4,7 +4,7 @@
 
 The oscillator (swo) is a Möbius ring of two TopMetal2 conductors (swo_ring) sustained by one cross-coupled sg13_lv inverter pair at the Möbius point (swo_core). The ring is 4.81 mm long and is loaded at the core by the pair and the capacitor banks, so that the ring current is nearly uniform along its length. A fixed MIM capacitor on each side trims the middle band onto 4.00 GHz. Fourteen band strips on TopMetal1 lie beneath the conductors near the Möbius point. A closed strip carries the image of the ring current and lowers the ring's inductance, which raises the frequency by one band step. Fine and proportional control come from thermometer banks of sg13_lv MOS capacitor units in the core.
 
-The pair draws its current from its own supply, vdd_osc, through a PMOS source mirrored 120:1 from the bias cell's ibias_osc. The swing is then set by the current and the tank's loss rather than by the rail. The PMOS wells sit on the pair's top node, so the pair's junctions and the tank's common mode, one NMOS gate-source voltage above ground, do not follow the supply.
+The pair draws its current from its own supply, vdd_osc, through a PMOS source mirrored about 120:1 from the bias cell's ibias_osc, whose NMOS mirror takes that current through an RC low-pass. The swing is then set by the current and the tank's loss rather than by the rail. The PMOS wells sit on the pair's top node, so the pair's junctions and the tank's common mode, one NMOS gate-source voltage above ground, do not follow the supply.
 
 Each band strip is a pair of lanes, one beneath each conductor, bridged at its far end. Both lane ends come out at the Möbius point on bwaK and bwbK, where a floating NMOS switch in the core closes the strip into a loop. Two kit rppd resistors hold both switch terminals at the inverse of the band. An open switch therefore rests with its terminals at vdd and its gate at 0 V, so the voltage induced around the open strip swings its terminals about vdd, its junctions stay reverse-biased and its channel stays off. A closed switch has its terminals at 0 V and its gate at vdd, so it has the whole supply as drive. No strip current returns through ground.
 
@@ -118,8 +118,9 @@ The core's main devices are listed below. Every switch and bank unit has its own
 | Device | Size | Reason |
 |---|---|---|
 | Pair NMOS, PMOS | 200/0.13 µm, 400/0.13 µm | Balanced swing, and no wider, because a wider pair lowered the tank resistance and the source's headroom (section 7.4) |
-| Pair source | sg13_lv_pmos 3000/1 µm from vdd_osc | 12 times its diode, so the swing is set by current |
-| Mirror | NMOS diode of 5/1 µm and a copy of 50/1 µm, PMOS diode of 250/1 µm | Low overdrive leaves the source some headroom at 1.14 V, and ten times ibias_osc settles the source's gate within a few nanoseconds (doc/notes/osc-enable-time.md) |
+| Pair source | sg13_lv_pmos 3000/1 µm from vdd_osc | Twice its diode, so the swing is set by current |
+| Mirror | NMOS diode of 7/4 µm and a copy of 64 such fingers, PMOS diode of 1500/1 µm | The PMOS diode's 3 mA holds the source's 30 pF gate with a time constant near 1 ns, so the start of the oscillation no longer moves the frequency for tens of nanoseconds (doc/notes/loop-tank-creep.md); the long NMOS devices keep their relative flicker low |
+| Mirror filter | rppd 0.5 × 100 µm (about 50 kΩ) into the NMOS mirror's gate | A low-pass near 200 kHz with that gate, so the bias cell's noise does not reach the tank's common mode (doc/notes/osc-common-mode-flicker.md); the source settles within 1 % 4.4 µs after bias_en |
 | Mirror gate capacitor | cap_cmim 20 × 20 µm (0.6 pF) to vdd_osc | Holds the source's gate-source voltage through supply steps |
 | Footer | sg13_lv_nmos 500/0.13 µm under the pair | Starts and stops the oscillator within a nanosecond, under 30 mV at full current |
 | Fixed load | cap_cmim 20.8 × 20.8 µm (0.65 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
@@ -138,9 +139,9 @@ The core's main devices are listed below. Every switch and bank unit has its own
 
 An open switch sees its two terminals swing in antiphase, so the drain and source overlaps move its gate in opposite directions and its driver holds the gate with little ripple. A unit's gate sits on its driver and its channel on the tank. A logic 1 pulls the gate low, the channel empties, and the tank loses capacitance, so the frequency rises.
 
-The source's gate carries about 20 pF, which a 50 µA mirror would take some 200 ns to charge, so the source stays biased while the oscillator is disabled and the footer starts it. The first form switched the source's gate instead, and the loop decks' oscillator then never started (doc/notes/osc-enable-time.md).
+The source stays biased while the oscillator is disabled and the footer starts it, since its filtered mirror settles in microseconds after bias_en. The first form switched the source's gate instead, and the loop decks' oscillator then never started (doc/notes/osc-enable-time.md).
 
-The core holds 177 sg13_lv devices, 3 MIM capacitors, 28 rppd, 14 sense sources and 93 kit inverters.
+The core holds 177 sg13_lv devices, 3 MIM capacitors, 29 rppd, 14 sense sources and 93 kit inverters.
 
 ## 7. Results
 
@@ -333,7 +334,7 @@ The ring model is a two-dimensional estimate. Its R and L come from the solved c
 
 The fine span grows with the band, roughly as the cube of the frequency, because a closed strip lowers the ring's inductance while the bank's capacitance step stays the same. The pair's capacitance depends on its swing, which now follows the tank's loss and the pair current, so the bands move between corners with the bias current as well as with the devices.
 
-Each transient starts from the operating point at rest. A current of 6 mA across the tank for 50 ps (about 0.2 pC) gives the differential start, so the current-limited pair starts close to its swing, because its swing settles with the tank's envelope time of about 0.5 ns instead of clipping at once. The first frequency window opens at 1.0 ns. An initial condition on p and n would hold them apart through the ring's DC path, and a start with uic loses the charge state of the kit's OSDI devices (see the failure note on frequency windows inside the start-up settling). The kick source is the bench's AC probe and carries no current afterwards. The bench uses ngspice's default Newton tolerances with trapezoidal integration, and no tolerance is loosened.
+Each transient starts from the operating point at rest. A current of 18 mA across the tank for 50 ps (about 0.5 pC) gives the differential start, so the current-limited pair starts from about a third of its swing, at the slow, cold crossing too (doc/notes/osc-slow-cold-settling.md), because its swing settles with the tank's envelope time of about 0.5 ns instead of clipping at once. The first frequency window opens at 1.0 ns. An initial condition on p and n would hold them apart through the ring's DC path, and a start with uic loses the charge state of the kit's OSDI devices (see the failure note on frequency windows inside the start-up settling). The kick source is the bench's AC probe and carries no current afterwards. The bench uses ngspice's default Newton tolerances with trapezoidal integration, and no tolerance is loosened.
 
 The pushing runs repeat the 2.5 ps preset run of band 7 at code 128 with the core's supply, the loads' supply and the logic drivers' supply all 30 mV low and then 30 mV high, and the pushing is the difference of the two frequencies over 60 mV. The bias cell moves with the loads' supply, so its current's dependence on the supply is part of the figure.
 

@@ -11,3 +11,5 @@ A pair that switches its whole current into the tank approaches its swing with t
 ## 3. Fix
 
 The kick is 6 mA for 50 ps (about 0.2 pC), which starts typ and fast within 3 % of their swing by 0.8 ns. The fine-code step moved from 2.0 to 2.3 ns, so the first window runs from 1.0 to 2.3 ns and the second from 2.6 to 3.6 ns, for about 9 % more CPU.
+
+The kick was later raised to 18 mA for 50 ps for the slow, cold crossing (doc/notes/osc-slow-cold-settling.md).
