@@ -46,7 +46,10 @@ COLD_FINE        = 128
 
 # Start grid
 SETTLE_TOLERANCE = 5e-12      # s
-SETTLE_RUN       = 64         # cycles
+# The settling is judged over the first SETTLE_RUN cycles against the mean of
+# the last SETTLE_HOLD of them, so that a case settling past SETTLE_LIMIT still
+# gives its figure and fails the grid rule rather than giving none.
+SETTLE_RUN       = 128        # cycles
 SETTLE_HOLD      = 24
 SETTLE_LIMIT     = 40
 LOCK_RUN         = 1000

@@ -10,7 +10,8 @@ import pytest
 
 from model.measure import MeasurementError
 from model.oscillator_model import TYPICAL as TABLE, OscillatorError
-from model.sampled_loop import (DECK_DELAY, DELAYED_OFFSETS, DIVIDE, OFFSETS, SETTLE_LIMIT,
+from model.sampled_loop import (DECK_DELAY, DELAYED_OFFSETS, DIVIDE, OFFSETS, SETTLE_HOLD,
+                                SETTLE_LIMIT, SETTLE_RUN,
                                 START_ERRORS, START_UNITS, TYPICAL, AnalogSide, CaseResult,
                                 ColdResult, DriftResult, EdgeShift, LoopError, LoopParameters,
                                 Setting,
@@ -700,3 +701,10 @@ def test_garbled_edge_shift_fails(values, message):
 def test_edge_shift_of_the_wrong_kind_fails():
     with pytest.raises(LoopError, match="EdgeShift"):
         LoopParameters.from_mapping({**TYPICAL, "edge_shift": (0.0, 1.0)})
+
+
+def test_grid_window_shows_a_settle_past_the_limit():
+    """The judged window holds the grid rule's limit, the hold and room past
+    both, so a case settling a little late gives its cycle count (and fails
+    the rule) instead of no figure."""
+    assert SETTLE_RUN - SETTLE_HOLD >= SETTLE_LIMIT + 32

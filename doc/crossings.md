@@ -68,3 +68,31 @@ The figures of that run are given below with the limit of each row.
 | div.div125q_lag_ns | none | not measured | 1.967 |
 
 Both rows are met at the crossing. The detector's margin is small (−7.50 ps against −8), and the oscillator bench was not run again. The rx bench and the fast, hot, low-supply crossing were not run again either, so the detector and divider figures of section 2 at that crossing are those of the former cells.
+
+## 5. Third run, with the filtered source mirror
+
+The core's current source now has a wide PMOS diode and an NMOS mirror that takes ibias_osc through an RC low-pass (doc/oscillator.md, section 6), and the oscillator bench starts its transients with a 0.5 pC kick instead of 0.2 pC (doc/notes/osc-slow-cold-settling.md). Every crossing was run again on the schematic. The rx, detector and divider runs come from `make crossings JOBS=4` on revision a1349b7, whose rx, detector and divider circuits and benches are those of this revision. The oscillator runs come from revision 7ccb204, whose core and bench are those of this revision: the fast silicon, slow ring run from the same `make crossings`, and the other three from the commands below, because the first `make crossings` started them before the kick was raised.
+
+| Crossing | Command |
+|---|---|
+| slow, cold, oscillator | `signoff sim signoff/clockgen.toml osc --corner slow --at temp=-40` |
+| fast, hot, low supply, oscillator | `signoff sim signoff/clockgen.toml osc --corner fast --at temp=125 --at vdd=1.14` |
+| slow silicon, fast ring | `signoff sim signoff/clockgen.toml osc --corner slow --at ring_r=0.90 --at ring_c=0.95` |
+
+| Figure | Limit | slow, cold | fast, hot, low supply | slow silicon, fast ring | fast silicon, slow ring |
+|---|---|---|---|---|---|
+| rx.duty_pct, 16 samples | 47 to 53 % | 49.88 to 51.36 | 49.52 to 50.84 | | |
+| bbpd.offset_ps, 32 samples | ±8 ps | −7.50 to 4.50 | −0.50 to 5.50 | | |
+| div.fmax_ghz | ≥ 4.6 GHz | 4.95, fails at 5.3 | 7.0, fails at 8.0 | | |
+| div.fmin_ghz | ≤ 3.4 GHz | 1.6 | 1.6 | | |
+| div125 skew, rising and falling | 1 ps budget line | −0.19, 0.73 ps | 1.90, −1.57 ps | | |
+| osc.cover_min_ghz | ≤ 3.90 GHz | 3.705 | 3.588 | 3.697 | 3.565 |
+| osc.cover_max_ghz | ≥ 4.10 GHz | 4.516 | 4.385 | 4.469 | 4.428 |
+| osc.overlap_min_pct | ≥ 25 % | 44.4 | 57.1 | 50.2 | 56.3 |
+| osc.ring_q | 10 to 12, judged at typ | 12.23 | 9.99 | 9.99 | 12.23 |
+| osc.loop_gain_lossiest | ≥ 2.5 budget line | 1.75 | 3.01 | 2.04 | 3.65 |
+| osc.pushing_mhz_per_v | under 300 MHz/V budget line | −207 | −475 | −329 | −257 |
+| osc.band_step_min_pct, max_pct | 1.0 to 1.4 % budget line | 1.10, 1.50 | 1.03, 1.38 | 1.00, 1.34 | 1.16, 1.52 |
+| osc.gate_current_max_ua | ≤ 10 µA | 2.56 | 1.98 | 1.93 | 3.28 |
+
+Every row of the specification is met at every crossing. The oscillator bench now runs through at the slow, cold crossing, where it stopped in the first two runs. The misses are budget lines: the start-up loop gain at the slow, cold crossing (1.75) and with slow silicon and a fast ring (2.04), under 2.5 as at the slow corner; the supply pushing at the fast, hot, low-supply crossing (−475 MHz/V) and with slow silicon and a fast ring (−329 MHz/V), where the source has the least headroom; the largest band step at the slow, cold crossing and with the slow ring (1.50 and 1.52 %); and the divider's output skew at the fast, hot, low-supply crossing (1.90 ps). They are listed in signoff/pending (osc_budget and crossings_budget). ring_q lies outside 10 to 12 at all four crossings, from the ring's own spread, and that row is judged at the typical corner only. The loop and model benches were not run at the crossings.

@@ -80,7 +80,7 @@ The band table at each corner is given below in GHz, from the band runs of the s
 
 The cold start runs 240 cases, every one of the 15 bands at fine code 128 with 16 start phases. Phase k puts the first divided edge (k/16 − 1/2)·T from the load edge, −4 to +3.5 ns in steps of 0.5 ns, wrapped into half a divided period of that band. The logic starts cold in the frequency state and runs 2,500 cycles (20 µs). Each case is judged as the cold_start row describes, by the time from reset release to the first edge after which the mean of |e − t_os| over 32 reference cycles stays under 5 ps to the end of the run. A case that never gets there is a miss and fails the bench.
 
-The start grid runs 102 warm starts in acquisition from the codes nearest 4 GHz at that corner. The start error is +20 or −20 ps, the detector offset 0, +2 or −2 ps in place of the measured one, and the start frequency error −1 to +1 fine unit in steps of 1/8, each run for 1,000 cycles at d = 0.133. A case settles at the first cycle after which e stays within 5 ps of its mean over cycles 40 to 63. It passes when it settles within 40 cycles, the gear shifts to tracking and lock is never lost. The 40 cycles are those of the transistor lock rows (lock_typical, lock_corners). No row holds the grid itself.
+The start grid runs 102 warm starts in acquisition from the codes nearest 4 GHz at that corner. The start error is +20 or −20 ps, the detector offset 0, +2 or −2 ps in place of the measured one, and the start frequency error −1 to +1 fine unit in steps of 1/8, each run for 1,000 cycles at d = 0.133. A case settles at the first cycle after which e stays within 5 ps of its mean over cycles 104 to 127. The first form judged cycles 40 to 63, which left a case settling after 40 cycles without a figure (doc/notes/model-grid-window.md). It passes when it settles within 40 cycles, the gear shifts to tracking and lock is never lost. The 40 cycles are those of the transistor lock rows (lock_typical, lock_corners). No row holds the grid itself.
 
 The band-edge drift runs 28 cases, each of the 14 band edges in both directions. A case starts on target with no phase error, in acquisition and 12 fine units inside the band-search threshold, at code 228 below an upward step or 27 above a downward one. The oscillator then drifts by 2·10⁻⁷ of its frequency a cycle (about 100 kHz per µs) in the sense that drives the integral word across the threshold, for 16,000 cycles. The figure is the largest |e| from the band step to the return of lock. A case that takes no step is a miss. The bench lists every case with its time to tracking and to lock, and prints model.drift_not_relocked, the count of cases that never lock again or raise a monitor flag. That count was added after the runs of this section. A rerun at typ with it gave 0 and the same cold-start, grid and drift figures; slow and fast were not rerun, so the table below gives their worst case only.
 
