@@ -372,12 +372,13 @@ the logic and the model, which are not built yet and stay in signoff/pending.
      - degrades every loop row on a real supply
      - The pair gets its own supply port and a current-limited device fed from the bias cell, and the
        oscillator bench prints the pushing.
-     - Built. swo_core has vdd_osc and a PMOS source of 120 times ibias_osc (a new output of bias). The osc
-       bench prints pushing_mhz_per_v: -288, -333 and -270 MHz/V at typ, slow and fast at revision f6d6bfc,
-       against the plan's 300 (doc/oscillator.md, section 8). The sign-off run of revision 4472c04 gave
-       -413, -322 and -327 MHz/V, listed in signoff/pending. The current-limited core's tank creeps for about 40 ns after its
-       start and its common-mode flicker is strong at typ, which keeps the loop rows and random_jitter at typ
-       open (doc/notes/loop-tank-creep.md, doc/notes/osc-common-mode-flicker.md).
+     - Built. swo_core has vdd_osc and a PMOS source of about 120 times ibias_osc (a new output of bias),
+       held by a 1500/1 um diode and fed by an NMOS mirror behind an RC low-pass. The osc bench prints
+       pushing_mhz_per_v: -294, -287 and -285 MHz/V at typ, slow and fast (revision 6502875), against the
+       plan's 300 (doc/oscillator.md, section 7.4); -475 MHz/V at the fast, hot, low-supply crossing stays in
+       signoff/pending. The first current-limited form crept for about 40 ns after its start and carried the
+       bias cell's flicker into the tank's common mode; both are mended (doc/notes/loop-tank-creep.md,
+       doc/notes/osc-common-mode-flicker.md).
    * - R30
      - Open strip ports swing to -0.56 V, so open pass gates conduct, the on-resistance is 0.12 to 0.30 of
        the strip loop's, and the bench's gate current did not follow the transient.
@@ -410,8 +411,9 @@ the logic and the model, which are not built yet and stay in signoff/pending.
      - Compare corrections cycle by cycle, with the model of the model rows.
      - Built. loop.step_mismatch_pct is the rms of the difference of the corrections over the rms of the
        transistors' over eight cycles, with the band-table model and controller of the model bench, started
-       from the same codes and first error (doc/loop.md, section 4). With the current-limited core the
-       bench stops at every corner on the sign check (R48), and the row stays in signoff/pending.
+       from the same codes and first error (doc/loop.md, section 4). On revision 6cd7983 it gives 141.3, 68.0
+       and 49.7 % at typ, slow and fast, missed from the first decision, which the model's detector offset
+       sets apart from the loop's (doc/loop.md, section 6); the row stays in signoff/pending.
    * - R36
      - The jitter estimate dropped the tank's own noise and the common-mode path, assumed the logic output
        delay, left out the divider and missed 10 to 15 kHz.

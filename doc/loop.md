@@ -16,7 +16,7 @@ The runs of the bench are listed below.
 | transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, reference 20 ps later at cycle 1 and 20 ps earlier at cycle 9 | start drift and error, count of 32, sign of each correction, logic output delay, power, step response |
 | model detector, divider and shift | refbuf and both sa_flop; the divider chain; the last divider stage with both sa_flop | none | the model bench's decks | detector offset, fd window and kickback of the model |
 
-Each surveyed band starts from its own operating point, because a band switch needs several nanoseconds to close and a band stepped within one transient was read before it had arrived (doc/notes/osc-band-switch-settling.md). The open runs hold six divided cycles. With the current-limited core and four cycles, the divider's delay still changed by 0.43, 0.87 and 0.32 ps in the last period at slow, typ and fast (loop bench, open runs at revision 5ffc8c0, schematic), shrinking by about 0.4 a cycle, so two more periods were added. The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The open run at the preset codes and the settling run go side by side next, and the transistor run follows with the model's three decks beside it. Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
+Each surveyed band starts from its own operating point, because a band switch needs several nanoseconds to close and a band stepped within one transient was read before it had arrived (doc/notes/osc-band-switch-settling.md). The open runs hold six divided cycles. With the current-limited core and four cycles, the divider's delay still changed by 0.43, 0.87 and 0.32 ps in the last period at slow, typ and fast (loop bench, open runs at revision 5ffc8c0, schematic), shrinking by about 0.4 a cycle, so two more periods were added. The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The open run at the preset codes and the settling run go side by side next, and the transistor run follows with the model's three decks beside it. The survey and fit runs hold their first setting 6 ns before the first window, because the tank's frequency settles over about 6 ns after the start, while the current source's gate recovers (doc/notes/loop-fit-start.md). Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
 
 ## 2. Settling run
 
@@ -53,7 +53,7 @@ Each run's correction is its e less the e that the same run would have with the 
 
 The second window follows the first step's recovery, so it starts from whatever codes that recovery left. The figure of the row is therefore taken from the first window, which both runs enter from the same codes and first error.
 
-The shift deck drives one last divider stage (tspc_div2 with the tap buffer, its dummy, the retiming flop and the wire loads of the divider) from a 250 MHz source through a kit inverter, and the reference through 50 ohm into refbuf, both sa_flop and the clock root, as in the analog top. Its reference edges lead the divided edge by −50 to +50 ps, one lead a divided cycle, after two cycles 2 ns behind that give the undisturbed crossing. A last cycle 2 ns behind must return within 0.05 ps. The sampled model adds the shift at each cycle's lead to the error it reports, holding the end values beyond ±50 ps, and leaves the decision alone. A code change moves every later divided edge by the code feedthrough times the fine units of the change, a proportional half-unit counting half a unit. The feedthrough is the preset's delay change, the divided edge's shift at the start edge between the two open runs less the tank's, over the fine units from code 128 to the preset (doc/notes/loop-preset-delay.md). The fit run also prints the tank's phase step and the CML stage's delay change a fine unit where its codes change. Its windows begin 1.5 ns after each change, while the divider still settles from the tank's start, and at slow they gave 0.55 and −0.15 ps a unit for the proportional rise and fall and 0.03 ps a unit over whole segments. They are printed, and only the segment figure can serve, as the fallback above.
+The shift deck drives one last divider stage (tspc_div2 with the tap buffer, its dummy, the retiming flop and the wire loads of the divider) from a 250 MHz source through a kit inverter, and the reference through 50 ohm into refbuf, both sa_flop and the clock root, as in the analog top. Its reference edges lead the divided edge by −50 to +50 ps, one lead a divided cycle, after two cycles 2 ns behind that give the undisturbed crossing. A last cycle 2 ns behind must return within 0.05 ps. The sampled model adds the shift at each cycle's lead to the error it reports, holding the end values beyond ±50 ps, and leaves the decision alone. A code change moves every later divided edge by the code feedthrough times the fine units of the change, a proportional half-unit counting half a unit. The feedthrough is the preset's delay change, the divided edge's shift at the start edge between the two open runs less the tank's, over the fine units from code 128 to the preset (doc/notes/loop-preset-delay.md). The fit run also prints the tank's phase step and the CML stage's delay change a fine unit where its codes change. Its windows begin 1.5 ns after each change, and at slow they gave 0.55 and −0.15 ps a unit for the proportional rise and fall and 0.03 ps a unit over whole segments. They are printed, and only the segment figure can serve, as the fallback above.
 
 ## 5. Bench settings
 
@@ -63,69 +63,70 @@ The logic is built by Verilator and runs through d_cosim with a 1 ns output dela
 
 ## 6. Results
 
-With the current-limited core the bench stops at every corner. In the sign-off run of revision 4472c04 (schematic) the open runs met the drift check (0.134, 0.189 and 0.125 ps at typ, slow and fast) and the settling runs settled in 25, 8 and 26 cycles, but every transistor run failed its sign check, because the tank still crept when the closed run started (doc/notes/loop-tank-creep.md). That run printed power of 16.81, 14.65 and 19.40 mW and step_mismatch_pct of 170.5, 140.4 and 79.9 % before it stopped. The figures below are those of the voltage-limited core.
+The figures below come from the loop bench at each corner, `signoff sim signoff/clockgen.toml loop --corner C` at revision 6cd7983 (schematic), run side by side. The core there has its filtered source mirror, and the fit and survey runs their 6 ns lead. The settling run gives lock_typical and lock_corners, and the transistor run power and the agreement.
 
-The figures below come from the loop bench at slow, `signoff sim signoff/clockgen.toml loop --corner slow` at revision 197e48b (schematic). That run stopped on its start drift, measured then in the transistor run, where the aligned reference's kickback counts as drift. Its records were passed again through the bench's own measurement at revision 6cc545e, which judges the drift in the open run at the preset codes. Every figure below but the two drifts is the same in both. settle_cycles is a figure of the settling run, whose oscillator and dividers are behavioural and fitted at that corner. The transistor-run figures come from the run whose every analog block is on transistors. Typical and fast were not run with this revision of the bench.
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Preset band, fine code | 6, 196 | 7, 107 | 8, 88 |
+| Fit: fine unit, proportional half-unit (MHz) | 0.460, 0.225 | 0.422, 0.209 | 0.536, 0.250 |
+| Start frequency error, open run at the preset (fine units) | 0.13 | 0.42 | 1.34 |
+| settle_cycles (limit 40) | 22 | 25 | 23 |
+| Final mean of e, settling run (ps) | -6.71 | -7.69 | -5.01 |
+| Start edge after the last lead-in edge (ns) | 22.30 | 25.37 | 20.56 |
+| Start drift, open run at the preset, and in the transistor run (ps) | 0.192, 0.181 | 0.089, 0.092 | 0.026, 0.035 |
+| First phase error e[0] (ps) | -0.49 | -0.48 | -0.49 |
+| Tank cycles in every divided period | 32 | 32 | 32 |
+| Logic output delay, clock root to bank gates (ns) | 1.042 | 1.055 | 1.035 |
+| Model output delay (cycles) | 0.141 | 0.147 | 0.138 |
+| Model detector offset, bbpd deck (ps) | 1.50 | 2.49 | 1.50 |
+| Power, transistor run (mW) | 19.21 | 17.69 | 21.46 |
+| step_mismatch_pct, later reference (limit 20) | 141.3 | 68.0 | 49.7 |
+| Same over the earlier reference's step (%) | 76.1 | 36.0 | 18.7 |
 
-| Figure | slow |
-|---|---|
-| Preset band, fine code | 4, 159 |
-| Start frequency error, open run at the preset (fine units) | 0.58 |
-| settle_cycles (limit 40) | 27 |
-| Final mean of e, settling run (ps) | −4.07 |
-| Start edge after the last lead-in edge (ns) | 33.04 |
-| Start drift, open run at the preset, and in the transistor run (ps) | 0.020, 0.354 |
-| First phase error e[0] (ps) | −0.92 |
-| Tank cycles in every divided period | 32 |
-| Logic output delay, clock root to bank gates (ns) | 1.055 |
-| Model output delay, reference at the flops to bank gates (cycles) | 0.148 |
-| Preset's delay change (ps), and a fine unit (ps) | 6.70, 0.216 |
-| Power, transistor run (mW) | 16.26 |
+lock_typical, lock_corners and power are met at every corner. The open runs at the preset start within 1.4 fine units of 4.000 GHz, and the tank no longer creeps after the open run's window opens (doc/notes/loop-tank-creep.md). Every transistor run passes its sign check: the step edge's decision has the step's sign and the codes move 8.5 units against it.
 
-The two steps are compared in the table below, transistors first and the model second.
+model_agreement is missed at every corner. The later reference's step is compared in the table below.
 
-| Figure | Later reference, cycle 1 | Earlier reference, cycle 9 |
-|---|---|---|
-| e at the step (ps) | −21.15 | 21.10 |
-| Decision of the step edge | 1 | 0 |
-| Code move from the step cycle (fine units) | −8.5 | 8.5 |
-| Recovery over six cycles (ps) | 11.61 | −5.52 |
-| Peak \|e\| (ps) | 23.13, 21.11 | 25.97, 23.21 |
-| Recovery slope (ps a cycle) | 2.86, 2.91 | 1.25, 3.10 |
-| First cycle that answers the step | 3, 1 | 6, 4 |
-| Mismatch of the corrections (%) | 43.86 | 27.10 |
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| e at the step (ps) | -20.90 | -21.02 | -22.09 |
+| Code move from the step cycle (fine units) | -8.5 | -8.5 | -8.5 |
+| Recovery over six cycles (ps) | 12.82 | 11.53 | 9.74 |
+| Peak \|e\| (ps), transistors and model | 23.68, 20.61 | 23.14, 20.81 | 26.30, 21.93 |
+| Recovery slope (ps a cycle), transistors and model | 2.37, 3.50 | 2.76, 3.23 | 3.75, 3.90 |
+| First cycle that answers the step, transistors and model | 4, 1 | 3, 1 | 3, 1 |
 
-step_mismatch_pct is 43.86 % at slow against the limit of 20 %, so model_agreement is missed there. The transistors decided bb = 0 at the first edge, with e[0] = −0.92 ps, while the model, with the bbpd deck's offset of +2.22 ps, decided bb = 1. The two loops then met the step with their codes 8 half-units apart. The settling run holds its final mean at −4.07 ps, so the detector's offset in the loop lies about 6 ps below the bbpd deck's at slow (doc/notes/loop-detector-offset.md). The same records, passed through the bench's measurement with the model's offset set to the settling run's final mean, give 1.91 % for the later reference and 2.13 % for the earlier one. That replay is a check of the cause only, and the row's figure stays the one of the model bench's offset.
+At every corner the transistor run decides bb = 0 at its first edge, with e[0] = −0.49 ps, while the model, with the bbpd deck's offset of +1.50 to +2.49 ps, decides 1. The two loops then meet the step with their codes 8 half-units apart, and the corrections differ by 3 to 6 ps from the step on. From the third cycle after the step the slopes of the two corrections agree (3.41 and 3.60 ps a cycle at typ, cycles 3 to 8), as doc/plots/step_response_typ.png shows; it was made from the typ records by `python3 model/plot_lock.py RUN doc/plots/lock_transient.png doc/plots/step_response_typ.png`. The settling runs settle to a mean e of −6.71, −7.69 and −5.01 ps, where the bbpd deck puts the detector's offset at +1.50, +2.49 and +1.50 ps, which is the same difference (doc/notes/loop-detector-offset.md). Bringing the bbpd deck, or the offset the model takes from it, to the detector as the loop drives it is the open fix.
 
-The kickback measured by the shift deck in this run is given below, as the shift of div125's crossing at each lead of the reference.
+The attempts on model_agreement are recorded below. The rule changed twice, so only the last three rows score the same figure.
 
-| Lead (ps) | −50 | −25 | −10 | −5 | 0 | 5 | 10 | 17 | 25 | 35 | 50 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| Shift (ps) | −0.03 | −0.14 | −0.41 | −0.50 | −0.49 | −0.21 | 0.64 | 2.09 | 2.08 | 1.63 | 0.96 |
+| Attempt | Revision | Form | typ | slow | fast |
+|---|---|---|---|---|---|
+| Sums of \|e\| over eight cycles, model run free | a4872cb | former rule | 53.0 | 47.2 | 22.2 |
+| The model taking the transistor run's decisions before the step | a4872cb records | former rule, dropped by design review R35 | 7.7 | 13.0 | 19.8 |
+| Corrections cycle by cycle, voltage-limited core | 871fb3a, 197e48b | present rule | | 26.06, 43.86 | |
+| Current-limited core, tank creeping after the start | 4472c04 | present rule | 170.5 | 140.4 | 79.9 |
+| Filtered source mirror, fit lead | 6cd7983 | present rule | 141.3 | 68.0 | 49.7 |
 
-The CPU time of each run at slow is given below. The bench took 41 minutes of wall time with at most two runs at once.
+The CPU time of each run is given below in seconds. The three corners ran side by side with other benches on the machine's eight cores.
 
-| Run | CPU (s) |
-|---|---|
-| survey | 77 |
-| fit | 86 |
-| open at fine code 128 | 347 |
-| open at the preset | 414 |
-| settling | 293 |
-| transistor | 1,549 |
-| model detector, divider and shift decks | 24, 49, 129 |
-| Total | 2,968 |
+| Run | typ | slow | fast |
+|---|---|---|---|
+| survey, four runs | 166 | 172 | 179 |
+| fit | 104 | 107 | 110 |
+| open at fine code 128 | 350 | 348 | 354 |
+| open at the preset | 309 | 316 | 312 |
+| settling | 220 | 231 | 209 |
+| transistor | 826 | 816 | 834 |
+| model detector, divider and shift decks | 120 | 130 | 117 |
+| Total | 2,094 | 2,120 | 2,115 |
 
-Against the former bench at slow (2,010 s with the model's two decks), the later start adds about 20 % to the transistor run, the second step another 47 %, the second open run 414 s and the shift deck 129 s. The survey, fit and settling runs took less CPU than in the former run at the same corner.
-
-The correction of each run at slow, cycle by cycle, is plotted in doc/plots/step_response_slow.png, made from the records above by `python3 model/plot_lock.py RUN LOCK.png doc/plots/step_response_slow.png`.
-
-The survey frequencies at fine code 128 of the former bench at revision d8b07d5 are given below (loop bench, survey run, schematic). The slow survey of this revision gave the same values.
+The survey frequencies at fine code 128 are given below.
 
 | Corner | Band 3 (GHz) | Band 7 (GHz) | Band 11 (GHz) | Band 14 (GHz) | Preset band |
 |---|---|---|---|---|---|
-| typ | 3.854 | 3.996 | 4.193 | 4.293 | 7 |
-| slow | 3.963 | 4.091 | 4.295 | 4.399 | 4 |
-| fast | 3.636 | 3.776 | 3.972 | 4.075 | 12 |
+| typ | 3.824 | 4.026 | 4.226 | 4.383 | 6 |
+| slow | 3.836 | 4.014 | 4.201 | 4.346 | 7 |
+| fast | 3.763 | 3.972 | 4.178 | 4.340 | 8 |
 
-The lock transient of the typical settling run at revision d8b07d5 is plotted in doc/plots/lock_transient.png, made by model/plot_lock.py, the second step of `make loop`.
+The lock transient of the typical settling run is plotted in doc/plots/lock_transient.png, made by model/plot_lock.py from the same typ records, as the second step of `make loop` does.

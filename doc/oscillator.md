@@ -145,13 +145,13 @@ The core holds 177 sg13_lv devices, 3 MIM capacitors, 29 rppd, 14 sense sources 
 
 ## 7. Results
 
-All figures below come from the schematic (swo_ring, swo_core, cml_div2, rx_amp with rx_dcc, and bias as written), in runs at commit f6d6bfc. The runs are listed below. Wall time is that of the run folder on a machine shared with three other sign-off benches, and CPU time was not recorded.
+All figures below come from the schematic (swo_ring, swo_core, cml_div2, rx_amp with rx_dcc, and bias as written), in the runs listed below, made on revision 6502875, whose circuits and oscillator bench are those of this revision. They ran beside other benches on a shared machine, so wall time is not given. The tables of sections 7.1 to 7.3 were printed from the three run folders by `python3 benches/osc_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
 
-| Run | Command | Wall time |
-| --- | --- | --- |
-| typ | `signoff sim signoff/clockgen.toml osc --corner typ --out /tmp/osc-core/typ7` | 10 min |
-| slow | `signoff sim signoff/clockgen.toml osc --corner slow --out /tmp/osc-core/slow7` | 10 min |
-| fast | `signoff sim signoff/clockgen.toml osc --corner fast --out /tmp/osc-core/fast7` | 10 min |
+| Run | Command |
+| --- | --- |
+| typ | `signoff sim signoff/clockgen.toml osc --corner typ --out /tmp/runs/osc-typ-v4` |
+| slow | `signoff sim signoff/clockgen.toml osc --corner slow --out /tmp/runs/osc-slow-v4` |
+| fast | `signoff sim signoff/clockgen.toml osc --corner fast --out /tmp/runs/osc-fast-v4` |
 
 ### 7.1 Specification rows
 
@@ -159,9 +159,9 @@ The rows of the specification that the oscillator bench prints are listed below.
 
 | Figure | Limit | typ | slow | fast |
 | --- | --- | --- | --- | --- |
-| cover_min_ghz | ≤ 3.90 GHz | 3.6153 | 3.6755 | 3.5386 |
-| cover_max_ghz | ≥ 4.10 GHz | 4.4375 | 4.3970 | 4.4144 |
-| overlap_min_pct | ≥ 25 % | 52.0 | 50.7 | 50.2 |
+| cover_min_ghz | ≤ 3.90 GHz | 3.6326 | 3.6832 | 3.5583 |
+| cover_max_ghz | ≥ 4.10 GHz | 4.4671 | 4.4094 | 4.4435 |
+| overlap_min_pct | ≥ 25 % | 54.3 | 52.6 | 52.6 |
 | ring_q | 10 to 12 (typ) | 11.08 | 8.17 | 14.96 |
 
 ### 7.2 Budgets
@@ -170,24 +170,24 @@ The budget figures of each run are listed below. The preset frequency is band 7 
 
 | Figure | Budget | typ | slow | fast |
 | --- | --- | --- | --- | --- |
-| band_step_min_pct | ≥ 1.0 % (typ) | 1.14 | 0.87 | 1.19 |
-| band_step_max_pct | ≤ 1.4 % (typ) | 1.37 | 1.30 | 1.61 |
-| span_over_step_min | ≥ 1.5 | 1.88 | 1.69 | 1.89 |
-| fine_span_mhz | smallest of the bands | 101.3 | 85.8 | 111.0 |
-| preset_2500fs_ghz | 4.00 GHz (typ) | 3.9995 | 4.0023 | 3.9531 |
-| preset_1250fs_ghz | 4.00 GHz (typ) | 4.0002 | 4.0033 | 3.9539 |
-| fine_unit_mhz | 0.35 to 0.45 MHz | 0.381 | 0.392 | 0.147 |
-| prop_unit_mhz | half a fine unit | 0.226 | 0.201 | 0.213 |
+| band_step_min_pct | ≥ 1.0 % (typ) | 1.12 | 0.87 | 1.18 |
+| band_step_max_pct | ≤ 1.4 % (typ) | 1.37 | 1.31 | 1.60 |
+| span_over_step_min | ≥ 1.5 | 1.98 | 1.72 | 1.98 |
+| fine_span_mhz | smallest of the bands | 106.7 | 88.2 | 116.2 |
+| preset_2500fs_ghz | 4.00 GHz (typ) | 4.0206 | 4.0115 | 3.9713 |
+| preset_1250fs_ghz | 4.00 GHz (typ) | 4.0214 | 4.0124 | 3.9720 |
+| fine_unit_mhz | 0.35 to 0.45 MHz | 0.671 | 0.522 | 0.582 |
+| prop_unit_mhz | half a fine unit | 0.295 | 0.248 | 0.226 |
 | lossiest_band | wire count | 14 | 14 | 14 |
-| loop_gain_lossiest | ≥ 2.5 (slow) | 2.88 | 1.74 | 4.28 |
-| swing_min_v | ≥ 0.8 V (slow) | 0.968 | 0.843 | 1.016 |
-| strip_min_v | ≥ −0.3 V | 0.891 | 0.849 | 0.942 |
-| strip_max_v | – | 1.538 | 1.438 | 1.632 |
-| gate_current_max_ua | ≤ 10 µA | 1.90 | 1.83 | 2.51 |
-| push_low_ghz | supply 30 mV low | 4.0093 | 4.0125 | 3.9611 |
-| push_high_ghz | supply 30 mV high | 3.9920 | 3.9925 | 3.9448 |
-| pushing_mhz_per_v | under 300 MHz/V | -288 | -333 | -270 |
-| power_core_mw | 10 mW (typ) | 7.91 | 7.66 | 7.78 |
+| loop_gain_lossiest | ≥ 2.5 (slow) | 2.86 | 1.72 | 4.26 |
+| swing_min_v | ≥ 0.8 V (slow) | 0.945 | 0.827 | 1.004 |
+| strip_min_v | ≥ −0.3 V | 0.884 | 0.846 | 0.937 |
+| strip_max_v | – | 1.529 | 1.429 | 1.627 |
+| gate_current_max_ua | ≤ 10 µA | 2.33 | 2.18 | 2.85 |
+| push_low_ghz | supply 30 mV low | 4.0300 | 4.0201 | 3.9801 |
+| push_high_ghz | supply 30 mV high | 4.0123 | 4.0029 | 3.9630 |
+| pushing_mhz_per_v | under 300 MHz/V | -294 | -287 | -285 |
+| power_core_mw | 10 mW (typ) | 11.02 | 11.12 | 11.28 |
 
 ### 7.3 Band tables
 
@@ -199,134 +199,134 @@ The tables below are from the typ run.
 
 | Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Step (%) | Start-up (ns) | Swing (V) | Growth |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 3.6153 | 3.7166 | 101.3 | – | 0.79 | 1.111 | 11.7 |
-| 1 | 3.6597 | 3.7656 | 106.0 | 1.27 | 0.78 | 1.095 | 11.6 |
-| 2 | 3.7077 | 3.8191 | 111.4 | 1.37 | 0.77 | 1.077 | 11.4 |
-| 3 | 3.7509 | 3.8667 | 115.8 | 1.21 | 0.77 | 1.060 | 11.3 |
-| 4 | 3.7940 | 3.9142 | 120.2 | 1.19 | 0.76 | 1.043 | 11.1 |
-| 5 | 3.8426 | 3.9627 | 120.0 | 1.26 | 0.75 | 1.037 | 11.1 |
-| 6 | 3.8921 | 4.0184 | 126.2 | 1.35 | 0.74 | 1.034 | 11.1 |
-| 7 | 3.9419 | 4.0715 | 129.7 | 1.30 | 0.74 | 1.025 | 11.0 |
-| 8 | 3.9928 | 4.1265 | 133.7 | 1.32 | 0.73 | 1.016 | 11.0 |
-| 9 | 4.0415 | 4.1786 | 137.1 | 1.24 | 0.72 | 1.012 | 11.0 |
-| 10 | 4.0883 | 4.2283 | 140.0 | 1.17 | 0.71 | 1.007 | 11.0 |
-| 11 | 4.1366 | 4.2750 | 138.4 | 1.14 | 0.71 | 0.996 | 11.0 |
-| 12 | 4.1880 | 4.3288 | 140.8 | 1.25 | 0.70 | 0.985 | 10.9 |
-| 13 | 4.2391 | 4.3820 | 142.9 | 1.23 | 0.69 | 0.977 | 10.9 |
-| 14 | 4.2913 | 4.4375 | 146.2 | 1.25 | 0.68 | 0.968 | 11.0 |
+| 0 | 3.6326 | 3.7393 | 106.7 | – | 0.51 | 1.109 | 3.9 |
+| 1 | 3.6766 | 3.7889 | 112.3 | 1.27 | 0.51 | 1.091 | 3.8 |
+| 2 | 3.7243 | 3.8433 | 119.1 | 1.37 | 0.50 | 1.070 | 3.7 |
+| 3 | 3.7672 | 3.8916 | 124.4 | 1.21 | 0.50 | 1.051 | 3.7 |
+| 4 | 3.8101 | 3.9419 | 131.9 | 1.22 | 0.49 | 1.031 | 3.6 |
+| 5 | 3.8587 | 3.9909 | 132.2 | 1.26 | 0.49 | 1.024 | 3.6 |
+| 6 | 3.9104 | 4.0467 | 136.3 | 1.37 | 0.48 | 1.017 | 3.6 |
+| 7 | 3.9598 | 4.1003 | 140.5 | 1.29 | 0.48 | 1.007 | 3.6 |
+| 8 | 4.0107 | 4.1559 | 145.3 | 1.32 | 0.47 | 0.997 | 3.6 |
+| 9 | 4.0593 | 4.2077 | 148.4 | 1.23 | 0.47 | 0.992 | 3.6 |
+| 10 | 4.1062 | 4.2537 | 147.5 | 1.12 | 0.46 | 0.987 | 3.6 |
+| 11 | 4.1541 | 4.3042 | 150.1 | 1.18 | 0.46 | 0.975 | 3.5 |
+| 12 | 4.2052 | 4.3583 | 153.1 | 1.24 | 0.45 | 0.964 | 3.5 |
+| 13 | 4.2559 | 4.4121 | 156.2 | 1.22 | 0.45 | 0.955 | 3.5 |
+| 14 | 4.3080 | 4.4671 | 159.1 | 1.24 | 0.44 | 0.945 | 3.5 |
 
 | Wire count | Ring Q | Loaded Q | Q at swing | End min (V) | End max (V) | Switch current (µA) | Switch loss (µW) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 10.20 | 8.39 | 8.39 | 0.891 | 1.538 | 1.52 | 0.41 |
-| 1 | 9.74 | 7.81 | 7.80 | 0.893 | 1.532 | 1.75 | 0.35 |
-| 2 | 9.31 | 7.22 | 7.22 | 0.913 | 1.511 | 1.87 | 0.29 |
-| 3 | 8.88 | 6.78 | 6.78 | 0.916 | 1.504 | 1.79 | 0.24 |
-| 4 | 8.52 | 6.38 | 6.38 | 0.935 | 1.478 | 1.70 | 0.20 |
-| 5 | 8.40 | 6.30 | 6.30 | 0.935 | 1.478 | 1.79 | 0.18 |
-| 6 | 8.28 | 6.21 | 6.21 | 0.961 | 1.447 | 1.90 | 0.16 |
-| 7 | 8.09 | 6.07 | 6.07 | 0.960 | 1.444 | 1.76 | 0.14 |
-| 8 | 7.90 | 5.93 | 5.93 | 0.984 | 1.410 | 1.61 | 0.12 |
-| 9 | 7.82 | 5.90 | 5.90 | 0.984 | 1.406 | 1.85 | 0.10 |
-| 10 | 7.75 | 5.88 | 5.88 | 1.027 | 1.362 | 1.75 | 0.09 |
-| 11 | 7.62 | 5.82 | 5.82 | 1.026 | 1.359 | 1.39 | 0.07 |
-| 12 | 7.48 | 5.76 | 5.76 | 1.069 | 1.317 | 1.77 | 0.05 |
-| 13 | 7.35 | 5.72 | 5.72 | 1.072 | 1.315 | 0.53 | 0.02 |
-| 14 | 7.23 | 5.68 | 5.68 | none open | none open | – | – |
+| 0 | 10.25 | 8.42 | 8.42 | 0.884 | 1.529 | 1.82 | 0.19 |
+| 1 | 9.79 | 7.82 | 7.82 | 0.888 | 1.522 | 1.99 | 0.16 |
+| 2 | 9.36 | 7.23 | 7.23 | 0.909 | 1.499 | 2.06 | 0.14 |
+| 3 | 8.93 | 6.79 | 6.79 | 0.913 | 1.491 | 1.90 | 0.12 |
+| 4 | 8.56 | 6.38 | 6.38 | 0.933 | 1.465 | 2.11 | 0.11 |
+| 5 | 8.45 | 6.31 | 6.31 | 0.934 | 1.464 | 2.11 | 0.09 |
+| 6 | 8.33 | 6.21 | 6.21 | 0.965 | 1.434 | 2.10 | 0.08 |
+| 7 | 8.14 | 6.08 | 6.08 | 0.965 | 1.430 | 1.65 | 0.07 |
+| 8 | 7.95 | 5.94 | 5.94 | 0.991 | 1.397 | 2.11 | 0.07 |
+| 9 | 7.87 | 5.90 | 5.90 | 0.991 | 1.394 | 2.33 | 0.06 |
+| 10 | 7.79 | 5.88 | 5.88 | 1.031 | 1.352 | 1.53 | 0.05 |
+| 11 | 7.66 | 5.83 | 5.83 | 1.030 | 1.348 | 1.62 | 0.03 |
+| 12 | 7.52 | 5.76 | 5.76 | 1.072 | 1.307 | 1.76 | 0.02 |
+| 13 | 7.39 | 5.73 | 5.73 | 1.074 | 1.305 | 0.70 | 0.01 |
+| 14 | 7.27 | 5.69 | 5.69 | none open | none open | – | – |
 
 The tables below are from the slow run.
 
 | Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Step (%) | Start-up (ns) | Swing (V) | Growth |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 3.6755 | 3.7613 | 85.8 | – | 0.79 | 1.023 | 11.7 |
-| 1 | 3.7102 | 3.7982 | 88.0 | 0.96 | 0.78 | 1.005 | 11.5 |
-| 2 | 3.7469 | 3.8374 | 90.4 | 1.01 | 0.77 | 0.984 | 11.3 |
-| 3 | 3.7793 | 3.8713 | 92.0 | 0.87 | 0.77 | 0.966 | 11.1 |
-| 4 | 3.8112 | 3.9133 | 102.1 | 0.97 | 0.76 | 0.947 | 11.0 |
-| 5 | 3.8578 | 3.9611 | 103.2 | 1.22 | 0.76 | 0.937 | 10.9 |
-| 6 | 3.9071 | 4.0135 | 106.4 | 1.30 | 1.00 | 0.928 | 10.8 |
-| 7 | 3.9500 | 4.0599 | 109.9 | 1.13 | 0.99 | 0.921 | 10.8 |
-| 8 | 3.9953 | 4.1074 | 112.2 | 1.16 | 0.98 | 0.907 | 10.7 |
-| 9 | 4.0420 | 4.1548 | 112.8 | 1.16 | 0.97 | 0.899 | 10.6 |
-| 10 | 4.0882 | 4.2012 | 113.1 | 1.13 | 0.96 | 0.891 | 10.6 |
-| 11 | 4.1330 | 4.2464 | 113.4 | 1.08 | 0.96 | 0.880 | 10.5 |
-| 12 | 4.1799 | 4.2934 | 113.5 | 1.12 | 0.95 | 0.868 | 10.4 |
-| 13 | 4.2267 | 4.3474 | 120.8 | 1.19 | 0.94 | 0.856 | 10.4 |
-| 14 | 4.2745 | 4.3970 | 122.5 | 1.14 | 1.16 | 0.843 | 10.3 |
+| 0 | 3.6832 | 3.7714 | 88.2 | – | 0.51 | 1.019 | 3.9 |
+| 1 | 3.7174 | 3.8081 | 90.7 | 0.95 | 0.51 | 0.999 | 3.8 |
+| 2 | 3.7538 | 3.8472 | 93.4 | 1.00 | 0.50 | 0.977 | 3.7 |
+| 3 | 3.7858 | 3.8811 | 95.3 | 0.87 | 0.50 | 0.957 | 3.7 |
+| 4 | 3.8174 | 3.9242 | 106.8 | 0.97 | 0.50 | 0.937 | 3.6 |
+| 5 | 3.8640 | 3.9722 | 108.3 | 1.22 | 0.49 | 0.927 | 3.6 |
+| 6 | 3.9138 | 4.0250 | 111.2 | 1.31 | 0.49 | 0.915 | 3.5 |
+| 7 | 3.9577 | 4.0714 | 113.7 | 1.14 | 0.48 | 0.902 | 3.5 |
+| 8 | 4.0029 | 4.1190 | 116.1 | 1.16 | 0.48 | 0.888 | 3.5 |
+| 9 | 4.0495 | 4.1661 | 116.6 | 1.15 | 0.47 | 0.880 | 3.4 |
+| 10 | 4.0956 | 4.2126 | 117.0 | 1.13 | 0.47 | 0.872 | 3.4 |
+| 11 | 4.1402 | 4.2579 | 117.7 | 1.08 | 0.46 | 0.861 | 3.4 |
+| 12 | 4.1870 | 4.3048 | 117.8 | 1.12 | 0.46 | 0.849 | 3.4 |
+| 13 | 4.2336 | 4.3599 | 126.3 | 1.20 | 0.45 | 0.838 | 3.4 |
+| 14 | 4.2814 | 4.4094 | 128.0 | 1.13 | 0.68 | 0.827 | 3.4 |
 
 | Wire count | Ring Q | Loaded Q | Q at swing | End min (V) | End max (V) | Switch current (µA) | Switch loss (µW) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 7.63 | 7.05 | 7.05 | 0.849 | 1.438 | 1.83 | 0.09 |
-| 1 | 7.30 | 6.52 | 6.52 | 0.853 | 1.431 | 1.37 | 0.12 |
-| 2 | 6.99 | 6.00 | 6.00 | 0.870 | 1.410 | 1.31 | 0.12 |
-| 3 | 6.68 | 5.62 | 5.62 | 0.877 | 1.402 | 1.42 | 0.13 |
-| 4 | 6.42 | 5.28 | 5.28 | 0.893 | 1.384 | 1.53 | 0.12 |
-| 5 | 6.30 | 5.16 | 5.16 | 0.894 | 1.382 | 1.57 | 0.11 |
-| 6 | 6.17 | 5.03 | 5.03 | 0.919 | 1.352 | 1.56 | 0.08 |
-| 7 | 6.01 | 4.89 | 4.89 | 0.922 | 1.349 | 1.45 | 0.05 |
-| 8 | 5.85 | 4.75 | 4.75 | 0.946 | 1.321 | 1.66 | 0.05 |
-| 9 | 5.77 | 4.71 | 4.71 | 0.948 | 1.319 | 1.80 | 0.03 |
-| 10 | 5.70 | 4.67 | 4.67 | 0.984 | 1.281 | 1.72 | 0.02 |
-| 11 | 5.59 | 4.62 | 4.62 | 0.984 | 1.281 | 1.40 | 0.01 |
-| 12 | 5.48 | 4.56 | 4.56 | 1.021 | 1.243 | 1.43 | 0.01 |
-| 13 | 5.38 | 4.51 | 4.51 | 1.021 | 1.243 | 1.11 | 0.00 |
-| 14 | 5.27 | 4.47 | 4.47 | none open | none open | – | – |
+| 0 | 7.65 | 7.08 | 7.08 | 0.846 | 1.429 | 2.02 | 0.01 |
+| 1 | 7.31 | 6.54 | 6.54 | 0.851 | 1.422 | 1.47 | 0.01 |
+| 2 | 7.00 | 6.02 | 6.02 | 0.870 | 1.400 | 1.45 | 0.01 |
+| 3 | 6.69 | 5.63 | 5.63 | 0.878 | 1.392 | 1.57 | 0.01 |
+| 4 | 6.44 | 5.28 | 5.28 | 0.894 | 1.373 | 2.18 | 0.01 |
+| 5 | 6.31 | 5.17 | 5.17 | 0.895 | 1.371 | 1.71 | 0.02 |
+| 6 | 6.19 | 5.04 | 5.04 | 0.921 | 1.343 | 1.63 | 0.01 |
+| 7 | 6.02 | 4.90 | 4.90 | 0.924 | 1.339 | 1.67 | 0.01 |
+| 8 | 5.87 | 4.76 | 4.76 | 0.949 | 1.312 | 1.84 | 0.01 |
+| 9 | 5.78 | 4.71 | 4.71 | 0.951 | 1.311 | 1.90 | 0.00 |
+| 10 | 5.72 | 4.68 | 4.68 | 0.986 | 1.273 | 1.69 | 0.00 |
+| 11 | 5.61 | 4.63 | 4.63 | 0.987 | 1.273 | 1.46 | 0.00 |
+| 12 | 5.49 | 4.56 | 4.56 | 1.022 | 1.236 | 1.54 | 0.00 |
+| 13 | 5.39 | 4.52 | 4.52 | 1.023 | 1.236 | 1.17 | 0.00 |
+| 14 | 5.29 | 4.48 | 4.48 | none open | none open | – | – |
 
 The tables below are from the fast run.
 
 | Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Step (%) | Start-up (ns) | Swing (V) | Growth |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 3.5386 | 3.6496 | 111.0 | – | 0.79 | 1.158 | 11.4 |
-| 1 | 3.5898 | 3.7077 | 117.9 | 1.52 | 0.78 | 1.140 | 11.3 |
-| 2 | 3.6446 | 3.7703 | 125.7 | 1.61 | 0.77 | 1.120 | 11.1 |
-| 3 | 3.6947 | 3.8269 | 132.2 | 1.44 | 0.77 | 1.100 | 10.9 |
-| 4 | 3.7439 | 3.8832 | 139.2 | 1.40 | 0.76 | 1.082 | 10.8 |
-| 5 | 3.7915 | 3.9289 | 137.5 | 1.22 | 0.75 | 1.076 | 10.7 |
-| 6 | 3.8378 | 3.9794 | 141.6 | 1.25 | 0.74 | 1.071 | 10.7 |
-| 7 | 3.8882 | 4.0372 | 148.9 | 1.38 | 0.73 | 1.068 | 10.8 |
-| 8 | 3.9411 | 4.0964 | 155.3 | 1.41 | 0.73 | 1.059 | 10.7 |
-| 9 | 3.9908 | 4.1501 | 159.3 | 1.29 | 0.72 | 1.054 | 10.7 |
-| 10 | 4.0390 | 4.2015 | 162.5 | 1.22 | 0.71 | 1.051 | 10.7 |
-| 11 | 4.0899 | 4.2489 | 159.0 | 1.19 | 0.70 | 1.048 | 10.8 |
-| 12 | 4.1412 | 4.3050 | 163.9 | 1.29 | 0.70 | 1.042 | 10.8 |
-| 13 | 4.1922 | 4.3549 | 162.7 | 1.19 | 0.69 | 1.027 | 10.7 |
-| 14 | 4.2462 | 4.4144 | 168.2 | 1.33 | 0.68 | 1.016 | 10.7 |
+| 0 | 3.5583 | 3.6745 | 116.2 | – | 0.51 | 1.160 | 3.8 |
+| 1 | 3.6088 | 3.7328 | 123.9 | 1.50 | 0.51 | 1.141 | 3.8 |
+| 2 | 3.6632 | 3.7956 | 132.4 | 1.60 | 0.50 | 1.119 | 3.7 |
+| 3 | 3.7127 | 3.8523 | 139.7 | 1.42 | 0.50 | 1.098 | 3.7 |
+| 4 | 3.7616 | 3.9088 | 147.2 | 1.39 | 0.49 | 1.078 | 3.6 |
+| 5 | 3.8091 | 3.9514 | 142.2 | 1.18 | 0.49 | 1.072 | 3.6 |
+| 6 | 3.8571 | 4.0080 | 150.9 | 1.35 | 0.48 | 1.070 | 3.6 |
+| 7 | 3.9086 | 4.0655 | 157.0 | 1.39 | 0.48 | 1.060 | 3.6 |
+| 8 | 3.9614 | 4.1243 | 162.9 | 1.40 | 0.47 | 1.049 | 3.6 |
+| 9 | 4.0108 | 4.1776 | 166.8 | 1.27 | 0.46 | 1.044 | 3.6 |
+| 10 | 4.0588 | 4.2290 | 170.2 | 1.22 | 0.46 | 1.041 | 3.6 |
+| 11 | 4.1094 | 4.2770 | 167.6 | 1.19 | 0.46 | 1.038 | 3.6 |
+| 12 | 4.1606 | 4.3328 | 172.2 | 1.28 | 0.45 | 1.031 | 3.6 |
+| 13 | 4.2119 | 4.3848 | 173.0 | 1.22 | 0.45 | 1.015 | 3.6 |
+| 14 | 4.2656 | 4.4435 | 178.0 | 1.31 | 0.44 | 1.004 | 3.6 |
 
 | Wire count | Ring Q | Loaded Q | Q at swing | End min (V) | End max (V) | Switch current (µA) | Switch loss (µW) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 13.49 | 9.65 | 9.65 | 0.942 | 1.632 | 2.21 | 1.65 |
-| 1 | 12.90 | 9.07 | 9.07 | 0.944 | 1.625 | 2.36 | 1.45 |
-| 2 | 12.36 | 8.47 | 8.47 | 0.956 | 1.607 | 1.64 | 1.24 |
-| 3 | 11.77 | 8.02 | 8.02 | 0.963 | 1.597 | 1.45 | 1.06 |
-| 4 | 11.29 | 7.60 | 7.59 | 0.987 | 1.563 | 2.26 | 0.90 |
-| 5 | 11.17 | 7.55 | 7.55 | 0.989 | 1.561 | 1.16 | 0.78 |
-| 6 | 11.04 | 7.48 | 7.47 | 1.011 | 1.527 | 1.02 | 0.68 |
-| 7 | 10.81 | 7.35 | 7.34 | 1.013 | 1.526 | 1.35 | 0.58 |
-| 8 | 10.59 | 7.21 | 7.21 | 1.040 | 1.492 | 1.51 | 0.50 |
-| 9 | 10.50 | 7.19 | 7.19 | 1.037 | 1.491 | 1.60 | 0.43 |
-| 10 | 10.43 | 7.18 | 7.18 | 1.072 | 1.443 | 1.95 | 0.38 |
-| 11 | 10.27 | 7.13 | 7.13 | 1.072 | 1.439 | 2.51 | 0.28 |
-| 12 | 10.09 | 7.07 | 7.07 | 1.118 | 1.394 | 2.36 | 0.23 |
-| 13 | 9.92 | 7.03 | 7.03 | 1.123 | 1.392 | 1.69 | 0.11 |
-| 14 | 9.77 | 7.00 | 7.00 | none open | none open | – | – |
+| 0 | 13.56 | 9.68 | 9.68 | 0.937 | 1.627 | 2.59 | 1.07 |
+| 1 | 12.98 | 9.10 | 9.09 | 0.938 | 1.620 | 1.89 | 0.99 |
+| 2 | 12.43 | 8.49 | 8.49 | 0.954 | 1.601 | 1.21 | 0.81 |
+| 3 | 11.85 | 8.04 | 8.03 | 0.962 | 1.589 | 2.01 | 0.70 |
+| 4 | 11.36 | 7.61 | 7.61 | 0.986 | 1.554 | 2.85 | 0.58 |
+| 5 | 11.23 | 7.56 | 7.56 | 0.987 | 1.552 | 0.81 | 0.50 |
+| 6 | 11.12 | 7.49 | 7.49 | 1.011 | 1.519 | 1.09 | 0.43 |
+| 7 | 10.88 | 7.36 | 7.36 | 1.015 | 1.518 | 2.07 | 0.37 |
+| 8 | 10.66 | 7.22 | 7.22 | 1.043 | 1.485 | 2.03 | 0.30 |
+| 9 | 10.57 | 7.20 | 7.20 | 1.040 | 1.484 | 1.38 | 0.26 |
+| 10 | 10.50 | 7.19 | 7.19 | 1.078 | 1.434 | 1.55 | 0.22 |
+| 11 | 10.33 | 7.14 | 7.14 | 1.081 | 1.432 | 1.63 | 0.16 |
+| 12 | 10.15 | 7.08 | 7.08 | 1.125 | 1.387 | 1.49 | 0.11 |
+| 13 | 9.99 | 7.04 | 7.04 | 1.131 | 1.381 | 1.06 | 0.05 |
+| 14 | 9.83 | 7.01 | 7.01 | none open | none open | – | – |
 
 ### 7.4 Budgets missed
 
-The start-up loop gain in the lossiest band at slow is 1.74 against 2.5, in wire count 14, where every strip and switch is closed. The oscillator still starts in every band of the three runs, within 1.16 ns at slow and 0.79 ns at typ and fast. A current-limited pair has less transconductance at rest than the earlier pair, which drew 10 mA from the rail (3.00 at slow). Two attempts are recorded below. The first is this design. The second widened the pair and raised the source to 140 times ibias_osc (commit ee41eb9, the same three commands with folders typ6, slow6 and fast6).
+The start-up loop gain in the lossiest band at slow is 1.72 against 2.5, in wire count 14, where every strip and switch is closed. The oscillator still starts in every band of the three runs, from the bench's 0.5 pC kick within 0.68 ns at slow and 0.51 ns at typ and fast. A current-limited pair has less transconductance at rest than the earlier pair, which drew 10 mA from the rail (3.00 at slow). Two attempts are recorded below, both on the core before its source mirror was filtered. The first is that design. The second widened the pair and raised the source to 140 times ibias_osc (commit ee41eb9, the same three commands with folders typ6, slow6 and fast6).
 
 | Attempt | Pair (µm) | Source | loop_gain_lossiest, slow | pushing_mhz_per_v, typ / slow | preset_2500fs_ghz, typ | band_step_max_pct, typ |
 | --- | --- | --- | --- | --- | --- | --- |
-| This design | 200/400 | 3000/1 µm, 120:1 | 1.74 | −288 / −333 | 3.9995 | 1.37 |
+| Design of revision f6d6bfc | 200/400 | 3000/1 µm, 120:1 | 1.74 | −288 / −333 | 3.9995 | 1.37 |
 | Wider pair | 320/470 | 3500/1 µm, 140:1 | 2.26 | −369 / −539 | 3.9282 | 1.54 |
 
 The wider pair still missed the loop gain and broke the pushing, the preset and the largest step, so the design kept the narrower pair. A pair wider still would need more capacitance out of the MIM trim than the 0.65 pF it holds.
 
-The supply pushing is −288 MHz/V at typ and −270 MHz/V at fast, under 300 MHz/V, and −333 MHz/V at slow, where the pair's own stack leaves the source about 0.15 V at 1.14 V and the source sits partly in triode (failure note on the pair current source in triode). The earlier voltage-limited pair moved about 1 GHz/V.
+The supply pushing is −294, −287 and −285 MHz/V at typ, slow and fast, under 300 MHz/V at every corner. With the wide diode the source's gate follows vdd_osc through a low impedance, and the source sits further into saturation than with the 250/1 µm diode, which gave −413, −322 and −327 MHz/V in the sign-off run of revision 4472c04. The earlier voltage-limited pair moved about 1 GHz/V. At the crossings the pushing reaches −475 MHz/V with fast silicon at 125 °C and 1.14 V (doc/crossings.md, section 5).
 
-The band steps are 1.14 to 1.37 % at typ, within 1.0 to 1.4 %. At slow they fall to 0.87 % between wire counts 3 and 4, and at fast they reach 1.61 % between 1 and 2, because the first four strips' steps follow the corner more than the others (failure note on band steps off the lumped model). The fine span stays at least 1.69 times the largest step at every corner.
+The band steps are 1.12 to 1.37 % at typ, within 1.0 to 1.4 %. At slow they fall to 0.87 % between wire counts 3 and 4, and at fast they reach 1.60 % between 1 and 2, because the first four strips' steps follow the corner more than the others (failure note on band steps off the lumped model). The fine span stays at least 1.72 times the largest step at every corner.
 
-The fine unit is 0.381 MHz at typ and 0.392 MHz at slow, within 0.35 to 0.45 MHz. At fast the bench reads 0.147 MHz, against a span of 111 MHz over 255 codes in the lowest band, so that reading is taken as a window that still holds the tank's settling after the code step at the fast corner's higher Q, and it is not a fine unit. The proportional unit reads 0.59 of the fine unit at typ against half.
+The fine unit reads 0.671, 0.522 and 0.582 MHz at typ, slow and fast, over the 0.35 to 0.45 MHz of the plan. The proportional unit reads 0.44, 0.47 and 0.39 of the fine unit against half. The gain runs step 16 units at code 128, while the span over 255 codes (106.7 MHz at typ) averages 0.42 MHz a code, so the units move the frequency most in the middle of the range. The unit read 0.381 MHz at typ on revision f6d6bfc, before the current-limited core's later changes; which change raised it was not taken apart. A smaller unit would shrink the span, which holds the band overlap. The model takes the units as measured.
 
-The core draws 7.91 mW at typ, under the budget of 10 mW, with 7.66 and 7.78 mW at slow and fast.
+The core draws 11.0 to 11.3 mW over the three corners, over the budget of 10 mW at typ. The wide diode of the source's mirror takes 3 mA of it, about 3.6 mW, to hold the source's gate through the start (doc/notes/loop-tank-creep.md). The whole IP stays far inside the power row (doc/loop.md).
 
 ## 8. Bench and model limits
 

@@ -10,4 +10,6 @@ The tank's frequency in the closed run at typ rose from 3.9795 GHz (10 to 18 ns)
 
 ## 3. Fix
 
-None is in the design yet. The open runs must measure the tank where it has settled, and the core should settle within a few reference cycles of its start. lock_typical, lock_corners, power and model_agreement stay in signoff/pending at the corners where the bench stopped.
+A hand run of band 7 at typ from the oscillator bench's gain deck, held for 50 ns (schematic, revision 4472c04), found the slow node. The start of the oscillation pulls the source's drain (the pair's top node) down by about 0.1 V within half a nanosecond, the source's gate follows it through the gate-drain capacitance of the 3000/1 µm source, which sits near the edge of saturation, by 21 mV, and the 250/1 µm diode brought it back with a time constant near 10 ns. The current, the swing and the frequency followed: 4.005 GHz at 2 ns, 4.0147 at 10 ns, 4.0189 at 42 ns.
+
+The source's diode is now 1500/1 µm at 3 mA, half the source's current instead of a twelfth, and holds the gate with a time constant near 1 ns. The NMOS mirror feeding it is 64 fingers of 7/4 µm behind an RC low-pass (doc/notes/osc-common-mode-flicker.md). The same hand run on the new core read 4.0325 GHz at 2 ns, 4.0388 at 6 ns and 4.0390 GHz from 10 ns on, within 0.02 MHz. In the loop bench at typ on revision a1349b7 the open runs' tank read within 0.4 MHz of its final frequency from 20 ns and within 0.1 MHz from 28 ns, and the loop bench on revision 6cd7983 passed its sign check at every corner with lock_typical, lock_corners and power met (doc/loop.md, section 6). The fit run still met the first 6 ns of settling and needed a lead of its own (doc/notes/loop-fit-start.md). The diode costs 3.6 mW.
