@@ -24,7 +24,7 @@ The parent cell swo instantiates swo_ring and swo_core and joins them on p, n an
 | funit0..funit15 | in | Single fine units, logic 1 raises the frequency |
 | prop0..prop31 | in | Proportional half-units, logic 1 raises the frequency |
 | osc_en | in | Logic 1 runs the oscillator |
-| ibias_osc | in | Current from the bias cell's ibias_osc output (about 50 µA at typ), into an NMOS diode |
+| ibias_osc | in | Current from the bias cell's ibias_osc output (about 50 µA at typ), into an NMOS diode whose copy sits behind an RC low-pass; the source settles within 1 % 4.4 µs after the bias cell's bias_en rises (hand deck, typ), so bias_en must rise at least 5 µs before the reset release |
 | vdd_osc | supply | Supply of the pair's current source, 1.2 V, tied to vdd in every deck |
 | vdd | supply | Supply of the drivers and the strip bias, 1.2 V |
 | vss | supply | Ground |
