@@ -1046,17 +1046,13 @@ def main():
         figures.update({f"cpu_{part}_s": seconds for part, seconds in cpu.items()})
         print_figures(figures)
 
-        # the model runs in this process, its figures printed before the
-        # jitter run so that a failed jitter run leaves them judged
+        # the model runs in this process
         start = time.process_time()
         results, misses = run_model(parameters)
         results["cpu_model_s"] = time.process_time() - start
         print_figures(results)
 
-        start = time.process_time()
-        jitter, spectra = run_jitter(parameters, inputs)
-        write_spectra(directory / "phase_noise.csv", spectra, inputs["noise"])
-        jitter["cpu_jitter_s"] = time.process_time() - start
+        jitter = jitter_figures(directory, parameters, inputs)
         own = resource.getrusage(resource.RUSAGE_SELF)
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
         jitter["cpu_total_s"] = (own.ru_utime + own.ru_stime
@@ -1066,6 +1062,25 @@ def main():
             fail("; ".join(misses))
     except (MeasurementError, RunError) as error:
         fail(str(error))
+
+
+def jitter_figures(directory, parameters, inputs, run=None):
+    """The jitter run's figures, or none of them with the reason on stderr.
+
+    Only the random_jitter rows read these figures. A jitter run that stops
+    (the loop leaving the tracking gear, say) prints no rj_ figure, so those
+    rows are judged unmeasured and fail, while the cold start and the grid,
+    which the same bench measured, keep their own figures."""
+    run = run or run_jitter
+    start = time.process_time()
+    try:
+        jitter, spectra = run(parameters, inputs)
+    except RunError as error:
+        print(f"model bench: no jitter figure: {error}", file=sys.stderr)
+        return {"cpu_jitter_s": time.process_time() - start}
+    write_spectra(directory / "phase_noise.csv", spectra, inputs["noise"])
+    jitter["cpu_jitter_s"] = time.process_time() - start
+    return jitter
 
 
 if __name__ == "__main__":

@@ -452,7 +452,8 @@ the logic and the model, which are not built yet and stay in signoff/pending.
      - The slow corner's transistor run started while the divider's delay still grew, 7.2 ps from lock.
      - blocks model_agreement at slow
      - Start later, with the divided period's drift under 0.3 ps and \|e[0]\| under 1 ps, printed.
-     - Built. loop.start_drift_ps and loop.start_error_ps, checked by the bench at every corner.
+     - Built. loop.start_drift_ps and loop.start_error_ps, checked by the bench at every corner: 0.19, 0.09 and
+       0.03 ps, and -0.49 ps at each, in the sign-off run of revision e32ed77.
    * - R47
      - The model lacked the shifts of div125's crossing with the reference's lead (kickback) and with a code
        change (feedthrough).
@@ -466,7 +467,7 @@ the logic and the model, which are not built yet and stay in signoff/pending.
      - Code move from the step cycle's codes, the step edge's own decision of the step's sign, steps of both
        signs.
      - Built. One closed run steps the reference 20 ps later at cycle 1 and 20 ps earlier at cycle 9, and
-       loop.correction_sign_right holds both.
+       loop.correction_sign_right holds both; right at every corner in the sign-off run of revision e32ed77.
    * - R49
      - A held integral leaves acquisition deaf to a frequency error beyond the proportional path.
      - degrades lock and model_agreement

@@ -618,3 +618,41 @@ def test_detector_white_needs_points_in_its_band():
     data = detector_sweep(1e-8, 1e-8)
     with pytest.raises(MeasurementError):
         bench.detector_white(data[data[:, 0] < 5e8])
+
+
+def test_a_stopped_jitter_run_gives_no_jitter_figure(tmp_path, capsys):
+    """A jitter run that stops leaves every rj_ figure out, so the random_jitter
+    rows are judged unmeasured, and says why; the bench's other figures stand."""
+    from benches import model_bench
+
+    def stopped(parameters, inputs):
+        raise model_bench.RunError("the jitter run left the tracking gear at cycle 2103")
+
+    figures = model_bench.jitter_figures(tmp_path, {}, {"noise": None}, run=stopped)
+    assert not any(name.startswith("rj_") for name in figures)
+    assert "cpu_jitter_s" in figures
+    assert "left the tracking gear at cycle 2103" in capsys.readouterr().err
+    assert not (tmp_path / "phase_noise.csv").exists()
+
+
+def test_a_finished_jitter_run_gives_its_figures(tmp_path, monkeypatch):
+    from benches import model_bench
+
+    written = []
+    monkeypatch.setattr(model_bench, "write_spectra", lambda path, spectra, noise: written.append(path))
+    figures = model_bench.jitter_figures(tmp_path, {}, {"noise": None},
+                                         run=lambda parameters, inputs: ({"rj_ps": 0.71}, {}))
+    assert figures["rj_ps"] == 0.71
+    assert written == [tmp_path / "phase_noise.csv"]
+
+
+def test_a_measurement_error_in_the_jitter_run_is_not_swallowed(tmp_path):
+    """Only a stopped loop run is taken as no figure; a garbled input still
+    stops the bench."""
+    from benches import model_bench
+
+    def garbled(parameters, inputs):
+        raise model_bench.MeasurementError("noise density of zero or less")
+
+    with pytest.raises(model_bench.MeasurementError):
+        model_bench.jitter_figures(tmp_path, {}, {"noise": None}, run=garbled)

@@ -21,13 +21,13 @@ The oscillator is a two-conductor TopMetal2 ring closed with a half twist, susta
 
 ## 2. Results
 
-The table below gives each row of the specification with its figure on this design. Every figure comes from the schematic (no block is drawn yet). Unless stated, it comes from the sign-off run of revision 4472c04 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits are those of this revision. Later revisions changed the model bench's kick stride and the order in which it prints, and the fast model figures come from `signoff sim signoff/clockgen.toml model --corner fast` at revision a1d4179. Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
+The table below gives each row of the specification with its figure on this design. Every figure comes from the schematic (no block is drawn yet), in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits, benches and model are those of this revision but for the model bench's report of a stopped jitter run (doc/notes/model-jitter-run-stop.md), which no corner of that run met. Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
-| band_cover_low (GHz) | ≤ 3.90 | 3.622 | 3.680 | 3.529 | osc | met |
-| band_cover_high (GHz) | ≥ 4.10 | 4.425 | 4.397 | 4.386 | osc | met |
-| band_overlap (%) | ≥ 25 | 53.0 | 49.9 | 50.9 | osc | met |
+| band_cover_low (GHz) | ≤ 3.90 | 3.633 | 3.683 | 3.558 | osc | met |
+| band_cover_high (GHz) | ≥ 4.10 | 4.467 | 4.409 | 4.444 | osc | met |
+| band_overlap (%) | ≥ 25 | 54.3 | 52.6 | 52.6 | osc | met |
 | ring_q | 10 to 12 at typ | 11.08 | | | osc | met |
 | static_phase_error (ps) | ±8 at slow, 32 samples | | −2.51 to 6.49 | | bbpd, 32 mismatch samples | met |
 | static_phase_error_cold (ps) | ±8 at ss, 1.14 V, −40 °C, 32 samples | | −7.50 to 4.50 | | bbpd, 32 mismatch samples at −40 °C | met |
@@ -36,13 +36,13 @@ The table below gives each row of the specification with its figure on this desi
 | divider_max_input (GHz) | ≥ 4.6 | 7.0 | 4.95 | 8.0 | div, searched up to 8.0 GHz | met |
 | divider_max_input_cold (GHz) | ≥ 4.6 at ss, 1.14 V, −40 °C | | 4.95 | | div at −40 °C | met |
 | divider_min_input (GHz) | ≤ 3.4 | 1.6 | 1.6 | 1.6 | div, searched down to 1.6 GHz | met |
-| lock_typical (cycles) | ≤ 40 at typ | 25 | | | loop, settling run, before the bench stopped | pending |
-| lock_corners (cycles) | ≤ 40 | 25 | 8 | 26 | as lock_typical | pending |
-| power (mW) | ≤ 90 at typ | 16.81 | 14.65 | 19.40 | loop, transistor run, before the bench stopped | pending |
-| model_agreement (%) | ≤ 20 | 170.5 | 140.4 | 79.9 | loop, transistor run and model, before the bench stopped | pending |
-| cold_start (µs) | ≤ 10, model | 6.584 | 7.512 | 6.032 | model, worst of 240 starts; at typ printed before the bench stopped | pending at typ |
-| random_jitter (ps) | ≤ 1.5, model | | 0.651 | 0.723 | model, estimate from simulated sensitivities and device noise | pending at typ |
-| random_jitter_stretch (ps) | ≤ 1.2, model, gates nothing | | 0.651 | 0.723 | as random_jitter | printed |
+| lock_typical (cycles) | ≤ 40 at typ | 22 | | | loop, settling run | met |
+| lock_corners (cycles) | ≤ 40 | 22 | 25 | 23 | loop, settling run | met |
+| power (mW) | ≤ 90 at typ | 19.21 | 17.69 | 21.46 | loop, transistor run | met |
+| model_agreement (%) | ≤ 20 | 141.3 | 68.0 | 49.7 | loop, transistor run and model | pending, missed after three recorded attempts |
+| cold_start (µs) | ≤ 10, model | 6.888 | 9.328 | 7.120 | model, worst of 240 starts | met |
+| random_jitter (ps) | ≤ 1.5, model | 0.713 | 0.613 | 0.778 | model, estimate from simulated sensitivities and device noise | met |
+| random_jitter_stretch (ps) | ≤ 1.2, model, gates nothing | 0.713 | 0.613 | 0.778 | as random_jitter | printed, met |
 | logic_bench (failures) | 0 | 0 | | | logic, 56 cases around the model | met |
 | calibration_failure | flagged | 1 | | | logic, gap case | met |
 | monitor_detect (cycles) | ≤ 2,048 | 1,509 | | | logic, worst of 4 offsets | met |
@@ -51,9 +51,9 @@ The table below gives each row of the specification with its figure on this desi
 | flow rows | | | | | | pending, not built |
 | core_band_overlap (%) | ≥ 25, extracted core | | | | core bench of signoff/swo_core.toml | pending, core not drawn |
 
-The oscillator's current-limited core, with floating band switches and evenly placed strips, meets the band rows at every corner. Two faults of that core keep the loop rows open. Its tank still creeps by about 20 MHz over the first 40 ns after start, so the loop bench's transistor run starts off frequency and stops on its sign check at every corner (doc/notes/loop-tank-creep.md). Its common-mode flicker moves the frequency faster than the tracking gear follows at typ, so the model bench's jitter run leaves tracking there (doc/notes/osc-common-mode-flicker.md). The voltage-limited core that came before met every loop row and random_jitter (revision d8b07d5 and doc/model.md), but it moved about 1 GHz per volt of supply and its open band switches conducted.
+The oscillator's core is current-limited, with floating band switches and evenly placed strips. Its source's gate is held by a wide diode, so the tank settles within a few nanoseconds of its start, and the mirror that feeds it takes the bias cell's current through an RC low-pass, so the bias cell's flicker no longer reaches the tank's common mode (doc/notes/loop-tank-creep.md, doc/notes/osc-common-mode-flicker.md). With it every row but model_agreement is met at every corner, and the supply pushing is −285 to −294 MHz/V. The low-pass needs bias_en to rise at least 5 µs before the reset release (doc/oscillator.md, section 2). model_agreement is missed because the model's detector offset, taken from the bbpd deck, lies 6 to 10 ps above the offset at which the loop settles, so the model and the transistors decide the first edge apart (doc/loop.md, section 6).
 
-The model rows come from the sampled loop model (doc/model.md) with the band table, gains, detector offset, edge shifts and divider delays that the model bench measures on the schematic at the same corner. The logic rows come from the RTL in Icarus closed around the same model with the typical band table, and the reset row from the RTL alone (doc/logic.md). The loop rows come from the two-run form: settle_cycles from the settling run, whose oscillator and dividers are behavioural and fitted at that corner, and power and the agreement from the transistor run, which has every analog block on transistors. The figures behind each row, and the budgets of the plan that are missed, are in the datasheet sections doc/oscillator.md, doc/divider.md, doc/detector.md, doc/output.md, doc/loop.md, doc/logic.md and doc/model.md. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds a short note for each design failure met.
+The model rows come from the sampled loop model (doc/model.md) with the band table, gains, detector offset, edge shifts and divider delays that the model bench measures on the schematic at the same corner. The logic rows come from the RTL in Icarus closed around the same model with the typical band table, and the reset row from the RTL alone (doc/logic.md). The loop rows come from the two-run form: settle_cycles from the settling run, whose oscillator and dividers are behavioural and fitted at that corner, and power and the agreement from the transistor run, which has every analog block on transistors. The figures behind each row, and the budgets of the plan that are missed, are in the datasheet sections doc/oscillator.md, doc/divider.md, doc/detector.md, doc/output.md, doc/loop.md, doc/logic.md and doc/model.md, and the crossings of the specification's ranges in doc/crossings.md. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds a short note for each design failure met.
 
 ## 3. Use
 
@@ -75,7 +75,7 @@ The project needs ngspice 45 with the XSPICE d_cosim model and its vlnggen scrip
 | Folder | Contents |
 |---|---|
 | analog/ | One SPICE subcircuit a file for each leaf block, and the parents swo.sp, divider.sp and clockgen_analog.sp |
-| benches/ | The ngspice decks and command benches named in signoff/clockgen.toml |
+| benches/ | The ngspice decks and command benches named in signoff/clockgen.toml, and osc_tables.py and model_tables.py, which print the datasheet's result tables from a bench's run folders |
 | rtl/ | The loop logic in SystemVerilog and its make fragment |
 | model/ | The sampled loop model, the bit-exact transcription of the logic, measurement code of the benches and the lock plot |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |

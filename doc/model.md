@@ -84,23 +84,21 @@ The start grid runs 102 warm starts in acquisition from the codes nearest 4 GHz 
 
 The band-edge drift runs 28 cases, each of the 14 band edges in both directions. A case starts on target with no phase error, in acquisition and 12 fine units inside the band-search threshold, at code 228 below an upward step or 27 above a downward one. The oscillator then drifts by 2·10⁻⁷ of its frequency a cycle (about 100 kHz per µs) in the sense that drives the integral word across the threshold, for 16,000 cycles. The figure is the largest |e| from the band step to the return of lock. A case that takes no step is a miss. The bench lists every case with its time to tracking and to lock, and prints model.drift_not_relocked, the count of cases that never lock again or raise a monitor flag. That count was added after the runs of this section. A rerun at typ with it gave 0 and the same cold-start, grid and drift figures; slow and fast were not rerun, so the table below gives their worst case only.
 
-The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below. Every figure comes from the model with its parameters measured on the schematic at the same corner, in the run `signoff sim signoff/clockgen.toml model --corner C` at revision d8b07d5, with the generated ring, rx_dcc and the mended dividers. Those circuits are the ones of this revision.
+The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below. Every figure comes from the model with its parameters measured on the schematic at the same corner, in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits and model are those of this revision; the bench has since changed only in how it reports a stopped jitter run, which no corner of that run met. The tables of this section and of section 5.2 were printed from its three run folders by `python3 benches/model_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
 
 | Figure (model) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Cold start, worst of 240 (model.coldstart_us) | 10 µs (cold_start) | 6.70 µs | 10.80 µs | 7.20 µs |
-| Worst cold start, start and band at lock | | band 14, +3.0 ns, locked in 7 | band 14, +2.0 ns, locked in 5 | band 0, +3.0 ns, locked in 11 |
-| Start grid, slowest settling (model.grid_worst_cycles) | 40 cycles (grid rule) | 30 | 32 | 37 |
-| Slowest grid case | | −20 ps, offset 0, +0.875 unit | +20 ps, offset +2 ps, −0.875 unit | +20 ps, offset 0, −1 unit |
-| Start grid, failed cases (model.grid_failed) | 0 (grid rule) | 0 of 102 | 0 of 102 | 0 of 102 |
-| Band-edge drift, largest \|e\| (model.drift_worst_ps) | none | 12.9 ps | 70.0 ps | 14.0 ps |
-| Worst drift case, edge | | 9 to 10 | 1 to 2 | 11 to 10 |
-| Worst drift case, cycles from the step to tracking and to lock | | 16, 32 | 77, 125 | 22, 60 |
-| Drift cases not locked again or flagged (model.drift_not_relocked) | | 0 | 0 | 0 |
-| Detector offset and retime delay of the model | | 3.44 ps, −43.0 ps | 2.22 ps, −74.6 ps | 3.64 ps, −35.7 ps |
-| CPU of the bench, of which the model runs | | 966 s, 91 s | 988 s, 88 s | 996 s, 82 s |
+| Cold start, worst of 240 (model.coldstart_us) | 10 µs (cold_start) | 6.89 µs | 9.33 µs | 7.12 µs |
+| Worst cold start |  | band 6, start +1000 ps: locked at 6.888 us in band 6 | band 14, start -500 ps: locked at 9.328 us in band 7 | band 7, start +3000 ps: locked at 7.120 us in band 7 |
+| Start grid, slowest settling (model.grid_worst_cycles) | 40 cycles (grid rule) | 35 | 38 | 42 |
+| Slowest grid case |  | start +20 ps, offset +2 ps, start frequency -1.000 units: settled 35 cycles, shift at cycle 33 | start +20 ps, offset -2 ps, start frequency -1.000 units: settled 38 cycles, shift at cycle 35 | start +20 ps, offset -2 ps, start frequency -1.000 units: settled 42 cycles, shift at cycle 38 |
+| Start grid, failed cases (model.grid_failed) | 0 (grid rule) | 0 of 102 | 0 of 102 | 1 of 102 |
+| Band-edge drift, largest \|e\| (model.drift_worst_ps) | none | 14.3 ps | 11.6 ps | 25.8 ps |
+| Worst drift case |  | band 9 to 10: step at cycle 9447, largest \|e\| 14.3 ps, tracking after 24 cycles, lock after 83 | band 9 to 10: step at cycle 7455, largest \|e\| 11.6 ps, tracking after 31 cycles, lock after 113 | band 5 to 4: step at cycle 8548, largest \|e\| 25.8 ps, tracking after 35 cycles, lock after 104 |
+| Drift cases not locked again or flagged (model.drift_not_relocked) |  | 0 | 0 | 0 |
+| Retime delay and output delay of the model |  | -51.6 ps, 0.133 cycle | -84.8 ps, 0.133 cycle | -43.2 ps, 0.133 cycle |
 
-cold_start is missed at slow by 0.8 µs and listed in signoff/pending. The generated ring's bands step by 0.53 to 0.62 % against 1.2 to 1.8 % before, so the start from band 14 at slow takes nine band steps down to band 5, and each step needs the integral word to reach its threshold. With the typed ring the same bench gave 6.97, 8.50 and 7.51 µs (revision 0bafbf0). The grid leaves 3 cycles of margin at fast. The drift at slow across edge 1 to 2 swings the phase by 70 ps before it locks again, because the bands there overlap by more than half of their span and the recentre in the band-step register is the mean of both directions.
+cold_start is met at every corner, with 0.67 µs of margin at slow, where the start from band 14 steps down seven bands to band 7. The start grid misses its rule at fast by one case of 102, which settles in 42 cycles: it stays in the acquisition gear's limit cycle of about ±9 ps until the gear shifts at cycle 38 (doc/notes/model-grid-window.md, listed in signoff/pending as model_grid). No specification row holds the grid. The worst band-edge drift swings the phase by 25.8 ps at fast and locks again; every drift case locks again without a monitor flag.
 
 ## 4. Known-answer tests
 
@@ -127,7 +125,7 @@ The tests below check the model and the bench's measurements. `python3 -m pytest
 
 ### 5.1 Method
 
-Random jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench measures the oscillator's impulse sensitivity functions (ISF) and the divider's switching slopes in transients, the device noise in .noise runs at bias points, and combines them in the model. Every run below is part of `signoff sim signoff/clockgen.toml model --corner C` on the schematic, in the same command as the band table.
+Random jitter is an estimate from simulated sensitivities and device noise. A jitter run that stops, for instance when the loop leaves the tracking gear, prints no rj_ figure, so the random_jitter rows are judged unmeasured and fail while the bench's cold start and grid keep their figures (doc/notes/model-jitter-run-stop.md). ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench measures the oscillator's impulse sensitivity functions (ISF) and the divider's switching slopes in transients, the device noise in .noise runs at bias points, and combines them in the model. Every run below is part of `signoff sim signoff/clockgen.toml model --corner C` on the schematic, in the same command as the band table.
 
 The ISF run (benches/osc_isf.sp) holds the oscillator at wire count 7, fine code 128 and 16 proportional half-units, with its drivers and next stages as in the oscillator bench, at a 1.25 ps step. After the start kick it injects two trains of 20 charge kicks of 20.0 fC, 762.9 ps apart (three periods and about a twentieth), so each train falls at 20 phases spread over the cycle. The first train goes into p and out of n (differential), and the second goes into p and into n together (common mode). The crossings of p − n from 0.5 ns after a kick up to the next kick fix the phase of that window, and all windows share one fitted period. The delay per kick charge against the phase of the kick, from a rising crossing of p − n, is fitted with five harmonics for each train. These are h(x) and h_c(x) in s/C, where 1 s/C is 1 fs of delay per fC.
 
@@ -160,53 +158,41 @@ The share of each source comes from the loop linearised at the same corner. The 
 
 ### 5.2 Results
 
-The figures of this section come from the voltage-limited core at revision 633361d. With the current-limited core of this revision the sign-off run of revision 4472c04 gave 0.651 ps at slow, `signoff sim` at revision a1d4179 gave 0.723 ps at fast, and at typ the jitter run left the tracking gear at cycle 2207, so no figure exists there (doc/notes/osc-common-mode-flicker.md).
-
-The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) is given below. Every figure comes from the model, with its sensitivities and noise measured on the schematic at the same corner, at revision 633361d. The typ run is `make jitter-plot CORNER=typ`, whose first step is `signoff sim signoff/clockgen.toml model --corner typ`, with two ngspice workers (MODEL_BENCH_WORKERS=2). The slow and fast runs are `signoff sim signoff/clockgen.toml model --corner C` with one worker each. The worker count changes the wall time and not the CPU. The shares are those of the linearised loop, so they add in power to model.rj_linear_ps and not to model.rj_ps. A negative share comes from a negative density, which only the common mode's cross term with the differential mode can give.
+The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) is given below. Every figure comes from the model, with its sensitivities and noise measured on the schematic at the same corner, in the sign-off run of revision e32ed77, whose circuits are those of this revision (section 3). The core there is current-limited, with its source's mirror behind an RC low-pass (doc/oscillator.md, section 6).
 
 The jitter and its shares by source are given below.
 
 | Figure (model, estimate) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Random jitter, every source (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.615 ps | 0.581 ps | 0.632 ps |
-| The IP's own jitter, without the assumed floor (model.rj_ip_ps) |  | 0.566 ps | 0.549 ps | 0.568 ps |
-| Oscillator core, differential mode (model.rj_osc_core_ps) |  | 0.050 ps | 0.051 ps | 0.052 ps |
-| Oscillator core, common mode (model.rj_osc_cm_ps) |  | 0.006 ps | 0.004 ps | −0.006 ps |
-| Tank, 4kT·Re(Y) (model.rj_osc_tank_ps) |  | 0.015 ps | 0.018 ps | 0.010 ps |
-| Oscillator, all three (model.rj_osc_ps) |  | 0.052 ps | 0.054 ps | 0.052 ps |
-| Detector (model.rj_bbpd_ps) |  | 0.121 ps | 0.156 ps | 0.083 ps |
-| Reference buffer (model.rj_ref_ps) |  | 0.019 ps | 0.022 ps | 0.014 ps |
-| Divider chain (model.rj_div_ps) |  | 0.228 ps | 0.291 ps | 0.165 ps |
-| Reference floor, assumed (model.rj_refsrc_ps) |  | 0.312 ps | 0.244 ps | 0.350 ps |
-| Root sum of squares of the shares (model.rj_linear_ps) |  | 0.409 ps | 0.414 ps | 0.399 ps |
-| Loop quantisation with the noise present (model.rj_dither_ps) |  | 0.460 ps | 0.407 ps | 0.490 ps |
+| Random jitter, every source (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.713 ps | 0.613 ps | 0.778 ps |
+| The IP's own jitter, without the assumed floor (model.rj_ip_ps) |  | 0.665 ps | 0.570 ps | 0.716 ps |
+| Oscillator core, differential mode (model.rj_osc_core_ps) |  | 0.158 ps | 0.047 ps | 0.196 ps |
+| Oscillator core, common mode (model.rj_osc_cm_ps) |  | 0.141 ps | 0.042 ps | 0.239 ps |
+| Tank, 4kT·Re(Y) (model.rj_osc_tank_ps) |  | 0.248 ps | 0.050 ps | 0.346 ps |
+| Oscillator, all three (model.rj_osc_ps) |  | 0.327 ps | 0.080 ps | 0.464 ps |
+| Detector (model.rj_bbpd_ps) |  | 0.035 ps | 0.068 ps | 0.018 ps |
+| Reference buffer (model.rj_ref_ps) |  | 0.019 ps | 0.026 ps | 0.013 ps |
+| Divider chain (model.rj_div_ps) |  | 0.231 ps | 0.282 ps | 0.151 ps |
+| Reference floor, assumed (model.rj_refsrc_ps) |  | 0.313 ps | 0.285 ps | 0.311 ps |
+| Root sum of squares of the shares (model.rj_linear_ps) |  | 0.509 ps | 0.415 ps | 0.579 ps |
+| Loop quantisation with the noise present (model.rj_dither_ps) |  | 0.499 ps | 0.451 ps | 0.519 ps |
 
-random_jitter and its stretch row are met at every corner on this estimate, the worst being fast at 0.632 ps, and the IP's own jitter is 0.549 to 0.568 ps. The loop's own quantisation, the assumed reference floor and the divider chain are the largest terms. The divider's share is largest at slow, where its edges are slowest, and stays under the 0.3 ps of the jitter budget in section 4 of "Architecture of the 4 GHz standing-wave clock generator". The oscillator's share stays near 0.05 ps, because the loop follows its 1/f² and 1/f³ noise up to a few MHz.
+random_jitter and its stretch row are met at every corner on this estimate, the worst being fast at 0.778 ps, and the IP's own jitter is 0.570 to 0.716 ps. The loop's own quantisation, the oscillator, the assumed reference floor and the divider chain are the largest terms. The oscillator's share (0.08 to 0.46 ps) is larger than with the voltage-limited core of revision 633361d (0.052 to 0.054 ps): its free-running noise at 1 MHz is −97.3 dBc/Hz at typ against −116.5 then, and three quarters of its white noise at typ comes from the tank through an ISF whose DC value is no longer near zero. Before the mirror was filtered, the jitter run at typ left the tracking gear (doc/notes/osc-common-mode-flicker.md).
 
-The oscillator's noise and the timing noise at the detector behind those shares are given below.
+The oscillator's noise and the detector gain behind those shares are given below.
 
 | Figure (model, estimate) | typ | slow | fast |
 |---|---|---|---|
-| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | −116.5 dBc/Hz | −116.6 dBc/Hz | −117.4 dBc/Hz |
-| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | −136.9 dBc/Hz | −136.7 dBc/Hz | −137.5 dBc/Hz |
-| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | 125 kHz | 44 kHz | 11 kHz |
-| Tank share of the oscillator's white noise (model.osc_tank_share) | 7.8 % | 11.8 % | 3.6 % |
-| Common-mode share of its white noise (model.osc_cm_share) | −0.1 % | −0.2 % | −1.5 % |
-| Common-mode share of its flicker (model.osc_flicker_cm_share) | 67.4 % | 88.3 % | 39.2 % |
-| Tank noise at 1 MHz (model.tank_noise_1mhz_a) | 9.63·10⁻¹¹ A/√Hz | 9.50·10⁻¹¹ A/√Hz | 9.87·10⁻¹¹ A/√Hz |
-| Differential ISF, rms and DC value (model.isf_rms_fs_per_fc, model.isf_dc_fs_per_fc) | 12.51, −0.71 fs/fC | 12.98, −0.33 fs/fC | 12.33, 0.17 fs/fC |
-| Common-mode ISF, rms and DC value (model.isf_cm_rms_fs_per_fc, model.isf_cm_dc_fs_per_fc) | 0.97, −0.96 fs/fC | 0.81, −0.81 fs/fC | 0.42, −0.10 fs/fC |
-| ISF fit residuals, differential and common mode | 0.20, 0.06 fs/fC | 0.29, 0.03 fs/fC | 0.18, 0.10 fs/fC |
-| Detector timing noise a decision (model.sigma_bbpd_fs) | 174 fs | 288 fs | 107 fs |
-| Reference buffer timing noise an edge (model.sigma_ref_fs) | 28 fs | 41 fs | 18 fs |
-| Divider chain timing noise an edge (model.sigma_div_fs) | 330 fs | 538 fs | 212 fs |
-| Of which cml_div2, div1000, div500, div250, div125 (model.sigma_div_cml_fs and so on) | 172, 134, 141, 141, 146 fs | 275, 229, 229, 229, 237 fs | 114, 88, 89, 89, 92 fs |
-| Reference floor a cycle, assumed (model.sigma_refsrc_fs) | 450 fs | 450 fs | 450 fs |
-| div125 slope and 20 to 80 % edge time (model.div125_slope_v_per_ps, model.div125_edge_ps) | 15.1 mV/ps, 48 ps | 10.4 mV/ps, 67 ps | 21.6 mV/ps, 35 ps |
-| Detector gain of the linearised loop (model.bb_gain_per_ps) | 0.94 /ps | 0.83 /ps | 0.98 /ps |
-| CPU of the ISF run, the divider wave and edge noise runs, and the whole bench | 346 s, 57 s, 5 s, 864 s | 355 s, 69 s, 7 s, 941 s | 364 s, 67 s, 7 s, 956 s |
-
-The tank gives 3.6 to 11.8 % of the oscillator's white noise, against 0.4 to 0.8 % from the former .noise run, and its noise at 1 MHz is that of the ring's 1.8 Ω path. The common mode adds almost no white noise, but it carries 39 to 88 % of the flicker, because the footer's current reaches p and n alike and the common-mode ISF is nearly all DC at typ and slow. The former estimate counted that flicker at each node through the differential ISF and gave 1/f³ corners of 477 to 2,625 kHz. Each divider stage gives 88 to 275 fs, and the CML stage gives the most at every corner. With the former estimate (revision d8b07d5, no divider share, the tank from .noise, the differential ISF alone and the Welch integral from 15.3 kHz) the same bench gave 0.586, 0.524 and 0.621 ps.
+| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | -97.3 dBc/Hz | -110.3 dBc/Hz | -93.5 dBc/Hz |
+| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | -121.3 dBc/Hz | -133.6 dBc/Hz | -118.6 dBc/Hz |
+| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | 2005 kHz | 1466 kHz | 3226 kHz |
+| Tank share of the oscillator's white noise (model.osc_tank_share) | 75.1 % | 48.5 % | 81.7 % |
+| Common-mode share of its white noise (model.osc_cm_share) | 9.6 % | 15.2 % | 10.8 % |
+| Common-mode share of its flicker (model.osc_flicker_cm_share) | 49.5 % | 75.4 % | 59.8 % |
+| Differential ISF, DC value (model.isf_dc_fs_per_fc) | -24.62 fs/fC | -4.40 fs/fC | 33.56 fs/fC |
+| Common-mode ISF, DC value (model.isf_cm_dc_fs_per_fc) | -26.33 fs/fC | -9.31 fs/fC | 45.34 fs/fC |
+| Detector gain of the linearised loop (model.bb_gain_per_ps) | 0.88 /ps | 0.90 /ps | 0.86 /ps |
+| CPU of the whole bench (model.cpu_total_s) | 829 s | 830 s | 824 s |
 
 The plot below (doc/plots/phase_noise.png) was made from the phase_noise.csv of the typ run above by model/plot_phase_noise.py, the second step of `make jitter-plot`. It gives each share as phase noise of the 4 GHz output, with the free-running oscillator and the sampled loop's Welch spectrum in log-spaced bins. A share with a negative density is not drawn.
 
