@@ -12,40 +12,22 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.run_log import command_log, table, value  # noqa: E402
+
 CORNERS = ("typ", "slow", "fast")
 
 
 def figures(folder):
-    """name = value lines and the worst-case lines of a model bench's
-    command.log; a missing log or an unparsed value line stops the script."""
-    path = Path(folder) / "command.log"
-    if not path.is_file():
-        sys.exit(f"model_tables: no command.log in {folder}")
-    values, cases = {}, {}
-    for line in path.read_text().splitlines():
-        line = line.strip()
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                sys.exit(f"model_tables: unparsed value in {path}: {line}")
-            continue
+    """The figures and the worst-case lines of a model bench run's command.log."""
+    values, lines = command_log(folder)
+    cases = {}
+    for line in lines:
         match = re.fullmatch(r"(cold start|start grid|band-edge drift), worst of \d+: (.+)", line)
         if match:
             cases[match.group(1)] = re.sub(r"\s+", " ", match.group(2))
     return values, cases
-
-
-def value(values, name, form, scale=1.0):
-    if name not in values:
-        sys.exit(f"model_tables: the run holds no {name}")
-    return form.format(values[name] * scale)
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return "\n".join(lines + ["| " + " | ".join(row) + " |" for row in rows])
 
 
 def case(cases, name):

@@ -7,9 +7,12 @@ Each folder is a run folder of the osc bench (spec/osc/CORNER under the --out
 of `signoff sim`), holding the command.log that the bench wrote.
 """
 
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.run_log import command_log, table, value  # noqa: E402
 
 BANDS = 15
 CORNERS = ("typ", "slow", "fast")
@@ -40,32 +43,8 @@ BUDGETS = (("band_step_min_pct", "≥ 1.0 % (typ)", "{:.2f}"),
 
 
 def figures(folder):
-    """name = value lines of a bench's command.log; a missing log or an
-    unparsed value line stops the script."""
-    path = Path(folder) / "command.log"
-    if not path.is_file():
-        sys.exit(f"osc_tables: no command.log in {folder}")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                sys.exit(f"osc_tables: unparsed value in {path}: {line.strip()}")
-    return values
-
-
-def value(values, name, form):
-    if name not in values:
-        sys.exit(f"osc_tables: the run holds no {name}")
-    return form.format(values[name])
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "| " + " | ".join("---" for _ in header) + " |"]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
-    return "\n".join(lines)
+    """The figures of an osc bench run's command.log."""
+    return command_log(folder)[0]
 
 
 def corner_tables(values):

@@ -87,7 +87,7 @@ The band-edge drift runs 28 cases, each of the 14 band edges in both directions.
 The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below. Every figure comes from the model with its parameters measured on the schematic at the same corner, in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits and model are those of this revision; the bench has since changed only in how it reports a stopped jitter run, which no corner of that run met. The tables of this section and of section 5.2 were printed from its three run folders by `python3 benches/model_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
 
 | Figure (model) | Limit | typ | slow | fast |
-|---|---|---|---|---|
+| --- | --- | --- | --- | --- |
 | Cold start, worst of 240 (model.coldstart_us) | 10 µs (cold_start) | 6.89 µs | 9.33 µs | 7.12 µs |
 | Worst cold start |  | band 6, start +1000 ps: locked at 6.888 us in band 6 | band 14, start -500 ps: locked at 9.328 us in band 7 | band 7, start +3000 ps: locked at 7.120 us in band 7 |
 | Start grid, slowest settling (model.grid_worst_cycles) | 40 cycles (grid rule) | 35 | 38 | 42 |
@@ -163,7 +163,7 @@ The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (f
 The jitter and its shares by source are given below.
 
 | Figure (model, estimate) | Limit | typ | slow | fast |
-|---|---|---|---|---|
+| --- | --- | --- | --- | --- |
 | Random jitter, every source (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.713 ps | 0.613 ps | 0.778 ps |
 | The IP's own jitter, without the assumed floor (model.rj_ip_ps) |  | 0.665 ps | 0.570 ps | 0.716 ps |
 | Oscillator core, differential mode (model.rj_osc_core_ps) |  | 0.158 ps | 0.047 ps | 0.196 ps |
@@ -182,7 +182,7 @@ random_jitter and its stretch row are met at every corner on this estimate, the 
 The oscillator's noise and the detector gain behind those shares are given below.
 
 | Figure (model, estimate) | typ | slow | fast |
-|---|---|---|---|
+| --- | --- | --- | --- |
 | Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | -97.3 dBc/Hz | -110.3 dBc/Hz | -93.5 dBc/Hz |
 | Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | -121.3 dBc/Hz | -133.6 dBc/Hz | -118.6 dBc/Hz |
 | 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | 2005 kHz | 1466 kHz | 3226 kHz |
