@@ -19,7 +19,12 @@ include rtl/rtl.mk
 # Tests run by CI
 # ==============================================================================
 
-test: rtl pytest signoff pending
+test: rtl pytest signoff pending timing
+
+# Pre-layout timing of the loop logic; writes benches/logic_delay.toml
+.PHONY: timing
+timing:
+	$(PYTHON) benches/timing.py --out build/timing
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
