@@ -248,6 +248,7 @@ def time_corner(folder, netlist, corner):
         "CORNER":       corner,
         "PERIOD_NS":    PERIOD_NS,
         "REPORT":       report,
+        "PATHS":        folder / f"paths_{corner}.txt",
         "LIBERTY":      library(corner),
         "NETLIST":      netlist,
         "CROSSING_NS":  CROSSING_NS,

@@ -73,6 +73,10 @@ foreach {delay name} {max setup min hold} {
   puts $out "${name}_end [get_full_name [get_property $path endpoint]]"
 }
 
+report_checks -path_delay max -group_path_count 20 -endpoint_path_count 1 -sort_by_slack \
+  -format end > @PATHS@
+report_checks -path_delay max -group_path_count 3 -sort_by_slack >> @PATHS@
+
 set sta_recovery_removal_checks_enabled 1
 
 foreach {delay name} {max recovery min removal} {
