@@ -620,9 +620,10 @@ def enable_time():
 
 
 def hold_release(edge):
-    """After the logic has read the decision of this reference edge, whose
-    pulse is half a period long."""
-    return edge + REF_PERIOD / 2 + LOGIC_DELAY
+    """The loop's first update reads the decision of this reference edge.
+    hold_open is registered at the logic's port, so it falls half a period
+    ahead of this edge, which the register then samples low."""
+    return edge - REF_PERIOD / 2 + LOGIC_DELAY
 
 
 def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, rise, lag):

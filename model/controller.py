@@ -18,11 +18,11 @@ TRACKING    = 3
 
 BAND_EDGES = 14
 
-# Reciprocals of the period length at the shift, 2^20 / N rounded
-RECIPROCAL_BITS = 20
-RUN_MAX         = 63
-PERIOD_MAX      = 15
-RECIPROCALS     = [0] + [round((1 << RECIPROCAL_BITS) / n) for n in range(1, PERIOD_MAX + 1)]
+RUN_MAX        = 63
+PERIOD_MAX     = 15
+QUIET_MAX      = 32
+QUOTIENT_STEPS = 5              # cycles of four quotient bits
+BUDGET_MAX     = (1 << 18) - 1
 
 
 class ControllerError(ValueError):
@@ -52,6 +52,7 @@ class Codes:
     cal_fail:      int
     freq_flag:     int
     integral_word: int
+    learned:       int = 0
 
 
 # ==============================================================================
@@ -92,62 +93,193 @@ class FreqDetect:
 # Band search (band_search)
 # ==============================================================================
 
+@dataclass
+class BandDecision:
+    """Combinational outputs of band_search in one cycle."""
+    step_up:        int
+    step_down:      int
+    recentre:       int
+    end_band:       int
+    busy:           int
+    jump_done:      int
+    jump_remainder: int
+    jump_up:        int
+    step_learned:   int
+    learn_write:    int
+    learn_edge:     int
+    learn_value:    int
+    learn_clear:    int
+    clear_edge:     int
+
+
 class BandSearch:
 
     def __init__(self, preset_band, high_threshold=240, low_threshold=15,
-                 persist_cycles=16, wire_max=14):
+                 persist_cycles=16, wire_max=14, end_cycles=2048, learn_cycles=64,
+                 correction_cap=64, step_min=15, step_max=225):
         self.high_threshold = high_threshold
         self.low_threshold  = low_threshold
         self.persist_cycles = persist_cycles
         self.wire_max       = wire_max
+        self.end_cycles     = end_cycles
+        self.learn_cycles   = learn_cycles
+        self.correction_cap = correction_cap
+        self.step_min       = step_min
+        self.step_max       = step_max
 
-        self.wire_count    = min(preset_band, wire_max)
-        self.direction_up  = 0
-        self.persist_count = 0
-        self.stepped       = 0
-        self.last_up       = 0
-        self.cal_fail      = 0
+        self.wire_count     = min(preset_band, wire_max)
+        self.direction_up   = 0
+        self.persist_count  = 0
+        self.persist_sum    = 0
+        self.stepped        = 0
+        self.last_up        = 0
+        self.last_reversal  = 0
+        self.cal_fail       = 0
+        self.jump_active    = 0
+        self.jump_budget    = 0
+        self.jump_direction = 0
+        self.learning       = 0
+        self.learn_up       = 0
+        self.learn_index    = 0
+        self.learn_before   = 0
+        self.learn_sum      = 0
+        self.learn_count    = 0
+        self.end_count      = 0
 
-    def excursion(self, integral_word, enable, lock_seen, band_steps):
+    @property
+    def end_band(self):
+        return int(self.wire_count in (0, self.wire_max))
+
+    def busy(self, quotient_ready):
+        return int(self.jump_active or quotient_ready)
+
+    def evaluate(self, integral_word, enable, state, lock, lock_seen, settled, quotient_ready,
+                 quotient, quotient_up, learned, band_steps):
         integer_part = integral_word >> 6
-        self.high = int(integer_part > self.high_threshold)
+        high = int(integer_part > self.high_threshold)
         low = int(integer_part < self.low_threshold)
 
-        if not (self.high or low):
-            self.persist_next = 0
-        elif self.persist_count != 0 and self.high == self.direction_up:
-            self.persist_next = (self.persist_count + 1) & 0x1F
+        # Excursion persistence, waiting at its end while a jump runs
+        if not (high or low):
+            persist_next = 0
+        elif self.persist_count != 0 and high == self.direction_up:
+            persist_next = min(self.persist_count + 1, self.persist_cycles)
         else:
-            self.persist_next = 1
-
-        # A step back before lock means that no band holds the target
-        self.persisted = int(enable and self.persist_next == self.persist_cycles)
-        if self.high:
-            at_end = self.wire_count == self.wire_max
+            persist_next = 1
+        if persist_next == 1:
+            persist_sum_next = integral_word
         else:
-            at_end = self.wire_count == 0
-        reversal = self.stepped and self.high != self.last_up and not lock_seen
-        self.refused = int(at_end or reversal or self.cal_fail)
-        step_up   = int(self.persisted and self.high and not self.refused)
-        step_down = int(self.persisted and low and not self.refused)
+            persist_sum_next = (self.persist_sum + integral_word) & 0x3FFFF
 
-        # Step register of the band edge crossed
-        edge = self.wire_count if self.high else (self.wire_count - 1) & 0xF
-        band_step = band_steps[edge] if edge < self.wire_max else 0
-        return step_up, step_down, band_step
+        # Jump of several bands from the slip quotient
+        deciding = int((self.jump_active or quotient_ready) and state == FREQUENCY)
+        budget = self.jump_budget if self.jump_active else quotient
+        going_up = self.jump_direction if self.jump_active else quotient_up
+        busy = self.busy(quotient_ready)
 
-    def clock(self, step_up, step_down):
-        self.direction_up  = self.high
-        self.persist_count = 0 if self.persisted else self.persist_next
+        # Step choice
+        persisted = int(enable and not busy and persist_next == self.persist_cycles)
+        want_up = going_up if deciding else high
+        edge = self.wire_count if want_up else (self.wire_count - 1) & 0xF
+        edge_step = band_steps[edge] if edge < self.wire_max else 0
+        jump_step = int(deciding and budget >= edge_step << 6)
+        want = int(enable and (persisted or jump_step))
 
-        if step_up or step_down:
-            self.wire_count += 1 if step_up else -1
-            self.stepped     = 1
-            self.last_up     = step_up
+        at_end = self.wire_count == (self.wire_max if want_up else 0)
+        reversal = int(self.stepped and want_up != self.last_up)
+        flag_reversal = int(reversal and self.last_reversal and not lock_seen)
+        refused = int(at_end or flag_reversal or self.cal_fail)
+        step_up = int(want and want_up and not refused)
+        step_down = int(want and not want_up and not refused)
+        stepping = step_up or step_down
 
-        # Band held at the end of the range or on a reversal
-        if self.persisted and self.refused:
+        # Step learning
+        tracking_step = int(stepping and state == TRACKING and lock)
+        learn_start = int(tracking_step and persisted)
+        step_learned = int(tracking_step and edge < self.wire_max and (learned >> edge) & 1)
+        learn_abort = int(stepping or state not in (ACQUISITION, TRACKING)
+                          or (self.learn_count != 0 and state != TRACKING))
+        learn_end = int(self.learning and not learn_abort and settled
+                        and self.learn_count == self.learn_cycles - 1)
+        after = self.learn_sum + integral_word
+        difference = self.learn_before - after if self.learn_up else after - self.learn_before
+        units = (difference + 2048) >> 12
+        if difference < 0 or units < self.step_min:
+            learn_value = self.step_min
+        else:
+            learn_value = min(units, self.step_max)
+
+        end_timeout = int(self.end_band and state != TRACKING
+                          and self.end_count == self.end_cycles - 1)
+
+        self._cycle = dict(high=high, persist_next=persist_next, persist_sum_next=persist_sum_next,
+                           persisted=persisted, deciding=deciding, jump_step=jump_step,
+                           budget=budget, going_up=going_up, edge=edge, edge_step=edge_step,
+                           want=want, at_end=at_end, reversal=reversal,
+                           flag_reversal=flag_reversal, refused=refused, step_up=step_up,
+                           stepping=stepping, learn_start=learn_start,
+                           learn_abort=learn_abort, learn_end=learn_end,
+                           end_timeout=end_timeout, settled=settled, state=state,
+                           integral_word=integral_word, enable=enable)
+
+        return BandDecision(
+            step_up=step_up, step_down=step_down,
+            recentre=edge_step if persisted else 0,
+            end_band=self.end_band, busy=busy,
+            jump_done=int(enable and deciding and not stepping),
+            jump_remainder=min(budget, self.correction_cap << 6),
+            jump_up=going_up, step_learned=step_learned,
+            learn_write=int(enable and learn_end), learn_edge=self.learn_index,
+            learn_value=learn_value,
+            learn_clear=int(stepping and not learn_start), clear_edge=edge)
+
+    def clock(self, leave_frequency):
+        c = self._cycle
+        if not c["enable"]:
+            return
+
+        if c["step_up"]:
+            self.wire_count += 1
+        elif c["stepping"]:
+            self.wire_count -= 1
+        self.direction_up  = c["high"]
+        self.persist_count = 0 if c["persisted"] else c["persist_next"]
+        self.persist_sum   = c["persist_sum_next"]
+
+        if c["stepping"]:
+            self.stepped       = 1
+            self.last_up       = c["step_up"]
+            self.last_reversal = c["reversal"]
+
+        # Band held at a reversal of a reversal, or after the end-band time-out
+        if (c["want"] and c["flag_reversal"] and not c["at_end"]) or c["end_timeout"]:
             self.cal_fail = 1
+
+        if c["deciding"] and c["jump_step"] and not c["refused"] and not leave_frequency:
+            self.jump_active    = 1
+            self.jump_budget    = c["budget"] - (c["edge_step"] << 6)
+            self.jump_direction = c["going_up"]
+        else:
+            self.jump_active    = 0
+
+        if c["learn_start"]:
+            self.learning     = 1
+            self.learn_up     = c["step_up"]
+            self.learn_index  = c["edge"]
+            self.learn_before = c["persist_sum_next"] << 2
+            self.learn_sum    = 0
+            self.learn_count  = 0
+        elif c["learn_abort"] or c["learn_end"]:
+            self.learning     = 0
+            self.learn_count  = 0
+        elif self.learning and c["settled"]:
+            self.learn_sum    = (self.learn_sum + c["integral_word"]) & 0xFFFFF
+            self.learn_count += 1
+
+        if self.end_band and c["state"] != TRACKING:
+            self.end_count = self.end_count if c["end_timeout"] else self.end_count + 1
+        else:
+            self.end_count = 0
 
 
 # ==============================================================================
@@ -156,18 +288,35 @@ class BandSearch:
 
 class LockDetect:
 
-    def __init__(self, lock_quiet=32, loss_run=32):
-        self.lock_quiet = lock_quiet
-        self.loss_run   = loss_run
-        self.lock       = 0
-        self.lock_seen  = 0
+    def __init__(self, lock_cycles=32, loss_run=32):
+        self.lock_cycles = lock_cycles
+        self.loss_run    = loss_run
+        self.lock        = 0
+        self.lock_seen   = 0
+        self.lock_count  = 0
+        self.lock_hold   = 0
 
     def loss(self, tracking, run_next, freq_flag):
         return int(tracking and (run_next >= self.loss_run or freq_flag))
 
-    def clock(self, tracking_next, quiet_next):
-        self.lock      = int(tracking_next and (self.lock or quiet_next >= self.lock_quiet))
-        self.lock_seen = int(self.lock_seen or self.lock)
+    def clock(self, state_next, fd_state, step_learned):
+        tracking_next = state_next == TRACKING
+        if not tracking_next or fd_state:
+            count_next = 0
+        else:
+            count_next = min(self.lock_count + 1, self.lock_cycles)
+
+        # Lock holds through a step whose band edge has been learned
+        hold_next = int((step_learned or self.lock_hold) and state_next == ACQUISITION)
+        if tracking_next:
+            lock_next = int(self.lock or count_next >= self.lock_cycles)
+        else:
+            lock_next = int(self.lock and hold_next)
+
+        self.lock       = lock_next
+        self.lock_seen  = int(self.lock_seen or lock_next)
+        self.lock_count = count_next
+        self.lock_hold  = hold_next
 
 
 # ==============================================================================
@@ -179,9 +328,9 @@ class LoopFilter:
     def __init__(self, preset_fine, warm_start=0, acquisition_proportional=8,
                  ramp_proportional=3, tracking_proportional=1, ramp_cycles=8,
                  acquisition_integral=16, ramp_integral=4, tracking_integral=1,
-                 quiet_run=5, shift_quiet=12, lock_quiet=32, loss_run=32,
-                 hold_limit=16, slip_free=128, correction_cap=64, slew_offset=48,
-                 slew_limit=511, rail_cycles=64, high_threshold=240, low_threshold=15):
+                 quiet_run=5, shift_quiet=12, lock_cycles=32, loss_run=32,
+                 hold_run=10, slip_free=128, slew_offset=48, slew_limit=511,
+                 rail_cycles=64, high_threshold=240, low_threshold=15):
         self.acquisition_proportional = acquisition_proportional
         self.ramp_proportional        = ramp_proportional
         self.tracking_proportional    = tracking_proportional
@@ -191,16 +340,14 @@ class LoopFilter:
         self.tracking_integral        = tracking_integral
         self.quiet_run                = quiet_run
         self.shift_quiet              = shift_quiet
-        self.lock_quiet               = lock_quiet
-        self.hold_limit               = hold_limit
+        self.hold_run                 = hold_run
         self.slip_free_cycles         = slip_free
-        self.correction_cap           = correction_cap
         self.slew_offset              = slew_offset
         self.slew_limit               = slew_limit
         self.rail_cycles              = rail_cycles
         self.high_threshold           = high_threshold
         self.low_threshold            = low_threshold
-        self.lock_detect              = LockDetect(lock_quiet, loss_run)
+        self.lock_detect              = LockDetect(lock_cycles, loss_run)
         self.loss_run                 = loss_run
 
         # Load values; decision_previous keeps its reset value
@@ -213,16 +360,25 @@ class LoopFilter:
         self.quiet_count       = 0
         self.ramp_count        = 0
         self.counting          = 0
-        self.hold_count        = 0
+        self.holding           = 1
         self.rail_count        = 0
         self.slew_count        = 0
         self.since_slip        = 0
         self.last_slip         = 0
         self.slip_free         = 0
+        self.dividing          = 0
+        self.divide_count      = 0
+        self.dividend          = 0
+        self.divisor           = 0
+        self.quotient_up       = 0
         self.run_sum           = 0
         self.run_cycles        = 0
         self.last_run_sum      = 0
         self.last_run_cycles   = 0
+        self.mean_count        = 0
+        self.mean_total        = 0
+        self.mean_period       = 0
+        self.mean              = 0
 
     @property
     def lock(self):
@@ -231,6 +387,20 @@ class LoopFilter:
     @property
     def lock_seen(self):
         return self.lock_detect.lock_seen
+
+    @property
+    def settled(self):
+        return int(self.state == TRACKING and self.mean_count == 0)
+
+    @property
+    def quotient_ready(self):
+        return int(self.dividing and self.divide_count == QUOTIENT_STEPS)
+
+    @property
+    def quotient(self):
+        """One slip period over the interval, in 1/64 unit, as the divider
+        leaves it after its last step."""
+        return min(self.dividend // self.divisor, BUDGET_MAX) if self.divisor else 0
 
     def loss(self, decision, freq_flag):
         return self.lock_detect.loss(self.state == TRACKING, self._run_next(decision), freq_flag)
@@ -245,8 +415,9 @@ class LoopFilter:
             return self.loss_run
         return self.run_length + 1
 
-    def clock(self, decision, fd_state, fd_toggle, slip, step_up, step_down, band_step,
-              fine_gain, freq_flag, hold_acquisition):
+    def clock(self, decision, fd_state, fd_toggle, slip, band, fine_gain, freq_flag,
+              hold_acquisition):
+        """One enabled rising edge; returns whether the frequency state is left."""
 
         # Decision history
         sign_change = self._sign_change(decision)
@@ -255,34 +426,31 @@ class LoopFilter:
 
         if not quiet_cycle or not (self.counting or sign_change):
             quiet_advance = 0
-        elif self.quiet_count >= self.lock_quiet:
-            quiet_advance = self.lock_quiet
         else:
-            quiet_advance = self.quiet_count + 1
+            quiet_advance = min(self.quiet_count + 1, QUIET_MAX)
 
         loss = self.lock_detect.loss(self.state == TRACKING, run_next, freq_flag)
 
         # Slip intervals
+        interval        = self.since_slip + 1
         since_slip_next = 0 if slip else min(self.since_slip + 1, 4095)
         slip_free_next  = 0 if slip else min(self.slip_free + 1, 255)
         same_direction  = slip != 0 and slip == self.last_slip
-        correction      = (fine_gain << 6) // (self.since_slip + 1)
-        correction      = min(correction, self.correction_cap << 6)
 
         # State rules
         integer_part = self.integral_word >> 6
         in_range     = self.low_threshold <= integer_part <= self.high_threshold
         at_rail      = integer_part in (0, 255)
-        stepping     = step_up or step_down
+        end_range    = band.end_band and not at_rail
+        stepping     = band.step_up or band.step_down
 
         state_next    = self.state
         quiet_next    = quiet_advance
         counting_next = int(self.counting or sign_change)
-        hold_next     = self.hold_count if self.hold_count >= self.hold_limit else self.hold_count + 1
         ramp_next     = self.ramp_count if self.ramp_count >= self.ramp_cycles else self.ramp_count + 1
         slew_next     = self.slew_count if self.slew_count == self.slew_limit else self.slew_count + 1
+        mean_next     = max(self.mean_count - 1, 0)
         slew_end      = sign_change and not fd_state
-        shift         = 0
 
         if self.state == ACQUISITION and at_rail:
             rail_next = min(self.rail_count + 1, self.rail_cycles)
@@ -292,7 +460,8 @@ class LoopFilter:
         if self.state == FREQUENCY:
             if hold_acquisition:
                 state_next = ACQUISITION
-            elif slip_free_next >= self.slip_free_cycles and in_range and not stepping:
+            elif (slip_free_next >= self.slip_free_cycles and (in_range or end_range)
+                  and not stepping and not self.dividing and not band.busy):
                 state_next = SLEW
         elif self.state == SLEW:
             if hold_acquisition or slew_end:
@@ -312,29 +481,33 @@ class LoopFilter:
             elif self.quiet_count >= self.shift_quiet and sign_change and quiet_cycle:
                 state_next = TRACKING
                 ramp_next  = 0
-                shift      = 1
+                mean_next  = 2
         elif stepping or hold_acquisition or loss:
             state_next = ACQUISITION
 
         # Entry to another state restarts the qualification
         enter_frequency = state_next == FREQUENCY and self.state != FREQUENCY
+        hold_gate = int(self.holding and not counting_next and run_next <= self.hold_run)
+        holding_next = hold_gate
         if state_next != self.state and state_next != TRACKING:
             quiet_next    = 0
             counting_next = 0
-            hold_next     = 0 if self.state == SLEW else self.hold_limit
+            holding_next  = int(self.state == SLEW)
             rail_next     = 0
             slew_next     = 0
+        if state_next != TRACKING:
+            mean_next = 0
+
+        leave_frequency = int(state_next != FREQUENCY)
+        launch = (self.state == FREQUENCY and not leave_frequency and same_direction
+                  and not self.dividing and not band.busy)
 
         # Loop gains
         proportional_step = self.acquisition_proportional
         integral_step     = self.acquisition_integral
-        frequency_term    = 0
         offset_next       = 0
 
-        if state_next == FREQUENCY:
-            if self.state == FREQUENCY and same_direction:
-                frequency_term = slip * correction
-        elif state_next == SLEW:
+        if state_next == SLEW:
             # Short way only, clipped to the room left in the fine range
             integral_step     = 0
             proportional_step = 0
@@ -345,49 +518,37 @@ class LoopFilter:
             if stepping:
                 offset_next = 0
         elif state_next == ACQUISITION:
-            # The pull-in from a phase error is no frequency error
-            if not counting_next and self.hold_count < self.hold_limit:
+            # The pull-in from a phase error is no frequency error, until a
+            # run grows longer than a phase error in the start range gives
+            if hold_gate:
                 integral_step = 0
-        else:
+        elif state_next == TRACKING:
             ramping = ramp_next < self.ramp_cycles
             proportional_step = self.ramp_proportional if ramping else self.tracking_proportional
             integral_step     = self.ramp_integral if ramping else self.tracking_integral
+            if mean_next != 0:
+                integral_step = 0
 
-        # A band step moves the word by the recentre alone
-        if stepping:
-            integral_step = 0
-
-        if step_up:
-            recentre = band_step << 6
-        elif step_down:
-            recentre = -(band_step << 6)
+        # Integral word
+        word = self.integral_word
+        if self.mean_count == 1 and state_next == TRACKING:
+            word_sum = min(self.mean, WORD_MAX)
+        elif stepping:
+            word_sum = word - (band.recentre << 6) if band.step_up else word + (band.recentre << 6)
+        elif band.jump_done:
+            landed = word + band.jump_remainder if band.jump_up else word - band.jump_remainder
+            word_sum = landed - integral_step if decision else landed + integral_step
         else:
-            recentre = 0
+            word_sum = word - integral_step if decision else word + integral_step
+        word_sum = min(max(word_sum, 0), WORD_MAX)
 
         # Frequency code held through the cycle, dither aside, in 1/64 unit
         held = self.integral_word + 32 * (self.prop_base - MID_CODE)
-
-        if shift:
-            period = min(self.run_cycles + self.last_run_cycles, PERIOD_MAX)
-            total = self.run_sum + self.last_run_sum
-            half = 1 << (RECIPROCAL_BITS - 1)
-            integral_sum = (total * RECIPROCALS[period] + half) >> RECIPROCAL_BITS
-        else:
-            integral_sum = (self.integral_word + frequency_term - recentre
-                            + (-integral_step if decision else integral_step))
-        integral_sum = min(max(integral_sum, 0), WORD_MAX)
+        period = min(self.run_cycles + self.last_run_cycles, PERIOD_MAX)
+        period_sum = self.run_sum + self.last_run_sum + (period >> 1)
 
         # State
-        self.lock_detect.clock(state_next == TRACKING, quiet_next)
-
-        if sign_change:
-            self.last_run_sum    = self.run_sum
-            self.last_run_cycles = self.run_cycles
-            self.run_sum         = held
-            self.run_cycles      = 1
-        elif self.run_cycles < RUN_MAX:
-            self.run_sum        += held
-            self.run_cycles     += 1
+        self.lock_detect.clock(state_next, fd_state, band.step_learned)
 
         if enter_frequency:
             self.since_slip = 0
@@ -398,8 +559,36 @@ class LoopFilter:
             self.slip_free  = slip_free_next
             if slip:
                 self.last_slip = slip
+            elif band.jump_done:
+                self.last_slip = 0
 
-        self.integral_word     = integral_sum
+        if launch:
+            self.dividing     = 1
+            self.divide_count = 0
+            self.dividend     = fine_gain << 6
+            self.divisor      = interval
+            self.quotient_up  = int(slip == 1)
+        elif leave_frequency or self.quotient_ready:
+            self.dividing     = 0
+        elif self.dividing:
+            self.divide_count += 1
+
+        if sign_change:
+            self.last_run_sum    = self.run_sum
+            self.last_run_cycles = self.run_cycles
+            self.run_sum         = held
+            self.run_cycles      = 1
+        elif self.run_cycles < RUN_MAX:
+            self.run_sum        += held
+            self.run_cycles     += 1
+
+        # Period mean over two cycles
+        if self.mean_period:
+            self.mean = self.mean_total // self.mean_period
+        self.mean_total  = min(max(period_sum, 0), BUDGET_MAX)
+        self.mean_period = max(period, 1)
+
+        self.integral_word     = word_sum
         self.prop_base         = (MID_CODE - proportional_step if decision
                                   else MID_CODE + proportional_step)
         self.fine_offset       = offset_next
@@ -409,10 +598,11 @@ class LoopFilter:
         self.quiet_count       = quiet_next
         self.ramp_count        = ramp_next
         self.counting          = counting_next
-        self.hold_count        = hold_next
+        self.holding           = holding_next
         self.rail_count        = rail_next
         self.slew_count        = slew_next
-        return loss
+        self.mean_count        = mean_next
+        return leave_frequency
 
 
 # ==============================================================================
@@ -478,6 +668,10 @@ class Controller:
         self.run_monitor = RunlengthMonitor()
         self.div_count = div_count
 
+        # Holds as registered at the port, released before the first update
+        self.hold_open_q        = 0
+        self.hold_acquisition_q = 0
+
     @property
     def codes(self):
         word = self.filter.integral_word
@@ -489,7 +683,8 @@ class Controller:
                      lock=self.filter.lock,
                      cal_fail=self.search.cal_fail,
                      freq_flag=self.registers.freq_flag,
-                     integral_word=word)
+                     integral_word=word,
+                     learned=self.registers.learned)
 
     def read(self, index):
         """prdata of a read in its access phase before the next step."""
@@ -502,11 +697,24 @@ class Controller:
                                    run_max=self.run_monitor.run_max,
                                    run_changes=self.run_monitor.changes)
 
+    @property
+    def learned(self):
+        return self.registers.learned
+
+    def hold_through_load(self, hold_acquisition=0, hold_open=0):
+        """Holds already asserted at the load edge, which the port registers
+        then hold from the first update on."""
+        self.hold_acquisition_q = _bit("hold_acquisition", hold_acquisition)
+        self.hold_open_q = _bit("hold_open", hold_open)
+
     def step(self, bb, fd, div_count=None, hold_acquisition=0, hold_open=0, write=None):
+        """The holds act from the rising edge after the one they are sampled at,
+        because the logic registers them at its port."""
         bb = _bit("bb", bb)
         fd = _bit("fd", fd)
         hold_acquisition = _bit("hold_acquisition", hold_acquisition)
-        enable = not _bit("hold_open", hold_open)
+        hold_open = _bit("hold_open", hold_open)
+        enable = not self.hold_open_q
         if div_count is None:
             div_count = self.div_count + 1
         elif isinstance(div_count, bool) or not isinstance(div_count, int):
@@ -524,20 +732,28 @@ class Controller:
         state = self.filter.state
         freq_flag = self.freq_monitor.flag
         fine_gain = self.registers.fine_gain
-        step_up, step_down, band_step = self.search.excursion(
-            word, enable, self.filter.lock_seen, self.registers.band_steps)
+        band = self.search.evaluate(
+            word, enable, state, self.filter.lock, self.filter.lock_seen, self.filter.settled,
+            self.filter.quotient_ready, self.filter.quotient, self.filter.quotient_up,
+            self.registers.learned, self.registers.band_steps)
         loss = self.filter.loss(decision, freq_flag) if enable else 0
 
         try:
-            self.registers.rising_edge(freq_flag, loss, write)
+            self.registers.rising_edge(
+                freq_flag, loss, write,
+                learn=(band.learn_edge, band.learn_value) if band.learn_write else None,
+                clear=band.clear_edge if band.learn_clear else None)
         except MonitorError as error:
             raise ControllerError(str(error)) from error
         self.freq_monitor.rising_edge(int(state == TRACKING))
         self.run_monitor.rising_edge(decision, int(enable))
         if enable:
-            self.filter.clock(decision, self.detect.fd_state, fd_toggle, slip, step_up,
-                              step_down, band_step, fine_gain, freq_flag, hold_acquisition)
-            self.search.clock(step_up, step_down)
+            leave_frequency = self.filter.clock(decision, self.detect.fd_state, fd_toggle, slip,
+                                                band, fine_gain, freq_flag,
+                                                self.hold_acquisition_q)
+            self.search.clock(leave_frequency)
             self.dither.clock(word)
         self.detect.rising_edge(enable)
+        self.hold_open_q = hold_open
+        self.hold_acquisition_q = hold_acquisition
         return self.codes

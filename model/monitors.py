@@ -12,6 +12,7 @@ FREQ_COUNT  = 0x03
 FREQ_FLAGS  = 0x04
 RUN_MAX     = 0x05
 RUN_CHANGES = 0x06
+LEARNED     = 0x07
 BAND_STEP   = 0x10
 
 BAND_TABLE      = [166, 177, 132, 140, 115, 117, 117, 111, 94, 98, 97, 103, 93, 96]
@@ -196,13 +197,17 @@ class RegisterFile:
     def __init__(self):
         self.fine_gain  = FINE_GAIN_RESET
         self.band_steps = list(BAND_TABLE)
+        self.learned    = 0
         self.freq_flag  = 0
         self.clip_flag  = 0
         self.loss_flag  = 0
 
-    def rising_edge(self, freq_flag_pulse, loss_pulse, write=None):
+    def rising_edge(self, freq_flag_pulse, loss_pulse, write=None, learn=None, clear=None):
+        """learn = (edge, step) writes a learned step, clear = edge clears a
+        learned bit; a register write of the same edge wins over both."""
         freq_flag_pulse = _bit("freq_flag_pulse", freq_flag_pulse)
         loss_pulse = _bit("loss_pulse", loss_pulse)
+        written = None
 
         clip_set = 0
         cleared = 0
@@ -221,8 +226,16 @@ class RegisterFile:
                 clip_set = int(self.fine_gain != value)
             elif BAND_STEP <= index < BAND_STEP + len(BAND_TABLE):
                 step = min(max(value, STEP_MIN), STEP_MAX)
-                self.band_steps[index - BAND_STEP] = step
+                written = index - BAND_STEP
+                self.band_steps[written] = step
+                self.learned &= ~(1 << written)
                 clip_set = int(step != value)
+
+        if learn is not None and learn[0] != written:
+            self.band_steps[learn[0]] = learn[1]
+            self.learned |= 1 << learn[0]
+        elif clear is not None and clear != written and clear < len(BAND_TABLE):
+            self.learned &= ~(1 << clear)
 
         self.freq_flag = int(freq_flag_pulse or (self.freq_flag and not (cleared >> 8) & 1))
         self.clip_flag = int(clip_set or (self.clip_flag and not (cleared >> 10) & 1))
@@ -258,6 +271,8 @@ class RegisterFile:
             return run_max | slewing << 6
         if index == RUN_CHANGES:
             return run_changes
+        if index == LEARNED:
+            return self.learned
         if BAND_STEP <= index < BAND_STEP + len(BAND_TABLE):
             return self.band_steps[index - BAND_STEP]
         return 0

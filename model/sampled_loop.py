@@ -470,6 +470,9 @@ def run_loop(parameters, table, controller, cycles, start_codes, start_error=0.0
             + list(reference_steps):
         steps[step_cycle] = steps.get(step_cycle, 0.0) + step_delay
     codes = start_codes
+
+    # Holds asserted through a whole run were asserted at the load as well
+    controller.hold_through_load(hold_acquisition, hold_open)
     for n in range(cycles):
         if n in steps:
             analog.delay_reference(steps[n])

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// band_search.sv     Band stepping from integral word excursions
+// band_search.sv     Band stepping, multi-band jumps and step learning
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -8,7 +8,12 @@ module band_search #(
   parameter int HIGH_THRESHOLD = 240,
   parameter int LOW_THRESHOLD  = 15,
   parameter int PERSIST_CYCLES = 16,
-  parameter int WIRE_MAX       = 14
+  parameter int WIRE_MAX       = 14,
+  parameter int END_CYCLES     = 2048,   // cycles in an end band before cal_fail
+  parameter int LEARN_CYCLES   = 64,     // tracking cycles averaged after a step
+  parameter int CORRECTION_CAP = 64,     // fine units
+  parameter int STEP_MIN       = 15,
+  parameter int STEP_MAX       = 225
 ) (
   input  logic         clk,
   input  logic         rst_n,
@@ -17,89 +22,279 @@ module band_search #(
   input  logic [3:0]   preset_band,
   input  logic [111:0] band_steps,
   input  logic [13:0]  integral_word,
+  input  logic [1:0]   state,
+  input  logic         lock,
   input  logic         lock_seen,
+  input  logic         settled,
+  input  logic         leave_frequency,
+  input  logic         quotient_ready,
+  input  logic [17:0]  quotient,
+  input  logic         quotient_up,
+  input  logic [13:0]  learned,
   output logic [3:0]   wire_count,
-  output logic [7:0]   band_step,
+  output logic [3:0]   wire_count_next,
+  output logic         end_band,
+  output logic [7:0]   recentre,
   output logic         step_up,
   output logic         step_down,
+  output logic         busy,
+  output logic         jump_done,
+  output logic [12:0]  jump_remainder,
+  output logic         jump_up,
+  output logic         step_learned,
+  output logic         learn_write,
+  output logic [3:0]   learn_edge,
+  output logic [7:0]   learn_value,
+  output logic         learn_clear,
+  output logic [3:0]   clear_edge,
   output logic         cal_fail
 );
+
+  localparam logic [1:0] FREQUENCY   = 2'd0;
+  localparam logic [1:0] ACQUISITION = 2'd2;
+  localparam logic [1:0] TRACKING    = 2'd3;
 
   // ============================================================================
   // Excursion persistence
   // ============================================================================
 
-  logic [7:0] integer_part;
-  logic       high;
-  logic       low;
-  logic       direction_up;
-  logic [4:0] persist_count;
-  logic [4:0] persist_next;
-  logic       persisted;
-  logic       at_end;
-  logic       stepped;
-  logic       last_up;
-  logic       reversal;
-  logic       refused;
-  logic [3:0] edge_index;
+  logic [7:0]  integer_part;
+  logic        high;
+  logic        low;
+  logic        direction_up;
+  logic [4:0]  persist_count;
+  logic [4:0]  persist_next;
+  logic [17:0] persist_sum;
+  logic [17:0] persist_sum_next;
 
   assign integer_part = integral_word[13:6];
   assign high         = (integer_part > HIGH_THRESHOLD);
   assign low          = (integer_part < LOW_THRESHOLD);
+  assign end_band     = (wire_count == 4'd0) || (wire_count == 4'(WIRE_MAX));
 
+  // The count waits at its end while a jump runs, and steps once it is over
   always_comb begin
     if (!(high || low))
       persist_next = 5'd0;
     else if (persist_count != 5'd0 && high == direction_up)
-      persist_next = persist_count + 5'd1;
+      persist_next = (persist_count >= PERSIST_CYCLES) ? 5'(PERSIST_CYCLES) : persist_count + 5'd1;
     else
       persist_next = 5'd1;
 
-    // A step back before lock means that no band holds the target
-    persisted = enable && (persist_next == PERSIST_CYCLES);
-    at_end    = high ? (wire_count == WIRE_MAX) : (wire_count == 4'd0);
-    reversal  = stepped && (high != last_up) && !lock_seen;
-    refused   = at_end || reversal || cal_fail;
-    step_up   = persisted && high && !refused;
-    step_down = persisted && low && !refused;
-
-    // Step register of the band edge crossed
-    edge_index = high ? wire_count : wire_count - 4'd1;
-    band_step  = (edge_index < WIRE_MAX) ? band_steps[edge_index * 8 +: 8] : 8'd0;
+    persist_sum_next = (persist_next == 5'd1) ? 18'(integral_word)
+                                              : persist_sum + 18'(integral_word);
   end
 
   // ============================================================================
-  // Wire count and flags
+  // Jump of several bands from the slip quotient
+  // ============================================================================
+
+  logic        jump_active;
+  logic [17:0] jump_budget;
+  logic        jump_direction;
+  logic        deciding;
+  logic [17:0] budget;
+  logic        going_up;
+
+  assign deciding = (jump_active || quotient_ready) && state == FREQUENCY;
+  assign budget   = jump_active ? jump_budget : quotient;
+  assign going_up = jump_active ? jump_direction : quotient_up;
+  assign busy     = jump_active || quotient_ready;
+
+  // ============================================================================
+  // Step choice
+  // ============================================================================
+
+  logic       persisted;
+  logic       want_up;
+  logic       want;
+  logic       at_end;
+  logic       stepped;
+  logic       last_up;
+  logic       last_reversal;
+  logic       reversal;
+  logic       refused;
+  logic       flag_reversal;
+  logic [3:0] edge_index;
+  logic [7:0] edge_step;
+  logic       jump_step;
+
+  always_comb begin
+    persisted = enable && !busy && (persist_next == PERSIST_CYCLES);
+    want_up   = deciding ? going_up : high;
+
+    edge_index = want_up ? wire_count : wire_count - 4'd1;
+    edge_step  = (edge_index < WIRE_MAX) ? band_steps[edge_index * 8 +: 8] : 8'd0;
+
+    // A jump goes on while what is left covers the next edge's step
+    jump_step = deciding && (budget >= {4'd0, edge_step, 6'd0});
+    want      = enable && (persisted || jump_step);
+
+    // Before lock, a step back that undoes a step back means a gap in the bands.
+    // A step past an end is refused with no flag, because the word visits the
+    // rail on its way to a target that the end band holds.
+    at_end        = want_up ? (wire_count == WIRE_MAX) : (wire_count == 4'd0);
+    reversal      = stepped && (want_up != last_up);
+    flag_reversal = reversal && last_reversal && !lock_seen;
+    refused       = at_end || flag_reversal || cal_fail;
+
+    step_up   = want && want_up && !refused;
+    step_down = want && !want_up && !refused;
+    recentre  = persisted ? edge_step : 8'd0;
+
+    jump_done      = enable && deciding && !(step_up || step_down);
+    jump_remainder = (budget > 18'(CORRECTION_CAP << 6)) ? 13'(CORRECTION_CAP << 6)
+                                                         : budget[12:0];
+    jump_up        = going_up;
+
+    if (!rst_n)
+      wire_count_next = 4'd7;
+    else if (load)
+      wire_count_next = (preset_band > WIRE_MAX) ? 4'(WIRE_MAX) : preset_band;
+    else if (step_up)
+      wire_count_next = wire_count + 4'd1;
+    else if (step_down)
+      wire_count_next = wire_count - 4'd1;
+    else
+      wire_count_next = wire_count;
+  end
+
+  // ============================================================================
+  // Step learning
+  // ============================================================================
+
+  logic        learning;
+  logic        learn_up;
+  logic [3:0]  learn_index;
+  logic [19:0] learn_before;
+  logic [19:0] learn_sum;
+  logic [6:0]  learn_count;
+  logic        tracking_step;
+  logic        learn_start;
+  logic        learn_abort;
+  logic        learn_end;
+  logic [20:0] learn_difference;
+  logic [8:0]  learn_units;
+
+  always_comb begin
+    tracking_step = (step_up || step_down) && state == TRACKING && lock;
+    learn_start   = tracking_step && persisted;
+    step_learned  = tracking_step && (edge_index < WIRE_MAX) && learned[edge_index];
+
+    // A step taken in any other state leaves a word that has not settled
+    learn_clear = (step_up || step_down) && !learn_start;
+    clear_edge  = edge_index;
+
+    learn_abort = (step_up || step_down) || (state != ACQUISITION && state != TRACKING)
+               || (learn_count != 7'd0 && state != TRACKING);
+    learn_end   = learning && !learn_abort && settled && learn_count == 7'(LEARN_CYCLES - 1);
+
+    // Mean before the step against the mean back in tracking, in 1/4096 unit
+    learn_difference = learn_up ? 21'(learn_before) - 21'(learn_sum + 20'(integral_word))
+                                : 21'(learn_sum + 20'(integral_word)) - 21'(learn_before);
+    learn_units      = 9'((learn_difference + 21'd2048) >> 12);
+
+    learn_write = enable && learn_end;
+    learn_edge  = learn_index;
+    if (learn_difference[20] || learn_units < STEP_MIN)
+      learn_value = 8'(STEP_MIN);
+    else if (learn_units > STEP_MAX)
+      learn_value = 8'(STEP_MAX);
+    else
+      learn_value = learn_units[7:0];
+  end
+
+  // ============================================================================
+  // End-band time-out
+  // ============================================================================
+
+  logic [11:0] end_count;
+  logic        end_timeout;
+
+  assign end_timeout = end_band && state != TRACKING && end_count == 12'(END_CYCLES - 1);
+
+  // ============================================================================
+  // State
   // ============================================================================
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      wire_count    <= 4'd7;
-      direction_up  <= 1'b0;
-      persist_count <= 5'd0;
-      stepped       <= 1'b0;
-      last_up       <= 1'b0;
-      cal_fail      <= 1'b0;
+      wire_count     <= 4'd7;
+      direction_up   <= 1'b0;
+      persist_count  <= 5'd0;
+      persist_sum    <= 18'd0;
+      stepped        <= 1'b0;
+      last_up        <= 1'b0;
+      last_reversal  <= 1'b0;
+      cal_fail       <= 1'b0;
+      jump_active    <= 1'b0;
+      jump_budget    <= 18'd0;
+      jump_direction <= 1'b0;
+      learning       <= 1'b0;
+      learn_up       <= 1'b0;
+      learn_index    <= 4'd0;
+      learn_before   <= 20'd0;
+      learn_sum      <= 20'd0;
+      learn_count    <= 7'd0;
+      end_count      <= 12'd0;
     end else if (load) begin
-      wire_count    <= (preset_band > WIRE_MAX) ? 4'(WIRE_MAX) : preset_band;
-      direction_up  <= 1'b0;
-      persist_count <= 5'd0;
-      stepped       <= 1'b0;
-      last_up       <= 1'b0;
-      cal_fail      <= 1'b0;
+      wire_count     <= wire_count_next;
+      direction_up   <= 1'b0;
+      persist_count  <= 5'd0;
+      persist_sum    <= 18'd0;
+      stepped        <= 1'b0;
+      last_up        <= 1'b0;
+      last_reversal  <= 1'b0;
+      cal_fail       <= 1'b0;
+      jump_active    <= 1'b0;
+      jump_budget    <= 18'd0;
+      jump_direction <= 1'b0;
+      learning       <= 1'b0;
+      learn_count    <= 7'd0;
+      end_count      <= 12'd0;
     end else if (enable) begin
+      wire_count    <= wire_count_next;
       direction_up  <= high;
       persist_count <= persisted ? 5'd0 : persist_next;
+      persist_sum   <= persist_sum_next;
 
       if (step_up || step_down) begin
-        wire_count <= step_up ? wire_count + 4'd1 : wire_count - 4'd1;
-        stepped    <= 1'b1;
-        last_up    <= step_up;
+        stepped       <= 1'b1;
+        last_up       <= step_up;
+        last_reversal <= reversal;
       end
 
-      // Band held at the end of the range or on a reversal
-      if (persisted && refused)
+      // Band held at a reversal of a reversal, or after the end-band time-out
+      if ((want && flag_reversal && !at_end) || end_timeout)
         cal_fail <= 1'b1;
+
+      if (deciding && jump_step && !refused && !leave_frequency) begin
+        jump_active    <= 1'b1;
+        jump_budget    <= budget - {4'd0, edge_step, 6'd0};
+        jump_direction <= going_up;
+      end else begin
+        jump_active    <= 1'b0;
+      end
+
+      if (learn_start) begin
+        learning     <= 1'b1;
+        learn_up     <= step_up;
+        learn_index  <= edge_index;
+        learn_before <= {persist_sum_next, 2'b00};
+        learn_sum    <= 20'd0;
+        learn_count  <= 7'd0;
+      end else if (learn_abort || learn_end) begin
+        learning     <= 1'b0;
+        learn_count  <= 7'd0;
+      end else if (learning && settled) begin
+        learn_sum    <= learn_sum + 20'(integral_word);
+        learn_count  <= learn_count + 7'd1;
+      end
+
+      if (end_band && state != TRACKING)
+        end_count <= end_timeout ? end_count : end_count + 12'd1;
+      else
+        end_count <= 12'd0;
     end
   end
 

@@ -62,6 +62,20 @@ module clockgen_ctrl (
   logic run;
   logic enable;
   logic osc_en_q;
+  logic hold_open_q;
+  logic hold_acquisition_q;
+
+  // The holds gate hundreds of flop enables, so they are registered at the
+  // port and act one cycle after they are asserted
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      hold_open_q        <= 1'b0;
+      hold_acquisition_q <= 1'b0;
+    end else begin
+      hold_open_q        <= hold_open;
+      hold_acquisition_q <= hold_acquisition;
+    end
+  end
 
   sequencer sequencer (
     .clk    (clk),
@@ -71,7 +85,7 @@ module clockgen_ctrl (
     .run    (run)
   );
 
-  assign enable = run && !hold_open;
+  assign enable = run && !hold_open_q;
 
   // ============================================================================
   // Detector decode
@@ -100,19 +114,40 @@ module clockgen_ctrl (
   // ============================================================================
 
   logic [13:0]       integral_word;
+  logic [13:0]       integral_word_next;
   logic [5:0]        prop_base;
+  logic [5:0]        prop_base_next;
   logic signed [6:0] fine_offset;
+  logic signed [6:0] fine_offset_next;
   logic [1:0]        state_q;
   logic              lock_q;
   logic              lock_seen;
   logic              loss;
-  logic [7:0]        band_step;
+  logic              settled;
+  logic              leave_frequency;
+  logic              quotient_ready;
+  logic [17:0]       quotient;
+  logic              quotient_up;
+  logic [7:0]        recentre;
+  logic              end_band;
+  logic              busy;
+  logic              jump_done;
+  logic [12:0]       jump_remainder;
+  logic              jump_up;
+  logic              step_learned;
+  logic              learn_write;
+  logic [3:0]        learn_edge;
+  logic [7:0]        learn_value;
+  logic              learn_clear;
+  logic [3:0]        clear_edge;
+  logic [13:0]       learned;
   logic [111:0]      band_steps;
   logic [12:0]       fine_gain;
   logic              step_up;
   logic              step_down;
   logic              cal_fail_q;
   logic [3:0]        wire_count_q;
+  logic [3:0]        wire_count_next;
   logic              freq_pulse;
 
   loop_filter loop_filter (
@@ -128,33 +163,67 @@ module clockgen_ctrl (
     .slip             (slip),
     .step_up          (step_up),
     .step_down        (step_down),
-    .band_step        (band_step),
+    .recentre         (recentre),
+    .end_band         (end_band),
+    .busy             (busy),
+    .jump_done        (jump_done),
+    .jump_remainder   (jump_remainder),
+    .jump_up          (jump_up),
+    .step_learned     (step_learned),
     .fine_gain        (fine_gain),
     .freq_flag        (freq_pulse),
-    .hold_acquisition (hold_acquisition),
+    .hold_acquisition (hold_acquisition_q),
     .integral_word    (integral_word),
+    .integral_word_next (integral_word_next),
     .prop_base        (prop_base),
+    .prop_base_next   (prop_base_next),
     .fine_offset      (fine_offset),
+    .fine_offset_next (fine_offset_next),
     .state            (state_q),
+    .settled          (settled),
+    .leave_frequency  (leave_frequency),
+    .quotient_ready   (quotient_ready),
+    .quotient         (quotient),
+    .quotient_up      (quotient_up),
     .lock             (lock_q),
     .lock_seen        (lock_seen),
     .loss             (loss)
   );
 
   band_search band_search (
-    .clk           (clk),
-    .rst_n         (reset_n),
-    .enable        (enable),
-    .load          (load),
-    .preset_band   (preset_band),
-    .band_steps    (band_steps),
-    .integral_word (integral_word),
-    .lock_seen     (lock_seen),
-    .wire_count    (wire_count_q),
-    .band_step     (band_step),
-    .step_up       (step_up),
-    .step_down     (step_down),
-    .cal_fail      (cal_fail_q)
+    .clk             (clk),
+    .rst_n           (reset_n),
+    .enable          (enable),
+    .load            (load),
+    .preset_band     (preset_band),
+    .band_steps      (band_steps),
+    .integral_word   (integral_word),
+    .state           (state_q),
+    .lock            (lock_q),
+    .lock_seen       (lock_seen),
+    .settled         (settled),
+    .leave_frequency (leave_frequency),
+    .quotient_ready  (quotient_ready),
+    .quotient        (quotient),
+    .quotient_up     (quotient_up),
+    .learned         (learned),
+    .wire_count      (wire_count_q),
+    .wire_count_next (wire_count_next),
+    .end_band        (end_band),
+    .recentre        (recentre),
+    .step_up         (step_up),
+    .step_down       (step_down),
+    .busy            (busy),
+    .jump_done       (jump_done),
+    .jump_remainder  (jump_remainder),
+    .jump_up         (jump_up),
+    .step_learned    (step_learned),
+    .learn_write     (learn_write),
+    .learn_edge      (learn_edge),
+    .learn_value     (learn_value),
+    .learn_clear     (learn_clear),
+    .clear_edge      (clear_edge),
+    .cal_fail        (cal_fail_q)
   );
 
   // ============================================================================
@@ -162,16 +231,19 @@ module clockgen_ctrl (
   // ============================================================================
 
   logic [1:0] dither;
+  logic [1:0] dither_next;
   logic [7:0] fine_code_q;
   logic [5:0] prop_code_q;
 
   sigma_delta sigma_delta (
-    .clk           (clk),
-    .rst_n         (reset_n),
-    .enable        (enable),
-    .load          (load),
-    .integral_word (integral_word),
-    .dither        (dither)
+    .clk                (clk),
+    .rst_n              (reset_n),
+    .enable             (enable),
+    .load               (load),
+    .integral_word      (integral_word),
+    .integral_word_next (integral_word_next),
+    .dither             (dither),
+    .dither_next        (dither_next)
   );
 
   // The slew offset is clipped to the room left, so the sum stays in range
@@ -241,8 +313,14 @@ module clockgen_ctrl (
     .freq_flag_count (freq_flag_count),
     .run_max         (run_max),
     .run_changes     (run_changes),
+    .learn_write     (learn_write),
+    .learn_edge      (learn_edge),
+    .learn_value     (learn_value),
+    .learn_clear     (learn_clear),
+    .clear_edge      (clear_edge),
     .fine_gain       (fine_gain),
     .band_steps      (band_steps),
+    .learned         (learned),
     .freq_flag       (freq_flag_q),
     .clip_flag       (clip_flag),
     .loss_flag       (loss_flag)
@@ -284,14 +362,46 @@ module clockgen_ctrl (
   // Control lines
   // ============================================================================
 
+  // Every line leaves from a flop loaded with the next-state code, so the
+  // banks see one change a cycle at one clock-to-output delay. The flops reset
+  // with rst_n itself, to the reset codes, so the lines are known from power-up.
+  localparam logic [13:0] BAND_RESET  = 14'b00000001111111;
+  localparam logic [14:0] FSEG_RESET  = 15'b000000011111111;
+  localparam logic [15:0] FUNIT_RESET = 16'd0;
+  localparam logic [31:0] PROP_RESET  = 32'h0000ffff;
+
+  logic [7:0]  fine_code_next;
+  logic [5:0]  prop_code_next;
+  logic [13:0] band_next;
+  logic [14:0] fseg_next;
+  logic [15:0] funit_next;
+  logic [31:0] prop_next;
+
+  assign fine_code_next = 8'($signed({1'b0, integral_word_next[13:6]}) + fine_offset_next);
+  assign prop_code_next = prop_base_next + {4'd0, dither_next};
+
   therm_decode therm_decode (
-    .wire_count (wire_count),
-    .fine_code  (fine_code),
-    .prop_code  (prop_code),
-    .band       (band),
-    .fseg       (fseg),
-    .funit      (funit),
-    .prop       (prop)
+    .wire_count (wire_count_next),
+    .fine_code  (fine_code_next),
+    .prop_code  (prop_code_next),
+    .band       (band_next),
+    .fseg       (fseg_next),
+    .funit      (funit_next),
+    .prop       (prop_next)
   );
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band  <= BAND_RESET;
+      fseg  <= FSEG_RESET;
+      funit <= FUNIT_RESET;
+      prop  <= PROP_RESET;
+    end else begin
+      band  <= band_next;
+      fseg  <= fseg_next;
+      funit <= funit_next;
+      prop  <= prop_next;
+    end
+  end
 
 endmodule

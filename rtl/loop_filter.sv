@@ -14,12 +14,11 @@ module loop_filter #(
   parameter int TRACKING_INTEGRAL        = 1,
   parameter int QUIET_RUN                = 5,    // cycles
   parameter int SHIFT_QUIET              = 12,
-  parameter int LOCK_QUIET               = 32,
+  parameter int LOCK_CYCLES              = 32,
   parameter int LOSS_RUN                 = 32,
-  parameter int HOLD_LIMIT               = 16,
+  parameter int HOLD_RUN                 = 10,   // 20 ps and the 8 ps offset limit at 3.4 ps a cycle
   parameter int SLIP_FREE                = 128,
-  parameter int CORRECTION_CAP           = 64,   // fine units
-  parameter int SLEW_OFFSET              = 48,
+  parameter int SLEW_OFFSET              = 48,   // fine units
   parameter int SLEW_LIMIT               = 511,
   parameter int RAIL_CYCLES              = 64,
   parameter int HIGH_THRESHOLD           = 240,
@@ -37,14 +36,28 @@ module loop_filter #(
   input  logic signed [1:0] slip,
   input  logic              step_up,
   input  logic              step_down,
-  input  logic [7:0]        band_step,
+  input  logic [7:0]        recentre,
+  input  logic              end_band,
+  input  logic              busy,
+  input  logic              jump_done,
+  input  logic [12:0]       jump_remainder,
+  input  logic              jump_up,
+  input  logic              step_learned,
   input  logic [12:0]       fine_gain,
   input  logic              freq_flag,
   input  logic              hold_acquisition,
   output logic [13:0]       integral_word,
+  output logic [13:0]       integral_word_next,
   output logic [5:0]        prop_base,
+  output logic [5:0]        prop_base_next,
   output logic signed [6:0] fine_offset,
+  output logic signed [6:0] fine_offset_next,
   output logic [1:0]        state,
+  output logic              settled,
+  output logic              leave_frequency,
+  output logic              quotient_ready,
+  output logic [17:0]       quotient,
+  output logic              quotient_up,
   output logic              lock,
   output logic              lock_seen,
   output logic              loss
@@ -59,8 +72,10 @@ module loop_filter #(
   localparam int WORD_MAX        = (1 << 14) - 1;
   localparam int RUN_MAX         = 63;
   localparam int PERIOD_MAX      = 15;
-  localparam int RECIPROCAL_BITS = 20;
+  localparam int QUIET_MAX       = 32;
   localparam int INTERVAL_MAX    = 4095;
+  localparam int QUOTIENT_STEPS  = 5;    // cycles of four quotient bits
+  localparam int BUDGET_MAX      = (1 << 18) - 1;
 
   // ============================================================================
   // Decision history
@@ -78,8 +93,9 @@ module loop_filter #(
   logic       quiet_cycle;
   logic       counting;
   logic       counting_next;
-  logic [4:0] hold_count;
-  logic [4:0] hold_next;
+  logic       holding;
+  logic       hold_gate;
+  logic       holding_next;
 
   always_comb begin
     // The previous decision predates a load, so the first update after one
@@ -99,8 +115,8 @@ module loop_filter #(
     // the pull-in from a phase error is itself a short run of equal decisions.
     if (!quiet_cycle || !(counting || sign_change))
       quiet_advance = 6'd0;
-    else if (quiet_count >= LOCK_QUIET)
-      quiet_advance = 6'(LOCK_QUIET);
+    else if (quiet_count >= QUIET_MAX)
+      quiet_advance = 6'(QUIET_MAX);
     else
       quiet_advance = quiet_count + 6'd1;
   end
@@ -112,25 +128,27 @@ module loop_filter #(
   logic [1:0] state_next;
 
   lock_detect #(
-    .LOCK_QUIET (LOCK_QUIET),
-    .LOSS_RUN   (LOSS_RUN)
+    .LOCK_CYCLES (LOCK_CYCLES),
+    .LOSS_RUN    (LOSS_RUN)
   ) lock_detect (
-    .clk           (clk),
-    .rst_n         (rst_n),
-    .load          (load),
-    .enable        (enable),
-    .tracking      (state == TRACKING),
-    .tracking_next (state_next == TRACKING),
-    .run_next      (run_next),
-    .quiet_next    (quiet_next),
-    .freq_flag     (freq_flag),
-    .lock          (lock),
-    .lock_seen     (lock_seen),
-    .loss          (loss)
+    .clk              (clk),
+    .rst_n            (rst_n),
+    .load             (load),
+    .enable           (enable),
+    .tracking         (state == TRACKING),
+    .tracking_next    (state_next == TRACKING),
+    .acquisition_next (state_next == ACQUISITION),
+    .fd_state         (fd_state),
+    .step_learned     (step_learned),
+    .run_next         (run_next),
+    .freq_flag        (freq_flag),
+    .lock             (lock),
+    .lock_seen        (lock_seen),
+    .loss             (loss)
   );
 
   // ============================================================================
-  // Slip intervals
+  // Slip intervals and their quotient
   // ============================================================================
 
   logic        [11:0] since_slip;
@@ -138,25 +156,49 @@ module loop_filter #(
   logic signed [1:0]  last_slip;
   logic        [7:0]  slip_free;
   logic        [7:0]  slip_free_next;
-  logic        [12:0] interval;
-  logic        [18:0] correction;
-  logic        [12:0] correction_capped;
   logic               same_direction;
+  logic               dividing;
+  logic        [2:0]  divide_count;
+  logic        [19:0] dividend;
+  logic        [12:0] divisor;
+  logic        [12:0] remainder;
+  logic        [19:0] quotient_bits;
+  logic        [12:0] remainder_next;
+  logic        [19:0] dividend_next;
+  logic        [19:0] quotient_bits_next;
+  logic               launch;
 
   always_comb begin
     since_slip_next = (slip != 2'sd0) ? 12'd0
                     : (since_slip == INTERVAL_MAX) ? since_slip : since_slip + 12'd1;
     slip_free_next  = (slip != 2'sd0) ? 8'd0
                     : (slip_free == 8'd255) ? slip_free : slip_free + 8'd1;
-
-    // One slip period (4 ns) over the cycles between slips of one direction,
-    // in 1/64 unit; a slip of the other direction only restarts the interval
-    same_direction    = (slip != 2'sd0) && (slip == last_slip);
-    interval          = {1'b0, since_slip} + 13'd1;
-    correction        = {fine_gain, 6'd0} / {6'd0, interval};
-    correction_capped = (correction > (CORRECTION_CAP << 6)) ? 13'(CORRECTION_CAP << 6)
-                                                              : correction[12:0];
+    same_direction  = (slip != 2'sd0) && (slip == last_slip);
   end
+
+  // Restoring division, four quotient bits a cycle, so that one slip period
+  // over the interval never sits in one cycle
+  always_comb begin
+    logic [13:0] trial;
+
+    remainder_next     = remainder;
+    dividend_next      = dividend;
+    quotient_bits_next = quotient_bits;
+    for (int bit_index = 0; bit_index < 4; bit_index++) begin
+      trial         = {remainder_next, dividend_next[19]};
+      dividend_next = {dividend_next[18:0], 1'b0};
+      if (trial >= {1'b0, divisor}) begin
+        remainder_next     = 13'(trial - {1'b0, divisor});
+        quotient_bits_next = {quotient_bits_next[18:0], 1'b1};
+      end else begin
+        remainder_next     = trial[12:0];
+        quotient_bits_next = {quotient_bits_next[18:0], 1'b0};
+      end
+    end
+  end
+
+  assign quotient_ready = dividing && (divide_count == 3'(QUOTIENT_STEPS));
+  assign quotient       = (quotient_bits > BUDGET_MAX) ? 18'(BUDGET_MAX) : quotient_bits[17:0];
 
   // ============================================================================
   // State rules
@@ -164,27 +206,32 @@ module loop_filter #(
 
   logic       shift;
   logic       in_range;
+  logic       end_range;
   logic       at_rail;
   logic [6:0] rail_count;
   logic [6:0] rail_next;
   logic [8:0] slew_count;
   logic [8:0] slew_next;
   logic       slew_end;
-  logic       band_step_taken;
+  logic       stepping;
   logic       enter_frequency;
+  logic [1:0] mean_count;
+  logic [1:0] mean_next;
 
-  assign in_range        = (integral_word[13:6] >= LOW_THRESHOLD)
-                        && (integral_word[13:6] <= HIGH_THRESHOLD);
-  assign at_rail         = (integral_word[13:6] == 8'd0) || (integral_word[13:6] == 8'd255);
-  assign band_step_taken = step_up || step_down;
+  assign in_range  = (integral_word[13:6] >= LOW_THRESHOLD)
+                  && (integral_word[13:6] <= HIGH_THRESHOLD);
+  assign at_rail   = (integral_word[13:6] == 8'd0) || (integral_word[13:6] == 8'd255);
+  assign end_range = end_band && !at_rail;
+  assign stepping  = step_up || step_down;
+  assign settled   = (state == TRACKING) && (mean_count == 2'd0);
 
   always_comb begin
     state_next    = state;
     quiet_next    = quiet_advance;
     counting_next = counting || sign_change;
-    hold_next     = (hold_count >= HOLD_LIMIT) ? hold_count : hold_count + 5'd1;
     ramp_next     = (ramp_count >= RAMP_CYCLES) ? ramp_count : ramp_count + 4'd1;
     slew_next     = (slew_count == SLEW_LIMIT) ? slew_count : slew_count + 9'd1;
+    mean_next     = (mean_count == 2'd0) ? 2'd0 : mean_count - 2'd1;
     slew_end      = sign_change && !fd_state;
     shift         = 1'b0;
 
@@ -193,11 +240,14 @@ module loop_filter #(
     else
       rail_next = 7'd0;
 
+    // A frequency state in an end band ends with the word anywhere inside the
+    // rails, because the band cannot be left past the end.
     case (state)
       FREQUENCY: begin
         if (hold_acquisition)
           state_next = ACQUISITION;
-        else if (slip_free_next >= SLIP_FREE && in_range && !band_step_taken)
+        else if (slip_free_next >= SLIP_FREE && (in_range || end_range) && !stepping
+                 && !dividing && !busy)
           state_next = SLEW;
       end
 
@@ -209,7 +259,7 @@ module loop_filter #(
       end
 
       ACQUISITION: begin
-        if (band_step_taken) begin
+        if (stepping) begin
           // The recentre keeps the frequency but not the phase
           state_next = SLEW;
         end else if (hold_acquisition) begin
@@ -225,12 +275,13 @@ module loop_filter #(
         end else if (quiet_count >= SHIFT_QUIET && sign_change && quiet_cycle) begin
           state_next = TRACKING;
           ramp_next  = 4'd0;
+          mean_next  = 2'd2;
           shift      = 1'b1;
         end
       end
 
       default: begin
-        if (band_step_taken || hold_acquisition || loss)
+        if (stepping || hold_acquisition || loss)
           state_next = ACQUISITION;
       end
     endcase
@@ -239,43 +290,30 @@ module loop_filter #(
     // through the pull-in only after a slew, whose end leaves a phase error
     // but no frequency error.
     enter_frequency = (state_next == FREQUENCY) && (state != FREQUENCY);
+    hold_gate       = holding && !counting_next && (run_next <= HOLD_RUN);
+    holding_next    = hold_gate;
     if (state_next != state && state_next != TRACKING) begin
       quiet_next    = 6'd0;
       counting_next = 1'b0;
-      hold_next     = (state == SLEW) ? 5'd0 : 5'(HOLD_LIMIT);
+      holding_next  = (state == SLEW);
       rail_next     = 7'd0;
       slew_next     = 9'd0;
     end
+    if (state_next != TRACKING)
+      mean_next = 2'd0;
+
+    leave_frequency = (state_next != FREQUENCY);
+    launch          = (state == FREQUENCY) && !leave_frequency && same_direction
+                   && !dividing && !busy;
   end
 
   // ============================================================================
-  // Period mean
+  // Period mean at the shift
   // ============================================================================
 
-  // 2^20 / period, rounded
-  function automatic logic [20:0] reciprocal(input logic [3:0] period);
-    case (period)
-      4'd1:    return 21'd1048576;
-      4'd2:    return 21'd524288;
-      4'd3:    return 21'd349525;
-      4'd4:    return 21'd262144;
-      4'd5:    return 21'd209715;
-      4'd6:    return 21'd174763;
-      4'd7:    return 21'd149797;
-      4'd8:    return 21'd131072;
-      4'd9:    return 21'd116508;
-      4'd10:   return 21'd104858;
-      4'd11:   return 21'd95325;
-      4'd12:   return 21'd87381;
-      4'd13:   return 21'd80660;
-      4'd14:   return 21'd74898;
-      4'd15:   return 21'd69905;
-      default: return 21'd0;
-    endcase
-  endfunction
-
   // Held codes lie from -512 to 17887 (1/64 unit), so the sum over a run of
-  // up to 63 cycles fits 22 bits, and that over two runs times 2^20 fits 44.
+  // up to 63 cycles fits 22 bits. A sum of 2^18 or more over at most 15
+  // cycles is beyond the word range, where the mean is clipped anyway.
   logic signed [15:0] held;
   logic signed [21:0] run_sum;
   logic signed [21:0] last_run_sum;
@@ -283,9 +321,15 @@ module loop_filter #(
   logic        [5:0]  last_run_cycles;
   logic        [6:0]  period_cycles;
   logic        [3:0]  period;
-  logic signed [22:0] period_sum;
-  logic signed [43:0] scaled_sum;
-  logic signed [23:0] period_mean;
+  logic signed [23:0] period_sum;
+  logic        [17:0] mean_total;
+  logic        [3:0]  mean_period;
+  logic        [3:0]  mean_divisor;
+  logic        [8:0]  mean_high;
+  logic        [8:0]  mean_low;
+  logic        [8:0]  mean_tail;
+  logic        [4:0]  mean_remainder;
+  logic        [17:0] mean;
 
   always_comb begin
     // Frequency code held through the cycle, dither aside
@@ -294,10 +338,26 @@ module loop_filter #(
 
     period_cycles = {1'b0, run_cycles} + {1'b0, last_run_cycles};
     period        = (period_cycles > PERIOD_MAX) ? 4'(PERIOD_MAX) : 4'(period_cycles);
-    period_sum    = 23'(run_sum) + 23'(last_run_sum);
-    scaled_sum    = 44'(period_sum) * $signed({23'd0, reciprocal(period)})
-                  + 44'(1 << (RECIPROCAL_BITS - 1));
-    period_mean   = 24'(scaled_sum >>> RECIPROCAL_BITS);
+    period_sum    = 24'(run_sum) + 24'(last_run_sum) + 24'(period >> 1);
+  end
+
+  // Second half of the division, from the registered first half
+  always_comb begin
+    logic [4:0] trial;
+    logic [4:0] partial;
+
+    partial  = mean_remainder;
+    mean_low = 9'd0;
+    for (int bit_index = 8; bit_index >= 0; bit_index--) begin
+      trial = {partial[3:0], mean_tail[bit_index]};
+      if (trial >= {1'b0, mean_divisor}) begin
+        partial             = trial - {1'b0, mean_divisor};
+        mean_low[bit_index] = 1'b1;
+      end else begin
+        partial             = trial;
+      end
+    end
+    mean = {mean_high, mean_low};
   end
 
   // ============================================================================
@@ -306,24 +366,16 @@ module loop_filter #(
 
   int proportional_step;
   int integral_step;
-  int frequency_term;
-  int recentre;
-  int integral_sum;
   int room;
   int offset_next;
 
   always_comb begin
     proportional_step = ACQUISITION_PROPORTIONAL;
     integral_step     = ACQUISITION_INTEGRAL;
-    frequency_term    = 0;
     offset_next       = 0;
+    room              = 0;
 
     case (state_next)
-      FREQUENCY: begin
-        if (state == FREQUENCY && same_direction)
-          frequency_term = int'(slip) * int'(correction_capped);
-      end
-
       SLEW: begin
         // Short way only, clipped to the room left in the fine range
         integral_step     = 0;
@@ -334,49 +386,95 @@ module loop_filter #(
           offset_next = -offset_next;
 
         // The room is that of the word before a recentre
-        if (band_step_taken)
+        if (stepping)
           offset_next = 0;
       end
 
       ACQUISITION: begin
-        // The pull-in from a phase error is no frequency error
-        if (!counting_next && hold_count < HOLD_LIMIT)
+        // The pull-in from a phase error is no frequency error, until a run
+        // grows longer than a phase error in the start range would give
+        if (hold_gate)
           integral_step = 0;
       end
 
-      default: begin
+      TRACKING: begin
         proportional_step = (ramp_next < RAMP_CYCLES) ? RAMP_PROPORTIONAL
                                                       : TRACKING_PROPORTIONAL;
         integral_step     = (ramp_next < RAMP_CYCLES) ? RAMP_INTEGRAL
                                                       : TRACKING_INTEGRAL;
+        // The word waits for the period mean
+        if (mean_next != 2'd0)
+          integral_step = 0;
       end
+
+      default: ;
     endcase
+  end
 
-    // A band step moves the word by the recentre alone
-    if (band_step_taken)
-      integral_step = 0;
+  // ============================================================================
+  // Integral word
+  // ============================================================================
 
-    if (step_up)
-      recentre = int'(band_step) << 6;
-    else if (step_down)
-      recentre = -(int'(band_step) << 6);
+  // Every sum below comes from registered state alone, and the decision only
+  // selects among them, so that the half cycle after the capture holds no adder.
+  logic signed [16:0] word;
+  logic signed [16:0] moved_up;
+  logic signed [16:0] moved_down;
+  logic signed [16:0] landed;
+  logic signed [16:0] recentred;
+  logic signed [16:0] word_sum;
+
+  function automatic logic signed [16:0] clipped(input logic signed [16:0] value);
+    if (value < 0)
+      return 17'sd0;
+    else if (value > WORD_MAX)
+      return 17'(WORD_MAX);
     else
-      recentre = 0;
+      return value;
+  endfunction
 
-    // At the shift the word takes the mean code over the last two runs, one
-    // period of the acquisition limit cycle, because the word itself sits at a
-    // peak of the triangle. A 1 on bb means the divided edge came early, so
-    // both paths go down.
-    if (shift)
-      integral_sum = int'(period_mean);
+  always_comb begin
+    word       = $signed({3'b000, integral_word});
+    moved_up   = word + 17'(integral_step);
+    moved_down = word - 17'(integral_step);
+    landed     = jump_up ? word + $signed({4'd0, jump_remainder})
+                         : word - $signed({4'd0, jump_remainder});
+    recentred  = step_up ? word - $signed({3'd0, recentre, 6'd0})
+                         : word + $signed({3'd0, recentre, 6'd0});
+
+    // A 1 on bb means the divided edge came early, so both paths go down
+    if (mean_count == 2'd1 && state_next == TRACKING)
+      word_sum = (mean > WORD_MAX) ? 17'(WORD_MAX) : 17'(mean);
+    else if (stepping)
+      word_sum = clipped(recentred);
+    else if (jump_done)
+      word_sum = clipped(decision ? landed - 17'(integral_step) : landed + 17'(integral_step));
     else
-      integral_sum = int'(integral_word) + frequency_term - recentre
-                   + (decision ? -integral_step : integral_step);
+      word_sum = clipped(decision ? moved_down : moved_up);
 
-    if (integral_sum < 0)
-      integral_sum = 0;
-    else if (integral_sum > WORD_MAX)
-      integral_sum = WORD_MAX;
+    if (!rst_n)
+      integral_word_next = 14'(128 << 6);
+    else if (load)
+      integral_word_next = {preset_fine, 6'd0};
+    else if (enable)
+      integral_word_next = 14'(word_sum);
+    else
+      integral_word_next = integral_word;
+
+    if (!rst_n || load)
+      prop_base_next = 6'(MID_CODE);
+    else if (enable)
+      prop_base_next = decision ? 6'(MID_CODE - proportional_step)
+                                : 6'(MID_CODE + proportional_step);
+    else
+      prop_base_next = prop_base;
+
+    if (!rst_n || load)
+      fine_offset_next = 7'sd0;
+    else if (enable)
+      fine_offset_next = 7'(offset_next);
+    else
+      fine_offset_next = fine_offset;
   end
 
   // ============================================================================
@@ -394,49 +492,69 @@ module loop_filter #(
       quiet_count       <= 6'd0;
       ramp_count        <= 4'd0;
       counting          <= 1'b0;
-      hold_count        <= 5'd0;
+      holding           <= 1'b0;
       rail_count        <= 7'd0;
       slew_count        <= 9'd0;
       since_slip        <= 12'd0;
       last_slip         <= 2'sd0;
       slip_free         <= 8'd0;
+      dividing          <= 1'b0;
+      divide_count      <= 3'd0;
+      dividend          <= 20'd0;
+      divisor           <= 13'd0;
+      remainder         <= 13'd0;
+      quotient_bits     <= 20'd0;
+      quotient_up       <= 1'b0;
       run_sum           <= 22'sd0;
       run_cycles        <= 6'd0;
       last_run_sum      <= 22'sd0;
       last_run_cycles   <= 6'd0;
+      mean_count        <= 2'd0;
+      mean_total        <= 18'd0;
+      mean_period       <= 4'd0;
+      mean_divisor      <= 4'd0;
+      mean_high         <= 9'd0;
+      mean_tail         <= 9'd0;
+      mean_remainder    <= 5'd0;
     end else if (load) begin
-      integral_word     <= {preset_fine, 6'd0};
-      prop_base         <= 6'(MID_CODE);
-      fine_offset       <= 7'sd0;
+      integral_word     <= integral_word_next;
+      prop_base         <= prop_base_next;
+      fine_offset       <= fine_offset_next;
       state             <= warm_start ? ACQUISITION : FREQUENCY;
       run_length        <= 6'd0;
       quiet_count       <= 6'd0;
       ramp_count        <= 4'd0;
       counting          <= 1'b0;
-      hold_count        <= 5'd0;
+      holding           <= 1'b1;
       rail_count        <= 7'd0;
       slew_count        <= 9'd0;
       since_slip        <= 12'd0;
       last_slip         <= 2'sd0;
       slip_free         <= 8'd0;
+      dividing          <= 1'b0;
+      divide_count      <= 3'd0;
       run_sum           <= 22'sd0;
       run_cycles        <= 6'd0;
       last_run_sum      <= 22'sd0;
       last_run_cycles   <= 6'd0;
+      mean_count        <= 2'd0;
     end else if (enable) begin
-      integral_word     <= 14'(integral_sum);
-      prop_base         <= decision ? 6'(MID_CODE - proportional_step)
-                                    : 6'(MID_CODE + proportional_step);
-      fine_offset       <= 7'(offset_next);
+      integral_word     <= integral_word_next;
+      prop_base         <= prop_base_next;
+      fine_offset       <= fine_offset_next;
       state             <= state_next;
       decision_previous <= decision;
       run_length        <= run_next;
       quiet_count       <= quiet_next;
       ramp_count        <= ramp_next;
       counting          <= counting_next;
-      hold_count        <= hold_next;
+      holding           <= holding_next;
       rail_count        <= rail_next;
       slew_count        <= slew_next;
+      mean_count        <= mean_next;
+
+      // The slip after a landing was timed at the old frequency, so it only
+      // restarts the interval
       if (enter_frequency) begin
         since_slip      <= 12'd0;
         slip_free       <= 8'd0;
@@ -446,6 +564,26 @@ module loop_filter #(
         slip_free       <= slip_free_next;
         if (slip != 2'sd0)
           last_slip     <= slip;
+        else if (jump_done)
+          last_slip     <= 2'sd0;
+      end
+
+      // Quotient of one slip period over the interval
+      if (launch) begin
+        dividing        <= 1'b1;
+        divide_count    <= 3'd0;
+        dividend        <= {1'b0, fine_gain, 6'd0};
+        divisor         <= 13'({1'b0, since_slip} + 13'd1);
+        remainder       <= 13'd0;
+        quotient_bits   <= 20'd0;
+        quotient_up     <= (slip == 2'sd1);
+      end else if (leave_frequency || quotient_ready) begin
+        dividing        <= 1'b0;
+      end else if (dividing) begin
+        divide_count    <= divide_count + 3'd1;
+        dividend        <= dividend_next;
+        remainder       <= remainder_next;
+        quotient_bits   <= quotient_bits_next;
       end
 
       // Runs of held codes
@@ -458,7 +596,38 @@ module loop_filter #(
         run_sum         <= run_sum + 22'(held);
         run_cycles      <= run_cycles + 6'd1;
       end
+
+      // Period mean, first half of the division. A negative sum has a mean
+      // below the word range.
+      if (period_sum < 0)
+        mean_total      <= 18'd0;
+      else if (period_sum > BUDGET_MAX)
+        mean_total      <= 18'(BUDGET_MAX);
+      else
+        mean_total      <= 18'(period_sum);
+      mean_period       <= (period == 4'd0) ? 4'd1 : period;
+      mean_divisor      <= mean_period;
+      {mean_high, mean_tail, mean_remainder} <= divide_high(mean_total, mean_period);
     end
   end
+
+  function automatic logic [22:0] divide_high(input logic [17:0] total, input logic [3:0] count);
+    logic [4:0] partial;
+    logic [4:0] trial;
+    logic [8:0] high_bits;
+
+    partial   = 5'd0;
+    high_bits = 9'd0;
+    for (int bit_index = 17; bit_index >= 9; bit_index--) begin
+      trial = {partial[3:0], total[bit_index]};
+      if (trial >= {1'b0, count}) begin
+        partial                   = trial - {1'b0, count};
+        high_bits[bit_index - 9]  = 1'b1;
+      end else begin
+        partial                   = trial;
+      end
+    end
+    return {high_bits, total[8:0], partial};
+  endfunction
 
 endmodule

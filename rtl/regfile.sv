@@ -26,8 +26,14 @@ module regfile (
   input  logic [15:0]  freq_flag_count,
   input  logic [5:0]   run_max,
   input  logic [8:0]   run_changes,
+  input  logic         learn_write,
+  input  logic [3:0]   learn_edge,
+  input  logic [7:0]   learn_value,
+  input  logic         learn_clear,
+  input  logic [3:0]   clear_edge,
   output logic [12:0]  fine_gain,
   output logic [111:0] band_steps,
+  output logic [13:0]  learned,
   output logic         freq_flag,
   output logic         clip_flag,
   output logic         loss_flag
@@ -44,6 +50,7 @@ module regfile (
   localparam logic [5:0] FREQ_FLAGS  = 6'h04;
   localparam logic [5:0] RUN_MAX     = 6'h05;
   localparam logic [5:0] RUN_CHANGES = 6'h06;
+  localparam logic [5:0] LEARNED     = 6'h07;
   localparam logic [5:0] BAND_STEP   = 6'h10;
   localparam int         BAND_EDGES  = 14;
 
@@ -104,6 +111,7 @@ module regfile (
     if (!rst_n) begin
       fine_gain  <= 13'(FINE_GAIN_RESET);
       band_steps <= BAND_TABLE;
+      learned    <= 14'd0;
       freq_flag  <= 1'b0;
       clip_flag  <= 1'b0;
       loss_flag  <= 1'b0;
@@ -111,9 +119,19 @@ module regfile (
       if (gain_write)
         fine_gain <= gain_value;
 
-      for (int k = 0; k < BAND_EDGES; k++)
-        if (step_write && paddr == BAND_STEP + 6'(k))
+      // A register write wins over a learned value in the same cycle, and
+      // clears the learned bit, because the value is then the writer's
+      for (int k = 0; k < BAND_EDGES; k++) begin
+        if (step_write && paddr == BAND_STEP + 6'(k)) begin
           band_steps[8 * k +: 8] <= step_value;
+          learned[k]             <= 1'b0;
+        end else if (learn_write && learn_edge == 4'(k)) begin
+          band_steps[8 * k +: 8] <= learn_value;
+          learned[k]             <= 1'b1;
+        end else if (learn_clear && clear_edge == 4'(k)) begin
+          learned[k]             <= 1'b0;
+        end
+      end
 
       freq_flag <= freq_flag_pulse || (freq_flag && !(status_write && pwdata[8]));
       clip_flag <= clip_set || (clip_flag && !(status_write && pwdata[10]));
@@ -138,6 +156,7 @@ module regfile (
       FREQ_FLAGS:  selected = freq_flag_count;
       RUN_MAX:     selected = {9'd0, slewing, run_max};
       RUN_CHANGES: selected = {7'd0, run_changes};
+      LEARNED:     selected = {2'd0, learned};
       default: begin
         for (int k = 0; k < BAND_EDGES; k++)
           if (paddr == BAND_STEP + 6'(k))

@@ -17,7 +17,7 @@ RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 
 
-LINE = re.compile(r"^codes" + r" (\d+)" * 10 + "$", re.MULTILINE)
+LINE = re.compile(r"^codes" + r" (\d+)" * 11 + "$", re.MULTILINE)
 
 
 def tool(name):
@@ -64,6 +64,21 @@ def run_model(stream, preset_band, preset_fine, band_step, warm_start=1):
         edges += d
         codes.append(controller.step(b, f, edges, hold_acquisition=a, hold_open=o))
     return codes
+
+
+def steered_stream(preset_band, preset_fine, band_step, phases, warm_start=1):
+    """A stream built phase by phase on the model, each phase repeating its
+    pattern until its condition holds or its cycle budget runs out."""
+    controller = Controller(preset_band, preset_fine, warm_start, [band_step] * 14)
+    stream = []
+    for pattern, done, budget in phases:
+        for _ in range(budget):
+            for b, f in pattern:
+                stream.append((b, f, 0, 0, 1))
+                codes = controller.step(b, f)
+            if done(codes):
+                break
+    return stream
 
 
 def compare(rtl, model):
@@ -162,6 +177,48 @@ def cold_stream():
     return stream
 
 
+def learning_stream():
+    """Lock in band 7, a drift up over edge 7 in tracking that learns its step,
+    and a drift back down over the learned edge, through which lock holds."""
+    alternate = [(0, 0), (1, 0)]
+    up = [(0, 0)] * 20 + [(1, 0)]
+    down = [(1, 0)] * 20 + [(0, 0)]
+    return steered_stream(7, 236, 225, [
+        (alternate, lambda c: c.lock, 100),
+        (up, lambda c: c.wire_count == 8, 200),
+        (alternate, lambda c: c.learned, 200),
+        (down, lambda c: c.wire_count == 7, 200),
+        (alternate, lambda c: False, 60),
+    ])
+
+
+def jump_stream():
+    """A cold start whose slips come every four cycles, so that one quotient
+    steps several bands, then slips of the other direction and a gap."""
+    slow = [(0, 0), (0, 1), (1, 1), (1, 0)]
+    fast = [(1, 0), (1, 1), (0, 1), (0, 0)]
+    stream = []
+    for pattern, count in ((slow, 6), ([(0, 0)], 40), (slow, 2), ([(0, 0)], 30),
+                           (fast, 5), ([(1, 0)], 40), ([(n % 2, 0) for n in range(2)], 200)):
+        stream += [(b, f, 0, 0, 1) for b, f in pattern * count]
+    return stream
+
+
+def gap_stream():
+    """Excursions up, down and up again before lock: the second reversal is
+    refused and flagged."""
+    stream = []
+    for bias, cycles in ((0, 520), (1, 600), (0, 700), (1, 80)):
+        stream += [(bias, 0, 0, 0, 1)] * cycles
+    return stream
+
+
+def end_stream():
+    """A word held at the top rail in the top band never reaches tracking, so
+    the end-band time-out flags it."""
+    return [(0, 0, 0, 0, 1)] * 2200
+
+
 PRESETS = {
     "middle":           (7, 128, 100),
     "near top":         (7, 236, 100),
@@ -199,27 +256,47 @@ def test_random_stream(stream_bench, tmp_path, seed, preset):
     compare(run_rtl(stream_bench, tmp_path, stream, *preset), run_model(stream, *preset))
 
 
+@pytest.mark.parametrize("stream, preset, warm_start", [
+    (learning_stream, (7, 236, 225), 1),
+    (jump_stream, (0, 128, 100), 0),
+    (gap_stream, (7, 128, 100), 1),
+    (end_stream, (14, 236, 100), 1),
+], ids=["learning", "jump", "gap", "end band"])
+def test_revision_four_stream(stream_bench, tmp_path, stream, preset, warm_start):
+    stream = stream()
+    compare(run_rtl(stream_bench, tmp_path, stream, *preset, warm_start=warm_start),
+            run_model(stream, *preset, warm_start=warm_start))
+
+
+def test_long_random_stream(stream_bench, tmp_path):
+    """The transcription against the RTL over more than 10,000 cycles."""
+    stream = random_stream(21, 12000)
+    compare(run_rtl(stream_bench, tmp_path, stream, *PRESETS["middle"]),
+            run_model(stream, *PRESETS["middle"]))
+
+
 @pytest.mark.parametrize("preset, pattern, word", [
     ((0, 0, 90), [1, 1, 1, 0], 0),
     ((14, 255, 100), [0, 0, 0, 1], (1 << 14) - 1),
 ])
 def test_shift_at_the_word_limits(stream_bench, tmp_path, preset, pattern, word):
     """Runs of 3 and 1 against an end of the word range take the period mean
-    beyond it at the shift of cycle 16, where it is clipped."""
+    beyond it at the shift of cycle 16, where it is clipped when it is loaded
+    two cycles later."""
     stream = [(b, 0, 0, 0, 1) for b in pattern * 8]
     model = run_model(stream, *preset)
-    assert [c.gear for c in model[14:16]] == [0, 1] and model[15].integral_word == word
+    assert [c.gear for c in model[14:16]] == [0, 1] and model[17].integral_word == word
     compare(run_rtl(stream_bench, tmp_path, stream, *preset), model)
 
 
 def test_streams_reach_every_state(stream_bench, tmp_path):
-    """The streams must shift, lose lock, slip, step bands and flag a failure."""
+    """The streams must shift, lose lock, slip, jump, learn, step bands and flag
+    both kinds of calibration failure."""
     seen = set()
     for preset in PRESETS.values():
         codes = run_model(structured_stream(), *preset)
         seen |= {"tracking" for c in codes if c.gear}
         seen |= {"lock" for c in codes if c.lock}
-        seen |= {"cal_fail" for c in codes if c.cal_fail}
         wires = [c.wire_count for c in codes]
         seen |= {"step up" for a, b in zip(wires, wires[1:]) if b > a}
         seen |= {"step down" for a, b in zip(wires, wires[1:]) if b < a}
@@ -231,8 +308,24 @@ def test_streams_reach_every_state(stream_bench, tmp_path):
     if any(abs(b.integral_word - a.integral_word) > 16 and a.wire_count == b.wire_count
            for a, b in zip(codes, codes[1:])):
         seen.add("slip")
-    assert seen == {"tracking", "lock", "cal_fail", "step up", "step down", "loss", "slip",
-                    "monitor flag", "state 0", "state 1", "state 2", "state 3"}
+
+    # Revision-four rules
+    codes = run_model(jump_stream(), 0, 128, 100, warm_start=0)
+    wires = [c.wire_count for c in codes]
+    if any(a < b < c for a, b, c in zip(wires, wires[1:], wires[2:])):
+        seen.add("jump")
+    codes = run_model(learning_stream(), 7, 236, 225)
+    seen |= {"learned" for c in codes if c.learned}
+    seen |= {"lock held through a step" for a, b in zip(codes, codes[1:])
+             if b.lock and not b.gear and a.wire_count != b.wire_count}
+    if run_model(gap_stream(), 7, 128, 100)[-1].cal_fail:
+        seen.add("reversal flagged")
+    if run_model(end_stream(), 14, 236, 100)[-1].cal_fail:
+        seen.add("end band flagged")
+    assert seen == {"tracking", "lock", "step up", "step down", "loss", "slip",
+                    "monitor flag", "state 0", "state 1", "state 2", "state 3", "jump",
+                    "learned", "lock held through a step", "reversal flagged",
+                    "end band flagged"}
 
 
 def test_compare_catches_one_bit(stream_bench, tmp_path):

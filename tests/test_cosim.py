@@ -83,6 +83,7 @@ def test_early_decisions_lower_both_paths(outputs):
     _, at = outputs
     levels = at(200e-9)
     assert word(levels, "state", 2) == 0
-    assert word(levels, "prop_code", 6) == 8
+    # Proportional base 16 - 8, with at most two half-units of dither
+    assert 8 <= word(levels, "prop_code", 6) <= 10
     assert word(levels, "fine_code", 8) < PRESET_FINE
     assert word(levels, "wire_count", 4) == PRESET_BAND

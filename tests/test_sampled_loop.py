@@ -41,7 +41,14 @@ def analog(start_error=0.0, codes=Setting(BAND, FINE, 16), offset=ON_TARGET, **c
                       frequency_offset=offset)
 
 
-class Scripted:
+class Unregistered:
+    """A controller without port registers for the holds."""
+
+    def hold_through_load(self, hold_acquisition=0, hold_open=0):
+        pass
+
+
+class Scripted(Unregistered):
     """Plays a list of codes, one a step."""
 
     def __init__(self, codes):
@@ -51,7 +58,7 @@ class Scripted:
         return self.codes.pop(0)
 
 
-class Proportional:
+class Proportional(Unregistered):
     """Proportional path only, with D cycles from the decision to the codes."""
 
     def __init__(self, step, latency=1):

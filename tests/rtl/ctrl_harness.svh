@@ -87,6 +87,7 @@ endtask
 task automatic start(input logic [3:0] band_value, input logic [7:0] fine_value,
                      input logic [7:0] step_value);
   rst_n       = 1'b0;
+  hold_open   = 1'b1;
   preset_band = band_value;
   preset_fine = fine_value;
   bb          = 1'b0;
@@ -97,10 +98,13 @@ task automatic start(input logic [3:0] band_value, input logic [7:0] fine_value,
     @(posedge clk);
     #1;
   end
-  hold_open = 1'b1;
   for (int k = 0; k < 14; k++)
     apb_write(6'h10 + 6'(k), {8'd0, step_value});
+
+  // The hold is registered at the port, so one more edge passes it
   hold_open = 1'b0;
+  @(posedge clk);
+  #1;
 endtask
 
 task automatic step(input logic bb_value, input logic fd_value);

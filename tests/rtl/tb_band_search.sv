@@ -92,39 +92,48 @@ module tb_band_search;
       step(!n[0], 1'b0);
     check(wire_count == 7, "no step while the excursion is interrupted every cycle");
 
-    // Calibration failure at the top
+    // A refused step past the top sets no flag; the end-band time-out does
     start(4'd14, 8'd236, 8'd100);
     open_integral(1'b0);
     for (int n = 0; n < 200; n++)
       step(1'b0, 1'b0);
     check(wire_count == 14, "wire count holds at 14");
-    check(cal_fail == 1'b1, "calibration failure flagged at the top");
+    check(cal_fail == 1'b0, "no calibration failure from a refused step past the top");
     check(integral() == 16383, "integral word saturates without a recentre");
+    for (int n = 0; n < 2048 && cal_fail == 1'b0; n++)
+      step(1'b0, 1'b0);
+    check(cal_fail == 1'b1, "calibration failure after 2,048 cycles in the top band");
     for (int n = 0; n < 60; n++)
       step(1'b1, 1'b0);
     check(cal_fail == 1'b1, "calibration failure is sticky");
 
-    // Calibration failure at the bottom
+    // The same at the bottom
     start(4'd0, 8'd19, 8'd100);
     check(cal_fail == 1'b0, "reset clears the calibration failure");
     open_integral(1'b1);
     for (int n = 0; n < 200; n++)
       step(1'b1, 1'b0);
     check(wire_count == 0, "wire count holds at 0");
-    check(cal_fail == 1'b1, "calibration failure flagged at the bottom");
+    check(cal_fail == 1'b0, "no calibration failure from a refused step past the bottom");
     check(integral() == 0, "integral word saturates at zero");
+    for (int n = 0; n < 2048 && cal_fail == 1'b0; n++)
+      step(1'b1, 1'b0);
+    check(cal_fail == 1'b1, "calibration failure after 2,048 cycles in the bottom band");
 
-    // Step back before lock
+    // One step back before lock is taken, a second is refused and flagged
     start(4'd7, 8'd236, 8'd100);
     drive_until_step(1'b0, 200, excursion, word_before, word_after, wires_before);
     check(wire_count == 8 && cal_fail == 1'b0, "step up from 7 to 8");
+    for (int n = 0; n < 800 && wire_count == 8; n++)
+      step(1'b1, 1'b0);
+    check(wire_count == 7 && cal_fail == 1'b0, "a first step back before lock is taken");
     for (int n = 0; n < 800 && cal_fail == 1'b0; n++)
-      step(1'b1, 1'b0);
-    check(cal_fail == 1'b1, "a step back before lock flags a calibration failure");
-    check(wire_count == 8, "band held at 8 on the reversal");
+      step(1'b0, 1'b0);
+    check(cal_fail == 1'b1, "a step back of a step back before lock flags a calibration failure");
+    check(wire_count == 7, "band held at 7 on the second reversal");
     for (int n = 0; n < 100; n++)
-      step(1'b1, 1'b0);
-    check(wire_count == 8, "no band step after the failure");
+      step(1'b0, 1'b0);
+    check(wire_count == 7, "no band step after the failure");
 
     // Preset band beyond the range
     start(4'd15, 8'd128, 8'd100);

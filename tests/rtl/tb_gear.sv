@@ -91,6 +91,19 @@ module tb_gear;
     step(1'b1, 1'b0);
     check(integral() == 128 * 64 - 16, "first sign change starts the integral");
 
+    // A run longer than a start-range pull-in would give is a frequency error
+    start(4'd7, 8'd128, 8'd100);
+    ok = 1'b1;
+    for (int n = 1; n <= 10; n++) begin
+      step(1'b0, 1'b0);
+      ok &= (integral() == 128 * 64);
+    end
+    check(ok, "integral held through a run of ten");
+    step(1'b0, 1'b0);
+    check(integral() == 128 * 64 + 16, "integral steps from the eleventh equal decision");
+    step(1'b1, 1'b0);
+    check(integral() == 128 * 64, "and on at the sign change");
+
     // A decision taken after one rising edge acts at the next one
     start(4'd7, 8'd128, 8'd100);
     bb = 1'b1;
@@ -121,9 +134,14 @@ module tb_gear;
       step(1'b0, 1'b1);
     word = integral();
     step(1'b0, 1'b0);
-    check(integral() == word + 16 - (4246 * 64) / 100,
-          $sformatf("fast slips 100 cycles apart lower the word by one period over 100 (%0d)",
-                    integral() - word));
+    check(integral() == word + 16, "the slip launches the quotient");
+    for (int n = 0; n < 5; n++)
+      step(1'b0, 1'b0);
+    check(integral() == word + 6 * 16, "no correction while the quotient is computed");
+    step(1'b0, 1'b0);
+    check(integral() == word + 7 * 16 - (4246 * 64) / 100,
+          $sformatf("fast slips 100 cycles apart lower the word by one period over 100, six cycles later (%0d)",
+                    integral() - word - 7 * 16));
 
     // A slip of the other direction restarts the interval
     for (int n = 0; n < 20; n++)
@@ -135,7 +153,21 @@ module tb_gear;
       step(1'b1, 1'b1);
     word = integral();
     step(1'b1, 1'b0);
-    check(integral() == word - 16 + 64 * 64, "correction capped at 64 units");
+    check(integral() == word - 16, "a slow slip nine cycles after the last launches the quotient");
+    for (int n = 0; n < 5; n++)
+      step(1'b1, 1'b0);
+    check(wire_count == 7 && integral() == word - 6 * 16, "quotient of the 9-cycle interval computed");
+
+    // 4246 x 64 / 9 = 30193 covers four steps of 100 units, and the rest is capped
+    ok = 1'b1;
+    for (int n = 0; n < 4; n++) begin
+      step(1'b1, 1'b0);
+      ok &= (wire_count == 4'(8 + n) && integral() == word - 6 * 16);
+    end
+    check(ok, "one band a cycle while the quotient covers the next step");
+    step(1'b1, 1'b0);
+    check(wire_count == 11 && integral() == word - 7 * 16 + 64 * 64,
+          "the rest of the quotient, capped at 64 units, into the word");
     check(state == 2'd0, "still in the frequency state");
 
     // 128 slip-free cycles with fd high end in a slew against bb
@@ -274,6 +306,7 @@ module tb_gear;
     last_run_cycles = 0;
     shift_cycle     = 0;
     for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
+      word = integral();
       step_followed((n - 1) % 5 >= 3, n);
       if (gear)
         shift_cycle = n;
@@ -289,18 +322,23 @@ module tb_gear;
     check(last_run_cycles == 2 && period_cycles == 5,
           $sformatf("shift ends runs of 3 and 2 (%0d, %0d)",
                     period_cycles - last_run_cycles, last_run_cycles));
-    check(integral() == mean && mean == 8253,
-          $sformatf("shift loads the mean held code of the period, 128.95 units (%0d, %0d)",
-                    mean, integral()));
+    check(mean == 8253, $sformatf("mean held code of the period, 128.95 units (%0d)", mean));
+    check(integral() == word, "integral held on the shift edge");
     check(deviation() == 3, "proportional step 3 on the shift edge");
 
-    // Ramp through cycle 23, tracking steps from cycle 24
+    // The mean takes two cycles; ramp through cycle 23, tracking steps from 24
     for (int n = 17; n <= 32; n++) begin
       word = integral();
       late = ((n - 1) % 5 < 3);
       step(!late, 1'b0);
-      check(gear && integral() - word == (late ? 1 : -1) * (n <= 23 ? 4 : 1),
-            $sformatf("integral step %0d/64 at cycle %0d", n <= 23 ? 4 : 1, n));
+      if (n == 17)
+        check(gear && integral() == word, "integral held while the mean is computed");
+      else if (n == 18)
+        check(gear && integral() == mean,
+              $sformatf("mean loaded two cycles after the shift (%0d)", integral()));
+      else
+        check(gear && integral() - word == (late ? 1 : -1) * (n <= 23 ? 4 : 1),
+              $sformatf("integral step %0d/64 at cycle %0d", n <= 23 ? 4 : 1, n));
       check(deviation() == (n <= 23 ? 3 : 1),
             $sformatf("proportional step %0d at cycle %0d", n <= 23 ? 3 : 1, n));
     end
@@ -314,9 +352,11 @@ module tb_gear;
       word = integral();
       step(n[0], 1'b0);
       ramp[n] = deviation();
-      if (n == 0)
+      if (n < 2)
+        check(gear && integral() == word, $sformatf("integral held at ramp cycle %0d", n));
+      else if (n == 2)
         check(gear && integral() == 128 * 64 + 8,
-              "shift loads the mean of 128.0 - 4 and 128.25 + 4 units");
+              "mean of 128.0 - 4 and 128.25 + 4 units loaded two cycles after the shift");
       else
         check(gear && integral() == word + (n[0] ? (n < 8 ? -4 : -1) : (n < 8 ? 4 : 1)),
               $sformatf("tracking integral step at ramp cycle %0d", n));
@@ -331,7 +371,7 @@ module tb_gear;
     check(ok, "proportional step 1 after the ramp");
 
     // ==========================================================================
-    // Lock after 32 quiet cycles
+    // Lock after 32 tracking cycles with fd low
     // ==========================================================================
 
     start(4'd7, 8'd128, 8'd100);
@@ -341,7 +381,16 @@ module tb_gear;
       if (lock)
         lock_cycle = n;
     end
-    check(lock_cycle == 33, $sformatf("lock status after 32 quiet cycles from cycle 2 (%0d)", lock_cycle));
+    check(lock_cycle == 45, $sformatf("lock status after 32 tracking cycles from the shift at 14 (%0d)", lock_cycle));
+
+    // A steady drift that tracking follows makes runs longer than quiet ones
+    start(4'd7, 8'd128, 8'd100);
+    for (int n = 1; n <= 14; n++)
+      step(n[0], 1'b0);
+    ok = gear;
+    for (int n = 0; n < 40; n++)
+      step((n % 7) == 0, 1'b0);
+    check(ok && lock && gear, "lock set under runs of six in tracking");
 
     // Runs up to five keep the lock
     ok = 1'b1;
@@ -425,7 +474,10 @@ module tb_gear;
 
     for (int n = 1; n <= 5; n++)
       step(1'b1, 1'b0);
+
+    // The holds are registered at the port, so each acts one edge later
     hold_open = 1'b1;
+    step(1'b1, 1'b0);
     word = integral();
     wires = wire_count;
     ok = 1'b1;
@@ -436,10 +488,13 @@ module tb_gear;
     check(ok, "hold_open freezes every code");
     hold_open = 1'b0;
     step(1'b0, 1'b0);
+    check(integral() == word, "hold_open still acts one edge after its release");
+    step(1'b0, 1'b0);
     check(integral() == word + 16, "loop resumes after hold_open");
 
     // A hold within a run keeps the integral moving and the count open, so the
-    // quiet cycle that ends the run counts and the shift comes at cycle 18.
+    // quiet cycle that ends the run counts and the shift comes at cycle 19, one
+    // later than the hold's own cycles give, because it is registered.
     start(4'd7, 8'd128, 8'd100);
     step(1'b1, 1'b0);
     step(1'b0, 1'b0);
@@ -461,7 +516,7 @@ module tb_gear;
       if (gear)
         shift_cycle = n;
     end
-    check(shift_cycle == 18, $sformatf("hold_acquisition keeps the count open (%0d)", shift_cycle));
+    check(shift_cycle == 19, $sformatf("hold_acquisition keeps the count open (%0d)", shift_cycle));
 
     summary();
   end

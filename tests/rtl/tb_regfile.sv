@@ -27,8 +27,14 @@ module tb_regfile;
   logic [15:0]  freq_flag_count = 16'd0;
   logic [5:0]   run_max         = 6'd0;
   logic [8:0]   run_changes     = 9'd0;
+  logic         learn_write     = 1'b0;
+  logic [3:0]   learn_edge      = 4'd0;
+  logic [7:0]   learn_value     = 8'd0;
+  logic         learn_clear     = 1'b0;
+  logic [3:0]   clear_edge      = 4'd0;
   logic [12:0]  fine_gain;
   logic [111:0] band_steps;
+  logic [13:0]  learned;
   logic         freq_flag;
   logic         clip_flag;
   logic         loss_flag;
@@ -237,6 +243,47 @@ module tb_regfile;
   endtask
 
   // ============================================================================
+  // Learned steps
+  // ============================================================================
+
+  task automatic learn(input int edge_index, input int value);
+    learn_write = 1'b1;
+    learn_edge  = 4'(edge_index);
+    learn_value = 8'(value);
+    @(posedge clk);
+    #0.5 learn_write = 1'b0;
+  endtask
+
+  task automatic learned_steps();
+    int value;
+
+    learn(3, 131);
+    check(band_steps[3 * 8 +: 8] == 8'd131 && learned == 14'h0008, "learned step written with its bit");
+    apb_read(6'h07, value);
+    check(value == 16'h0008, "LEARNED reads the learned bits");
+    apb_read(6'h13, value);
+    check(value == 131, "BAND_STEP_3 reads the learned step");
+
+    learn_clear = 1'b1;
+    clear_edge  = 4'd3;
+    @(posedge clk);
+    #0.5 learn_clear = 1'b0;
+    check(learned == 14'd0 && band_steps[3 * 8 +: 8] == 8'd131,
+          "a step in another state clears the bit and keeps the value");
+
+    learn(5, 120);
+    fork
+      apb_write(6'h15, 100);
+      begin
+        @(posedge clk);
+        #0.5 learn(5, 140);
+      end
+    join
+    check(band_steps[5 * 8 +: 8] == 8'd100 && learned[5] == 1'b0,
+          "a register write wins over a learned step in the same cycle and clears its bit");
+  endtask
+
+  // ============================================================================
   // Trace of a stimulus file
   // ============================================================================
 
@@ -303,6 +350,7 @@ module tb_regfile;
     end
 
     known_answers();
+    learned_steps();
 
     summary();
   end

@@ -11,13 +11,22 @@ module tb_sigma_delta;
   logic        enable = 1'b0;
   logic        load   = 1'b0;
   logic [13:0] integral_word;
+  logic [13:0] integral_word_next;
   logic [1:0]  dither;
+  logic [1:0]  dither_next;
+
+  // The word is held through each window
+  assign integral_word_next = integral_word;
 
   sigma_delta dut (.*);
 
   always #4 clk = ~clk;
 
   `include "unit_checks.svh"
+
+  // Dither of the next cycle against the dither it becomes
+  logic [1:0] predicted;
+  int         next_misses = 0;
 
   // Sum of the dither over 64 cycles, in half-units
   task automatic window_sum(input int word, output int total, output int low,
@@ -28,6 +37,9 @@ module tb_sigma_delta;
     high  = 0;
     for (int n = 0; n < 64; n++) begin
       @(negedge clk);
+      if (n > 0 && dither !== predicted)
+        next_misses++;
+      predicted = dither_next;
       total += dither;
       if (dither < low)
         low = dither;
@@ -79,6 +91,7 @@ module tb_sigma_delta;
     load = 1'b0;
     check(dither == 2'd0, "no carry on the first cycle after a load");
 
+    check(next_misses == 0, $sformatf("next-state dither equals the dither after the edge (%0d misses)", next_misses));
     summary();
   end
 

@@ -20,6 +20,13 @@ module tb_stream;
   int    step_value;
   int    warm_value;
 
+  function automatic logic [31:0] therm(input int count, input int width);
+    logic [31:0] lines = '0;
+    for (int k = 0; k < width; k++)
+      lines[k] = (count > k);
+    return lines;
+  endfunction
+
   initial begin
     if (!$value$plusargs("stream=%s", path) || !$value$plusargs("cycles=%d", cycles)
         || !$value$plusargs("preset_band=%d", band_value)
@@ -45,8 +52,11 @@ module tb_stream;
       hold_open        = stream[n][3];
       hold_acquisition = stream[n][2];
       step(stream[n][0], stream[n][1]);
-      $display("codes %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", n, wire_count, fine_code,
-               prop_code, state, gear, lock, cal_fail, freq_flag, dut.integral_word);
+      $display("codes %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", n, wire_count, fine_code,
+               prop_code, state, gear, lock, cal_fail, freq_flag, dut.integral_word, dut.learned);
+      if (band !== therm(wire_count, 14) || fseg !== therm(fine_code[7:4], 15)
+          || funit !== therm(fine_code[3:0], 16) || prop !== therm(prop_code, 32))
+        $fatal(1, "control lines differ from the codes at cycle %0d", n);
     end
     $finish;
   end
