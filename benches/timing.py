@@ -35,6 +35,9 @@ DECISION_NS   = 0.3                       # estimate, sense-amp flop output afte
 BUS_NS        = (0.2, 2.0)                # min, max of the APB, preset and hold inputs
 LOAD_PF       = 0.010
 DRIVER        = "sg13g2_buf_4"
+TREE_BUFFER   = "sg13g2_buf_4"
+TREE_FANOUT   = 8                         # the Liberty's fanout limit
+MAX_FANOUT    = 16                        # nets over this get a buffer tree
 ABC_LOAD_FF   = 6.0
 DONT_USE      = ("sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2")
 TIE_CELLS     = ("sg13g2_tiehi", "sg13g2_tielo")
@@ -89,6 +92,7 @@ def code_names():
 REPORT_LINES = {
     "corner":            re.compile(r"corner (\w+)"),
     "flops":             re.compile(r"flops (\d+)"),
+    "tree_buffers":      re.compile(r"tree_buffers (\d+)"),
     "setup_slack_ns":    re.compile(rf"setup_slack_ns ({NUMBER})"),
     "setup_start":       re.compile(rf"setup_start ({PIN})"),
     "setup_end":         re.compile(rf"setup_end ({PIN})"),
@@ -160,6 +164,7 @@ def parse_report(text, corner):
     result.update({name: items[name] for name in
                    ("setup_start", "setup_end", "hold_start", "hold_end")})
     result["flops"] = int(items["flops"])
+    result["tree_buffers"] = int(items["tree_buffers"])
     result["clock_to_code_min_ns"] = min(early for early, _ in timed.values())
     result["clock_to_code_max_ns"] = max(late for _, late in timed.values())
     result["tied_lines"] = len(tied)
@@ -167,17 +172,22 @@ def parse_report(text, corner):
 
 
 def verdict(results):
-    """(passed, reason): setup slack positive at slow and fast, and hold
-    slack not negative at any corner."""
+    """(passed, reason): setup and recovery slack positive at slow and fast,
+    hold and removal slack not negative at any corner."""
     missed = []
     for corner in VERDICT_CORNERS:
         if corner not in results:
             missed.append(f"no {corner} corner")
-        elif not results[corner]["setup_slack_ns"] > 0:
-            missed.append(f"setup slack {results[corner]['setup_slack_ns']:.3f} ns at {corner}")
+            continue
+        for check in ("setup", "recovery"):
+            slack = results[corner][f"{check}_slack_ns"]
+            if not slack > 0:
+                missed.append(f"{check} slack {slack:.3f} ns at {corner}")
     for corner, result in results.items():
-        if result["hold_slack_ns"] < 0:
-            missed.append(f"hold slack {result['hold_slack_ns']:.3f} ns at {corner}")
+        for check in ("hold", "removal"):
+            slack = result[f"{check}_slack_ns"]
+            if slack < 0:
+                missed.append(f"{check} slack {slack:.3f} ns at {corner}")
     return not missed, ", ".join(missed)
 
 
@@ -259,6 +269,9 @@ def time_corner(folder, netlist, corner):
         "LOAD_PF":      LOAD_PF,
         "DERATE_LATE":  1 + DERATE,
         "DERATE_EARLY": 1 - DERATE,
+        "TREE_BUFFER":  TREE_BUFFER,
+        "TREE_FANOUT":  TREE_FANOUT,
+        "MAX_FANOUT":   MAX_FANOUT,
     })
     (folder / f"sta_{corner}.tcl").write_text(script)
     log = run_tool(["sta", "-no_init", "-no_splash", "-exit", f"sta_{corner}.tcl"],
@@ -322,7 +335,8 @@ def code_delay(corner, path=DELAY_FILE):
 
 def figures(cells, results):
     lines = [("timing.cells", cells["cells"]), ("timing.area_um2", f"{cells['area_um2']:.1f}"),
-             ("timing.flops", next(iter(results.values()))["flops"])]
+             ("timing.flops", next(iter(results.values()))["flops"]),
+             ("timing.tree_buffers", next(iter(results.values()))["tree_buffers"])]
     for corner, result in results.items():
         for name in ("setup_slack_ns", "hold_slack_ns", "recovery_slack_ns", "removal_slack_ns",
                      "clock_to_code_min_ns", "clock_to_code_max_ns"):

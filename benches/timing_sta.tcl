@@ -11,6 +11,44 @@ read_verilog @NETLIST@
 link_design clockgen_ctrl
 
 # ==============================================================================
+# Fanout trees
+# ==============================================================================
+
+# Synthesis leaves the synchronised reset on one flop output with hundreds of
+# loads, which layout would buffer. Every net over the fanout limit gets a tree
+# of buffers here instead, so that its delay is that of a tree.
+set tree_buffers 0
+
+proc buffer_tree {net loads} {
+  global tree_buffers
+  while {[llength $loads] > @TREE_FANOUT@} {
+    set inputs {}
+    for {set first 0} {$first < [llength $loads]} {incr first @TREE_FANOUT@} {
+      set name tree_$tree_buffers
+      incr tree_buffers
+      make_instance $name @TREE_BUFFER@
+      set branch [make_net ${name}_net]
+      connect_pin $branch $name/X
+      foreach pin [lrange $loads $first [expr {$first + @TREE_FANOUT@ - 1}]] {
+        disconnect_pin $net $pin
+        connect_pin $branch $pin
+      }
+      connect_pin $net $name/A
+      lappend inputs [get_pins $name/A]
+    }
+    set loads $inputs
+  }
+}
+
+foreach net [get_nets *] {
+  set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
+  set drivers [get_pins -quiet -of_objects $net -filter "direction == output"]
+  if {[llength $loads] > @MAX_FANOUT@ && [llength $drivers] == 1} {
+    buffer_tree $net $loads
+  }
+}
+
+# ==============================================================================
 # Clocks
 # ==============================================================================
 
@@ -61,9 +99,9 @@ set_timing_derate -early @DERATE_EARLY@
 set out [open $report_file w]
 puts $out "corner $corner"
 puts $out "flops [llength [all_registers -cells]]"
+puts $out "tree_buffers $tree_buffers"
 
-# The unbuffered reset net is kept out of the setup and hold figures and
-# reported on its own lines.
+# Reset recovery and removal get lines of their own
 set sta_recovery_removal_checks_enabled 0
 
 foreach {delay name} {max setup min hold} {
@@ -73,7 +111,7 @@ foreach {delay name} {max setup min hold} {
   puts $out "${name}_end [get_full_name [get_property $path endpoint]]"
 }
 
-report_checks -path_delay max -group_path_count 20 -endpoint_path_count 1 -sort_by_slack \
+report_checks -path_delay max -group_path_count 200 -endpoint_path_count 1 -sort_by_slack \
   -format end > @PATHS@
 report_checks -path_delay max -group_path_count 3 -sort_by_slack >> @PATHS@
 
