@@ -17,8 +17,9 @@ def case(name):
     return (CASES / f"timing_report_{name}.txt").read_text()
 
 
-def result(setup, hold=0.1):
-    return {"setup_slack_ns": setup, "hold_slack_ns": hold}
+def result(setup, hold=0.1, recovery=2.0, removal=0.5):
+    return {"setup_slack_ns": setup, "hold_slack_ns": hold,
+            "recovery_slack_ns": recovery, "removal_slack_ns": removal}
 
 
 # ==============================================================================
@@ -27,28 +28,29 @@ def result(setup, hold=0.1):
 
 def test_slacks_read():
     report = parse_report(case("slow"), "slow")
-    assert report["setup_slack_ns"] == pytest.approx(-33.718)
+    assert report["setup_slack_ns"] == pytest.approx(-33.3783)
     assert report["hold_slack_ns"] == pytest.approx(0.277)
-    assert report["recovery_slack_ns"] == pytest.approx(-10.0168)
-    assert report["removal_slack_ns"] == pytest.approx(10.4292)
+    assert report["recovery_slack_ns"] == pytest.approx(2.9493)
+    assert report["removal_slack_ns"] == pytest.approx(0.8964)
     assert report["flops"] == 450
+    assert report["tree_buffers"] == 63
 
 
 def test_worst_paths_read():
     report = parse_report(case("slow"), "slow")
     assert report["setup_start"] == "loop_filter.since_slip[2]_reg/Q"
-    assert report["setup_end"] == "loop_filter.integral_word[4]_reg/D"
+    assert report["setup_end"] == "loop_filter.integral_word[10]_reg/D"
 
 
 def test_clock_to_code_range():
     report = parse_report(case("slow"), "slow")
-    assert report["clock_to_code_min_ns"] == pytest.approx(0.4327)
-    assert report["clock_to_code_max_ns"] == pytest.approx(3.6443)
+    assert report["clock_to_code_min_ns"] == pytest.approx(0.4935)
+    assert report["clock_to_code_max_ns"] == pytest.approx(3.6366)
     assert report["tied_lines"] == 1
 
 
 def test_swapped_min_max_fails():
-    with pytest.raises(TimingError, match=r"prop\[21\] has min 3.6443"):
+    with pytest.raises(TimingError, match=r"prop\[22\] has min 3.6366"):
         parse_report(case("swapped"), "slow")
 
 
@@ -126,6 +128,15 @@ def test_verdict_fails_on_hold_and_missing_corner():
     assert verdict({"slow": result(1.0), "typ": result(1.0, hold=-0.01),
                     "fast": result(1.0)}) == (False, "hold slack -0.010 ns at typ")
     assert not verdict({"slow": result(1.0)})[0]
+
+
+@pytest.mark.parametrize("slow, fast, reason", [
+    (result(1.0, recovery=-0.2), result(1.0), "recovery slack -0.200 ns at slow"),
+    (result(1.0), result(1.0, recovery=-0.2), "recovery slack -0.200 ns at fast"),
+    (result(1.0), result(1.0, removal=-0.05), "removal slack -0.050 ns at fast"),
+])
+def test_verdict_fails_on_reset_checks(slow, fast, reason):
+    assert verdict({"slow": slow, "typ": result(1.0), "fast": fast}) == (False, reason)
 
 
 STAT = """
