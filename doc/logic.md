@@ -336,7 +336,18 @@ The results below come from the runs named in each row, on yosys 0.69, Icarus Ve
 
 The five pytest files ran together in 45.5 s. tests/test_cosim.py runs on build/rtl/clockgen_cosim.so. A separate build from the present sources with the command of `make rtl` gave a library identical to it byte for byte, and Verilator reported only width-expansion warnings and two on the constant comparison of START_CYCLES.
 
-The flops are 435 on rising edges, the divided-domain counter's included, and 15 on the falling edge of clk (the decision capture and the first stage of the monitor's synchroniser). Synthesised alone in the same flow, loop_filter gives 5,391 cells. Copies of an earlier revision of it (5,396 cells) with the product of the mean, or the quotient of the slip correction, replaced by an exclusive-or of the operands give 2,379 and 4,472 cells, so the multiplier and its reciprocal table take about 3,000 cells and the divider about 900. The register block gives 645 cells and the frequency monitor 348. No gate-level or timing run was made.
+The flops are 435 on rising edges, the divided-domain counter's included, and 15 on the falling edge of clk (the decision capture and the first stage of the monitor's synchroniser). Synthesised alone in the same flow, loop_filter gives 5,391 cells. Copies of an earlier revision of it (5,396 cells) with the product of the mean, or the quotient of the slip correction, replaced by an exclusive-or of the operands give 2,379 and 4,472 cells, so the multiplier and its reciprocal table take about 3,000 cells and the divider about 900. The register block gives 645 cells and the frequency monitor 348.
+
+The pre-layout timing of clockgen_ctrl on the kit's standard cells is given below, from `make timing` (benches/timing.py) on commit 9805605, whose RTL is that of cb6c319. Yosys maps the logic with the typical Liberty, to 5,833 cells and 763 flops in 85,200 µm², and OpenSTA times the netlist at each corner with ideal clocks, a 5 % derate, 10 fF on every output and a buffer tree of fanout 8 on the synchronised reset (100 buffers). The input delay is 0.3 ns on bb and fd, an estimate of the sense-amp flops' output delay, and 0.2 to 2.0 ns on the APB, preset and hold inputs. div_tap is a second clock, and the crossing is bounded at 4 ns each way with no hold check. No clock tree, wire or layout enters these figures. The setup slack is negative at slow and fast, so the check fails.
+
+| Figure | slow | typ | fast |
+|---|---|---|---|
+| Setup slack (ns) | -6.211 | -2.407 | -0.266 |
+| Hold slack (ns) | 0.253 | 0.159 | 0.108 |
+| Recovery slack (ns) | 2.916 | 3.320 | 3.545 |
+| Removal slack (ns) | 0.881 | 0.549 | 0.365 |
+| Clock to band, fseg, funit and prop (ns) | 0.253 to 0.328 | 0.159 to 0.208 | 0.108 to 0.141 |
+| Worst setup path | integral_word[8] to fseg[12] | decision to fseg[12] | decision to fseg[12] |
 
 ### 6.2 Logic bench
 
