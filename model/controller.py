@@ -219,7 +219,8 @@ class BandSearch:
                            flag_reversal=flag_reversal, refused=refused, step_up=step_up,
                            stepping=stepping, learn_start=learn_start,
                            learn_abort=learn_abort, learn_end=learn_end,
-                           end_timeout=end_timeout, settled=settled, state=state,
+                           end_timeout=end_timeout, end_band=self.end_band,
+                           settled=settled, state=state,
                            integral_word=integral_word, enable=enable)
 
         return BandDecision(
@@ -276,7 +277,7 @@ class BandSearch:
             self.learn_sum    = (self.learn_sum + c["integral_word"]) & 0xFFFFF
             self.learn_count += 1
 
-        if self.end_band and c["state"] != TRACKING:
+        if c["end_band"] and c["state"] != TRACKING:
             self.end_count = self.end_count if c["end_timeout"] else self.end_count + 1
         else:
             self.end_count = 0

@@ -219,6 +219,12 @@ def end_stream():
     return [(0, 0, 0, 0, 1)] * 2200
 
 
+def end_entry_stream():
+    """Late edges from band 13 step into the top band, where the time-out
+    counts from the cycle after the step."""
+    return [(0, 0, 0, 0, 1)] * 2600
+
+
 PRESETS = {
     "middle":           (7, 128, 100),
     "near top":         (7, 236, 100),
@@ -261,7 +267,8 @@ def test_random_stream(stream_bench, tmp_path, seed, preset):
     (jump_stream, (0, 128, 100), 0),
     (gap_stream, (7, 128, 100), 1),
     (end_stream, (14, 236, 100), 1),
-], ids=["learning", "jump", "gap", "end band"])
+    (end_entry_stream, (13, 236, 100), 1),
+], ids=["learning", "jump", "gap", "end band", "end band entry"])
 def test_revision_four_stream(stream_bench, tmp_path, stream, preset, warm_start):
     stream = stream()
     compare(run_rtl(stream_bench, tmp_path, stream, *preset, warm_start=warm_start),
