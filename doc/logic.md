@@ -2,25 +2,27 @@
 
 ## 1. Design
 
-The loop logic is clockgen_ctrl, a synchronous design clocked by the buffered 125 MHz reference. It decodes the two sense-amp decisions (bb and fd) and runs the bang-bang loop in four states (frequency, slew, acquisition and tracking). It searches the band with one step register per band edge and dithers the integral word's fraction in half-units on the proportional bank. A frequency monitor and a run-length monitor watch the loop, and an APB register block gives access to the step registers, the fine gain and the status. The codes leave as thermometer lines, in which a logic 1 always raises the oscillator frequency.
+The loop logic is clockgen_ctrl, clocked by the buffered 125 MHz reference. It decodes the two sense-amp decisions (bb and fd) and runs the bang-bang loop in four states (frequency, slew, acquisition and tracking). It searches the band with one step register per band edge, jumps several bands at once when a slip interval implies it, learns each edge's step in tracking and dithers the integral word's fraction in half-units on the proportional bank. A frequency monitor and a run-length monitor watch the loop, and an APB register block gives access to the step registers, the fine gain and the status. The codes leave as thermometer lines, in which a logic 1 always raises the oscillator frequency.
 
-The decisions are captured on the falling edge of clk, half a reference period after the detector sampled them, because the logic's clock tree delay would otherwise race the sense-amp outputs. Codes change on the next rising edge, so the loop latency is one reference cycle. rst_n is asserted asynchronously from power-up and released through a two-flop synchroniser, and every output holds its reset value while rst_n is low.
+The decisions are captured on the falling edge of clk, half a reference period after the detector sampled them, because the logic's clock tree delay would otherwise race the sense-amp outputs. Codes change on the next rising edge, so the loop latency is one reference cycle. Half a period is too short for a decision to pass through adders at the slow corner, so every sum of the loop filter is formed from registered state and the captured decision only selects among them. Every control line leaves the logic from a flop loaded with the next-state code, so the banks see one change a cycle at one clock-to-output delay. No arithmetic wider than an adder sits in one cycle. The slip-interval quotient takes five cycles in a restoring divider of four bits a cycle, and the mean at the gear shift takes two. The hold inputs are registered at the port and act one cycle after they are asserted. rst_n is asserted asynchronously from power-up and released through a two-flop synchroniser, and every output holds its reset value while rst_n is low.
+
+The logic has two clocks. clk, the reference, clocks everything but the frequency monitor's counter, which counts div_tap (div125 through its tap buffer, 125 MHz at lock and asynchronous to clk). That counter's Gray word crosses into the clk domain through a two-flop synchroniser, so the crossing needs only a bounded delay and no hold check. The decision capture and the synchroniser's first stage, 15 flops in all, use the falling edge of clk.
 
 The modules are listed below, one file each in rtl/. Every module is SystemVerilog except the cosimulation wrapper, which is Verilog.
 
 | Module | Parent | Function |
 |---|---|---|
-| clockgen_ctrl | | Top level, reset synchroniser, outputs held in reset |
+| clockgen_ctrl | | Top level, reset synchroniser, registered holds, control-line flops, outputs held in reset |
 | sequencer | clockgen_ctrl | Start-up order of osc_en, preset load and loop run |
 | freq_detect | clockgen_ctrl | Falling-edge capture of bb and fd, quadrant slip decode |
-| loop_filter | clockgen_ctrl | Loop states, integral word, proportional code, slip-interval correction, slew offset, mean at the shift |
+| loop_filter | clockgen_ctrl | Loop states, integral word, proportional code, slip quotient, slew offset, mean at the shift |
 | lock_detect | loop_filter | Lock status and loss of lock |
-| band_search | clockgen_ctrl | Wire count, band-step selection, calibration-failure flag |
+| band_search | clockgen_ctrl | Wire count, band steps and multi-band jumps, step learning, calibration-failure flag |
 | sigma_delta | clockgen_ctrl | First-order half-unit dither of the word's fraction |
 | freq_monitor | clockgen_ctrl | Divided edges counted over windows of 1,024 reference cycles |
 | runlength_monitor | clockgen_ctrl | Longest run and sign changes of the decisions over windows of 256 cycles |
-| regfile | clockgen_ctrl | APB register block, band-step and fine-gain registers, sticky flags |
-| therm_decode | clockgen_ctrl | Binary codes to band, fseg, funit and prop lines |
+| regfile | clockgen_ctrl | APB register block, band-step and fine-gain registers, learned bits, sticky flags |
+| therm_decode | clockgen_ctrl | Next-state binary codes to band, fseg, funit and prop lines |
 | clockgen_cosim | | Vector wrapper for ngspice d_cosim, built by Verilator (not synthesised) |
 
 ## 2. Ports
@@ -37,8 +39,8 @@ The ports of clockgen_ctrl are given in the table below. The state, status and b
 | preset_band | in | 4 | Wire count loaded at start-up, limited to 14 |
 | preset_fine | in | 8 | Fine code loaded at start-up |
 | warm_start | in | 1 | 1 starts the loop in acquisition, 0 in the frequency state |
-| hold_acquisition | in | 1 | Forces the acquisition state |
-| hold_open | in | 1 | Freezes every code and state at its present value |
+| hold_acquisition | in | 1 | Forces the acquisition state, from the edge after the one that registers it |
+| hold_open | in | 1 | Freezes every code and state at its present value, from the edge after the one that registers it |
 | psel | in | 1 | APB select |
 | penable | in | 1 | APB enable, high in the access phase |
 | pwrite | in | 1 | APB write |
@@ -84,18 +86,18 @@ The integral word has 8 integer and 6 fraction bits, in fine units, and saturate
 
 | State | Entered | Integral path | Proportional step | Fine offset | Left |
 |---|---|---|---|---|---|
-| 0 frequency | Load with warm_start 0, acquisition after 64 cycles at a rail, or slew after 511 cycles | bb step 1/4 unit, and at a slip of the same direction as the one before, the slip-interval correction | 8 | 0 | After 128 slip-free cycles with the integer part within 15 to 240, to slew. On hold_acquisition, to acquisition. |
+| 0 frequency | Load with warm_start 0, acquisition after 64 cycles at a rail, or slew after 511 cycles | bb step 1/4 unit, and six cycles after a slip of the same direction as the one before, the slip-interval correction, as band steps and a remainder | 8 | 0 | After 128 slip-free cycles with no quotient or jump pending and the integer part within 15 to 240, or anywhere from 1 to 254 in an end band, to slew. On hold_acquisition, to acquisition. |
 | 1 slew | Frequency; acquisition on a band step, or when fd is high before the first sign change after entry | Frozen | 0 | 48 units against bb, clipped to the room left, from the cycle after a band step | On a change of bb while fd is low, or on hold_acquisition, to acquisition. After 511 cycles, to frequency. |
-| 2 acquisition | Load with warm_start 1, slew, or tracking | bb step 1/4 unit, held through the pull-in after a slew or a warm start | 8 | 0 | By the shift rule to tracking. On a band step, or with fd high before the first sign change, to slew. After 64 cycles at a rail, to frequency. |
-| 3 tracking | Acquisition, by the shift rule | Mean loaded at the shift, then bb step 4/64 unit for 7 cycles and 1/64 unit afterwards | 3 for 8 cycles from the shift, then 1 | 0 | On loss of lock, a band step or hold_acquisition, to acquisition. |
+| 2 acquisition | Load with warm_start 1, slew, or tracking | bb step 1/4 unit, held through the pull-in after a slew or a warm start while runs stay at 10 or shorter | 8 | 0 | By the shift rule to tracking. On a band step, or with fd high before the first sign change, to slew. After 64 cycles at a rail, to frequency. |
+| 3 tracking | Acquisition, by the shift rule | Held for two cycles, mean loaded on the second edge after the shift, then bb step 4/64 unit to the end of the ramp and 1/64 unit afterwards | 3 for 8 cycles from the shift, then 1 | 0 | On loss of lock, a band step or hold_acquisition, to acquisition. |
 
-**Frequency state.** Two slips of one direction are one slip period (4 ns of divided phase) apart. At a slip of the same direction as the previous one, the word moves by the correction 64 × FINE_GAIN / n in 1/64 unit, rounded down, where n is the number of cycles since the previous slip. The correction is capped at 64 units and takes the sign of the slip. FINE_GAIN is one slip period in fine unit-cycles (reset value 4,246, so one fine unit of frequency error moves the divided phase 0.942 ps a reference cycle). A slip of the other direction only restarts the interval, and the first slip after entry has no interval and adds nothing. The cycle count saturates at 4,095. The state ends after 128 slip-free cycles, which bounds the residual error to 4,246 / 128 = 33 units, and only with the word inside the band-search thresholds and no band step on that edge.
+**Frequency state.** Two slips of one direction are one slip period (4 ns of divided phase) apart, so the frequency error is one slip period over the n cycles between them. At a slip of the same direction as the previous one, with no quotient or jump pending, the divider is loaded with 64 × FINE_GAIN and n, and five cycles later it holds the quotient in 1/64 unit, rounded down and saturated at 2^18 − 1. FINE_GAIN is one slip period in fine unit-cycles (reset value 4,246, so one fine unit of frequency error moves the divided phase 0.942 ps a reference cycle). On the sixth edge after the slip band search takes the quotient in the slip's direction (section 3.5). While what is left covers the step register of the next band edge, the wire count steps one band a cycle and the step is taken off what is left. The rest, capped at 64 units, then goes into the integral word on top of that cycle's bb step. That edge is where the correction reaches the bank. The slip before it was timed at the old frequency, so it clears the previous slip's direction and the next slip only restarts the interval. A slip of the other direction, a slip while a quotient or a jump is pending and the first slip after entry also only restart the interval. The cycle count saturates at 4,095. Leaving the frequency state drops a pending quotient or jump. The state ends after 128 slip-free cycles with nothing pending and no band step on that edge, which bounds the residual error to 4,246 / 128 = 33 units, and only with the word inside the band-search thresholds. In an end band (wire count 0 or 14) the word may end anywhere from 1 to 254, because the band cannot be left past the end and a target near the end of the range sits outside the thresholds.
 
 **Slew state.** The frequency state always ends in the slew, and with the phase already near lock the slew ends on the next change of bb. The integral word is frozen and the proportional code sits at 16 plus its dither. The fine code is offset by 48 units against bb, down when bb is 1, clipped to the room left between the word's integer part and the end of the fine range. Inside the thresholds the room is at least 15 units. The offset follows bb every cycle, so the slew always takes the short way to the lock point. At 48 units the phase moves about 45 ps a cycle. A change of bb while fd is low ends the slew, and the offset is removed on that edge. A slew still running after 511 cycles returns to the frequency state.
 
-**Acquisition state.** The integral steps 1/4 unit and the proportional code 8 half-units, both against bb. Acquisition has no frequency term. The slip-interval correction acts in the frequency state only, and a slip in acquisition only breaks the quiet count. After a slew or a warm start, the integral is held until the first sign change after entry, for at most 16 cycles (HOLD_LIMIT), because the pull-in from a phase error is no frequency error. The edge that ends a slew still takes one integral step, and the hold covers the cycles after it. Entry from the frequency state or from tracking has no hold. A word whose integer part sits at 0 or 255 for 64 consecutive cycles in acquisition returns the loop to the frequency state, so a loop can never be stranded in a band that cannot hold the target. A band step taken in acquisition enters the slew with the recentred word, and so does a phase beyond 2 ns (fd high) before the first sign change after entry, because the proportional path alone pulls a phase in at about 3.8 ps a cycle.
+**Acquisition state.** The integral steps 1/4 unit and the proportional code 8 half-units, both against bb. Acquisition has no frequency term. The slip-interval correction acts in the frequency state only, and a slip in acquisition only breaks the quiet count. After a slew or a warm start, the integral is held until the first sign change after entry, because the pull-in from a phase error is no frequency error. The hold also ends for good once a run of equal decisions grows past 10 cycles (HOLD_RUN), because a frequency error that outruns the proportional path never changes the sign, and a pull-in from 20 ps with the detector's 8 ps offset limit at 3.4 ps a cycle takes no more than 9. The edge that ends a slew still takes one integral step, and the hold covers the cycles after it. Entry from the frequency state or from tracking has no hold. A word whose integer part sits at 0 or 255 for 64 consecutive cycles in acquisition returns the loop to the frequency state, so a loop can never be stranded in a band that cannot hold the target. A band step taken in acquisition enters the slew with the recentred word, and so does a phase beyond 2 ns (fd high) before the first sign change after entry, because the proportional path alone pulls a phase in at about 3.8 ps a cycle.
 
-**Holds.** The input hold_acquisition moves the loop to acquisition from any state. In acquisition it clears the quiet count but keeps the first sign change seen, so the integral keeps stepping and the count restarts at the first quiet cycle after release. The input hold_open freezes every register of the loop filter, the band search, the modulator, lock_detect and the run-length monitor, while the detector keeps capturing decisions (section 3.1). The frequency monitor and the register block keep running.
+**Holds.** Both hold inputs are registered at the port and act from the edge after the one that samples them. The input hold_acquisition moves the loop to acquisition from any state. In acquisition it clears the quiet count but keeps the first sign change seen, so the integral keeps stepping and the count restarts at the first quiet cycle after release. The input hold_open freezes every register of the loop filter, the band search, the modulator, lock_detect and the run-length monitor, while the detector keeps capturing decisions (section 3.1). The frequency monitor and the register block keep running.
 
 ### 3.3 Gains
 
@@ -112,11 +114,10 @@ The gains and limits are parameters of loop_filter with the defaults below. Band
 | TRACKING_INTEGRAL | 1 | 1/64 unit | Integral step after the ramp |
 | QUIET_RUN | 5 | cycle | Longest run of equal decisions in a quiet cycle |
 | SHIFT_QUIET | 12 | cycle | Quiet cycles before the shift to tracking |
-| LOCK_QUIET | 32 | cycle | Quiet count that sets the lock status |
+| LOCK_CYCLES | 32 | cycle | Tracking cycles with fd low that set the lock status |
 | LOSS_RUN | 32 | cycle | Run of equal decisions that ends tracking |
-| HOLD_LIMIT | 16 | cycle | Longest integral hold in the pull-in after a slew or a warm start |
+| HOLD_RUN | 10 | cycle | Longest run of equal decisions through which the pull-in holds the integral |
 | SLIP_FREE | 128 | cycle | Slip-free cycles that end the frequency state |
-| CORRECTION_CAP | 64 | fine unit | Largest slip-interval correction |
 | SLEW_OFFSET | 48 | fine unit | Fine-code offset in the slew state |
 | SLEW_LIMIT | 511 | cycle | Time-out of the slew state |
 | RAIL_CYCLES | 64 | cycle | Cycles at a rail in acquisition before the frequency state |
@@ -127,27 +128,44 @@ The gains and limits are parameters of loop_filter with the defaults below. Band
 
 A sign change is a cycle whose decision differs from the one before. The first update after a load has no earlier decision and is never a sign change. A cycle is quiet when the run of equal decisions ending in it is 5 or shorter and fd did not change. Quiet cycles are counted only from the first sign change after entry to acquisition. Every entry to the frequency, slew or acquisition state and every band step in acquisition clear the count and the flag that this sign change was seen. After 12 consecutive counted quiet cycles, the loop shifts to tracking at the next quiet cycle that is a sign change.
 
-On the shift edge the integral word is loaded with the mean of the frequency code held through each cycle of the last two complete runs of decisions, which make one period of the acquisition limit cycle. The held code is the integral word plus 32 × (proportional code − 16), in 1/64 unit, dither aside. The word itself is not kept, because at the shift it sits at a peak of the acquisition triangle, up to one fine unit from the target. The registers run_sum and run_cycles hold the sum of the held codes and the cycle count of the present run, and last_run_sum and last_run_cycles those of the run before. At every sign change the present run becomes the previous one, and a new run starts with the code held through that cycle. A run's count stops at 63, and its sum with it. The mean is the sum over both runs times a table entry of 2^20/N rounded to an integer, N being their total cycle count, divided by 2^20 with rounding to 1/64 unit and clipped to the word range. Both runs are quiet at the shift, so N is at most 10. The table covers N from 1 to 15, and a larger count takes the entry for 15. The product needs a multiplier of 23 by 22 bits.
+Two cycles after the shift edge the integral word is loaded with the mean of the frequency code held through each cycle of the last two complete runs of decisions, which make one period of the acquisition limit cycle, and the integral is held on the two edges before. The held code is the integral word plus 32 × (proportional code − 16), in 1/64 unit, dither aside. The word itself is not kept, because at the shift it sits at a peak of the acquisition triangle, up to one fine unit from the target. The registers run_sum and run_cycles hold the sum of the held codes and the cycle count of the present run, and last_run_sum and last_run_cycles those of the run before. At every sign change the present run becomes the previous one, and a new run starts with the code held through that cycle. A run's count stops at 63, and its sum with it. Every cycle the sum over both runs plus half their cycle count N, rounded down, is registered as mean_total (clipped to 0 and 2^18 − 1) with N (limited to 15). A restoring division by N takes the upper 9 quotient bits on the next edge and the lower 9 in the cycle after, which gives the sum over N rounded to the nearest 1/64 unit, clipped to the word range when it is loaded. Both runs are quiet at the shift, so N is at most 10, and a sum of 2^18 or more over at most 15 cycles lies beyond the word range anyway.
 
 The proportional step is 3 for 8 cycles from the shift edge and 1 afterwards. The integral step is 4/64 unit on the 7 ramp cycles after the shift edge and 1/64 unit afterwards.
 
-The quiet count is not restarted at the shift and saturates at 32. The lock status is set in tracking once the count reaches 32, which with alternating decisions is 19 cycles after the shift edge, and sooner when the shift waited for a sign change. It stays set through later noisy cycles and is cleared when the loop leaves tracking. A separate flag, lock_seen, is set with the first lock after a load and kept until the next load. Band search reads it.
+The quiet count saturates at 32 and serves the shift only. The lock status needs 32 consecutive cycles in tracking with fd low, counted from the shift edge, so with fd low it is set 31 cycles after the shift. Quiet cycles are not asked for, because a steady drift that the tracking gear follows makes runs longer than the quiet run and would keep the status clear, and a run of 32 already ends tracking. The status stays set through later noisy cycles and is cleared when the loop leaves tracking, except through a band step over a learned edge (section 3.5), after which it holds until the loop is back in tracking. A separate flag, lock_seen, is set with the first lock after a load and kept until the next load. Band search reads it.
 
 Loss of lock is a run of 32 equal decisions in tracking or a flag of the frequency monitor in tracking. It returns the loop to acquisition with the wire count kept, and sets the sticky loss bit of STATUS.
 
 ### 3.5 Band search
 
-Band search runs in every state while the loop runs. When the integer part of the integral word is above 240, or below 15, for 16 consecutive cycles (PERSIST_CYCLES), the wire count steps by one, up when the word is high. On the same edge the integral word moves by the step register of the band edge crossed, down after a step up and up after a step down, which keeps the frequency continuous. The register BAND_STEP_k holds the recentre in fine units for a step between wire counts k and k + 1, so a step up from wire count k uses BAND_STEP_k and a step down from k uses BAND_STEP_(k−1). The 14 registers are reset from the typical band table (section 4.1). The word moves by the recentre alone, and the bb integral step of that edge is left out.
+Band search runs in every state while the loop runs. When the integer part of the integral word is above 240, or below 15, for 16 consecutive cycles (PERSIST_CYCLES), the wire count steps by one, up when the word is high. On the same edge the integral word moves by the step register of the band edge crossed, down after a step up and up after a step down, which keeps the frequency continuous. The register BAND_STEP_k holds the recentre in fine units for a step between wire counts k and k + 1, so a step up from wire count k uses BAND_STEP_k and a step down from k uses BAND_STEP_(k−1). The 14 registers are reset from the typical band table (section 4.1). The word moves by the recentre alone, and the bb integral step of that edge is left out. While a quotient or a jump is pending the count waits at 16 and steps once it is over.
 
-A band step taken in tracking returns the loop to acquisition with the recentred word. In acquisition a step restarts the qualification, and the frequency state is not left on the edge of a step. The slew state cannot step, since it is entered with the word inside the thresholds and holds it there.
+The frequency state's jump (section 3.2) uses the same registers. Each cycle of a jump compares what is left of the quotient with the step register of the next edge in the slip's direction, steps one band and takes that step off when it is covered, and otherwise ends the jump with the rest into the word. A jump step leaves the word alone, because the quotient already counts the steps. A start nine bands from its target therefore crosses them in nine cycles instead of nine dwells.
 
-A step is refused in three cases. It would pass either end of the range (wire count 14 high, or 0 low). It would reverse the previous step before the first lock since the load (lock_seen low). Or cal_fail is already set. A refused step holds the band, leaves the word unmoved and sets cal_fail, which stays set until the next reset and blocks every later step. A target in a gap between bands is then flagged instead of being searched for ever, and a word that runs on to a rail in acquisition returns the loop to the frequency state after 64 cycles. With thresholds of 15 and 240, a recentre of 15 to 225 units cannot lead straight into a step back, and the register block clips every step to that range.
+A band step taken in tracking returns the loop to acquisition with the recentred word. In acquisition a step enters the slew, and the frequency state is not left on the edge of a step. The slew state cannot step, since it is entered with the word inside the thresholds or in an end band.
+
+A step is refused when it would pass either end of the range (wire count 14 up, or 0 down), when cal_fail is set, and before the first lock since the load (lock_seen low) when it would reverse a step that was itself a reversal. A refused step holds the band and leaves the word unmoved. A multi-band jump can overshoot by one band, so its first step back is legitimate, and a target in a gap between bands is still flagged after one bounce. The reversal sets cal_fail, which stays set until the next reset and blocks every later step. A refusal at an end of the range sets no flag, because the word visits the rail on its way to a target that the end band can hold. Instead cal_fail is set after 2,048 consecutive cycles in an end band outside tracking (END_CYCLES), so a target beyond the range is still flagged. A word that runs on to a rail in acquisition returns the loop to the frequency state after 64 cycles. With thresholds of 15 and 240, a recentre of 15 to 225 units cannot lead straight into a step back, and the register block clips every step to that range.
+
+Each step register is learned on chip. A single-band step taken by the threshold rule in tracking with the lock status set starts learning its edge. The step keeps the word's sum over the 16 cycles of the threshold run. Once the loop is back in tracking with the mean loaded, the word is summed over 64 cycles (LEARN_CYCLES). The difference of the two means, before minus after for a step up, rounded to a fine unit and clipped to 15 to 225, is written to that edge's BAND_STEP register, whose bit in LEARNED is set. Another band step, an entry to the frequency or slew state, or a loss of lock after the summing has begun abandons it. A band step over an edge in any other state clears that edge's learned bit, because an unsettled word gives a step up to 17 units wrong, and a register write of BAND_STEP_k clears bit k. A step in tracking with the lock status set over a learned edge keeps the status set through the acquisition that follows, because such a step lands within a few picoseconds of the lock point.
+
+The parameters of band_search are given below.
+
+| Parameter | Default | Unit | Use |
+|---|---|---|---|
+| HIGH_THRESHOLD | 240 | fine unit | Integer part above which the word steps up |
+| LOW_THRESHOLD | 15 | fine unit | Integer part below which the word steps down |
+| PERSIST_CYCLES | 16 | cycle | Cycles beyond a threshold before a step |
+| WIRE_MAX | 14 | band | Highest wire count |
+| END_CYCLES | 2,048 | cycle | Cycles in an end band outside tracking before cal_fail |
+| LEARN_CYCLES | 64 | cycle | Tracking cycles whose mean word learns a step |
+| CORRECTION_CAP | 64 | fine unit | Largest rest of a quotient put into the word |
+| STEP_MIN, STEP_MAX | 15, 225 | fine unit | Range of a learned step |
 
 ### 3.6 Dither and thermometer lines
 
 The modulator dithers the word's fraction onto the proportional bank in half-units. Bit 5 of the word (half a fine unit) adds one half-unit directly, and the 5-bit remainder in bits 4 to 0 is added to a 5-bit accumulator every enabled cycle, whose carry adds one more half-unit on the same edge. The dither is therefore 0, 1 or 2 half-units, and its mean over 32 cycles equals the fraction exactly, two half-units making one fine unit. With the proportional steps of section 3.3, prop_code stays from 8 to 26, inside the 32-line bank. A load clears the accumulator.
 
-The decoder turns the wire count into band[13:0] (wire_count ones), the fine code into fseg[14:0] (code/16 ones) and funit[15:0] (code modulo 16 ones), and the proportional code into prop[31:0] (prop_code ones). The lines are combinational from registered codes. They can glitch for a fraction of a nanosecond after a clock edge while the codes settle, which is well inside the reference period.
+The decoder turns the wire count into band[13:0] (wire_count ones), the fine code into fseg[14:0] (code/16 ones) and funit[15:0] (code modulo 16 ones), and the proportional code into prop[31:0] (prop_code ones). The decoder works on the next-state codes, the same values that the registers take on the edge, and every line is a flop. The lines therefore change once a cycle, all at one clock-to-output delay, and never pass through intermediate codes. The line flops are reset asynchronously by rst_n itself to the lines of wire count 7, fine code 128 and proportional code 16.
 
 ### 3.7 Monitors
 
@@ -167,20 +185,22 @@ The monitors' parameters are given below.
 
 ### 3.8 Start-up and reset
 
-While rst_n is low every output holds its reset value combinationally, from time zero and before any clock edge. The values are osc_en 0, state 0 (frequency), gear 0, lock 0, cal_fail 0, freq_flag 0, wire_count 7, fine_code 128, prop_code 16 and prdata 0, and the thermometer lines follow from the codes. Every flop is cleared asynchronously through the synchroniser, whose output falls with rst_n, and the codes keep their reset values until the load.
+While rst_n is low every output holds its reset value from time zero and before any clock edge, the control lines from their flops' asynchronous reset and the others combinationally. The values are osc_en 0, state 0 (frequency), gear 0, lock 0, cal_fail 0, freq_flag 0, wire_count 7, fine_code 128, prop_code 16 and prdata 0, and the thermometer lines follow from the codes. Every flop is cleared asynchronously through the synchroniser, whose output falls with rst_n, and the codes keep their reset values until the load.
 
 The synchronised reset is released on the second rising edge after rst_n rises. osc_en rises on the third edge, the presets load on the fourth and the loop updates from the fifth. The load takes the state from warm_start, acquisition when it is 1 and frequency when it is 0. warm_start 1 is the loop benches' start from preset codes near lock, and warm_start 0 the cold start. The sequencer parameter START_CYCLES (default 1) is the number of cycles spent in its start state, the first of which loads the presets. The register block leaves reset with the synchroniser, so a write in the first two cycles after rst_n rises is lost. Its registers are reset but not loaded, and a write before the load takes effect for the whole run.
 
 ### 3.9 Departures from the architecture
 
-Findings R13 to R15, R17 and R24 to R28 of the design review are answered by the rules of this section as sections 2 and 3 of "Architecture of the 4 GHz standing-wave clock generator", revision 3, state them, and R16 by sections 3.1 and 3.8. R12 and some rules of section 2 are built with the changes below. Each row gives the reason that the design review, the failure notes or the RTL comments give, and where none is recorded it gives what the rule does.
+Findings R13 to R15, R17, R24 to R28, R31 to R34, R38 to R44 and R49 of the design review are answered by the rules of this section as sections 2 and 3 of "Architecture of the 4 GHz standing-wave clock generator", revision 4, state them, and R16 by sections 3.1 and 3.8. R12 and some rules of section 2 are built with the changes below. Each row gives the reason that the design review, the failure notes or the RTL comments give, and where none is recorded it gives what the rule does.
 
 | Rule | Architecture | RTL | Reason |
 |---|---|---|---|
 | Quiet cycle | No run of equal decisions over 4 | Runs of up to 5 | With the codes taking effect 1.06 ns after the reference edge, a wound-up integral gave a limit cycle with runs of 3 and 5, and every run of 5 restarted the count (case L1 of the design review, section 4, and "loop: gear shift at the peak of the acquisition triangle") |
-| Integral in the pull-in | Not held | Held after a slew or a warm start, until the first sign change and for at most 16 cycles | The end of a slew leaves a phase error but no frequency error, and so does the benches' warm start from preset codes near lock. After the frequency state up to 33 units of frequency error remain, so the integral moves at once. Without the bound, a start that brings no sign change would hold the integral indefinitely. |
+| Integral in the pull-in | Held until the first sign change, or until a run longer than a start-range phase error gives, about 8 cycles | Held after a slew or a warm start, until the first sign change or a run of more than 10 | The end of a slew leaves a phase error but no frequency error, and so does the benches' warm start from preset codes near lock. A 20 ps step with the detector's offset took a run of 9 in the model of the loop bench's step run, and 20 ps plus the 8 ps offset limit at 3.4 ps a cycle gives 9, so a run of 8 would end the hold inside a legitimate pull-in. |
 | Word at the shift | Mean of the word at the last two sign changes | Mean of the held code, word plus proportional share, over the last two complete runs | Keeps the share of the frequency carried by an unequal limit cycle (case L1) |
-| Lock count | 32 quiet cycles in tracking | Quiet count carried on through the shift, lock 19 cycles after it with alternating decisions | No reason is recorded. The count is the one that qualified the shift. |
+| Slip quotient | Computed ahead in a short pipeline | A restoring divider of four quotient bits a cycle, loaded at the slip, whose quotient band search takes on the sixth edge after it | A 13-bit trial subtraction a quotient bit is what one cycle holds at the slow corner four times over. The slip-interval restart at the landing (R43) makes the delay harmless. |
+| Mean at the shift | Over two cycles | Loaded on the second edge after the shift edge, the integral held on the two edges before | The two cycles of the division come after the shift, whose decision selects it |
+| End of the frequency state in an end band | Anywhere in the end band | Integer part from 1 to 254 | A word at a rail means the band cannot hold the target |
 | Slew end | A change of bb while fd is low | The same, or a time-out of 511 cycles to the frequency state | No reason is recorded. The full offset moves the phase about 23 ns in 511 cycles, nearly three divided periods against at most 4 ns on the short way, so the time-out ends only a slew that is not closing. |
 | Recentre on a band step | The word recentres by the step | The word moves by the recentre alone, without that edge's bb integral step | The move then equals the band-step register exactly, as tb_band_search checks |
 | End of the frequency state | To slew when fd is high, to acquisition when fd is low | Always to slew | With fd low the phase can still lie near 2 ns, which acquisition rang out over hundreds of cycles (case L5 of the design review, "loop: cold start slowed by the phase left after a band step") |
@@ -202,11 +222,12 @@ The register block is an APB subset synchronous to clk, with no wait states. A t
 | 0x04 | FREQ_FLAGS | RO | [15:0] windows flagged since the load, saturating | 0 |
 | 0x05 | RUN_MAX | RO | [5:0] longest run in the last run-length window, [6] slewing | 0 |
 | 0x06 | RUN_CHANGES | RO | [8:0] sign changes in the last run-length window | 0 |
-| 0x10 + k, k = 0 to 13 | BAND_STEP_k | RW | [7:0] recentre in fine units for a step between wire counts k and k + 1 | 166, 177, 132, 140, 115, 117, 117, 111, 94, 98, 97, 103, 93, 96 |
+| 0x07 | LEARNED | RO | [13:0] bit k set when BAND_STEP_k holds a learned step | 0 |
+| 0x10 + k, k = 0 to 13 | BAND_STEP_k | RW | [7:0] recentre in fine units for a step between wire counts k and k + 1, written by learning too | 166, 177, 132, 140, 115, 117, 117, 111, 94, 98, 97, 103, 93, 96 |
 
 Writing 1 to bit 8, 10 or 11 of STATUS clears that flag, and the other bits of a STATUS write are ignored. A flag raised in the same cycle as a write that clears it stays set, so no event is lost. The freq_flag bit is also the freq_flag output.
 
-A write to FINE_GAIN outside 1,024 to 8,191, or to a BAND_STEP register outside 15 to 225, is clipped to the nearer end of its range and sets the clip flag. The whole 16-bit word is compared, so a value beyond a field's width clips to the top rather than wrapping. The loop reads FINE_GAIN and the step registers directly, so a write acts from the next cycle.
+A write to FINE_GAIN outside 1,024 to 8,191, or to a BAND_STEP register outside 15 to 225, is clipped to the nearer end of its range and sets the clip flag. The whole 16-bit word is compared, so a value beyond a field's width clips to the top rather than wrapping. The loop reads FINE_GAIN and the step registers directly, so a write acts from the next cycle. A write of BAND_STEP_k clears bit k of LEARNED, and wins over a learned step written on the same edge.
 
 ### 4.2 Internal state
 
@@ -215,6 +236,8 @@ The state of the loop logic is held in the registers below. Each register takes 
 | Register | Module | Width | Reset value | Load value |
 |---|---|---|---|---|
 | reset_stages | clockgen_ctrl | 2 | 0 | |
+| hold_open_q, hold_acquisition_q | clockgen_ctrl | 1 each | 0 | follow the ports |
+| band, fseg, funit, prop | clockgen_ctrl | 14, 15, 16, 32, reset by rst_n | lines of 7, 128 and 16 | lines of the loaded codes |
 | state, wait_count | sequencer | 2, 4 | idle, 0 | |
 | decision, fd_state, captured | freq_detect | 1 each, falling edge | 0 | kept |
 | bb_previous, fd_previous, primed | freq_detect | 1 each | 0 | follow the capture, primed 0 |
@@ -227,7 +250,7 @@ The state of the loop logic is held in the registers below. Each register takes 
 | quiet_count | loop_filter | 6 | 0 | 0 |
 | counting | loop_filter | 1 | 0 | 0 |
 | ramp_count | loop_filter | 4 | 0 | 0 |
-| hold_count | loop_filter | 5 | 0 | 0 |
+| holding | loop_filter | 1 | 0 | 1 |
 | rail_count | loop_filter | 7 | 0 | 0 |
 | slew_count | loop_filter | 9 | 0 | 0 |
 | since_slip | loop_filter | 12 | 0 | 0 |
@@ -235,11 +258,20 @@ The state of the loop logic is held in the registers below. Each register takes 
 | slip_free | loop_filter | 8 | 0 | 0 |
 | run_sum, last_run_sum | loop_filter | 22 each, signed | 0 | 0 |
 | run_cycles, last_run_cycles | loop_filter | 6 each | 0 | 0 |
-| lock, lock_seen | lock_detect | 1 each | 0 | 0 |
+| dividing, divide_count | loop_filter | 1, 3 | 0 | 0 |
+| dividend, divisor, remainder, quotient_bits, quotient_up | loop_filter | 20, 13, 13, 20, 1 | 0 | kept |
+| mean_count | loop_filter | 2 | 0 | 0 |
+| mean_total, mean_period, mean_divisor, mean_high, mean_tail, mean_remainder | loop_filter | 18, 4, 4, 9, 9, 5 | 0 | kept |
+| lock, lock_seen, lock_hold | lock_detect | 1 each | 0 | 0 |
+| lock_count | lock_detect | 6 | 0 | 0 |
 | wire_count | band_search | 4 | 7 | preset_band, at most 14 |
-| persist_count | band_search | 5 | 0 | 0 |
-| direction_up, stepped, last_up | band_search | 1 each | 0 | 0 |
+| persist_count, persist_sum | band_search | 5, 18 | 0 | 0 |
+| direction_up, stepped, last_up, last_reversal | band_search | 1 each | 0 | 0 |
 | cal_fail | band_search | 1 | 0 | 0 |
+| jump_active, jump_budget, jump_direction | band_search | 1, 18, 1 | 0 | 0 |
+| learning, learn_count | band_search | 1, 7 | 0 | 0 |
+| learn_up, learn_index, learn_before, learn_sum | band_search | 1, 4, 20, 20 | 0 | kept |
+| end_count | band_search | 12 | 0 | 0 |
 | accumulator | sigma_delta | 5 | 0 | 0 |
 | div_binary, div_gray | freq_monitor | 12 each, div_tap domain | 0 | kept |
 | gray_first, gray_second | freq_monitor | 12 each, falling and rising edge | 0 | kept |
@@ -250,6 +282,7 @@ The state of the loop logic is held in the registers below. Each register takes 
 | run_max, changes, slewing | runlength_monitor | 6, 9, 1 | 0 | 0 |
 | fine_gain | regfile | 13 | 4,246 | kept |
 | band_steps | regfile | 14 × 8 | band table | kept |
+| learned | regfile | 14 | 0 | kept |
 | freq_flag, clip_flag, loss_flag | regfile | 1 each | 0 | kept |
 
 ## 5. Cosimulation
