@@ -21,7 +21,8 @@ BAND_EDGES = 14
 RUN_MAX        = 63
 PERIOD_MAX     = 15
 QUIET_MAX      = 32
-QUOTIENT_STEPS = 5              # cycles of four quotient bits
+QUOTIENT_STEPS = 10             # cycles of two quotient bits
+MEAN_STAGES    = 4              # edges from the shift to the mean
 BUDGET_MAX     = (1 << 18) - 1
 
 
@@ -136,6 +137,8 @@ class BandSearch:
         self.last_reversal  = 0
         self.cal_fail       = 0
         self.jump_active    = 0
+        self.jump_acting    = 0
+        self.jump_covers    = 0
         self.jump_budget    = 0
         self.jump_direction = 0
         self.learning       = 0
@@ -171,18 +174,20 @@ class BandSearch:
         else:
             persist_sum_next = (self.persist_sum + integral_word) & 0x3FFFF
 
-        # Jump of several bands from the slip quotient
-        deciding = int((self.jump_active or quotient_ready) and state == FREQUENCY)
-        budget = self.jump_budget if self.jump_active else quotient
-        going_up = self.jump_direction if self.jump_active else quotient_up
+        # Jump of several bands from the slip quotient, a compare cycle and
+        # an act cycle in turn
+        step_above = band_steps[self.wire_count] if self.wire_count < self.wire_max else 0
+        step_below = band_steps[self.wire_count - 1] if self.wire_count != 0 else 0
+        deciding = int(self.jump_active and self.jump_acting and state == FREQUENCY)
+        starting = int(not self.jump_active and quotient_ready and state == FREQUENCY)
         busy = self.busy(quotient_ready)
 
         # Step choice
         persisted = int(enable and not busy and persist_next == self.persist_cycles)
-        want_up = going_up if deciding else high
+        want_up = self.jump_direction if deciding else high
         edge = self.wire_count if want_up else (self.wire_count - 1) & 0xF
-        edge_step = band_steps[edge] if edge < self.wire_max else 0
-        jump_step = int(deciding and budget >= edge_step << 6)
+        edge_step = step_above if want_up else step_below
+        jump_step = int(deciding and self.jump_covers)
         want = int(enable and (persisted or jump_step))
 
         at_end = self.wire_count == (self.wire_max if want_up else 0)
@@ -193,15 +198,14 @@ class BandSearch:
         step_down = int(want and not want_up and not refused)
         stepping = step_up or step_down
 
-        # Step learning
+        # Step learning; the write comes from the registered sums
         tracking_step = int(stepping and state == TRACKING and lock)
         learn_start = int(tracking_step and persisted)
         step_learned = int(tracking_step and edge < self.wire_max and (learned >> edge) & 1)
         learn_abort = int(stepping or state not in (ACQUISITION, TRACKING)
                           or (self.learn_count != 0 and state != TRACKING))
-        learn_end = int(self.learning and not learn_abort and settled
-                        and self.learn_count == self.learn_cycles - 1)
-        after = self.learn_sum + integral_word
+        learn_end = int(self.learning and not learn_abort and self.learn_count == self.learn_cycles)
+        after = self.learn_sum
         difference = self.learn_before - after if self.learn_up else after - self.learn_before
         units = (difference + 2048) >> 12
         if difference < 0 or units < self.step_min:
@@ -213,8 +217,11 @@ class BandSearch:
                           and self.end_count == self.end_cycles - 1)
 
         self._cycle = dict(high=high, persist_next=persist_next, persist_sum_next=persist_sum_next,
-                           persisted=persisted, deciding=deciding, jump_step=jump_step,
-                           budget=budget, going_up=going_up, edge=edge, edge_step=edge_step,
+                           persisted=persisted, deciding=deciding, starting=starting,
+                           quotient=quotient, quotient_up=quotient_up,
+                           quotient_edge_step=step_above if quotient_up else step_below,
+                           jump_edge_step=step_above if self.jump_direction else step_below,
+                           edge=edge, edge_step=edge_step,
                            want=want, at_end=at_end, reversal=reversal,
                            flag_reversal=flag_reversal, refused=refused, step_up=step_up,
                            stepping=stepping, learn_start=learn_start,
@@ -228,8 +235,8 @@ class BandSearch:
             recentre=edge_step if persisted else 0,
             end_band=self.end_band, busy=busy,
             jump_done=int(enable and deciding and not stepping),
-            jump_remainder=min(budget, self.correction_cap << 6),
-            jump_up=going_up, step_learned=step_learned,
+            jump_remainder=min(self.jump_budget, self.correction_cap << 6),
+            jump_up=self.jump_direction, step_learned=step_learned,
             learn_write=int(enable and learn_end), learn_edge=self.learn_index,
             learn_value=learn_value,
             learn_clear=int(stepping and not learn_start), clear_edge=edge)
@@ -256,12 +263,21 @@ class BandSearch:
         if (c["want"] and c["flag_reversal"] and not c["at_end"]) or c["end_timeout"]:
             self.cal_fail = 1
 
-        if c["deciding"] and c["jump_step"] and not c["refused"] and not leave_frequency:
-            self.jump_active    = 1
-            self.jump_budget    = c["budget"] - (c["edge_step"] << 6)
-            self.jump_direction = c["going_up"]
-        else:
+        if leave_frequency:
             self.jump_active    = 0
+        elif c["starting"]:
+            self.jump_active    = 1
+            self.jump_acting    = 1
+            self.jump_covers    = int(c["quotient"] >= c["quotient_edge_step"] << 6)
+            self.jump_budget    = c["quotient"]
+            self.jump_direction = c["quotient_up"]
+        elif c["deciding"]:
+            self.jump_active    = c["stepping"]
+            self.jump_acting    = 0
+            self.jump_budget    = (self.jump_budget - (c["edge_step"] << 6)) & 0x3FFFF
+        elif self.jump_active:
+            self.jump_acting    = 1
+            self.jump_covers    = int(self.jump_budget >= c["jump_edge_step"] << 6)
 
         if c["learn_start"]:
             self.learning     = 1
@@ -273,7 +289,7 @@ class BandSearch:
         elif c["learn_abort"] or c["learn_end"]:
             self.learning     = 0
             self.learn_count  = 0
-        elif self.learning and c["settled"]:
+        elif self.learning and c["settled"] and self.learn_count < self.learn_cycles:
             self.learn_sum    = (self.learn_sum + c["integral_word"]) & 0xFFFFF
             self.learn_count += 1
 
@@ -378,8 +394,8 @@ class LoopFilter:
         self.last_run_cycles   = 0
         self.mean_count        = 0
         self.mean_total        = 0
-        self.mean_period       = 0
-        self.mean              = 0
+        self.mean_period       = 1
+        self.mean_stages       = [0, 0, 0]
 
     @property
     def lock(self):
@@ -482,7 +498,7 @@ class LoopFilter:
             elif self.quiet_count >= self.shift_quiet and sign_change and quiet_cycle:
                 state_next = TRACKING
                 ramp_next  = 0
-                mean_next  = 2
+                mean_next  = MEAN_STAGES
         elif stepping or hold_acquisition or loss:
             state_next = ACQUISITION
 
@@ -498,6 +514,10 @@ class LoopFilter:
             slew_next     = 0
         if state_next != TRACKING:
             mean_next = 0
+
+        # The ramp's cycles start once the period mean is in the word
+        if mean_next != 0:
+            ramp_next = 0
 
         leave_frequency = int(state_next != FREQUENCY)
         launch = (self.state == FREQUENCY and not leave_frequency and same_direction
@@ -533,7 +553,7 @@ class LoopFilter:
         # Integral word
         word = self.integral_word
         if self.mean_count == 1 and state_next == TRACKING:
-            word_sum = min(self.mean, WORD_MAX)
+            word_sum = self.mean_stages[-1]
         elif stepping:
             word_sum = word - (band.recentre << 6) if band.step_up else word + (band.recentre << 6)
         elif band.jump_done:
@@ -584,8 +604,9 @@ class LoopFilter:
             self.run_cycles     += 1
 
         # Period mean over two cycles
-        if self.mean_period:
-            self.mean = self.mean_total // self.mean_period
+        # Period mean in a pipeline of a sum and three division stages, the
+        # quotient clipped to the word range
+        self.mean_stages = [min(self.mean_total // self.mean_period, WORD_MAX)] + self.mean_stages[:2]
         self.mean_total  = min(max(period_sum, 0), BUDGET_MAX)
         self.mean_period = max(period, 1)
 

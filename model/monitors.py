@@ -102,6 +102,10 @@ class FreqMonitor:
         high = (self.expected + self.tolerance) % COUNT_SIZE
         off_target = int(difference >= high or difference <= low)
 
+        # Flagged windows are counted a cycle after the flag
+        if not load and self.flag and self.flag_count != 0xFFFF:
+            self.flag_count += 1
+
         if load:
             self.window_cycle = 0
             self.window_start = synced
@@ -117,8 +121,6 @@ class FreqMonitor:
             self.window_start = synced
             self.count        = difference
             self.flag         = off_target
-            if off_target and self.flag_count != 0xFFFF:
-                self.flag_count += 1
         else:
             self.window_cycle += 1
             self.flag = 0

@@ -22,6 +22,8 @@ module band_search #(
   input  logic [3:0]   preset_band,
   input  logic [111:0] band_steps,
   input  logic [13:0]  integral_word,
+  input  logic         word_high,
+  input  logic         word_low,
   input  logic [1:0]   state,
   input  logic         lock,
   input  logic         lock_seen,
@@ -58,7 +60,6 @@ module band_search #(
   // Excursion persistence
   // ============================================================================
 
-  logic [7:0]  integer_part;
   logic        high;
   logic        low;
   logic        direction_up;
@@ -67,9 +68,9 @@ module band_search #(
   logic [17:0] persist_sum;
   logic [17:0] persist_sum_next;
 
-  assign integer_part = integral_word[13:6];
-  assign high         = (integer_part > HIGH_THRESHOLD);
-  assign low          = (integer_part < LOW_THRESHOLD);
+  // The threshold comparisons come registered with the word
+  assign high         = word_high;
+  assign low          = word_low;
   assign end_band     = (wire_count == 4'd0) || (wire_count == 4'(WIRE_MAX));
 
   // The count waits at its end while a jump runs, and steps once it is over
@@ -89,16 +90,31 @@ module band_search #(
   // Jump of several bands from the slip quotient
   // ============================================================================
 
+  // A jump alternates a cycle that compares what is left with the next
+  // edge's step and a cycle that steps or ends, so that no comparison sits in
+  // the path of the loop's state.
   logic        jump_active;
+  logic        jump_acting;
+  logic        jump_covers;
   logic [17:0] jump_budget;
   logic        jump_direction;
   logic        deciding;
-  logic [17:0] budget;
-  logic        going_up;
+  logic        starting;
+  logic [7:0]  step_above;
+  logic [7:0]  step_below;
+  logic [7:0]  jump_edge_step;
+  logic [7:0]  quotient_edge_step;
 
-  assign deciding = (jump_active || quotient_ready) && state == FREQUENCY;
-  assign budget   = jump_active ? jump_budget : quotient;
-  assign going_up = jump_active ? jump_direction : quotient_up;
+  always_comb begin
+    step_above = (wire_count < WIRE_MAX) ? band_steps[wire_count * 8 +: 8] : 8'd0;
+    step_below = (wire_count != 4'd0) ? band_steps[(wire_count - 4'd1) * 8 +: 8] : 8'd0;
+
+    jump_edge_step     = jump_direction ? step_above : step_below;
+    quotient_edge_step = quotient_up ? step_above : step_below;
+  end
+
+  assign deciding = jump_active && jump_acting && state == FREQUENCY;
+  assign starting = !jump_active && quotient_ready && state == FREQUENCY;
   assign busy     = jump_active || quotient_ready;
 
   // ============================================================================
@@ -121,13 +137,13 @@ module band_search #(
 
   always_comb begin
     persisted = enable && !busy && (persist_next == PERSIST_CYCLES);
-    want_up   = deciding ? going_up : high;
+    want_up   = deciding ? jump_direction : high;
 
     edge_index = want_up ? wire_count : wire_count - 4'd1;
-    edge_step  = (edge_index < WIRE_MAX) ? band_steps[edge_index * 8 +: 8] : 8'd0;
+    edge_step  = want_up ? step_above : step_below;
 
     // A jump goes on while what is left covers the next edge's step
-    jump_step = deciding && (budget >= {4'd0, edge_step, 6'd0});
+    jump_step = deciding && jump_covers;
     want      = enable && (persisted || jump_step);
 
     // Before lock, a step back that undoes a step back means a gap in the bands.
@@ -143,9 +159,9 @@ module band_search #(
     recentre  = persisted ? edge_step : 8'd0;
 
     jump_done      = enable && deciding && !(step_up || step_down);
-    jump_remainder = (budget > 18'(CORRECTION_CAP << 6)) ? 13'(CORRECTION_CAP << 6)
-                                                         : budget[12:0];
-    jump_up        = going_up;
+    jump_remainder = (jump_budget > 18'(CORRECTION_CAP << 6)) ? 13'(CORRECTION_CAP << 6)
+                                                              : jump_budget[12:0];
+    jump_up        = jump_direction;
 
     if (!rst_n)
       wire_count_next = 4'd7;
@@ -187,11 +203,11 @@ module band_search #(
 
     learn_abort = (step_up || step_down) || (state != ACQUISITION && state != TRACKING)
                || (learn_count != 7'd0 && state != TRACKING);
-    learn_end   = learning && !learn_abort && settled && learn_count == 7'(LEARN_CYCLES - 1);
+    learn_end   = learning && !learn_abort && learn_count == 7'(LEARN_CYCLES);
 
     // Mean before the step against the mean back in tracking, in 1/4096 unit
-    learn_difference = learn_up ? 21'(learn_before) - 21'(learn_sum + 20'(integral_word))
-                                : 21'(learn_sum + 20'(integral_word)) - 21'(learn_before);
+    learn_difference = learn_up ? 21'(learn_before) - 21'(learn_sum)
+                                : 21'(learn_sum) - 21'(learn_before);
     learn_units      = 9'((learn_difference + 21'd2048) >> 12);
 
     learn_write = enable && learn_end;
@@ -228,6 +244,8 @@ module band_search #(
       last_reversal  <= 1'b0;
       cal_fail       <= 1'b0;
       jump_active    <= 1'b0;
+      jump_acting    <= 1'b0;
+      jump_covers    <= 1'b0;
       jump_budget    <= 18'd0;
       jump_direction <= 1'b0;
       learning       <= 1'b0;
@@ -247,6 +265,8 @@ module band_search #(
       last_reversal  <= 1'b0;
       cal_fail       <= 1'b0;
       jump_active    <= 1'b0;
+      jump_acting    <= 1'b0;
+      jump_covers    <= 1'b0;
       jump_budget    <= 18'd0;
       jump_direction <= 1'b0;
       learning       <= 1'b0;
@@ -268,12 +288,21 @@ module band_search #(
       if ((want && flag_reversal && !at_end) || end_timeout)
         cal_fail <= 1'b1;
 
-      if (deciding && jump_step && !refused && !leave_frequency) begin
-        jump_active    <= 1'b1;
-        jump_budget    <= budget - {4'd0, edge_step, 6'd0};
-        jump_direction <= going_up;
-      end else begin
+      if (leave_frequency) begin
         jump_active    <= 1'b0;
+      end else if (starting) begin
+        jump_active    <= 1'b1;
+        jump_acting    <= 1'b1;
+        jump_covers    <= (quotient >= {4'd0, quotient_edge_step, 6'd0});
+        jump_budget    <= quotient;
+        jump_direction <= quotient_up;
+      end else if (deciding) begin
+        jump_active    <= step_up || step_down;
+        jump_acting    <= 1'b0;
+        jump_budget    <= jump_budget - {4'd0, edge_step, 6'd0};
+      end else if (jump_active) begin
+        jump_acting    <= 1'b1;
+        jump_covers    <= (jump_budget >= {4'd0, jump_edge_step, 6'd0});
       end
 
       if (learn_start) begin
@@ -286,7 +315,7 @@ module band_search #(
       end else if (learn_abort || learn_end) begin
         learning     <= 1'b0;
         learn_count  <= 7'd0;
-      end else if (learning && settled) begin
+      end else if (learning && settled && learn_count < 7'(LEARN_CYCLES)) begin
         learn_sum    <= learn_sum + 20'(integral_word);
         learn_count  <= learn_count + 7'd1;
       end

@@ -93,6 +93,9 @@ module clockgen_ctrl (
 
   logic              decision;
   logic              fd_state;
+  logic              bb_previous;
+  logic              fd_previous;
+  logic              primed;
   logic              fd_toggle;
   logic signed [1:0] slip;
 
@@ -104,7 +107,10 @@ module clockgen_ctrl (
     .bb        (bb),
     .fd        (fd),
     .decision  (decision),
-    .fd_state  (fd_state),
+    .fd_state    (fd_state),
+    .bb_previous (bb_previous),
+    .fd_previous (fd_previous),
+    .primed      (primed),
     .fd_toggle (fd_toggle),
     .slip      (slip)
   );
@@ -114,11 +120,14 @@ module clockgen_ctrl (
   // ============================================================================
 
   logic [13:0]       integral_word;
-  logic [13:0]       integral_word_next;
+  logic              word_high;
+  logic              word_low;
   logic [5:0]        prop_base;
-  logic [5:0]        prop_base_next;
   logic signed [6:0] fine_offset;
-  logic signed [6:0] fine_offset_next;
+  logic [123:0]      fine_line_choices;
+  logic [127:0]      prop_line_choices;
+  logic [1:0]        dither;
+  logic [4:0]        accumulator_next;
   logic [1:0]        state_q;
   logic              lock_q;
   logic              lock_seen;
@@ -159,8 +168,9 @@ module clockgen_ctrl (
     .preset_fine      (preset_fine),
     .decision         (decision),
     .fd_state         (fd_state),
-    .fd_toggle        (fd_toggle),
-    .slip             (slip),
+    .bb_previous      (bb_previous),
+    .fd_previous      (fd_previous),
+    .primed           (primed),
     .step_up          (step_up),
     .step_down        (step_down),
     .recentre         (recentre),
@@ -173,12 +183,15 @@ module clockgen_ctrl (
     .fine_gain        (fine_gain),
     .freq_flag        (freq_pulse),
     .hold_acquisition (hold_acquisition_q),
+    .dither           (dither),
+    .accumulator_next (accumulator_next),
     .integral_word    (integral_word),
-    .integral_word_next (integral_word_next),
+    .word_high        (word_high),
+    .word_low         (word_low),
     .prop_base        (prop_base),
-    .prop_base_next   (prop_base_next),
     .fine_offset      (fine_offset),
-    .fine_offset_next (fine_offset_next),
+    .fine_line_choices (fine_line_choices),
+    .prop_line_choices (prop_line_choices),
     .state            (state_q),
     .settled          (settled),
     .leave_frequency  (leave_frequency),
@@ -198,6 +211,8 @@ module clockgen_ctrl (
     .preset_band     (preset_band),
     .band_steps      (band_steps),
     .integral_word   (integral_word),
+    .word_high       (word_high),
+    .word_low        (word_low),
     .state           (state_q),
     .lock            (lock_q),
     .lock_seen       (lock_seen),
@@ -230,20 +245,17 @@ module clockgen_ctrl (
   // Codes
   // ============================================================================
 
-  logic [1:0] dither;
-  logic [1:0] dither_next;
   logic [7:0] fine_code_q;
   logic [5:0] prop_code_q;
 
   sigma_delta sigma_delta (
-    .clk                (clk),
-    .rst_n              (reset_n),
-    .enable             (enable),
-    .load               (load),
-    .integral_word      (integral_word),
-    .integral_word_next (integral_word_next),
-    .dither             (dither),
-    .dither_next        (dither_next)
+    .clk           (clk),
+    .rst_n         (reset_n),
+    .enable        (enable),
+    .load          (load),
+    .integral_word (integral_word),
+    .dither           (dither),
+    .accumulator_next (accumulator_next)
   );
 
   // The slew offset is clipped to the room left, so the sum stays in range
@@ -370,25 +382,27 @@ module clockgen_ctrl (
   localparam logic [15:0] FUNIT_RESET = 16'd0;
   localparam logic [31:0] PROP_RESET  = 32'h0000ffff;
 
-  logic [7:0]  fine_code_next;
-  logic [5:0]  prop_code_next;
+  // The lines of each pair of captured decisions are decoded from registered
+  // state, and the decisions select at the flops
   logic [13:0] band_next;
-  logic [14:0] fseg_next;
-  logic [15:0] funit_next;
+  logic [14:0] unused_fseg;
+  logic [15:0] unused_funit;
+  logic [31:0] unused_prop;
+  logic [30:0] fine_next;
   logic [31:0] prop_next;
-
-  assign fine_code_next = 8'($signed({1'b0, integral_word_next[13:6]}) + fine_offset_next);
-  assign prop_code_next = prop_base_next + {4'd0, dither_next};
 
   therm_decode therm_decode (
     .wire_count (wire_count_next),
-    .fine_code  (fine_code_next),
-    .prop_code  (prop_code_next),
+    .fine_code  (8'd0),
+    .prop_code  (6'd0),
     .band       (band_next),
-    .fseg       (fseg_next),
-    .funit      (funit_next),
-    .prop       (prop_next)
+    .fseg       (unused_fseg),
+    .funit      (unused_funit),
+    .prop       (unused_prop)
   );
+
+  assign fine_next = fine_line_choices[31 * {decision, fd_state} +: 31];
+  assign prop_next = prop_line_choices[32 * {decision, fd_state} +: 32];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -398,8 +412,8 @@ module clockgen_ctrl (
       prop  <= PROP_RESET;
     end else begin
       band  <= band_next;
-      fseg  <= fseg_next;
-      funit <= funit_next;
+      fseg  <= fine_next[14:0];
+      funit <= fine_next[30:15];
       prop  <= prop_next;
     end
   end

@@ -13,6 +13,9 @@ module freq_detect (
   input  logic              fd,
   output logic              decision,
   output logic              fd_state,
+  output logic              bb_previous,
+  output logic              fd_previous,
+  output logic              primed,
   output logic              fd_toggle,
   output logic signed [1:0] slip
 );
@@ -49,10 +52,6 @@ module freq_detect (
   // ============================================================================
   // Previous quadrant
   // ============================================================================
-
-  logic bb_previous;
-  logic fd_previous;
-  logic primed;
 
   // A quadrant read while the loop is held or not yet running is never taken
   // as the previous one, because the divided phase then moves freely.

@@ -67,11 +67,12 @@ module freq_monitor #(
       gray_second <= gray_first;
   end
 
+  // Each bit from its own parity tree rather than a chain down the word,
+  // which is too long for one cycle at the slow corner
   function automatic logic [11:0] gray_to_binary(input logic [11:0] gray);
     logic [11:0] binary;
-    binary[11] = gray[11];
-    for (int i = 10; i >= 0; i--)
-      binary[i] = binary[i + 1] ^ gray[i];
+    for (int i = 0; i < 12; i++)
+      binary[i] = ^(gray >> i);
     return binary;
   endfunction
 
@@ -109,20 +110,25 @@ module freq_monitor #(
       count        <= 12'd0;
       flag         <= 1'b0;
       flag_count   <= 16'd0;
-    end else if (!active) begin
-      window_cycle <= '0;
-      window_start <= synced;
-      flag         <= 1'b0;
-    end else if (window_end) begin
-      window_cycle <= '0;
-      window_start <= synced;
-      count        <= difference;
-      flag         <= off_target;
-      if (off_target && flag_count != 16'hFFFF)
-        flag_count <= flag_count + 16'd1;
     end else begin
-      window_cycle <= window_cycle + 1'b1;
-      flag         <= 1'b0;
+      // Flagged windows are counted from the registered flag, a cycle after
+      // it, which keeps the comparison and the increment in separate cycles
+      if (flag && flag_count != 16'hFFFF)
+        flag_count <= flag_count + 16'd1;
+
+      if (!active) begin
+        window_cycle <= '0;
+        window_start <= synced;
+        flag         <= 1'b0;
+      end else if (window_end) begin
+        window_cycle <= '0;
+        window_start <= synced;
+        count        <= difference;
+        flag         <= off_target;
+      end else begin
+        window_cycle <= window_cycle + 1'b1;
+        flag         <= 1'b0;
+      end
     end
   end
 

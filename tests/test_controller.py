@@ -319,7 +319,7 @@ def test_streams_reach_every_state(stream_bench, tmp_path):
     # Revision-four rules
     codes = run_model(jump_stream(), 0, 128, 100, warm_start=0)
     wires = [c.wire_count for c in codes]
-    if any(a < b < c for a, b, c in zip(wires, wires[1:], wires[2:])):
+    if any(a < b < c for a, b, c in zip(wires, wires[2:], wires[4:])):
         seen.add("jump")
     codes = run_model(learning_stream(), 7, 236, 225)
     seen |= {"learned" for c in codes if c.learned}

@@ -14,6 +14,9 @@ module tb_freq_detect;
   logic              fd    = 1'b0;
   logic              decision;
   logic              fd_state;
+  logic              bb_previous;
+  logic              fd_previous;
+  logic              primed;
   logic              fd_toggle;
   logic signed [1:0] slip;
 

@@ -206,6 +206,8 @@ module tb_freq_monitor;
         check(counted == 1018 || counted == 1019,
               $sformatf("0.5 %% slow counts 1018 or 1019 (%0d)", counted));
     end
+    // A flagged window is counted a cycle after its flag
+    cycle(1'b0, 1'b0, 0, 0);
     check(flag_count == 2, $sformatf("both offsets counted (%0d)", flag_count));
 
     // Flag count saturates

@@ -57,7 +57,7 @@ module tb_gear;
   int loss_cycle;
   int word;
   int mean;
-  int ramp [12];
+  int ramp [16];
   logic [3:0] wires;
   logic late;
   logic ok;
@@ -135,13 +135,13 @@ module tb_gear;
     word = integral();
     step(1'b0, 1'b0);
     check(integral() == word + 16, "the slip launches the quotient");
-    for (int n = 0; n < 5; n++)
+    for (int n = 0; n < 11; n++)
       step(1'b0, 1'b0);
-    check(integral() == word + 6 * 16, "no correction while the quotient is computed");
+    check(integral() == word + 12 * 16, "no correction while the quotient is computed");
     step(1'b0, 1'b0);
-    check(integral() == word + 7 * 16 - (4246 * 64) / 100,
-          $sformatf("fast slips 100 cycles apart lower the word by one period over 100, six cycles later (%0d)",
-                    integral() - word - 7 * 16));
+    check(integral() == word + 13 * 16 - (4246 * 64) / 100,
+          $sformatf("fast slips 100 cycles apart lower the word by one period over 100, twelve cycles later (%0d)",
+                    integral() - word - 13 * 16));
 
     // A slip of the other direction restarts the interval
     for (int n = 0; n < 20; n++)
@@ -154,19 +154,23 @@ module tb_gear;
     word = integral();
     step(1'b1, 1'b0);
     check(integral() == word - 16, "a slow slip nine cycles after the last launches the quotient");
-    for (int n = 0; n < 5; n++)
+    for (int n = 0; n < 11; n++)
       step(1'b1, 1'b0);
-    check(wire_count == 7 && integral() == word - 6 * 16, "quotient of the 9-cycle interval computed");
+    check(wire_count == 7 && integral() == word - 12 * 16, "quotient of the 9-cycle interval computed");
 
-    // 4246 x 64 / 9 = 30193 covers four steps of 100 units, and the rest is capped
+    // 4246 x 64 / 9 = 30193 covers four steps of 100 units, and the rest is
+    // capped. A band is stepped every other cycle, the word holding on the
+    // step and taking its bb step on the comparison between.
     ok = 1'b1;
     for (int n = 0; n < 4; n++) begin
       step(1'b1, 1'b0);
-      ok &= (wire_count == 4'(8 + n) && integral() == word - 6 * 16);
+      ok &= (wire_count == 4'(8 + n) && integral() == word - (12 + n) * 16);
+      step(1'b1, 1'b0);
+      ok &= (wire_count == 4'(8 + n) && integral() == word - (13 + n) * 16);
     end
-    check(ok, "one band a cycle while the quotient covers the next step");
+    check(ok, "one band every other cycle while the quotient covers the next step");
     step(1'b1, 1'b0);
-    check(wire_count == 11 && integral() == word - 7 * 16 + 64 * 64,
+    check(wire_count == 11 && integral() == word - 17 * 16 + 64 * 64,
           "the rest of the quotient, capped at 64 units, into the word");
     check(state == 2'd0, "still in the frequency state");
 
@@ -326,21 +330,23 @@ module tb_gear;
     check(integral() == word, "integral held on the shift edge");
     check(deviation() == 3, "proportional step 3 on the shift edge");
 
-    // The mean takes two cycles; ramp through cycle 23, tracking steps from 24
+    // The mean takes four edges, and the ramp's count starts once it is in:
+    // ramp steps through cycle 26, tracking steps from 27
     for (int n = 17; n <= 32; n++) begin
       word = integral();
       late = ((n - 1) % 5 < 3);
       step(!late, 1'b0);
-      if (n == 17)
-        check(gear && integral() == word, "integral held while the mean is computed");
-      else if (n == 18)
+      if (n <= 19)
+        check(gear && integral() == word,
+              $sformatf("integral held while the mean is computed, cycle %0d", n));
+      else if (n == 20)
         check(gear && integral() == mean,
-              $sformatf("mean loaded two cycles after the shift (%0d)", integral()));
+              $sformatf("mean loaded four edges after the shift (%0d)", integral()));
       else
-        check(gear && integral() - word == (late ? 1 : -1) * (n <= 23 ? 4 : 1),
-              $sformatf("integral step %0d/64 at cycle %0d", n <= 23 ? 4 : 1, n));
-      check(deviation() == (n <= 23 ? 3 : 1),
-            $sformatf("proportional step %0d at cycle %0d", n <= 23 ? 3 : 1, n));
+        check(gear && integral() - word == (late ? 1 : -1) * (n <= 26 ? 4 : 1),
+              $sformatf("integral step %0d/64 at cycle %0d", n <= 26 ? 4 : 1, n));
+      check(deviation() == (n <= 26 ? 3 : 1),
+            $sformatf("proportional step %0d at cycle %0d", n <= 26 ? 3 : 1, n));
     end
 
     // Alternating decisions: shift at cycle 14, steps of 3 then 1
@@ -348,25 +354,25 @@ module tb_gear;
     for (int n = 1; n <= 13; n++)
       step(n[0], 1'b0);
     check(deviation() == 8 && gear == 1'b0, "acquisition step of 8 before the shift");
-    for (int n = 0; n < 12; n++) begin
+    for (int n = 0; n < 16; n++) begin
       word = integral();
       step(n[0], 1'b0);
       ramp[n] = deviation();
-      if (n < 2)
+      if (n < 4)
         check(gear && integral() == word, $sformatf("integral held at ramp cycle %0d", n));
-      else if (n == 2)
+      else if (n == 4)
         check(gear && integral() == 128 * 64 + 8,
-              "mean of 128.0 - 4 and 128.25 + 4 units loaded two cycles after the shift");
+              "mean of 128.0 - 4 and 128.25 + 4 units loaded four edges after the shift");
       else
-        check(gear && integral() == word + (n[0] ? (n < 8 ? -4 : -1) : (n < 8 ? 4 : 1)),
+        check(gear && integral() == word + (n[0] ? (n < 11 ? -4 : -1) : (n < 11 ? 4 : 1)),
               $sformatf("tracking integral step at ramp cycle %0d", n));
     end
     ok = 1'b1;
-    for (int n = 0; n < 8; n++)
+    for (int n = 0; n < 11; n++)
       ok &= (ramp[n] == 3);
-    check(ok, "proportional step 3 for the first 8 tracking cycles");
+    check(ok, "proportional step 3 through the mean's four edges and 7 ramp cycles after");
     ok = 1'b1;
-    for (int n = 8; n < 12; n++)
+    for (int n = 11; n < 16; n++)
       ok &= (ramp[n] == 1);
     check(ok, "proportional step 1 after the ramp");
 

@@ -11,12 +11,8 @@ module tb_sigma_delta;
   logic        enable = 1'b0;
   logic        load   = 1'b0;
   logic [13:0] integral_word;
-  logic [13:0] integral_word_next;
   logic [1:0]  dither;
-  logic [1:0]  dither_next;
-
-  // The word is held through each window
-  assign integral_word_next = integral_word;
+  logic [4:0]  accumulator_next;
 
   sigma_delta dut (.*);
 
@@ -24,8 +20,8 @@ module tb_sigma_delta;
 
   `include "unit_checks.svh"
 
-  // Dither of the next cycle against the dither it becomes
-  logic [1:0] predicted;
+  // Next accumulator against the accumulator it becomes
+  logic [4:0] predicted;
   int         next_misses = 0;
 
   // Sum of the dither over 64 cycles, in half-units
@@ -37,9 +33,9 @@ module tb_sigma_delta;
     high  = 0;
     for (int n = 0; n < 64; n++) begin
       @(negedge clk);
-      if (n > 0 && dither !== predicted)
+      if (n > 0 && dut.accumulator !== predicted)
         next_misses++;
-      predicted = dither_next;
+      predicted = accumulator_next;
       total += dither;
       if (dither < low)
         low = dither;
@@ -91,7 +87,7 @@ module tb_sigma_delta;
     load = 1'b0;
     check(dither == 2'd0, "no carry on the first cycle after a load");
 
-    check(next_misses == 0, $sformatf("next-state dither equals the dither after the edge (%0d misses)", next_misses));
+    check(next_misses == 0, $sformatf("next accumulator equals the accumulator after the edge (%0d misses)", next_misses));
     summary();
   end
 
