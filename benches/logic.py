@@ -23,6 +23,17 @@ MONITOR_CASES = ("monitor_fast", "monitor_slow", "monitor_fast_late", "monitor_s
 GAP_CASE      = "gap"
 LOCKED_CASE   = "locked_run"
 
+# Figures of the range, drift, pull-in, multi-band and learning cases: each
+# combines one figure of every chosen case whose name starts with the prefix
+EXTRA_FIGURES = (
+    ("range_end_flags",               "range_end_",        "cal_fail",        sum),
+    ("range_beyond_flagged",          "range_beyond_",     "flagged",         sum),
+    ("multiband_worst_settle_cycles", "multiband_",        "settle_cycle",    max),
+    ("drift_lock_low_cycles",         "lock_under_drift_", "lock_low_cycles", sum),
+    ("pull_in_fd_high_cycles",        "pull_in_",          "fd_high_cycles",  sum),
+    ("learned_second_peak_ps",        "learned_step_",     "second_peak_ps",  max),
+)
+
 # An Icarus $error or $fatal line, as opposed to cocotb's own log
 RTL_ERROR = re.compile(r"^(ERROR|FATAL): .*$", re.MULTILINE)
 
@@ -141,6 +152,29 @@ def figures(records, results, errors, monitor_limit):
             "cycles":                sum(record["cycles"] for record in records.values())}
 
 
+def extra_figures(records):
+    """Figures of EXTRA_FIGURES over the recorded cases, and the names of
+    those left out because a case gave no value (its miss is counted among
+    the failures)."""
+    values = {}
+    unmeasured = []
+    for name, prefix, figure, combine in EXTRA_FIGURES:
+        cases = sorted(case for case in records if case.startswith(prefix))
+        if not cases:
+            continue
+        found = [records[case]["figures"].get(figure) for case in cases]
+        missing = [case for case, value in zip(cases, found) if value is None]
+        for case, value in zip(cases, found):
+            if value is not None and (isinstance(value, bool)
+                                      or not isinstance(value, (int, float))):
+                raise BenchError(f"case {case} gives {figure} {value!r}, not a number")
+        if missing:
+            unmeasured.append(f"{name}: {', '.join(missing)} gave no {figure}")
+            continue
+        values[name] = combine(found)
+    return values, unmeasured
+
+
 def describe(name, record, passed):
     verdict = "passed" if passed and not record["failures"] else "FAILED"
     lines = [f"case {name}: {verdict}, {record['cycles']} cycles, {record['checks']} checks, "
@@ -222,6 +256,14 @@ def main(argv):
     except BenchError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
+    try:
+        extra, unmeasured = extra_figures(records)
+    except BenchError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+    values.update(extra)
+    for line in unmeasured:
+        print(f"figure not measured, {line}", file=sys.stderr)
     values["cpu_s"] = round(time.process_time() + _children_cpu() - start, 1)
     for name, value in values.items():
         print(f"{name} = {value}")

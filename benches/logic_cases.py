@@ -4,6 +4,7 @@
 
 import heapq
 import json
+import math
 import os
 import time
 from collections import deque
@@ -19,7 +20,8 @@ from cocotb.utils import get_sim_time
 from model.controller import FREQUENCY, SLEW, TRACKING, Controller
 from model.monitors import (BAND_STEP, CODES, FINE_GAIN, FREQ_COUNT, FREQ_FLAGS, RUN_CHANGES,
                             RUN_MAX, STATUS)
-from model.oscillator_model import HIGH_THRESHOLD, LOW_THRESHOLD, TYPICAL as TYPICAL_TABLE
+from model.oscillator_model import FINE_MAX, HIGH_THRESHOLD, LOW_THRESHOLD
+from model.oscillator_model import TYPICAL as TYPICAL_TABLE
 from model.oscillator_model import BandTable
 from model.sampled_loop import (COLD_CYCLES, COLD_LIMIT, RELEASE_CYCLES, TYPICAL, AnalogSide,
                                 LoopParameters, register_values)
@@ -62,6 +64,10 @@ GAP_LIMIT       = 8000
 GAP_HOLD        = 1000
 RANGE_LIMIT     = 8000
 RANGE_HOLD      = 500
+END_BANDS       = (0, 14)
+RAIL_LOW        = 1               # fine codes inside the rails
+RAIL_HIGH       = 254
+END_STARTS      = {0: 2, 14: 12}  # preset band of each end band's cases
 MONITOR_OFFSET  = 0.005
 MONITOR_LIMIT   = 4096            # cycles after the offset
 MONITOR_LATE    = 540             # window cycle from which an offset gathers under 3 counts
@@ -172,7 +178,7 @@ class Loop:
     # Start-up
     # ==========================================================================
 
-    async def start(self, preset_band, preset_fine, warm_start=0):
+    async def start(self, preset_band, preset_fine, warm_start=0, registers=True):
         dut = self.dut
         self.now = get_sim_time("ps")
         dut.rst_n.value = 0
@@ -215,10 +221,11 @@ class Loop:
                                  self.seed, self.frequency_offset, self.drift)
 
         # Band steps and fine gain of the table, as the model bench loads them
-        band_steps, fine_gain = register_values(self.table, self.parameters.t_ref)
-        for edge, step in enumerate(band_steps):
-            self.write(BAND_STEP + edge, step)
-        self.write(FINE_GAIN, fine_gain)
+        if registers:
+            band_steps, fine_gain = register_values(self.table, self.parameters.t_ref)
+            for edge, step in enumerate(band_steps):
+                self.write(BAND_STEP + edge, step)
+            self.write(FINE_GAIN, fine_gain)
 
     # ==========================================================================
     # Signals
@@ -429,6 +436,95 @@ def offset_for(table, band, fine):
     return F_TARGET / table.frequency(band, fine) - 1
 
 
+def frequency_beyond(table, band, code):
+    """Frequency of band at a fine code that may lie past 0 or 255, with
+    1 / f^2 carried on linearly in the code as the LC law has it."""
+    if isinstance(band, bool) or not isinstance(band, int) \
+            or not 0 <= band < len(table.code0_hz):
+        raise ValueError(f"no band {band!r} in the table")
+    low, high = table.code0_hz[band], table.code255_hz[band]
+    inverse = 1 / low ** 2 + (1 / high ** 2 - 1 / low ** 2) / FINE_MAX * code
+    if not inverse > 0:
+        raise ValueError(f"code {code!r} of band {band} lies beyond any frequency")
+    return inverse ** -0.5
+
+
+def offset_beyond(table, band, code):
+    """Frequency offset that puts the target at a code of band, inside the
+    fine range or past either end of it."""
+    return F_TARGET / frequency_beyond(table, band, code) - 1
+
+
+def spaced_table(table, scale, pivot=TARGET_BAND):
+    """The table with every band's distance from the pivot band scaled by
+    scale on a logarithmic axis. Each band keeps its own fine range, so the
+    band steps in fine units scale by about scale."""
+    if not scale > 0:
+        raise ValueError(f"band spacing scale must be positive, not {scale!r}")
+    centre = table.code0_hz[pivot]
+    low = [centre * (frequency / centre) ** scale for frequency in table.code0_hz]
+    high = [start * top / bottom for start, bottom, top
+            in zip(low, table.code0_hz, table.code255_hz)]
+    return BandTable(low, high, table.prop_ratio)
+
+
+def drift_rate(table, band, code, units, frequency_offset=0.0):
+    """Drift a cycle, as the model takes it, that moves the oscillator by
+    units fine units of band at code a cycle."""
+    return units * table.fine_unit(band, code) / table.frequency(band, code) \
+        * (1 + frequency_offset)
+
+
+def drift_change(frequency_offset, drift, new_drift, cycle):
+    """Offset and drift that take over at cycle with no step in frequency."""
+    return frequency_offset + (drift - new_drift) * cycle, new_drift
+
+
+def reference_step(fraction):
+    """Oscillator offset that stands for a step of the reference frequency by
+    fraction, the loop seeing only their ratio."""
+    if not -0.5 < fraction < 0.5:
+        raise ValueError(f"reference step {fraction!r} lies beyond +-50 %")
+    return 1 / (1 + fraction) - 1
+
+
+class Crossing(NamedTuple):
+    cycle:      int
+    bands:      tuple
+    peak_ps:    float
+    lock_low:   int
+
+
+def crossings(trace, window):
+    """Band steps in a trace of (cycle, wire_count, error in s, lock), one
+    entry a cycle in order. Each step gives the largest |error| over window
+    cycles from the step, and the cycles with lock low from the step to the
+    next step or the end of the trace."""
+    if isinstance(window, bool) or not isinstance(window, int) or window < 1:
+        raise ValueError(f"window must be a positive number of cycles, not {window!r}")
+    steps = []
+    previous = None
+    for entry in trace:
+        cycle, band, error, lock = entry
+        if previous is not None and cycle != previous[0] + 1:
+            raise ValueError(f"trace goes from cycle {previous[0]} to {cycle}")
+        if not math.isfinite(error):
+            raise ValueError(f"error at cycle {cycle} is {error!r}")
+        if lock not in (0, 1):
+            raise ValueError(f"lock at cycle {cycle} is {lock!r}")
+        if previous is not None and band != previous[1]:
+            steps.append([cycle, (previous[1], band), 0.0, 0])
+        if steps:
+            if cycle < steps[-1][0] + window:
+                steps[-1][2] = max(steps[-1][2], abs(error))
+            steps[-1][3] += 1 - lock
+        previous = entry
+    if previous is None:
+        raise ValueError("empty trace")
+    return [Crossing(cycle, bands, round(peak * 1e12, 2), low)
+            for cycle, bands, peak, low in steps]
+
+
 def frequency_error(loop, codes, cycle):
     """Frequency of the fine code over the target in cycle, in fine units of its
     band, the proportional path at mid code."""
@@ -438,7 +534,11 @@ def frequency_error(loop, codes, cycle):
 
 
 def holds_target(table, band, frequency_offset):
+    """The target inside the thresholds of band, or inside the rails of an end
+    band, where the frequency state may end with the word anywhere."""
     code = table.fine_code(band, F_TARGET / (1 + frequency_offset))
+    if band in END_BANDS:
+        return RAIL_LOW <= code <= RAIL_HIGH
     return LOW_THRESHOLD <= code <= HIGH_THRESHOLD
 
 
@@ -496,11 +596,11 @@ def picoseconds(seconds):
 # ==============================================================================
 
 async def start_case(dut, record, band, start_error, fine=128, frequency_offset=0.0,
-                     slip_sign=False, clipped_slew=False):
+                     slip_sign=False, clipped_slew=False, table=TYPICAL_TABLE, registers=True):
     """Cold start judged as the model judges cold_start: the phase error settles
     within 10 us of reset release, and lock holds to the end."""
-    loop = Loop(dut, record, parameters(), TYPICAL_TABLE, start_error, frequency_offset)
-    await loop.start(band, fine, warm_start=0)
+    loop = Loop(dut, record, parameters(), table, start_error, frequency_offset)
+    await loop.start(band, fine, warm_start=0, registers=registers)
     errors = []
     states = set()
     lock_cycle = None
@@ -546,6 +646,7 @@ async def start_case(dut, record, band, start_error, fine=128, frequency_offset=
     settle_time = None if settled is None else (RELEASE_CYCLES + settled) * loop.parameters.t_ref
     record.figures["settle_cycle"] = settled
     record.figures["lock_cycle"] = lock_cycle
+    record.figures["cal_fail"] = codes.cal_fail
     record.check(settle_time is not None and settle_time <= COLD_LIMIT,
                  f"phase error settled at cycle {settled}, "
                  f"{'never' if settle_time is None else f'{settle_time * 1e6:.3f} us'} from "
@@ -555,7 +656,7 @@ async def start_case(dut, record, band, start_error, fine=128, frequency_offset=
     record.check(not codes.cal_fail, "cal_fail set")
     record.check(holds_target(loop.table, codes.wire_count, frequency_offset),
                  f"ended in band {codes.wire_count}, which does not hold the target "
-                 f"inside the thresholds")
+                 f"inside the {'rails' if codes.wire_count in END_BANDS else 'thresholds'}")
 
     if slip_sign:
         sign = 1 if frequency_offset > 0 else -1
@@ -914,3 +1015,305 @@ async def locked_run_case(dut, record):
                  f"{len(counts)} FREQ_COUNT reads, {len(wrong)} away from {WINDOW_CYCLES}")
     record.notes.append(f"{loop.index - start} cycles in lock, {len(counts)} windows read, "
                         f"{false_flags} flagged")
+
+
+# ==============================================================================
+# Ends of the band range
+# ==============================================================================
+
+# Targets the end bands hold lock with cal_fail low; targets past the ends
+# are flagged after the run in an end band that never reaches tracking.
+END_TARGETS     = ((0, 5, -2.5e-9), (0, 250, 1.5e-9), (14, 5, -1.5e-9), (14, 250, 2.5e-9))
+BEYOND_TARGETS  = ((0, -20), (0, -60), (14, 275), (14, 320))
+
+
+def code_name(code):
+    return f"m{-code}" if code < 0 else f"{code}"
+
+
+for _band, _code, _error in END_TARGETS:
+    case(f"range_end_band{_band}_code{_code}")(
+        lambda dut, record, band=_band, code=_code, error=_error: start_case(
+            dut, record, END_STARTS[band], error,
+            frequency_offset=offset_beyond(TYPICAL_TABLE, band, code)))
+
+
+async def beyond_case(dut, record, band, code):
+    flagged = await flagged_case(dut, record, TYPICAL_TABLE, offset_beyond(TYPICAL_TABLE, band, code),
+                                 END_STARTS[band], (band,), RANGE_LIMIT, RANGE_HOLD)
+    record.figures["flagged"] = flagged
+
+
+for _band, _code in BEYOND_TARGETS:
+    case(f"range_beyond_band{_band}_code{code_name(_code)}")(
+        lambda dut, record, band=_band, code=_code: beyond_case(dut, record, band, code))
+
+
+# ==============================================================================
+# Starts many bands away
+# ==============================================================================
+
+# Band spacings of the model's table scaled against the reset registers,
+# which are left at the typical table; targets ten bands from the start.
+SPACINGS        = (0.8, 1.0, 1.2)
+FAR_STARTS      = ((0, 10, 130, -2.5e-9), (14, 4, 130, 1.5e-9))
+
+for _scale in SPACINGS:
+    for _start, _target, _code, _error in FAR_STARTS:
+        _table = spaced_table(TYPICAL_TABLE, _scale)
+        case(f"multiband_band{_start}_to_{_target}_spacing{_scale:g}".replace(".", "p"))(
+            lambda dut, record, start=_start, table=_table, target=_target, code=_code,
+            error=_error: start_case(dut, record, start, error,
+                                     frequency_offset=offset_for(table, target, code),
+                                     table=table, registers=False))
+
+
+# ==============================================================================
+# Lock under a steady drift
+# ==============================================================================
+
+# Half the tracking gear's slew of 1/64 unit a cycle, from the shift on
+DRIFT_LOCK_UNITS  = 1 / 128
+DRIFT_LOCK_CYCLES = 4000
+DRIFT_LOCK_SET    = 64            # cycles from the shift to the lock bit
+
+
+async def lock_under_drift_case(dut, record, sign):
+    loop = Loop(dut, record, parameters(), TYPICAL_TABLE, 20e-12, 0.0)
+    await loop.start(TARGET_BAND, TARGET_FINE, warm_start=1)
+    while loop.index < LOCK_LIMIT:
+        await loop.step()
+        if loop.codes.state == TRACKING:
+            break
+    else:
+        record.check(False, f"no shift to tracking within {LOCK_LIMIT} cycles of the warm start")
+        raise CaseEnd("no shift")
+
+    shift = loop.index
+    rate = sign * drift_rate(TYPICAL_TABLE, TARGET_BAND, TARGET_FINE, DRIFT_LOCK_UNITS)
+    analog = loop.analog
+    analog.frequency_offset, analog.drift = drift_change(analog.frequency_offset, analog.drift,
+                                                         rate, loop.cycle)
+
+    lock_cycle = None
+    lock_low = left = fd_high = 0
+    largest = 0.0
+    while loop.index < shift + DRIFT_LOCK_CYCLES:
+        await loop.step()
+        codes = loop.codes
+        largest = max(largest, abs(loop.sample.error))
+        fd_high += loop.sample.fd
+        left += codes.state != TRACKING
+        if lock_cycle is None and codes.lock:
+            lock_cycle = loop.index
+        elif lock_cycle is not None:
+            lock_low += not codes.lock
+    await loop.settle_transfers()
+
+    record.check(lock_cycle is not None and lock_cycle - shift <= DRIFT_LOCK_SET,
+                 f"lock set {'never' if lock_cycle is None else lock_cycle - shift} cycles "
+                 f"after the shift, limit {DRIFT_LOCK_SET}")
+    record.check(lock_low == 0, f"lock low in {lock_low} cycles after it was set")
+    record.check(left == 0, f"{left} cycles out of tracking")
+    record.check(not loop.codes.cal_fail, "cal_fail set")
+    record.figures["lock_cycles"] = None if lock_cycle is None else lock_cycle - shift
+    record.figures["lock_low_cycles"] = lock_low if lock_cycle is not None \
+        else loop.index - shift
+    record.figures["largest_error_ps"] = round(largest * 1e12, 2)
+    record.notes.append(f"drift {sign * DRIFT_LOCK_UNITS:+.4f} units a cycle from the shift at "
+                        f"cycle {shift} for {loop.index - shift} cycles: lock "
+                        f"{'never set' if lock_cycle is None else f'set after {lock_cycle - shift}'}"
+                        f", low in {lock_low} cycles after, {left} out of tracking, fd high in "
+                        f"{fd_high}, largest |e| {largest * 1e12:.1f} ps")
+
+
+for _sign, _word in ((1, "up"), (-1, "down")):
+    case(f"lock_under_drift_{_word}")(
+        lambda dut, record, sign=_sign: lock_under_drift_case(dut, record, sign))
+
+
+# ==============================================================================
+# Reference frequency step in the pull-in
+# ==============================================================================
+
+PULL_IN_STEP    = 0.002           # reference frequency step
+PULL_IN_CYCLE   = 2               # cycles from the warm start to the step
+PULL_IN_LIMIT   = 600
+
+
+async def pull_in_case(dut, record, sign):
+    """A 0.2 % reference step two cycles after a warm start with 20 ps of
+    phase error, before the first sign change, must be followed inside the
+    fd window (fd low throughout) and lock."""
+    loop = Loop(dut, record, parameters(), TYPICAL_TABLE, 20e-12, 0.0)
+    await loop.start(TARGET_BAND, TARGET_FINE, warm_start=1)
+    for _ in range(PULL_IN_CYCLE):
+        await loop.step()
+    loop.analog.frequency_offset = reference_step(sign * PULL_IN_STEP)
+    stepped = loop.cycle
+
+    lock_cycle = None
+    fd_high = lock_low = 0
+    states = set()
+    largest = 0.0
+    while loop.index < PULL_IN_LIMIT:
+        await loop.step()
+        codes = loop.codes
+        states.add(codes.state)
+        fd_high += loop.sample.fd
+        largest = max(largest, abs(loop.sample.error))
+        if lock_cycle is None and codes.lock:
+            lock_cycle = loop.index
+        elif lock_cycle is not None:
+            lock_low += not codes.lock
+            if loop.index >= lock_cycle + COLD_AFTER:
+                break
+    await loop.settle_transfers()
+
+    record.check(fd_high == 0, f"fd high in {fd_high} cycles after the step")
+    record.check(lock_cycle is not None, f"no lock within {PULL_IN_LIMIT} cycles")
+    record.check(lock_low == 0, f"lock low in {lock_low} cycles after it was set")
+    record.check(not states & {FREQUENCY, SLEW},
+                 f"entered the {', '.join(STATE_NAMES[s] for s in states & {FREQUENCY, SLEW})} "
+                 f"state")
+    record.check(not loop.codes.cal_fail, "cal_fail set")
+    record.figures["fd_high_cycles"] = fd_high
+    record.figures["lock_cycle"] = lock_cycle
+    record.figures["largest_error_ps"] = round(largest * 1e12, 2)
+    record.notes.append(f"reference {sign * PULL_IN_STEP * 100:+.1f} % at cycle {stepped}: "
+                        f"largest |e| {largest * 1e12:.1f} ps, fd high in {fd_high} cycles, "
+                        f"lock at cycle {lock_cycle}")
+
+
+for _sign, _word in ((1, "up"), (-1, "down")):
+    case(f"pull_in_reference_step_{_word}")(
+        lambda dut, record, sign=_sign: pull_in_case(dut, record, sign))
+
+
+# ==============================================================================
+# Learned band step
+# ==============================================================================
+
+# Band table of the slow corner from the model bench (Sampled loop model,
+# section 2), whose step over edge 3 is 161 units against 140 in its reset
+# register.
+SLOW_TABLE = BandTable(
+    [3.6877e9, 3.7386e9, 3.7990e9, 3.8477e9, 3.9027e9, 3.9501e9, 4.0012e9, 4.0481e9,
+     4.0987e9, 4.1419e9, 4.1878e9, 4.2328e9, 4.2804e9, 4.3240e9, 4.3695e9],
+    [3.7685e9, 3.8240e9, 3.8878e9, 3.9385e9, 4.0082e9, 4.0581e9, 4.1110e9, 4.1596e9,
+     4.2115e9, 4.2552e9, 4.3010e9, 4.3482e9, 4.3954e9, 4.4382e9, 4.4955e9],
+    0.4575)
+
+LEARNED         = 0x07            # APB index of the learned bits
+LEARN_EDGE      = 3
+LEARN_UNITS     = 1 / 256         # drift in fine units a cycle
+LEARN_TOLERANCE = 3               # fine units from the table's step
+LEARN_PEAK      = 30e-12          # s, second crossing
+LEARN_FIRST     = 3000            # cycles from lock to the first step
+LEARN_SETTLE    = 200             # cycles in tracking before the registers are read
+LEARN_SECOND    = 24000           # cycles from the turn to the second step
+LEARN_AFTER     = 500             # cycles after the second step
+LEARN_WINDOW    = 500
+
+
+async def learned_step_case(dut, record):
+    """Warm start on target three units under the high threshold of band 3,
+    then a drift up across edge 3 in tracking, which learns its step, and
+    back across it, which must keep the lock bit."""
+    table = SLOW_TABLE
+    band, fine = LEARN_EDGE, HIGH_THRESHOLD - DRIFT_MARGIN
+    offset = offset_for(table, band, fine)
+    true_step = table.band_steps()[LEARN_EDGE]
+    loop = Loop(dut, record, parameters(), table, 20e-12, offset)
+    await loop.start(band, fine, warm_start=1, registers=False)
+    lock_cycle = await wait_lock(loop, LOCK_LIMIT)
+    if not record.check(lock_cycle is not None,
+                        f"no lock within {LOCK_LIMIT} cycles of the warm start"):
+        raise CaseEnd("no lock")
+
+    # A slowing oscillator raises the word
+    analog = loop.analog
+    rate = drift_rate(table, band, fine, LEARN_UNITS, offset)
+    analog.frequency_offset, analog.drift = drift_change(analog.frequency_offset, analog.drift,
+                                                         -rate, loop.cycle)
+    trace = []
+    before = None
+
+    async def run(limit, until):
+        nonlocal before
+        while loop.index < limit:
+            previous = loop.codes
+            await loop.step()
+            codes = loop.codes
+            trace.append((loop.index, codes.wire_count, loop.sample.error, codes.lock))
+            if codes.wire_count != previous.wire_count and before is None:
+                before = previous
+            if until(codes):
+                return True
+        return False
+
+    # First crossing, up, then back in tracking long enough to learn
+    stepped = await run(lock_cycle + LEARN_FIRST, lambda codes: codes.wire_count != band)
+    if not record.check(stepped, f"no band step within {LEARN_FIRST} cycles of lock"):
+        raise CaseEnd("no first step")
+    first = loop.index
+    record.check(before.state == TRACKING and before.lock,
+                 f"first step taken in the {STATE_NAMES[before.state]} state with lock "
+                 f"{before.lock}")
+    entered = None
+
+    def settled(codes):
+        nonlocal entered
+        if codes.state != TRACKING:
+            entered = None
+        elif entered is None:
+            entered = loop.index
+        return entered is not None and loop.index >= entered + LEARN_SETTLE
+
+    if not record.check(await run(first + LEARN_SECOND, settled),
+                        "not back in tracking after the first step"):
+        raise CaseEnd("no tracking")
+    loop.read(LEARNED)
+    loop.read(BAND_STEP + LEARN_EDGE)
+    await run(loop.index + LEARN_SETTLE, lambda codes: loop.idle)
+    learned_bits, learned_step = (value for _, _, value in loop.reads[-2:])
+
+    # Second crossing, down
+    turn = loop.cycle
+    analog.frequency_offset, analog.drift = drift_change(analog.frequency_offset, analog.drift,
+                                                         rate, turn)
+    stepped = await run(turn + LEARN_SECOND, lambda codes: codes.wire_count == band)
+    if not record.check(stepped, f"no second band step within {LEARN_SECOND} cycles of the turn"):
+        raise CaseEnd("no second step")
+    second = loop.index
+    await run(second + LEARN_AFTER, lambda codes: False)
+
+    steps = crossings(trace, LEARN_WINDOW)
+    record.check(len(steps) == 2 and [step.bands for step in steps] == [(band, band + 1),
+                                                                         (band + 1, band)],
+                 f"band steps {[(step.cycle, step.bands) for step in steps]}, expected one up "
+                 f"over edge {LEARN_EDGE} and one back")
+    record.check(learned_bits >> LEARN_EDGE & 1,
+                 f"LEARNED reads {learned_bits:#06x}, bit {LEARN_EDGE} clear")
+    record.check(abs(learned_step - true_step) <= LEARN_TOLERANCE,
+                 f"BAND_STEP_{LEARN_EDGE} reads {learned_step}, the table's step is {true_step}")
+    low = sum(1 - lock for cycle, _, _, lock in trace if cycle >= second)
+    record.check(low == 0, f"lock low in {low} cycles from the second step")
+    record.check(not loop.codes.cal_fail, "cal_fail set")
+    if len(steps) == 2:
+        record.check(steps[1].peak_ps < LEARN_PEAK * 1e12,
+                     f"second crossing peaks at {steps[1].peak_ps} ps, limit "
+                     f"{LEARN_PEAK * 1e12:g} ps")
+    peaks = [step.peak_ps for step in steps]
+    lows = [step.lock_low for step in steps]
+    record.figures["learned_step"] = learned_step
+    record.figures["peaks_ps"] = peaks
+    record.figures["lock_low_cycles"] = lows
+    if len(steps) == 2:
+        record.figures["second_peak_ps"] = steps[1].peak_ps
+    record.notes.append(f"steps at cycles {[step.cycle for step in steps]}, peak |e| {peaks} ps, "
+                        f"cycles out of lock {lows}, LEARNED {learned_bits:#06x}, "
+                        f"BAND_STEP_{LEARN_EDGE} {learned_step} against {true_step} in the table")
+
+
+case("learned_step_edge3")(learned_step_case)

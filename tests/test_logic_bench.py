@@ -310,3 +310,207 @@ def test_slip_start_lies_just_inside_the_boundary(offset):
 
     beyond = start + (-2 if start < 0 else 2) * cases.SLIP_MARGIN
     assert fd(start) == 0 and fd(beyond) == 1
+
+
+# ==============================================================================
+# Figures of the range, drift, pull-in, multi-band and learning cases
+# ==============================================================================
+
+def extra_records(**figures):
+    items = {}
+    for case, values in figures.items():
+        items[case] = record(case, figures=values)
+    return items
+
+
+def test_extra_figures_known_answer():
+    items = extra_records(range_end_band0_code5={"cal_fail": 0},
+                          range_end_band14_code250={"cal_fail": 1},
+                          range_beyond_band0_codem20={"flagged": 1},
+                          range_beyond_band14_code320={"flagged": 1},
+                          lock_under_drift_up={"lock_low_cycles": 3},
+                          lock_under_drift_down={"lock_low_cycles": 5},
+                          pull_in_reference_step_up={"fd_high_cycles": 0},
+                          learned_step_edge3={"second_peak_ps": 21.5})
+    values, unmeasured = logic.extra_figures(items)
+    assert values == {"range_end_flags": 1, "range_beyond_flagged": 2,
+                      "drift_lock_low_cycles": 8, "pull_in_fd_high_cycles": 0,
+                      "learned_second_peak_ps": 21.5}
+    assert unmeasured == []
+
+
+@pytest.mark.parametrize("first, second", [(412, 980), (980, 412)])
+def test_worst_multiband_settling_of_both_orders(first, second):
+    items = extra_records(multiband_band0_to_10_spacing0p8={"settle_cycle": first},
+                          multiband_band14_to_4_spacing0p8={"settle_cycle": second})
+    assert logic.extra_figures(items)[0] == {"multiband_worst_settle_cycles": 980}
+
+
+def test_unmeasured_extra_figure_is_left_out_and_named():
+    items = extra_records(multiband_band0_to_10_spacing1={"settle_cycle": None},
+                          multiband_band14_to_4_spacing1={"settle_cycle": 500},
+                          learned_step_edge3={})
+    values, unmeasured = logic.extra_figures(items)
+    assert values == {}
+    assert len(unmeasured) == 2
+    assert "multiband_band0_to_10_spacing1" in unmeasured[0]
+    assert "learned_step_edge3" in unmeasured[1]
+
+
+@pytest.mark.parametrize("value", ["12", True, [1]])
+def test_garbled_extra_figure_fails(value):
+    items = extra_records(pull_in_reference_step_up={"fd_high_cycles": value})
+    with pytest.raises(BenchError, match="not a number"):
+        logic.extra_figures(items)
+
+
+def test_extra_figure_cases_are_registered():
+    names = set(cases.CASES)
+    for _, prefix, _, _ in logic.EXTRA_FIGURES:
+        assert any(name.startswith(prefix) for name in names), prefix
+    assert sum(name.startswith("range_end_") for name in names) == 4
+    assert sum(name.startswith("range_beyond_") for name in names) == 4
+
+
+# ==============================================================================
+# Settings of the range, drift, pull-in, multi-band and learning cases
+# ==============================================================================
+
+def test_frequency_beyond_follows_the_table_inside_the_range():
+    table = cases.TYPICAL_TABLE
+    for band, code in ((0, 0), (7, 130), (14, 255)):
+        assert cases.frequency_beyond(table, band, code) == pytest.approx(
+            table.frequency(band, code), rel=1e-12)
+
+
+def test_offset_beyond_puts_the_target_past_the_ends():
+    table = cases.TYPICAL_TABLE
+    for band, code in ((0, -20), (0, -60), (14, 275), (14, 320)):
+        offset = cases.offset_beyond(table, band, code)
+        assert table.fine_code(band, cases.F_TARGET / (1 + offset)) == pytest.approx(code, abs=1e-6)
+
+    # Below band 0 the oscillator runs fast, above band 14 slow
+    assert cases.offset_beyond(table, 0, -60) > cases.offset_beyond(table, 0, -20) > 0
+    assert cases.offset_beyond(table, 14, 320) < cases.offset_beyond(table, 14, 275) < 0
+
+
+@pytest.mark.parametrize("band, code", [(15, 10), (-1, 10), (7.0, 10), (0, 1e9),
+                                        (0, float("nan"))])
+def test_frequency_beyond_refuses_bad_input(band, code):
+    with pytest.raises(ValueError):
+        cases.frequency_beyond(cases.TYPICAL_TABLE, band, code)
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.2])
+def test_spaced_table_scales_the_band_steps(scale):
+    typical = cases.TYPICAL_TABLE.band_steps()
+    spaced = cases.spaced_table(cases.TYPICAL_TABLE, scale).band_steps()
+    for step, base in zip(spaced, typical):
+        assert step == pytest.approx(scale * base, abs=3)
+    centre = cases.TARGET_BAND
+    assert cases.spaced_table(cases.TYPICAL_TABLE, scale).code0_hz[centre] \
+        == cases.TYPICAL_TABLE.code0_hz[centre]
+
+
+@pytest.mark.parametrize("scale", [0, -1.0])
+def test_spaced_table_refuses_bad_scale(scale):
+    with pytest.raises(ValueError):
+        cases.spaced_table(cases.TYPICAL_TABLE, scale)
+
+
+def test_slow_table_step_differs_from_its_reset_register():
+    from model.monitors import BAND_TABLE
+    step = cases.SLOW_TABLE.band_steps()[cases.LEARN_EDGE]
+    assert step == 161
+    assert abs(step - BAND_TABLE[cases.LEARN_EDGE]) >= 0.1 * BAND_TABLE[cases.LEARN_EDGE]
+
+
+def test_drift_rate_moves_the_stated_units():
+    table, band, fine = cases.TYPICAL_TABLE, 7, 130
+    rate = cases.drift_rate(table, band, fine, 1 / 128)
+    frequency = table.frequency(band, fine)
+    moved = rate * 128 * frequency / table.fine_unit(band, fine)
+    assert moved == pytest.approx(1.0, rel=1e-9)
+    assert cases.drift_rate(table, band, fine, -1 / 128) == -rate
+
+
+@pytest.mark.parametrize("drift, new_drift", [(0.0, 3e-7), (3e-7, -3e-7), (-3e-7, 0.0)])
+def test_drift_change_keeps_the_frequency(drift, new_drift):
+    offset, cycle = 0.01, 1234
+    new_offset, changed = cases.drift_change(offset, drift, new_drift, cycle)
+    assert changed == new_drift
+    assert new_offset + new_drift * cycle == pytest.approx(offset + drift * cycle, abs=1e-15)
+    assert (new_offset + new_drift * (cycle + 100)) - (offset + drift * (cycle + 100)) \
+        == pytest.approx((new_drift - drift) * 100, abs=1e-15)
+
+
+def test_reference_step_known_answer():
+    assert cases.reference_step(0.002) == pytest.approx(-0.002 / 1.002, rel=1e-12)
+    assert cases.reference_step(-0.002) == pytest.approx(0.002 / 0.998, rel=1e-12)
+    with pytest.raises(ValueError):
+        cases.reference_step(0.6)
+
+
+def test_holds_target_in_an_end_band_up_to_the_rails():
+    table = cases.TYPICAL_TABLE
+    assert cases.holds_target(table, 0, cases.offset_for(table, 0, 5))
+    assert cases.holds_target(table, 14, cases.offset_for(table, 14, 250))
+    assert not cases.holds_target(table, 0, cases.offset_beyond(table, 0, -20))
+    assert not cases.holds_target(table, 14, cases.offset_beyond(table, 14, 275))
+
+    # Inside the range the thresholds still hold
+    assert not cases.holds_target(table, 7, cases.offset_for(table, 7, 5))
+
+
+# ==============================================================================
+# Band crossings
+# ==============================================================================
+
+def crossing_trace(first_peak, second_peak):
+    trace = []
+    for cycle in range(100):
+        band = 3 if cycle < 20 or cycle >= 60 else 4
+        error = 2e-12
+        if cycle == 25:
+            error = -first_peak
+        if cycle == 63:
+            error = second_peak
+        lock = 0 if 20 <= cycle < 24 or cycle == 90 else 1
+        trace.append((cycle, band, error, lock))
+    return trace
+
+
+def test_crossings_known_answer():
+    steps = cases.crossings(crossing_trace(400e-12, 12e-12), 30)
+    assert steps == [cases.Crossing(20, (3, 4), 400.0, 4), cases.Crossing(60, (4, 3), 12.0, 1)]
+
+
+@pytest.mark.parametrize("first, second", [(400e-12, 12e-12), (12e-12, 400e-12)])
+def test_crossing_peaks_keep_their_order(first, second):
+    steps = cases.crossings(crossing_trace(first, second), 30)
+    assert [step.peak_ps for step in steps] == [first * 1e12, second * 1e12]
+
+
+def test_crossing_window_ends_the_peak_only():
+    # a peak 5 cycles after the step falls outside a 4-cycle window, while
+    # lock low 30 cycles after the second step still counts
+    steps = cases.crossings(crossing_trace(400e-12, 12e-12), 4)
+    assert steps[0].peak_ps == 2.0 and steps[0].lock_low == 4
+    assert steps[1].peak_ps == 12.0 and steps[1].lock_low == 1
+
+
+@pytest.mark.parametrize("change", ["gap", "nan", "lock", "empty"])
+def test_garbled_trace_fails(change):
+    trace = crossing_trace(400e-12, 12e-12)
+    if change == "gap":
+        del trace[50]
+    elif change == "nan":
+        trace[30] = (30, 4, float("nan"), 1)
+    elif change == "lock":
+        trace[30] = (30, 4, 0.0, 2)
+    else:
+        trace = []
+    with pytest.raises(ValueError):
+        cases.crossings(trace, 30)
+    with pytest.raises(ValueError):
+        cases.crossings(crossing_trace(1e-12, 1e-12), 0)
