@@ -17,7 +17,7 @@ from cocotb.handle import Immediate
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from model.controller import FREQUENCY, SLEW, TRACKING, Controller
+from model.controller import ACQUISITION, FREQUENCY, SLEW, TRACKING, Controller
 from model.monitors import (BAND_STEP, CODES, FINE_GAIN, FREQ_COUNT, FREQ_FLAGS, RUN_CHANGES,
                             RUN_MAX, STATUS)
 from model.oscillator_model import FINE_MAX, HIGH_THRESHOLD, LOW_THRESHOLD
@@ -466,6 +466,15 @@ def spaced_table(table, scale, pivot=TARGET_BAND):
     high = [start * top / bottom for start, bottom, top
             in zip(low, table.code0_hz, table.code255_hz)]
     return BandTable(low, high, table.prop_ratio)
+
+
+def edge_steps(table, edge):
+    """Recentres over band edge k to k + 1 in fine units, (up, down): a step up
+    leaves band k at the high threshold, a step down leaves band k + 1 at the
+    low one."""
+    up = HIGH_THRESHOLD - table.fine_code(edge + 1, table.frequency(edge, HIGH_THRESHOLD))
+    down = table.fine_code(edge, table.frequency(edge + 1, LOW_THRESHOLD)) - LOW_THRESHOLD
+    return up, down
 
 
 def drift_rate(table, band, code, units, frequency_offset=0.0):
@@ -1039,8 +1048,9 @@ for _band, _code, _error in END_TARGETS:
 
 
 async def beyond_case(dut, record, band, code):
-    flagged = await flagged_case(dut, record, TYPICAL_TABLE, offset_beyond(TYPICAL_TABLE, band, code),
-                                 END_STARTS[band], (band,), RANGE_LIMIT, RANGE_HOLD)
+    offset = offset_beyond(TYPICAL_TABLE, band, code)
+    flagged = await flagged_case(dut, record, TYPICAL_TABLE, offset, END_STARTS[band], (band,),
+                                 RANGE_LIMIT, RANGE_HOLD)
     record.figures["flagged"] = flagged
 
 
@@ -1110,9 +1120,9 @@ async def lock_under_drift_case(dut, record, sign):
             lock_low += not codes.lock
     await loop.settle_transfers()
 
+    set_after = "never set" if lock_cycle is None else f"set after {lock_cycle - shift}"
     record.check(lock_cycle is not None and lock_cycle - shift <= DRIFT_LOCK_SET,
-                 f"lock set {'never' if lock_cycle is None else lock_cycle - shift} cycles "
-                 f"after the shift, limit {DRIFT_LOCK_SET}")
+                 f"lock {set_after} cycles from the shift, limit {DRIFT_LOCK_SET}")
     record.check(lock_low == 0, f"lock low in {lock_low} cycles after it was set")
     record.check(left == 0, f"{left} cycles out of tracking")
     record.check(not loop.codes.cal_fail, "cal_fail set")
@@ -1121,9 +1131,8 @@ async def lock_under_drift_case(dut, record, sign):
         else loop.index - shift
     record.figures["largest_error_ps"] = round(largest * 1e12, 2)
     record.notes.append(f"drift {sign * DRIFT_LOCK_UNITS:+.4f} units a cycle from the shift at "
-                        f"cycle {shift} for {loop.index - shift} cycles: lock "
-                        f"{'never set' if lock_cycle is None else f'set after {lock_cycle - shift}'}"
-                        f", low in {lock_low} cycles after, {left} out of tracking, fd high in "
+                        f"cycle {shift} for {loop.index - shift} cycles: lock {set_after}, low "
+                        f"in {lock_low} cycles after, {left} out of tracking, fd high in "
                         f"{fd_high}, largest |e| {largest * 1e12:.1f} ps")
 
 
@@ -1149,6 +1158,8 @@ async def pull_in_case(dut, record, sign):
     await loop.start(TARGET_BAND, TARGET_FINE, warm_start=1)
     for _ in range(PULL_IN_CYCLE):
         await loop.step()
+    record.check(loop.codes.state == ACQUISITION,
+                 f"in the {STATE_NAMES[loop.codes.state]} state at the step")
     loop.analog.frequency_offset = reference_step(sign * PULL_IN_STEP)
     stepped = loop.cycle
 
@@ -1195,8 +1206,9 @@ for _sign, _word in ((1, "up"), (-1, "down")):
 # ==============================================================================
 
 # Band table of the slow corner from the model bench (Sampled loop model,
-# section 2), whose step over edge 3 is 161 units against 140 in its reset
-# register.
+# section 2). Its step over edge 3 is 165 units up and 158 down against 140
+# in the reset register, so the step down is taken with a register learned
+# 6.5 units from its own recentre.
 SLOW_TABLE = BandTable(
     [3.6877e9, 3.7386e9, 3.7990e9, 3.8477e9, 3.9027e9, 3.9501e9, 4.0012e9, 4.0481e9,
      4.0987e9, 4.1419e9, 4.1878e9, 4.2328e9, 4.2804e9, 4.3240e9, 4.3695e9],
@@ -1223,7 +1235,7 @@ async def learned_step_case(dut, record):
     table = SLOW_TABLE
     band, fine = LEARN_EDGE, HIGH_THRESHOLD - DRIFT_MARGIN
     offset = offset_for(table, band, fine)
-    true_step = table.band_steps()[LEARN_EDGE]
+    true_step = round(edge_steps(table, LEARN_EDGE)[0])
     loop = Loop(dut, record, parameters(), table, 20e-12, offset)
     await loop.start(band, fine, warm_start=1, registers=False)
     lock_cycle = await wait_lock(loop, LOCK_LIMIT)
@@ -1296,7 +1308,8 @@ async def learned_step_case(dut, record):
     record.check(learned_bits >> LEARN_EDGE & 1,
                  f"LEARNED reads {learned_bits:#06x}, bit {LEARN_EDGE} clear")
     record.check(abs(learned_step - true_step) <= LEARN_TOLERANCE,
-                 f"BAND_STEP_{LEARN_EDGE} reads {learned_step}, the table's step is {true_step}")
+                 f"BAND_STEP_{LEARN_EDGE} reads {learned_step}, the table's step up is "
+                 f"{true_step}")
     low = sum(1 - lock for cycle, _, _, lock in trace if cycle >= second)
     record.check(low == 0, f"lock low in {low} cycles from the second step")
     record.check(not loop.codes.cal_fail, "cal_fail set")
@@ -1313,7 +1326,8 @@ async def learned_step_case(dut, record):
         record.figures["second_peak_ps"] = steps[1].peak_ps
     record.notes.append(f"steps at cycles {[step.cycle for step in steps]}, peak |e| {peaks} ps, "
                         f"cycles out of lock {lows}, LEARNED {learned_bits:#06x}, "
-                        f"BAND_STEP_{LEARN_EDGE} {learned_step} against {true_step} in the table")
+                        f"BAND_STEP_{LEARN_EDGE} {learned_step} against {true_step} up in the "
+                        f"table")
 
 
 case("learned_step_edge3")(learned_step_case)

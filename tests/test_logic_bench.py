@@ -425,6 +425,15 @@ def test_slow_table_step_differs_from_its_reset_register():
     assert abs(step - BAND_TABLE[cases.LEARN_EDGE]) >= 0.1 * BAND_TABLE[cases.LEARN_EDGE]
 
 
+def test_edge_steps_known_answer():
+    up, down = cases.edge_steps(cases.SLOW_TABLE, 3)
+    assert up == pytest.approx(164.7, abs=0.05) and down == pytest.approx(158.2, abs=0.05)
+
+    # their mean is the register the bench writes, at every edge
+    for edge, step in enumerate(cases.TYPICAL_TABLE.band_steps()):
+        assert round(sum(cases.edge_steps(cases.TYPICAL_TABLE, edge)) / 2) == step
+
+
 def test_drift_rate_moves_the_stated_units():
     table, band, fine = cases.TYPICAL_TABLE, 7, 130
     rate = cases.drift_rate(table, band, fine, 1 / 128)
