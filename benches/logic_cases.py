@@ -1120,9 +1120,9 @@ async def lock_under_drift_case(dut, record, sign):
             lock_low += not codes.lock
     await loop.settle_transfers()
 
-    set_after = "never set" if lock_cycle is None else f"set after {lock_cycle - shift}"
+    set_after = "never set" if lock_cycle is None else f"set after {lock_cycle - shift} cycles"
     record.check(lock_cycle is not None and lock_cycle - shift <= DRIFT_LOCK_SET,
-                 f"lock {set_after} cycles from the shift, limit {DRIFT_LOCK_SET}")
+                 f"lock {set_after} from the shift, limit {DRIFT_LOCK_SET} cycles")
     record.check(lock_low == 0, f"lock low in {lock_low} cycles after it was set")
     record.check(left == 0, f"{left} cycles out of tracking")
     record.check(not loop.codes.cal_fail, "cal_fail set")
