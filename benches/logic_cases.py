@@ -18,8 +18,8 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from model.controller import ACQUISITION, FREQUENCY, SLEW, TRACKING, Controller
-from model.monitors import (BAND_STEP, CODES, FINE_GAIN, FREQ_COUNT, FREQ_FLAGS, RUN_CHANGES,
-                            RUN_MAX, STATUS)
+from model.monitors import (BAND_STEP, CODES, FINE_GAIN, FREQ_COUNT, FREQ_FLAGS, LEARNED,
+                            RUN_CHANGES, RUN_MAX, STATUS)
 from model.oscillator_model import FINE_MAX, HIGH_THRESHOLD, LOW_THRESHOLD
 from model.oscillator_model import TYPICAL as TYPICAL_TABLE
 from model.oscillator_model import BandTable
@@ -1216,7 +1216,6 @@ SLOW_TABLE = BandTable(
      4.2115e9, 4.2552e9, 4.3010e9, 4.3482e9, 4.3954e9, 4.4382e9, 4.4955e9],
     0.4575)
 
-LEARNED         = 0x07            # APB index of the learned bits
 LEARN_EDGE      = 3
 LEARN_UNITS     = 1 / 256         # drift in fine units a cycle
 LEARN_TOLERANCE = 3               # fine units from the table's step
