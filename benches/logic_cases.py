@@ -1048,6 +1048,7 @@ for _band, _code, _error in END_TARGETS:
 
 
 async def beyond_case(dut, record, band, code):
+    record.figures["flagged"] = 0
     offset = offset_beyond(TYPICAL_TABLE, band, code)
     flagged = await flagged_case(dut, record, TYPICAL_TABLE, offset, END_STARTS[band], (band,),
                                  RANGE_LIMIT, RANGE_HOLD)
