@@ -384,14 +384,14 @@ The cases and their results are listed below, from `signoff sim signoff/clockgen
 | slew_clip_high, slew_clip_low | Slews clipped at the ends of the fine range | Both pass |
 | 8 slip cases, 0.1, 0.5, 1 and 4 % fast and slow | Slips in the direction of the offset, corrections of the right sign, lock | All pass |
 | 28 drift cases, every band edge up and down | Band step, recentre from the step register, lock again | All pass |
-| gap | 20-unit gap above band 7: cal_fail set and the band held | Pass, cal_fail at cycle 401 (bc80946) |
-| range_high, range_low | Target above band 14 and below band 0: cal_fail, band held at the end | Both missed at bc80946: the RTL sets cal_fail one cycle after the transcription (cycles 2,070 and 2,071) |
-| range_end_band0_code5, range_end_band0_code250, range_end_band14_code5, range_end_band14_code250 | Cold starts from band 2 (or 12) to codes 5 and 250 of band 0 (or 14): settled within 10 µs, lock, cal_fail low, the last band holding the target inside its thresholds, or inside the rails in an end band | All pass at bc80946, settled at cycles 357 to 568, codes 5 of band 0 and 250 of band 14 locked in their end band |
-| range_beyond_band0_codem20, range_beyond_band0_codem60, range_beyond_band14_code275, range_beyond_band14_code320 | Targets 20 and 60 codes below band 0 and at codes 275 and 320 of band 14, cold starts from band 2 (or 12): cal_fail, band held at the end | All missed at bc80946, as range_high (cycles 2,070 to 2,074) |
-| multiband_band0_to_10_spacing0p8 and the five like it | Cold starts from band 0 and band 14 to code 130 of band 10 and band 4, band spacings 0.8, 1.0 and 1.2 times the typical table, reset registers: settled within 10 µs, lock, cal_fail low | All pass at bc80946, worst settled at cycle 688 (5.54 µs from reset release) |
-| lock_under_drift_up, lock_under_drift_down | Warm start, oscillator drifting 1/128 fine unit a cycle (half the tracking slew) for 4,000 cycles from the shift: lock within 64 cycles of the shift and never low after, no cycle out of tracking | Both pass at bc80946, lock 31 cycles after the shift, largest \|e\| 5.9 ps |
-| pull_in_reference_step_up, pull_in_reference_step_down | Warm start with 20 ps of error, reference 0.2 % faster or slower from cycle 2 (as the equal oscillator offset): fd low in every cycle, lock, never low after | Both pass at bc80946, largest \|e\| 482.6 and 328.6 ps, lock at cycles 269 and 217 |
-| learned_step_edge3 | Band table of the slow corner, reset registers. Warm start 3 units under the high threshold of band 3, then a drift of 1/256 unit a cycle over edge 3 in tracking and back: LEARNED bit 3 set, BAND_STEP_3 within 3 units of the table's step up (165), lock never low from the second step, its peak \|e\| under 30 ps | Pass at bc80946, BAND_STEP_3 reads 163, peaks 774.8 and 6.8 ps, 425 and 0 cycles out of lock |
+| gap | 20-unit gap above band 7: cal_fail set and the band held | Pass, cal_fail at cycle 401 (6de1617) |
+| range_high, range_low | Target above band 14 and below band 0: cal_fail, band held at the end | Both pass at 6de1617, cal_fail at cycles 2,071 and 2,072 |
+| range_end_band0_code5, range_end_band0_code250, range_end_band14_code5, range_end_band14_code250 | Cold starts from band 2 (or 12) to codes 5 and 250 of band 0 (or 14): settled within 10 µs, lock, cal_fail low, the last band holding the target inside its thresholds, or inside the rails in an end band | All pass at 6de1617, settled at cycles 357 to 568, codes 5 of band 0 and 250 of band 14 locked in their end band |
+| range_beyond_band0_codem20, range_beyond_band0_codem60, range_beyond_band14_code275, range_beyond_band14_code320 | Targets 20 and 60 codes below band 0 and at codes 275 and 320 of band 14, cold starts from band 2 (or 12): cal_fail, band held at the end | All pass at 6de1617, cal_fail at cycles 2,071 to 2,075 |
+| multiband_band0_to_10_spacing0p8 and the five like it | Cold starts from band 0 and band 14 to code 130 of band 10 and band 4, band spacings 0.8, 1.0 and 1.2 times the typical table, reset registers: settled within 10 µs, lock, cal_fail low | All pass at 6de1617, worst settled at cycle 688 (5.54 µs from reset release) |
+| lock_under_drift_up, lock_under_drift_down | Warm start, oscillator drifting 1/128 fine unit a cycle (half the tracking slew) for 4,000 cycles from the shift: lock within 64 cycles of the shift and never low after, no cycle out of tracking | Both pass at 6de1617, lock 31 cycles after the shift, largest \|e\| 5.9 ps |
+| pull_in_reference_step_up, pull_in_reference_step_down | Warm start with 20 ps of error, reference 0.2 % faster or slower from cycle 2 (as the equal oscillator offset): fd low in every cycle, lock, never low after | Both pass at 6de1617, largest \|e\| 482.6 and 328.6 ps, lock at cycles 269 and 217 |
+| learned_step_edge3 | Band table of the slow corner, reset registers. Warm start 3 units under the high threshold of band 3, then a drift of 1/256 unit a cycle over edge 3 in tracking and back: LEARNED bit 3 set, BAND_STEP_3 within 3 units of the table's step up (165), lock never low from the second step, its peak \|e\| under 30 ps | Pass at 6de1617, BAND_STEP_3 reads 163, peaks 774.8 and 6.8 ps, 425 and 0 cycles out of lock |
 | monitor_fast, monitor_slow | 0.5 % offset one cycle after a window opens, loop held open | Flag after 1,024 cycles |
 | monitor_fast_late, monitor_slow_late | The same offset 540 cycles into a window | Flag after 1,509 cycles |
 | offset_closed_fast, offset_closed_slow | The same offset with the loop closed: lock again, no flag | Lock lost after 32 cycles, back after about 1,100, no flag |

@@ -10,4 +10,4 @@ band_search counts a cycle when the registered wire count is 0 or 14. BandSearch
 
 ## Fix
 
-The transcription must take the end band from the wire count before the step, as the RTL does. In a scratch copy with that one change, all six cases passed, with cal_fail at cycles 2,071 to 2,075. That change to model/controller.py is not made in this revision.
+The transcription takes the end band from the wire count before the step, as the RTL does, and tests/test_controller.py runs a stream into the top band that checks it. With that change all six cases pass, with cal_fail at cycles 2,071 to 2,075.
