@@ -451,6 +451,61 @@ def run_model(parameters):
     return figures, misses
 
 
+# ==============================================================================
+# Drift over every band edge and back
+# ==============================================================================
+
+def run_sweep(parameters):
+    """The target drifts over every band edge and back, the band-step
+    registers starting from their reset values. Returns the figures and the
+    misses; a second crossing over the budget is printed and fails nothing."""
+    loop = sampled_loop
+    start = time.process_time()
+    try:
+        table, settings = model_inputs(parameters)
+        sweep = loop.drift_sweep(settings, table, loop.sweep_factory(table, settings.t_ref))
+    except (loop.LoopError, oscillator_model.OscillatorError, MeasurementError) as error:
+        raise RunError(f"the drift sweep stopped: {error}") from error
+
+    for crossing in sweep.crossings:
+        print(f"drift sweep, {crossing.describe()}", file=sys.stderr)
+    print(f"drift sweep at {sweep.rate:.3g} a cycle, turning at cycle {sweep.turn}; "
+          f"band steps at the turn {list(sweep.registers)}, learned bits 0x{sweep.learned:04x}, "
+          f"steps of the band table {list(sweep.needed)}", file=sys.stderr)
+    figures, misses = sweep_figures(sweep.crossings, loop.SWEEP_BUDGET)
+    figures["cpu_drift_sweep_s"] = time.process_time() - start
+    return figures, misses
+
+
+def sweep_figures(crossings, budget):
+    """Each edge's peak and unlocked cycles on both crossings, the worst of
+    each crossing, and the count of second crossings over budget."""
+    figures, misses = {}, []
+    for number, name in ((1, "first"), (2, "second")):
+        group = [crossing for crossing in crossings if crossing.crossing == number]
+        for crossing in group:
+            if crossing.step_cycle is not None:
+                figures[f"drift_{name}_e{crossing.edge:02d}_peak_ps"] = crossing.peak * 1e12
+                figures[f"drift_{name}_e{crossing.edge:02d}_unlocked_cycles"] = crossing.unlocked
+        worst, miss = worst_case(group, lambda crossing: crossing.peak,
+                                 f"drift sweep, {name} crossing")
+        if miss is not None:
+            misses.append(miss)
+            continue
+        figures[f"drift_{name}_peak_ps"] = worst.peak * 1e12
+        figures[f"drift_{name}_unlocked_cycles"] = max(crossing.unlocked for crossing in group)
+        print(f"drift sweep, largest peak of the {name} crossing: {worst.describe()}",
+              file=sys.stderr)
+
+    over = [crossing for crossing in crossings if crossing.crossing == 2
+            and crossing.peak is not None and crossing.peak >= budget]
+    figures["drift_second_over_budget"] = len(over)
+    for crossing in over:
+        print(f"drift sweep misses the {budget * 1e12:.0f} ps budget: {crossing.describe()}",
+              file=sys.stderr)
+    return figures, misses
+
+
 def print_figures(figures):
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -1051,6 +1106,10 @@ def main():
         results, misses = run_model(parameters)
         results["cpu_model_s"] = time.process_time() - start
         print_figures(results)
+
+        sweep, sweep_misses = run_sweep(parameters)
+        print_figures(sweep)
+        misses += sweep_misses
 
         jitter = jitter_figures(directory, parameters, inputs)
         own = resource.getrusage(resource.RUSAGE_SELF)

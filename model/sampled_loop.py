@@ -11,8 +11,9 @@ from typing import NamedTuple
 
 import numpy as np
 
-from model.controller import Controller
+from model.controller import BAND_EDGES, Controller
 from model.measure import MeasurementError, settle_cycles
+from model.monitors import BAND_STEP
 from model.oscillator_model import HIGH_THRESHOLD, LOW_THRESHOLD, TYPICAL as TYPICAL_TABLE
 
 DIVIDE           = 32
@@ -62,6 +63,14 @@ START_UNITS      = tuple(k / 8 for k in range(-8, 9))
 DRIFT            = 2e-7
 DRIFT_MARGIN     = 12         # fine units from the threshold at the start
 DRIFT_CYCLES     = 16000
+
+# Drift over every band edge and back
+SWEEP_SLEW       = 0.25       # of the tracking gear's slew
+SWEEP_BANDS      = (0, 14)
+SWEEP_CODES      = (64, 192)  # fine codes held in the two end bands
+SWEEP_SETTLE     = 2048       # cycles held at each end
+SWEEP_BUDGET     = 30e-12     # s, peak |e - offset| after a learned step
+LEARNED          = 0x07       # register of the learned bits
 
 
 class LoopError(ValueError):
@@ -183,15 +192,17 @@ class AnalogSide:
     """Oscillator, divider and detector, stepped one reference cycle at a time.
 
     AnalogSide(parameters, table, codes, start_error=0.0, seed=SEED,
-               frequency_offset=0.0, drift=0.0, oscillator_noise=None)
+               frequency_offset=0.0, drift=0.0, oscillator_noise=None,
+               frequency_path=None)
         Stands at reference edge 0, the edge that loads the presets. codes
         (any object with wire_count, fine_code and prop_code) hold through
         cycle 0. start_error is e[0], the time from that edge to the nearest
         div125 rising edge, within half a divided period. In cycle n the
         oscillator runs at (1 + frequency_offset + drift * n) times the band
-        table, and at (1 - oscillator_noise[n] / t_ref) times that when a
-        noise sequence is given, so oscillator_noise[n] is the time by which
-        cycle n delays the oscillator (s).
+        table, plus frequency_path[n] when a path is given, and at
+        (1 - oscillator_noise[n] / t_ref) times that when a noise sequence
+        is given, so oscillator_noise[n] is the time by which cycle n delays
+        the oscillator (s).
     sample() -> Sample(bb, fd, div_count, error)
         The detector at the present reference edge n. error is e[n]; bb is 1
         when e[n] - offset + noise < 0; fd is div125q sampled there, div125q
@@ -221,7 +232,7 @@ class AnalogSide:
     """
 
     def __init__(self, parameters, table, codes, start_error=0.0, seed=SEED,
-                 frequency_offset=0.0, drift=0.0, oscillator_noise=None):
+                 frequency_offset=0.0, drift=0.0, oscillator_noise=None, frequency_path=None):
         if not isinstance(parameters, LoopParameters):
             raise LoopError("parameters must be LoopParameters")
         self.parameters = parameters
@@ -238,6 +249,14 @@ class AnalogSide:
             if np.any(np.abs(noise) >= parameters.t_ref / 1000):
                 raise LoopError("oscillator noise holds a delay of a thousandth of t_ref or more")
             self.oscillator_noise = noise
+        self.frequency_path = None
+        if frequency_path is not None:
+            path = np.asarray(frequency_path, dtype=float)
+            if path.ndim != 1 or not np.all(np.isfinite(path)):
+                raise LoopError("frequency path must be a finite sequence of relative offsets")
+            if np.any(np.abs(self.frequency_offset + path) >= 0.5):
+                raise LoopError("frequency path leaves +-0.5 with the frequency offset")
+            self.frequency_path = path
         self.random = np.random.default_rng(seed)
         self._frequencies = {}
 
@@ -275,6 +294,10 @@ class AnalogSide:
 
     def _frequency(self, key):
         scale = 1 + self.frequency_offset + self.drift * self.cycle
+        if self.frequency_path is not None:
+            if self.cycle >= self.frequency_path.size:
+                raise LoopError(f"frequency path ends before cycle {self.cycle}")
+            scale += self.frequency_path[self.cycle]
         if self.oscillator_noise is not None:
             if self.cycle >= self.oscillator_noise.size:
                 raise LoopError(f"oscillator noise ends before cycle {self.cycle}")
@@ -449,7 +472,8 @@ def _status(codes):
 
 def run_loop(parameters, table, controller, cycles, start_codes, start_error=0.0, seed=SEED,
              frequency_offset=0.0, drift=0.0, hold_acquisition=0, hold_open=0,
-             reference_step=None, oscillator_noise=None, reference_steps=()):
+             reference_step=None, oscillator_noise=None, reference_steps=(),
+             frequency_path=None):
     """Closes the loop around the controller for a count of cycles.
 
     controller.step(bb, fd, div_count=, hold_acquisition=, hold_open=) takes
@@ -457,11 +481,13 @@ def run_loop(parameters, table, controller, cycles, start_codes, start_error=0.0
     start_codes hold through cycle 0; they are the controller's codes after
     the preset load. reference_step = (n, delay) delays reference edge n and
     every later one, and reference_steps holds any number of such pairs.
+    frequency_path[n] is added to the oscillator's relative frequency in
+    cycle n.
     """
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
         raise LoopError(f"cycles must be a positive integer, not {cycles!r}")
     analog = AnalogSide(parameters, table, start_codes, start_error, seed, frequency_offset, drift,
-                        oscillator_noise)
+                        oscillator_noise, frequency_path)
     columns = {field.name: np.empty(cycles, dtype=float if field.name == "errors" else int)
                for field in fields(Trace)}
 
@@ -735,6 +761,169 @@ def drift_case(parameters, table, factory, edge, upward, drift=DRIFT, cycles=DRI
 def band_drift(parameters, table, factory, edges=range(14), drift=DRIFT, cycles=DRIFT_CYCLES):
     return [drift_case(parameters, table, factory, edge, upward, drift, cycles)
             for edge in edges for upward in (True, False)]
+
+
+# ==============================================================================
+# Drift over every band edge and back
+# ==============================================================================
+
+@dataclass(frozen=True)
+class Crossing:
+    edge:       int           # band edge k between wire counts k and k + 1
+    crossing:   int           # 1 on the way out, 2 on the way back
+    upward:     bool
+    step_cycle: int | None
+    peak:       float | None  # s, largest |e - offset| from the step to the next edge's step
+    unlocked:   int | None    # cycles with the lock bit low over the same span
+
+    def describe(self):
+        name = "first" if self.crossing == 1 else "second"
+        bands = f"{self.edge} to {self.edge + 1}" if self.upward \
+            else f"{self.edge + 1} to {self.edge}"
+        if self.step_cycle is None:
+            return f"edge {self.edge}, {name} crossing (band {bands}): no step"
+        return (f"edge {self.edge}, {name} crossing (band {bands}): step at cycle "
+                f"{self.step_cycle}, peak |e - offset| {self.peak * 1e12:.1f} ps, "
+                f"{self.unlocked} cycles unlocked")
+
+
+def edge_crossings(errors, wire_count, lock, offset, turn, first_upward=True,
+                   edges=range(BAND_EDGES)):
+    """Peak |e - offset| and unlocked cycles at each band edge, crossed in
+    one direction before cycle turn and in the other from it on.
+
+    A crossing starts at the first cycle of its half whose wire count has
+    passed the edge in that half's direction, and runs up to the next cycle
+    at which a further edge is first passed, or to the end of its half, so
+    any step back and forth over the same edge counts with it. An edge not
+    passed in a half gives a crossing without figures.
+    """
+    errors = np.asarray(errors, dtype=float)
+    wires = np.asarray(wire_count)
+    locks = np.asarray(lock)
+    if errors.ndim != 1 or wires.shape != errors.shape or locks.shape != errors.shape:
+        raise MeasurementError(f"edge_crossings: errors, wire counts and lock bits of shapes "
+                               f"{errors.shape}, {wires.shape} and {locks.shape}")
+    if not np.all(np.isfinite(errors)) or not math.isfinite(offset):
+        raise MeasurementError("edge_crossings: input holds nan or inf")
+    if not np.issubdtype(wires.dtype, np.integer) or wires.size and (
+            wires.min() < 0 or wires.max() > BAND_EDGES):
+        raise MeasurementError(f"edge_crossings: wire counts must be integers from 0 to "
+                               f"{BAND_EDGES}")
+    if not np.issubdtype(locks.dtype, np.integer) or not np.all((locks == 0) | (locks == 1)):
+        raise MeasurementError("edge_crossings: lock bits must be 0 or 1")
+    if isinstance(turn, bool) or not isinstance(turn, (int, np.integer)) \
+            or not 0 < turn < errors.size:
+        raise MeasurementError(f"edge_crossings: turn {turn!r} lies outside the "
+                               f"{errors.size} cycles")
+
+    moves = np.nonzero(wires[1:] != wires[:-1])[0] + 1
+    results = []
+    for crossing, start, stop, upward in ((1, 0, turn, first_upward),
+                                          (2, turn, errors.size, not first_upward)):
+        first = {}
+        for cycle in moves[(moves >= start) & (moves < stop)]:
+            before, after = int(wires[cycle - 1]), int(wires[cycle])
+            passed = range(before, after) if upward else range(after, before)
+            for edge in passed:
+                first.setdefault(edge, int(cycle))
+        for edge in edges:
+            step = first.get(edge)
+            if step is None:
+                results.append(Crossing(edge, crossing, upward, None, None, None))
+                continue
+            end = min((cycle for cycle in first.values() if cycle > step), default=stop)
+            span = slice(step, end)
+            results.append(Crossing(edge, crossing, upward, step,
+                                    float(np.max(np.abs(errors[span] - offset))),
+                                    int(np.count_nonzero(locks[span] == 0))))
+    return results
+
+
+@dataclass(frozen=True)
+class Sweep:
+    crossings:  tuple         # Crossing, first crossings then second
+    turn:       int
+    rate:       float         # relative frequency a cycle
+    registers:  tuple         # band-step registers at the turn
+    learned:    int           # learned bits at the turn
+    needed:     tuple         # band steps of the oscillator's own table
+    trace:      Trace
+
+
+def sweep_factory(table, t_ref=TYPICAL["t_ref"]):
+    """Controllers that keep the band-step registers' reset values (the
+    typical table) and take FINE_GAIN from table."""
+    _, fine_gain = register_values(table, t_ref)
+
+    def build(preset_band, preset_fine, warm_start):
+        return Controller(preset_band=preset_band, preset_fine=preset_fine,
+                          warm_start=warm_start, fine_gain=fine_gain)
+    return build
+
+
+def sweep_path(parameters, table, bands=SWEEP_BANDS, codes=SWEEP_CODES, settle=SWEEP_SETTLE,
+               slew=SWEEP_SLEW):
+    """Start offset, relative frequency path, turn cycle and rate of a drift
+    that takes the target from fine code codes[0] of band bands[0] to
+    codes[1] of band bands[1] and back.
+
+    Both ends lie beyond the code at which the next band's threshold is
+    met, so every edge is crossed. The rate is slew times the tracking
+    gear's 1/64 unit a cycle, in the band whose unit at mid-range is the
+    smallest part of its frequency.
+    """
+    target = parameters.f_target
+    start = target / table.frequency(bands[0], codes[0]) - 1
+    end = target / table.frequency(bands[1], codes[1]) - 1
+    if not end < start:
+        raise LoopError(f"a sweep from code {codes[0]} of band {bands[0]} to code {codes[1]} "
+                        f"of band {bands[1]} does not rise")
+    middle = (LOW_THRESHOLD + HIGH_THRESHOLD) // 2
+    rate = slew / 64 * min(table.fine_unit(band, middle) / table.frequency(band, middle)
+                           for band in range(BAND_EDGES + 1))
+    ramp = np.arange(1, math.ceil((start - end) / rate) + 1) * -rate
+    ramp = np.maximum(ramp, end - start)
+    hold = np.zeros(settle)
+    path = np.concatenate((hold, ramp, hold + ramp[-1], ramp[::-1], hold))
+    return start, path, settle + ramp.size + settle, rate
+
+
+class _Snapshot:
+    """Passes each step to a controller and reads its band-step and learned
+    registers before the step of one cycle."""
+
+    def __init__(self, controller, cycle):
+        self.controller = controller
+        self.cycle = cycle
+        self.count = 0
+        self.registers = None
+        self.learned = None
+
+    def step(self, *arguments, **keywords):
+        if self.count == self.cycle:
+            self.registers = tuple(self.controller.read(BAND_STEP + edge)
+                                   for edge in range(BAND_EDGES))
+            self.learned = self.controller.read(LEARNED)
+        self.count += 1
+        return self.controller.step(*arguments, **keywords)
+
+
+def drift_sweep(parameters, table, factory, bands=SWEEP_BANDS, codes=SWEEP_CODES,
+                settle=SWEEP_SETTLE, slew=SWEEP_SLEW):
+    """Locked at codes[0] of band bands[0], the target drifts up across every
+    band edge to codes[1] of band bands[1] and back down, the oscillator
+    following table."""
+    start, path, turn, rate = sweep_path(parameters, table, bands, codes, settle, slew)
+    controller = factory(bands[0], codes[0], 1)
+    held = start_codes(controller, bands[0], codes[0])
+    snapshot = _Snapshot(controller, turn)
+    trace = run_loop(parameters, table, snapshot, path.size, held, 0.0,
+                     frequency_offset=start, frequency_path=path)
+    crossings = edge_crossings(trace.errors, trace.wire_count, trace.lock, parameters.offset,
+                               turn, edges=range(bands[0], bands[1]))
+    return Sweep(tuple(crossings), turn, rate, snapshot.registers, snapshot.learned,
+                 tuple(table.band_steps()), trace)
 
 
 # ==============================================================================

@@ -322,6 +322,82 @@ def test_the_model_offers_what_the_bench_calls():
 
 
 # ==============================================================================
+# Drift over every band edge and back
+# ==============================================================================
+
+def crossing(edge, number, peak, unlocked, step=100):
+    return Case(name=f"e{edge}-{number}", edge=edge, crossing=number, step_cycle=step,
+                peak=None if peak is None else peak * PS, unlocked=unlocked)
+
+
+CROSSINGS = [crossing(0, 1, 12.5, 60), crossing(1, 1, 740.0, 433), crossing(2, 1, 8.0, 71),
+             crossing(0, 2, 9.0, 80), crossing(1, 2, 31.0, 95), crossing(2, 2, 44.0, 12)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_figures_pick_the_worst_in_either_order(order, capsys):
+    figures, misses = bench.sweep_figures(CROSSINGS[::order], 30 * PS)
+    assert misses == []
+    assert figures["drift_first_e01_peak_ps"] == pytest.approx(740.0)
+    assert figures["drift_first_e01_unlocked_cycles"] == 433
+    assert figures["drift_second_e02_peak_ps"] == pytest.approx(44.0)
+    assert figures["drift_second_e00_unlocked_cycles"] == 80
+    assert figures["drift_first_peak_ps"] == pytest.approx(740.0)
+    assert figures["drift_second_peak_ps"] == pytest.approx(44.0)
+    assert figures["drift_first_unlocked_cycles"] == 433
+    assert figures["drift_second_unlocked_cycles"] == 95
+    assert figures["drift_second_over_budget"] == 2
+    printed = capsys.readouterr().err
+    assert "misses the 30 ps budget: case e1-2" in printed
+    assert "budget: case e2-2" in printed and "budget: case e0-2" not in printed
+
+
+def test_sweep_figures_count_a_peak_at_the_budget_as_over():
+    figures, _ = bench.sweep_figures([crossing(0, 1, 31.0, 5), crossing(0, 2, 30.0, 5)],
+                                     30 * PS)
+    assert figures["drift_second_over_budget"] == 1
+
+
+def test_sweep_figures_give_a_miss_for_an_edge_not_crossed():
+    crossings = CROSSINGS[:4] + [crossing(1, 2, None, None, step=None), CROSSINGS[5]]
+    figures, misses = bench.sweep_figures(crossings, 30 * PS)
+    assert figures["drift_first_peak_ps"] == pytest.approx(740.0)
+    assert "drift_second_peak_ps" not in figures and "drift_second_e01_peak_ps" not in figures
+    assert figures["drift_second_e02_peak_ps"] == pytest.approx(44.0)
+    assert len(misses) == 1 and "second crossing" in misses[0] and "e1-2" in misses[0]
+
+
+def test_sweep_figures_give_a_miss_for_no_crossings():
+    figures, misses = bench.sweep_figures(CROSSINGS[:3], 30 * PS)
+    assert misses == ["drift sweep, second crossing: no cases were run"]
+    assert "drift_second_peak_ps" not in figures
+
+
+def fake_sweep(monkeypatch, crossings=(), stop=False):
+    def drift_sweep(settings, table, factory):
+        if stop:
+            raise LoopError("frequency path ends before cycle 12")
+        return types.SimpleNamespace(crossings=tuple(crossings), turn=500, rate=3.7e-7,
+                                     registers=(100,) * 14, learned=0, needed=(99,) * 14)
+
+    monkeypatch.setattr(bench.sampled_loop, "drift_sweep", drift_sweep)
+    monkeypatch.setattr(bench.sampled_loop, "LoopError", LoopError)
+
+
+def test_run_sweep_prints_its_figures(monkeypatch):
+    fake_sweep(monkeypatch, CROSSINGS)
+    figures, misses = bench.run_sweep(PARAMETERS)
+    assert misses == [] and figures["drift_second_peak_ps"] == pytest.approx(44.0)
+    assert figures["cpu_drift_sweep_s"] >= 0
+
+
+def test_run_sweep_reports_a_model_error(monkeypatch):
+    fake_sweep(monkeypatch, stop=True)
+    with pytest.raises(bench.RunError, match="drift sweep stopped: frequency path ends"):
+        bench.run_sweep(PARAMETERS)
+
+
+# ==============================================================================
 # Noise decks and jitter
 # ==============================================================================
 

@@ -15,8 +15,9 @@ from model.sampled_loop import (DECK_DELAY, DELAYED_OFFSETS, DIVIDE, OFFSETS, SE
                                 START_ERRORS, START_UNITS, TYPICAL, AnalogSide, CaseResult,
                                 ColdResult, DriftResult, EdgeShift, LoopError, LoopParameters,
                                 Setting,
-                                cold_case, controller_factory, drift_case, lock_cycle,
-                                register_values, run_case, run_grid, run_loop, worst,
+                                cold_case, controller_factory, drift_case, drift_sweep,
+                                edge_crossings, lock_cycle, register_values, run_case,
+                                run_grid, run_loop, sweep_factory, sweep_path, worst,
                                 worst_case)
 
 PS = 1e-12
@@ -708,3 +709,148 @@ def test_grid_window_shows_a_settle_past_the_limit():
     both, so a case settling a little late gives its cycle count (and fails
     the rule) instead of no figure."""
     assert SETTLE_RUN - SETTLE_HOLD >= SETTLE_LIMIT + 32
+
+
+# ==============================================================================
+# Drift over every band edge and back
+# ==============================================================================
+
+def crossing_trace():
+    """Bands 0, 1, 2 out to cycle 30 and back to 0 by cycle 60, offset 3 ps."""
+    wires = np.array([0] * 10 + [1] * 10 + [2] * 15 + [1] * 10 + [0] * 15)
+    errors = np.full(wires.size, 3 * PS)
+    lock = np.ones(wires.size, dtype=int)
+    errors[5] = 43 * PS            # before any step
+    errors[13] = 15 * PS           # edge 0, first: |e - offset| 12 ps
+    errors[17] = -12 * PS          # edge 0, first: 15 ps
+    errors[24] = 10 * PS           # edge 1, first: 7 ps
+    errors[31] = 23 * PS           # past the turn, before the step back: 20 ps
+    errors[36] = -2 * PS           # edge 1, second: 5 ps
+    errors[50] = 30 * PS           # edge 0, second: 27 ps
+    lock[10:14] = 0                # edge 0, first: 4 cycles
+    lock[20:22] = 0                # edge 1, first: 2
+    lock[35:41] = 0                # edge 1, second: 6
+    lock[45:53] = 0                # edge 0, second: 8
+    return errors, wires, lock
+
+
+def test_edge_crossings_known_answer():
+    errors, wires, lock = crossing_trace()
+    found = {(result.edge, result.crossing): result
+             for result in edge_crossings(errors, wires, lock, 3 * PS, 30, edges=range(2))}
+    expected = {(0, 1): (10, 15, 4, True), (1, 1): (20, 7, 2, True),
+                (1, 2): (35, 5, 6, False), (0, 2): (45, 27, 8, False)}
+    assert set(found) == set(expected)
+    for key, (step, peak, unlocked, upward) in expected.items():
+        result = found[key]
+        assert result.step_cycle == step and result.upward == upward
+        assert result.peak == pytest.approx(peak * PS)
+        assert result.unlocked == unlocked
+
+
+def test_edge_crossings_keep_a_step_back_with_its_edge():
+    # up over edge 0, back, up again, then over edge 1
+    wires = np.array([0] * 5 + [1] * 5 + [0] * 5 + [1] * 5 + [2] * 10)
+    errors = np.zeros(wires.size)
+    errors[12] = 40 * PS
+    lock = np.ones(wires.size, dtype=int)
+    lock[5:20] = 0
+    first, second = edge_crossings(errors, wires, lock, 0.0, 25, edges=range(2))[:2]
+    assert (first.step_cycle, first.unlocked) == (5, 15)
+    assert first.peak == pytest.approx(40 * PS)
+    assert second.step_cycle == 20 and second.peak == 0.0
+
+
+def test_edge_crossings_downward_first():
+    wires = np.array([2] * 10 + [1] * 10 + [2] * 10)
+    errors = np.zeros(wires.size)
+    errors[12] = -9 * PS
+    errors[25] = 6 * PS
+    lock = np.ones(wires.size, dtype=int)
+    results = edge_crossings(errors, wires, lock, 0.0, 20, first_upward=False, edges=[1])
+    assert [(result.crossing, result.upward, result.step_cycle) for result in results] == \
+        [(1, False, 10), (2, True, 20)]
+    assert results[0].peak == pytest.approx(9 * PS) and results[1].peak == pytest.approx(6 * PS)
+
+
+def test_edge_not_crossed_gives_no_figure():
+    errors, wires, lock = crossing_trace()
+    results = edge_crossings(errors, wires, lock, 3 * PS, 30, edges=range(3))
+    missing = [result for result in results if result.edge == 2]
+    assert len(missing) == 2 and all(result.step_cycle is None and result.peak is None
+                                     and result.unlocked is None for result in missing)
+    assert "no step" in missing[0].describe()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda trace: (trace[0][:-1], *trace[1:]), "shapes"),
+    (lambda trace: (np.where(np.arange(60) == 7, np.nan, trace[0]), *trace[1:]), "nan"),
+    (lambda trace: (trace[0], trace[1] + 0.5, trace[2]), "integers from 0 to 14"),
+    (lambda trace: (trace[0], trace[1] + 13, trace[2]), "integers from 0 to 14"),
+    (lambda trace: (*trace[:2], trace[2] * 2), "0 or 1"),
+    (lambda trace: (*trace[:2], trace[2].astype(float)), "0 or 1"),
+])
+def test_edge_crossings_garbled_input_fails(change, message):
+    errors, wires, lock = change(crossing_trace())
+    with pytest.raises(MeasurementError, match=message):
+        edge_crossings(errors, wires, lock, 3 * PS, 30)
+
+
+@pytest.mark.parametrize("turn", [0, 60, 30.0, None, True])
+def test_edge_crossings_turn_outside_fails(turn):
+    with pytest.raises(MeasurementError, match="turn"):
+        edge_crossings(*crossing_trace(), 3 * PS, turn)
+
+
+def test_sweep_path_ends_and_rate():
+    settings = LoopParameters.from_mapping(TYPICAL)
+    start, path, turn, rate = sweep_path(settings, TABLE, (0, 14), (64, 192), 100, 0.25)
+    assert TABLE.frequency(0, 64) * (1 + start) == pytest.approx(4e9, rel=1e-12)
+    assert TABLE.frequency(14, 192) * (1 + start + path[turn - 1]) == pytest.approx(4e9, rel=1e-12)
+    assert np.all(path[:100] == 0) and np.all(path[-100:] == 0)
+    assert path.size == 2 * (turn - 100) + 100
+    # a quarter of 1/64 unit a cycle in band 0, the smallest unit for its frequency
+    assert rate == pytest.approx(TABLE.fine_unit(0, 127) / TABLE.frequency(0, 127) / 256)
+    assert np.max(np.abs(np.diff(path))) <= rate * (1 + 1e-9)
+    assert np.all(np.diff(path[:turn]) <= 0) and np.all(np.diff(path[turn:]) >= 0)
+
+
+def test_sweep_path_must_rise():
+    with pytest.raises(LoopError, match="does not rise"):
+        sweep_path(LoopParameters.from_mapping(TYPICAL), TABLE, (7, 6), (128, 128))
+
+
+def test_frequency_path_adds_to_the_offset():
+    steady = run_loop(parameters(), TABLE, Scripted([Setting(BAND, FINE, 16)] * 20), 20,
+                      Setting(BAND, FINE, 16), frequency_offset=ON_TARGET + 1e-3)
+    moved = run_loop(parameters(), TABLE, Scripted([Setting(BAND, FINE, 16)] * 20), 20,
+                     Setting(BAND, FINE, 16), frequency_offset=ON_TARGET,
+                     frequency_path=np.full(20, 1e-3))
+    assert np.allclose(moved.errors, steady.errors, rtol=0, atol=1e-16)
+    # 0.1 % fast takes 8 ps a cycle off e
+    assert moved.errors[10] - moved.errors[0] == pytest.approx(-80 * PS, rel=0.01)
+
+
+@pytest.mark.parametrize("path, message", [
+    (np.full(5, 1e-4), "ends before cycle 5"),
+    (np.array([0.0, np.nan] + [0.0] * 18), "finite"),
+    (np.full(20, 0.6), "0.5"),
+])
+def test_garbled_frequency_path_fails(path, message):
+    with pytest.raises(LoopError, match=message):
+        run_loop(parameters(), TABLE, Scripted([Setting(BAND, FINE, 16)] * 20), 20,
+                 Setting(BAND, FINE, 16), frequency_offset=ON_TARGET, frequency_path=path)
+
+
+def test_sweep_over_two_edges_with_reset_registers():
+    settings = LoopParameters.from_mapping(TYPICAL)
+    sweep = drift_sweep(settings, TABLE, sweep_factory(TABLE), bands=(6, 8), settle=256,
+                        slew=0.5)
+    assert [(result.edge, result.crossing) for result in sweep.crossings] == \
+        [(6, 1), (7, 1), (6, 2), (7, 2)]
+    for result in sweep.crossings:
+        assert result.step_cycle is not None, result.describe()
+        assert (result.step_cycle < sweep.turn) == (result.crossing == 1)
+        assert result.peak < 30 * PS and 0 < result.unlocked < 1000, result.describe()
+    assert len(sweep.registers) == 14 and sweep.needed == tuple(TABLE.band_steps())
+    assert sweep.trace.lock[sweep.turn - 1] == 1 and sweep.trace.lock[-1] == 1
