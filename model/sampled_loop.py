@@ -13,7 +13,7 @@ import numpy as np
 
 from model.controller import BAND_EDGES, Controller
 from model.measure import MeasurementError, settle_cycles
-from model.monitors import BAND_STEP
+from model.monitors import BAND_STEP, LEARNED
 from model.oscillator_model import HIGH_THRESHOLD, LOW_THRESHOLD, TYPICAL as TYPICAL_TABLE
 
 DIVIDE           = 32
@@ -70,7 +70,6 @@ SWEEP_BANDS      = (0, 14)
 SWEEP_CODES      = (64, 192)  # fine codes held in the two end bands
 SWEEP_SETTLE     = 2048       # cycles held at each end
 SWEEP_BUDGET     = 30e-12     # s, peak |e - offset| after a learned step
-LEARNED          = 0x07       # register of the learned bits
 
 
 class LoopError(ValueError):
@@ -893,8 +892,8 @@ def sweep_path(parameters, table, bands=SWEEP_BANDS, codes=SWEEP_CODES, settle=S
 
 
 class _Snapshot:
-    """Passes each step to a controller and reads its band-step and learned
-    registers before the step of one cycle."""
+    """Passes each step, and any other call, to a controller, and reads its
+    band-step and learned registers before the step of one cycle."""
 
     def __init__(self, controller, cycle):
         self.controller = controller
@@ -902,6 +901,9 @@ class _Snapshot:
         self.count = 0
         self.registers = None
         self.learned = None
+
+    def __getattr__(self, name):
+        return getattr(self.controller, name)
 
     def step(self, *arguments, **keywords):
         if self.count == self.cycle:

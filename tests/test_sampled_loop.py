@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from model.measure import MeasurementError
+from model.monitors import BAND_TABLE
 from model.oscillator_model import TYPICAL as TABLE, OscillatorError
 from model.sampled_loop import (DECK_DELAY, DELAYED_OFFSETS, DIVIDE, OFFSETS, SETTLE_HOLD,
                                 SETTLE_LIMIT, SETTLE_RUN,
@@ -849,7 +850,7 @@ def test_garbled_frequency_path_fails(path, message):
                  Setting(BAND, FINE, 16), frequency_offset=ON_TARGET, frequency_path=path)
 
 
-def test_sweep_over_two_edges_with_reset_registers():
+def test_sweep_over_two_edges_learns_both():
     settings = LoopParameters.from_mapping(TYPICAL)
     sweep = drift_sweep(settings, TABLE, sweep_factory(TABLE), bands=(6, 8), settle=256,
                         slew=0.5)
@@ -858,6 +859,11 @@ def test_sweep_over_two_edges_with_reset_registers():
     for result in sweep.crossings:
         assert result.step_cycle is not None, result.describe()
         assert (result.step_cycle < sweep.turn) == (result.crossing == 1)
-        assert result.peak < 30 * PS and 0 < result.unlocked < 1000, result.describe()
-    assert len(sweep.registers) == 14 and sweep.needed == tuple(TABLE.band_steps())
+        assert result.peak < 30 * PS, result.describe()
+        # the reset steps drop the lock bit, and the learned ones hold it
+        assert (result.unlocked > 0) == (result.crossing == 1), result.describe()
+    assert sweep.learned == 0b11 << 6
+    for edge in (6, 7):
+        assert abs(sweep.registers[edge] - sweep.needed[edge]) <= 3
+    assert sweep.registers[:6] == tuple(BAND_TABLE[:6])
     assert sweep.trace.lock[sweep.turn - 1] == 1 and sweep.trace.lock[-1] == 1
