@@ -202,8 +202,9 @@ class BandSearch:
         tracking_step = int(stepping and state == TRACKING and lock)
         learn_start = int(tracking_step and persisted)
         step_learned = int(tracking_step and edge < self.wire_max and (learned >> edge) & 1)
-        learn_abort = int(stepping or state not in (ACQUISITION, TRACKING)
-                          or (self.learn_count != 0 and state != TRACKING))
+        # A slew or frequency state after the step leaves the learning open:
+        # the mean comes once the loop is back in tracking
+        learn_abort = int(stepping or (self.learn_count != 0 and state != TRACKING))
         learn_end = int(self.learning and not learn_abort and self.learn_count == self.learn_cycles)
         after = self.learn_sum
         difference = self.learn_before - after if self.learn_up else after - self.learn_before
@@ -532,8 +533,14 @@ class LoopFilter:
             # Short way only, clipped to the room left in the fine range
             integral_step     = 0
             proportional_step = 0
-            room = integer_part if decision else 255 - integer_part
-            offset_next = -min(room, self.slew_offset) if decision else min(room, self.slew_offset)
+            # In an end band the word may sit anywhere inside the rails, and
+            # a short way with less room than the offset can crawl at the
+            # target's few units from the rail; the long way then goes
+            down = decision
+            if band.end_band and (integer_part if down else 255 - integer_part) < self.slew_offset:
+                down = not down
+            room = integer_part if down else 255 - integer_part
+            offset_next = -min(room, self.slew_offset) if down else min(room, self.slew_offset)
 
             # The offset starts after the recentre of a band step
             if stepping:

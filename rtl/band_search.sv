@@ -92,11 +92,18 @@ module band_search #(
 
   // A jump alternates a cycle that compares what is left with the next
   // edge's step and a cycle that steps or ends, so that no comparison sits in
-  // the path of the loop's state.
+  // the path of the loop's state. What a jump that ends puts into the word,
+  // capped, is registered in the cycle that compares, since the budget holds
+  // until the cycle that acts.
+  function automatic logic [12:0] capped(input logic [17:0] budget);
+    return (budget > 18'(CORRECTION_CAP << 6)) ? 13'(CORRECTION_CAP << 6) : budget[12:0];
+  endfunction
+
   logic        jump_active;
   logic        jump_acting;
   logic        jump_covers;
   logic [17:0] jump_budget;
+  logic [12:0] jump_rest;
   logic        jump_direction;
   logic        deciding;
   logic        starting;
@@ -159,8 +166,7 @@ module band_search #(
     recentre  = persisted ? edge_step : 8'd0;
 
     jump_done      = enable && deciding && !(step_up || step_down);
-    jump_remainder = (jump_budget > 18'(CORRECTION_CAP << 6)) ? 13'(CORRECTION_CAP << 6)
-                                                              : jump_budget[12:0];
+    jump_remainder = jump_rest;
     jump_up        = jump_direction;
 
     if (!rst_n)
@@ -201,8 +207,9 @@ module band_search #(
     learn_clear = (step_up || step_down) && !learn_start;
     clear_edge  = edge_index;
 
-    learn_abort = (step_up || step_down) || (state != ACQUISITION && state != TRACKING)
-               || (learn_count != 7'd0 && state != TRACKING);
+    // A slew or frequency state after the step leaves the learning open: the
+    // mean comes once the loop is back in tracking
+    learn_abort = (step_up || step_down) || (learn_count != 7'd0 && state != TRACKING);
     learn_end   = learning && !learn_abort && learn_count == 7'(LEARN_CYCLES);
 
     // Mean before the step against the mean back in tracking, in 1/4096 unit
@@ -247,6 +254,7 @@ module band_search #(
       jump_acting    <= 1'b0;
       jump_covers    <= 1'b0;
       jump_budget    <= 18'd0;
+      jump_rest      <= 13'd0;
       jump_direction <= 1'b0;
       learning       <= 1'b0;
       learn_up       <= 1'b0;
@@ -268,6 +276,7 @@ module band_search #(
       jump_acting    <= 1'b0;
       jump_covers    <= 1'b0;
       jump_budget    <= 18'd0;
+      jump_rest      <= 13'd0;
       jump_direction <= 1'b0;
       learning       <= 1'b0;
       learn_count    <= 7'd0;
@@ -295,6 +304,7 @@ module band_search #(
         jump_acting    <= 1'b1;
         jump_covers    <= (quotient >= {4'd0, quotient_edge_step, 6'd0});
         jump_budget    <= quotient;
+        jump_rest      <= capped(quotient);
         jump_direction <= quotient_up;
       end else if (deciding) begin
         jump_active    <= step_up || step_down;
@@ -303,6 +313,7 @@ module band_search #(
       end else if (jump_active) begin
         jump_acting    <= 1'b1;
         jump_covers    <= (jump_budget >= {4'd0, jump_edge_step, 6'd0});
+        jump_rest      <= capped(jump_budget);
       end
 
       if (learn_start) begin

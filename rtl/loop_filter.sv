@@ -164,6 +164,8 @@ module loop_filter #(
   logic               stepping;
   logic [7:0]         slew_down;
   logic [7:0]         slew_up;
+  logic               slew_low_room;
+  logic               slew_high_room;
   logic               tracking_loss_flag;
 
   always_comb begin
@@ -195,6 +197,12 @@ module loop_filter #(
     // Slew codes, clipped to the room left in the fine range
     slew_down = (integer_part < SLEW_OFFSET) ? 8'd0 : integer_part - 8'(SLEW_OFFSET);
     slew_up   = (integer_part > 255 - SLEW_OFFSET) ? 8'd255 : integer_part + 8'(SLEW_OFFSET);
+
+    // In an end band the word may sit anywhere inside the rails, and a short
+    // way with less room than the offset can crawl at the target's few units
+    // from the rail, so the slew then goes the long way
+    slew_low_room  = end_band && (integer_part < SLEW_OFFSET);
+    slew_high_room = end_band && (integer_part > 255 - SLEW_OFFSET);
 
     tracking_loss_flag = (state == TRACKING) && freq_flag;
   end
@@ -308,6 +316,7 @@ module loop_filter #(
     logic              enter_frequency;
     logic              hold_gate;
     logic              slew_end;
+    logic              slew_goes_down;
     logic              loss_now;
     int                proportional_step;
     logic [1:0]        step_kind;
@@ -499,10 +508,12 @@ module loop_filter #(
                      : 3'd5 + {2'd0, bb_value};
 
     // The slew offset follows bb from the cycle after a band step
+    slew_goes_down = bb_value ? !slew_low_room : slew_high_room;
     if (next.state == SLEW && !stepping) begin
-      next.offset      = bb_value ? 7'($signed({1'b0, slew_down}) - $signed({1'b0, integer_part}))
-                                  : 7'($signed({1'b0, slew_up}) - $signed({1'b0, integer_part}));
-      next.fine_source = bb_value ? 4'(SLEW_DOWN) : 4'(SLEW_UP);
+      next.offset      = slew_goes_down
+                       ? 7'($signed({1'b0, slew_down}) - $signed({1'b0, integer_part}))
+                       : 7'($signed({1'b0, slew_up}) - $signed({1'b0, integer_part}));
+      next.fine_source = slew_goes_down ? 4'(SLEW_DOWN) : 4'(SLEW_UP);
     end else begin
       next.offset      = 7'sd0;
       next.fine_source = word_source;

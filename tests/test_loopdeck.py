@@ -163,7 +163,8 @@ def test_aligned_edges_carry_start_error_and_steps():
     lead = loopdeck.lead_edges()
     first = lead[-1] + 27e-9
     edges = loopdeck.aligned_ref_edges(first, 4e9, 0.0, 150e-12, cycles=6,
-                                       steps=((1, 20e-12), (4, -20e-12)), start_error=5e-12)
+                                       steps=((1, 20e-12), (4, -20e-12)), delay=0.3e-9,
+                                       start_error=5e-12)
     active = edges[loopdeck.LEAD_EDGES:]
     assert np.allclose(edges[:loopdeck.LEAD_EDGES], lead)
     assert active[0] == pytest.approx(first - 150e-12 - 5e-12)
@@ -175,8 +176,8 @@ def test_aligned_edges_follow_the_preset_shift():
     the time from the preset load."""
     lead = loopdeck.lead_edges()
     first = lead[-1] + 27e-9
-    edges = loopdeck.aligned_ref_edges(first, 4e9, 4e6, 0.0, 2, (), 0.0)
-    elapsed = first - lead[-2] - loopdeck.LOGIC_DELAY
+    edges = loopdeck.aligned_ref_edges(first, 4e9, 4e6, 0.0, 2, (), 0.3e-9, 0.0)
+    elapsed = first - lead[-2] - 0.3e-9
     assert edges[loopdeck.LEAD_EDGES] == pytest.approx(first - 1e-3 * elapsed)
 
 
@@ -306,3 +307,23 @@ def test_stepped_source_holds_then_steps():
     assert values[1::2] == ["{0*vdd}", "{0*vdd}", "{1*vdd}"]
     assert 1e-9 < times[1] < 1e-9 + loopdeck.MAX_STEP
     assert times[2] - times[1] == pytest.approx(loopdeck.REF_EDGE, abs=loopdeck.MAX_STEP)
+
+
+# ==============================================================================
+# Logic output delay
+# ==============================================================================
+
+def test_logic_delay_is_the_timing_checks_latest_line():
+    from benches import timing
+    for corner in ("slow", "typ", "fast"):
+        assert loopdeck.logic_delay(corner) == timing.code_delay(corner)
+    assert loopdeck.logic_delay("fast") < loopdeck.logic_delay("slow")
+    with pytest.raises(loopdeck.RunError, match="nokit"):
+        loopdeck.logic_delay("nokit")
+
+
+def test_cosim_block_carries_the_delay():
+    constants = {name: 0 for name in loopdeck.LOGIC_INPUTS}
+    lines = loopdeck.cosim_block({}, constants, 0.3284e-9)
+    model = [line for line in lines if "d_cosim" in line]
+    assert len(model) == 1 and "delay=3.2840e-10" in model[0]

@@ -732,3 +732,45 @@ def test_a_measurement_error_in_the_jitter_run_is_not_swallowed(tmp_path):
 
     with pytest.raises(model_bench.MeasurementError):
         model_bench.jitter_figures(tmp_path, {}, {"noise": None}, run=garbled)
+
+
+# ==============================================================================
+# Output delay estimate
+# ==============================================================================
+
+DELAY_TEXT = """[slow]
+clock_to_code_min_ns = 0.30
+clock_to_code_max_ns = 0.40
+
+[typ]
+clock_to_code_min_ns = 0.15
+clock_to_code_max_ns = 0.20
+
+[fast]
+clock_to_code_min_ns = 0.10
+clock_to_code_max_ns = 0.12
+"""
+
+
+def test_output_delay_estimate_known_answer(tmp_path):
+    """0.40 ns of logic and 0.147 * 8 - 1 = 0.176 ns of gate path at slow,
+    over an 8 ns cycle, from the latest line and not the earliest."""
+    path = tmp_path / "logic_delay.toml"
+    path.write_text(DELAY_TEXT)
+    assert bench.output_delay_estimate("slow", 8 * NS, path) == pytest.approx(0.576 / 8, abs=1e-4)
+    assert bench.output_delay_estimate("fast", 8 * NS, path) == pytest.approx(0.224 / 8, abs=1e-4)
+    assert bench.output_delay_estimate("slow", 4 * NS, path) == pytest.approx(0.576 / 4, abs=1e-4)
+
+
+@pytest.mark.parametrize("text, corner", [(DELAY_TEXT, "nokit"), ("[slow]\n", "slow"),
+                                          ("slow = [", "slow")])
+def test_output_delay_estimate_without_its_corner_fails(tmp_path, text, corner):
+    path = tmp_path / "logic_delay.toml"
+    path.write_text(text)
+    with pytest.raises(bench.RunError):
+        bench.output_delay_estimate(corner, 8 * NS, path)
+
+
+def test_output_delay_estimate_without_its_file_fails(tmp_path):
+    with pytest.raises(bench.RunError):
+        bench.output_delay_estimate("slow", 8 * NS, tmp_path / "absent.toml")

@@ -867,3 +867,57 @@ def test_sweep_over_two_edges_learns_both():
         assert abs(sweep.registers[edge] - sweep.needed[edge]) <= 3
     assert sweep.registers[:6] == tuple(BAND_TABLE[:6])
     assert sweep.trace.lock[sweep.turn - 1] == 1 and sweep.trace.lock[-1] == 1
+
+
+def test_sweep_learns_through_a_slew():
+    """Bands 6 to 8 spaced at 0.6 times the typical table, so the reset
+    registers are 40 to 70 units off: each first step throws the loop out
+    through the slew state, and the learning still completes once it is
+    back in tracking. The drift of half the tracking slew goes on through
+    the excursion of up to 1,250 cycles, which moves the learned step by
+    up to about 10 units."""
+    from benches.logic_cases import spaced_table
+    table = spaced_table(TABLE, 0.6, pivot=7)
+    settings = LoopParameters.from_mapping(TYPICAL)
+    sweep = drift_sweep(settings, table, sweep_factory(table), bands=(6, 8), settle=256,
+                        slew=0.5)
+    first = min(result.step_cycle for result in sweep.crossings)
+    assert 1 in set(sweep.trace.state[first:sweep.turn].tolist())
+    assert sweep.learned == 0b11 << 6
+    for edge in (6, 7):
+        assert abs(sweep.registers[edge] - sweep.needed[edge]) <= 10
+        assert abs(sweep.needed[edge] - BAND_TABLE[edge]) >= 40
+
+
+# ==============================================================================
+# Pull-in through a reference frequency step (design review R49)
+# ==============================================================================
+
+PULL_IN_STEP   = 0.002        # reference frequency step
+PULL_IN_CYCLE  = 2            # cycles from the warm start to the step
+PULL_IN_CYCLES = 600
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pull_in_follows_a_reference_step(sign):
+    """A warm start with 20 ps of phase error meets a 0.2 % reference step
+    two cycles later, before the first sign change: the integral's hold
+    must end on the long run, so fd never goes high, and lock comes and
+    stays. The oscillator offset stands for the step, the loop seeing only
+    the ratio of the two frequencies."""
+    from model.sampled_loop import grid_start, start_codes
+    settings = LoopParameters.from_mapping(TYPICAL)
+    band, fine = grid_start(settings, TABLE)
+    controller = FACTORY(band, fine, 1)
+    held = start_codes(controller, band, fine)
+    step = 1 / (1 + sign * PULL_IN_STEP) - 1
+    path = np.concatenate([np.zeros(PULL_IN_CYCLE), np.full(PULL_IN_CYCLES - PULL_IN_CYCLE, step)])
+    trace = run_loop(settings, TABLE, controller, PULL_IN_CYCLES, held, 20 * PS,
+                     frequency_offset=4e9 / TABLE.frequency(band, fine) - 1, frequency_path=path)
+    assert trace.state[PULL_IN_CYCLE] == 2
+    assert not trace.fd.any(), f"fd high at cycle {int(np.nonzero(trace.fd)[0][0])}"
+    locked = np.nonzero(trace.lock)[0]
+    assert locked.size, "no lock"
+    assert np.all(trace.lock[locked[0]:] == 1)
+    print(f"reference step {sign * PULL_IN_STEP:+.3f}: largest |e| "
+          f"{np.max(np.abs(trace.errors)) * 1e12:.1f} ps, lock at cycle {int(locked[0])}")

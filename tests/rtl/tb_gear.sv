@@ -143,6 +143,18 @@ module tb_gear;
           $sformatf("fast slips 100 cycles apart lower the word by one period over 100, twelve cycles later (%0d)",
                     integral() - word - 13 * 16));
 
+    // The first slip after a landing was timed at the old frequency, so even
+    // a slip of the same direction only restarts the interval (R43)
+    for (int n = 0; n < 30; n++)
+      step(1'b0, 1'b0);
+    step(1'b1, 1'b0);
+    word = integral();
+    step(1'b1, 1'b1);
+    check(integral() == word - 16, "a fast slip after the landing takes its bb step only");
+    for (int n = 0; n < 13; n++)
+      step(1'b1, 1'b1);
+    check(integral() == word - 14 * 16, "and launches no quotient");
+
     // A slip of the other direction restarts the interval
     for (int n = 0; n < 20; n++)
       step(1'b0, 1'b0);
@@ -198,6 +210,29 @@ module tb_gear;
     check(state == 2'd1 && int'(fine_code) == 128 + 48, "slew when fd is high before a sign change");
     step(1'b1, 1'b0);
     check(state == 2'd2, "slew ends in acquisition");
+
+    // In an end band a short way with less room than the offset goes the
+    // long way; elsewhere it is clipped to the room
+    start(4'd0, 8'd20, 8'd100);
+    step(1'b1, 1'b0);
+    step(1'b1, 1'b1);
+    check(state == 2'd1 && int'(fine_code) == integral() / 64 + 48,
+          $sformatf("slew up in band 0 with 20 units below the word (%0d)", fine_code));
+    start(4'd14, 8'd235, 8'd100);
+    step(1'b0, 1'b0);
+    step(1'b0, 1'b1);
+    check(state == 2'd1 && int'(fine_code) == integral() / 64 - 48,
+          $sformatf("slew down in band 14 with 20 units above the word (%0d)", fine_code));
+    start(4'd0, 8'd60, 8'd100);
+    step(1'b1, 1'b0);
+    step(1'b1, 1'b1);
+    check(state == 2'd1 && int'(fine_code) == integral() / 64 - 48,
+          $sformatf("slew down in band 0 with 60 units below the word (%0d)", fine_code));
+    start(4'd7, 8'd20, 8'd100);
+    step(1'b1, 1'b0);
+    step(1'b1, 1'b1);
+    check(state == 2'd1 && fine_code == 8'd0,
+          $sformatf("slew clipped at code 0 with 20 units of room in band 7 (%0d)", fine_code));
 
     // ==========================================================================
     // Shift after the first sign change, 12 quiet cycles and a sign change
