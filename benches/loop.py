@@ -360,10 +360,11 @@ class ClosedRun:
 def closed_run(bench, preset, open_run, name="closed", cycles=CLOSED_CYCLES, steps=STEPS,
                start_error=loopdeck.START_AIM, hold_acquisition=True):
     edges = loopdeck.aligned_ref_edges(open_run.start, open_run.frequency, 0.0,
-                                       open_run.refbuf_delay, cycles, steps, start_error)
+                                       open_run.refbuf_delay, cycles, steps,
+                                       bench.logic_delay, start_error)
     # released after the first aligned edge, so that the first decision the
     # loop acts on comes from an aligned edge and not from the lead-in
-    release = loopdeck.hold_release(edges[loopdeck.LEAD_EDGES])
+    release = loopdeck.hold_release(edges[loopdeck.LEAD_EDGES], bench.logic_delay)
     deck = loopdeck.transistor_deck(bench, preset=preset,
                                     ref_edges=edges, hold_acquisition=hold_acquisition,
                                     release_hold_at=release)

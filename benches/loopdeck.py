@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import timing
 from model.measure import MeasurementError, crossings
 
 F_TARGET     = 4.0e9
@@ -47,8 +48,8 @@ FIT_KICK   = 0.1e-9
 GRID_FRACTION = 0.6180339887
 
 # The logic reads a decision on its falling edge and updates the codes one
-# output delay of d_cosim after its next rising edge
-LOGIC_DELAY   = 1e-9
+# output delay of d_cosim after its next rising edge; the delay at each corner
+# is the latest clock-to-code delay of the timing check (logic_delay)
 LOGIC_LIBRARY = "clockgen_cosim.so"
 
 # The divider's delay still grows by 6 to 9 ps over the first divided cycle
@@ -130,8 +131,19 @@ SWO_CONTROLS = ([f"band{k}" for k in range(14)] + [f"fseg{k}" for k in range(15)
                 + [f"funit{k}" for k in range(16)] + [f"prop{k}" for k in range(32)] + ["osc_en"])
 
 
-def cosim_block(inputs, constants):
-    """Logic through d_cosim; analog inputs by adc_bridge, constants by pull cells."""
+def logic_delay(corner):
+    """The logic's output delay at a corner (s): the latest clock-to-code
+    delay of any code line in the pre-layout timing check, read from its
+    file benches/logic_delay.toml."""
+    try:
+        return timing.code_delay(corner)
+    except (OSError, KeyError, ValueError) as error:
+        raise RunError(f"no logic output delay at corner {corner}: {error}") from error
+
+
+def cosim_block(inputs, constants, delay):
+    """Logic through d_cosim with an output delay; analog inputs by
+    adc_bridge, constants by pull cells."""
     lines = ["* logic",
              ".model adc_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} "
              "rise_delay=1e-12 fall_delay=1e-12)",
@@ -139,7 +151,7 @@ def cosim_block(inputs, constants):
              "input_load=1e-15 t_rise=20e-12 t_fall=20e-12)",
              ".model one_logic d_pullup(load=1e-15)",
              ".model zero_logic d_pulldown(load=1e-15)",
-             f'.model ctrl_logic d_cosim(simulation="./{LOGIC_LIBRARY}" delay={LOGIC_DELAY:.3e})']
+             f'.model ctrl_logic d_cosim(simulation="./{LOGIC_LIBRARY}" delay={delay:.4e})']
     for name in LOGIC_INPUTS:
         if name in inputs:
             lines.append(f"a_in_{name} [{inputs[name]}] [d_{name}] adc_logic")
@@ -242,17 +254,17 @@ def start_edge(div_edges, tank_rises):
                    f"{START_DRIFT * 1e12:.1f} ps (last {drift[-1] * 1e12:.2f} ps)")
 
 
-def aligned_ref_edges(first, frequency, shift_hz, refbuf_delay, cycles, steps,
+def aligned_ref_edges(first, frequency, shift_hz, refbuf_delay, cycles, steps, delay,
                       start_error=START_AIM):
     """Lead-in edges as in the open run, then edges whose buffered crossings at
     the flops fall on the divided edges from the open run's edge first, earlier
     by start_error. A preset shift_hz away from the open run's codes moves
     the divided edges by its frequency shift. steps holds (cycle, delay)
     pairs of reference phase steps, each delaying that edge and every later
-    one."""
+    one. delay is the logic's output delay."""
     lead = lead_edges()
     # the preset takes effect one output delay after the edge that loads it
-    start = first - shift_hz / frequency * (first - lead[-2] - LOGIC_DELAY)
+    start = first - shift_hz / frequency * (first - lead[-2] - delay)
     active = start - refbuf_delay - start_error + REF_PERIOD * np.arange(cycles)
     for cycle, delay in steps:
         active[cycle:] += delay
@@ -392,6 +404,7 @@ class Bench:
         self.netlist = Path(netlist)
         self.vdd = vdd
         self.corner = corner
+        self.logic_delay = logic_delay(corner)
         self.root = Path.cwd()
         self.logic = self.root / "build" / "rtl" / LOGIC_LIBRARY
         # The divider's delay settles by about 0.4 a cycle after the tank
@@ -592,10 +605,11 @@ def transistor_deck(bench, preset, ref_edges, hold_acquisition, release_hold_at=
              "xroot clk_root clk_ref vdd 0 sg13g2_buf_4",
              "croot clk_root 0 30f",
              ""]
-    deck += cosim_block(inputs, constants)
+    deck += cosim_block(inputs, constants, bench.logic_delay)
     deck += control_lines(CONTROL_LINES)
     deck += status_probes()
-    deck += ["", *kick_source(enable_time() + 0.5e-9, "xtop.p", "xtop.n"), DC_SHUNT]
+    deck += ["", *kick_source(enable_time(bench.logic_delay) + 0.5e-9, "xtop.p", "xtop.n"),
+             DC_SHUNT]
     waves = [("tank", "v(xtop.p) - v(xtop.n)"), ("clk_at_flop", "v(clk_ref)"),
              ("div125_at_flop", "v(xtop.div125)"), ("div125q_at_flop", "v(xtop.div125q)"),
              ("bb_at_logic", "v(bb)"), ("i_vdd", "i(vdd)"), ("clk_root", "v(clk_root)")]
@@ -613,24 +627,25 @@ def settle_first_edge():
     return lead_edges()[-1] + REF_PERIOD
 
 
-def enable_time():
+def enable_time(delay):
     """osc_en rises one output delay after the lead edge that starts the
     sequencer, two edges after reset release."""
-    return lead_edges()[3] + LOGIC_DELAY
+    return lead_edges()[3] + delay
 
 
-def hold_release(edge):
+def hold_release(edge, delay):
     """The loop's first update reads the decision of this reference edge.
     hold_open is registered at the logic's port, so it falls half a period
-    ahead of this edge, which the register then samples low."""
-    return edge - REF_PERIOD / 2 + LOGIC_DELAY
+    ahead of this edge, which the register then samples low; it falls one
+    output delay after the clock edge, as from a flop of the same clock."""
+    return edge - REF_PERIOD / 2 + delay
 
 
 def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, rise, lag):
     edges = free_ref_edges(cycles)
     first = settle_first_edge()
     switch = first - REF_PERIOD / 2
-    release = hold_release(lead_edges()[-1])
+    release = hold_release(lead_edges()[-1], bench.logic_delay)
     stop = edges[-1] + REF_PERIOD * 0.75
     phase0 = (-(first + refbuf_delay + start_error) / REF_PERIOD) % 1.0
     sharpness = 2.797e-9 / rise * REF_PERIOD / 8e-9
@@ -678,7 +693,7 @@ def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, ri
              "rdivq divq_src div125q 100",
              "rdivqb divqb_src div125q_b 100",
              ""]
-    deck += cosim_block(inputs, constants)
+    deck += cosim_block(inputs, constants, bench.logic_delay)
     # the behavioural oscillator reads the binary codes behind the thermometer lines
     deck += status_probes()
     deck += ["", f".ic v(phase)={phase0:.9f}"]

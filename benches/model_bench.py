@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np                                                       # noqa: E402
 
-from benches import bbpd, div, osc                                       # noqa: E402
+from benches import bbpd, div, osc, timing                               # noqa: E402
 from model import oscillator_model, phase_noise, sampled_loop            # noqa: E402
 from model.block_fit import code_gains, retiming_delays, slip_boundaries # noqa: E402
 from model.measure import (MeasurementError, crossings,                 # noqa: E402
@@ -64,6 +64,15 @@ REFERENCE_FLOOR_DBC = -150.0
 DETECTOR_BAND = (1e9, 3.2e9)    # Hz
 
 
+# Delay from the reference crossing at the flops to the bank gates beyond the
+# logic's own clock to code: the clock root buffer, the cosimulation bridges'
+# 20 ps edges and the bank drivers (s). The loop bench's transistor runs at
+# revision 6cd7983 (schematic, doc/loop.md section 6) measured 0.141, 0.147 and
+# 0.138 of a cycle at typ, slow and fast with a logic delay of 1 ns.
+GATE_PATH = {"typ": 0.141 * 8e-9 - 1e-9, "slow": 0.147 * 8e-9 - 1e-9,
+             "fast": 0.138 * 8e-9 - 1e-9}
+
+
 class RunError(RuntimeError):
     pass
 
@@ -83,6 +92,19 @@ def environment():
                 os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
     except (KeyError, ValueError) as error:
         fail(f"signoff environment incomplete ({error})")
+
+
+def output_delay_estimate(corner, t_ref, delay_file=timing.DELAY_FILE):
+    """The codes' delay after the reference edge at the flops, in cycles:
+    the latest clock-to-code delay of the timing check at the corner and the
+    gate path of the loop decks. No run of this bench measures it."""
+    if corner not in GATE_PATH:
+        raise RunError(f"no gate path for corner {corner}")
+    try:
+        logic = timing.code_delay(corner, delay_file)
+    except (OSError, KeyError, ValueError) as error:
+        raise RunError(f"no clock-to-code delay at corner {corner}: {error}") from error
+    return (logic + GATE_PATH[corner]) / t_ref
 
 
 def spiceinit(folder):
@@ -1093,6 +1115,8 @@ def main():
 
     try:
         parameters, cpu, done = measure(directory, header, netlist, vdd)
+        parameters.setdefault("output_delay", output_delay_estimate(
+            os.environ.get("SIGNOFF_CORNER", ""), parameters["t_ref"]))
         inputs = noise_inputs(directory, done, header, netlist, vdd)
         cpu["pair"] = inputs["pair_seconds"]
         cpu["divider_noise"] = inputs["divider_noise_seconds"]
