@@ -376,7 +376,10 @@ module clockgen_ctrl (
 
   // Every line leaves from a flop loaded with the next-state code, so the
   // banks see one change a cycle at one clock-to-output delay. The flops reset
-  // with rst_n itself, to the reset codes, so the lines are known from power-up.
+  // with rst_n itself, to the reset codes, and each line passes one gate with
+  // rst_n as a level, which holds the reset pattern from power-up before any
+  // edge of rst_n; rst_n only changes at reset, so the gate makes no code
+  // between two others.
   localparam logic [13:0] BAND_RESET  = 14'b00000001111111;
   localparam logic [14:0] FSEG_RESET  = 15'b000000011111111;
   localparam logic [15:0] FUNIT_RESET = 16'd0;
@@ -404,18 +407,28 @@ module clockgen_ctrl (
   assign fine_next = fine_line_choices[31 * {decision, fd_state} +: 31];
   assign prop_next = prop_line_choices[32 * {decision, fd_state} +: 32];
 
+  logic [13:0] band_q;
+  logic [14:0] fseg_q;
+  logic [15:0] funit_q;
+  logic [31:0] prop_q;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      band  <= BAND_RESET;
-      fseg  <= FSEG_RESET;
-      funit <= FUNIT_RESET;
-      prop  <= PROP_RESET;
+      band_q  <= BAND_RESET;
+      fseg_q  <= FSEG_RESET;
+      funit_q <= FUNIT_RESET;
+      prop_q  <= PROP_RESET;
     end else begin
-      band  <= band_next;
-      fseg  <= fine_next[14:0];
-      funit <= fine_next[30:15];
-      prop  <= prop_next;
+      band_q  <= band_next;
+      fseg_q  <= fine_next[14:0];
+      funit_q <= fine_next[30:15];
+      prop_q  <= prop_next;
     end
   end
+
+  assign band  = rst_n ? band_q  : BAND_RESET;
+  assign fseg  = rst_n ? fseg_q  : FSEG_RESET;
+  assign funit = rst_n ? funit_q : FUNIT_RESET;
+  assign prop  = rst_n ? prop_q  : PROP_RESET;
 
 endmodule
