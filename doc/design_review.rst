@@ -355,7 +355,8 @@ The design that locked at three corners in the two-run form was read and run aga
 it: one for the analog blocks, one that ran the model and the logic against cases of its own, one that ran the
 loop bench's transistor run with other phase steps, and one for the logic's synthesis and the kit's flow. Their
 findings are kept below with the fix and the state in this design. R31 to R34, R38 to R44 and R49 are fixes of
-the logic and the model, which are not built yet and stay in signoff/pending.
+the logic and the model, built in revision 4 of the loop logic (doc/logic.md); each row names the tests and runs
+that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -396,15 +397,42 @@ the logic and the model, which are not built yet and stay in signoff/pending.
        at 10.8 us.
      - blocks cold_start at slow
      - Strips placed for even steps on the solved ring, and multi-band steps in the frequency state.
-     - Strips built: steps of 1.14 to 1.37 % at typ, 0.87 to 1.30 % at slow and 1.19 to 1.61 % at fast (osc
-       bench). The worst cold start at slow is then 7.576 us (model bench). Multi-band steps in the logic are
-       not built.
-   * - R32 to R34
-     - Band-step registers never learned; no lock at the outer 15 codes of the range; no lock under a steady
-       drift that the tracking gear follows.
-     - blocks or degrades the self-calibration and the lock flag
-     - Learned step registers, end-band rules, lock on 32 cycles of tracking with fd low.
-     - Not built (signoff/pending).
+     - Built. Strips: steps of 1.14 to 1.37 % at typ, 0.87 to 1.30 % at slow and 1.19 to 1.61 % at fast (osc
+       bench). Logic: the slip quotient steps as many bands as it covers, one band every other cycle
+       (tests/rtl/tb_gear.sv; the jump streams of tests/test_controller.py against the RTL). cold_start at slow
+       is 6.752 us (model bench, schematic, `signoff sim signoff/clockgen.toml model --corner slow` on commit 7bb42f0); typ and fast are measured by the model bench in
+       CI. The logic bench's six multi-band starts (band 0 and 14 to bands 10 and 4, band spacings 0.8 to 1.2)
+       settle by cycle 920 (`signoff sim signoff/clockgen.toml logic` on commit 7bb42f0).
+   * - R32
+     - Band-step registers were never learned, so a step in tracking off the typical corner landed up to 747 ps
+       out and dropped the lock flag.
+     - degrades the self-calibration and the lock flag
+     - Each register learned from a single-band step in tracking with lock set, written back and readable; the
+       lock bit held through a step over a learned edge.
+     - Built (doc/logic.md, section 3.5; LEARNED at index 0x07). tests/rtl/tb_regfile.sv and the learning
+       streams of tests/test_controller.py; tests/test_sampled_loop.py learns two edges in a drift and learns
+       through a slew. The model bench's drift sweep over every edge and back from the reset registers prints
+       the peak and the unlocked cycles of each edge's first and second crossing (model.drift_first_eKK_* and
+       model.drift_second_eKK_*) at each corner. At slow (`signoff sim signoff/clockgen.toml model --corner slow` on commit 7bb42f0) the second crossings peak at 7.7 to
+       49.4 ps with no cycle unlocked, and edge 3 misses the 30 ps budget (band steps of 99.1 units up and
+       88.0 down there, one register for both); the miss is listed in signoff/pending (drift_budget). The logic bench's
+       learned_step_edge3 case learns BAND_STEP_3 within 2 units and peaks at 7.16 ps on its
+       second step (`signoff sim signoff/clockgen.toml logic` on commit 7bb42f0).
+   * - R33
+     - A target in the outermost 15 codes of the range never locked.
+     - blocks calibration at the range ends
+     - The frequency state ends anywhere inside the rails in an end band.
+     - Built, with R44. The logic bench's cases at codes 5 and 250 of bands 0 and 14 lock with cal_fail low
+       (logic.range_end_flags = 0, `signoff sim signoff/clockgen.toml logic` on commit 7bb42f0). The case at code 5 of band 0 then took 12.0 us because
+       the slew's short way crawls near the rail; the slew in an end band takes the long way when the short way has
+       less room than its offset (doc/logic.md, section 3.9), checked in tests/rtl/tb_gear.sv.
+   * - R34
+     - Lock was never qualified under a steady drift that the tracking gear follows.
+     - degrades the lock flag
+     - Lock on 32 cycles in tracking with fd low.
+     - Built. tests/rtl/tb_gear.sv (lock 31 cycles after the shift, lock under runs of six); the logic bench's
+       lock_under_drift_up and lock_under_drift_down at half the tracking slew set and hold lock
+       (logic.drift_lock_low_cycles = 0, `signoff sim signoff/clockgen.toml logic` on commit 7bb42f0).
    * - R35
      - The agreement figure compared two sums of \|e\|, and the model it checked was a special one.
      - blocks model_agreement as the specification means it
@@ -420,8 +448,11 @@ the logic and the model, which are not built yet and stay in signoff/pending.
      - degrades random_jitter
      - 4kT Re(Y) of the loaded tank, a common-mode ISF, the divider's share, the IP's own jitter apart from the
        reference floor, and the Welch integral from 10 kHz.
-     - Built but for the output delay, which stays an estimate in the model bench. model.rj_ps and
-       model.rj_ip_ps by source (doc/model.md, section 5); the 1/f^2 case of tests/test_phase_noise.py.
+     - Built. model.rj_ps and model.rj_ip_ps by source (doc/model.md, section 5); the 1/f^2 case of
+       tests/test_phase_noise.py. The output delay is the timing check's clock-to-code at each corner plus the
+       gate path that the loop bench measured (benches/model_bench.py, output_delay_estimate), 0.075 of a
+       cycle at slow; it is pre-layout until the flow's routed figures replace it (signoff/pending,
+       jitter_output_delay).
    * - R37
      - At ss, 1.14 V and -40 C the detector's offset reached 11.1 ps and the divider stopped dividing at
        4.6 GHz.
@@ -430,19 +461,64 @@ the logic and the model, which are not built yet and stay in signoff/pending.
        constant-swing bias for the CML stage.
      - Built. Kept as the rows static_phase_error_cold and divider_max_input_cold of signoff/clockgen.toml:
        -7.50 to 4.50 ps over 32 samples and 4.95 GHz there (doc/crossings.md).
-   * - R38 to R40
-     - The logic cannot run at 125 MHz on the kit's cells, its code lines pass through other codes, and
-       div_tap is an unconstrained second clock.
+   * - R38
+     - The logic could not run at 125 MHz on the kit's cells: -21.0 ns of routed setup slack at slow, from a
+       divider and a multiplier in one cycle and decisions that crossed the loop filter in half a cycle.
      - blocks the slack rows
-     - Pipelined quotient and mean, next state for both decisions, code lines from flops, constraints on the
-       crossing.
-     - Not built (signoff/pending).
-   * - R41 to R44
-     - A multi-band jump flagged as a gap, registers learned from unsettled steps, a late quotient's second
-       jump, and cal_fail on targets that the end bands hold.
-     - blocks cold_start with R31's logic
-     - Rules of architecture revision 4, section 2.
-     - Not built (signoff/pending).
+     - Quotient computed ahead, mean over two cycles, next state for both decisions from registered state, hold
+       inputs registered, the model changed with the RTL.
+     - Built (doc/notes/logic-timing-paths.md). `make timing` (benches/timing.py, yosys and OpenSTA on the kit's
+       Liberty, 5 % derate, 125 MHz, pre-layout) gives +0.812, +1.939 and +2.630 ns of setup slack at slow, typ and fast on this
+       revision, and runs in CI with tests/test_timing.py. tests/test_controller.py compares model/controller.py
+       with the RTL cycle by cycle, a random stream of 12,000 cycles among its cases. The routed slack rows come
+       with the flow and stay in signoff/pending.
+   * - R39
+     - The codes reached the banks through logic, 1 to 5.4 ns after the clock, passing through other codes.
+     - degrades lock_corners and model_agreement
+     - Every line from a flop loaded with the next-state code and reset asynchronously; the decks' and the
+       model's output delay set at each corner.
+     - Built. The timing check prints the clock-to-code range, 0.253 to 0.328 ns at slow and 0.108 to 0.141 ns
+       at fast, into benches/logic_delay.toml; the loop decks' d_cosim delay and the model bench's output delay
+       read it at each corner (tests/test_loopdeck.py, tests/test_model_bench.py), and the model bench's
+       settling grid runs at that delay (model.grid_worst_cycles 31 at slow, `signoff sim signoff/clockgen.toml model --corner slow` on commit 7bb42f0). tests/rtl/tb_stream.sv
+       checks every line against the codes each cycle. Routed figures come with the flow.
+   * - R40
+     - The frequency monitor's counter ran on div_tap, an unconstrained second clock, and 15 flops used the
+       falling edge.
+     - degrades the flow rows
+     - The clocks stated, and the crossing bounded in the constraints.
+     - Built. doc/logic.md, section 1, states both clocks and the falling-edge flops; benches/timing_sta.tcl
+       gives div_tap its own clock and bounds the crossing by set_max_delay of 4 ns each way with no hold check.
+       The flow's constraint check comes with the flow.
+   * - R41
+     - A multi-band jump that overshot was flagged as a gap.
+     - blocks cold_start
+     - Before lock, cal_fail only when a step would reverse a step that was itself a reversal.
+     - Built. tests/rtl/tb_band_search.sv (a first step back taken, a reversal of a reversal flagged); the logic
+       bench's gap case still sets cal_fail (logic.noband_flagged = 1, `signoff sim signoff/clockgen.toml logic` on commit 7bb42f0) and its multi-band starts
+       lock without it.
+   * - R42
+     - Registers learned from unsettled steps were up to 17 units wrong.
+     - degrades R32
+     - Learn only from a single-band step in tracking with lock set, and clear an edge's learned bit on a step
+       over it in any other state.
+     - Built (doc/logic.md, section 3.5). tests/rtl/tb_regfile.sv checks a learned step written with its bit
+       and the bit cleared by a step in another state; the learning stream of tests/test_controller.py learns a
+       step in tracking against the RTL; the drift sweep's first and second crossings as in R32.
+   * - R43
+     - A late quotient made a second jump.
+     - blocks cold_start with R38's pipeline
+     - The slip interval restarts when a correction reaches the bank.
+     - Built. tests/rtl/tb_gear.sv checks the quotient landing twelve edges after its slip, and that a slip of
+       the same direction after the landing takes its bb step only and launches no quotient; cold_start as in
+       R31.
+   * - R44
+     - Targets the end bands hold got cal_fail.
+     - blocks R33's fix
+     - In an end band a refused step sets no flag; cal_fail after 2,048 cycles in an end band without tracking.
+     - Built. tests/rtl/tb_band_search.sv (no flag on a refused step at either end, cal_fail after 2,048
+       cycles); the logic bench's four targets beyond the ends are flagged (logic.range_beyond_flagged =
+       4, `signoff sim signoff/clockgen.toml logic` on commit 7bb42f0) and its four end-band targets are not.
    * - R45
      - Over raw e a model with a proportional gain 25 % low scored 11.8 %.
      - blocks model_agreement as a test
@@ -472,4 +548,8 @@ the logic and the model, which are not built yet and stay in signoff/pending.
      - A held integral leaves acquisition deaf to a frequency error beyond the proportional path.
      - degrades lock and model_agreement
      - End the hold once a run of equal decisions exceeds what a start-range phase error gives.
-     - Not built (signoff/pending).
+     - Built (HOLD_RUN of 10, doc/logic.md, section 3.2). tests/rtl/tb_gear.sv; the model case of
+       tests/test_sampled_loop.py with a 0.2 % reference step in acquisition, both signs, follows it with fd low
+       in every cycle and locks, where a hold kept to the first sign change slips; the logic bench's
+       pull_in_reference_step_up and _down do the same on the RTL (logic.pull_in_fd_high_cycles = 0,
+       `signoff sim signoff/clockgen.toml logic` on commit 7bb42f0).

@@ -289,7 +289,7 @@ def test_long_random_stream(stream_bench, tmp_path):
 def test_shift_at_the_word_limits(stream_bench, tmp_path, preset, pattern, word):
     """Runs of 3 and 1 against an end of the word range take the period mean
     beyond it at the shift of cycle 16, where it is clipped when it is loaded
-    two cycles later."""
+    four edges later."""
     stream = [(b, 0, 0, 0, 1) for b in pattern * 8]
     model = run_model(stream, *preset)
     assert [c.gear for c in model[14:16]] == [0, 1] and model[17].integral_word == word

@@ -871,7 +871,7 @@ def test_sweep_over_two_edges_learns_both():
 
 def test_sweep_learns_through_a_slew():
     """Bands 6 to 8 spaced at 0.6 times the typical table, so the reset
-    registers are 40 to 70 units off: each first step throws the loop out
+    registers are more than 40 units off: each first step throws the loop out
     through the slew state, and the learning still completes once it is
     back in tracking. The drift of half the tracking slew goes on through
     the excursion of up to 1,250 cycles, which moves the learned step by

@@ -21,7 +21,7 @@ The oscillator is a two-conductor TopMetal2 ring closed with a half twist, susta
 
 ## 2. Results
 
-The table below gives each row of the specification with its figure on this design. Every figure comes from the schematic (no block is drawn yet), in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits, benches and model are those of this revision but for the model bench's report of a stopped jitter run (doc/notes/model-jitter-run-stop.md), which no corner of that run met. Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
+The table below gives each row of the specification with its figure on this design. Every figure comes from the schematic (no block is drawn yet), in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits are those of this revision. Revision 4 of the loop logic has come since (doc/logic.md): 125 MHz timing on the kit's cells, multi-band steps, learned band steps, the end-band rules, lock under drift and the pull-in hold, with the logic's output delay in the loop decks and the model set at each corner from its timing check. It changes the loop, model and logic rows. On commit 7bb42f0 the model bench at slow gives cold_start 6.752 µs and random_jitter 0.612 ps, the logic bench runs 75 cases with logic_bench 0, calibration_failure 1, monitor_detect 1,509 cycles and monitor_false 0, and the reset bench gives reset_known 0; the loop rows and the model rows at typ and fast of revision 4 are measured in CI and are not recorded here yet. The table keeps the figures of e32ed77. Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Two commands do all the work. Both need the tools listed in section 4.
 | Command | What it does |
 |---|---|
 | `make loop` | Loop bench at the typical corner; prints the lock figures and writes doc/plots/lock_transient.png |
-| `make test` | What CI runs: the logic build, pytest, `signoff run` on every configuration in signoff/, and the pending list |
+| `make test` | What CI runs: the logic build, pytest, `signoff run` on every configuration in signoff/, the pending list and the logic's pre-layout timing check (`make timing`) |
 
 Other targets are `make bench BENCH=osc CORNER=slow` (one bench at one corner), `make rtl`, `make rtl-synth`, `make ring` (writes analog/swo_ring.sp from its geometry), `make crossings` (the shortest bench of each block at the crossings of the specification's ranges, recorded in doc/crossings.md), `make jitter-plot` (the model bench at CORNER and doc/plots/phase_noise.png) and `make loop-full` (the whole transistor loop for 64 reference cycles at typical, about 100 minutes of CPU; it settled in 26 cycles, recorded in doc/loop_full.md).
 

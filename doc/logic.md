@@ -4,7 +4,7 @@
 
 The loop logic is clockgen_ctrl, clocked by the buffered 125 MHz reference. It decodes the two sense-amp decisions (bb and fd) and runs the bang-bang loop in four states (frequency, slew, acquisition and tracking). It searches the band with one step register per band edge, jumps several bands at once when a slip interval implies it, learns each edge's step in tracking and dithers the integral word's fraction in half-units on the proportional bank. A frequency monitor and a run-length monitor watch the loop, and an APB register block gives access to the step registers, the fine gain and the status. The codes leave as thermometer lines, in which a logic 1 always raises the oscillator frequency.
 
-The decisions are captured on the falling edge of clk, half a reference period after the detector sampled them, because the logic's clock tree delay would otherwise race the sense-amp outputs. Codes change on the next rising edge, so the loop latency is one reference cycle. Half a period is too short for a decision to pass through adders at the slow corner, so every sum of the loop filter is formed from registered state and the captured decision only selects among them. Every control line leaves the logic from a flop loaded with the next-state code, so the banks see one change a cycle at one clock-to-output delay. No arithmetic wider than an adder sits in one cycle. The slip-interval quotient takes five cycles in a restoring divider of four bits a cycle, and the mean at the gear shift takes two. The hold inputs are registered at the port and act one cycle after they are asserted. rst_n is asserted asynchronously from power-up and released through a two-flop synchroniser, and every output holds its reset value while rst_n is low.
+The decisions are captured on the falling edge of clk, half a reference period after the detector sampled them, because the logic's clock tree delay would otherwise race the sense-amp outputs. Codes change on the next rising edge, so the loop latency is one reference cycle. Half a period is too short for a decision to pass through adders at the slow corner, so the loop filter computes the next state once for each of the four possible captured (bb, fd) pairs from registered state, with every candidate word and its fine and proportional lines decoded ahead, and the captured pair only selects one candidate at the flop inputs. Every control line leaves the logic from a flop loaded with the next-state code, so the banks see one change a cycle at one clock-to-output delay. No arithmetic wider than an adder sits in one cycle. The slip-interval quotient takes ten cycles in a restoring divider of two bits a cycle, the mean at the gear shift takes three division stages after its registered sum, and the word's threshold flags are registered with the word. The hold inputs are registered at the port and act one cycle after they are asserted. rst_n is asserted asynchronously from power-up and released through a two-flop synchroniser, and every output holds its reset value while rst_n is low.
 
 The logic has two clocks. clk, the reference, clocks everything but the frequency monitor's counter, which counts div_tap (div125 through its tap buffer, 125 MHz at lock and asynchronous to clk). That counter's Gray word crosses into the clk domain through a two-flop synchroniser, so the crossing needs only a bounded delay and no hold check. The decision capture and the synchroniser's first stage, 15 flops in all, use the falling edge of clk.
 
@@ -89,11 +89,11 @@ The integral word has 8 integer and 6 fraction bits, in fine units, and saturate
 | 0 frequency | Load with warm_start 0, acquisition after 64 cycles at a rail, or slew after 511 cycles | bb step 1/4 unit, and six cycles after a slip of the same direction as the one before, the slip-interval correction, as band steps and a remainder | 8 | 0 | After 128 slip-free cycles with no quotient or jump pending and the integer part within 15 to 240, or anywhere from 1 to 254 in an end band, to slew. On hold_acquisition, to acquisition. |
 | 1 slew | Frequency; acquisition on a band step, or when fd is high before the first sign change after entry | Frozen | 0 | 48 units against bb, clipped to the room left, from the cycle after a band step | On a change of bb while fd is low, or on hold_acquisition, to acquisition. After 511 cycles, to frequency. |
 | 2 acquisition | Load with warm_start 1, slew, or tracking | bb step 1/4 unit, held through the pull-in after a slew or a warm start while runs stay at 10 or shorter | 8 | 0 | By the shift rule to tracking. On a band step, or with fd high before the first sign change, to slew. After 64 cycles at a rail, to frequency. |
-| 3 tracking | Acquisition, by the shift rule | Held for two cycles, mean loaded on the second edge after the shift, then bb step 4/64 unit to the end of the ramp and 1/64 unit afterwards | 3 for 8 cycles from the shift, then 1 | 0 | On loss of lock, a band step or hold_acquisition, to acquisition. |
+| 3 tracking | Acquisition, by the shift rule | Held on the shift edge and the three after it, mean loaded on the fourth edge after the shift, then bb step 4/64 unit on the six edges after the load and 1/64 unit afterwards | 3 from the shift edge to the sixth edge after the mean's load, then 1 | 0 | On loss of lock, a band step or hold_acquisition, to acquisition. |
 
-**Frequency state.** Two slips of one direction are one slip period (4 ns of divided phase) apart, so the frequency error is one slip period over the n cycles between them. At a slip of the same direction as the previous one, with no quotient or jump pending, the divider is loaded with 64 × FINE_GAIN and n, and five cycles later it holds the quotient in 1/64 unit, rounded down and saturated at 2^18 − 1. FINE_GAIN is one slip period in fine unit-cycles (reset value 4,246, so one fine unit of frequency error moves the divided phase 0.942 ps a reference cycle). On the sixth edge after the slip band search takes the quotient in the slip's direction (section 3.5). While what is left covers the step register of the next band edge, the wire count steps one band a cycle and the step is taken off what is left. The rest, capped at 64 units, then goes into the integral word on top of that cycle's bb step. That edge is where the correction reaches the bank. The slip before it was timed at the old frequency, so it clears the previous slip's direction and the next slip only restarts the interval. A slip of the other direction, a slip while a quotient or a jump is pending and the first slip after entry also only restart the interval. The cycle count saturates at 4,095. Leaving the frequency state drops a pending quotient or jump. The state ends after 128 slip-free cycles with nothing pending and no band step on that edge, which bounds the residual error to 4,246 / 128 = 33 units, and only with the word inside the band-search thresholds. In an end band (wire count 0 or 14) the word may end anywhere from 1 to 254, because the band cannot be left past the end and a target near the end of the range sits outside the thresholds.
+**Frequency state.** Two slips of one direction are one slip period (4 ns of divided phase) apart, so the frequency error is one slip period over the n cycles between them. At a slip of the same direction as the previous one, with no quotient or jump pending, the divider is loaded with 64 × FINE_GAIN and n, and ten cycles later it holds the quotient in 1/64 unit, rounded down and saturated at 2^18 − 1. FINE_GAIN is one slip period in fine unit-cycles (reset value 4,246, so one fine unit of frequency error moves the divided phase 0.942 ps a reference cycle). On the eleventh edge after the slip band search takes the quotient in the slip's direction (section 3.5), and on the twelfth it steps a band or lands. While what is left covers the step register of the next band edge, the wire count steps one band every other cycle and the step is taken off what is left. The rest, capped at 64 units, then goes into the integral word on top of that cycle's bb step. That edge is where the correction reaches the bank. The slip before it was timed at the old frequency, so it clears the previous slip's direction and the next slip only restarts the interval. A slip of the other direction, a slip while a quotient or a jump is pending and the first slip after entry also only restart the interval. The cycle count saturates at 4,095. Leaving the frequency state drops a pending quotient or jump. The state ends after 128 slip-free cycles with nothing pending and no band step on that edge, which bounds the residual error to 4,246 / 128 = 33 units, and only with the word inside the band-search thresholds. In an end band (wire count 0 or 14) the word may end anywhere from 1 to 254, because the band cannot be left past the end and a target near the end of the range sits outside the thresholds.
 
-**Slew state.** The frequency state always ends in the slew, and with the phase already near lock the slew ends on the next change of bb. The integral word is frozen and the proportional code sits at 16 plus its dither. The fine code is offset by 48 units against bb, down when bb is 1, clipped to the room left between the word's integer part and the end of the fine range. Inside the thresholds the room is at least 15 units. The offset follows bb every cycle, so the slew always takes the short way to the lock point. At 48 units the phase moves about 45 ps a cycle. A change of bb while fd is low ends the slew, and the offset is removed on that edge. A slew still running after 511 cycles returns to the frequency state.
+**Slew state.** The frequency state always ends in the slew, and with the phase already near lock the slew ends on the next change of bb. The integral word is frozen and the proportional code sits at 16 plus its dither. The fine code is offset by 48 units against bb, down when bb is 1, clipped to the room left between the word's integer part and the end of the fine range. Inside the thresholds the room is at least 15 units. The offset follows bb every cycle, so the slew takes the short way to the lock point. At 48 units the phase moves about 45 ps a cycle. In an end band the word may sit anywhere inside the rails (section 3.2), and there a short way with less room than the offset would move the phase only by the target's few units from the rail, so the slew takes the long way instead: with 20 units below the word in band 0 and bb at 1, the fine code goes 48 units up. The long way passes the bb change at 4 ns with fd high, which does not end the slew, and from there the offset follows bb in the same direction. A change of bb while fd is low ends the slew, and the offset is removed on that edge. A slew still running after 511 cycles returns to the frequency state.
 
 **Acquisition state.** The integral steps 1/4 unit and the proportional code 8 half-units, both against bb. Acquisition has no frequency term. The slip-interval correction acts in the frequency state only, and a slip in acquisition only breaks the quiet count. After a slew or a warm start, the integral is held until the first sign change after entry, because the pull-in from a phase error is no frequency error. The hold also ends for good once a run of equal decisions grows past 10 cycles (HOLD_RUN), because a frequency error that outruns the proportional path never changes the sign, and a pull-in from 20 ps with the detector's 8 ps offset limit at 3.4 ps a cycle takes no more than 9. The edge that ends a slew still takes one integral step, and the hold covers the cycles after it. Entry from the frequency state or from tracking has no hold. A word whose integer part sits at 0 or 255 for 64 consecutive cycles in acquisition returns the loop to the frequency state, so a loop can never be stranded in a band that cannot hold the target. A band step taken in acquisition enters the slew with the recentred word, and so does a phase beyond 2 ns (fd high) before the first sign change after entry, because the proportional path alone pulls a phase in at about 3.8 ps a cycle.
 
@@ -106,11 +106,11 @@ The gains and limits are parameters of loop_filter with the defaults below. Band
 | Parameter | Default | Unit | Use |
 |---|---|---|---|
 | ACQUISITION_PROPORTIONAL | 8 | half-unit | Proportional step in the frequency and acquisition states |
-| RAMP_PROPORTIONAL | 3 | half-unit | Proportional step in the ramp, from the shift edge |
+| RAMP_PROPORTIONAL | 3 | half-unit | Proportional step in the ramp, from the shift edge to the sixth edge after the mean's load |
 | TRACKING_PROPORTIONAL | 1 | half-unit | Proportional step after the ramp |
-| RAMP_CYCLES | 8 | cycle | Length of the ramp, the shift edge included |
+| RAMP_CYCLES | 8 | cycle | Ramp count that ends the ramp; the count stays 0 until the mean is loaded, is 1 on the load edge and reaches 8 on the seventh edge after it |
 | ACQUISITION_INTEGRAL | 16 | 1/64 unit | Integral step in the frequency and acquisition states |
-| RAMP_INTEGRAL | 4 | 1/64 unit | Integral step in the ramp cycles after the shift edge |
+| RAMP_INTEGRAL | 4 | 1/64 unit | Integral step in the ramp cycles after the mean's load |
 | TRACKING_INTEGRAL | 1 | 1/64 unit | Integral step after the ramp |
 | QUIET_RUN | 5 | cycle | Longest run of equal decisions in a quiet cycle |
 | SHIFT_QUIET | 12 | cycle | Quiet cycles before the shift to tracking |
@@ -128,9 +128,9 @@ The gains and limits are parameters of loop_filter with the defaults below. Band
 
 A sign change is a cycle whose decision differs from the one before. The first update after a load has no earlier decision and is never a sign change. A cycle is quiet when the run of equal decisions ending in it is 5 or shorter and fd did not change. Quiet cycles are counted only from the first sign change after entry to acquisition. Every entry to the frequency, slew or acquisition state and every band step in acquisition clear the count and the flag that this sign change was seen. After 12 consecutive counted quiet cycles, the loop shifts to tracking at the next quiet cycle that is a sign change.
 
-Two cycles after the shift edge the integral word is loaded with the mean of the frequency code held through each cycle of the last two complete runs of decisions, which make one period of the acquisition limit cycle, and the integral is held on the two edges before. The held code is the integral word plus 32 × (proportional code − 16), in 1/64 unit, dither aside. The word itself is not kept, because at the shift it sits at a peak of the acquisition triangle, up to one fine unit from the target. The registers run_sum and run_cycles hold the sum of the held codes and the cycle count of the present run, and last_run_sum and last_run_cycles those of the run before. At every sign change the present run becomes the previous one, and a new run starts with the code held through that cycle. A run's count stops at 63, and its sum with it. Every cycle the sum over both runs plus half their cycle count N, rounded down, is registered as mean_total (clipped to 0 and 2^18 − 1) with N (limited to 15). A restoring division by N takes the upper 9 quotient bits on the next edge and the lower 9 in the cycle after, which gives the sum over N rounded to the nearest 1/64 unit, clipped to the word range when it is loaded. Both runs are quiet at the shift, so N is at most 10, and a sum of 2^18 or more over at most 15 cycles lies beyond the word range anyway.
+On the fourth edge after the shift edge the integral word is loaded with the mean of the frequency code held through each cycle of the last two complete runs of decisions, which make one period of the acquisition limit cycle, and the integral is held on the shift edge and the three edges after it. The held code is the integral word plus 32 × (proportional code − 16), in 1/64 unit, dither aside. The word itself is not kept, because at the shift it sits at a peak of the acquisition triangle, up to one fine unit from the target. The registers run_sum and run_cycles hold the sum of the held codes and the cycle count of the present run, and last_run_sum and last_run_cycles those of the run before. At every sign change the present run becomes the previous one, and a new run starts with the code held through that cycle. A run's count stops at 63, and its sum with it. Every cycle the sum over both runs plus half their cycle count N, rounded down, is registered as mean_total (clipped to 0 and 2^18 − 1) with N (limited to 15). A restoring division by N in three registered stages takes 5, 5 and 4 quotient bits of the lower 14 bits of the sum, and a quotient of 2^14 or more shows as the upper 4 bits of the sum reaching N. This gives the sum over N rounded to the nearest 1/64 unit, clipped to the word range when it is loaded. Both runs are quiet at the shift, so N is at most 10, and a sum of 2^18 or more over at most 15 cycles lies beyond the word range anyway.
 
-The proportional step is 3 for 8 cycles from the shift edge and 1 afterwards. The integral step is 4/64 unit on the 7 ramp cycles after the shift edge and 1/64 unit afterwards.
+The proportional step is 3 from the shift edge to the sixth edge after the mean's load, 11 edges in all, and 1 afterwards. The integral step is 4/64 unit on the six edges after the load and 1/64 unit afterwards. The ramp is counted from the load so that the wait for the mean takes none of its integral steps: counted from the shift edge, it left a case of the model's start grid out of lock (doc/notes/logic-timing-paths.md).
 
 The quiet count saturates at 32 and serves the shift only. The lock status needs 32 consecutive cycles in tracking with fd low, counted from the shift edge, so with fd low it is set 31 cycles after the shift. Quiet cycles are not asked for, because a steady drift that the tracking gear follows makes runs longer than the quiet run and would keep the status clear, and a run of 32 already ends tracking. The status stays set through later noisy cycles and is cleared when the loop leaves tracking, except through a band step over a learned edge (section 3.5), after which it holds until the loop is back in tracking. A separate flag, lock_seen, is set with the first lock after a load and kept until the next load. Band search reads it.
 
@@ -140,13 +140,13 @@ Loss of lock is a run of 32 equal decisions in tracking or a flag of the frequen
 
 Band search runs in every state while the loop runs. When the integer part of the integral word is above 240, or below 15, for 16 consecutive cycles (PERSIST_CYCLES), the wire count steps by one, up when the word is high. On the same edge the integral word moves by the step register of the band edge crossed, down after a step up and up after a step down, which keeps the frequency continuous. The register BAND_STEP_k holds the recentre in fine units for a step between wire counts k and k + 1, so a step up from wire count k uses BAND_STEP_k and a step down from k uses BAND_STEP_(k−1). The 14 registers are reset from the typical band table (section 4.1). The word moves by the recentre alone, and the bb integral step of that edge is left out. While a quotient or a jump is pending the count waits at 16 and steps once it is over.
 
-The frequency state's jump (section 3.2) uses the same registers. Each cycle of a jump compares what is left of the quotient with the step register of the next edge in the slip's direction, steps one band and takes that step off when it is covered, and otherwise ends the jump with the rest into the word. A jump step leaves the word alone, because the quotient already counts the steps. A start nine bands from its target therefore crosses them in nine cycles instead of nine dwells.
+The frequency state's jump (section 3.2) uses the same registers. A jump alternates two cycles: one compares what is left of the quotient with the step register of the next edge in the slip's direction and registers the result, and the next steps one band and takes that step off when it was covered, and otherwise ends the jump with the rest into the word. A jump step leaves the word alone, because the quotient already counts the steps. A start nine bands from its target therefore crosses them in eighteen cycles instead of nine dwells. The threshold run reads the word's high and low flags, registered with the word from the candidate that the loop filter chose.
 
 A band step taken in tracking returns the loop to acquisition with the recentred word. In acquisition a step enters the slew, and the frequency state is not left on the edge of a step. The slew state cannot step, since it is entered with the word inside the thresholds or in an end band.
 
 A step is refused when it would pass either end of the range (wire count 14 up, or 0 down), when cal_fail is set, and before the first lock since the load (lock_seen low) when it would reverse a step that was itself a reversal. A refused step holds the band and leaves the word unmoved. A multi-band jump can overshoot by one band, so its first step back is legitimate, and a target in a gap between bands is still flagged after one bounce. The reversal sets cal_fail, which stays set until the next reset and blocks every later step. A refusal at an end of the range sets no flag, because the word visits the rail on its way to a target that the end band can hold. Instead cal_fail is set after 2,048 consecutive cycles in an end band outside tracking (END_CYCLES), so a target beyond the range is still flagged. A word that runs on to a rail in acquisition returns the loop to the frequency state after 64 cycles. With thresholds of 15 and 240, a recentre of 15 to 225 units cannot lead straight into a step back, and the register block clips every step to that range.
 
-Each step register is learned on chip. A single-band step taken by the threshold rule in tracking with the lock status set starts learning its edge. The step keeps the word's sum over the 16 cycles of the threshold run. Once the loop is back in tracking with the mean loaded, the word is summed over 64 cycles (LEARN_CYCLES). The difference of the two means, before minus after for a step up, rounded to a fine unit and clipped to 15 to 225, is written to that edge's BAND_STEP register, whose bit in LEARNED is set. Another band step, an entry to the frequency or slew state, or a loss of lock after the summing has begun abandons it. A band step over an edge in any other state clears that edge's learned bit, because an unsettled word gives a step up to 17 units wrong, and a register write of BAND_STEP_k clears bit k. A step in tracking with the lock status set over a learned edge keeps the status set through the acquisition that follows, because such a step lands within a few picoseconds of the lock point.
+Each step register is learned on chip. A single-band step taken by the threshold rule in tracking with the lock status set starts learning its edge. The step keeps the word's sum over the 16 cycles of the threshold run. Once the loop is back in tracking with the mean loaded, the word is summed over 64 cycles (LEARN_CYCLES). The difference of the two means, before minus after for a step up, rounded to a fine unit and clipped to 15 to 225, is written to that edge's BAND_STEP register, whose bit in LEARNED is set. Another band step, or a loss of lock after the summing has begun, abandons it. A slew or frequency state between the step and the return to tracking leaves it open, so an edge whose register throws the loop out of lock is still learned once the loop is back in tracking; a drift that goes on through that excursion moves the learned step with it (0.0035 fine unit a cycle in the model bench's drift sweep at slow). A band step over an edge in any other state clears that edge's learned bit, because an unsettled word gives a step up to 17 units wrong, and a register write of BAND_STEP_k clears bit k. A step in tracking with the lock status set over a learned edge keeps the status set through the acquisition that follows, because such a step lands within a few picoseconds of the lock point.
 
 The parameters of band_search are given below.
 
@@ -165,11 +165,11 @@ The parameters of band_search are given below.
 
 The modulator dithers the word's fraction onto the proportional bank in half-units. Bit 5 of the word (half a fine unit) adds one half-unit directly, and the 5-bit remainder in bits 4 to 0 is added to a 5-bit accumulator every enabled cycle, whose carry adds one more half-unit on the same edge. The dither is therefore 0, 1 or 2 half-units, and its mean over 32 cycles equals the fraction exactly, two half-units making one fine unit. With the proportional steps of section 3.3, prop_code stays from 8 to 26, inside the 32-line bank. A load clears the accumulator.
 
-The decoder turns the wire count into band[13:0] (wire_count ones), the fine code into fseg[14:0] (code/16 ones) and funit[15:0] (code modulo 16 ones), and the proportional code into prop[31:0] (prop_code ones). The decoder works on the next-state codes, the same values that the registers take on the edge, and every line is a flop. The lines therefore change once a cycle, all at one clock-to-output delay, and never pass through intermediate codes. The line flops are reset asynchronously by rst_n itself to the lines of wire count 7, fine code 128 and proportional code 16.
+The decoder turns the wire count into band[13:0] (wire_count ones), the fine code into fseg[14:0] (code/16 ones) and funit[15:0] (code modulo 16 ones), and the proportional code into prop[31:0] (prop_code ones). The decoder works on the next-state codes, the same values that the registers take on the edge, and every line is a flop. The lines therefore change once a cycle, all at one clock-to-output delay, and never pass through intermediate codes. The line flops are reset asynchronously by rst_n itself to the lines of wire count 7, fine code 128 and proportional code 16, and each line leaves its flop through one gate with rst_n as a level, so the reset pattern holds from power-up before any edge of rst_n (doc/notes/logic-reset-lines.md). rst_n changes only at reset, so the gate makes no intermediate code.
 
 ### 3.7 Monitors
 
-The frequency monitor counts div_tap rising edges with a 12-bit counter in the divided domain, whose Gray code comes straight from flops. Two flops synchronise the Gray word to clk, the first on the falling edge and the second on the rising edge, because at lock the divided edge sits near the rising reference edge. Windows of 1,024 reference cycles run only in tracking. The window restarts every cycle the loop is out of tracking, so the first window begins at the edge that enters tracking and no window spans a state change. At each window end the count of divided edges is published in FREQ_COUNT, and a count 3 or more away from 1,024 gives a one-cycle flag. The flag ends tracking (section 3.4), sets the sticky freq_flag and advances FREQ_FLAGS, which saturates at 65,535.
+The frequency monitor counts div_tap rising edges with a 12-bit counter in the divided domain, whose Gray code comes straight from flops. Two flops synchronise the Gray word to clk, the first on the falling edge and the second on the rising edge, because at lock the divided edge sits near the rising reference edge. Windows of 1,024 reference cycles run only in tracking. The window restarts every cycle the loop is out of tracking, so the first window begins at the edge that enters tracking and no window spans a state change. At each window end the count of divided edges is published in FREQ_COUNT, and a count 3 or more away from 1,024 gives a one-cycle flag. The flag ends tracking (section 3.4) and sets the sticky freq_flag, and FREQ_FLAGS counts it on the next edge, saturating at 65,535. The synchronised Gray word is decoded to binary by a parallel exclusive-or.
 
 The run-length monitor follows the captured decisions while the loop runs, over windows of 256 reference cycles. It tracks the present run of equal decisions (saturating at 63), the window's longest run and its sign changes (saturating at 511). At each window end it publishes RUN_MAX, RUN_CHANGES and the slewing bit, which is set when the longest run reached 16. A run that crosses a window boundary counts at its whole length in the new window. The monitor only reports and does not act on the loop.
 
@@ -185,7 +185,7 @@ The monitors' parameters are given below.
 
 ### 3.8 Start-up and reset
 
-While rst_n is low every output holds its reset value from time zero and before any clock edge, the control lines from their flops' asynchronous reset and the others combinationally. The values are osc_en 0, state 0 (frequency), gear 0, lock 0, cal_fail 0, freq_flag 0, wire_count 7, fine_code 128, prop_code 16 and prdata 0, and the thermometer lines follow from the codes. Every flop is cleared asynchronously through the synchroniser, whose output falls with rst_n, and the codes keep their reset values until the load.
+While rst_n is low every output holds its reset value from time zero and before any clock edge, combinationally from rst_n as a level, and the control lines' flops are also reset asynchronously. The values are osc_en 0, state 0 (frequency), gear 0, lock 0, cal_fail 0, freq_flag 0, wire_count 7, fine_code 128, prop_code 16 and prdata 0, and the thermometer lines follow from the codes. Every flop is cleared asynchronously through the synchroniser, whose output falls with rst_n, and the codes keep their reset values until the load.
 
 The synchronised reset is released on the second rising edge after rst_n rises. osc_en rises on the third edge, the presets load on the fourth and the loop updates from the fifth. The load takes the state from warm_start, acquisition when it is 1 and frequency when it is 0. warm_start 1 is the loop benches' start from preset codes near lock, and warm_start 0 the cold start. The sequencer parameter START_CYCLES (default 1) is the number of cycles spent in its start state, the first of which loads the presets. The register block leaves reset with the synchroniser, so a write in the first two cycles after rst_n rises is lost. Its registers are reset but not loaded, and a write before the load takes effect for the whole run.
 
@@ -198,12 +198,14 @@ Findings R13 to R15, R17, R24 to R28, R31 to R34, R38 to R44 and R49 of the desi
 | Quiet cycle | No run of equal decisions over 4 | Runs of up to 5 | With the codes taking effect 1.06 ns after the reference edge, a wound-up integral gave a limit cycle with runs of 3 and 5, and every run of 5 restarted the count (case L1 of the design review, section 4, and "loop: gear shift at the peak of the acquisition triangle") |
 | Integral in the pull-in | Held until the first sign change, or until a run longer than a start-range phase error gives, about 8 cycles | Held after a slew or a warm start, until the first sign change or a run of more than 10 | The end of a slew leaves a phase error but no frequency error, and so does the benches' warm start from preset codes near lock. A 20 ps step with the detector's offset took a run of 9 in the model of the loop bench's step run, and 20 ps plus the 8 ps offset limit at 3.4 ps a cycle gives 9, so a run of 8 would end the hold inside a legitimate pull-in. |
 | Word at the shift | Mean of the word at the last two sign changes | Mean of the held code, word plus proportional share, over the last two complete runs | Keeps the share of the frequency carried by an unequal limit cycle (case L1) |
-| Slip quotient | Computed ahead in a short pipeline | A restoring divider of four quotient bits a cycle, loaded at the slip, whose quotient band search takes on the sixth edge after it | A 13-bit trial subtraction a quotient bit is what one cycle holds at the slow corner four times over. The slip-interval restart at the landing (R43) makes the delay harmless. |
-| Mean at the shift | Over two cycles | Loaded on the second edge after the shift edge, the integral held on the two edges before | The two cycles of the division come after the shift, whose decision selects it |
+| Slip quotient | Computed ahead in a short pipeline | A restoring divider of two quotient bits a cycle, loaded at the slip, whose quotient band search takes on the eleventh edge after it | At four bits a cycle the divider step missed the slow corner's setup by 4.9 ns in the timing check (doc/notes/logic-timing-paths.md). The slip-interval restart at the landing (R43) makes the delay harmless. |
+| Mean at the shift | Over two cycles | Loaded on the fourth edge after the shift edge, the integral held on the shift edge and the three after it, and the ramp counted from the load | A division of 9 bits a cycle missed the slow corner's setup by 3.2 ns in the timing check (doc/notes/logic-timing-paths.md), so the sum is registered and divided in three stages after the shift, whose decision selects it |
 | End of the frequency state in an end band | Anywhere in the end band | Integer part from 1 to 254 | A word at a rail means the band cannot hold the target |
+| Slew in an end band | Always the short way, with at least 15 units of room inside the thresholds | The long way when the short way's room is under the 48-unit offset | The end band's rule of R33 lets the word end anywhere inside the rails, and a short way toward a target at code 5 of band 0 moved the phase about 4.7 ps a cycle: the logic bench's case range_end_band0_code5 settled 12.0 us after reset release (`signoff sim signoff/clockgen.toml logic` on commit c648b88), against 10 us. With the long way it settles at cycle 851 (6.8 us) in the same bench on this revision. |
 | Slew end | A change of bb while fd is low | The same, or a time-out of 511 cycles to the frequency state | No reason is recorded. The full offset moves the phase about 23 ns in 511 cycles, nearly three divided periods against at most 4 ns on the short way, so the time-out ends only a slew that is not closing. |
 | Recentre on a band step | The word recentres by the step | The word moves by the recentre alone, without that edge's bb integral step | The move then equals the band-step register exactly, as tb_band_search checks |
 | End of the frequency state | To slew when fd is high, to acquisition when fd is low | Always to slew | With fd low the phase can still lie near 2 ns, which acquisition rang out over hundreds of cycles (case L5 of the design review, "loop: cold start slowed by the phase left after a band step") |
+| Jump | One band a cycle while the quotient covers the next step | One band every other cycle | The comparison of what is left with the next edge's step register is registered, so that it has a cycle of its own apart from the step and the candidates of section 1 |
 | Band step in acquisition | The word recentres and acquisition goes on | Slew with the recentred word | The recentre keeps the frequency but not the phase, which could be 2 to 3 ns off (case L5) |
 | Phase beyond 2 ns in acquisition | No rule | Slew when fd is high before the first sign change after entry | A loss of lock can leave the phase beyond 2 ns (case L5) |
 
@@ -258,17 +260,20 @@ The state of the loop logic is held in the registers below. Each register takes 
 | slip_free | loop_filter | 8 | 0 | 0 |
 | run_sum, last_run_sum | loop_filter | 22 each, signed | 0 | 0 |
 | run_cycles, last_run_cycles | loop_filter | 6 each | 0 | 0 |
-| dividing, divide_count | loop_filter | 1, 3 | 0 | 0 |
+| dividing, divide_count | loop_filter | 1, 4 | 0 | 0 |
 | dividend, divisor, remainder, quotient_bits, quotient_up | loop_filter | 20, 13, 13, 20, 1 | 0 | kept |
-| mean_count | loop_filter | 2 | 0 | 0 |
-| mean_total, mean_period, mean_divisor, mean_high, mean_tail, mean_remainder | loop_filter | 18, 4, 4, 9, 9, 5 | 0 | kept |
+| mean_count | loop_filter | 3 | 0 | 0 |
+| mean_total, mean_period | loop_filter | 18, 4 | 0, 1 | kept |
+| mean_first, mean_second (overflow, partial remainder, quotient bits, divisor) | loop_filter | 1, 4, 14, 4 each | 0 | kept |
+| mean_word | loop_filter | 14 | 0 | kept |
+| word_high, word_low, word_rail | loop_filter | 1 each | 0 | from the preset |
 | lock, lock_seen, lock_hold | lock_detect | 1 each | 0 | 0 |
 | lock_count | lock_detect | 6 | 0 | 0 |
 | wire_count | band_search | 4 | 7 | preset_band, at most 14 |
 | persist_count, persist_sum | band_search | 5, 18 | 0 | 0 |
 | direction_up, stepped, last_up, last_reversal | band_search | 1 each | 0 | 0 |
 | cal_fail | band_search | 1 | 0 | 0 |
-| jump_active, jump_budget, jump_direction | band_search | 1, 18, 1 | 0 | 0 |
+| jump_active, jump_acting, jump_covers, jump_budget, jump_direction | band_search | 1, 1, 1, 18, 1 | 0 | 0 |
 | learning, learn_count | band_search | 1, 7 | 0 | 0 |
 | learn_up, learn_index, learn_before, learn_sum | band_search | 1, 4, 20, 20 | 0 | kept |
 | end_count | band_search | 12 | 0 | 0 |
@@ -326,7 +331,7 @@ The output vector is laid out as follows.
 | 101 | 26 | freq_flag | observed_0 |
 | 102 to 127 | 25 to 0 | spare, low | observed_0 |
 
-The library is loaded by a model line of the form below, with the library copied into the simulator's working folder. The output list has all 128 nodes, the spare ones included. The bridges need explicit delays and loads, because XSPICE bridges default to 1 ns. The loop decks add a d_cosim delay of 1 ns, their estimate of the logic's output delay (doc/loop.md).
+The library is loaded by a model line of the form below, with the library copied into the simulator's working folder. The output list has all 128 nodes, the spare ones included. The bridges need explicit delays and loads, because XSPICE bridges default to 1 ns. The loop decks add a d_cosim delay at each corner, the latest clock-to-code delay of the timing check of section 6.1 (0.421, 0.266 and 0.179 ns at slow, typical and fast, read from benches/logic_delay.toml), until the flow's routed figures replace it (doc/loop.md).
 
 ```
 acontrol [<20 input nodes, clk first>] [<128 output nodes, band13 first>] clockgen
@@ -344,49 +349,51 @@ tests/cases/cosim_order.sp is a complete example. It loads preset band 5 and pre
 
 The make fragment rtl/rtl.mk provides two targets, both writing to the folder RTL_BUILD (default build/rtl). `make rtl` builds clockgen_cosim.so with `ngspice -- vlnggen -Wno-fatal --top-module clockgen_cosim`. vlnggen reports a failed build only in its log (vlnggen.log), so the target fails when no library is written. `make rtl-synth` reads the sources with yosys's built-in read_slang, runs `synth -top clockgen_ctrl` and prints the cell count.
 
-model/controller.py and model/monitors.py are a bit-exact Python transcription of clockgen_ctrl. tests/test_controller.py compares the codes, state, flags and integral word of model/controller.py with those of the RTL in Icarus (bench tests/rtl/tb_stream.sv) cycle by cycle. It runs a cold-start stream through all four states at three presets, a structured stream at seven presets, random streams of 4,000 cycles at three presets and two shifts whose mean is clipped at the ends of the word range. tests/test_monitors.py compares model/monitors.py with the monitors and the register block in the same way, on 30,000, 6,000 and 5,000 cycles.
+model/controller.py and model/monitors.py are a bit-exact Python transcription of clockgen_ctrl. tests/test_controller.py compares the codes, state, flags and integral word of model/controller.py with those of the RTL in Icarus (bench tests/rtl/tb_stream.sv) cycle by cycle. It runs a cold-start stream through all four states at three presets, a structured stream at seven presets, random streams of 4,000 cycles at three presets, a random stream of 12,000 cycles, two shifts whose mean is clipped at the ends of the word range, and streams of the revision-4 rules: a learned step, a multi-band jump, a gap flagged by a reversal of a reversal, an end band's time-out and an entry into the top band. tests/test_monitors.py compares model/monitors.py with the monitors and the register block in the same way, on 30,000, 6,000 and 5,000 cycles.
 
-The results below come from the runs named in each row, on yosys 0.69, Icarus Verilog 13.0, Verilator 5.046, ngspice 45 and pytest 9.2. They are results of the logic and its Python model alone. No schematic or extracted run is among them.
+The results below come from the runs named in each row on commit 7bb42f0, on yosys 0.69, Icarus Verilog 13.0, Verilator 5.046, ngspice 45 and pytest 9.2. They are results of the logic and its Python model alone. No schematic or extracted run is among them.
 
 | Check | Run | Result |
 |---|---|---|
-| Synthesis of clockgen_ctrl | `yosys -p "read_slang <rtl/*.sv but clockgen_cosim.v>; synth -top clockgen_ctrl; stat"`, generic cells | 7,074 cells, 450 flops, no warning from read_slang |
+| Synthesis of clockgen_ctrl | `make rtl-synth` (`yosys -p "read_slang <rtl/*.sv but clockgen_cosim.v>; synth -top clockgen_ctrl; stat"`), generic cells | 12,877 cells, 816 flops, no warning from read_slang |
 | Thermometer decode, every code | tests/rtl/tb_therm_decode.sv | 816 passed, 0 failed |
-| Dither mean, range and hold | tests/rtl/tb_sigma_delta.sv | 44 passed, 0 failed |
+| Dither mean, range, hold and the next accumulator | tests/rtl/tb_sigma_delta.sv | 45 passed, 0 failed |
 | Slips of both signs, none at lock, none against a quadrant read in a hold | tests/rtl/tb_freq_detect.sv | 91 passed, 0 failed |
-| Band steps, recentring with the register alone, slew after a band step, ends of the range, reversal | tests/rtl/tb_band_search.sv | 28 passed, 0 failed |
-| Decision timing, pull-in hold, slip correction and cap, slew, slew from acquisition, shift and mean, ramp, lock, loss of lock, band step in tracking, holds | tests/rtl/tb_gear.sv | 118 passed, 0 failed |
+| Band steps, recentring with the register alone, slew after a band step, ends of the range and the end-band time-out, reversal of a reversal | tests/rtl/tb_band_search.sv | 31 passed, 0 failed |
+| Decision timing, pull-in hold, slip quotient, landing and the slip after it, multi-band jump, slew, slew from acquisition and in an end band, shift and mean, ramp, lock, loss of lock, band step in tracking, holds | tests/rtl/tb_gear.sv | 139 passed, 0 failed |
 | Reset values, start-up order, typical table and fine gain | tests/rtl/tb_sequencer.sv | 9 passed, 0 failed |
 | Frequency monitor | tests/rtl/tb_freq_monitor.sv | 30 passed, 0 failed |
 | Run-length monitor | tests/rtl/tb_runlength_monitor.sv | 30 passed, 0 failed |
-| Register block, clipping, W1C | tests/rtl/tb_regfile.sv | 151 passed, 0 failed |
+| Register block, clipping, W1C, learned steps | tests/rtl/tb_regfile.sv | 158 passed, 0 failed |
 | Outputs known from power-up through release, unknown bb reported | `python3 benches/reset.py` (tests/rtl/tb_reset.sv) | 64 passed, 0 failed, unknown_outputs = 0, unknown bb at 360 ns reported |
 | Unit benches under pytest | `python3 -m pytest -q tests/test_rtl.py` | 6 passed |
-| Transcription against RTL, cycle by cycle | `python3 -m pytest -q tests/test_controller.py` | 28 passed |
+| Transcription against RTL, cycle by cycle | `python3 -m pytest -q tests/test_controller.py` | 34 passed |
 | Monitors and registers against RTL, known answers | `python3 -m pytest -q tests/test_monitors.py` | 30 passed |
 | Reset bench parsing, failures and whole bench | `python3 -m pytest -q tests/test_reset.py` | 26 passed |
 | Bit order of the cosimulated logic | `python3 -m pytest -q tests/test_cosim.py` | 4 passed |
 
-The five pytest files ran together in 45.5 s. tests/test_cosim.py runs on build/rtl/clockgen_cosim.so. A separate build from the present sources with the command of `make rtl` gave a library identical to it byte for byte, and Verilator reported only width-expansion warnings and two on the constant comparison of START_CYCLES.
+The five pytest files ran together in 97 s. tests/test_cosim.py runs on build/rtl/clockgen_cosim.so, built by `make rtl` from the same sources.
 
-The flops are 435 on rising edges, the divided-domain counter's included, and 15 on the falling edge of clk (the decision capture and the first stage of the monitor's synchroniser). Synthesised alone in the same flow, loop_filter gives 5,391 cells. Copies of an earlier revision of it (5,396 cells) with the product of the mean, or the quotient of the slip correction, replaced by an exclusive-or of the operands give 2,379 and 4,472 cells, so the multiplier and its reciprocal table take about 3,000 cells and the divider about 900. The register block gives 645 cells and the frequency monitor 348.
+The flops are 801 on rising edges, the divided-domain counter's included, and 15 on the falling edge of clk (the decision capture and the first stage of the monitor's synchroniser). Synthesised alone in the same flow, loop_filter gives 9,623 cells, band_search 1,535, the register block 896 and the frequency monitor 358. The loop filter's four candidate next states, with the lines of each decoded ahead, take most of the growth from 7,074 cells before revision 4.
 
-The pre-layout timing of clockgen_ctrl on the kit's standard cells is given below, from `make timing` (benches/timing.py) on commit 9805605, whose RTL is that of cb6c319. Yosys maps the logic with the typical Liberty, to 5,833 cells and 763 flops in 85,200 µm², and OpenSTA times the netlist at each corner with ideal clocks, a 5 % derate, 10 fF on every output and a buffer tree of fanout 8 on the synchronised reset (100 buffers). The input delay is 0.3 ns on bb and fd, an estimate of the sense-amp flops' output delay, and 0.2 to 2.0 ns on the APB, preset and hold inputs. div_tap is a second clock, and the crossing is bounded at 4 ns each way with no hold check. No clock tree, wire or layout enters these figures. The setup slack is negative at slow and fast, so the check fails.
+The pre-layout timing of clockgen_ctrl on the kit's standard cells is given below, from `make timing` (benches/timing.py) on commit 7bb42f0, whose RTL is that of 3c83bfc. Yosys maps the logic with the typical Liberty, to 10,722 cells and 816 flops in 132,469 µm², and OpenSTA times the netlist at each corner with ideal clocks, a 5 % derate, 10 fF on every output and a buffer tree of fanout 8 on every net over 16 loads (108 buffers). The input delay is 0.3 ns on bb and fd, an estimate of the sense-amp flops' output delay, and 0.2 to 2.0 ns on the APB, preset and hold inputs. div_tap is a second clock, and the crossing is bounded at 4 ns each way with no hold check. No clock tree, wire or layout enters these figures. Setup, hold, recovery and removal slack are positive at every corner, so the check passes; the routed figures come with the flow. The clock-to-code range is written to benches/logic_delay.toml, which the loop decks and the model bench read (section 5).
 
 | Figure | slow | typ | fast |
 |---|---|---|---|
-| Setup slack (ns) | -6.211 | -2.407 | -0.266 |
-| Hold slack (ns) | 0.253 | 0.159 | 0.108 |
-| Recovery slack (ns) | 2.916 | 3.320 | 3.545 |
-| Removal slack (ns) | 0.881 | 0.549 | 0.365 |
-| Clock to band, fseg, funit and prop (ns) | 0.253 to 0.328 | 0.159 to 0.208 | 0.108 to 0.141 |
-| Worst setup path | integral_word[8] to fseg[12] | decision to fseg[12] | decision to fseg[12] |
+| Setup slack (ns) | 0.225 | 1.599 | 2.407 |
+| Hold slack (ns) | 0.259 | 0.176 | 0.118 |
+| Recovery slack (ns) | 2.951 | 3.343 | 3.560 |
+| Removal slack (ns) | 0.869 | 0.541 | 0.360 |
+| Clock to band, fseg, funit and prop (ns) | 0.303 to 0.421 | 0.192 to 0.266 | 0.130 to 0.179 |
+| Worst setup path | freq_detect.fd_state to loop_filter.quotient_bits[10] | freq_detect.fd_state to loop_filter.quotient_bits[10] | freq_detect.fd_state to loop_filter.quotient_bits[0] |
+
+Before revision 4's timing changes (commit 9805605, RTL of cb6c319) the same check gave -6.211, -2.407 and -0.266 ns of setup slack; doc/notes/logic-timing-paths.md gives the paths and the changes.
 
 ### 6.2 Logic bench
 
-The logic bench (benches/logic.py, cases in benches/logic_cases.py) runs clockgen_ctrl in Icarus under cocotb, closed around the analog side of the sampled model (doc/model.md) one reference cycle at a time. Each cycle it drives bb and fd from the model's sample, toggles div_tap at the model's divided edges and reads every output after the rising edge. The Python transcription is stepped with the same inputs, and any difference in the codes, state, lock, cal_fail or freq_flag ends the case as a failure, as does an unknown output. Every case starts from reset with the outputs checked before the first edge, and writes the band steps of the model's table and FINE_GAIN over APB. Register reads through APB are compared with the transcription's.
+The logic bench (benches/logic.py, cases in benches/logic_cases.py) runs clockgen_ctrl in Icarus under cocotb, closed around the analog side of the sampled model (doc/model.md) one reference cycle at a time. Each cycle it drives bb and fd from the model's sample, toggles div_tap at the model's divided edges and reads every output after the rising edge. The Python transcription is stepped with the same inputs, and any difference in the codes, state, lock, cal_fail or freq_flag ends the case as a failure, as does an unknown output. Every case starts from reset with the outputs checked before the first edge and, except the multi-band and learned-step cases, which start from the reset registers, writes the band steps of the model's table and FINE_GAIN over APB. Register reads through APB are compared with the transcription's.
 
-The cases and their results are listed below, from `signoff sim signoff/clockgen.toml logic` on this revision (logic and model only, typical band table). A cold start passes when the mean of |e − offset| over 32 cycles settles under 5 ps within 10 µs of reset release.
+The cases and their results are listed below, from `signoff sim signoff/clockgen.toml logic` on commit 7bb42f0 (logic and model only, typical band table unless a row names another). A cold start passes when the mean of |e − offset| over 32 cycles settles under 5 ps within 10 µs of reset release.
 
 | Cases | Checks | Result |
 |---|---|---|
@@ -395,19 +402,19 @@ The cases and their results are listed below, from `signoff sim signoff/clockgen
 | slew_clip_high, slew_clip_low | Slews clipped at the ends of the fine range | Both pass |
 | 8 slip cases, 0.1, 0.5, 1 and 4 % fast and slow | Slips in the direction of the offset, corrections of the right sign, lock | All pass |
 | 28 drift cases, every band edge up and down | Band step, recentre from the step register, lock again | All pass |
-| gap | 20-unit gap above band 7: cal_fail set and the band held | Pass, cal_fail at cycle 401 (6de1617) |
-| range_high, range_low | Target above band 14 and below band 0: cal_fail, band held at the end | Both pass at 6de1617, cal_fail at cycles 2,071 and 2,072 |
-| range_end_band0_code5, range_end_band0_code250, range_end_band14_code5, range_end_band14_code250 | Cold starts from band 2 (or 12) to codes 5 and 250 of band 0 (or 14): settled within 10 µs, lock, cal_fail low, the last band holding the target inside its thresholds, or inside the rails in an end band | All pass at 6de1617, settled at cycles 357 to 568, codes 5 of band 0 and 250 of band 14 locked in their end band |
-| range_beyond_band0_codem20, range_beyond_band0_codem60, range_beyond_band14_code275, range_beyond_band14_code320 | Targets 20 and 60 codes below band 0 and at codes 275 and 320 of band 14, cold starts from band 2 (or 12): cal_fail, band held at the end | All pass at 6de1617, cal_fail at cycles 2,071 to 2,075 |
-| multiband_band0_to_10_spacing0p8 and the five like it | Cold starts from band 0 and band 14 to code 130 of band 10 and band 4, band spacings 0.8, 1.0 and 1.2 times the typical table, reset registers: settled within 10 µs, lock, cal_fail low | All pass at 6de1617, worst settled at cycle 688 (5.54 µs from reset release) |
-| lock_under_drift_up, lock_under_drift_down | Warm start, oscillator drifting 1/128 fine unit a cycle (half the tracking slew) for 4,000 cycles from the shift: lock within 64 cycles of the shift and never low after, no cycle out of tracking | Both pass at 6de1617, lock 31 cycles after the shift, largest \|e\| 5.9 ps |
-| pull_in_reference_step_up, pull_in_reference_step_down | Warm start with 20 ps of error, reference 0.2 % faster or slower from cycle 2 (as the equal oscillator offset): fd low in every cycle, lock, never low after | Both pass at 6de1617, largest \|e\| 482.6 and 328.6 ps, lock at cycles 269 and 217 |
-| learned_step_edge3 | Band table of the slow corner, reset registers. Warm start 3 units under the high threshold of band 3, then a drift of 1/256 unit a cycle over edge 3 in tracking and back: LEARNED bit 3 set, BAND_STEP_3 within 3 units of the table's step up (165), lock never low from the second step, its peak \|e\| under 30 ps | Pass at 6de1617, BAND_STEP_3 reads 163, peaks 774.8 and 6.8 ps, 425 and 0 cycles out of lock |
+| gap | 20-unit gap above band 7: cal_fail set and the band held | Pass, cal_fail at cycle 407 |
+| range_high, range_low | Target above band 14 and below band 0: cal_fail, band held at the end | Both pass, cal_fail at cycles 2,078 and 2,079 |
+| range_end_band0_code5, range_end_band0_code250, range_end_band14_code5, range_end_band14_code250 | Cold starts from band 2 (or 12) to codes 5 and 250 of band 0 (or 14): settled within 10 µs, lock, cal_fail low, the last band holding the target inside its thresholds, or inside the rails in an end band | All pass, settled at cycles 262 to 851, codes 5 of band 0 and 250 of band 14 locked in their end band (doc/notes/logic-end-band-slew.md) |
+| range_beyond_band0_codem20, range_beyond_band0_codem60, range_beyond_band14_code275, range_beyond_band14_code320 | Targets 20 and 60 codes below band 0 and at codes 275 and 320 of band 14, cold starts from band 2 (or 12): cal_fail, band held at the end | All pass, cal_fail at cycles 2,078 to 2,082 |
+| multiband_band0_to_10_spacing0p8 and the five like it | Cold starts from band 0 and band 14 to code 130 of band 10 and band 4, band spacings 0.8, 1.0 and 1.2 times the typical table, reset registers: settled within 10 µs, lock, cal_fail low | All pass, worst settled at cycle 920 |
+| lock_under_drift_up, lock_under_drift_down | Warm start, oscillator drifting 1/128 fine unit a cycle (half the tracking slew) for 4,000 cycles from the shift: lock within 64 cycles of the shift and never low after, no cycle out of tracking | Both pass, lock 31 cycles after the shift, largest \|e\| 5.9 and 5.0 ps |
+| pull_in_reference_step_up, pull_in_reference_step_down | Warm start with 20 ps of error, reference 0.2 % faster or slower from cycle 2 (as the equal oscillator offset): fd low in every cycle, lock, never low after | Both pass, largest \|e\| 482.6 and 328.6 ps, lock at cycles 269 and 217 |
+| learned_step_edge3 | Band table of the slow corner, reset registers. Warm start 3 units under the high threshold of band 3, then a drift of 1/256 unit a cycle over edge 3 in tracking and back: LEARNED bit 3 set, BAND_STEP_3 within 3 units of the table's step up (165), lock never low from the second step, its peak \|e\| under 30 ps | Pass, BAND_STEP_3 reads 163, peaks 776.2 and 7.16 ps, 428 and 0 cycles out of lock |
 | monitor_fast, monitor_slow | 0.5 % offset one cycle after a window opens, loop held open | Flag after 1,024 cycles |
 | monitor_fast_late, monitor_slow_late | The same offset 540 cycles into a window | Flag after 1,509 cycles |
 | offset_closed_fast, offset_closed_slow | The same offset with the loop closed: lock again, no flag | Lock lost after 32 cycles, back after about 1,100, no flag |
 | locked_run | 100,003 cycles in lock with 1 ps rms detector noise, every window read over APB | 98 windows of 1,024 counts, no flag |
 
-The figures printed are logic.failures = 0, logic.noband_flagged = 1, logic.monitor_detect_cycles = 1,509 (limit 2,048) and logic.monitor_false_flags = 0, over 56 cases and 170,546 cycles in about 110 s of CPU. The monitor can only flag an offset that the loop fails to correct, so the detection cases hold the loop open ("logic: the frequency monitor never flags an offset that the loop corrects").
+The figures printed are logic.failures = 0, logic.noband_flagged = 1, logic.monitor_detect_cycles = 1,509 (limit 2,048) and logic.monitor_false_flags = 0, over 75 cases and 219,580 cycles in 238 s of CPU, with logic.range_end_flags = 0, logic.range_beyond_flagged = 4, logic.multiband_worst_settle_cycles = 920, logic.drift_lock_low_cycles = 0, logic.pull_in_fd_high_cycles = 0 and logic.learned_second_peak_ps = 7.16. The monitor can only flag an offset that the loop fails to correct, so the detection cases hold the loop open ("logic: the frequency monitor never flags an offset that the loop corrects").
 
-The logic fault of signoff/clockgen.toml, tests/faults/freq_detect_slip_sign.patch, swaps the sign of the slip in freq_detect in a copy. Run by hand on this revision, the bench then gave logic.failures = 13, every cold start and slip case among them, and logic.noband_flagged = 0.
+The logic fault of signoff/clockgen.toml, tests/faults/freq_detect_slip_sign.patch, swaps the sign of the slip in freq_detect in a copy. Run by hand on the logic before revision 4, the bench then gave logic.failures = 13, every cold start and slip case among them, and logic.noband_flagged = 0.

@@ -34,7 +34,7 @@ The controller captures bb and fd at the falling clock edge and returns the code
 
 ## 2. Parameters
 
-The model bench (benches/model_bench.py) measures the parameters in its own ngspice runs at each corner and then runs the model with them in the same command. The band table comes from 15 oscillator runs (band_w00 to band_w14, one per wire count, 2.5 ps step), which step the fine code from 0 to 255 at 2 ns. The gain run holds the preset band at fine code 128, then 144, then 32 proportional half-units. The detector run is the bbpd deck, one run at the corner. The divider run drives the chain at 4.0 GHz and gives the early and late boundaries of e at which fd flips. The model keeps its window 4 ns wide and centres it on the measured one, t_rt = −(early + late) / 2. The output delay is not measured by any run of this bench. Its 0.133 of a cycle (1.06 ns) is an estimate from the buffered reference to the codes in the loop decks. Detector noise is 0 in the runs of section 3. The jitter run of section 5 sets it from the noise of the detector, the reference buffer and the divider chain and from an assumed reference floor.
+The model bench (benches/model_bench.py) measures the parameters in its own ngspice runs at each corner and then runs the model with them in the same command. The band table comes from 15 oscillator runs (band_w00 to band_w14, one per wire count, 2.5 ps step), which step the fine code from 0 to 255 at 2 ns. The gain run holds the preset band at fine code 128, then 144, then 32 proportional half-units. The detector run is the bbpd deck, one run at the corner. The divider run drives the chain at 4.0 GHz and gives the early and late boundaries of e at which fd flips. The model keeps its window 4 ns wide and centres it on the measured one, t_rt = −(early + late) / 2. The output delay is not measured by any run of this bench. It is estimated at each corner (output_delay_estimate) as the latest clock-to-code delay of the logic's timing check, read from benches/logic_delay.toml (doc/logic.md, section 6.1), plus the path from the reference at the flops to the bank gates beyond the logic, which the loop bench's transistor runs of revision 6cd7983 measured as 0.128, 0.176 and 0.104 ns at typ, slow and fast (their model output delay less their 1 ns logic delay, doc/loop.md section 6). On commit 7bb42f0 that gives 0.049, 0.075 and 0.035 of a cycle. Before revision 4 of the logic it was one estimate of 0.133 of a cycle (1.06 ns) at every corner, which the tables below still hold. Detector noise is 0 in the runs of section 3. The jitter run of section 5 sets it from the noise of the detector, the reference buffer and the divider chain and from an assumed reference floor.
 
 The scalar parameters are listed below, all from `signoff sim signoff/clockgen.toml model --corner C` on the schematic. The fine and proportional units are those of the gain run at the preset. The model takes only their ratio and draws the size of a fine unit from the band table, which gives 0.466 MHz at the target in band 7 at typ.
 
@@ -80,11 +80,13 @@ The band table at each corner is given below in GHz, from the band runs of the s
 
 The cold start runs 240 cases, every one of the 15 bands at fine code 128 with 16 start phases. Phase k puts the first divided edge (k/16 − 1/2)·T from the load edge, −4 to +3.5 ns in steps of 0.5 ns, wrapped into half a divided period of that band. The logic starts cold in the frequency state and runs 2,500 cycles (20 µs). Each case is judged as the cold_start row describes, by the time from reset release to the first edge after which the mean of |e − t_os| over 32 reference cycles stays under 5 ps to the end of the run. A case that never gets there is a miss and fails the bench.
 
-The start grid runs 102 warm starts in acquisition from the codes nearest 4 GHz at that corner. The start error is +20 or −20 ps, the detector offset 0, +2 or −2 ps in place of the measured one, and the start frequency error −1 to +1 fine unit in steps of 1/8, each run for 1,000 cycles at d = 0.133. A case settles at the first cycle after which e stays within 5 ps of its mean over cycles 104 to 127. The first form judged cycles 40 to 63, which left a case settling after 40 cycles without a figure (doc/notes/model-grid-window.md). It passes when it settles within 40 cycles, the gear shifts to tracking and lock is never lost. The 40 cycles are those of the transistor lock rows (lock_typical, lock_corners). No row holds the grid itself.
+The start grid runs 102 warm starts in acquisition from the codes nearest 4 GHz at that corner. The start error is +20 or −20 ps, the detector offset 0, +2 or −2 ps in place of the measured one, and the start frequency error −1 to +1 fine unit in steps of 1/8, each run for 1,000 cycles at the corner's output delay d (0.133 in the tables below). A case settles at the first cycle after which e stays within 5 ps of its mean over cycles 104 to 127. The first form judged cycles 40 to 63, which left a case settling after 40 cycles without a figure (doc/notes/model-grid-window.md). It passes when it settles within 40 cycles, the gear shifts to tracking and lock is never lost. The 40 cycles are those of the transistor lock rows (lock_typical, lock_corners). No row holds the grid itself.
 
 The band-edge drift runs 28 cases, each of the 14 band edges in both directions. A case starts on target with no phase error, in acquisition and 12 fine units inside the band-search threshold, at code 228 below an upward step or 27 above a downward one. The oscillator then drifts by 2·10⁻⁷ of its frequency a cycle (about 100 kHz per µs) in the sense that drives the integral word across the threshold, for 16,000 cycles. The figure is the largest |e| from the band step to the return of lock. A case that takes no step is a miss. The bench lists every case with its time to tracking and to lock, and prints model.drift_not_relocked, the count of cases that never lock again or raise a monitor flag. That count was added after the runs of this section. A rerun at typ with it gave 0 and the same cold-start, grid and drift figures; slow and fast were not rerun, so the table below gives their worst case only.
 
-The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below. Every figure comes from the model with its parameters measured on the schematic at the same corner, in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits and model are those of this revision; the bench has since changed only in how it reports a stopped jitter run, which no corner of that run met. The tables of this section and of section 5.2 were printed from its three run folders by `python3 benches/model_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
+The drift sweep (drift_sweep in model/sampled_loop.py) tests the band-step learning of design review R32 and R42. The loop starts locked at code 64 of band 0 with the band-step registers at their reset values (the typical table), holds for 2,048 cycles, and the target then drifts at a quarter of the tracking gear's slew (1/256 fine unit a cycle in the band whose unit is the smallest part of its frequency) up to code 192 of band 14, holds 2,048 cycles, and drifts back. Each edge is crossed once up with its reset register (the first crossing) and once down with the register learned on the way up (the second). For each crossing the bench prints the peak |e − t_os| and the cycles with lock low, from its first step over that edge to the first step over the next (model.drift_first_eKK_peak_ps, model.drift_first_eKK_unlocked_cycles, and the same for second), the worst of each crossing, and model.drift_second_over_budget, the count of second crossings at 30 ps or more, the architecture's budget for a learned step; a miss of the budget is printed and fails nothing. On commit 7bb42f0 at slow the sweep runs 920,688 cycles in 52 s of CPU and learns all 14 edges; the first crossings peak at up to 4.0 ns at edges 0 to 3, whose reset registers are 43 to 73 units off the slow table, and the second crossings at 7.7 to 49.4 ps with no cycle unlocked. Edge 3 misses the budget: one register serves both directions, and the slow table's steps over that edge are 99.1 units up and 88.0 down (doc/notes/model-drift-learning.md; signoff/pending, drift_budget).
+
+The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below. Every figure comes from the model with its parameters measured on the schematic at the same corner, in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), before revision 4 of the loop logic (doc/logic.md) and its per-corner output delay. That revision changes every figure of the model rows. On commit 7bb42f0 the model bench at slow (`signoff sim signoff/clockgen.toml model --corner slow`, schematic) gives a worst cold start of 6.752 µs, a slowest grid case of 31 cycles with none failed, a band-edge drift of 17.3 ps at worst with every case locked again, and model.rj_ps = 0.612 ps; typ and fast on revision 4 are run by the model bench in CI and are not recorded here yet. The tables of this section and of section 5.2 were printed from its three run folders by `python3 benches/model_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
 
 | Figure (model) | Limit | typ | slow | fast |
 | --- | --- | --- | --- | --- |
@@ -206,10 +208,10 @@ The white noise of the core is taken as flat at every harmonic of the ISF, from 
 
 The divider's share is the q path of each stage and the CML stage's out path. div125_b comes through its own qb path, and the detector decides between the two, so the estimate counts the q path alone. tspc_dffn is left out, because fd stays low at lock. Only the white part of the divider's noise is taken, over the time each node takes to reach its crossing. The held copy treats every other node as an AC ground, so the capacitance of a node coupled to a floating node (sq through 150 fF to ga) is counted in full. The chain is driven by a sine of 0.8 V differential peak through 200 Ω a side, as in the divider bench, and not by the tank.
 
-The detector's density is that of the latch held at balance, integrated over the div125 edge's bandwidth, and its low-frequency part is left out as above. The output delay that the dither share depends on is still the estimate of 0.133 of a cycle, and no run of this bench measures it.
+The detector's density is that of the latch held at balance, integrated over the div125 edge's bandwidth, and its low-frequency part is left out as above. The output delay that the dither share depends on is the pre-layout estimate of section 2, and no run of this bench measures it.
 
 ## 6. What is not modelled yet
 
 model_agreement, the comparison of the model with the transistor loop on the same 20 ps reference phase step, is not built, and no figure of this document has been checked against a transistor loop. The runs of section 3 stay noiseless, and only the jitter run of section 5 carries noise.
 
-Three approximations remain. The output delay is an estimate that no run of this bench measures, and the model applies it alike to the fine and proportional codes. The slip window is held at 4 ns, against the 4.05 to 4.11 ns measured. The band-step and fine-gain registers are written from each corner's table, whereas the logic comes out of reset with the values of the typical table.
+Three approximations remain. The output delay is a pre-layout estimate that no run of this bench measures, and the model applies it alike to the fine and proportional codes. The slip window is held at 4 ns, against the 4.05 to 4.11 ns measured. The band-step and fine-gain registers are written from each corner's table, whereas the logic comes out of reset with the values of the typical table.
