@@ -550,6 +550,10 @@ class LoopFilter:
             # run grows longer than a phase error in the start range gives
             if hold_gate:
                 integral_step = 0
+            elif self.lock_detect.lock_hold:
+                # After a step over a learned edge the frequency error is what
+                # the register misses in that direction
+                integral_step = 2 * self.acquisition_integral
         elif state_next == TRACKING:
             ramping = ramp_next < self.ramp_cycles
             proportional_step = self.ramp_proportional if ramping else self.tracking_proportional

@@ -21,6 +21,7 @@ module lock_detect #(
   input  logic       freq_flag,
   output logic       lock,
   output logic       lock_seen,
+  output logic       lock_held,
   output logic       loss
 );
 
@@ -63,5 +64,8 @@ module lock_detect #(
       lock_hold  <= hold_next;
     end
   end
+
+  // In acquisition after a step over a learned edge, with lock held
+  assign lock_held = lock_hold;
 
 endmodule

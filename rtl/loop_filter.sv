@@ -95,10 +95,12 @@ module loop_filter #(
   localparam int LANDED      = 9;
   localparam int RECENTRED   = 10;
   localparam int MEAN        = 11;
-  localparam int WORDS       = 12;
-  localparam int SLEW_UP     = 12;
-  localparam int SLEW_DOWN   = 13;
-  localparam int FINE_CODES  = 14;
+  localparam int UP_DOUBLE   = 12;
+  localparam int DOWN_DOUBLE = 13;
+  localparam int WORDS       = 14;
+  localparam int SLEW_UP     = 14;
+  localparam int SLEW_DOWN   = 15;
+  localparam int FINE_CODES  = 16;
 
   // Proportional bases, MID_CODE plus the step
   function automatic logic [5:0] prop_base_of(input logic [2:0] source);
@@ -167,6 +169,7 @@ module loop_filter #(
   logic               slew_low_room;
   logic               slew_high_room;
   logic               tracking_loss_flag;
+  logic               lock_held;
 
   always_comb begin
     word   = $signed({3'b000, integral_word});
@@ -186,6 +189,8 @@ module loop_filter #(
     words[RECENTRED]    = clipped(step_up ? word - $signed({3'd0, recentre, 6'd0})
                                           : word + $signed({3'd0, recentre, 6'd0}));
     words[MEAN]         = mean_word;
+    words[UP_DOUBLE]    = clipped(word + 17'(2 * ACQUISITION_INTEGRAL));
+    words[DOWN_DOUBLE]  = clipped(word - 17'(2 * ACQUISITION_INTEGRAL));
 
     // The word's comparisons are registered with it, from the candidates
     integer_part = integral_word[13:6];
@@ -317,6 +322,7 @@ module loop_filter #(
     logic              hold_gate;
     logic              slew_end;
     logic              slew_goes_down;
+    logic              doubled;
     logic              loss_now;
     int                proportional_step;
     logic [1:0]        step_kind;
@@ -458,6 +464,7 @@ module loop_filter #(
     // Step kinds 0 to 3 are none, 1/64, 4/64 and 16/64 unit
     proportional_step = ACQUISITION_PROPORTIONAL;
     step_kind         = 2'd3;
+    doubled           = 1'b0;
     case (next.state)
       SLEW: begin
         proportional_step = 0;
@@ -466,9 +473,14 @@ module loop_filter #(
 
       ACQUISITION: begin
         // The pull-in from a phase error is no frequency error, until a run
-        // grows longer than a phase error in the start range would give
+        // grows longer than a phase error in the start range would give.
+        // After a step over a learned edge the frequency error is what the
+        // register misses in that direction, and the integral step doubles
+        // while lock is held through it.
         if (hold_gate)
           step_kind = 2'd0;
+        else if (lock_held)
+          doubled = 1'b1;
       end
 
       TRACKING: begin
@@ -494,6 +506,8 @@ module loop_filter #(
       word_source = (step_kind == 2'd0) ? 4'(LANDED) : bb_value ? 4'(LANDED_DOWN) : 4'(LANDED_UP);
     else if (step_kind == 2'd0)
       word_source = 4'(HELD);
+    else if (doubled)
+      word_source = bb_value ? 4'(DOWN_DOUBLE) : 4'(UP_DOUBLE);
     else
       word_source = 4'(2 * step_kind - 1) + {3'd0, bb_value};
     next.word        = words[word_source];
@@ -606,6 +620,7 @@ module loop_filter #(
     .freq_flag        (freq_flag),
     .lock             (lock),
     .lock_seen        (lock_seen),
+    .lock_held        (lock_held),
     .loss             (loss)
   );
 

@@ -275,6 +275,22 @@ def test_revision_four_stream(stream_bench, tmp_path, stream, preset, warm_start
             run_model(stream, *preset, warm_start=warm_start))
 
 
+def test_learned_step_doubles_the_acquisition_integral():
+    """After the step back over the learned edge, lock holds through
+    acquisition and the integral steps half a unit (32/64) against bb, twice
+    the acquisition step, until the loop is back in tracking."""
+    codes = run_model(learning_stream(), 7, 236, 225)
+    held = [n for n, c in enumerate(codes) if c.lock and not c.gear]
+    assert len(held) >= 10 and codes[held[0]].wire_count == 7
+    moves = [codes[n].integral_word - codes[n - 1].integral_word for n in held[1:]]
+    assert set(moves) == {32, -32}
+    # the same stream's acquisition before the first lock steps a quarter unit
+    before = [n for n, c in enumerate(codes[:held[0]]) if n and c.state == 2 and not c.lock
+              and c.wire_count == codes[n - 1].wire_count][:20]
+    assert len(before) == 20
+    assert {abs(codes[n].integral_word - codes[n - 1].integral_word) for n in before} <= {0, 16}
+
+
 def test_long_random_stream(stream_bench, tmp_path):
     """The transcription against the RTL over more than 10,000 cycles."""
     stream = random_stream(21, 12000)
