@@ -400,9 +400,9 @@ that cover it.
      - Built. Strips: steps of 1.14 to 1.37 % at typ, 0.87 to 1.30 % at slow and 1.19 to 1.61 % at fast (osc
        bench). Logic: the slip quotient steps as many bands as it covers, one band every other cycle
        (tests/rtl/tb_gear.sv; the jump streams of tests/test_controller.py against the RTL). cold_start at slow
-       is 6.752 us (model bench, schematic, `signoff sim signoff/clockgen.toml model --corner slow` on commit 7bb42f0); typ and fast are measured by the model bench in
+       is 6.752 us (model bench, schematic, `signoff sim signoff/clockgen.toml model --corner slow` on commit 0d7e1f7); typ and fast are measured by the model bench in
        CI. The logic bench's six multi-band starts (band 0 and 14 to bands 10 and 4, band spacings 0.8 to 1.2)
-       settle by cycle 920 (`signoff sim signoff/clockgen.toml logic` on commit 7bb42f0).
+       settle by cycle 920 (`signoff sim signoff/clockgen.toml logic` on commit 0d7e1f7).
    * - R32
      - Band-step registers were never learned, so a step in tracking off the typical corner landed up to 747 ps
        out and dropped the lock flag.
@@ -413,17 +413,19 @@ that cover it.
        streams of tests/test_controller.py; tests/test_sampled_loop.py learns two edges in a drift and learns
        through a slew. The model bench's drift sweep over every edge and back from the reset registers prints
        the peak and the unlocked cycles of each edge's first and second crossing (model.drift_first_eKK_* and
-       model.drift_second_eKK_*) at each corner. At slow (`signoff sim signoff/clockgen.toml model --corner slow` on commit 7bb42f0) the second crossings peak at 7.7 to
-       49.4 ps with no cycle unlocked, and edge 3 misses the 30 ps budget (band steps of 99.1 units up and
-       88.0 down there, one register for both); the miss is listed in signoff/pending (drift_budget). The logic bench's
-       learned_step_edge3 case learns BAND_STEP_3 within 2 units and peaks at 7.16 ps on its
-       second step (`signoff sim signoff/clockgen.toml logic` on commit 7bb42f0).
+       model.drift_second_eKK_*) at each corner. At slow (`signoff sim signoff/clockgen.toml model --corner slow` on commit 0d7e1f7) the second crossings peak at 6.4 to
+       18.4 ps with no cycle unlocked. One register serves both directions of an edge, and the slow table's
+       steps over edge 3 are 99.1 units up and 88.0 down, so before the acquisition integral was doubled
+       while lock is held through a learned step, that edge peaked at 49.4 ps against the 30 ps budget
+       (doc/notes/model-drift-learning.md); typ and fast are run in CI. The logic bench's
+       learned_step_edge3 case learns BAND_STEP_3 within 2 units and peaks at 9.57 ps on its
+       second step (`signoff sim signoff/clockgen.toml logic` on commit 0d7e1f7).
    * - R33
      - A target in the outermost 15 codes of the range never locked.
      - blocks calibration at the range ends
      - The frequency state ends anywhere inside the rails in an end band.
      - Built, with R44. The logic bench's cases at codes 5 and 250 of bands 0 and 14 lock with cal_fail low
-       (logic.range_end_flags = 0, `signoff sim signoff/clockgen.toml logic` on commit 7bb42f0). The case at code 5 of band 0 then took 12.0 us because
+       (logic.range_end_flags = 0, `signoff sim signoff/clockgen.toml logic` on commit 0d7e1f7). The case at code 5 of band 0 then took 12.0 us because
        the slew's short way crawls near the rail; the slew in an end band takes the long way when the short way has
        less room than its offset (doc/logic.md, section 3.9), checked in tests/rtl/tb_gear.sv.
    * - R34
@@ -432,7 +434,7 @@ that cover it.
      - Lock on 32 cycles in tracking with fd low.
      - Built. tests/rtl/tb_gear.sv (lock 31 cycles after the shift, lock under runs of six); the logic bench's
        lock_under_drift_up and lock_under_drift_down at half the tracking slew set and hold lock
-       (logic.drift_lock_low_cycles = 0, `signoff sim signoff/clockgen.toml logic` on commit 7bb42f0).
+       (logic.drift_lock_low_cycles = 0, `signoff sim signoff/clockgen.toml logic` on commit 0d7e1f7).
    * - R35
      - The agreement figure compared two sums of \|e\|, and the model it checked was a special one.
      - blocks model_agreement as the specification means it
@@ -468,7 +470,7 @@ that cover it.
      - Quotient computed ahead, mean over two cycles, next state for both decisions from registered state, hold
        inputs registered, the model changed with the RTL.
      - Built (doc/notes/logic-timing-paths.md). `make timing` (benches/timing.py, yosys and OpenSTA on the kit's
-       Liberty, 5 % derate, 125 MHz, pre-layout) gives +0.812, +1.939 and +2.630 ns of setup slack at slow, typ and fast on this
+       Liberty, 5 % derate, 125 MHz, pre-layout) gives +0.377, +1.877 and +2.570 ns of setup slack at slow, typ and fast on this
        revision, and runs in CI with tests/test_timing.py. tests/test_controller.py compares model/controller.py
        with the RTL cycle by cycle, a random stream of 12,000 cycles among its cases. The routed slack rows come
        with the flow and stay in signoff/pending.
@@ -477,10 +479,10 @@ that cover it.
      - degrades lock_corners and model_agreement
      - Every line from a flop loaded with the next-state code and reset asynchronously; the decks' and the
        model's output delay set at each corner.
-     - Built. The timing check prints the clock-to-code range, 0.253 to 0.328 ns at slow and 0.108 to 0.141 ns
+     - Built. The timing check prints the clock-to-code range, 0.303 to 0.421 ns at slow and 0.130 to 0.179 ns
        at fast, into benches/logic_delay.toml; the loop decks' d_cosim delay and the model bench's output delay
        read it at each corner (tests/test_loopdeck.py, tests/test_model_bench.py), and the model bench's
-       settling grid runs at that delay (model.grid_worst_cycles 31 at slow, `signoff sim signoff/clockgen.toml model --corner slow` on commit 7bb42f0). tests/rtl/tb_stream.sv
+       settling grid runs at that delay (model.grid_worst_cycles 31 at slow, `signoff sim signoff/clockgen.toml model --corner slow` on commit 0d7e1f7). tests/rtl/tb_stream.sv
        checks every line against the codes each cycle. Routed figures come with the flow.
    * - R40
      - The frequency monitor's counter ran on div_tap, an unconstrained second clock, and 15 flops used the
@@ -495,7 +497,7 @@ that cover it.
      - blocks cold_start
      - Before lock, cal_fail only when a step would reverse a step that was itself a reversal.
      - Built. tests/rtl/tb_band_search.sv (a first step back taken, a reversal of a reversal flagged); the logic
-       bench's gap case still sets cal_fail (logic.noband_flagged = 1, `signoff sim signoff/clockgen.toml logic` on commit 7bb42f0) and its multi-band starts
+       bench's gap case still sets cal_fail (logic.noband_flagged = 1, `signoff sim signoff/clockgen.toml logic` on commit 0d7e1f7) and its multi-band starts
        lock without it.
    * - R42
      - Registers learned from unsettled steps were up to 17 units wrong.
@@ -518,7 +520,7 @@ that cover it.
      - In an end band a refused step sets no flag; cal_fail after 2,048 cycles in an end band without tracking.
      - Built. tests/rtl/tb_band_search.sv (no flag on a refused step at either end, cal_fail after 2,048
        cycles); the logic bench's four targets beyond the ends are flagged (logic.range_beyond_flagged =
-       4, `signoff sim signoff/clockgen.toml logic` on commit 7bb42f0) and its four end-band targets are not.
+       4, `signoff sim signoff/clockgen.toml logic` on commit 0d7e1f7) and its four end-band targets are not.
    * - R45
      - Over raw e a model with a proportional gain 25 % low scored 11.8 %.
      - blocks model_agreement as a test
@@ -552,4 +554,4 @@ that cover it.
        tests/test_sampled_loop.py with a 0.2 % reference step in acquisition, both signs, follows it with fd low
        in every cycle and locks, where a hold kept to the first sign change slips; the logic bench's
        pull_in_reference_step_up and _down do the same on the RTL (logic.pull_in_fd_high_cycles = 0,
-       `signoff sim signoff/clockgen.toml logic` on commit 7bb42f0).
+       `signoff sim signoff/clockgen.toml logic` on commit 0d7e1f7).

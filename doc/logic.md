@@ -88,7 +88,7 @@ The integral word has 8 integer and 6 fraction bits, in fine units, and saturate
 |---|---|---|---|---|---|
 | 0 frequency | Load with warm_start 0, acquisition after 64 cycles at a rail, or slew after 511 cycles | bb step 1/4 unit, and six cycles after a slip of the same direction as the one before, the slip-interval correction, as band steps and a remainder | 8 | 0 | After 128 slip-free cycles with no quotient or jump pending and the integer part within 15 to 240, or anywhere from 1 to 254 in an end band, to slew. On hold_acquisition, to acquisition. |
 | 1 slew | Frequency; acquisition on a band step, or when fd is high before the first sign change after entry | Frozen | 0 | 48 units against bb, clipped to the room left, from the cycle after a band step | On a change of bb while fd is low, or on hold_acquisition, to acquisition. After 511 cycles, to frequency. |
-| 2 acquisition | Load with warm_start 1, slew, or tracking | bb step 1/4 unit, held through the pull-in after a slew or a warm start while runs stay at 10 or shorter | 8 | 0 | By the shift rule to tracking. On a band step, or with fd high before the first sign change, to slew. After 64 cycles at a rail, to frequency. |
+| 2 acquisition | Load with warm_start 1, slew, or tracking | bb step 1/4 unit, held through the pull-in after a slew or a warm start while runs stay at 10 or shorter, and 1/2 unit while lock is held through a step over a learned edge | 8 | 0 | By the shift rule to tracking. On a band step, or with fd high before the first sign change, to slew. After 64 cycles at a rail, to frequency. |
 | 3 tracking | Acquisition, by the shift rule | Held on the shift edge and the three after it, mean loaded on the fourth edge after the shift, then bb step 4/64 unit on the six edges after the load and 1/64 unit afterwards | 3 from the shift edge to the sixth edge after the mean's load, then 1 | 0 | On loss of lock, a band step or hold_acquisition, to acquisition. |
 
 **Frequency state.** Two slips of one direction are one slip period (4 ns of divided phase) apart, so the frequency error is one slip period over the n cycles between them. At a slip of the same direction as the previous one, with no quotient or jump pending, the divider is loaded with 64 × FINE_GAIN and n, and ten cycles later it holds the quotient in 1/64 unit, rounded down and saturated at 2^18 − 1. FINE_GAIN is one slip period in fine unit-cycles (reset value 4,246, so one fine unit of frequency error moves the divided phase 0.942 ps a reference cycle). On the eleventh edge after the slip band search takes the quotient in the slip's direction (section 3.5), and on the twelfth it steps a band or lands. While what is left covers the step register of the next band edge, the wire count steps one band every other cycle and the step is taken off what is left. The rest, capped at 64 units, then goes into the integral word on top of that cycle's bb step. That edge is where the correction reaches the bank. The slip before it was timed at the old frequency, so it clears the previous slip's direction and the next slip only restarts the interval. A slip of the other direction, a slip while a quotient or a jump is pending and the first slip after entry also only restart the interval. The cycle count saturates at 4,095. Leaving the frequency state drops a pending quotient or jump. The state ends after 128 slip-free cycles with nothing pending and no band step on that edge, which bounds the residual error to 4,246 / 128 = 33 units, and only with the word inside the band-search thresholds. In an end band (wire count 0 or 14) the word may end anywhere from 1 to 254, because the band cannot be left past the end and a target near the end of the range sits outside the thresholds.
@@ -146,7 +146,7 @@ A band step taken in tracking returns the loop to acquisition with the recentred
 
 A step is refused when it would pass either end of the range (wire count 14 up, or 0 down), when cal_fail is set, and before the first lock since the load (lock_seen low) when it would reverse a step that was itself a reversal. A refused step holds the band and leaves the word unmoved. A multi-band jump can overshoot by one band, so its first step back is legitimate, and a target in a gap between bands is still flagged after one bounce. The reversal sets cal_fail, which stays set until the next reset and blocks every later step. A refusal at an end of the range sets no flag, because the word visits the rail on its way to a target that the end band can hold. Instead cal_fail is set after 2,048 consecutive cycles in an end band outside tracking (END_CYCLES), so a target beyond the range is still flagged. A word that runs on to a rail in acquisition returns the loop to the frequency state after 64 cycles. With thresholds of 15 and 240, a recentre of 15 to 225 units cannot lead straight into a step back, and the register block clips every step to that range.
 
-Each step register is learned on chip. A single-band step taken by the threshold rule in tracking with the lock status set starts learning its edge. The step keeps the word's sum over the 16 cycles of the threshold run. Once the loop is back in tracking with the mean loaded, the word is summed over 64 cycles (LEARN_CYCLES). The difference of the two means, before minus after for a step up, rounded to a fine unit and clipped to 15 to 225, is written to that edge's BAND_STEP register, whose bit in LEARNED is set. Another band step, or a loss of lock after the summing has begun, abandons it. A slew or frequency state between the step and the return to tracking leaves it open, so an edge whose register throws the loop out of lock is still learned once the loop is back in tracking; a drift that goes on through that excursion moves the learned step with it (0.0035 fine unit a cycle in the model bench's drift sweep at slow). A band step over an edge in any other state clears that edge's learned bit, because an unsettled word gives a step up to 17 units wrong, and a register write of BAND_STEP_k clears bit k. A step in tracking with the lock status set over a learned edge keeps the status set through the acquisition that follows, because such a step lands within a few picoseconds of the lock point.
+Each step register is learned on chip. A single-band step taken by the threshold rule in tracking with the lock status set starts learning its edge. The step keeps the word's sum over the 16 cycles of the threshold run. Once the loop is back in tracking with the mean loaded, the word is summed over 64 cycles (LEARN_CYCLES). The difference of the two means, before minus after for a step up, rounded to a fine unit and clipped to 15 to 225, is written to that edge's BAND_STEP register, whose bit in LEARNED is set. Another band step, or a loss of lock after the summing has begun, abandons it. A slew or frequency state between the step and the return to tracking leaves it open, so an edge whose register throws the loop out of lock is still learned once the loop is back in tracking; a drift that goes on through that excursion moves the learned step with it (0.0035 fine unit a cycle in the model bench's drift sweep at slow). A band step over an edge in any other state clears that edge's learned bit, because an unsettled word gives a step up to 17 units wrong, and a register write of BAND_STEP_k clears bit k. A step in tracking with the lock status set over a learned edge keeps the status set through the acquisition that follows, because such a step lands within a few picoseconds of the lock point. One register serves both directions of an edge, and where the two directions differ (by up to 11 units at slow, doc/notes/model-drift-learning.md) the step lands with that much frequency error, so while the status is held the acquisition integral steps 1/2 unit instead of 1/4.
 
 The parameters of band_search are given below.
 
@@ -202,6 +202,7 @@ Findings R13 to R15, R17, R24 to R28, R31 to R34, R38 to R44 and R49 of the desi
 | Mean at the shift | Over two cycles | Loaded on the fourth edge after the shift edge, the integral held on the shift edge and the three after it, and the ramp counted from the load | A division of 9 bits a cycle missed the slow corner's setup by 3.2 ns in the timing check (doc/notes/logic-timing-paths.md), so the sum is registered and divided in three stages after the shift, whose decision selects it |
 | End of the frequency state in an end band | Anywhere in the end band | Integer part from 1 to 254 | A word at a rail means the band cannot hold the target |
 | Slew in an end band | Always the short way, with at least 15 units of room inside the thresholds | The long way when the short way's room is under the 48-unit offset | The end band's rule of R33 lets the word end anywhere inside the rails, and a short way toward a target at code 5 of band 0 moved the phase about 4.7 ps a cycle: the logic bench's case range_end_band0_code5 settled 12.0 us after reset release (`signoff sim signoff/clockgen.toml logic` on commit c648b88), against 10 us. With the long way it settles at cycle 851 (6.8 us) in the same bench on this revision. |
+| Acquisition after a learned step | The acquisition of any band step in tracking | The integral step doubled to 1/2 unit while lock is held through the step | One register serves both directions, and the slow table's steps over edge 3 differ by 11.2 units, so the step down with the register learned on the way up landed 8 units off and peaked at 49.4 ps in the model's drift sweep at slow (commit 7bb42f0) against the 30 ps budget; with the doubled step every second crossing at slow peaks at 18.4 ps or less (commit 0d7e1f7; doc/notes/model-drift-learning.md) |
 | Slew end | A change of bb while fd is low | The same, or a time-out of 511 cycles to the frequency state | No reason is recorded. The full offset moves the phase about 23 ns in 511 cycles, nearly three divided periods against at most 4 ns on the short way, so the time-out ends only a slew that is not closing. |
 | Recentre on a band step | The word recentres by the step | The word moves by the recentre alone, without that edge's bb integral step | The move then equals the band-step register exactly, as tb_band_search checks |
 | End of the frequency state | To slew when fd is high, to acquisition when fd is low | Always to slew | With fd low the phase can still lie near 2 ns, which acquisition rang out over hundreds of cycles (case L5 of the design review, "loop: cold start slowed by the phase left after a band step") |
@@ -351,11 +352,11 @@ The make fragment rtl/rtl.mk provides two targets, both writing to the folder RT
 
 model/controller.py and model/monitors.py are a bit-exact Python transcription of clockgen_ctrl. tests/test_controller.py compares the codes, state, flags and integral word of model/controller.py with those of the RTL in Icarus (bench tests/rtl/tb_stream.sv) cycle by cycle. It runs a cold-start stream through all four states at three presets, a structured stream at seven presets, random streams of 4,000 cycles at three presets, a random stream of 12,000 cycles, two shifts whose mean is clipped at the ends of the word range, and streams of the revision-4 rules: a learned step, a multi-band jump, a gap flagged by a reversal of a reversal, an end band's time-out and an entry into the top band. tests/test_monitors.py compares model/monitors.py with the monitors and the register block in the same way, on 30,000, 6,000 and 5,000 cycles.
 
-The results below come from the runs named in each row on commit 7bb42f0, on yosys 0.69, Icarus Verilog 13.0, Verilator 5.046, ngspice 45 and pytest 9.2. They are results of the logic and its Python model alone. No schematic or extracted run is among them.
+The results below come from the runs named in each row on commit 746b777, on yosys 0.69, Icarus Verilog 13.0, Verilator 5.046, ngspice 45 and pytest 9.2. They are results of the logic and its Python model alone. No schematic or extracted run is among them.
 
 | Check | Run | Result |
 |---|---|---|
-| Synthesis of clockgen_ctrl | `make rtl-synth` (`yosys -p "read_slang <rtl/*.sv but clockgen_cosim.v>; synth -top clockgen_ctrl; stat"`), generic cells | 12,877 cells, 816 flops, no warning from read_slang |
+| Synthesis of clockgen_ctrl | `make rtl-synth` (`yosys -p "read_slang <rtl/*.sv but clockgen_cosim.v>; synth -top clockgen_ctrl; stat"`), generic cells | 13,956 cells, 816 flops, no warning from read_slang |
 | Thermometer decode, every code | tests/rtl/tb_therm_decode.sv | 816 passed, 0 failed |
 | Dither mean, range, hold and the next accumulator | tests/rtl/tb_sigma_delta.sv | 45 passed, 0 failed |
 | Slips of both signs, none at lock, none against a quadrant read in a hold | tests/rtl/tb_freq_detect.sv | 91 passed, 0 failed |
@@ -367,25 +368,25 @@ The results below come from the runs named in each row on commit 7bb42f0, on yos
 | Register block, clipping, W1C, learned steps | tests/rtl/tb_regfile.sv | 158 passed, 0 failed |
 | Outputs known from power-up through release, unknown bb reported | `python3 benches/reset.py` (tests/rtl/tb_reset.sv) | 64 passed, 0 failed, unknown_outputs = 0, unknown bb at 360 ns reported |
 | Unit benches under pytest | `python3 -m pytest -q tests/test_rtl.py` | 6 passed |
-| Transcription against RTL, cycle by cycle | `python3 -m pytest -q tests/test_controller.py` | 34 passed |
+| Transcription against RTL, cycle by cycle | `python3 -m pytest -q tests/test_controller.py` | 35 passed |
 | Monitors and registers against RTL, known answers | `python3 -m pytest -q tests/test_monitors.py` | 30 passed |
 | Reset bench parsing, failures and whole bench | `python3 -m pytest -q tests/test_reset.py` | 26 passed |
 | Bit order of the cosimulated logic | `python3 -m pytest -q tests/test_cosim.py` | 4 passed |
 
 The five pytest files ran together in 97 s. tests/test_cosim.py runs on build/rtl/clockgen_cosim.so, built by `make rtl` from the same sources.
 
-The flops are 801 on rising edges, the divided-domain counter's included, and 15 on the falling edge of clk (the decision capture and the first stage of the monitor's synchroniser). Synthesised alone in the same flow, loop_filter gives 9,623 cells, band_search 1,535, the register block 896 and the frequency monitor 358. The loop filter's four candidate next states, with the lines of each decoded ahead, take most of the growth from 7,074 cells before revision 4.
+The flops are 801 on rising edges, the divided-domain counter's included, and 15 on the falling edge of clk (the decision capture and the first stage of the monitor's synchroniser). Synthesised alone in the same flow, loop_filter gives 10,548 cells, band_search 1,535, the register block 896 and the frequency monitor 358. The loop filter's four candidate next states, with the lines of each decoded ahead, take most of the growth from 7,074 cells before revision 4.
 
-The pre-layout timing of clockgen_ctrl on the kit's standard cells is given below, from `make timing` (benches/timing.py) on commit 7bb42f0, whose RTL is that of 3c83bfc. Yosys maps the logic with the typical Liberty, to 10,722 cells and 816 flops in 132,469 µm², and OpenSTA times the netlist at each corner with ideal clocks, a 5 % derate, 10 fF on every output and a buffer tree of fanout 8 on every net over 16 loads (108 buffers). The input delay is 0.3 ns on bb and fd, an estimate of the sense-amp flops' output delay, and 0.2 to 2.0 ns on the APB, preset and hold inputs. div_tap is a second clock, and the crossing is bounded at 4 ns each way with no hold check. No clock tree, wire or layout enters these figures. Setup, hold, recovery and removal slack are positive at every corner, so the check passes; the routed figures come with the flow. The clock-to-code range is written to benches/logic_delay.toml, which the loop decks and the model bench read (section 5).
+The pre-layout timing of clockgen_ctrl on the kit's standard cells is given below, from `make timing` (benches/timing.py) on commit 746b777, whose RTL is that of 0d7e1f7. Yosys maps the logic with the typical Liberty, to 11,440 cells and 816 flops in 138,968 µm², and OpenSTA times the netlist at each corner with ideal clocks, a 5 % derate, 10 fF on every output and a buffer tree of fanout 8 on every net over 16 loads (108 buffers). The input delay is 0.3 ns on bb and fd, an estimate of the sense-amp flops' output delay, and 0.2 to 2.0 ns on the APB, preset and hold inputs. div_tap is a second clock, and the crossing is bounded at 4 ns each way with no hold check. No clock tree, wire or layout enters these figures. Setup, hold, recovery and removal slack are positive at every corner, so the check passes; the routed figures come with the flow. The clock-to-code range is written to benches/logic_delay.toml, which the loop decks and the model bench read (section 5).
 
 | Figure | slow | typ | fast |
 |---|---|---|---|
-| Setup slack (ns) | 0.225 | 1.599 | 2.407 |
+| Setup slack (ns) | 0.377 | 1.877 | 2.570 |
 | Hold slack (ns) | 0.259 | 0.176 | 0.118 |
 | Recovery slack (ns) | 2.951 | 3.343 | 3.560 |
-| Removal slack (ns) | 0.869 | 0.541 | 0.360 |
+| Removal slack (ns) | 0.870 | 0.542 | 0.361 |
 | Clock to band, fseg, funit and prop (ns) | 0.303 to 0.421 | 0.192 to 0.266 | 0.130 to 0.179 |
-| Worst setup path | freq_detect.fd_state to loop_filter.quotient_bits[10] | freq_detect.fd_state to loop_filter.quotient_bits[10] | freq_detect.fd_state to loop_filter.quotient_bits[0] |
+| Worst setup path | loop_filter.state[1] to fseg_q[1] | freq_detect.fd_state to band_search.jump_rest[12] | freq_detect.fd_state to band_search.jump_rest[12] |
 
 Before revision 4's timing changes (commit 9805605, RTL of cb6c319) the same check gave -6.211, -2.407 and -0.266 ns of setup slack; doc/notes/logic-timing-paths.md gives the paths and the changes.
 
@@ -393,7 +394,7 @@ Before revision 4's timing changes (commit 9805605, RTL of cb6c319) the same che
 
 The logic bench (benches/logic.py, cases in benches/logic_cases.py) runs clockgen_ctrl in Icarus under cocotb, closed around the analog side of the sampled model (doc/model.md) one reference cycle at a time. Each cycle it drives bb and fd from the model's sample, toggles div_tap at the model's divided edges and reads every output after the rising edge. The Python transcription is stepped with the same inputs, and any difference in the codes, state, lock, cal_fail or freq_flag ends the case as a failure, as does an unknown output. Every case starts from reset with the outputs checked before the first edge and, except the multi-band and learned-step cases, which start from the reset registers, writes the band steps of the model's table and FINE_GAIN over APB. Register reads through APB are compared with the transcription's.
 
-The cases and their results are listed below, from `signoff sim signoff/clockgen.toml logic` on commit 7bb42f0 (logic and model only, typical band table unless a row names another). A cold start passes when the mean of |e − offset| over 32 cycles settles under 5 ps within 10 µs of reset release.
+The cases and their results are listed below, from `signoff sim signoff/clockgen.toml logic` on commit 0d7e1f7 (logic and model only, typical band table unless a row names another). A cold start passes when the mean of |e − offset| over 32 cycles settles under 5 ps within 10 µs of reset release.
 
 | Cases | Checks | Result |
 |---|---|---|
@@ -409,12 +410,12 @@ The cases and their results are listed below, from `signoff sim signoff/clockgen
 | multiband_band0_to_10_spacing0p8 and the five like it | Cold starts from band 0 and band 14 to code 130 of band 10 and band 4, band spacings 0.8, 1.0 and 1.2 times the typical table, reset registers: settled within 10 µs, lock, cal_fail low | All pass, worst settled at cycle 920 |
 | lock_under_drift_up, lock_under_drift_down | Warm start, oscillator drifting 1/128 fine unit a cycle (half the tracking slew) for 4,000 cycles from the shift: lock within 64 cycles of the shift and never low after, no cycle out of tracking | Both pass, lock 31 cycles after the shift, largest \|e\| 5.9 and 5.0 ps |
 | pull_in_reference_step_up, pull_in_reference_step_down | Warm start with 20 ps of error, reference 0.2 % faster or slower from cycle 2 (as the equal oscillator offset): fd low in every cycle, lock, never low after | Both pass, largest \|e\| 482.6 and 328.6 ps, lock at cycles 269 and 217 |
-| learned_step_edge3 | Band table of the slow corner, reset registers. Warm start 3 units under the high threshold of band 3, then a drift of 1/256 unit a cycle over edge 3 in tracking and back: LEARNED bit 3 set, BAND_STEP_3 within 3 units of the table's step up (165), lock never low from the second step, its peak \|e\| under 30 ps | Pass, BAND_STEP_3 reads 163, peaks 776.2 and 7.16 ps, 428 and 0 cycles out of lock |
+| learned_step_edge3 | Band table of the slow corner, reset registers. Warm start 3 units under the high threshold of band 3, then a drift of 1/256 unit a cycle over edge 3 in tracking and back: LEARNED bit 3 set, BAND_STEP_3 within 3 units of the table's step up (165), lock never low from the second step, its peak \|e\| under 30 ps | Pass, BAND_STEP_3 reads 163, peaks 776.2 and 9.57 ps, 428 and 0 cycles out of lock |
 | monitor_fast, monitor_slow | 0.5 % offset one cycle after a window opens, loop held open | Flag after 1,024 cycles |
 | monitor_fast_late, monitor_slow_late | The same offset 540 cycles into a window | Flag after 1,509 cycles |
 | offset_closed_fast, offset_closed_slow | The same offset with the loop closed: lock again, no flag | Lock lost after 32 cycles, back after about 1,100, no flag |
 | locked_run | 100,003 cycles in lock with 1 ps rms detector noise, every window read over APB | 98 windows of 1,024 counts, no flag |
 
-The figures printed are logic.failures = 0, logic.noband_flagged = 1, logic.monitor_detect_cycles = 1,509 (limit 2,048) and logic.monitor_false_flags = 0, over 75 cases and 219,580 cycles in 238 s of CPU, with logic.range_end_flags = 0, logic.range_beyond_flagged = 4, logic.multiband_worst_settle_cycles = 920, logic.drift_lock_low_cycles = 0, logic.pull_in_fd_high_cycles = 0 and logic.learned_second_peak_ps = 7.16. The monitor can only flag an offset that the loop fails to correct, so the detection cases hold the loop open ("logic: the frequency monitor never flags an offset that the loop corrects").
+The figures printed are logic.failures = 0, logic.noband_flagged = 1, logic.monitor_detect_cycles = 1,509 (limit 2,048) and logic.monitor_false_flags = 0, over 75 cases and 219,580 cycles in 231 s of CPU, with logic.range_end_flags = 0, logic.range_beyond_flagged = 4, logic.multiband_worst_settle_cycles = 920, logic.drift_lock_low_cycles = 0, logic.pull_in_fd_high_cycles = 0 and logic.learned_second_peak_ps = 9.57. The monitor can only flag an offset that the loop fails to correct, so the detection cases hold the loop open ("logic: the frequency monitor never flags an offset that the loop corrects").
 
 The logic fault of signoff/clockgen.toml, tests/faults/freq_detect_slip_sign.patch, swaps the sign of the slip in freq_detect in a copy. Run by hand on the logic before revision 4, the bench then gave logic.failures = 13, every cold start and slip case among them, and logic.noband_flagged = 0.

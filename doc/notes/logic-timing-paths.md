@@ -10,7 +10,7 @@ The code-line flops are loaded from therm_decode of the next-state codes, so the
 
 ## 3. Fix
 
-Made in commits e859dba and 2929ee8. `make timing` on the RTL of 2929ee8 (delay file of ef5c70d) gave a worst setup slack of +0.812 ns at slow, +1.939 ns at typical and +2.630 ns at fast, and on the RTL of 3c83bfc, whose lines pass a reset gate (doc/notes/logic-reset-lines.md), +0.225, +1.599 and +2.407 ns (delay file of 7bb42f0), so the check passes. The changes, each against the group it failed:
+Made in commits e859dba and 2929ee8. `make timing` on the RTL of 2929ee8 (delay file of ef5c70d) gave a worst setup slack of +0.812 ns at slow, +1.939 ns at typical and +2.630 ns at fast, on the RTL of 3c83bfc, whose lines pass a reset gate (doc/notes/logic-reset-lines.md), +0.225, +1.599 and +2.407 ns (delay file of 7bb42f0), and on the RTL of 0d7e1f7, with two more word candidates for the doubled acquisition step, +0.377, +1.877 and +2.570 ns (delay file of 746b777), so the check passes. The changes, each against the group it failed:
 
 - Code lines: loop_filter computes the next state once for each of the four captured (decision, fd) pairs from registered state, and decodes the fine and proportional lines of each candidate ahead; the captured pair only selects one candidate's lines at the flop inputs. The integral word's candidates (held, steps of 1, 4 and 16/64 up and down, landed, recentred, mean) are formed from registered state, with their threshold flags registered a cycle ahead for band search. Each candidate's dither comes from the modulator's next accumulator.
 - Divider: two quotient bits a cycle instead of four, so the quotient is ready ten cycles after the slip and band search takes it twelve edges after it. The landing restarts the slip interval (R43), so the longer wait costs only the time to the correction.
@@ -18,4 +18,4 @@ Made in commits e859dba and 2929ee8. `make timing` on the RTL of 2929ee8 (delay 
 - Jumps: one band every other cycle, the comparison with the next step register in one cycle and the step in the next. The capped rest that a jump puts into the word is registered in the comparing cycle: with the slew's end-band rule of 2929ee8 added, the path from the jump budget through the cap, the landed word, its bb step and the dither into the proportional lines missed slow by 0.089 ns.
 - Frequency monitor: the Gray word is decoded by a parallel exclusive-or, and FREQ_FLAGS counts the registered flag a cycle later.
 
-The worst path left at every corner is the falling-edge fd capture into the divider (its dividend or quotient bits), a half-cycle path. The cost is 10,722 cells and 816 flops in 132,469 µm², against 5,833 cells and 763 flops in 85,200 µm² before.
+The worst paths left are the loop state into the fine lines at slow and the falling-edge fd capture into the jump's registered rest at typical and fast, a half-cycle path. The cost is 11,440 cells and 816 flops in 138,968 µm², against 5,833 cells and 763 flops in 85,200 µm² before.

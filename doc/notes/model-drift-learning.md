@@ -14,8 +14,10 @@ The learning stays open through a slew or a frequency state and is taken once th
 
 A drift that goes on through the excursion moves the learned step with it: with the model test's drift of half the tracking slew, edge 7 was learned 9 units low after 1,246 cycles out of lock.
 
-## Still missed
+## A register for both directions
 
-Edge 3's second crossing at slow peaks at 49.4 ps against 30 (32.2 ps at the shorter output delay of eab1141). Its register, learned on the step up as 96 units, serves the step down. At slow the steps over that edge are 99.1 units up (from code 240 of band 3) and 88.0 down (from code 15 of band 4), an asymmetry of 11.2 units where every other edge at slow is within 4, because band 4's fine span at slow is 106.8 MHz against band 3's 95.3 MHz (the model bench's band runs, commit 7bb42f0). The learned value lies 3 units under the step up, from the drift during the learning, and 8 units over the step down, which the acquisition after the step takes about 30 cycles to work off at 1/4 unit a cycle. One register cannot hold both directions of such an edge, so the fix lies with the band spans of the core, which the core's layout issue redraws; a register per direction would start the second crossing from an unlearned reset value.
+Edge 3's second crossing at slow then still peaked at 49.4 ps against 30 (commit 7bb42f0; 32.2 ps at the shorter output delay of eab1141). Its register, learned on the step up as 96 units, serves the step down. At slow the steps over that edge are 99.1 units up (from code 240 of band 3) and 88.0 down (from code 15 of band 4), an asymmetry of 11.2 units where every other edge at slow is within 4, because band 4's fine span at slow is 106.8 MHz against band 3's 95.3 MHz (the model bench's band runs). The learned value lies 3 units under the step up, from the drift during the learning, and 8 units over the step down. The acquisition after the step worked that off at 1/4 unit a cycle, about 30 cycles. One register cannot hold both directions of such an edge, and a register per direction would start the second crossing from an unlearned reset value.
 
-Recorded attempts, each at slow: the first learning rule, 3,994 ps worst and four edges over the budget; learning kept open through the excursion, 32.2 ps and one edge over (eab1141), 49.4 ps at the present output delay (7bb42f0). A third attempt is not made yet. The miss is listed in signoff/pending (drift_budget).
+While lock is held through a step over a learned edge, the acquisition integral now steps 1/2 unit (commit 0d7e1f7; doc/logic.md, sections 3.2 and 3.9). The slow run of that commit gives second crossings of 6.4 to 18.4 ps with no cycle out of lock, edge 3 at 16.7 ps, and the logic bench's learned step peaks at 9.57 ps against 7.16 before. Cold start, the start grid and the band-edge drift at slow are unchanged (6.752 us, 31 cycles, 17.3 ps), because no learned step happens in them.
+
+Recorded attempts, each at slow: the first learning rule, 3,994 ps worst and four edges over the budget; learning kept open through the excursion, 32.2 ps and one edge over (eab1141), 49.4 ps at the present output delay (7bb42f0); the doubled acquisition integral after a learned step, 18.4 ps and none over (0d7e1f7). Typ and fast run in CI and are not recorded here yet. The band spans that make edge 3 asymmetric at slow belong to the core, which the core's layout issue redraws.
