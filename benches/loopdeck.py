@@ -131,12 +131,19 @@ SWO_CONTROLS = ([f"band{k}" for k in range(14)] + [f"fseg{k}" for k in range(15)
                 + [f"funit{k}" for k in range(16)] + [f"prop{k}" for k in range(32)] + ["osc_en"])
 
 
+# The typical settling run stopped with "timestep too small" at a reference
+# corner with the timing check's 266.3 ps as the d_cosim delay, and ran through
+# with 0.3 and 0.44 of a step more (doc/notes/loop-cosim-delay.md), so the
+# delay is moved off the timing figure as the source corners are
+DELAY_NUDGE = 0.3 * MAX_STEP
+
+
 def logic_delay(corner):
     """The logic's output delay at a corner (s): the latest clock-to-code
     delay of any code line in the pre-layout timing check, read from its
-    file benches/logic_delay.toml."""
+    file benches/logic_delay.toml, and DELAY_NUDGE."""
     try:
-        return timing.code_delay(corner)
+        return timing.code_delay(corner) + DELAY_NUDGE
     except (OSError, KeyError, ValueError) as error:
         raise RunError(f"no logic output delay at corner {corner}: {error}") from error
 

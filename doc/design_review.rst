@@ -400,8 +400,8 @@ that cover it.
      - Built. Strips: steps of 1.14 to 1.37 % at typ, 0.87 to 1.30 % at slow and 1.19 to 1.61 % at fast (osc
        bench). Logic: the slip quotient steps as many bands as it covers, one band every other cycle
        (tests/rtl/tb_gear.sv; the jump streams of tests/test_controller.py against the RTL). cold_start at slow
-       is 6.752 us (model bench, schematic, `signoff sim signoff/clockgen.toml model --corner slow` on commit 0d7e1f7); typ and fast are measured by the model bench in
-       CI. The logic bench's six multi-band starts (band 0 and 14 to bands 10 and 4, band spacings 0.8 to 1.2)
+       is 6.752 us (model bench, schematic, `signoff sim signoff/clockgen.toml model --corner slow` on commit 0d7e1f7), and
+       6.136, 6.752 and 6.520 us at typ, slow and fast in the CI run of commit c0245c2. The logic bench's six multi-band starts (band 0 and 14 to bands 10 and 4, band spacings 0.8 to 1.2)
        settle by cycle 920 (`signoff sim signoff/clockgen.toml logic` on commit 0d7e1f7).
    * - R32
      - Band-step registers were never learned, so a step in tracking off the typical corner landed up to 747 ps
@@ -417,7 +417,10 @@ that cover it.
        18.4 ps with no cycle unlocked. One register serves both directions of an edge, and the slow table's
        steps over edge 3 are 99.1 units up and 88.0 down, so before the acquisition integral was doubled
        while lock is held through a learned step, that edge peaked at 49.4 ps against the 30 ps budget
-       (doc/notes/model-drift-learning.md); typ and fast are run in CI. The logic bench's
+       (doc/notes/model-drift-learning.md). In the CI run of commit c0245c2 the second crossings miss the budget at typ
+       (282.5 ps, edge 5 never learned) and fast (203.8 ps at worst, three edges): the registers reset to a typical
+       table from before R31's strips, and the long first crossings that follow leave an edge unlearned or learned
+       under its step; the miss is listed in signoff/pending (drift_budget). The logic bench's
        learned_step_edge3 case learns BAND_STEP_3 within 2 units and peaks at 9.57 ps on its
        second step (`signoff sim signoff/clockgen.toml logic` on commit 0d7e1f7).
    * - R33
@@ -482,7 +485,7 @@ that cover it.
      - Built. The timing check prints the clock-to-code range, 0.303 to 0.421 ns at slow and 0.130 to 0.179 ns
        at fast, into benches/logic_delay.toml; the loop decks' d_cosim delay and the model bench's output delay
        read it at each corner (tests/test_loopdeck.py, tests/test_model_bench.py), and the model bench's
-       settling grid runs at that delay (model.grid_worst_cycles 31 at slow, `signoff sim signoff/clockgen.toml model --corner slow` on commit 0d7e1f7). tests/rtl/tb_stream.sv
+       settling grid runs at that delay (model.grid_worst_cycles 34, 31 and 30 at typ, slow and fast in the CI run of commit c0245c2, none failed; 31 at slow, `signoff sim signoff/clockgen.toml model --corner slow` on commit 0d7e1f7). tests/rtl/tb_stream.sv
        checks every line against the codes each cycle. Routed figures come with the flow.
    * - R40
      - The frequency monitor's counter ran on div_tap, an unconstrained second clock, and 15 flops used the

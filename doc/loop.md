@@ -59,11 +59,11 @@ The shift deck drives one last divider stage (tspc_div2 with the tap buffer, its
 
 The sequencer needs five reference edges after reset before the loop runs. The lead-in edges are 2 ns apart, which takes it there in 10 ns instead of 40. The logic's osc_en starts the core at 7.5 ns, and a 2 mA current kick of 30 ps across the tank half a nanosecond later starts the oscillation, as in the oscillator bench. The open run measures the tank frequency from 18 ns, after the tank has settled from the 130 MHz excess that it shows while its amplitude builds at slow. Both open runs last four cycles after the lead-in so that they hold the transistor run's start edge (doc/notes/loop-start-drift.md).
 
-The logic is built by Verilator and runs through d_cosim with the output delay of the logic's timing check at the corner, the latest clock-to-code delay of any line (0.421, 0.266 and 0.179 ns at slow, typ and fast on commit 746b777, read from benches/logic_delay.toml; doc/logic.md, section 6.1). Its warm_start input is tied high in every deck, so the loop starts from the preset codes in acquisition and never enters the frequency state, and its register block is left idle with the band steps and fine gain at their reset values. The delay is pre-layout with ideal clocks, and the flow's routed figures replace it. Before revision 4 of the logic the decks held one estimate of 1 ns at every corner, which the results of section 6 still hold (doc/notes/loop-gear-shift.md). The transistor run measures the delay that results in the deck, with the dac_bridge edges and the core's driver inverters. It is clocked from the clock root, and bb, fd and div_tap reach it through adc_bridge with no retiming. Every corner of a bench source is moved off the 2.5 ps step grid by its own fraction of a step, because a step that lands within rounding of a corner has stopped ngspice. Every transistor deck sets a 1 G shunt on every node, holds the loop open through a source of the same form and seeds the CML divider's toggle with one master wire load 10 % heavier, as the divider bench does. doc/notes/loop-cosim-clock.md, doc/notes/loop-bench-start.md and doc/notes/loop-slow-operating-point.md give the failures behind these settings.
+The logic is built by Verilator and runs through d_cosim with the output delay of the logic's timing check at the corner, the latest clock-to-code delay of any line (0.421, 0.266 and 0.179 ns at slow, typ and fast on commit 746b777, read from benches/logic_delay.toml; doc/logic.md, section 6.1), moved 0.75 ps above it as the source corners are moved off the step grid (doc/notes/loop-cosim-delay.md). Its warm_start input is tied high in every deck, so the loop starts from the preset codes in acquisition and never enters the frequency state, and its register block is left idle with the band steps and fine gain at their reset values. The delay is pre-layout with ideal clocks, and the flow's routed figures replace it. Before revision 4 of the logic the decks held one estimate of 1 ns at every corner, which the results of section 6 still hold (doc/notes/loop-gear-shift.md). The transistor run measures the delay that results in the deck, with the dac_bridge edges and the core's driver inverters. It is clocked from the clock root, and bb, fd and div_tap reach it through adc_bridge with no retiming. Every corner of a bench source is moved off the 2.5 ps step grid by its own fraction of a step, because a step that lands within rounding of a corner has stopped ngspice. Every transistor deck sets a 1 G shunt on every node, holds the loop open through a source of the same form and seeds the CML divider's toggle with one master wire load 10 % heavier, as the divider bench does. doc/notes/loop-cosim-clock.md, doc/notes/loop-bench-start.md and doc/notes/loop-slow-operating-point.md give the failures behind these settings.
 
 ## 6. Results
 
-The figures below come from the loop bench at each corner, `signoff sim signoff/clockgen.toml loop --corner C` at revision 6cd7983 (schematic), run side by side, before revision 4 of the loop logic and with the decks' logic delay of 1 ns; the loop rows on revision 4 are measured by the loop bench in CI and are not recorded here yet. The core there has its filtered source mirror, and the fit and survey runs their 6 ns lead. The settling run gives lock_typical and lock_corners, and the transistor run power and the agreement.
+The figures below come from the loop bench at each corner, `signoff sim signoff/clockgen.toml loop --corner C` at revision 6cd7983 (schematic), run side by side, before revision 4 of the loop logic and with the decks' logic delay of 1 ns. With revision 4 and the timing check's delay, the CI run of commit c0245c2 gave settle_cycles 26 and 21, power 17.69 and 21.46 mW, step_mismatch_pct 66.4 and 47.7 % and a logic delay from the clock root of 0.476 and 0.214 ns at slow and fast; its typical settling run stopped at a source corner, which the nudge of doc/notes/loop-cosim-delay.md mends. The core there has its filtered source mirror, and the fit and survey runs their 6 ns lead. The settling run gives lock_typical and lock_corners, and the transistor run power and the agreement.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|

@@ -20,4 +20,10 @@ Edge 3's second crossing at slow then still peaked at 49.4 ps against 30 (commit
 
 While lock is held through a step over a learned edge, the acquisition integral now steps 1/2 unit (commit 0d7e1f7; doc/logic.md, sections 3.2 and 3.9). The slow run of that commit gives second crossings of 6.4 to 18.4 ps with no cycle out of lock, edge 3 at 16.7 ps, and the logic bench's learned step peaks at 9.57 ps against 7.16 before. Cold start, the start grid and the band-edge drift at slow are unchanged (6.752 us, 31 cycles, 17.3 ps), because no learned step happens in them.
 
-Recorded attempts, each at slow: the first learning rule, 3,994 ps worst and four edges over the budget; learning kept open through the excursion, 32.2 ps and one edge over (eab1141), 49.4 ps at the present output delay (7bb42f0); the doubled acquisition integral after a learned step, 18.4 ps and none over (0d7e1f7). Typ and fast run in CI and are not recorded here yet. The band spans that make edge 3 asymmetric at slow belong to the core, which the core's layout issue redraws.
+Recorded attempts, each at slow: the first learning rule, 3,994 ps worst and four edges over the budget; learning kept open through the excursion, 32.2 ps and one edge over (eab1141), 49.4 ps at the present output delay (7bb42f0); the doubled acquisition integral after a learned step, 18.4 ps and none over (0d7e1f7). The band spans that make edge 3 asymmetric at slow belong to the core, which the core's layout issue redraws.
+
+## Typical and fast
+
+The CI run of commit c0245c2, whose model is that of 0d7e1f7, ran the sweep at every corner. Slow gives 18.4 ps at worst. Typ misses at edge 5, 282.5 ps with 177 cycles out of lock: that edge was never learned, because after its first step, with the register 15 units off, the loop came back to tracking with its word still short and a run of 32 equal decisions ended tracking while the word was being summed, which abandons the learning. Fast misses at edges 4, 10 and 1 (203.8, 60.0 and 30.8 ps), learned 10, 6 and 9 units under the band table's steps after first crossings of 570 to 3,130 cycles out of lock, through which the sweep's drift went on. A transcription-only trial that summed only once lock was set again did not learn edge 5 at typ either, and raised slow's edge 3 to 34.5 ps; it was not kept.
+
+Both misses grow from long first crossings, and those come from the reset values: the 14 registers reset to a typical band table from before the strips were re-placed for R31, 51 to 73 units off the present tables at edges 0 and 1 and 10 to 20 units elsewhere. Reset values from the present typical table would shorten every first crossing; that change, which moves the logic bench's typical cases with it, is not built yet (signoff/pending, drift_budget).
