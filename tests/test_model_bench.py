@@ -238,7 +238,7 @@ def fake_model(monkeypatch, cold=(), grid=(), drift=(), stop=False):
     loop = types.ModuleType("model.sampled_loop")
     loop.__dict__.update(
         LoopParameters=types.SimpleNamespace(from_mapping=loop_parameters), LoopError=LoopError,
-        DECK_DELAY=0.133, controller_factory=lambda table, t_ref: "factory",
+        DECK_DELAY=0.133, COLD_CYCLES=2500, controller_factory=lambda table, t_ref: "factory",
         cold_start=cold_start, run_grid=lambda settings, table, factory: list(grid),
         band_drift=lambda settings, table, factory: list(drift))
     oscillator = types.ModuleType("model.oscillator_model")
@@ -282,12 +282,24 @@ def test_run_model_maps_the_measured_parameters(monkeypatch):
 
 
 def test_run_model_gives_a_miss_for_a_case_without_figure(monkeypatch):
-    cold = COLD + [Case(name="stranded", lock_time=None)]
+    grid = GRID + [Case(name="stranded", settle=None, passed=False)]
+    fake_model(monkeypatch, COLD, grid, DRIFT)
+    figures, misses = bench.run_model(PARAMETERS)
+    assert "grid_worst_cycles" not in figures
+    assert figures["coldstart_us"] == pytest.approx(7.5)
+    assert len(misses) == 1 and "1 of 4" in misses[0] and "stranded" in misses[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_run_model_bounds_a_cold_start_that_never_settles(monkeypatch, order):
+    """2,500 cycles of 8 ns: a case that never settles counts as the 20 us
+    run, over every case that does, and is counted."""
+    cold = (COLD + [Case(name="stranded", lock_time=None)])[::order]
     fake_model(monkeypatch, cold, GRID, DRIFT)
     figures, misses = bench.run_model(PARAMETERS)
-    assert "coldstart_us" not in figures
-    assert figures["grid_worst_cycles"] == 45
-    assert len(misses) == 1 and "1 of 4" in misses[0] and "stranded" in misses[0]
+    assert misses == []
+    assert figures["coldstart_us"] == pytest.approx(20.0)
+    assert figures["coldstart_unsettled"] == 1 and figures["coldstart_cases"] == 4
 
 
 def test_run_model_gives_a_miss_for_no_cases(monkeypatch):

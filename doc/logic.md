@@ -418,4 +418,4 @@ The cases and their results are listed below, from `signoff sim signoff/clockgen
 
 The figures printed are logic.failures = 0, logic.noband_flagged = 1, logic.monitor_detect_cycles = 1,509 (limit 2,048) and logic.monitor_false_flags = 0, over 75 cases and 219,580 cycles in 231 s of CPU, with logic.range_end_flags = 0, logic.range_beyond_flagged = 4, logic.multiband_worst_settle_cycles = 920, logic.drift_lock_low_cycles = 0, logic.pull_in_fd_high_cycles = 0 and logic.learned_second_peak_ps = 9.57. The monitor can only flag an offset that the loop fails to correct, so the detection cases hold the loop open ("logic: the frequency monitor never flags an offset that the loop corrects").
 
-The logic fault of signoff/clockgen.toml, tests/faults/freq_detect_slip_sign.patch, swaps the sign of the slip in freq_detect in a copy. Run by hand on the logic before revision 4, the bench then gave logic.failures = 13, every cold start and slip case among them, and logic.noband_flagged = 0.
+The logic fault of signoff/clockgen.toml, tests/faults/slip_decode_sign.patch, swaps the sign of the slip where the loop filter decodes it, in a copy. Before revision 4 the fault swapped it in freq_detect, and the bench then gave logic.failures = 13, every cold start and slip case among them. Revision 4 decodes the slip in the loop filter for each candidate pair of decisions, and freq_detect's own decode, which its unit bench still checks, no longer drives the loop, so the CI run of commit c0245c2 found the old fault with no effect (all 75 cases passed); the patch now plants it in the loop filter. Run by hand with the patch on a copy of the RTL of commit e7a40d1, the bench gave logic.failures = 27 and logic.noband_flagged = 0.

@@ -78,13 +78,13 @@ The band table at each corner is given below in GHz, from the band runs of the s
 
 ## 3. Runs and results
 
-The cold start runs 240 cases, every one of the 15 bands at fine code 128 with 16 start phases. Phase k puts the first divided edge (k/16 − 1/2)·T from the load edge, −4 to +3.5 ns in steps of 0.5 ns, wrapped into half a divided period of that band. The logic starts cold in the frequency state and runs 2,500 cycles (20 µs). Each case is judged as the cold_start row describes, by the time from reset release to the first edge after which the mean of |e − t_os| over 32 reference cycles stays under 5 ps to the end of the run. A case that never gets there is a miss and fails the bench.
+The cold start runs 240 cases, every one of the 15 bands at fine code 128 with 16 start phases. Phase k puts the first divided edge (k/16 − 1/2)·T from the load edge, −4 to +3.5 ns in steps of 0.5 ns, wrapped into half a divided period of that band. The logic starts cold in the frequency state and runs 2,500 cycles (20 µs). Each case is judged as the cold_start row describes, by the time from reset release to the first edge after which the mean of |e − t_os| over 32 reference cycles stays under 5 ps to the end of the run. A case that never gets there counts as the run's 20 µs, a lower bound that fails the row's 10 µs, and model.coldstart_unsettled counts such cases. Before revision 4 of the logic such a case failed the bench, which left the row without a value: in the CI run of commit c0245c2 the fault fine_unit_half_width (every fine unit at half its width) stranded 9 of 240 starts at typ, and the fault check found no row failing.
 
 The start grid runs 102 warm starts in acquisition from the codes nearest 4 GHz at that corner. The start error is +20 or −20 ps, the detector offset 0, +2 or −2 ps in place of the measured one, and the start frequency error −1 to +1 fine unit in steps of 1/8, each run for 1,000 cycles at the corner's output delay d (0.133 in the tables below). A case settles at the first cycle after which e stays within 5 ps of its mean over cycles 104 to 127. The first form judged cycles 40 to 63, which left a case settling after 40 cycles without a figure (doc/notes/model-grid-window.md). It passes when it settles within 40 cycles, the gear shifts to tracking and lock is never lost. The 40 cycles are those of the transistor lock rows (lock_typical, lock_corners). No row holds the grid itself.
 
 The band-edge drift runs 28 cases, each of the 14 band edges in both directions. A case starts on target with no phase error, in acquisition and 12 fine units inside the band-search threshold, at code 228 below an upward step or 27 above a downward one. The oscillator then drifts by 2·10⁻⁷ of its frequency a cycle (about 100 kHz per µs) in the sense that drives the integral word across the threshold, for 16,000 cycles. The figure is the largest |e| from the band step to the return of lock. A case that takes no step is a miss. The bench lists every case with its time to tracking and to lock, and prints model.drift_not_relocked, the count of cases that never lock again or raise a monitor flag. That count was added after the runs of this section. A rerun at typ with it gave 0 and the same cold-start, grid and drift figures; slow and fast were not rerun, so the table below gives their worst case only.
 
-The drift sweep (drift_sweep in model/sampled_loop.py) tests the band-step learning of design review R32 and R42. The loop starts locked at code 64 of band 0 with the band-step registers at their reset values (the typical table), holds for 2,048 cycles, and the target then drifts at a quarter of the tracking gear's slew (1/256 fine unit a cycle in the band whose unit is the smallest part of its frequency) up to code 192 of band 14, holds 2,048 cycles, and drifts back. Each edge is crossed once up with its reset register (the first crossing) and once down with the register learned on the way up (the second). For each crossing the bench prints the peak |e − t_os| and the cycles with lock low, from its first step over that edge to the first step over the next (model.drift_first_eKK_peak_ps, model.drift_first_eKK_unlocked_cycles, and the same for second), the worst of each crossing, and model.drift_second_over_budget, the count of second crossings at 30 ps or more, the architecture's budget for a learned step; a miss of the budget is printed and fails nothing. On commit 0d7e1f7 at slow the sweep runs 920,688 cycles in 52 s of CPU and learns all 14 edges; the first crossings peak at up to 4.0 ns at edges 0 to 3, whose reset registers are 43 to 73 units off the slow table, and the second crossings at 6.4 to 18.4 ps with no cycle unlocked. One register serves both directions of an edge, and at slow the steps over edge 3 are 99.1 units up and 88.0 down; before the logic doubled its acquisition integral while lock is held through a learned step, that edge's second crossing peaked at 49.4 ps (commit 7bb42f0, doc/notes/model-drift-learning.md). In the CI run of commit c0245c2 the second crossings miss the budget at typ (282.5 ps at edge 5, never learned) and fast (203.8, 60.0 and 30.8 ps at edges 4, 10 and 1), because the registers reset to a typical table from before R31's strips and the long first crossings leave edges unlearned or learned under their steps (doc/notes/model-drift-learning.md; signoff/pending, drift_budget).
+The drift sweep (drift_sweep in model/sampled_loop.py) tests the band-step learning of design review R32 and R42. The loop starts locked at code 64 of band 0 with the band-step registers at their reset values (the typical table), holds for 2,048 cycles, and the target then drifts at a quarter of the tracking gear's slew (1/256 fine unit a cycle in the band whose unit is the smallest part of its frequency) up to code 192 of band 14, holds 2,048 cycles, and drifts back. Each edge is crossed once up with its reset register (the first crossing) and once down with the register learned on the way up (the second). For each crossing the bench prints the peak |e − t_os| and the cycles with lock low, from its first step over that edge to the first step over the next (model.drift_first_eKK_peak_ps, model.drift_first_eKK_unlocked_cycles, and the same for second), the worst of each crossing, and model.drift_second_over_budget, the count of second crossings at 30 ps or more, the architecture's budget for a learned step; a miss of the budget is printed and fails nothing. A crossing that takes no step gives no figure; the bench prints it and counts such groups in model.drift_sweep_unmeasured, and they void no row's figure, because with a core whose bands leave gaps, as under the fault fine_unit_half_width, the sweep cannot cross every edge. On commit 0d7e1f7 at slow the sweep runs 920,688 cycles in 52 s of CPU and learns all 14 edges; the first crossings peak at up to 4.0 ns at edges 0 to 3, whose reset registers are 43 to 73 units off the slow table, and the second crossings at 6.4 to 18.4 ps with no cycle unlocked. One register serves both directions of an edge, and at slow the steps over edge 3 are 99.1 units up and 88.0 down; before the logic doubled its acquisition integral while lock is held through a learned step, that edge's second crossing peaked at 49.4 ps (commit 7bb42f0, doc/notes/model-drift-learning.md). In the CI run of commit c0245c2 the second crossings miss the budget at typ (282.5 ps at edge 5, never learned) and fast (203.8, 60.0 and 30.8 ps at edges 4, 10 and 1), because the registers reset to a typical table from before R31's strips and the long first crossings leave edges unlearned or learned under their steps (doc/notes/model-drift-learning.md; signoff/pending, drift_budget).
 
 The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below. Every figure comes from the model with its parameters measured on the schematic at the same corner, in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), before revision 4 of the loop logic (doc/logic.md) and its per-corner output delay. That revision changes every figure of the model rows. On commit 0d7e1f7 the model bench at slow (`signoff sim signoff/clockgen.toml model --corner slow`, schematic) gives a worst cold start of 6.752 µs, a slowest grid case of 31 cycles with none failed, a band-edge drift of 17.3 ps at worst with every case locked again, and model.rj_ps = 0.612 ps; in the CI run of commit c0245c2 (the same model) the worst cold starts are 6.136, 6.752 and 6.520 µs at typ, slow and fast, the slowest grid cases 34, 31 and 30 cycles with none failed, the band-edge drifts 14.9, 17.3 and 38.4 ps at worst, and model.rj_ps 0.715, 0.612 and 0.772 ps. The tables of this section and of section 5.2 were printed from its three run folders by `python3 benches/model_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
 
