@@ -640,19 +640,22 @@ def enable_time(delay):
     return lead_edges()[3] + delay
 
 
-def hold_release(edge, delay):
+def hold_release(edge, delay, spacing=REF_PERIOD):
     """The loop's first update reads the decision of this reference edge.
-    hold_open is registered at the logic's port, so it falls half a period
-    ahead of this edge, which the register then samples low; it falls one
-    output delay after the clock edge, as from a flop of the same clock."""
-    return edge - REF_PERIOD / 2 + delay
+    hold_open is registered at the logic's port, so it falls half the
+    spacing from the edge before ahead of this edge, which the register then
+    samples low; it falls one output delay after that point, as from a flop
+    of the same clock."""
+    return edge - spacing / 2 + delay
 
 
 def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, rise, lag):
     edges = free_ref_edges(cycles)
     first = settle_first_edge()
     switch = first - REF_PERIOD / 2
-    release = hold_release(lead_edges()[-1], bench.logic_delay)
+    # the lead-in edges are LEAD_SPACING apart, so the release must fall
+    # after the one before the last
+    release = hold_release(lead_edges()[-1], bench.logic_delay, LEAD_SPACING)
     stop = edges[-1] + REF_PERIOD * 0.75
     phase0 = (-(first + refbuf_delay + start_error) / REF_PERIOD) % 1.0
     sharpness = 2.797e-9 / rise * REF_PERIOD / 8e-9

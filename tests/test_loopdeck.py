@@ -328,3 +328,16 @@ def test_cosim_block_carries_the_delay():
     lines = loopdeck.cosim_block({}, constants, 0.3284e-9)
     model = [line for line in lines if "d_cosim" in line]
     assert len(model) == 1 and "delay=3.2840e-10" in model[0]
+
+
+def test_hold_release_falls_between_the_edge_and_the_one_before():
+    """The registered hold must be low at the edge whose decision the loop
+    reads first and high at the edge before it, at both spacings."""
+    lead = loopdeck.lead_edges()
+    release = loopdeck.hold_release(lead[-1], 0.3e-9, loopdeck.LEAD_SPACING)
+    assert lead[-2] < release < lead[-1]
+    assert release == pytest.approx(lead[-1] - 1e-9 + 0.3e-9)
+    aligned = lead[-1] + 27e-9
+    release = loopdeck.hold_release(aligned, 0.3e-9)
+    assert aligned - 8e-9 < release < aligned
+    assert release == pytest.approx(aligned - 4e-9 + 0.3e-9)
