@@ -21,7 +21,7 @@ The oscillator is a two-conductor TopMetal2 ring closed with a half twist, susta
 
 ## 2. Results
 
-The table below gives each row of the specification with its figure on this design. Every figure comes from the schematic (no block is drawn yet), in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits are those of this revision. Revision 4 of the loop logic has come since (doc/logic.md): 125 MHz timing on the kit's cells, multi-band steps, learned band steps, the end-band rules, lock under drift and the pull-in hold, with the logic's output delay in the loop decks and the model set at each corner from its timing check. It changes the loop, model and logic rows. In the CI run of commit c0245c2 (schematic) revision 4 gives cold_start 6.136, 6.752 and 6.520 µs and random_jitter 0.715, 0.612 and 0.772 ps at typ, slow and fast; lock_corners 26 and 21 cycles, power 17.69 and 21.46 mW and model_agreement 66.4 and 47.7 % at slow and fast, where the typical settling run stopped at a source corner (doc/notes/loop-cosim-delay.md); and, on commit 0d7e1f7, logic_bench 0 over 75 cases, calibration_failure 1, monitor_detect 1,509 cycles, monitor_false 0 and reset_known 0. The table keeps the figures of e32ed77. Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
+The table below gives each row of the specification with its figure on this design. Every figure comes from the schematic (no block is drawn yet), in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits are those of this revision. Revision 4 of the loop logic has come since (doc/logic.md): 125 MHz timing on the kit's cells, multi-band steps, learned band steps, the end-band rules, lock under drift and the pull-in hold, with the logic's output delay in the loop decks and the model set at each corner from its timing check. It changes the loop, model and logic rows. In the CI run of commit c0245c2 (schematic) revision 4 gives cold_start 6.136, 6.752 and 6.520 µs and random_jitter 0.715, 0.612 and 0.772 ps at typ, slow and fast; lock_corners 26 and 21 cycles, power 17.69 and 21.46 mW and model_agreement 66.4 and 47.7 % at slow and fast, where the typical settling run stopped at a source corner (doc/notes/loop-cosim-delay.md) and, in the CI run of commit abb975d, started from a lead-in decision (doc/notes/loop-settle-release.md); and, on commit 0d7e1f7, logic_bench 0 over 75 cases, calibration_failure 1, monitor_detect 1,509 cycles, monitor_false 0 and reset_known 0. The table keeps the figures of e32ed77. Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
