@@ -21,13 +21,12 @@ module lock_detect #(
   input  logic       freq_flag,
   output logic       lock,
   output logic       lock_seen,
-  output logic       lock_held,
+  output logic       lock_hold,    // in acquisition after a step over a learned edge
   output logic       loss
 );
 
   logic [5:0] lock_count;
   logic [5:0] count_next;
-  logic       lock_hold;
   logic       hold_next;
   logic       lock_next;
 
@@ -64,8 +63,5 @@ module lock_detect #(
       lock_hold  <= hold_next;
     end
   end
-
-  // In acquisition after a step over a learned edge, with lock held
-  assign lock_held = lock_hold;
 
 endmodule

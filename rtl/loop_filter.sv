@@ -620,7 +620,7 @@ module loop_filter #(
     .freq_flag        (freq_flag),
     .lock             (lock),
     .lock_seen        (lock_seen),
-    .lock_held        (lock_held),
+    .lock_hold        (lock_held),
     .loss             (loss)
   );
 

@@ -78,7 +78,7 @@ The band table at each corner is given below in GHz, from the band runs of the s
 
 ## 3. Runs and results
 
-The cold start runs 240 cases, every one of the 15 bands at fine code 128 with 16 start phases. Phase k puts the first divided edge (k/16 − 1/2)·T from the load edge, −4 to +3.5 ns in steps of 0.5 ns, wrapped into half a divided period of that band. The logic starts cold in the frequency state and runs 2,500 cycles (20 µs). Each case is judged as the cold_start row describes, by the time from reset release to the first edge after which the mean of |e − t_os| over 32 reference cycles stays under 5 ps to the end of the run. A case that never gets there counts as the run's 20 µs, a lower bound that fails the row's 10 µs, and model.coldstart_unsettled counts such cases. Before revision 4 of the logic such a case failed the bench, which left the row without a value: in the CI run of commit c0245c2 the fault fine_unit_half_width (every fine unit at half its width) stranded 9 of 240 starts at typ, and the fault check found no row failing.
+The cold start runs 240 cases, every one of the 15 bands at fine code 128 with 16 start phases. Phase k puts the first divided edge (k/16 − 1/2)·T from the load edge, −4 to +3.5 ns in steps of 0.5 ns, wrapped into half a divided period of that band. The logic starts cold in the frequency state and runs 2,500 cycles (20 µs). Each case is judged as the cold_start row describes, by the time from reset release to the first edge after which the mean of |e − t_os| over 32 reference cycles stays under 5 ps to the end of the run. A case that never gets there counts as the run's 20 µs, a lower bound that fails the row's 10 µs, and model.coldstart_unsettled counts such cases. Before commit abb975d such a case failed the bench, which left the row without a value: in the CI run of commit c0245c2 the fault fine_unit_half_width (every fine unit at half its width) stranded 9 of 240 starts at typ, and the fault check found no row failing.
 
 The start grid runs 102 warm starts in acquisition from the codes nearest 4 GHz at that corner. The start error is +20 or −20 ps, the detector offset 0, +2 or −2 ps in place of the measured one, and the start frequency error −1 to +1 fine unit in steps of 1/8, each run for 1,000 cycles at the corner's output delay d (0.133 in the tables below). A case settles at the first cycle after which e stays within 5 ps of its mean over cycles 104 to 127. The first form judged cycles 40 to 63, which left a case settling after 40 cycles without a figure (doc/notes/model-grid-window.md). It passes when it settles within 40 cycles, the gear shifts to tracking and lock is never lost. The 40 cycles are those of the transistor lock rows (lock_typical, lock_corners). No row holds the grid itself.
 
