@@ -61,6 +61,7 @@ DRIFT_RELOCK    = 500
 GAP_UNITS       = 20
 GAP_BAND        = TARGET_BAND
 GAP_LIMIT       = 8000
+GAP_FLAG_LIMIT  = 1250            # cycles from the load edge to cal_fail
 GAP_HOLD        = 1000
 RANGE_LIMIT     = 8000
 RANGE_HOLD      = 500
@@ -173,12 +174,18 @@ class Loop:
         self.transfers = deque()
         self.phase = None
         self.reads = []
+        self.word_handle = None
+        self.word = None
 
     # ==========================================================================
     # Start-up
     # ==========================================================================
 
-    async def start(self, preset_band, preset_fine, warm_start=0, registers=True):
+    async def start(self, preset_band, preset_fine, warm_start=0, registers=False):
+        # A chip starts cold from the reset registers, so only a warm start may
+        # have the table's band steps and fine gain written
+        if registers and not warm_start:
+            raise ValueError("a cold start keeps the reset registers")
         dut = self.dut
         self.now = get_sim_time("ps")
         dut.rst_n.value = 0
@@ -220,7 +227,7 @@ class Loop:
         self.analog = AnalogSide(self.parameters, self.table, self.expected, self.start_error,
                                  self.seed, self.frequency_offset, self.drift)
 
-        # Band steps and fine gain of the table, as the model bench loads them
+        # Band steps and fine gain of the table
         if registers:
             band_steps, fine_gain = register_values(self.table, self.parameters.t_ref)
             for edge, step in enumerate(band_steps):
@@ -265,6 +272,23 @@ class Loop:
         if wrong:
             self.record.check(False, f"control lines at cycle {self.cycle}: {'; '.join(wrong)}")
             raise CaseEnd("control lines")
+
+    def watch_word(self):
+        """Reads the RTL's integral word with the outputs from the next cycle on."""
+        self.word_handle = self.dut.loop_filter.integral_word
+
+    def read_word(self):
+        try:
+            word = int(self.word_handle.value)
+        except ValueError:
+            self.record.check(False, f"integral word unknown at cycle {self.cycle}")
+            raise CaseEnd("unknown integral word") from None
+        expected = self.controller.codes.integral_word
+        if word != expected:
+            self.record.check(False, f"RTL and controller differ at cycle {self.cycle}: integral "
+                                     f"word {word} against {expected}")
+            raise CaseEnd("integral words differ")
+        return word
 
     # ==========================================================================
     # Register transfers
@@ -373,6 +397,8 @@ class Loop:
                                in zip(Codes._fields, codes, self.expected) if value != expected)
             self.record.check(False, f"RTL and controller differ at cycle {self.cycle}: {differ}")
             raise CaseEnd("codes differ")
+        if self.word_handle is not None:
+            self.word = self.read_word()
 
         if self.cycle:
             self.analog.advance(codes)
@@ -605,11 +631,12 @@ def picoseconds(seconds):
 # ==============================================================================
 
 async def start_case(dut, record, band, start_error, fine=128, frequency_offset=0.0,
-                     slip_sign=False, clipped_slew=False, table=TYPICAL_TABLE, registers=True):
-    """Cold start judged as the model judges cold_start: the phase error settles
-    within 10 us of reset release, and lock holds to the end."""
+                     slip_sign=False, clipped_slew=False, table=TYPICAL_TABLE):
+    """Cold start from the reset registers judged as the model judges
+    cold_start: the phase error settles within 10 us of reset release, and
+    lock holds to the end."""
     loop = Loop(dut, record, parameters(), table, start_error, frequency_offset)
-    await loop.start(band, fine, warm_start=0, registers=registers)
+    await loop.start(band, fine, warm_start=0)
     errors = []
     states = set()
     lock_cycle = None
@@ -712,7 +739,7 @@ for _name, _fine, _error in RAIL_STARTS:
 # Starts that leave the frequency state near a rail with fd high, so that the
 # slew offset is clipped to the room left (found by a scan of the model over
 # presets, targets and 16 start phases)
-CLIPPED_STARTS = (("slew_clip_high", 200, 220, 2.75e-9), ("slew_clip_low", 55, 35, -2.75e-9))
+CLIPPED_STARTS = (("slew_clip_high", 210, 230, -1.0e-9), ("slew_clip_low", 45, 25, 0.5e-9))
 
 for _name, _fine, _target, _error in CLIPPED_STARTS:
     case(_name)(lambda dut, record, fine=_fine, target=_target, error=_error: start_case(
@@ -763,7 +790,7 @@ async def drift_case(dut, record, edge, upward):
     # A slowing oscillator raises the word, so a step up needs a negative drift
     loop = Loop(dut, record, parameters(), TYPICAL_TABLE, 20e-12, offset,
                 sign * DRIFT * (1 + offset))
-    await loop.start(band, fine, warm_start=1)
+    await loop.start(band, fine, warm_start=1, registers=True)
     lock_cycle = await wait_lock(loop, LOCK_LIMIT)
     record.check(lock_cycle is not None, f"no lock within {LOCK_LIMIT} cycles of the warm start")
     if lock_cycle is None:
@@ -822,8 +849,9 @@ for _edge in range(14):
 # ==============================================================================
 
 async def flagged_case(dut, record, table, frequency_offset, band, ends, limit, hold):
-    """Runs until cal_fail and hold cycles on; returns 1 when cal_fail is set
-    and the wire count held from then on at one of ends."""
+    """Cold start run until cal_fail and hold cycles on. Returns the flag, 1
+    when cal_fail is set and the wire count held from then on at one of ends,
+    and the cycle at which cal_fail rose (None without it)."""
     loop = Loop(dut, record, parameters(), table, 1.0e-9, frequency_offset)
     await loop.start(band, 128, warm_start=0)
     flag_cycle = None
@@ -849,21 +877,26 @@ async def flagged_case(dut, record, table, frequency_offset, band, ends, limit, 
               f"(band {loop.codes.wire_count} at the end)")
     record.figures["flag_cycle"] = flag_cycle
     record.notes.append(f"cal_fail at cycle {flag_cycle}, band {loop.codes.wire_count} at the end")
-    return flagged
+    return flagged, flag_cycle
 
 
 @case("gap")
 async def gap_case(dut, record):
     table = gap_table(TYPICAL_TABLE, GAP_BAND, GAP_UNITS)
     record.figures["noband_flagged"] = 0
-    record.figures["noband_flagged"] = await flagged_case(
+    flagged, flag_cycle = await flagged_case(
         dut, record, table, 0.0, GAP_BAND, (GAP_BAND, GAP_BAND + 1), GAP_LIMIT, GAP_HOLD)
+    record.figures["noband_flagged"] = flagged
+    if flag_cycle is not None:
+        record.check(flag_cycle <= GAP_FLAG_LIMIT,
+                     f"cal_fail at cycle {flag_cycle}, limit {GAP_FLAG_LIMIT}")
 
 
-# Oscillator 10 % slow puts the target above band 14, 13 % fast below band 0
+# Oscillator 11.5 % slow puts the target 1.2 % above band 14, 13 % fast 2.6 %
+# below band 0 (typical table)
 @case("range_high")
 async def range_high_case(dut, record):
-    await flagged_case(dut, record, TYPICAL_TABLE, -0.10, 12, (14,), RANGE_LIMIT, RANGE_HOLD)
+    await flagged_case(dut, record, TYPICAL_TABLE, -0.115, 12, (14,), RANGE_LIMIT, RANGE_HOLD)
 
 
 @case("range_low")
@@ -894,7 +927,7 @@ class Windows:
 
 async def locked_start(dut, record, noise):
     loop = Loop(dut, record, parameters(noise), TYPICAL_TABLE, 20e-12, 0.0)
-    await loop.start(TARGET_BAND, TARGET_FINE, warm_start=1)
+    await loop.start(TARGET_BAND, TARGET_FINE, warm_start=1, registers=True)
     windows = Windows()
     while loop.index < LOCK_LIMIT:
         await loop.step()
@@ -1050,8 +1083,8 @@ for _band, _code, _error in END_TARGETS:
 async def beyond_case(dut, record, band, code):
     record.figures["flagged"] = 0
     offset = offset_beyond(TYPICAL_TABLE, band, code)
-    flagged = await flagged_case(dut, record, TYPICAL_TABLE, offset, END_STARTS[band], (band,),
-                                 RANGE_LIMIT, RANGE_HOLD)
+    flagged, _ = await flagged_case(dut, record, TYPICAL_TABLE, offset, END_STARTS[band], (band,),
+                                    RANGE_LIMIT, RANGE_HOLD)
     record.figures["flagged"] = flagged
 
 
@@ -1076,7 +1109,7 @@ for _scale in SPACINGS:
             lambda dut, record, start=_start, table=_table, target=_target, code=_code,
             error=_error: start_case(dut, record, start, error,
                                      frequency_offset=offset_for(table, target, code),
-                                     table=table, registers=False))
+                                     table=table))
 
 
 # ==============================================================================
@@ -1091,7 +1124,7 @@ DRIFT_LOCK_SET    = 64            # cycles from the shift to the lock bit
 
 async def lock_under_drift_case(dut, record, sign):
     loop = Loop(dut, record, parameters(), TYPICAL_TABLE, 20e-12, 0.0)
-    await loop.start(TARGET_BAND, TARGET_FINE, warm_start=1)
+    await loop.start(TARGET_BAND, TARGET_FINE, warm_start=1, registers=True)
     while loop.index < LOCK_LIMIT:
         await loop.step()
         if loop.codes.state == TRACKING:
@@ -1148,17 +1181,61 @@ for _sign, _word in ((1, "up"), (-1, "down")):
 
 PULL_IN_STEP    = 0.002           # reference frequency step
 PULL_IN_CYCLE   = 2               # cycles from the warm start to the step
+PULL_IN_ERROR   = 20e-12          # s, start phase on the side the step drives it to
 PULL_IN_LIMIT   = 600
+HOLD_RUN        = 10              # cycles, the loop filter's hold run
+
+# The run counts from the first decision after the load, so with no sign
+# change the decision of edge HOLD_RUN is the first past the hold, and the
+# word it moves is read at the edge after it
+PULL_IN_MOVE    = HOLD_RUN + 1
+
+# With the hold run of 10 the typical table peaks at 426 ps up and 365 ps
+# down, and every further held cycle adds about 12 ps, so the limit passes
+# two more at most
+PULL_IN_PEAK    = 450e-12
+
+
+def hold_release(trace):
+    """First index of a trace of (index, bb, integral word), one entry a cycle
+    in order, at which the word differs from the first entry's, or None; and
+    the first index before that at which bb differs from the entry before,
+    or None for a run unbroken up to the move or the end of the trace."""
+    move = change = None
+    previous = None
+    for entry in trace:
+        index, bb, word = entry
+        if previous is not None and index != previous[0] + 1:
+            raise ValueError(f"trace goes from cycle {previous[0]} to {index}")
+        if bb not in (0, 1):
+            raise ValueError(f"bb at cycle {index} is {bb!r}")
+        if isinstance(word, bool) or not isinstance(word, int):
+            raise ValueError(f"integral word at cycle {index} is {word!r}")
+        if previous is None:
+            first = word
+        elif word != first:
+            move = index
+            break
+        elif change is None and bb != previous[1]:
+            change = index
+        previous = entry
+    if previous is None:
+        raise ValueError("empty trace")
+    return move, change
 
 
 async def pull_in_case(dut, record, sign):
     """A 0.2 % reference step two cycles after a warm start with 20 ps of
-    phase error, before the first sign change, must be followed inside the
-    fd window (fd low throughout) and lock."""
-    loop = Loop(dut, record, parameters(), TYPICAL_TABLE, 20e-12, 0.0)
-    await loop.start(TARGET_BAND, TARGET_FINE, warm_start=1)
+    phase error that the step drives further from lock, so that the hold ends
+    on its run, must be followed inside the fd window (fd low throughout) and
+    lock. The integral word must first move when the run passes HOLD_RUN."""
+    loop = Loop(dut, record, parameters(), TYPICAL_TABLE, sign * PULL_IN_ERROR, 0.0)
+    await loop.start(TARGET_BAND, TARGET_FINE, warm_start=1, registers=True)
+    loop.watch_word()
+    trace = []
     for _ in range(PULL_IN_CYCLE):
         await loop.step()
+        trace.append((loop.index, loop.sample.bb, loop.word))
     record.check(loop.codes.state == ACQUISITION,
                  f"in the {STATE_NAMES[loop.codes.state]} state at the step")
     loop.analog.frequency_offset = reference_step(sign * PULL_IN_STEP)
@@ -1171,6 +1248,7 @@ async def pull_in_case(dut, record, sign):
     while loop.index < PULL_IN_LIMIT:
         await loop.step()
         codes = loop.codes
+        trace.append((loop.index, loop.sample.bb, loop.word))
         states.add(codes.state)
         fd_high += loop.sample.fd
         largest = max(largest, abs(loop.sample.error))
@@ -1181,7 +1259,16 @@ async def pull_in_case(dut, record, sign):
             if loop.index >= lock_cycle + COLD_AFTER:
                 break
     await loop.settle_transfers()
+    move, change = hold_release(trace)
 
+    record.check(change is None, f"hold left by a sign change at cycle {change}, the integral "
+                                 f"word moving at cycle {move}")
+    record.check(move is not None and move <= PULL_IN_MOVE,
+                 f"integral word first moved at cycle "
+                 f"{'never' if move is None else move}, limit {PULL_IN_MOVE}")
+    record.check(largest <= PULL_IN_PEAK,
+                 f"largest |e| {largest * 1e12:.1f} ps after the step, limit "
+                 f"{PULL_IN_PEAK * 1e12:g} ps")
     record.check(fd_high == 0, f"fd high in {fd_high} cycles after the step")
     record.check(lock_cycle is not None, f"no lock within {PULL_IN_LIMIT} cycles")
     record.check(lock_low == 0, f"lock low in {lock_low} cycles after it was set")
@@ -1191,10 +1278,12 @@ async def pull_in_case(dut, record, sign):
     record.check(not loop.codes.cal_fail, "cal_fail set")
     record.figures["fd_high_cycles"] = fd_high
     record.figures["lock_cycle"] = lock_cycle
+    record.figures["word_move_cycle"] = move
     record.figures["largest_error_ps"] = round(largest * 1e12, 2)
-    record.notes.append(f"reference {sign * PULL_IN_STEP * 100:+.1f} % at cycle {stepped}: "
-                        f"largest |e| {largest * 1e12:.1f} ps, fd high in {fd_high} cycles, "
-                        f"lock at cycle {lock_cycle}")
+    record.notes.append(f"start phase {sign * PULL_IN_ERROR * 1e12:+.0f} ps, reference "
+                        f"{sign * PULL_IN_STEP * 100:+.1f} % at cycle {stepped}: integral word "
+                        f"first moved at cycle {move}, largest |e| {largest * 1e12:.1f} ps, fd "
+                        f"high in {fd_high} cycles, lock at cycle {lock_cycle}")
 
 
 for _sign, _word in ((1, "up"), (-1, "down")):
@@ -1207,15 +1296,15 @@ for _sign, _word in ((1, "up"), (-1, "down")):
 # ==============================================================================
 
 # Band table of the slow corner from the model bench (Sampled loop model,
-# section 2). Its step over edge 3 is 165 units up and 158 down against 140
-# in the reset register, so the step down is taken with a register learned
-# 6.5 units from its own recentre.
+# section 2), rounded to 0.1 MHz. Its step over edge 3 is 99 units up and 88
+# down against 93 in the reset register, so the step down is taken with a
+# register learned 11 units from its own recentre.
 SLOW_TABLE = BandTable(
-    [3.6877e9, 3.7386e9, 3.7990e9, 3.8477e9, 3.9027e9, 3.9501e9, 4.0012e9, 4.0481e9,
-     4.0987e9, 4.1419e9, 4.1878e9, 4.2328e9, 4.2804e9, 4.3240e9, 4.3695e9],
-    [3.7685e9, 3.8240e9, 3.8878e9, 3.9385e9, 4.0082e9, 4.0581e9, 4.1110e9, 4.1596e9,
-     4.2115e9, 4.2552e9, 4.3010e9, 4.3482e9, 4.3954e9, 4.4382e9, 4.4955e9],
-    0.4575)
+    [3.6832e9, 3.7174e9, 3.7538e9, 3.7858e9, 3.8174e9, 3.8640e9, 3.9138e9, 3.9577e9,
+     4.0029e9, 4.0495e9, 4.0956e9, 4.1402e9, 4.1870e9, 4.2336e9, 4.2814e9],
+    [3.7714e9, 3.8081e9, 3.8472e9, 3.8811e9, 3.9242e9, 3.9722e9, 4.0250e9, 4.0714e9,
+     4.1190e9, 4.1661e9, 4.2126e9, 4.2579e9, 4.3048e9, 4.3599e9, 4.4094e9],
+    0.4798)
 
 LEARN_EDGE      = 3
 LEARN_UNITS     = 1 / 256         # drift in fine units a cycle
@@ -1223,7 +1312,7 @@ LEARN_TOLERANCE = 3               # fine units from the table's step
 LEARN_PEAK      = 30e-12          # s, second crossing
 LEARN_FIRST     = 3000            # cycles from lock to the first step
 LEARN_SETTLE    = 200             # cycles in tracking before the registers are read
-LEARN_SECOND    = 24000           # cycles from the turn to the second step
+LEARN_SECOND    = 36000           # cycles from the turn to the second step
 LEARN_AFTER     = 500             # cycles after the second step
 LEARN_WINDOW    = 500
 
@@ -1237,7 +1326,7 @@ async def learned_step_case(dut, record):
     offset = offset_for(table, band, fine)
     true_step = round(edge_steps(table, LEARN_EDGE)[0])
     loop = Loop(dut, record, parameters(), table, 20e-12, offset)
-    await loop.start(band, fine, warm_start=1, registers=False)
+    await loop.start(band, fine, warm_start=1)
     lock_cycle = await wait_lock(loop, LOCK_LIMIT)
     if not record.check(lock_cycle is not None,
                         f"no lock within {LOCK_LIMIT} cycles of the warm start"):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
+import json
 import math
 import os
 import re
@@ -444,7 +445,10 @@ def run_model(parameters):
     try:
         table, settings = model_inputs(parameters)
         factory = loop.controller_factory(table, settings.t_ref)
-        cold = loop.cold_start(settings, table, factory)
+        # A chip starts cold from the registers' reset values
+        cold = loop.cold_start(settings, table,
+                               loop.controller_factory(table, settings.t_ref,
+                                                       reset_registers=True))
         grid = loop.run_grid(settings, table, factory)
         drift = loop.band_drift(settings, table, factory)
     except (loop.LoopError, oscillator_model.OscillatorError, MeasurementError) as error:
@@ -483,6 +487,79 @@ def run_model(parameters):
     figures["retime_delay_ps"] = settings.retime_delay * 1e12
     figures["output_delay_cycles"] = settings.output_delay
     return figures, misses
+
+
+# ==============================================================================
+# Cold starts with wrong registers
+# ==============================================================================
+
+# Start phases a band for each register error pair, half the row's 16, which
+# keeps the eight pairs to about 2 minutes of CPU a corner
+ERROR_PHASES = 8
+
+def error_name(gain_error, step_error):
+    """Figure stem of a register error pair, e.g. gain_p35_steps_m20."""
+    parts = []
+    for name, error in (("gain", gain_error), ("steps", step_error)):
+        if error:
+            parts.append(f"{name}_{'p' if error > 0 else 'm'}{abs(error) * 100:02.0f}")
+    if not parts:
+        raise RunError("a register error pair of two zeros names no case")
+    return "_".join(parts)
+
+
+def cold_with_errors(parameters, gain_error, step_error, phases=ERROR_PHASES):
+    """Cold starts from every band with FINE_GAIN and the band steps off the
+    corner's."""
+    table, settings = model_inputs(parameters)
+    factory = sampled_loop.scaled_factory(table, settings.t_ref, gain_error, step_error)
+    return sampled_loop.cold_start(settings, table, factory, phases=phases)
+
+
+def error_figures(name, results, run_length):
+    """Worst start, starts over the limit, starts never settled and starts
+    with cal_fail of one register error pair."""
+    if not results:
+        raise RunError(f"cold start with {name}: no cases were run")
+    worst = max(results, key=lambda result: (result.lock_time is None, result.lock_time or 0))
+    slowest = run_length if worst.lock_time is None else worst.lock_time
+    print(f"cold start with {name}, worst of {len(results)}: {worst.describe()}", file=sys.stderr)
+    return {f"coldstart_{name}_us": slowest * 1e6,
+            f"coldstart_{name}_over": sum(not result.passed for result in results),
+            f"coldstart_{name}_unsettled": sum(result.lock_time is None for result in results),
+            f"coldstart_{name}_cal_fail": sum(result.cal_fail for result in results)}
+
+
+def run_errors(parameters, errors=None, run=cold_with_errors, workers=WORKERS):
+    """Cold starts with FINE_GAIN 35 % and the band steps 20 % off the
+    corner's, each alone and in combination, one process a pair. They judge
+    no row: the frequency state must converge in each, which the counts of
+    starts never settled and with cal_fail show."""
+    loop = sampled_loop
+    errors = loop.register_errors() if errors is None else errors
+    run_length = loop.COLD_CYCLES * parameters["t_ref"]
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {}
+    try:
+        if workers > 1:
+            with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+                runs = [(error_name(*pair), pool.submit(run, parameters, *pair))
+                        for pair in errors]
+                results = [(name, future.result()) for name, future in runs]
+        else:
+            results = [(error_name(*pair), run(parameters, *pair)) for pair in errors]
+        for name, cases in results:
+            figures.update(error_figures(name, cases, run_length))
+    except (loop.LoopError, oscillator_model.OscillatorError, MeasurementError) as error:
+        raise RunError(f"the cold starts with register errors stopped: {error}") from error
+    figures["coldstart_errors_unsettled"] = sum(
+        value for key, value in figures.items() if key.endswith("_unsettled"))
+    figures["coldstart_errors_cal_fail"] = sum(
+        value for key, value in figures.items() if key.endswith("_cal_fail"))
+    # The workers' CPU, counted once the pool has ended them
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_errors_s"] = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
+    return figures
 
 
 # ==============================================================================
@@ -1129,6 +1206,8 @@ def main():
         parameters, cpu, done = measure(directory, header, netlist, vdd)
         parameters.setdefault("output_delay", output_delay_estimate(
             os.environ.get("SIGNOFF_CORNER", ""), parameters["t_ref"]))
+        # The measured set, for model runs outside the bench
+        (directory / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
         inputs = noise_inputs(directory, done, header, netlist, vdd)
         cpu["pair"] = inputs["pair_seconds"]
         cpu["divider_noise"] = inputs["divider_noise_seconds"]
@@ -1142,6 +1221,9 @@ def main():
         results, misses = run_model(parameters)
         results["cpu_model_s"] = time.process_time() - start
         print_figures(results)
+
+        errors = run_errors(parameters)
+        print_figures(errors)
 
         # The sweep judges a budget of the plan and no row, so a crossing
         # without a figure is printed and counted and voids no row's figure

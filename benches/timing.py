@@ -38,13 +38,19 @@ DRIVER        = "sg13g2_buf_4"
 TREE_BUFFER   = "sg13g2_buf_4"
 TREE_FANOUT   = 8                         # the Liberty's fanout limit
 MAX_FANOUT    = 16                        # nets over this get a buffer tree
+CLOCKS        = ("clk", "div_tap")
+CLOCK_BUFFER  = "sg13g2_buf_8"            # the flow's CTS pick on this platform
+UTILISATION   = 0.40                      # the flow's core utilisation on this logic
+CLOCK_WIRE_PF = 1.448e-4                  # a micron, the flow's clock wire estimate
+ROUNDING_NS   = 2e-4                      # of figures reported to 0.1 ps
 ABC_LOAD_FF   = 6.0
 DONT_USE      = ("sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2")
 TIE_CELLS     = ("sg13g2_tiehi", "sg13g2_tielo")
 CODE_LINES    = {"band": 14, "fseg": 15, "funit": 16, "prop": 32}
 RUN_LIMIT     = 900                       # seconds a tool, a hang guard
 
-PLACEHOLDER = re.compile(r"@[A-Z_]+@")
+TOP         = "clockgen_ctrl"
+PLACEHOLDER = re.compile(r"@[A-Z_0-9]+@")
 NUMBER      = r"-?\d+(?:\.\d+)?"
 PIN         = r"\S+"
 
@@ -85,6 +91,59 @@ def parse_stat(text):
     return {"cells": int(cells[0]), "area_um2": float(area[0])}
 
 
+MODULE_SECTION = re.compile(r"^=== (.+) ===$", re.MULTILINE)
+STAT_CELLS     = re.compile(r"^\s+(\d+)\s+\S+\s+cells$", re.MULTILINE)
+
+
+def module_block(name):
+    """The top's instance that holds a module of the hierarchical stat
+    report; the top itself for its own logic."""
+    if name == TOP:
+        return TOP
+    match = re.fullmatch(rf"\w+\${TOP}\.(\w+)(?:\..+)?", name)
+    if match is None:
+        raise TimingError(f"module stat report: module {name!r} has no instance path")
+    return match.group(1)
+
+
+def parse_modules(text):
+    """Cells and area of each of the top's instances, its submodules
+    included, and of the top's own logic, from stat -liberty of the
+    hierarchical pass; they must add up to the hierarchy's total."""
+    parts = MODULE_SECTION.split(text)
+    blocks, total = {}, None
+    for name, body in zip(parts[1::2], parts[2::2]):
+        if name == "design hierarchy":
+            label = f"top module '\\{TOP}'"
+        else:
+            label = f"module '\\{name}'"
+        cells = STAT_CELLS.findall(body)
+        area = re.findall(rf"^\s+Chip area for {re.escape(label)}: ({NUMBER})$", body, re.MULTILINE)
+        if len(cells) != 1 or len(area) != 1:
+            raise TimingError(f"module stat report unparsed: {name} has {len(cells)} cell counts, "
+                              f"{len(area)} areas")
+        if name == "design hierarchy":
+            if total is not None:
+                raise TimingError("module stat report has two hierarchy totals")
+            total = {"cells": int(cells[0]), "area_um2": float(area[0])}
+            continue
+        block = blocks.setdefault(module_block(name), {"cells": 0, "area_um2": 0.0})
+        block["cells"] += int(cells[0])
+        block["area_um2"] += float(area[0])
+
+    if total is None:
+        raise TimingError("module stat report has no hierarchy total")
+    if TOP not in blocks:
+        raise TimingError(f"module stat report has no section of {TOP}")
+    cells = sum(block["cells"] for block in blocks.values())
+    area = sum(block["area_um2"] for block in blocks.values())
+    if cells != total["cells"] or abs(area - total["area_um2"]) > 0.01:
+        raise TimingError(f"module stat report: the modules add up to {cells} cells in {area:.1f} um2, "
+                          f"the hierarchy to {total['cells']} in {total['area_um2']:.1f}")
+    ordered = dict(sorted(blocks.items(), key=lambda item: -item[1]["area_um2"]))
+    return {**total, "modules": ordered}
+
+
 def code_names():
     return {f"{bus}[{bit}]" for bus, width in CODE_LINES.items() for bit in range(width)}
 
@@ -99,9 +158,18 @@ REPORT_LINES = {
     "hold_slack_ns":     re.compile(rf"hold_slack_ns ({NUMBER})"),
     "hold_start":        re.compile(rf"hold_start ({PIN})"),
     "hold_end":          re.compile(rf"hold_end ({PIN})"),
+    "register_hold_slack_ns": re.compile(rf"register_hold_slack_ns ({NUMBER})"),
+    "register_hold_start":    re.compile(rf"register_hold_start ({PIN})"),
+    "register_hold_end":      re.compile(rf"register_hold_end ({PIN})"),
     "recovery_slack_ns": re.compile(rf"recovery_slack_ns ({NUMBER})"),
     "removal_slack_ns":  re.compile(rf"removal_slack_ns ({NUMBER})"),
 }
+TREE_ITEMS = {"tree_levels": r"\d+", "tree_buffers": r"\d+", "tree_sinks": r"\d+",
+              "latency_min_ns": NUMBER, "latency_max_ns": NUMBER, "skew_ns": NUMBER}
+REPORT_LINES.update({f"{clock}_{item}": re.compile(rf"{clock}_{item} ({form})")
+                     for clock in CLOCKS for item, form in TREE_ITEMS.items()})
+COUNTS = {"flops", "tree_buffers"} | {f"{clock}_{item}" for clock in CLOCKS
+                                      for item in TREE_ITEMS if item.startswith("tree_")}
 CODE_TIMED = re.compile(rf"code (\w+\[\d+\]) ({NUMBER}) ({NUMBER})")
 CODE_TIED  = re.compile(r"code (\w+\[\d+\]) tied (\w+)")
 CHECK      = re.compile(r"check_setup (.*)")
@@ -162,13 +230,38 @@ def parse_report(text, corner):
     result = {name: float(value) for name, value in items.items()
               if name.endswith("_ns")}
     result.update({name: items[name] for name in
-                   ("setup_start", "setup_end", "hold_start", "hold_end")})
-    result["flops"] = int(items["flops"])
-    result["tree_buffers"] = int(items["tree_buffers"])
+                   ("setup_start", "setup_end", "hold_start", "hold_end",
+                    "register_hold_start", "register_hold_end")})
+    result.update({name: int(items[name]) for name in COUNTS})
+    if result["register_hold_slack_ns"] < result["hold_slack_ns"] - ROUNDING_NS:
+        raise TimingError(f"{corner}: hold slack between flops {result['register_hold_slack_ns']} ns "
+                          f"is below the worst, {result['hold_slack_ns']} ns")
+    check_trees(result, corner)
     result["clock_to_code_min_ns"] = min(early for early, _ in timed.values())
     result["clock_to_code_max_ns"] = max(late for _, late in timed.values())
     result["tied_lines"] = len(tied)
     return result
+
+
+def check_trees(result, corner):
+    """Each clock tree's figures must be consistent, and the trees must
+    reach every flop."""
+    for clock in CLOCKS:
+        lowest, highest = result[f"{clock}_latency_min_ns"], result[f"{clock}_latency_max_ns"]
+        skew = result[f"{clock}_skew_ns"]
+        if not 0 <= lowest <= highest:
+            raise TimingError(f"{corner}: {clock} latency min {lowest} ns, max {highest} ns")
+        if abs(skew - (highest - lowest)) > ROUNDING_NS:
+            raise TimingError(f"{corner}: {clock} skew {skew} ns is not max {highest} "
+                              f"less min {lowest} ns")
+        levels, buffers = result[f"{clock}_tree_levels"], result[f"{clock}_tree_buffers"]
+        sinks = result[f"{clock}_tree_sinks"]
+        if sinks > 1 and not 1 <= levels <= buffers < sinks:
+            raise TimingError(f"{corner}: {clock} tree of {levels} levels and {buffers} buffers "
+                              f"for {sinks} sinks")
+    reached = sum(result[f"{clock}_tree_sinks"] for clock in CLOCKS)
+    if reached != result["flops"]:
+        raise TimingError(f"{corner}: clock trees reach {reached} of {result['flops']} flops")
 
 
 def verdict(results):
@@ -225,13 +318,14 @@ def sources(root=ROOT):
 
 
 def synthesise(folder, files):
-    """Maps clockgen_ctrl onto the kit's cells; returns the netlist and stat figures."""
+    """Maps clockgen_ctrl onto the kit's cells; returns the flat netlist, its
+    stat figures and those of the hierarchical pass by module."""
     folder = Path(folder)
     liberty = library(SYNTH_CORNER)
     constraints = folder / "abc.constr"
     constraints.write_text(f"set_driving_cell {DRIVER}\nset_load {ABC_LOAD_FF}\n")
-    netlist, stat = folder / "clockgen_ctrl.v", folder / "stat.txt"
-    for path in (netlist, stat):
+    netlist, stat, modules = folder / "clockgen_ctrl.v", folder / "stat.txt", folder / "modules.txt"
+    for path in (netlist, stat, modules):
         path.unlink(missing_ok=True)
     script = fill(SYNTH_TEMPLATE.read_text(), {
         "SOURCES":     " ".join(str(path) for path in files),
@@ -240,16 +334,17 @@ def synthesise(folder, files):
         "PERIOD_PS":   round(PERIOD_NS * 1000),
         "CONSTRAINTS": constraints,
         "STAT":        stat,
+        "MODULES":     modules,
         "NETLIST":     netlist,
     })
     (folder / "synth.ys").write_text(script)
     run_tool(["yosys", "-q", "-l", "yosys.log", "-s", "synth.ys"], folder, "yosys.out")
-    if not netlist.is_file() or not stat.is_file():
+    if not netlist.is_file() or not stat.is_file() or not modules.is_file():
         raise TimingError("yosys wrote no netlist or no stat report")
-    return netlist, parse_stat(stat.read_text())
+    return netlist, parse_stat(stat.read_text()), parse_modules(modules.read_text())
 
 
-def time_corner(folder, netlist, corner):
+def time_corner(folder, netlist, corner, core_area):
     """One OpenSTA session at one corner; returns its parsed report."""
     folder = Path(folder)
     report = folder / f"report_{corner}.txt"
@@ -272,6 +367,9 @@ def time_corner(folder, netlist, corner):
         "TREE_BUFFER":  TREE_BUFFER,
         "TREE_FANOUT":  TREE_FANOUT,
         "MAX_FANOUT":   MAX_FANOUT,
+        "CLOCK_BUFFER": CLOCK_BUFFER,
+        "CORE_AREA_UM2": f"{core_area:.0f}",
+        "CLOCK_WIRE_PF": CLOCK_WIRE_PF,
     })
     (folder / f"sta_{corner}.tcl").write_text(script)
     log = run_tool(["sta", "-no_init", "-no_splash", "-exit", f"sta_{corner}.tcl"],
@@ -309,14 +407,21 @@ def delay_text(results, rtl_revision):
         "# " + "-" * 78,
         "",
         f"# Generated by benches/timing.py from the RTL of revision {rtl_revision}.",
-        f"# Pre-layout with ideal clocks, {LOAD_PF * 1000:g} fF a line, "
-        f"{DERATE * 100:g} % derate, over every band, fseg, funit and prop line.",
+        "# Pre-layout with an estimated clock tree (fanout 8 of "
+        f"{CLOCK_BUFFER}, wire capacitance",
+        "# estimated, propagated), timed from the clk port, "
+        f"{LOAD_PF * 1000:g} fF a line, {DERATE * 100:g} % derate,",
+        "# over every band, fseg, funit and prop line. The clock latency and skew are",
+        "# those of clk at its register clock pins, late derate.",
     ]
     for corner in CORNERS:
         result = results[corner]
         lines += ["", f"[{corner}]",
                   f"clock_to_code_min_ns = {result['clock_to_code_min_ns']:.4f}",
-                  f"clock_to_code_max_ns = {result['clock_to_code_max_ns']:.4f}"]
+                  f"clock_to_code_max_ns = {result['clock_to_code_max_ns']:.4f}",
+                  f"clock_latency_min_ns = {result['clk_latency_min_ns']:.4f}",
+                  f"clock_latency_max_ns = {result['clk_latency_max_ns']:.4f}",
+                  f"clock_skew_ns        = {result['clk_skew_ns']:.4f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -333,16 +438,33 @@ def code_delay(corner, path=DELAY_FILE):
 # Main
 # ==============================================================================
 
-def figures(cells, results):
+def figures(cells, modules, results):
+    first = next(iter(results.values()))
     lines = [("timing.cells", cells["cells"]), ("timing.area_um2", f"{cells['area_um2']:.1f}"),
-             ("timing.flops", next(iter(results.values()))["flops"]),
-             ("timing.tree_buffers", next(iter(results.values()))["tree_buffers"])]
+             ("timing.flops", first["flops"]),
+             ("timing.tree_buffers", first["tree_buffers"])]
+    for clock in CLOCKS:
+        for item in ("levels", "buffers", "sinks"):
+            lines.append((f"timing.{clock}.tree_{item}", first[f"{clock}_tree_{item}"]))
+    lines += [("timing.modules.cells", modules["cells"]),
+              ("timing.modules.area_um2", f"{modules['area_um2']:.1f}")]
+    for name, module in modules["modules"].items():
+        lines += [(f"timing.module.{name}.cells", module["cells"]),
+                  (f"timing.module.{name}.area_um2", f"{module['area_um2']:.1f}")]
     for corner, result in results.items():
-        for name in ("setup_slack_ns", "hold_slack_ns", "recovery_slack_ns", "removal_slack_ns",
+        for name in ("setup_slack_ns", "hold_slack_ns", "register_hold_slack_ns",
+                     "recovery_slack_ns", "removal_slack_ns",
                      "clock_to_code_min_ns", "clock_to_code_max_ns"):
             lines.append((f"timing.{corner}.{name}", f"{result[name]:.3f}"))
+        for clock in CLOCKS:
+            for name in ("latency_min_ns", "latency_max_ns", "skew_ns"):
+                lines.append((f"timing.{corner}.{clock}_{name}", f"{result[f'{clock}_{name}']:.3f}"))
         lines.append((f"timing.{corner}.setup_start", result["setup_start"]))
         lines.append((f"timing.{corner}.setup_end", result["setup_end"]))
+        lines.append((f"timing.{corner}.hold_start", result["hold_start"]))
+        lines.append((f"timing.{corner}.hold_end", result["hold_end"]))
+        lines.append((f"timing.{corner}.register_hold_start", result["register_hold_start"]))
+        lines.append((f"timing.{corner}.register_hold_end", result["register_hold_end"]))
     return lines
 
 
@@ -353,15 +475,18 @@ def check(folder, delay_file):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    netlist, cells = synthesise(folder, sources())
-    results = {corner: time_corner(folder, netlist, corner) for corner in CORNERS}
-    flops = {result["flops"] for result in results.values()}
-    if len(flops) != 1:
-        raise TimingError(f"flop counts differ between corners: {sorted(flops)}")
+    rtl_revision = revision()
+    netlist, cells, modules = synthesise(folder, sources())
+    core_area = cells["area_um2"] / UTILISATION
+    results = {corner: time_corner(folder, netlist, corner, core_area) for corner in CORNERS}
+    for name in sorted(COUNTS):
+        counts = {result[name] for result in results.values()}
+        if len(counts) != 1:
+            raise TimingError(f"{name} differs between corners: {sorted(counts)}")
 
     if delay_file is not None:
-        Path(delay_file).write_text(delay_text(results, revision()))
-    return cells, results
+        Path(delay_file).write_text(delay_text(results, rtl_revision))
+    return cells, modules, results
 
 
 def main(argv=None):
@@ -374,17 +499,18 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        cells, results = check(arguments.out, delay_file)
+        cells, modules, results = check(arguments.out, delay_file)
     except TimingError as error:
         print(f"timing check failed: {error}", file=sys.stderr)
         print("timing.verdict = fail (the check did not complete)")
         return 1
 
-    for name, value in figures(cells, results):
-        print(f"{name} = {value}")
-    print(f"timing.run_s = {time.monotonic() - start:.0f}")
+    lines = [f"{name} = {value}" for name, value in figures(cells, modules, results)]
+    lines.append(f"timing.run_s = {time.monotonic() - start:.0f}")
     passed, reason = verdict(results)
-    print("timing.verdict = pass" if passed else f"timing.verdict = fail ({reason})")
+    lines.append("timing.verdict = pass" if passed else f"timing.verdict = fail ({reason})")
+    (Path(arguments.out) / "figures.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
     return 0 if passed else 1
 
 

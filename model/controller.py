@@ -111,19 +111,21 @@ class BandDecision:
     learn_value:    int
     learn_clear:    int
     clear_edge:     int
+    learning:       int = 0
 
 
 class BandSearch:
 
     def __init__(self, preset_band, high_threshold=240, low_threshold=15,
                  persist_cycles=16, wire_max=14, end_cycles=2048, learn_cycles=64,
-                 correction_cap=64, step_min=15, step_max=225):
+                 learn_deadline=190, correction_cap=64, step_min=15, step_max=225):
         self.high_threshold = high_threshold
         self.low_threshold  = low_threshold
         self.persist_cycles = persist_cycles
         self.wire_max       = wire_max
         self.end_cycles     = end_cycles
         self.learn_cycles   = learn_cycles
+        self.learn_deadline = learn_deadline
         self.correction_cap = correction_cap
         self.step_min       = step_min
         self.step_max       = step_max
@@ -147,6 +149,8 @@ class BandSearch:
         self.learn_before   = 0
         self.learn_sum      = 0
         self.learn_count    = 0
+        self.learn_age      = 0
+        self.learn_first    = 0
         self.end_count      = 0
 
     @property
@@ -157,7 +161,7 @@ class BandSearch:
         return int(self.jump_active or quotient_ready)
 
     def evaluate(self, integral_word, enable, state, lock, lock_seen, settled, quotient_ready,
-                 quotient, quotient_up, learned, band_steps):
+                 quotient, quotient_up, learned, band_steps, hold_acquisition=0):
         integer_part = integral_word >> 6
         high = int(integer_part > self.high_threshold)
         low = int(integer_part < self.low_threshold)
@@ -202,19 +206,28 @@ class BandSearch:
         tracking_step = int(stepping and state == TRACKING and lock)
         learn_start = int(tracking_step and persisted)
         step_learned = int(tracking_step and edge < self.wire_max and (learned >> edge) & 1)
-        # A slew or frequency state after the step leaves the learning open:
-        # the mean comes once the loop is back in tracking
-        learn_abort = int(stepping or (self.learn_count != 0 and state != TRACKING))
+        # A drop out of tracking while the word is summed restarts the sum,
+        # but only while a new window can still end by the deadline, because
+        # a drift through a long drop would be taken for part of the step
+        late = int(self.learn_age > self.learn_deadline - self.learn_cycles)
+        dropped = int(self.learn_count != 0 and state != TRACKING)
+        learn_restart = int(self.learning and not stepping and dropped and not late)
+        learn_abort = int(stepping or (self.learning and late
+                                       and (dropped or self.learn_count == 0)))
         learn_end = int(self.learning and not learn_abort and self.learn_count == self.learn_cycles)
         after = self.learn_sum
         difference = self.learn_before - after if self.learn_up else after - self.learn_before
         units = (difference + 2048) >> 12
-        if difference < 0 or units < self.step_min:
-            learn_value = self.step_min
-        else:
-            learn_value = min(units, self.step_max)
+        # The two halves of the window must agree within one unit, and a
+        # value beyond the register's range is never taken as learned
+        second = self.learn_sum - self.learn_first
+        halves_agree = abs(self.learn_first - second) <= (self.learn_cycles // 2) << 6
+        in_range = difference >= 0 and self.step_min <= units <= self.step_max
+        learn_value = units & 0xFF
 
-        end_timeout = int(self.end_band and state != TRACKING
+        # The count runs only while acquisition is not held
+        end_counting = int(self.end_band and state != TRACKING)
+        end_timeout = int(end_counting and not hold_acquisition
                           and self.end_count == self.end_cycles - 1)
 
         self._cycle = dict(high=high, persist_next=persist_next, persist_sum_next=persist_sum_next,
@@ -227,7 +240,9 @@ class BandSearch:
                            flag_reversal=flag_reversal, refused=refused, step_up=step_up,
                            stepping=stepping, learn_start=learn_start,
                            learn_abort=learn_abort, learn_end=learn_end,
-                           end_timeout=end_timeout, end_band=self.end_band,
+                           learn_restart=learn_restart,
+                           end_timeout=end_timeout, end_counting=end_counting,
+                           hold_acquisition=hold_acquisition, end_band=self.end_band,
                            settled=settled, state=state,
                            integral_word=integral_word, enable=enable)
 
@@ -238,9 +253,11 @@ class BandSearch:
             jump_done=int(enable and deciding and not stepping),
             jump_remainder=min(self.jump_budget, self.correction_cap << 6),
             jump_up=self.jump_direction, step_learned=step_learned,
-            learn_write=int(enable and learn_end), learn_edge=self.learn_index,
+            learn_write=int(enable and learn_end and halves_agree and in_range),
+            learn_edge=self.learn_index,
             learn_value=learn_value,
-            learn_clear=int(stepping and not learn_start), clear_edge=edge)
+            learn_clear=int(stepping and not learn_start), clear_edge=edge,
+            learning=self.learning)
 
     def clock(self, leave_frequency):
         c = self._cycle
@@ -267,10 +284,17 @@ class BandSearch:
         if leave_frequency:
             self.jump_active    = 0
         elif c["starting"]:
+            quotient = c["quotient"]
+            # Its gain carries the errors of both registers, up to 1.7 with
+            # FINE_GAIN 35 % and the steps 20 % off, so a jump takes three
+            # quarters of the quotient while that covers a band
+            share = quotient - (quotient >> 2)
+            if share >= c["quotient_edge_step"] << 6:
+                quotient = share
             self.jump_active    = 1
             self.jump_acting    = 1
-            self.jump_covers    = int(c["quotient"] >= c["quotient_edge_step"] << 6)
-            self.jump_budget    = c["quotient"]
+            self.jump_covers    = int(quotient >= c["quotient_edge_step"] << 6)
+            self.jump_budget    = quotient
             self.jump_direction = c["quotient_up"]
         elif c["deciding"]:
             self.jump_active    = c["stepping"]
@@ -287,17 +311,25 @@ class BandSearch:
             self.learn_before = c["persist_sum_next"] << 2
             self.learn_sum    = 0
             self.learn_count  = 0
+            self.learn_age    = 0
         elif c["learn_abort"] or c["learn_end"]:
             self.learning     = 0
+            self.learn_count  = 0
+        elif c["learn_restart"]:
+            self.learn_sum    = 0
             self.learn_count  = 0
         elif self.learning and c["settled"] and self.learn_count < self.learn_cycles:
             self.learn_sum    = (self.learn_sum + c["integral_word"]) & 0xFFFFF
             self.learn_count += 1
+            if self.learn_count == self.learn_cycles // 2:
+                self.learn_first = self.learn_sum
+        if self.learning and not c["learn_start"]:
+            self.learn_age    = min(self.learn_age + 1, 255)
 
-        if c["end_band"] and c["state"] != TRACKING:
-            self.end_count = self.end_count if c["end_timeout"] else self.end_count + 1
-        else:
+        if not c["end_counting"]:
             self.end_count = 0
+        elif not c["end_timeout"] and not c["hold_acquisition"]:
+            self.end_count += 1
 
 
 # ==============================================================================
@@ -317,9 +349,9 @@ class LockDetect:
     def loss(self, tracking, run_next, freq_flag):
         return int(tracking and (run_next >= self.loss_run or freq_flag))
 
-    def clock(self, state_next, fd_state, step_learned):
+    def clock(self, state, state_next, fd_state, step_learned):
         tracking_next = state_next == TRACKING
-        if not tracking_next or fd_state:
+        if state != TRACKING or not tracking_next or fd_state:
             count_next = 0
         else:
             count_next = min(self.lock_count + 1, self.lock_cycles)
@@ -347,7 +379,7 @@ class LoopFilter:
                  ramp_proportional=3, tracking_proportional=1, ramp_cycles=8,
                  acquisition_integral=16, ramp_integral=4, tracking_integral=1,
                  quiet_run=5, shift_quiet=12, lock_cycles=32, loss_run=32,
-                 hold_run=10, slip_free=128, slew_offset=48, slew_limit=511,
+                 hold_run=10, slip_free=128, exit_room=33, slew_offset=48, slew_limit=511,
                  rail_cycles=64, high_threshold=240, low_threshold=15):
         self.acquisition_proportional = acquisition_proportional
         self.ramp_proportional        = ramp_proportional
@@ -360,6 +392,7 @@ class LoopFilter:
         self.shift_quiet              = shift_quiet
         self.hold_run                 = hold_run
         self.slip_free_cycles         = slip_free
+        self.exit_room                = exit_room
         self.slew_offset              = slew_offset
         self.slew_limit               = slew_limit
         self.rail_cycles              = rail_cycles
@@ -379,6 +412,7 @@ class LoopFilter:
         self.ramp_count        = 0
         self.counting          = 0
         self.holding           = 1
+        self.after_slew        = 0
         self.rail_count        = 0
         self.slew_count        = 0
         self.since_slip        = 0
@@ -423,6 +457,19 @@ class LoopFilter:
     def loss(self, decision, freq_flag):
         return self.lock_detect.loss(self.state == TRACKING, self._run_next(decision), freq_flag)
 
+    def _slew_down(self, decision, integer_part, end_band):
+        down = decision
+        if end_band and (integer_part if down else 255 - integer_part) < self.slew_offset:
+            down = not down
+        return down
+
+    def _exit_room(self, decision, integer_part, end_band):
+        """Whether the slew after the frequency state has the room to outrun
+        the residual error that the exit lets through."""
+        down = self._slew_down(decision, integer_part, end_band)
+        room = integer_part if down else 255 - integer_part
+        return room >= self.exit_room
+
     def _sign_change(self, decision):
         return int(self.run_length != 0 and decision != self.decision_previous)
 
@@ -459,7 +506,9 @@ class LoopFilter:
         integer_part = self.integral_word >> 6
         in_range     = self.low_threshold <= integer_part <= self.high_threshold
         at_rail      = integer_part in (0, 255)
-        end_range    = band.end_band and not at_rail
+        # In an end band the word may end the frequency state at a rail too,
+        # because with the integral held only a slip moves it off the rail
+        end_range    = band.end_band
         stepping     = band.step_up or band.step_down
 
         state_next    = self.state
@@ -479,7 +528,8 @@ class LoopFilter:
             if hold_acquisition:
                 state_next = ACQUISITION
             elif (slip_free_next >= self.slip_free_cycles and (in_range or end_range)
-                  and not stepping and not self.dividing and not band.busy):
+                  and not stepping and not self.dividing and not band.busy
+                  and self._exit_room(decision, integer_part, band.end_band)):
                 state_next = SLEW
         elif self.state == SLEW:
             if hold_acquisition or slew_end:
@@ -488,14 +538,21 @@ class LoopFilter:
                 state_next = FREQUENCY
         elif self.state == ACQUISITION:
             if stepping:
-                state_next = SLEW
+                # The step register may be a fifth of a band off before it is
+                # learned, so the frequency state takes the residual error;
+                # after a step over a learned edge a slew pulls the phase in
+                state_next = SLEW if self.lock_detect.lock_hold else FREQUENCY
             elif hold_acquisition:
                 quiet_next = 0
             elif rail_next >= self.rail_cycles:
                 state_next = FREQUENCY
+            elif same_direction:
+                # A frequency error that the acquisition gear cannot hold
+                state_next = FREQUENCY
             elif not counting_next and fd_state:
                 # A phase beyond 2 ns before the first sign change is slewed in
-                state_next = SLEW
+                # Once a slew has not held it, the error is one of frequency
+                state_next = FREQUENCY if self.after_slew else SLEW
             elif self.quiet_count >= self.shift_quiet and sign_change and quiet_cycle:
                 state_next = TRACKING
                 ramp_next  = 0
@@ -507,10 +564,12 @@ class LoopFilter:
         enter_frequency = state_next == FREQUENCY and self.state != FREQUENCY
         hold_gate = int(self.holding and not counting_next and run_next <= self.hold_run)
         holding_next = hold_gate
+        after_slew_next = self.after_slew
         if state_next != self.state and state_next != TRACKING:
             quiet_next    = 0
             counting_next = 0
             holding_next  = int(self.state == SLEW)
+            after_slew_next = int(self.state == SLEW)
             rail_next     = 0
             slew_next     = 0
         if state_next != TRACKING:
@@ -529,16 +588,19 @@ class LoopFilter:
         integral_step     = self.acquisition_integral
         offset_next       = 0
 
-        if state_next == SLEW:
+        if state_next == FREQUENCY:
+            # The bb integral would move the word away from the target through
+            # the first half of every crossing and bias the slip interval, so
+            # the word moves by the slip corrections alone
+            integral_step     = 0
+        elif state_next == SLEW:
             # Short way only, clipped to the room left in the fine range
             integral_step     = 0
             proportional_step = 0
             # In an end band the word may sit anywhere inside the rails, and
             # a short way with less room than the offset can crawl at the
             # target's few units from the rail; the long way then goes
-            down = decision
-            if band.end_band and (integer_part if down else 255 - integer_part) < self.slew_offset:
-                down = not down
+            down = self._slew_down(decision, integer_part, band.end_band)
             room = integer_part if down else 255 - integer_part
             offset_next = -min(room, self.slew_offset) if down else min(room, self.slew_offset)
 
@@ -552,7 +614,11 @@ class LoopFilter:
                 integral_step = 0
             elif self.lock_detect.lock_hold:
                 # After a step over a learned edge the frequency error is what
-                # the register misses in that direction
+                # the register misses in that direction, up to 11 units where
+                # an edge's two directions differ
+                integral_step = 4 * self.acquisition_integral
+            elif band.learning:
+                # Back in tracking before the learning's deadline
                 integral_step = 2 * self.acquisition_integral
         elif state_next == TRACKING:
             ramping = ramp_next < self.ramp_cycles
@@ -560,6 +626,7 @@ class LoopFilter:
             integral_step     = self.ramp_integral if ramping else self.tracking_integral
             if mean_next != 0:
                 integral_step = 0
+
 
         # Integral word
         word = self.integral_word
@@ -580,9 +647,10 @@ class LoopFilter:
         period_sum = self.run_sum + self.last_run_sum + (period >> 1)
 
         # State
-        self.lock_detect.clock(state_next, fd_state, band.step_learned)
+        self.lock_detect.clock(self.state, state_next, fd_state, band.step_learned)
 
-        if enter_frequency:
+        enter_acquisition = state_next == ACQUISITION and self.state != ACQUISITION
+        if enter_frequency or enter_acquisition:
             self.since_slip = 0
             self.slip_free  = 0
             self.last_slip  = 0
@@ -632,6 +700,7 @@ class LoopFilter:
         self.ramp_count        = ramp_next
         self.counting          = counting_next
         self.holding           = holding_next
+        self.after_slew        = after_slew_next
         self.rail_count        = rail_next
         self.slew_count        = slew_next
         self.mean_count        = mean_next
@@ -768,7 +837,7 @@ class Controller:
         band = self.search.evaluate(
             word, enable, state, self.filter.lock, self.filter.lock_seen, self.filter.settled,
             self.filter.quotient_ready, self.filter.quotient, self.filter.quotient_up,
-            self.registers.learned, self.registers.band_steps)
+            self.registers.learned, self.registers.band_steps, self.hold_acquisition_q)
         loss = self.filter.loss(decision, freq_flag) if enable else 0
 
         try:

@@ -14,16 +14,17 @@ SEGMENT   = 16            # fine units a segment
 LOW_THRESHOLD  = 15
 HIGH_THRESHOLD = 240
 
-# Typical band table of the osc bench at a 2.5 ps step, and the proportional
-# half-unit over the fine unit from its gains at 1.25 ps (0.225 / 0.471 MHz)
+# Typical band table of the model bench at typ (band runs at a 2.5 ps step,
+# rounded to 0.1 MHz), and the proportional half-unit over the fine unit from
+# its gain run (0.2942 / 0.6689 MHz)
 TYPICAL_TABLE = {
-    "code0_hz":   [3.5763e9, 3.6313e9, 3.6939e9, 3.7437e9, 3.7986e9, 3.8446e9, 3.8939e9,
-                   3.9406e9, 3.9909e9, 4.0348e9, 4.0813e9, 4.1285e9, 4.1784e9, 4.2251e9,
-                   4.2737e9],
-    "code255_hz": [3.6634e9, 3.7238e9, 3.7927e9, 3.8458e9, 3.9040e9, 3.9535e9, 4.0042e9,
-                   4.0593e9, 4.1127e9, 4.1585e9, 4.2070e9, 4.2557e9, 4.3081e9, 4.3555e9,
-                   4.4047e9],
-    "prop_ratio": 0.225 / 0.471,
+    "code0_hz":   [3.6326e9, 3.6766e9, 3.7243e9, 3.7672e9, 3.8101e9, 3.8587e9, 3.9105e9,
+                   3.9598e9, 4.0107e9, 4.0593e9, 4.1062e9, 4.1541e9, 4.2052e9, 4.2559e9,
+                   4.3080e9],
+    "code255_hz": [3.7393e9, 3.7889e9, 3.8433e9, 3.8916e9, 3.9419e9, 3.9908e9, 4.0467e9,
+                   4.1003e9, 4.1559e9, 4.2077e9, 4.2537e9, 4.3042e9, 4.3583e9, 4.4121e9,
+                   4.4671e9],
+    "prop_ratio": 0.2942 / 0.6689,
 }
 
 

@@ -570,6 +570,31 @@ def controller_factory(table, t_ref=TYPICAL["t_ref"], reset_registers=False):
     return build
 
 
+# Register errors that a cold start must ride out: FINE_GAIN and every band
+# step off the corner's own, each alone and then in all four combinations
+GAIN_ERRORS = (0.35, -0.35)
+STEP_ERRORS = (0.20, -0.20)
+
+
+def register_errors(gain_errors=GAIN_ERRORS, step_errors=STEP_ERRORS):
+    """(FINE_GAIN error, band-step error) pairs, relative to the corner's."""
+    return ([(gain, 0.0) for gain in gain_errors] + [(0.0, step) for step in step_errors]
+            + [(gain, step) for gain in gain_errors for step in step_errors])
+
+
+def scaled_factory(table, t_ref, gain_error, step_error):
+    """Builds controllers whose FINE_GAIN and band steps are the table's
+    scaled by 1 + gain_error and 1 + step_error."""
+    band_steps, fine_gain = register_values(table, t_ref)
+    fine_gain = int(round(fine_gain * (1 + gain_error)))
+    band_steps = [int(round(step * (1 + step_error))) for step in band_steps]
+
+    def build(preset_band, preset_fine, warm_start):
+        return Controller(preset_band=preset_band, preset_fine=preset_fine,
+                          warm_start=warm_start, band_steps=band_steps, fine_gain=fine_gain)
+    return build
+
+
 def start_codes(controller, preset_band, preset_fine):
     """Codes just after the preset load."""
     codes = getattr(controller, "codes", None)
@@ -854,14 +879,9 @@ class Sweep:
 
 
 def sweep_factory(table, t_ref=TYPICAL["t_ref"]):
-    """Controllers that keep the band-step registers' reset values (the
-    typical table) and take FINE_GAIN from table."""
-    _, fine_gain = register_values(table, t_ref)
-
-    def build(preset_band, preset_fine, warm_start):
-        return Controller(preset_band=preset_band, preset_fine=preset_fine,
-                          warm_start=warm_start, fine_gain=fine_gain)
-    return build
+    """Controllers that keep every register's reset value, as a chip does
+    from power-up (the band steps and FINE_GAIN of the typical table)."""
+    return controller_factory(table, t_ref, reset_registers=True)
 
 
 def sweep_path(parameters, table, bands=SWEEP_BANDS, codes=SWEEP_CODES, settle=SWEEP_SETTLE,

@@ -11,6 +11,7 @@ module band_search #(
   parameter int WIRE_MAX       = 14,
   parameter int END_CYCLES     = 2048,   // cycles in an end band before cal_fail
   parameter int LEARN_CYCLES   = 64,     // tracking cycles averaged after a step
+  parameter int LEARN_DEADLINE = 190,    // cycles from the step to the window's end
   parameter int CORRECTION_CAP = 64,     // fine units
   parameter int STEP_MIN       = 15,
   parameter int STEP_MAX       = 225
@@ -25,6 +26,7 @@ module band_search #(
   input  logic         word_high,
   input  logic         word_low,
   input  logic [1:0]   state,
+  input  logic         hold_acquisition,
   input  logic         lock,
   input  logic         lock_seen,
   input  logic         settled,
@@ -49,6 +51,7 @@ module band_search #(
   output logic [7:0]   learn_value,
   output logic         learn_clear,
   output logic [3:0]   clear_edge,
+  output logic         learning,
   output logic         cal_fail
 );
 
@@ -111,6 +114,8 @@ module band_search #(
   logic [7:0]  step_below;
   logic [7:0]  jump_edge_step;
   logic [7:0]  quotient_edge_step;
+  logic [17:0] jump_share;
+  logic [17:0] jump_start;
 
   always_comb begin
     step_above = (wire_count < WIRE_MAX) ? band_steps[wire_count * 8 +: 8] : 8'd0;
@@ -118,6 +123,12 @@ module band_search #(
 
     jump_edge_step     = jump_direction ? step_above : step_below;
     quotient_edge_step = quotient_up ? step_above : step_below;
+
+    // The jump's gain carries the errors of both registers, up to 1.7 with
+    // FINE_GAIN 35 % and the steps 20 % off, so it takes three quarters of
+    // the quotient while that covers a band
+    jump_share = quotient - (quotient >> 2);
+    jump_start = (jump_share >= {4'd0, quotient_edge_step, 6'd0}) ? jump_share : quotient;
   end
 
   assign deciding = jump_active && jump_acting && state == FREQUENCY;
@@ -185,18 +196,25 @@ module band_search #(
   // Step learning
   // ============================================================================
 
-  logic        learning;
   logic        learn_up;
   logic [3:0]  learn_index;
   logic [19:0] learn_before;
   logic [19:0] learn_sum;
   logic [6:0]  learn_count;
+  logic [7:0]  learn_age;
+  logic [19:0] learn_first;
   logic        tracking_step;
   logic        learn_start;
+  logic        learn_late;
+  logic        learn_dropped;
+  logic        learn_restart;
   logic        learn_abort;
   logic        learn_end;
   logic [20:0] learn_difference;
   logic [8:0]  learn_units;
+  logic [20:0] learn_halves;
+  logic        halves_agree;
+  logic        learn_in_range;
 
   always_comb begin
     tracking_step = (step_up || step_down) && state == TRACKING && lock;
@@ -207,34 +225,45 @@ module band_search #(
     learn_clear = (step_up || step_down) && !learn_start;
     clear_edge  = edge_index;
 
-    // A slew or frequency state after the step leaves the learning open: the
-    // mean comes once the loop is back in tracking
-    learn_abort = (step_up || step_down) || (learn_count != 7'd0 && state != TRACKING);
-    learn_end   = learning && !learn_abort && learn_count == 7'(LEARN_CYCLES);
+    // A drop out of tracking while the word is summed restarts the sum, but
+    // only while a new window can still end by the deadline, because a drift
+    // through a long drop would be taken for part of the step
+    learn_late    = learn_age > 8'(LEARN_DEADLINE - LEARN_CYCLES);
+    learn_dropped = learn_count != 7'd0 && state != TRACKING;
+    learn_restart = learning && !(step_up || step_down) && learn_dropped && !learn_late;
+    learn_abort   = (step_up || step_down)
+                 || (learning && learn_late && (learn_dropped || learn_count == 7'd0));
+    learn_end     = learning && !learn_abort && learn_count == 7'(LEARN_CYCLES);
 
     // Mean before the step against the mean back in tracking, in 1/4096 unit
     learn_difference = learn_up ? 21'(learn_before) - 21'(learn_sum)
                                 : 21'(learn_sum) - 21'(learn_before);
     learn_units      = 9'((learn_difference + 21'd2048) >> 12);
 
-    learn_write = enable && learn_end;
+    // The two halves of the window must agree within one unit, and a value
+    // beyond the register's range is never taken as learned
+    learn_halves   = 21'(learn_first) - 21'(learn_sum - learn_first);
+    halves_agree   = learn_halves[20] ? (-learn_halves <= 21'((LEARN_CYCLES / 2) << 6))
+                                      : (learn_halves <= 21'((LEARN_CYCLES / 2) << 6));
+    learn_in_range = !learn_difference[20] && learn_units >= STEP_MIN && learn_units <= STEP_MAX;
+
+    learn_write = enable && learn_end && halves_agree && learn_in_range;
     learn_edge  = learn_index;
-    if (learn_difference[20] || learn_units < STEP_MIN)
-      learn_value = 8'(STEP_MIN);
-    else if (learn_units > STEP_MAX)
-      learn_value = 8'(STEP_MAX);
-    else
-      learn_value = learn_units[7:0];
+    learn_value = learn_units[7:0];
   end
 
   // ============================================================================
   // End-band time-out
   // ============================================================================
 
+  // The count runs only while acquisition is not held, because a held loop
+  // cannot reach tracking and would otherwise flag a band that holds the target
   logic [11:0] end_count;
+  logic        end_counting;
   logic        end_timeout;
 
-  assign end_timeout = end_band && state != TRACKING && end_count == 12'(END_CYCLES - 1);
+  assign end_counting = end_band && state != TRACKING;
+  assign end_timeout  = end_counting && !hold_acquisition && end_count == 12'(END_CYCLES - 1);
 
   // ============================================================================
   // State
@@ -262,6 +291,8 @@ module band_search #(
       learn_before   <= 20'd0;
       learn_sum      <= 20'd0;
       learn_count    <= 7'd0;
+      learn_age      <= 8'd0;
+      learn_first    <= 20'd0;
       end_count      <= 12'd0;
     end else if (load) begin
       wire_count     <= wire_count_next;
@@ -302,9 +333,9 @@ module band_search #(
       end else if (starting) begin
         jump_active    <= 1'b1;
         jump_acting    <= 1'b1;
-        jump_covers    <= (quotient >= {4'd0, quotient_edge_step, 6'd0});
-        jump_budget    <= quotient;
-        jump_rest      <= capped(quotient);
+        jump_covers    <= (jump_start >= {4'd0, quotient_edge_step, 6'd0});
+        jump_budget    <= jump_start;
+        jump_rest      <= capped(jump_start);
         jump_direction <= quotient_up;
       end else if (deciding) begin
         jump_active    <= step_up || step_down;
@@ -326,15 +357,25 @@ module band_search #(
       end else if (learn_abort || learn_end) begin
         learning     <= 1'b0;
         learn_count  <= 7'd0;
+      end else if (learn_restart) begin
+        learn_sum    <= 20'd0;
+        learn_count  <= 7'd0;
       end else if (learning && settled && learn_count < 7'(LEARN_CYCLES)) begin
         learn_sum    <= learn_sum + 20'(integral_word);
         learn_count  <= learn_count + 7'd1;
+        if (learn_count == 7'(LEARN_CYCLES / 2 - 1))
+          learn_first <= learn_sum + 20'(integral_word);
       end
 
-      if (end_band && state != TRACKING)
-        end_count <= end_timeout ? end_count : end_count + 12'd1;
-      else
+      if (learn_start)
+        learn_age <= 8'd0;
+      else if (learning && learn_age != 8'hFF)
+        learn_age <= learn_age + 8'd1;
+
+      if (!end_counting)
         end_count <= 12'd0;
+      else if (!end_timeout && !hold_acquisition)
+        end_count <= end_count + 12'd1;
     end
   end
 

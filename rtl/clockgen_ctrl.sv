@@ -144,6 +144,7 @@ module clockgen_ctrl (
   logic [12:0]       jump_remainder;
   logic              jump_up;
   logic              step_learned;
+  logic              learning;
   logic              learn_write;
   logic [3:0]        learn_edge;
   logic [7:0]        learn_value;
@@ -180,6 +181,7 @@ module clockgen_ctrl (
     .jump_remainder   (jump_remainder),
     .jump_up          (jump_up),
     .step_learned     (step_learned),
+    .learning         (learning),
     .fine_gain        (fine_gain),
     .freq_flag        (freq_pulse),
     .hold_acquisition (hold_acquisition_q),
@@ -214,6 +216,7 @@ module clockgen_ctrl (
     .word_high       (word_high),
     .word_low        (word_low),
     .state           (state_q),
+    .hold_acquisition (hold_acquisition_q),
     .lock            (lock_q),
     .lock_seen       (lock_seen),
     .settled         (settled),
@@ -233,6 +236,7 @@ module clockgen_ctrl (
     .jump_remainder  (jump_remainder),
     .jump_up         (jump_up),
     .step_learned    (step_learned),
+    .learning        (learning),
     .learn_write     (learn_write),
     .learn_edge      (learn_edge),
     .learn_value     (learn_value),

@@ -31,11 +31,12 @@ module lock_detect #(
   logic       lock_next;
 
   // A steady drift that tracking follows makes long runs, so the count asks
-  // for fd low alone
+  // for fd low alone. It counts edges that find the registered state in
+  // tracking, so the bit sets LOCK_CYCLES edges after the shift.
   always_comb begin
     loss = tracking && (run_next >= LOSS_RUN || freq_flag);
 
-    if (!tracking_next || fd_state)
+    if (!tracking || !tracking_next || fd_state)
       count_next = 6'd0;
     else
       count_next = (lock_count >= LOCK_CYCLES) ? 6'(LOCK_CYCLES) : lock_count + 6'd1;

@@ -18,6 +18,7 @@ module loop_filter #(
   parameter int LOSS_RUN                 = 32,
   parameter int HOLD_RUN                 = 10,   // 20 ps and the 8 ps offset limit at 3.4 ps a cycle
   parameter int SLIP_FREE                = 128,
+  parameter int EXIT_ROOM                = 33,   // fine units a slew needs at the exit
   parameter int SLEW_OFFSET              = 48,   // fine units
   parameter int SLEW_LIMIT               = 511,
   parameter int RAIL_CYCLES              = 64,
@@ -44,6 +45,7 @@ module loop_filter #(
   input  logic [12:0]       jump_remainder,
   input  logic              jump_up,
   input  logic              step_learned,
+  input  logic              learning,
   input  logic [12:0]       fine_gain,
   input  logic              freq_flag,
   input  logic              hold_acquisition,
@@ -97,10 +99,12 @@ module loop_filter #(
   localparam int MEAN        = 11;
   localparam int UP_DOUBLE   = 12;
   localparam int DOWN_DOUBLE = 13;
-  localparam int WORDS       = 14;
-  localparam int SLEW_UP     = 14;
-  localparam int SLEW_DOWN   = 15;
-  localparam int FINE_CODES  = 16;
+  localparam int UP_QUAD     = 14;
+  localparam int DOWN_QUAD   = 15;
+  localparam int WORDS       = 16;
+  localparam int SLEW_UP     = 16;
+  localparam int SLEW_DOWN   = 17;
+  localparam int FINE_CODES  = 18;
 
   // Proportional bases, MID_CODE plus the step
   function automatic logic [5:0] prop_base_of(input logic [2:0] source);
@@ -125,6 +129,7 @@ module loop_filter #(
   logic [3:0]        ramp_count;
   logic              counting;
   logic              holding;
+  logic              after_slew;
   logic [6:0]        rail_count;
   logic [8:0]        slew_count;
   logic [2:0]        mean_count;
@@ -168,6 +173,8 @@ module loop_filter #(
   logic [7:0]         slew_up;
   logic               slew_low_room;
   logic               slew_high_room;
+  logic               exit_low_room;
+  logic               exit_high_room;
   logic               tracking_loss_flag;
   logic               lock_held;
 
@@ -191,12 +198,16 @@ module loop_filter #(
     words[MEAN]         = mean_word;
     words[UP_DOUBLE]    = clipped(word + 17'(2 * ACQUISITION_INTEGRAL));
     words[DOWN_DOUBLE]  = clipped(word - 17'(2 * ACQUISITION_INTEGRAL));
+    words[UP_QUAD]      = clipped(word + 17'(4 * ACQUISITION_INTEGRAL));
+    words[DOWN_QUAD]    = clipped(word - 17'(4 * ACQUISITION_INTEGRAL));
 
     // The word's comparisons are registered with it, from the candidates
     integer_part = integral_word[13:6];
     in_range     = !word_high && !word_low;
     at_rail      = word_rail;
-    end_range    = end_band && !at_rail;
+    // In an end band the word may end the frequency state at a rail too,
+    // because with the integral held only a slip moves it off the rail
+    end_range    = end_band;
     stepping     = step_up || step_down;
 
     // Slew codes, clipped to the room left in the fine range
@@ -208,6 +219,10 @@ module loop_filter #(
     // from the rail, so the slew then goes the long way
     slew_low_room  = end_band && (integer_part < SLEW_OFFSET);
     slew_high_room = end_band && (integer_part > 255 - SLEW_OFFSET);
+
+    // Room that the slew after the frequency state has in each direction
+    exit_low_room  = integer_part >= EXIT_ROOM;
+    exit_high_room = integer_part <= 255 - EXIT_ROOM;
 
     tracking_loss_flag = (state == TRACKING) && freq_flag;
   end
@@ -286,8 +301,8 @@ module loop_filter #(
     logic [13:0]        word;
     logic [5:0]         prop_base;
     logic signed [6:0]  offset;
-    logic [3:0]         word_source;
-    logic [3:0]         fine_source;
+    logic [4:0]         word_source;
+    logic [4:0]         fine_source;
     logic [2:0]         prop_source;
     logic [1:0]         dither;
     logic [1:0]         state;
@@ -296,6 +311,7 @@ module loop_filter #(
     logic [3:0]         ramp_count;
     logic               counting;
     logic               holding;
+    logic               after_slew;
     logic [6:0]         rail_count;
     logic [8:0]         slew_count;
     logic [2:0]         mean_count;
@@ -319,14 +335,17 @@ module loop_filter #(
     logic [5:0]        quiet_advance;
     logic              same_direction;
     logic              enter_frequency;
+    logic              enter_acquisition;
     logic              hold_gate;
     logic              slew_end;
     logic              slew_goes_down;
+    logic              exit_room;
     logic              doubled;
+    logic              quadrupled;
     logic              loss_now;
     int                proportional_step;
     logic [1:0]        step_kind;
-    logic [3:0]        word_source;
+    logic [4:0]        word_source;
 
     // Decision history and slips
     fd_toggle = primed && (fd_value != fd_previous);
@@ -371,6 +390,12 @@ module loop_filter #(
     else
       next.rail_count = 7'd0;
 
+    // The slew after the frequency state goes the way bb gives, or the long
+    // way in an end band, and it must have the room to outrun what the exit
+    // lets through; with less it would stall against the residual error.
+    slew_goes_down = bb_value ? !slew_low_room : slew_high_room;
+    exit_room      = slew_goes_down ? exit_low_room : exit_high_room;
+
     // A frequency state in an end band ends with the word anywhere inside the
     // rails, because the band cannot be left past the end.
     case (state)
@@ -379,7 +404,7 @@ module loop_filter #(
           next.state = ACQUISITION;
         else if (((slip != 2'sd0) ? 8'd0 : (slip_free == 8'd255) ? slip_free : slip_free + 8'd1)
                      >= SLIP_FREE
-                 && (in_range || end_range) && !stepping && !dividing && !busy)
+                 && (in_range || end_range) && exit_room && !stepping && !dividing && !busy)
           next.state = SLEW;
       end
 
@@ -392,18 +417,26 @@ module loop_filter #(
 
       ACQUISITION: begin
         if (stepping) begin
-          // The recentre keeps the frequency but not the phase
-          next.state = SLEW;
+          // The recentre keeps the frequency only as well as the step
+          // register, which may be a fifth of a band off before it is
+          // learned, so the frequency state takes the residual error. After
+          // a step over a learned edge the phase is pulled in by a slew.
+          next.state = lock_held ? SLEW : FREQUENCY;
         end else if (hold_acquisition) begin
           // Counting kept through a hold
           next.quiet_count = 6'd0;
         end else if (next.rail_count >= RAIL_CYCLES) begin
           next.state = FREQUENCY;
+        end else if (same_direction) begin
+          // Two slips of one direction mean a frequency error that the
+          // acquisition gear cannot hold, which the frequency state measures
+          next.state = FREQUENCY;
         end else if (!next.counting && fd_value) begin
           // A phase beyond 2 ns before the first sign change, after a band
           // step or a loss of lock, would take the proportional path alone
-          // hundreds of cycles to pull in.
-          next.state = SLEW;
+          // hundreds of cycles to pull in. Once a slew has not held it, the
+          // error is one of frequency.
+          next.state = after_slew ? FREQUENCY : SLEW;
         end else if (quiet_count >= SHIFT_QUIET && sign_change && quiet_cycle) begin
           next.state      = TRACKING;
           next.ramp_count = 4'd0;
@@ -420,13 +453,16 @@ module loop_filter #(
     // Entry to another state restarts the qualification. The integral is held
     // through the pull-in only after a slew, whose end leaves a phase error
     // but no frequency error.
-    enter_frequency = (next.state == FREQUENCY) && (state != FREQUENCY);
-    hold_gate       = holding && !next.counting && (run_next <= HOLD_RUN);
-    next.holding    = hold_gate;
+    enter_frequency   = (next.state == FREQUENCY) && (state != FREQUENCY);
+    enter_acquisition = (next.state == ACQUISITION) && (state != ACQUISITION);
+    hold_gate         = holding && !next.counting && (run_next <= HOLD_RUN);
+    next.holding      = hold_gate;
+    next.after_slew   = after_slew;
     if (next.state != state && next.state != TRACKING) begin
       next.quiet_count = 6'd0;
       next.counting    = 1'b0;
       next.holding     = (state == SLEW);
+      next.after_slew  = (state == SLEW);
       next.rail_count  = 7'd0;
       next.slew_count  = 9'd0;
     end
@@ -440,7 +476,7 @@ module loop_filter #(
 
     // Slip intervals; the slip after a landing was timed at the old
     // frequency, so it only restarts the interval
-    if (enter_frequency) begin
+    if (enter_frequency || enter_acquisition) begin
       next.since_slip = 12'd0;
       next.slip_free  = 8'd0;
       next.last_slip  = 2'sd0;
@@ -465,7 +501,15 @@ module loop_filter #(
     proportional_step = ACQUISITION_PROPORTIONAL;
     step_kind         = 2'd3;
     doubled           = 1'b0;
+    quadrupled        = 1'b0;
     case (next.state)
+      // The bb integral would move the word away from the target through the
+      // first half of every crossing, which biases the slip interval, so the
+      // word moves only by the slip corrections
+      FREQUENCY: begin
+        step_kind = 2'd0;
+      end
+
       SLEW: begin
         proportional_step = 0;
         step_kind         = 2'd0;
@@ -475,11 +519,16 @@ module loop_filter #(
         // The pull-in from a phase error is no frequency error, until a run
         // grows longer than a phase error in the start range would give.
         // After a step over a learned edge the frequency error is what the
-        // register misses in that direction, and the integral step doubles
-        // while lock is held through it.
+        // register misses in that direction, up to 11 units where an edge's
+        // two directions differ, so the integral step is four times the
+        // acquisition step while lock is held through it. While a step is
+        // being learned it doubles, to be back in tracking before the
+        // learning's deadline.
         if (hold_gate)
           step_kind = 2'd0;
         else if (lock_held)
+          quadrupled = 1'b1;
+        else if (learning)
           doubled = 1'b1;
       end
 
@@ -499,17 +548,19 @@ module loop_filter #(
     // Integral word; a 1 on bb means the divided edge came early, so both
     // paths go down
     if (mean_count == 3'd1 && next.state == TRACKING)
-      word_source = 4'(MEAN);
+      word_source = 5'(MEAN);
     else if (stepping)
-      word_source = 4'(RECENTRED);
+      word_source = 5'(RECENTRED);
     else if (jump_done)
-      word_source = (step_kind == 2'd0) ? 4'(LANDED) : bb_value ? 4'(LANDED_DOWN) : 4'(LANDED_UP);
+      word_source = (step_kind == 2'd0) ? 5'(LANDED) : bb_value ? 5'(LANDED_DOWN) : 5'(LANDED_UP);
     else if (step_kind == 2'd0)
-      word_source = 4'(HELD);
+      word_source = 5'(HELD);
+    else if (quadrupled)
+      word_source = bb_value ? 5'(DOWN_QUAD) : 5'(UP_QUAD);
     else if (doubled)
-      word_source = bb_value ? 4'(DOWN_DOUBLE) : 4'(UP_DOUBLE);
+      word_source = bb_value ? 5'(DOWN_DOUBLE) : 5'(UP_DOUBLE);
     else
-      word_source = 4'(2 * step_kind - 1) + {3'd0, bb_value};
+      word_source = 5'(2 * step_kind - 1) + {4'd0, bb_value};
     next.word        = words[word_source];
     next.word_source = word_source;
     next.dither      = dithers[word_source];
@@ -522,12 +573,11 @@ module loop_filter #(
                      : 3'd5 + {2'd0, bb_value};
 
     // The slew offset follows bb from the cycle after a band step
-    slew_goes_down = bb_value ? !slew_low_room : slew_high_room;
     if (next.state == SLEW && !stepping) begin
       next.offset      = slew_goes_down
                        ? 7'($signed({1'b0, slew_down}) - $signed({1'b0, integer_part}))
                        : 7'($signed({1'b0, slew_up}) - $signed({1'b0, integer_part}));
-      next.fine_source = slew_goes_down ? 4'(SLEW_DOWN) : 4'(SLEW_UP);
+      next.fine_source = slew_goes_down ? 5'(SLEW_DOWN) : 5'(SLEW_UP);
     end else begin
       next.offset      = 7'sd0;
       next.fine_source = word_source;
@@ -746,6 +796,7 @@ module loop_filter #(
       ramp_count        <= 4'd0;
       counting          <= 1'b0;
       holding           <= 1'b0;
+      after_slew        <= 1'b0;
       rail_count        <= 7'd0;
       slew_count        <= 9'd0;
       since_slip        <= 12'd0;
@@ -784,6 +835,7 @@ module loop_filter #(
       ramp_count        <= 4'd0;
       counting          <= 1'b0;
       holding           <= 1'b1;
+      after_slew        <= 1'b0;
       rail_count        <= 7'd0;
       slew_count        <= 9'd0;
       since_slip        <= 12'd0;
@@ -810,6 +862,7 @@ module loop_filter #(
       ramp_count        <= chosen.ramp_count;
       counting          <= chosen.counting;
       holding           <= chosen.holding;
+      after_slew        <= chosen.after_slew;
       rail_count        <= chosen.rail_count;
       slew_count        <= chosen.slew_count;
       mean_count        <= chosen.mean_count;

@@ -2,6 +2,7 @@
 # test_logic_bench.py  Records, results and figures of the logic bench
 # ------------------------------------------------------------------------------
 
+import asyncio
 import json
 from types import SimpleNamespace
 
@@ -523,3 +524,95 @@ def test_garbled_trace_fails(change):
         cases.crossings(trace, 30)
     with pytest.raises(ValueError):
         cases.crossings(crossing_trace(1e-12, 1e-12), 0)
+
+
+# ==============================================================================
+# Pull-in hold
+# ==============================================================================
+
+def hold_trace(move, change=None, length=40, word=8192):
+    trace = []
+    for index in range(length):
+        bb = int(change is not None and index >= change)
+        trace.append((index, bb, word if move is None or index < move else word - 16))
+    return trace
+
+
+def test_hold_release_known_answer():
+    assert cases.hold_release(hold_trace(11)) == (11, None)
+    assert cases.hold_release(hold_trace(4, change=3)) == (4, 3)
+
+
+def test_hold_release_counts_only_decisions_before_the_move():
+    # the decision read with the moved word takes no part in the hold
+    assert cases.hold_release(hold_trace(11, change=11)) == (11, None)
+    assert cases.hold_release(hold_trace(11, change=20)) == (11, None)
+    assert cases.hold_release(hold_trace(11, change=10)) == (11, 10)
+
+
+def test_hold_release_of_a_word_that_never_moves():
+    assert cases.hold_release(hold_trace(None)) == (None, None)
+    assert cases.hold_release(hold_trace(None, change=30)) == (None, 30)
+
+
+def test_hold_release_sees_a_move_either_way():
+    trace = hold_trace(None)
+    trace[7] = (7, 0, 8193)
+    assert cases.hold_release(trace) == (7, None)
+
+
+@pytest.mark.parametrize("change", ["gap", "bb", "word", "bool", "empty"])
+def test_garbled_hold_trace_fails(change):
+    trace = hold_trace(11)
+    if change == "gap":
+        del trace[5]
+    elif change == "bb":
+        trace[5] = (5, 2, 8192)
+    elif change == "word":
+        trace[5] = (5, 0, 8192.0)
+    elif change == "bool":
+        trace[0] = (0, 0, True)
+    else:
+        trace = []
+    with pytest.raises(ValueError):
+        cases.hold_release(trace)
+
+
+def test_pull_in_bound_follows_the_hold_run():
+    from model.controller import LoopFilter
+    assert cases.HOLD_RUN == LoopFilter(128).hold_run
+    assert cases.PULL_IN_MOVE == cases.HOLD_RUN + 1
+
+
+def word_loop(value, expected):
+    loop, record = fake_loop(KNOWN)
+    loop.dut.loop_filter = SimpleNamespace(integral_word=Handle(LogicArray(value)))
+    loop.controller = SimpleNamespace(codes=SimpleNamespace(integral_word=expected))
+    loop.watch_word()
+    return loop, record
+
+
+def test_integral_word_read():
+    loop, record = word_loop("10000000010000", 8208)
+    assert loop.read_word() == 8208
+    assert not record.failures
+
+
+@pytest.mark.parametrize("value, expected", [("10000000010000", 8192),
+                                             ("10000000000000", 8208),
+                                             ("1000000001x000", 8208)])
+def test_wrong_or_unknown_integral_word_fails(value, expected):
+    loop, record = word_loop(value, expected)
+    with pytest.raises(cases.CaseEnd):
+        loop.read_word()
+    assert len(record.failures) == 1
+
+
+# ==============================================================================
+# Cold starts
+# ==============================================================================
+
+def test_cold_start_refuses_written_registers():
+    loop, _ = fake_loop(KNOWN)
+    with pytest.raises(ValueError, match="reset registers"):
+        asyncio.run(loop.start(cases.TARGET_BAND, 128, warm_start=0, registers=True))

@@ -2,6 +2,7 @@
 # test_model_bench.py      Block fits and model boundary of the model bench
 # ------------------------------------------------------------------------------
 
+import collections
 import math
 import types
 
@@ -230,7 +231,11 @@ def fake_model(monkeypatch, cold=(), grid=(), drift=(), stop=False):
         seen["table"] = values
         return types.SimpleNamespace(**values)
 
+    def factory(table, t_ref, reset_registers=False):
+        return "reset" if reset_registers else "table"
+
     def cold_start(settings, table, factory):
+        seen["cold_factory"] = factory
         if stop:
             raise LoopError("band table cannot hold the target")
         return list(cold)
@@ -238,7 +243,7 @@ def fake_model(monkeypatch, cold=(), grid=(), drift=(), stop=False):
     loop = types.ModuleType("model.sampled_loop")
     loop.__dict__.update(
         LoopParameters=types.SimpleNamespace(from_mapping=loop_parameters), LoopError=LoopError,
-        DECK_DELAY=0.133, COLD_CYCLES=2500, controller_factory=lambda table, t_ref: "factory",
+        DECK_DELAY=0.133, COLD_CYCLES=2500, controller_factory=factory,
         cold_start=cold_start, run_grid=lambda settings, table, factory: list(grid),
         band_drift=lambda settings, table, factory: list(drift))
     oscillator = types.ModuleType("model.oscillator_model")
@@ -786,3 +791,83 @@ def test_output_delay_estimate_without_its_corner_fails(tmp_path, text, corner):
 def test_output_delay_estimate_without_its_file_fails(tmp_path):
     with pytest.raises(bench.RunError):
         bench.output_delay_estimate("slow", 8 * NS, tmp_path / "absent.toml")
+
+
+def test_run_model_starts_cold_from_the_reset_registers(monkeypatch):
+    seen = fake_model(monkeypatch, COLD, GRID, DRIFT)
+    bench.run_model(PARAMETERS)
+    assert seen["cold_factory"] == "reset"
+
+
+# ==============================================================================
+# Cold starts with wrong registers
+# ==============================================================================
+
+ColdCase = collections.namedtuple("ColdCase", "lock_time cal_fail passed")
+
+
+def cold_case(lock_time, cal_fail=0):
+    return ColdCase(lock_time, cal_fail, lock_time is not None and lock_time <= 10e-6)
+
+
+def describe(self):
+    return f"lock at {self.lock_time}"
+
+
+ColdCase.describe = describe
+
+
+def test_error_names():
+    assert bench.error_name(0.35, 0.0) == "gain_p35"
+    assert bench.error_name(0.0, -0.2) == "steps_m20"
+    assert bench.error_name(-0.35, 0.2) == "gain_m35_steps_p20"
+    with pytest.raises(bench.RunError):
+        bench.error_name(0.0, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_error_figures_count_and_pick_the_worst(order):
+    cases = [cold_case(4e-6), cold_case(12e-6, 1), cold_case(None), cold_case(9e-6)][::order]
+    figures = bench.error_figures("gain_p35", cases, 20e-6)
+    assert figures["coldstart_gain_p35_us"] == pytest.approx(20.0)
+    assert figures["coldstart_gain_p35_over"] == 2
+    assert figures["coldstart_gain_p35_unsettled"] == 1
+    assert figures["coldstart_gain_p35_cal_fail"] == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_error_figures_worst_of_settled_starts(order):
+    cases = [cold_case(4e-6), cold_case(7.5e-6), cold_case(6e-6)][::order]
+    figures = bench.error_figures("steps_m20", cases, 20e-6)
+    assert figures["coldstart_steps_m20_us"] == pytest.approx(7.5)
+    assert figures["coldstart_steps_m20_over"] == 0
+
+
+def test_error_figures_fail_without_cases():
+    with pytest.raises(bench.RunError):
+        bench.error_figures("gain_p35", [], 20e-6)
+
+
+def test_run_errors_runs_every_pair_and_adds_up():
+    calls = []
+
+    def run(parameters, gain_error, step_error):
+        calls.append((gain_error, step_error))
+        return [cold_case(None)] if gain_error > 0 else [cold_case(5e-6, 1)]
+
+    figures = bench.run_errors({"t_ref": 8e-9}, [(0.35, 0.0), (-0.35, 0.2)], run, workers=1)
+    assert calls == [(0.35, 0.0), (-0.35, 0.2)]
+    assert figures["coldstart_gain_p35_unsettled"] == 1
+    assert figures["coldstart_gain_m35_steps_p20_cal_fail"] == 1
+    assert figures["coldstart_errors_unsettled"] == 1
+    assert figures["coldstart_errors_cal_fail"] == 1
+
+
+def test_run_errors_stops_on_a_model_error(monkeypatch):
+    def run(parameters, gain_error, step_error):
+        raise LoopError("band table cannot hold the target")
+
+    monkeypatch.setattr(bench.sampled_loop, "LoopError", LoopError)
+
+    with pytest.raises(bench.RunError):
+        bench.run_errors({"t_ref": 8e-9}, [(0.35, 0.0)], run, workers=1)

@@ -59,10 +59,11 @@ module tb_band_search;
     check(wires_before == 7 && wire_count == 8, "wire count steps up from 7 to 8");
     check(excursion == 16, $sformatf("step up after 16 high cycles (%0d)", excursion));
     check(word_after == word_before - 100 * 64, "integral recentres down by the band step alone");
-    check(state == 2'd1 && int'(fine_code) == word_after / 64,
-          "slew after a band step in acquisition, its offset from the next cycle");
+    check(state == 2'd0 && int'(fine_code) == word_after / 64,
+          "frequency state after a band step in acquisition");
     step(1'b0, 1'b0);
-    check(int'(fine_code) == integral() / 64 + 48, "slew offset against bb after the recentre");
+    check(integral() == word_after && int'(fine_code) == word_after / 64,
+          "integral held in the frequency state after the recentre");
     check(cal_fail == 1'b0, "no calibration failure on a step up");
 
     // No ping-pong at the widest band step
@@ -120,8 +121,10 @@ module tb_band_search;
       step(1'b1, 1'b0);
     check(cal_fail == 1'b1, "calibration failure after 2,048 cycles in the bottom band");
 
-    // One step back before lock is taken, a second is refused and flagged
+    // One step back before lock is taken, a second is refused and flagged.
+    // Acquisition is held so that the integral moves the word between steps.
     start(4'd7, 8'd236, 8'd100);
+    hold_acquisition = 1'b1;
     drive_until_step(1'b0, 200, excursion, word_before, word_after, wires_before);
     check(wire_count == 8 && cal_fail == 1'b0, "step up from 7 to 8");
     for (int n = 0; n < 800 && wire_count == 8; n++)
@@ -134,6 +137,7 @@ module tb_band_search;
     for (int n = 0; n < 100; n++)
       step(1'b0, 1'b0);
     check(wire_count == 7, "no band step after the failure");
+    hold_acquisition = 1'b0;
 
     // Preset band beyond the range
     start(4'd15, 8'd128, 8'd100);

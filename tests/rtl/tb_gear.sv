@@ -127,21 +127,21 @@ module tb_gear;
     step(1'b1, 1'b0);
     word = integral();
     step(1'b1, 1'b1);
-    check(integral() == word - 16, "first slip has no interval and no correction");
+    check(integral() == word, "first slip has no interval and no correction");
     for (int n = 0; n < 40; n++)
       step(1'b1, 1'b1);
     for (int n = 0; n < 59; n++)
       step(1'b0, 1'b1);
     word = integral();
     step(1'b0, 1'b0);
-    check(integral() == word + 16, "the slip launches the quotient");
+    check(integral() == word, "the slip launches the quotient, the integral held");
     for (int n = 0; n < 11; n++)
       step(1'b0, 1'b0);
-    check(integral() == word + 12 * 16, "no correction while the quotient is computed");
+    check(integral() == word, "no correction while the quotient is computed");
     step(1'b0, 1'b0);
-    check(integral() == word + 13 * 16 - (4246 * 64) / 100,
+    check(integral() == word - (3683 * 64) / 100,
           $sformatf("fast slips 100 cycles apart lower the word by one period over 100, twelve cycles later (%0d)",
-                    integral() - word - 13 * 16));
+                    integral() - word));
 
     // The first slip after a landing was timed at the old frequency, so even
     // a slip of the same direction only restarts the interval (R43)
@@ -150,40 +150,40 @@ module tb_gear;
     step(1'b1, 1'b0);
     word = integral();
     step(1'b1, 1'b1);
-    check(integral() == word - 16, "a fast slip after the landing takes its bb step only");
+    check(integral() == word, "a fast slip after the landing moves nothing");
     for (int n = 0; n < 13; n++)
       step(1'b1, 1'b1);
-    check(integral() == word - 14 * 16, "and launches no quotient");
+    check(integral() == word, "and launches no quotient");
 
     // A slip of the other direction restarts the interval
     for (int n = 0; n < 20; n++)
       step(1'b0, 1'b0);
     word = integral();
     step(1'b0, 1'b1);
-    check(integral() == word + 16, "reversed slip only restarts the interval");
+    check(integral() == word, "reversed slip only restarts the interval");
     for (int n = 0; n < 8; n++)
       step(1'b1, 1'b1);
     word = integral();
     step(1'b1, 1'b0);
-    check(integral() == word - 16, "a slow slip nine cycles after the last launches the quotient");
+    check(integral() == word, "a slow slip nine cycles after the last launches the quotient");
     for (int n = 0; n < 11; n++)
       step(1'b1, 1'b0);
-    check(wire_count == 7 && integral() == word - 12 * 16, "quotient of the 9-cycle interval computed");
+    check(wire_count == 7 && integral() == word, "quotient of the 9-cycle interval computed");
 
-    // 4246 x 64 / 9 = 30193 covers four steps of 100 units, and the rest is
-    // capped. A band is stepped every other cycle, the word holding on the
-    // step and taking its bb step on the comparison between.
+    // 3683 x 64 / 9 = 26190, of which the jump takes three quarters, 19643.
+    // That covers three steps of 100 units, and the rest, 443, lands in the
+    // word. A band is stepped every other cycle, the word held throughout.
     ok = 1'b1;
-    for (int n = 0; n < 4; n++) begin
+    for (int n = 0; n < 3; n++) begin
       step(1'b1, 1'b0);
-      ok &= (wire_count == 4'(8 + n) && integral() == word - (12 + n) * 16);
+      ok &= (wire_count == 4'(8 + n) && integral() == word);
       step(1'b1, 1'b0);
-      ok &= (wire_count == 4'(8 + n) && integral() == word - (13 + n) * 16);
+      ok &= (wire_count == 4'(8 + n) && integral() == word);
     end
-    check(ok, "one band every other cycle while the quotient covers the next step");
+    check(ok, "one band every other cycle while three quarters of the quotient cover the next step");
     step(1'b1, 1'b0);
-    check(wire_count == 11 && integral() == word - 17 * 16 + 64 * 64,
-          "the rest of the quotient, capped at 64 units, into the word");
+    check(wire_count == 10 && integral() == word + 443,
+          $sformatf("the rest of the jump into the word (%0d)", integral() - word));
     check(state == 2'd0, "still in the frequency state");
 
     // 128 slip-free cycles with fd high end in a slew against bb
@@ -422,7 +422,7 @@ module tb_gear;
       if (lock)
         lock_cycle = n;
     end
-    check(lock_cycle == 45, $sformatf("lock status after 32 tracking cycles from the shift at 14 (%0d)", lock_cycle));
+    check(lock_cycle == 46, $sformatf("lock status after 32 tracking cycles from the shift at 14 (%0d)", lock_cycle));
 
     // A steady drift that tracking follows makes runs longer than quiet ones
     start(4'd7, 8'd128, 8'd100);

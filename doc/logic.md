@@ -86,16 +86,16 @@ The integral word has 8 integer and 6 fraction bits, in fine units, and saturate
 
 | State | Entered | Integral path | Proportional step | Fine offset | Left |
 |---|---|---|---|---|---|
-| 0 frequency | Load with warm_start 0, acquisition after 64 cycles at a rail, or slew after 511 cycles | bb step 1/4 unit, and six cycles after a slip of the same direction as the one before, the slip-interval correction, as band steps and a remainder | 8 | 0 | After 128 slip-free cycles with no quotient or jump pending and the integer part within 15 to 240, or anywhere from 1 to 254 in an end band, to slew. On hold_acquisition, to acquisition. |
-| 1 slew | Frequency; acquisition on a band step, or when fd is high before the first sign change after entry | Frozen | 0 | 48 units against bb, clipped to the room left, from the cycle after a band step | On a change of bb while fd is low, or on hold_acquisition, to acquisition. After 511 cycles, to frequency. |
-| 2 acquisition | Load with warm_start 1, slew, or tracking | bb step 1/4 unit, held through the pull-in after a slew or a warm start while runs stay at 10 or shorter, and 1/2 unit while lock is held through a step over a learned edge | 8 | 0 | By the shift rule to tracking. On a band step, or with fd high before the first sign change, to slew. After 64 cycles at a rail, to frequency. |
+| 0 frequency | Load with warm_start 0; from acquisition after 64 cycles at a rail, on two slips of one direction, on a band step (except over a learned edge with lock held) or with fd high before the first sign change after a slew; slew after 511 cycles | Held. Twelve cycles after a slip of the same direction as the one before, the slip-interval correction, as band steps and a remainder | 8 | 0 | After 128 slip-free cycles with no quotient or jump pending, the integer part within 15 to 240 (or anywhere from 1 to 254 in an end band) and at least 33 units of room in the way the slew will go, to slew. On hold_acquisition, to acquisition. |
+| 1 slew | Frequency; acquisition on a band step over a learned edge with lock held, or when fd is high before the first sign change of an acquisition not entered from a slew | Frozen | 0 | 48 units against bb, clipped to the room left, from the cycle after a band step | On a change of bb while fd is low, or on hold_acquisition, to acquisition. After 511 cycles, to frequency. |
+| 2 acquisition | Load with warm_start 1, slew, or tracking | bb step 1/4 unit, held through the pull-in after a slew or a warm start while runs stay at 10 or shorter, and 1/2 unit while lock is held through a step over a learned edge | 8 | 0 | By the shift rule to tracking. To frequency or slew as listed in those rows. |
 | 3 tracking | Acquisition, by the shift rule | Held on the shift edge and the three after it, mean loaded on the fourth edge after the shift, then bb step 4/64 unit on the six edges after the load and 1/64 unit afterwards | 3 from the shift edge to the sixth edge after the mean's load, then 1 | 0 | On loss of lock, a band step or hold_acquisition, to acquisition. |
 
-**Frequency state.** Two slips of one direction are one slip period (4 ns of divided phase) apart, so the frequency error is one slip period over the n cycles between them. At a slip of the same direction as the previous one, with no quotient or jump pending, the divider is loaded with 64 × FINE_GAIN and n, and ten cycles later it holds the quotient in 1/64 unit, rounded down and saturated at 2^18 − 1. FINE_GAIN is one slip period in fine unit-cycles (reset value 4,246, so one fine unit of frequency error moves the divided phase 0.942 ps a reference cycle). On the eleventh edge after the slip band search takes the quotient in the slip's direction (section 3.5), and on the twelfth it steps a band or lands. While what is left covers the step register of the next band edge, the wire count steps one band every other cycle and the step is taken off what is left. The rest, capped at 64 units, then goes into the integral word on top of that cycle's bb step. That edge is where the correction reaches the bank. The slip before it was timed at the old frequency, so it clears the previous slip's direction and the next slip only restarts the interval. A slip of the other direction, a slip while a quotient or a jump is pending and the first slip after entry also only restart the interval. The cycle count saturates at 4,095. Leaving the frequency state drops a pending quotient or jump. The state ends after 128 slip-free cycles with nothing pending and no band step on that edge, which bounds the residual error to 4,246 / 128 = 33 units, and only with the word inside the band-search thresholds. In an end band (wire count 0 or 14) the word may end anywhere from 1 to 254, because the band cannot be left past the end and a target near the end of the range sits outside the thresholds.
+**Frequency state.** Two slips of one direction are one slip period (4 ns of divided phase) apart, so the frequency error is one slip period over the n cycles between them. The bb integral is held in this state, because through the first half of every crossing it would drive the word away from the target, which biased the slip interval so that even the true gain corrected about 1.75 times the error and a gain 30 % high hunted for ever (doc/notes/logic-cold-start-registers.md). At a slip of the same direction as the previous one, with no quotient or jump pending, the divider is loaded with 64 × FINE_GAIN and n, and ten cycles later it holds the quotient in 1/64 unit, rounded down and saturated at 2^18 − 1. FINE_GAIN is one slip period in fine unit-cycles (reset value 3,683, so one fine unit of frequency error moves the divided phase 1.086 ps a reference cycle). On the eleventh edge after the slip band search takes the quotient in the slip's direction (section 3.5), and on the twelfth it steps a band or lands. While what is left covers the step register of the next band edge, the wire count steps one band every other cycle and the step is taken off what is left. A quotient that covers the next edge's step is a multi-band jump, and the jump takes three quarters of it while that still covers the step, because its gain carries the errors of both registers (up to 1.7 with FINE_GAIN 35 % and the steps 20 % off the corner's). The rest, capped at 64 units, then goes into the integral word. That edge is where the correction reaches the bank. The slip before it was timed at the old frequency, so it clears the previous slip's direction and the next slip only restarts the interval. A slip of the other direction, a slip while a quotient or a jump is pending and the first slip after entry also only restart the interval. The cycle count saturates at 4,095. Leaving the frequency state drops a pending quotient or jump. The state ends after 128 slip-free cycles with nothing pending and no band step on that edge, which bounds the residual error to about 33 units at the reset gain, and only with the word inside the band-search thresholds. In an end band (wire count 0 or 14) the word may end anywhere from 1 to 254, because the band cannot be left past the end and a target near the end of the range sits outside the thresholds. The exit also needs 33 units of room between the word and the rail in the way that the slew will go (section 3.2, slew state), because a slew with less room stalls against the residual error that the exit lets through.
 
 **Slew state.** The frequency state always ends in the slew, and with the phase already near lock the slew ends on the next change of bb. The integral word is frozen and the proportional code sits at 16 plus its dither. The fine code is offset by 48 units against bb, down when bb is 1, clipped to the room left between the word's integer part and the end of the fine range. Inside the thresholds the room is at least 15 units. The offset follows bb every cycle, so the slew takes the short way to the lock point. At 48 units the phase moves about 45 ps a cycle. In an end band the word may sit anywhere inside the rails (section 3.2), and there a short way with less room than the offset would move the phase only by the target's few units from the rail, so the slew takes the long way instead: with 20 units below the word in band 0 and bb at 1, the fine code goes 48 units up. The long way passes the bb change at 4 ns with fd high, which does not end the slew, and from there the offset follows bb in the same direction. A change of bb while fd is low ends the slew, and the offset is removed on that edge. A slew still running after 511 cycles returns to the frequency state.
 
-**Acquisition state.** The integral steps 1/4 unit and the proportional code 8 half-units, both against bb. Acquisition has no frequency term. The slip-interval correction acts in the frequency state only, and a slip in acquisition only breaks the quiet count. After a slew or a warm start, the integral is held until the first sign change after entry, because the pull-in from a phase error is no frequency error. The hold also ends for good once a run of equal decisions grows past 10 cycles (HOLD_RUN), because a frequency error that outruns the proportional path never changes the sign, and a pull-in from 20 ps with the detector's 8 ps offset limit at 3.4 ps a cycle takes no more than 9. The edge that ends a slew still takes one integral step, and the hold covers the cycles after it. Entry from the frequency state or from tracking has no hold. A word whose integer part sits at 0 or 255 for 64 consecutive cycles in acquisition returns the loop to the frequency state, so a loop can never be stranded in a band that cannot hold the target. A band step taken in acquisition enters the slew with the recentred word, and so does a phase beyond 2 ns (fd high) before the first sign change after entry, because the proportional path alone pulls a phase in at about 3.8 ps a cycle.
+**Acquisition state.** The integral steps 1/4 unit and the proportional code 8 half-units, both against bb. Acquisition has no frequency term. The slip-interval correction acts in the frequency state only. A slip in acquisition breaks the quiet count, and a second slip of the same direction returns the loop to the frequency state, because the frequency error then outruns the acquisition gear (doc/notes/logic-acquisition-strand.md). The slip history restarts on entry to acquisition. After a slew or a warm start, the integral is held until the first sign change after entry, because the pull-in from a phase error is no frequency error. The hold also ends for good once a run of equal decisions grows past 10 cycles (HOLD_RUN), because a frequency error that outruns the proportional path never changes the sign, and a pull-in from 20 ps with the detector's 8 ps offset limit at 3.4 ps a cycle takes no more than 9. The edge that ends a slew still takes one integral step, and the hold covers the cycles after it. Entry from the frequency state or from tracking has no hold. A word whose integer part sits at 0 or 255 for 64 consecutive cycles in acquisition returns the loop to the frequency state, so a loop can never be stranded in a band that cannot hold the target. A band step taken in acquisition enters the frequency state with the recentred word, because a step register may be a fifth of a band off before it is learned, and acquisition would ring for hundreds of cycles on the residual error. A step over a learned edge with lock held enters the slew instead. A phase beyond 2 ns (fd high) before the first sign change after entry enters the slew, because the proportional path alone pulls a phase in at about 3.8 ps a cycle, or the frequency state when the acquisition followed a slew, which then has not held the phase.
 
 **Holds.** Both hold inputs are registered at the port and act from the edge after the one that samples them. The input hold_acquisition moves the loop to acquisition from any state. In acquisition it clears the quiet count but keeps the first sign change seen, so the integral keeps stepping and the count restarts at the first quiet cycle after release. The input hold_open freezes every register of the loop filter, the band search, the modulator, lock_detect and the run-length monitor, while the detector keeps capturing decisions (section 3.1). The frequency monitor and the register block keep running.
 
@@ -132,21 +132,21 @@ On the fourth edge after the shift edge the integral word is loaded with the mea
 
 The proportional step is 3 from the shift edge to the sixth edge after the mean's load, 11 edges in all, and 1 afterwards. The integral step is 4/64 unit on the six edges after the load and 1/64 unit afterwards. The ramp is counted from the load so that the wait for the mean takes none of its integral steps: counted from the shift edge, it left a case of the model's start grid out of lock (doc/notes/logic-timing-paths.md).
 
-The quiet count saturates at 32 and serves the shift only. The lock status needs 32 consecutive cycles in tracking with fd low, counted from the shift edge, so with fd low it is set 31 cycles after the shift. Quiet cycles are not asked for, because a steady drift that the tracking gear follows makes runs longer than the quiet run and would keep the status clear, and a run of 32 already ends tracking. The status stays set through later noisy cycles and is cleared when the loop leaves tracking, except through a band step over a learned edge (section 3.5), after which it holds until the loop is back in tracking. A separate flag, lock_seen, is set with the first lock after a load and kept until the next load. Band search reads it.
+The quiet count saturates at 32 and serves the shift only. The lock status needs 32 consecutive cycles with fd low whose registered state is tracking, so with fd low it is set on the 32nd edge after the shift. Quiet cycles are not asked for, because a steady drift that the tracking gear follows makes runs longer than the quiet run and would keep the status clear, and a run of 32 already ends tracking. The status stays set through later noisy cycles and is cleared when the loop leaves tracking, except through a band step over a learned edge (section 3.5), after which it holds until the loop is back in tracking. A separate flag, lock_seen, is set with the first lock after a load and kept until the next load. Band search reads it.
 
 Loss of lock is a run of 32 equal decisions in tracking or a flag of the frequency monitor in tracking. It returns the loop to acquisition with the wire count kept, and sets the sticky loss bit of STATUS.
 
 ### 3.5 Band search
 
-Band search runs in every state while the loop runs. When the integer part of the integral word is above 240, or below 15, for 16 consecutive cycles (PERSIST_CYCLES), the wire count steps by one, up when the word is high. On the same edge the integral word moves by the step register of the band edge crossed, down after a step up and up after a step down, which keeps the frequency continuous. The register BAND_STEP_k holds the recentre in fine units for a step between wire counts k and k + 1, so a step up from wire count k uses BAND_STEP_k and a step down from k uses BAND_STEP_(k−1). The 14 registers are reset from the typical band table (section 4.1). The word moves by the recentre alone, and the bb integral step of that edge is left out. While a quotient or a jump is pending the count waits at 16 and steps once it is over.
+Band search runs in every state while the loop runs. When the integer part of the integral word is above 240, or below 15, for 16 consecutive cycles (PERSIST_CYCLES), the wire count steps by one, up when the word is high. On the same edge the integral word moves by the step register of the band edge crossed, down after a step up and up after a step down, which keeps the frequency continuous. The register BAND_STEP_k holds the recentre in fine units for a step between wire counts k and k + 1, so a step up from wire count k uses BAND_STEP_k and a step down from k uses BAND_STEP_(k−1). The 14 registers are reset from the typical band table (section 4.1). The word moves by the recentre alone, and the bb integral step of that edge is left out. The count waits at 16 while a jump runs and on the edge at which a quotient is ready, and steps once the jump is over. It does not wait while the quotient is computed, so a threshold run can step a band in the ten cycles before the quotient lands; the slip interval then restarts at that landing (R43).
 
 The frequency state's jump (section 3.2) uses the same registers. A jump alternates two cycles: one compares what is left of the quotient with the step register of the next edge in the slip's direction and registers the result, and the next steps one band and takes that step off when it was covered, and otherwise ends the jump with the rest into the word. A jump step leaves the word alone, because the quotient already counts the steps. A start nine bands from its target therefore crosses them in eighteen cycles instead of nine dwells. The threshold run reads the word's high and low flags, registered with the word from the candidate that the loop filter chose.
 
-A band step taken in tracking returns the loop to acquisition with the recentred word. In acquisition a step enters the slew, and the frequency state is not left on the edge of a step. The slew state cannot step, since it is entered with the word inside the thresholds or in an end band.
+A band step taken in tracking returns the loop to acquisition with the recentred word. In acquisition a step enters the frequency state, or the slew after a step over a learned edge with lock held, and the frequency state is not left on the edge of a step. The threshold run also counts in the slew, whose word is frozen, so a slew with the word beyond a threshold steps a band after 16 cycles.
 
-A step is refused when it would pass either end of the range (wire count 14 up, or 0 down), when cal_fail is set, and before the first lock since the load (lock_seen low) when it would reverse a step that was itself a reversal. A refused step holds the band and leaves the word unmoved. A multi-band jump can overshoot by one band, so its first step back is legitimate, and a target in a gap between bands is still flagged after one bounce. The reversal sets cal_fail, which stays set until the next reset and blocks every later step. A refusal at an end of the range sets no flag, because the word visits the rail on its way to a target that the end band can hold. Instead cal_fail is set after 2,048 consecutive cycles in an end band outside tracking (END_CYCLES), so a target beyond the range is still flagged. A word that runs on to a rail in acquisition returns the loop to the frequency state after 64 cycles. With thresholds of 15 and 240, a recentre of 15 to 225 units cannot lead straight into a step back, and the register block clips every step to that range.
+A step is refused when it would pass either end of the range (wire count 14 up, or 0 down), when cal_fail is set, and before the first lock since the load (lock_seen low) when it would reverse a step that was itself a reversal. A refused step holds the band and leaves the word unmoved. A multi-band jump can overshoot by one band, so its first step back is legitimate, and a target in a gap between bands is still flagged after one bounce. The reversal sets cal_fail, which stays set until the next reset and blocks every later step. A refusal at an end of the range sets no flag, because the word visits the rail on its way to a target that the end band can hold. Instead cal_fail is set after 2,048 cycles in an end band outside tracking (END_CYCLES), so a target beyond the range is still flagged. The count runs only while acquisition is not held, and keeps its value through a hold, because a held loop cannot reach tracking (doc/notes/logic-end-band-hold.md). A word that runs on to a rail in acquisition returns the loop to the frequency state after 64 cycles. With thresholds of 15 and 240, a recentre of 15 to 225 units cannot lead straight into a step back, and the register block clips every step to that range.
 
-Each step register is learned on chip. A single-band step taken by the threshold rule in tracking with the lock status set starts learning its edge. The step keeps the word's sum over the 16 cycles of the threshold run. Once the loop is back in tracking with the mean loaded, the word is summed over 64 cycles (LEARN_CYCLES). The difference of the two means, before minus after for a step up, rounded to a fine unit and clipped to 15 to 225, is written to that edge's BAND_STEP register, whose bit in LEARNED is set. Another band step, or a loss of lock after the summing has begun, abandons it. A slew or frequency state between the step and the return to tracking leaves it open, so an edge whose register throws the loop out of lock is still learned once the loop is back in tracking; a drift that goes on through that excursion moves the learned step with it (0.0035 fine unit a cycle in the model bench's drift sweep at slow). A band step over an edge in any other state clears that edge's learned bit, because an unsettled word gives a step up to 17 units wrong, and a register write of BAND_STEP_k clears bit k. A step in tracking with the lock status set over a learned edge keeps the status set through the acquisition that follows, because such a step lands within a few picoseconds of the lock point. One register serves both directions of an edge, and where the two directions differ (by up to 11 units at slow, doc/notes/model-drift-learning.md) the step lands with that much frequency error, so while the status is held the acquisition integral steps 1/2 unit instead of 1/4.
+Each step register is learned on chip. A single-band step taken by the threshold rule in tracking with the lock status set starts learning its edge. The step keeps the word's sum over the 16 cycles of the threshold run. Once the loop is back in tracking with the mean loaded, the word is summed over 64 cycles (LEARN_CYCLES). The difference of the two means, before minus after for a step up, rounded to a fine unit, is written to that edge's BAND_STEP register, whose bit in LEARNED is set, but only when the sums of the window's two halves agree within one unit and the value lies within 15 to 225. Otherwise nothing is written and the learning ends. A slew or frequency state between the step and the return to tracking leaves the learning open, so an edge whose register throws the loop out of lock is still learned once the loop is back in tracking. A drop out of tracking while the word is summed restarts the sum, and the learning stays open while a new window can still end within 190 cycles of the step (LEARN_DEADLINE), that is, while no more than 126 cycles have passed. Past that, a drop or a window not yet begun ends the learning, because a drift that goes on through a long drop would be written as part of the step (doc/notes/logic-learning-drop.md). Another band step abandons it. A band step over an edge in any other state clears that edge's learned bit, because an unsettled word gives a step up to 17 units wrong, and a register write of BAND_STEP_k clears bit k. A step in tracking with the lock status set over a learned edge keeps the status set through the acquisition that follows, because such a step lands within a few picoseconds of the lock point. One register serves both directions of an edge, and where the two directions differ (by up to 11 units at slow, doc/notes/model-drift-learning.md) the step lands with that much frequency error, so while the status is held the acquisition integral steps 1/2 unit instead of 1/4.
 
 The parameters of band_search are given below.
 
@@ -158,6 +158,7 @@ The parameters of band_search are given below.
 | WIRE_MAX | 14 | band | Highest wire count |
 | END_CYCLES | 2,048 | cycle | Cycles in an end band outside tracking before cal_fail |
 | LEARN_CYCLES | 64 | cycle | Tracking cycles whose mean word learns a step |
+| LEARN_DEADLINE | 190 | cycle | Latest end of the learning window after the step |
 | CORRECTION_CAP | 64 | fine unit | Largest rest of a quotient put into the word |
 | STEP_MIN, STEP_MAX | 15, 225 | fine unit | Range of a learned step |
 
