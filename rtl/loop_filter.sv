@@ -97,14 +97,12 @@ module loop_filter #(
   localparam int LANDED      = 9;
   localparam int RECENTRED   = 10;
   localparam int MEAN        = 11;
-  localparam int UP_DOUBLE   = 12;
-  localparam int DOWN_DOUBLE = 13;
-  localparam int UP_QUAD     = 14;
-  localparam int DOWN_QUAD   = 15;
-  localparam int WORDS       = 16;
-  localparam int SLEW_UP     = 16;
-  localparam int SLEW_DOWN   = 17;
-  localparam int FINE_CODES  = 18;
+  localparam int UP_QUAD     = 12;
+  localparam int DOWN_QUAD   = 13;
+  localparam int WORDS       = 14;
+  localparam int SLEW_UP     = 14;
+  localparam int SLEW_DOWN   = 15;
+  localparam int FINE_CODES  = 16;
 
   // Proportional bases, MID_CODE plus the step
   function automatic logic [5:0] prop_base_of(input logic [2:0] source);
@@ -196,8 +194,6 @@ module loop_filter #(
     words[RECENTRED]    = clipped(step_up ? word - $signed({3'd0, recentre, 6'd0})
                                           : word + $signed({3'd0, recentre, 6'd0}));
     words[MEAN]         = mean_word;
-    words[UP_DOUBLE]    = clipped(word + 17'(2 * ACQUISITION_INTEGRAL));
-    words[DOWN_DOUBLE]  = clipped(word - 17'(2 * ACQUISITION_INTEGRAL));
     words[UP_QUAD]      = clipped(word + 17'(4 * ACQUISITION_INTEGRAL));
     words[DOWN_QUAD]    = clipped(word - 17'(4 * ACQUISITION_INTEGRAL));
 
@@ -301,8 +297,8 @@ module loop_filter #(
     logic [13:0]        word;
     logic [5:0]         prop_base;
     logic signed [6:0]  offset;
-    logic [4:0]         word_source;
-    logic [4:0]         fine_source;
+    logic [3:0]         word_source;
+    logic [3:0]         fine_source;
     logic [2:0]         prop_source;
     logic [1:0]         dither;
     logic [1:0]         state;
@@ -340,12 +336,11 @@ module loop_filter #(
     logic              slew_end;
     logic              slew_goes_down;
     logic              exit_room;
-    logic              doubled;
     logic              quadrupled;
     logic              loss_now;
     int                proportional_step;
     logic [1:0]        step_kind;
-    logic [4:0]        word_source;
+    logic [3:0]        word_source;
 
     // Decision history and slips
     fd_toggle = primed && (fd_value != fd_previous);
@@ -500,7 +495,6 @@ module loop_filter #(
     // Step kinds 0 to 3 are none, 1/64, 4/64 and 16/64 unit
     proportional_step = ACQUISITION_PROPORTIONAL;
     step_kind         = 2'd3;
-    doubled           = 1'b0;
     quadrupled        = 1'b0;
     case (next.state)
       // The bb integral would move the word away from the target through the
@@ -521,15 +515,13 @@ module loop_filter #(
         // After a step over a learned edge the frequency error is what the
         // register misses in that direction, up to 11 units where an edge's
         // two directions differ, so the integral step is four times the
-        // acquisition step while lock is held through it. While a step is
-        // being learned it doubles, to be back in tracking before the
+        // acquisition step while lock is held through it. So it is while a
+        // step is being learned, to be back in tracking before the
         // learning's deadline.
         if (hold_gate)
           step_kind = 2'd0;
-        else if (lock_held)
+        else if (lock_held || learning)
           quadrupled = 1'b1;
-        else if (learning)
-          doubled = 1'b1;
       end
 
       TRACKING: begin
@@ -548,19 +540,17 @@ module loop_filter #(
     // Integral word; a 1 on bb means the divided edge came early, so both
     // paths go down
     if (mean_count == 3'd1 && next.state == TRACKING)
-      word_source = 5'(MEAN);
+      word_source = 4'(MEAN);
     else if (stepping)
-      word_source = 5'(RECENTRED);
+      word_source = 4'(RECENTRED);
     else if (jump_done)
-      word_source = (step_kind == 2'd0) ? 5'(LANDED) : bb_value ? 5'(LANDED_DOWN) : 5'(LANDED_UP);
+      word_source = (step_kind == 2'd0) ? 4'(LANDED) : bb_value ? 4'(LANDED_DOWN) : 4'(LANDED_UP);
     else if (step_kind == 2'd0)
-      word_source = 5'(HELD);
+      word_source = 4'(HELD);
     else if (quadrupled)
-      word_source = bb_value ? 5'(DOWN_QUAD) : 5'(UP_QUAD);
-    else if (doubled)
-      word_source = bb_value ? 5'(DOWN_DOUBLE) : 5'(UP_DOUBLE);
+      word_source = bb_value ? 4'(DOWN_QUAD) : 4'(UP_QUAD);
     else
-      word_source = 5'(2 * step_kind - 1) + {4'd0, bb_value};
+      word_source = 4'(2 * step_kind - 1) + {3'd0, bb_value};
     next.word        = words[word_source];
     next.word_source = word_source;
     next.dither      = dithers[word_source];
@@ -577,7 +567,7 @@ module loop_filter #(
       next.offset      = slew_goes_down
                        ? 7'($signed({1'b0, slew_down}) - $signed({1'b0, integer_part}))
                        : 7'($signed({1'b0, slew_up}) - $signed({1'b0, integer_part}));
-      next.fine_source = slew_goes_down ? 5'(SLEW_DOWN) : 5'(SLEW_UP);
+      next.fine_source = slew_goes_down ? 4'(SLEW_DOWN) : 4'(SLEW_UP);
     end else begin
       next.offset      = 7'sd0;
       next.fine_source = word_source;

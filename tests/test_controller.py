@@ -486,7 +486,7 @@ def test_learned_step_quadruples_the_acquisition_integral():
     moves = [codes[n].integral_word - codes[n - 1].integral_word for n in held[1:]]
     assert set(moves) == {64, -64}
     # the same stream's acquisition before the first lock steps a quarter unit,
-    # and half a unit after the first step over the edge, while it is learned
+    # and a whole unit after the first step over the edge, while it is learned
     first = min(n for n, c in enumerate(codes) if c.lock)
     before = [n for n, c in enumerate(codes[:first]) if n and c.state == 2
               and c.wire_count == codes[n - 1].wire_count]
@@ -494,7 +494,7 @@ def test_learned_step_quadruples_the_acquisition_integral():
                 and not c.lock and c.wire_count == codes[n - 1].wire_count]
     assert len(before) >= 10 and len(learning) >= 10
     assert {abs(codes[n].integral_word - codes[n - 1].integral_word) for n in before} <= {0, 16}
-    assert {abs(codes[n].integral_word - codes[n - 1].integral_word) for n in learning} == {32}
+    assert {abs(codes[n].integral_word - codes[n - 1].integral_word) for n in learning} == {64}
 
 
 def test_long_random_stream(stream_bench, tmp_path):
