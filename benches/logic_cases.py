@@ -1296,9 +1296,11 @@ for _sign, _word in ((1, "up"), (-1, "down")):
 # ==============================================================================
 
 # Band table of the slow corner from the model bench (Sampled loop model,
-# section 2), rounded to 0.1 MHz. Its step over edge 3 is 99 units up and 88
-# down against 93 in the reset register, so the step down is taken with a
-# register learned 11 units from its own recentre.
+# section 2), rounded to 0.1 MHz. Its step over edge 4 is 111 units up and
+# 113.5 down against 94 in the reset register, the largest register error of
+# the edges whose two directions differ by under 3 units, so the first step
+# is taken 17 units off and the step down with a register learned 2.6 units
+# from its own recentre.
 SLOW_TABLE = BandTable(
     [3.6832e9, 3.7174e9, 3.7538e9, 3.7858e9, 3.8174e9, 3.8640e9, 3.9138e9, 3.9577e9,
      4.0029e9, 4.0495e9, 4.0956e9, 4.1402e9, 4.1870e9, 4.2336e9, 4.2814e9],
@@ -1306,7 +1308,7 @@ SLOW_TABLE = BandTable(
      4.1190e9, 4.1661e9, 4.2126e9, 4.2579e9, 4.3048e9, 4.3599e9, 4.4094e9],
     0.4798)
 
-LEARN_EDGE      = 3
+LEARN_EDGE      = 4
 LEARN_UNITS     = 1 / 256         # drift in fine units a cycle
 LEARN_TOLERANCE = 3               # fine units from the table's step
 LEARN_PEAK      = 30e-12          # s, second crossing
@@ -1419,4 +1421,4 @@ async def learned_step_case(dut, record):
                         f"table")
 
 
-case("learned_step_edge3")(learned_step_case)
+case("learned_step_edge4")(learned_step_case)

@@ -614,11 +614,10 @@ class LoopFilter:
                 integral_step = 0
             elif self.lock_detect.lock_hold or band.learning:
                 # After a step over a learned edge the frequency error is what
-                # the register misses in that direction, up to 11 units where
-                # an edge's two directions differ, and while a step is being
-                # learned the loop must be back in tracking before the
+                # the register misses in that direction, and while a step is
+                # being learned the loop must be back in tracking before the
                 # learning's deadline
-                integral_step = 4 * self.acquisition_integral
+                integral_step = 2 * self.acquisition_integral
         elif state_next == TRACKING:
             ramping = ramp_next < self.ramp_cycles
             proportional_step = self.ramp_proportional if ramping else self.tracking_proportional

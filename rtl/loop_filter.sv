@@ -97,8 +97,8 @@ module loop_filter #(
   localparam int LANDED      = 9;
   localparam int RECENTRED   = 10;
   localparam int MEAN        = 11;
-  localparam int UP_QUAD     = 12;
-  localparam int DOWN_QUAD   = 13;
+  localparam int UP_DOUBLE   = 12;
+  localparam int DOWN_DOUBLE = 13;
   localparam int WORDS       = 14;
   localparam int SLEW_UP     = 14;
   localparam int SLEW_DOWN   = 15;
@@ -194,8 +194,8 @@ module loop_filter #(
     words[RECENTRED]    = clipped(step_up ? word - $signed({3'd0, recentre, 6'd0})
                                           : word + $signed({3'd0, recentre, 6'd0}));
     words[MEAN]         = mean_word;
-    words[UP_QUAD]      = clipped(word + 17'(4 * ACQUISITION_INTEGRAL));
-    words[DOWN_QUAD]    = clipped(word - 17'(4 * ACQUISITION_INTEGRAL));
+    words[UP_DOUBLE]    = clipped(word + 17'(2 * ACQUISITION_INTEGRAL));
+    words[DOWN_DOUBLE]  = clipped(word - 17'(2 * ACQUISITION_INTEGRAL));
 
     // The word's comparisons are registered with it, from the candidates
     integer_part = integral_word[13:6];
@@ -336,7 +336,7 @@ module loop_filter #(
     logic              slew_end;
     logic              slew_goes_down;
     logic              exit_room;
-    logic              quadrupled;
+    logic              doubled;
     logic              loss_now;
     int                proportional_step;
     logic [1:0]        step_kind;
@@ -495,7 +495,7 @@ module loop_filter #(
     // Step kinds 0 to 3 are none, 1/64, 4/64 and 16/64 unit
     proportional_step = ACQUISITION_PROPORTIONAL;
     step_kind         = 2'd3;
-    quadrupled        = 1'b0;
+    doubled           = 1'b0;
     case (next.state)
       // The bb integral would move the word away from the target through the
       // first half of every crossing, which biases the slip interval, so the
@@ -513,15 +513,14 @@ module loop_filter #(
         // The pull-in from a phase error is no frequency error, until a run
         // grows longer than a phase error in the start range would give.
         // After a step over a learned edge the frequency error is what the
-        // register misses in that direction, up to 11 units where an edge's
-        // two directions differ, so the integral step is four times the
-        // acquisition step while lock is held through it. So it is while a
-        // step is being learned, to be back in tracking before the
-        // learning's deadline.
+        // register misses in that direction, and the integral step doubles
+        // while lock is held through it. It doubles too while a step is
+        // being learned, to be back in tracking before the learning's
+        // deadline.
         if (hold_gate)
           step_kind = 2'd0;
         else if (lock_held || learning)
-          quadrupled = 1'b1;
+          doubled = 1'b1;
       end
 
       TRACKING: begin
@@ -547,8 +546,8 @@ module loop_filter #(
       word_source = (step_kind == 2'd0) ? 4'(LANDED) : bb_value ? 4'(LANDED_DOWN) : 4'(LANDED_UP);
     else if (step_kind == 2'd0)
       word_source = 4'(HELD);
-    else if (quadrupled)
-      word_source = bb_value ? 4'(DOWN_QUAD) : 4'(UP_QUAD);
+    else if (doubled)
+      word_source = bb_value ? 4'(DOWN_DOUBLE) : 4'(UP_DOUBLE);
     else
       word_source = 4'(2 * step_kind - 1) + {3'd0, bb_value};
     next.word        = words[word_source];

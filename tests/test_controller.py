@@ -476,17 +476,17 @@ def test_revision_four_stream(stream_bench, tmp_path, stream, preset, warm_start
             run_model(stream, *preset, warm_start=warm_start))
 
 
-def test_learned_step_quadruples_the_acquisition_integral():
+def test_learned_step_doubles_the_acquisition_integral():
     """After the step back over the learned edge, lock holds through
-    acquisition and the integral steps a whole unit (64/64) against bb, four
-    times the acquisition step, until the loop is back in tracking."""
+    acquisition and the integral steps half a unit (32/64) against bb, twice
+    the acquisition step, until the loop is back in tracking."""
     codes = run_model(learning_stream(), 7, 236, 225)
     held = [n for n, c in enumerate(codes) if c.lock and not c.gear]
     assert len(held) >= 10 and codes[held[0]].wire_count == 7
     moves = [codes[n].integral_word - codes[n - 1].integral_word for n in held[1:]]
-    assert set(moves) == {64, -64}
+    assert set(moves) == {32, -32}
     # the same stream's acquisition before the first lock steps a quarter unit,
-    # and a whole unit after the first step over the edge, while it is learned
+    # and half a unit after the first step over the edge, while it is learned
     first = min(n for n, c in enumerate(codes) if c.lock)
     before = [n for n, c in enumerate(codes[:first]) if n and c.state == 2
               and c.wire_count == codes[n - 1].wire_count]
@@ -494,7 +494,7 @@ def test_learned_step_quadruples_the_acquisition_integral():
                 and not c.lock and c.wire_count == codes[n - 1].wire_count]
     assert len(before) >= 10 and len(learning) >= 10
     assert {abs(codes[n].integral_word - codes[n - 1].integral_word) for n in before} <= {0, 16}
-    assert {abs(codes[n].integral_word - codes[n - 1].integral_word) for n in learning} == {64}
+    assert {abs(codes[n].integral_word - codes[n - 1].integral_word) for n in learning} == {32}
 
 
 def test_long_random_stream(stream_bench, tmp_path):

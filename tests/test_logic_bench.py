@@ -332,7 +332,7 @@ def test_extra_figures_known_answer():
                           lock_under_drift_up={"lock_low_cycles": 3},
                           lock_under_drift_down={"lock_low_cycles": 5},
                           pull_in_reference_step_up={"fd_high_cycles": 0},
-                          learned_step_edge3={"second_peak_ps": 21.5})
+                          learned_step_edge4={"second_peak_ps": 21.5})
     values, unmeasured = logic.extra_figures(items)
     assert values == {"range_end_flags": 1, "range_beyond_flagged": 2,
                       "drift_lock_low_cycles": 8, "pull_in_fd_high_cycles": 0,
@@ -350,12 +350,12 @@ def test_worst_multiband_settling_of_both_orders(first, second):
 def test_unmeasured_extra_figure_is_left_out_and_named():
     items = extra_records(multiband_band0_to_10_spacing1={"settle_cycle": None},
                           multiband_band14_to_4_spacing1={"settle_cycle": 500},
-                          learned_step_edge3={})
+                          learned_step_edge4={})
     values, unmeasured = logic.extra_figures(items)
     assert values == {}
     assert len(unmeasured) == 2
     assert "multiband_band0_to_10_spacing1" in unmeasured[0]
-    assert "learned_step_edge3" in unmeasured[1]
+    assert "learned_step_edge4" in unmeasured[1]
 
 
 @pytest.mark.parametrize("value", ["12", True, [1]])
@@ -422,13 +422,13 @@ def test_spaced_table_refuses_bad_scale(scale):
 def test_slow_table_step_differs_from_its_reset_register():
     from model.monitors import BAND_TABLE
     step = cases.SLOW_TABLE.band_steps()[cases.LEARN_EDGE]
-    assert step == 161
+    assert step == 112
     assert abs(step - BAND_TABLE[cases.LEARN_EDGE]) >= 0.1 * BAND_TABLE[cases.LEARN_EDGE]
 
 
 def test_edge_steps_known_answer():
-    up, down = cases.edge_steps(cases.SLOW_TABLE, 3)
-    assert up == pytest.approx(164.7, abs=0.05) and down == pytest.approx(158.2, abs=0.05)
+    up, down = cases.edge_steps(cases.SLOW_TABLE, 4)
+    assert up == pytest.approx(110.9, abs=0.05) and down == pytest.approx(113.5, abs=0.05)
 
     # their mean is the register the bench writes, at every edge
     for edge, step in enumerate(cases.TYPICAL_TABLE.band_steps()):
