@@ -458,17 +458,14 @@ class LoopFilter:
         return self.lock_detect.loss(self.state == TRACKING, self._run_next(decision), freq_flag)
 
     def _slew_down(self, decision, integer_part, end_band):
+        """The slew's way: short, as bb gives, unless that way has less room
+        than the residual error that the frequency state's exit lets through,
+        or in an end band less than the offset; then the long way."""
         down = decision
-        if end_band and (integer_part if down else 255 - integer_part) < self.slew_offset:
+        least = self.slew_offset if end_band else self.exit_room
+        if (integer_part if down else 255 - integer_part) < least:
             down = not down
         return down
-
-    def _exit_room(self, decision, integer_part, end_band):
-        """Whether the slew after the frequency state has the room to outrun
-        the residual error that the exit lets through."""
-        down = self._slew_down(decision, integer_part, end_band)
-        room = integer_part if down else 255 - integer_part
-        return room >= self.exit_room
 
     def _sign_change(self, decision):
         return int(self.run_length != 0 and decision != self.decision_previous)
@@ -528,8 +525,7 @@ class LoopFilter:
             if hold_acquisition:
                 state_next = ACQUISITION
             elif (slip_free_next >= self.slip_free_cycles and (in_range or end_range)
-                  and not stepping and not self.dividing and not band.busy
-                  and self._exit_room(decision, integer_part, band.end_band)):
+                  and not stepping and not self.dividing and not band.busy):
                 state_next = SLEW
         elif self.state == SLEW:
             if hold_acquisition or slew_end:

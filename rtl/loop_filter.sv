@@ -18,7 +18,7 @@ module loop_filter #(
   parameter int LOSS_RUN                 = 32,
   parameter int HOLD_RUN                 = 10,   // 20 ps and the 8 ps offset limit at 3.4 ps a cycle
   parameter int SLIP_FREE                = 128,
-  parameter int EXIT_ROOM                = 33,   // fine units a slew needs at the exit
+  parameter int EXIT_ROOM                = 33,   // residual that the exit lets through, fine units
   parameter int SLEW_OFFSET              = 48,   // fine units
   parameter int SLEW_LIMIT               = 511,
   parameter int RAIL_CYCLES              = 64,
@@ -171,8 +171,6 @@ module loop_filter #(
   logic [7:0]         slew_up;
   logic               slew_low_room;
   logic               slew_high_room;
-  logic               exit_low_room;
-  logic               exit_high_room;
   logic               tracking_loss_flag;
   logic               lock_held;
 
@@ -210,15 +208,14 @@ module loop_filter #(
     slew_down = (integer_part < SLEW_OFFSET) ? 8'd0 : integer_part - 8'(SLEW_OFFSET);
     slew_up   = (integer_part > 255 - SLEW_OFFSET) ? 8'd255 : integer_part + 8'(SLEW_OFFSET);
 
-    // In an end band the word may sit anywhere inside the rails, and a short
-    // way with less room than the offset can crawl at the target's few units
-    // from the rail, so the slew then goes the long way
-    slew_low_room  = end_band && (integer_part < SLEW_OFFSET);
-    slew_high_room = end_band && (integer_part > 255 - SLEW_OFFSET);
-
-    // Room that the slew after the frequency state has in each direction
-    exit_low_room  = integer_part >= EXIT_ROOM;
-    exit_high_room = integer_part <= 255 - EXIT_ROOM;
+    // The slew goes the long way where the short way has too little room.
+    // A slew with less room than the residual error that the frequency
+    // state's exit lets through would stall against it, and in an end band,
+    // where the word may sit anywhere inside the rails, a short way with less
+    // room than the offset crawls at the target's few units from the rail.
+    slew_low_room  = end_band ? (integer_part < SLEW_OFFSET) : (integer_part < EXIT_ROOM);
+    slew_high_room = end_band ? (integer_part > 255 - SLEW_OFFSET)
+                              : (integer_part > 255 - EXIT_ROOM);
 
     tracking_loss_flag = (state == TRACKING) && freq_flag;
   end
@@ -335,7 +332,6 @@ module loop_filter #(
     logic              hold_gate;
     logic              slew_end;
     logic              slew_goes_down;
-    logic              exit_room;
     logic              doubled;
     logic              loss_now;
     int                proportional_step;
@@ -385,11 +381,7 @@ module loop_filter #(
     else
       next.rail_count = 7'd0;
 
-    // The slew after the frequency state goes the way bb gives, or the long
-    // way in an end band, and it must have the room to outrun what the exit
-    // lets through; with less it would stall against the residual error.
     slew_goes_down = bb_value ? !slew_low_room : slew_high_room;
-    exit_room      = slew_goes_down ? exit_low_room : exit_high_room;
 
     // A frequency state in an end band ends with the word anywhere inside the
     // rails, because the band cannot be left past the end.
@@ -399,7 +391,7 @@ module loop_filter #(
           next.state = ACQUISITION;
         else if (((slip != 2'sd0) ? 8'd0 : (slip_free == 8'd255) ? slip_free : slip_free + 8'd1)
                      >= SLIP_FREE
-                 && (in_range || end_range) && exit_room && !stepping && !dividing && !busy)
+                 && (in_range || end_range) && !stepping && !dividing && !busy)
           next.state = SLEW;
       end
 

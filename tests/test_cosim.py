@@ -79,11 +79,13 @@ def test_reset_values_before_load(outputs):
     assert [levels[name] for name in names] == expected_outputs(7, 128, 16, 0)
 
 
-def test_early_decisions_lower_both_paths(outputs):
+def test_early_decisions_lower_the_proportional_path(outputs):
+    """The cold start stays in the frequency state, whose integral is held
+    until a slip correction, so only the proportional path follows bb."""
     _, at = outputs
     levels = at(200e-9)
     assert word(levels, "state", 2) == 0
     # Proportional base 16 - 8, with at most two half-units of dither
     assert 8 <= word(levels, "prop_code", 6) <= 10
-    assert word(levels, "fine_code", 8) < PRESET_FINE
+    assert word(levels, "fine_code", 8) == PRESET_FINE
     assert word(levels, "wire_count", 4) == PRESET_BAND

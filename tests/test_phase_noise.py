@@ -430,8 +430,10 @@ from model.oscillator_model import TYPICAL as TABLE              # noqa: E402
 
 def open_errors(noise, cycles=40):
     parameters = sampled_loop.LoopParameters.from_mapping(sampled_loop.TYPICAL)
-    codes = sampled_loop.Setting(7, 130, 16)
-    analog = sampled_loop.AnalogSide(parameters, TABLE, codes, -20 * PS, oscillator_noise=noise)
+    codes = sampled_loop.Setting(6, 170, 16)
+    on_target = 4e9 / TABLE.frequency(6, 170) - 1
+    analog = sampled_loop.AnalogSide(parameters, TABLE, codes, -20 * PS,
+                                     frequency_offset=on_target, oscillator_noise=noise)
     errors = []
     for _ in range(cycles):
         errors.append(analog.sample().error)

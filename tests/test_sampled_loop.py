@@ -29,7 +29,7 @@ KNOWN_MISSES = {}
 DELAYED_MISSES = {}
 COLD_MISSES = {}
 
-BAND, FINE = 7, 130
+BAND, FINE = 6, 170
 ON_TARGET = 4e9 / TABLE.frequency(BAND, FINE) - 1
 
 
@@ -262,7 +262,7 @@ def test_phase_follows_delayed_codes(delay):
     + delay * step(codes n - 1), with step(codes) = 32 / f - T_ref. The
     remainder is (f[n] - f[n - 1]) / f[n] * (delay (T_ref - 32 / f[n - 1]) - e[n]),
     of the order of 0.01 ps here."""
-    fine_codes = np.random.default_rng(3).integers(128, 133, 30)
+    fine_codes = np.random.default_rng(3).integers(FINE - 2, FINE + 3, 30)
     codes = [Setting(BAND, int(fine), 16) for fine in fine_codes]
     trace = run_loop(parameters(output_delay=delay), TABLE, Scripted(codes), 30,
                      Setting(BAND, FINE, 16), -20 * PS, frequency_offset=ON_TARGET)
@@ -278,26 +278,27 @@ def test_phase_follows_delayed_codes(delay):
 
 def test_delay_two_cycles_by_hand():
     """On target from -20 ps, codes of proportional 8 from cycle 1 run the
-    oscillator 8 * 0.4777 * 0.4656 MHz = 1.7784 MHz slow, which moves the edge
-    8 ns * 1.7784 / 3998.22 = 3.5584 ps a cycle. With the switch 2 ns into
+    oscillator 1.9093 MHz slow in the typical table (8 half-units of 0.4399
+    of a 0.5430 MHz fine unit, to first order), which moves the edge
+    32 / 3998.0907 MHz - 8 ns = 3.8205 ps a cycle. With the switch 2 ns into
     cycle 1 and the divided period starting at -20 ps, 5.98 ns of 8 ns run
-    slow there (2.6601 ps) and all of cycle 2."""
+    slow there (2.8558 ps) and all of cycle 2."""
     slow = Setting(BAND, FINE, 8)
     trace = run_loop(parameters(output_delay=0.25), TABLE, Scripted([slow] * 4), 4,
                      Setting(BAND, FINE, 16), -20 * PS, frequency_offset=ON_TARGET)
     assert list(trace.prop) == [16, 8, 8, 8]
     assert trace.errors[1] == pytest.approx(-20 * PS, abs=1e-18)
-    assert trace.errors[2] == pytest.approx(-17.3401 * PS, abs=1e-4 * PS)
-    assert trace.errors[3] == pytest.approx(-13.7816 * PS, abs=1e-4 * PS)
+    assert trace.errors[2] == pytest.approx(-17.1442 * PS, abs=1e-4 * PS)
+    assert trace.errors[3] == pytest.approx(-13.3237 * PS, abs=1e-4 * PS)
 
 
 def test_band_step_follows_the_table():
-    """Band 8 at fine code 60 runs at 4.0186 GHz in the typical table, which
-    moves the edge 37.0 ps earlier a cycle."""
+    """Band 8 at fine code 60 runs at 4.0435 GHz in the typical table, which
+    moves the edge 86.1 ps earlier a cycle."""
     trace = run_loop(parameters(), TABLE, Scripted([Setting(8, 60, 16)] * 3), 3,
                      Setting(BAND, FINE, 16), 0.0)
     step = DIVIDE / TABLE.frequency(8, 60) - 8 * NS
-    assert step == pytest.approx(-37.0 * PS, abs=0.05 * PS)
+    assert step == pytest.approx(-86.05 * PS, abs=0.05 * PS)
     assert trace.errors[2] - trace.errors[1] == pytest.approx(step, rel=1e-9)
 
 
@@ -314,8 +315,12 @@ def test_first_order_limit_cycle(step, latency):
     crossing zero at n0 + 2D + 1. The runs of equal decisions are 2D + 1
     long, the period is 4D + 2 cycles and the swing (2D + 1) a peak to peak:
     6 cycles and 3 a for D = 1, 10 cycles and 5 a for D = 2."""
-    trace = run_loop(parameters(), TABLE, Proportional(step, latency), 400,
-                     Setting(BAND, FINE, 16), 20 * PS, frequency_offset=ON_TARGET)
+    # The LC law makes the slow step a little longer than the fast one; the
+    # offset that centres the two keeps e from drifting through the cycle
+    slow, fast = (TABLE.frequency(BAND, FINE, 16 + sign * step) for sign in (-1, 1))
+    centred = (32 / slow + 32 / fast) / (16 * NS) - 1
+    trace = run_loop(parameters(output_delay=0.0), TABLE, Proportional(step, latency), 400,
+                     Setting(BAND, FINE, 16), 20 * PS, frequency_offset=centred)
     steady = trace.errors[100:]
     decisions = trace.decisions[100:]
 
@@ -598,7 +603,7 @@ def test_register_values_come_from_the_table():
     assert steps == TABLE.band_steps() and len(steps) == 14
     band = TABLE.band_holding(4.0e9)
     assert gain == TABLE.fine_gain(band, TABLE.fine_code(band, 4.0e9))
-    assert 4000 < gain < 4600
+    assert 3600 < gain < 3800
 
 
 # ==============================================================================
@@ -869,24 +874,40 @@ def test_sweep_over_two_edges_learns_both():
     assert sweep.trace.lock[sweep.turn - 1] == 1 and sweep.trace.lock[-1] == 1
 
 
-def test_sweep_learns_through_a_slew():
-    """Bands 6 to 8 spaced at 0.6 times the typical table, so the reset
-    registers are more than 40 units off: each first step throws the loop out
-    through the slew state, and the learning still completes once it is
-    back in tracking. The drift of half the tracking slew goes on through
-    the excursion of up to 1,250 cycles, which moves the learned step by
-    up to about 10 units."""
+def test_sweep_learns_within_the_deadline():
+    """Bands 6 to 8 spaced at 0.85 times the typical table, so the reset
+    registers are 14 units over the steps: each first step throws the loop
+    out of lock for about 120 cycles, within the learning's deadline, and
+    both edges are learned within a unit, so that the second crossings hold
+    lock."""
+    from benches.logic_cases import spaced_table
+    table = spaced_table(TABLE, 0.85, pivot=7)
+    settings = LoopParameters.from_mapping(TYPICAL)
+    sweep = drift_sweep(settings, table, sweep_factory(table), bands=(6, 8), settle=256,
+                        slew=0.5)
+    assert sweep.learned == 0b11 << 6
+    for edge in (6, 7):
+        assert abs(sweep.registers[edge] - sweep.needed[edge]) <= 1
+        assert abs(sweep.needed[edge] - BAND_TABLE[edge]) >= 10
+    second = [crossing for crossing in sweep.crossings if crossing.crossing == 2]
+    assert [crossing.unlocked for crossing in second] == [0, 0]
+    assert max(crossing.peak for crossing in second) < 30 * PS
+
+
+def test_sweep_leaves_a_long_first_crossing_unlearned():
+    """At 0.6 times the typical table the reset registers are 37 units over
+    the steps, each first crossing is out of lock for about 700 cycles, past
+    the 190-cycle deadline, and neither register is written: a drift through
+    so long a drop would be written as part of the step."""
     from benches.logic_cases import spaced_table
     table = spaced_table(TABLE, 0.6, pivot=7)
     settings = LoopParameters.from_mapping(TYPICAL)
     sweep = drift_sweep(settings, table, sweep_factory(table), bands=(6, 8), settle=256,
                         slew=0.5)
-    first = min(result.step_cycle for result in sweep.crossings)
-    assert 1 in set(sweep.trace.state[first:sweep.turn].tolist())
-    assert sweep.learned == 0b11 << 6
-    for edge in (6, 7):
-        assert abs(sweep.registers[edge] - sweep.needed[edge]) <= 10
-        assert abs(sweep.needed[edge] - BAND_TABLE[edge]) >= 40
+    assert sweep.learned == 0
+    assert [sweep.registers[edge] for edge in (6, 7)] == [BAND_TABLE[6], BAND_TABLE[7]]
+    first = [crossing for crossing in sweep.crossings if crossing.crossing == 1]
+    assert min(crossing.unlocked for crossing in first) > 190
 
 
 # ==============================================================================

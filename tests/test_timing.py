@@ -167,8 +167,9 @@ def test_tree_without_levels_fails():
 
 
 def synthetic_netlist():
-    """A clockgen_ctrl of known clock loads: a reset synchroniser and 77 code
-    flops on clk, 3 falling-edge flops behind one inverter, 9 on div_tap."""
+    """A clockgen_ctrl of known clock loads: a reset synchroniser, the
+    hold_acquisition port register and 77 code flops on clk, 3 falling-edge
+    flops behind one inverter, 9 on div_tap."""
     inputs = ["clk", "rst_n", "bb", "fd", "div_tap", "[3:0] preset_band", "[7:0] preset_fine",
               "warm_start", "hold_acquisition", "hold_open", "psel", "penable", "pwrite",
               "[5:0] paddr", "[15:0] pwdata"]
@@ -176,10 +177,12 @@ def synthetic_netlist():
     ports += [f"  output [{width - 1}:0] {bus}" for bus, width in timing.CODE_LINES.items()]
     flop = "  sg13g2_dfrbpq_1 {} (.CLK({}), .D({}), .RESET_B({}), .Q({}));"
     lines = ["module clockgen_ctrl (", ",\n".join(ports), ");",
-             "  wire high, reset_mid, reset_n, inverted;",
+             "  wire high, reset_mid, reset_n, inverted, hold_acquisition_q;",
              "  sg13g2_tiehi tie (.L_HI(high));",
              flop.format("sync_0", "clk", "high", "rst_n", "reset_mid"),
              flop.format("sync_1", "clk", "reset_mid", "rst_n", "reset_n"),
+             flop.format("hold_acquisition_q_reg", "clk", "hold_acquisition", "reset_n",
+                         "hold_acquisition_q"),
              "  sg13g2_inv_1 clock_inverter (.A(clk), .Y(inverted));"]
     bit_count = 0
     for bus, width in timing.CODE_LINES.items():
@@ -201,11 +204,11 @@ def test_tree_on_known_loads(tmp_path):
     netlist.write_text(synthetic_netlist())
     report = timing.time_corner(tmp_path, netlist, "typ", 2e4)
 
-    # 82 sinks on clk, the inverter cloned for each falling-edge flop: 11, 2, 1 buffers
-    assert (report["clk_tree_sinks"], report["clk_tree_levels"], report["clk_tree_buffers"]) == (82, 3, 14)
+    # 83 sinks on clk, the inverter cloned for each falling-edge flop: 11, 2, 1 buffers
+    assert (report["clk_tree_sinks"], report["clk_tree_levels"], report["clk_tree_buffers"]) == (83, 3, 14)
     assert (report["div_tap_tree_sinks"], report["div_tap_tree_levels"],
             report["div_tap_tree_buffers"]) == (9, 2, 3)
-    assert report["flops"] == 91
+    assert report["flops"] == 92
     assert report["tree_buffers"] == 14
 
     # Three buffer levels, the falling-edge flops half a period off their edge

@@ -212,7 +212,8 @@ module tb_gear;
     check(state == 2'd2, "slew ends in acquisition");
 
     // In an end band a short way with less room than the offset goes the
-    // long way; elsewhere it is clipped to the room
+    // long way; elsewhere so does one with less than 33 units, and one with
+    // 33 to 47 is clipped to the room
     start(4'd0, 8'd20, 8'd100);
     step(1'b1, 1'b0);
     step(1'b1, 1'b1);
@@ -231,8 +232,14 @@ module tb_gear;
     start(4'd7, 8'd20, 8'd100);
     step(1'b1, 1'b0);
     step(1'b1, 1'b1);
+    check(state == 2'd1 && int'(fine_code) == integral() / 64 + 48,
+          $sformatf("slew up the long way with 20 units of room below the word in band 7 (%0d)",
+                    fine_code));
+    start(4'd7, 8'd40, 8'd100);
+    step(1'b1, 1'b0);
+    step(1'b1, 1'b1);
     check(state == 2'd1 && fine_code == 8'd0,
-          $sformatf("slew clipped at code 0 with 20 units of room in band 7 (%0d)", fine_code));
+          $sformatf("slew clipped at code 0 with 40 units of room in band 7 (%0d)", fine_code));
 
     // ==========================================================================
     // Shift after the first sign change, 12 quiet cycles and a sign change

@@ -86,14 +86,14 @@ The integral word has 8 integer and 6 fraction bits, in fine units, and saturate
 
 | State | Entered | Integral path | Proportional step | Fine offset | Left |
 |---|---|---|---|---|---|
-| 0 frequency | Load with warm_start 0; from acquisition after 64 cycles at a rail, on two slips of one direction, on a band step (except over a learned edge with lock held) or with fd high before the first sign change after a slew; slew after 511 cycles | Held. Twelve cycles after a slip of the same direction as the one before, the slip-interval correction, as band steps and a remainder | 8 | 0 | After 128 slip-free cycles with no quotient or jump pending, the integer part within 15 to 240 (or anywhere from 1 to 254 in an end band) and at least 33 units of room in the way the slew will go, to slew. On hold_acquisition, to acquisition. |
+| 0 frequency | Load with warm_start 0; from acquisition after 64 cycles at a rail, on two slips of one direction, on a band step (except over a learned edge with lock held) or with fd high before the first sign change after a slew; slew after 511 cycles | Held. Twelve cycles after a slip of the same direction as the one before, the slip-interval correction, as band steps and a remainder | 8 | 0 | After 128 slip-free cycles with no quotient or jump pending and the integer part within 15 to 240 (or anywhere in an end band), to slew. On hold_acquisition, to acquisition. |
 | 1 slew | Frequency; acquisition on a band step over a learned edge with lock held, or when fd is high before the first sign change of an acquisition not entered from a slew | Frozen | 0 | 48 units against bb, clipped to the room left, from the cycle after a band step | On a change of bb while fd is low, or on hold_acquisition, to acquisition. After 511 cycles, to frequency. |
-| 2 acquisition | Load with warm_start 1, slew, or tracking | bb step 1/4 unit, held through the pull-in after a slew or a warm start while runs stay at 10 or shorter, and 1/2 unit while lock is held through a step over a learned edge | 8 | 0 | By the shift rule to tracking. To frequency or slew as listed in those rows. |
+| 2 acquisition | Load with warm_start 1, slew, or tracking | bb step 1/4 unit, held through the pull-in after a slew or a warm start while runs stay at 10 or shorter, and 1/2 unit while lock is held through a step over a learned edge or while a step is being learned | 8 | 0 | By the shift rule to tracking. To frequency or slew as listed in those rows. |
 | 3 tracking | Acquisition, by the shift rule | Held on the shift edge and the three after it, mean loaded on the fourth edge after the shift, then bb step 4/64 unit on the six edges after the load and 1/64 unit afterwards | 3 from the shift edge to the sixth edge after the mean's load, then 1 | 0 | On loss of lock, a band step or hold_acquisition, to acquisition. |
 
-**Frequency state.** Two slips of one direction are one slip period (4 ns of divided phase) apart, so the frequency error is one slip period over the n cycles between them. The bb integral is held in this state, because through the first half of every crossing it would drive the word away from the target, which biased the slip interval so that even the true gain corrected about 1.75 times the error and a gain 30 % high hunted for ever (doc/notes/logic-cold-start-registers.md). At a slip of the same direction as the previous one, with no quotient or jump pending, the divider is loaded with 64 × FINE_GAIN and n, and ten cycles later it holds the quotient in 1/64 unit, rounded down and saturated at 2^18 − 1. FINE_GAIN is one slip period in fine unit-cycles (reset value 3,683, so one fine unit of frequency error moves the divided phase 1.086 ps a reference cycle). On the eleventh edge after the slip band search takes the quotient in the slip's direction (section 3.5), and on the twelfth it steps a band or lands. While what is left covers the step register of the next band edge, the wire count steps one band every other cycle and the step is taken off what is left. A quotient that covers the next edge's step is a multi-band jump, and the jump takes three quarters of it while that still covers the step, because its gain carries the errors of both registers (up to 1.7 with FINE_GAIN 35 % and the steps 20 % off the corner's). The rest, capped at 64 units, then goes into the integral word. That edge is where the correction reaches the bank. The slip before it was timed at the old frequency, so it clears the previous slip's direction and the next slip only restarts the interval. A slip of the other direction, a slip while a quotient or a jump is pending and the first slip after entry also only restart the interval. The cycle count saturates at 4,095. Leaving the frequency state drops a pending quotient or jump. The state ends after 128 slip-free cycles with nothing pending and no band step on that edge, which bounds the residual error to about 33 units at the reset gain, and only with the word inside the band-search thresholds. In an end band (wire count 0 or 14) the word may end anywhere from 1 to 254, because the band cannot be left past the end and a target near the end of the range sits outside the thresholds. The exit also needs 33 units of room between the word and the rail in the way that the slew will go (section 3.2, slew state), because a slew with less room stalls against the residual error that the exit lets through.
+**Frequency state.** Two slips of one direction are one slip period (4 ns of divided phase) apart, so the frequency error is one slip period over the n cycles between them. The bb integral is held in this state, because through the first half of every crossing it would drive the word away from the target, which biased the slip interval so that even the true gain corrected about 1.75 times the error and a gain 30 % high hunted for ever (doc/notes/logic-cold-start-registers.md). At a slip of the same direction as the previous one, with no quotient or jump pending, the divider is loaded with 64 × FINE_GAIN and n, and ten cycles later it holds the quotient in 1/64 unit, rounded down and saturated at 2^18 − 1. FINE_GAIN is one slip period in fine unit-cycles (reset value 3,683, so one fine unit of frequency error moves the divided phase 1.086 ps a reference cycle). On the eleventh edge after the slip band search takes the quotient in the slip's direction (section 3.5), and on the twelfth it steps a band or lands. While what is left covers the step register of the next band edge, the wire count steps one band every other cycle and the step is taken off what is left. A quotient that covers the next edge's step is a multi-band jump, and the jump takes three quarters of it while that still covers the step, because its gain carries the errors of both registers (up to 1.7 with FINE_GAIN 35 % and the steps 20 % off the corner's). The rest, capped at 64 units, then goes into the integral word. That edge is where the correction reaches the bank. The slip before it was timed at the old frequency, so it clears the previous slip's direction and the next slip only restarts the interval. A slip of the other direction, a slip while a quotient or a jump is pending and the first slip after entry also only restart the interval. The cycle count saturates at 4,095. Leaving the frequency state drops a pending quotient or jump. The state ends after 128 slip-free cycles with nothing pending and no band step on that edge, which bounds the residual error to about 33 units at the reset gain, and only with the word inside the band-search thresholds. In an end band (wire count 0 or 14) the word may end anywhere, the rails included, because the band cannot be left past the end, a target near the end of the range sits outside the thresholds, and with the integral held only a slip would move a word off a rail. The slew after the exit always has at least 33 units of room in its way (slew state below), because a slew with less room stalls against the residual error that the exit lets through.
 
-**Slew state.** The frequency state always ends in the slew, and with the phase already near lock the slew ends on the next change of bb. The integral word is frozen and the proportional code sits at 16 plus its dither. The fine code is offset by 48 units against bb, down when bb is 1, clipped to the room left between the word's integer part and the end of the fine range. Inside the thresholds the room is at least 15 units. The offset follows bb every cycle, so the slew takes the short way to the lock point. At 48 units the phase moves about 45 ps a cycle. In an end band the word may sit anywhere inside the rails (section 3.2), and there a short way with less room than the offset would move the phase only by the target's few units from the rail, so the slew takes the long way instead: with 20 units below the word in band 0 and bb at 1, the fine code goes 48 units up. The long way passes the bb change at 4 ns with fd high, which does not end the slew, and from there the offset follows bb in the same direction. A change of bb while fd is low ends the slew, and the offset is removed on that edge. A slew still running after 511 cycles returns to the frequency state.
+**Slew state.** The frequency state always ends in the slew, and with the phase already near lock the slew ends on the next change of bb. The integral word is frozen and the proportional code sits at 16 plus its dither. The fine code is offset by 48 units against bb, down when bb is 1, clipped to the room left between the word's integer part and the end of the fine range. Inside the thresholds the room is at least 15 units. The offset follows bb every cycle, so the slew takes the short way to the lock point. At 48 units the phase moves about 45 ps a cycle. Where the short way has less than 33 units of room (EXIT_ROOM), the residual error that the frequency state's exit lets through, the slew takes the long way instead, because it would stall against that error: at slow a slew from a word 27 units above the rail ran for 412 cycles. In an end band the word may sit anywhere inside the rails, and there a short way with less room than the offset would move the phase only by the target's few units from the rail, so the slew takes the long way below 48 units: with 20 units below the word in band 0 and bb at 1, the fine code goes 48 units up. The long way passes the bb change at 4 ns with fd high, which does not end the slew, and from there the offset follows bb in the same direction. A change of bb while fd is low ends the slew, and the offset is removed on that edge. A slew still running after 511 cycles returns to the frequency state.
 
 **Acquisition state.** The integral steps 1/4 unit and the proportional code 8 half-units, both against bb. Acquisition has no frequency term. The slip-interval correction acts in the frequency state only. A slip in acquisition breaks the quiet count, and a second slip of the same direction returns the loop to the frequency state, because the frequency error then outruns the acquisition gear (doc/notes/logic-acquisition-strand.md). The slip history restarts on entry to acquisition. After a slew or a warm start, the integral is held until the first sign change after entry, because the pull-in from a phase error is no frequency error. The hold also ends for good once a run of equal decisions grows past 10 cycles (HOLD_RUN), because a frequency error that outruns the proportional path never changes the sign, and a pull-in from 20 ps with the detector's 8 ps offset limit at 3.4 ps a cycle takes no more than 9. The edge that ends a slew still takes one integral step, and the hold covers the cycles after it. Entry from the frequency state or from tracking has no hold. A word whose integer part sits at 0 or 255 for 64 consecutive cycles in acquisition returns the loop to the frequency state, so a loop can never be stranded in a band that cannot hold the target. A band step taken in acquisition enters the frequency state with the recentred word, because a step register may be a fifth of a band off before it is learned, and acquisition would ring for hundreds of cycles on the residual error. A step over a learned edge with lock held enters the slew instead. A phase beyond 2 ns (fd high) before the first sign change after entry enters the slew, because the proportional path alone pulls a phase in at about 3.8 ps a cycle, or the frequency state when the acquisition followed a slew, which then has not held the phase.
 
@@ -119,6 +119,7 @@ The gains and limits are parameters of loop_filter with the defaults below. Band
 | HOLD_RUN | 10 | cycle | Longest run of equal decisions through which the pull-in holds the integral |
 | SLIP_FREE | 128 | cycle | Slip-free cycles that end the frequency state |
 | SLEW_OFFSET | 48 | fine unit | Fine-code offset in the slew state |
+| EXIT_ROOM | 33 | fine unit | Least room of the slew's short way outside an end band, the residual error that 128 slip-free cycles let through |
 | SLEW_LIMIT | 511 | cycle | Time-out of the slew state |
 | RAIL_CYCLES | 64 | cycle | Cycles at a rail in acquisition before the frequency state |
 | HIGH_THRESHOLD | 240 | fine unit | Highest integer part with which the frequency state may end |
@@ -146,7 +147,7 @@ A band step taken in tracking returns the loop to acquisition with the recentred
 
 A step is refused when it would pass either end of the range (wire count 14 up, or 0 down), when cal_fail is set, and before the first lock since the load (lock_seen low) when it would reverse a step that was itself a reversal. A refused step holds the band and leaves the word unmoved. A multi-band jump can overshoot by one band, so its first step back is legitimate, and a target in a gap between bands is still flagged after one bounce. The reversal sets cal_fail, which stays set until the next reset and blocks every later step. A refusal at an end of the range sets no flag, because the word visits the rail on its way to a target that the end band can hold. Instead cal_fail is set after 2,048 cycles in an end band outside tracking (END_CYCLES), so a target beyond the range is still flagged. The count runs only while acquisition is not held, and keeps its value through a hold, because a held loop cannot reach tracking (doc/notes/logic-end-band-hold.md). A word that runs on to a rail in acquisition returns the loop to the frequency state after 64 cycles. With thresholds of 15 and 240, a recentre of 15 to 225 units cannot lead straight into a step back, and the register block clips every step to that range.
 
-Each step register is learned on chip. A single-band step taken by the threshold rule in tracking with the lock status set starts learning its edge. The step keeps the word's sum over the 16 cycles of the threshold run. Once the loop is back in tracking with the mean loaded, the word is summed over 64 cycles (LEARN_CYCLES). The difference of the two means, before minus after for a step up, rounded to a fine unit, is written to that edge's BAND_STEP register, whose bit in LEARNED is set, but only when the sums of the window's two halves agree within one unit and the value lies within 15 to 225. Otherwise nothing is written and the learning ends. A slew or frequency state between the step and the return to tracking leaves the learning open, so an edge whose register throws the loop out of lock is still learned once the loop is back in tracking. A drop out of tracking while the word is summed restarts the sum, and the learning stays open while a new window can still end within 190 cycles of the step (LEARN_DEADLINE), that is, while no more than 126 cycles have passed. Past that, a drop or a window not yet begun ends the learning, because a drift that goes on through a long drop would be written as part of the step (doc/notes/logic-learning-drop.md). Another band step abandons it. A band step over an edge in any other state clears that edge's learned bit, because an unsettled word gives a step up to 17 units wrong, and a register write of BAND_STEP_k clears bit k. A step in tracking with the lock status set over a learned edge keeps the status set through the acquisition that follows, because such a step lands within a few picoseconds of the lock point. One register serves both directions of an edge, and where the two directions differ (by up to 11 units at slow, doc/notes/model-drift-learning.md) the step lands with that much frequency error, so while the status is held the acquisition integral steps 1/2 unit instead of 1/4.
+Each step register is learned on chip. A single-band step taken by the threshold rule in tracking with the lock status set starts learning its edge. The step keeps the word's sum over the 16 cycles of the threshold run. Once the loop is back in tracking with the mean loaded, the word is summed over 64 cycles (LEARN_CYCLES). The difference of the two means, before minus after for a step up, rounded to a fine unit, is written to that edge's BAND_STEP register, whose bit in LEARNED is set, but only when the sums of the window's two halves agree within one unit and the value lies within 15 to 225. Otherwise nothing is written and the learning ends. A slew or frequency state between the step and the return to tracking leaves the learning open, so an edge whose register throws the loop out of lock is still learned once the loop is back in tracking. A drop out of tracking while the word is summed restarts the sum, and the learning stays open while a new window can still end within 190 cycles of the step (LEARN_DEADLINE), that is, while no more than 126 cycles have passed. Past that, a drop or a window not yet begun ends the learning, because a drift that goes on through a long drop would be written as part of the step (doc/notes/logic-learning-drop.md). Another band step abandons it. A band step over an edge in any other state clears that edge's learned bit, because an unsettled word gives a step up to 17 units wrong, and a register write of BAND_STEP_k clears bit k. A step in tracking with the lock status set over a learned edge keeps the status set through the acquisition that follows, because such a step lands within a few picoseconds of the lock point. One register serves both directions of an edge, and where the two directions differ (by up to 11 units at slow, doc/notes/model-drift-learning.md) the step lands with that much frequency error, so while the status is held the acquisition integral steps 1/2 unit instead of 1/4. It does so too while a step is being learned, so that a step whose register is up to about 20 units off is back in tracking before the deadline.
 
 The parameters of band_search are given below.
 
@@ -192,7 +193,7 @@ The synchronised reset is released on the second rising edge after rst_n rises. 
 
 ### 3.9 Departures from the architecture
 
-Findings R13 to R15, R17, R24 to R28, R31 to R34, R38 to R44 and R49 of the design review are answered by the rules of this section as sections 2 and 3 of "Architecture of the 4 GHz standing-wave clock generator", revision 4, state them, and R16 by sections 3.1 and 3.8. R12 and some rules of section 2 are built with the changes below. Each row gives the reason that the design review, the failure notes or the RTL comments give, and where none is recorded it gives what the rule does.
+Findings R13 to R15, R17, R24 to R28, R31 to R34, R38 to R44, R49, R55, R56, R58 to R60 and R63 of the design review are answered by the rules of this section as sections 2 and 3 of "Architecture of the 4 GHz standing-wave clock generator", revision 5, state them, and R16 by sections 3.1 and 3.8. R12 and some rules of section 2 are built with the changes below. Each row gives the reason that the design review, the failure notes or the RTL comments give, and where none is recorded it gives what the rule does.
 
 | Rule | Architecture | RTL | Reason |
 |---|---|---|---|
@@ -201,15 +202,16 @@ Findings R13 to R15, R17, R24 to R28, R31 to R34, R38 to R44 and R49 of the desi
 | Word at the shift | Mean of the word at the last two sign changes | Mean of the held code, word plus proportional share, over the last two complete runs | Keeps the share of the frequency carried by an unequal limit cycle (case L1) |
 | Slip quotient | Computed ahead in a short pipeline | A restoring divider of two quotient bits a cycle, loaded at the slip, whose quotient band search takes on the eleventh edge after it | At four bits a cycle the divider step missed the slow corner's setup by 4.9 ns in the timing check (doc/notes/logic-timing-paths.md). The slip-interval restart at the landing (R43) makes the delay harmless. |
 | Mean at the shift | Over two cycles | Loaded on the fourth edge after the shift edge, the integral held on the shift edge and the three after it, and the ramp counted from the load | A division of 9 bits a cycle missed the slow corner's setup by 3.2 ns in the timing check (doc/notes/logic-timing-paths.md), so the sum is registered and divided in three stages after the shift, whose decision selects it |
-| End of the frequency state in an end band | Anywhere in the end band | Integer part from 1 to 254 | A word at a rail means the band cannot hold the target |
-| Slew in an end band | Always the short way, with at least 15 units of room inside the thresholds | The long way when the short way's room is under the 48-unit offset | The end band's rule of R33 lets the word end anywhere inside the rails, and a short way toward a target at code 5 of band 0 moved the phase about 4.7 ps a cycle: the logic bench's case range_end_band0_code5 settled 12.0 us after reset release (`signoff sim signoff/clockgen.toml logic` on commit c648b88), against 10 us. With the long way it settles at cycle 851 (6.8 us) in the same bench on this revision. |
-| Acquisition after a learned step | The acquisition of any band step in tracking | The integral step doubled to 1/2 unit while lock is held through the step | One register serves both directions, and the slow table's steps over edge 3 differ by 11.2 units, so the step down with the register learned on the way up landed 8 units off and peaked at 49.4 ps in the model's drift sweep at slow (commit 7bb42f0) against the 30 ps budget; with the doubled step every second crossing at slow peaks at 18.4 ps or less (commit 0d7e1f7; doc/notes/model-drift-learning.md) |
+| End of the frequency state in an end band | Anywhere in the end band | Anywhere in the end band, the rails included | With the integral held in the frequency state only a slip moves a word off a rail, and a target at code 5 of band 0 left at the rail by a correction waited there until the end-band time-out set cal_fail (range_end_band0_code5 on the RTL of commit e1ceeb3). Before the integral was held, a word at a rail meant that the band could not hold the target, and the state ended only from 1 to 254. |
+| Slew way | Always the short way, with at least 15 units of room inside the thresholds, and the frequency state left with fd high only when the slew has 33 units of room | The long way when the short way's room is under 33 units, or under the 48-unit offset in an end band, so the slew always has 33 units of room | A word 27 units above the rail at slow stalled a slew against the residual error for 412 cycles, and a word at the high threshold with bb low held a fast start in the frequency state for 2,000 cycles under the exit rule (doc/notes/logic-cold-start-registers.md). In an end band: The end band's rule of R33 lets the word end anywhere inside the rails, and a short way toward a target at code 5 of band 0 moved the phase about 4.7 ps a cycle: the logic bench's case range_end_band0_code5 settled 12.0 us after reset release (`signoff sim signoff/clockgen.toml logic` on commit c648b88), against 10 us. With the long way it settles at cycle 851 (6.8 us) in the same bench on this revision. |
+| Acquisition after a step in tracking | The acquisition of any band step in tracking | The integral step doubled to 1/2 unit while lock is held through a step over a learned edge, and while the step's edge is being learned | One register serves both directions, and the slow table's steps over edge 3 differ by 11.2 units, so the step down with the register learned on the way up landed 8 units off and peaked at 49.4 ps in the model's drift sweep at slow (commit 7bb42f0) against the 30 ps budget; with the doubled step every second crossing at slow peaked at 18.4 ps or less (commit 0d7e1f7; doc/notes/model-drift-learning.md). While an edge is learned, the loop must be back in tracking within 126 cycles of the step for the window to end by the deadline (section 3.5), and at the quarter step the acquisition after a step 17 to 21 units off at slow rang for 165 to 271 cycles. Four times the step lost lock after the shift in the drift sweep (doc/notes/logic-learning-drop.md). |
 | Slew end | A change of bb while fd is low | The same, or a time-out of 511 cycles to the frequency state | No reason is recorded. The full offset moves the phase about 23 ns in 511 cycles, nearly three divided periods against at most 4 ns on the short way, so the time-out ends only a slew that is not closing. |
 | Recentre on a band step | The word recentres by the step | The word moves by the recentre alone, without that edge's bb integral step | The move then equals the band-step register exactly, as tb_band_search checks |
 | End of the frequency state | To slew when fd is high, to acquisition when fd is low | Always to slew | With fd low the phase can still lie near 2 ns, which acquisition rang out over hundreds of cycles (case L5 of the design review, "loop: cold start slowed by the phase left after a band step") |
 | Jump | One band a cycle while the quotient covers the next step | One band every other cycle | The comparison of what is left with the next edge's step register is registered, so that it has a cycle of its own apart from the step and the candidates of section 1 |
-| Band step in acquisition | The word recentres and acquisition goes on | Slew with the recentred word | The recentre keeps the frequency but not the phase, which could be 2 to 3 ns off (case L5) |
-| Phase beyond 2 ns in acquisition | No rule | Slew when fd is high before the first sign change after entry | A loss of lock can leave the phase beyond 2 ns (case L5) |
+| Band step in acquisition | The word recentres and acquisition goes on | The frequency state with the recentred word, or the slew after a step over a learned edge with lock held | The recentre keeps the frequency only as well as the step register, up to a fifth of a band off before it is learned, and acquisition rang on a residual of 38 units for 850 cycles at slow; the phase could also be 2 to 3 ns off (case L5). The frequency state measures both. |
+| Phase beyond 2 ns in acquisition | No rule | Slew when fd is high before the first sign change after entry, or the frequency state when the acquisition followed a slew | A loss of lock can leave the phase beyond 2 ns (case L5). After a slew that did not hold the phase the error is one of frequency, and slew and acquisition otherwise alternated for ever with a target beyond the range (doc/notes/logic-acquisition-strand.md). |
+| Slips in acquisition | No rule | Two slips of one direction return the loop to the frequency state | A frequency error of 750 ps a cycle after a loss of lock changed the decisions' sign every few cycles, so the word never sat at a rail and the loop stayed in acquisition (doc/notes/logic-acquisition-strand.md) |
 
 ## 4. Registers
 
@@ -220,14 +222,14 @@ The register block is an APB subset synchronous to clk, with no wait states. A t
 | Index | Name | Access | Bits | Reset value |
 |---|---|---|---|---|
 | 0x00 | STATUS | RO, W1C | [1:0] state, [2] lock, [3] cal_fail, [7:4] wire_count, [8] freq_flag (sticky), [9] slewing, [10] clip (sticky), [11] loss (sticky) | 0x0070 |
-| 0x01 | FINE_GAIN | RW | [12:0] one slip period (4 ns) in fine unit-cycles | 4,246 (0x1096) |
+| 0x01 | FINE_GAIN | RW | [12:0] one slip period (4 ns) in fine unit-cycles | 3,683 (0x0E63) |
 | 0x02 | CODES | RO | [7:0] fine_code, [13:8] prop_code | 0x1080 |
 | 0x03 | FREQ_COUNT | RO | [11:0] divided edges in the last complete monitor window | 0 |
 | 0x04 | FREQ_FLAGS | RO | [15:0] windows flagged since the load, saturating | 0 |
 | 0x05 | RUN_MAX | RO | [5:0] longest run in the last run-length window, [6] slewing | 0 |
 | 0x06 | RUN_CHANGES | RO | [8:0] sign changes in the last run-length window | 0 |
 | 0x07 | LEARNED | RO | [13:0] bit k set when BAND_STEP_k holds a learned step | 0 |
-| 0x10 + k, k = 0 to 13 | BAND_STEP_k | RW | [7:0] recentre in fine units for a step between wire counts k and k + 1, written by learning too | 166, 177, 132, 140, 115, 117, 117, 111, 94, 98, 97, 103, 93, 96 |
+| 0x10 + k, k = 0 to 13 | BAND_STEP_k | RW | [7:0] recentre in fine units for a step between wire counts k and k + 1, written by learning too | 109, 112, 95, 93, 94, 102, 95, 95, 87, 80, 84, 88, 86, 87 |
 
 Writing 1 to bit 8, 10 or 11 of STATUS clears that flag, and the other bits of a STATUS write are ignored. A flag raised in the same cycle as a write that clears it stays set, so no event is lost. The freq_flag bit is also the freq_flag output.
 
@@ -255,6 +257,7 @@ The state of the loop logic is held in the registers below. Each register takes 
 | counting | loop_filter | 1 | 0 | 0 |
 | ramp_count | loop_filter | 4 | 0 | 0 |
 | holding | loop_filter | 1 | 0 | 1 |
+| after_slew | loop_filter | 1 | 0 | 0 |
 | rail_count | loop_filter | 7 | 0 | 0 |
 | slew_count | loop_filter | 9 | 0 | 0 |
 | since_slip | loop_filter | 12 | 0 | 0 |
@@ -277,6 +280,7 @@ The state of the loop logic is held in the registers below. Each register takes 
 | cal_fail | band_search | 1 | 0 | 0 |
 | jump_active, jump_acting, jump_covers, jump_budget, jump_direction | band_search | 1, 1, 1, 18, 1 | 0 | 0 |
 | learning, learn_count | band_search | 1, 7 | 0 | 0 |
+| learn_age, learn_first | band_search | 8, 20 | 0 | kept |
 | learn_up, learn_index, learn_before, learn_sum | band_search | 1, 4, 20, 20 | 0 | kept |
 | end_count | band_search | 12 | 0 | 0 |
 | accumulator | sigma_delta | 5 | 0 | 0 |
@@ -287,7 +291,7 @@ The state of the loop logic is held in the registers below. Each register takes 
 | decision_previous | runlength_monitor | 1 | 0 | kept |
 | run_length, window_max, window_changes, window_cycle | runlength_monitor | 6, 6, 9, 8 | 0 | 0 |
 | run_max, changes, slewing | runlength_monitor | 6, 9, 1 | 0 | 0 |
-| fine_gain | regfile | 13 | 4,246 | kept |
+| fine_gain | regfile | 13 | 3,683 | kept |
 | band_steps | regfile | 14 × 8 | band table | kept |
 | learned | regfile | 14 | 0 | kept |
 | freq_flag, clip_flag, loss_flag | regfile | 1 each | 0 | kept |
@@ -333,7 +337,7 @@ The output vector is laid out as follows.
 | 101 | 26 | freq_flag | observed_0 |
 | 102 to 127 | 25 to 0 | spare, low | observed_0 |
 
-The library is loaded by a model line of the form below, with the library copied into the simulator's working folder. The output list has all 128 nodes, the spare ones included. The bridges need explicit delays and loads, because XSPICE bridges default to 1 ns. The loop decks add a d_cosim delay at each corner, the latest clock-to-code delay of the timing check of section 6.1 (0.421, 0.266 and 0.179 ns at slow, typical and fast, read from benches/logic_delay.toml) moved 0.75 ps above it (doc/notes/loop-cosim-delay.md), until the flow's routed figures replace it (doc/loop.md).
+The library is loaded by a model line of the form below, with the library copied into the simulator's working folder. The output list has all 128 nodes, the spare ones included. The bridges need explicit delays and loads, because XSPICE bridges default to 1 ns. The loop decks add a d_cosim delay at each corner, the latest clock-to-code delay of the timing check of section 6.1 from the clk port with its estimated clock tree (1.377, 0.872 and 0.571 ns at slow, typical and fast, read from benches/logic_delay.toml) moved 0.75 ps above it (doc/notes/loop-cosim-delay.md), until the flow's routed figures replace it (doc/loop.md). Before the clock tree was estimated (R57) the delays were 0.421, 0.266 and 0.179 ns.
 
 ```
 acontrol [<20 input nodes, clk first>] [<128 output nodes, band13 first>] clockgen
@@ -351,45 +355,44 @@ tests/cases/cosim_order.sp is a complete example. It loads preset band 5 and pre
 
 The make fragment rtl/rtl.mk provides two targets, both writing to the folder RTL_BUILD (default build/rtl). `make rtl` builds clockgen_cosim.so with `ngspice -- vlnggen -Wno-fatal --top-module clockgen_cosim`. vlnggen reports a failed build only in its log (vlnggen.log), so the target fails when no library is written. `make rtl-synth` reads the sources with yosys's built-in read_slang, runs `synth -top clockgen_ctrl` and prints the cell count.
 
-model/controller.py and model/monitors.py are a bit-exact Python transcription of clockgen_ctrl. tests/test_controller.py compares the codes, state, flags and integral word of model/controller.py with those of the RTL in Icarus (bench tests/rtl/tb_stream.sv) cycle by cycle. It runs a cold-start stream through all four states at three presets, a structured stream at seven presets, random streams of 4,000 cycles at three presets, a random stream of 12,000 cycles, two shifts whose mean is clipped at the ends of the word range, and streams of the revision-4 rules: a learned step, a multi-band jump, a gap flagged by a reversal of a reversal, an end band's time-out and an entry into the top band. tests/test_monitors.py compares model/monitors.py with the monitors and the register block in the same way, on 30,000, 6,000 and 5,000 cycles.
+model/controller.py and model/monitors.py are a bit-exact Python transcription of clockgen_ctrl. tests/test_controller.py compares the codes, state, flags, integral word and the 14 band-step registers of model/controller.py with those of the RTL in Icarus (bench tests/rtl/tb_stream.sv) cycle by cycle. It runs a cold-start stream through all four states at three presets, a structured stream at seven presets, random streams of 4,000 cycles at three presets, a random stream of 12,000 cycles, two shifts whose mean is clipped at the ends of the word range, and streams of the revision-4 rules: a learned step, a multi-band jump, a gap flagged by a reversal of a reversal (with acquisition held, so that the word moves between steps), an end band's time-out, the time-out gated by a held acquisition and an entry into the top band. Two closed-loop streams of 14,000 and 15,500 cycles come from the sampled loop around the transcription at the typical corner, cold from the reset registers, over random segments of frequency offset and drift (fixed seeds 7 and 9), and are replayed into the RTL. Between them they step bands up and down, jump three bands in the frequency state, learn two edges, drop out of tracking 50 times and end in cal_fail, and the test fails if a stream stops visiting any of these. tests/test_monitors.py compares model/monitors.py with the monitors and the register block in the same way, on 30,000, 6,000 and 5,000 cycles.
 
-The results below come from the runs named in each row on commit 746b777, on yosys 0.69, Icarus Verilog 13.0, Verilator 5.046, ngspice 45 and pytest 9.2. They are results of the logic and its Python model alone. No schematic or extracted run is among them.
+The results below come from the runs named in each row on the working tree of commit e87aff1 (its RTL), on yosys 0.69, Icarus Verilog 13.0, Verilator 5.046, ngspice 45 and pytest 9.2. They are results of the logic and its Python model alone. No schematic or extracted run is among them.
 
 | Check | Run | Result |
 |---|---|---|
-| Synthesis of clockgen_ctrl | `make rtl-synth` (`yosys -p "read_slang <rtl/*.sv but clockgen_cosim.v>; synth -top clockgen_ctrl; stat"`), generic cells | 13,956 cells, 816 flops, no warning from read_slang |
-| Thermometer decode, every code | tests/rtl/tb_therm_decode.sv | 816 passed, 0 failed |
-| Dither mean, range, hold and the next accumulator | tests/rtl/tb_sigma_delta.sv | 45 passed, 0 failed |
-| Slips of both signs, none at lock, none against a quadrant read in a hold | tests/rtl/tb_freq_detect.sv | 91 passed, 0 failed |
-| Band steps, recentring with the register alone, slew after a band step, ends of the range and the end-band time-out, reversal of a reversal | tests/rtl/tb_band_search.sv | 31 passed, 0 failed |
-| Decision timing, pull-in hold, slip quotient, landing and the slip after it, multi-band jump, slew, slew from acquisition and in an end band, shift and mean, ramp, lock, loss of lock, band step in tracking, holds | tests/rtl/tb_gear.sv | 139 passed, 0 failed |
-| Reset values, start-up order, typical table and fine gain | tests/rtl/tb_sequencer.sv | 9 passed, 0 failed |
-| Frequency monitor | tests/rtl/tb_freq_monitor.sv | 30 passed, 0 failed |
-| Run-length monitor | tests/rtl/tb_runlength_monitor.sv | 30 passed, 0 failed |
-| Register block, clipping, W1C, learned steps | tests/rtl/tb_regfile.sv | 158 passed, 0 failed |
-| Outputs known from power-up through release, unknown bb reported | `python3 benches/reset.py` (tests/rtl/tb_reset.sv) | 64 passed, 0 failed, unknown_outputs = 0, unknown bb at 360 ns reported |
-| Unit benches under pytest | `python3 -m pytest -q tests/test_rtl.py` | 6 passed |
-| Transcription against RTL, cycle by cycle | `python3 -m pytest -q tests/test_controller.py` | 35 passed |
-| Monitors and registers against RTL, known answers | `python3 -m pytest -q tests/test_monitors.py` | 30 passed |
-| Reset bench parsing, failures and whole bench | `python3 -m pytest -q tests/test_reset.py` | 26 passed |
-| Bit order of the cosimulated logic | `python3 -m pytest -q tests/test_cosim.py` | 4 passed |
+| Unit benches of every module (thermometer decode, dither, slips, band steps and the frequency state after them, the frequency state's held integral, quotient and three-quarter jump, slew, shift and mean, lock 32 cycles after the shift, loss of lock, register block and reset values of the present typical table) | `python3 -m pytest -q tests/test_rtl.py tests/test_monitors.py` | 36 passed |
+| Transcription against RTL, cycle by cycle, with the closed-loop streams and the held end band | `python3 -m pytest -q tests/test_controller.py` | 45 passed |
 
-The five pytest files ran together in 97 s. tests/test_cosim.py runs on build/rtl/clockgen_cosim.so, built by `make rtl` from the same sources.
-
-The flops are 801 on rising edges, the divided-domain counter's included, and 15 on the falling edge of clk (the decision capture and the first stage of the monitor's synchroniser). Synthesised alone in the same flow, loop_filter gives 10,548 cells, band_search 1,535, the register block 896 and the frequency monitor 358. The loop filter's four candidate next states, with the lines of each decoded ahead, take most of the growth from 7,074 cells before revision 4.
-
-The pre-layout timing of clockgen_ctrl on the kit's standard cells is given below, from `make timing` (benches/timing.py) on commit 746b777, whose RTL is that of 0d7e1f7. Yosys maps the logic with the typical Liberty, to 11,440 cells and 816 flops in 138,968 µm², and OpenSTA times the netlist at each corner with ideal clocks, a 5 % derate, 10 fF on every output and a buffer tree of fanout 8 on every net over 16 loads (108 buffers). The input delay is 0.3 ns on bb and fd, an estimate of the sense-amp flops' output delay, and 0.2 to 2.0 ns on the APB, preset and hold inputs. div_tap is a second clock, and the crossing is bounded at 4 ns each way with no hold check. No clock tree, wire or layout enters these figures. Setup, hold, recovery and removal slack are positive at every corner, so the check passes; the routed figures come with the flow. The clock-to-code range is written to benches/logic_delay.toml, which the loop decks and the model bench read (section 5).
+The pre-layout timing of clockgen_ctrl is given below, from `make timing` (`python3 benches/timing.py`) on the RTL of commit e87aff1. The figures come from a pre-layout netlist with an estimated clock tree, not from an extracted layout. Yosys maps the logic with the typical Liberty to 11,960 cells and 845 flops in 144,952 µm². OpenSTA times the netlist at each corner with a 5 % derate, 10 fF on every output and a buffer tree of fanout 8 on every data net over 16 loads. Each clock gets an estimated tree of sg13g2_buf_8 at fanout 8, driven from its port through a buf_4 driving cell and propagated, with an estimated wire capacitance on each tree net and no wire resistance. The clk tree has 4 levels, 119 buffers and 822 sinks, with one inverter cloned for each falling-edge flop, and the div_tap tree 2 levels, 4 buffers and 23 sinks. The input delay is 0.3 ns on bb and fd from the clk port, and 0.2 to 2.0 ns on the APB, preset and hold inputs from a leaf of the tree, as for a bus from flops on a tree of the same depth (doc/notes/logic-timing-bus-hold.md). The clk to div_tap crossing is bounded at 4 ns each way with no hold check. Setup, hold, recovery and removal slack are positive at every corner, so the check passes. The clock-to-code range from the clk port is written to benches/logic_delay.toml, which the loop decks and the model bench read (section 5).
 
 | Figure | slow | typ | fast |
 |---|---|---|---|
-| Setup slack (ns) | 0.377 | 1.877 | 2.570 |
-| Hold slack (ns) | 0.259 | 0.176 | 0.118 |
-| Recovery slack (ns) | 2.951 | 3.343 | 3.560 |
-| Removal slack (ns) | 0.870 | 0.542 | 0.361 |
-| Clock to band, fseg, funit and prop (ns) | 0.303 to 0.421 | 0.192 to 0.266 | 0.130 to 0.179 |
-| Worst setup path | loop_filter.state[1] to fseg_q[1] | freq_detect.fd_state to band_search.jump_rest[12] | freq_detect.fd_state to band_search.jump_rest[12] |
+| Setup slack (ns) | 0.665 | 2.059 | 2.691 |
+| Hold slack (ns) | 0.134 | 0.160 | 0.122 |
+| clk latency at the flops (ns) | 0.893 to 0.942 | 0.567 to 0.593 | 0.369 to 0.392 |
+| clk skew (ns) | 0.049 | 0.026 | 0.023 |
+| clk port to band, fseg, funit and prop (ns) | 1.130 to 1.377 | 0.714 to 0.872 | 0.466 to 0.571 |
 
-Before revision 4's timing changes (commit 9805605, RTL of cb6c319) the same check gave -6.211, -2.407 and -0.266 ns of setup slack; doc/notes/logic-timing-paths.md gives the paths and the changes.
+The RTL of commit 8524e29, before this revision, gives +0.294 ns of setup slack at slow in the same check (11,450 cells), so the changes of this revision keep the margin. The estimated tree is balanced, so its skew lies well under the routed flow's 0.24 and 0.11 ns at slow and fast (tool notes, section 5), and hold between flops is optimistic by about that difference until the flow's routed figures replace these.
+
+The cells and area of each block come from a second mapping in the same run that keeps the hierarchy, so nothing is optimised across a block boundary, and its total exceeds that of the flat netlist. Each block includes its submodules (loop_filter includes lock_detect and its therm_decode instances). The four candidate next states of the loop filter, with the lines of each decoded ahead, take most of the cells.
+
+| Block | Cells | Area (µm²) |
+|---|---|---|
+| loop_filter | 8,518 | 100,380.5 |
+| band_search | 1,702 | 22,628.4 |
+| regfile | 997 | 14,859.3 |
+| clockgen_ctrl, top-level logic | 372 | 8,302.7 |
+| freq_monitor | 356 | 7,319.3 |
+| runlength_monitor | 243 | 4,091.3 |
+| therm_decode | 115 | 909.0 |
+| sigma_delta | 40 | 600.6 |
+| sequencer | 25 | 464.5 |
+| freq_detect | 18 | 406.4 |
+| Total | 12,386 | 159,961.9 |
+
+Before revision 4's timing changes (commit 9805605, RTL of cb6c319) the check with ideal clocks gave -6.211, -2.407 and -0.266 ns of setup slack; doc/notes/logic-timing-paths.md gives the paths and the changes.
 
 ### 6.2 Logic bench
 

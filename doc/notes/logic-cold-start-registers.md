@@ -12,6 +12,6 @@ A fraction of the correction alone was tried first on a copy of the model. Three
 
 ## Fix
 
-The frequency state now corrects the word by the slip quotient alone, and the bb integral is held there. It is left only when the slew after it has 33 units of room in the way it will go. A band step taken in acquisition, other than one over a learned edge with lock held, enters the frequency state, which measures the residual error instead of leaving it to acquisition. A multi-band jump takes three quarters of the quotient while that still covers a band, because its gain carries the errors of both registers (up to 1.7). The reset values come from the present typical band table (FINE_GAIN 3,683 and steps of 80 to 112 units). The RTL and model/controller.py changed together.
+The frequency state now corrects the word by the slip quotient alone, and the bb integral is held there. The slew after it always has 33 units of room: it takes the long way where the short way has less. A first form that kept the loop in the frequency state until the short way had that room held one fast start with every step 20 % high at the high threshold for 2,000 cycles, waiting for bb to change, and that start never settled. A band step taken in acquisition, other than one over a learned edge with lock held, enters the frequency state, which measures the residual error instead of leaving it to acquisition. A multi-band jump takes three quarters of the quotient while that still covers a band, because its gain carries the errors of both registers (up to 1.7). The reset values come from the present typical band table (FINE_GAIN 3,683 and steps of 80 to 112 units). The RTL and model/controller.py changed together.
 
 On the band tables of the model bench's runs at each corner, the worst cold start from the reset registers is 7.84, 7.50 and 7.18 µs at typ, slow and fast, with none unsettled. With FINE_GAIN off by ±35 % and the steps by ±20 %, alone and in combination, no start is left unsettled and none sets cal_fail. Some starts still take longer than 10 µs: up to 40 of 240 at slow and 61 of 240 at fast with FINE_GAIN 35 % low, where a correction removes only 65 % of the error. The figures of record are those of the model bench (doc/model.md, section 3).
