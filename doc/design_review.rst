@@ -558,3 +558,105 @@ that cover it.
        in every cycle and locks, where a hold kept to the first sign change slips; the logic bench's
        pull_in_reference_step_up and _down do the same on the RTL (logic.pull_in_fd_high_cycles = 0,
        `signoff sim signoff/clockgen.toml logic` on commit 0d7e1f7).
+
+6. Findings of the review of the self-calibrating loop as built
+---------------------------------------------------------------
+
+The loop after revision 4 of the logic was read and rerun by reviewers with no part in it, and revision 5 of the
+plan was read again by one more. The findings on the logic, the model and their benches are kept below with the
+fix and the state in this design; the findings on the detector and the core (R50 to R54, R61, R62 and R65) are
+not built yet and stand in signoff/pending. The model figures name their run; no figure in this section comes
+from a schematic or extracted run except where a row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R55
+     - cold_start was judged with each corner's own registers. From the reset registers 71 of 240 starts at
+       fast never left the frequency state, and FINE_GAIN 30 % high alone failed 109 of 240.
+     - blocks cold_start at fast
+     - The frequency state holds the bb integral and corrects the word by the slip quotient alone; a band
+       step in acquisition enters the frequency state; a multi-band jump takes three quarters of the
+       quotient while that covers a band; the reset values come from the present typical table (FINE_GAIN
+       3,683). doc/notes/logic-cold-start-registers.md.
+     - Built. The model bench's cold starts from the reset registers (the row) and with FINE_GAIN ±35 % and
+       the steps ±20 %, alone and combined, at every corner (doc/model.md, section 3); the logic bench's
+       cold cases from the reset registers; tests/rtl/tb_gear.sv.
+   * - R56
+     - Learning was closed by one drop out of tracking, a window could start while the word still moved, and
+       clipped values were written; second crossings of 282.5 ps at typ and 203.8 ps at fast.
+     - degrades the drift budget
+     - A drop restarts the sum while the window can still end within 190 cycles of the step; a value is
+       written only when the halves agree within a unit and it lies within 15 to 225; the acquisition
+       integral doubles while a step is learned. doc/notes/logic-learning-drop.md.
+     - Built. The model bench's drift sweep at every corner prints both crossings of every edge; the budget
+       is met at typ and missed at two edges at slow and one at fast (signoff/pending, drift_budget);
+       tests/test_sampled_loop.py learns within the deadline and not past it; the logic bench's
+       learned_step_edge4.
+   * - R57
+     - The clock-to-code delay and the hold check left out the clock tree.
+     - degrades lock_corners, model_agreement and the jitter estimate
+     - The pre-layout check builds a fanout-8 tree of sg13g2_buf_8 on clk and div_tap, propagated; the bus
+       inputs count from a leaf of it (doc/notes/logic-timing-bus-hold.md).
+     - Built. `make timing` on commit c65eaa8: setup +0.377, +1.843 and +2.563 ns, hold +0.134, +0.160 and
+       +0.122 ns, clock to code 1.129 to 1.376 ns at slow (doc/logic.md, section 6.1); the loop decks and
+       the model bench read benches/logic_delay.toml. The flow's routed figures are still to come.
+   * - R58
+     - The pull-in case passed with a hold run three times too long.
+     - degrades R49's test
+     - The case bounds the cycle at which the word first moves (11) and the peak (450 ps), and its down case
+       starts with the phase moving away from lock.
+     - Built. pull_in_reference_step_up and _down; both fail with HOLD_RUN of 20 on a copy (doc/logic.md,
+       section 6.2).
+   * - R59
+     - A held acquisition in an end band set cal_fail after 2,047 cycles.
+     - degrades the hold_acquisition mode
+     - The end-band count runs only while acquisition is not held. doc/notes/logic-end-band-hold.md.
+     - Built. Stream cases of tests/test_controller.py: 2,200 held cycles in band 14 with cal_fail low, the
+       time-out without a hold, and the time-out after a released hold.
+   * - R60
+     - A fraction of the correction with the 128-cycle exit unchanged handed over to a slew with 15 units of
+       room.
+     - blocks cold_start at slow
+     - The slew takes the long way where the short way has less than the 33 units that the exit lets
+       through, so the slew after the frequency state always has that room; the jump takes three quarters of
+       the quotient; the register errors run in combination; the gap flag is bounded from the reset
+       registers.
+     - Built. The model bench's register-error starts; tests/rtl/tb_gear.sv (long way with 20 units, clipped
+       with 40); the logic bench's gap case, flagged at cycle 156.
+   * - R63
+     - Learning kept open through a long drop would write the drift as part of the step.
+     - degrades R56
+     - The 190-cycle deadline of R56.
+     - Built. tests/test_sampled_loop.py: at 0.6 times the typical spacing the first crossings stay out of
+       lock for about 700 cycles and nothing is learned.
+   * - R64
+     - The pending clauses would park rows met today.
+     - process
+     - cold_start is met from the reset registers at every corner, so it was never listed as pending.
+     - The model bench's cold_start at every corner in CI.
+   * - S1
+     - The lock bit set 31 cycles after the shift, counted on the next state.
+     - degrades the lock rule
+     - The count runs on the registered state, so the bit sets 32 cycles after the shift.
+     - tests/rtl/tb_gear.sv (lock at cycle 46 with the shift at 14); the logic bench's lock_under_drift
+       cases.
+   * - S2
+     - The RTL-against-model stream of 12,000 cycles never left band 7.
+     - degrades the transcription's check
+     - Two closed-loop streams of 14,000 and 15,500 cycles from the sampled loop, with band steps, a jump,
+       learning, drops out of tracking and cal_fail, compared every cycle with the band-step registers.
+     - tests/test_controller.py, which fails when a stream stops visiting any of these.
+   * - S3
+     - A target 1 % beyond the range, after a loss of lock, left the loop alternating between slew and
+       acquisition for ever (found by the closed-loop stream's model runs).
+     - blocks the calibration-failure flag
+     - Two slips of one direction in acquisition, or fd high before the first sign change of an acquisition
+       after a slew, enter the frequency state. doc/notes/logic-acquisition-strand.md.
+     - The closed-loop streams of tests/test_controller.py; the logic bench's range cases.

@@ -21,7 +21,7 @@ The oscillator is a two-conductor TopMetal2 ring closed with a half twist, susta
 
 ## 2. Results
 
-The table below gives each row of the specification with its figure on this design. Every figure comes from the schematic (no block is drawn yet), in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits are those of this revision. Revision 4 of the loop logic has come since (doc/logic.md): 125 MHz timing on the kit's cells, multi-band steps, learned band steps, the end-band rules, lock under drift and the pull-in hold, with the logic's output delay in the loop decks and the model set at each corner from its timing check. It changes the loop, model and logic rows. In the CI run of commit c0245c2 (schematic) revision 4 gives cold_start 6.136, 6.752 and 6.520 µs and random_jitter 0.715, 0.612 and 0.772 ps at typ, slow and fast; lock_corners 26 and 21 cycles, power 17.69 and 21.46 mW and model_agreement 66.4 and 47.7 % at slow and fast, where the typical settling run stopped at a source corner (doc/notes/loop-cosim-delay.md) and, in the CI run of commit abb975d, started from a lead-in decision (doc/notes/loop-settle-release.md); and, on commit 0d7e1f7, logic_bench 0 over 75 cases, calibration_failure 1, monitor_detect 1,509 cycles, monitor_false 0 and reset_known 0. The table keeps the figures of e32ed77. Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
+The table below gives each row of the specification with its figure on this design. Every figure comes from the schematic (no block is drawn yet), in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits are those of this revision. Revision 4 of the loop logic has come since (doc/logic.md): 125 MHz timing on the kit's cells, multi-band steps, learned band steps, the end-band rules, lock under drift and the pull-in hold, with the logic's output delay in the loop decks and the model set at each corner from its timing check. It changes the loop, model and logic rows. In the CI run of commit c0245c2 (schematic) revision 4 gives cold_start 6.136, 6.752 and 6.520 µs and random_jitter 0.715, 0.612 and 0.772 ps at typ, slow and fast; lock_corners 26 and 21 cycles, power 17.69 and 21.46 mW and model_agreement 66.4 and 47.7 % at slow and fast, where the typical settling run stopped at a source corner (doc/notes/loop-cosim-delay.md) and, in the CI run of commit abb975d, started from a lead-in decision (doc/notes/loop-settle-release.md); and, on commit 0d7e1f7, logic_bench 0 over 75 cases, calibration_failure 1, monitor_detect 1,509 cycles, monitor_false 0 and reset_known 0. The self-calibration from reset followed (doc/logic.md, doc/model.md): the cold starts keep the registers' reset values, now those of the present typical band table, the frequency state holds its integral and corrects by the slip quotient alone, learning restarts on a drop within its deadline, and the logic's timing check estimates a clock tree, whose clock-to-code delays the loop decks and the model take. In `signoff sim signoff/clockgen.toml model` on commit d5e7922 (model on schematic parameters) cold_start from the reset registers is 7.888, 7.688 and 6.912 µs at typ, slow and fast, and every start with FINE_GAIN ±35 % or the steps ±20 % settles without cal_fail; the logic bench on commit c65eaa8 passes all 75 cases. The cold_start, random_jitter and logic rows below carry those runs; the other rows keep the figures of e32ed77. Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
@@ -40,11 +40,11 @@ The table below gives each row of the specification with its figure on this desi
 | lock_corners (cycles) | ≤ 40 | 22 | 25 | 23 | loop, settling run | met |
 | power (mW) | ≤ 90 at typ | 19.21 | 17.69 | 21.46 | loop, transistor run | met |
 | model_agreement (%) | ≤ 20 | 141.3 | 68.0 | 49.7 | loop, transistor run and model | pending, missed after three recorded attempts |
-| cold_start (µs) | ≤ 10, model | 6.888 | 9.328 | 7.120 | model, worst of 240 starts | met |
-| random_jitter (ps) | ≤ 1.5, model | 0.713 | 0.613 | 0.778 | model, estimate from simulated sensitivities and device noise | met |
-| random_jitter_stretch (ps) | ≤ 1.2, model, gates nothing | 0.713 | 0.613 | 0.778 | as random_jitter | printed, met |
-| logic_bench (failures) | 0 | 0 | | | logic, 56 cases around the model | met |
-| calibration_failure | flagged | 1 | | | logic, gap case | met |
+| cold_start (µs) | ≤ 10, model | 7.888 | 7.688 | 6.912 | model, worst of 240 starts from the reset registers, commit d5e7922 | met |
+| random_jitter (ps) | ≤ 1.5, model | 0.719 | 0.612 | 0.776 | model, estimate from simulated sensitivities and device noise, commit d5e7922 | met |
+| random_jitter_stretch (ps) | ≤ 1.2, model, gates nothing | 0.719 | 0.612 | 0.776 | as random_jitter | printed, met |
+| logic_bench (failures) | 0 | 0 | | | logic, 75 cases around the model, commit c65eaa8 | met |
+| calibration_failure | flagged | 1 | | | logic, gap case from the reset registers, flagged at cycle 156 | met |
 | monitor_detect (cycles) | ≤ 2,048 | 1,509 | | | logic, worst of 4 offsets | met |
 | monitor_false (flags) | 0 | 0 | | | logic, 100,003 cycles in lock | met |
 | reset_known (bits) | 0 | 0 | | | reset | met |

@@ -30,7 +30,7 @@ div_count[n]  = div125 rising edges from edge 0 to the falling clock edge at nT 
 
 fd is low at lock and changes where e − t_os crosses −2 ns − t_rt or +2 ns − t_rt, so the model's slip window is 4 ns wide at 4 GHz and t_rt places it. div_count feeds the frequency monitor's Gray counter, whose first synchroniser flop samples on the falling clock edge.
 
-The controller captures bb and fd at the falling clock edge and returns the codes that hold from the next rising edge, so a decision at edge n sets c[n + 1]. It holds freq_detect, loop_filter with its four states, band_search, lock_detect, sigma_delta, freq_monitor, runlength_monitor and regfile. tests/test_controller.py compares it with the RTL in Icarus cycle by cycle, a test not run for this document. A run starts at the edge that loads the presets, which comes four reference edges after reset release (two synchroniser flops, the enable cycle and the load cycle). Before each run the model writes the 14 band-step registers and the fine-gain register from the corner's own band table, so the runs below use registers matched to the corner and not their reset values.
+The controller captures bb and fd at the falling clock edge and returns the codes that hold from the next rising edge, so a decision at edge n sets c[n + 1]. It holds freq_detect, loop_filter with its four states, band_search, lock_detect, sigma_delta, freq_monitor, runlength_monitor and regfile. tests/test_controller.py compares it with the RTL in Icarus cycle by cycle, a test not run for this document. A run starts at the edge that loads the presets, which comes four reference edges after reset release (two synchroniser flops, the enable cycle and the load cycle). The cold starts keep the registers' reset values, as a chip does from power-up: the band steps and FINE_GAIN of the present typical table (design review R55). The start grid and the band-edge drift write the 14 band-step registers and the fine-gain register from the corner's own band table, and the cold starts with register errors write the corner's values scaled by the error.
 
 ## 2. Parameters
 
@@ -52,7 +52,7 @@ The scalar parameters are listed below, all from `signoff sim signoff/clockgen.t
 | Detector noise, runs of section 3 | σ | none | 0 | 0 | 0 |
 | Detector noise, jitter run (model.detector_sigma_ps) | σ | edge, divider, divider_wave, divider_noise | section 5.2 | section 5.2 | section 5.2 |
 | Band and fine code nearest 4 GHz | | band table | 7, 130 | 5, 120 | 12, 84 |
-| FINE_GAIN written | | band table | 4292 | 4739 | 3984 |
+| FINE_GAIN of the corner's band table | | band table | 3683 | 4533 | 3215 |
 
 The bench does not print the last two rows. They follow from its printed band table through model/oscillator_model.py, as the model computes them in the run. The measured fd window is 4.05 to 4.11 ns wide against the model's 4 ns. The band-step registers written differ from their reset values by up to 4 units at typ, 21 at slow and 13 at fast. The module's own typical set (TYPICAL in model/sampled_loop.py), which the known-answer tests use, carries t_rt = −42 ps from the divider chain's lag instead of the bench's −27.7 ps.
 
@@ -80,27 +80,40 @@ The band table at each corner is given below in GHz, from the band runs of the s
 
 The cold start runs 240 cases, every one of the 15 bands at fine code 128 with 16 start phases. Phase k puts the first divided edge (k/16 − 1/2)·T from the load edge, −4 to +3.5 ns in steps of 0.5 ns, wrapped into half a divided period of that band. The logic starts cold in the frequency state and runs 2,500 cycles (20 µs). Each case is judged as the cold_start row describes, by the time from reset release to the first edge after which the mean of |e − t_os| over 32 reference cycles stays under 5 ps to the end of the run. A case that never gets there counts as the run's 20 µs, a lower bound that fails the row's 10 µs, and model.coldstart_unsettled counts such cases. Before commit abb975d such a case failed the bench, which left the row without a value: in the CI run of commit c0245c2 the fault fine_unit_half_width (every fine unit at half its width) stranded 9 of 240 starts at typ, and the fault check found no row failing.
 
+The cold start of the row starts from the reset registers. Beside it the bench runs the same starts with FINE_GAIN 35 % above and below the corner's own gain, with every band step 20 % above and below the corner's own, and with the four combinations of the two, eight phases a band (120 starts) for each, in a process pool. For each it prints the worst start, the count of starts over 10 µs (model.coldstart_gain_p35_over and the like), the count never settled and the count that set cal_fail, and the sums model.coldstart_errors_unsettled and model.coldstart_errors_cal_fail. These figures hold no row. They show that the frequency state converges across the registers' errors, as section 2 of the architecture asks.
+
 The start grid runs 102 warm starts in acquisition from the codes nearest 4 GHz at that corner. The start error is +20 or −20 ps, the detector offset 0, +2 or −2 ps in place of the measured one, and the start frequency error −1 to +1 fine unit in steps of 1/8, each run for 1,000 cycles at the corner's output delay d (0.133 in the tables below). A case settles at the first cycle after which e stays within 5 ps of its mean over cycles 104 to 127. The first form judged cycles 40 to 63, which left a case settling after 40 cycles without a figure (doc/notes/model-grid-window.md). It passes when it settles within 40 cycles, the gear shifts to tracking and lock is never lost. The 40 cycles are those of the transistor lock rows (lock_typical, lock_corners). No row holds the grid itself.
 
 The band-edge drift runs 28 cases, each of the 14 band edges in both directions. A case starts on target with no phase error, in acquisition and 12 fine units inside the band-search threshold, at code 228 below an upward step or 27 above a downward one. The oscillator then drifts by 2·10⁻⁷ of its frequency a cycle (about 100 kHz per µs) in the sense that drives the integral word across the threshold, for 16,000 cycles. The figure is the largest |e| from the band step to the return of lock. A case that takes no step is a miss. The bench lists every case with its time to tracking and to lock, and prints model.drift_not_relocked, the count of cases that never lock again or raise a monitor flag. That count was added after the runs of this section. A rerun at typ with it gave 0 and the same cold-start, grid and drift figures; slow and fast were not rerun, so the table below gives their worst case only.
 
-The drift sweep (drift_sweep in model/sampled_loop.py) tests the band-step learning of design review R32 and R42. The loop starts locked at code 64 of band 0 with the band-step registers at their reset values (the typical table), holds for 2,048 cycles, and the target then drifts at a quarter of the tracking gear's slew (1/256 fine unit a cycle in the band whose unit is the smallest part of its frequency) up to code 192 of band 14, holds 2,048 cycles, and drifts back. Each edge is crossed once up with its reset register (the first crossing) and once down with the register learned on the way up (the second). For each crossing the bench prints the peak |e − t_os| and the cycles with lock low, from its first step over that edge to the first step over the next (model.drift_first_eKK_peak_ps, model.drift_first_eKK_unlocked_cycles, and the same for second), the worst of each crossing, and model.drift_second_over_budget, the count of second crossings at 30 ps or more, the architecture's budget for a learned step; a miss of the budget is printed and fails nothing. A crossing that takes no step gives no figure; the bench prints it and counts such groups in model.drift_sweep_unmeasured, and they void no row's figure, because with a core whose bands leave gaps, as under the fault fine_unit_half_width, the sweep cannot cross every edge. On commit 0d7e1f7 at slow the sweep runs 920,688 cycles in 52 s of CPU and learns all 14 edges; the first crossings peak at up to 4.0 ns at edges 0 to 3, whose reset registers are 43 to 73 units off the slow table, and the second crossings at 6.4 to 18.4 ps with no cycle unlocked. One register serves both directions of an edge, and at slow the steps over edge 3 are 99.1 units up and 88.0 down; before the logic doubled its acquisition integral while lock is held through a learned step, that edge's second crossing peaked at 49.4 ps (commit 7bb42f0, doc/notes/model-drift-learning.md). In the CI run of commit c0245c2 the second crossings miss the budget at typ (282.5 ps at edge 5, never learned) and fast (203.8, 60.0 and 30.8 ps at edges 4, 10 and 1), because the registers reset to a typical table from before R31's strips and the long first crossings leave edges unlearned or learned under their steps (doc/notes/model-drift-learning.md; signoff/pending, drift_budget).
+The drift sweep (drift_sweep in model/sampled_loop.py) tests the band-step learning of design review R32 and R42. The loop starts locked at code 64 of band 0 with the band-step registers at their reset values (the typical table), holds for 2,048 cycles, and the target then drifts at a quarter of the tracking gear's slew (1/256 fine unit a cycle in the band whose unit is the smallest part of its frequency) up to code 192 of band 14, holds 2,048 cycles, and drifts back. Each edge is crossed once up with its reset register (the first crossing) and once down with the register learned on the way up (the second). For each crossing the bench prints the peak |e − t_os| and the cycles with lock low, from its first step over that edge to the first step over the next (model.drift_first_eKK_peak_ps, model.drift_first_eKK_unlocked_cycles, and the same for second), the worst of each crossing, and model.drift_second_over_budget, the count of second crossings at 30 ps or more, the architecture's budget for a learned step; a miss of the budget is printed and fails nothing. A crossing that takes no step gives no figure; the bench prints it and counts such groups in model.drift_sweep_unmeasured, and they void no row's figure, because with a core whose bands leave gaps, as under the fault fine_unit_half_width, the sweep cannot cross every edge. The sweep keeps every register's reset value, FINE_GAIN included. A band step in tracking is learned only when the loop is back in tracking within 126 cycles of the step, so that the 64-cycle window ends within 190 cycles (design review R63), and while it is learned the acquisition integral steps 1/2 unit. Earlier results are in doc/notes/model-drift-learning.md and doc/notes/logic-learning-drop.md.
 
-The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below. Every figure comes from the model with its parameters measured on the schematic at the same corner, in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), before revision 4 of the loop logic (doc/logic.md) and its per-corner output delay. That revision changes every figure of the model rows. On commit 0d7e1f7 the model bench at slow (`signoff sim signoff/clockgen.toml model --corner slow`, schematic) gives a worst cold start of 6.752 µs, a slowest grid case of 31 cycles with none failed, a band-edge drift of 17.3 ps at worst with every case locked again, and model.rj_ps = 0.612 ps; in the CI run of commit c0245c2 (the same model) the worst cold starts are 6.136, 6.752 and 6.520 µs at typ, slow and fast, the slowest grid cases 34, 31 and 30 cycles with none failed, the band-edge drifts 14.9, 17.3 and 38.4 ps at worst, and model.rj_ps 0.715, 0.612 and 0.772 ps. The tables of this section and of section 5.2 were printed from its three run folders by `python3 benches/model_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
+The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below, from `signoff sim signoff/clockgen.toml model` on commit d5e7922 at the three corners. Every figure comes from the model with its parameters measured on the schematic at the same corner. The output delay is the timing check's latest clock-to-code delay from the clk port with its estimated clock tree plus the gate path of the loop bench (section 2), 0.125, 0.194 and 0.084 of a cycle.
 
 | Figure (model) | Limit | typ | slow | fast |
 | --- | --- | --- | --- | --- |
-| Cold start, worst of 240 (model.coldstart_us) | 10 µs (cold_start) | 6.89 µs | 9.33 µs | 7.12 µs |
-| Worst cold start |  | band 6, start +1000 ps: locked at 6.888 us in band 6 | band 14, start -500 ps: locked at 9.328 us in band 7 | band 7, start +3000 ps: locked at 7.120 us in band 7 |
-| Start grid, slowest settling (model.grid_worst_cycles) | 40 cycles (grid rule) | 35 | 38 | 42 |
-| Slowest grid case |  | start +20 ps, offset +2 ps, start frequency -1.000 units: settled 35 cycles, shift at cycle 33 | start +20 ps, offset -2 ps, start frequency -1.000 units: settled 38 cycles, shift at cycle 35 | start +20 ps, offset -2 ps, start frequency -1.000 units: settled 42 cycles, shift at cycle 38 |
+| Cold start from the reset registers, worst of 240 (model.coldstart_us) | 10 µs (cold_start) | 7.888 µs | 7.688 µs | 6.912 µs |
+| Worst cold start |  | band 12, start +500 ps: locked at 7.888 us in band 7 | band 7, start +1000 ps: locked at 7.688 us in band 7 | band 6, start -1500 ps: locked at 6.912 us in band 7 |
+| Worst with FINE_GAIN +35 % / −35 % |  | 7.464 / 8.408 µs | 8.888 / 9.128 µs | 7.008 / 7.392 µs |
+| Worst with the steps +20 % / −20 % |  | 7.376 / 6.520 µs | 8.448 / 8.664 µs | 8.536 / 7.856 µs |
+| Worst with FINE_GAIN +35 % and the steps +20 % / −20 % |  | 6.992 / 7.976 µs | 8.128 / 8.912 µs | 8.168 / 6.800 µs |
+| Worst with FINE_GAIN −35 % and the steps +20 % / −20 % |  | 7.688 / 7.816 µs | 11.160 / 9.304 µs | 10.120 / 10.800 µs |
+| Starts over 10 µs with register errors, of 8 × 120 |  | 0 | 16 (FINE_GAIN −35 %, steps +20 %) | 21 (FINE_GAIN −35 %, 1 with steps +20 % and 20 with steps −20 %) |
+| Starts never settled, and with cal_fail, with register errors |  | 0, 0 | 0, 0 | 0, 0 |
+| Start grid, slowest settling (model.grid_worst_cycles) | 40 cycles (grid rule) | 35 | 36 | 79 |
 | Start grid, failed cases (model.grid_failed) | 0 (grid rule) | 0 of 102 | 0 of 102 | 1 of 102 |
-| Band-edge drift, largest \|e\| (model.drift_worst_ps) | none | 14.3 ps | 11.6 ps | 25.8 ps |
-| Worst drift case |  | band 9 to 10: step at cycle 9447, largest \|e\| 14.3 ps, tracking after 24 cycles, lock after 83 | band 9 to 10: step at cycle 7455, largest \|e\| 11.6 ps, tracking after 31 cycles, lock after 113 | band 5 to 4: step at cycle 8548, largest \|e\| 25.8 ps, tracking after 35 cycles, lock after 104 |
-| Drift cases not locked again or flagged (model.drift_not_relocked) |  | 0 | 0 | 0 |
-| Retime delay and output delay of the model |  | -51.6 ps, 0.133 cycle | -84.8 ps, 0.133 cycle | -43.2 ps, 0.133 cycle |
+| Band-edge drift, largest \|e\| (model.drift_worst_ps) | none | 15.6 ps | 12.4 ps | 23.4 ps |
+| Drift sweep, largest peak of the first crossings | none | 11.3 ps | 356.3 ps | 382.6 ps |
+| Drift sweep, largest peak of the second crossings | 30 ps (budget) | 17.7 ps | 371.3 ps (edge 9) | 81.8 ps (edge 4) |
+| Drift sweep, second crossings over 30 ps |  | 0 | 3 (edges 3, 9 and 12: 45.4, 371.3 and 213.9 ps) | 2 (edges 4 and 10: 81.8 and 65.6 ps) |
+| Learned bits at the turn |  | 0x3fff | 0x2dff | 0x2fef |
+| Random jitter (model.rj_ps, estimate) | 1.5 ps (random_jitter) | 0.719 ps | 0.612 ps | 0.776 ps |
 
-cold_start is met at every corner, with 0.67 µs of margin at slow, where the start from band 14 steps down seven bands to band 7. The start grid misses its rule at fast by one case of 102, which settles in 42 cycles: it stays in the acquisition gear's limit cycle of about ±9 ps until the gear shifts at cycle 38 (doc/notes/model-grid-window.md, listed in signoff/pending as model_grid). No specification row holds the grid. The worst band-edge drift swings the phase by 25.8 ps at fast and locks again; every drift case locks again without a monitor flag.
+cold_start is met at every corner from the reset registers, with 2.1 µs of margin at typ. With the registers off by ±35 % and ±20 %, every start settles and none sets cal_fail. Starts over 10 µs come only with FINE_GAIN 35 % low, where each slip correction removes only 65 % of the error. The register errors' eight runs take about 2 minutes of CPU a corner (model.cpu_errors_s).
+
+The drift sweep meets the 30 ps budget at typ, where all 14 edges are learned. At slow, edges 9 and 12, whose reset registers lie 21 and 20 units under the slow table's steps, stay out of lock past the learning's deadline on their first crossing and are not learned, and edge 3 is learned on its way up, 11.2 units from its step down. At fast, edge 4, whose register lies 14 units over its step, is not learned, and edge 10 is learned 5 units under its step. These misses stand in signoff/pending (drift_budget) with the recorded attempts of doc/notes/logic-learning-drop.md.
+
+The start grid misses its rule at fast by one case of 102, which settles in 79 cycles: the gear shifts at cycle 22 and loses lock at cycle 64 on a run of 32 equal decisions, with the start 0.875 units slow. The output delay at fast is 0.084 of a cycle with the estimated clock tree, against 0.035 before it, when the grid passed at fast. No specification row holds the grid.
 
 ## 4. Known-answer tests
 
