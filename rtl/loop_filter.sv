@@ -383,8 +383,8 @@ module loop_filter #(
 
     slew_goes_down = bb_value ? !slew_low_room : slew_high_room;
 
-    // A frequency state in an end band ends with the word anywhere inside the
-    // rails, because the band cannot be left past the end.
+    // A frequency state in an end band ends with the word anywhere, the
+    // rails included, because the band cannot be left past the end.
     case (state)
       FREQUENCY: begin
         if (hold_acquisition)
