@@ -521,7 +521,7 @@ def error_figures(name, results, run_length):
     with cal_fail of one register error pair."""
     if not results:
         raise RunError(f"cold start with {name}: no cases were run")
-    worst = max(results, key=lambda result: (result.lock_time is None, result.lock_time or 0))
+    worst = sampled_loop.worst(results, lambda result: result.lock_time)
     slowest = run_length if worst.lock_time is None else worst.lock_time
     print(f"cold start with {name}, worst of {len(results)}: {worst.describe()}", file=sys.stderr)
     return {f"coldstart_{name}_us": slowest * 1e6,

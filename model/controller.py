@@ -242,7 +242,7 @@ class BandSearch:
                            learn_abort=learn_abort, learn_end=learn_end,
                            learn_restart=learn_restart,
                            end_timeout=end_timeout, end_counting=end_counting,
-                           hold_acquisition=hold_acquisition, end_band=self.end_band,
+                           hold_acquisition=hold_acquisition,
                            settled=settled, state=state,
                            integral_word=integral_word, enable=enable)
 
@@ -590,12 +590,9 @@ class LoopFilter:
             # the word moves by the slip corrections alone
             integral_step     = 0
         elif state_next == SLEW:
-            # Short way only, clipped to the room left in the fine range
+            # The way of _slew_down, clipped to the room left in the fine range
             integral_step     = 0
             proportional_step = 0
-            # In an end band the word may sit anywhere inside the rails, and
-            # a short way with less room than the offset can crawl at the
-            # target's few units from the rail; the long way then goes
             down = self._slew_down(decision, integer_part, band.end_band)
             room = integer_part if down else 255 - integer_part
             offset_next = -min(room, self.slew_offset) if down else min(room, self.slew_offset)
