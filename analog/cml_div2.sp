@@ -7,11 +7,11 @@
 * ==============================================================================
 * Input coupling and clock bias
 * ==============================================================================
-xc_inp       inp      clk      cap_cmim w=10u l=10u        $ 150 fF, over 10x the clock-pair gate
-xc_inn       inn      clkb     cap_cmim w=10u l=10u        $ 150 fF, over 10x the clock-pair gate
-xr_clk       clk      vclk     vss      rppd w=0.5u l=19u  $ 10 k, 100 MHz high-pass with 150 fF
-xr_clkb      clkb     vclk     vss      rppd w=0.5u l=19u  $ 10 k, 100 MHz high-pass with 150 fF
-xr_top       vdd      vclk     vss      rppd w=1u l=6.3u   $ 1.6 k, clock bias at 0.86 vdd for tail headroom
+xc_inp       inp      clk      cap_cmim w=5.8u l=5.8u      $ 51 fF, passes 0.57 of the tank swing to the gates
+xc_inn       inn      clkb     cap_cmim w=5.8u l=5.8u      $ 51 fF, passes 0.57 of the tank swing to the gates
+xr_clk       clk      vclk     vss      rppd w=0.5u l=19u  $ 10 k, 180 MHz high-pass with the gate node
+xr_clkb      clkb     vclk     vss      rppd w=0.5u l=19u  $ 10 k, 180 MHz high-pass with the gate node
+xr_top       vdd      vclk     vss      rppd w=1u l=11.1u  $ 2.8 k, clock bias at 0.77 vdd, gate peak under 1.32 V
 xr_bottom    vclk     vss      vss      rppd w=0.5u l=19u  $ 10 k, 95 uA divider current
 xc_vclk      vclk     vss      cap_cmim w=12u l=12u        $ 216 fF, holds vclk against clock kickback
 
@@ -30,8 +30,8 @@ xm_tail_s    tail_s   ibias    vss      vss  sg13_lv_nmos w=2u l=0.5u ng=1 m=16 
 * ==============================================================================
 * Master latch, tracks while clk is high
 * ==============================================================================
-xm_ck_m      track_m  clk      tail_m   vss  sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05  $ clock pair, steers the whole tail
-xm_ckb_m     hold_m   clkb     tail_m   vss  sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05  $ clock pair, steers the whole tail
+xm_ck_m      track_m  clk      tail_m   vss  sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9e-12 as=3.4e-12 pd=1.076e-05 ps=2.136e-05  $ clock pair, 10 um keeps the tail headroom at the lower bias
+xm_ckb_m     hold_m   clkb     tail_m   vss  sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9e-12 as=3.4e-12 pd=1.076e-05 ps=2.136e-05  $ clock pair, 10 um keeps the tail headroom at the lower bias
 xm_d_m       mqb      sqb      track_m  vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06    $ sense pair, inverted slave output
 xm_db_m      mq       sq       track_m  vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06    $ sense pair, inverted slave output
 xm_l_m       mqb      mq       hold_m   vss  sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05  $ latch pair, wide for a hold gain above 1
@@ -42,8 +42,8 @@ xr_mqb       vdd      mqb      vss      rppd w=1u l=3.8u                        
 * ==============================================================================
 * Slave latch, tracks while clkb is high
 * ==============================================================================
-xm_ck_s      track_s  clkb     tail_s   vss  sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05  $ clock pair, as the master
-xm_ckb_s     hold_s   clk      tail_s   vss  sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14e-12 as=2.04e-12 pd=6.76e-06 ps=1.336e-05  $ clock pair, as the master
+xm_ck_s      track_s  clkb     tail_s   vss  sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9e-12 as=3.4e-12 pd=1.076e-05 ps=2.136e-05  $ clock pair, as the master
+xm_ckb_s     hold_s   clk      tail_s   vss  sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9e-12 as=3.4e-12 pd=1.076e-05 ps=2.136e-05  $ clock pair, as the master
 xm_d_s       sqb      mq       track_s  vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06    $ sense pair, as the master
 xm_db_s      sq       mqb      track_s  vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06    $ sense pair, as the master
 xm_l_s       sqb      sq       hold_s   vss  sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05  $ latch pair, as the master

@@ -46,10 +46,10 @@ PUSH_VOLTS  = 0.03
 EDGE = 20e-12
 AC_SWEEP = "ac lin 501 2g 7g"
 
-# The pair's transconductance is read from the model inside the kit's wrapper,
-# and the switch currents from the core's sense sources, by the schematic's
-# instance names. An extracted core renames its devices, and these names must
-# follow it.
+# The pair's transconductance and the open switches' channel currents come
+# from a schematic deck of their own on analog/swo_core.sp, in which a 0 V
+# source in each switch's source leg gives the channel current as a branch
+# current. Every other figure reads nets and ports that a drawn core keeps.
 PAIR = (("xmnp", "nmos"), ("xmnn", "nmos"), ("xmpp", "pmos"), ("xmpn", "pmos"))
 UA = 1e-6
 UW = 1e-6
@@ -119,26 +119,22 @@ GROUPS = {
     "prop_high": [f"prop{k}" for k in range(PROP_MID, 32)],
     "enable":    ["osc_en"],
 }
+DRIVER = {net: group for group, nets in GROUPS.items() for net in nets}
 
 
-def head(title, header, netlist):
-    swo = ROOT / "analog" / "swo.sp"
-    return f"""{title}
-.include {header}
-.include {netlist}
-.include {swo}
-
-vcore   vcore   0  {{vdd}}
-vload   vload   0  {{vdd}}
-vlogic  vlogic  0  {{vdd}}
+def head(title, header, netlist, extra=()):
+    files = [header, netlist, *extra] if extra else [header, netlist, ROOT / "analog" / "swo.sp"]
+    return f"{title}\n" + "".join(f".include {name}\n" for name in files) + """
+vcore   vcore   0  {vdd}
+vload   vload   0  {vdd}
+vlogic  vlogic  0  {vdd}
 """
 
 
-def oscillator(group_sources):
+def oscillator(group_sources, cell="swo"):
     """Oscillator, its drivers and its loads; group_sources maps group to a source line."""
-    driver = {net: group for group, nets in GROUPS.items() for net in nets}
-    pins = [f"c_{driver.get(net, net)}" for net in CORE_INPUTS.split()]
-    lines = ["xosc p n " + " ".join(pins) + " ibias_osc vcore vcore 0 swo"]
+    pins = [f"c_{DRIVER.get(net, net)}" for net in CORE_INPUTS.split()]
+    lines = ["xosc p n " + " ".join(pins) + f" ibias_osc vcore vcore 0 {cell}"]
 
     # band lines, one kit inverter each
     for k in range(STRIPS):
@@ -188,6 +184,116 @@ def band_alters(count, vdd):
 
 
 # ==============================================================================
+# Device voltages
+# ==============================================================================
+
+# Every sg13_lv device of the core and the clock pairs of cml_div2 as
+# (name, drain, gate, source, bulk), in the nets of their own cell. A kit
+# inverter counts as its two devices, whose terminals are the cell's pins, and
+# its PMOS well is its supply pin.
+def inverter(name, out, inp, supply):
+    return [(f"{name}.n", out, inp, "vss", "vss"), (f"{name}.p", out, inp, supply, supply)]
+
+
+def core_devices():
+    devices = [("xmnp", "p", "n", "foot", "vss"), ("xmnn", "n", "p", "foot", "vss"),
+               ("xmpp", "p", "n", "top", "top"), ("xmpn", "n", "p", "top", "top"),
+               ("xmtop", "top", "pgate", "vdd_osc", "vdd_osc"),
+               ("xmpdiode", "pgate", "pgate", "vdd_osc", "vdd_osc"),
+               ("xmnmirror", "pgate", "ngate", "vss", "vss"),
+               ("xmndiode", "ibias_osc", "ibias_osc", "vss", "vss"),
+               ("xmfoot", "foot", "en_gate", "vss", "vss")]
+    devices += inverter("xdrv_en_a", "en_bar", "osc_en", "vdd") + inverter("xdrv_en_b", "en_gate", "en_bar", "vdd")
+    for k in range(STRIPS):
+        devices += [(f"xmsw{k}", f"swa{k}", f"gate{k}", f"swb{k}", "vss"),
+                    (f"xmpda{k}", f"swa{k}", f"gate{k}", "vss", "vss"),
+                    (f"xmpdb{k}", f"swb{k}", f"gate{k}", "vss", "vss")]
+        devices += (inverter(f"xdrv_band{k}a", f"bandb{k}", f"band{k}", "vdd")
+                    + inverter(f"xdrv_band{k}b", f"gate{k}", f"bandb{k}", "vdd")
+                    + inverter(f"xdrv_band{k}c", f"rest{k}", f"band{k}", "vmid"))
+    for bank, count in (("fseg", 15), ("funit", 16), ("prop", 32)):
+        for k in range(count):
+            devices += inverter(f"xdrv_{bank}{k}", f"{bank}b{k}", f"{bank}{k}", "vbank")
+            devices += [(f"xc{bank}{k}{side}", side, f"{bank}b{k}", side, "vss") for side in "pn"]
+    return devices
+
+
+DIVIDER_PAIR = (("xm_ck_m", "track_m", "clk", "tail_m", "vss"), ("xm_ckb_m", "hold_m", "clkb", "tail_m", "vss"),
+                ("xm_ck_s", "track_s", "clkb", "tail_s", "vss"), ("xm_ckb_s", "hold_s", "clk", "tail_s", "vss"))
+
+# terminal pairs as (name, first, second), indices into (d, g, s, b)
+PAIRS = (("vgs", 1, 2), ("vgd", 1, 0), ("vds", 0, 2), ("vgb", 1, 3), ("vdb", 0, 3), ("vsb", 2, 3))
+RATED = ("vgs", "vgd", "vds", "vgb")
+JUNCTIONS = ("vdb", "vsb")
+
+
+def core_net(name):
+    """Deck vector of a net of the core: a port by what the bench ties to it,
+    an inner net by its name under the core's instance."""
+    if name in ("p", "n", "ibias_osc"):
+        return name
+    if name in ("vdd", "vdd_osc"):
+        return "vcore"
+    if name == "vss":
+        return "0"
+    if name.startswith("band") and name[4:].isdigit():
+        return f"c_{name}"
+    if name in DRIVER:
+        return f"c_{DRIVER[name]}"
+    return f"xosc.xcore.{name}"
+
+
+def divider_net(name):
+    return "0" if name == "vss" else f"xdiv.{name}"
+
+
+def device_table():
+    """Devices of the figure with their terminals as deck vectors."""
+    table = [(f"core.{name}", *map(core_net, terminals)) for name, *terminals in core_devices()]
+    table += [(f"cml_div2.{name}", *map(divider_net, terminals)) for name, *terminals in DIVIDER_PAIR]
+    return table
+
+
+def device_nets(table):
+    return sorted({net for _, *nets in table for net in nets if net != "0"})
+
+
+def device_voltages(waves, table):
+    """Largest magnitude of every terminal pair of PAIRS over the devices of
+    table, each (name, drain, gate, source, bulk).
+
+    waves maps a deck vector to its samples; the net "0" is ground. Returns a
+    dict from each pair name to (volts, device)."""
+    worst = {pair: (-1.0, "") for pair, _, _ in PAIRS}
+    if not table:
+        raise MeasurementError("no device to measure")
+    length = None
+    for name, *nets in table:
+        if len(nets) != 4:
+            raise MeasurementError(f"{name} has {len(nets)} terminals, not drain, gate, source and bulk")
+        terminals = []
+        for net in nets:
+            if net == "0":
+                terminals.append(0.0)
+                continue
+            if net not in waves:
+                raise MeasurementError(f"net {net} of {name} was not saved")
+            value = np.asarray(waves[net], dtype=float)
+            if value.size == 0 or not np.all(np.isfinite(value)):
+                raise MeasurementError(f"net {net} of {name} has no finite samples")
+            if length is None:
+                length = value.size
+            if value.size != length:
+                raise MeasurementError(f"net {net} of {name} differs in length")
+            terminals.append(value)
+        for pair, first, second in PAIRS:
+            volts = float(np.max(np.abs(np.asarray(terminals[first]) - np.asarray(terminals[second]))))
+            if volts > worst[pair][0]:
+                worst[pair] = (volts, name)
+    return worst
+
+
+# ==============================================================================
 # Runs
 # ==============================================================================
 
@@ -212,41 +318,85 @@ GAIN_SOURCES = {
 }
 
 
-def device(name, kind="nmos"):
-    return f"@n.xosc.xcore.{name}.nsg13_lv_{kind}"
+def strip_ends(count):
+    """Both ends of the open strips of a band, as the core's ports."""
+    open_strips = range(count, STRIPS)
+    return [f"xosc.bwa{k}" for k in open_strips] + [f"xosc.bwb{k}" for k in open_strips]
+
+
+def band_deck(header, netlist, vdd, counts=range(BANDS)):
+    nets = device_nets(device_table())
+    saved = ["p", "n", "vcore#branch"] + strip_ends(0) + nets
+    control = [".control", "save " + " ".join(saved)]
+    for count in counts:
+        # A transient that follows another one in the same deck stalled in
+        # wire count 1 of the generated ring, while that band alone ran in
+        # 20 s, so every band starts from a reset circuit.
+        control += ["reset", band_alters(count, vdd)]
+        control += [AC_SWEEP, "let z = v(p) - v(n)", f"wrdata ac_b{count:02d}.dat real(z) imag(z)"]
+        control += [f"tran 2.5p {BAND_STOP:.4g} 0 2.5p",
+                    f"wrdata tran_b{count:02d}.dat v(p)-v(n) i(vcore)",
+                    f"wrdata devices_b{count:02d}.dat " + " ".join(f"v({net})" for net in nets)]
+        if count < STRIPS:
+            control.append(f"wrdata strips_b{count:02d}.dat " + " ".join(strip_ends(count)))
+    control += [".endc", ".end"]
+    return head("oscillator band table", header, netlist) + oscillator(BAND_SOURCES) + "\n".join(control) + "\n"
+
+
+def probed_core():
+    """The core's schematic with a 0 V source in each switch's source leg,
+    as a cell of its own, and the parent that holds it."""
+    text = (ROOT / "analog" / "swo_core.sp").read_text()
+    lines = []
+    found = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("xmsw") and fields[0][4:].isdigit():
+            k = int(fields[0][4:])
+            if fields[3] != f"swb{k}":
+                raise MeasurementError(f"switch {fields[0]} has its source on {fields[3]}, not swb{k}")
+            fields[3] = f"sws{k}"
+            lines += [" ".join(fields), f"vsense{k} swb{k} sws{k} dc 0"]
+            found.add(k)
+            continue
+        lines.append(line)
+    if found != set(range(STRIPS)):
+        raise MeasurementError(f"switches {sorted(set(range(STRIPS)) - found)} not found in swo_core.sp")
+    core = "\n".join(lines).replace(".subckt swo_core", ".subckt swo_core_probed")
+    core = core.replace(".ends swo_core", ".ends swo_core_probed")
+    parent = (ROOT / "analog" / "swo.sp").read_text()
+    if "swo_core\n" not in parent or ".subckt swo " not in parent:
+        raise MeasurementError("swo.sp does not hold swo_core as expected")
+    parent = parent.replace("swo_core\n", "swo_core_probed\n").replace(".subckt swo ", ".subckt swo_probed ")
+    parent = parent.replace(".ends swo\n", ".ends swo_probed\n")
+    return core + "\n" + parent
 
 
 def sense(k):
     return f"v.xosc.xcore.vsense{k}#branch"
 
 
-def strip_vectors(count):
-    """Both ends of the open strips of a band, then their switches' source currents."""
-    open_strips = range(count, STRIPS)
-    return ([f"xosc.bwa{k}" for k in open_strips] + [f"xosc.bwb{k}" for k in open_strips]
-            + [sense(k) for k in open_strips])
+def device(name, kind="nmos"):
+    return f"@n.xosc.xcore.{name}.nsg13_lv_{kind}"
 
 
-def band_deck(header, netlist, vdd):
-    saved = ["p", "n", "vcore#branch"] + strip_vectors(0)
-    control = [".control", "save " + " ".join(saved)]
-    for count in range(BANDS):
-        # A transient that follows another one in the same deck stalled in
-        # wire count 1 of the generated ring, while that band alone ran in
-        # 20 s, so every band starts from a reset circuit.
-        control += ["reset", band_alters(count, vdd)]
-
-        # whole oscillator at rest, and the pair's transconductance
-        control += [AC_SWEEP, "let z = v(p) - v(n)", f"wrdata ac_b{count:02d}.dat real(z) imag(z)"]
-        control += [f"let gm{k} = real(z) * 0 + {device(name, kind)}[gm]" for k, (name, kind) in enumerate(PAIR)]
+def schematic_deck(run, header, netlist, vdd, counts=range(BANDS)):
+    """The pair's transconductance at rest and the open switches' channel
+    currents at code 0, on the schematic of the core."""
+    (run / "swo_probed.sp").write_text(probed_core())
+    control = [".control", "save " + " ".join(["p", "n"] + strip_ends(0) + [sense(k) for k in range(STRIPS)])]
+    for count in counts:
+        control += ["reset", band_alters(count, vdd), "op"]
+        control += [f"let gm{k} = {device(name, kind)}[gm]" for k, (name, kind) in enumerate(PAIR)]
         control.append(f"wrdata pair_b{count:02d}.dat " + " ".join(f"gm{k}" for k in range(len(PAIR))))
-
-        control += [f"tran 2.5p {BAND_STOP:.4g} 0 2.5p",
-                    f"wrdata tran_b{count:02d}.dat v(p)-v(n) i(vcore)"]
         if count < STRIPS:
-            control.append(f"wrdata strips_b{count:02d}.dat " + " ".join(strip_vectors(count)))
+            open_strips = range(count, STRIPS)
+            control += [f"tran 2.5p {BAND_SWITCH:.4g} 0 2.5p",
+                        f"wrdata switch_b{count:02d}.dat "
+                        + " ".join([f"xosc.bwb{k}" for k in open_strips] + [sense(k) for k in open_strips])]
     control += [".endc", ".end"]
-    return head("oscillator band table", header, netlist) + oscillator(BAND_SOURCES) + "\n".join(control) + "\n"
+    return (head("oscillator core schematic", header, netlist, [run / "swo_probed.sp"])
+            + oscillator(BAND_SOURCES, cell="swo_probed") + "\n".join(control) + "\n")
 
 
 def gain_deck(header, netlist, vdd):
@@ -301,30 +451,87 @@ def admittance(freq, impedance):
     return 1 / impedance
 
 
+def settled(time):
+    return ((time >= BAND_LOW[0]) & (time <= BAND_LOW[1])) | ((time >= BAND_HIGH[0]) & (time <= BAND_HIGH[1]))
+
+
 def strip_figures(run, count, figures):
-    """Open strip ends and switches of one band, over both settled windows."""
+    """Open strip ends of one band over both settled windows."""
     open_strips = range(count, STRIPS)
-    names = ([f"bwa{k}" for k in open_strips] + [f"bwb{k}" for k in open_strips]
-             + [f"isw{k}" for k in open_strips])
+    names = [f"bwa{k}" for k in open_strips] + [f"bwb{k}" for k in open_strips]
     time, wave = read_wrdata(run / f"strips_b{count:02d}.dat", names)
-    settled = ((time >= BAND_LOW[0]) & (time <= BAND_LOW[1])) | ((time >= BAND_HIGH[0]) & (time <= BAND_HIGH[1]))
-    ends = {f"bw{side}{k}": wave[f"bw{side}{k}"][settled] for k in open_strips for side in "ab"}
-    low, high, _, _ = port_extremes(ends)
+    keep = settled(time)
+    low, high, _, _ = port_extremes({name: wave[name][keep] for name in names})
     figures[f"strip_min_v_b{count:02d}"] = low
     figures[f"strip_max_v_b{count:02d}"] = high
 
-    # worst switch over both codes, and the loss at code 0, where the AC run sits
+
+def switch_figures(run, count, figures):
+    """Worst open switch of one band at code 0 on the schematic, and the loss
+    that the open switches take from their strips."""
+    open_strips = range(count, STRIPS)
+    names = [f"bwb{k}" for k in open_strips] + [f"isw{k}" for k in open_strips]
+    time, wave = read_wrdata(run / f"switch_b{count:02d}.dat", names)
+    keep = (time >= BAND_LOW[0]) & (time <= BAND_LOW[1])
     worst, loss = 0.0, 0.0
-    for span in (BAND_LOW, BAND_HIGH):
-        keep = (time >= span[0]) & (time <= span[1])
-        for k in open_strips:
-            current, power = channel_current(time[keep], wave[f"bwb{k}"][keep], wave[f"isw{k}"][keep])
-            worst = max(worst, current)
-            if span is BAND_LOW:
-                loss += power
+    for k in open_strips:
+        current, power = channel_current(time[keep], wave[f"bwb{k}"][keep], wave[f"isw{k}"][keep])
+        worst = max(worst, current)
+        loss += power
     figures[f"gate_current_ua_b{count:02d}"] = worst / UA
     figures[f"gate_loss_uw_b{count:02d}"] = loss / UW
     return loss
+
+
+def read_pair(path):
+    """The four pair transconductances of one operating point, written by
+    wrdata as (scale, value) column pairs in one row."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: cannot read the pair's transconductances ({error})") from error
+    if data.shape != (1, 2 * len(PAIR)):
+        raise MeasurementError(f"{path}: expected one row of {2 * len(PAIR)} columns, found {data.shape}")
+    gm = data[0, 1::2]
+    if not np.all(np.isfinite(gm)):
+        raise MeasurementError(f"{path}: transconductance is not finite")
+    return list(gm)
+
+
+def device_figures(run, count, table, figures, worst_names):
+    """Largest terminal voltages of the band over both settled windows."""
+    nets = device_nets(table)
+    time, wave = read_wrdata(run / f"devices_b{count:02d}.dat", nets)
+    keep = settled(time)
+    if not np.any(keep):
+        raise MeasurementError(f"devices_b{count:02d}.dat holds no settled sample")
+    waves = {net: wave[net][keep] for net in nets}
+    worst = device_voltages(waves, table)
+    for pair, (volts, name) in worst.items():
+        figures[f"device_{pair}_b{count:02d}"] = volts
+        worst_names.append(f"band {count:2d} {pair} {volts:.4f} V {name}")
+
+    # the core and the divider's clock pairs apart
+    for cell, tag in (("core.", "core"), ("cml_div2.", "div")):
+        part = [device for device in table if device[0].startswith(cell)]
+        if part:
+            part_worst = device_voltages(waves, part)
+            volts = max(part_worst[pair][0] for pair in RATED)
+            key = f"device_v_{tag}_max"
+            figures[key] = max(figures.get(key, 0.0), volts)
+
+
+def device_maxima(figures):
+    """Every pair's largest over the bands, and device_v_max over the rated pairs."""
+    for pair, _, _ in PAIRS:
+        bands = [f"device_{pair}_b{count:02d}" for count in range(BANDS)]
+        missing = [name for name in bands if name not in figures]
+        if missing:
+            raise MeasurementError(f"no {missing[0]}")
+        figures[f"device_{pair}_max"] = max(figures[name] for name in bands)
+
+    # junction maxima are printed only, device_v_max holds the oxide and channel pairs
+    figures["device_v_max"] = max(figures[f"device_{pair}_max"] for pair in RATED)
 
 
 def main():
@@ -338,10 +545,12 @@ def main():
     figures["ring_q"] = resonance_q(freq, ring_y[0], tune=TARGET)[1]
 
     simulate(run, "band", band_deck(header, netlist, vdd))
+    simulate(run, "schematic", schematic_deck(run, header, netlist, vdd))
     simulate(run, "gain", gain_deck(header, netlist, vdd))
 
-    # band table, start-up, strips and loaded Q
-    low, high, swings, totals, loaded, q_swing = [], [], [], [], [], []
+    # band table, start-up, strips, device voltages and loaded Q
+    table = device_table()
+    low, high, swings, totals, loaded, q_swing, worst_names = [], [], [], [], [], [], []
     for count in range(BANDS):
         time, wave = read_wrdata(run / f"tran_b{count:02d}.dat", ["v", "i"])
         f_low = frequency(*window(time, wave["v"], BAND_LOW), 0.0, skip=0)
@@ -358,23 +567,27 @@ def main():
         figures[f"startup_b{count:02d}_ns"] = start / NS
         figures[f"swing_b{count:02d}_v"] = swing
         figures[f"q_ring_b{count:02d}"] = resonance_q(freq, ring_y[count], tune=0.5 * (f_low + f_high))[1]
+        device_figures(run, count, table, figures, worst_names)
 
         # the whole oscillator at rest less the pair's transconductance
         freq_band, total = read_ac(run / f"ac_b{count:02d}.dat", ["z"])
         if not np.array_equal(freq_band, freq):
             raise MeasurementError(f"AC sweeps of ring and band {count} differ")
-        _, pair = read_wrdata(run / f"pair_b{count:02d}.dat", [f"gm{k}" for k in range(len(PAIR))])
         y_total = admittance(freq, total["z"])
-        y_loaded = loaded_admittance(y_total, [pair[f"gm{k}"][0] for k in range(len(PAIR))])
+        y_loaded = loaded_admittance(y_total, read_pair(run / f"pair_b{count:02d}.dat"))
         f_peak, q_loaded = resonance_q(freq, y_loaded)
         totals.append(y_total)
         loaded.append(y_loaded)
         figures[f"q_loaded_b{count:02d}"] = q_loaded
 
-        loss = strip_figures(run, count, figures) if count < STRIPS else 0.0
+        loss = 0.0
+        if count < STRIPS:
+            strip_figures(run, count, figures)
+            loss = switch_figures(run, count, figures)
         conductance = float(np.interp(f_peak, freq, y_loaded.real))
         q_swing.append(swing_q(q_loaded, conductance, swing, loss))
         figures[f"q_b{count:02d}"] = q_swing[-1]
+    (run / "device_worst.txt").write_text("\n".join(worst_names) + "\n")
 
     cover_min, cover_max = band_coverage(low, high, TARGET)
     figures["cover_min_ghz"] = cover_min / 1e9
@@ -395,6 +608,9 @@ def main():
     figures["strip_min_v"] = min(figures[f"strip_min_v_b{count:02d}"] for count in range(STRIPS))
     figures["strip_max_v"] = max(figures[f"strip_max_v_b{count:02d}"] for count in range(STRIPS))
     figures["gate_current_max_ua"] = max(figures[f"gate_current_ua_b{count:02d}"] for count in range(STRIPS))
+    device_maxima(figures)
+    figures["device_v_core_max"] = figures.pop("device_v_core_max")
+    figures["device_v_div_max"] = figures.pop("device_v_div_max")
 
     # preset code and gains in band 7
     for tag, step in (("2500fs", 2.5e-12), ("1250fs", 1.25e-12)):

@@ -20,7 +20,8 @@ CORNERS = ("typ", "slow", "fast")
 ROWS = (("cover_min_ghz", "≤ 3.90 GHz", "{:.4f}"),
         ("cover_max_ghz", "≥ 4.10 GHz", "{:.4f}"),
         ("overlap_min_pct", "≥ 25 %", "{:.1f}"),
-        ("ring_q", "10 to 12 (typ)", "{:.2f}"))
+        ("ring_q", "10 to 12 (typ)", "{:.2f}"),
+        ("device_v_max", "≤ 1.32 V", "{:.3f}"))
 
 BUDGETS = (("band_step_min_pct", "≥ 1.0 % (typ)", "{:.2f}"),
            ("band_step_max_pct", "≤ 1.4 % (typ)", "{:.2f}"),
@@ -36,6 +37,14 @@ BUDGETS = (("band_step_min_pct", "≥ 1.0 % (typ)", "{:.2f}"),
            ("strip_min_v", "≥ −0.3 V", "{:.3f}"),
            ("strip_max_v", "–", "{:.3f}"),
            ("gate_current_max_ua", "≤ 10 µA", "{:.2f}"),
+           ("device_vgs_max", "≤ 1.32 V", "{:.3f}"),
+           ("device_vgd_max", "≤ 1.32 V", "{:.3f}"),
+           ("device_vds_max", "≤ 1.32 V", "{:.3f}"),
+           ("device_vgb_max", "≤ 1.32 V", "{:.3f}"),
+           ("device_vdb_max", "junction, printed", "{:.3f}"),
+           ("device_vsb_max", "junction, printed", "{:.3f}"),
+           ("device_v_core_max", "≤ 1.32 V", "{:.3f}"),
+           ("device_v_div_max", "≤ 1.32 V", "{:.3f}"),
            ("push_low_ghz", "supply 30 mV low", "{:.4f}"),
            ("push_high_ghz", "supply 30 mV high", "{:.4f}"),
            ("pushing_mhz_per_v", "under 300 MHz/V", "{:.0f}"),
@@ -45,6 +54,12 @@ BUDGETS = (("band_step_min_pct", "≥ 1.0 % (typ)", "{:.2f}"),
 def figures(folder):
     """The figures of an osc bench run's command.log."""
     return command_log(folder)[0]
+
+
+def device_worst(values, band):
+    """Largest of a band's |Vgs|, |Vgd|, |Vds| and |Vgb| maxima."""
+    return "{:.3f}".format(max(float(value(values, f"device_{pair}_b{band:02d}", "{!r}"))
+                               for pair in ("vgs", "vgd", "vds", "vgb")))
 
 
 def corner_tables(values):
@@ -69,11 +84,11 @@ def corner_tables(values):
             ends = ["none open", "none open", "–", "–"]
         second.append([str(band), value(values, f"q_ring_b{band:02d}", "{:.2f}"),
                        value(values, f"q_loaded_b{band:02d}", "{:.2f}"),
-                       value(values, f"q_b{band:02d}", "{:.2f}")] + ends)
+                       value(values, f"q_b{band:02d}", "{:.2f}")] + ends + [device_worst(values, band)])
     return (table(["Wire count", "Code 0 (GHz)", "Code 255 (GHz)", "Span (MHz)", "Step (%)",
                    "Start-up (ns)", "Swing (V)", "Growth"], first),
             table(["Wire count", "Ring Q", "Loaded Q", "Q at swing", "End min (V)", "End max (V)",
-                   "Switch current (µA)", "Switch loss (µW)"], second))
+                   "Switch current (µA)", "Switch loss (µW)", "Device max (V)"], second))
 
 
 def main():

@@ -19,7 +19,10 @@ def band_values(low, high):
                        f"startup_growth_b{band:02d}": 3.0, f"q_ring_b{band:02d}": 10.0,
                        f"q_loaded_b{band:02d}": 8.0, f"q_b{band:02d}": 8.0,
                        f"strip_min_v_b{band:02d}": 0.9, f"strip_max_v_b{band:02d}": 1.5,
-                       f"gate_current_ua_b{band:02d}": 2.0, f"gate_loss_uw_b{band:02d}": 0.1})
+                       f"gate_current_ua_b{band:02d}": 2.0, f"gate_loss_uw_b{band:02d}": 0.1,
+                       f"device_vgs_b{band:02d}": 1.1, f"device_vgd_b{band:02d}": 1.2,
+                       f"device_vds_b{band:02d}": 1.0, f"device_vgb_b{band:02d}": 0.9,
+                       f"device_vdb_b{band:02d}": 1.6, f"device_vsb_b{band:02d}": 1.5})
     return values
 
 
@@ -41,6 +44,31 @@ def test_step_sign_follows_a_falling_band(tmp_path):
     values = osc_tables.figures(write_log(tmp_path / "run", band_values(low, high)))
     first, _ = osc_tables.corner_tables(values)
     assert first.splitlines()[3].split(" | ")[4].startswith("-")
+
+
+# |Vgs|, |Vgd|, |Vds| and |Vgb| of band 4; the junctions' 1.6 V stays out
+@pytest.mark.parametrize("pairs", [(1.25, 0.9, 1.1, 1.0), (1.1, 0.9, 1.25, 1.0), (1.0, 0.9, 1.1, 1.25)])
+def test_device_column_takes_the_largest_pair(tmp_path, pairs):
+    low = [3.95 + 0.04 * band for band in range(osc_tables.BANDS)]
+    values = band_values(low, [value + 0.1 for value in low])
+    values.update({f"device_{pair}_b04": volts for pair, volts in zip(("vgs", "vgd", "vds", "vgb"), pairs)})
+    _, second = osc_tables.corner_tables(osc_tables.figures(write_log(tmp_path / "run", values)))
+    assert second.splitlines()[6].split(" | ")[-1].rstrip(" |") == "1.250"
+    assert second.splitlines()[7].split(" | ")[-1].rstrip(" |") == "1.200"
+
+
+@pytest.mark.parametrize("name", ["device_vds_b09", "device_vgb_b09"])
+def test_missing_device_figure_fails(tmp_path, name):
+    low = [3.95 + 0.04 * band for band in range(osc_tables.BANDS)]
+    values = band_values(low, [value + 0.1 for value in low])
+    del values[name]
+    with pytest.raises(SystemExit):
+        osc_tables.corner_tables(osc_tables.figures(write_log(tmp_path / "run", values)))
+
+
+def test_budgets_list_every_device_pair():
+    names = {name for name, _, _ in osc_tables.BUDGETS}
+    assert {f"device_{pair}_max" for pair in ("vgs", "vgd", "vds", "vgb", "vdb", "vsb")} <= names
 
 
 def test_missing_log_fails(tmp_path):

@@ -2,11 +2,11 @@
 
 ## 1. Design
 
-The oscillator (swo) is a Möbius ring of two TopMetal2 conductors (swo_ring) sustained by one cross-coupled sg13_lv inverter pair at the Möbius point (swo_core). The ring is 4.81 mm long and is loaded at the core by the pair and the capacitor banks, so that the ring current is nearly uniform along its length. A fixed MIM capacitor on each side trims the middle band onto 4.00 GHz. Fourteen band strips on TopMetal1 lie beneath the conductors near the Möbius point. A closed strip carries the image of the ring current and lowers the ring's inductance, which raises the frequency by one band step. Fine and proportional control come from thermometer banks of sg13_lv MOS capacitor units in the core.
+The oscillator (swo) is a Möbius ring of two TopMetal2 conductors (swo_ring) sustained by one cross-coupled sg13_lv inverter pair at the Möbius point (swo_core). The ring is 4.81 mm long and is loaded at the core by the pair and the capacitor banks, so that the ring current is nearly uniform along its length. A fixed MIM capacitor on each side trims the middle band onto 4.00 GHz. Fourteen band strips on TopMetal1 lie beneath the conductors near the Möbius point. A closed strip carries the image of the ring current and lowers the ring's inductance, which raises the frequency by one band step. Fine and proportional control come from thermometer banks of sg13_lv MOS capacitor units in the core, whose drivers run from vbank, a rail just under vdd (section 6.2).
 
 The pair draws its current from its own supply, vdd_osc, through a PMOS source mirrored about 120:1 from the bias cell's ibias_osc, whose NMOS mirror takes that current through an RC low-pass. The swing is then set by the current and the tank's loss rather than by the rail. The PMOS wells sit on the pair's top node, so the pair's junctions and the tank's common mode, one NMOS gate-source voltage above ground, do not follow the supply.
 
-Each band strip is a pair of lanes, one beneath each conductor, bridged at its far end. Both lane ends come out at the Möbius point on bwaK and bwbK, where a floating NMOS switch in the core closes the strip into a loop. Two kit rppd resistors hold both switch terminals at the inverse of the band. An open switch therefore rests with its terminals at vdd and its gate at 0 V, so the voltage induced around the open strip swings its terminals about vdd, its junctions stay reverse-biased and its channel stays off. A closed switch has its terminals at 0 V and its gate at vdd, so it has the whole supply as drive. No strip current returns through ground.
+Each band strip is a pair of lanes, one beneath each conductor, bridged at its far end. Both lane ends come out at the Möbius point on bwaK and bwbK, where a floating NMOS switch in the core closes the strip into a loop. Each end reaches its switch through a TopMetal1 lead, and two kit rppd resistors hold both switch terminals at the output of the strip's rest driver, a kit inverter of the band supplied from the mid-rail node vmid. An open switch therefore rests with its terminals at vmid and its gate at 0 V, so the voltage induced around the open strip swings its terminals about vmid, its junctions stay reverse-biased, its channel stays off and no terminal pair of a core device exceeds the device's rating. A closed switch has its terminals at 0 V and its gate at vdd, so it has the whole supply as drive. No strip current returns through ground.
 
 The strips alternate between the two halves of the ring, and within each half the outer lanes close first. Each strip has its own length, chosen for an even step, because a strip that closes beside closed strips takes a smaller share of the ring's flux.
 
@@ -24,7 +24,7 @@ The parent cell swo instantiates swo_ring and swo_core and joins them on p, n an
 | funit0..funit15 | in | Single fine units, logic 1 raises the frequency |
 | prop0..prop31 | in | Proportional half-units, logic 1 raises the frequency |
 | osc_en | in | Logic 1 runs the oscillator |
-| ibias_osc | in | Current from the bias cell's ibias_osc output (about 50 µA at typ), into an NMOS diode whose copy sits behind an RC low-pass; the source settles within 1 % 4.4 µs after the bias cell's bias_en rises (hand deck, typ), so bias_en must rise at least 5 µs before the reset release |
+| ibias_osc | in | Current from the bias cell's ibias_osc output (about 50 µA at typ), into an NMOS diode whose copy sits behind an RC low-pass. bias_en must rise at least 5 µs before the reset release, because the source settles within 1 % up to 4.70 µs after bias_en rises (section 7.7) |
 | vdd_osc | supply | Supply of the pair's current source, 1.2 V, tied to vdd in every deck |
 | vdd | supply | Supply of the drivers and the strip bias, 1.2 V |
 | vss | supply | Ground |
@@ -84,30 +84,51 @@ Lane 0 lies under the outer edge of its conductor and lane 6 under the edge that
 
 ## 5. Band strips
 
-The strips, their lengths and their switches are listed below. A strip's loop resistance is that of both lanes at 27 °C from the ladder's lane values, and the on-resistance is that of sg13_lv_nmos at a gate drive of 1.2 V (622 Ω·µm at the typical corner, 852 Ω·µm at ss, 1.14 V and 125 °C, where the loop resistance rises by about the same factor).
+The strips, their lengths and their switches are listed below. A strip's loop resistance is that of both lanes at 27 °C from the ladder's lane values, and the on-resistance is that of sg13_lv_nmos at a gate drive of 1.2 V (622 Ω·µm at the typical corner, 852 Ω·µm at ss, 1.14 V and 125 °C, where the loop resistance rises by about the same factor). Each finger is 5 µm wide.
 
-| Strip K | Half | Lane | Length (mm) | Loop resistance (Ω) | Switch W (µm) | On-resistance (Ω) | Switch over loop |
-|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0 | 0.260 | 3.58 | 2170 | 0.29 | 0.080 |
-| 1 | 1 | 0 | 0.260 | 3.58 | 2170 | 0.29 | 0.080 |
-| 2 | 0 | 6 | 0.485 | 7.46 | 1040 | 0.60 | 0.080 |
-| 3 | 1 | 6 | 0.460 | 7.08 | 1100 | 0.56 | 0.080 |
-| 4 | 0 | 1 | 0.545 | 6.93 | 1120 | 0.56 | 0.080 |
-| 5 | 1 | 1 | 0.535 | 6.81 | 1140 | 0.55 | 0.080 |
-| 6 | 0 | 5 | 0.750 | 10.23 | 760 | 0.82 | 0.080 |
-| 7 | 1 | 5 | 0.725 | 9.89 | 790 | 0.79 | 0.080 |
-| 8 | 0 | 2 | 0.850 | 10.44 | 740 | 0.84 | 0.081 |
-| 9 | 1 | 2 | 0.810 | 9.95 | 780 | 0.80 | 0.080 |
-| 10 | 0 | 4 | 1.050 | 13.30 | 580 | 1.07 | 0.081 |
-| 11 | 1 | 4 | 1.020 | 12.92 | 600 | 1.04 | 0.080 |
-| 12 | 0 | 3 | 1.275 | 15.68 | 500 | 1.24 | 0.079 |
-| 13 | 1 | 3 | 1.235 | 15.19 | 510 | 1.22 | 0.080 |
+| Strip K | Half | Lane | Length (mm) | Loop resistance (Ω) | Switch W (µm) | Fingers | On-resistance (Ω) | Lead, each end (mΩ) | Switch and leads over loop |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0.260 | 3.58 | 2680 | 536 | 0.23 | 45 | 0.090 |
+| 1 | 1 | 0 | 0.260 | 3.58 | 2680 | 536 | 0.23 | 45 | 0.090 |
+| 2 | 0 | 6 | 0.485 | 7.46 | 1120 | 224 | 0.56 | 57 | 0.090 |
+| 3 | 1 | 6 | 0.460 | 7.08 | 1200 | 240 | 0.52 | 58 | 0.090 |
+| 4 | 0 | 1 | 0.545 | 6.93 | 1380 | 276 | 0.45 | 86 | 0.090 |
+| 5 | 1 | 1 | 0.535 | 6.81 | 1420 | 284 | 0.44 | 86 | 0.090 |
+| 6 | 0 | 5 | 0.750 | 10.23 | 890 | 178 | 0.70 | 108 | 0.089 |
+| 7 | 1 | 5 | 0.725 | 9.89 | 930 | 186 | 0.67 | 108 | 0.089 |
+| 8 | 0 | 2 | 0.850 | 10.44 | 930 | 186 | 0.67 | 134 | 0.090 |
+| 9 | 1 | 2 | 0.810 | 9.95 | 1000 | 200 | 0.62 | 135 | 0.090 |
+| 10 | 0 | 4 | 1.050 | 13.30 | 710 | 142 | 0.88 | 159 | 0.090 |
+| 11 | 1 | 4 | 1.020 | 12.92 | 740 | 148 | 0.84 | 159 | 0.090 |
+| 12 | 0 | 3 | 1.275 | 15.68 | 600 | 120 | 1.04 | 184 | 0.090 |
+| 13 | 1 | 3 | 1.235 | 15.19 | 630 | 126 | 0.99 | 184 | 0.089 |
 
-Each switch is sized for an on-resistance of 0.08 of its strip loop's. An open switch loads its strip with about 0.5 fF/µm on each terminal, so the switch's off capacitance appears across the open strip in series with its loop inductance. The strip loop's ωL/R is about 2.6 for every strip, so a switch sized this way raises the open strip's current by about 13 % through that capacitance, whatever the strip's length. A switch of 1.5 pF across a strip of 0.8 mm would resonate with it near 4 GHz.
+Each switch is sized so that its on-resistance and both of its leads add 0.09 of its strip loop's resistance, under the tenth that the plan allows. An open switch loads its strip with about 0.5 fF/µm on each terminal, so the switch's off capacitance appears across the open strip in series with its loop inductance. The strip loop's ωL/R is about 2.6 for every strip, so a switch sized this way raises the open strip's current by roughly 15 % through that capacitance, whatever the strip's length. A switch of 1.5 pF across a strip of 0.8 mm would resonate with it near 4 GHz.
+
+### 5.1 Lead resistance
+
+Until the core is drawn, each strip end carries an estimated lead resistance, a plain resistor in the netlist like the estimated wire capacitors. The estimate assumes a floorplan in which each half's seven switches are stacked in one column beside the Möbius point in closing order, strips 0 and 1 nearest. Each lead is TopMetal1, 20 µm wide at 21 mΩ/sq (about 7 mΩ a µm at 3 µm), and runs from the lane end to the middle of its switch's feed bar. The run grows by 25 µm from one place in the column to the next, starting at 20 µm. The feed bar is as long as the switch's fingers at a 0.51 µm pitch, and because the bar is fed at its middle and the channel draws its current evenly along it, it adds a twelfth of its length. The resistors carry aluminium's temperature coefficient of 3.9e-3 /K and no spread of the metal's thickness. The leads of each strip are listed below.
+
+| Strip K | Run (µm) | Feed bar (µm) | Equivalent length (µm) | Resistance at 27 °C (mΩ) |
+|---|---|---|---|---|
+| 0 | 20 | 273 | 42.8 | 44.9 |
+| 1 | 20 | 273 | 42.8 | 44.9 |
+| 2 | 45 | 114 | 54.5 | 57.2 |
+| 3 | 45 | 122 | 55.2 | 58.0 |
+| 4 | 70 | 141 | 81.7 | 85.8 |
+| 5 | 70 | 145 | 82.1 | 86.2 |
+| 6 | 95 | 91 | 102.6 | 107.7 |
+| 7 | 95 | 95 | 102.9 | 108.1 |
+| 8 | 120 | 95 | 127.9 | 134.3 |
+| 9 | 120 | 102 | 128.5 | 134.9 |
+| 10 | 145 | 72 | 151.0 | 158.6 |
+| 11 | 145 | 75 | 151.3 | 158.9 |
+| 12 | 170 | 61 | 175.1 | 183.9 |
+| 13 | 170 | 64 | 175.4 | 184.1 |
 
 The lengths were placed in two rounds. The first round solved each length for a step of 1.2 % in a lumped model, the generated ring with the switches and a load of 2.0 pF across p and n, which reproduced the steps of the earlier core within 0.05 % per step. That placement stepped by 1.22 to 1.78 % on the schematic at typ, the first four strips 1.3 to 1.5 times the model's step and the others 1.02 to 1.14 times. The second round asked the model for 1.2 % divided by each strip's measured ratio. Both rounds are recorded in the failure note on band steps off the lumped model.
 
-An open strip's ends carry the voltage induced around the strip loop, split between the two ends about vdd. The open switch's terminals therefore swing between 0.85 and 1.63 V in the three runs of section 7, so its drain and source junctions stay reverse-biased and its gate sits 0.8 V or more below both terminals. The top of that swing puts up to 1.63 V across the gate oxide of an sg13_lv device (fast corner), 0.43 V over its nominal supply, for the time the strip is open.
+An open strip's ends carry the voltage induced around the strip loop, split between the two ends about vmid. The open switch's terminals therefore stay between 0.25 and 1.04 V in the three runs of section 7, so its drain and source junctions stay reverse-biased, its gate sits 0.25 V or more below both terminals and its gate-to-terminal voltage stays under 1.04 V. With the ends at vdd, as in the earlier core, the top of that swing reached 1.63 V at fast, over the 1.32 V rating of an sg13_lv device.
 
 The figures of this ring with the core are in section 7.
 
@@ -117,216 +138,329 @@ The core's main devices are listed below. Every switch and bank unit has its own
 
 | Device | Size | Reason |
 |---|---|---|
-| Pair NMOS, PMOS | 200/0.13 µm, 400/0.13 µm | Balanced swing, and no wider, because a wider pair lowered the tank resistance and the source's headroom (section 7.4) |
+| Pair NMOS, PMOS | 200/0.13 µm, 400/0.13 µm | Balanced swing, and no wider, because a wider pair lowered the tank resistance and the source's headroom (section 7.6) |
 | Pair source | sg13_lv_pmos 3000/1 µm from vdd_osc | Twice its diode, so the swing is set by current |
-| Mirror | NMOS diode of 7/4 µm and a copy of 64 such fingers, PMOS diode of 1500/1 µm | The PMOS diode's 3 mA holds the source's 30 pF gate with a time constant near 1 ns, so the start of the oscillation no longer moves the frequency for tens of nanoseconds (doc/notes/loop-tank-creep.md); the long NMOS devices keep their relative flicker low |
-| Mirror filter | rppd 0.5 × 100 µm (about 50 kΩ) into the NMOS mirror's gate | A low-pass near 200 kHz with that gate, so the bias cell's noise does not reach the tank's common mode (doc/notes/osc-common-mode-flicker.md); the source settles within 1 % 4.4 µs after bias_en |
+| Mirror | NMOS diode of 7/4 µm and a copy of 64 such fingers, PMOS diode of 1500/1 µm | The PMOS diode's 3 mA holds the source's 30 pF gate with a time constant near 1 ns, so the start of the oscillation no longer moves the frequency for tens of nanoseconds (failure note on the tank that still creeps when the closed loop starts); the long NMOS devices keep their relative flicker low |
+| Mirror filter | rppd 0.5 × 100 µm (about 50 kΩ) into the NMOS mirror's gate | A low-pass near 200 kHz with that gate, so the bias cell's noise does not reach the tank's common mode (failure note on the common-mode flicker of the current-limited core). The source settles within 1 % 3.86 to 4.70 µs after bias_en (section 7.7) |
 | Mirror gate capacitor | cap_cmim 20 × 20 µm (0.6 pF) to vdd_osc | Holds the source's gate-source voltage through supply steps |
 | Footer | sg13_lv_nmos 500/0.13 µm under the pair | Starts and stops the oscillator within a nanosecond, under 30 mV at full current |
-| Fixed load | cap_cmim 20.8 × 20.8 µm (0.65 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
-| Band switch | sg13_lv_nmos, 500 to 2170 µm (section 5) | On-resistance 0.08 of the strip loop's |
-| Sense source | 0 V in each switch's source leg | Gives a bench the channel current as a branch current, a wire in the layout |
-| Strip bias | two rppd of 0.5 × 20 µm (about 10 kΩ) a strip | Holds both switch terminals at the inverse of the band, 9 µW at an open strip's swing |
-| Strip pull-down | two sg13_lv_nmos 4/0.13 µm a strip, on the switch's gate | Brings a closing switch's terminals to vss within about 5 ns of the code (doc/notes/osc-band-switch-settling.md) |
-| Fine unit | sg13_lv_nmos 1.75/0.13 µm on p and on n | Fine span 1.5 times the largest band step at slow |
+| Fixed load | cap_cmim 18.77 × 18.77 µm (0.53 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
+| Band switch | sg13_lv_nmos, 600 to 2680 µm (section 5) | On-resistance and both leads 0.09 of the strip loop's |
+| Lead resistance | 45 to 184 mΩ at each strip end (section 5.1) | Estimate of the TopMetal1 lead until drawn |
+| Strip bias | two rppd of 0.5 × 20 µm (about 10 kΩ) a strip | Holds both switch terminals at the rest driver's output, 9 µW at an open strip's swing |
+| Rest driver | sg13g2_inv_8 a strip, supplied from vmid and driven by the band | vmid when open, 0 V when closed; its PMOS has only vmid as drive, so it is wide |
+| Mid-rail node | two rppd of 0.5 × 20 µm from vdd to vss (60 µA), four cap_cmim 80 × 80 µm (38 pF) on vmid | Takes the charge of an opening strip (section 6.1) |
+| Strip pull-down | two sg13_lv_nmos 12/0.13 µm a strip, on the switch's gate | Brings a closing switch's terminals to vss within a few nanoseconds of the code and takes part of an opening switch's channel charge |
+| Fine unit | sg13_lv_nmos 1.95/0.13 µm on p and on n | Fine span 1.5 times the largest band step at slow, with its gate at vbank |
 | Fine segment | the fine unit with m = 16 | One kit device a segment |
-| Proportional unit | sg13_lv_nmos 0.82/0.13 µm on p and on n | Half a fine unit in frequency |
-| Band driver | sg13g2_inv_1, then sg13g2_inv_2 (inv_4 above 1200 µm) | Logic 1 closes the strip, holds the gate against drain coupling |
-| Segment driver | sg13g2_inv_2 | 32 unit gates |
-| Unit and proportional driver | sg13g2_inv_1 | One or two unit gates |
+| Proportional unit | sg13_lv_nmos 0.92/0.13 µm on p and on n | Half a fine unit in frequency |
+| Bank rail | rppd 0.5 × 2 µm from vdd and 0.5 × 40 µm to vss (55 µA), cap_cmim 80 × 80 µm (9.6 pF) on vbank | Supplies the unit drivers about 5.4 % under vdd (section 6.2) |
+| Gate driver | sg13g2_inv_1, then sg13g2_inv_2 (inv_4 above 1200 µm), on vdd | Logic 1 closes the strip, holds the gate against drain coupling |
+| Segment driver | sg13g2_inv_2 on vbank | 32 unit gates |
+| Unit and proportional driver | sg13g2_inv_1 on vbank | One or two unit gates |
 | Enable driver | sg13g2_inv_1, then sg13g2_inv_4 | Charges the footer gate within 1 ns |
-| Wire loads | 40 fF on p and n, 20 fF on each strip end, 2 to 10 fF on internal nets | Estimates until drawn |
+| Wire loads | 40 fF on p and n, 20 fF on each strip end and on vbank, 2 to 10 fF on other internal nets | Estimates until drawn |
 
 An open switch sees its two terminals swing in antiphase, so the drain and source overlaps move its gate in opposite directions and its driver holds the gate with little ripple. A unit's gate sits on its driver and its channel on the tank. A logic 1 pulls the gate low, the channel empties, and the tank loses capacitance, so the frequency rises.
 
-The source stays biased while the oscillator is disabled and the footer starts it, since its filtered mirror settles in microseconds after bias_en. The first form switched the source's gate instead, and the loop decks' oscillator then never started (doc/notes/osc-enable-time.md).
+The source stays biased while the oscillator is disabled and the footer starts it, since its filtered mirror settles within 4.70 µs of bias_en (section 7.7). The first form switched the source's gate instead, and the loop decks' oscillator then never started (failure note on the current-limited core that took 200 ns to start).
 
-The core holds 177 sg13_lv devices, 3 MIM capacitors, 29 rppd, 14 sense sources and 93 kit inverters.
+The core holds 177 sg13_lv devices, 8 MIM capacitors, 33 rppd, 107 kit inverters, and 28 estimated lead resistors and 113 estimated wire capacitors that the drawn core will replace. It holds no probe element, so its schematic and a drawn core have the same nets.
+
+### 6.1 Mid-rail rest
+
+The rest drivers of all fourteen strips share vmid, which a divider of two 10 kΩ rppd holds at half the supply (0.60, 0.57 and 0.63 V at typ, slow and fast). A closed strip's rest driver holds its rppd pair at 0 V with its PMOS off, and an open strip's ends draw only leakage, so vmid carries no steady load. The closed strips' pull-downs hold only their own ends and never reach vmid, so the node does not sag with the wire count as a divider feeding the ends directly would. The rest driver takes the band at full swing and its gate driver stays on vdd, so both levels of the switch's gate are unchanged.
+
+An opening strip takes charge from vmid. As its switch turns off, the switch's channel charge, about 4 pC for strip 0 by calculation, flows into both ends faster than the pull-downs on the same falling gate can take it, and the ends fall to about −0.35 V before the rppd pair raises them to vmid. The four MIM capacitors take that charge. The figures below come from scratch decks at fast (the osc bench's band deck with the oscillator disabled, the named strips opened at 2 ns, 200 ns at a 50 ps maximum step, schematic, working tree of 2026-12-22).
+
+| Strips opened | vmid lowest (V) | Ends of strip 0 above 0 V | Ends of strip 0 above 0.3 V |
+|---|---|---|---|
+| 0 alone | 0.572 | 14 ns after the code | 28 ns after the code |
+| 0 to 13 at once | 0.380 | about 190 ns after the code | later than 200 ns |
+
+The ends therefore go below −0.3 V for a few nanoseconds while a switch opens, and the switch conducts until they have risen. A jump that opens every strip at once happens only in the frequency state before lock. The time for an opening or closing strip to clear its swing and for the frequency to settle is measured by the band-switching deck (section 7.8), and the sampled model's band step follows it. The first form of this rest let vmid collapse, as recorded in the failure note on opening strips that drain the mid-rail rest.
+
+### 6.2 Bank rail
+
+The drivers of the fine segments, the fine units and the proportional units run from vbank, which a divider of two rppd holds at about 0.946 of vdd (1.136, 1.080 and 1.191 V at typ, slow and fast, from an operating point of the divider alone in the decks build/bank/vbank/vb_CORNER.sp, schematic). The band drivers and the enable drivers stay on vdd. A unit that is on has its channel on the tank, which dips up to 75 mV below ground once a cycle at fast, so a gate at vdd put up to 1.338 V across its oxide (core before the bank rail, run build/core/fast, schematic). With the gate at vbank the units reach at most 1.190, 1.098 and 1.260 V at typ, slow and fast (section 7.4).
+
+A unit that is on is not in strong inversion over the whole cycle, because the tank's peak comes within about 60 mV of its gate at fast. The lower gate alone took about a tenth off the fine span, and the units are wider by the same tenth to give it back. The MIM capacitor on vbank takes the charge of a switching segment, about 0.15 pC by calculation, with under 20 mV of droop, and the divider restores vbank with a time constant near 10 ns. The history is recorded in the failure note on bank units over their rating at fast.
 
 ## 7. Results
 
-All figures below come from the schematic (swo_ring, swo_core, cml_div2, rx_amp with rx_dcc, and bias as written), in the runs listed below, made on revision 6502875, whose circuits and oscillator bench are those of this revision. They ran beside other benches on a shared machine, so wall time is not given. The tables of sections 7.1 to 7.3 were printed from the three run folders by `python3 benches/osc_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
+The figures of sections 7.1 to 7.4 and 7.6 come from the schematic (swo_ring, swo_core, cml_div2, rx_amp with rx_dcc, and bias) in the runs listed below, made in a copy of the working tree of 2026-12-22 (build/bank/tree3) whose swo_core.sp is the one in analog/ now. Its cml_div2 is the one before the clock coupling change given in "Divider chain", section 1 (150 fF coupling, clock bias at 0.86 vdd, 6 µm clock pairs), and its bench read the bank drivers against vdd (section 8). Figures from other runs name their own. The runs shared the machine with other benches, so wall time is not given. The tables of sections 7.1 to 7.3 were printed from the three run folders by `python3 benches/osc_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`, each folder being spec/osc/CORNER under the run's --out.
 
-| Run | Command |
-| --- | --- |
-| typ | `signoff sim signoff/clockgen.toml osc --corner typ --out /tmp/runs/osc-typ-v4` |
-| slow | `signoff sim signoff/clockgen.toml osc --corner slow --out /tmp/runs/osc-slow-v4` |
-| fast | `signoff sim signoff/clockgen.toml osc --corner fast --out /tmp/runs/osc-fast-v4` |
+| Run | Command, run in build/bank/tree3 | Folder |
+| --- | --- | --- |
+| typ | `signoff sim signoff/clockgen.toml osc --corner typ --out ../runs3/typ` | build/bank/runs3/typ |
+| slow | `signoff sim signoff/clockgen.toml osc --corner slow --out ../runs3/slow` | build/bank/runs3/slow |
+| fast | `signoff sim signoff/clockgen.toml osc --corner fast --out ../runs3/fast` | build/bank/runs3/fast |
 
 ### 7.1 Specification rows
 
-The rows of the specification that the oscillator bench prints are listed below. The ring_q row is judged at the typical corner only, and the ring's Q at the other corners is shown for the start-up budget.
+The rows of the specification that the oscillator bench prints, and the project's own device_voltage row, are listed below. The ring_q row is judged at the typical corner only, and the ring's Q at the other corners is shown for the start-up budget.
 
 | Figure | Limit | typ | slow | fast |
 | --- | --- | --- | --- | --- |
-| cover_min_ghz | ≤ 3.90 GHz | 3.6326 | 3.6832 | 3.5583 |
-| cover_max_ghz | ≥ 4.10 GHz | 4.4671 | 4.4094 | 4.4435 |
-| overlap_min_pct | ≥ 25 % | 54.3 | 52.6 | 52.6 |
+| cover_min_ghz | ≤ 3.90 GHz | 3.5544 | 3.6056 | 3.4810 |
+| cover_max_ghz | ≥ 4.10 GHz | 4.4789 | 4.4254 | 4.4504 |
+| overlap_min_pct | ≥ 25 % | 38.0 | 38.9 | 37.0 |
 | ring_q | 10 to 12 (typ) | 11.08 | 8.17 | 14.96 |
+| device_v_max | ≤ 1.32 V | 1.379 | 1.289 | 1.448 |
 
 ### 7.2 Budgets
 
-The budget figures of each run are listed below. The preset frequency is band 7 at fine code 128, and the gains are taken around it at a 1.25 ps maximum step. The lossiest band is the one with the lowest loaded Q at its swing (section 7.3), and its loop gain is the pair's negative conductance over the loaded tank's conductance, small-signal at the operating point at rest. The strip figures are the worst open strip end and the worst open switch of any band. Pushing is the change of the preset frequency over a supply 30 mV low and 30 mV high (section 8).
+The budget figures of each run are listed below. The preset frequency is band 7 at fine code 128, and the gains are taken around it at a 1.25 ps maximum step. The lossiest band is the one with the lowest loaded Q at its swing (section 7.3), and its loop gain, loop_gain_lossiest, is the pair's negative conductance over the loaded tank's conductance, small-signal at the operating point at rest, with the estimated lead resistance in every strip loop. The strip figures are the worst open strip end and the worst open switch of any band. The device figures are the largest terminal voltages of section 7.4. Pushing is the change of the preset frequency over a supply 30 mV low and 30 mV high (section 8).
 
 | Figure | Budget | typ | slow | fast |
 | --- | --- | --- | --- | --- |
-| band_step_min_pct | ≥ 1.0 % (typ) | 1.12 | 0.87 | 1.18 |
-| band_step_max_pct | ≤ 1.4 % (typ) | 1.37 | 1.31 | 1.60 |
-| span_over_step_min | ≥ 1.5 | 1.98 | 1.72 | 1.98 |
-| fine_span_mhz | smallest of the bands | 106.7 | 88.2 | 116.2 |
-| preset_2500fs_ghz | 4.00 GHz (typ) | 4.0206 | 4.0115 | 3.9713 |
-| preset_1250fs_ghz | 4.00 GHz (typ) | 4.0214 | 4.0124 | 3.9720 |
-| fine_unit_mhz | 0.35 to 0.45 MHz | 0.671 | 0.522 | 0.582 |
-| prop_unit_mhz | half a fine unit | 0.295 | 0.248 | 0.226 |
+| band_step_min_pct | ≥ 1.0 % (typ) | 1.26 | 1.06 | 1.26 |
+| band_step_max_pct | ≤ 1.4 % (typ) | 1.78 | 1.62 | 2.01 |
+| span_over_step_min | ≥ 1.5 | 1.48 | 1.28 | 1.51 |
+| fine_span_mhz | smallest of the bands | 96.2 | 80.9 | 108.8 |
+| preset_2500fs_ghz | 4.00 GHz (typ) | 3.9998 | 3.9910 | 3.9473 |
+| preset_1250fs_ghz | 4.00 GHz (typ) | 4.0006 | 3.9921 | 3.9480 |
+| fine_unit_mhz | 0.35 to 0.45 MHz | 0.673 | 0.507 | 0.579 |
+| prop_unit_mhz | half a fine unit | 0.287 | 0.238 | 0.217 |
 | lossiest_band | wire count | 14 | 14 | 14 |
-| loop_gain_lossiest | ≥ 2.5 (slow) | 2.86 | 1.72 | 4.26 |
-| swing_min_v | ≥ 0.8 V (slow) | 0.945 | 0.827 | 1.004 |
-| strip_min_v | ≥ −0.3 V | 0.884 | 0.846 | 0.937 |
-| strip_max_v | – | 1.529 | 1.429 | 1.627 |
-| gate_current_max_ua | ≤ 10 µA | 2.33 | 2.18 | 2.85 |
-| push_low_ghz | supply 30 mV low | 4.0300 | 4.0201 | 3.9801 |
-| push_high_ghz | supply 30 mV high | 4.0123 | 4.0029 | 3.9630 |
-| pushing_mhz_per_v | under 300 MHz/V | -294 | -287 | -285 |
-| power_core_mw | 10 mW (typ) | 11.02 | 11.12 | 11.28 |
+| loop_gain_lossiest | ≥ 2.5 (slow) | 2.88 | 1.74 | 4.25 |
+| swing_min_v | ≥ 0.8 V (slow) | 0.946 | 0.830 | 1.006 |
+| strip_min_v | ≥ −0.3 V | 0.254 | 0.253 | 0.270 |
+| strip_max_v | – | 0.967 | 0.888 | 1.037 |
+| gate_current_max_ua | ≤ 10 µA | 4.02 | 4.95 | 3.50 |
+| device_vgs_max | ≤ 1.32 V | 1.379 | 1.289 | 1.448 |
+| device_vgd_max | ≤ 1.32 V | 1.336 | 1.245 | 1.399 |
+| device_vds_max | ≤ 1.32 V | 1.218 | 1.147 | 1.295 |
+| device_v_core_max | ≤ 1.32 V | 1.222 | 1.156 | 1.295 |
+| device_v_div_max | ≤ 1.32 V | 1.379 | 1.289 | 1.448 |
+| push_low_ghz | supply 30 mV low | 4.0086 | 3.9994 | 3.9559 |
+| push_high_ghz | supply 30 mV high | 3.9919 | 3.9828 | 3.9390 |
+| pushing_mhz_per_v | under 300 MHz/V | -278 | -277 | -282 |
+| power_core_mw | 10 mW (typ) | 11.21 | 11.29 | 11.45 |
 
 ### 7.3 Band tables
 
-Each run has two tables, one of frequencies and start-up and one of loss and strips. Frequencies are at fine codes 0 and 255 with 16 proportional ones, at a 2.5 ps maximum step, and the step is that of the band's centre over the band below. Start-up is the time after which every cycle peak stays above 90 % of the settled swing, and growth is the settled swing over the differential offset left by the kick.
+Each run has two tables, one of frequencies and start-up and one of loss, strips and device voltages. Frequencies are at fine codes 0 and 255 with 16 proportional ones, at a 2.5 ps maximum step, and the step is that of the band's centre over the band below. Start-up is the time after which every cycle peak stays above 90 % of the settled swing, and growth is the settled swing over the differential offset left by the kick.
 
-In the second table the ring Q is that of the ring alone with strips 0 to K-1 shorted across their ends, tuned by a lossless capacitance to the band's centre. The loaded Q is that of the whole oscillator at rest at code 0, at the port p to n, with the pair's negative conductance taken out, so it holds the switches, the banks, the pair's own loading, cml_div2 and rx_amp. The Q at swing lowers the loaded Q by the power that the open switches take from their strips at the settled swing of code 0. The strip-end and switch columns are the worst open strip end and the worst open switch of the band, over both frequency windows. With 14 strips closed no strip is open.
+In the second table the ring Q is that of the ring alone with strips 0 to K-1 shorted across their ends, tuned by a lossless capacitance to the band's centre. The loaded Q is that of the whole oscillator at rest at code 0, at the port p to n, with the pair's negative conductance taken out, so it holds the switches, the leads, the banks, the pair's own loading, cml_div2 and rx_amp. The Q at swing lowers the loaded Q by the power that the open switches take from their strips at the settled swing of code 0. The strip-end columns are the worst open strip end of the band over both frequency windows, and the switch columns the worst open switch at code 0 in the schematic deck. The last column is the largest |Vgs|, |Vgd| or |Vds| of the band (section 7.4). With 14 strips closed no strip is open.
 
 The tables below are from the typ run.
 
 | Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Step (%) | Start-up (ns) | Swing (V) | Growth |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 3.6326 | 3.7393 | 106.7 | – | 0.51 | 1.109 | 3.9 |
-| 1 | 3.6766 | 3.7889 | 112.3 | 1.27 | 0.51 | 1.091 | 3.8 |
-| 2 | 3.7243 | 3.8433 | 119.1 | 1.37 | 0.50 | 1.070 | 3.7 |
-| 3 | 3.7672 | 3.8916 | 124.4 | 1.21 | 0.50 | 1.051 | 3.7 |
-| 4 | 3.8101 | 3.9419 | 131.9 | 1.22 | 0.49 | 1.031 | 3.6 |
-| 5 | 3.8587 | 3.9909 | 132.2 | 1.26 | 0.49 | 1.024 | 3.6 |
-| 6 | 3.9104 | 4.0467 | 136.3 | 1.37 | 0.48 | 1.017 | 3.6 |
-| 7 | 3.9598 | 4.1003 | 140.5 | 1.29 | 0.48 | 1.007 | 3.6 |
-| 8 | 4.0107 | 4.1559 | 145.3 | 1.32 | 0.47 | 0.997 | 3.6 |
-| 9 | 4.0593 | 4.2077 | 148.4 | 1.23 | 0.47 | 0.992 | 3.6 |
-| 10 | 4.1062 | 4.2537 | 147.5 | 1.12 | 0.46 | 0.987 | 3.6 |
-| 11 | 4.1541 | 4.3042 | 150.1 | 1.18 | 0.46 | 0.975 | 3.5 |
-| 12 | 4.2052 | 4.3583 | 153.1 | 1.24 | 0.45 | 0.964 | 3.5 |
-| 13 | 4.2559 | 4.4121 | 156.2 | 1.22 | 0.45 | 0.955 | 3.5 |
-| 14 | 4.3080 | 4.4671 | 159.1 | 1.24 | 0.44 | 0.945 | 3.5 |
+| 0 | 3.5544 | 3.6506 | 96.2 | – | 0.52 | 1.103 | 3.8 |
+| 1 | 3.6061 | 3.7093 | 103.1 | 1.53 | 0.51 | 1.081 | 3.8 |
+| 2 | 3.6665 | 3.7791 | 112.6 | 1.78 | 0.50 | 1.056 | 3.7 |
+| 3 | 3.7162 | 3.8356 | 119.3 | 1.43 | 0.50 | 1.034 | 3.6 |
+| 4 | 3.7684 | 3.8949 | 126.5 | 1.48 | 0.50 | 1.012 | 3.5 |
+| 5 | 3.8238 | 3.9521 | 128.2 | 1.47 | 0.49 | 1.007 | 3.5 |
+| 6 | 3.8855 | 4.0186 | 133.1 | 1.65 | 0.48 | 1.003 | 3.5 |
+| 7 | 3.9412 | 4.0789 | 137.8 | 1.47 | 0.48 | 0.994 | 3.5 |
+| 8 | 4.0001 | 4.1435 | 143.4 | 1.54 | 0.47 | 0.986 | 3.5 |
+| 9 | 4.0538 | 4.2003 | 146.5 | 1.36 | 0.47 | 0.984 | 3.5 |
+| 10 | 4.1068 | 4.2530 | 146.2 | 1.28 | 0.46 | 0.981 | 3.5 |
+| 11 | 4.1583 | 4.3072 | 148.9 | 1.27 | 0.46 | 0.971 | 3.5 |
+| 12 | 4.2141 | 4.3662 | 152.2 | 1.36 | 0.45 | 0.962 | 3.5 |
+| 13 | 4.2664 | 4.4217 | 155.3 | 1.26 | 0.45 | 0.955 | 3.5 |
+| 14 | 4.3208 | 4.4789 | 158.1 | 1.28 | 0.44 | 0.946 | 3.5 |
 
-| Wire count | Ring Q | Loaded Q | Q at swing | End min (V) | End max (V) | Switch current (µA) | Switch loss (µW) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 10.25 | 8.42 | 8.42 | 0.884 | 1.529 | 1.82 | 0.19 |
-| 1 | 9.79 | 7.82 | 7.82 | 0.888 | 1.522 | 1.99 | 0.16 |
-| 2 | 9.36 | 7.23 | 7.23 | 0.909 | 1.499 | 2.06 | 0.14 |
-| 3 | 8.93 | 6.79 | 6.79 | 0.913 | 1.491 | 1.90 | 0.12 |
-| 4 | 8.56 | 6.38 | 6.38 | 0.933 | 1.465 | 2.11 | 0.11 |
-| 5 | 8.45 | 6.31 | 6.31 | 0.934 | 1.464 | 2.11 | 0.09 |
-| 6 | 8.33 | 6.21 | 6.21 | 0.965 | 1.434 | 2.10 | 0.08 |
-| 7 | 8.14 | 6.08 | 6.08 | 0.965 | 1.430 | 1.65 | 0.07 |
-| 8 | 7.95 | 5.94 | 5.94 | 0.991 | 1.397 | 2.11 | 0.07 |
-| 9 | 7.87 | 5.90 | 5.90 | 0.991 | 1.394 | 2.33 | 0.06 |
-| 10 | 7.79 | 5.88 | 5.88 | 1.031 | 1.352 | 1.53 | 0.05 |
-| 11 | 7.66 | 5.83 | 5.83 | 1.030 | 1.348 | 1.62 | 0.03 |
-| 12 | 7.52 | 5.76 | 5.76 | 1.072 | 1.307 | 1.76 | 0.02 |
-| 13 | 7.39 | 5.73 | 5.73 | 1.074 | 1.305 | 0.70 | 0.01 |
-| 14 | 7.27 | 5.69 | 5.69 | none open | none open | – | – |
+| Wire count | Ring Q | Loaded Q | Q at swing | End min (V) | End max (V) | Switch current (µA) | Switch loss (µW) | Device max (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 10.03 | 8.72 | 8.70 | 0.260 | 0.963 | 3.75 | 4.97 | 1.379 |
+| 1 | 9.60 | 7.99 | 7.98 | 0.254 | 0.967 | 4.02 | 4.46 | 1.366 |
+| 2 | 9.22 | 7.20 | 7.20 | 0.289 | 0.924 | 3.26 | 3.65 | 1.351 |
+| 3 | 8.81 | 6.71 | 6.71 | 0.293 | 0.921 | 3.42 | 3.27 | 1.338 |
+| 4 | 8.46 | 6.23 | 6.22 | 0.319 | 0.887 | 2.93 | 2.78 | 1.325 |
+| 5 | 8.36 | 6.16 | 6.16 | 0.312 | 0.895 | 3.18 | 2.44 | 1.322 |
+| 6 | 8.27 | 6.08 | 6.07 | 0.347 | 0.855 | 2.45 | 1.92 | 1.319 |
+| 7 | 8.09 | 5.95 | 5.95 | 0.349 | 0.856 | 2.61 | 1.63 | 1.313 |
+| 8 | 7.93 | 5.81 | 5.81 | 0.382 | 0.815 | 2.27 | 1.25 | 1.309 |
+| 9 | 7.85 | 5.80 | 5.80 | 0.379 | 0.816 | 2.46 | 1.00 | 1.307 |
+| 10 | 7.79 | 5.81 | 5.81 | 0.429 | 0.764 | 1.98 | 0.66 | 1.306 |
+| 11 | 7.67 | 5.78 | 5.78 | 0.426 | 0.762 | 1.96 | 0.47 | 1.302 |
+| 12 | 7.54 | 5.74 | 5.74 | 0.472 | 0.714 | 1.48 | 0.23 | 1.299 |
+| 13 | 7.41 | 5.72 | 5.72 | 0.473 | 0.713 | 1.51 | 0.12 | 1.294 |
+| 14 | 7.29 | 5.70 | 5.70 | none open | none open | – | – | 1.290 |
 
 The tables below are from the slow run.
 
 | Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Step (%) | Start-up (ns) | Swing (V) | Growth |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 3.6832 | 3.7714 | 88.2 | – | 0.51 | 1.019 | 3.9 |
-| 1 | 3.7174 | 3.8081 | 90.7 | 0.95 | 0.51 | 0.999 | 3.8 |
-| 2 | 3.7538 | 3.8472 | 93.4 | 1.00 | 0.50 | 0.977 | 3.7 |
-| 3 | 3.7858 | 3.8811 | 95.3 | 0.87 | 0.50 | 0.957 | 3.7 |
-| 4 | 3.8174 | 3.9242 | 106.8 | 0.97 | 0.50 | 0.937 | 3.6 |
-| 5 | 3.8640 | 3.9722 | 108.3 | 1.22 | 0.49 | 0.927 | 3.6 |
-| 6 | 3.9138 | 4.0250 | 111.2 | 1.31 | 0.49 | 0.915 | 3.5 |
-| 7 | 3.9577 | 4.0714 | 113.7 | 1.14 | 0.48 | 0.902 | 3.5 |
-| 8 | 4.0029 | 4.1190 | 116.1 | 1.16 | 0.48 | 0.888 | 3.5 |
-| 9 | 4.0495 | 4.1661 | 116.6 | 1.15 | 0.47 | 0.880 | 3.4 |
-| 10 | 4.0956 | 4.2126 | 117.0 | 1.13 | 0.47 | 0.872 | 3.4 |
-| 11 | 4.1402 | 4.2579 | 117.7 | 1.08 | 0.46 | 0.861 | 3.4 |
-| 12 | 4.1870 | 4.3048 | 117.8 | 1.12 | 0.46 | 0.849 | 3.4 |
-| 13 | 4.2336 | 4.3599 | 126.3 | 1.20 | 0.45 | 0.838 | 3.4 |
-| 14 | 4.2814 | 4.4094 | 128.0 | 1.13 | 0.68 | 0.827 | 3.4 |
+| 0 | 3.6056 | 3.6864 | 80.8 | – | 0.52 | 1.008 | 3.8 |
+| 1 | 3.6474 | 3.7316 | 84.2 | 1.19 | 0.51 | 0.985 | 3.7 |
+| 2 | 3.6952 | 3.7841 | 88.9 | 1.36 | 0.51 | 0.959 | 3.6 |
+| 3 | 3.7335 | 3.8252 | 91.7 | 1.06 | 0.50 | 0.937 | 3.6 |
+| 4 | 3.7734 | 3.8681 | 94.7 | 1.10 | 0.50 | 0.915 | 3.5 |
+| 5 | 3.8279 | 3.9313 | 103.4 | 1.54 | 0.49 | 0.906 | 3.5 |
+| 6 | 3.8891 | 3.9961 | 107.0 | 1.62 | 0.49 | 0.898 | 3.4 |
+| 7 | 3.9397 | 4.0497 | 110.0 | 1.32 | 0.48 | 0.886 | 3.4 |
+| 8 | 3.9937 | 4.1067 | 113.0 | 1.39 | 0.48 | 0.875 | 3.4 |
+| 9 | 4.0462 | 4.1602 | 114.0 | 1.31 | 0.47 | 0.869 | 3.4 |
+| 10 | 4.0996 | 4.2140 | 114.4 | 1.31 | 0.47 | 0.865 | 3.4 |
+| 11 | 4.1484 | 4.2635 | 115.1 | 1.18 | 0.46 | 0.857 | 3.4 |
+| 12 | 4.2007 | 4.3227 | 122.0 | 1.32 | 0.46 | 0.848 | 3.3 |
+| 13 | 4.2496 | 4.3732 | 123.6 | 1.17 | 0.45 | 0.839 | 3.3 |
+| 14 | 4.3003 | 4.4254 | 125.1 | 1.19 | 0.68 | 0.830 | 3.3 |
 
-| Wire count | Ring Q | Loaded Q | Q at swing | End min (V) | End max (V) | Switch current (µA) | Switch loss (µW) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 7.65 | 7.08 | 7.08 | 0.846 | 1.429 | 2.02 | 0.01 |
-| 1 | 7.31 | 6.54 | 6.54 | 0.851 | 1.422 | 1.47 | 0.01 |
-| 2 | 7.00 | 6.02 | 6.02 | 0.870 | 1.400 | 1.45 | 0.01 |
-| 3 | 6.69 | 5.63 | 5.63 | 0.878 | 1.392 | 1.57 | 0.01 |
-| 4 | 6.44 | 5.28 | 5.28 | 0.894 | 1.373 | 2.18 | 0.01 |
-| 5 | 6.31 | 5.17 | 5.17 | 0.895 | 1.371 | 1.71 | 0.02 |
-| 6 | 6.19 | 5.04 | 5.04 | 0.921 | 1.343 | 1.63 | 0.01 |
-| 7 | 6.02 | 4.90 | 4.90 | 0.924 | 1.339 | 1.67 | 0.01 |
-| 8 | 5.87 | 4.76 | 4.76 | 0.949 | 1.312 | 1.84 | 0.01 |
-| 9 | 5.78 | 4.71 | 4.71 | 0.951 | 1.311 | 1.90 | 0.00 |
-| 10 | 5.72 | 4.68 | 4.68 | 0.986 | 1.273 | 1.69 | 0.00 |
-| 11 | 5.61 | 4.63 | 4.63 | 0.987 | 1.273 | 1.46 | 0.00 |
-| 12 | 5.49 | 4.56 | 4.56 | 1.022 | 1.236 | 1.54 | 0.00 |
-| 13 | 5.39 | 4.52 | 4.52 | 1.023 | 1.236 | 1.17 | 0.00 |
-| 14 | 5.29 | 4.48 | 4.48 | none open | none open | – | – |
+| Wire count | Ring Q | Loaded Q | Q at swing | End min (V) | End max (V) | Switch current (µA) | Switch loss (µW) | Device max (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 7.49 | 7.25 | 7.23 | 0.255 | 0.886 | 4.63 | 5.79 | 1.289 |
+| 1 | 7.18 | 6.62 | 6.61 | 0.253 | 0.888 | 4.95 | 5.14 | 1.276 |
+| 2 | 6.90 | 5.94 | 5.94 | 0.284 | 0.851 | 4.21 | 4.23 | 1.261 |
+| 3 | 6.61 | 5.52 | 5.52 | 0.287 | 0.847 | 4.45 | 3.79 | 1.249 |
+| 4 | 6.36 | 5.11 | 5.11 | 0.311 | 0.819 | 3.95 | 3.24 | 1.237 |
+| 5 | 6.25 | 5.01 | 5.01 | 0.307 | 0.824 | 4.28 | 2.81 | 1.233 |
+| 6 | 6.14 | 4.90 | 4.89 | 0.340 | 0.786 | 3.14 | 2.17 | 1.229 |
+| 7 | 5.99 | 4.77 | 4.77 | 0.340 | 0.787 | 3.25 | 1.84 | 1.223 |
+| 8 | 5.85 | 4.64 | 4.64 | 0.370 | 0.754 | 2.76 | 1.40 | 1.217 |
+| 9 | 5.77 | 4.62 | 4.62 | 0.370 | 0.756 | 2.96 | 1.10 | 1.213 |
+| 10 | 5.72 | 4.62 | 4.62 | 0.411 | 0.712 | 2.35 | 0.71 | 1.211 |
+| 11 | 5.62 | 4.59 | 4.59 | 0.410 | 0.713 | 2.48 | 0.51 | 1.206 |
+| 12 | 5.51 | 4.55 | 4.55 | 0.449 | 0.673 | 1.87 | 0.26 | 1.202 |
+| 13 | 5.41 | 4.53 | 4.53 | 0.450 | 0.673 | 1.97 | 0.14 | 1.197 |
+| 14 | 5.31 | 4.51 | 4.51 | none open | none open | – | – | 1.193 |
 
 The tables below are from the fast run.
 
 | Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Step (%) | Start-up (ns) | Swing (V) | Growth |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 3.5583 | 3.6745 | 116.2 | – | 0.51 | 1.160 | 3.8 |
-| 1 | 3.6088 | 3.7328 | 123.9 | 1.50 | 0.51 | 1.141 | 3.8 |
-| 2 | 3.6632 | 3.7956 | 132.4 | 1.60 | 0.50 | 1.119 | 3.7 |
-| 3 | 3.7127 | 3.8523 | 139.7 | 1.42 | 0.50 | 1.098 | 3.7 |
-| 4 | 3.7616 | 3.9088 | 147.2 | 1.39 | 0.49 | 1.078 | 3.6 |
-| 5 | 3.8091 | 3.9514 | 142.2 | 1.18 | 0.49 | 1.072 | 3.6 |
-| 6 | 3.8571 | 4.0080 | 150.9 | 1.35 | 0.48 | 1.070 | 3.6 |
-| 7 | 3.9086 | 4.0655 | 157.0 | 1.39 | 0.48 | 1.060 | 3.6 |
-| 8 | 3.9614 | 4.1243 | 162.9 | 1.40 | 0.47 | 1.049 | 3.6 |
-| 9 | 4.0108 | 4.1776 | 166.8 | 1.27 | 0.46 | 1.044 | 3.6 |
-| 10 | 4.0588 | 4.2290 | 170.2 | 1.22 | 0.46 | 1.041 | 3.6 |
-| 11 | 4.1094 | 4.2770 | 167.6 | 1.19 | 0.46 | 1.038 | 3.6 |
-| 12 | 4.1606 | 4.3328 | 172.2 | 1.28 | 0.45 | 1.031 | 3.6 |
-| 13 | 4.2119 | 4.3848 | 173.0 | 1.22 | 0.45 | 1.015 | 3.6 |
-| 14 | 4.2656 | 4.4435 | 178.0 | 1.31 | 0.44 | 1.004 | 3.6 |
+| 0 | 3.4810 | 3.5898 | 108.8 | – | 0.52 | 1.156 | 3.9 |
+| 1 | 3.5392 | 3.6512 | 112.0 | 1.69 | 0.51 | 1.133 | 3.8 |
+| 2 | 3.6054 | 3.7294 | 124.1 | 2.01 | 0.51 | 1.107 | 3.7 |
+| 3 | 3.6613 | 3.7941 | 132.8 | 1.64 | 0.50 | 1.084 | 3.6 |
+| 4 | 3.7190 | 3.8617 | 142.7 | 1.68 | 0.49 | 1.060 | 3.6 |
+| 5 | 3.7726 | 3.9199 | 147.3 | 1.47 | 0.49 | 1.056 | 3.6 |
+| 6 | 3.8297 | 3.9767 | 147.0 | 1.48 | 0.48 | 1.053 | 3.6 |
+| 7 | 3.8860 | 4.0407 | 154.6 | 1.54 | 0.48 | 1.048 | 3.6 |
+| 8 | 3.9461 | 4.1078 | 161.7 | 1.60 | 0.47 | 1.040 | 3.5 |
+| 9 | 4.0003 | 4.1663 | 166.0 | 1.40 | 0.47 | 1.037 | 3.5 |
+| 10 | 4.0542 | 4.2246 | 170.4 | 1.37 | 0.46 | 1.037 | 3.6 |
+| 11 | 4.1074 | 4.2753 | 167.9 | 1.26 | 0.46 | 1.037 | 3.6 |
+| 12 | 4.1626 | 4.3357 | 173.1 | 1.38 | 0.45 | 1.029 | 3.6 |
+| 13 | 4.2158 | 4.3897 | 174.0 | 1.26 | 0.44 | 1.014 | 3.6 |
+| 14 | 4.2714 | 4.4504 | 179.1 | 1.35 | 0.44 | 1.006 | 3.6 |
 
-| Wire count | Ring Q | Loaded Q | Q at swing | End min (V) | End max (V) | Switch current (µA) | Switch loss (µW) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 13.56 | 9.68 | 9.68 | 0.937 | 1.627 | 2.59 | 1.07 |
-| 1 | 12.98 | 9.10 | 9.09 | 0.938 | 1.620 | 1.89 | 0.99 |
-| 2 | 12.43 | 8.49 | 8.49 | 0.954 | 1.601 | 1.21 | 0.81 |
-| 3 | 11.85 | 8.04 | 8.03 | 0.962 | 1.589 | 2.01 | 0.70 |
-| 4 | 11.36 | 7.61 | 7.61 | 0.986 | 1.554 | 2.85 | 0.58 |
-| 5 | 11.23 | 7.56 | 7.56 | 0.987 | 1.552 | 0.81 | 0.50 |
-| 6 | 11.12 | 7.49 | 7.49 | 1.011 | 1.519 | 1.09 | 0.43 |
-| 7 | 10.88 | 7.36 | 7.36 | 1.015 | 1.518 | 2.07 | 0.37 |
-| 8 | 10.66 | 7.22 | 7.22 | 1.043 | 1.485 | 2.03 | 0.30 |
-| 9 | 10.57 | 7.20 | 7.20 | 1.040 | 1.484 | 1.38 | 0.26 |
-| 10 | 10.50 | 7.19 | 7.19 | 1.078 | 1.434 | 1.55 | 0.22 |
-| 11 | 10.33 | 7.14 | 7.14 | 1.081 | 1.432 | 1.63 | 0.16 |
-| 12 | 10.15 | 7.08 | 7.08 | 1.125 | 1.387 | 1.49 | 0.11 |
-| 13 | 9.99 | 7.04 | 7.04 | 1.131 | 1.381 | 1.06 | 0.05 |
-| 14 | 9.83 | 7.01 | 7.01 | none open | none open | – | – |
+| Wire count | Ring Q | Loaded Q | Q at swing | End min (V) | End max (V) | Switch current (µA) | Switch loss (µW) | Device max (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 13.26 | 10.09 | 10.07 | 0.277 | 1.036 | 3.46 | 4.76 | 1.448 |
+| 1 | 12.71 | 9.35 | 9.34 | 0.270 | 1.037 | 3.50 | 4.25 | 1.434 |
+| 2 | 12.23 | 8.53 | 8.52 | 0.310 | 0.992 | 2.79 | 3.49 | 1.418 |
+| 3 | 11.67 | 8.00 | 7.99 | 0.309 | 0.987 | 2.81 | 3.04 | 1.406 |
+| 4 | 11.22 | 7.47 | 7.47 | 0.341 | 0.951 | 2.50 | 2.54 | 1.389 |
+| 5 | 11.13 | 7.43 | 7.43 | 0.332 | 0.959 | 2.60 | 2.22 | 1.386 |
+| 6 | 11.03 | 7.37 | 7.36 | 0.369 | 0.918 | 2.26 | 1.76 | 1.386 |
+| 7 | 10.82 | 7.23 | 7.23 | 0.369 | 0.921 | 2.29 | 1.50 | 1.375 |
+| 8 | 10.61 | 7.09 | 7.09 | 0.402 | 0.879 | 2.09 | 1.15 | 1.369 |
+| 9 | 10.54 | 7.09 | 7.09 | 0.397 | 0.879 | 2.16 | 0.94 | 1.367 |
+| 10 | 10.49 | 7.10 | 7.10 | 0.446 | 0.820 | 1.88 | 0.68 | 1.367 |
+| 11 | 10.33 | 7.07 | 7.07 | 0.448 | 0.819 | 2.08 | 0.49 | 1.373 |
+| 12 | 10.16 | 7.03 | 7.03 | 0.498 | 0.764 | 1.83 | 0.27 | 1.368 |
+| 13 | 9.99 | 7.01 | 7.01 | 0.502 | 0.758 | 1.59 | 0.12 | 1.352 |
+| 14 | 9.84 | 7.00 | 7.00 | none open | none open | – | – | 1.355 |
 
-### 7.4 Budgets missed
+### 7.4 Device voltages
 
-The start-up loop gain in the lossiest band at slow is 1.72 against 2.5, in wire count 14, where every strip and switch is closed. The oscillator still starts in every band of the three runs, from the bench's 0.5 pC kick within 0.68 ns at slow and 0.51 ns at typ and fast. A current-limited pair has less transconductance at rest than the earlier pair, which drew 10 mA from the rail (3.00 at slow). Two attempts are recorded below, both on the core before its source mirror was filtered. The first is that design. The second widened the pair and raised the source to 140 times ibias_osc (commit ee41eb9, the same three commands with folders typ6, slow6 and fast6).
+The largest terminal voltages of the core's devices and of cml_div2's clock pairs are listed below for each corner, over every band in both settled windows. The worst device is named from device_worst.txt in each run folder.
+
+| Corner | Core, largest (V) | Core device | cml_div2 clock pair, largest (V) | Row figure device_v_max (V) |
+| --- | --- | --- | --- | --- |
+| typ | 1.222 | segment driver xdrv_fseg7, PMOS \|Vgs\| read against vdd | 1.379 (xm_ck_s, \|Vgs\|) | 1.379 |
+| slow | 1.156 | segment driver xdrv_fseg7, PMOS \|Vgs\| read against vdd | 1.289 (xm_ck_s, \|Vgs\|) | 1.289 |
+| fast | 1.295 | segment driver xdrv_fseg7, PMOS \|Vds\| read against vdd | 1.448 (xm_ck_m, \|Vgs\|) | 1.448 |
+
+Every band switch, pull-down and band driver stays inside the rating, at most 1.216, 1.147 and 1.284 V at typ, slow and fast. The open strip ends lie between 0.253 and 1.037 V at the three corners, so an open switch sees at most about 1.04 V from gate to terminal, against 1.63 V with the ends at vdd. The bank units reach at most 1.190, 1.098 and 1.260 V. The core stays within the rating at every corner, and its largest figure is the PMOS of a segment driver, which the bench of these runs read against vdd while its source sits on vbank, so the figure is an upper bound (about 1.23 V against vbank at fast). The next at fast is |Vgd| of a segment driver's NMOS at 1.291 V, whose input sits at vdd while its output rings 31 mV below ground. No crossing was run. The tank's lowest point deepens with faster and colder devices (−0.029, −0.064 and −0.075 V at slow, typ and fast), so the fast corner is taken as the worst for the units. The row is missed at typ and fast by cml_div2's clock pairs, whose gates in these runs sat at the former clock bias of about 0.86 vdd and carried the tank's swing through 150 fF coupling capacitors, while their common source sat near 0.2 V. With the present coupling the clock pairs reach at most 1.115, 1.052 and 1.157 V (|Vgs|) at typ, slow and fast, in osc runs on the core before the bank rail ("Divider chain", section 6, run folders under build/divider/runs, schematic). No run yet holds both the bank rail and the present coupling, so the row must be run again on the present tree.
+
+### 7.5 Band table shift
+
+The mid-rail rest, the wider switches and the leads moved the band table at typ as listed below against the earlier core (revision 6502875, figures of this section's earlier edition), and the MIM load was trimmed from 20.8 to 20.45 µm to put wire count 7 at code 128 back on 4.000 GHz. The mid-rail column comes from the runs build/core/typ and build/core/slow (`signoff sim signoff/clockgen.toml osc --corner C --out build/core/C`, working tree of 2026-12-22, schematic), and the present column from sections 7.2 and 7.3.
+
+| Figure (typ) | Earlier core | Mid-rail core | Present core |
+| --- | --- | --- | --- |
+| Wire count 0, code 0 (GHz) | 3.6326 | 3.5535 | 3.5544 |
+| Wire count 7, code 0 (GHz) | 3.9598 | 3.9392 | 3.9412 |
+| Wire count 14, code 255 (GHz) | 4.4671 | 4.4786 | 4.4789 |
+| preset_2500fs_ghz | 4.0206 | 3.9996 | 3.9998 |
+| preset_1250fs_ghz | 4.0214 | 4.0003 | 4.0006 |
+| Band steps (%) | 1.12 to 1.37 | 1.26 to 1.78 | 1.26 to 1.78 |
+| strip_max_v (V) | 1.529 | 0.967 | 0.967 |
+| loop_gain_lossiest at slow | 1.72 | 1.73 | 1.74 |
+
+The bank rail and the wider units of section 6.2 moved the table at typ by at most 2.6 MHz at code 0 and 0.5 MHz at code 255 in every band, and no step by more than 0.01 %, after the MIM load was trimmed from 20.45 to 18.77 µm.
+
+### 7.6 Budgets missed
+
+The start-up loop gain loop_gain_lossiest in the lossiest band at slow is 1.74 against 2.5, in wire count 14, where every strip and switch is closed. The lead resistance and the wider switches left it where it was (1.72 before them), because each strip's switch and leads together add 0.09 of its loop's resistance against the 0.08 that the switch alone added. The oscillator still starts in every band of the three runs, from the bench's 0.5 pC kick. A current-limited pair has less transconductance at rest than the earlier pair, which drew 10 mA from the rail (3.00 at slow). Two attempts are recorded below, both on the core before its source mirror was filtered. The first is that design. The second widened the pair and raised the source to 140 times ibias_osc (commit ee41eb9, the three osc bench commands with folders typ6, slow6 and fast6).
 
 | Attempt | Pair (µm) | Source | loop_gain_lossiest, slow | pushing_mhz_per_v, typ / slow | preset_2500fs_ghz, typ | band_step_max_pct, typ |
 | --- | --- | --- | --- | --- | --- | --- |
 | Design of revision f6d6bfc | 200/400 | 3000/1 µm, 120:1 | 1.74 | −288 / −333 | 3.9995 | 1.37 |
 | Wider pair | 320/470 | 3500/1 µm, 140:1 | 2.26 | −369 / −539 | 3.9282 | 1.54 |
 
-The wider pair still missed the loop gain and broke the pushing, the preset and the largest step, so the design kept the narrower pair. A pair wider still would need more capacitance out of the MIM trim than the 0.65 pF it holds.
+The wider pair still missed the loop gain and broke the pushing, the preset and the largest step, so the design kept the narrower pair. A pair wider still would need more capacitance out of the MIM trim than the 0.53 pF it holds.
 
-The supply pushing is −294, −287 and −285 MHz/V at typ, slow and fast, under 300 MHz/V at every corner. With the wide diode the source's gate follows vdd_osc through a low impedance, and the source sits further into saturation than with the 250/1 µm diode, which gave −413, −322 and −327 MHz/V in the sign-off run of revision 4472c04. The earlier voltage-limited pair moved about 1 GHz/V. At the crossings the pushing reaches −475 MHz/V with fast silicon at 125 °C and 1.14 V (doc/crossings.md, section 5).
+The band steps are 1.26 to 1.78 % at typ, against 1.0 to 1.4 %, and reach 2.01 % at fast, and the fine span is 1.48, 1.28 and 1.51 times the largest step at typ, slow and fast, against 1.5. The open switches' larger capacitance at the mid-rail rest caused it, and the strips must be placed again in the ring generator (failure note on band steps that grow with the mid-rail rest). The coverage and overlap rows still hold.
 
-The band steps are 1.12 to 1.37 % at typ, within 1.0 to 1.4 %. At slow they fall to 0.87 % between wire counts 3 and 4, and at fast they reach 1.60 % between 1 and 2, because the first four strips' steps follow the corner more than the others (failure note on band steps off the lumped model). The fine span stays at least 1.72 times the largest step at every corner.
+The device_voltage row is missed at typ and fast by cml_div2's clock pairs with their former coupling (section 7.4).
 
-The fine unit reads 0.671, 0.522 and 0.582 MHz at typ, slow and fast, over the 0.35 to 0.45 MHz of the plan. The proportional unit reads 0.44, 0.47 and 0.39 of the fine unit against half. The gain runs step 16 units at code 128, while the span over 255 codes (106.7 MHz at typ) averages 0.42 MHz a code, so the units move the frequency most in the middle of the range. The unit read 0.381 MHz at typ on revision f6d6bfc, before the current-limited core's later changes; which change raised it was not taken apart. A smaller unit would shrink the span, which holds the band overlap. The model takes the units as measured.
+The supply pushing is −278, −277 and −282 MHz/V at typ, slow and fast, under 300 MHz/V at every corner.
 
-The core draws 11.0 to 11.3 mW over the three corners, over the budget of 10 mW at typ. The wide diode of the source's mirror takes 3 mA of it, about 3.6 mW, to hold the source's gate through the start (doc/notes/loop-tank-creep.md). The whole IP stays far inside the power row (doc/loop.md).
+The fine unit reads 0.673, 0.507 and 0.579 MHz at typ, slow and fast, over the 0.35 to 0.45 MHz of the plan. The proportional unit reads 0.43, 0.47 and 0.37 of the fine unit against half. The gain runs step 16 units at code 128, while the span over 255 codes (96.2 MHz at typ in wire count 0) averages 0.38 MHz a code, so the units move the frequency most in the middle of the range. A smaller unit would shrink the span, which holds the band overlap. The model takes the units as measured.
+
+The core draws 11.2 to 11.5 mW over the three corners, over the budget of 10 mW at typ. The wide diode of the source's mirror takes 3 mA of it, about 3.6 mW, to hold the source's gate through the start, the mid-rail divider takes 72 µW and the bank rail's divider 66 µW. The whole IP stays far inside the power row.
+
+### 7.7 bias_en lead
+
+bias_en is an input of the analog top and no output of the loop logic, so the time by which it must lead the reset release is a requirement on the integrator. The source's gate follows the mirror filter, whose 50 kΩ and the 448/4 µm mirror gate leave a tail with a time constant of 0.75 to 0.94 µs (fitted from 3 to 5 µs after bias_en), and the source settles within 1 % of its final current 3.86 to 4.70 µs after bias_en rises. The slow corner (ss, 1.14 V, 125 °C) is the worst, 0.30 µs inside the stated 5 µs, and the slow, cold crossing (ss, 1.14 V, −40 °C) comes second at 4.40 µs. At 5 µs the source is within 0.72 % of its final current at every corner.
+
+The testbench (benches/bias_enable.sp, run by benches/bias_enable.py) raises bias_en through a kit buffer on the bias cell, whose ibias_osc feeds the oscillator (swo_ring and swo_core) in band 7 at fine code 128 with osc_en low. The pair's source carries no current while the footer is off, so its current is read as that of its diode, whose gate it shares, from the supply current of vdd_osc. The lead is the time after which that current stays within 1 % of its mean over the last 10 µs of a 40 µs run, and the run fails when that mean still moves by 0.2 %. A second run raises osc_en at the lead rounded up to 0.1 µs and starts the tank with the oscillator bench's 0.5 pC kick 0.5 ns later. A third run does the same with bias_en high from the operating point. The start is normal when its start-up time (every cycle peak above 90 % of the settled swing) comes within a tenth of the third run's and its swing within 2 %. The divider's and the amplifier's current inputs are stand-ins, because the CML divider runs free with the tank at rest and would hold the time step near 0.1 ns through the whole run. The start-up figures therefore differ from those of section 7.3 (0.95 ns at slow in band 7, against at most 0.68 ns there). The deck differs from the oscillator bench in two ways, the footer switching on 0.5 ns before the kick, as in the loop decks, where the oscillator bench has it on in the operating point, and a tank without the divider's and the amplifier's loads, and the two were not separated.
+
+The results are listed below. They come from the schematic, working tree of 2026-12-22 (bias.sp, swo.sp and swo_ring.sp as at revision 64c755a, swo_core.sp with its band switches on a mid-rail bias and its current source as at 64c755a), made by `make enable-time`, which runs `signoff sim benches/bias_enable.toml enable --corner C --out build/enable/C` at typ, slow and fast, the same at slow with `--at temp=-40 --at vdd=1.14`, and then `python3 benches/bias_enable.py --summary`.
+
+| Corner | Lead, source within 1 % (µs) | Gate-source voltage within 1 % (µs) | Diode current (mA) | Source error at 5 µs (%) | osc_en at (µs) | Start-up (ns) | Start-up, bias settled (ns) | Swing (V) | Swing, bias settled (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 4.21 | 2.94 | 3.136 | 0.38 | 4.3 | 0.457 | 0.456 | 1.054 | 1.056 |
+| slow | 4.70 | 3.40 | 3.523 | 0.72 | 4.7 | 0.950 | 0.950 | 0.917 | 0.918 |
+| fast | 3.86 | 2.65 | 3.062 | 0.22 | 3.9 | 0.225 | 0.225 | 1.134 | 1.136 |
+| ss, 1.14 V, −40 °C | 4.40 | 2.79 | 1.996 | 0.49 | 4.5 | 0.930 | 0.930 | 0.986 | 0.988 |
+
+At every corner the oscillator, enabled at the lead, started in the same cycle as with a settled bias, and its swing was within 0.3 % of that start's. The same four runs on swo_core.sp as at revision 64c755a gave the same leads to 0.01 µs and again starts in the same cycle as their settled-bias starts, with swings within 0.3 %. A copy of the core with the filter resistor doubled (rppd 0.5 × 200 µm) gave a lead of 8.07 µs at typ, 1.92 times that of the unchanged core, close to the doubling that a single pole gives. The stated 5 µs therefore covers every corner and the crossing with a margin of 0.30 µs, which an extracted layout will shrink if its wiring adds to the filter's resistance or to the mirror's gate.
+
+### 7.8 Band switching
+
+A band switch does not act at the instant its band line changes. A closing switch conducts once its gate has risen and its strip ends have fallen to vss, and an opening switch is fully off only once its gate has fallen and its ends have risen above the strip's swing. The switching deck (benches/band_switch.sp, run by benches/band_switch.py and inside the model bench) measures both directions in the running oscillator. The ring, the core, the bias cell and the loads of the oscillator bench run at fine code 128 with 16 proportional half-units on. The band line of strip 0 enters through a kit inverter standing in for the logic's output cell, from a source with 50 ps edges, and then through the core's own band drivers. Strip 0 carries the widest switch, which is the slowest to open. The run starts with strip 0 open (wire count 0) from the operating point and a kick, closes it at 5 ns, opens it at 25 ns and stops at 60 ns, at a maximum step of 2.5 ps.
+
+Each time is counted from the band line at the core crossing vdd/2. The frequency is taken from the rising zero crossings of p − n over a sliding window of four periods, and a window is dated by its start, so a frequency that steps at a time T is given back within one period of T. Three times are printed for each direction, with the fine unit, the shift and the tail that they rest on, as defined below.
+
+| Figure | Definition |
+|---|---|
+| switch_close_clear_ns, switch_open_clear_ns | Closing, from the time the gate stays above 0.9·vdd and both ends below 0.1·vdd. Opening, from the time the gate stays below 0.1·vdd and neither end falls below the gate again. Missing when the ends are not clear for the last 1 ns of the half |
+| switch_close_settle_ns, switch_open_settle_ns | From the time every later window lies within one fine unit of the frequency over the last 4 ns of the half. Missing when that frequency still moves by more than a quarter of a unit between the two halves of those 4 ns |
+| switch_close_step_ns, switch_open_step_ns | Delay of an ideal frequency step from the old band to the new that gives the tank the same phase at the end of the half |
+| switch_close_unit_mhz, switch_open_unit_mhz | Fine unit of the new band at code 128, from the band table of the same command |
+| switch_close_shift_mhz, switch_open_shift_mhz | New band's frequency less the old band's |
+| switch_close_tail_units, switch_open_tail_units | Difference of the two halves of the last 4 ns, in fine units |
+
+The table below gives the figures of the switching deck on the core as committed at 0591436 (ends resting at vdd), run by `python3 benches/band_switch.py` with the corner's header and cells from the model bench of that commit, in the working tree of 2026-12-22 (schematic). The slow run opened at 30 ns and stopped at 80 ns, and typ and fast closed at 3 ns, opened at 20 ns and stopped at 60 ns.
+
+| Corner | Closing: clear, settle, step (ns) | Opening: clear, settle, step (ns) |
+|---|---|---|
+| typ | 10.71, 9.37, 6.99 | 16.82, 25.58, 9.38 |
+| slow | 16.46, 15.92, 11.63 | 30.42, 38.53, 19.46 |
+| fast | 7.32, 4.94, 5.10 | 11.24, 22.14, 5.64 |
+
+On that core the gate is the slow part. The first band inverter (sg13g2_inv_1) also feeds the two 10 kΩ strip-bias resistors, whose ends sit at the other rail when the band changes, so its output sags to about 0.8 V at typ and the gate's own driver fights its PMOS. The gate of switch 0 then takes about 14 ns at typ to fall, and over 20 ns at slow.
+
+The table below gives the same figures on the core with the open ends resting at mid-rail, from the working tree of 2026-12-22 at 21:24 (schematic, fixed load of 20.36 µm). The typ figures come from `signoff sim signoff/clockgen.toml model --corner typ`, and the slow and fast figures from `python3 benches/band_switch.py` with that core in the cells of the committed model bench. They must be run again on the core as finally committed.
+
+| Corner | Closing: clear, settle, step (ns) | Opening: clear, settle, step (ns) |
+|---|---|---|
+| typ | 7.80, 5.94, 3.44 | 24.23, 19.85, 4.53 |
+| slow | 10.20, 8.79, 4.74 | 32.33, 13.85, 5.04 |
+| fast | 5.75, 2.79, 2.41 | 16.74, 21.36, 4.50 |
+
+On the mid-rail core the falling gate pushes the channel's charge into the ends of the opening strip, which reach −0.37 V at typ, −0.34 V at slow and −0.38 V at fast in the same runs before the rest driver brings them up toward vmid. The ends therefore clear the swing only 17 to 32 ns after the code.
+
+Neither core meets the budget of a switch clearing its swing and settling within one fine unit inside one reference cycle (8 ns), so the sampled model steps the band with the measured delay (sections 1 and 2 of "Sampled loop model"). The settling within one fine unit takes far longer than the frequency step itself, because the opened strip's ends keep rising toward their rest for tens of nanoseconds and move the frequency by a few units as their junction capacitance falls. That tail is not in the model.
 
 ## 8. Bench and model limits
 
@@ -334,12 +468,16 @@ The ring model is a two-dimensional estimate. Its R and L come from the solved c
 
 The fine span grows with the band, roughly as the cube of the frequency, because a closed strip lowers the ring's inductance while the bank's capacitance step stays the same. The pair's capacitance depends on its swing, which now follows the tank's loss and the pair current, so the bands move between corners with the bias current as well as with the devices.
 
-Each transient starts from the operating point at rest. A current of 18 mA across the tank for 50 ps (about 0.5 pC) gives the differential start, so the current-limited pair starts from about a third of its swing, at the slow, cold crossing too (doc/notes/osc-slow-cold-settling.md), because its swing settles with the tank's envelope time of about 0.5 ns instead of clipping at once. The first frequency window opens at 1.0 ns. An initial condition on p and n would hold them apart through the ring's DC path, and a start with uic loses the charge state of the kit's OSDI devices (see the failure note on frequency windows inside the start-up settling). The kick source is the bench's AC probe and carries no current afterwards. The bench uses ngspice's default Newton tolerances with trapezoidal integration, and no tolerance is loosened.
+Each transient starts from the operating point at rest. A current of 18 mA across the tank for 50 ps (about 0.5 pC) gives the differential start, so the current-limited pair starts from about a third of its swing, at the slow, cold crossing too (failure note on late start-up at the slow, cold crossing), because its swing settles with the tank's envelope time of about 0.5 ns instead of clipping at once. The first frequency window opens at 1.0 ns. An initial condition on p and n would hold them apart through the ring's DC path, and a start with uic loses the charge state of the kit's OSDI devices (see the failure note on frequency windows inside the start-up settling). The kick source is the bench's AC probe and carries no current afterwards. The bench uses ngspice's default Newton tolerances with trapezoidal integration, and no tolerance is loosened.
 
 The pushing runs repeat the 2.5 ps preset run of band 7 at code 128 with the core's supply, the loads' supply and the logic drivers' supply all 30 mV low and then 30 mV high, and the pushing is the difference of the two frequencies over 60 mV. The bias cell moves with the loads' supply, so its current's dependence on the supply is part of the figure.
 
 The bench drives each group of static control lines from one kit inverter, which stands in for the logic's output cells, and loads the tank with cml_div2 and rx_amp with its 100 fF output load.
 
-The loaded Q and the loop gain come from one AC run of the whole oscillator in each band, at its operating point at rest. The four pair devices' transconductances are read from the model at that point, and a quarter of their sum, the pair's negative conductance at the differential port, is added back to the oscillator's admittance. Everything else that the pair adds stays in the loaded tank. The kit's PSP model is quasi-static, so that conductance is real over the sweep.
+The loaded Q and the loop gain come from one AC run of the whole oscillator in each band, at its operating point at rest. The four pair devices' transconductances are read at the same operating point from the kit's model in a schematic deck of their own, and a quarter of their sum, the pair's negative conductance at the differential port, is added back to the oscillator's admittance. Everything else that the pair adds stays in the loaded tank. The kit's PSP model is quasi-static, so that conductance is real over the sweep.
 
-An open switch's channel current is read from the 0 V sense source in its source leg, as a branch current, together with the voltage at that terminal. That leg carries about 6 mA peak of displacement current into the switch's junction and overlap capacitance. Over whole cycles of the terminal's voltage, with both ends of the window interpolated onto its zero crossings, a current into any capacitance from the terminal to a fixed node carries no mean power against that voltage, so the figure is the rms of the current's in-phase part plus the magnitude of its mean. The power that the open switches take is charged to the tank's loss at the settled swing of code 0. On the schematic this figure reads 0.5 to 2.5 µA with the gate 0.85 V or more below both terminals. It is an upper bound that holds the residual of the displacement current, and the channel's own conduction was not separated from it. The earlier form read the model's channel and junction currents, which kept their operating-point values through the transient (mean equal to peak in every band). The sense sources and the model's pair transconductances use the schematic's instance names, which an extracted core renames. An earlier form of the bench took the ring alone as the passive part of the loop gain and counted the core's losses against the pair, which gave 3.61 at slow in band 14 on the first generated ring.
+The bench runs two kinds of deck. The band, gain and ring decks include the netlist that signoff gives, which is the schematic today and the extracted core once it is drawn, and read only the tank, the supply current and nets and ports that a drawn core keeps (the strip ends and the device nets below). The schematic deck includes analog/swo_core.sp itself, copied into the run folder with a 0 V source in each switch's source leg and renamed, so the core that signoff judges holds no probe element. It gives the two figures that only the schematic can give, the pair's transconductances and the open switches' channel currents.
+
+An open switch's channel current is read from that sense source at code 0, as a branch current, together with the voltage at that terminal. That leg carries several milliamperes peak of displacement current into the switch's junction and overlap capacitance. Over whole cycles of the terminal's voltage, with both ends of the window interpolated onto its zero crossings, a current into any capacitance from the terminal to a fixed node carries no mean power against that voltage, so the figure is the rms of the current's in-phase part plus the magnitude of its mean. The power that the open switches take is charged to the tank's loss at the settled swing of code 0. It is an upper bound that holds the residual of the displacement current, and the channel's own conduction was not separated from it. The earlier form read the model's channel and junction currents, which kept their operating-point values through the transient (mean equal to peak in every band). An earlier form of the bench took the ring alone as the passive part of the loop gain and counted the core's losses against the pair, which gave 3.61 at slow in band 14 on the first generated ring.
+
+The device voltages are read from the band deck's transient in every band over both settled windows (1.0 to 2.3 ns at code 0 and 2.6 to 3.6 ns at code 255). Each device of the core and each clock-pair device of cml_div2 is listed in the bench by name with the nets of its drain, gate and source, and a kit inverter counts as its NMOS and PMOS on the cell's pins, so the figure reads only nets and ports and runs unchanged on a drawn core that labels them. A test compares that list with the core's netlist. The list must name vbank as the supply of the segment, unit and proportional drivers. In the runs of section 7 it still named vdd, so those drivers' PMOS figures there are read against vdd and overstated. The step from code 0 to code 255 between the windows moves all 255 fine units at once, which pulls the tank about 30 mV further below ground for a few cycles at fast, and is left out, because the largest steps that the logic makes in the fine word, a correction capped at 64 units and the slew's offset of 48, are a quarter of it or less. The kick and the start-up before 1.0 ns are left out as well. Junction voltages to the bulk are not part of the figure.
