@@ -9,18 +9,20 @@
 * ==============================================================================
 
 * The clock and both data inputs reach the sense amplifier through buffers of
-* one structure, two inverters into about 1 um2 of gate, so that their delays
-* track over process, supply and temperature. Each data buffer carries a
-* third inverter, whose delay sets back the sense amplifier's late aperture.
-* The data are crossed over there so that q still follows d.
+* one structure, two inverters each, so that their delays track over process,
+* supply and temperature. Each data buffer carries a third inverter, whose
+* delay sets back the sense amplifier's late aperture. The data are crossed
+* over there so that q still follows d. The clock's second stage drives the
+* wide tail, about 2.9 um2 of gate against 1.2 um2 on the data's, and that
+* load and the tail's short aperture bring the split near zero at every corner.
 xc1n   clk1   clk    vss   vss  sg13_lv_nmos w=1.5u  l=0.13u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  $ a third of the next stage, light on clk
 xc1p   clk1   clk    vdd   vdd  sg13_lv_pmos w=3u    l=0.13u  ng=2  as=1.02p  ad=0.51p  ps=7.36u  pd=3.68u  $ trip point near mid-rail
-xc2n   clk2   clk1   vss   vss  sg13_lv_nmos w=4.5u  l=0.13u  ng=2  as=1.53p  ad=0.765p ps=10.4u  pd=5.18u  $ drives the tail gate, 1 um2
-xc2p   clk2   clk1   vdd   vdd  sg13_lv_pmos w=9u    l=0.13u  ng=2  as=3.06p  ad=1.53p  ps=19.4u  pd=9.68u  $ drives the tail gate, 1 um2
+xc2n   clk2   clk1   vss   vss  sg13_lv_nmos w=4.5u  l=0.13u  ng=2  as=1.53p  ad=0.765p ps=10.4u  pd=5.18u  $ drives the tail gate, 2.9 um2
+xc2p   clk2   clk1   vdd   vdd  sg13_lv_pmos w=9u    l=0.13u  ng=2  as=3.06p  ad=1.53p  ps=19.4u  pd=9.68u  $ drives the tail gate, 2.9 um2
 
 xd1n   d1     d      vss   vss  sg13_lv_nmos w=1.5u  l=0.13u  ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  $ equal to xc1n
 xd1p   d1     d      vdd   vdd  sg13_lv_pmos w=3u    l=0.13u  ng=2  as=1.02p  ad=0.51p  ps=7.36u  pd=3.68u  $ equal to xc1p
-xd2n   d2     d1     vss   vss  sg13_lv_nmos w=4.5u  l=0.13u  ng=2  as=1.53p  ad=0.765p ps=10.4u  pd=5.18u  $ equal to xc2n, its load xd3 matches the tail
+xd2n   d2     d1     vss   vss  sg13_lv_nmos w=4.5u  l=0.13u  ng=2  as=1.53p  ad=0.765p ps=10.4u  pd=5.18u  $ equal to xc2n, into the third stage
 xd2p   d2     d1     vdd   vdd  sg13_lv_pmos w=9u    l=0.13u  ng=2  as=3.06p  ad=1.53p  ps=19.4u  pd=9.68u  $ equal to xc2p
 xd3n   dbar   d2     vss   vss  sg13_lv_nmos w=3u    l=0.13u  ng=2  as=1.02p  ad=0.51p  ps=7.36u  pd=3.68u  $ aperture delay, into the input pair gate
 xd3p   dbar   d2     vdd   vdd  sg13_lv_pmos w=6u    l=0.13u  ng=2  as=2.04p  ad=1.02p  ps=13.4u  pd=6.68u  $ aperture delay, into the input pair gate
@@ -37,7 +39,7 @@ xdb3p  dbbar  db2    vdd   vdd  sg13_lv_pmos w=6u    l=0.13u  ng=2  as=2.04p  ad
 * ==============================================================================
 
 * tail and input pair
-xtail  tail   clk2   vss   vss  sg13_lv_nmos w=8u    l=0.13u  ng=4  as=1.5p   ad=1.4p   ps=11u    pd=9.4u   $ strong turn-on keeps the aperture short
+xtail  tail   clk2   vss   vss  sg13_lv_nmos w=22u   l=0.13u  ng=11 as=4.1p   ad=3.9p   ps=30u    pd=26u    $ short aperture and clk2 load, centre the split
 xind   left   dbbar  tail  vss  sg13_lv_nmos w=4u    l=0.26u  ng=2  as=0.84p  ad=0.68p  ps=5.36u  pd=4.68u  $ four times the area, offset at the slow cold crossing
 xindb  right  dbar   tail  vss  sg13_lv_nmos w=4u    l=0.26u  ng=2  as=0.84p  ad=0.68p  ps=5.36u  pd=4.68u  $ matched to xind
 

@@ -1,6 +1,6 @@
 bbpd timing offset
 * ------------------------------------------------------------------------------
-* bbpd.sp      Decision split of the detector against the last divider stage
+* bbpd.sp      Decision split of the detector as the loop drives it
 * ------------------------------------------------------------------------------
 
 .include {header}
@@ -17,79 +17,74 @@ vsupplybb    vddbb    0  {{vdd}}
 vsupplyref   vddref   0  {{vdd}}
 
 * ==============================================================================
-* Divider clock, last divider stage and its loads
+* Last divider stage with its loads, as in the divider chain
 * ==============================================================================
 
-* The clock source drives the kit inverter, so its levels are inverted.
-* The start levels and the preamble are set after the operating point so
-* that the measured clock edge is always a rising div125 edge.
-.param first    = {{vdd}}
-.param second   = {{vdd}}
-.param third    = {{vdd}}
-.param turn     = 0.1n
-.param measured = 0.2n
-vclock  clocksource 0 pwl(0 {{first}}
-+                         50p               {{first}}
-+                         70p               {{second}}
-+                         {{turn}}          {{second}}
-+                         {{turn + 20p}}    {{third}}
-+                         {{measured}}      {{third}}
-+                         {{measured + 20p}}   0
-+                         {{measured + 2n}}    0
-+                         {{measured + 2.02n}} {{vdd}}
-+                         {{measured + 4n}}    {{vdd}}
-+                         {{measured + 4.02n}} 0)
-xclockdriver  clock250  clocksource  vdd 0  sg13g2_inv_1
-xdivider      clock250  div125 div125_b vdd 0  tspc_div2
-xtap          tap       div125          vdd 0  sg13g2_buf_1
-xtapdummy     tapdummy  div125_b        vdd 0  sg13g2_buf_1
-cwdiv         div125    0  3f           $ estimated wire load, divider to flop and tap
-cwdivb        div125_b  0  3f           $ estimated wire load, matched
+* The clock source drives a kit inverter, so its levels are inverted, and
+* clock250 rises at 1 ns and every 4 ns after.
+vclock       clocksource  0  pulse({{vdd}} 0 0.99n 20p 20p 1.98n 4n)
+xclock       clock250  clocksource                        vdd 0  sg13g2_inv_1
+xdivider     clock250  div125    div125_b                 vdd 0  tspc_div2
+xretime      clock250  div125    div125q    div125q_b     vdd 0  tspc_dffn
+xtap         tap       div125                             vdd 0  sg13g2_buf_1
+xtapdummy    tapdummy  div125_b                           vdd 0  sg13g2_buf_1
+xddummy      ddummy    div125_b                           vdd 0  sg13g2_inv_1
+cclock250    clock250  0  6f
+cdiv125      div125    0  5f
+cdiv125b     div125_b  0  5f
+cdiv125q     div125q   0  3f
+cdiv125qb    div125q_b 0  3f
+ctapdummy    tapdummy  0  15f
+cddummy      ddummy    0  1f
 
 * ==============================================================================
-* Reference and detector
+* Reference, clock root and detector, as in the analog top
 * ==============================================================================
 
-* The reference stays high for 0.3 ns only, so one decision and its
-* precharge fit in a short run.
-.param tref = 1n
-.param refhigh = 0.3n
-vreference  referencesource 0 pulse(0 {{vdd}} {{tref}} 30p 30p {{refhigh}} 8n)
-rsource     referencesource referencein 50      $ reference generator impedance
-xrefbuf     referencein clockroot vddref 0  refbuf
-xlogicclock logicclock  clockroot vdd 0  sg13g2_buf_4
-cwroot      clockroot 0  15f            $ estimated wire load, clock root to flops and logic
+* 125 MHz reference with 50 ps edges, high for half a period. The measured
+* edge comes at tref after @PRE@ edges at the same skew, which the first run
+* moves earlier by prelead.
+.param tref    = 30n
+.param prelead = 0
+vreference   referencesource  0  pwl(@REFERENCE@)
+rsource      referencesource  referencein  50
 
-xbb  clockroot div125 div125_b bb bbb vddbb 0  sa_flop
-xbbload  bbload  bb  vdd 0  sg13g2_buf_1
-cwbbb    bbb     0  2f                  $ estimated wire load
+* A sine across a dummy capacitor holds the time step near @PACE_STEP@ while the
+* measured edge is decided. Elsewhere the step may reach {max_step}.
+vpacegate    pacegate  0  pwl(@PACE_GATE@)
+bpace        pace      0  v = v(pacegate)*sin(@PACE_OMEGA@*time)
+cpace        pace      0  1p
 
-xfd  clockroot fdd fddb fd fdb vdd 0  sa_flop
-xfdlow   fdd   vdd  vdd 0  sg13g2_inv_1
-xfdhigh  fddb  0    vdd 0  sg13g2_inv_1
-xfdload  fdload  fd  vdd 0  sg13g2_buf_1
-cwfdb    fdb     0  2f                  $ estimated wire load
+xrefbuf      referencein  clockref                        vddref 0  refbuf
+xroot        clockroot    clockref                        vdd 0  sg13g2_buf_4
+cclockref    clockref     0  20f
+croot        clockroot    0  30f
 
-* Both latches start holding a 0, as after a late divided edge.
-.ic v(bb)=0 v(bbb)={vdd} v(fd)=0 v(fdb)={vdd}
+xbb          clockref  div125    div125_b   bb  bbb       vddbb 0  sa_flop
+xfd          clockref  div125q   div125q_b  fd  fdb       vdd 0  sa_flop
+cbb          bb        0  4f
+cbbb         bbb       0  2f
+cfd          fd        0  4f
+cfdb         fdb       0  2f
 
 .control
 * Vectors made before the first analysis live in the const plot and so
 * keep their values from one run to the next.
 let half = {half}
-let measured = 0
+let period = @PERIOD@
+let first = 0
+let divedge = 0
 let tref = 0
 let tstop = 0
-let tend = 0
+let tread = 0
+let before = 0
 let from = 0
 let to = 0
-let idle = 0
-let before = 0
 let latency = 0
 let centre = 0
-let divedge = 0
 let skew = 0
 let measuredskew = 0
+let divperiod = 0
 let k = 0
 let low = -{bracket}
 let high = {bracket}
@@ -98,60 +93,43 @@ let high = {bracket}
 * Divider start state
 * ==============================================================================
 
-* Clock low at the operating point, first rising clock edge measured
+* div125 low at the operating point rises on the first clock edge
 op
-let measured = 0.2e-9
+let first = 1e-9
 if v(div125) > half
-  * clock high at the operating point, one falling edge first
-  alterparam first = 0
-  alterparam second = {vdd}
-  alterparam third = {vdd}
-  alterparam measured = 0.45n
-  reset
-  op
-  let measured = 0.45e-9
-  if v(div125) > half
-    * clock low at the operating point, one whole preamble pulse first
-    alterparam first = {vdd}
-    alterparam second = 0
-    alterparam third = {vdd}
-    alterparam turn = 0.4n
-    alterparam measured = 0.8n
-    reset
-    let measured = 0.8e-9
-  end
+  let first = 5e-9
 end
+let divedge = first + period * @DIVIDED_CYCLES@
 
 * ==============================================================================
 * Early divided edge
 * ==============================================================================
 
-* The reference comes well after div125 at every corner, so bb must rise.
-* The same run gives the supply charge of one decision and precharge.
-let tref = measured + 0.6e-9
-let tstop = tref + 0.85e-9
-let tend = tstop - 2e-12
+* The earlier edges lead div125 and decide 0, and the measured edge comes
+* well after it and must decide 1. The run goes on for one whole period,
+* which gives the supply charge of a decision and its precharge.
+let tref = divedge + 0.6e-9
+let tstop = tref + period
 alterparam tref = $&tref
+alterparam prelead = @PRELEAD@
 reset
 tran 1p $&tstop 0 {max_step}
-meas tran tclock when v(clockroot)=$&half rise=1
-meas tran tdiv when v(div125)=$&half rise=1
-meas tran tq when v(bb)=$&half rise=1
-meas tran tin when v(referencein)=$&half rise=1
-let before = measured - 0.1e-9
-meas tran divlow max v(div125) from=$&before to=$&measured
-meas tran qend find v(bb) at=$&tend
-meas tran qbend find v(bbb) at=$&tend
+let before = tref - 1e-9
+meas tran tclock when v(clockref)=$&half rise=1 from=$&before
+meas tran tdiv when v(div125)=$&half rise=1 from=$&before
+meas tran tq when v(bb)=$&half rise=1 from=$&before
+meas tran tin when v(referencein)=$&half rise=1 from=$&before
+let before = tdiv - period - 1e-9
+meas tran tdivlast when v(div125)=$&half rise=1 from=$&before
+let tread = tdiv - period + {settle}
+meas tran qbefore find v(bb) at=$&tread
 let from = tclock - 0.1e-9
-let to = tclock + 0.55e-9
-let idle = to - 0.1e-9
+let to = from + period
 meas tran chargebb integ i(vsupplybb) from=$&from to=$&to
 meas tran chargeref integ i(vsupplyref) from=$&from to=$&to
-meas tran leakbb avg i(vsupplybb) from=$&idle to=$&to
-meas tran leakref avg i(vsupplyref) from=$&idle to=$&to
 let measuredskew = tdiv - tclock
-echo "early $&tclock $&tq $&chargebb $&chargeref $&leakbb $&leakref $&from $&to $&divlow"
-echo "decision $&measuredskew $&qend $&qbend"
+let divperiod = tdiv - tdivlast
+echo "early $&tclock $&tq $&chargebb $&chargeref $&divperiod $&qbefore"
 echo "refbuf $&tin $&tclock"
 let latency = tclock - tref
 let centre = tdiv - latency
@@ -161,21 +139,26 @@ let divedge = tdiv
 * Bisection
 * ==============================================================================
 
+* Every reference edge of a run comes at the same skew, and the decision is
+* read from bb late in the measured cycle, before the logic takes it.
+alterparam prelead = 0
 while k < {steps}
   let skew = (low + high)/2
   let tref = centre - skew
-  let tstop = divedge + {settle}
-  let tend = tstop - 2e-12
+  let tstop = divedge + {settle} + 2e-12
+  let tread = divedge + {settle}
   alterparam tref = $&tref
   reset
   tran 1p $&tstop 0 {max_step}
-  meas tran tclock when v(clockroot)=$&half rise=1
-  meas tran tdiv when v(div125)=$&half rise=1
-  meas tran resetend find v(xbb.resetb) at=$&tend
-  meas tran setend find v(xbb.setb) at=$&tend
+  let before = tref - 1e-9
+  meas tran tclock when v(clockref)=$&half rise=1 from=$&before
+  meas tran tdiv when v(div125)=$&half rise=1 from=$&before
+  meas tran qend find v(bb) at=$&tread
+  let tread = tread - period
+  meas tran qbefore find v(bb) at=$&tread
   let measuredskew = tdiv - tclock
-  echo "decision $&measuredskew $&resetend $&setend"
-  if resetend > setend
+  echo "decision $&measuredskew $&qend $&qbefore"
+  if qend > half
     let low = skew
   else
     let high = skew
