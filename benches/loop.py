@@ -45,8 +45,18 @@ CLOSED_CYCLES  = 17
 # edge's delay a unit; nearer presets take the fit run's figure
 MIN_UNITS      = 4
 START_DRIFT    = loopdeck.START_DRIFT
-START_LIMIT    = 1e-12
 ANSWER         = 1e-12
+
+# The transistor run starts START_MARGIN above the offset of the bench's own
+# detector deck, so that both runs decide bb = 0 at the first edge even with
+# the loop's own offset 1 ps from the deck's and the start AIM_TOLERANCE from
+# its aim. The margin must stay inside one acquisition step, as in lock.
+START_MARGIN   = 3e-12
+AIM_TOLERANCE  = 1e-12
+
+# Fewest divided periods after the start edge that the open run at the preset
+# must hold for the held-open correction
+HELD_PERIODS   = 2
 
 # Fit settings (band given by the survey): the proportional code up and back
 # down, then whole segments and single units
@@ -255,19 +265,65 @@ def model_step(parameters, preset, start_error, cycles=CLOSED_CYCLES, steps=STEP
 # ==============================================================================
 
 def open_errors(first_error, slip, cycles, steps):
-    """e of a run held open: the first error, the slip of a cycle, and the
-    reference steps."""
-    errors = first_error + slip * np.arange(cycles)
+    """e of a run held open: the first error, the slip of each cycle, and the
+    reference steps. slip is one value for every cycle or one for each cycle
+    from the second on."""
+    slips = np.asarray(slip, dtype=float)
+    if slips.ndim == 0:
+        slips = np.full(cycles - 1, float(slips))
+    if slips.shape != (cycles - 1,) or not np.all(np.isfinite(slips)):
+        raise MeasurementError(f"{slips.size} slips for a held-open run of {cycles} cycles")
+    errors = first_error + np.concatenate([[0.0], np.cumsum(slips)])
     for cycle, delay in steps:
         errors[cycle:] -= delay
     return errors
 
 
-def correction(errors, first_error, slip, steps):
+def held_open_slips(div_edges, start, cycles):
+    """Slip of each cycle after the first of a run held open at the preset
+    codes, from the open run's divided periods after its start edge, and the
+    count of them the run holds.
+
+    The open run ends a few cycles after the start edge, and the last period
+    it holds is taken for every later cycle.
+    """
+    edges = np.asarray(div_edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasurementError("the open run's divided edges are empty or hold nan or inf")
+    index = int(np.argmin(np.abs(edges - start)))
+    if abs(edges[index] - start) > REF_PERIOD / 100:
+        raise MeasurementError(f"the open run has no divided edge at the start edge {start:.4e} s")
+    slips = np.diff(edges[index:]) - REF_PERIOD
+    if slips.size < HELD_PERIODS:
+        raise MeasurementError(f"the open run holds {slips.size} divided periods after the "
+                               f"start edge, fewer than {HELD_PERIODS}")
+    if np.any(np.abs(slips) > REF_PERIOD / 8):
+        raise MeasurementError("a divided period of the open run after the start edge is "
+                               "not one reference period")
+    held = min(slips.size, cycles - 1)
+    return np.concatenate([slips[:held], np.full(cycles - 1 - held, slips[-1])]), held
+
+
+def settled_frequency(slips):
+    """Frequency of the divided edge over the last divided period that the
+    open run holds after the start edge."""
+    slips = np.asarray(slips, dtype=float)
+    if slips.ndim != 1 or slips.size == 0 or not np.isfinite(slips[-1]) \
+            or not abs(slips[-1]) < REF_PERIOD / 8:
+        raise MeasurementError("no divided period after the start edge to take a frequency from")
+    return DIVIDE / (REF_PERIOD + float(slips[-1]))
+
+
+def correction(errors, held_open):
+    """e less the e of the same run held open, cycle by cycle."""
     errors = np.asarray(errors, dtype=float)
+    held_open = np.asarray(held_open, dtype=float)
     if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
         raise MeasurementError("the phase errors are empty or hold nan or inf")
-    return errors - open_errors(first_error, slip, errors.size, steps)
+    if held_open.shape != errors.shape or not np.all(np.isfinite(held_open)):
+        raise MeasurementError(f"a held-open run of {held_open.shape} cycles cannot be "
+                               f"taken from one of {errors.shape}")
+    return errors - held_open
 
 
 def correction_mismatch(model, transistors):
@@ -284,6 +340,47 @@ def correction_mismatch(model, transistors):
     if reference == 0:
         raise MeasurementError("the transistor run has no correction after the step")
     return 100 * float(np.sqrt(np.mean((model - transistors) ** 2))) / reference
+
+
+def worst_mismatch(mismatches):
+    """The worst of the steps' mismatches, with its index."""
+    values = np.asarray(mismatches, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"no mismatch to judge in {mismatches!r}")
+    index = int(np.argmax(values))
+    return float(values[index]), index
+
+
+def pre_step_decisions(transistors, model, first_step):
+    """Decisions of both runs before the first step; the runs must agree on
+    every one."""
+    lists = []
+    for name, decisions in (("transistor", transistors), ("model", model)):
+        values = np.asarray(decisions)
+        if values.ndim != 1 or values.size < first_step or first_step < 1:
+            raise MeasurementError(f"the {name} run has no decision for each of the "
+                                   f"{first_step} cycles before the step")
+        values = values[:first_step]
+        if not np.all(np.isin(values, (0, 1))):
+            raise MeasurementError(f"the {name} run's decisions {values.tolist()} are not bits")
+        lists.append([int(value) for value in values])
+    return lists[0], lists[1], lists[0] == lists[1]
+
+
+def start_aim(offset, margin=START_MARGIN):
+    """First phase error aimed at, past the detector offset by the margin."""
+    if not np.isfinite(offset):
+        raise MeasurementError(f"detector offset {offset!r} is not a number")
+    return float(offset) + margin
+
+
+def acquisition_step(prop_move, prop_gain):
+    """Phase that one acquisition step of the proportional code moves in a
+    reference cycle (s)."""
+    if not prop_move > 0 or not prop_gain > 0:
+        raise MeasurementError(f"no acquisition step from a move of {prop_move} half-units "
+                               f"at {prop_gain:.4g} Hz each")
+    return REF_PERIOD * prop_move * prop_gain / F_TARGET
 
 
 def response(errors, corrections, step_cycle, delay, length=RESPONSE):
@@ -357,8 +454,8 @@ class ClosedRun:
     code_delay:  float        # reference at the flop to the bank gates
 
 
-def closed_run(bench, preset, open_run, name="closed", cycles=CLOSED_CYCLES, steps=STEPS,
-               start_error=loopdeck.START_AIM, hold_acquisition=True):
+def closed_run(bench, preset, open_run, start_error, name="closed", cycles=CLOSED_CYCLES,
+               steps=STEPS, hold_acquisition=True):
     edges = loopdeck.aligned_ref_edges(open_run.start, open_run.frequency, 0.0,
                                        open_run.refbuf_delay, cycles, steps,
                                        bench.logic_delay, start_error)
@@ -433,8 +530,8 @@ def full_loop(bench):
     """Whole transistor loop, 64 cycles from preset codes in the acquisition gear."""
     preset, oscillator, _, _, open_run, _, _, _ = find_preset(bench)
     fine_gain = oscillator.fine_gain
-    run = closed_run(bench, preset, open_run, name="full", cycles=SETTLE_CYCLES, steps=(),
-                     start_error=START_ERROR, hold_acquisition=False)
+    run = closed_run(bench, preset, open_run, START_ERROR, name="full", cycles=SETTLE_CYCLES,
+                     steps=(), hold_acquisition=False)
     errors, counts, codes = run.errors, run.counts, run.codes
     # the record is kept for a loop that does not settle too
     record = {"corner": bench.corner, "run": "whole transistor loop",
@@ -464,41 +561,54 @@ def full_loop(bench):
 def main():
     bench = loopdeck.Bench.from_environment()
 
+    # the model's decks follow the settling run, so that the closed run can aim
+    # at the detector offset
     def settle(preset, oscillator, anchor):
-        return settling_run(bench, oscillator, preset, anchor.refbuf_delay, anchor.rise,
-                            anchor.lag)
+        settled = settling_run(bench, oscillator, preset, anchor.refbuf_delay, anchor.rise,
+                               anchor.lag)
+        return settled, model_settings(bench)
 
-    preset, oscillator, survey, fitted_f0, open_run, feedthrough, anchor, settled = \
+    preset, oscillator, survey, fitted_f0, open_run, feedthrough, anchor, done = \
         find_preset(bench, settle)
-    settle_errors, settle_codes = settled
+    (settle_errors, settle_codes), model_parameters = done
     fine_gain, prop_gain = oscillator.fine_gain, oscillator.prop_gain
     start_error_units = (open_run.frequency - F_TARGET) / fine_gain
 
-    # the model's decks go beside the closed run
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        closed_job = pool.submit(closed_run, bench, preset, open_run)
-        model_parameters = model_settings(bench)
-        closed = closed_job.result()
+    aim = start_aim(model_parameters["offset"])
+    closed = closed_run(bench, preset, open_run, aim)
+    errors = closed.errors
+    slips, held_periods = held_open_slips(open_run.div_edges, open_run.start, errors.size)
 
-    # the model's preset band is anchored on the open run at the preset codes
-    at_preset = dataclasses.replace(oscillator, anchor_hz=open_run.frequency,
-                                    anchor_code=preset.fine)
+    # The model's preset band is anchored on the open run's last divided period
+    # after the start edge, because the tank still speeds up over the open
+    # run's window and its mean frequency left the model 0.47 ps a cycle slow
+    # at typ
+    settled_hz = settled_frequency(slips)
+    at_preset = dataclasses.replace(oscillator, anchor_hz=settled_hz, anchor_code=preset.fine)
     model_parameters.update(band_parameters(at_preset, preset.band, survey))
     unit_delay = preset.delay / (preset.fine - 128) if abs(preset.fine - 128) >= MIN_UNITS \
         else feedthrough[2]
     model_parameters.update({"feedthrough_rise": unit_delay, "feedthrough_fall": unit_delay,
                              "output_delay": closed.code_delay / REF_PERIOD})
 
-    # slip a cycle of each run held open at the preset codes
-    errors = closed.errors
-    slip = open_run.period - REF_PERIOD
     try:
         model, table, settings = model_step(model_parameters, preset, errors[0])
     except (sampled_loop.LoopError, oscillator_model.OscillatorError, ControllerError) as error:
         fail(f"the model's step run stopped: {error}")
+
+    # each run held open at the preset codes: the transistors' open run cycle
+    # by cycle, the model's band table
+    start_slip = open_run.period - REF_PERIOD
     model_slip = DIVIDE / table.frequency(preset.band, preset.fine) - REF_PERIOD
-    transistor_correction = correction(errors, errors[0], slip, STEPS)
-    model_correction = correction(model.errors, model.errors[0], model_slip, STEPS)
+    transistor_open = open_errors(errors[0], slips, errors.size, STEPS)
+    model_open = open_errors(model.errors[0], model_slip, model.errors.size, STEPS)
+    transistor_correction = correction(errors, transistor_open)
+    model_correction = correction(model.errors, model_open)
+
+    first_step = STEPS[0][0]
+    transistor_before, model_before, decisions_agree = pre_step_decisions(
+        closed.decisions, model.decisions, first_step)
+    step_phase = acquisition_step(abs(int(model.prop[1]) - int(model.prop[0])), prop_gain)
 
     # settling run
     cycles = settle_cycles(settle_errors, SETTLE_TOL, SETTLE_HOLD)
@@ -516,6 +626,7 @@ def main():
         "model_feedthrough_ps":   unit_delay * 1e12,
         "open_f_ghz":             anchor.frequency / 1e9,
         "open_preset_f_ghz":      open_run.frequency / 1e9,
+        "settled_f_ghz":          settled_hz / 1e9,
         "preset_band":            preset.band,
         "survey_b03_ghz":         survey[0] / 1e9,
         "survey_b07_ghz":         survey[1] / 1e9,
@@ -532,6 +643,9 @@ def main():
         "start_after_lead_ns":    (open_run.start - loopdeck.lead_edges()[-1]) * 1e9,
         "start_drift_ps":         open_run.drift * 1e12,
         "closed_drift_ps":        closed.drift * 1e12,
+        "start_margin_ps":        START_MARGIN * 1e12,
+        "acquisition_step_ps":    step_phase * 1e12,
+        "start_aim_ps":           aim * 1e12,
         "start_error_ps":         errors[0] * 1e12,
         "count_min":              int(min(closed.counts)),
         "count_max":              int(max(closed.counts)),
@@ -542,6 +656,15 @@ def main():
         "model_kickback_max_ps":  max(settings.edge_shift.shifts) * 1e12,
         "power_mw":               closed.power * 1e3,
     }
+    for cycle, (transistor, modelled) in enumerate(zip(transistor_before, model_before)):
+        figures[f"pre_step_transistor_decision_{cycle}"] = transistor
+        figures[f"pre_step_model_decision_{cycle}"] = modelled
+    figures["pre_step_decisions_agree"] = int(decisions_agree)
+    figures["start_period_slip_ps"] = start_slip * 1e12
+    figures["held_open_slip_ps"] = float(np.mean(slips)) * 1e12
+    figures["held_open_last_slip_ps"] = slips[-1] * 1e12
+    figures["held_open_periods"] = held_periods
+    figures["model_slip_ps"] = model_slip * 1e12
 
     units = np.array([row["frequency_units"] for row in closed.codes])
     mismatches, signs = [], []
@@ -564,7 +687,9 @@ def main():
             figures[f"step_{tag}_{run}_answer_cycle"] = -1 if answer is None else answer
         figures[f"step_{tag}_mismatch_pct"] = mismatch
     figures["correction_sign_right"] = int(all(signs))
-    figures["step_mismatch_pct"] = mismatches[0]
+    worst, index = worst_mismatch(mismatches)
+    figures["step_mismatch_pct"] = worst
+    figures["step_worst_cycle"] = STEPS[index][0]
     figures.update({f"cpu_{name}_s": seconds for name, seconds in bench.cpu_seconds.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -575,7 +700,10 @@ def main():
               "closed_errors_ps": (errors * 1e12).tolist(),
               "closed_codes": closed.codes,
               "closed_decisions": closed.decisions.tolist(),
-              "open_slip_ps": slip * 1e12,
+              "open_slip_ps": start_slip * 1e12,
+              "held_open_slips_ps": (slips * 1e12).tolist(),
+              "open_div_edges_s": open_run.div_edges.tolist(),
+              "open_start_s": open_run.start,
               "model_errors_ps": (model.errors * 1e12).tolist(),
               "model_decisions": model.decisions.tolist(),
               "model_slip_ps": model_slip * 1e12,
@@ -591,8 +719,15 @@ def main():
         fail(f"divided period is not {DIVIDE} tank cycles: {closed.counts}")
     if not abs(open_run.drift) < START_DRIFT:
         fail(f"the divided period drifted {open_run.drift * 1e12:.2f} ps at the start edge")
-    if not abs(errors[0]) < START_LIMIT:
-        fail(f"the closed run started {errors[0] * 1e12:.2f} ps from lock")
+    if not START_MARGIN < step_phase:
+        fail(f"the start margin of {START_MARGIN * 1e12:.2f} ps is not inside one acquisition "
+             f"step of {step_phase * 1e12:.2f} ps")
+    if not abs(errors[0] - aim) < AIM_TOLERANCE:
+        fail(f"the closed run started at {errors[0] * 1e12:.2f} ps, "
+             f"{(errors[0] - aim) * 1e12:+.2f} ps from its aim of {aim * 1e12:.2f} ps")
+    if not decisions_agree:
+        fail(f"the runs decided {transistor_before} (transistors) and {model_before} (model) "
+             f"before the step")
     if not all(signs):
         fail("the loop corrected a phase step in the wrong direction")
 

@@ -59,10 +59,6 @@ LOGIC_LIBRARY = "clockgen_cosim.so"
 DIVIDER_WARMUP = 9e-9
 START_DRIFT    = 0.3e-12
 
-# Kickback of the detector delays div125's crossing while the reference leads
-# it, so the first aligned edge is aimed this far behind the divided edge
-START_AIM = -0.5e-12
-
 # Fit runs: each setting held 4 ns and measured once the tank has settled.
 # The first setting is held FIT_LEAD longer, because the start moves the
 # current source's gate and the frequency settles over about 6 ns after it
@@ -262,7 +258,7 @@ def start_edge(div_edges, tank_rises):
 
 
 def aligned_ref_edges(first, frequency, shift_hz, refbuf_delay, cycles, steps, delay,
-                      start_error=START_AIM):
+                      start_error):
     """Lead-in edges as in the open run, then edges whose buffered crossings at
     the flops fall on the divided edges from the open run's edge first, earlier
     by start_error. A preset shift_hz away from the open run's codes moves
@@ -649,6 +645,21 @@ def hold_release(edge, delay, spacing=REF_PERIOD):
     return edge - spacing / 2 + delay
 
 
+# div125 and div125_b at the flop through one rising edge of div125, each a sum
+# of tanh steps (share, slope, centre) in the time from div125's crossing over
+# its 10-90 % time. They are fitted to the real last stage and its loads in the
+# detector bench (their mean at typ, slow and fast, within 0.007 of vdd), which rises
+# more slowly through mid-rail than one tanh of the same 10-90 % time; that
+# tanh moved the detector's split by 1 ps at slow.
+EDGE_RISE = ((0.6383, 2.3469, -0.1618), (0.0171, 3.4101, 1.1357), (0.3446, 3.4235, 0.2140))
+EDGE_FALL = ((0.0959, 3.8853, -0.5984), (0.7635, 2.3359, -0.0134), (0.1406, 5.5497, 0.2432))
+
+
+def edge_expression(steps):
+    return " + ".join(f"{share}*(1 + tanh({slope}*(v(edge_time) - ({centre}))))/2"
+                      for share, slope, centre in steps)
+
+
 def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, rise, lag):
     edges = free_ref_edges(cycles)
     first = settle_first_edge()
@@ -683,6 +694,22 @@ def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, ri
              "xtap div_tap div125 vdd 0 sg13g2_buf_1",
              "xdummy div_dummy div125_b vdd 0 sg13g2_buf_1",
              "",
+             "* loads of the analog top and the divider's last stage; an inverter stands",
+             "* in for the retiming flop's data gates on div125, as x_d_dummy on div125_b",
+             "c_clk_ref clk_ref 0 20f",
+             "c_bb bb 0 4f",
+             "c_fd fd 0 4f",
+             "c_bb_b bb_b 0 2f",
+             "c_fd_b fd_b 0 2f",
+             "xretime_load retime_load div125 vdd 0 sg13g2_inv_1",
+             "xd_dummy d_dummy div125_b vdd 0 sg13g2_inv_1",
+             "c_div125 div125 0 5f",
+             "c_div125_b div125_b 0 5f",
+             "c_div125q div125q 0 3f",
+             "c_div125q_b div125q_b 0 3f",
+             "c_tap_dummy div_dummy 0 15f",
+             "c_d_dummy d_dummy 0 1f",
+             "",
              "* behavioural oscillator and dividers, fitted to the transistor runs",
              "* phase node counts divided cycles, one volt a cycle; frequency node in GHz",
              f".param f_anchor={oscillator.anchor_hz:.9e} c_anchor={oscillator.anchor_code} "
@@ -694,8 +721,11 @@ def settle_deck(bench, oscillator, preset, cycles, start_error, refbuf_delay, ri
              "bphase 0 phase i = time > 0 ? v(freq)/32 : 0",
              "cphase phase 0 1n",
              "rphase phase 0 1e12",
-             f"bdiv div_src 0 v = {{vdd}}/2*(1 + tanh({sharpness:.4f}*sin(2*pi*v(phase))))",
-             f"bdivb divb_src 0 v = {{vdd}}/2*(1 - tanh({sharpness:.4f}*sin(2*pi*v(phase))))",
+             "* time from div125's nearest crossing over its 10-90 % time, within 0.3 %",
+             "* through the edge",
+             f"bedge edge_time 0 v = sin(2*pi*v(phase))*{REF_PERIOD / (2 * np.pi * rise):.6f}",
+             f"bdiv div_src 0 v = {{vdd}}*({edge_expression(EDGE_RISE)})",
+             f"bdivb divb_src 0 v = {{vdd}}*(1 - ({edge_expression(EDGE_FALL)}))",
              f"bdivq divq_src 0 v = {{vdd}}/2*(1 + tanh({sharpness:.4f}*sin(2*pi*(v(phase) - {lag / REF_PERIOD:.6f}))))",
              f"bdivqb divqb_src 0 v = {{vdd}}/2*(1 - tanh({sharpness:.4f}*sin(2*pi*(v(phase) - {lag / REF_PERIOD:.6f}))))",
              "rdiv div_src div125 100",

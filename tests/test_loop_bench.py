@@ -33,10 +33,12 @@ def parameters(oscillator=OSCILLATOR, **changes):
     return values
 
 
-def model_correction(values, start_error=-0.5 * PS, steps=loop.STEPS):
-    trace, table, _ = loop.model_step(values, PRESET, start_error, steps=steps)
+def model_correction(values, start_error=-0.5 * PS, steps=loop.STEPS, hold_open=0):
+    trace, table, _ = loop.model_step(values, PRESET, start_error, steps=steps,
+                                      hold_open=hold_open)
     slip = 32 / table.frequency(PRESET.band, PRESET.fine) - 8e-9
-    return trace, loop.correction(trace.errors, trace.errors[0], slip, steps)
+    held_open = loop.open_errors(trace.errors[0], slip, trace.errors.size, steps)
+    return trace, loop.correction(trace.errors, held_open)
 
 
 def first_window(values):
@@ -80,14 +82,193 @@ def test_correction_removes_the_open_loop_run():
     steps = ((1, 20 * PS), (5, -20 * PS))
     errors = loop.open_errors(-0.5 * PS, 0.1 * PS, 9, steps)
     assert errors[:3] == pytest.approx(np.array([-0.5, -20.4, -20.3]) * PS)
-    assert loop.correction(errors, errors[0], 0.1 * PS, steps) == pytest.approx(np.zeros(9))
-    swapped = loop.correction(errors, errors[0], 0.1 * PS, ((1, -20 * PS), (5, 20 * PS)))
-    assert swapped[1:5] == pytest.approx(np.full(4, -40 * PS))
+    held_open = loop.open_errors(errors[0], 0.1 * PS, 9, steps)
+    assert loop.correction(errors, held_open) == pytest.approx(np.zeros(9))
+    swapped = loop.open_errors(errors[0], 0.1 * PS, 9, ((1, -20 * PS), (5, 20 * PS)))
+    assert loop.correction(errors, swapped)[1:5] == pytest.approx(np.full(4, -40 * PS))
 
 
-def test_garbled_errors_fail():
+def test_open_errors_take_a_slip_for_each_cycle():
+    slips = np.array([0.4, -0.3, -0.5]) * PS
+    errors = loop.open_errors(-3.0 * PS, slips, 4, ((1, 20 * PS),))
+    assert errors == pytest.approx(np.array([-3.0, -22.6, -22.9, -23.4]) * PS)
+
+
+@pytest.mark.parametrize("slips", [np.zeros(2), np.zeros(4), np.array([0.0, np.nan, 0.0])],
+                         ids=["short", "long", "nan"])
+def test_open_errors_with_garbled_slips_fail(slips):
     with pytest.raises(MeasurementError):
-        loop.correction([0.0, np.inf], 0.0, 0.0, ())
+        loop.open_errors(0.0, slips, 4, ())
+
+
+@pytest.mark.parametrize("errors, held_open", [
+    ([0.0, np.inf], [0.0, 0.0]),
+    ([0.0, 1.0], [0.0]),
+    ([], []),
+    ([0.0, 1.0], [0.0, np.nan]),
+], ids=["inf", "lengths", "empty", "nan held open"])
+def test_garbled_errors_fail(errors, held_open):
+    with pytest.raises(MeasurementError):
+        loop.correction(errors, held_open)
+
+
+# ==============================================================================
+# Held-open run of the transistors
+# ==============================================================================
+
+# Divided periods less 8 ns of the typical open run at the preset codes
+# around its start edge (CI run of 0591436, schematic): the period ending at
+# the start edge carries the divider's start drift, and the tank still speeds
+# up by a shrinking amount after it
+CREEP = np.array([-6.065, 0.419, -0.272, -0.511, -0.592]) * PS
+
+
+def creeping_edges(periods=CREEP):
+    edges = 25e-9 + np.concatenate([[0.0], np.cumsum(8e-9 + periods)])
+    return edges, edges[2]
+
+
+def test_held_open_slips_known_answer():
+    """The periods after the start edge, cycle by cycle, then the last held."""
+    edges, start = creeping_edges()
+    slips, held = loop.held_open_slips(edges, start, 7)
+    assert held == 3
+    assert slips == pytest.approx(np.array([-0.272, -0.511, -0.592, -0.592, -0.592, -0.592]) * PS,
+                                  abs=1e-6 * PS)
+
+
+def test_held_open_slips_stop_at_the_run():
+    edges, start = creeping_edges()
+    slips, held = loop.held_open_slips(edges, start, 3)
+    assert held == 2
+    assert slips == pytest.approx(np.array([-0.272, -0.511]) * PS, abs=1e-6 * PS)
+
+
+def test_held_open_run_leaves_no_correction_where_one_period_left_eight_ps():
+    """A transistor run that only creeps as its open run does has no
+    correction with the slips cycle by cycle; the one period at the start
+    edge would have given it 7.7 ps by cycle 8."""
+    edges, start = creeping_edges(np.concatenate([CREEP, np.full(5, -0.592 * PS)]))
+    slips, _ = loop.held_open_slips(edges, start, 9)
+    run = loop.open_errors(-3.0 * PS, slips, 9, loop.STEPS[:1])
+    assert loop.correction(run, loop.open_errors(-3.0 * PS, slips, 9, loop.STEPS[:1])) \
+        == pytest.approx(np.zeros(9), abs=1e-6 * PS)
+    one_period = loop.open_errors(-3.0 * PS, CREEP[1], 9, loop.STEPS[:1])
+    assert loop.correction(run, one_period)[8] == pytest.approx(-7.687 * PS, abs=0.001 * PS)
+
+
+def test_settled_frequency_known_answer():
+    """A last period 0.592 ps short of 8 ns is 4.000296 GHz."""
+    slips = np.array([-0.272, -0.511, -0.592]) * PS
+    assert loop.settled_frequency(slips) == pytest.approx(4.000296e9, rel=1e-7)
+    assert loop.settled_frequency(-slips) == pytest.approx(3.999704e9, rel=1e-7)
+
+
+@pytest.mark.parametrize("slips", [[], [0.0, np.nan], [0.0, 2e-9]], ids=["empty", "nan", "slipped"])
+def test_settled_frequency_without_a_period_fails(slips):
+    with pytest.raises(MeasurementError):
+        loop.settled_frequency(slips)
+
+
+def test_model_anchored_on_the_settled_period_slips_as_it():
+    """The model's held-open slip at the preset is the open run's last period."""
+    slips = np.array([-0.272, -0.511, -0.592]) * PS
+    preset = dataclasses.replace(OSCILLATOR, anchor_hz=loop.settled_frequency(slips),
+                                 anchor_code=PRESET.fine)
+    table, _ = model_bench.model_inputs(parameters(preset))
+    slip = 32 / table.frequency(PRESET.band, PRESET.fine) - 8e-9
+    assert slip == pytest.approx(-0.592 * PS, abs=1e-4 * PS)
+
+
+@pytest.mark.parametrize("case", ["off edge", "short", "missing edge", "nan", "empty"])
+def test_garbled_open_run_fails(case):
+    edges, start = creeping_edges()
+    if case == "off edge":
+        start += 1e-9
+    elif case == "short":
+        start = edges[-2]
+    elif case == "missing edge":
+        edges = np.delete(edges, 3)
+    elif case == "nan":
+        edges[3] = np.nan
+    else:
+        edges = np.array([])
+    with pytest.raises(MeasurementError):
+        loop.held_open_slips(edges, start, 9)
+
+
+# ==============================================================================
+# Start and pre-step decisions
+# ==============================================================================
+
+@pytest.mark.parametrize("offset, aim", [(-6.71 * PS, -3.71 * PS), (1.50 * PS, 4.50 * PS)])
+def test_start_aim_lies_above_the_offset(offset, aim):
+    assert loop.start_aim(offset) == pytest.approx(aim)
+
+
+def test_start_aim_needs_an_offset():
+    with pytest.raises(MeasurementError):
+        loop.start_aim(float("nan"))
+
+
+def test_acquisition_step_known_answer():
+    """Eight proportional half-units of 0.225 MHz move e by 3.6 ps a cycle."""
+    assert loop.acquisition_step(8, 0.225e6) == pytest.approx(3.6 * PS)
+    assert loop.START_MARGIN < loop.acquisition_step(8, 0.209e6)
+
+
+@pytest.mark.parametrize("move, gain", [(0, 0.225e6), (8, -0.225e6), (8, float("nan"))])
+def test_acquisition_step_without_a_move_fails(move, gain):
+    with pytest.raises(MeasurementError):
+        loop.acquisition_step(move, gain)
+
+
+@pytest.mark.parametrize("side, decision", [(1, 0), (-1, 1)])
+def test_model_decides_the_side_of_its_start(side, decision):
+    """Started the margin above its offset the model decides bb = 0, below it 1."""
+    values = parameters()
+    start = values["offset"] + side * loop.START_MARGIN
+    trace, _ = model_correction(values, start_error=start)
+    assert trace.decisions[0] == decision
+
+
+def test_pre_step_decisions_agree_and_differ():
+    assert loop.pre_step_decisions([0, 1, 1], [0, 1, 0], 1) == ([0], [0], True)
+    assert loop.pre_step_decisions([0, 1], [1, 1], 1) == ([0], [1], False)
+    assert loop.pre_step_decisions(np.array([1, 0, 1]), np.array([1, 1, 1]), 2) \
+        == ([1, 0], [1, 1], False)
+
+
+@pytest.mark.parametrize("transistors, model, first_step", [
+    ([], [0, 1], 1),
+    ([0, 1], [0], 2),
+    ([0, 2], [0, 1], 2),
+    ([0.5, 1], [0, 1], 1),
+    ([0, 1], [0, 1], 0),
+], ids=["missing transistors", "missing model", "not a bit", "half", "no step"])
+def test_garbled_pre_step_decisions_fail(transistors, model, first_step):
+    with pytest.raises(MeasurementError):
+        loop.pre_step_decisions(transistors, model, first_step)
+
+
+# ==============================================================================
+# Worst step
+# ==============================================================================
+
+@pytest.mark.parametrize("mismatches, worst, index", [
+    ([140.7, 76.5], 140.7, 0),
+    ([76.5, 140.7], 140.7, 1),
+    ([17.2, 68.8], 68.8, 1),
+])
+def test_worst_mismatch_in_both_orders(mismatches, worst, index):
+    assert loop.worst_mismatch(mismatches) == (pytest.approx(worst), index)
+
+
+@pytest.mark.parametrize("mismatches", [[], [12.0, float("nan")], [[1.0, 2.0]]],
+                         ids=["empty", "nan", "shape"])
+def test_garbled_mismatches_fail(mismatches):
+    with pytest.raises(MeasurementError):
+        loop.worst_mismatch(mismatches)
 
 
 # ==============================================================================
@@ -121,9 +302,7 @@ def test_model_starts_from_the_first_error():
 
 
 def test_model_held_open_has_only_the_kickback():
-    trace, table, _ = loop.model_step(parameters(), PRESET, -0.5 * PS, hold_open=1)
-    slip = 32 / table.frequency(PRESET.band, PRESET.fine) - 8e-9
-    moved = loop.correction(trace.errors, trace.errors[0], slip, loop.STEPS)
+    trace, moved = model_correction(parameters(), hold_open=1)
     assert np.max(np.abs(moved)) < 0.5 * PS
     assert list(trace.prop) == [16] * loop.CLOSED_CYCLES
 

@@ -11,12 +11,12 @@ The runs of the bench are listed below.
 | survey | swo with cml_div2, one tspc_div2, rx_amp, bias | codes from sources | bands 3, 7, 11 and 14 at fine 128, one run each | preset band |
 | fit | as survey | codes from sources | preset band, fine 96 with the proportional code 16, 24 and 16 again, fine 160, fine 111 | fine, unit and proportional gain, code feedthrough |
 | open | every block on transistors | cosimulated, loop held open | preset band, fine 128, six cycles after the lead-in | frequency at fine 128, refbuf delay, div125 edge, div125q lag |
-| open at the preset | as open | as open | preset codes, six cycles after the lead-in | frequency at the preset, divided edges and their drift, the preset's delay change |
+| open at the preset | as open | as open | preset codes, six cycles after the lead-in | frequency at the preset, divided edges and their drift, the preset's delay change, the transistor run held open |
 | settling | refbuf, both sa_flop, clock-root and tap loads on transistors; oscillator and dividers behavioural | cosimulated | preset codes, acquisition gear, 20 ps of phase error | settle_cycles |
-| transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, reference 20 ps later at cycle 1 and 20 ps earlier at cycle 9 | start drift and error, count of 32, sign of each correction, logic output delay, power, step response |
+| transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, 3 ps above the detector offset, reference 20 ps later at cycle 1 and 20 ps earlier at cycle 9 | start drift and error, count of 32, sign of each correction, logic output delay, power, step response |
 | model detector, divider and shift | refbuf and both sa_flop; the divider chain; the last divider stage with both sa_flop | none | the model bench's decks | detector offset, fd window and kickback of the model |
 
-Each surveyed band starts from its own operating point, because a band switch needs several nanoseconds to close and a band stepped within one transient was read before it had arrived (doc/notes/osc-band-switch-settling.md). The open runs hold six divided cycles. With the current-limited core and four cycles, the divider's delay still changed by 0.43, 0.87 and 0.32 ps in the last period at slow, typ and fast (loop bench, open runs at revision 5ffc8c0, schematic), shrinking by about 0.4 a cycle, so two more periods were added. The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The open run at the preset codes and the settling run go side by side next, and the transistor run follows with the model's three decks beside it. The survey and fit runs hold their first setting 6 ns before the first window, because the tank's frequency settles over about 6 ns after the start, while the current source's gate recovers (doc/notes/loop-fit-start.md). Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
+Each surveyed band starts from its own operating point, because a band switch needs several nanoseconds to close and a band stepped within one transient was read before it had arrived (doc/notes/osc-band-switch-settling.md). The open runs hold six divided cycles. With the current-limited core and four cycles, the divider's delay still changed by 0.43, 0.87 and 0.32 ps in the last period at slow, typ and fast (loop bench, open runs at revision 5ffc8c0, schematic), shrinking by about 0.4 a cycle, so two more periods were added. The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The open run at the preset codes goes next, beside the settling run and then the model's three decks, because the transistor run aims its start at the detector offset of the detector deck. The transistor run follows alone. The survey and fit runs hold their first setting 6 ns before the first window, because the tank's frequency settles over about 6 ns after the start, while the current source's gate recovers (doc/notes/loop-fit-start.md). Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
 
 ## 2. Settling run
 
@@ -28,30 +28,34 @@ The run starts the loop at the preset codes with the divided edge 20 ps late at 
 
 The deck holds clockgen_analog (swo, divider, refbuf, both sa_flop, rx_amp into 100 fF and bias), the clock root with its 30 fF load and the cosimulated logic. The logic drives the core's control pins, whose first stages are kit standard-cell inverters. No behavioural block is in the deck.
 
-The run repeats the start-up of the open run at the preset codes with the loop held open, so its deck is the same as that run's until the release. It starts on the first divided edge of that run, more than 9 ns after the lead-in, whose period holds 32 tank periods within 0.3 ps, because the divider's delay keeps growing for two to three divided cycles after the tank starts. The reference edges are placed so that their crossings at the flops fall 0.5 ps behind those divided edges, earlier by the measured refbuf delay. The offset keeps the first edge clear of the detector's kickback, which delays div125 while the reference leads it. The drift is judged at the start edge of the open run at the preset codes, because in the transistor run the aligned reference's kickback moves the divided edges by up to 0.5 ps; the transistor run's own figure is printed beside it (loop.closed_drift_ps). The loop is released in the acquisition gear, the reference steps 20 ps later at cycle 1 and 20 ps earlier at cycle 9, and the run lasts 17 cycles. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
+The run repeats the start-up of the open run at the preset codes with the loop held open, so its deck is the same as that run's until the release. It starts on the first divided edge of that run, more than 9 ns after the lead-in, whose period holds 32 tank periods within 0.3 ps, because the divider's delay keeps growing for two to three divided cycles after the tank starts. The reference edges are placed, earlier by the measured refbuf delay, so that the first phase error e[0], the divided edge less the reference's crossing at the flops, is aimed START_MARGIN (3 ps) above the detector offset of the bench's own detector deck. Both runs therefore decide bb = 0 at the first edge, as long as the loop's own offset lies within 1 ps of the deck's and the first error within 1 ps of its aim. The margin lies inside one acquisition step, the phase that the proportional code's acquisition step of 8 half-units moves in one cycle (3.6 ps at typ), as the loop's own dither in lock would. With the first decision of the other sign, the later reference's step reverses the codes at once. The drift is judged at the start edge of the open run at the preset codes, because in the transistor run the aligned reference's kickback moves the divided edges by up to 0.5 ps; the transistor run's own figure is printed beside it (loop.closed_drift_ps). The loop is released in the acquisition gear, the reference steps 20 ps later at cycle 1 and 20 ps earlier at cycle 9, and the run lasts 17 cycles. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
 
 The run must meet the start and sign conditions below, or the bench fails.
 
 | Condition | Rule |
 |---|---|
 | Start drift | both divided periods before the first step within 0.3 ps of 32 tank periods |
-| Start error | \|e[0]\| under 1 ps |
+| Start margin | START_MARGIN inside one acquisition step, from the fitted proportional gain |
+| Start error | e[0] within 1 ps of its aim, the detector offset plus START_MARGIN |
+| Pre-step decisions | the transistor run and the model take the same decision at every edge before the first step |
 | Count | 32 tank cycles in every divided period |
 | Decision | bb of the step edge itself is 1 for the later reference and 0 for the earlier |
 | Code move | the codes of the three cycles after the step lie on the step's side of the preset and have not moved back from the step cycle's own codes |
 | Recovery | e moves back toward zero over the six cycles after the step |
 
-In acquisition the proportional code follows the latest decision and the integral is held until the first sign change, so the codes do not move at a step whose decision repeats the one before it. One of the two steps always follows a decision of the other sign, and a loop frozen after its first cycle fails one of the two (doc/notes/loop-step-sign.md).
+In acquisition the proportional code follows the latest decision and the integral is held until the first sign change, so the codes do not move at a step whose decision repeats the one before it. One of the two steps always follows a decision of the other sign, and a loop frozen after its first cycle fails one of the two (doc/notes/loop-step-sign.md). The bench prints the aimed and reached first error (loop.start_aim_ps and loop.start_error_ps), the start drift, the margin and the acquisition step, and each run's decisions before the step (loop.pre_step_transistor_decision_0 and loop.pre_step_model_decision_0).
 
 The logic's output delay is measured in the same run, from each rising edge of the clock root to the first change of the proportional bank's gates (propb15 or propb16 inside the core) within half a cycle, and its median is printed as loop.logic_delay_ns. The same delay from the reference crossing at the flops sets the model's output delay.
 
 ## 4. Model agreement
 
-The bench runs the sampled model of doc/model.md beside the transistor run. It is the model of the model rows: the band table, loop parameters and controller that benches/model_bench.py builds through model_inputs and loop_settings, with the registers at their reset values and warm_start high as in the decks. The preset band follows the LC law through the frequency of the open run at the preset codes with the fitted gain of whole segments, and the other bands keep its shape, scaled by the survey. The detector offset, fd window and kickback come from the model bench's detector, divider and shift decks, run by this bench at the same corner. The code feedthrough comes from the two open runs and the output delay from the transistor run. With a preset within 4 units of code 128 the feedthrough would come from the fit run's step over whole segments, which none of the three corners needs. The model starts from the preset codes with the transistor run's first phase error and meets the same two reference steps.
+The bench runs the sampled model of doc/model.md beside the transistor run. It is the model of the model rows: the band table, loop parameters and controller that benches/model_bench.py builds through model_inputs and loop_settings, with the registers at their reset values and warm_start high as in the decks. The preset band follows the LC law through the frequency of the last divided period that the open run at the preset codes holds after the start edge (loop.settled_f_ghz), with the fitted gain of whole segments, and the other bands keep its shape, scaled by the survey. The tank still speeds up over the open run's window, and its mean frequency from 18 ns left the model's held-open slip 0.47 ps a cycle longer than the transistors' at typ, which moved the model's later decisions a cycle earlier. The detector offset, fd window and kickback come from the model bench's detector, divider and shift decks, run by this bench at the same corner. The code feedthrough comes from the two open runs and the output delay from the transistor run. With a preset within 4 units of code 128 the feedthrough would come from the fit run's step over whole segments, which none of the three corners needs. The model starts from the preset codes with the transistor run's first phase error and meets the same two reference steps.
 
-Each run's correction is its e less the e that the same run would have with the loop held open, that is its first error, the slip of a cycle at the preset codes and the reference steps. The transistors' slip comes from the divided period at the start edge in the open run at the preset codes, and the model's from its band table. loop.step_mismatch_pct is the rms over the eight cycles from the later reference's step (cycles 1 to 8) of the model's correction less the transistors', over the rms of the transistors' correction. The same figure over cycles 9 to 16 is printed as loop.step_earlier_mismatch_pct. Beside each, the bench prints for both runs the peak |e|, the recovery slope (the least-squares slope of the correction over the eight cycles) and the first cycle after the step whose correction has moved 1 ps toward undoing it.
+Each run's correction is its e less the e that the same run would have with the loop held open, that is its first error, the slips of its cycles at the preset codes and the reference steps. The model's slip comes from its band table. The transistors' slips come cycle by cycle from the divided periods that follow the start edge in the open run at the preset codes, and the last of them is held for the later cycles. The mismatch over a step is the rms over the eight cycles from that step of the model's correction less the transistors', over the rms of the transistors' correction. It is printed for the later reference's step (cycles 1 to 8, loop.step_later_mismatch_pct) and for the earlier reference's (cycles 9 to 16, loop.step_earlier_mismatch_pct), and loop.step_mismatch_pct, the row's figure, is the worse of the two. Beside each, the bench prints for both runs the peak |e|, the recovery slope (the least-squares slope of the correction over the eight cycles) and the first cycle after the step whose correction has moved 1 ps toward undoing it.
 
-The second window follows the first step's recovery, so it starts from whatever codes that recovery left. The figure of the row is therefore taken from the first window, which both runs enter from the same codes and first error.
+The second window follows the first step's recovery, so it starts from whatever codes that recovery left in each run. Both runs start from the same codes and first error and must take the same decisions before the first step, so a difference in the second window is the loop's own and counts as well.
+
+The held-open run is taken from the open run at the preset codes, whose deck is the transistor run's until the release. The period that ends at the start edge is not used alone, because it carries the divider's start drift and the tank still speeds up for a few cycles after it. In the CI run of commit 0591436 at typ (schematic) that period exceeded 8 ns by 0.42 ps, and the three periods after it fell short by 0.27, 0.51 and 0.59 ps, so one period held for every cycle left about 1 ps a cycle in the transistors' correction. The open run already holds three to four divided periods after the start edge at every corner. The same typical deck, run on to 176.5 ns past the transistor run's end outside the bench (working tree of 2026-12-22, schematic), took 1,055 s of CPU against 392 s, which would add a quarter to the bench's 2,430 s. Its periods settled 0.63 to 0.64 ps short of 8 ns from the fourth period after the start edge on, so holding the third period leaves 0.19 ps in the held-open error by cycle 8 and 0.54 ps by cycle 16, where the one period at the start edge left 7.9 and 16.3 ps. The bench therefore takes the periods the open run holds and holds the last one beyond them. Both slips are printed, the one period at the start edge (loop.start_period_slip_ps) and the mean of the slips taken (loop.held_open_slip_ps), with the last slip and the count of periods taken cycle by cycle. The CPU of the bench is unchanged.
 
 The shift deck drives one last divider stage (tspc_div2 with the tap buffer, its dummy, the retiming flop and the wire loads of the divider) from a 250 MHz source through a kit inverter, and the reference through 50 ohm into refbuf, both sa_flop and the clock root, as in the analog top. Its reference edges lead the divided edge by −50 to +50 ps, one lead a divided cycle, after two cycles 2 ns behind that give the undisturbed crossing. A last cycle 2 ns behind must return within 0.05 ps. The sampled model adds the shift at each cycle's lead to the error it reports, holding the end values beyond ±50 ps, and leaves the decision alone. A code change moves every later divided edge by the code feedthrough times the fine units of the change, a proportional half-unit counting half a unit. The feedthrough is the preset's delay change, the divided edge's shift at the start edge between the two open runs less the tank's, over the fine units from code 128 to the preset (doc/notes/loop-preset-delay.md). The fit run also prints the tank's phase step and the CML stage's delay change a fine unit where its codes change. Its windows begin 1.5 ns after each change, and at slow they gave 0.55 and −0.15 ps a unit for the proportional rise and fall and 0.03 ps a unit over whole segments. They are printed, and only the segment figure can serve, as the fallback above.
 
@@ -96,7 +100,7 @@ model_agreement is missed at every corner. The later reference's step is compare
 | Recovery slope (ps a cycle), transistors and model | 2.37, 3.50 | 2.76, 3.23 | 3.75, 3.90 |
 | First cycle that answers the step, transistors and model | 4, 1 | 3, 1 | 3, 1 |
 
-At every corner the transistor run decides bb = 0 at its first edge, with e[0] = −0.49 ps, while the model, with the bbpd deck's offset of +1.50 to +2.49 ps, decides 1. The two loops then meet the step with their codes 8 half-units apart, and the corrections differ by 3 to 6 ps from the step on. From the third cycle after the step the slopes of the two corrections agree (3.41 and 3.60 ps a cycle at typ, cycles 3 to 8), as doc/plots/step_response_typ.png shows; it was made from the typ records by `python3 model/plot_lock.py RUN doc/plots/lock_transient.png doc/plots/step_response_typ.png`. The settling runs settle to a mean e of −6.71, −7.69 and −5.01 ps, where the bbpd deck puts the detector's offset at +1.50, +2.49 and +1.50 ps, which is the same difference (doc/notes/loop-detector-offset.md). Bringing the bbpd deck, or the offset the model takes from it, to the detector as the loop drives it is the open fix.
+At every corner the transistor run decides bb = 0 at its first edge, with e[0] = −0.49 ps, while the model, with the bbpd deck's offset of +1.50 to +2.49 ps, decides 1. The two loops then meet the step with their codes 16 half-units apart (the transistors' proportional code at 24, the model's at 8), and the corrections differ by 3 to 6 ps from the step on. From the third cycle after the step the slopes of the two corrections agree (3.41 and 3.60 ps a cycle at typ, cycles 3 to 8), as doc/plots/step_response_typ.png shows; it was made from the typ records by `python3 model/plot_lock.py RUN doc/plots/lock_transient.png doc/plots/step_response_typ.png`. The settling runs settle to a mean e of −6.71, −7.69 and −5.01 ps, where the bbpd deck puts the detector's offset at +1.50, +2.49 and +1.50 ps, which is the same difference (doc/notes/loop-detector-offset.md). Bringing the bbpd deck, or the offset the model takes from it, to the detector as the loop drives it is the open fix.
 
 The attempts on model_agreement are recorded below. The rule changed twice, so only the last three rows score the same figure.
 
@@ -107,8 +111,30 @@ The attempts on model_agreement are recorded below. The rule changed twice, so o
 | Corrections cycle by cycle, voltage-limited core | 871fb3a, 197e48b | present rule | | 26.06, 43.86 | |
 | Current-limited core, tank creeping after the start | 4472c04 | present rule | 170.5 | 140.4 | 79.9 |
 | Filtered source mirror, fit lead | 6cd7983 | present rule | 141.3 | 68.0 | 49.7 |
+| Start 3 ps above the detector deck's offset, held-open run cycle by cycle, worst of both steps | 64c755a with the working tree of 2026-12-22 | present rule | 71.5 | | |
+| As above, model anchored on the settled period | 64c755a with the working tree of 2026-12-22 | present rule | 134.2 | | |
 
-The CPU time of each run is given below in seconds. The three corners ran side by side with other benches on the machine's eight cores.
+The loop bench with the rules of sections 3 and 4 was run at typ, `signoff sim -j 2 signoff/clockgen.toml loop --corner typ` on commit 64c755a with benches/loop.py and benches/loopdeck.py of the working tree of 2026-12-22 (schematic). Its figures are given below. An earlier run of the same tree, with the model still anchored on the open run's mean frequency from 18 ns (model slip −0.119 ps), gave the same transistor records and 1.23 and 71.53 %.
+
+| Figure | typ |
+|---|---|
+| Detector offset, detector deck (ps) | 1.50 |
+| First error e[0], aimed and reached (ps) | 4.50, 4.50 |
+| Start drift, open run at the preset and transistor run (ps) | 0.196, 0.186 |
+| Acquisition step in one cycle (ps) | 3.60 |
+| Decision before the step, transistors and model | 0, 0 |
+| Slip, one period at the start edge and mean of the slips taken (ps) | 0.419, −0.567 |
+| Slips taken cycle by cycle, the last held (ps) | −0.272, −0.511, −0.592 |
+| Model's held-open slip (ps) | −0.592 |
+| step_later_mismatch_pct | 1.21 |
+| step_earlier_mismatch_pct | 134.24 |
+| step_mismatch_pct, the worse (limit 20) | 134.24 |
+| settle_cycles, settling run | 23 |
+| Power, transistor run (mW) | 19.21 |
+
+Both runs decided bb = 0 before the step, and their corrections after the later reference's step agree within 1.21 %, with e within 0.6 ps of each other up to cycle 8. The transistors turned to bb = 0 at cycle 7 (e = −2.99 ps), which places their threshold between −7.01 and −2.99 ps. The model, with the detector deck's offset of +1.50 ps, turned only at cycle 9, at the earlier reference's step itself, so it met that step two cycles behind the transistors. Passed again through the same measurement with the model's offset set to the settling run's final mean of −6.97 ps, the same records give 1.21 and 2.18 %, and so does every offset tried from −6 to −3.2 ps (−6, −5, −4 and −3.2), while −7.5 and −2.5 ps give 69.4 and 71.5 % over the earlier step. The transistor run at that offset would start about 8.5 ps lower, so these figures show the size of the remaining difference and are not the row's. The row waits on the detector deck's offset (design review finding R53).
+
+The CPU time of each run of revision 6cd7983 is given below in seconds. The three corners ran side by side with other benches on the machine's eight cores. The two typical runs of the working tree of 2026-12-22 above hold the same runs over the same spans as before and took 2,312 and 2,525 s in all (the second: survey 172, fit 111, open 419, open at the preset 405, settling 246, model decks 143, transistor 1,029), against 2,430 s in the CI run of commit 0591436, with other benches on the machine. Each took 43 minutes on two cores. The model decks now run after the settling run, beside the open run at the preset, and the transistor run runs alone.
 
 | Run | typ | slow | fast |
 |---|---|---|---|

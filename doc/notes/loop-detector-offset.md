@@ -11,3 +11,7 @@ The detector's offset in the loop is not the bbpd deck's. The settling run, whic
 ## 3. Fix
 
 None is in place. The row's figure keeps the model bench's offset, as the model rows use it. Passed through the same measurement with the model's offset set to the settling run's final mean, the slow records give 1.91 % and 2.13 % for the two steps, so the rest of the model follows the transistors. The bbpd deck, or the offset that the model takes from it, must be brought to the detector as the loop drives it.
+
+## 4. Later change
+
+The transistor run no longer starts 0.5 ps behind the divided edge, between the two thresholds. Its first error is aimed 3 ps above the offset of the bench's own detector deck, from which the model takes its offset too, so both runs decide bb = 0 at the first edge as long as the loop's offset lies within 1 ps of the deck's and the first error within 1 ps of its aim. Both runs' decisions before the step are printed, and the bench fails when they differ (doc/loop.md, section 3). The margin keeps the first decision common to both runs, but a deck offset far from the loop's still moves every later zero crossing of the model, so the deck must still be brought to the loop's offset.
