@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np                                                       # noqa: E402
 
-from benches import bbpd, div, osc, timing                               # noqa: E402
+from benches import band_switch, bbpd, div, osc, timing                  # noqa: E402
 from model import oscillator_model, phase_noise, sampled_loop            # noqa: E402
 from model.block_fit import code_gains, retiming_delays, slip_boundaries # noqa: E402
 from model.measure import (MeasurementError, crossings,                 # noqa: E402
@@ -38,17 +38,27 @@ OSC_STEP     = "2.5p"
 WORKERS      = int(os.environ.get("MODEL_BENCH_WORKERS", "4"))
 OSDI         = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
-# Oscillator sensitivity, as set in benches/osc_isf.sp
-KICK_PEAK     = 4e-3
+# Oscillator sensitivity from benches/osc_isf.sp. Every kick is a 10 fC
+# trapezoid, and its width is not 0, which ngspice reads as the whole run.
+# Kicks of 20 fC left the period up to 0.054 ps off at the next kick at fast.
+KICK_PEAK     = 2e-3
 KICK_RISE     = 4.0003e-12
 KICK_WIDTH    = 1.0001e-12
 KICK_CHARGE   = KICK_PEAK * (KICK_RISE + KICK_WIDTH)
-KICK_START    = 2.0007e-9
-KICK_STRIDE   = 780.1e-12
-KICK_COUNT    = 20                # each train, differential and then common mode
-KICK_SETTLE   = 0.5e-9            # two periods
-SWING_SETTLED = 1.2e-9
-ISF_HARMONICS = 5
+KICK_GRID     = 1.25e-12          # the deck's time step
+DIFF_KICKS    = 12                # besides each train's lead kicks
+CM_KICKS      = 8
+LEAD_KICKS    = 2
+KICK_CYCLES   = 3                 # whole cycles from one kick to the next
+READ_CYCLES   = 4                 # cycles after the last kick
+PERIOD_TOLERANCE = 0.05e-12
+SETTLED_BY    = 7.5e-9            # latest settling of the unkicked run
+LONGEST_PERIOD = 256e-12          # 3.9 GHz, sizes the unkicked run
+ISF_STOP      = SETTLED_BY + ((DIFF_KICKS + CM_KICKS + 2 * LEAD_KICKS) * KICK_CYCLES
+                              + READ_CYCLES + 8) * LONGEST_PERIOD
+ISF_HARMONICS = 3
+CM_HARMONICS  = 2
+ISF_EVEN_BOUND = 0.02             # of the fundamental, DC and even harmonics
 BIAS_POINTS   = 16
 
 # Jitter run of the sampled loop
@@ -176,8 +186,10 @@ def deck_file(name, **tokens):
     return text
 
 
-def isf_deck(header, netlist):
-    return deck_file("osc_isf", header=header, netlist=netlist, root=ROOT)
+def isf_deck(header, netlist, kicks="", stop=ISF_STOP):
+    """The kick deck, without kicks unless kicks holds their sources."""
+    return deck_file("osc_isf", header=header, netlist=netlist, root=ROOT,
+                     kicks=kicks, stop=f"{stop * 1e12:.4f}p")
 
 
 def edge_deck(header, netlist):
@@ -311,6 +323,8 @@ def measure(directory, header, netlist, vdd):
     jobs += [("band", f"band_w{count:02d}", band_deck(header, netlist, vdd, count), "tran.dat")
              for count in range(BANDS)]
     jobs.append(("divider_wave", "divider_wave", divider_wave_deck(header, netlist), "wave_x_div125.dat"))
+    # the longest run starts first
+    jobs.insert(0, ("switch", "band_switch", band_switch.deck(header, netlist), "switch.dat"))
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: (part, pool.submit(simulate, directory, name, text, output))
@@ -355,7 +369,21 @@ def measure(directory, header, netlist, vdd):
         "kickback_leads":   leads,
         "kickback_shifts":  shifts,
     }
+    parameters.update(switching(done["band_switch"][1], vdd, parameters))
     return parameters, cpu, done
+
+
+def switching(folder, vdd, parameters):
+    """Band switch delays of the model, each the delay of a frequency step
+    that gives the tank the same phase as the switching run, and the run's
+    figures."""
+    results = band_switch.measure(folder / "switch.dat", vdd, band_switch.band_units(parameters))
+    for result in results:
+        print(f"band switch {result.describe()}", file=sys.stderr)
+    delays = {result.opening: result.step for result in results}
+    return {"band_open_delay":  delays[True],
+            "band_close_delay": delays[False],
+            "band_switch":      band_switch.figures(results)}
 
 
 def parameter_figures(parameters):
@@ -376,6 +404,7 @@ def parameter_figures(parameters):
         "fd_early_ps":        parameters["fd_early"] * 1e12,
         "fd_late_ps":         parameters["fd_late"] * 1e12,
     })
+    figures.update(parameters.get("band_switch", {}))
     for lead, shift in zip(SHIFT_LEADS[2:-1], parameters.get("kickback_shifts", ())):
         figures[f"kickback_{'m' if lead < 0 else 'p'}{abs(lead) * 1e12:02.0f}_ps"] = shift * 1e12
     return figures
@@ -415,6 +444,11 @@ def loop_settings(parameters):
         "noise":        0.0,
         "retime_delay": -(parameters["fd_early"] + parameters["fd_late"]) / 2,
         "output_delay": parameters.get("output_delay", sampled_loop.DECK_DELAY)}
+    # The loop bench's short runs never leave the preset band and measure no
+    # band switch delay
+    for name in ("band_open_delay", "band_close_delay"):
+        if name in parameters:
+            settings[name] = parameters[name]
     if "kickback_leads" in parameters:
         settings["edge_shift"] = sampled_loop.EdgeShift(
             leads=tuple(parameters["kickback_leads"]),
@@ -628,30 +662,100 @@ def print_figures(figures):
 # Noise of the blocks
 # ==============================================================================
 
-def kick_times():
-    """Centre of each charge kick in osc_isf.sp, both trains."""
-    return KICK_START + KICK_RISE + KICK_WIDTH / 2 + KICK_STRIDE * np.arange(2 * KICK_COUNT)
+def kick_plan(times, directions):
+    """Centres of the differential kicks and then the common-mode ones, the
+    kicked run's stop and the settling time, from the unkicked run's crossings.
+
+    Each train walks once round the cycle in equal steps, a kick every
+    KICK_CYCLES cycles and a step more, from the first whole cycle after the
+    period has settled. It starts with LEAD_KICKS lead kicks at its last
+    phases."""
+    settled = phase_noise.settled_start(times, directions, PERIOD_TOLERANCE)
+    if settled > SETTLED_BY:
+        raise MeasurementError(f"the unkicked period settles within {PERIOD_TOLERANCE * 1e12:.2f} ps "
+                               f"only at {settled * 1e9:.2f} ns, after {SETTLED_BY * 1e9:.1f} ns")
+    rising = times[(directions > 0) & (times > settled)]
+    plan, cycle = [], 0
+    for count in (DIFF_KICKS, CM_KICKS):
+        for k in range(count - LEAD_KICKS, count):
+            plan.append((cycle, (k + 0.5) / count))
+            cycle += KICK_CYCLES
+        cycle += 1
+        for k in range(count):
+            plan.append((cycle, (k + 0.5) / count))
+            cycle += KICK_CYCLES
+        cycle += 1
+    last = plan[-1][0] + READ_CYCLES + 2
+    if rising.size <= last:
+        raise MeasurementError(f"the unkicked run ends {last - rising.size + 1} cycles short of "
+                               f"the kicks' span")
+
+    kicks = []
+    for cycle, phase in plan:
+        centre = rising[cycle + 1] + phase * (rising[cycle + 2] - rising[cycle + 1])
+        # a breakpoint on the step grid stops ngspice
+        for _ in range(8):
+            corners = centre + np.array([-1, -1, 1, 1]) * KICK_WIDTH / 2 \
+                + np.array([-1, 0, 0, 1]) * KICK_RISE
+            offsets = np.abs(corners / KICK_GRID - np.round(corners / KICK_GRID)) * KICK_GRID
+            if np.all(offsets > 5e-15):
+                break
+            centre += 13e-15
+        kicks.append(round(centre * 1e16) / 1e16)
+    return np.array(kicks), float(rising[last]), settled
 
 
-def sensitivity(folder):
-    """Differential and common-mode ISFs from the kick run, and the tank
-    voltages at points along one cycle."""
+def kick_sources(kicks):
+    """PWL current sources of both trains, a trapezoid a kick."""
+    def source(name, nodes, centres):
+        points = ["0 0"]
+        for centre in centres:
+            for offset, level in ((-KICK_WIDTH / 2 - KICK_RISE, 0), (-KICK_WIDTH / 2, KICK_PEAK),
+                                  (KICK_WIDTH / 2, KICK_PEAK), (KICK_WIDTH / 2 + KICK_RISE, 0)):
+                points.append(f"{(centre + offset) * 1e12:.4f}p {level:g}")
+        lines = [f"{name:<12} {nodes} pwl("]
+        lines += [f"+ {' '.join(points[k:k + 4])}" for k in range(0, len(points), 4)]
+        return "\n".join(lines) + ")"
+
+    differential, common = kicks[:LEAD_KICKS + DIFF_KICKS], kicks[LEAD_KICKS + DIFF_KICKS:]
+    return "\n".join(["* differential, into p and out of n", source("ikick", "n p", differential),
+                      "* common mode, the same charge into p and into n",
+                      source("ikick_cm_p", "0 p", common), source("ikick_cm_n", "0 n", common)])
+
+
+def sensitivity(directory, folder, header, netlist):
+    """Differential and common-mode ISFs from a kicked run against the
+    unkicked run in folder, and the tank voltages at points along one cycle
+    before the first kick. Returns them with the kicked run's figures."""
     time_axis, wave = read_wrdata(folder / "isf.dat", ["v", "p", "n"])
-    phases, values, period = phase_noise.kick_sensitivities(
-        time_axis, wave["v"], kick_times(), KICK_CHARGE, KICK_SETTLE, SWING_SETTLED)
-    isf = phase_noise.fit_isf(phases[:KICK_COUNT], values[:KICK_COUNT], ISF_HARMONICS, period)
-    cm_isf = phase_noise.fit_isf(phases[KICK_COUNT:], values[KICK_COUNT:], ISF_HARMONICS, period)
-
-    # one cycle from a rising crossing before the first kick
     times, directions = phase_noise.crossings(time_axis, wave["v"])
-    before = times[(directions > 0) & (times > SWING_SETTLED) & (times + period < KICK_START)]
-    if not before.size:
-        raise MeasurementError("no whole cycle between the settled swing and the first kick")
+    kicks, stop, settled = kick_plan(times, directions)
+    kicked_folder, _, seconds = simulate(directory, "isf_kick",
+                                         isf_deck(header, netlist, kick_sources(kicks), stop),
+                                         "isf.dat")
+    kicked_axis, kicked_wave = read_wrdata(kicked_folder / "isf.dat", ["v", "p", "n"])
+    kicked = phase_noise.crossings(kicked_axis, kicked_wave["v"])
+    phases, values, period = phase_noise.kick_sensitivities(
+        (times, directions), kicked, kicks, KICK_CHARGE, PERIOD_TOLERANCE)
+    # The slow mode of each kick's delay (about 1.6 ns at typ) is not over at
+    # the next kick, and its rest is read with the next kick. The lead kicks
+    # give each train's first readings the same share as the later ones.
+    differential = slice(LEAD_KICKS, LEAD_KICKS + DIFF_KICKS)
+    common = slice(2 * LEAD_KICKS + DIFF_KICKS, None)
+    isf = phase_noise.fit_isf(phases[differential], values[differential], ISF_HARMONICS, period)
+    cm_isf = phase_noise.fit_isf(phases[common], values[common], CM_HARMONICS, period)
+    # The p/n symmetry makes the differential ISF odd, so a DC term or an
+    # even harmonic beyond the bound marks a faulty run, not a noise path.
+    phase_noise.check_odd(isf, ISF_EVEN_BOUND)
+
+    # one cycle from the unkicked run's rising crossing before the first kick
+    before = times[(directions > 0) & (times < kicks[0])]
     points = np.arange(BIAS_POINTS) / BIAS_POINTS
-    moments = before[0] + points * period
+    moments = before[-1] + points * period
     bias_p = np.interp(moments, time_axis, wave["p"])
     bias_n = np.interp(moments, time_axis, wave["n"])
-    return isf, cm_isf, points, bias_p, bias_n
+    run = {"settled": settled, "first_kick": kicks[0], "seconds": seconds}
+    return isf, cm_isf, points, bias_p, bias_n, run
 
 
 def read_blocks(path, columns):
@@ -749,7 +853,8 @@ def corner_temperature():
 
 def noise_inputs(directory, done, header, netlist, vdd):
     """Oscillator noise and detector-side timing noise of this corner."""
-    isf, cm_isf, points, bias_p, bias_n = sensitivity(done["isf"][1])
+    isf, cm_isf, points, bias_p, bias_n, kick_run = sensitivity(directory, done["isf"][1],
+                                                                header, netlist)
     folder, _, seconds = simulate(directory, "pair", pair_deck(header, netlist, bias_p, bias_n),
                                   "pair_d.dat")
     core = core_noise(folder, BIAS_POINTS)
@@ -761,7 +866,8 @@ def noise_inputs(directory, done, header, netlist, vdd):
     sigmas["refsrc"] = reference_floor(REF_PERIOD)
     return {"isf": isf, "cm_isf": cm_isf, "noise": noise, "sigmas": sigmas, "slopes": slopes,
             "tank": (tank_frequency, tank_density), "stages": stages,
-            "pair_seconds": seconds, "divider_noise_seconds": divider_seconds}
+            "pair_seconds": seconds, "divider_noise_seconds": divider_seconds,
+            "kick_run": kick_run}
 
 
 # ==============================================================================
@@ -1157,6 +1263,14 @@ def noise_figures(inputs):
         "isf_cm_rms_fs_per_fc": cm_isf.rms,
         "isf_cm_residual_fs_per_fc": cm_isf.residual,
         "isf_period_ps":        isf.period * 1e12,
+        "isf_h1_fs_per_fc":     isf.amplitude(1),
+        "isf_h2_fs_per_fc":     isf.amplitude(2),
+        "isf_h3_fs_per_fc":     isf.amplitude(3),
+        "isf_even_ratio":       max(isf.even_terms().values()) / isf.amplitude(1),
+        "isf_cm_h2_fs_per_fc":  cm_isf.amplitude(2),
+        "isf_settled_ns":       inputs["kick_run"]["settled"] * 1e9,
+        "isf_first_kick_ns":    inputs["kick_run"]["first_kick"] * 1e9,
+        "cpu_isf_kick_s":       inputs["kick_run"]["seconds"],
         "osc_pn_1mhz_dbc":      float(noise.phase_noise(1e6)),
         "osc_pn_10mhz_dbc":     float(noise.phase_noise(10e6)),
         "osc_flicker_corner_khz": noise.flicker / noise.white / 1e3,

@@ -75,10 +75,29 @@ NOISE = (("Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc)", "osc_pn_
          ("Tank share of the oscillator's white noise (model.osc_tank_share)", "osc_tank_share", "{:.1f} %", 100),
          ("Common-mode share of its white noise (model.osc_cm_share)", "osc_cm_share", "{:.1f} %", 100),
          ("Common-mode share of its flicker (model.osc_flicker_cm_share)", "osc_flicker_cm_share", "{:.1f} %", 100),
-         ("Differential ISF, DC value (model.isf_dc_fs_per_fc)", "isf_dc_fs_per_fc", "{:.2f} fs/fC", 1),
-         ("Common-mode ISF, DC value (model.isf_cm_dc_fs_per_fc)", "isf_cm_dc_fs_per_fc", "{:.2f} fs/fC", 1),
+         ("First run's period settled within 0.05 ps (model.isf_settled_ns)", "isf_settled_ns", "{:.2f} ns", 1),
+         ("Differential ISF, fundamental (model.isf_h1_fs_per_fc)", "isf_h1_fs_per_fc", "{:.2f} fs/fC", 1),
+         ("Differential ISF, DC term (model.isf_dc_fs_per_fc)", "isf_dc_fs_per_fc", "{:.3f} fs/fC", 1),
+         ("Differential ISF, second harmonic (model.isf_h2_fs_per_fc)", "isf_h2_fs_per_fc", "{:.3f} fs/fC", 1),
+         ("Differential ISF, third harmonic (model.isf_h3_fs_per_fc)", "isf_h3_fs_per_fc", "{:.2f} fs/fC", 1),
+         ("Largest even term over the fundamental, bound 2 % (model.isf_even_ratio)", "isf_even_ratio",
+          "{:.2f} %", 100),
+         ("Differential ISF, fit residual (model.isf_residual_fs_per_fc)", "isf_residual_fs_per_fc",
+          "{:.3f} fs/fC", 1),
+         ("Common-mode ISF, DC term (model.isf_cm_dc_fs_per_fc)", "isf_cm_dc_fs_per_fc", "{:.2f} fs/fC", 1),
+         ("Common-mode ISF, second harmonic (model.isf_cm_h2_fs_per_fc)", "isf_cm_h2_fs_per_fc", "{:.2f} fs/fC", 1),
          ("Detector gain of the linearised loop (model.bb_gain_per_ps)", "bb_gain_per_ps", "{:.2f} /ps", 1),
+         ("CPU of the two ISF runs (model.cpu_isf_s + model.cpu_isf_kick_s)", ("cpu_isf_s", "cpu_isf_kick_s"),
+          "{:.0f} s", 1),
          ("CPU of the whole bench (model.cpu_total_s)", "cpu_total_s", "{:.0f} s", 1))
+
+
+def noise_cell(values, keys, form, scale):
+    """A NOISE cell, the sum of its figures when a row names several."""
+    keys = (keys,) if isinstance(keys, str) else keys
+    for key in keys:
+        value(values, key, "{}")
+    return form.format(sum(values[key] for key in keys) * scale)
 
 
 def jitter_tables(runs):
@@ -86,8 +105,8 @@ def jitter_tables(runs):
                    [[name, limit, *(value(v, key, "{:.3f} ps") for v, _ in runs)]
                     for name, limit, key in JITTER])
     noise = table(["Figure (model, estimate)", *CORNERS],
-                  [[name, *(value(v, key, form, scale) for v, _ in runs)]
-                   for name, key, form, scale in NOISE])
+                  [[name, *(noise_cell(v, keys, form, scale) for v, _ in runs)]
+                   for name, keys, form, scale in NOISE])
     return shares, noise
 
 

@@ -8,27 +8,6 @@ osc_isf: impulse sensitivity of the oscillator by charge kicks
 .include @ROOT@/analog/swo.sp
 
 * ==============================================================================
-* Kick train
-* ==============================================================================
-
-* The kicks repeat every three periods plus a tenth of one at 4 GHz, so each
-* train of 20 walks round the cycle at least once for tanks from 3.90 to
-* 4.08 GHz. A twentieth (762.9 ps) left the kicks within a fifth of a cycle
-* at 3.95 GHz, too close to fit the harmonics. The period after a kick settles
-* within one period, and the phase is read from the third. The differential
-* train comes first, and the common-mode train follows on the same stride.
-* Every corner lies off the 1.25 ps step grid, because a breakpoint on the
-* grid stops ngspice.
-.param kick_peak   = 4m          $ 20 fC in a 9 ps trapezoid
-.param kick_rise   = 4.0003p
-.param kick_width  = 1.0001p     $ not 0, which ngspice reads as the whole run
-.param kick_start  = 2.0007n     $ period settled after the start kick
-.param kick_stride = 780.1p
-.param kick_count  = 20
-.param cm_start    = {kick_start + kick_count * kick_stride}
-.param stop_time   = {kick_start + 2 * kick_count * kick_stride - 0.3p}
-
-* ==============================================================================
 * Supplies and codes
 * ==============================================================================
 
@@ -112,15 +91,16 @@ cout         clk_out 0 100f
 * 60 fC across the tank starts the oscillator from its operating point
 istart       n p pwl(0 0 20p 2m 30p 2m 50p 0)
 
-* differential, into p and out of n
-ikick        n p dc 0 ac 1 pulse(0 {kick_peak} {kick_start} {kick_rise} {kick_rise} {kick_width} {kick_stride} {kick_count})
+* The bench runs this deck twice from the same start, first without kicks
+* and then with kicks placed at chosen phases of that run's crossings, once
+* its period has settled. Each kick's delay is read against the first run.
+@KICKS@
 
-* common mode, the same charge into p and into n
-ikick_cm_p   0 p pulse(0 {kick_peak} {cm_start} {kick_rise} {kick_rise} {kick_width} {kick_stride} {kick_count})
-ikick_cm_n   0 n pulse(0 {kick_peak} {cm_start} {kick_rise} {kick_rise} {kick_width} {kick_stride} {kick_count})
+* source of the tank impedance run only
+iac          n p dc 0 ac 1
 
 .option method=trap
-.tran 1.25p {stop_time} 0 1.25p
+.tran 1.25p @STOP@ 0 1.25p
 
 .csparam supply = {vdd}
 

@@ -90,6 +90,14 @@ class Isf:
         return math.sqrt(self.a[0] ** 2 + sum((a * a + b * b) / 2
                                               for a, b in zip(self.a[1:], self.b[1:])))
 
+    def amplitude(self, k):
+        """Peak of harmonic k, or the magnitude of the DC term for k = 0."""
+        return abs(self.a[0]) if k == 0 else math.hypot(self.a[k], self.b[k])
+
+    def even_terms(self):
+        """DC and even harmonics by order, which an odd ISF holds at zero."""
+        return {k: self.amplitude(k) for k in range(0, len(self.a), 2)}
+
     def harmonic_power(self, k):
         """Mean square weight of the noise near k times the oscillation frequency."""
         if k == 0:
@@ -116,61 +124,122 @@ def fit_isf(phases, values, harmonics=4, period=1.0):
                tuple(phases), tuple(values), residual)
 
 
-def kick_sensitivities(time, wave, kick_times, charge, settle, settled):
+def settled_start(times, directions, tolerance):
+    """First rising crossing from which every later period of the run lies
+    within a band of tolerance."""
+    rising = _array("crossing times", times, 1)[np.asarray(directions) > 0]
+    if rising.size < 3:
+        raise MeasurementError(f"only {rising.size} rising crossings of p - n")
+    periods = np.diff(rising)
+    high = np.maximum.accumulate(periods[::-1])[::-1]
+    low = np.minimum.accumulate(periods[::-1])[::-1]
+    inside = np.nonzero(high - low <= tolerance)[0]
+    return float(rising[inside[0]])
+
+
+def _paired(reference, kicked):
+    """Delay of each crossing of the kicked run against the same crossing of
+    the unkicked run, with the crossings' times and directions."""
+    times, directions = (np.asarray(part) for part in reference)
+    kicked_times, kicked_directions = (np.asarray(part) for part in kicked)
+    if kicked_times.size < 4:
+        raise MeasurementError(f"only {kicked_times.size} crossings of p - n in the kicked run")
+    if times.size < kicked_times.size or times[kicked_times.size - 1] < kicked_times[-1] - 1e-10:
+        raise MeasurementError("the unkicked run ends before the kicked run")
+    times, directions = times[:kicked_times.size], directions[:kicked_times.size]
+    if np.any(directions != kicked_directions):
+        raise MeasurementError("the two runs' crossings do not alternate alike")
+    delays = kicked_times - times
+    quarter = np.min(np.diff(times)) / 2
+    if np.any(np.abs(delays) >= quarter):
+        raise MeasurementError(f"a kick moved a crossing by {np.max(np.abs(delays)) * 1e12:.1f} ps, "
+                               f"a quarter period or more")
+    return times, directions, delays
+
+
+def check_odd(isf, bound):
+    """Refuses an ISF whose DC or even harmonic exceeds bound times its
+    fundamental."""
+    if len(isf.a) < 2:
+        raise MeasurementError("the ISF holds no fundamental")
+    limit = bound * isf.amplitude(1)
+    for order, value in isf.even_terms().items():
+        if not value <= limit:
+            name = "DC term" if order == 0 else f"harmonic {order}"
+            raise MeasurementError(f"the differential ISF's {name} is {value:.3g} s/C, more than "
+                                   f"{bound:g} of its fundamental ({isf.amplitude(1):.3g} s/C)")
+
+
+def kick_sensitivities(reference, kicked, kick_times, charge, tolerance, agreement=1e-15,
+                       guard=10e-12):
     """Phase at each kick and the delay of the crossings per charge.
 
-    The crossings between one kick's settle time and the next kick fix the
-    phase of that window. All windows share one period and one offset of
-    the falling crossings against the rising ones, fitted together. The
-    window before the first kick starts at settled.
+    reference and kicked are the (times, directions) of the crossings of
+    p - n in the unkicked run and in the kicked run of the same deck. Each
+    kick's delay is the change of the delay against the unkicked run between
+    the ends of the windows before and after it. A window ends guard before
+    the next kick, the last one as long after its kick as the one before,
+    and its end is the mean of its last rising and last falling crossing.
+    The phase is taken in cycles from the kicked run's rising crossing
+    before the kick.
+
+    The runs must agree before the first kick, the unkicked period must hold
+    within tolerance from the period before the first kick to the end of the
+    kicked run, and the kicked run's last period in every window must lie
+    within tolerance of the unkicked one. Returns (phases, s/C, mean period).
     """
     kick_times = _array("kick times", kick_times, 2)
-    if np.any(np.diff(kick_times) <= settle):
-        raise MeasurementError("kicks come closer together than the settle time")
+    if np.any(np.diff(kick_times) <= 0):
+        raise MeasurementError("kick times do not increase")
     if not charge:
         raise MeasurementError("kick charge must not be zero")
-    times, directions = crossings(time, wave)
-    if times.size < 4:
-        raise MeasurementError(f"only {times.size} crossings of p - n")
+    times, directions, delays = _paired(reference, kicked)
+    rising = times[directions > 0]
+    if rising.size < 3 or not rising[0] < kick_times[0] or not times[-1] > kick_times[-1]:
+        raise MeasurementError("the kicked run does not span the kicks")
 
-    if not settled < kick_times[0]:
-        raise MeasurementError("the swing settles after the first kick")
-    starts = np.concatenate(([settled], kick_times + settle))
-    ends = np.concatenate((kick_times, [time[-1]]))
-    if ends[-1] <= starts[-1]:
-        raise MeasurementError("the run ends before the last kick has settled")
+    before = times < kick_times[0]
+    if np.any(np.abs(delays[before]) > agreement):
+        raise MeasurementError(f"the runs differ by {np.max(np.abs(delays[before])) * 1e15:.2f} fs "
+                               f"before the first kick")
 
-    # half-period index of each crossing from a first period guess
-    first = (times >= starts[0]) & (times < ends[0])
-    rising = times[first & (directions > 0)]
-    if rising.size < 2:
-        raise MeasurementError("fewer than two rising crossings before the first kick")
-    guess = float(np.mean(np.diff(rising)))
-    origin = rising[0]
+    # settling of the unkicked run from the period before the first kick
+    first = np.searchsorted(rising, kick_times[0]) - 2
+    if first < 0:
+        raise MeasurementError("no whole period before the first kick")
+    periods = np.diff(rising[first:])
+    spread = float(np.max(periods) - np.min(periods))
+    if spread > tolerance:
+        raise MeasurementError(f"the unkicked period moves by {spread * 1e12:.3f} ps from the "
+                               f"first kick on, more than {tolerance * 1e12:.3f} ps")
 
-    rows, targets, windows = [], [], len(starts)
-    for window, (start, end) in enumerate(zip(starts, ends)):
-        # A window of three periods less the settle time can hold a single
-        # crossing when the tank runs slow, and one crossing fixes its offset.
-        inside = (times >= start) & (times < end)
-        if not np.any(inside):
-            raise MeasurementError(f"window {window} after kick {window - 1} holds no crossing")
-        for moment, direction in zip(times[inside], directions[inside]):
-            index = round((moment - origin) / (guess / 2))
-            if (index % 2 == 0) != (direction > 0):
-                index += 1 if moment - origin > index * guess / 2 else -1
-            row = np.zeros(windows + 2)
-            row[window] = 1.0
-            row[windows] = index / 2
-            row[windows + 1] = 0.0 if direction > 0 else 1.0
-            rows.append(row)
-            targets.append(moment - origin)
-    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
-    offsets, period = solution[:windows], solution[windows]
+    kicked_times = times + delays
+    ends = np.append(kick_times, 2 * kick_times[-1] - kick_times[-2])
+    if kicked_times[-1] < ends[-1] - guard:
+        raise MeasurementError("the kicked run ends before the last kick's window")
+    readings = []
+    for window, (start, end) in enumerate(zip(np.concatenate(([times[0]], kick_times)), ends)):
+        inside = (kicked_times > start) & (kicked_times < end - guard)
+        up = np.nonzero(inside & (directions > 0))[0]
+        down = np.nonzero(inside & (directions < 0))[0]
+        name = "the first kick" if window == 0 else f"kick {window - 1}"
+        if up.size < 2 or down.size < 1:
+            raise MeasurementError(f"the window {'before' if window == 0 else 'after'} "
+                                   f"{name} holds no whole period")
+        if window:
+            moved = (kicked_times[up[-1]] - kicked_times[up[-2]]) - (times[up[-1]] - times[up[-2]])
+            if abs(moved) > tolerance:
+                raise MeasurementError(f"the period after {name} is {moved * 1e12:.3f} ps off the "
+                                       f"unkicked run at the next kick, more than "
+                                       f"{tolerance * 1e12:.3f} ps")
+        readings.append((delays[up[-1]] + delays[down[-1]]) / 2)
 
-    delays = np.diff(offsets)
-    phases = ((kick_times - origin - offsets[:-1]) / period) % 1.0
-    return phases, delays / charge, period
+    # phase of the kicked tank, which the earlier kicks have moved
+    shifted = kicked_times[directions > 0]
+    latest = np.searchsorted(shifted, kick_times) - 1
+    phases = (kick_times - shifted[latest]) / (rising[latest + 1] - rising[latest])
+    period = float(np.mean(periods))
+    return phases, np.diff(readings) / charge, period
 
 
 # ==============================================================================

@@ -125,6 +125,10 @@ class EdgeShift:
 NO_SHIFT = EdgeShift()
 
 
+# Longest band switch delay the model takes, in reference cycles
+BAND_DELAY_CYCLES = 8
+
+
 @dataclass(frozen=True)
 class LoopParameters:
     t_ref:        float       # s
@@ -133,6 +137,8 @@ class LoopParameters:
     retime_delay: float       # s, div125q lag beyond eight oscillator periods
     output_delay: float       # reference cycles from the rising edge to the codes
     edge_shift:   EdgeShift = NO_SHIFT
+    band_open_delay:  float = 0.0   # s from the band code to the lower band's frequency
+    band_close_delay: float = 0.0   # s from the band code to the higher band's frequency
 
     def __post_init__(self):
         for field in fields(self):
@@ -150,11 +156,16 @@ class LoopParameters:
         if abs(self.retime_delay) >= self.t_ref / 16:
             raise LoopError(f"loop parameter retime_delay must lie within a sixteenth of t_ref, "
                             f"not {self.retime_delay!r}")
+        for name in ("band_open_delay", "band_close_delay"):
+            if not 0 <= getattr(self, name) < BAND_DELAY_CYCLES * self.t_ref:
+                raise LoopError(f"loop parameter {name} must lie from 0 to below "
+                                f"{BAND_DELAY_CYCLES} reference cycles, not {getattr(self, name)!r}")
 
     @classmethod
     def from_mapping(cls, values):
         names = [field.name for field in fields(cls)]
-        missing = [name for name in names if name not in values and name != "edge_shift"]
+        optional = ("edge_shift", "band_open_delay", "band_close_delay")
+        missing = [name for name in names if name not in values and name not in optional]
         unknown = [str(name) for name in values if name not in names]
         if missing:
             raise LoopError(f"missing loop parameter {', '.join(missing)}")
@@ -219,7 +230,11 @@ class AnalogSide:
         Crosses to the next reference edge. codes are those the logic returns
         for the decisions of the present edge, which it drives from the next
         edge on; the codes held until then give way to them output_delay of
-        a cycle after that edge.
+        a cycle after that edge. A new wire count takes effect band_close_delay
+        (more strips closed) or band_open_delay (fewer) later still, and the
+        oscillator runs in the old band at the new fine and proportional codes
+        until then. A later band change that takes effect first cancels any
+        still pending after it.
 
     A closed loop runs sample(), the logic's step, then advance(codes), once a
     cycle. A logic bench does the same at each rising clock edge after the
@@ -262,6 +277,8 @@ class AnalogSide:
         self.cycle = 0
         self.held = self._check(codes)
         self.previous = self.held
+        self.wire_count = self.held[0]      # band in force at the present edge
+        self.band_changes = []              # (s after the present edge, wire count)
         self._cycle_segments = None
 
         # Phase at the first edge from the start error, the held codes running before it
@@ -292,6 +309,8 @@ class AnalogSide:
         return key
 
     def _frequency(self, key):
+        if key not in self._frequencies:
+            self._frequencies[key] = self.table.frequency(*key)
         scale = 1 + self.frequency_offset + self.drift * self.cycle
         if self.frequency_path is not None:
             if self.cycle >= self.frequency_path.size:
@@ -304,15 +323,50 @@ class AnalogSide:
         return self._frequencies[key] * scale
 
     def _segments(self):
-        """(duration, frequency, phase jump at its start) of the two parts
-        of the present cycle, before and after the codes change."""
-        if self._cycle_segments is None:
-            switch = self.parameters.output_delay * self.parameters.t_ref
-            after = self._frequency(self.held)
-            jump = -self.parameters.edge_shift.feedthrough(self._units_moved()) * after
-            self._cycle_segments = ((switch, self._frequency(self.previous), 0.0),
-                                    (self.parameters.t_ref - switch, after, jump))
+        """(duration, frequency, phase jump at its start) of the parts of the
+        present cycle: before the codes change, after it, and after each band
+        change that falls within the cycle."""
+        if self._cycle_segments is not None:
+            return self._cycle_segments
+        t_ref = self.parameters.t_ref
+        switch = self.parameters.output_delay * t_ref
+        changes = [change for change in self.band_changes if change[0] < t_ref]
+        cuts = sorted({switch, *(time for time, _ in changes if time > 0)})
+        feedthrough = self.parameters.edge_shift.feedthrough(self._units_moved())
+
+        # first part: codes of the last cycle in the band in force at the edge
+        segments = [(cuts[0], self._frequency((self.wire_count, *self.previous[1:])), 0.0)]
+        for index, start in enumerate(cuts):
+            stop = cuts[index + 1] if index + 1 < len(cuts) else t_ref
+            codes = self.held if start >= switch else self.previous
+            wire_count = self.wire_count
+            for time, count in changes:
+                if time <= start:
+                    wire_count = count
+            frequency = self._frequency((wire_count, *codes[1:]))
+            jump = -feedthrough * frequency if start == switch else 0.0
+            segments.append((stop - start, frequency, jump))
+        self._cycle_segments = tuple(segments)
         return self._cycle_segments
+
+    def _schedule_band(self, wire_count):
+        """Band change of the codes just taken, after its switches' delay."""
+        parameters = self.parameters
+        delay = parameters.band_close_delay if wire_count > self.previous[0] \
+            else parameters.band_open_delay
+        time = parameters.output_delay * parameters.t_ref + delay
+        self.band_changes = [change for change in self.band_changes if change[0] < time]
+        self.band_changes.append((time, wire_count))
+
+    def _shift_bands(self, time):
+        """Band changes after the present edge moves time later."""
+        if not self.band_changes:
+            return
+        moved = [(change - time, count) for change, count in self.band_changes]
+        for change, count in moved:
+            if change <= 0:
+                self.wire_count = count
+        self.band_changes = [(change, count) for change, count in moved if change > 0]
 
     def _units_moved(self):
         fine = self.held[1] - self.previous[1]
@@ -413,12 +467,15 @@ class AnalogSide:
         else:
             self.phase = phase
             self.last_rise -= delay
+        self._shift_bands(delay)
         self._cycle_segments = None
 
     def advance(self, codes):
         key = self._check(codes)
         self._move_edge(self.parameters.t_ref)
         self.previous, self.held = self.held, key
+        if key[0] != self.previous[0]:
+            self._schedule_band(key[0])
         self.cycle += 1
         self._sample = None
         self._cycle_segments = None
@@ -433,6 +490,7 @@ class AnalogSide:
             self.last_rise -= time
         self.count += rises
         self.phase = phase - rises * DIVIDE
+        self._shift_bands(time)
         self._cycle_segments = None
 
 
@@ -880,7 +938,7 @@ class Sweep:
 
 def sweep_factory(table, t_ref=TYPICAL["t_ref"]):
     """Controllers that keep every register's reset value, as a chip does
-    from power-up (the band steps and FINE_GAIN of the typical table)."""
+    from power-up (the band steps and FINE_GAIN of model.monitors)."""
     return controller_factory(table, t_ref, reset_registers=True)
 
 

@@ -435,12 +435,141 @@ def test_pair_deck_lists_the_bias_points():
     assert "noise v(p, n) vp" in text and "wrdata pair_d.dat" in text
 
 
-def test_isf_deck_runs_both_kick_trains_and_the_tank_ac():
+def test_isf_deck_runs_without_kicks_unless_given_and_the_tank_ac():
     text = bench.isf_deck("h", "c")
-    assert "ikick_cm_p   0 p pulse" in text and "ikick_cm_n   0 n pulse" in text
-    assert "{kick_stride} {kick_count})" in text
+    assert "ikick" not in text and "pulse(" not in text
+    assert f".tran 1.25p {bench.ISF_STOP * 1e12:.4f}p 0 1.25p" in text
     assert "ac dec 10 1meg 40g" in text and "tank_impedance.dat" in text
-    assert bench.kick_times().size == 2 * bench.KICK_COUNT
+    assert "iac          n p dc 0 ac 1" in text
+    kicked = bench.isf_deck("h", "c", "ikick n p pwl(0 0)", 20e-9)
+    assert "ikick n p pwl(0 0)" in kicked and ".tran 1.25p 20000.0000p 0 1.25p" in kicked
+    assert kicked.replace("ikick n p pwl(0 0)", "").replace("20000.0000p", "") == \
+        text.replace(f"{bench.ISF_STOP * 1e12:.4f}p", "")
+
+
+def sine_crossings(period, stop=27e-9, start=0.0, early=1.01):
+    """Crossings of p - n settled from start, its period early times longer before."""
+    time = np.arange(0, stop, 1.25 * PS)
+    wave = np.where(time > start, np.sin(2 * np.pi * (time - start) / period),
+                    np.sin(2 * np.pi * time / (early * period)))
+    return bench.phase_noise.crossings(time, wave)
+
+
+@pytest.mark.parametrize("period", [248.4 * PS, 251.8 * PS])
+def test_kick_plan_walks_each_train_round_the_cycle(period):
+    times, directions = sine_crossings(period, start=6.2 * NS)
+    kicks, stop, settled = bench.kick_plan(times, directions)
+    assert settled == pytest.approx(6.2 * NS + period, abs=period)
+    assert bench.LEAD_KICKS == 2 and kicks.size == bench.DIFF_KICKS + bench.CM_KICKS + 4
+    phases = ((kicks - 6.2 * NS) / period) % 1
+    differential = (np.arange(-2, bench.DIFF_KICKS) + 0.5) / bench.DIFF_KICKS % 1
+    common = (np.arange(-2, bench.CM_KICKS) + 0.5) / bench.CM_KICKS % 1
+    assert np.allclose(phases, np.concatenate((differential, common)), atol=1e-4)
+    gaps = np.diff(kicks) / period
+    assert np.all(gaps > bench.KICK_CYCLES) and np.all(gaps < bench.KICK_CYCLES + 0.9)
+    assert np.sum(gaps > bench.KICK_CYCLES + 0.2) == 1
+    assert stop > kicks[-1] + bench.READ_CYCLES * period and stop < bench.ISF_STOP
+    # no kick corner on the 1.25 ps step grid
+    corners = kicks[:, None] + np.array([-1, -1, 1, 1]) * bench.KICK_WIDTH / 2 \
+        + np.array([-1, 0, 0, 1]) * bench.KICK_RISE
+    offsets = np.abs(corners / 1.25e-12 - np.round(corners / 1.25e-12)) * 1.25e-12
+    assert np.all(offsets > 4e-15)
+
+
+def test_kick_plan_refuses_a_late_settling_or_a_short_run():
+    times, directions = sine_crossings(250 * PS, start=7.8 * NS)
+    with pytest.raises(MeasurementError, match="settles within 0.05 ps only at 8.05 ns"):
+        bench.kick_plan(times, directions)
+    times, directions = sine_crossings(250 * PS, stop=20 * NS, start=6 * NS)
+    with pytest.raises(MeasurementError, match="cycles short"):
+        bench.kick_plan(times, directions)
+
+
+def test_kick_sources_hold_the_charge_of_each_kick():
+    kicks = np.array([6.0101, 6.7903, 7.5702]) * NS
+    differential = kicks[0] + np.arange(bench.DIFF_KICKS + 2) * NS
+    text = bench.kick_sources(np.concatenate((differential, 20 * NS + kicks)))
+    sources = {}
+    for block in text.split(")"):
+        lines = [line for line in block.strip().splitlines() if not line.startswith("*")]
+        if not lines:
+            continue
+        name, nodes = lines[0].split()[0], " ".join(lines[0].split()[1:3])
+        values = " ".join(line.lstrip("+ ") for line in lines[1:]).split()
+        pairs = np.array([(float(values[k].rstrip("p")) * (1e-12 if values[k].endswith("p") else 1),
+                           float(values[k + 1])) for k in range(0, len(values), 2)])
+        sources[name] = (nodes, pairs)
+    assert sources["ikick"][0] == "n p" and sources["ikick_cm_p"][0] == "0 p"
+    assert sources["ikick_cm_n"][0] == "0 n"
+    time, level = sources["ikick"][1].T
+    assert np.all(np.diff(time) > 0)
+    assert np.trapezoid(level, time) == pytest.approx((bench.DIFF_KICKS + 2) * bench.KICK_CHARGE,
+                                                      rel=1e-4)
+    assert bench.KICK_CHARGE == pytest.approx(10e-15, rel=1e-4)
+    time, level = sources["ikick_cm_n"][1].T
+    assert np.trapezoid(level, time) == pytest.approx(3 * bench.KICK_CHARGE, rel=1e-4)
+    assert time[2] == pytest.approx(20 * NS + kicks[0] - bench.KICK_WIDTH / 2, abs=1e-16)
+
+
+def kicked_isf_runs(tmp_path, monkeypatch, differential, common, period=250 * PS):
+    """The unkicked run's isf.dat of a sine settled at 6.2 ns, and a stand-in
+    for ngspice that writes the kicked run with a step of h(x) q at each kick,
+    h being differential or common by train."""
+    time = np.arange(0, 27 * NS, 1.25 * PS)
+    start = 6.2 * NS
+
+    def write(folder, delay):
+        folder.mkdir(parents=True, exist_ok=True)
+        cycles = np.where(time > start, (time - start - delay) / period, time / (1.01 * period))
+        wave = np.sin(2 * np.pi * cycles)
+        columns = [time, wave, time, 0.6 + wave / 2, time, 0.6 - wave / 2]
+        np.savetxt(folder / "isf.dat", np.column_stack(columns))
+
+    write(tmp_path / "isf", np.zeros_like(time))
+    plan = {}
+    original = bench.kick_plan
+
+    def kept_plan(times, directions):
+        plan["kicks"], stop, settled = original(times, directions)
+        return plan["kicks"], stop, settled
+
+    def fake_simulate(directory, name, text, output):
+        assert name == "isf_kick" and "ikick_cm_n" in text
+        delay, total = np.zeros_like(time), 0.0
+        for index, moment in enumerate(plan["kicks"]):
+            h = differential if index < bench.LEAD_KICKS + bench.DIFF_KICKS else common
+            step = h(((moment - start - total) / period) % 1) * bench.KICK_CHARGE
+            delay[time >= moment] += step
+            total += step
+        write(directory / name, delay)
+        return directory / name, "", 1.5
+
+    monkeypatch.setattr(bench, "kick_plan", kept_plan)
+    monkeypatch.setattr(bench, "simulate", fake_simulate)
+
+
+def test_sensitivity_gives_back_both_isfs_from_two_runs(tmp_path, monkeypatch):
+    kicked_isf_runs(tmp_path, monkeypatch, lambda x: 20 * math.sin(2 * math.pi * x),
+                    lambda x: 5 + 2 * math.cos(4 * math.pi * x))
+    isf, cm_isf, points, bias_p, bias_n, run = bench.sensitivity(tmp_path, tmp_path / "isf", "h", "c")
+    assert isf.b[1] == pytest.approx(20, abs=0.02) and isf.dc == pytest.approx(0, abs=0.02)
+    assert cm_isf.dc == pytest.approx(5, abs=0.02) and cm_isf.a[2] == pytest.approx(2, abs=0.02)
+    assert isf.period == pytest.approx(250 * PS, rel=1e-6)
+    assert run["seconds"] == 1.5 and run["settled"] == pytest.approx(6.45 * NS, abs=0.01 * NS)
+    assert points.size == bench.BIAS_POINTS and bias_p[4] - bias_n[4] == pytest.approx(1, abs=1e-3)
+
+
+def test_sensitivity_refuses_a_dc_term_and_a_missing_run(tmp_path, monkeypatch):
+    # 3 % of the fundamental as a DC term
+    kicked_isf_runs(tmp_path, monkeypatch, lambda x: 0.6 + 20 * math.sin(2 * math.pi * x),
+                    lambda x: 5.0)
+    with pytest.raises(MeasurementError, match="DC term is 0.6"):
+        bench.sensitivity(tmp_path, tmp_path / "isf", "h", "c")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        bench.sensitivity(tmp_path, tmp_path / "missing", "h", "c")
+    (tmp_path / "isf" / "isf.dat").write_text("0 1 0 2\n1e-12 nan 1e-12 3\n")
+    with pytest.raises(MeasurementError, match="expected 6 columns"):
+        bench.sensitivity(tmp_path, tmp_path / "isf", "h", "c")
 
 
 def write_sweeps(path, frequency, levels):

@@ -48,3 +48,58 @@ def test_missing_figure_or_case_fails(tmp_path):
         model_tables.value(values, "coldstart_us", "{:.2f}")
     with pytest.raises(SystemExit):
         model_tables.case(cases, "cold start")
+
+
+ISF_RUN = {"isf_settled_ns": 6.24379, "isf_h1_fs_per_fc": 22.1861, "isf_dc_fs_per_fc": -0.0168219,
+           "isf_h2_fs_per_fc": 0.0700719, "isf_h3_fs_per_fc": 2.62287, "isf_even_ratio": 0.00315837,
+           "isf_residual_fs_per_fc": 0.116377, "isf_cm_dc_fs_per_fc": 7.23432, "isf_cm_h2_fs_per_fc": 2.01053,
+           "cpu_isf_s": 232.757, "cpu_isf_kick_s": 207.492, "cpu_total_s": 1429.3}
+
+
+def noise_run(folder, **changes):
+    values = {key: 1.0 for _, _, key in model_tables.JITTER}
+    for _, keys, _, _ in model_tables.NOISE:
+        values.update({key: 1.0 for key in ((keys,) if isinstance(keys, str) else keys)})
+    values.update(ISF_RUN)
+    values.update(changes)
+    return model_tables.figures(write_log(folder, values))
+
+
+def noise_rows(runs):
+    _, noise = model_tables.jitter_tables(runs)
+    cells = [line.removeprefix("| ").removesuffix(" |").split(" | ") for line in noise.splitlines()[2:]]
+    return {name: row for name, *row in cells}
+
+
+def test_isf_rows_known_answer(tmp_path):
+    rows = noise_rows([noise_run(tmp_path / name) for name in model_tables.CORNERS])
+    assert rows["First run's period settled within 0.05 ps (model.isf_settled_ns)"][0] == "6.24 ns"
+    assert rows["Differential ISF, fundamental (model.isf_h1_fs_per_fc)"][0] == "22.19 fs/fC"
+    # the DC term keeps its sign and the third decimal, where the old row showed -0.02
+    assert rows["Differential ISF, DC term (model.isf_dc_fs_per_fc)"][0] == "-0.017 fs/fC"
+    assert rows["Differential ISF, second harmonic (model.isf_h2_fs_per_fc)"][0] == "0.070 fs/fC"
+    assert rows["Differential ISF, third harmonic (model.isf_h3_fs_per_fc)"][0] == "2.62 fs/fC"
+    assert rows["Largest even term over the fundamental, bound 2 % (model.isf_even_ratio)"][0] == "0.32 %"
+    assert rows["Differential ISF, fit residual (model.isf_residual_fs_per_fc)"][0] == "0.116 fs/fC"
+    assert rows["Common-mode ISF, DC term (model.isf_cm_dc_fs_per_fc)"][0] == "7.23 fs/fC"
+    assert rows["Common-mode ISF, second harmonic (model.isf_cm_h2_fs_per_fc)"][0] == "2.01 fs/fC"
+    assert rows["CPU of the two ISF runs (model.cpu_isf_s + model.cpu_isf_kick_s)"][0] == "440 s"
+    assert not any("DC value" in name for name in rows)
+
+
+def test_isf_rows_keep_the_corners_apart(tmp_path):
+    runs = [noise_run(tmp_path / "typ", isf_even_ratio=0.0031, cpu_isf_s=100.0, cpu_isf_kick_s=20.0),
+            noise_run(tmp_path / "slow", isf_even_ratio=0.0052, cpu_isf_s=20.0, cpu_isf_kick_s=100.0),
+            noise_run(tmp_path / "fast", isf_even_ratio=0.0205, cpu_isf_s=300.0, cpu_isf_kick_s=0.0)]
+    rows = noise_rows(runs)
+    assert rows["Largest even term over the fundamental, bound 2 % (model.isf_even_ratio)"] == \
+        ["0.31 %", "0.52 %", "2.05 %"]
+    assert rows["CPU of the two ISF runs (model.cpu_isf_s + model.cpu_isf_kick_s)"] == ["120 s", "120 s", "300 s"]
+
+
+@pytest.mark.parametrize("missing", ["cpu_isf_s", "cpu_isf_kick_s", "isf_h1_fs_per_fc", "isf_even_ratio"])
+def test_isf_row_without_its_figure_fails(tmp_path, missing):
+    run = noise_run(tmp_path / "run")
+    del run[0][missing]
+    with pytest.raises(SystemExit):
+        model_tables.jitter_tables([run, run, run])

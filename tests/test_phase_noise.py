@@ -136,67 +136,143 @@ def test_crossings_of_a_sine():
     assert np.allclose(np.diff(rising), PERIOD, atol=1e-16)
 
 
-def kicked_sine(h0, h1, charge, kicks, stop=25e-9, settle=0.0):
-    """Sine whose phase steps by h(x) q at each kick, h(x) = h0 + h1 sin(2 pi x);
-    settle spreads the step over that time."""
+TAIL = 1.65e-9                  # slow mode of the kick response
+CYCLES = 3 + 1 / 12
+KICKS = 6e-9 + PERIOD * (CYCLES * np.arange(12) + 0.5 / 12)
+
+
+def odd_isf(phase):
+    return 10.0 * np.sin(2 * np.pi * phase) - 3.0 * np.cos(2 * np.pi * phase) \
+        + 1.5 * np.sin(6 * np.pi * phase)
+
+
+def kicked_runs(h, charge, kicks, stop=16e-9, tail=0.0, drift=0.0):
+    """Crossings of an unkicked sine and of the same sine whose phase steps by
+    h(x) q at each kick, x taken on the kicked sine. A part tail of each step
+    arrives with time constant TAIL, and drift adds an exponential of the
+    same time constant to the period."""
     time = np.arange(0, stop, STEP)
-    delay = np.zeros_like(time)
-    total = 0.0
+    cycles = time / PERIOD - drift / PERIOD * TAIL / PERIOD * (1 - np.exp(-time / TAIL))
+    delay, total = np.zeros_like(time), 0.0
     for moment in kicks:
-        phase = ((moment - total) / PERIOD) % 1.0
-        step = (h0 + h1 * math.sin(2 * math.pi * phase)) * charge
-        if settle:
-            delay += step * np.clip((time - moment) / settle, 0, 1)
-        else:
-            delay += step * (time >= moment)
+        step = h(((moment - total) / PERIOD) % 1.0) * charge
+        late = time >= moment
+        delay[late] += step * (1 - tail * np.exp(-(time[late] - moment) / TAIL))
         total += step
-    return time, np.sin(2 * np.pi * (time - delay) / PERIOD)
+    return (pn.crossings(time, np.sin(2 * np.pi * cycles)),
+            pn.crossings(time, np.sin(2 * np.pi * (cycles - delay / PERIOD))))
 
 
-KICKS = 2.0007e-9 + 1012.9 * PS * np.arange(20)
-
-
-def test_kick_sensitivities_known_answer():
-    h0, h1 = 0.4, 10.0                      # s/C, 8 and 200 fs for 20 fC
-    time, wave = kicked_sine(h0, h1, 20 * FC, KICKS, settle=0.3e-9)
-    phases, values, period = pn.kick_sensitivities(time, wave, KICKS, 20 * FC, 0.75e-9, 1.2e-9)
+def test_kick_sensitivities_give_back_an_odd_isf():
+    reference, kicked = kicked_runs(odd_isf, 20 * FC, KICKS)
+    phases, values, period = pn.kick_sensitivities(reference, kicked, KICKS, 20 * FC, 0.05 * PS)
     assert period == pytest.approx(PERIOD, rel=1e-6)
-    expected = h0 + h1 * np.sin(2 * np.pi * phases)
-    assert np.allclose(values, expected, atol=0.01)
-    isf = pn.fit_isf(phases, values, 4, period)
-    assert isf.dc == pytest.approx(h0, abs=0.01)
-    assert isf.b[1] == pytest.approx(h1, rel=1e-3)
-    assert isf.rms == pytest.approx(math.sqrt(h0 ** 2 + h1 ** 2 / 2), rel=1e-3)
+    assert np.allclose(phases, (np.arange(12) + 0.5) / 12, atol=0.01)
+    assert np.allclose(values, odd_isf(phases), atol=0.01)
+    isf = pn.fit_isf(phases, values, 3, period)
+    assert isf.dc == pytest.approx(0.0, abs=0.01)
+    assert isf.b[1] == pytest.approx(10.0, abs=0.01) and isf.a[1] == pytest.approx(-3.0, abs=0.01)
+    assert isf.b[3] == pytest.approx(1.5, abs=0.01)
+    assert max(isf.even_terms().values()) < 0.01
+    pn.check_odd(isf, 0.02)
 
 
-def test_kick_sensitivities_from_windows_of_one_crossing():
-    # 130 ps windows hold a single crossing of a 250 ps sine, or two
-    h0, h1 = 0.4, 10.0
-    time, wave = kicked_sine(h0, h1, 20 * FC, KICKS, settle=0.3e-9)
-    phases, values, _ = pn.kick_sensitivities(time, wave, KICKS, 20 * FC, 882.9 * PS, 1.2e-9)
-    assert np.allclose(values, h0 + h1 * np.sin(2 * np.pi * phases), atol=0.01)
-    with pytest.raises(MeasurementError, match="no crossing"):
-        pn.kick_sensitivities(time, wave, KICKS, 20 * FC, 962.9 * PS, 1.2e-9)
+@pytest.mark.parametrize("leads, even", [(0, 0.25), (2, 0.1)])
+def test_kick_sensitivities_carry_a_slow_tail_into_the_next_window(leads, even):
+    # A fifth of each step arrives with TAIL, and 0.13 of it is still to come
+    # at the next kick. It moves each reading by up to 14 % of the peak, as a
+    # lag that lowers the fundamental by 8 %, and the lead kicks at the last
+    # phases, which the fit leaves out, give the first readings the same lag
+    # as the later ones.
+    kicks = np.concatenate((KICKS[0] - CYCLES * PERIOD * np.arange(leads, 0, -1), KICKS))
+    reference, kicked = kicked_runs(odd_isf, 20 * FC, kicks, tail=0.2)
+    phases, values, period = pn.kick_sensitivities(reference, kicked, kicks, 20 * FC, 0.05 * PS)
+    isf = pn.fit_isf(phases[leads:], values[leads:], 3, period)
+    assert 1.0 < np.max(np.abs(values[leads:] - odd_isf(phases[leads:]))) < 1.5
+    assert max(isf.even_terms().values()) < even < 2 * max(isf.even_terms().values())
+    assert 0.90 < isf.amplitude(1) / math.hypot(10, 3) < 0.93
 
 
 def test_kick_sensitivities_sign_of_a_delay():
-    time, wave = kicked_sine(5.0, 0.0, 20 * FC, KICKS)
-    _, values, _ = pn.kick_sensitivities(time, wave, KICKS, 20 * FC, 0.75e-9, 1.2e-9)
+    reference, kicked = kicked_runs(lambda x: 5.0, 20 * FC, KICKS)
+    _, values, _ = pn.kick_sensitivities(reference, kicked, KICKS, 20 * FC, 0.05 * PS)
     assert np.allclose(values, 5.0, rtol=1e-3)
-    _, values, _ = pn.kick_sensitivities(time, wave, KICKS, -20 * FC, 0.75e-9, 1.2e-9)
+    _, values, _ = pn.kick_sensitivities(reference, kicked, KICKS, -20 * FC, 0.05 * PS)
     assert np.allclose(values, -5.0, rtol=1e-3)
+    # with the runs swapped, the kicks move the period of the run taken as unkicked
+    with pytest.raises(MeasurementError, match="unkicked period moves by"):
+        pn.kick_sensitivities(kicked, reference, KICKS, 20 * FC, 0.05 * PS)
+
+
+def test_kick_sensitivities_refuse_an_unsettled_period():
+    # 0.26 ps of period still to decay at the first kick, the same in both runs
+    reference, kicked = kicked_runs(odd_isf, 20 * FC, KICKS, drift=10 * PS)
+    with pytest.raises(MeasurementError, match="unkicked period moves by"):
+        pn.kick_sensitivities(reference, kicked, KICKS, 20 * FC, 0.05 * PS)
+    reference, kicked = kicked_runs(odd_isf, 20 * FC, KICKS, drift=10 * PS * math.exp(-2))
+    pn.kick_sensitivities(reference, kicked, KICKS, 20 * FC, 0.05 * PS)
+
+
+def test_kick_sensitivities_refuse_a_period_still_moving_at_the_next_kick():
+    # nearly all of a 600 fs step arrives late, 0.08 ps a period at the next kick
+    reference, kicked = kicked_runs(lambda x: 30.0, 20 * FC, KICKS, tail=0.9)
+    with pytest.raises(MeasurementError, match="period after kick 0"):
+        pn.kick_sensitivities(reference, kicked, KICKS, 20 * FC, 0.05 * PS)
+
+
+def test_kick_sensitivities_refuse_runs_that_differ_before_the_first_kick():
+    reference, kicked = kicked_runs(odd_isf, 20 * FC, KICKS)
+    moved = (kicked[0] + np.where(kicked[0] < KICKS[0], 2e-15, 0.0), kicked[1])
+    with pytest.raises(MeasurementError, match="before the first kick"):
+        pn.kick_sensitivities(reference, moved, KICKS, 20 * FC, 0.05 * PS)
+
+
+def test_kick_sensitivities_refuse_missing_or_garbled_runs():
+    reference, kicked = kicked_runs(odd_isf, 20 * FC, KICKS)
+    short, _ = kicked_runs(odd_isf, 20 * FC, [], stop=10e-9)
+    with pytest.raises(MeasurementError, match="ends before"):
+        pn.kick_sensitivities(short, kicked, KICKS, 20 * FC, 0.05 * PS)
+    with pytest.raises(MeasurementError, match="does not span"):
+        pn.kick_sensitivities(short, short, KICKS, 20 * FC, 0.05 * PS)
+    with pytest.raises(MeasurementError, match="alternate"):
+        pn.kick_sensitivities(reference, (kicked[0], -kicked[1]), KICKS, 20 * FC, 0.05 * PS)
+    with pytest.raises(MeasurementError, match="crossings"):
+        pn.kick_sensitivities(reference, (kicked[0][:2], kicked[1][:2]), KICKS, 20 * FC, 0.05 * PS)
+    with pytest.raises(MeasurementError, match="nan"):
+        pn.kick_sensitivities(reference, kicked, np.append(KICKS, np.nan), 20 * FC, 0.05 * PS)
+    with pytest.raises(MeasurementError, match="do not increase"):
+        pn.kick_sensitivities(reference, kicked, KICKS[::-1], 20 * FC, 0.05 * PS)
+    with pytest.raises(MeasurementError, match="no whole period"):
+        pn.kick_sensitivities(reference, kicked, KICKS[0] + 0.6 * PERIOD * np.arange(12),
+                              20 * FC, 0.05 * PS)
 
 
 def test_kick_sensitivities_refuse_a_flat_wave():
-    time = np.arange(0, 25e-9, STEP)
+    time = np.arange(0, 11e-9, STEP)
+    flat = pn.crossings(time, np.zeros_like(time))
+    reference, _ = kicked_runs(odd_isf, 20 * FC, KICKS)
     with pytest.raises(MeasurementError, match="crossings"):
-        pn.kick_sensitivities(time, np.zeros_like(time), KICKS, 20 * FC, 0.75e-9, 1.2e-9)
+        pn.kick_sensitivities(reference, flat, KICKS, 20 * FC, 0.05 * PS)
 
 
-def test_kick_sensitivities_refuse_a_run_cut_short():
-    time, wave = kicked_sine(1e12, 0.0, 20 * FC, KICKS, stop=20e-9)
-    with pytest.raises(MeasurementError, match="ends before"):
-        pn.kick_sensitivities(time, wave, KICKS, 20 * FC, 0.75e-9, 1.2e-9)
+def test_settled_start_of_a_decaying_period():
+    # 0.4 ps decaying with TAIL reaches a band of 0.05 ps at TAIL ln 8
+    (times, directions), _ = kicked_runs(odd_isf, 0.0, [], stop=25e-9, drift=0.4 * PS)
+    settled = pn.settled_start(times, directions, 0.05 * PS)
+    assert settled == pytest.approx(TAIL * math.log(8), abs=1.5 * PERIOD)
+    with pytest.raises(MeasurementError, match="rising crossings"):
+        pn.settled_start(times[:3], directions[:3], 0.05 * PS)
+
+
+@pytest.mark.parametrize("dc, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_check_odd_refuses_a_dc_term_or_an_even_harmonic(dc, second):
+    phases = (np.arange(12) + 0.5) / 12
+    values = dc + 10 * np.sin(2 * np.pi * phases) + second * np.cos(4 * np.pi * phases)
+    isf = pn.fit_isf(phases, values, 3, PERIOD)
+    assert isf.even_terms()[0] == pytest.approx(dc) and isf.even_terms()[2] == pytest.approx(second)
+    pn.check_odd(isf, 0.04)
+    with pytest.raises(MeasurementError, match="DC term" if dc > second else "harmonic 2"):
+        pn.check_odd(isf, 0.02)
 
 
 def test_fit_isf_refuses_clustered_phases():

@@ -277,28 +277,28 @@ def test_phase_follows_delayed_codes(delay):
 
 
 def test_delay_two_cycles_by_hand():
-    """On target from -20 ps, codes of proportional 8 from cycle 1 run the
-    oscillator 1.9093 MHz slow in the typical table (8 half-units of 0.4399
-    of a 0.5430 MHz fine unit, to first order), which moves the edge
-    32 / 3998.0907 MHz - 8 ns = 3.8205 ps a cycle. With the switch 2 ns into
-    cycle 1 and the divided period starting at -20 ps, 5.98 ns of 8 ns run
-    slow there (2.8558 ps) and all of cycle 2."""
+    """On target from -20 ps, the typical table scaled by 1.0071, codes of
+    proportional 8 from cycle 1 run the oscillator 1.9081 MHz slow (8
+    half-units of 0.4420 of a 0.5400 MHz fine unit, to first order), which
+    moves the edge 32 / 3998.0919 MHz - 8 ns = 3.8180 ps a cycle. With the
+    switch 2 ns into cycle 1 and the divided period starting at -20 ps,
+    5.98 ns of 8 ns run slow there (2.8540 ps) and all of cycle 2."""
     slow = Setting(BAND, FINE, 8)
     trace = run_loop(parameters(output_delay=0.25), TABLE, Scripted([slow] * 4), 4,
                      Setting(BAND, FINE, 16), -20 * PS, frequency_offset=ON_TARGET)
     assert list(trace.prop) == [16, 8, 8, 8]
     assert trace.errors[1] == pytest.approx(-20 * PS, abs=1e-18)
-    assert trace.errors[2] == pytest.approx(-17.1442 * PS, abs=1e-4 * PS)
-    assert trace.errors[3] == pytest.approx(-13.3237 * PS, abs=1e-4 * PS)
+    assert trace.errors[2] == pytest.approx(-17.1460 * PS, abs=1e-4 * PS)
+    assert trace.errors[3] == pytest.approx(-13.3280 * PS, abs=1e-4 * PS)
 
 
 def test_band_step_follows_the_table():
-    """Band 8 at fine code 60 runs at 4.0435 GHz in the typical table, which
-    moves the edge 86.1 ps earlier a cycle."""
+    """Band 8 at fine code 60 runs at 4.0308 GHz in the typical table, which
+    moves the edge 61.1 ps earlier a cycle."""
     trace = run_loop(parameters(), TABLE, Scripted([Setting(8, 60, 16)] * 3), 3,
                      Setting(BAND, FINE, 16), 0.0)
     step = DIVIDE / TABLE.frequency(8, 60) - 8 * NS
-    assert step == pytest.approx(-86.05 * PS, abs=0.05 * PS)
+    assert step == pytest.approx(-61.06 * PS, abs=0.05 * PS)
     assert trace.errors[2] - trace.errors[1] == pytest.approx(step, rel=1e-9)
 
 
@@ -895,9 +895,9 @@ def test_sweep_learns_within_the_deadline():
 
 
 def test_sweep_leaves_a_long_first_crossing_unlearned():
-    """At 0.6 times the typical table the reset registers are 37 units over
-    the steps, each first crossing is out of lock for about 700 cycles, past
-    the 190-cycle deadline, and neither register is written: a drift through
+    """At 0.6 times the typical table the reset registers are some 40 units
+    over the steps, each first crossing is out of lock past the 190-cycle
+    deadline, and neither register is written: a drift through
     so long a drop would be written as part of the step."""
     from benches.logic_cases import spaced_table
     table = spaced_table(TABLE, 0.6, pivot=7)

@@ -14,6 +14,15 @@ f(c, n)    = F(c) · (1 + δ + κ·n)
 
 Here δ is a static frequency error and κ a drift per cycle, which the start grid and the band-edge drift use. With the codes held, each divided edge follows the last by 32 periods, t_div[k+1] = t_div[k] + 32 / f. Across a code change the edge time solves φ = 32k over the two segments. The phase error e[n] = t_div[n] − nT is the time from reference edge n to the nearest div125 rising edge, within half a divided period.
 
+A change of wire count does not act with the fine and proportional codes. The oscillator keeps the old wire count at the new fine and proportional codes until τ_c (more strips closed) or τ_o (fewer strips closed) after the codes change, and the cycle in which that falls runs in one more segment. A delay may reach past the next reference edge, and then the old band holds through whole cycles. A band change that takes effect before one still pending cancels the later one. The band in force b_eff and the frequency follow as below.
+
+```
+b_eff(t)   = b[n−1] until d·T + τ after edge n, then b[n]      τ = τ_c when b[n] > b[n−1], else τ_o
+f(t)       = F(b_eff(t), c_f, c_p) · (1 + δ + κ·n)
+```
+
+The divided edge integrates f over each segment, so a band step delayed by τ moves every later divided edge by τ · (F_new − F_mixed) / F_new, where F_mixed is the old band at the new codes. At a band step the word is recentred by about one band step, so F_mixed lies about one band step from the target and each nanosecond of delay adds about 12 ps to the phase error.
+
 F follows the LC law of each band, f = 1 / (2π √(L_b (C_b + c_f ΔC_f + c_p ΔC_p))). It makes 1/f² linear in both codes, so one band needs only its frequencies F0[b] and F255[b] at fine codes 0 and 255 with 16 proportional half-units on, and all bands share the ratio r of a proportional half-unit to a fine unit.
 
 ```
@@ -53,8 +62,12 @@ The scalar parameters are listed below, all from `signoff sim signoff/clockgen.t
 | Detector noise, jitter run (model.detector_sigma_ps) | σ | edge, divider, divider_wave, divider_noise | section 5.2 | section 5.2 | section 5.2 |
 | Band and fine code nearest 4 GHz | | band table | 7, 130 | 5, 120 | 12, 84 |
 | FINE_GAIN of the corner's band table | | band table | 3683 | 4533 | 3215 |
+| Band switch delay, closing (model.switch_close_step_ns) | τ_c | band_switch | 3.44 ns | – | – |
+| Band switch delay, opening (model.switch_open_step_ns) | τ_o | band_switch | 4.53 ns | – | – |
 
 The bench does not print the last two rows. They follow from its printed band table through model/oscillator_model.py, as the model computes them in the run. The measured fd window is 4.05 to 4.11 ns wide against the model's 4 ns. The band-step registers written differ from their reset values by up to 4 units at typ, 21 at slow and 13 at fast. The module's own typical set (TYPICAL in model/sampled_loop.py), which the known-answer tests use, carries t_rt = −42 ps from the divider chain's lag instead of the bench's −27.7 ps.
+
+The band switch delays are the phase-equivalent steps of the switching deck (section 7.8 of "Standing-wave oscillator"), not its times to settle within one fine unit, because the divided edge depends on the integral of the frequency and the settling time is set by a tail of a few units that lasts tens of nanoseconds. Their typ figures come from `signoff sim signoff/clockgen.toml model --corner typ` on the working tree of 2026-12-22 at 21:24 (schematic, core with the mid-rail rest and a fixed load of 20.36 µm), and no slow or fast run of the model bench with that core is given here. The switching run took 235 s of CPU in that command (model.cpu_switch_s). The loop bench measures no band switch delay, because its runs never leave the preset band, and its model keeps τ_c = τ_o = 0.
 
 The band table at each corner is given below in GHz, from the band runs of the same commands.
 
@@ -115,6 +128,17 @@ The drift sweep meets the 30 ps budget at typ, where all 14 edges are learned. A
 
 The start grid misses its rule at fast by one case of 102, which settles in 79 cycles: the gear shifts at cycle 22 and loses lock at cycle 64 on a run of 32 equal decisions, with the start 0.875 units slow. The output delay at fast is 0.084 of a cycle with the estimated clock tree, against 0.035 before it, when the grid passed at fast. No specification row holds the grid.
 
+With the delayed band step the model's cold start is little changed, but every band step taken in tracking costs tens of picoseconds of phase, since the recentred word runs in the old band until the switch acts. The table below compares the model runs of the model bench at typ with and without the band switch delays, on two parameter sets. The first is that of the sign-off run of 0591436 (core with the strip ends resting at vdd, delays of 9.38 ns opening and 6.99 ns closing from the switching deck on that core). The second is that of `signoff sim signoff/clockgen.toml model --corner typ` on the working tree of 2026-12-22 at 21:24 (core with the mid-rail rest, delays of 4.53 ns opening and 3.44 ns closing). All figures are from the model.
+
+| Parameter set | Band delays, opening and closing | coldstart_us | drift_worst_ps | drift_first_peak_ps | drift_second_peak_ps | drift_second_over_budget |
+|---|---|---|---|---|---|---|
+| 0591436 | none (CI) | 7.888 | 15.6 | 11.3 | 17.7 | 0 |
+| 0591436 | 9.38, 6.99 ns | 7.744 | 128.5 | 99.1 | 130.6 | 14 |
+| Mid-rail core | none | 7.112 | 14.8 | 1397 | 1247 | 5 |
+| Mid-rail core | 4.53, 3.44 ns | 7.096 | 84.4 | 1416 | 1266 | 14 |
+
+The sweep's peaks of over a nanosecond on the mid-rail core come from its band table and not from the delay. Its steps at edges 0 to 5 (140, 152, 115, 114, 111 and 124 units) lie up to 40 units from the reset values of the band-step registers, and edges 0 to 5 were not learned.
+
 ## 4. Known-answer tests
 
 The tests below check the model and the bench's measurements. `python3 -m pytest -q tests/test_sampled_loop.py tests/test_oscillator_model.py tests/test_model_bench.py tests/test_phase_noise.py` from the project root passed 542 tests (377, 55, 57 and 53) in 36 s, with no listed miss. tests/test_sampled_loop.py uses the typical band table and the module's typical parameters, not those of a bench run.
@@ -129,12 +153,14 @@ The tests below check the model and the bench's measurements. `python3 -m pytest
 | | the start grid case by case at d = 0 (102) and at d = 0.133 with offsets up to ±4 ps (170), six cold starts and two band-edge drifts |
 | test_oscillator_model.py | the LC law at 1 nH and 1 pF (5.0329 GHz), the fit against a table of known L and C, the inverse of the law, band 7 holding 4 GHz at code 130.44, a unit of 0.4656 MHz, band steps that recentre within 3 units, FINE_GAIN 4295, and failures on garbled tables and codes |
 | test_model_bench.py | the band table, the code gains (0.4758 and 0.2259 MHz), the retiming delays with unequal rise and fall, the fd boundaries, one ngspice run per folder, the figures' units, the worst in both orders, the mapping of the measured set (t_rt = −27.7 ps from −2011.6 and +2067.0 ps) and a failure or miss for each absent or garbled input |
-| | the noise decks filled, both kick trains and the tank's AC run in the ISF deck, bias points bracketed for compose, the p − n sweep read with p and n, appended noise sweeps split and refused when unequal or missing, 4kT·Re(Y) of 1.8 Ω (9.596·10⁻¹¹ A/√Hz at 27 °C) and a missing corner temperature refused, the reference floor (0.4502 ps a cycle at −150 dBc/Hz) and a short jitter run with every share present and the IP's own jitter below the total by about the floor's share |
+| | the noise decks filled, the ISF deck without kicks unless given and with the tank's AC run, the kick plan walking each train round the cycle at 248.4 and 251.8 ps with no kick corner on the step grid, a late settling and a short run refused, 10.0 fC in each kick's trapezoid, both ISFs of two synthetic runs given back (20 sin 2πx and 5 + 2 cos 4πx fs/fC), and a DC term of 3 % of the fundamental, a missing run and a garbled run refused, bias points bracketed for compose, the p − n sweep read with p and n, appended noise sweeps split and refused when unequal or missing, 4kT·Re(Y) of 1.8 Ω (9.596·10⁻¹¹ A/√Hz at 27 °C) and a missing corner temperature refused, the reference floor (0.4502 ps a cycle at −150 dBc/Hz) and a short jitter run with every share present and the IP's own jitter below the total by about the floor's share |
 | | the divider's cells read from the netlist with each node once, their held copies, the nets of each stage in the wave deck, the edge path walked back from a synthetic div125 edge through 21 nodes, a falling div125 and a broken path refused, and the edge noise of 2·10⁻²³ A²/Hz on 20 fF over 60 ps at 10 mV/ps (122.5 fs, 50 fs when 1 mS holds the node) |
 | test_phase_noise.py | the rms jitter of L(f) = −110 dBc/Hz · (1 MHz/f)² from 10 kHz to 62.5 MHz against its closed form (1.7794 ps at 4 GHz), a four times higher lower edge halving it, a tone of 0.8 ps in the Welch integral, and 64 sequences of a known 1/f² spectrum within 3 % of their closed form from 10 kHz, where the former segment of 2^14 cycles gave 0.888 and is now refused |
-| | crossings of a sine, the ISF of a kicked sine (0.4 + 10 sin 2πx s/C) with the sign of a delay and of the charge, windows of a single crossing, and failures on a flat wave, a window with no crossing, a cut run and clustered phases |
+| | crossings of a sine, an odd ISF of a kicked sine against its unkicked run given back with a zero DC term, a slow fifth of each step read with a lag that lowers the fundamental by 8 % and keeps the even terms small with the lead kicks, the sign of a delay and of the charge, swapped runs, an unsettled period, a period still moving at the next kick and runs that differ before the first kick refused, a decaying period settled at τ ln 8, a DC term and a second harmonic refused in both orders, and failures on a flat wave, short, garbled and misordered inputs |
 | | W + K/f fitted exactly, the differential and common-mode noise of flat ISFs from uncorrelated p and n, a current common to p and n reaching only the common mode (and the other ISF when the two are swapped), an odd ISF cancelling even flicker, the cross term held to its bound, 4kT·Re(Y) with a refused non-positive Re(Y), L(f) of a known random walk falling 6.02 dB an octave, edge jitter of flat and 1/f densities, slopes of a known ramp and a refused wrong edge |
 | | white and 1/f sequences at their level, a random walk of S·T/2 a cycle, the linearised loop against a time-domain run within 10 %, each oscillator source named in the loop's shares with a negative part kept negative, and the sampled loop delayed by each cycle's noise, in both signs, with failures on short or garbled sequences |
+| test_band_switch.py | a tank frequency stepping at 7.3 and 14.6 ns given back within one period by the settle time and within one time step by the phase-equivalent step, a 6 ns ramp given back at its middle, ends clearing with the later of two unequal ends in both orders, a closing switch held by its gate, a whole synthetic run with both switches 3 ns late, and failures on nan, windows out of order, too few periods, a run cut short, a missing file and a missing fine unit |
+| | the delayed band step moving the divided edge by τ·(F_new − F_mixed)/F_new for both directions and for delays of 3 to 11.3 ns, each delay acting only in its own direction, a step taken back before it lands, 32 periods of the band in force between divided edges with a delay of 1.4 cycles, and failures on a negative, too long or nan delay |
 
 ## 5. Random jitter
 
@@ -142,9 +168,13 @@ The tests below check the model and the bench's measurements. `python3 -m pytest
 
 Random jitter is an estimate from simulated sensitivities and device noise. A jitter run that stops, for instance when the loop leaves the tracking gear, prints no rj_ figure, so the random_jitter rows are judged unmeasured and fail while the bench's cold start and grid keep their figures (doc/notes/model-jitter-run-stop.md). ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench measures the oscillator's impulse sensitivity functions (ISF) and the divider's switching slopes in transients, the device noise in .noise runs at bias points, and combines them in the model. Every run below is part of `signoff sim signoff/clockgen.toml model --corner C` on the schematic, in the same command as the band table.
 
-The ISF run (benches/osc_isf.sp) holds the oscillator at wire count 7, fine code 128 and 16 proportional half-units, with its drivers and next stages as in the oscillator bench, at a 1.25 ps step. After the start kick it injects two trains of 20 charge kicks of 20.0 fC, 762.9 ps apart (three periods and about a twentieth), so each train falls at 20 phases spread over the cycle. The first train goes into p and out of n (differential), and the second goes into p and into n together (common mode). The crossings of p − n from 0.5 ns after a kick up to the next kick fix the phase of that window, and all windows share one fitted period. The delay per kick charge against the phase of the kick, from a rising crossing of p − n, is fitted with five harmonics for each train. These are h(x) and h_c(x) in s/C, where 1 s/C is 1 fs of delay per fC.
+The ISF run (benches/osc_isf.sp) holds the oscillator at wire count 7, fine code 128 and 16 proportional half-units, with its drivers and next stages as in the oscillator bench, at a 1.25 ps step. The bench runs the deck twice from the same start kick. The first run has no kicks and lasts 26.96 ns. Its period must hold within a band of 0.05 ps from one rising crossing of p − n to the end of the run, and that crossing must come by 7.5 ns. The second run places charge kicks of 10.0 fC at chosen phases of the first run's crossings from the next whole cycle on, a kick every three cycles and a phase step more, so each train walks once round the cycle. The differential train goes into p and out of n at 12 phases, (k + 0.5)/12 of a cycle after a rising crossing, and the common-mode train goes into p and into n together at 8 phases. Each train starts with two lead kicks at its last two phases, which the fit leaves out, and the run ends four cycles after the last kick.
 
-The core noise run (benches/osc_pair_noise.sp) holds p and n of swo_core at 16 points of one cycle of the same transient, through 1 mΩ sensing resistors without noise, and runs .noise from 1 kHz to 40 GHz at each point. Each point gives the short-circuit noise current at p, at n and of i_p − i_n, each fitted below 1 GHz as W + K/f. From these follow the differential current i_d = (i_p − i_n)/2, the common-mode current i_c = (i_p + i_n)/2 and their cross density, so a source that reaches p and n alike (the footer, or a current-limiting device in series with the pair) is weighted by h_c and not by h.
+Each crossing of the kicked run is compared with the same crossing of the first run. A kick's delay is the change of that difference over the kick, read at the last rising and falling crossings 10 ps or more before the next kick. The delay per kick charge against the phase of the kick, from a rising crossing of the kicked run, is fitted with three harmonics for the differential train and two for the common mode. These are h(x) and h_c(x) in s/C, where 1 s/C is 1 fs of delay per fC. The analysis fails when the two runs differ by more than 1 fs before the first kick, when the first run's period moves by more than 0.05 ps from the period before the first kick to the end of the kicked run, or when the kicked run's last period before a kick lies more than 0.05 ps from the first run's.
+
+The core is symmetric under the exchange of p and n with half a period, which makes h(x) odd, with no DC term and no even harmonic. The DC term and each even harmonic must lie within 2 % of the fundamental, or the analysis fails and the model gets no ISF. The ring's 1.8 Ω passes 80 to 140 times more noise current across p and n at low frequencies than at the oscillation frequency (typ and fast), so a DC term at the bound passes about a tenth of the tank noise that the fundamental passes.
+
+The core noise run (benches/osc_pair_noise.sp) holds p and n of swo_core at 16 points along one cycle of the first ISF run, before the first kick, through 1 mΩ sensing resistors without noise, and runs .noise from 1 kHz to 40 GHz at each point. Each point gives the short-circuit noise current at p, at n and of i_p − i_n, each fitted below 1 GHz as W + K/f. From these follow the differential current i_d = (i_p − i_n)/2, the common-mode current i_c = (i_p + i_n)/2 and their cross density, so a source that reaches p and n alike (the footer, or a current-limiting device in series with the pair) is weighted by h_c and not by h.
 
 The tank's noise is 4kT·Re(Y) of the loaded tank across p and n, at the corner's temperature. Y comes from an AC run of the ISF deck with the pair disabled, from 1 MHz to 40 GHz, so it holds the ring, the pass gates, the banks and the next stages.
 
@@ -173,47 +203,59 @@ The share of each source comes from the loop linearised at the same corner. The 
 
 ### 5.2 Results
 
-The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) is given below. Every figure comes from the model, with its sensitivities and noise measured on the schematic at the same corner, in the sign-off run of revision e32ed77, whose circuits are those of this revision (section 3). The core there is current-limited, with its source's mirror behind an RC low-pass (doc/oscillator.md, section 6).
+The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) is given below. Every figure comes from the model, with its sensitivities and noise measured on the schematic at the same corner, in `MODEL_BENCH_WORKERS=2 signoff sim signoff/clockgen.toml model --corner C --out build/isf/C` for C = typ, slow and fast, on the working tree of 2026-12-22. The core of that tree is current-limited, with its source's mirror behind an RC low-pass (section 6 of "Standing-wave oscillator"), and its strip ends rest at mid-rail (section 6.1 there), which moves the preset period from 248.4 to 250.2 ps at typ. Its fixed load was trimmed between the runs, so the load is 20.8 × 20.8 µm at typ, 20.36 × 20.36 µm at slow and 20.45 × 20.45 µm at fast. The model bench of that tree also runs the band-switching deck.
 
 The jitter and its shares by source are given below.
 
 | Figure (model, estimate) | Limit | typ | slow | fast |
 | --- | --- | --- | --- | --- |
-| Random jitter, every source (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.713 ps | 0.613 ps | 0.778 ps |
-| The IP's own jitter, without the assumed floor (model.rj_ip_ps) |  | 0.665 ps | 0.570 ps | 0.716 ps |
-| Oscillator core, differential mode (model.rj_osc_core_ps) |  | 0.158 ps | 0.047 ps | 0.196 ps |
-| Oscillator core, common mode (model.rj_osc_cm_ps) |  | 0.141 ps | 0.042 ps | 0.239 ps |
-| Tank, 4kT·Re(Y) (model.rj_osc_tank_ps) |  | 0.248 ps | 0.050 ps | 0.346 ps |
-| Oscillator, all three (model.rj_osc_ps) |  | 0.327 ps | 0.080 ps | 0.464 ps |
-| Detector (model.rj_bbpd_ps) |  | 0.035 ps | 0.068 ps | 0.018 ps |
-| Reference buffer (model.rj_ref_ps) |  | 0.019 ps | 0.026 ps | 0.013 ps |
-| Divider chain (model.rj_div_ps) |  | 0.231 ps | 0.282 ps | 0.151 ps |
-| Reference floor, assumed (model.rj_refsrc_ps) |  | 0.313 ps | 0.285 ps | 0.311 ps |
-| Root sum of squares of the shares (model.rj_linear_ps) |  | 0.509 ps | 0.415 ps | 0.579 ps |
-| Loop quantisation with the noise present (model.rj_dither_ps) |  | 0.499 ps | 0.451 ps | 0.519 ps |
+| Random jitter, every source (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.647 ps | 0.608 ps | 0.645 ps |
+| The IP's own jitter, without the assumed floor (model.rj_ip_ps) |  | 0.599 ps | 0.563 ps | 0.587 ps |
+| Oscillator core, differential mode (model.rj_osc_core_ps) |  | 0.041 ps | 0.040 ps | 0.045 ps |
+| Oscillator core, common mode (model.rj_osc_cm_ps) |  | 0.033 ps | 0.009 ps | 0.048 ps |
+| Tank, 4kT·Re(Y) (model.rj_osc_tank_ps) |  | 0.018 ps | 0.025 ps | 0.015 ps |
+| Oscillator, all three (model.rj_osc_ps) |  | 0.055 ps | 0.048 ps | 0.067 ps |
+| Detector (model.rj_bbpd_ps) |  | 0.037 ps | 0.069 ps | 0.021 ps |
+| Reference buffer (model.rj_ref_ps) |  | 0.020 ps | 0.026 ps | 0.015 ps |
+| Divider chain (model.rj_div_ps) |  | 0.247 ps | 0.287 ps | 0.172 ps |
+| Reference floor, assumed (model.rj_refsrc_ps) |  | 0.334 ps | 0.290 ps | 0.355 ps |
+| Root sum of squares of the shares (model.rj_linear_ps) |  | 0.421 ps | 0.418 ps | 0.401 ps |
+| Loop quantisation with the noise present (model.rj_dither_ps) |  | 0.491 ps | 0.441 ps | 0.504 ps |
 
-random_jitter and its stretch row are met at every corner on this estimate, the worst being fast at 0.778 ps, and the IP's own jitter is 0.570 to 0.716 ps. The loop's own quantisation, the oscillator, the assumed reference floor and the divider chain are the largest terms. The oscillator's share (0.08 to 0.46 ps) is larger than with the voltage-limited core of revision 633361d (0.052 to 0.054 ps): its free-running noise at 1 MHz is −97.3 dBc/Hz at typ against −116.5 then, and three quarters of its white noise at typ comes from the tank through an ISF whose DC value is no longer near zero. Before the mirror was filtered, the jitter run at typ left the tracking gear (doc/notes/osc-common-mode-flicker.md).
+random_jitter and its stretch row are met at every corner on this estimate, the worst being 0.647 ps at typ, and the IP's own jitter is 0.563 to 0.599 ps. The loop's own quantisation, the assumed reference floor and the divider chain are the largest terms. The oscillator's share is 0.048 to 0.067 ps. Its free-running noise at 1 MHz is −112.1 dBc/Hz at typ, where the earlier kick run gave −97.3 dBc/Hz through a differential ISF with a DC term of −24.6 fs/fC. That run kicked the tank 2 ns after the start, while its period was still settling, and fitted one period to every window (doc/notes/model-isf-settling.md). The differential ISF's DC term is now 0.2 % of its fundamental or less, and the tank gives 8 to 28 % of the oscillator's white noise.
 
-The oscillator's noise and the detector gain behind those shares are given below.
+The oscillator's noise, its ISFs and the detector gain behind those shares are given below.
 
 | Figure (model, estimate) | typ | slow | fast |
 | --- | --- | --- | --- |
-| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | -97.3 dBc/Hz | -110.3 dBc/Hz | -93.5 dBc/Hz |
-| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | -121.3 dBc/Hz | -133.6 dBc/Hz | -118.6 dBc/Hz |
-| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | 2005 kHz | 1466 kHz | 3226 kHz |
-| Tank share of the oscillator's white noise (model.osc_tank_share) | 75.1 % | 48.5 % | 81.7 % |
-| Common-mode share of its white noise (model.osc_cm_share) | 9.6 % | 15.2 % | 10.8 % |
-| Common-mode share of its flicker (model.osc_flicker_cm_share) | 49.5 % | 75.4 % | 59.8 % |
-| Differential ISF, DC value (model.isf_dc_fs_per_fc) | -24.62 fs/fC | -4.40 fs/fC | 33.56 fs/fC |
-| Common-mode ISF, DC value (model.isf_cm_dc_fs_per_fc) | -26.33 fs/fC | -9.31 fs/fC | 45.34 fs/fC |
-| Detector gain of the linearised loop (model.bb_gain_per_ps) | 0.88 /ps | 0.90 /ps | 0.86 /ps |
-| CPU of the whole bench (model.cpu_total_s) | 829 s | 830 s | 824 s |
+| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | -112.1 dBc/Hz | -117.4 dBc/Hz | -109.0 dBc/Hz |
+| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | -136.8 dBc/Hz | -138.0 dBc/Hz | -135.2 dBc/Hz |
+| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | 2668 kHz | 158 kHz | 5533 kHz |
+| Tank share of the oscillator's white noise (model.osc_tank_share) | 14.7 % | 27.7 % | 8.4 % |
+| Common-mode share of its white noise (model.osc_cm_share) | 10.7 % | 1.2 % | 16.9 % |
+| Common-mode share of its flicker (model.osc_flicker_cm_share) | 100.0 % | 100.0 % | 100.0 % |
+| First run's period settled within 0.05 ps (model.isf_settled_ns) | 6.24 ns | 6.25 ns | 2.24 ns |
+| Differential ISF, fundamental (model.isf_h1_fs_per_fc) | 22.19 fs/fC | 22.51 fs/fC | 23.62 fs/fC |
+| Differential ISF, DC term (model.isf_dc_fs_per_fc) | -0.017 fs/fC | -0.030 fs/fC | -0.040 fs/fC |
+| Differential ISF, second harmonic (model.isf_h2_fs_per_fc) | 0.070 fs/fC | 0.075 fs/fC | 0.122 fs/fC |
+| Differential ISF, third harmonic (model.isf_h3_fs_per_fc) | 2.62 fs/fC | 1.70 fs/fC | 3.54 fs/fC |
+| Largest even term over the fundamental, bound 2 % (model.isf_even_ratio) | 0.32 % | 0.33 % | 0.52 % |
+| Differential ISF, fit residual (model.isf_residual_fs_per_fc) | 0.116 fs/fC | 0.479 fs/fC | 0.162 fs/fC |
+| Common-mode ISF, DC term (model.isf_cm_dc_fs_per_fc) | 7.23 fs/fC | 2.33 fs/fC | 10.74 fs/fC |
+| Common-mode ISF, second harmonic (model.isf_cm_h2_fs_per_fc) | 2.01 fs/fC | 0.70 fs/fC | 3.17 fs/fC |
+| Detector gain of the linearised loop (model.bb_gain_per_ps) | 0.93 /ps | 0.90 /ps | 0.98 /ps |
+| CPU of the two ISF runs (model.cpu_isf_s + model.cpu_isf_kick_s) | 440 s | 500 s | 447 s |
+| CPU of the whole bench (model.cpu_total_s) | 1429 s | 1608 s | 1593 s |
 
-The plot below (doc/plots/phase_noise.png) was made from the phase_noise.csv of the typ run above by model/plot_phase_noise.py, the second step of `make jitter-plot`. It gives each share as phase noise of the 4 GHz output, with the free-running oscillator and the sampled loop's Welch spectrum in log-spaced bins. A share with a negative density is not drawn.
+The flicker of the differential mode reaches the tank through the DC value of h·√K, which the odd ISF holds near zero, so the common mode carries all of the oscillator's flicker. The whole bench's CPU includes the band-switching run (229, 279 and 282 s at typ, slow and fast).
+
+The plot below (doc/plots/phase_noise.png) was made from the phase_noise.csv of the typ sign-off run of revision e32ed77 by model/plot_phase_noise.py, the second step of `make jitter-plot`. It gives each share as phase noise of the 4 GHz output, with the free-running oscillator and the sampled loop's Welch spectrum in log-spaced bins. A share with a negative density is not drawn. The plot was not drawn again from the runs above, so its oscillator curves follow the earlier ISF with its DC term of −24.6 fs/fC.
 
 ![Phase noise by source, estimate at typ](plots/phase_noise.png)
 
 ### 5.3 What the estimate leaves out
+
+A kick's delay has a slow part, with a time constant of about 1.7 ns at typ, that is not over at the next kick three cycles later. In a scratch run at typ it was a fifth of a 20 fC kick's delay at one phase and a fiftieth at another. Its rest is read with the next kick, so every reading lags. With a fifth of every step arriving that way, the known-answer test reads the fundamental 8 % low and keeps the DC term and second harmonic under 1 % of it. The readings are not corrected for it.
 
 The tank's noise takes 4kT·Re(Y) for every loss of the loaded tank at the corner's temperature, so the channels of the pass gates, the banks and the next stages' input devices count as resistors. The pair is disabled in that run, so the banks sit at the rail and not at the tank voltage, and they are counted a second time in the core run. Only the differential port is taken, and the tank's common-mode noise is left out. The ring's resistors are silent in any .noise run, because their values depend on temper, which is why the tank's share comes from the AC run.
 
@@ -228,3 +270,5 @@ The detector's density is that of the latch held at balance, integrated over the
 model_agreement, the comparison of the model with the transistor loop on the same 20 ps reference phase step, is not built, and no figure of this document has been checked against a transistor loop. The runs of section 3 stay noiseless, and only the jitter run of section 5 carries noise.
 
 Three approximations remain. The output delay is a pre-layout estimate that no run of this bench measures, and the model applies it alike to the fine and proportional codes. The slip window is held at 4 ns, against the 4.05 to 4.11 ns measured. The band-step and fine-gain registers are written from each corner's table, whereas the logic comes out of reset with the values of the typical table.
+
+The band step follows the switching deck's phase-equivalent delay, but not the shape of the transition. The frequency reaches the new band over a few nanoseconds, and the opened strip's ends then move it by a few fine units for tens of nanoseconds, which the loop meets as a slow drift. The logic bench's model (TYPICAL in model/sampled_loop.py) keeps the band step at once.
