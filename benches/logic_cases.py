@@ -892,8 +892,8 @@ async def gap_case(dut, record):
                      f"cal_fail at cycle {flag_cycle}, limit {GAP_FLAG_LIMIT}")
 
 
-# Oscillator 11.5 % slow puts the target 1.2 % above band 14, 13 % fast 2.6 %
-# below band 0 (typical table)
+# Oscillator 11.5 % slow puts the target 0.9 % above band 14, at code 316, and
+# 13 % fast puts it 0.4 % below band 0, at code -38 (typical table)
 @case("range_high")
 async def range_high_case(dut, record):
     await flagged_case(dut, record, TYPICAL_TABLE, -0.115, 12, (14,), RANGE_LIMIT, RANGE_HOLD)
@@ -1295,20 +1295,18 @@ for _sign, _word in ((1, "up"), (-1, "down")):
 # Learned band step
 # ==============================================================================
 
-# Band table of the slow corner from the model bench (Sampled loop model,
-# section 2), rounded to 0.1 MHz. Its step over edge 4 is 111 units up and
-# 113.5 down against 94 in the reset register, the largest register error of
-# the edges whose two directions differ by under 3 units, so the first step
-# is taken 17 units off and the step down with a register learned 2.6 units
-# from its own recentre.
+# Band table of the slow corner, taken as the typical table is, rounded to
+# 0.1 MHz. Its step over edge 7 is 122.75 units up and 124.02 down against 110
+# in the reset register, so the first step is taken 13 units low and the step
+# down with a register learned about a unit from its own recentre.
 SLOW_TABLE = BandTable(
-    [3.6832e9, 3.7174e9, 3.7538e9, 3.7858e9, 3.8174e9, 3.8640e9, 3.9138e9, 3.9577e9,
-     4.0029e9, 4.0495e9, 4.0956e9, 4.1402e9, 4.1870e9, 4.2336e9, 4.2814e9],
-    [3.7714e9, 3.8081e9, 3.8472e9, 3.8811e9, 3.9242e9, 3.9722e9, 4.0250e9, 4.0714e9,
-     4.1190e9, 4.1661e9, 4.2126e9, 4.2579e9, 4.3048e9, 4.3599e9, 4.4094e9],
-    0.4798)
+    [3.6017e9, 3.6433e9, 3.6907e9, 3.7286e9, 3.7681e9, 3.8224e9, 3.8832e9, 3.9337e9,
+     3.9874e9, 4.0398e9, 4.0930e9, 4.1416e9, 4.1936e9, 4.2424e9, 4.2929e9],
+    [3.6838e9, 3.7290e9, 3.7813e9, 3.8223e9, 3.8650e9, 3.9290e9, 3.9929e9, 4.0464e9,
+     4.1034e9, 4.1569e9, 4.2105e9, 4.2599e9, 4.3120e9, 4.3696e9, 4.4218e9],
+    0.4770)
 
-LEARN_EDGE      = 4
+LEARN_EDGE      = 7
 LEARN_UNITS     = 1 / 256         # drift in fine units a cycle
 LEARN_TOLERANCE = 3               # fine units from the table's step
 LEARN_PEAK      = 30e-12          # s, second crossing
@@ -1320,9 +1318,9 @@ LEARN_WINDOW    = 500
 
 
 async def learned_step_case(dut, record):
-    """Warm start on target three units under the high threshold of band 3,
-    then a drift up across edge 3 in tracking, which learns its step, and
-    back across it, which must keep the lock bit."""
+    """Warm start on target three units under the high threshold of the band
+    below the edge, then a drift up across the edge in tracking, which learns
+    its step, and back across it, which must keep the lock bit."""
     table = SLOW_TABLE
     band, fine = LEARN_EDGE, HIGH_THRESHOLD - DRIFT_MARGIN
     offset = offset_for(table, band, fine)
@@ -1421,4 +1419,4 @@ async def learned_step_case(dut, record):
                         f"table")
 
 
-case("learned_step_edge4")(learned_step_case)
+case(f"learned_step_edge{LEARN_EDGE}")(learned_step_case)

@@ -14,17 +14,17 @@ SEGMENT   = 16            # fine units a segment
 LOW_THRESHOLD  = 15
 HIGH_THRESHOLD = 240
 
-# Typical band table of the model bench at typ (band runs at a 2.5 ps step,
-# rounded to 0.1 MHz), and the proportional half-unit over the fine unit from
-# its gain run (0.2942 / 0.6689 MHz)
+# Typical band table from the band runs at typ (2.5 ps step, rounded to
+# 0.1 MHz), and the proportional half-unit over the fine unit from the model
+# bench's gain run (0.2982 / 0.6746 MHz)
 TYPICAL_TABLE = {
-    "code0_hz":   [3.6326e9, 3.6766e9, 3.7243e9, 3.7672e9, 3.8101e9, 3.8587e9, 3.9105e9,
-                   3.9598e9, 4.0107e9, 4.0593e9, 4.1062e9, 4.1541e9, 4.2052e9, 4.2559e9,
-                   4.3080e9],
-    "code255_hz": [3.7393e9, 3.7889e9, 3.8433e9, 3.8916e9, 3.9419e9, 3.9908e9, 4.0467e9,
-                   4.1003e9, 4.1559e9, 4.2077e9, 4.2537e9, 4.3042e9, 4.3583e9, 4.4121e9,
-                   4.4671e9],
-    "prop_ratio": 0.2942 / 0.6689,
+    "code0_hz":   [3.5535e9, 3.6051e9, 3.6652e9, 3.7148e9, 3.7667e9, 3.8220e9, 3.8838e9,
+                   3.9392e9, 3.9980e9, 4.0514e9, 4.1045e9, 4.1560e9, 4.2117e9, 4.2639e9,
+                   4.3182e9],
+    "code255_hz": [3.6501e9, 3.7088e9, 3.7786e9, 3.8351e9, 3.8946e9, 3.9517e9, 4.0183e9,
+                   4.0786e9, 4.1431e9, 4.1999e9, 4.2527e9, 4.3069e9, 4.3659e9, 4.4213e9,
+                   4.4786e9],
+    "prop_ratio": 0.2982 / 0.6746,
 }
 
 

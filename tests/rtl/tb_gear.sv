@@ -139,7 +139,7 @@ module tb_gear;
       step(1'b0, 1'b0);
     check(integral() == word, "no correction while the quotient is computed");
     step(1'b0, 1'b0);
-    check(integral() == word - (3683 * 64) / 100,
+    check(integral() == word - (3681 * 64) / 100,
           $sformatf("fast slips 100 cycles apart lower the word by one period over 100, twelve cycles later (%0d)",
                     integral() - word));
 
@@ -170,8 +170,8 @@ module tb_gear;
       step(1'b1, 1'b0);
     check(wire_count == 7 && integral() == word, "quotient of the 9-cycle interval computed");
 
-    // 3683 x 64 / 9 = 26190, of which the jump takes three quarters, 19643.
-    // That covers three steps of 100 units, and the rest, 443, lands in the
+    // 3681 x 64 / 9 = 26176, of which the jump takes three quarters, 19632.
+    // That covers three steps of 100 units, and the rest, 432, lands in the
     // word. A band is stepped every other cycle, the word held throughout.
     ok = 1'b1;
     for (int n = 0; n < 3; n++) begin
@@ -182,7 +182,7 @@ module tb_gear;
     end
     check(ok, "one band every other cycle while three quarters of the quotient cover the next step");
     step(1'b1, 1'b0);
-    check(wire_count == 10 && integral() == word + 443,
+    check(wire_count == 10 && integral() == word + 432,
           $sformatf("the rest of the jump into the word (%0d)", integral() - word));
     check(state == 2'd0, "still in the frequency state");
 

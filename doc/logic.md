@@ -91,7 +91,7 @@ The integral word has 8 integer and 6 fraction bits, in fine units, and saturate
 | 2 acquisition | Load with warm_start 1, slew, or tracking | bb step 1/4 unit, held through the pull-in after a slew or a warm start while runs stay at 10 or shorter, and 1/2 unit while lock is held through a step over a learned edge or while a step is being learned | 8 | 0 | By the shift rule to tracking. To frequency or slew as listed in those rows. |
 | 3 tracking | Acquisition, by the shift rule | Held on the shift edge and the three after it, mean loaded on the fourth edge after the shift, then bb step 4/64 unit on the six edges after the load and 1/64 unit afterwards | 3 from the shift edge to the sixth edge after the mean's load, then 1 | 0 | On loss of lock, a band step or hold_acquisition, to acquisition. |
 
-**Frequency state.** Two slips of one direction are one slip period (4 ns of divided phase) apart, so the frequency error is one slip period over the n cycles between them. The bb integral is held in this state, because through the first half of every crossing it would drive the word away from the target, which biased the slip interval so that even the true gain corrected about 1.75 times the error and a gain 30 % high hunted for ever (doc/notes/logic-cold-start-registers.md). At a slip of the same direction as the previous one, with no quotient or jump pending, the divider is loaded with 64 × FINE_GAIN and n, and ten cycles later it holds the quotient in 1/64 unit, rounded down and saturated at 2^18 − 1. FINE_GAIN is one slip period in fine unit-cycles (reset value 3,683, so one fine unit of frequency error moves the divided phase 1.086 ps a reference cycle). On the eleventh edge after the slip band search takes the quotient in the slip's direction (section 3.5), and on the twelfth it steps a band or lands. While what is left covers the step register of the next band edge, the wire count steps one band every other cycle and the step is taken off what is left. A quotient that covers the next edge's step is a multi-band jump, and the jump takes three quarters of it while that still covers the step, because its gain carries the errors of both registers (up to 1.7 with FINE_GAIN 35 % and the steps 20 % off the corner's). The rest, capped at 64 units, then goes into the integral word. That edge is where the correction reaches the bank. The slip before it was timed at the old frequency, so it clears the previous slip's direction and the next slip only restarts the interval. A slip of the other direction, a slip while a quotient or a jump is pending and the first slip after entry also only restart the interval. The cycle count saturates at 4,095. Leaving the frequency state drops a pending quotient or jump. The state ends after 128 slip-free cycles with nothing pending and no band step on that edge, which bounds the residual error to about 33 units at the reset gain, and only with the word inside the band-search thresholds. In an end band (wire count 0 or 14) the word may end anywhere, the rails included, because the band cannot be left past the end, a target near the end of the range sits outside the thresholds, and with the integral held only a slip would move a word off a rail. The slew after the exit always has at least 33 units of room in its way (slew state below), because a slew with less room stalls against the residual error that the exit lets through.
+**Frequency state.** Two slips of one direction are one slip period (4 ns of divided phase) apart, so the frequency error is one slip period over the n cycles between them. The bb integral is held in this state, because through the first half of every crossing it would drive the word away from the target, which biased the slip interval so that even the true gain corrected about 1.75 times the error and a gain 30 % high hunted for ever (doc/notes/logic-cold-start-registers.md). At a slip of the same direction as the previous one, with no quotient or jump pending, the divider is loaded with 64 × FINE_GAIN and n, and ten cycles later it holds the quotient in 1/64 unit, rounded down and saturated at 2^18 − 1. FINE_GAIN is one slip period in fine unit-cycles (reset value 3,681, so one fine unit of frequency error moves the divided phase 1.087 ps a reference cycle). On the eleventh edge after the slip band search takes the quotient in the slip's direction (section 3.5), and on the twelfth it steps a band or lands. While what is left covers the step register of the next band edge, the wire count steps one band every other cycle and the step is taken off what is left. A quotient that covers the next edge's step is a multi-band jump, and the jump takes three quarters of it while that still covers the step, because its gain carries the errors of both registers (up to 1.7 with FINE_GAIN 35 % and the steps 20 % off the corner's). The rest, capped at 64 units, then goes into the integral word. That edge is where the correction reaches the bank. The slip before it was timed at the old frequency, so it clears the previous slip's direction and the next slip only restarts the interval. A slip of the other direction, a slip while a quotient or a jump is pending and the first slip after entry also only restart the interval. The cycle count saturates at 4,095. Leaving the frequency state drops a pending quotient or jump. The state ends after 128 slip-free cycles with nothing pending and no band step on that edge, which bounds the residual error to about 33 units at the reset gain, and only with the word inside the band-search thresholds. In an end band (wire count 0 or 14) the word may end anywhere, the rails included, because the band cannot be left past the end, a target near the end of the range sits outside the thresholds, and with the integral held only a slip would move a word off a rail. The slew after the exit always has at least 33 units of room in its way (slew state below), because a slew with less room stalls against the residual error that the exit lets through.
 
 **Slew state.** The frequency state always ends in the slew, and with the phase already near lock the slew ends on the next change of bb. The integral word is frozen and the proportional code sits at 16 plus its dither. The fine code is offset by 48 units against bb, down when bb is 1, clipped to the room left between the word's integer part and the end of the fine range. Inside the thresholds the room is at least 15 units. The offset follows bb every cycle, so the slew takes the short way to the lock point. At 48 units the phase moves about 45 ps a cycle. Where the short way has less than 33 units of room (EXIT_ROOM), the residual error that the frequency state's exit lets through, the slew takes the long way instead, because it would stall against that error: at slow a slew from a word 27 units above the rail ran for 412 cycles. In an end band the word may sit anywhere inside the rails, and there a short way with less room than the offset would move the phase only by the target's few units from the rail, so the slew takes the long way below 48 units: with 20 units below the word in band 0 and bb at 1, the fine code goes 48 units up. The long way passes the bb change at 4 ns with fd high, which does not end the slew, and from there the offset follows bb in the same direction. A change of bb while fd is low ends the slew, and the offset is removed on that edge. A slew still running after 511 cycles returns to the frequency state.
 
@@ -222,14 +222,14 @@ The register block is an APB subset synchronous to clk, with no wait states. A t
 | Index | Name | Access | Bits | Reset value |
 |---|---|---|---|---|
 | 0x00 | STATUS | RO, W1C | [1:0] state, [2] lock, [3] cal_fail, [7:4] wire_count, [8] freq_flag (sticky), [9] slewing, [10] clip (sticky), [11] loss (sticky) | 0x0070 |
-| 0x01 | FINE_GAIN | RW | [12:0] one slip period (4 ns) in fine unit-cycles | 3,683 (0x0E63) |
+| 0x01 | FINE_GAIN | RW | [12:0] one slip period (4 ns) in fine unit-cycles | 3,681 (0x0E61) |
 | 0x02 | CODES | RO | [7:0] fine_code, [13:8] prop_code | 0x1080 |
 | 0x03 | FREQ_COUNT | RO | [11:0] divided edges in the last complete monitor window | 0 |
 | 0x04 | FREQ_FLAGS | RO | [15:0] windows flagged since the load, saturating | 0 |
 | 0x05 | RUN_MAX | RO | [5:0] longest run in the last run-length window, [6] slewing | 0 |
 | 0x06 | RUN_CHANGES | RO | [8:0] sign changes in the last run-length window | 0 |
 | 0x07 | LEARNED | RO | [13:0] bit k set when BAND_STEP_k holds a learned step | 0 |
-| 0x10 + k, k = 0 to 13 | BAND_STEP_k | RW | [7:0] recentre in fine units for a step between wire counts k and k + 1, written by learning too | 109, 112, 95, 93, 94, 102, 95, 95, 87, 80, 84, 88, 86, 87 |
+| 0x10 + k, k = 0 to 13 | BAND_STEP_k | RW | [7:0] recentre in fine units for a step between wire counts k and k + 1, written by learning too | 140, 152, 116, 114, 111, 124, 108, 110, 96, 91, 90, 96, 88, 90 |
 
 Writing 1 to bit 8, 10 or 11 of STATUS clears that flag, and the other bits of a STATUS write are ignored. A flag raised in the same cycle as a write that clears it stays set, so no event is lost. The freq_flag bit is also the freq_flag output.
 
@@ -291,7 +291,7 @@ The state of the loop logic is held in the registers below. Each register takes 
 | decision_previous | runlength_monitor | 1 | 0 | kept |
 | run_length, window_max, window_changes, window_cycle | runlength_monitor | 6, 6, 9, 8 | 0 | 0 |
 | run_max, changes, slewing | runlength_monitor | 6, 9, 1 | 0 | 0 |
-| fine_gain | regfile | 13 | 3,683 | kept |
+| fine_gain | regfile | 13 | 3,681 | kept |
 | band_steps | regfile | 14 × 8 | band table | kept |
 | learned | regfile | 14 | 0 | kept |
 | freq_flag, clip_flag, loss_flag | regfile | 1 each | 0 | kept |
@@ -364,15 +364,15 @@ The results below come from the runs named in each row on the RTL of commit c65e
 | Unit benches of every module (thermometer decode, dither, slips, band steps and the frequency state after them, the frequency state's held integral, quotient and three-quarter jump, slew, shift and mean, lock 32 cycles after the shift, loss of lock, register block and reset values of the present typical table) | `python3 -m pytest -q tests/test_rtl.py tests/test_monitors.py` | 36 passed |
 | Transcription against RTL, cycle by cycle, with the closed-loop streams and the held end band | `python3 -m pytest -q tests/test_controller.py` | 45 passed |
 
-The pre-layout timing of clockgen_ctrl is given below, from `make timing` (`python3 benches/timing.py`) on the RTL of commit c65eaa8. The figures come from a pre-layout netlist with an estimated clock tree, not from an extracted layout. Yosys maps the logic with the typical Liberty to 11,912 cells and 845 flops in 144,386 µm². OpenSTA times the netlist at each corner with a 5 % derate, 10 fF on every output and a buffer tree of fanout 8 on every data net over 16 loads. Each clock gets an estimated tree of sg13g2_buf_8 at fanout 8, driven from its port through a buf_4 driving cell and propagated, with an estimated wire capacitance on each tree net and no wire resistance. The clk tree has 4 levels, 119 buffers and 822 sinks, with one inverter cloned for each falling-edge flop, and the div_tap tree 2 levels, 4 buffers and 23 sinks. The input delay is 0.3 ns on bb and fd from the clk port, and 0.2 to 2.0 ns on the APB, preset and hold inputs from a leaf of the tree, as for a bus from flops on a tree of the same depth (doc/notes/logic-timing-bus-hold.md). The clk to div_tap crossing is bounded at 4 ns each way with no hold check. Setup, hold, recovery and removal slack are positive at every corner, so the check passes. The clock-to-code range from the clk port is written to benches/logic_delay.toml, which the loop decks and the model bench read (section 5).
+The pre-layout timing of clockgen_ctrl is given below, from `make timing` (`python3 benches/timing.py`) on the RTL of commit c65eaa8 with the reset values of the present typical table (working tree of 2026-12-22). The figures come from a pre-layout netlist with an estimated clock tree, not from an extracted layout. Yosys maps the logic with the typical Liberty to 11,880 cells and 845 flops in 144,149 µm². The reset constants alone moved the setup slack at slow from 0.377 to 0.201 ns, through another mapping of the same logic (path loop_filter.divisor[1] to loop_filter.remainder[5]). OpenSTA times the netlist at each corner with a 5 % derate, 10 fF on every output and a buffer tree of fanout 8 on every data net over 16 loads. Each clock gets an estimated tree of sg13g2_buf_8 at fanout 8, driven from its port through a buf_4 driving cell and propagated, with an estimated wire capacitance on each tree net and no wire resistance. The clk tree has 4 levels, 119 buffers and 822 sinks, with one inverter cloned for each falling-edge flop, and the div_tap tree 2 levels, 4 buffers and 23 sinks. The input delay is 0.3 ns on bb and fd from the clk port, and 0.2 to 2.0 ns on the APB, preset and hold inputs from a leaf of the tree, as for a bus from flops on a tree of the same depth (doc/notes/logic-timing-bus-hold.md). The clk to div_tap crossing is bounded at 4 ns each way with no hold check. Setup, hold, recovery and removal slack are positive at every corner, so the check passes. The clock-to-code range from the clk port is written to benches/logic_delay.toml, which the loop decks and the model bench read (section 5).
 
 | Figure | slow | typ | fast |
 |---|---|---|---|
-| Setup slack (ns) | 0.377 | 1.843 | 2.563 |
+| Setup slack (ns) | 0.201 | 1.955 | 2.638 |
 | Hold slack (ns) | 0.134 | 0.160 | 0.122 |
 | clk latency at the flops (ns) | 0.892 to 0.941 | 0.567 to 0.593 | 0.369 to 0.392 |
 | clk skew (ns) | 0.049 | 0.026 | 0.023 |
-| clk port to band, fseg, funit and prop (ns) | 1.129 to 1.376 | 0.713 to 0.872 | 0.465 to 0.571 |
+| clk port to band, fseg, funit and prop (ns) | 1.129 to 1.376 | 0.713 to 0.871 | 0.465 to 0.571 |
 
 The RTL of commit 8524e29, before this revision, gives +0.294 ns of setup slack at slow in the same check (11,450 cells), so the changes of this revision keep the margin. The estimated tree is balanced, so its skew lies well under the routed flow's 0.24 and 0.11 ns at slow and fast (tool notes, section 5), and hold between flops is optimistic by about that difference until the flow's routed figures replace these.
 
