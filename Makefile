@@ -80,6 +80,23 @@ crossings:
 	  --at ring_r=1.10 --at ring_c=1.05 --out build/crossings/fast_ring_slow || status=1; \
 	exit $$status
 
+# bias_en lead of the oscillator's source at three corners and the slow, cold
+# crossing, outside CI; about 3 minutes of CPU
+ENABLE_OUT = build/enable
+
+.PHONY: enable-time
+enable-time:
+	@rm -rf $(ENABLE_OUT)/typ $(ENABLE_OUT)/slow $(ENABLE_OUT)/fast $(ENABLE_OUT)/slow_cold; \
+	status=0; \
+	$(SIGNOFF) sim benches/bias_enable.toml enable --corner typ --out $(ENABLE_OUT)/typ || status=1; \
+	$(SIGNOFF) sim benches/bias_enable.toml enable --corner slow --out $(ENABLE_OUT)/slow || status=1; \
+	$(SIGNOFF) sim benches/bias_enable.toml enable --corner fast --out $(ENABLE_OUT)/fast || status=1; \
+	$(SIGNOFF) sim benches/bias_enable.toml enable --corner slow --at temp=-40 --at vdd=1.14 \
+	  --out $(ENABLE_OUT)/slow_cold || status=1; \
+	$(PYTHON) benches/bias_enable.py --summary typ=$(ENABLE_OUT)/typ slow=$(ENABLE_OUT)/slow \
+	  fast=$(ENABLE_OUT)/fast slow_cold=$(ENABLE_OUT)/slow_cold || status=1; \
+	exit $$status
+
 # Phase noise by source from the model bench's data at one corner
 jitter-plot: rtl
 	$(SIGNOFF) sim signoff/clockgen.toml model --corner $(CORNER)

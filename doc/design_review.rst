@@ -565,7 +565,7 @@ that cover it.
 The loop after revision 4 of the logic was read and rerun by reviewers with no part in it, and revision 5 of the
 plan was read again by one more. The findings on the logic, the model and their benches are kept below with the
 fix and the state in this design; the findings on the detector and the core (R50 to R54, R61, R62 and R65) are
-not built yet and stand in signoff/pending. The model figures name their run; no figure in this section comes
+in section 7. The model figures name their run; no figure in this section comes
 from a schematic or extracted run except where a row says so.
 
 .. list-table::
@@ -660,3 +660,126 @@ from a schematic or extracted run except where a row says so.
      - Two slips of one direction in acquisition, or fd high before the first sign change of an acquisition
        after a slew, enter the frequency state. doc/notes/logic-acquisition-strand.md.
      - The closed-loop streams of tests/test_controller.py; the logic bench's range cases.
+
+7. Findings on the detector and the core
+----------------------------------------
+
+The same review found the faults below in the detector bench, the agreement run and the core, and the review of
+revision 5 corrected the first form of their fixes (R61, R62). They were built after the self-calibration from
+reset. Every figure names its run; all are schematic or model figures on the working tree of 2026-12-22, since no
+layout exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R50
+     - An open band switch's ends rested at vdd and swung about it, so gate to drain and drain to source of the
+       sg13_lv switch reached 1.63 V at fast against the 1.32 V rating.
+     - degrades reliability
+     - The open ends rest near mid-rail: each strip's rppd pair is fed from its own inverter on a mid-rail node
+       (vmid, an rppd divider held by MIM), and the gate drivers stay on vdd. The open ends then stay within
+       0.25 to 1.04 V. Two devices that the new figure showed over the rating were mended as well: the bank
+       drivers run from a rail 5 % under vdd (vbank), and cml_div2's clock pairs take a smaller coupling
+       capacitor and a lower bias. doc/notes/osc-mid-rail-rest-drain.md, osc-bank-unit-oxide.md,
+       div-clock-pair-oxide.md.
+     - The project's row device_voltage (largest |Vgs|, |Vgd|, |Vds| or |Vgb| of the core and of cml_div2's
+       clock pairs, every band, at most 1.32 V) at typ, slow and fast, and printed at the crossings by
+       ``make crossings``. Largest figures before the two mends: core 1.263, 1.176 and 1.338 V and clock pairs
+       1.379, 1.288 and 1.447 V; after them, core 1.222, 1.156 and 1.295 V (osc bench, build/bank/runs3) and
+       clock pairs 1.115, 1.052 and 1.157 V (osc bench on the divider's copy).
+   * - R51
+     - swo_core.sp held 14 zero-volt sense sources, and the osc bench read the schematic's instances.
+     - blocks core_layout
+     - No probe element in the core. The pair's gm and the open switches' channel currents come from a schematic
+       deck of their own, on a probed copy of the core; every row reads nets and ports that a drawn core keeps.
+     - tests/test_osc_bench.py (the device table matches the netlist); LVS of the drawn core, to come.
+   * - R52
+     - No netlist carried the strips' lead resistance.
+     - degrades start-up and band steps
+     - Each strip end carries an estimated lead resistance (45 to 184 mΩ, TopMetal1 leads 20 µm wide to the
+       middle of each switch's feed), and the switches were widened so that switch and leads stay at 0.09 of
+       the strip loop.
+     - The lossiest band's start-up gain at slow with the leads, 1.74 against the budget of 2.5 (osc bench,
+       build/bank/runs3/slow), still in osc_budget on the pending list.
+   * - R53
+     - The detector bench fired one reference pulse from an operating point and read the latch before it had
+       resolved, without the divider's real loads. It gave +1.50, +2.49 and +1.50 ps, while the settling runs
+       sat near −7 ps.
+     - degrades static_phase_error
+     - The bench drives the flop as the loop does (the real last divider stage with its retiming flop, dummies
+       and wire loads, the clock root with its buffer, two earlier reference edges at the same skew, bb read
+       3.5 ns after the edge). The settling deck took the analog top's loads and the real stage's div125 edge,
+       and its final means (−5.35, −5.78 and −3.43 ps) came within 0.6 ps of the bench's finer search
+       (−4.78, −5.24 and −2.84 ps). On that bench the detector missed: −11.45 ps nominal at the slow, cold
+       crossing. Eleven changes were tried (doc/notes/bbpd-edge-rate.md); the sense amplifier's tail of 22 µm
+       brings the nominals to +1.44, +3.26, +2.02 and −2.39 ps. doc/notes/bbpd-loop-drive.md,
+       bbpd-cold-offset.md.
+     - static_phase_error and static_phase_error_cold, each missed by one of 32 samples (−1.79 to +11.48 ps at
+       slow, −8.45 to +5.61 ps at the slow, cold crossing), on the pending list with their attempts; the loop
+       bench prints the bench's offset beside the settling run's final mean.
+   * - R54
+     - The transistor run started between the model's threshold and its own, so one pre-step decision set the
+       agreement figure (140.7 % at typ).
+     - blocks model_agreement
+     - The run starts 3 ps above the detector bench's offset; both runs' pre-step decisions are printed and the
+       bench stops if they differ. The held-open correction takes the open run's divided periods after the start
+       edge cycle by cycle, the last one held, and the model's preset band is anchored on the last of them.
+       model_agreement is the worse of the two steps. doc/notes/loop-held-open-slip.md.
+     - model_agreement at every corner. At typ with the former detector bench (+1.50 ps): later step 1.21 %,
+       earlier step 134.2 %; replayed on the same records with the model's offset anywhere from −6 to
+       −3.2 ps, 1.21 and 2.18 %.
+   * - R61
+     - A mid-rail rest from a shared divider would collapse under the closed strips' pull-downs, and an opening
+       switch clears its swing more slowly.
+     - degrades band steps and learning
+     - The rest is fed through each strip's own inverter from vmid, so a closed strip draws nothing from it. The
+       switching deck (benches/band_switch.sp) prints, for strip 0 opening and closing, the time to clear the
+       swing, to settle within a fine unit and the phase-equivalent step delay; the model bench steps the band
+       with that delay.
+     - The model bench's switching figures at every corner. Opening clears the swing only after 17 to 32 ns
+       and drives the ends to −0.37 V for a few nanoseconds, and with the delay every learned step's second
+       crossing exceeds 30 ps; both are on the pending list (band_switch_opening, drift_budget).
+   * - R62
+     - A start within 1 ps of the bench's offset is a coin toss.
+     - blocks model_agreement
+     - A margin of 3 ps, larger than the 1 ps allowed between the bench's offset and the loop's own, and inside
+       one acquisition step (3.6 ps at typ).
+     - The loop bench's start checks (e[0] within 1 ps of its aim, the margin inside one acquisition step).
+   * - R65
+     - The ISF was measured on a tank whose period was still moving, with kicks 3.1 periods apart, which put a
+       DC term of −24.6, −4.4 and +33.6 fs/fC into a symmetric core's differential ISF.
+     - degrades random_jitter's estimate
+     - An unkicked run of the same deck first; kicks start once its period holds within 0.05 ps, are spaced
+       until the kicked period has returned within that, and are read against the unkicked run crossing by
+       crossing. The DC term and second harmonic must stay within 2 % of the fundamental or the run fails.
+       doc/notes/model-isf-settling.md.
+     - The model bench's ISF figures: DC −0.017, −0.030 and −0.040 fs/fC, largest even term 0.32 to 0.52 % of
+       the fundamental, phase noise at 1 MHz −112.1, −117.4 and −109.0 dBc/Hz at typ, slow and fast (model
+       bench on the working tree, build/isf).
+   * - S4
+     - Band 7 at code 128 sat at 4.021 GHz at typ.
+     - degrades the band budget
+     - The fixed MIM load trimmed to 18.77 µm.
+     - osc bench preset_2500fs_ghz 3.9998 GHz at typ (build/bank/runs3/typ).
+   * - S5
+     - The 5 µs bias_en lead rested on one typical run.
+     - degrades start-up
+     - A testbench run at every corner and the slow, cold crossing (``make enable-time``).
+     - The source settles within 1 % 4.70 µs after bias_en at slow, the worst case, and 4.40 µs at the slow,
+       cold crossing (doc/oscillator.md, section 7.7).
+   * - S6
+     - The mid-rail rest and the wider switches (R50, R52) moved the band steps, so the reset registers of the
+       former typical table lay up to 40 units off, and the slow corner's steps over edges 4 to 13 lie 15 to
+       25 % above the new typical table's.
+     - blocks cold_start at slow
+     - The reset values come from the new typical table (FINE_GAIN 3,681). Steps from the largest corner step
+       met cold_start in the model but broke the logic's setup at slow and a logic case, so they were not kept.
+       doc/notes/logic-reset-table-core.md.
+     - cold_start at slow, 13.68 µs from the reset registers, on the pending list with its attempts; the strip
+       lengths are to be placed again for the mid-rail core.

@@ -21,7 +21,7 @@ The oscillator is a two-conductor TopMetal2 ring closed with a half twist, susta
 
 ## 2. Results
 
-The table below gives each row of the specification with its figure on this design. Every figure comes from the schematic (no block is drawn yet), in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits are those of this revision. Revision 4 of the loop logic has come since (doc/logic.md): 125 MHz timing on the kit's cells, multi-band steps, learned band steps, the end-band rules, lock under drift and the pull-in hold, with the logic's output delay in the loop decks and the model set at each corner from its timing check. It changes the loop, model and logic rows. In the CI run of commit c0245c2 (schematic) revision 4 gives cold_start 6.136, 6.752 and 6.520 µs and random_jitter 0.715, 0.612 and 0.772 ps at typ, slow and fast; lock_corners 26 and 21 cycles, power 17.69 and 21.46 mW and model_agreement 66.4 and 47.7 % at slow and fast, where the typical settling run stopped at a source corner (doc/notes/loop-cosim-delay.md) and, in the CI run of commit abb975d, started from a lead-in decision (doc/notes/loop-settle-release.md); and, on commit 0d7e1f7, logic_bench 0 over 75 cases, calibration_failure 1, monitor_detect 1,509 cycles, monitor_false 0 and reset_known 0. The self-calibration from reset followed (doc/logic.md, doc/model.md): the cold starts keep the registers' reset values, now those of the present typical band table, the frequency state holds its integral and corrects by the slip quotient alone, learning restarts on a drop within its deadline, and the logic's timing check estimates a clock tree, whose clock-to-code delays the loop decks and the model take. In `signoff sim signoff/clockgen.toml model` on commit d5e7922 (model on schematic parameters) cold_start from the reset registers is 7.888, 7.688 and 6.912 µs at typ, slow and fast, and every start with FINE_GAIN ±35 % or the steps ±20 % settles without cal_fail; the logic bench on commit c65eaa8 passes all 75 cases. The cold_start, random_jitter and logic rows below carry those runs; the other rows keep the figures of e32ed77. Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
+The table below gives each row of the specification with its figure on this design. Every figure comes from the schematic (no block is drawn yet), in the sign-off run of revision e32ed77 (`signoff run signoff/clockgen.toml`, as CI runs it), whose circuits are those of this revision. Revision 4 of the loop logic has come since (doc/logic.md): 125 MHz timing on the kit's cells, multi-band steps, learned band steps, the end-band rules, lock under drift and the pull-in hold, with the logic's output delay in the loop decks and the model set at each corner from its timing check. It changes the loop, model and logic rows. In the CI run of commit c0245c2 (schematic) revision 4 gives cold_start 6.136, 6.752 and 6.520 µs and random_jitter 0.715, 0.612 and 0.772 ps at typ, slow and fast; lock_corners 26 and 21 cycles, power 17.69 and 21.46 mW and model_agreement 66.4 and 47.7 % at slow and fast, where the typical settling run stopped at a source corner (doc/notes/loop-cosim-delay.md) and, in the CI run of commit abb975d, started from a lead-in decision (doc/notes/loop-settle-release.md); and, on commit 0d7e1f7, logic_bench 0 over 75 cases, calibration_failure 1, monitor_detect 1,509 cycles, monitor_false 0 and reset_known 0. The self-calibration from reset followed (doc/logic.md, doc/model.md): the cold starts keep the registers' reset values, now those of the present typical band table, the frequency state holds its integral and corrects by the slip quotient alone, learning restarts on a drop within its deadline, and the logic's timing check estimates a clock tree, whose clock-to-code delays the loop decks and the model take. In `signoff sim signoff/clockgen.toml model` on commit d5e7922 (model on schematic parameters) cold_start from the reset registers is 7.888, 7.688 and 6.912 µs at typ, slow and fast, and every start with FINE_GAIN ±35 % or the steps ±20 % settles without cal_fail; the logic bench on commit c65eaa8 passes all 75 cases. The cold_start, random_jitter and logic rows below carry those runs; the other rows keep the figures of e32ed77. The detector and the core were then made ready to draw (doc/design_review.rst, section 7). The detector bench drives the flop as the loop does, which moved its offset from about +2 ps to about −5 ps, within 0.6 ps of the settling runs, and showed the slow, cold crossing at −11.45 ps; a wider sense-amplifier tail centres the nominal offsets within 3.3 ps of zero at every corner, but each static-phase-error row keeps one of its 32 samples outside (doc/detector.md). The open band strips rest near mid-rail, the bank drivers run from a rail 5 % under vdd and cml_div2's clock input is attenuated, so no device of the core or of the divider's clock pairs exceeds its 1.32 V rating; the strips carry estimated lead resistance, and the core holds no probe element (doc/oscillator.md). The model steps the band with the measured switch delay and takes the oscillator's ISF from a settled tank (doc/model.md), and the loop bench starts its transistor run 3 ps past the detector's offset (doc/loop.md). Those rows carry runs on the working tree of 2026-12-22, named in each document; the band-step reset registers are now the largest of the three corners' steps (doc/logic.md). Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
@@ -29,8 +29,8 @@ The table below gives each row of the specification with its figure on this desi
 | band_cover_high (GHz) | ≥ 4.10 | 4.467 | 4.409 | 4.444 | osc | met |
 | band_overlap (%) | ≥ 25 | 54.3 | 52.6 | 52.6 | osc | met |
 | ring_q | 10 to 12 at typ | 11.08 | | | osc | met |
-| static_phase_error (ps) | ±8 at slow, 32 samples | | −2.51 to 6.49 | | bbpd, 32 mismatch samples | met |
-| static_phase_error_cold (ps) | ±8 at ss, 1.14 V, −40 °C, 32 samples | | −7.50 to 4.50 | | bbpd, 32 mismatch samples at −40 °C | met |
+| static_phase_error (ps) | ±8 at slow, 32 samples | | −1.79 to 11.48 | | bbpd driven as the loop drives it, 32 mismatch samples, working tree of 2026-12-22 | pending, one sample out after eleven recorded attempts |
+| static_phase_error_cold (ps) | ±8 at ss, 1.14 V, −40 °C, 32 samples | | −8.45 to 5.61 | | as static_phase_error, at −40 °C | pending, one sample out after eleven recorded attempts |
 | duty_cycle (%) | 47 to 53, 16 samples | 49.56 to 50.94 | 49.72 to 50.90 | 49.48 to 50.87 | rx, 16 mismatch samples | met |
 | duty_cycle_cold (%) | 47 to 53 at ss, 1.14 V, −40 °C, 16 samples | | 49.88 to 51.36 | | rx, 16 mismatch samples at −40 °C | met |
 | divider_max_input (GHz) | ≥ 4.6 | 7.0 | 4.95 | 8.0 | div, searched up to 8.0 GHz | met |
@@ -48,10 +48,11 @@ The table below gives each row of the specification with its figure on this desi
 | monitor_detect (cycles) | ≤ 2,048 | 1,509 | | | logic, worst of 4 offsets | met |
 | monitor_false (flags) | 0 | 0 | | | logic, 100,003 cycles in lock | met |
 | reset_known (bits) | 0 | 0 | | | reset | met |
+| device_voltage (V), the project's own | ≤ 1.32 | 1.222 / 1.115 | 1.156 / 1.052 | 1.295 / 1.157 | osc, largest oxide voltage of the core / of cml_div2's clock pairs, working tree of 2026-12-22 (two runs, doc/oscillator.md, section 7.4) | met |
 | flow rows | | | | | | pending, not built |
 | core_band_overlap (%) | ≥ 25, extracted core | | | | core bench of signoff/swo_core.toml | pending, core not drawn |
 
-The oscillator's core is current-limited, with floating band switches and evenly placed strips. Its source's gate is held by a wide diode, so the tank settles within a few nanoseconds of its start, and the mirror that feeds it takes the bias cell's current through an RC low-pass, so the bias cell's flicker no longer reaches the tank's common mode (doc/notes/loop-tank-creep.md, doc/notes/osc-common-mode-flicker.md). With it every row but model_agreement is met at every corner, and the supply pushing is −285 to −294 MHz/V. The low-pass needs bias_en to rise at least 5 µs before the reset release (doc/oscillator.md, section 2). model_agreement is missed because the model's detector offset, taken from the bbpd deck, lies 6 to 10 ps above the offset at which the loop settles, so the model and the transistors decide the first edge apart (doc/loop.md, section 6).
+The oscillator's core is current-limited, with floating band switches and evenly placed strips. Its source's gate is held by a wide diode, so the tank settles within a few nanoseconds of its start, and the mirror that feeds it takes the bias cell's current through an RC low-pass, so the bias cell's flicker no longer reaches the tank's common mode (doc/notes/loop-tank-creep.md, doc/notes/osc-common-mode-flicker.md). The low-pass needs bias_en to rise at least 5 µs before the reset release, which covers the 4.70 µs of the worst corner (doc/oscillator.md, section 7.7). model_agreement was missed because the model's detector offset came from a bench that did not drive the detector as the loop does, so the model and the transistors decided the first edge apart (doc/loop.md, section 6).
 
 The model rows come from the sampled loop model (doc/model.md) with the band table, gains, detector offset, edge shifts and divider delays that the model bench measures on the schematic at the same corner. The logic rows come from the RTL in Icarus closed around the same model with the typical band table, and the reset row from the RTL alone (doc/logic.md). The loop rows come from the two-run form: settle_cycles from the settling run, whose oscillator and dividers are behavioural and fitted at that corner, and power and the agreement from the transistor run, which has every analog block on transistors. The figures behind each row, and the budgets of the plan that are missed, are in the datasheet sections doc/oscillator.md, doc/divider.md, doc/detector.md, doc/output.md, doc/loop.md, doc/logic.md and doc/model.md, and the crossings of the specification's ranges in doc/crossings.md. doc/design_review.rst keeps the review findings and the tests that cover them, and doc/notes/ holds a short note for each design failure met.
 

@@ -96,3 +96,24 @@ The core's current source now has a wide PMOS diode and an NMOS mirror that take
 | osc.gate_current_max_ua | ≤ 10 µA | 2.56 | 1.98 | 1.93 | 3.28 |
 
 Every row of the specification is met at every crossing. The oscillator bench now runs through at the slow, cold crossing, where it stopped in the first two runs. The misses are budget lines: the start-up loop gain at the slow, cold crossing (1.75) and with slow silicon and a fast ring (2.04), under 2.5 as at the slow corner; the supply pushing at the fast, hot, low-supply crossing (−475 MHz/V) and with slow silicon and a fast ring (−329 MHz/V), where the source has the least headroom; the largest band step at the slow, cold crossing and with the slow ring (1.50 and 1.52 %); and the divider's output skew at the fast, hot, low-supply crossing (1.90 ps). They are listed in signoff/pending (osc_budget and crossings_budget). ring_q lies outside 10 to 12 at all four crossings, from the ring's own spread, and that row is judged at the typical corner only. The loop and model benches were not run at the crossings.
+
+## 6. Fourth run, with the mid-rail core and the loop-driven detector bench
+
+`make crossings` was run again on a copy of the working tree of 2026-12-22 (schematic): the core with its open strips at mid-rail, lead resistance and the bank rail, cml_div2 with its attenuated clock input, and the detector bench that drives the flop as the loop does, with the sense amplifier's former tail of 8 µm. The four groups of the target ran side by side, one bench at a time each. The figures are given below.
+
+| Figure | Limit | slow, cold | fast, hot, low supply | slow silicon, fast ring | fast silicon, slow ring |
+|---|---|---|---|---|---|
+| rx.duty_pct, 16 samples | 47 to 53 % | 49.88 to 51.36 | 49.52 to 50.84 | | |
+| bbpd.offset_ps, 32 samples | ±8 ps | −17.46 to −3.23, tail of 8 µm | −3.98 to 4.85, tail of 8 µm | | |
+| div.fmax_ghz | ≥ 4.6 GHz | 4.95 | 7.0 | | |
+| div.fmin_ghz | ≤ 3.4 GHz | 1.6 | 2.4 | | |
+| osc.cover_min_ghz | ≤ 3.90 GHz | 3.625 | 3.505 | 3.615 | 3.488 |
+| osc.cover_max_ghz | ≥ 4.10 GHz | 4.532 | 4.389 | 4.484 | 4.434 |
+| osc.overlap_min_pct | ≥ 25 % | 29.7 | 45.1 | 31.4 | 42.1 |
+| osc.ring_q | 10 to 12, judged at typ | 12.23 | 9.99 | 9.99 | 12.23 |
+| osc.device_v_max (|Vgs|, |Vgd|, |Vds|) | ≤ 1.32 V, the project's row | 1.152 | 1.156 | 1.147 | 1.287 |
+| osc.loop_gain_lossiest | ≥ 2.5 budget line | 1.80 | 3.01 | 2.07 | 3.65 |
+| osc.band_step_max_pct | 1.0 to 1.4 % budget line | 1.80 | 1.68 | 1.66 | 1.92 |
+| osc.pushing_mhz_per_v | 300 MHz/V budget line | −194 | −469 | −320 | −257 |
+
+No device of the core or of cml_div2's clock pairs comes within 30 mV of the 1.32 V rating at any crossing, and the open strips' ends stay above 0.22 V. The copy's oscillator bench did not yet read gate to bulk, which it now prints with the other pairs. The detector's samples at the slow, cold crossing come from the former tail; with the tail of 22 µm they span −8.45 to +5.61 ps (doc/detector.md). The start-up gain, the band steps and the supply pushing stay in the pending list as crossings_budget and osc_budget.
