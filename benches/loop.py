@@ -47,12 +47,17 @@ MIN_UNITS      = 4
 START_DRIFT    = loopdeck.START_DRIFT
 ANSWER         = 1e-12
 
-# The transistor run starts START_MARGIN above the offset of the bench's own
+# The transistor run starts a margin above the offset of the bench's own
 # detector deck, so that both runs decide bb = 0 at the first edge even with
-# the loop's own offset 1 ps from the deck's and the start AIM_TOLERANCE from
-# its aim. The margin must stay inside one acquisition step, as in lock.
+# the loop's own offset OFFSET_TOLERANCE from the deck's and the start
+# AIM_TOLERANCE from its aim. The margin is START_MARGIN or MARGIN_SHARE of one
+# acquisition step, whichever is less, because it must stay inside that step,
+# as in lock; the step fell to 2.55 ps at slow with the bank rail.
 START_MARGIN   = 3e-12
+MARGIN_SHARE   = 0.85
+OFFSET_TOLERANCE = 1e-12
 AIM_TOLERANCE  = 1e-12
+ACQUISITION_MOVE = 8
 
 # Fewest divided periods after the start edge that the open run at the preset
 # must hold for the held-open correction
@@ -374,6 +379,19 @@ def start_aim(offset, margin=START_MARGIN):
     return float(offset) + margin
 
 
+def start_margin(step):
+    """Margin of the start above the detector offset (s): START_MARGIN or
+    MARGIN_SHARE of the acquisition step, whichever is less; it fails when
+    that leaves no room over the two tolerances."""
+    if not np.isfinite(step) or not step > 0:
+        raise MeasurementError(f"acquisition step {step!r} is not a positive number")
+    margin = min(START_MARGIN, MARGIN_SHARE * float(step))
+    if not margin > OFFSET_TOLERANCE + AIM_TOLERANCE:
+        raise MeasurementError(f"a start margin of {margin * 1e12:.2f} ps inside an acquisition "
+                               f"step of {step * 1e12:.2f} ps leaves no room over the tolerances")
+    return margin
+
+
 def acquisition_step(prop_move, prop_gain):
     """Phase that one acquisition step of the proportional code moves in a
     reference cycle (s)."""
@@ -574,7 +592,8 @@ def main():
     fine_gain, prop_gain = oscillator.fine_gain, oscillator.prop_gain
     start_error_units = (open_run.frequency - F_TARGET) / fine_gain
 
-    aim = start_aim(model_parameters["offset"])
+    margin = start_margin(acquisition_step(ACQUISITION_MOVE, prop_gain))
+    aim = start_aim(model_parameters["offset"], margin)
     closed = closed_run(bench, preset, open_run, aim)
     errors = closed.errors
     slips, held_periods = held_open_slips(open_run.div_edges, open_run.start, errors.size)
@@ -643,7 +662,7 @@ def main():
         "start_after_lead_ns":    (open_run.start - loopdeck.lead_edges()[-1]) * 1e9,
         "start_drift_ps":         open_run.drift * 1e12,
         "closed_drift_ps":        closed.drift * 1e12,
-        "start_margin_ps":        START_MARGIN * 1e12,
+        "start_margin_ps":        margin * 1e12,
         "acquisition_step_ps":    step_phase * 1e12,
         "start_aim_ps":           aim * 1e12,
         "start_error_ps":         errors[0] * 1e12,
@@ -719,8 +738,8 @@ def main():
         fail(f"divided period is not {DIVIDE} tank cycles: {closed.counts}")
     if not abs(open_run.drift) < START_DRIFT:
         fail(f"the divided period drifted {open_run.drift * 1e12:.2f} ps at the start edge")
-    if not START_MARGIN < step_phase:
-        fail(f"the start margin of {START_MARGIN * 1e12:.2f} ps is not inside one acquisition "
+    if not margin < step_phase:
+        fail(f"the start margin of {margin * 1e12:.2f} ps is not inside one acquisition "
              f"step of {step_phase * 1e12:.2f} ps")
     if not abs(errors[0] - aim) < AIM_TOLERANCE:
         fail(f"the closed run started at {errors[0] * 1e12:.2f} ps, "

@@ -211,6 +211,19 @@ def test_start_aim_needs_an_offset():
         loop.start_aim(float("nan"))
 
 
+@pytest.mark.parametrize("step, margin", [(5.0 * PS, 3.0 * PS), (2.55 * PS, 2.1675 * PS),
+                                          (2.9158 * PS, 2.47843 * PS)])
+def test_start_margin_stays_inside_the_step(step, margin):
+    assert loop.start_margin(step) == pytest.approx(margin, rel=1e-6)
+    assert loop.start_margin(step) < step
+
+
+@pytest.mark.parametrize("step", [2.3 * PS, 0.0, -3.0 * PS, float("nan")])
+def test_start_margin_without_room_fails(step):
+    with pytest.raises(MeasurementError):
+        loop.start_margin(step)
+
+
 def test_acquisition_step_known_answer():
     """Eight proportional half-units of 0.225 MHz move e by 3.6 ps a cycle."""
     assert loop.acquisition_step(8, 0.225e6) == pytest.approx(3.6 * PS)

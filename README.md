@@ -39,10 +39,10 @@ The table below gives each row of the specification with its figure on this desi
 | lock_typical (cycles) | ≤ 40 at typ | 22 | | | loop, settling run | met |
 | lock_corners (cycles) | ≤ 40 | 22 | 25 | 23 | loop, settling run | met |
 | power (mW) | ≤ 90 at typ | 19.21 | 17.69 | 21.46 | loop, transistor run | met |
-| model_agreement (%) | ≤ 20 | 141.3 | 68.0 | 49.7 | loop, transistor run and model | pending, missed after three recorded attempts |
-| cold_start (µs) | ≤ 10, model | 7.888 | 7.688 | 6.912 | model, worst of 240 starts from the reset registers, commit d5e7922 | met |
-| random_jitter (ps) | ≤ 1.5, model | 0.719 | 0.612 | 0.776 | model, estimate from simulated sensitivities and device noise, commit d5e7922 | met |
-| random_jitter_stretch (ps) | ≤ 1.2, model, gates nothing | 0.719 | 0.612 | 0.776 | as random_jitter | printed, met |
+| model_agreement (%) | ≤ 20 | 31.4 | 15.4 | 18.1 | loop, transistor run and model, sign-off run of commit e752baa, whose typ and slow benches then stopped on the start margin | pending, missed at typ |
+| cold_start (µs) | ≤ 10, model | 11.392 | 10.784 | 7.000 | model, worst of 240 starts from the reset registers, sign-off run of commit e752baa | pending, missed at typ and slow after four recorded attempts |
+| random_jitter (ps) | ≤ 1.5, model | 0.621 | 0.578 | 0.609 | model, estimate from simulated sensitivities and device noise, sign-off run of commit e752baa | met |
+| random_jitter_stretch (ps) | ≤ 1.2, model, gates nothing | 0.621 | 0.578 | 0.609 | as random_jitter | printed, met |
 | logic_bench (failures) | 0 | 0 | | | logic, 75 cases around the model, commit c65eaa8 | met |
 | calibration_failure | flagged | 1 | | | logic, gap case from the reset registers, flagged at cycle 156 | met |
 | monitor_detect (cycles) | ≤ 2,048 | 1,509 | | | logic, worst of 4 offsets | met |

@@ -13,7 +13,7 @@ The runs of the bench are listed below.
 | open | every block on transistors | cosimulated, loop held open | preset band, fine 128, six cycles after the lead-in | frequency at fine 128, refbuf delay, div125 edge, div125q lag |
 | open at the preset | as open | as open | preset codes, six cycles after the lead-in | frequency at the preset, divided edges and their drift, the preset's delay change, the transistor run held open |
 | settling | refbuf, both sa_flop, clock-root and tap loads on transistors; oscillator and dividers behavioural | cosimulated | preset codes, acquisition gear, 20 ps of phase error | settle_cycles |
-| transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, 3 ps above the detector offset, reference 20 ps later at cycle 1 and 20 ps earlier at cycle 9 | start drift and error, count of 32, sign of each correction, logic output delay, power, step response |
+| transistor | every block on transistors | cosimulated, acquisition gear held | in lock at the preset codes, 3 ps or 0.85 of an acquisition step above the detector offset, reference 20 ps later at cycle 1 and 20 ps earlier at cycle 9 | start drift and error, count of 32, sign of each correction, logic output delay, power, step response |
 | model detector, divider and shift | refbuf and both sa_flop; the divider chain; the last divider stage with both sa_flop | none | the model bench's decks | detector offset, fd window and kickback of the model |
 
 Each surveyed band starts from its own operating point, because a band switch needs several nanoseconds to close and a band stepped within one transient was read before it had arrived (doc/notes/osc-band-switch-settling.md). The open runs hold six divided cycles. With the current-limited core and four cycles, the divider's delay still changed by 0.43, 0.87 and 0.32 ps in the last period at slow, typ and fast (loop bench, open runs at revision 5ffc8c0, schematic), shrinking by about 0.4 a cycle, so two more periods were added. The survey picks the preset band, whose frequency at fine code 128 lies nearest 4.000 GHz on straight lines through the four measured bands, because corner spread moves the bands by several steps. The fit and open runs then go side by side. The preset fine code is the one that puts the open-loop frequency, measured in the loop deck itself, on 4.000 GHz with the fitted fine gain. The open run at the preset codes goes next, beside the settling run and then the model's three decks, because the transistor run aims its start at the detector offset of the detector deck. The transistor run follows alone. The survey and fit runs hold their first setting 6 ns before the first window, because the tank's frequency settles over about 6 ns after the start, while the current source's gate recovers (doc/notes/loop-fit-start.md). Every run uses trapezoidal integration with one maximum step of 2.5 ps, so the tank's numerical frequency error is the same in the presets, the fits and the loop runs and cancels in the start frequency.
@@ -28,15 +28,15 @@ The run starts the loop at the preset codes with the divided edge 20 ps late at 
 
 The deck holds clockgen_analog (swo, divider, refbuf, both sa_flop, rx_amp into 100 fF and bias), the clock root with its 30 fF load and the cosimulated logic. The logic drives the core's control pins, whose first stages are kit standard-cell inverters. No behavioural block is in the deck.
 
-The run repeats the start-up of the open run at the preset codes with the loop held open, so its deck is the same as that run's until the release. It starts on the first divided edge of that run, more than 9 ns after the lead-in, whose period holds 32 tank periods within 0.3 ps, because the divider's delay keeps growing for two to three divided cycles after the tank starts. The reference edges are placed, earlier by the measured refbuf delay, so that the first phase error e[0], the divided edge less the reference's crossing at the flops, is aimed START_MARGIN (3 ps) above the detector offset of the bench's own detector deck. Both runs therefore decide bb = 0 at the first edge, as long as the loop's own offset lies within 1 ps of the deck's and the first error within 1 ps of its aim. The margin lies inside one acquisition step, the phase that the proportional code's acquisition step of 8 half-units moves in one cycle (3.6 ps at typ), as the loop's own dither in lock would. With the first decision of the other sign, the later reference's step reverses the codes at once. The drift is judged at the start edge of the open run at the preset codes, because in the transistor run the aligned reference's kickback moves the divided edges by up to 0.5 ps; the transistor run's own figure is printed beside it (loop.closed_drift_ps). The loop is released in the acquisition gear, the reference steps 20 ps later at cycle 1 and 20 ps earlier at cycle 9, and the run lasts 17 cycles. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
+The run repeats the start-up of the open run at the preset codes with the loop held open, so its deck is the same as that run's until the release. It starts on the first divided edge of that run, more than 9 ns after the lead-in, whose period holds 32 tank periods within 0.3 ps, because the divider's delay keeps growing for two to three divided cycles after the tank starts. The reference edges are placed, earlier by the measured refbuf delay, so that the first phase error e[0], the divided edge less the reference's crossing at the flops, is aimed above the detector offset of the bench's own detector deck by 3 ps or 0.85 of one acquisition step, whichever is less. Both runs therefore decide bb = 0 at the first edge, as long as the loop's own offset lies within 1 ps of the deck's and the first error within 1 ps of its aim. The margin lies inside one acquisition step, the phase that the proportional code's acquisition step of 8 half-units moves in one cycle, as the loop's own dither in lock would. With the bank rail that step fell to 2.92, 2.55 and 3.24 ps at typ, slow and fast (sign-off run of commit e752baa), under a fixed 3 ps margin at typ and slow, where that run stopped; the margin now follows the step and must stay over the 2 ps of the two tolerances. With the first decision of the other sign, the later reference's step reverses the codes at once. The drift is judged at the start edge of the open run at the preset codes, because in the transistor run the aligned reference's kickback moves the divided edges by up to 0.5 ps; the transistor run's own figure is printed beside it (loop.closed_drift_ps). The loop is released in the acquisition gear, the reference steps 20 ps later at cycle 1 and 20 ps earlier at cycle 9, and the run lasts 17 cycles. The acquisition gear is held because one tracking step corrects only about 0.4 ps a cycle, which cannot tell a dead or reversed loop from a working one over eight cycles.
 
 The run must meet the start and sign conditions below, or the bench fails.
 
 | Condition | Rule |
 |---|---|
 | Start drift | both divided periods before the first step within 0.3 ps of 32 tank periods |
-| Start margin | START_MARGIN inside one acquisition step, from the fitted proportional gain |
-| Start error | e[0] within 1 ps of its aim, the detector offset plus START_MARGIN |
+| Start margin | 3 ps or 0.85 of one acquisition step, whichever is less, from the fitted proportional gain, over 2 ps |
+| Start error | e[0] within 1 ps of its aim, the detector offset plus the margin |
 | Pre-step decisions | the transistor run and the model take the same decision at every edge before the first step |
 | Count | 32 tank cycles in every divided period |
 | Decision | bb of the step edge itself is 1 for the later reference and 0 for the earlier |
