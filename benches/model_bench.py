@@ -22,7 +22,7 @@ from benches import band_switch, bbpd, div, osc, timing                  # noqa:
 from model import oscillator_model, phase_noise, sampled_loop            # noqa: E402
 from model.block_fit import code_gains, retiming_delays, slip_boundaries # noqa: E402
 from model.measure import (MeasurementError, crossings,                 # noqa: E402
-                           frequency, read_wrdata)
+                           read_wrdata, settled_frequency)
 
 # ==============================================================================
 # Settings
@@ -157,22 +157,14 @@ def simulate(directory, name, text, output):
 # Decks
 # ==============================================================================
 
-def band_deck(header, netlist, vdd, count):
-    """One wire count, fine code 0 and then 255, 16 proportional half-units on."""
-    control = [".control", osc.band_alters(count, vdd),
-               f"tran {OSC_STEP} {osc.BAND_STOP:.4g} 0 {OSC_STEP}",
-               "wrdata tran.dat v(p)-v(n)", ".endc", ".end"]
-    return (osc.head(f"band table, wire count {count}", header, netlist)
-            + osc.oscillator(osc.BAND_SOURCES) + "\n".join(control) + "\n")
+def band_deck(header, netlist, vdd, count, code):
+    """One wire count held at fine code 0 or 255, 16 proportional half-units on."""
+    return osc.static_deck(header, netlist, vdd, "band", count, code, step=OSC_STEP)
 
 
-def gain_deck(header, netlist, vdd):
-    """Preset band at fine 128, then 144, then 32 proportional half-units."""
-    control = [".control", osc.band_alters(PRESET_BAND, vdd),
-               f"tran {OSC_STEP} {osc.GAIN_STOP:.4g} 0 {OSC_STEP}",
-               "wrdata gain.dat v(p)-v(n)", ".endc", ".end"]
-    return (osc.head("code gains around the preset", header, netlist)
-            + osc.oscillator(osc.GAIN_SOURCES) + "\n".join(control) + "\n")
+def gain_deck(header, netlist, vdd, code, prop=osc.PROP_MID):
+    """Preset band held at fine code 128 or 144, with 16 or 32 proportional half-units."""
+    return osc.static_deck(header, netlist, vdd, "gain", PRESET_BAND, code, prop, step=OSC_STEP)
 
 
 def deck_file(name, **tokens):
@@ -247,20 +239,17 @@ def shift_deck(header, netlist, vdd):
 # Figures of each run
 # ==============================================================================
 
-def tank_frequency(folder, name, span):
-    time_axis, wave = read_wrdata(folder / name, ["v"])
-    return frequency(*osc.window(time_axis, wave["v"], span), 0.0, skip=0)
+def band_ends(low_folder, high_folder):
+    (low, high), _ = osc.settled_pair(low_folder / "tran_band.dat", high_folder / "tran_band.dat",
+                                      osc.CODE_HIGH - osc.CODE_LOW)
+    return low, high
 
 
-def band_ends(folder):
-    return (tank_frequency(folder, "tran.dat", osc.BAND_LOW),
-            tank_frequency(folder, "tran.dat", osc.BAND_HIGH))
-
-
-def gains(folder):
-    preset = tank_frequency(folder, "gain.dat", osc.GAIN_PRESET)
-    fine = tank_frequency(folder, "gain.dat", osc.GAIN_FINE)
-    prop = tank_frequency(folder, "gain.dat", osc.GAIN_PROP)
+def gains(preset_folder, fine_folder, prop_folder):
+    (preset, fine), unit = osc.settled_pair(preset_folder / "tran_gain.dat", fine_folder / "tran_gain.dat",
+                                            FINE_STEP)
+    time_axis, wave = read_wrdata(prop_folder / "tran_gain.dat", ["v", "i"])
+    prop = settled_frequency(time_axis, wave["v"], osc.SETTLE_SPAN, unit)
     return preset, *code_gains(preset, fine, prop, FINE_STEP, PROP_STEP)
 
 
@@ -317,11 +306,14 @@ def measure(directory, header, netlist, vdd):
     jobs = [("isf", "isf", isf_deck(header, netlist), "tank_impedance.dat"),
             ("edge", "edge", edge_deck(header, netlist), "refbuf_edge.dat"),
             ("divider", "divider", divider_deck(), "fine.dat"),
-            ("gain", "gain", gain_deck(header, netlist, vdd), "gain.dat"),
+            ("gain", "gain_c128", gain_deck(header, netlist, vdd, PRESET_FINE), "tran_gain.dat"),
+            ("gain", "gain_c144", gain_deck(header, netlist, vdd, PRESET_FINE + FINE_STEP), "tran_gain.dat"),
+            ("gain", "gain_c144_p32", gain_deck(header, netlist, vdd, PRESET_FINE + FINE_STEP,
+                                                osc.PROP_MID + PROP_STEP), "tran_gain.dat"),
             ("detector", "detector", detector_deck(header, netlist, vdd), None),
             ("shift", "shift", shift_deck(header, netlist, vdd), "shift.dat")]
-    jobs += [("band", f"band_w{count:02d}", band_deck(header, netlist, vdd, count), "tran.dat")
-             for count in range(BANDS)]
+    jobs += [("band", f"band_w{count:02d}_c{code:03d}", band_deck(header, netlist, vdd, count, code),
+              "tran_band.dat") for count in range(BANDS) for code in (osc.CODE_LOW, osc.CODE_HIGH)]
     jobs.append(("divider_wave", "divider_wave", divider_wave_deck(header, netlist), "wave_x_div125.dat"))
     # the longest run starts first
     jobs.insert(0, ("switch", "band_switch", band_switch.deck(header, netlist), "switch.dat"))
@@ -342,8 +334,9 @@ def measure(directory, header, netlist, vdd):
     for part, _, _, seconds in done.values():
         cpu[part] = cpu.get(part, 0.0) + seconds
 
-    ends = [band_ends(done[f"band_w{count:02d}"][1]) for count in range(BANDS)]
-    preset, fine_unit, prop_unit = gains(done["gain"][1])
+    ends = [band_ends(done[f"band_w{count:02d}_c{osc.CODE_LOW:03d}"][1],
+                      done[f"band_w{count:02d}_c{osc.CODE_HIGH:03d}"][1]) for count in range(BANDS)]
+    preset, fine_unit, prop_unit = gains(done["gain_c128"][1], done["gain_c144"][1], done["gain_c144_p32"][1])
     offset = detector(done["detector"][2], vdd)
     (stage_rise, stage_fall), (flop_rise, flop_fall), chain, fd_early, fd_late = \
         divider(done["divider"][1], vdd)

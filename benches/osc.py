@@ -2,6 +2,7 @@
 # osc.py      Band table, Q, start-up and gains of the oscillator
 # ------------------------------------------------------------------------------
 
+import concurrent.futures
 import os
 import pathlib
 import subprocess
@@ -12,8 +13,8 @@ import numpy as np
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from model.measure import (MeasurementError, band_coverage, band_overlap,
-                           frequency, read_wrdata, supply_power)
+from model.measure import (MeasurementError, band_coverage, band_overlap, frequency,
+                           read_wrdata, settled_frequency, supply_power)
 from model.osc_measure import (channel_current, loaded_admittance, loop_gain,
                                port_extremes, read_ac, resonance_q, startup,
                                startup_time, swing_q)
@@ -24,26 +25,32 @@ STRIPS = 14
 TARGET = 4.0e9
 PROP_MID = 16
 
-# band table runs: code 0, then code 255 from the switch onward
-BAND_STOP   = 3.6 * NS
-BAND_SWITCH = 2.3 * NS
-BAND_LOW    = (1.0 * NS, 2.3 * NS)
-BAND_HIGH   = (2.6 * NS, 3.6 * NS)
+# Every frequency is read once the tank has settled. Each run holds its codes
+# from the operating point, and a frequency is the mean over SETTLE_SPAN, whose
+# two halves must agree within one fine unit of the band. At ss, 1.14 V and
+# -40 C the tank still pulls in by about a fine unit a nanosecond at 7 ns, and
+# its open strip ends drift with their bias network's 13 ns for longer, so
+# windows inside the first few nanoseconds read spans up to a fifth wide.
+SETTLE_STOP = 12.0 * NS
+SETTLE_SPAN = (10.0 * NS, 12.0 * NS)
+CODE_LOW    = 0
+CODE_HIGH   = 255
 
-# gain runs in band 7: code 128, then 144, then proportional 32 ones
-# The current-limited tank's frequency settles about 2 ns after the kick at
-# fast, and a preset window from 1 ns read 5 MHz high there.
-GAIN_STOP   = 5.6 * NS
-GAIN_SWITCH = (3.0 * NS, 4.3 * NS)
-GAIN_PRESET = (2.0 * NS, 3.0 * NS)
-GAIN_FINE   = (3.3 * NS, 4.3 * NS)
-GAIN_PROP   = (4.6 * NS, 5.6 * NS)
+# gain runs in band 7: code 128, code 144, and code 144 with 32 proportional ones
 PRESET_BAND = 7
+PRESET_CODE = 128
+FINE_CODE   = 144
+PROP_HIGH   = 32
+
+# start-up and the open switches' currents over the first cycles at code 0
+EARLY_STOP = 2.3 * NS
+EARLY_SPAN = (1.0 * NS, 2.3 * NS)
 
 # pushing runs in band 7 at code 128, every supply moved each way
 PUSH_VOLTS  = 0.03
 
 EDGE = 20e-12
+WORKERS = int(os.environ.get("OSC_BENCH_WORKERS", "4"))
 AC_SWEEP = "ac lin 501 2g 7g"
 
 # The pair's transconductance and the open switches' channel currents come
@@ -165,13 +172,6 @@ def oscillator(group_sources, cell="swo"):
 def level(logic_one):
     """Inverter input for a logic level at the core."""
     return "0" if logic_one else "{vdd}"
-
-
-def step_source(group, start_one, switch):
-    """Source that holds a group at one level and flips it at switch."""
-    first, last = (0.0, "{vdd}") if start_one else ("{vdd}", 0.0)
-    return (f"v_{group:<10s} s_{group:<10s} 0 pwl(0 {first} {switch:.4g} {first} "
-            f"{switch + EDGE:.4g} {last})")
 
 
 def static_source(group, one):
@@ -297,25 +297,27 @@ def device_voltages(waves, table):
 # Runs
 # ==============================================================================
 
-BAND_SOURCES = {
-    "fine_low":  step_source("fine_low", False, BAND_SWITCH),
-    "fine_step": step_source("fine_step", False, BAND_SWITCH),
-    "fine_high": step_source("fine_high", False, BAND_SWITCH),
-    "fine_unit": step_source("fine_unit", False, BAND_SWITCH),
-    "prop_low":  static_source("prop_low", True),
-    "prop_high": static_source("prop_high", False),
-    "enable":    static_source("enable", True),
-}
+# groups that are on at each fine code
+FINE_GROUPS = {CODE_LOW:    (),
+               PRESET_CODE: ("fine_low",),
+               FINE_CODE:   ("fine_low", "fine_step"),
+               CODE_HIGH:   ("fine_low", "fine_step", "fine_high", "fine_unit")}
 
-GAIN_SOURCES = {
-    "fine_low":  static_source("fine_low", True),
-    "fine_step": step_source("fine_step", False, GAIN_SWITCH[0]),
-    "fine_high": static_source("fine_high", False),
-    "fine_unit": static_source("fine_unit", False),
-    "prop_low":  static_source("prop_low", True),
-    "prop_high": step_source("prop_high", False, GAIN_SWITCH[1]),
-    "enable":    static_source("enable", True),
-}
+
+def static_sources(code, prop=PROP_MID):
+    """Sources that hold fine code and proportional ones (16 or 32) from the start."""
+    if code not in FINE_GROUPS or prop not in (PROP_MID, PROP_HIGH):
+        raise MeasurementError(f"no static groups for fine code {code} with {prop} proportional ones")
+    sources = {group: static_source(group, group in FINE_GROUPS[code])
+               for group in ("fine_low", "fine_step", "fine_high", "fine_unit")}
+    sources["prop_low"] = static_source("prop_low", True)
+    sources["prop_high"] = static_source("prop_high", prop == PROP_HIGH)
+    sources["enable"] = static_source("enable", True)
+    return sources
+
+
+def run_name(count, code, prop=PROP_MID):
+    return f"b{count:02d}_c{code:03d}" + ("" if prop == PROP_MID else f"_p{prop}")
 
 
 def strip_ends(count):
@@ -324,23 +326,51 @@ def strip_ends(count):
     return [f"xosc.bwa{k}" for k in open_strips] + [f"xosc.bwb{k}" for k in open_strips]
 
 
-def band_deck(header, netlist, vdd, counts=range(BANDS)):
-    nets = device_nets(device_table())
-    saved = ["p", "n", "vcore#branch"] + strip_ends(0) + nets
-    control = [".control", "save " + " ".join(saved)]
-    for count in counts:
-        # A transient that follows another one in the same deck stalled in
-        # wire count 1 of the generated ring, while that band alone ran in
-        # 20 s, so every band starts from a reset circuit.
-        control += ["reset", band_alters(count, vdd)]
+def static_deck(header, netlist, vdd, name, count, code, prop=PROP_MID, step="2.5p", supply=None,
+                saves=(), ac=False):
+    """One band held at one fine and proportional code from the operating point
+    to SETTLE_STOP. Writes tran_NAME.dat (p - n and the core's supply current)
+    and, for each (stem, vectors) of saves, STEM_NAME.dat."""
+    saved = ["p", "n", "vcore#branch"]
+    saved += [vector[2:-1] if vector.startswith("v(") else vector for _, vectors in saves for vector in vectors]
+    control = [".control", "save " + " ".join(saved), band_alters(count, vdd)]
+    if supply is not None:
+        control += [f"alter {source} dc = {supply:.4f}" for source in ("vcore", "vload", "vlogic")]
+    if ac:
         control += [AC_SWEEP, "let z = v(p) - v(n)", f"wrdata ac_b{count:02d}.dat real(z) imag(z)"]
-        control += [f"tran 2.5p {BAND_STOP:.4g} 0 2.5p",
-                    f"wrdata tran_b{count:02d}.dat v(p)-v(n) i(vcore)",
-                    f"wrdata devices_b{count:02d}.dat " + " ".join(f"v({net})" for net in nets)]
-        if count < STRIPS:
-            control.append(f"wrdata strips_b{count:02d}.dat " + " ".join(strip_ends(count)))
+    control += [f"tran {step} {SETTLE_STOP:.4g} 0 {step}", f"wrdata tran_{name}.dat v(p)-v(n) i(vcore)"]
+    control += [f"wrdata {stem}_{name}.dat " + " ".join(vectors) for stem, vectors in saves]
     control += [".endc", ".end"]
-    return head("oscillator band table", header, netlist) + oscillator(BAND_SOURCES) + "\n".join(control) + "\n"
+    return (head(f"oscillator, wire count {count}, fine code {code}, {prop} proportional ones",
+                 header, netlist)
+            + oscillator(static_sources(code, prop)) + "\n".join(control) + "\n")
+
+
+def band_decks(header, netlist, vdd):
+    """Both ends of every band, with the device nets and the open strip ends."""
+    nets = device_nets(device_table())
+    decks = {}
+    for count in range(BANDS):
+        for code in (CODE_LOW, CODE_HIGH):
+            saves = [("devices", [f"v({net})" for net in nets])]
+            if count < STRIPS:
+                saves.append(("strips", strip_ends(count)))
+            name = run_name(count, code)
+            decks[name] = static_deck(header, netlist, vdd, name, count, code, saves=saves,
+                                      ac=code == CODE_LOW)
+    return decks
+
+
+def gain_decks(header, netlist, vdd):
+    """Preset, fine and proportional runs in the preset band, and supply pushing."""
+    decks = {"preset_2500fs": static_deck(header, netlist, vdd, "preset_2500fs", PRESET_BAND, PRESET_CODE)}
+    for code, prop in ((PRESET_CODE, PROP_MID), (FINE_CODE, PROP_MID), (FINE_CODE, PROP_HIGH)):
+        name = f"gain_{run_name(PRESET_BAND, code, prop)}"
+        decks[name] = static_deck(header, netlist, vdd, name, PRESET_BAND, code, prop, step="1.25p")
+    for tag, supply in (("low", vdd - PUSH_VOLTS), ("high", vdd + PUSH_VOLTS)):
+        decks[f"push_{tag}"] = static_deck(header, netlist, vdd, f"push_{tag}", PRESET_BAND, PRESET_CODE,
+                                           supply=supply)
+    return decks
 
 
 def probed_core():
@@ -391,29 +421,12 @@ def schematic_deck(run, header, netlist, vdd, counts=range(BANDS)):
         control.append(f"wrdata pair_b{count:02d}.dat " + " ".join(f"gm{k}" for k in range(len(PAIR))))
         if count < STRIPS:
             open_strips = range(count, STRIPS)
-            control += [f"tran 2.5p {BAND_SWITCH:.4g} 0 2.5p",
+            control += [f"tran 2.5p {EARLY_STOP:.4g} 0 2.5p",
                         f"wrdata switch_b{count:02d}.dat "
                         + " ".join([f"xosc.bwb{k}" for k in open_strips] + [sense(k) for k in open_strips])]
     control += [".endc", ".end"]
     return (head("oscillator core schematic", header, netlist, [run / "swo_probed.sp"])
-            + oscillator(BAND_SOURCES, cell="swo_probed") + "\n".join(control) + "\n")
-
-
-def gain_deck(header, netlist, vdd):
-    control = [".control"]
-    # the 2.5 ps run needs only the preset window, and the 1.25 ps run after
-    # it stalled at ss and -40 C unless the circuit is reset, as in the band deck
-    for step, tag, stop in (("2.5p", "2500fs", GAIN_PRESET[1]), ("1.25p", "1250fs", GAIN_STOP)):
-        control += ["reset", band_alters(PRESET_BAND, vdd), f"tran {step} {stop:.4g} 0 {step}",
-                    f"wrdata gain_{tag}.dat v(p)-v(n) i(vcore)"]
-
-    # supply pushing, the core, its loads and the logic's drivers moved together
-    for tag, supply in (("low", vdd - PUSH_VOLTS), ("high", vdd + PUSH_VOLTS)):
-        control += ["reset", band_alters(PRESET_BAND, vdd)]
-        control += [f"alter {source} dc = {supply:.4f}" for source in ("vcore", "vload", "vlogic")]
-        control += [f"tran 2.5p {GAIN_PRESET[1]:.4g} 0 2.5p", f"wrdata push_{tag}.dat v(p)-v(n)"]
-    control += [".endc", ".end"]
-    return head("oscillator gains", header, netlist) + oscillator(GAIN_SOURCES) + "\n".join(control) + "\n"
+            + oscillator(static_sources(CODE_LOW), cell="swo_probed") + "\n".join(control) + "\n")
 
 
 def ring_deck(header, netlist):
@@ -451,19 +464,23 @@ def admittance(freq, impedance):
     return 1 / impedance
 
 
-def settled(time):
-    return ((time >= BAND_LOW[0]) & (time <= BAND_LOW[1])) | ((time >= BAND_HIGH[0]) & (time <= BAND_HIGH[1]))
+def settled_samples(time):
+    return (time >= SETTLE_SPAN[0]) & (time <= SETTLE_SPAN[1])
 
 
 def strip_figures(run, count, figures):
-    """Open strip ends of one band over both settled windows."""
+    """Open strip ends of one band over the settled span at both codes."""
     open_strips = range(count, STRIPS)
     names = [f"bwa{k}" for k in open_strips] + [f"bwb{k}" for k in open_strips]
-    time, wave = read_wrdata(run / f"strips_b{count:02d}.dat", names)
-    keep = settled(time)
-    low, high, _, _ = port_extremes({name: wave[name][keep] for name in names})
-    figures[f"strip_min_v_b{count:02d}"] = low
-    figures[f"strip_max_v_b{count:02d}"] = high
+    lows, highs = [], []
+    for code in (CODE_LOW, CODE_HIGH):
+        time, wave = read_wrdata(run / f"strips_{run_name(count, code)}.dat", names)
+        keep = settled_samples(time)
+        low, high, _, _ = port_extremes({name: wave[name][keep] for name in names})
+        lows.append(low)
+        highs.append(high)
+    figures[f"strip_min_v_b{count:02d}"] = min(lows)
+    figures[f"strip_max_v_b{count:02d}"] = max(highs)
 
 
 def switch_figures(run, count, figures):
@@ -472,7 +489,7 @@ def switch_figures(run, count, figures):
     open_strips = range(count, STRIPS)
     names = [f"bwb{k}" for k in open_strips] + [f"isw{k}" for k in open_strips]
     time, wave = read_wrdata(run / f"switch_b{count:02d}.dat", names)
-    keep = (time >= BAND_LOW[0]) & (time <= BAND_LOW[1])
+    keep = (time >= EARLY_SPAN[0]) & (time <= EARLY_SPAN[1])
     worst, loss = 0.0, 0.0
     for k in open_strips:
         current, power = channel_current(time[keep], wave[f"bwb{k}"][keep], wave[f"isw{k}"][keep])
@@ -499,26 +516,35 @@ def read_pair(path):
 
 
 def device_figures(run, count, table, figures, worst_names):
-    """Largest terminal voltages of the band over both settled windows."""
+    """Largest terminal voltages of the band over the settled span at both codes."""
     nets = device_nets(table)
-    time, wave = read_wrdata(run / f"devices_b{count:02d}.dat", nets)
-    keep = settled(time)
-    if not np.any(keep):
-        raise MeasurementError(f"devices_b{count:02d}.dat holds no settled sample")
-    waves = {net: wave[net][keep] for net in nets}
-    worst = device_voltages(waves, table)
-    for pair, (volts, name) in worst.items():
-        figures[f"device_{pair}_b{count:02d}"] = volts
-        worst_names.append(f"band {count:2d} {pair} {volts:.4f} V {name}")
+    cells = (("core.", "core"), ("cml_div2.", "div"))
+    worst = {pair: (-1.0, "") for pair, _, _ in PAIRS}
+    cell_worst = {}
+    for code in (CODE_LOW, CODE_HIGH):
+        name = f"devices_{run_name(count, code)}.dat"
+        time, wave = read_wrdata(run / name, nets)
+        keep = settled_samples(time)
+        if not np.any(keep):
+            raise MeasurementError(f"{name} holds no settled sample")
+        waves = {net: wave[net][keep] for net in nets}
+        for pair, found in device_voltages(waves, table).items():
+            worst[pair] = max(worst[pair], found)
 
-    # the core and the divider's clock pairs apart
-    for cell, tag in (("core.", "core"), ("cml_div2.", "div")):
-        part = [device for device in table if device[0].startswith(cell)]
-        if part:
-            part_worst = device_voltages(waves, part)
-            volts = max(part_worst[pair][0] for pair in RATED)
-            key = f"device_v_{tag}_max"
-            figures[key] = max(figures.get(key, 0.0), volts)
+        # the core and the divider's clock pairs apart
+        for cell, tag in cells:
+            part = [device for device in table if device[0].startswith(cell)]
+            if part:
+                part_worst = device_voltages(waves, part)
+                volts = max(part_worst[pair][0] for pair in RATED)
+                cell_worst[tag] = max(cell_worst.get(tag, 0.0), volts)
+
+    for pair, (volts, device) in worst.items():
+        figures[f"device_{pair}_b{count:02d}"] = volts
+        worst_names.append(f"band {count:2d} {pair} {volts:.4f} V {device}")
+    for tag, volts in cell_worst.items():
+        key = f"device_v_{tag}_max"
+        figures[key] = max(figures.get(key, 0.0), volts)
 
 
 def device_maxima(figures):
@@ -534,29 +560,50 @@ def device_maxima(figures):
     figures["device_v_max"] = max(figures[f"device_{pair}_max"] for pair in RATED)
 
 
+def run_all(run, decks):
+    """Every deck of decks (name to text) in run, WORKERS at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(simulate, run, name, text) for name, text in decks.items()]
+        for future in futures:
+            future.result()
+
+
+def settled_pair(low_path, high_path, steps):
+    """Settled frequencies of two runs' tran files whose codes lie steps fine
+    units apart; their difference over steps is the fine unit that bounds the
+    settling, and is returned with them."""
+    waves = [read_wrdata(path, ["v", "i"]) for path in (low_path, high_path)]
+    rough = [frequency(*window(time, wave["v"], SETTLE_SPAN), 0.0, skip=0) for time, wave in waves]
+    unit = (rough[1] - rough[0]) / steps
+    if not unit > 0:
+        raise MeasurementError(f"{high_path.name} does not run above {low_path.name}")
+    return [settled_frequency(time, wave["v"], SETTLE_SPAN, unit) for time, wave in waves], unit
+
+
 def main():
     run, header, netlist, vdd = environment()
     figures = {}
 
+    decks = {"ring": ring_deck(header, netlist), "schematic": schematic_deck(run, header, netlist, vdd)}
+    decks.update(band_decks(header, netlist, vdd))
+    decks.update(gain_decks(header, netlist, vdd))
+    run_all(run, decks)
+
     # ring alone, for its Q with every strip open
-    simulate(run, "ring", ring_deck(header, netlist))
     freq, ring = read_ac(run / "ac_ring.dat", [f"z{count}" for count in range(BANDS)])
     ring_y = [admittance(freq, ring[f"z{count}"]) for count in range(BANDS)]
     figures["ring_q"] = resonance_q(freq, ring_y[0], tune=TARGET)[1]
-
-    simulate(run, "band", band_deck(header, netlist, vdd))
-    simulate(run, "schematic", schematic_deck(run, header, netlist, vdd))
-    simulate(run, "gain", gain_deck(header, netlist, vdd))
 
     # band table, start-up, strips, device voltages and loaded Q
     table = device_table()
     low, high, swings, totals, loaded, q_swing, worst_names = [], [], [], [], [], [], []
     for count in range(BANDS):
-        time, wave = read_wrdata(run / f"tran_b{count:02d}.dat", ["v", "i"])
-        f_low = frequency(*window(time, wave["v"], BAND_LOW), 0.0, skip=0)
-        f_high = frequency(*window(time, wave["v"], BAND_HIGH), 0.0, skip=0)
-        before = (time >= KICK_END) & (time <= BAND_SWITCH)
-        growth, swing = startup(time[before], wave["v"][before], settle=BAND_LOW[0])
+        (f_low, f_high), _ = settled_pair(run / f"tran_{run_name(count, CODE_LOW)}.dat",
+                                          run / f"tran_{run_name(count, CODE_HIGH)}.dat",
+                                          CODE_HIGH - CODE_LOW)
+        time, wave = read_wrdata(run / f"tran_{run_name(count, CODE_LOW)}.dat", ["v", "i"])
+        before = (time >= KICK_END) & (time <= EARLY_STOP)
+        growth, swing = startup(time[before], wave["v"][before], settle=EARLY_SPAN[0])
         start = startup_time(time[before], wave["v"][before], swing)
         low.append(f_low)
         high.append(f_high)
@@ -599,6 +646,7 @@ def main():
     figures["band_step_min_pct"] = float(np.min(steps))
     figures["band_step_max_pct"] = float(np.max(steps))
     figures["span_over_step_min"] = float(np.min(spans) / np.max(np.diff(centre)))
+    figures["fine_span_mhz"] = float(np.min(spans)) / 1e6
 
     # lossiest band from the loaded Q at full swing
     lossiest = int(np.argmin(q_swing))
@@ -612,26 +660,25 @@ def main():
     figures["device_v_core_max"] = figures.pop("device_v_core_max")
     figures["device_v_div_max"] = figures.pop("device_v_div_max")
 
-    # preset code and gains in band 7
-    for tag, step in (("2500fs", 2.5e-12), ("1250fs", 1.25e-12)):
-        time, wave = read_wrdata(run / f"gain_{tag}.dat", ["v", "i"])
-        preset = frequency(*window(time, wave["v"], GAIN_PRESET), 0.0, skip=0)
-        figures[f"preset_{tag}_ghz"] = preset / 1e9
-        if tag == "1250fs":
-            fine = frequency(*window(time, wave["v"], GAIN_FINE), 0.0, skip=0)
-            prop = frequency(*window(time, wave["v"], GAIN_PROP), 0.0, skip=0)
-            figures["fine_unit_mhz"] = (fine - preset) / 16 / 1e6
-            figures["prop_unit_mhz"] = (prop - fine) / (32 - PROP_MID) / 1e6
-            figures["power_core_mw"] = supply_power(time, wave["i"], vdd, *GAIN_PRESET) * 1e3
-    figures["fine_span_mhz"] = float(np.min(spans)) / 1e6
+    # preset code and gains in the preset band
+    preset = f"gain_{run_name(PRESET_BAND, PRESET_CODE)}"
+    fine = f"gain_{run_name(PRESET_BAND, FINE_CODE)}"
+    (f_preset, f_fine), unit = settled_pair(run / f"tran_{preset}.dat", run / f"tran_{fine}.dat",
+                                            FINE_CODE - PRESET_CODE)
+    time, wave = read_wrdata(run / f"tran_gain_{run_name(PRESET_BAND, FINE_CODE, PROP_HIGH)}.dat", ["v", "i"])
+    f_prop = settled_frequency(time, wave["v"], SETTLE_SPAN, unit)
+    figures["preset_1250fs_ghz"] = f_preset / 1e9
+    figures["fine_unit_mhz"] = unit / 1e6
+    figures["prop_unit_mhz"] = (f_prop - f_fine) / (PROP_HIGH - PROP_MID) / 1e6
+    time, wave = read_wrdata(run / f"tran_{preset}.dat", ["v", "i"])
+    figures["power_core_mw"] = supply_power(time, wave["i"], vdd, *SETTLE_SPAN) * 1e3
 
-    # pushing in band 7 at code 128
-    pushed = []
-    for tag in ("low", "high"):
-        time, wave = read_wrdata(run / f"push_{tag}.dat", ["v"])
-        pushed.append(frequency(*window(time, wave["v"], GAIN_PRESET), 0.0, skip=0))
-        figures[f"push_{tag}_ghz"] = pushed[-1] / 1e9
-    figures["pushing_mhz_per_v"] = (pushed[1] - pushed[0]) / (2 * PUSH_VOLTS) / 1e6
+    # preset at the band table's step, and supply pushing
+    for name, key in (("preset_2500fs", "preset_2500fs_ghz"), ("push_low", "push_low_ghz"),
+                      ("push_high", "push_high_ghz")):
+        time, wave = read_wrdata(run / f"tran_{name}.dat", ["v", "i"])
+        figures[key] = settled_frequency(time, wave["v"], SETTLE_SPAN, unit) / 1e9
+    figures["pushing_mhz_per_v"] = (figures["push_high_ghz"] - figures["push_low_ghz"]) * 1e3 / (2 * PUSH_VOLTS)
 
     for name, value in figures.items():
         if not np.isfinite(value):

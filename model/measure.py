@@ -85,6 +85,35 @@ def frequency(time, value, level, skip=2):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def settled_frequency(time, value, span, unit):
+    """Mean frequency over span, from rising zero crossings, once settled.
+
+    The frequencies over the two halves of span must differ by less than
+    unit (Hz), so a tank still pulling in over the span fails.
+    """
+    start, stop = span
+    if not (np.isfinite(unit) and unit > 0):
+        raise MeasurementError(f"settling bound must be a positive frequency, not {unit!r}")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    # a run's last sample may round below its stop time
+    slack = 1e-6 * (stop - start)
+    if time.shape != value.shape or time.size < 2 or not time[0] - slack <= start < stop <= time[-1] + slack:
+        raise MeasurementError("span lies outside the samples")
+    middle = 0.5 * (start + stop)
+    halves = []
+    for first, last in ((start, middle), (middle, stop)):
+        keep = (time >= first) & (time <= last)
+        halves.append(frequency(time[keep], value[keep], 0.0, skip=0))
+    if abs(halves[1] - halves[0]) >= unit:
+        raise MeasurementError(
+            f"not settled from {start * 1e9:.2f} to {stop * 1e9:.2f} ns: its halves read "
+            f"{halves[0] / 1e9:.6f} and {halves[1] / 1e9:.6f} GHz, "
+            f"{abs(halves[1] - halves[0]) / 1e6:.3f} MHz apart against {unit / 1e6:.3f} MHz")
+    keep = (time >= start) & (time <= stop)
+    return frequency(time[keep], value[keep], 0.0, skip=0)
+
+
 def duty_cycle(time, value, level, skip=2):
     """High time over period, in percent, averaged over whole periods."""
     rises = crossings(time, value, level, "rise")[skip:]

@@ -8,7 +8,7 @@ import pytest
 from model.measure import (MeasurementError, band_coverage, band_overlap,
                            crossings, duty_cycle, frequency,
                            offset_from_decisions, phase_errors, read_wrdata,
-                           settle_cycles, supply_power)
+                           settle_cycles, settled_frequency, supply_power)
 
 PS = 1e-12
 NS = 1e-9
@@ -98,6 +98,41 @@ def test_frequency_square_and_sine():
 def test_too_few_edges(measure):
     with pytest.raises(MeasurementError):
         measure(*clock(0.3, cycles=3), VDD / 2)
+
+
+def pulling_sine(start_hz, final_hz, tau=1 * NS, stop=12 * NS, step=2.5 * PS):
+    """Sine whose frequency moves from start_hz to final_hz with time constant tau."""
+    time = np.linspace(0.0, stop, int(round(stop / step)) + 1)
+    pull = (start_hz - final_hz) * tau * (1 - np.exp(-time / tau))
+    return time, np.sin(2 * np.pi * (final_hz * time + pull))
+
+
+@pytest.mark.parametrize("start", [3.9e9, 4.1e9])
+def test_settled_frequency_reads_the_final_frequency(start):
+    time, value = pulling_sine(start, 4.0e9)
+    measured = settled_frequency(time, value, (10 * NS, 12 * NS), 0.4e6)
+    assert measured == pytest.approx(4.0e9, rel=2e-5)
+    time, value = pulling_sine(start / 2, 2.0e9)
+    assert settled_frequency(time, value, (8 * NS, 12 * NS), 0.4e6) == pytest.approx(2.0e9, rel=2e-5)
+
+
+@pytest.mark.parametrize("start", [3.9e9, 4.1e9])
+def test_settled_frequency_refuses_a_tank_still_pulling(start):
+    time, value = pulling_sine(start, 4.0e9)
+    with pytest.raises(MeasurementError, match="not settled"):
+        settled_frequency(time, value, (1 * NS, 3 * NS), 0.4e6)
+    # a bound one fine unit wide passes what moves by less
+    assert settled_frequency(time, value, (1 * NS, 3 * NS), 100e6) == pytest.approx(4.0e9, rel=0.01)
+
+
+@pytest.mark.parametrize("span, unit", [((10 * NS, 13 * NS), 0.4e6), ((-1 * NS, 2 * NS), 0.4e6),
+                                        ((3 * NS, 2 * NS), 0.4e6), ((10 * NS, 12 * NS), 0.0),
+                                        ((10 * NS, 12 * NS), float("nan")),
+                                        ((10 * NS, 10.2 * NS), 0.4e6)])
+def test_settled_frequency_garbled(span, unit):
+    time, value = pulling_sine(3.9e9, 4.0e9)
+    with pytest.raises(MeasurementError):
+        settled_frequency(time, value, span, unit)
 
 
 @pytest.mark.parametrize("duty", [0.3, 0.7])

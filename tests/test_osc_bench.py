@@ -103,20 +103,30 @@ def test_device_voltages_rejects_bad_input():
         osc.device_voltages({**good, "s": np.zeros(10)}, [("m1", "d", "g", "s", "b")])
 
 
+# the device files span 9 to 12 ns, a third of it before the settled span
+DEVICE_TIME = 9e-9 + 1.5 * TIME
+
+
 def write_devices(path, nets, waves):
     columns = []
     for net in nets:
-        columns += [TIME, waves[net]]
+        columns += [DEVICE_TIME, waves[net]]
     np.savetxt(path, np.column_stack(columns))
+
+
+def write_both(folder, count, nets, waves, high=None):
+    """Device files of both fine codes of a band, the second with high's waves if given."""
+    write_devices(folder / f"devices_b{count:02d}_c000.dat", nets, waves)
+    write_devices(folder / f"devices_b{count:02d}_c255.dat", nets, high or waves)
 
 
 def test_device_figures_reads_its_file(tmp_path):
     table = [("m1", "x.d", "x.g", "0", "0"), ("m2", "x.d", "0", "x.s", "x.w")]
-    # the kick's 2 V before the settled windows is left out
-    drain = np.where(TIME < 0.5e-9, 2.0, sine(0.6, 0.5))
+    # the start's 2 V before the settled span is left out
+    drain = np.where(DEVICE_TIME < 10e-9, 2.0, sine(0.6, 0.5))
     waves = {"x.d": drain, "x.g": np.full(TIME.size, 1.2), "x.s": np.full(TIME.size, 0.1),
              "x.w": np.full(TIME.size, -0.2)}
-    write_devices(tmp_path / "devices_b03.dat", osc.device_nets(table), waves)
+    write_both(tmp_path, 3, osc.device_nets(table), waves)
     figures, names = {}, []
     osc.device_figures(tmp_path, 3, table, figures, names)
     assert figures["device_vgs_b03"] == pytest.approx(1.2, abs=1e-3)
@@ -132,7 +142,7 @@ def test_device_figures_reads_its_file(tmp_path):
 def test_device_figures_keeps_core_and_divider_apart(tmp_path):
     table = [("core.m1", "x.d", "x.g", "0", "0"), ("cml_div2.m2", "x.d", "0", "x.s", "0")]
     waves = {"x.d": sine(0.6, 0.5), "x.g": np.full(TIME.size, 1.3), "x.s": np.full(TIME.size, 0.1)}
-    write_devices(tmp_path / "devices_b00.dat", osc.device_nets(table), waves)
+    write_both(tmp_path, 0, osc.device_nets(table), waves)
     figures = {"device_v_div_max": 1.15}
     osc.device_figures(tmp_path, 0, table, figures, [])
     assert figures["device_v_core_max"] == pytest.approx(1.3, abs=1e-3)
@@ -147,7 +157,7 @@ def test_device_figures_cell_maxima_take_gate_to_bulk_not_junctions(tmp_path):
     table = [("core.m1", "x.s", "x.g", "x.s", "x.w"), ("cml_div2.m2", "y.d", "y.g", "y.g", "0")]
     waves = {"x.g": np.full(TIME.size, 1.25), "x.s": np.full(TIME.size, 0.2), "x.w": np.full(TIME.size, -0.1),
              "y.d": np.full(TIME.size, 1.5), "y.g": np.full(TIME.size, 0.5)}
-    write_devices(tmp_path / "devices_b00.dat", osc.device_nets(table), waves)
+    write_both(tmp_path, 0, osc.device_nets(table), waves)
     figures = {}
     osc.device_figures(tmp_path, 0, table, figures, [])
     assert figures["device_v_core_max"] == pytest.approx(1.35, abs=1e-3)
@@ -159,18 +169,39 @@ def test_device_figures_rejects_missing_and_garbled(tmp_path):
     table = [("m1", "x.d", "x.g", "0", "0")]
     with pytest.raises(MeasurementError):
         osc.device_figures(tmp_path, 0, table, {}, [])
-    (tmp_path / "devices_b00.dat").write_text("0 1 0\n1e-9 garbled 1e-9\n")
+    # code 255 missing
+    waves = {"x.d": np.ones(TIME.size), "x.g": np.ones(TIME.size)}
+    write_devices(tmp_path / "devices_b00_c000.dat", ["x.d", "x.g"], waves)
+    with pytest.raises(MeasurementError):
+        osc.device_figures(tmp_path, 0, table, {}, [])
+    (tmp_path / "devices_b00_c255.dat").write_text("0 1 0\n1e-9 garbled 1e-9\n")
     with pytest.raises(MeasurementError):
         osc.device_figures(tmp_path, 0, table, {}, [])
     # one net short of the table
-    np.savetxt(tmp_path / "devices_b00.dat", np.column_stack([TIME, np.ones(TIME.size)]))
+    np.savetxt(tmp_path / "devices_b00_c255.dat", np.column_stack([DEVICE_TIME, np.ones(TIME.size)]))
+    with pytest.raises(MeasurementError):
+        osc.device_figures(tmp_path, 0, table, {}, [])
+    # no sample in the settled span
+    np.savetxt(tmp_path / "devices_b00_c255.dat",
+               np.column_stack([TIME, np.ones(TIME.size), TIME, np.ones(TIME.size)]))
     with pytest.raises(MeasurementError):
         osc.device_figures(tmp_path, 0, table, {}, [])
     # bulk net missing from the file
     table = [("m1", "x.d", "x.g", "0", "x.w")]
-    write_devices(tmp_path / "devices_b00.dat", ["x.d", "x.g"], {"x.d": np.ones(TIME.size), "x.g": np.ones(TIME.size)})
+    write_both(tmp_path, 0, ["x.d", "x.g"], waves)
     with pytest.raises(MeasurementError):
         osc.device_figures(tmp_path, 0, table, {}, [])
+
+
+@pytest.mark.parametrize("order", [(1.3, 1.1), (1.1, 1.3)])
+def test_device_figures_take_the_worse_code_in_both_orders(tmp_path, order):
+    table = [("core.m1", "x.d", "x.g", "0", "0")]
+    low, high = ({"x.d": np.full(TIME.size, 0.2), "x.g": np.full(TIME.size, gate)} for gate in order)
+    write_both(tmp_path, 2, osc.device_nets(table), low, high)
+    figures = {}
+    osc.device_figures(tmp_path, 2, table, figures, [])
+    assert figures["device_vgs_b02"] == pytest.approx(1.3, abs=1e-3)
+    assert figures["device_v_core_max"] == pytest.approx(1.3, abs=1e-3)
 
 
 def band_figures(rated, junction):
