@@ -739,7 +739,7 @@ for _name, _fine, _error in RAIL_STARTS:
 # Starts that leave the frequency state near a rail with fd high, so that the
 # slew offset is clipped to the room left (found by a scan of the model over
 # presets, targets and 16 start phases)
-CLIPPED_STARTS = (("slew_clip_high", 210, 230, -1.0e-9), ("slew_clip_low", 45, 25, 0.5e-9))
+CLIPPED_STARTS = (("slew_clip_high", 210, 230, -1.0e-9), ("slew_clip_low", 40, 25, 0.5e-9))
 
 for _name, _fine, _target, _error in CLIPPED_STARTS:
     case(_name)(lambda dut, record, fine=_fine, target=_target, error=_error: start_case(
@@ -892,8 +892,8 @@ async def gap_case(dut, record):
                      f"cal_fail at cycle {flag_cycle}, limit {GAP_FLAG_LIMIT}")
 
 
-# Oscillator 11.5 % slow puts the target 0.9 % above band 14, at code 316, and
-# 13 % fast puts it 0.4 % below band 0, at code -38 (typical table)
+# Oscillator 11.5 % slow puts the target 0.9 % above band 14, at code 306, and
+# 13.5 % fast puts it 0.4 % below band 0, at code -34 (typical table)
 @case("range_high")
 async def range_high_case(dut, record):
     await flagged_case(dut, record, TYPICAL_TABLE, -0.115, 12, (14,), RANGE_LIMIT, RANGE_HOLD)
@@ -901,7 +901,7 @@ async def range_high_case(dut, record):
 
 @case("range_low")
 async def range_low_case(dut, record):
-    await flagged_case(dut, record, TYPICAL_TABLE, 0.13, 2, (0,), RANGE_LIMIT, RANGE_HOLD)
+    await flagged_case(dut, record, TYPICAL_TABLE, 0.135, 2, (0,), RANGE_LIMIT, RANGE_HOLD)
 
 
 # ==============================================================================
@@ -1296,17 +1296,17 @@ for _sign, _word in ((1, "up"), (-1, "down")):
 # ==============================================================================
 
 # Band table of the slow corner, taken as the typical table is, rounded to
-# 0.1 MHz. Its step over edge 7 is 122.75 units up and 124.02 down against 110
-# in the reset register, so the first step is taken 13 units low and the step
-# down with a register learned about a unit from its own recentre.
+# 0.1 MHz. Its step over edge 5 is 118.13 units up and 119.25 down against 109
+# in the reset register, so the first step is taken about 9 units low and the
+# step down with a register learned about a unit from its own recentre.
 SLOW_TABLE = BandTable(
-    [3.6017e9, 3.6433e9, 3.6907e9, 3.7286e9, 3.7681e9, 3.8224e9, 3.8832e9, 3.9337e9,
-     3.9874e9, 4.0398e9, 4.0930e9, 4.1416e9, 4.1936e9, 4.2424e9, 4.2929e9],
-    [3.6838e9, 3.7290e9, 3.7813e9, 3.8223e9, 3.8650e9, 3.9290e9, 3.9929e9, 4.0464e9,
-     4.1034e9, 4.1569e9, 4.2105e9, 4.2599e9, 4.3120e9, 4.3696e9, 4.4218e9],
-    0.4770)
+    [3.5938e9, 3.6352e9, 3.6826e9, 3.7204e9, 3.7597e9, 3.8137e9, 3.8741e9, 3.9241e9,
+     3.9775e9, 4.0295e9, 4.0824e9, 4.1308e9, 4.1824e9, 4.2309e9, 4.2811e9],
+    [3.6986e9, 3.7452e9, 3.7999e9, 3.8428e9, 3.8883e9, 3.9463e9, 4.0118e9, 4.0658e9,
+     4.1240e9, 4.1792e9, 4.2352e9, 4.2863e9, 4.3411e9, 4.3919e9, 4.4446e9],
+    0.4842)
 
-LEARN_EDGE      = 7
+LEARN_EDGE      = 5
 LEARN_UNITS     = 1 / 256         # drift in fine units a cycle
 LEARN_TOLERANCE = 3               # fine units from the table's step
 LEARN_PEAK      = 30e-12          # s, second crossing

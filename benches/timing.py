@@ -29,6 +29,12 @@ SYNTH_CORNER  = "typ"
 VERDICT_CORNERS = ("slow", "fast")
 
 PERIOD_NS     = 8.0                       # 125 MHz reference
+
+# ABC maps against the typical library, so its delay target lies well under
+# the period, for the paths that limit the slow corner to get its effort. At
+# the period itself the slip quotient's two division steps came out 0.06 ns
+# over at slow after a change of the reset constants alone.
+MAP_TARGET_NS = 3.0
 DERATE        = 0.05
 CROSSING_NS   = 4.0                       # clk to div_tap and back, half a period
 DECISION_NS   = 0.3                       # estimate, sense-amp flop output after the reference edge
@@ -331,7 +337,7 @@ def synthesise(folder, files):
         "SOURCES":     " ".join(str(path) for path in files),
         "LIBERTY":     liberty,
         "DONT_USE":    " ".join(f"-dont_use {cell}" for cell in DONT_USE),
-        "PERIOD_PS":   round(PERIOD_NS * 1000),
+        "TARGET_PS":   round(MAP_TARGET_NS * 1000),
         "CONSTRAINTS": constraints,
         "STAT":        stat,
         "MODULES":     modules,

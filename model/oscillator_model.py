@@ -14,17 +14,17 @@ SEGMENT   = 16            # fine units a segment
 LOW_THRESHOLD  = 15
 HIGH_THRESHOLD = 240
 
-# Typical band table from the band runs at typ (2.5 ps step, rounded to
-# 0.1 MHz), and the proportional half-unit over the fine unit from the model
-# bench's gain run (0.2982 / 0.6746 MHz)
+# Typical band table from the settled band runs of the osc bench at typ (2.5 ps
+# step, rounded to 0.1 MHz), and the proportional half-unit over the fine unit
+# from its gain runs (0.2968 / 0.6109 MHz)
 TYPICAL_TABLE = {
-    "code0_hz":   [3.5535e9, 3.6051e9, 3.6652e9, 3.7148e9, 3.7667e9, 3.8220e9, 3.8838e9,
-                   3.9392e9, 3.9980e9, 4.0514e9, 4.1045e9, 4.1560e9, 4.2117e9, 4.2639e9,
-                   4.3182e9],
-    "code255_hz": [3.6501e9, 3.7088e9, 3.7786e9, 3.8351e9, 3.8946e9, 3.9517e9, 4.0183e9,
-                   4.0786e9, 4.1431e9, 4.1999e9, 4.2527e9, 4.3069e9, 4.3659e9, 4.4213e9,
-                   4.4786e9],
-    "prop_ratio": 0.2982 / 0.6746,
+    "code0_hz":   [3.5384e9, 3.5903e9, 3.6508e9, 3.7008e9, 3.7530e9, 3.8081e9, 3.8691e9,
+                   3.9242e9, 3.9825e9, 4.0359e9, 4.0885e9, 4.1396e9, 4.1947e9, 4.2466e9,
+                   4.2999e9],
+    "code255_hz": [3.6520e9, 3.7099e9, 3.7790e9, 3.8353e9, 3.8953e9, 3.9545e9, 4.0205e9,
+                   4.0798e9, 4.1424e9, 4.1990e9, 4.2556e9, 4.3105e9, 4.3696e9, 4.4244e9,
+                   4.4808e9],
+    "prop_ratio": 0.2968 / 0.6109,
 }
 
 

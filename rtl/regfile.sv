@@ -54,7 +54,7 @@ module regfile (
   localparam logic [5:0] BAND_STEP   = 6'h10;
   localparam int         BAND_EDGES  = 14;
 
-  localparam int FINE_GAIN_RESET = 3681;
+  localparam int FINE_GAIN_RESET = 3280;
   localparam int FINE_GAIN_MIN   = 1024;
   localparam int FINE_GAIN_MAX   = 8191;
   localparam int STEP_MIN        = 15;
@@ -62,8 +62,8 @@ module regfile (
 
   // Typical band table, step k at [8k+7:8k]
   localparam logic [111:0] BAND_TABLE = {
-    8'd90, 8'd88, 8'd96, 8'd90, 8'd91, 8'd96, 8'd110,
-    8'd108, 8'd124, 8'd111, 8'd114, 8'd116, 8'd152, 8'd140
+    8'd78, 8'd77, 8'd84, 8'd80, 8'd84, 8'd87, 8'd98,
+    8'd95, 8'd109, 8'd101, 8'd103, 8'd103, 8'd133, 8'd120
   };
 
   // ============================================================================

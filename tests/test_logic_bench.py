@@ -422,15 +422,15 @@ def test_spaced_table_refuses_bad_scale(scale):
 def test_slow_table_step_differs_from_its_reset_register():
     from model.monitors import BAND_TABLE
     step = cases.SLOW_TABLE.band_steps()[cases.LEARN_EDGE]
-    assert step == 123
+    assert step == 119
     assert step - BAND_TABLE[cases.LEARN_EDGE] >= 10
     up, down = cases.edge_steps(cases.SLOW_TABLE, cases.LEARN_EDGE)
     assert abs(up - down) < 3
 
 
 def test_edge_steps_known_answer():
-    up, down = cases.edge_steps(cases.SLOW_TABLE, 7)
-    assert up == pytest.approx(122.75, abs=0.05) and down == pytest.approx(124.02, abs=0.05)
+    up, down = cases.edge_steps(cases.SLOW_TABLE, 5)
+    assert up == pytest.approx(118.13, abs=0.05) and down == pytest.approx(119.25, abs=0.05)
 
     # their mean is the register the bench writes, at every edge
     for edge, step in enumerate(cases.TYPICAL_TABLE.band_steps()):

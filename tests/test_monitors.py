@@ -279,7 +279,7 @@ def test_runlength_pattern():
 
 def test_register_clipping_and_w1c():
     registers = RegisterFile()
-    assert registers.band_steps == BAND_TABLE and registers.fine_gain == 3681
+    assert registers.band_steps == BAND_TABLE and registers.fine_gain == 3280
     for index, word, stored, clipped in [(1, 1023, 1024, 1), (1, 8192, 8191, 1),
                                          (1, 1024, 1024, 0), (1, 8191, 8191, 0),
                                          (16, 14, 15, 1), (29, 226, 225, 1),

@@ -50,20 +50,20 @@ def test_fine_code_inverts_frequency():
 
 
 def test_typical_table_ends():
-    assert TYPICAL.frequency(0, 0) == 3.5535e9
-    assert TYPICAL.frequency(14, 255) == 4.4786e9
+    assert TYPICAL.frequency(0, 0) == 3.5384e9
+    assert TYPICAL.frequency(14, 255) == 4.4808e9
     assert TYPICAL.band_holding(4.0e9) == 7
-    assert TYPICAL.fine_code(7, 4.0e9) == pytest.approx(114.50, abs=0.01)
+    assert TYPICAL.fine_code(7, 4.0e9) == pytest.approx(127.94, abs=0.01)
 
 
 def test_units_of_the_typical_table():
-    """Band 7 spans 139.4 MHz over 255 units, 0.547 MHz a unit on average and
-    0.543 MHz at code 114, and a proportional half-unit is 0.2982 / 0.6746 of
-    a fine unit."""
-    unit = TYPICAL.fine_unit(7, 114)
-    assert unit == pytest.approx(0.5433e6, rel=2e-3)
-    half_unit = TYPICAL.frequency(7, 114, 17) - TYPICAL.frequency(7, 114, 16)
-    assert half_unit / unit == pytest.approx(0.2982 / 0.6746, rel=2e-3)
+    """Band 7 spans 155.6 MHz over 255 units, 0.610 MHz a unit on average and
+    at code 128, and a proportional half-unit is 0.2968 / 0.6109 of a fine
+    unit."""
+    unit = TYPICAL.fine_unit(7, 128)
+    assert unit == pytest.approx(0.6098e6, rel=2e-3)
+    half_unit = TYPICAL.frequency(7, 128, 17) - TYPICAL.frequency(7, 128, 16)
+    assert half_unit / unit == pytest.approx(0.2968 / 0.6109, rel=2e-3)
 
     # The LC law bends: a unit is larger at the top of a band than at its foot
     assert TYPICAL.fine_unit(7, 250) > TYPICAL.fine_unit(7, 5)
@@ -77,12 +77,12 @@ def test_band_steps_recentre_the_frequency():
         # A step up from the high threshold lands within three units of the same frequency
         landed = TYPICAL.fine_code(k + 1, TYPICAL.frequency(k, 240))
         assert abs(landed - (240 - step)) < 3, k
-    assert steps[:3] == [140, 152, 116]
+    assert steps[:3] == [120, 133, 103]
 
 
 def test_fine_gain_of_the_typical_table():
-    """4 ns over t_ref * unit / f = 8 ns * 0.5434 MHz / 4 GHz = 1.0868 ps is 3681."""
-    assert TYPICAL.fine_gain(7, 114.50) == pytest.approx(3681, abs=2)
+    """4 ns over t_ref * unit / f = 8 ns * 0.6097 MHz / 4 GHz = 1.2195 ps is 3280."""
+    assert TYPICAL.fine_gain(7, 127.94) == pytest.approx(3280, abs=2)
 
 
 # ==============================================================================

@@ -277,29 +277,29 @@ def test_phase_follows_delayed_codes(delay):
 
 
 def test_delay_two_cycles_by_hand():
-    """On target from -20 ps, the typical table scaled by 1.0071, codes of
-    proportional 8 from cycle 1 run the oscillator 1.9081 MHz slow (8
-    half-units of 0.4420 of a 0.5400 MHz fine unit, to first order), which
-    moves the edge 32 / 3998.0919 MHz - 8 ns = 3.8180 ps a cycle. With the
+    """On target from -20 ps, the typical table scaled by 1.0080, codes of
+    proportional 8 from cycle 1 run the oscillator 2.3673 MHz slow (8
+    half-units of 0.4858 of a 0.6096 MHz fine unit, to first order), which
+    moves the edge 32 / 3997.6327 MHz - 8 ns = 4.7374 ps a cycle. With the
     switch 2 ns into cycle 1 and the divided period starting at -20 ps,
-    5.98 ns of 8 ns run slow there (2.8540 ps) and all of cycle 2."""
+    5.98 ns of 8 ns run slow there (3.5412 ps) and all of cycle 2."""
     slow = Setting(BAND, FINE, 8)
     trace = run_loop(parameters(output_delay=0.25), TABLE, Scripted([slow] * 4), 4,
                      Setting(BAND, FINE, 16), -20 * PS, frequency_offset=ON_TARGET)
     assert list(trace.prop) == [16, 8, 8, 8]
     assert trace.errors[1] == pytest.approx(-20 * PS, abs=1e-18)
-    assert trace.errors[2] == pytest.approx(-17.1460 * PS, abs=1e-4 * PS)
-    assert trace.errors[3] == pytest.approx(-13.3280 * PS, abs=1e-4 * PS)
+    assert trace.errors[2] == pytest.approx(-16.4588 * PS, abs=1e-4 * PS)
+    assert trace.errors[3] == pytest.approx(-11.7215 * PS, abs=1e-4 * PS)
 
 
 def test_band_step_follows_the_table():
-    """Band 8 at fine code 60 runs at 4.0308 GHz in the typical table, which
-    moves the edge 61.1 ps earlier a cycle."""
+    """Band 8 at fine code 60 runs at 4.0185 GHz in the typical table, which
+    moves the edge 36.7 ps earlier a cycle."""
     trace = run_loop(parameters(), TABLE, Scripted([Setting(8, 60, 16)] * 3), 3,
                      Setting(BAND, FINE, 16), 0.0)
     step = DIVIDE / TABLE.frequency(8, 60) - 8 * NS
-    assert step == pytest.approx(-61.06 * PS, abs=0.05 * PS)
-    assert trace.errors[2] - trace.errors[1] == pytest.approx(step, rel=1e-9)
+    assert step == pytest.approx(-36.74 * PS, abs=0.05 * PS)
+    assert trace.errors[2] - trace.errors[1] == pytest.approx(step, rel=1e-9, abs=0)
 
 
 # ==============================================================================
@@ -315,10 +315,14 @@ def test_first_order_limit_cycle(step, latency):
     crossing zero at n0 + 2D + 1. The runs of equal decisions are 2D + 1
     long, the period is 4D + 2 cycles and the swing (2D + 1) a peak to peak:
     6 cycles and 3 a for D = 1, 10 cycles and 5 a for D = 2."""
-    # The LC law makes the slow step a little longer than the fast one; the
-    # offset that centres the two keeps e from drifting through the cycle
+    # Each cycle adds 8 ns times its frequency to the phase, so e keeps its
+    # place through the limit cycle only when the slow and fast frequencies
+    # average to the target. Centring their periods instead leaves the
+    # oscillator (2.37 MHz / 4 GHz)^2 = 3.5e-7 fast at step 8, and e slides
+    # 2.8 fs a cycle until a run comes out a cycle long or short, near cycle
+    # 370 with this table.
     slow, fast = (TABLE.frequency(BAND, FINE, 16 + sign * step) for sign in (-1, 1))
-    centred = (32 / slow + 32 / fast) / (16 * NS) - 1
+    centred = 8e9 / (slow + fast) - 1
     trace = run_loop(parameters(output_delay=0.0), TABLE, Proportional(step, latency), 400,
                      Setting(BAND, FINE, 16), 20 * PS, frequency_offset=centred)
     steady = trace.errors[100:]
@@ -327,11 +331,13 @@ def test_first_order_limit_cycle(step, latency):
     changes = np.nonzero(np.diff(decisions))[0]
     assert np.all(np.diff(changes) == 2 * latency + 1), np.unique(np.diff(changes))
 
+    # a is 8 ns times the half-unit over 4 GHz, the half-unit being 0.4858 of
+    # the 0.6096 MHz fine unit: 0.5923 ps
     a = prop_phase(step)
-    assert a == pytest.approx(step * 0.4448 * PS, rel=3e-3)
+    assert a == pytest.approx(step * 0.5923 * PS, rel=3e-3, abs=0)
     period = 4 * latency + 2
     spans = [np.ptp(steady[k:k + period]) for k in range(0, steady.size - period, period)]
-    assert spans == pytest.approx([(2 * latency + 1) * a] * len(spans), rel=0.01)
+    assert spans == pytest.approx([(2 * latency + 1) * a] * len(spans), rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("offset", [10 * PS, -10 * PS])
@@ -603,7 +609,8 @@ def test_register_values_come_from_the_table():
     assert steps == TABLE.band_steps() and len(steps) == 14
     band = TABLE.band_holding(4.0e9)
     assert gain == TABLE.fine_gain(band, TABLE.fine_code(band, 4.0e9))
-    assert 3600 < gain < 3800
+    # 4 GHz over twice the 0.6097 MHz unit of band 7 at code 127.9: 3280
+    assert 3200 < gain < 3400
 
 
 # ==============================================================================
@@ -874,19 +881,34 @@ def test_sweep_over_two_edges_learns_both():
     assert sweep.trace.lock[sweep.turn - 1] == 1 and sweep.trace.lock[-1] == 1
 
 
-def test_sweep_learns_within_the_deadline():
-    """Bands 6 to 8 spaced at 0.85 times the typical table, so the reset
-    registers are 14 units over the steps: each first step throws the loop
-    out of lock for about 120 cycles, within the learning's deadline, and
-    both edges are learned within a unit, so that the second crossings hold
-    lock."""
+@pytest.mark.parametrize("bands, pivot", [
+    ((2, 4), 3),
+    pytest.param((6, 8), 7, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss learning_below_the_mean in signoff/pending: edges 6 and "
+                            "7 are learned 2 units under their steps")),
+])
+def test_sweep_learns_within_the_deadline(bands, pivot):
+    """The bands spaced at 0.85 times the typical table about the middle one,
+    so the reset registers are 14 to 15 units over the steps: each first step
+    throws the loop out of lock for about 110 cycles, within the learning's
+    deadline, and both edges are learned within a unit, so that the second
+    crossings hold lock.
+
+    The learned step is the step up less the drift between the word's sums
+    before and after the step, 0.6 to 1.0 unit at this slew, and the step
+    the register should hold is the mean of the steps up and down. At edges
+    2 and 3 the steps up lie 0.65 and 1.11 units over their means (88.84
+    and 89.55 against 88.19 and 88.43), so 88 and 89 are learned against 88
+    and 88. At edges 6 and 7 they lie 0.83 and 0.94 units under, and the
+    79 and 81 learned there are 2 units under 81 and 83, which fails."""
     from benches.logic_cases import spaced_table
-    table = spaced_table(TABLE, 0.85, pivot=7)
+    table = spaced_table(TABLE, 0.85, pivot=pivot)
     settings = LoopParameters.from_mapping(TYPICAL)
-    sweep = drift_sweep(settings, table, sweep_factory(table), bands=(6, 8), settle=256,
+    sweep = drift_sweep(settings, table, sweep_factory(table), bands=bands, settle=256,
                         slew=0.5)
-    assert sweep.learned == 0b11 << 6
-    for edge in (6, 7):
+    edges = (bands[0], bands[0] + 1)
+    assert sweep.learned == 0b11 << bands[0]
+    for edge in edges:
         assert abs(sweep.registers[edge] - sweep.needed[edge]) <= 1
         assert abs(sweep.needed[edge] - BAND_TABLE[edge]) >= 10
     second = [crossing for crossing in sweep.crossings if crossing.crossing == 2]

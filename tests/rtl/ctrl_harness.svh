@@ -86,7 +86,8 @@ endtask
 // steps are written with the loop held open, which leaves it as at the load;
 // with write_steps low they keep their reset values.
 task automatic start(input logic [3:0] band_value, input logic [7:0] fine_value,
-                     input logic [7:0] step_value, input bit write_steps = 1'b1);
+                     input logic [7:0] step_value, input bit write_steps = 1'b1,
+                     input int gain_value = 0);
   rst_n       = 1'b0;
   hold_open   = 1'b1;
   preset_band = band_value;
@@ -102,6 +103,8 @@ task automatic start(input logic [3:0] band_value, input logic [7:0] fine_value,
   if (write_steps)
     for (int k = 0; k < 14; k++)
       apb_write(6'h10 + 6'(k), {8'd0, step_value});
+  if (gain_value != 0)
+    apb_write(6'h01, 16'(gain_value));
 
   // The hold is registered at the port, so one more edge passes it
   hold_open = 1'b0;

@@ -8,6 +8,10 @@ module tb_gear;
 
   `include "ctrl_harness.svh"
 
+  // The slip quotients below were worked out for this fine gain, which is
+  // written at every start rather than taken from the reset value.
+  localparam int GAIN = 3681;
+
   function automatic int deviation();
     return (dut.prop_base > 16) ? dut.prop_base - 16 : 16 - dut.prop_base;
   endfunction
@@ -67,7 +71,7 @@ module tb_gear;
     // Acquisition steps
     // ==========================================================================
 
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     check(gear == 1'b0 && lock == 1'b0, "loop starts in acquisition");
     check(integral() == 128 * 64 && dut.prop_base == 16, "codes loaded from the presets");
     word = integral();
@@ -81,7 +85,7 @@ module tb_gear;
     check(integral() == word, "early edge lowers the integral by 1/4 unit");
 
     // Integral held through a pull-in of five
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     ok = 1'b1;
     for (int n = 1; n <= 5; n++) begin
       step(1'b0, 1'b0);
@@ -92,7 +96,7 @@ module tb_gear;
     check(integral() == 128 * 64 - 16, "first sign change starts the integral");
 
     // A run longer than a start-range pull-in would give is a frequency error
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     ok = 1'b1;
     for (int n = 1; n <= 10; n++) begin
       step(1'b0, 1'b0);
@@ -105,7 +109,7 @@ module tb_gear;
     check(integral() == 128 * 64, "and on at the sign change");
 
     // A decision taken after one rising edge acts at the next one
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     bb = 1'b1;
     @(negedge clk);
     #1;
@@ -122,7 +126,7 @@ module tb_gear;
     // A fast oscillator walks (bb, fd) through 10, 11, 01 and 00, slipping
     // on entry to 11 and to 00, which are a slip period apart.
     warm_start = 1'b0;
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     check(state == 2'd0, "cold start in the frequency state");
     step(1'b1, 1'b0);
     word = integral();
@@ -139,7 +143,7 @@ module tb_gear;
       step(1'b0, 1'b0);
     check(integral() == word, "no correction while the quotient is computed");
     step(1'b0, 1'b0);
-    check(integral() == word - (3681 * 64) / 100,
+    check(integral() == word - (GAIN * 64) / 100,
           $sformatf("fast slips 100 cycles apart lower the word by one period over 100, twelve cycles later (%0d)",
                     integral() - word));
 
@@ -203,7 +207,7 @@ module tb_gear;
     warm_start = 1'b1;
 
     // A phase beyond 2 ns before the first sign change is slewed in
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     step(1'b0, 1'b0);
     check(state == 2'd2, "acquisition while fd is low");
     step(1'b0, 1'b1);
@@ -214,28 +218,28 @@ module tb_gear;
     // In an end band a short way with less room than the offset goes the
     // long way; elsewhere so does one with less than 33 units, and one with
     // 33 to 47 is clipped to the room
-    start(4'd0, 8'd20, 8'd100);
+    start(4'd0, 8'd20, 8'd100, 1'b1, GAIN);
     step(1'b1, 1'b0);
     step(1'b1, 1'b1);
     check(state == 2'd1 && int'(fine_code) == integral() / 64 + 48,
           $sformatf("slew up in band 0 with 20 units below the word (%0d)", fine_code));
-    start(4'd14, 8'd235, 8'd100);
+    start(4'd14, 8'd235, 8'd100, 1'b1, GAIN);
     step(1'b0, 1'b0);
     step(1'b0, 1'b1);
     check(state == 2'd1 && int'(fine_code) == integral() / 64 - 48,
           $sformatf("slew down in band 14 with 20 units above the word (%0d)", fine_code));
-    start(4'd0, 8'd60, 8'd100);
+    start(4'd0, 8'd60, 8'd100, 1'b1, GAIN);
     step(1'b1, 1'b0);
     step(1'b1, 1'b1);
     check(state == 2'd1 && int'(fine_code) == integral() / 64 - 48,
           $sformatf("slew down in band 0 with 60 units below the word (%0d)", fine_code));
-    start(4'd7, 8'd20, 8'd100);
+    start(4'd7, 8'd20, 8'd100, 1'b1, GAIN);
     step(1'b1, 1'b0);
     step(1'b1, 1'b1);
     check(state == 2'd1 && int'(fine_code) == integral() / 64 + 48,
           $sformatf("slew up the long way with 20 units of room below the word in band 7 (%0d)",
                     fine_code));
-    start(4'd7, 8'd40, 8'd100);
+    start(4'd7, 8'd40, 8'd100, 1'b1, GAIN);
     step(1'b1, 1'b0);
     step(1'b1, 1'b1);
     check(state == 2'd1 && fine_code == 8'd0,
@@ -246,7 +250,7 @@ module tb_gear;
     // ==========================================================================
 
     // Cycle 1 follows the load and is no sign change, so counting starts at 2
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     shift_cycle = 0;
     for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
       step(n[0], 1'b0);
@@ -255,7 +259,7 @@ module tb_gear;
     end
     check(shift_cycle == 14, $sformatf("alternating decisions shift at cycle 14 (%0d)", shift_cycle));
 
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     shift_cycle = 0;
     for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
       step(!n[0], 1'b0);
@@ -265,7 +269,7 @@ module tb_gear;
     check(shift_cycle == 14, $sformatf("alternating from a late edge shift at cycle 14 (%0d)", shift_cycle));
 
     // A pull-in run of four is quiet but comes before the first sign change
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     shift_cycle = 0;
     for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
       step((n <= 4) ? 1'b0 : n[0], 1'b0);
@@ -275,7 +279,7 @@ module tb_gear;
     check(shift_cycle == 17, $sformatf("pull-in of four, first sign change at 5, shift at 17 (%0d)", shift_cycle));
 
     // Runs of three: quiet, sign changes every third cycle
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     shift_cycle = 0;
     for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
       step(((n - 1) / 3) % 2, 1'b0);
@@ -285,7 +289,7 @@ module tb_gear;
     check(shift_cycle == 16, $sformatf("runs of three shift at the sign change of cycle 16 (%0d)", shift_cycle));
 
     // Runs of four with the count reaching 12 inside a run
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     shift_cycle = 0;
     for (int n = 1; n <= 40 && shift_cycle == 0; n++) begin
       step(((n + 1) / 4) % 2, 1'b0);
@@ -295,7 +299,7 @@ module tb_gear;
     check(shift_cycle == 15, $sformatf("shift waits for the sign change at cycle 15 (%0d)", shift_cycle));
 
     // A run of five is quiet
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     for (int n = 1; n <= 10; n++)
       step(n[0], 1'b0);
     for (int n = 1; n <= 5; n++)
@@ -305,7 +309,7 @@ module tb_gear;
     check(gear == 1'b1, "run of five is quiet, shift at the sign change ending it");
 
     // A run of six restarts the qualification
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     for (int n = 1; n <= 10; n++)
       step(n[0], 1'b0);
     for (int n = 1; n <= 6; n++)
@@ -319,7 +323,7 @@ module tb_gear;
     check(shift_cycle == 13, $sformatf("run of six restarts qualification (%0d)", shift_cycle));
 
     // An fd transition restarts the qualification
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     for (int n = 1; n <= 10; n++)
       step(n[0], 1'b0);
     step(1'b0, 1'b1);
@@ -341,7 +345,7 @@ module tb_gear;
 
     // Runs of three late and two early edges walk the acquisition triangle
     // up, and the shift comes after a run of three and a run of two.
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     expected_word   = 128 * 64;
     expected_prop   = 16;
     last_decision   = 1'b0;
@@ -392,7 +396,7 @@ module tb_gear;
     end
 
     // Alternating decisions: shift at cycle 14, steps of 3 then 1
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     for (int n = 1; n <= 13; n++)
       step(n[0], 1'b0);
     check(deviation() == 8 && gear == 1'b0, "acquisition step of 8 before the shift");
@@ -422,7 +426,7 @@ module tb_gear;
     // Lock after 32 tracking cycles with fd low
     // ==========================================================================
 
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     lock_cycle = 0;
     for (int n = 1; n <= 60 && lock_cycle == 0; n++) begin
       step(n[0], 1'b0);
@@ -432,7 +436,7 @@ module tb_gear;
     check(lock_cycle == 46, $sformatf("lock status after 32 tracking cycles from the shift at 14 (%0d)", lock_cycle));
 
     // A steady drift that tracking follows makes runs longer than quiet ones
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     for (int n = 1; n <= 14; n++)
       step(n[0], 1'b0);
     ok = gear;
@@ -482,7 +486,7 @@ module tb_gear;
     // ==========================================================================
 
     // The word loaded at the shift, 241.875 units, stays above the threshold
-    start(4'd7, 8'd242, 8'd100);
+    start(4'd7, 8'd242, 8'd100, 1'b1, GAIN);
     shift_cycle = 0;
     loss_cycle  = 0;
     for (int n = 1; n <= 20 && loss_cycle == 0; n++) begin
@@ -510,7 +514,7 @@ module tb_gear;
     // Hold inputs
     // ==========================================================================
 
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     hold_acquisition = 1'b1;
     ok = 1'b1;
     for (int n = 1; n <= 60; n++) begin
@@ -543,7 +547,7 @@ module tb_gear;
     // A hold within a run keeps the integral moving and the count open, so the
     // quiet cycle that ends the run counts and the shift comes at cycle 19, one
     // later than the hold's own cycles give, because it is registered.
-    start(4'd7, 8'd128, 8'd100);
+    start(4'd7, 8'd128, 8'd100, 1'b1, GAIN);
     step(1'b1, 1'b0);
     step(1'b0, 1'b0);
     hold_acquisition = 1'b1;

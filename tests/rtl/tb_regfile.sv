@@ -94,7 +94,7 @@ module tb_regfile;
   // Known answers
   // ============================================================================
 
-  int band_table [14] = '{140, 152, 116, 114, 111, 124, 108, 110, 96, 91, 90, 96, 88, 90};
+  int band_table [14] = '{120, 133, 103, 103, 101, 109, 95, 98, 87, 84, 80, 84, 77, 78};
 
   task automatic expect_write(input int index, input int value, input int stored,
                               input logic clipped, input string name);
@@ -113,7 +113,7 @@ module tb_regfile;
     int unmapped [6] = '{7, 8, 15, 30, 31, 63};
 
     // Reset values
-    check(fine_gain == 3681, "fine gain resets to 3681");
+    check(fine_gain == 3280, "fine gain resets to 3280");
     foreach (band_table[k]) begin
       check(band_steps[8 * k +: 8] == band_table[k],
             $sformatf("band step %0d resets to %0d", k, band_table[k]));
@@ -121,7 +121,7 @@ module tb_regfile;
       check(value == band_table[k], $sformatf("band step %0d reads %0d", k, value));
     end
     apb_read(1, value);
-    check(value == 3681, $sformatf("FINE_GAIN reads 3681 (%0d)", value));
+    check(value == 3280, $sformatf("FINE_GAIN reads 3280 (%0d)", value));
     check(freq_flag == 0 && clip_flag == 0 && loss_flag == 0, "flags reset clear");
 
     // Read-only fields
@@ -165,7 +165,7 @@ module tb_regfile;
       apb_read(unmapped[k], value);
       check(value == 0, $sformatf("unmapped index %0d reads 0", unmapped[k]));
     end
-    check(fine_gain == 3681 && clip_flag == 0, "unmapped writes change nothing");
+    check(fine_gain == 3280 && clip_flag == 0, "unmapped writes change nothing");
     foreach (band_table[k])
       check(band_steps[8 * k +: 8] == band_table[k],
             $sformatf("band step %0d kept", k));

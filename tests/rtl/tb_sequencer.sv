@@ -45,7 +45,7 @@ module tb_sequencer;
     end
     check(enable_cycle == 3, $sformatf("osc_en rises on the third edge after release (%0d)", enable_cycle));
     check(load_cycle == 4, $sformatf("presets load one cycle after osc_en (%0d)", load_cycle));
-    check(dut.band_steps[7 * 8 +: 8] == 8'd110 && dut.fine_gain == 13'd3681,
+    check(dut.band_steps[7 * 8 +: 8] == 8'd98 && dut.fine_gain == 13'd3280,
           "band steps and fine gain from the typical table");
     check(state == 2'd2 && lock == 1'b0 && cal_fail == 1'b0, "warm start in acquisition");
 
