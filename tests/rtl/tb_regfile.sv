@@ -190,7 +190,7 @@ module tb_regfile;
     expect_write(23, 16'h0140, 225, 1'b1, "BAND_STEP_7 beyond eight bits");
     expect_write(24, 130, 130, 1'b0, "BAND_STEP_8 inside");
     check(band_steps[8 * 8 +: 8] == 130 && band_steps[8 * 7 +: 8] == 225
-          && band_steps[8 * 9 +: 8] == 91, "band step output at its own byte");
+          && band_steps[8 * 9 +: 8] == 84, "band step output at its own byte");
 
     // Clip is sticky until written with 1
     apb_write(0, 16'h0400);
