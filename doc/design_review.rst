@@ -783,3 +783,8 @@ layout exists yet.
        doc/notes/logic-reset-table-core.md.
      - cold_start at slow, 13.68 µs from the reset registers, on the pending list with its attempts; the strip
        lengths are to be placed again for the mid-rail core.
+   * - S7
+     - Read settled, wire counts 1 and 2 overlapped by about 10 % at ss, 1.14 V, −40 °C.
+     - blocks band_overlap
+     - Settled reading; fine units 0.15 µm long. doc/notes/osc-overlap-read-settled.md.
+     - band_overlap_cold: 33.0 % (osc bench).

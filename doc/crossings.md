@@ -95,7 +95,7 @@ The core's current source now has a wide PMOS diode and an NMOS mirror that take
 | osc.band_step_min_pct, max_pct | 1.0 to 1.4 % budget line | 1.10, 1.50 | 1.03, 1.38 | 1.00, 1.34 | 1.16, 1.52 |
 | osc.gate_current_max_ua | ≤ 10 µA | 2.56 | 1.98 | 1.93 | 3.28 |
 
-Every row of the specification is met at every crossing. The oscillator bench now runs through at the slow, cold crossing, where it stopped in the first two runs. The misses are budget lines: the start-up loop gain at the slow, cold crossing (1.75) and with slow silicon and a fast ring (2.04), under 2.5 as at the slow corner; the supply pushing at the fast, hot, low-supply crossing (−475 MHz/V) and with slow silicon and a fast ring (−329 MHz/V), where the source has the least headroom; the largest band step at the slow, cold crossing and with the slow ring (1.50 and 1.52 %); and the divider's output skew at the fast, hot, low-supply crossing (1.90 ps). They are listed in signoff/pending (osc_budget and crossings_budget). ring_q lies outside 10 to 12 at all four crossings, from the ring's own spread, and that row is judged at the typical corner only. The loop and model benches were not run at the crossings.
+Every row of the specification is met at every crossing in these runs. Their oscillator figures were read inside the tank's start-up settling, and section 7 gives the oscillator read settled. The oscillator bench now runs through at the slow, cold crossing, where it stopped in the first two runs. The misses are budget lines: the start-up loop gain at the slow, cold crossing (1.75) and with slow silicon and a fast ring (2.04), under 2.5 as at the slow corner; the supply pushing at the fast, hot, low-supply crossing (−475 MHz/V) and with slow silicon and a fast ring (−329 MHz/V), where the source has the least headroom; the largest band step at the slow, cold crossing and with the slow ring (1.50 and 1.52 %); and the divider's output skew at the fast, hot, low-supply crossing (1.90 ps). They are listed in signoff/pending (osc_budget and crossings_budget). ring_q lies outside 10 to 12 at all four crossings, from the ring's own spread, and that row is judged at the typical corner only. The loop and model benches were not run at the crossings.
 
 ## 6. Fourth run, with the mid-rail core and the loop-driven detector bench
 
@@ -116,4 +116,34 @@ Every row of the specification is met at every crossing. The oscillator bench no
 | osc.band_step_max_pct | 1.0 to 1.4 % budget line | 1.80 | 1.68 | 1.66 | 1.92 |
 | osc.pushing_mhz_per_v | 300 MHz/V budget line | −194 | −469 | −320 | −257 |
 
-No device of the core or of cml_div2's clock pairs comes within 30 mV of the 1.32 V rating at any crossing, and the open strips' ends stay above 0.22 V. The copy's oscillator bench did not yet read gate to bulk, which it now prints with the other pairs. The detector's samples at the slow, cold crossing come from the former tail; with the tail of 22 µm they span −8.45 to +5.61 ps (doc/detector.md). The start-up gain, the band steps and the supply pushing stay in the pending list as crossings_budget and osc_budget.
+The oscillator figures of this run were read inside the tank's start-up settling. Read settled, the same core overlaps by about 10 to 13 % at the slow, cold crossing, which fails the 25 % row, and the spans of every run above are too large (section 7). No device of the core or of cml_div2's clock pairs comes within 30 mV of the 1.32 V rating at any crossing, and the open strips' ends stay above 0.22 V. The copy's oscillator bench did not yet read gate to bulk, which it now prints with the other pairs. The detector's samples at the slow, cold crossing come from the former tail; with the tail of 22 µm they span −8.45 to +5.61 ps (doc/detector.md). The start-up gain, the band steps and the supply pushing stay in the pending list as crossings_budget and osc_budget.
+
+## 7. Oscillator read settled, with the longer fine units
+
+The oscillator bench now reads every frequency once the tank has settled (doc/oscillator.md, section 8), and the core's fine and proportional units are 0.15 µm long (doc/oscillator.md, section 7.5). The oscillator alone was run again at the crossings on the working tree of 2026-12-23 (schematic), with the commands below and OSC_BENCH_WORKERS=2. The slow, cold crossing is the run of doc/oscillator.md, section 7, whose figures were read again from its run folder after the mend of the last sample's rounding. `signoff sim` also ran slow silicon with a fast ring at −40 °C, the coldest case of that crossing, which is given as well. The rx, detector and divider benches were not run again, since their circuits did not change.
+
+| Crossing | Command |
+|---|---|
+| slow, cold | `signoff sim signoff/clockgen.toml osc --corner slow --at temp=-40` |
+| fast, hot, low supply | `signoff sim signoff/clockgen.toml osc --corner fast --at temp=125 --at vdd=1.14` |
+| slow silicon, fast ring, and the same at −40 °C | `signoff sim signoff/clockgen.toml osc --corner slow --at ring_r=0.90 --at ring_c=0.95` |
+| fast silicon, slow ring | `signoff sim signoff/clockgen.toml osc --corner fast --at ring_r=1.10 --at ring_c=1.05` |
+
+The figures are given below.
+
+| Figure | Limit | slow, cold | fast, hot, low supply | slow silicon, fast ring | slow silicon, fast ring, −40 °C | fast silicon, slow ring |
+|---|---|---|---|---|---|---|
+| osc.cover_min_ghz | ≤ 3.90 GHz | 3.625 | 3.481 | 3.604 | 3.627 | 3.458 |
+| osc.cover_max_ghz | ≥ 4.10 GHz | 4.550 | 4.399 | 4.505 | 4.584 | 4.425 |
+| osc.overlap_min_pct | ≥ 25 % | 33.0 | 57.3 | 46.6 | 29.5 | 48.8 |
+| osc.fine_span_mhz, smallest | – | 97.6 | 123.6 | 103.0 | 96.4 | 126.2 |
+| osc.ring_q | 10 to 12, judged at typ | 12.23 | 9.99 | 9.99 | 14.96 | 12.23 |
+| osc.device_v_max | ≤ 1.32 V, the project's row | 1.186 | 1.159 | 1.194 | 1.200 | 1.288 |
+| osc.strip_min_v | ≥ −0.3 V budget line | 0.229 | 0.221 | 0.231 | 0.213 | 0.280 |
+| osc.loop_gain_lossiest | ≥ 2.5 budget line | 1.80 | 2.95 | 2.04 | 2.15 | 3.59 |
+| osc.band_step_min_pct, max_pct | 1.0 to 1.4 % budget line | 1.17, 1.88 | 1.24, 1.68 | 1.21, 1.67 | 1.22, 1.95 | 1.27, 1.92 |
+| osc.fine_unit_mhz | 0.35 to 0.45 MHz budget line | 0.531 | 0.650 | 0.547 | 0.517 | 0.700 |
+| osc.pushing_mhz_per_v | 300 MHz/V budget line | −244 | −490 | −336 | −288 | −293 |
+
+Every adjacent pair of bands overlaps by at least 25 % at every crossing, least at the slow, cold end (33.0 %, and 29.5 % with a fast ring), where the fine span is smallest and the band step from wire count 1 to 2 largest. The budget lines missed are those of section 6 with the larger fine unit: the start-up loop gain where the silicon is slow, the band steps, the fine unit and the supply pushing with fast silicon at low supply and high temperature (−490 MHz/V). They stay in signoff/pending as crossings_budget and osc_budget.
+

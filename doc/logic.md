@@ -189,7 +189,7 @@ The monitors' parameters are given below.
 
 While rst_n is low every output holds its reset value from time zero and before any clock edge, combinationally from rst_n as a level, and the control lines' flops are also reset asynchronously. The values are osc_en 0, state 0 (frequency), gear 0, lock 0, cal_fail 0, freq_flag 0, wire_count 7, fine_code 128, prop_code 16 and prdata 0, and the thermometer lines follow from the codes. Every flop is cleared asynchronously through the synchroniser, whose output falls with rst_n, and the codes keep their reset values until the load.
 
-The synchronised reset is released on the second rising edge after rst_n rises. osc_en rises on the third edge, the presets load on the fourth and the loop updates from the fifth. The load takes the state from warm_start, acquisition when it is 1 and frequency when it is 0. warm_start 1 is the loop benches' start from preset codes near lock, and warm_start 0 the cold start. The sequencer parameter START_CYCLES (default 1) is the number of cycles spent in its start state, the first of which loads the presets. The register block leaves reset with the synchroniser, so a write in the first two cycles after rst_n rises is lost. Its registers are reset but not loaded, and a write before the load takes effect for the whole run.
+The synchronised reset is released on the second rising edge after rst_n rises. osc_en rises on the third edge, the presets load on the fourth and the loop updates from the fifth. The load takes the state from warm_start, acquisition when it is 1 and frequency when it is 0. warm_start 1 is the loop benches' start from preset codes near lock, and warm_start 0 the cold start. The lock figures of the loop bench hold for a loop started with the oscillator already running at the preset codes and the divider running. From a warm start at reset the oscillator starts one cycle before the presets load, runs at the reset codes until then and is still settling when the loop starts, and at slow the first decision meets div125q at its power-up level, which the logic takes for a phase beyond 2 ns. The sequencer parameter START_CYCLES (default 1) is the number of cycles spent in its start state, the first of which loads the presets. The register block leaves reset with the synchroniser, so a write in the first two cycles after rst_n rises is lost. Its registers are reset but not loaded, and a write before the load takes effect for the whole run.
 
 ### 3.9 Departures from the architecture
 
@@ -222,14 +222,14 @@ The register block is an APB subset synchronous to clk, with no wait states. A t
 | Index | Name | Access | Bits | Reset value |
 |---|---|---|---|---|
 | 0x00 | STATUS | RO, W1C | [1:0] state, [2] lock, [3] cal_fail, [7:4] wire_count, [8] freq_flag (sticky), [9] slewing, [10] clip (sticky), [11] loss (sticky) | 0x0070 |
-| 0x01 | FINE_GAIN | RW | [12:0] one slip period (4 ns) in fine unit-cycles | 3,681 (0x0E61) |
+| 0x01 | FINE_GAIN | RW | [12:0] one slip period (4 ns) in fine unit-cycles | 3,280 (0x0CD0) |
 | 0x02 | CODES | RO | [7:0] fine_code, [13:8] prop_code | 0x1080 |
 | 0x03 | FREQ_COUNT | RO | [11:0] divided edges in the last complete monitor window | 0 |
 | 0x04 | FREQ_FLAGS | RO | [15:0] windows flagged since the load, saturating | 0 |
 | 0x05 | RUN_MAX | RO | [5:0] longest run in the last run-length window, [6] slewing | 0 |
 | 0x06 | RUN_CHANGES | RO | [8:0] sign changes in the last run-length window | 0 |
 | 0x07 | LEARNED | RO | [13:0] bit k set when BAND_STEP_k holds a learned step | 0 |
-| 0x10 + k, k = 0 to 13 | BAND_STEP_k | RW | [7:0] recentre in fine units for a step between wire counts k and k + 1, written by learning too | 140, 152, 116, 114, 111, 124, 108, 110, 96, 91, 90, 96, 88, 90 |
+| 0x10 + k, k = 0 to 13 | BAND_STEP_k | RW | [7:0] recentre in fine units for a step between wire counts k and k + 1, written by learning too | 120, 133, 103, 103, 101, 109, 95, 98, 87, 84, 80, 84, 77, 78 |
 
 Writing 1 to bit 8, 10 or 11 of STATUS clears that flag, and the other bits of a STATUS write are ignored. A flag raised in the same cycle as a write that clears it stays set, so no event is lost. The freq_flag bit is also the freq_flag output.
 
@@ -291,7 +291,7 @@ The state of the loop logic is held in the registers below. Each register takes 
 | decision_previous | runlength_monitor | 1 | 0 | kept |
 | run_length, window_max, window_changes, window_cycle | runlength_monitor | 6, 6, 9, 8 | 0 | 0 |
 | run_max, changes, slewing | runlength_monitor | 6, 9, 1 | 0 | 0 |
-| fine_gain | regfile | 13 | 3,681 | kept |
+| fine_gain | regfile | 13 | 3,280 | kept |
 | band_steps | regfile | 14 × 8 | band table | kept |
 | learned | regfile | 14 | 0 | kept |
 | freq_flag, clip_flag, loss_flag | regfile | 1 each | 0 | kept |
@@ -364,17 +364,17 @@ The results below come from the runs named in each row on the RTL of commit c65e
 | Unit benches of every module (thermometer decode, dither, slips, band steps and the frequency state after them, the frequency state's held integral, quotient and three-quarter jump, slew, shift and mean, lock 32 cycles after the shift, loss of lock, register block and reset values of the present typical table) | `python3 -m pytest -q tests/test_rtl.py tests/test_monitors.py` | 36 passed |
 | Transcription against RTL, cycle by cycle, with the closed-loop streams and the held end band | `python3 -m pytest -q tests/test_controller.py` | 45 passed |
 
-The pre-layout timing of clockgen_ctrl is given below, from `make timing` (`python3 benches/timing.py`) on the RTL of commit c65eaa8 with the reset values of the present typical table (working tree of 2026-12-22). The figures come from a pre-layout netlist with an estimated clock tree, not from an extracted layout. Yosys maps the logic with the typical Liberty to 11,880 cells and 845 flops in 144,149 µm². The reset constants alone moved the setup slack at slow from 0.377 to 0.201 ns, through another mapping of the same logic (path loop_filter.divisor[1] to loop_filter.remainder[5]). OpenSTA times the netlist at each corner with a 5 % derate, 10 fF on every output and a buffer tree of fanout 8 on every data net over 16 loads. Each clock gets an estimated tree of sg13g2_buf_8 at fanout 8, driven from its port through a buf_4 driving cell and propagated, with an estimated wire capacitance on each tree net and no wire resistance. The clk tree has 4 levels, 119 buffers and 822 sinks, with one inverter cloned for each falling-edge flop, and the div_tap tree 2 levels, 4 buffers and 23 sinks. The input delay is 0.3 ns on bb and fd from the clk port, and 0.2 to 2.0 ns on the APB, preset and hold inputs from a leaf of the tree, as for a bus from flops on a tree of the same depth (doc/notes/logic-timing-bus-hold.md). The clk to div_tap crossing is bounded at 4 ns each way with no hold check. Setup, hold, recovery and removal slack are positive at every corner, so the check passes. The clock-to-code range from the clk port is written to benches/logic_delay.toml, which the loop decks and the model bench read (section 5).
+The pre-layout timing of clockgen_ctrl is given below, from `make timing` (`python3 benches/timing.py`) on the RTL with the reset values of the present typical table (working tree of 2026-12-23). The figures come from a pre-layout netlist with an estimated clock tree, not from an extracted layout. Yosys maps the logic with the typical Liberty to 11,881 cells and 845 flops in 143,987 µm², with ABC's delay target at 3 ns, under the 8 ns period, because ABC sees the typical library's delays. With the target at the period, a change of the reset constants alone moved the setup slack at slow from 0.377 to 0.201 ns and then to −0.056 ns through other mappings of the same logic, always on the slip quotient's division steps (loop_filter.remainder). OpenSTA times the netlist at each corner with a 5 % derate, 10 fF on every output and a buffer tree of fanout 8 on every data net over 16 loads. Each clock gets an estimated tree of sg13g2_buf_8 at fanout 8, driven from its port through a buf_4 driving cell and propagated, with an estimated wire capacitance on each tree net and no wire resistance. The clk tree has 4 levels, 119 buffers and 822 sinks, with one inverter cloned for each falling-edge flop, and the div_tap tree 2 levels, 4 buffers and 23 sinks. The input delay is 0.3 ns on bb and fd from the clk port, and 0.2 to 2.0 ns on the APB, preset and hold inputs from a leaf of the tree, as for a bus from flops on a tree of the same depth (doc/notes/logic-timing-bus-hold.md). The clk to div_tap crossing is bounded at 4 ns each way with no hold check. Setup, hold, recovery and removal slack are positive at every corner, so the check passes. The clock-to-code range from the clk port is written to benches/logic_delay.toml, which the loop decks and the model bench read (section 5).
 
 | Figure | slow | typ | fast |
 |---|---|---|---|
-| Setup slack (ns) | 0.201 | 1.955 | 2.638 |
-| Hold slack (ns) | 0.134 | 0.160 | 0.122 |
-| clk latency at the flops (ns) | 0.892 to 0.941 | 0.567 to 0.593 | 0.369 to 0.392 |
+| Setup slack (ns) | 0.520 | 1.777 | 2.515 |
+| Hold slack (ns) | 0.135 | 0.160 | 0.122 |
+| clk latency at the flops (ns) | 0.891 to 0.941 | 0.566 to 0.593 | 0.368 to 0.392 |
 | clk skew (ns) | 0.049 | 0.026 | 0.023 |
-| clk port to band, fseg, funit and prop (ns) | 1.129 to 1.376 | 0.713 to 0.871 | 0.465 to 0.571 |
+| clk port to band, fseg, funit and prop (ns) | 1.129 to 1.375 | 0.713 to 0.871 | 0.465 to 0.571 |
 
-The RTL of commit 8524e29, before this revision, gives +0.294 ns of setup slack at slow in the same check (11,450 cells), so the changes of this revision keep the margin. The estimated tree is balanced, so its skew lies well under the routed flow's 0.24 and 0.11 ns at slow and fast (tool notes, section 5), and hold between flops is optimistic by about that difference until the flow's routed figures replace these.
+The estimated tree is balanced, so its skew lies well under the routed flow's 0.24 and 0.11 ns at slow and fast (tool notes, section 5), and hold between flops is optimistic by about that difference until the flow's routed figures replace these.
 
 The cells and area of each block come from a second mapping in the same run that keeps the hierarchy, so nothing is optimised across a block boundary, and its total exceeds that of the flat netlist. Each block includes its submodules (loop_filter includes lock_detect and its therm_decode instances). The four candidate next states of the loop filter, with the lines of each decoded ahead, take most of the cells.
 
@@ -398,30 +398,30 @@ Before revision 4's timing changes (commit 9805605, RTL of cb6c319) the check wi
 
 The logic bench (benches/logic.py, cases in benches/logic_cases.py) runs clockgen_ctrl in Icarus under cocotb, closed around the analog side of the sampled model (doc/model.md) one reference cycle at a time. Each cycle it drives bb and fd from the model's sample, toggles div_tap at the model's divided edges and reads every output after the rising edge. The Python transcription is stepped with the same inputs, and any difference in the codes, state, lock, cal_fail or freq_flag ends the case as a failure, as does an unknown output. Every case starts from reset with the outputs checked before the first edge. Every cold start (the cold, rail, slew-clip, slip, gap, range and multi-band cases) starts from the reset registers, as the chip does, and nothing is written to BAND_STEP or FINE_GAIN before it. The warm starts write the band steps of the model's table and FINE_GAIN over APB, except the learned-step case, which keeps the reset registers. Register reads through APB are compared with the transcription's.
 
-The cases and their results are listed below, from `python3 benches/logic.py` (the bench of `signoff sim signoff/clockgen.toml logic`) on commit c65eaa8, logic and model only, typical band table unless a row names another. A cold start passes when the mean of |e − offset| over 32 cycles settles under 5 ps within 10 µs of reset release (cycle 1,246 from the load).
+The cases and their results are listed below, from `signoff sim signoff/clockgen.toml logic` on the working tree of 2026-12-23, logic and model only, with the present typical band table and reset registers unless a row names another. A cold start passes when the mean of |e − offset| over 32 cycles settles under 5 ps within 10 µs of reset release (cycle 1,246 from the load).
 
 | Cases | Checks | Result |
 |---|---|---|
-| 6 cold starts from bands 0, 3, 7, 11 and 14 at several phases | Lock within 10 µs, codes equal every cycle | All pass, settled at cycles 275 to 939 |
-| rail_high, rail_low | Start with the word at 236 and 19 | Both pass, settled at cycles 278 and 287 |
-| slew_clip_high, slew_clip_low | Starts at codes 210 and 45 of band 6 with the target at 230 and 25 (found by a scan of the model over presets, targets and 16 start phases), whose slews are clipped at the ends of the fine range | Both pass, settled at cycles 633 and 688 |
+| 6 cold starts from bands 0, 3, 7, 11 and 14 at several phases | Lock within 10 µs, codes equal every cycle | All pass, settled at cycles 184 to 520 |
+| rail_high, rail_low | Start with the word at 236 and 19 | Both pass, settled at cycles 279 and 273 |
+| slew_clip_high, slew_clip_low | Starts at codes 210 and 40 of band 7 with the target at 230 and 25 (found by a scan of the logic bench over presets, targets and start phases), whose slews are clipped at the ends of the fine range | Both pass, settled at cycles 587 and 342 |
 | 8 slip cases, 0.1, 0.5, 1 and 4 % fast and slow | Slips in the direction of the offset, corrections of the right sign, lock | All pass |
-| 28 drift cases, every band edge up and down | Band step, recentre from the step register, lock again | All pass, largest \|e\| 17.3 ps |
-| gap | 20-unit gap above the target band, reset registers: cal_fail set within 1,250 cycles of the load and the band held | Pass, cal_fail at cycle 156 |
-| range_high, range_low | Oscillator 11.5 % slow (target 1.2 % above band 14) and 13 % fast (2.6 % below band 0): cal_fail, band held at the end | Both pass, cal_fail at cycle 2,076 |
-| range_end_band0_code5, range_end_band0_code250, range_end_band14_code5, range_end_band14_code250 | Cold starts from band 2 (or 12) to codes 5 and 250 of band 0 (or 14): settled within 10 µs, lock, cal_fail low, the last band holding the target inside its thresholds, or inside the rails in an end band | All pass, settled at cycles 334 to 876 |
-| range_beyond_band0_codem20 and the three like it | Targets 20 and 60 codes below band 0 and at codes 275 and 320 of band 14: cal_fail, band held at the end | All pass, cal_fail at cycles 2,076 to 2,084 |
-| multiband_band0_to_10_spacing0p8 and the five like it | Cold starts from band 0 and band 14 to code 130 of band 10 and band 4, band spacings 0.8, 1.0 and 1.2 times the typical table, reset registers: settled within 10 µs, lock, cal_fail low | All pass, worst settled at cycle 1,131 |
-| lock_under_drift_up, lock_under_drift_down | Warm start, oscillator drifting 1/128 fine unit a cycle (half the tracking slew) for 4,000 cycles from the shift: lock within 64 cycles of the shift and never low after, no cycle out of tracking | Both pass, lock 32 cycles after the shift, largest \|e\| 5.1 and 5.4 ps |
-| pull_in_reference_step_up, pull_in_reference_step_down | Warm start with 20 ps of error on the side the step drives further from lock, reference 0.2 % faster or slower from cycle 2: bb unchanged until the integral word first moves, which must be by cycle 11 (HOLD_RUN + 1 from the load); largest \|e\| after the step at most 450 ps; fd low in every cycle; lock, never low after | Both pass, word first moves at cycle 11, largest \|e\| 426.0 and 365.1 ps, lock at cycles 240 and 215 |
-| learned_step_edge4 | Band table of the slow corner, reset registers. Warm start 3 units under the high threshold of band 4, then a drift of 1/256 unit a cycle over edge 4 in tracking and back: LEARNED bit 4 set, BAND_STEP_4 within 3 units of the table's step up (111), lock never low from the second step, its peak \|e\| under 30 ps | Pass, BAND_STEP_4 reads 110, peaks 180.0 and 11.1 ps, 151 and 0 cycles out of lock |
+| 28 drift cases, every band edge up and down | Band step, recentre from the step register, lock again | All pass, largest \|e\| 19.6 ps |
+| gap | 20-unit gap above the target band, reset registers: cal_fail set within 1,250 cycles of the load and the band held | Pass, cal_fail at cycle 146 |
+| range_high, range_low | Oscillator 11.5 % slow (target 0.9 % above band 14) and 13.5 % fast (0.4 % below band 0): cal_fail, band held at the end | Both pass, cal_fail at cycles 2,076 and 2,119 |
+| range_end_band0_code5, range_end_band0_code250, range_end_band14_code5, range_end_band14_code250 | Cold starts from band 2 (or 12) to codes 5 and 250 of band 0 (or 14): settled within 10 µs, lock, cal_fail low, the last band holding the target inside its thresholds, or inside the rails in an end band | All pass, settled at cycles 369 to 691 |
+| range_beyond_band0_codem20 and the three like it | Targets 20 and 60 codes below band 0 and at codes 275 and 320 of band 14: cal_fail, band held at the end | All pass, cal_fail at cycles 2,075 to 2,080 |
+| multiband_band0_to_10_spacing0p8 and the five like it | Cold starts from band 0 and band 14 to code 130 of band 10 and band 4, band spacings 0.8, 1.0 and 1.2 times the typical table, reset registers: settled within 10 µs, lock, cal_fail low | All pass, worst settled at cycle 872 |
+| lock_under_drift_up, lock_under_drift_down | Warm start, oscillator drifting 1/128 fine unit a cycle (half the tracking slew) for 4,000 cycles from the shift: lock within 64 cycles of the shift and never low after, no cycle out of tracking | Both pass, lock 32 cycles after the shift, largest \|e\| 6.7 and 6.9 ps |
+| pull_in_reference_step_up, pull_in_reference_step_down | Warm start with 20 ps of error on the side the step drives further from lock, reference 0.2 % faster or slower from cycle 2: bb unchanged until the integral word first moves, which must be by cycle 11 (HOLD_RUN + 1 from the load); largest \|e\| after the step at most 450 ps; fd low in every cycle; lock, never low after | Both pass, word first moves at cycle 11, largest \|e\| 316.8 and 325.4 ps, lock at cycles 176 and 178 |
+| learned_step_edge5 | Band table of the slow corner, reset registers. Warm start 3 units under the high threshold of band 5, then a drift of 1/256 unit a cycle over edge 5 in tracking and back: LEARNED bit 5 set, BAND_STEP_5 within 3 units of the table's step up (118), lock never low from the second step, its peak \|e\| under 30 ps | Pass, BAND_STEP_5 reads 118, peaks 56.1 and 14.0 ps, 85 and 0 cycles out of lock |
 | monitor_fast, monitor_slow | 0.5 % offset one cycle after a window opens, loop held open | Flag after 1,024 cycles |
 | monitor_fast_late, monitor_slow_late | The same offset 540 cycles into a window | Flag after 1,509 cycles |
-| offset_closed_fast, offset_closed_slow | The same offset with the loop closed: lock again, no flag | Lock lost after 31 and 33 cycles, back after 815 and 797, no flag |
+| offset_closed_fast, offset_closed_slow | The same offset with the loop closed: lock again, no flag | Lock lost after 33 and 32 cycles, back after 600 and 560, no flag |
 | locked_run | 100,003 cycles in lock with 1 ps rms detector noise, every window read over APB | 98 windows of 1,024 counts, no flag |
 
-The figures printed are logic.failures = 0, logic.noband_flagged = 1, logic.monitor_detect_cycles = 1,509 (limit 2,048) and logic.monitor_false_flags = 0, over 75 cases and 234,159 cycles in 281 s of CPU, with logic.range_end_flags = 0, logic.range_beyond_flagged = 4, logic.multiband_worst_settle_cycles = 1,131, logic.drift_lock_low_cycles = 0, logic.pull_in_fd_high_cycles = 0 and logic.learned_second_peak_ps = 11.13. The monitor can only flag an offset that the loop fails to correct, so the detection cases hold the loop open ("logic: the frequency monitor never flags an offset that the loop corrects").
+The figures printed are logic.failures = 0, logic.noband_flagged = 1, logic.monitor_detect_cycles = 1,509 (limit 2,048) and logic.monitor_false_flags = 0, over 75 cases and 232,344 cycles in 262 s of CPU, with logic.range_end_flags = 0, logic.range_beyond_flagged = 4, logic.multiband_worst_settle_cycles = 872, logic.drift_lock_low_cycles = 0, logic.pull_in_fd_high_cycles = 0 and logic.learned_second_peak_ps = 13.99. The monitor can only flag an offset that the loop fails to correct, so the detection cases hold the loop open ("logic: the frequency monitor never flags an offset that the loop corrects").
 
-Several cases changed with this revision, each for a reason of its own. The cold starts keep the reset registers (R55). The gap case bounds its flag at 1,250 cycles. The range_high offset moved from 10 to 11.5 % slow, because with the present typical table a 10 % slow oscillator puts the target at code 220 of band 14, inside the range. The slew-clip starts were found again by the same scan, because with the integral held in the frequency state and the present table the old starts left no clipped slew. The learned-step case moved from edge 3 of a slow table of an earlier core, whose step was 72 units from its reset register, to edge 4 of the present slow table. On the old table the first crossing stayed out of lock for 591 cycles, past the learning's deadline of 190 cycles, and nothing was learned, which is the rule of R63. Edge 3 of the present slow table is the edge whose two directions differ by 11.2 units, where the second crossing peaked at 41.1 ps; that edge stays in the model's drift sweep (doc/model.md, section 3). The pull-in cases bound the cycle at which the integral first moves and the peak |e| (R58). With HOLD_RUN set to 20 in a copy of loop_filter and of its transcription, both fail: the word first moves at cycle 21, and the largest |e| is 552.9 and 481.7 ps (logic bench on a copy of the working tree of 2026-12-22, with the cases of this revision).
+Several cases rest on the band table, and were set again for the present one. The range_low offset is 13.5 % fast, because 13 % put the target at code 3 of band 0, inside the range. The slew_clip_low start moved from code 45 to code 40, because from 45 the slew no longer reached the rail. The learned-step case takes edge 5 of the present slow table, whose step, 119 units, lies 10 above its reset register, the largest such difference of the table. Edges 0 to 3 of that table lie 16 to 19 units under their reset registers instead. The pull-in cases bound the cycle at which the integral first moves and the peak |e| (R58). With HOLD_RUN set to 20 in a copy of loop_filter and of its transcription, both failed on an earlier table: the word first moved at cycle 21, and the largest |e| was 552.9 and 481.7 ps (logic bench on a copy of the working tree of 2026-12-22).
 
 The logic fault of signoff/clockgen.toml, tests/faults/slip_decode_sign.patch, swaps the sign of the slip where the loop filter decodes it, in a copy. Before revision 4 the fault swapped it in freq_detect, and the bench then gave logic.failures = 13, every cold start and slip case among them. Revision 4 decodes the slip in the loop filter for each candidate pair of decisions, and freq_detect's own decode, which its unit bench still checks, no longer drives the loop, so the CI run of commit c0245c2 found the old fault with no effect (all 75 cases passed); the patch now plants it in the loop filter. Run by hand with the patch on a copy of the RTL of commit e7a40d1, the bench gave logic.failures = 27 and logic.noband_flagged = 0.

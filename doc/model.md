@@ -43,31 +43,31 @@ The controller captures bb and fd at the falling clock edge and returns the code
 
 ## 2. Parameters
 
-The model bench (benches/model_bench.py) measures the parameters in its own ngspice runs at each corner and then runs the model with them in the same command. The band table comes from 15 oscillator runs (band_w00 to band_w14, one per wire count, 2.5 ps step), which step the fine code from 0 to 255 at 2 ns. The gain run holds the preset band at fine code 128, then 144, then 32 proportional half-units. The detector run is the bbpd deck, one run at the corner. The divider run drives the chain at 4.0 GHz and gives the early and late boundaries of e at which fd flips. The model keeps its window 4 ns wide and centres it on the measured one, t_rt = −(early + late) / 2. The output delay is not measured by any run of this bench. It is estimated at each corner (output_delay_estimate) as the latest clock-to-code delay of the logic's timing check, read from benches/logic_delay.toml (doc/logic.md, section 6.1), plus the path from the reference at the flops to the bank gates beyond the logic, which the loop bench's transistor runs of revision 6cd7983 measured as 0.128, 0.176 and 0.104 ns at typ, slow and fast (their model output delay less their 1 ns logic delay, doc/loop.md section 6). On commit 7bb42f0 that gives 0.049, 0.075 and 0.035 of a cycle. Before revision 4 of the logic it was one estimate of 0.133 of a cycle (1.06 ns) at every corner, which the tables below still hold. Detector noise is 0 in the runs of section 3. The jitter run of section 5 sets it from the noise of the detector, the reference buffer and the divider chain and from an assumed reference floor.
+The model bench (benches/model_bench.py) measures the parameters in its own ngspice runs at each corner and then runs the model with them in the same command. The band table comes from 30 oscillator runs (band_w00_c000 to band_w14_c255, one per wire count and end of the fine range, 2.5 ps step). Each holds its codes from the operating point and is read over 10 to 12 ns, once the tank has settled, as the oscillator bench reads it (section 8 of "Standing-wave oscillator"). The three gain runs hold the preset band at fine code 128, at 144, and at 144 with 32 proportional half-units. The detector run is the bbpd deck, one run at the corner. The divider run drives the chain at 4.0 GHz and gives the early and late boundaries of e at which fd flips. The model keeps its window 4 ns wide and centres it on the measured one, t_rt = −(early + late) / 2. The output delay is not measured by any run of this bench. It is estimated at each corner (output_delay_estimate) as the latest clock-to-code delay of the logic's timing check, read from benches/logic_delay.toml (doc/logic.md, section 6.1), plus the path from the reference at the flops to the bank gates beyond the logic, which the loop bench's transistor runs of revision 6cd7983 measured as 0.128, 0.176 and 0.104 ns at typ, slow and fast (their model output delay less their 1 ns logic delay, doc/loop.md section 6). On commit 7bb42f0 that gives 0.049, 0.075 and 0.035 of a cycle. Before revision 4 of the logic it was one estimate of 0.133 of a cycle (1.06 ns) at every corner, which the tables below still hold. Detector noise is 0 in the runs of section 3. The jitter run of section 5 sets it from the noise of the detector, the reference buffer and the divider chain and from an assumed reference floor.
 
-The scalar parameters are listed below, all from `signoff sim signoff/clockgen.toml model --corner C` on the schematic. The fine and proportional units are those of the gain run at the preset. The model takes only their ratio and draws the size of a fine unit from the band table, which gives 0.466 MHz at the target in band 7 at typ.
+The scalar parameters are listed below, all from `signoff sim signoff/clockgen.toml model --corner C` on the schematic, on the working tree of 2026-12-23 with fine units 0.15 µm long. The fine and proportional units are those of the gain runs at the preset. The model takes only their ratio and draws the size of a fine unit from the band table, which gives 0.610 MHz at the target in band 7 at typ.
 
 | Parameter | Symbol | Run | typ | slow | fast |
 |---|---|---|---|---|---|
 | Reference period | T | fixed | 8 ns | 8 ns | 8 ns |
-| Preset frequency, wire count 7, fine 128 | | gain | 3.9987 GHz | 4.1047 GHz | 3.7763 GHz |
-| Fine unit at the preset | | gain | 0.4758 MHz | 0.4606 MHz | 0.4588 MHz |
-| Proportional half-unit at the preset | | gain | 0.2259 MHz | 0.2107 MHz | 0.2238 MHz |
-| Proportional-to-fine ratio | r | gain | 0.4748 | 0.4575 | 0.4879 |
-| Detector offset | t_os | detector | 3.21 ps | 0.65 ps | 3.73 ps |
-| fd boundaries, early and late | | divider | −2011.6, +2067.0 ps | −1993.3, +2114.4 ps | −1998.1, +2054.4 ps |
-| Retime delay | t_rt | divider | −27.7 ps | −60.6 ps | −28.1 ps |
-| Output delay | d | not measured | 0.133 | 0.133 | 0.133 |
+| Preset frequency, wire count 7, fine 128 | | gain | 4.0000 GHz | 3.9929 GHz | 3.9386 GHz |
+| Fine unit at the preset | | gain | 0.6098 MHz | 0.5541 MHz | 0.6715 MHz |
+| Proportional half-unit at the preset | | gain | 0.2968 MHz | 0.2682 MHz | 0.3216 MHz |
+| Proportional-to-fine ratio | r | gain | 0.4867 | 0.4840 | 0.4789 |
+| Detector offset | t_os | detector | 1.44 ps | 3.26 ps | 2.02 ps |
+| fd boundaries, early and late | | divider | −1983.5, +2086.7 ps | −1964.0, +2133.6 ps | −1980.4, +2066.7 ps |
+| Retime delay | t_rt | divider | −51.6 ps | −84.8 ps | −43.2 ps |
+| Output delay | d | not measured | 0.125 | 0.194 | 0.084 |
 | Detector noise, runs of section 3 | σ | none | 0 | 0 | 0 |
 | Detector noise, jitter run (model.detector_sigma_ps) | σ | edge, divider, divider_wave, divider_noise | section 5.2 | section 5.2 | section 5.2 |
-| Band and fine code nearest 4 GHz | | band table | 7, 130 | 5, 120 | 12, 84 |
-| FINE_GAIN of the corner's band table | | band table | 3683 | 4533 | 3215 |
-| Band switch delay, closing (model.switch_close_step_ns) | τ_c | band_switch | 3.44 ns | – | – |
-| Band switch delay, opening (model.switch_open_step_ns) | τ_o | band_switch | 4.53 ns | – | – |
+| Band and fine code nearest 4 GHz | | band table | 7, 128 | 7, 140 | 8, 126 |
+| FINE_GAIN of the corner's band table | | band table | 3279 | 3583 | 2865 |
+| Band switch delay, closing (model.switch_close_step_ns) | τ_c | band_switch | 3.42 ns | 4.72 ns | 2.38 ns |
+| Band switch delay, opening (model.switch_open_step_ns) | τ_o | band_switch | 4.51 ns | 5.04 ns | 4.48 ns |
 
-The bench does not print the last two rows. They follow from its printed band table through model/oscillator_model.py, as the model computes them in the run. The measured fd window is 4.05 to 4.11 ns wide against the model's 4 ns. The band-step registers written differ from their reset values by up to 4 units at typ, 21 at slow and 13 at fast. The module's own typical set (TYPICAL in model/sampled_loop.py), which the known-answer tests use, carries t_rt = −42 ps from the divider chain's lag instead of the bench's −27.7 ps.
+The bench does not print the band and fine code nearest 4 GHz and the corner's FINE_GAIN. They follow from its printed band table through model/oscillator_model.py, as the model computes them in the run. The measured fd window is 4.05 to 4.10 ns wide against the model's 4 ns. The band-step registers written equal their reset values at typ and differ from them by up to 19 units at slow and 13 at fast. The module's own typical set (TYPICAL in model/sampled_loop.py), which the known-answer tests use, carries t_rt = −42 ps from the divider chain's lag instead of the bench's −51.6 ps.
 
-The band switch delays are the phase-equivalent steps of the switching deck (section 7.8 of "Standing-wave oscillator"), not its times to settle within one fine unit, because the divided edge depends on the integral of the frequency and the settling time is set by a tail of a few units that lasts tens of nanoseconds. Their typ figures come from `signoff sim signoff/clockgen.toml model --corner typ` on the working tree of 2026-12-22 at 21:24 (schematic, core with the mid-rail rest and a fixed load of 20.36 µm), and no slow or fast run of the model bench with that core is given here. The switching run took 235 s of CPU in that command (model.cpu_switch_s). The loop bench measures no band switch delay, because its runs never leave the preset band, and its model keeps τ_c = τ_o = 0.
+The band switch delays are the phase-equivalent steps of the switching deck (section 7.8 of "Standing-wave oscillator"), not its times to settle within one fine unit, because the divided edge depends on the integral of the frequency and the settling time is set by a tail of a few units that lasts tens of nanoseconds. Their figures come from the model bench runs of the table above. The loop bench measures no band switch delay, because its runs never leave the preset band, and its model keeps τ_c = τ_o = 0.
 
 The band table at each corner is given below in GHz, from the band runs of the same commands.
 
@@ -101,32 +101,30 @@ The band-edge drift runs 28 cases, each of the 14 band edges in both directions.
 
 The drift sweep (drift_sweep in model/sampled_loop.py) tests the band-step learning of design review R32 and R42. The loop starts locked at code 64 of band 0 with the band-step registers at their reset values (the typical table), holds for 2,048 cycles, and the target then drifts at a quarter of the tracking gear's slew (1/256 fine unit a cycle in the band whose unit is the smallest part of its frequency) up to code 192 of band 14, holds 2,048 cycles, and drifts back. Each edge is crossed once up with its reset register (the first crossing) and once down with the register learned on the way up (the second). For each crossing the bench prints the peak |e − t_os| and the cycles with lock low, from its first step over that edge to the first step over the next (model.drift_first_eKK_peak_ps, model.drift_first_eKK_unlocked_cycles, and the same for second), the worst of each crossing, and model.drift_second_over_budget, the count of second crossings at 30 ps or more, the architecture's budget for a learned step; a miss of the budget is printed and fails nothing. A crossing that takes no step gives no figure; the bench prints it and counts such groups in model.drift_sweep_unmeasured, and they void no row's figure, because with a core whose bands leave gaps, as under the fault fine_unit_half_width, the sweep cannot cross every edge. The sweep keeps every register's reset value, FINE_GAIN included. A band step in tracking is learned only when the loop is back in tracking within 126 cycles of the step, so that the 64-cycle window ends within 190 cycles (design review R63), and while it is learned the acquisition integral steps 1/2 unit. Earlier results are in doc/notes/model-drift-learning.md and doc/notes/logic-learning-drop.md.
 
-The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below, from `signoff sim signoff/clockgen.toml model` on commit d5e7922 at the three corners. Every figure comes from the model with its parameters measured on the schematic at the same corner. The output delay is the timing check's latest clock-to-code delay from the clk port with its estimated clock tree plus the gate path of the loop bench (section 2), 0.125, 0.194 and 0.084 of a cycle.
+The results at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) are given below, from `signoff sim signoff/clockgen.toml model` on the working tree of 2026-12-23 at the three corners, with the core of 0.15 µm fine units, the present typical table and its reset registers. Every figure comes from the model with its parameters measured on the schematic at the same corner. The output delay is the timing check's latest clock-to-code delay from the clk port with its estimated clock tree plus the gate path of the loop bench (section 2), 0.125, 0.194 and 0.084 of a cycle.
 
 | Figure (model) | Limit | typ | slow | fast |
 | --- | --- | --- | --- | --- |
-| Cold start from the reset registers, worst of 240 (model.coldstart_us) | 10 µs (cold_start) | 7.888 µs | 7.688 µs | 6.912 µs |
-| Worst cold start |  | band 12, start +500 ps: locked at 7.888 us in band 7 | band 7, start +1000 ps: locked at 7.688 us in band 7 | band 6, start -1500 ps: locked at 6.912 us in band 7 |
-| Worst with FINE_GAIN +35 % / −35 % |  | 7.464 / 8.408 µs | 8.888 / 9.128 µs | 7.008 / 7.392 µs |
-| Worst with the steps +20 % / −20 % |  | 7.376 / 6.520 µs | 8.448 / 8.664 µs | 8.536 / 7.856 µs |
-| Worst with FINE_GAIN +35 % and the steps +20 % / −20 % |  | 6.992 / 7.976 µs | 8.128 / 8.912 µs | 8.168 / 6.800 µs |
-| Worst with FINE_GAIN −35 % and the steps +20 % / −20 % |  | 7.688 / 7.816 µs | 11.160 / 9.304 µs | 10.120 / 10.800 µs |
-| Starts over 10 µs with register errors, of 8 × 120 |  | 0 | 16 (FINE_GAIN −35 %, steps +20 %) | 21 (FINE_GAIN −35 %, 1 with steps +20 % and 20 with steps −20 %) |
+| Cold start from the reset registers, worst of 240 (model.coldstart_us) | 10 µs (cold_start) | 8.568 µs | 6.616 µs | 5.536 µs |
+| Worst cold start |  | band 13, start −1500 ps: locked at 8.568 us in band 7 | band 1, start 0 ps: locked at 6.616 us in band 7 | band 2, start +2500 ps: locked at 5.536 us in band 7 |
+| Worst with FINE_GAIN +35 % / −35 % |  | 5.200 / 9.952 µs | 6.632 / 6.928 µs | 4.792 / 6.904 µs |
+| Worst with the steps +20 % / −20 % |  | 6.136 / 5.488 µs | 7.504 / 7.064 µs | 5.632 / 5.520 µs |
+| Worst with FINE_GAIN +35 % and the steps +20 % / −20 % |  | 5.768 / 6.176 µs | 6.936 / 6.600 µs | 5.344 / 5.424 µs |
+| Worst with FINE_GAIN −35 % and the steps +20 % / −20 % |  | 7.288 / 8.392 µs | 8.416 / 10.040 µs | 6.144 / 6.264 µs |
+| Starts over 10 µs with register errors, of 8 × 120 |  | 0 | 2 (FINE_GAIN −35 %, steps −20 %) | 0 |
 | Starts never settled, and with cal_fail, with register errors |  | 0, 0 | 0, 0 | 0, 0 |
-| Start grid, slowest settling (model.grid_worst_cycles) | 40 cycles (grid rule) | 35 | 36 | 79 |
-| Start grid, failed cases (model.grid_failed) | 0 (grid rule) | 0 of 102 | 0 of 102 | 1 of 102 |
-| Band-edge drift, largest \|e\| (model.drift_worst_ps) | none | 15.6 ps | 12.4 ps | 23.4 ps |
-| Drift sweep, largest peak of the first crossings | none | 11.3 ps | 356.3 ps | 382.6 ps |
-| Drift sweep, largest peak of the second crossings | 30 ps (budget) | 17.7 ps | 371.3 ps (edge 9) | 81.8 ps (edge 4) |
-| Drift sweep, second crossings over 30 ps |  | 0 | 3 (edges 3, 9 and 12: 45.4, 371.3 and 213.9 ps) | 2 (edges 4 and 10: 81.8 and 65.6 ps) |
-| Learned bits at the turn |  | 0x3fff | 0x2dff | 0x2fef |
-| Random jitter (model.rj_ps, estimate) | 1.5 ps (random_jitter) | 0.719 ps | 0.612 ps | 0.776 ps |
+| Start grid, slowest settling (model.grid_worst_cycles) | 40 cycles (grid rule) | 31 | 37 | 34 |
+| Start grid, failed cases (model.grid_failed) | 0 (grid rule) | 0 of 102 | 0 of 102 | 0 of 102 |
+| Band-edge drift, largest \|e\| (model.drift_worst_ps) | none | 80.2 ps | 78.0 ps | 96.4 ps |
+| Drift sweep, largest peak of the first crossings | none | 61.3 ps | 257.3 ps | 189.4 ps |
+| Drift sweep, largest peak of the second crossings | 30 ps (budget) | 79.1 ps (edge 1) | 333.0 ps (edge 1) | 87.0 ps (edge 1) |
+| Drift sweep, second crossings over 30 ps |  | 14 | 14 | 14 |
+| Learned bits at the turn |  | 0x3fff | 0x3ffd | 0x3fff |
+| Random jitter (model.rj_ps, estimate) | 1.5 ps (random_jitter) | 0.783 ps | 0.745 ps | 0.830 ps |
 
-cold_start is met at every corner from the reset registers, with 2.1 µs of margin at typ. With the registers off by ±35 % and ±20 %, every start settles and none sets cal_fail. Starts over 10 µs come only with FINE_GAIN 35 % low, where each slip correction removes only 65 % of the error. The register errors' eight runs take about 2 minutes of CPU a corner (model.cpu_errors_s).
+cold_start is met at every corner from the reset registers, with 1.4 µs of margin at typ. With the registers off by ±35 % and ±20 %, every start settles and none sets cal_fail. Starts over 10 µs come only at slow with FINE_GAIN 35 % low and the steps 20 % low, two of 120. The start grid meets its rule at every corner.
 
-The drift sweep meets the 30 ps budget at typ, where all 14 edges are learned. At slow, edges 9 and 12, whose reset registers lie 21 and 20 units under the slow table's steps, stay out of lock past the learning's deadline on their first crossing and are not learned, and edge 3 is learned on its way up, 11.2 units from its step down. At fast, edge 4, whose register lies 14 units over its step, is not learned, and edge 10 is learned 5 units under its step. These misses stand in signoff/pending (drift_budget) with the recorded attempts of doc/notes/logic-learning-drop.md.
-
-The start grid misses its rule at fast by one case of 102, which settles in 79 cycles: the gear shifts at cycle 22 and loses lock at cycle 64 on a run of 32 equal decisions, with the start 0.875 units slow. The output delay at fast is 0.084 of a cycle with the estimated clock tree, against 0.035 before it, when the grid passed at fast. No specification row holds the grid.
+The drift sweep misses the 30 ps budget at every edge and corner, because the model steps the band with the switching deck's measured delay while the fine word recentres at once (drift_budget in signoff/pending). At slow, edge 1, whose reset register lies 19 units over the slow table's step, stays out of lock for 159 cycles on its first crossing, past the learning's deadline, and is not learned, so its second crossing peaks at 333.0 ps with 202 cycles out of lock.
 
 With the delayed band step the model's cold start is little changed, but every band step taken in tracking costs tens of picoseconds of phase, since the recentred word runs in the old band until the switch acts. The table below compares the model runs of the model bench at typ with and without the band switch delays, on two parameter sets. The first is that of the sign-off run of 0591436 (core with the strip ends resting at vdd, delays of 9.38 ns opening and 6.99 ns closing from the switching deck on that core). The second is that of `signoff sim signoff/clockgen.toml model --corner typ` on the working tree of 2026-12-22 at 21:24 (core with the mid-rail rest, delays of 4.53 ns opening and 3.44 ns closing). All figures are from the model.
 
@@ -203,49 +201,49 @@ The share of each source comes from the loop linearised at the same corner. The 
 
 ### 5.2 Results
 
-The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) is given below. Every figure comes from the model, with its sensitivities and noise measured on the schematic at the same corner, in `MODEL_BENCH_WORKERS=2 signoff sim signoff/clockgen.toml model --corner C --out build/isf/C` for C = typ, slow and fast, on the working tree of 2026-12-22. The core of that tree is current-limited, with its source's mirror behind an RC low-pass (section 6 of "Standing-wave oscillator"), and its strip ends rest at mid-rail (section 6.1 there), which moves the preset period from 248.4 to 250.2 ps at typ. Its fixed load was trimmed between the runs, so the load is 20.8 × 20.8 µm at typ, 20.36 × 20.36 µm at slow and 20.45 × 20.45 µm at fast. The model bench of that tree also runs the band-switching deck.
+The estimate at typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C) is given below. Every figure comes from the model, with its sensitivities and noise measured on the schematic at the same corner, in `MODEL_BENCH_WORKERS=3 signoff sim signoff/clockgen.toml model --corner C` for C = typ, slow and fast, on the working tree of 2026-12-23, with fine units 0.15 µm long. The core of that tree is current-limited, with its source's mirror behind an RC low-pass (section 6 of "Standing-wave oscillator"), and its strip ends rest at mid-rail (section 6.1 there). The model bench of that tree also runs the band-switching deck.
 
 The jitter and its shares by source are given below.
 
 | Figure (model, estimate) | Limit | typ | slow | fast |
 | --- | --- | --- | --- | --- |
-| Random jitter, every source (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.647 ps | 0.608 ps | 0.645 ps |
-| The IP's own jitter, without the assumed floor (model.rj_ip_ps) |  | 0.599 ps | 0.563 ps | 0.587 ps |
-| Oscillator core, differential mode (model.rj_osc_core_ps) |  | 0.041 ps | 0.040 ps | 0.045 ps |
-| Oscillator core, common mode (model.rj_osc_cm_ps) |  | 0.033 ps | 0.009 ps | 0.048 ps |
+| Random jitter, every source (model.rj_ps) | 1.5 ps (random_jitter), 1.2 ps (stretch) | 0.783 ps | 0.745 ps | 0.830 ps |
+| The IP's own jitter, without the assumed floor (model.rj_ip_ps) |  | 0.729 ps | 0.707 ps | 0.773 ps |
+| Oscillator core, differential mode (model.rj_osc_core_ps) |  | 0.041 ps | 0.039 ps | 0.044 ps |
+| Oscillator core, common mode (model.rj_osc_cm_ps) |  | 0.029 ps | 0.007 ps | 0.044 ps |
 | Tank, 4kT·Re(Y) (model.rj_osc_tank_ps) |  | 0.018 ps | 0.025 ps | 0.015 ps |
-| Oscillator, all three (model.rj_osc_ps) |  | 0.055 ps | 0.048 ps | 0.067 ps |
-| Detector (model.rj_bbpd_ps) |  | 0.037 ps | 0.069 ps | 0.021 ps |
-| Reference buffer (model.rj_ref_ps) |  | 0.020 ps | 0.026 ps | 0.015 ps |
-| Divider chain (model.rj_div_ps) |  | 0.247 ps | 0.287 ps | 0.172 ps |
-| Reference floor, assumed (model.rj_refsrc_ps) |  | 0.334 ps | 0.290 ps | 0.355 ps |
-| Root sum of squares of the shares (model.rj_linear_ps) |  | 0.421 ps | 0.418 ps | 0.401 ps |
-| Loop quantisation with the noise present (model.rj_dither_ps) |  | 0.491 ps | 0.441 ps | 0.504 ps |
+| Oscillator, all three (model.rj_osc_ps) |  | 0.053 ps | 0.047 ps | 0.064 ps |
+| Detector (model.rj_bbpd_ps) |  | 0.040 ps | 0.078 ps | 0.024 ps |
+| Reference buffer (model.rj_ref_ps) |  | 0.022 ps | 0.030 ps | 0.017 ps |
+| Divider chain (model.rj_div_ps) |  | 0.268 ps | 0.321 ps | 0.202 ps |
+| Reference floor, assumed (model.rj_refsrc_ps) |  | 0.363 ps | 0.325 ps | 0.412 ps |
+| Root sum of squares of the shares (model.rj_linear_ps) |  | 0.457 ps | 0.467 ps | 0.465 ps |
+| Loop quantisation with the noise present (model.rj_dither_ps) |  | 0.636 ps | 0.580 ps | 0.688 ps |
 
-random_jitter and its stretch row are met at every corner on this estimate, the worst being 0.647 ps at typ, and the IP's own jitter is 0.563 to 0.599 ps. The loop's own quantisation, the assumed reference floor and the divider chain are the largest terms. The oscillator's share is 0.048 to 0.067 ps. Its free-running noise at 1 MHz is −112.1 dBc/Hz at typ, where the earlier kick run gave −97.3 dBc/Hz through a differential ISF with a DC term of −24.6 fs/fC. That run kicked the tank 2 ns after the start, while its period was still settling, and fitted one period to every window (doc/notes/model-isf-settling.md). The differential ISF's DC term is now 0.2 % of its fundamental or less, and the tank gives 8 to 28 % of the oscillator's white noise.
+random_jitter and its stretch row are met at every corner on this estimate, the worst being 0.830 ps at fast, and the IP's own jitter is 0.707 to 0.773 ps. The loop's own quantisation, the assumed reference floor and the divider chain are the largest terms, and the quantisation grew with the fine unit, which the 0.15 µm units made about 1.3 times larger. The oscillator's share is 0.047 to 0.064 ps. Its free-running noise at 1 MHz is −112.1 dBc/Hz at typ, where the earlier kick run gave −97.3 dBc/Hz through a differential ISF with a DC term of −24.6 fs/fC. That run kicked the tank 2 ns after the start, while its period was still settling, and fitted one period to every window (doc/notes/model-isf-settling.md). The differential ISF's DC term is now 0.2 % of its fundamental or less, and the tank gives 8 to 28 % of the oscillator's white noise.
 
 The oscillator's noise, its ISFs and the detector gain behind those shares are given below.
 
 | Figure (model, estimate) | typ | slow | fast |
 | --- | --- | --- | --- |
-| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | -112.1 dBc/Hz | -117.4 dBc/Hz | -109.0 dBc/Hz |
-| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | -136.8 dBc/Hz | -138.0 dBc/Hz | -135.2 dBc/Hz |
-| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | 2668 kHz | 158 kHz | 5533 kHz |
-| Tank share of the oscillator's white noise (model.osc_tank_share) | 14.7 % | 27.7 % | 8.4 % |
-| Common-mode share of its white noise (model.osc_cm_share) | 10.7 % | 1.2 % | 16.9 % |
+| Oscillator, free running, at 1 MHz (model.osc_pn_1mhz_dbc) | -112.6 dBc/Hz | -117.7 dBc/Hz | -109.5 dBc/Hz |
+| Oscillator, free running, at 10 MHz (model.osc_pn_10mhz_dbc) | -137.0 dBc/Hz | -138.0 dBc/Hz | -135.6 dBc/Hz |
+| 1/f³ corner of the oscillator (model.osc_flicker_corner_khz) | 2367 kHz | 102 kHz | 5215 kHz |
+| Tank share of the oscillator's white noise (model.osc_tank_share) | 14.8 % | 27.8 % | 8.6 % |
+| Common-mode share of its white noise (model.osc_cm_share) | 9.4 % | 0.7 % | 15.8 % |
 | Common-mode share of its flicker (model.osc_flicker_cm_share) | 100.0 % | 100.0 % | 100.0 % |
-| First run's period settled within 0.05 ps (model.isf_settled_ns) | 6.24 ns | 6.25 ns | 2.24 ns |
-| Differential ISF, fundamental (model.isf_h1_fs_per_fc) | 22.19 fs/fC | 22.51 fs/fC | 23.62 fs/fC |
-| Differential ISF, DC term (model.isf_dc_fs_per_fc) | -0.017 fs/fC | -0.030 fs/fC | -0.040 fs/fC |
-| Differential ISF, second harmonic (model.isf_h2_fs_per_fc) | 0.070 fs/fC | 0.075 fs/fC | 0.122 fs/fC |
-| Differential ISF, third harmonic (model.isf_h3_fs_per_fc) | 2.62 fs/fC | 1.70 fs/fC | 3.54 fs/fC |
-| Largest even term over the fundamental, bound 2 % (model.isf_even_ratio) | 0.32 % | 0.33 % | 0.52 % |
-| Differential ISF, fit residual (model.isf_residual_fs_per_fc) | 0.116 fs/fC | 0.479 fs/fC | 0.162 fs/fC |
-| Common-mode ISF, DC term (model.isf_cm_dc_fs_per_fc) | 7.23 fs/fC | 2.33 fs/fC | 10.74 fs/fC |
-| Common-mode ISF, second harmonic (model.isf_cm_h2_fs_per_fc) | 2.01 fs/fC | 0.70 fs/fC | 3.17 fs/fC |
-| Detector gain of the linearised loop (model.bb_gain_per_ps) | 0.93 /ps | 0.90 /ps | 0.98 /ps |
-| CPU of the two ISF runs (model.cpu_isf_s + model.cpu_isf_kick_s) | 440 s | 500 s | 447 s |
-| CPU of the whole bench (model.cpu_total_s) | 1429 s | 1608 s | 1593 s |
+| First run's period settled within 0.05 ps (model.isf_settled_ns) | 5.49 ns | 5.25 ns | 3.01 ns |
+| Differential ISF, fundamental (model.isf_h1_fs_per_fc) | 22.03 fs/fC | 22.45 fs/fC | 23.24 fs/fC |
+| Differential ISF, DC term (model.isf_dc_fs_per_fc) | -0.017 fs/fC | -0.028 fs/fC | -0.041 fs/fC |
+| Differential ISF, second harmonic (model.isf_h2_fs_per_fc) | 0.070 fs/fC | 0.078 fs/fC | 0.118 fs/fC |
+| Differential ISF, third harmonic (model.isf_h3_fs_per_fc) | 2.62 fs/fC | 1.70 fs/fC | 3.46 fs/fC |
+| Largest even term over the fundamental, bound 2 % (model.isf_even_ratio) | 0.32 % | 0.35 % | 0.51 % |
+| Differential ISF, fit residual (model.isf_residual_fs_per_fc) | 0.138 fs/fC | 0.483 fs/fC | 0.131 fs/fC |
+| Common-mode ISF, DC term (model.isf_cm_dc_fs_per_fc) | 6.75 fs/fC | 1.88 fs/fC | 10.20 fs/fC |
+| Common-mode ISF, second harmonic (model.isf_cm_h2_fs_per_fc) | 2.10 fs/fC | 0.75 fs/fC | 3.27 fs/fC |
+| Detector gain of the linearised loop (model.bb_gain_per_ps) | 0.83 /ps | 0.81 /ps | 0.82 /ps |
+| CPU of the two ISF runs (model.cpu_isf_s + model.cpu_isf_kick_s) | 507 s | 509 s | 494 s |
+| CPU of the whole bench (model.cpu_total_s) | 3331 s | 3353 s | 3401 s |
 
 The flicker of the differential mode reaches the tank through the DC value of h·√K, which the odd ISF holds near zero, so the common mode carries all of the oscillator's flicker. The whole bench's CPU includes the band-switching run (229, 279 and 282 s at typ, slow and fast).
 

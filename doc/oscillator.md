@@ -144,16 +144,16 @@ The core's main devices are listed below. Every switch and bank unit has its own
 | Mirror filter | rppd 0.5 × 100 µm (about 50 kΩ) into the NMOS mirror's gate | A low-pass near 200 kHz with that gate, so the bias cell's noise does not reach the tank's common mode (failure note on the common-mode flicker of the current-limited core). The source settles within 1 % 3.86 to 4.70 µs after bias_en (section 7.7) |
 | Mirror gate capacitor | cap_cmim 20 × 20 µm (0.6 pF) to vdd_osc | Holds the source's gate-source voltage through supply steps |
 | Footer | sg13_lv_nmos 500/0.13 µm under the pair | Starts and stops the oscillator within a nanosecond, under 30 mV at full current |
-| Fixed load | cap_cmim 18.77 × 18.77 µm (0.53 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
+| Fixed load | cap_cmim 18.08 × 18.08 µm (0.49 pF) on p and on n | Band 7 at 4.00 GHz with fine code 128 |
 | Band switch | sg13_lv_nmos, 600 to 2680 µm (section 5) | On-resistance and both leads 0.09 of the strip loop's |
 | Lead resistance | 45 to 184 mΩ at each strip end (section 5.1) | Estimate of the TopMetal1 lead until drawn |
 | Strip bias | two rppd of 0.5 × 20 µm (about 10 kΩ) a strip | Holds both switch terminals at the rest driver's output, 9 µW at an open strip's swing |
 | Rest driver | sg13g2_inv_8 a strip, supplied from vmid and driven by the band | vmid when open, 0 V when closed; its PMOS has only vmid as drive, so it is wide |
 | Mid-rail node | two rppd of 0.5 × 20 µm from vdd to vss (60 µA), four cap_cmim 80 × 80 µm (38 pF) on vmid | Takes the charge of an opening strip (section 6.1) |
 | Strip pull-down | two sg13_lv_nmos 12/0.13 µm a strip, on the switch's gate | Brings a closing switch's terminals to vss within a few nanoseconds of the code and takes part of an opening switch's channel charge |
-| Fine unit | sg13_lv_nmos 1.95/0.13 µm on p and on n | Fine span 1.5 times the largest band step at slow, with its gate at vbank |
+| Fine unit | sg13_lv_nmos 1.95/0.15 µm on p and on n | Overlap of adjacent bands at the slow, cold crossing, with its gate at vbank; longer than the minimum, because length adds span with little junction capacitance (section 7.5) |
 | Fine segment | the fine unit with m = 16 | One kit device a segment |
-| Proportional unit | sg13_lv_nmos 0.92/0.13 µm on p and on n | Half a fine unit in frequency |
+| Proportional unit | sg13_lv_nmos 0.92/0.15 µm on p and on n | Half a fine unit in frequency |
 | Bank rail | rppd 0.5 × 2 µm from vdd and 0.5 × 40 µm to vss (55 µA), cap_cmim 80 × 80 µm (9.6 pF) on vbank | Supplies the unit drivers about 5.4 % under vdd (section 6.2) |
 | Gate driver | sg13g2_inv_1, then sg13g2_inv_2 (inv_4 above 1200 µm), on vdd | Logic 1 closes the strip, holds the gate against drain coupling |
 | Segment driver | sg13g2_inv_2 on vbank | 32 unit gates |
@@ -188,13 +188,14 @@ A unit that is on is not in strong inversion over the whole cycle, because the t
 
 ## 7. Results
 
-The figures of sections 7.1 to 7.4 and 7.6 come from the schematic (swo_ring, swo_core, cml_div2, rx_amp with rx_dcc, and bias) in the runs listed below, made in a copy of the working tree of 2026-12-22 (build/bank/tree3) whose swo_core.sp is the one in analog/ now. Its cml_div2 is the one before the clock coupling change given in "Divider chain", section 1 (150 fF coupling, clock bias at 0.86 vdd, 6 µm clock pairs), and its bench read the bank drivers against vdd (section 8). Figures from other runs name their own. The runs shared the machine with other benches, so wall time is not given. The tables of sections 7.1 to 7.3 were printed from the three run folders by `python3 benches/osc_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`, each folder being spec/osc/CORNER under the run's --out.
+The figures of sections 7.1 to 7.6 come from the schematic (swo_ring, swo_core, cml_div2, rx_amp with rx_dcc, and bias) in the runs listed below, made on the working tree of 2026-12-23 with the core and bench of this revision. Every frequency is the mean over 10 to 12 ns of a run that holds its codes from the operating point, once the tank has settled (section 8). The figure step of these runs stopped on the rounding of the last sample's time, which this revision mends, and the bench's figure code was then run again on the same run folders with no simulation repeated. The tables of sections 7.1 to 7.3 were printed from the folders by `python3 benches/osc_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
 
-| Run | Command, run in build/bank/tree3 | Folder |
+| Run | Command | Folder under the --out |
 | --- | --- | --- |
-| typ | `signoff sim signoff/clockgen.toml osc --corner typ --out ../runs3/typ` | build/bank/runs3/typ |
-| slow | `signoff sim signoff/clockgen.toml osc --corner slow --out ../runs3/slow` | build/bank/runs3/slow |
-| fast | `signoff sim signoff/clockgen.toml osc --corner fast --out ../runs3/fast` | build/bank/runs3/fast |
+| typ | `signoff sim signoff/clockgen.toml osc --corner typ` | spec/osc/typ |
+| slow | `signoff sim signoff/clockgen.toml osc --corner slow` | spec/osc/slow |
+| fast | `signoff sim signoff/clockgen.toml osc --corner fast` | spec/osc/fast |
+| ss, 1.14 V, −40 °C | `signoff sim signoff/clockgen.toml osc --corner slow --at temp=-40` | spec/osc/slow_temp_-40.0 |
 
 ### 7.1 Specification rows
 
@@ -202,211 +203,218 @@ The rows of the specification that the oscillator bench prints, and the project'
 
 | Figure | Limit | typ | slow | fast |
 | --- | --- | --- | --- | --- |
-| cover_min_ghz | ≤ 3.90 GHz | 3.5544 | 3.6056 | 3.4810 |
-| cover_max_ghz | ≥ 4.10 GHz | 4.4789 | 4.4254 | 4.4504 |
-| overlap_min_pct | ≥ 25 % | 38.0 | 38.9 | 37.0 |
+| cover_min_ghz | ≤ 3.90 GHz | 3.5383 | 3.5938 | 3.4480 |
+| cover_max_ghz | ≥ 4.10 GHz | 4.4809 | 4.4446 | 4.4370 |
+| overlap_min_pct | ≥ 25 % | 46.1 | 52.5 | 45.6 |
 | ring_q | 10 to 12 (typ) | 11.08 | 8.17 | 14.96 |
-| device_v_max | ≤ 1.32 V | 1.379 | 1.289 | 1.448 |
+| device_v_max | ≤ 1.32 V | 1.238 | 1.181 | 1.291 |
+
+The slow, cold crossing has a band_overlap row of its own, band_overlap_cold. There the least overlap is 33.0 %, between wire counts 1 and 2, the coverage runs from 3.6253 to 4.5501 GHz, the smallest fine span is 97.6 MHz and device_v_max is 1.186 V.
+
+The least overlap lies between wire counts 1 and 2 at typ, fast and the slow, cold crossing, and between wire counts 5 and 6 at slow. The overlap of every edge is listed below in percent of the larger fine span of the pair.
+
+| Edge | 0–1 | 1–2 | 2–3 | 3–4 | 4–5 | 5–6 | 6–7 | 7–8 | 8–9 | 9–10 | 10–11 | 11–12 | 12–13 | 13–14 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | 51.6 | 46.1 | 58.1 | 57.8 | 59.6 | 56.4 | 61.9 | 60.8 | 65.3 | 66.1 | 67.9 | 66.2 | 69.2 | 68.8 |
+| slow | 57.6 | 53.4 | 64.9 | 64.6 | 56.3 | 52.5 | 61.8 | 60.3 | 63.2 | 63.3 | 67.2 | 65.4 | 68.4 | 67.8 |
+| fast | 50.4 | 45.6 | 56.6 | 57.1 | 64.0 | 61.3 | 63.8 | 62.9 | 68.5 | 70.5 | 70.2 | 67.9 | 70.9 | 70.7 |
+| ss, 1.14 V, −40 °C | 40.3 | 33.0 | 50.2 | 50.2 | 55.0 | 50.5 | 56.9 | 55.3 | 61.5 | 62.1 | 64.6 | 62.4 | 66.0 | 65.4 |
 
 ### 7.2 Budgets
 
-The budget figures of each run are listed below. The preset frequency is band 7 at fine code 128, and the gains are taken around it at a 1.25 ps maximum step. The lossiest band is the one with the lowest loaded Q at its swing (section 7.3), and its loop gain, loop_gain_lossiest, is the pair's negative conductance over the loaded tank's conductance, small-signal at the operating point at rest, with the estimated lead resistance in every strip loop. The strip figures are the worst open strip end and the worst open switch of any band. The device figures are the largest terminal voltages of section 7.4. Pushing is the change of the preset frequency over a supply 30 mV low and 30 mV high (section 8).
+The budget figures of each run are listed below. The preset frequency is band 7 at fine code 128, and the gains are taken around it at a 1.25 ps maximum step, from runs at codes 128 and 144 and at code 144 with 32 proportional half-units. The lossiest band is the one with the lowest loaded Q at its swing (section 7.3), and its loop gain, loop_gain_lossiest, is the pair's negative conductance over the loaded tank's conductance, small-signal at the operating point at rest, with the estimated lead resistance in every strip loop. The strip figures are the worst open strip end and the worst open switch of any band. The device figures are the largest terminal voltages of section 7.4. Pushing is the change of the preset frequency over a supply 30 mV low and 30 mV high (section 8).
 
 | Figure | Budget | typ | slow | fast |
 | --- | --- | --- | --- | --- |
-| band_step_min_pct | ≥ 1.0 % (typ) | 1.26 | 1.06 | 1.26 |
-| band_step_max_pct | ≤ 1.4 % (typ) | 1.78 | 1.62 | 2.01 |
-| span_over_step_min | ≥ 1.5 | 1.48 | 1.28 | 1.51 |
-| fine_span_mhz | smallest of the bands | 96.2 | 80.9 | 108.8 |
-| preset_2500fs_ghz | 4.00 GHz (typ) | 3.9998 | 3.9910 | 3.9473 |
-| preset_1250fs_ghz | 4.00 GHz (typ) | 4.0006 | 3.9921 | 3.9480 |
-| fine_unit_mhz | 0.35 to 0.45 MHz | 0.673 | 0.507 | 0.579 |
-| prop_unit_mhz | half a fine unit | 0.287 | 0.238 | 0.217 |
+| band_step_min_pct | ≥ 1.0 % (typ) | 1.24 | 1.08 | 1.28 |
+| band_step_max_pct | ≤ 1.4 % (typ) | 1.77 | 1.62 | 1.99 |
+| span_over_step_min | ≥ 1.5 | 1.76 | 1.67 | 1.75 |
+| fine_span_mhz | smallest of the bands | 113.6 | 104.8 | 124.1 |
+| preset_2500fs_ghz | 4.00 GHz (typ) | 4.0000 | 3.9929 | 3.9386 |
+| preset_1250fs_ghz | 4.00 GHz (typ) | 4.0008 | 3.9939 | 3.9392 |
+| fine_unit_mhz | 0.35 to 0.45 MHz | 0.611 | 0.555 | 0.671 |
+| prop_unit_mhz | half a fine unit | 0.297 | 0.269 | 0.322 |
 | lossiest_band | wire count | 14 | 14 | 14 |
-| loop_gain_lossiest | ≥ 2.5 (slow) | 2.88 | 1.74 | 4.25 |
-| swing_min_v | ≥ 0.8 V (slow) | 0.946 | 0.830 | 1.006 |
-| strip_min_v | ≥ −0.3 V | 0.254 | 0.253 | 0.270 |
-| strip_max_v | – | 0.967 | 0.888 | 1.037 |
-| gate_current_max_ua | ≤ 10 µA | 4.02 | 4.95 | 3.50 |
-| device_vgs_max | ≤ 1.32 V | 1.379 | 1.289 | 1.448 |
-| device_vgd_max | ≤ 1.32 V | 1.336 | 1.245 | 1.399 |
-| device_vds_max | ≤ 1.32 V | 1.218 | 1.147 | 1.295 |
-| device_v_core_max | ≤ 1.32 V | 1.222 | 1.156 | 1.295 |
-| device_v_div_max | ≤ 1.32 V | 1.379 | 1.289 | 1.448 |
-| push_low_ghz | supply 30 mV low | 4.0086 | 3.9994 | 3.9559 |
-| push_high_ghz | supply 30 mV high | 3.9919 | 3.9828 | 3.9390 |
-| pushing_mhz_per_v | under 300 MHz/V | -278 | -277 | -282 |
-| power_core_mw | 10 mW (typ) | 11.21 | 11.29 | 11.45 |
+| loop_gain_lossiest | ≥ 2.5 (slow) | 2.84 | 1.72 | 4.18 |
+| swing_min_v | ≥ 0.8 V (slow) | 0.945 | 0.827 | 1.002 |
+| strip_min_v | ≥ −0.3 V | 0.251 | 0.252 | 0.261 |
+| strip_max_v | – | 0.972 | 0.892 | 1.042 |
+| gate_current_max_ua | ≤ 10 µA | 3.96 | 4.88 | 3.45 |
+| device_vgs_max | ≤ 1.32 V | 1.206 | 1.145 | 1.271 |
+| device_vgd_max | ≤ 1.32 V | 1.215 | 1.145 | 1.291 |
+| device_vds_max | ≤ 1.32 V | 1.212 | 1.145 | 1.283 |
+| device_vgb_max | ≤ 1.32 V | 1.238 | 1.181 | 1.289 |
+| device_vdb_max | junction, printed | 1.212 | 1.145 | 1.283 |
+| device_vsb_max | junction, printed | 1.075 | 1.004 | 1.142 |
+| device_v_core_max | ≤ 1.32 V | 1.215 | 1.145 | 1.291 |
+| device_v_div_max | ≤ 1.32 V | 1.238 | 1.181 | 1.289 |
+| push_low_ghz | supply 30 mV low | 4.0099 | 4.0017 | 3.9483 |
+| push_high_ghz | supply 30 mV high | 3.9907 | 3.9844 | 3.9293 |
+| pushing_mhz_per_v | under 300 MHz/V | -320 | -288 | -317 |
+| power_core_mw | 10 mW (typ) | 11.05 | 11.13 | 11.48 |
 
 ### 7.3 Band tables
 
-Each run has two tables, one of frequencies and start-up and one of loss, strips and device voltages. Frequencies are at fine codes 0 and 255 with 16 proportional ones, at a 2.5 ps maximum step, and the step is that of the band's centre over the band below. Start-up is the time after which every cycle peak stays above 90 % of the settled swing, and growth is the settled swing over the differential offset left by the kick.
+Each run has two tables, one of frequencies and start-up and one of loss, strips and device voltages. Frequencies are at fine codes 0 and 255 with 16 proportional ones, at a 2.5 ps maximum step, and the step is that of the band's centre over the band below. Start-up is the time after which every cycle peak stays above 90 % of the swing reached by 2.3 ns, and growth is that swing over the differential offset left by the kick.
 
-In the second table the ring Q is that of the ring alone with strips 0 to K-1 shorted across their ends, tuned by a lossless capacitance to the band's centre. The loaded Q is that of the whole oscillator at rest at code 0, at the port p to n, with the pair's negative conductance taken out, so it holds the switches, the leads, the banks, the pair's own loading, cml_div2 and rx_amp. The Q at swing lowers the loaded Q by the power that the open switches take from their strips at the settled swing of code 0. The strip-end columns are the worst open strip end of the band over both frequency windows, and the switch columns the worst open switch at code 0 in the schematic deck. The last column is the largest |Vgs|, |Vgd| or |Vds| of the band (section 7.4). With 14 strips closed no strip is open.
+In the second table the ring Q is that of the ring alone with strips 0 to K-1 shorted across their ends, tuned by a lossless capacitance to the band's centre. The loaded Q is that of the whole oscillator at rest at code 0, at the port p to n, with the pair's negative conductance taken out, so it holds the switches, the leads, the banks, the pair's own loading, cml_div2 and rx_amp. The Q at swing lowers the loaded Q by the power that the open switches take from their strips at the swing of code 0. The strip-end columns are the worst open strip end of the band over the settled span at both codes, and the switch columns the worst open switch at code 0 in the schematic deck. The last column is the largest |Vgs|, |Vgd|, |Vds| or |Vgb| of the band (section 7.4). With 14 strips closed no strip is open.
 
 The tables below are from the typ run.
 
 | Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Step (%) | Start-up (ns) | Swing (V) | Growth |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 3.5544 | 3.6506 | 96.2 | – | 0.52 | 1.103 | 3.8 |
-| 1 | 3.6061 | 3.7093 | 103.1 | 1.53 | 0.51 | 1.081 | 3.8 |
-| 2 | 3.6665 | 3.7791 | 112.6 | 1.78 | 0.50 | 1.056 | 3.7 |
-| 3 | 3.7162 | 3.8356 | 119.3 | 1.43 | 0.50 | 1.034 | 3.6 |
-| 4 | 3.7684 | 3.8949 | 126.5 | 1.48 | 0.50 | 1.012 | 3.5 |
-| 5 | 3.8238 | 3.9521 | 128.2 | 1.47 | 0.49 | 1.007 | 3.5 |
-| 6 | 3.8855 | 4.0186 | 133.1 | 1.65 | 0.48 | 1.003 | 3.5 |
-| 7 | 3.9412 | 4.0789 | 137.8 | 1.47 | 0.48 | 0.994 | 3.5 |
-| 8 | 4.0001 | 4.1435 | 143.4 | 1.54 | 0.47 | 0.986 | 3.5 |
-| 9 | 4.0538 | 4.2003 | 146.5 | 1.36 | 0.47 | 0.984 | 3.5 |
-| 10 | 4.1068 | 4.2530 | 146.2 | 1.28 | 0.46 | 0.981 | 3.5 |
-| 11 | 4.1583 | 4.3072 | 148.9 | 1.27 | 0.46 | 0.971 | 3.5 |
-| 12 | 4.2141 | 4.3662 | 152.2 | 1.36 | 0.45 | 0.962 | 3.5 |
-| 13 | 4.2664 | 4.4217 | 155.3 | 1.26 | 0.45 | 0.955 | 3.5 |
-| 14 | 4.3208 | 4.4789 | 158.1 | 1.28 | 0.44 | 0.946 | 3.5 |
+| 0 | 3.5383 | 3.6520 | 113.6 | – | 0.52 | 1.102 | 3.9 |
+| 1 | 3.5903 | 3.7099 | 119.6 | 1.53 | 0.51 | 1.080 | 3.8 |
+| 2 | 3.6507 | 3.7790 | 128.2 | 1.77 | 0.51 | 1.055 | 3.7 |
+| 3 | 3.7008 | 3.8353 | 134.5 | 1.43 | 0.50 | 1.033 | 3.7 |
+| 4 | 3.7530 | 3.8953 | 142.3 | 1.49 | 0.50 | 1.011 | 3.6 |
+| 5 | 3.8081 | 3.9545 | 146.4 | 1.49 | 0.49 | 1.006 | 3.6 |
+| 6 | 3.8691 | 4.0205 | 151.4 | 1.64 | 0.49 | 1.001 | 3.6 |
+| 7 | 3.9242 | 4.0798 | 155.6 | 1.45 | 0.48 | 0.991 | 3.6 |
+| 8 | 3.9825 | 4.1424 | 159.9 | 1.51 | 0.47 | 0.983 | 3.6 |
+| 9 | 4.0359 | 4.1990 | 163.1 | 1.35 | 0.47 | 0.981 | 3.6 |
+| 10 | 4.0885 | 4.2557 | 167.2 | 1.33 | 0.46 | 0.979 | 3.6 |
+| 11 | 4.1395 | 4.3105 | 171.0 | 1.27 | 0.46 | 0.969 | 3.6 |
+| 12 | 4.1947 | 4.3696 | 174.8 | 1.35 | 0.45 | 0.960 | 3.5 |
+| 13 | 4.2466 | 4.4244 | 177.8 | 1.24 | 0.45 | 0.952 | 3.5 |
+| 14 | 4.2999 | 4.4809 | 181.0 | 1.27 | 0.44 | 0.945 | 3.5 |
 
 | Wire count | Ring Q | Loaded Q | Q at swing | End min (V) | End max (V) | Switch current (µA) | Switch loss (µW) | Device max (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 10.03 | 8.72 | 8.70 | 0.260 | 0.963 | 3.75 | 4.97 | 1.379 |
-| 1 | 9.60 | 7.99 | 7.98 | 0.254 | 0.967 | 4.02 | 4.46 | 1.366 |
-| 2 | 9.22 | 7.20 | 7.20 | 0.289 | 0.924 | 3.26 | 3.65 | 1.351 |
-| 3 | 8.81 | 6.71 | 6.71 | 0.293 | 0.921 | 3.42 | 3.27 | 1.338 |
-| 4 | 8.46 | 6.23 | 6.22 | 0.319 | 0.887 | 2.93 | 2.78 | 1.325 |
-| 5 | 8.36 | 6.16 | 6.16 | 0.312 | 0.895 | 3.18 | 2.44 | 1.322 |
-| 6 | 8.27 | 6.08 | 6.07 | 0.347 | 0.855 | 2.45 | 1.92 | 1.319 |
-| 7 | 8.09 | 5.95 | 5.95 | 0.349 | 0.856 | 2.61 | 1.63 | 1.313 |
-| 8 | 7.93 | 5.81 | 5.81 | 0.382 | 0.815 | 2.27 | 1.25 | 1.309 |
-| 9 | 7.85 | 5.80 | 5.80 | 0.379 | 0.816 | 2.46 | 1.00 | 1.307 |
-| 10 | 7.79 | 5.81 | 5.81 | 0.429 | 0.764 | 1.98 | 0.66 | 1.306 |
-| 11 | 7.67 | 5.78 | 5.78 | 0.426 | 0.762 | 1.96 | 0.47 | 1.302 |
-| 12 | 7.54 | 5.74 | 5.74 | 0.472 | 0.714 | 1.48 | 0.23 | 1.299 |
-| 13 | 7.41 | 5.72 | 5.72 | 0.473 | 0.713 | 1.51 | 0.12 | 1.294 |
-| 14 | 7.29 | 5.70 | 5.70 | none open | none open | – | – | 1.290 |
+| 0 | 10.01 | 8.69 | 8.68 | 0.257 | 0.968 | 3.69 | 4.87 | 1.238 |
+| 1 | 9.58 | 7.97 | 7.97 | 0.251 | 0.972 | 3.96 | 4.37 | 1.231 |
+| 2 | 9.20 | 7.19 | 7.19 | 0.290 | 0.929 | 3.22 | 3.57 | 1.222 |
+| 3 | 8.79 | 6.70 | 6.70 | 0.290 | 0.927 | 3.35 | 3.20 | 1.215 |
+| 4 | 8.45 | 6.22 | 6.22 | 0.322 | 0.894 | 2.87 | 2.72 | 1.210 |
+| 5 | 8.35 | 6.15 | 6.15 | 0.314 | 0.901 | 3.13 | 2.38 | 1.210 |
+| 6 | 8.26 | 6.07 | 6.06 | 0.354 | 0.862 | 2.44 | 1.87 | 1.210 |
+| 7 | 8.08 | 5.94 | 5.93 | 0.351 | 0.862 | 2.56 | 1.59 | 1.209 |
+| 8 | 7.91 | 5.80 | 5.80 | 0.383 | 0.819 | 2.21 | 1.22 | 1.209 |
+| 9 | 7.83 | 5.78 | 5.78 | 0.382 | 0.819 | 2.38 | 0.97 | 1.208 |
+| 10 | 7.78 | 5.79 | 5.79 | 0.433 | 0.767 | 1.97 | 0.65 | 1.208 |
+| 11 | 7.66 | 5.76 | 5.75 | 0.432 | 0.768 | 1.95 | 0.46 | 1.208 |
+| 12 | 7.53 | 5.71 | 5.71 | 0.482 | 0.719 | 1.45 | 0.23 | 1.208 |
+| 13 | 7.40 | 5.69 | 5.69 | 0.483 | 0.719 | 1.49 | 0.12 | 1.207 |
+| 14 | 7.27 | 5.67 | 5.67 | none open | none open | – | – | 1.207 |
 
 The tables below are from the slow run.
 
 | Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Step (%) | Start-up (ns) | Swing (V) | Growth |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 3.6056 | 3.6864 | 80.8 | – | 0.52 | 1.008 | 3.8 |
-| 1 | 3.6474 | 3.7316 | 84.2 | 1.19 | 0.51 | 0.985 | 3.7 |
-| 2 | 3.6952 | 3.7841 | 88.9 | 1.36 | 0.51 | 0.959 | 3.6 |
-| 3 | 3.7335 | 3.8252 | 91.7 | 1.06 | 0.50 | 0.937 | 3.6 |
-| 4 | 3.7734 | 3.8681 | 94.7 | 1.10 | 0.50 | 0.915 | 3.5 |
-| 5 | 3.8279 | 3.9313 | 103.4 | 1.54 | 0.49 | 0.906 | 3.5 |
-| 6 | 3.8891 | 3.9961 | 107.0 | 1.62 | 0.49 | 0.898 | 3.4 |
-| 7 | 3.9397 | 4.0497 | 110.0 | 1.32 | 0.48 | 0.886 | 3.4 |
-| 8 | 3.9937 | 4.1067 | 113.0 | 1.39 | 0.48 | 0.875 | 3.4 |
-| 9 | 4.0462 | 4.1602 | 114.0 | 1.31 | 0.47 | 0.869 | 3.4 |
-| 10 | 4.0996 | 4.2140 | 114.4 | 1.31 | 0.47 | 0.865 | 3.4 |
-| 11 | 4.1484 | 4.2635 | 115.1 | 1.18 | 0.46 | 0.857 | 3.4 |
-| 12 | 4.2007 | 4.3227 | 122.0 | 1.32 | 0.46 | 0.848 | 3.3 |
-| 13 | 4.2496 | 4.3732 | 123.6 | 1.17 | 0.45 | 0.839 | 3.3 |
-| 14 | 4.3003 | 4.4254 | 125.1 | 1.19 | 0.68 | 0.830 | 3.3 |
+| 0 | 3.5938 | 3.6986 | 104.8 | – | 0.52 | 1.007 | 3.9 |
+| 1 | 3.6353 | 3.7452 | 109.9 | 1.21 | 0.51 | 0.984 | 3.8 |
+| 2 | 3.6825 | 3.7999 | 117.3 | 1.38 | 0.51 | 0.958 | 3.7 |
+| 3 | 3.7204 | 3.8428 | 122.4 | 1.08 | 0.50 | 0.936 | 3.6 |
+| 4 | 3.7597 | 3.8883 | 128.6 | 1.12 | 0.50 | 0.914 | 3.5 |
+| 5 | 3.8137 | 3.9463 | 132.6 | 1.46 | 0.49 | 0.905 | 3.5 |
+| 6 | 3.8741 | 4.0118 | 137.7 | 1.62 | 0.49 | 0.897 | 3.5 |
+| 7 | 3.9241 | 4.0658 | 141.7 | 1.32 | 0.48 | 0.885 | 3.4 |
+| 8 | 3.9775 | 4.1240 | 146.6 | 1.40 | 0.48 | 0.873 | 3.4 |
+| 9 | 4.0295 | 4.1792 | 149.7 | 1.32 | 0.47 | 0.867 | 3.4 |
+| 10 | 4.0824 | 4.2352 | 152.8 | 1.33 | 0.47 | 0.863 | 3.4 |
+| 11 | 4.1307 | 4.2863 | 155.5 | 1.20 | 0.46 | 0.854 | 3.4 |
+| 12 | 4.1824 | 4.3411 | 158.7 | 1.27 | 0.46 | 0.845 | 3.4 |
+| 13 | 4.2309 | 4.3919 | 161.0 | 1.17 | 0.45 | 0.836 | 3.4 |
+| 14 | 4.2811 | 4.4446 | 163.5 | 1.19 | 0.68 | 0.827 | 3.3 |
 
 | Wire count | Ring Q | Loaded Q | Q at swing | End min (V) | End max (V) | Switch current (µA) | Switch loss (µW) | Device max (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 7.49 | 7.25 | 7.23 | 0.255 | 0.886 | 4.63 | 5.79 | 1.289 |
-| 1 | 7.18 | 6.62 | 6.61 | 0.253 | 0.888 | 4.95 | 5.14 | 1.276 |
-| 2 | 6.90 | 5.94 | 5.94 | 0.284 | 0.851 | 4.21 | 4.23 | 1.261 |
-| 3 | 6.61 | 5.52 | 5.52 | 0.287 | 0.847 | 4.45 | 3.79 | 1.249 |
-| 4 | 6.36 | 5.11 | 5.11 | 0.311 | 0.819 | 3.95 | 3.24 | 1.237 |
-| 5 | 6.25 | 5.01 | 5.01 | 0.307 | 0.824 | 4.28 | 2.81 | 1.233 |
-| 6 | 6.14 | 4.90 | 4.89 | 0.340 | 0.786 | 3.14 | 2.17 | 1.229 |
-| 7 | 5.99 | 4.77 | 4.77 | 0.340 | 0.787 | 3.25 | 1.84 | 1.223 |
-| 8 | 5.85 | 4.64 | 4.64 | 0.370 | 0.754 | 2.76 | 1.40 | 1.217 |
-| 9 | 5.77 | 4.62 | 4.62 | 0.370 | 0.756 | 2.96 | 1.10 | 1.213 |
-| 10 | 5.72 | 4.62 | 4.62 | 0.411 | 0.712 | 2.35 | 0.71 | 1.211 |
-| 11 | 5.62 | 4.59 | 4.59 | 0.410 | 0.713 | 2.48 | 0.51 | 1.206 |
-| 12 | 5.51 | 4.55 | 4.55 | 0.449 | 0.673 | 1.87 | 0.26 | 1.202 |
-| 13 | 5.41 | 4.53 | 4.53 | 0.450 | 0.673 | 1.97 | 0.14 | 1.197 |
-| 14 | 5.31 | 4.51 | 4.51 | none open | none open | – | – | 1.193 |
+| 0 | 7.49 | 7.23 | 7.22 | 0.255 | 0.890 | 4.58 | 5.69 | 1.181 |
+| 1 | 7.18 | 6.60 | 6.59 | 0.252 | 0.892 | 4.88 | 5.04 | 1.173 |
+| 2 | 6.90 | 5.93 | 5.93 | 0.287 | 0.855 | 4.17 | 4.15 | 1.164 |
+| 3 | 6.61 | 5.52 | 5.51 | 0.289 | 0.852 | 4.40 | 3.72 | 1.157 |
+| 4 | 6.36 | 5.11 | 5.11 | 0.316 | 0.823 | 3.91 | 3.18 | 1.149 |
+| 5 | 6.25 | 5.00 | 5.00 | 0.310 | 0.829 | 4.24 | 2.76 | 1.147 |
+| 6 | 6.14 | 4.89 | 4.88 | 0.345 | 0.791 | 3.16 | 2.12 | 1.145 |
+| 7 | 5.99 | 4.76 | 4.75 | 0.345 | 0.791 | 3.33 | 1.80 | 1.143 |
+| 8 | 5.85 | 4.62 | 4.62 | 0.377 | 0.758 | 2.72 | 1.37 | 1.143 |
+| 9 | 5.78 | 4.60 | 4.60 | 0.375 | 0.760 | 2.92 | 1.08 | 1.143 |
+| 10 | 5.72 | 4.60 | 4.60 | 0.419 | 0.716 | 2.33 | 0.70 | 1.143 |
+| 11 | 5.62 | 4.57 | 4.57 | 0.417 | 0.718 | 2.46 | 0.50 | 1.143 |
+| 12 | 5.51 | 4.53 | 4.53 | 0.458 | 0.676 | 1.85 | 0.25 | 1.143 |
+| 13 | 5.41 | 4.50 | 4.50 | 0.459 | 0.677 | 1.96 | 0.14 | 1.143 |
+| 14 | 5.31 | 4.48 | 4.48 | none open | none open | – | – | 1.143 |
 
 The tables below are from the fast run.
 
 | Wire count | Code 0 (GHz) | Code 255 (GHz) | Span (MHz) | Step (%) | Start-up (ns) | Swing (V) | Growth |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 3.4810 | 3.5898 | 108.8 | – | 0.52 | 1.156 | 3.9 |
-| 1 | 3.5392 | 3.6512 | 112.0 | 1.69 | 0.51 | 1.133 | 3.8 |
-| 2 | 3.6054 | 3.7294 | 124.1 | 2.01 | 0.51 | 1.107 | 3.7 |
-| 3 | 3.6613 | 3.7941 | 132.8 | 1.64 | 0.50 | 1.084 | 3.6 |
-| 4 | 3.7190 | 3.8617 | 142.7 | 1.68 | 0.49 | 1.060 | 3.6 |
-| 5 | 3.7726 | 3.9199 | 147.3 | 1.47 | 0.49 | 1.056 | 3.6 |
-| 6 | 3.8297 | 3.9767 | 147.0 | 1.48 | 0.48 | 1.053 | 3.6 |
-| 7 | 3.8860 | 4.0407 | 154.6 | 1.54 | 0.48 | 1.048 | 3.6 |
-| 8 | 3.9461 | 4.1078 | 161.7 | 1.60 | 0.47 | 1.040 | 3.5 |
-| 9 | 4.0003 | 4.1663 | 166.0 | 1.40 | 0.47 | 1.037 | 3.5 |
-| 10 | 4.0542 | 4.2246 | 170.4 | 1.37 | 0.46 | 1.037 | 3.6 |
-| 11 | 4.1074 | 4.2753 | 167.9 | 1.26 | 0.46 | 1.037 | 3.6 |
-| 12 | 4.1626 | 4.3357 | 173.1 | 1.38 | 0.45 | 1.029 | 3.6 |
-| 13 | 4.2158 | 4.3897 | 174.0 | 1.26 | 0.44 | 1.014 | 3.6 |
-| 14 | 4.2714 | 4.4504 | 179.1 | 1.35 | 0.44 | 1.006 | 3.6 |
+| 0 | 3.4480 | 3.5721 | 124.1 | – | 0.52 | 1.157 | 4.0 |
+| 1 | 3.5066 | 3.6367 | 130.0 | 1.75 | 0.52 | 1.133 | 3.9 |
+| 2 | 3.5731 | 3.7124 | 139.3 | 1.99 | 0.51 | 1.107 | 3.8 |
+| 3 | 3.6294 | 3.7761 | 146.7 | 1.65 | 0.50 | 1.083 | 3.7 |
+| 4 | 3.6872 | 3.8430 | 155.7 | 1.68 | 0.50 | 1.060 | 3.7 |
+| 5 | 3.7404 | 3.9007 | 160.4 | 1.47 | 0.49 | 1.055 | 3.7 |
+| 6 | 3.7990 | 3.9649 | 165.9 | 1.61 | 0.49 | 1.052 | 3.6 |
+| 7 | 3.8553 | 4.0270 | 171.7 | 1.53 | 0.48 | 1.046 | 3.6 |
+| 8 | 3.9147 | 4.0931 | 178.4 | 1.59 | 0.48 | 1.037 | 3.6 |
+| 9 | 3.9683 | 4.1506 | 182.2 | 1.39 | 0.47 | 1.034 | 3.6 |
+| 10 | 4.0212 | 4.2046 | 183.5 | 1.32 | 0.46 | 1.034 | 3.6 |
+| 11 | 4.0746 | 4.2599 | 185.2 | 1.32 | 0.46 | 1.032 | 3.7 |
+| 12 | 4.1304 | 4.3210 | 190.6 | 1.40 | 0.45 | 1.027 | 3.7 |
+| 13 | 4.1816 | 4.3782 | 196.6 | 1.28 | 0.45 | 1.013 | 3.6 |
+| 14 | 4.2367 | 4.4370 | 200.4 | 1.33 | 0.44 | 1.002 | 3.6 |
 
 | Wire count | Ring Q | Loaded Q | Q at swing | End min (V) | End max (V) | Switch current (µA) | Switch loss (µW) | Device max (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 13.26 | 10.09 | 10.07 | 0.277 | 1.036 | 3.46 | 4.76 | 1.448 |
-| 1 | 12.71 | 9.35 | 9.34 | 0.270 | 1.037 | 3.50 | 4.25 | 1.434 |
-| 2 | 12.23 | 8.53 | 8.52 | 0.310 | 0.992 | 2.79 | 3.49 | 1.418 |
-| 3 | 11.67 | 8.00 | 7.99 | 0.309 | 0.987 | 2.81 | 3.04 | 1.406 |
-| 4 | 11.22 | 7.47 | 7.47 | 0.341 | 0.951 | 2.50 | 2.54 | 1.389 |
-| 5 | 11.13 | 7.43 | 7.43 | 0.332 | 0.959 | 2.60 | 2.22 | 1.386 |
-| 6 | 11.03 | 7.37 | 7.36 | 0.369 | 0.918 | 2.26 | 1.76 | 1.386 |
-| 7 | 10.82 | 7.23 | 7.23 | 0.369 | 0.921 | 2.29 | 1.50 | 1.375 |
-| 8 | 10.61 | 7.09 | 7.09 | 0.402 | 0.879 | 2.09 | 1.15 | 1.369 |
-| 9 | 10.54 | 7.09 | 7.09 | 0.397 | 0.879 | 2.16 | 0.94 | 1.367 |
-| 10 | 10.49 | 7.10 | 7.10 | 0.446 | 0.820 | 1.88 | 0.68 | 1.367 |
-| 11 | 10.33 | 7.07 | 7.07 | 0.448 | 0.819 | 2.08 | 0.49 | 1.373 |
-| 12 | 10.16 | 7.03 | 7.03 | 0.498 | 0.764 | 1.83 | 0.27 | 1.368 |
-| 13 | 9.99 | 7.01 | 7.01 | 0.502 | 0.758 | 1.59 | 0.12 | 1.352 |
-| 14 | 9.84 | 7.00 | 7.00 | none open | none open | – | – | 1.355 |
+| 0 | 13.19 | 10.07 | 10.06 | 0.269 | 1.039 | 3.45 | 4.67 | 1.291 |
+| 1 | 12.63 | 9.34 | 9.33 | 0.261 | 1.042 | 3.43 | 4.18 | 1.289 |
+| 2 | 12.13 | 8.52 | 8.52 | 0.302 | 0.998 | 2.83 | 3.47 | 1.287 |
+| 3 | 11.59 | 8.00 | 7.99 | 0.302 | 0.995 | 2.76 | 3.01 | 1.285 |
+| 4 | 11.15 | 7.47 | 7.47 | 0.335 | 0.960 | 2.47 | 2.51 | 1.283 |
+| 5 | 11.05 | 7.43 | 7.42 | 0.327 | 0.966 | 2.58 | 2.18 | 1.282 |
+| 6 | 10.97 | 7.36 | 7.36 | 0.367 | 0.926 | 2.25 | 1.74 | 1.281 |
+| 7 | 10.75 | 7.23 | 7.22 | 0.365 | 0.928 | 2.28 | 1.47 | 1.279 |
+| 8 | 10.55 | 7.08 | 7.08 | 0.399 | 0.886 | 2.03 | 1.12 | 1.280 |
+| 9 | 10.47 | 7.08 | 7.07 | 0.394 | 0.889 | 2.13 | 0.90 | 1.279 |
+| 10 | 10.41 | 7.09 | 7.08 | 0.443 | 0.828 | 1.86 | 0.65 | 1.278 |
+| 11 | 10.26 | 7.05 | 7.05 | 0.446 | 0.823 | 1.93 | 0.47 | 1.278 |
+| 12 | 10.10 | 7.01 | 7.01 | 0.501 | 0.768 | 1.88 | 0.27 | 1.277 |
+| 13 | 9.94 | 6.99 | 6.99 | 0.506 | 0.763 | 1.60 | 0.12 | 1.276 |
+| 14 | 9.79 | 6.97 | 6.97 | none open | none open | – | – | 1.276 |
 
 ### 7.4 Device voltages
 
-The largest terminal voltages of the core's devices and of cml_div2's clock pairs are listed below for each corner, over every band in both settled windows. The worst device is named from device_worst.txt in each run folder.
+The largest terminal voltages of the core's devices and of cml_div2's clock pairs are listed below for each run, over every band in the settled span at both codes. The worst device is named from device_worst.txt in each run folder.
 
-| Corner | Core, largest (V) | Core device | cml_div2 clock pair, largest (V) | Row figure device_v_max (V) |
+| Run | Core, largest (V) | Core device | cml_div2 clock pair, largest (V) | Row figure device_v_max (V) |
 | --- | --- | --- | --- | --- |
-| typ | 1.222 | segment driver xdrv_fseg7, PMOS \|Vgs\| read against vdd | 1.379 (xm_ck_s, \|Vgs\|) | 1.379 |
-| slow | 1.156 | segment driver xdrv_fseg7, PMOS \|Vgs\| read against vdd | 1.289 (xm_ck_s, \|Vgs\|) | 1.289 |
-| fast | 1.295 | segment driver xdrv_fseg7, PMOS \|Vds\| read against vdd | 1.448 (xm_ck_m, \|Vgs\|) | 1.448 |
+| typ | 1.215 | segment driver xdrv_fseg8, NMOS \|Vgd\| | 1.238 (xm_ckb_m, \|Vgb\|) | 1.238 |
+| slow | 1.145 | footer xmfoot, \|Vgs\| | 1.181 (xm_ckb_m, \|Vgb\|) | 1.181 |
+| fast | 1.291 | segment driver xdrv_fseg8, NMOS \|Vgd\| | 1.289 (xm_ckb_m, \|Vgb\|) | 1.291 |
+| ss, 1.14 V, −40 °C | 1.150 | segment driver xdrv_fseg8, NMOS \|Vgd\| | 1.186 (xm_ckb_m, \|Vgb\|) | 1.186 |
 
-Every band switch, pull-down and band driver stays inside the rating, at most 1.216, 1.147 and 1.284 V at typ, slow and fast. The open strip ends lie between 0.253 and 1.037 V at the three corners, so an open switch sees at most about 1.04 V from gate to terminal, against 1.63 V with the ends at vdd. The bank units reach at most 1.190, 1.098 and 1.260 V. The core stays within the rating at every corner, and its largest figure is the PMOS of a segment driver, which the bench of these runs read against vdd while its source sits on vbank, so the figure is an upper bound (about 1.23 V against vbank at fast). The next at fast is |Vgd| of a segment driver's NMOS at 1.291 V, whose input sits at vdd while its output rings 31 mV below ground. No crossing was run. The tank's lowest point deepens with faster and colder devices (−0.029, −0.064 and −0.075 V at slow, typ and fast), so the fast corner is taken as the worst for the units. The row is missed at typ and fast by cml_div2's clock pairs, whose gates in these runs sat at the former clock bias of about 0.86 vdd and carried the tank's swing through 150 fF coupling capacitors, while their common source sat near 0.2 V. With the present coupling the clock pairs reach at most 1.115, 1.052 and 1.157 V (|Vgs|) at typ, slow and fast, in osc runs on the core before the bank rail ("Divider chain", section 6, run folders under build/divider/runs, schematic). No run yet holds both the bank rail and the present coupling, so the row must be run again on the present tree.
+Every device stays inside its rating in every band. The open strip ends lie between 0.251 and 1.042 V at the three corners, so an open switch sees at most about 1.04 V from gate to terminal.
 
-### 7.5 Band table shift
+### 7.5 Longer fine units
 
-The mid-rail rest, the wider switches and the leads moved the band table at typ as listed below against the earlier core (revision 6502875, figures of this section's earlier edition), and the MIM load was trimmed from 20.8 to 20.45 µm to put wire count 7 at code 128 back on 4.000 GHz. The mid-rail column comes from the runs build/core/typ and build/core/slow (`signoff sim signoff/clockgen.toml osc --corner C --out build/core/C`, working tree of 2026-12-22, schematic), and the present column from sections 7.2 and 7.3.
+With units of minimum length (1.95/0.13 µm), wire counts 1 and 2 overlapped by 29.7 % at typ and 13.3 % at the slow, cold crossing, read settled in scratch decks that the bench's deck code built on that core (10 to 12 ns, the same span). Units 0.15 µm long raise every fine span about 1.31 times, so the band step from wire count 1 to 2 is now 0.67 of the larger span at the slow, cold crossing where it was 0.87 of it. Band 7 moved down by about 20 MHz at typ, and the MIM load was trimmed from 18.77 to 18.08 µm to put code 128 back on 4.000 GHz. A unit widened to 2.75 µm at the same length gave only 1.25 times the span and moved band 7 down by 190 MHz in the same kind of scratch deck, because most of what it adds is junction and overlap capacitance. The figures below compare the two cores at typ and at the slow, cold crossing.
 
-| Figure (typ) | Earlier core | Mid-rail core | Present core |
-| --- | --- | --- | --- |
-| Wire count 0, code 0 (GHz) | 3.6326 | 3.5535 | 3.5544 |
-| Wire count 7, code 0 (GHz) | 3.9598 | 3.9392 | 3.9412 |
-| Wire count 14, code 255 (GHz) | 4.4671 | 4.4786 | 4.4789 |
-| preset_2500fs_ghz | 4.0206 | 3.9996 | 3.9998 |
-| preset_1250fs_ghz | 4.0214 | 4.0003 | 4.0006 |
-| Band steps (%) | 1.12 to 1.37 | 1.26 to 1.78 | 1.26 to 1.78 |
-| strip_max_v (V) | 1.529 | 0.967 | 0.967 |
-| loop_gain_lossiest at slow | 1.72 | 1.73 | 1.74 |
-
-The bank rail and the wider units of section 6.2 moved the table at typ by at most 2.6 MHz at code 0 and 0.5 MHz at code 255 in every band, and no step by more than 0.01 %, after the MIM load was trimmed from 20.45 to 18.77 µm.
+| Figure | 0.13 µm units, typ | 0.15 µm units, typ | 0.13 µm units, ss, 1.14 V, −40 °C | 0.15 µm units, ss, 1.14 V, −40 °C |
+| --- | --- | --- | --- | --- |
+| Least overlap (%) | 29.7 | 46.1 | 13.3 | 33.0 |
+| Smallest fine span (MHz) | 86.4 | 113.6 | 74.8 | 97.6 |
+| Wire count 7, span (MHz) | 117.4 | 155.6 | 103.0 | 135.8 |
+| Largest band step (%) | 1.78 | 1.77 | 1.89 | 1.88 |
 
 ### 7.6 Budgets missed
 
-The start-up loop gain loop_gain_lossiest in the lossiest band at slow is 1.74 against 2.5, in wire count 14, where every strip and switch is closed. The lead resistance and the wider switches left it where it was (1.72 before them), because each strip's switch and leads together add 0.09 of its loop's resistance against the 0.08 that the switch alone added. The oscillator still starts in every band of the three runs, from the bench's 0.5 pC kick. A current-limited pair has less transconductance at rest than the earlier pair, which drew 10 mA from the rail (3.00 at slow). Two attempts are recorded below, both on the core before its source mirror was filtered. The first is that design. The second widened the pair and raised the source to 140 times ibias_osc (commit ee41eb9, the three osc bench commands with folders typ6, slow6 and fast6).
+The start-up loop gain loop_gain_lossiest in the lossiest band at slow is 1.72 against 2.5, in wire count 14, where every strip and switch is closed, and 1.80 at the slow, cold crossing. The oscillator still starts in every band of the four runs from the bench's 0.5 pC kick. A current-limited pair has less transconductance at rest than the earlier pair, which drew 10 mA from the rail (3.00 at slow). Two attempts are recorded below, both on the core before its source mirror was filtered. The first is that design. The second widened the pair and raised the source to 140 times ibias_osc (commit ee41eb9, the three osc bench commands with folders typ6, slow6 and fast6, read before the tank had settled).
 
 | Attempt | Pair (µm) | Source | loop_gain_lossiest, slow | pushing_mhz_per_v, typ / slow | preset_2500fs_ghz, typ | band_step_max_pct, typ |
 | --- | --- | --- | --- | --- | --- | --- |
 | Design of revision f6d6bfc | 200/400 | 3000/1 µm, 120:1 | 1.74 | −288 / −333 | 3.9995 | 1.37 |
 | Wider pair | 320/470 | 3500/1 µm, 140:1 | 2.26 | −369 / −539 | 3.9282 | 1.54 |
 
-The wider pair still missed the loop gain and broke the pushing, the preset and the largest step, so the design kept the narrower pair. A pair wider still would need more capacitance out of the MIM trim than the 0.53 pF it holds.
+The wider pair still missed the loop gain and broke the pushing, the preset and the largest step, so the design kept the narrower pair.
 
-The band steps are 1.26 to 1.78 % at typ, against 1.0 to 1.4 %, and reach 2.01 % at fast, and the fine span is 1.48, 1.28 and 1.51 times the largest step at typ, slow and fast, against 1.5. The open switches' larger capacitance at the mid-rail rest caused it, and the strips must be placed again in the ring generator (failure note on band steps that grow with the mid-rail rest). The coverage and overlap rows still hold.
+The band steps are 1.24 to 1.77 % at typ, against 1.0 to 1.4 %, and reach 1.99 % at fast and 1.88 % at the slow, cold crossing. The open switches' larger capacitance at the mid-rail rest caused it, and the strips are not yet placed again in the ring generator (failure note on band steps off the lumped model). The fine span is 1.76, 1.67 and 1.75 times the largest step at typ, slow and fast, and 1.39 times at the slow, cold crossing, against 1.5.
 
-The device_voltage row is missed at typ and fast by cml_div2's clock pairs with their former coupling (section 7.4).
+The fine unit is 0.611, 0.555 and 0.671 MHz at typ, slow and fast, over the 0.35 to 0.45 MHz of the plan, because the longer units of section 7.5 hold the overlap against steps over their budget. The proportional unit is 0.49, 0.48 and 0.48 of the fine unit, against half. The model and the logic's reset registers take the units as measured.
 
-The supply pushing is −278, −277 and −282 MHz/V at typ, slow and fast, under 300 MHz/V at every corner.
+The supply pushing is −320, −288 and −317 MHz/V at typ, slow and fast, over 300 MHz/V at typ and fast.
 
-The fine unit reads 0.673, 0.507 and 0.579 MHz at typ, slow and fast, over the 0.35 to 0.45 MHz of the plan. The proportional unit reads 0.43, 0.47 and 0.37 of the fine unit against half. The gain runs step 16 units at code 128, while the span over 255 codes (96.2 MHz at typ in wire count 0) averages 0.38 MHz a code, so the units move the frequency most in the middle of the range. A smaller unit would shrink the span, which holds the band overlap. The model takes the units as measured.
-
-The core draws 11.2 to 11.5 mW over the three corners, over the budget of 10 mW at typ. The wide diode of the source's mirror takes 3 mA of it, about 3.6 mW, to hold the source's gate through the start, the mid-rail divider takes 72 µW and the bank rail's divider 66 µW. The whole IP stays far inside the power row.
+The core draws 11.0 to 11.5 mW over the three corners, over the budget of 10 mW at typ. The wide diode of the source's mirror takes 3 mA of it, about 3.6 mW, to hold the source's gate through the start, the mid-rail divider takes 72 µW and the bank rail's divider 66 µW. The whole IP stays far inside the power row.
 
 ### 7.7 bias_en lead
 
@@ -450,15 +458,15 @@ The table below gives the figures of the switching deck on the core as committed
 
 On that core the gate is the slow part. The first band inverter (sg13g2_inv_1) also feeds the two 10 kΩ strip-bias resistors, whose ends sit at the other rail when the band changes, so its output sags to about 0.8 V at typ and the gate's own driver fights its PMOS. The gate of switch 0 then takes about 14 ns at typ to fall, and over 20 ns at slow.
 
-The table below gives the same figures on the core with the open ends resting at mid-rail, from the working tree of 2026-12-22 at 21:24 (schematic, fixed load of 20.36 µm). The typ figures come from `signoff sim signoff/clockgen.toml model --corner typ`, and the slow and fast figures from `python3 benches/band_switch.py` with that core in the cells of the committed model bench. They must be run again on the core as finally committed.
+The table below gives the same figures on the present core, with the open ends resting at mid-rail and fine units 0.15 µm long, from the switching runs inside `signoff sim signoff/clockgen.toml model --corner C` on the working tree of 2026-12-23 (schematic).
 
 | Corner | Closing: clear, settle, step (ns) | Opening: clear, settle, step (ns) |
-|---|---|---|
-| typ | 7.80, 5.94, 3.44 | 24.23, 19.85, 4.53 |
-| slow | 10.20, 8.79, 4.74 | 32.33, 13.85, 5.04 |
-| fast | 5.75, 2.79, 2.41 | 16.74, 21.36, 4.50 |
+| --- | --- | --- |
+| typ | 7.80, 5.13, 3.42 | 24.16, 17.96, 4.51 |
+| slow | 10.20, 7.98, 4.72 | 32.32, 13.57, 5.04 |
+| fast | 5.74, 2.82, 2.38 | 16.73, 20.65, 4.48 |
 
-On the mid-rail core the falling gate pushes the channel's charge into the ends of the opening strip, which reach −0.37 V at typ, −0.34 V at slow and −0.38 V at fast in the same runs before the rest driver brings them up toward vmid. The ends therefore clear the swing only 17 to 32 ns after the code.
+On the mid-rail core the falling gate pushes the channel's charge into the ends of the opening strip, which reached −0.37 V at typ, −0.34 V at slow and −0.38 V at fast in runs on the working tree of 2026-12-22 before the rest driver brings them up toward vmid. The ends therefore clear the swing only 17 to 32 ns after the code.
 
 Neither core meets the budget of a switch clearing its swing and settling within one fine unit inside one reference cycle (8 ns), so the sampled model steps the band with the measured delay (sections 1 and 2 of "Sampled loop model"). The settling within one fine unit takes far longer than the frequency step itself, because the opened strip's ends keep rising toward their rest for tens of nanoseconds and move the frequency by a few units as their junction capacitance falls. That tail is not in the model.
 
@@ -468,7 +476,7 @@ The ring model is a two-dimensional estimate. Its R and L come from the solved c
 
 The fine span grows with the band, roughly as the cube of the frequency, because a closed strip lowers the ring's inductance while the bank's capacitance step stays the same. The pair's capacitance depends on its swing, which now follows the tank's loss and the pair current, so the bands move between corners with the bias current as well as with the devices.
 
-Each transient starts from the operating point at rest. A current of 18 mA across the tank for 50 ps (about 0.5 pC) gives the differential start, so the current-limited pair starts from about a third of its swing, at the slow, cold crossing too (failure note on late start-up at the slow, cold crossing), because its swing settles with the tank's envelope time of about 0.5 ns instead of clipping at once. The first frequency window opens at 1.0 ns. An initial condition on p and n would hold them apart through the ring's DC path, and a start with uic loses the charge state of the kit's OSDI devices (see the failure note on frequency windows inside the start-up settling). The kick source is the bench's AC probe and carries no current afterwards. The bench uses ngspice's default Newton tolerances with trapezoidal integration, and no tolerance is loosened.
+Each transient holds its codes from the operating point at rest, and every frequency is read over 10 to 12 ns, once the tank has settled: the frequencies over the two halves of that span must agree within one fine unit of the band, the band's span over 255 codes at fine codes 0 and 255 and the measured unit of the gain runs otherwise, or the bench fails. At the slow, cold crossing the tank still pulls in by about a fine unit a nanosecond at 7 ns, and windows inside the first few nanoseconds, or 0.3 ns after a step of all 255 units, read spans up to a fifth wide. A current of 18 mA across the tank for 50 ps (about 0.5 pC) gives the differential start, so the current-limited pair starts from about a third of its swing, at the slow, cold crossing too (failure note on late start-up at the slow, cold crossing), because its swing settles with the tank's envelope time of about 0.5 ns instead of clipping at once. The start-up figures and the open switches' currents are read over 1.0 to 2.3 ns at code 0. An initial condition on p and n would hold them apart through the ring's DC path, and a start with uic loses the charge state of the kit's OSDI devices (see the failure note on frequency windows inside the start-up settling). The kick source is the bench's AC probe and carries no current afterwards. The bench uses ngspice's default Newton tolerances with trapezoidal integration, and no tolerance is loosened.
 
 The pushing runs repeat the 2.5 ps preset run of band 7 at code 128 with the core's supply, the loads' supply and the logic drivers' supply all 30 mV low and then 30 mV high, and the pushing is the difference of the two frequencies over 60 mV. The bias cell moves with the loads' supply, so its current's dependence on the supply is part of the figure.
 
@@ -480,4 +488,4 @@ The bench runs two kinds of deck. The band, gain and ring decks include the netl
 
 An open switch's channel current is read from that sense source at code 0, as a branch current, together with the voltage at that terminal. That leg carries several milliamperes peak of displacement current into the switch's junction and overlap capacitance. Over whole cycles of the terminal's voltage, with both ends of the window interpolated onto its zero crossings, a current into any capacitance from the terminal to a fixed node carries no mean power against that voltage, so the figure is the rms of the current's in-phase part plus the magnitude of its mean. The power that the open switches take is charged to the tank's loss at the settled swing of code 0. It is an upper bound that holds the residual of the displacement current, and the channel's own conduction was not separated from it. The earlier form read the model's channel and junction currents, which kept their operating-point values through the transient (mean equal to peak in every band). An earlier form of the bench took the ring alone as the passive part of the loop gain and counted the core's losses against the pair, which gave 3.61 at slow in band 14 on the first generated ring.
 
-The device voltages are read from the band deck's transient in every band over both settled windows (1.0 to 2.3 ns at code 0 and 2.6 to 3.6 ns at code 255). Each device of the core and each clock-pair device of cml_div2 is listed in the bench by name with the nets of its drain, gate and source, and a kit inverter counts as its NMOS and PMOS on the cell's pins, so the figure reads only nets and ports and runs unchanged on a drawn core that labels them. A test compares that list with the core's netlist. The list must name vbank as the supply of the segment, unit and proportional drivers. In the runs of section 7 it still named vdd, so those drivers' PMOS figures there are read against vdd and overstated. The step from code 0 to code 255 between the windows moves all 255 fine units at once, which pulls the tank about 30 mV further below ground for a few cycles at fast, and is left out, because the largest steps that the logic makes in the fine word, a correction capped at 64 units and the slew's offset of 48, are a quarter of it or less. The kick and the start-up before 1.0 ns are left out as well. Junction voltages to the bulk are not part of the figure.
+The device voltages are read from the band runs in every band over 10 to 12 ns at codes 0 and 255. Each device of the core and each clock-pair device of cml_div2 is listed in the bench by name with the nets of its drain, gate and source, and a kit inverter counts as its NMOS and PMOS on the cell's pins, so the figure reads only nets and ports and runs unchanged on a drawn core that labels them. A test compares that list with the core's netlist. The list names vbank as the supply of the segment, unit and proportional drivers. A step of the fine word is not in the figure, since each run holds its codes, and the kick and the start-up are left out as well. Junction voltages to the bulk are not part of the figure.
