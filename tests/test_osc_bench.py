@@ -367,3 +367,35 @@ def test_read_pair_rejects_bad_input(tmp_path):
     (tmp_path / "nan.dat").write_text("1.2 nan 1.2 0.031 1.2 0.020 1.2 0.021\n")
     with pytest.raises(MeasurementError):
         osc.read_pair(tmp_path / "nan.dat")
+
+
+# ==============================================================================
+# Settled band ends
+# ==============================================================================
+
+def write_tank(path, hertz, pull=0.0, tau=1e-9):
+    """p - n of a tank settling to hertz, pulled by pull Hz with time constant tau."""
+    time = np.linspace(0.0, osc.SETTLE_STOP, 4801)
+    phase = 2 * np.pi * (hertz * time - pull * tau * (1 - np.exp(-time / tau)))
+    np.savetxt(path, np.column_stack([time, np.sin(phase), time, np.full(time.size, -3e-3)]))
+    return path
+
+
+def test_settled_pair_gives_both_ends_and_the_unit(tmp_path):
+    low = write_tank(tmp_path / "tran_low.dat", 3.9e9, pull=20e6)
+    high = write_tank(tmp_path / "tran_high.dat", 4.0e9, pull=20e6)
+    (f_low, f_high), unit = osc.settled_pair(low, high, 255)
+    assert f_low == pytest.approx(3.9e9, rel=2e-5) and f_high == pytest.approx(4.0e9, rel=2e-5)
+    assert unit == pytest.approx(100e6 / 255, rel=2e-3)
+
+
+def test_settled_pair_refuses_swapped_ends_and_a_tank_still_pulling(tmp_path):
+    low = write_tank(tmp_path / "tran_low.dat", 3.9e9)
+    high = write_tank(tmp_path / "tran_high.dat", 4.0e9)
+    with pytest.raises(MeasurementError):
+        osc.settled_pair(high, low, 255)
+    slow = write_tank(tmp_path / "tran_slow.dat", 4.0e9, pull=100e6, tau=6e-9)
+    with pytest.raises(MeasurementError, match="not settled"):
+        osc.settled_pair(low, slow, 255)
+    with pytest.raises(MeasurementError):
+        osc.settled_pair(low, tmp_path / "missing.dat", 255)
