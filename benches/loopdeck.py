@@ -127,11 +127,12 @@ SWO_CONTROLS = ([f"band{k}" for k in range(14)] + [f"fseg{k}" for k in range(15)
                 + [f"funit{k}" for k in range(16)] + [f"prop{k}" for k in range(32)] + ["osc_en"])
 
 
-# The typical settling run stopped with "timestep too small" at a reference
-# corner with the timing check's 266.3 ps as the d_cosim delay, and ran through
-# with 0.3 and 0.44 of a step more (doc/notes/loop-cosim-delay.md), so the
-# delay is moved off the timing figure as the source corners are
-DELAY_NUDGE = 0.3 * MAX_STEP
+# A settling run can stop with "timestep too small" at a reference corner for
+# some d_cosim delays and run through for others 0.1 ps away, so the delay is
+# moved off the timing figure as the source corners are. With 0.3 of a step the
+# slow settling run of the present core stopped, and with 0.6 the settling runs
+# at typ, slow and fast ran through (doc/notes/loop-settle-delay-slow.md).
+DELAY_NUDGE = 0.6 * MAX_STEP
 
 
 def logic_delay(corner):

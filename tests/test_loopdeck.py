@@ -316,7 +316,7 @@ def test_stepped_source_holds_then_steps():
 def test_logic_delay_is_the_timing_checks_latest_line():
     from benches import timing
     for corner in ("slow", "typ", "fast"):
-        assert loopdeck.logic_delay(corner) == pytest.approx(timing.code_delay(corner) + 0.75e-12,
+        assert loopdeck.logic_delay(corner) == pytest.approx(timing.code_delay(corner) + 1.5e-12,
                                                              abs=1e-16)
     assert loopdeck.logic_delay("fast") < loopdeck.logic_delay("slow")
     with pytest.raises(loopdeck.RunError, match="nokit"):
