@@ -337,7 +337,7 @@ The output vector is laid out as follows.
 | 101 | 26 | freq_flag | observed_0 |
 | 102 to 127 | 25 to 0 | spare, low | observed_0 |
 
-The library is loaded by a model line of the form below, with the library copied into the simulator's working folder. The output list has all 128 nodes, the spare ones included. The bridges need explicit delays and loads, because XSPICE bridges default to 1 ns. The loop decks add a d_cosim delay at each corner, the latest clock-to-code delay of the timing check of section 6.1 from the clk port with its estimated clock tree (1.376, 0.872 and 0.571 ns at slow, typical and fast, read from benches/logic_delay.toml) moved 0.75 ps above it (doc/notes/loop-cosim-delay.md), until the flow's routed figures replace it (doc/loop.md). Before the clock tree was estimated (R57) the delays were 0.421, 0.266 and 0.179 ns.
+The library is loaded by a model line of the form below, with the library copied into the simulator's working folder. The output list has all 128 nodes, the spare ones included. The bridges need explicit delays and loads, because XSPICE bridges default to 1 ns. The loop decks add a d_cosim delay at each corner, the latest clock-to-code delay of the timing check of section 6.1 from the clk port with its estimated clock tree (1.376, 0.872 and 0.571 ns at slow, typical and fast, read from benches/logic_delay.toml) moved 1.5 ps above it (doc/notes/loop-cosim-delay.md, doc/notes/loop-settle-delay-slow.md), until the flow's routed figures replace it (doc/loop.md). Before the clock tree was estimated (R57) the delays were 0.421, 0.266 and 0.179 ns.
 
 ```
 acontrol [<20 input nodes, clk first>] [<128 output nodes, band13 first>] clockgen

@@ -63,7 +63,7 @@ The shift deck drives one last divider stage (tspc_div2 with the tap buffer, its
 
 The sequencer needs five reference edges after reset before the loop runs. The lead-in edges are 2 ns apart, which takes it there in 10 ns instead of 40. The logic's osc_en starts the core at 7.5 ns, and a 2 mA current kick of 30 ps across the tank half a nanosecond later starts the oscillation, as in the oscillator bench. The open run measures the tank frequency from 18 ns, after the tank has settled from the 130 MHz excess that it shows while its amplitude builds at slow. Both open runs last four cycles after the lead-in so that they hold the transistor run's start edge (doc/notes/loop-start-drift.md).
 
-The logic is built by Verilator and runs through d_cosim with the output delay of the logic's timing check at the corner, the latest clock-to-code delay of any line from the clk port with an estimated clock tree (1.376, 0.872 and 0.571 ns at slow, typ and fast on commit c65eaa8, read from benches/logic_delay.toml; doc/logic.md, section 6.1; 0.421, 0.266 and 0.179 ns from the flops' clock pins with ideal clocks before, on commit 746b777), moved 0.75 ps above it as the source corners are moved off the step grid (doc/notes/loop-cosim-delay.md). Its warm_start input is tied high in every deck, so the loop starts from the preset codes in acquisition and never enters the frequency state, and its register block is left idle with the band steps and fine gain at their reset values. The delay is pre-layout with an estimated clock tree, and the flow's routed figures replace it. With the tree's delay the loop bench at typ (`signoff sim signoff/clockgen.toml loop --corner typ` on the working tree of 2026-12-22, logic of this revision but for the rules of the frequency state and the slew's way, which a warm start in acquisition does not reach) settled in 23 cycles, drew 19.21 mW and gave model_agreement 140.8 %. Before revision 4 of the logic the decks held one estimate of 1 ns at every corner, which the results of section 6 still hold (doc/notes/loop-gear-shift.md). The transistor run measures the delay that results in the deck, with the dac_bridge edges and the core's driver inverters. It is clocked from the clock root, and bb, fd and div_tap reach it through adc_bridge with no retiming. Every corner of a bench source is moved off the 2.5 ps step grid by its own fraction of a step, because a step that lands within rounding of a corner has stopped ngspice. Every transistor deck sets a 1 G shunt on every node, holds the loop open through a source of the same form and seeds the CML divider's toggle with one master wire load 10 % heavier, as the divider bench does. doc/notes/loop-cosim-clock.md, doc/notes/loop-bench-start.md and doc/notes/loop-slow-operating-point.md give the failures behind these settings.
+The logic is built by Verilator and runs through d_cosim with the output delay of the logic's timing check at the corner, the latest clock-to-code delay of any line from the clk port with an estimated clock tree (1.376, 0.872 and 0.571 ns at slow, typ and fast on commit c65eaa8, read from benches/logic_delay.toml; doc/logic.md, section 6.1; 0.421, 0.266 and 0.179 ns from the flops' clock pins with ideal clocks before, on commit 746b777), moved 1.5 ps above it as the source corners are moved off the step grid (doc/notes/loop-cosim-delay.md, doc/notes/loop-settle-delay-slow.md). Its warm_start input is tied high in every deck, so the loop starts from the preset codes in acquisition and never enters the frequency state, and its register block is left idle with the band steps and fine gain at their reset values. The delay is pre-layout with an estimated clock tree, and the flow's routed figures replace it. With the tree's delay the loop bench at typ (`signoff sim signoff/clockgen.toml loop --corner typ` on the working tree of 2026-12-22, logic of this revision but for the rules of the frequency state and the slew's way, which a warm start in acquisition does not reach) settled in 23 cycles, drew 19.21 mW and gave model_agreement 140.8 %. Before revision 4 of the logic the decks held one estimate of 1 ns at every corner, which the results of section 6 still hold (doc/notes/loop-gear-shift.md). The transistor run measures the delay that results in the deck, with the dac_bridge edges and the core's driver inverters. It is clocked from the clock root, and bb, fd and div_tap reach it through adc_bridge with no retiming. Every corner of a bench source is moved off the 2.5 ps step grid by its own fraction of a step, because a step that lands within rounding of a corner has stopped ngspice. Every transistor deck sets a 1 G shunt on every node, holds the loop open through a source of the same form and seeds the CML divider's toggle with one master wire load 10 % heavier, as the divider bench does. doc/notes/loop-cosim-clock.md, doc/notes/loop-bench-start.md and doc/notes/loop-slow-operating-point.md give the failures behind these settings.
 
 ## 6. Results
 
