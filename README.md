@@ -21,7 +21,7 @@ The oscillator is a two-conductor TopMetal2 ring closed with a half twist, susta
 
 ## 2. Results
 
-The table below gives each row of the specification with its figure on this design. No block is drawn yet, so every figure comes from the schematic, or from the model on schematic parameters, and the Run column names the bench and the run. The oscillator rows come from the oscillator bench of this revision, which reads every frequency once the tank has settled, on the working tree of 2026-12-23 (doc/oscillator.md, section 7). The model and logic rows come from runs on the same tree with the present typical band table and reset registers (doc/model.md, doc/logic.md). The loop rows come from the sign-off run of commit e752baa, whose core had fine units 0.13 µm long and the former reset registers. Its loop bench printed them at every corner, but stopped at typ and slow on the start margin that commit 9cc407c mends, so signoff judged no lock or power figure there. CI's sign-off run gives them anew for this revision. The loop bench at typ on the working tree of 2026-12-23 (`signoff sim signoff/clockgen.toml loop --corner typ`, the present core) gave settle_cycles 26 in its settling run, 19.44 mW and model_agreement 29.3 %, still missed. The lock figures hold for a loop started with the oscillator already running at the preset codes and the divider running (doc/logic.md, section 3.8). Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
+The table below gives each row of the specification with its figure on this design. No block is drawn yet, so every figure comes from the schematic, or from the model on schematic parameters, and the Run column names the bench and the run. The oscillator rows come from the oscillator bench of this revision, which reads every frequency once the tank has settled, on the working tree of 2026-12-23 (doc/oscillator.md, section 7). The model and logic rows come from runs on the same tree with the present typical band table and reset registers (doc/model.md, doc/logic.md). The loop rows come from the sign-off run of commit e752baa, whose core had fine units 0.13 µm long and the former reset registers. Its loop bench printed them at every corner, but stopped at typ and slow on the start margin that commit 9cc407c mends, so signoff judged no lock or power figure there. CI's sign-off run gives them anew for this revision. The loop bench at typ on the working tree of 2026-12-23 (`signoff sim signoff/clockgen.toml loop --corner typ`, the present core) gave settle_cycles 26 in its settling run, 19.44 mW and model_agreement 29.3 %, still missed, and the CI run of commit 76976d7 gave 22 cycles, 21.68 mW and 43.9 % at fast. The lock figures hold for a loop started with the oscillator already running at the preset codes and the divider running (doc/logic.md, section 3.8). Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
