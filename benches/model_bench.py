@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np                                                       # noqa: E402
 
-from benches import band_switch, bbpd, div, osc, timing                  # noqa: E402
+from benches import band_switch, bbpd, div, osc, shared_runs, timing     # noqa: E402
 from model import oscillator_model, phase_noise, sampled_loop            # noqa: E402
 from model.block_fit import code_gains, retiming_delays, slip_boundaries # noqa: E402
 from model.measure import (MeasurementError, crossings,                 # noqa: E402
@@ -153,18 +153,49 @@ def simulate(directory, name, text, output):
     return folder, log, usage.ru_utime + usage.ru_stime
 
 
+def simulate_shared(directory, name, text, output):
+    """A static deck of the oscillator bench, run once in a sign-off run
+    (benches/shared_runs.py); a deck that the oscillator bench ran here costs
+    this bench no CPU."""
+    folder = directory / name
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(text)
+    ran = []
+    try:
+        shared_runs.run(directory, folder, name, text, (folder / ".spiceinit").read_text(),
+                        lambda: ran.append(simulate(directory, name, text, output)))
+    except shared_runs.SharedRunError as error:
+        raise RunError(str(error)) from error
+    if ran:
+        return ran[0]
+    return folder, (folder / f"{name}.log").read_text(errors="replace"), 0.0
+
+
 # ==============================================================================
 # Decks
 # ==============================================================================
 
-def band_deck(header, netlist, vdd, count, code):
-    """One wire count held at fine code 0 or 255, 16 proportional half-units on."""
-    return osc.static_deck(header, netlist, vdd, "band", count, code, step=OSC_STEP)
+def static_decks(directory, header, netlist, vdd):
+    """The oscillator bench's band decks (every wire count at fine codes 0 and
+    255) and its gain decks in the preset band (fine code 128 or 144, with 16
+    or 32 proportional half-units), as (name, text, written file), with the
+    band decks from the top band down, the other way from that bench."""
+    cells = osc.oscillator_cells(directory, netlist)
+    bands = osc.band_decks(header, cells, vdd)
+    gain_names = [gain_name(PRESET_FINE), gain_name(PRESET_FINE + FINE_STEP),
+                  gain_name(PRESET_FINE + FINE_STEP, osc.PROP_MID + PROP_STEP)]
+    gains = osc.gain_decks(header, cells, vdd)
+    return ([("gain", name, gains[name], f"tran_{name}.dat") for name in gain_names],
+            [("band", name, bands[name], f"tran_{name}.dat") for name in reversed(list(bands))])
 
 
-def gain_deck(header, netlist, vdd, code, prop=osc.PROP_MID):
-    """Preset band held at fine code 128 or 144, with 16 or 32 proportional half-units."""
-    return osc.static_deck(header, netlist, vdd, "gain", PRESET_BAND, code, prop, step=OSC_STEP)
+def band_name(count, code):
+    return osc.run_name(count, code)
+
+
+def gain_name(code, prop=osc.PROP_MID):
+    return f"gain_{osc.run_name(PRESET_BAND, code, prop)}"
 
 
 def deck_file(name, **tokens):
@@ -239,16 +270,14 @@ def shift_deck(header, netlist, vdd):
 # Figures of each run
 # ==============================================================================
 
-def band_ends(low_folder, high_folder):
-    (low, high), _ = osc.settled_pair(low_folder / "tran_band.dat", high_folder / "tran_band.dat",
-                                      osc.CODE_HIGH - osc.CODE_LOW)
+def band_ends(low_path, high_path):
+    (low, high), _ = osc.settled_pair(low_path, high_path, osc.CODE_HIGH - osc.CODE_LOW)
     return low, high
 
 
-def gains(preset_folder, fine_folder, prop_folder):
-    (preset, fine), unit = osc.settled_pair(preset_folder / "tran_gain.dat", fine_folder / "tran_gain.dat",
-                                            FINE_STEP)
-    time_axis, wave = read_wrdata(prop_folder / "tran_gain.dat", ["v", "i"])
+def gains(preset_path, fine_path, prop_path):
+    (preset, fine), unit = osc.settled_pair(preset_path, fine_path, FINE_STEP)
+    time_axis, wave = read_wrdata(prop_path, ["v", "i"])
     prop = settled_frequency(time_axis, wave["v"], osc.SETTLE_SPAN, unit)
     return preset, *code_gains(preset, fine, prop, FINE_STEP, PROP_STEP)
 
@@ -303,23 +332,23 @@ def divider(folder, vdd):
 def measure(directory, header, netlist, vdd):
     """Every parameter of the sampled loop, with the CPU seconds of each part
     and the finished runs by name."""
-    jobs = [("isf", "isf", isf_deck(header, netlist), "tank_impedance.dat"),
+    gain_jobs, band_jobs = static_decks(directory, header, netlist, vdd)
+    shared = {name for _, name, _, _ in gain_jobs + band_jobs}
+    # the longest run starts first, and the gain decks, which the oscillator
+    # bench runs last, before the band decks
+    jobs = [("switch", "band_switch", band_switch.deck(header, netlist), "switch.dat"),
+            ("isf", "isf", isf_deck(header, netlist), "tank_impedance.dat"),
+            *gain_jobs,
             ("edge", "edge", edge_deck(header, netlist), "refbuf_edge.dat"),
             ("divider", "divider", divider_deck(), "fine.dat"),
-            ("gain", "gain_c128", gain_deck(header, netlist, vdd, PRESET_FINE), "tran_gain.dat"),
-            ("gain", "gain_c144", gain_deck(header, netlist, vdd, PRESET_FINE + FINE_STEP), "tran_gain.dat"),
-            ("gain", "gain_c144_p32", gain_deck(header, netlist, vdd, PRESET_FINE + FINE_STEP,
-                                                osc.PROP_MID + PROP_STEP), "tran_gain.dat"),
             ("detector", "detector", detector_deck(header, netlist, vdd), None),
-            ("shift", "shift", shift_deck(header, netlist, vdd), "shift.dat")]
-    jobs += [("band", f"band_w{count:02d}_c{code:03d}", band_deck(header, netlist, vdd, count, code),
-              "tran_band.dat") for count in range(BANDS) for code in (osc.CODE_LOW, osc.CODE_HIGH)]
-    jobs.append(("divider_wave", "divider_wave", divider_wave_deck(header, netlist), "wave_x_div125.dat"))
-    # the longest run starts first
-    jobs.insert(0, ("switch", "band_switch", band_switch.deck(header, netlist), "switch.dat"))
+            ("shift", "shift", shift_deck(header, netlist, vdd), "shift.dat"),
+            *band_jobs,
+            ("divider_wave", "divider_wave", divider_wave_deck(header, netlist), "wave_x_div125.dat")]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: (part, pool.submit(simulate, directory, name, text, output))
+        futures = {name: (part, pool.submit(simulate_shared if name in shared else simulate,
+                                            directory, name, text, output))
                    for part, name, text, output in jobs}
         done = {}
         for name, (part, future) in futures.items():
@@ -334,9 +363,14 @@ def measure(directory, header, netlist, vdd):
     for part, _, _, seconds in done.values():
         cpu[part] = cpu.get(part, 0.0) + seconds
 
-    ends = [band_ends(done[f"band_w{count:02d}_c{osc.CODE_LOW:03d}"][1],
-                      done[f"band_w{count:02d}_c{osc.CODE_HIGH:03d}"][1]) for count in range(BANDS)]
-    preset, fine_unit, prop_unit = gains(done["gain_c128"][1], done["gain_c144"][1], done["gain_c144_p32"][1])
+    def written(name):
+        return done[name][1] / f"tran_{name}.dat"
+
+    ends = [band_ends(written(band_name(count, osc.CODE_LOW)), written(band_name(count, osc.CODE_HIGH)))
+            for count in range(BANDS)]
+    preset, fine_unit, prop_unit = gains(written(gain_name(PRESET_FINE)),
+                                         written(gain_name(PRESET_FINE + FINE_STEP)),
+                                         written(gain_name(PRESET_FINE + FINE_STEP, osc.PROP_MID + PROP_STEP)))
     offset = detector(done["detector"][2], vdd)
     (stage_rise, stage_fall), (flop_rise, flop_fall), chain, fd_early, fd_late = \
         divider(done["divider"][1], vdd)
@@ -1308,6 +1342,7 @@ def write_spectra(path, spectra, noise):
 def main():
     directory, header, netlist, vdd = environment()
     directory.mkdir(parents=True, exist_ok=True)
+    shared_runs.lower_priority()
 
     try:
         parameters, cpu, done = measure(directory, header, netlist, vdd)

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
+from benches import shared_runs
 from model.measure import (MeasurementError, band_coverage, band_overlap, frequency,
                            read_wrdata, settled_frequency, supply_power)
 from model.osc_measure import (channel_current, loaded_admittance, loop_gain,
@@ -50,7 +51,8 @@ EARLY_SPAN = (1.0 * NS, 2.3 * NS)
 PUSH_VOLTS  = 0.03
 
 EDGE = 20e-12
-WORKERS = int(os.environ.get("OSC_BENCH_WORKERS", "4"))
+# decks at a time: the fault check runs this bench alone at one crossing
+WORKERS = int(os.environ.get("OSC_BENCH_WORKERS", "8"))
 AC_SWEEP = "ac lin 501 2g 7g"
 
 # The pair's transconductance and the open switches' channel currents come
@@ -103,6 +105,26 @@ def simulate(run, name, text):
               if "error" in line.lower() and "errors" not in line.lower()]
     if result.returncode != 0 or failed:
         sys.exit(f"osc: ngspice failed on {name}: {failed[:3] or result.returncode}")
+
+
+def simulate_shared(run, name, text):
+    """A static deck, which the model bench runs too: run once in a sign-off
+    run (benches/shared_runs.py)."""
+    (run / f"{name}.sp").write_text(text)
+    shared_runs.run(run, run, name, text, (run / ".spiceinit").read_text(),
+                    lambda: simulate(run, name, text))
+
+
+def oscillator_cells(folder, netlist):
+    """The cells of the netlist that the oscillator decks reach, as a file of
+    their own in folder, so that the model bench's copy of a static deck is
+    the same deck as this bench's."""
+    text = shared_runs.used_cells(pathlib.Path(netlist).read_text(),
+                                  oscillator(static_sources(CODE_LOW)),
+                                  (ROOT / "analog" / "swo.sp").read_text())
+    path = pathlib.Path(folder) / "oscillator_cells.spice"
+    path.write_text("* cells of the netlist that the oscillator decks reach, written by benches/osc.py\n" + text)
+    return path
 
 
 # ==============================================================================
@@ -560,10 +582,12 @@ def device_maxima(figures):
     figures["device_v_max"] = max(figures[f"device_{pair}_max"] for pair in RATED)
 
 
-def run_all(run, decks):
-    """Every deck of decks (name to text) in run, WORKERS at a time."""
+def run_all(run, decks, shared=()):
+    """Every deck of decks (name to text) in run, WORKERS at a time; those
+    named in shared through the sign-off run's shared runs."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(simulate, run, name, text) for name, text in decks.items()]
+        futures = [pool.submit(simulate_shared if name in shared else simulate, run, name, text)
+                   for name, text in decks.items()]
         for future in futures:
             future.result()
 
@@ -582,12 +606,14 @@ def settled_pair(low_path, high_path, steps):
 
 def main():
     run, header, netlist, vdd = environment()
+    shared_runs.lower_priority()
     figures = {}
 
     decks = {"ring": ring_deck(header, netlist), "schematic": schematic_deck(run, header, netlist, vdd)}
-    decks.update(band_decks(header, netlist, vdd))
-    decks.update(gain_decks(header, netlist, vdd))
-    run_all(run, decks)
+    cells = oscillator_cells(run, netlist)
+    static = {**band_decks(header, cells, vdd), **gain_decks(header, cells, vdd)}
+    decks.update(static)
+    run_all(run, decks, shared=static)
 
     # ring alone, for its Q with every strip open
     freq, ring = read_ac(run / "ac_ring.dat", [f"z{count}" for count in range(BANDS)])

@@ -1,0 +1,21 @@
+# CI: the settled oscillator benches ran a sign-off run past CI's two hours
+
+## Failure
+
+CI on commit 82625e1 stopped at its limit of 7,200 s inside `make signoff`, after the spec group had printed its table and while the fault group still ran. CI on commit 76976d7 had taken 73 minutes for the spec group alone.
+
+## Cause
+
+Since the oscillator bench reads every frequency from a settled tank (doc/oscillator.md, section 8), each band or gain deck holds a code from the operating point for 12 ns, about two minutes of CPU. Three things made a sign-off run too long:
+
+- The model bench ran its own 30 band decks and 3 gain decks at each corner beside the oscillator bench's same decks. At typ on the working tree of 2026-12-23 (`signoff sim signoff/clockgen.toml model --corner typ`, schematic, beside a second model bench) the bench took 6,186 s of CPU (model.cpu_total_s), of which 3,301 s were band decks (model.cpu_band_s) and 363 s gain decks (model.cpu_gain_s). The oscillator bench's 39 decks at typ in a run beside it took 4,810 s, counted as the sum of each deck's wall time.
+- The fault fine_unit_half_width was judged at cold_start, so the fault group reran the whole model bench at three corners on the faulted core, about 19,000 s of CPU after the spec group.
+- A sign-off run starts its runs in the order of the [[bench]] tables. The loop bench, whose corners are chains of runs about half an hour long end to end, came after the oscillator bench and 64 detector samples, so it started late and its chains shared the cores with every other run.
+
+## Fix
+
+- The oscillator and model benches write the same static decks on the same cells (benches/shared_runs.py). In a sign-off run each deck runs once at a corner, and the second bench links the first one's files. The model bench's gain runs are now the oscillator bench's gain decks, at its 1.25 ps step. Unit tests: tests/test_shared_runs.py.
+- The fault fine_unit_half_width is judged at band_overlap_cold, from one oscillator run. With the fault planted, the model bench at typ still printed a cold start of 14.544 µs against the row's 10 µs (doc/model.md, section 3).
+- The loop bench's table comes first in signoff/clockgen.toml, then the oscillator and model benches, which run at niceness 10 below the loop bench's chains. The oscillator bench runs eight decks at a time, so that the fault group's one run is short.
+
+The length of a sign-off run after the fix was not measured when this note was written.
