@@ -5,6 +5,10 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= 8
+# Runs at a time in a sign-off run, which starts them in the order of the
+# specification's rows; the loop bench's chains come after 64 detector and
+# 64 rx samples in that order (signoff/clockgen.toml, the benches' note)
+SIGNOFF_JOBS ?= 16
 CORNER  ?= typ
 
 export TMPDIR ?= /tmp
@@ -34,7 +38,7 @@ signoff: rtl
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	  $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; \
 	done; \
 	exit $$status
 
