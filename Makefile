@@ -23,7 +23,14 @@ include rtl/rtl.mk
 # Tests run by CI
 # ==============================================================================
 
-test: rtl pytest signoff pending timing
+# pytest runs beside the sign-off run, which holds the other cores for over
+# an hour; the timing check rewrites benches/logic_delay.toml, which the loop
+# and model benches read, so it runs after the sign-off run
+test: rtl
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j 2 --output-sync=line pytest signoff || status=1; \
+	$(MAKE) --no-print-directory pending timing || status=1; \
+	exit $$status
 
 # Pre-layout timing of the loop logic; writes benches/logic_delay.toml
 .PHONY: timing

@@ -604,14 +604,22 @@ def settled_pair(low_path, high_path, steps):
     return [settled_frequency(time, wave["v"], SETTLE_SPAN, unit) for time, wave in waves], unit
 
 
-def main():
+def main(bands_only=False):
+    """Every figure of the bench; with bands_only, those of the ring and the
+    band decks alone (band table, start-up, strips and device voltages),
+    without the schematic deck's loaded Q and switch currents and without the
+    gain and pushing decks."""
     run, header, netlist, vdd = environment()
     shared_runs.lower_priority()
     figures = {}
 
-    decks = {"ring": ring_deck(header, netlist), "schematic": schematic_deck(run, header, netlist, vdd)}
+    decks = {"ring": ring_deck(header, netlist)}
+    if not bands_only:
+        decks["schematic"] = schematic_deck(run, header, netlist, vdd)
     cells = oscillator_cells(run, netlist)
-    static = {**band_decks(header, cells, vdd), **gain_decks(header, cells, vdd)}
+    static = band_decks(header, cells, vdd)
+    if not bands_only:
+        static.update(gain_decks(header, cells, vdd))
     decks.update(static)
     run_all(run, decks, shared=static)
 
@@ -641,6 +649,10 @@ def main():
         figures[f"swing_b{count:02d}_v"] = swing
         figures[f"q_ring_b{count:02d}"] = resonance_q(freq, ring_y[count], tune=0.5 * (f_low + f_high))[1]
         device_figures(run, count, table, figures, worst_names)
+        if count < STRIPS:
+            strip_figures(run, count, figures)
+        if bands_only:
+            continue
 
         # the whole oscillator at rest less the pair's transconductance
         freq_band, total = read_ac(run / f"ac_b{count:02d}.dat", ["z"])
@@ -653,10 +665,7 @@ def main():
         loaded.append(y_loaded)
         figures[f"q_loaded_b{count:02d}"] = q_loaded
 
-        loss = 0.0
-        if count < STRIPS:
-            strip_figures(run, count, figures)
-            loss = switch_figures(run, count, figures)
+        loss = switch_figures(run, count, figures) if count < STRIPS else 0.0
         conductance = float(np.interp(f_peak, freq, y_loaded.real))
         q_swing.append(swing_q(q_loaded, conductance, swing, loss))
         figures[f"q_b{count:02d}"] = q_swing[-1]
@@ -674,17 +683,25 @@ def main():
     figures["span_over_step_min"] = float(np.min(spans) / np.max(np.diff(centre)))
     figures["fine_span_mhz"] = float(np.min(spans)) / 1e6
 
+    figures["swing_min_v"] = float(np.min(swings))
+    figures["strip_min_v"] = min(figures[f"strip_min_v_b{count:02d}"] for count in range(STRIPS))
+    figures["strip_max_v"] = max(figures[f"strip_max_v_b{count:02d}"] for count in range(STRIPS))
+    device_maxima(figures)
+    figures["device_v_core_max"] = figures.pop("device_v_core_max")
+    figures["device_v_div_max"] = figures.pop("device_v_div_max")
+    if not bands_only:
+        gain_figures(run, vdd, figures, freq, totals, loaded, q_swing)
+    print_figures(figures)
+
+
+def gain_figures(run, vdd, figures, freq, totals, loaded, q_swing):
+    """Loop gain of the lossiest band, gate currents, the preset code and
+    gains in the preset band, and supply pushing."""
     # lossiest band from the loaded Q at full swing
     lossiest = int(np.argmin(q_swing))
     figures["lossiest_band"] = lossiest
     figures["loop_gain_lossiest"] = loop_gain(freq, totals[lossiest], loaded[lossiest])[1]
-    figures["swing_min_v"] = float(np.min(swings))
-    figures["strip_min_v"] = min(figures[f"strip_min_v_b{count:02d}"] for count in range(STRIPS))
-    figures["strip_max_v"] = max(figures[f"strip_max_v_b{count:02d}"] for count in range(STRIPS))
     figures["gate_current_max_ua"] = max(figures[f"gate_current_ua_b{count:02d}"] for count in range(STRIPS))
-    device_maxima(figures)
-    figures["device_v_core_max"] = figures.pop("device_v_core_max")
-    figures["device_v_div_max"] = figures.pop("device_v_div_max")
 
     # preset code and gains in the preset band
     preset = f"gain_{run_name(PRESET_BAND, PRESET_CODE)}"
@@ -706,14 +723,23 @@ def main():
         figures[key] = settled_frequency(time, wave["v"], SETTLE_SPAN, unit) / 1e9
     figures["pushing_mhz_per_v"] = (figures["push_high_ghz"] - figures["push_low_ghz"]) * 1e3 / (2 * PUSH_VOLTS)
 
+
+def print_figures(figures):
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
 
 
+def arguments(argv):
+    """--bands for the band decks alone; nothing else is taken."""
+    if argv not in ([], ["--bands"]):
+        sys.exit(f"osc: unknown arguments {' '.join(argv)} (only --bands)")
+    return argv == ["--bands"]
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(arguments(sys.argv[1:]))
     except MeasurementError as error:
         sys.exit(f"osc: {error}")

@@ -399,3 +399,12 @@ def test_settled_pair_refuses_swapped_ends_and_a_tank_still_pulling(tmp_path):
         osc.settled_pair(low, slow, 255)
     with pytest.raises(MeasurementError):
         osc.settled_pair(low, tmp_path / "missing.dat", 255)
+
+
+def test_bench_arguments_take_only_bands():
+    assert osc.arguments([]) is False
+    assert osc.arguments(["--bands"]) is True
+    with pytest.raises(SystemExit):
+        osc.arguments(["--band"])
+    with pytest.raises(SystemExit):
+        osc.arguments(["--bands", "extra"])

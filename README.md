@@ -28,7 +28,7 @@ The table below gives each row of the specification with its figure on this desi
 | band_cover_low (GHz) | ≤ 3.90 | 3.538 | 3.594 | 3.448 | osc, read settled, working tree of 2026-12-23 | met |
 | band_cover_high (GHz) | ≥ 4.10 | 4.481 | 4.445 | 4.437 | as band_cover_low | met |
 | band_overlap (%) | ≥ 25 | 46.1 | 52.5 | 45.6 | as band_cover_low | met |
-| band_overlap_cold (%) | ≥ 25 at ss, 1.14 V, −40 °C | | 33.0 | | osc at −40 °C, as band_cover_low | met |
+| band_overlap_cold (%) | ≥ 25 at ss, 1.14 V, −40 °C | | 33.0 | | osc at −40 °C, as band_cover_low; judged by the bench bands, the same band decks alone | met |
 | ring_q | 10 to 12 at typ | 11.08 | | | as band_cover_low | met |
 | static_phase_error (ps) | ±8 at slow, 32 samples | | −1.79 to 11.48 | | bbpd driven as the loop drives it, 32 mismatch samples, working tree of 2026-12-22 | pending, one sample out after eleven recorded attempts |
 | static_phase_error_cold (ps) | ±8 at ss, 1.14 V, −40 °C, 32 samples | | −8.45 to 5.61 | | as static_phase_error, at −40 °C | pending, one sample out after eleven recorded attempts |

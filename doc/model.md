@@ -93,7 +93,7 @@ The band table at each corner is given below in GHz, from the band runs of the s
 
 The cold start runs 240 cases, every one of the 15 bands at fine code 128 with 16 start phases. Phase k puts the first divided edge (k/16 − 1/2)·T from the load edge, −4 to +3.5 ns in steps of 0.5 ns, wrapped into half a divided period of that band. The logic starts cold in the frequency state and runs 2,500 cycles (20 µs). Each case is judged as the cold_start row describes, by the time from reset release to the first edge after which the mean of |e − t_os| over 32 reference cycles stays under 5 ps to the end of the run. A case that never gets there counts as the run's 20 µs, a lower bound that fails the row's 10 µs, and model.coldstart_unsettled counts such cases. Before commit abb975d such a case failed the bench, which left the row without a value: in the CI run of commit c0245c2 the fault fine_unit_half_width (every fine unit at half its width) stranded 9 of 240 starts at typ, and the fault check found no row failing.
 
-The fault check plants fine_unit_half_width (every fine unit at half its width, so that gaps open between the bands) and judges it at band_overlap_cold, from one oscillator run. Judged at cold_start it reran this bench at three corners, about five hours of CPU in a sign-off run. With that fault planted in a copy, this bench at typ printed model.coldstart_us = 14.544 µs, over the row's 10 µs, with no start unsettled (`signoff sim signoff/clockgen.toml model --corner typ` on the working tree of 2026-12-23, commit 82625e1 with the patch applied, schematic, model); the run without it printed 8.568 µs.
+The fault check plants fine_unit_half_width (every fine unit at half its width, so that gaps open between the bands) and judges it at band_overlap_cold, from one run of the band decks (the bench bands). Judged at cold_start it reran this bench at three corners, about five hours of CPU in a sign-off run. With that fault planted in a copy, this bench at typ printed model.coldstart_us = 14.544 µs, over the row's 10 µs, with no start unsettled (`signoff sim signoff/clockgen.toml model --corner typ` on the working tree of 2026-12-23, commit 82625e1 with the patch applied, schematic, model); the run without it printed 8.568 µs.
 
 The cold start of the row starts from the reset registers. Beside it the bench runs the same starts with FINE_GAIN 35 % above and below the corner's own gain, with every band step 20 % above and below the corner's own, and with the four combinations of the two, eight phases a band (120 starts) for each, in a process pool. For each it prints the worst start, the count of starts over 10 µs (model.coldstart_gain_p35_over and the like), the count never settled and the count that set cal_fail, and the sums model.coldstart_errors_unsettled and model.coldstart_errors_cal_fail. These figures hold no row. They show that the frequency state converges across the registers' errors, as section 2 of the architecture asks.
 

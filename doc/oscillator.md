@@ -209,7 +209,7 @@ The rows of the specification that the oscillator bench prints, and the project'
 | ring_q | 10 to 12 (typ) | 11.08 | 8.17 | 14.96 |
 | device_v_max | ≤ 1.32 V | 1.238 | 1.181 | 1.291 |
 
-The slow, cold crossing has a band_overlap row of its own, band_overlap_cold. There the least overlap is 33.0 %, between wire counts 1 and 2, the coverage runs from 3.6253 to 4.5501 GHz, the smallest fine span is 97.6 MHz and device_v_max is 1.186 V.
+The slow, cold crossing has a band_overlap row of its own, band_overlap_cold, which a sign-off run judges with the bench bands (`python3 benches/osc.py --bands`): the ring and the 30 band decks alone, without the schematic deck, the gain decks and the pushing decks, so its figures are those of the band decks here. There the least overlap is 33.0 %, between wire counts 1 and 2, the coverage runs from 3.6253 to 4.5501 GHz, the smallest fine span is 97.6 MHz and device_v_max is 1.186 V.
 
 The least overlap lies between wire counts 1 and 2 at typ, fast and the slow, cold crossing, and between wire counts 5 and 6 at slow. The overlap of every edge is listed below in percent of the larger fine span of the pair.
 

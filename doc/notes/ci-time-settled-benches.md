@@ -15,7 +15,8 @@ Since the oscillator bench reads every frequency from a settled tank (doc/oscill
 ## Fix
 
 - The oscillator and model benches write the same static decks on the same cells (benches/shared_runs.py). In a sign-off run each deck runs once at a corner, and the second bench links the first one's files. The model bench's gain runs are now the oscillator bench's gain decks, at its 1.25 ps step. Unit tests: tests/test_shared_runs.py.
-- The fault fine_unit_half_width is judged at band_overlap_cold, from one oscillator run. With the fault planted, the model bench at typ still printed a cold start of 14.544 µs against the row's 10 µs (doc/model.md, section 3).
+- The row band_overlap_cold is judged by the bench bands, the oscillator bench's ring and band decks alone (`benches/osc.py --bands`), without its schematic, gain and pushing decks, which no row judges at that crossing.
+- The fault fine_unit_half_width is judged at band_overlap_cold, from one run of the bench bands. With the fault planted, the model bench at typ still printed a cold start of 14.544 µs against the row's 10 µs (doc/model.md, section 3).
 - The sign-off run holds 16 runs at a time (SIGNOFF_JOBS in the Makefile), so that the loop bench starts once the short samples ahead of it have run, and the oscillator and model benches run at niceness 10, below the loop bench's chains. The oscillator bench runs eight decks at a time, so that the fault group's one run is short.
 
 The length of a sign-off run after the fix was not measured when this note was written.
