@@ -37,13 +37,13 @@ The table below gives each row of the specification with its figure on this desi
 | divider_max_input (GHz) | ≥ 4.6 | 7.0 | 4.95 | 8.0 | div, searched up to 8.0 GHz, sign-off run of commit e32ed77 | met |
 | divider_max_input_cold (GHz) | ≥ 4.6 at ss, 1.14 V, −40 °C | | 4.95 | | div at −40 °C, `make crossings` (doc/crossings.md, section 6) | met |
 | divider_min_input (GHz) | ≤ 3.4 | 1.6 | 1.6 | 1.6 | div, searched down to 1.6 GHz, sign-off run of commit e32ed77 | met |
-| lock_typical (cycles) | ≤ 40 at typ | 19 | | | loop, settling run, whose oscillator and dividers are behavioural, sign-off run of commit e752baa; the whole transistor loop took 30 (`make loop-full`, doc/loop_full.md, section 4, on an earlier core) | met |
-| lock_corners (cycles) | ≤ 40 | 19 | 26 | 17 | loop, settling run, behavioural oscillator and dividers, sign-off run of commit e752baa | met |
-| power (mW) | ≤ 90 at typ | 19.44 | 17.88 | 21.68 | loop, transistor run, sign-off run of commit e752baa | met |
-| model_agreement (%) | ≤ 20 | 31.4 | 15.4 | 18.1 | loop, transistor run and model, sign-off run of commit e752baa | pending, missed at typ |
-| cold_start (µs) | ≤ 10, model | 8.568 | 6.616 | 5.536 | model, worst of 240 starts from the reset registers, `signoff sim signoff/clockgen.toml model`, working tree of 2026-12-23 | met |
-| random_jitter (ps) | ≤ 1.5, model | 0.783 | 0.745 | 0.830 | model, estimate from simulated sensitivities and device noise, working tree of 2026-12-23 | met |
-| random_jitter_stretch (ps) | ≤ 1.2, model, gates nothing | 0.783 | 0.745 | 0.830 | as random_jitter | printed, met |
+| lock_typical (cycles) | ≤ 40 at typ | 26 | | | loop, settling run, whose oscillator and dividers are behavioural, CI run on a fresh clone of commit aa1e267; the whole transistor loop took 30 (`make loop-full`, doc/loop_full.md, section 4, on an earlier core) | met |
+| lock_corners (cycles) | ≤ 40 | 26 | 20 | 22 | loop, settling run, behavioural oscillator and dividers, CI run on a fresh clone of commit aa1e267 | met |
+| power (mW) | ≤ 90 at typ | 19.44 | 17.88 | 21.68 | loop, transistor run, CI run on a fresh clone of commit aa1e267 | met |
+| model_agreement (%) | ≤ 20 | 29.23 | 31.77 | 43.61 | loop, transistor run and model, CI run on a fresh clone of commit aa1e267 | pending, missed at every corner |
+| cold_start (µs) | ≤ 10, model | 8.568 | 6.616 | 5.560 | model, worst of 240 starts from the reset registers, CI run on a fresh clone of commit aa1e267 | met |
+| random_jitter (ps) | ≤ 1.5, model | 0.781 | 0.742 | 0.828 | model, estimate from simulated sensitivities and device noise, CI run on a fresh clone of commit aa1e267 | met |
+| random_jitter_stretch (ps) | ≤ 1.2, model, gates nothing | 0.781 | 0.742 | 0.828 | as random_jitter | printed, met |
 | logic_bench (failures) | 0 | 0 | | | logic, 75 cases around the model, working tree of 2026-12-23 | met |
 | calibration_failure | flagged | 1 | | | logic, gap case from the reset registers, flagged at cycle 146, as logic_bench | met |
 | monitor_detect (cycles) | ≤ 2,048 | 1,509 | | | logic, worst of 4 offsets, as logic_bench | met |

@@ -69,6 +69,8 @@ The logic is built by Verilator and runs through d_cosim with the output delay o
 
 The figures below come from the loop bench at each corner, `signoff sim signoff/clockgen.toml loop --corner C` at revision 6cd7983 (schematic), run side by side, before revision 4 of the loop logic and with the decks' logic delay of 1 ns. With revision 4 and the timing check's delay, the CI run of commit c0245c2 gave settle_cycles 26 and 21, power 17.69 and 21.46 mW, step_mismatch_pct 66.4 and 47.7 % and a logic delay from the clock root of 0.476 and 0.214 ns at slow and fast; its typical settling run stopped at a source corner, which the nudge of doc/notes/loop-cosim-delay.md mends. The CI run of commit abb975d gave the same figures at slow and fast (settle_cycles 25 and 21), and its typical settling run started from a lead-in decision and did not settle within its 64 cycles (doc/notes/loop-settle-release.md). The core there has its filtered source mirror, and the fit and survey runs their 6 ns lead. The settling run gives lock_typical and lock_corners, and the transistor run power and the agreement.
 
+On the present core, with fine units 0.15 µm long, the CI run on a fresh clone of commit aa1e267 gave settle_cycles 26, 20 and 22, power 19.44, 17.88 and 21.68 mW and step_mismatch_pct 29.23, 31.77 and 43.61 % at typ, slow and fast (schematic; transistor run and model for the last). The tables below were not taken again from that run.
+
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | Preset band, fine code | 6, 196 | 7, 107 | 8, 88 |

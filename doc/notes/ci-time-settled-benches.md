@@ -19,4 +19,12 @@ Since the oscillator bench reads every frequency from a settled tank (doc/oscill
 - The fault fine_unit_half_width is judged at band_overlap_cold, from one run of the bench bands. With the fault planted, the model bench at typ still printed a cold start of 14.544 µs against the row's 10 µs (doc/model.md, section 3).
 - The sign-off run holds 16 runs at a time (SIGNOFF_JOBS in the Makefile), so that the loop bench starts once the short samples ahead of it have run, and the oscillator and model benches run at niceness 10, below the loop bench's chains. The oscillator bench runs eight decks at a time, so that the fault group's one run is short.
 
-The length of a sign-off run after the fix was not measured when this note was written.
+## After the fix
+
+A CI run on a fresh clone of commit aa1e267 (`CI=true bash .ci/run` with an empty HOME, on this 8-core machine) passed every check that is not on the pending list, with the fault group 3 of 3, but took 125 min 19 s against CI's 120 minutes:
+
+- packages and the logic build about 3 minutes; pytest 25 minutes beside the sign-off run (1,310 passed, 1 xfailed);
+- the spec group 6,770 s, from about 22:51 to 00:44 by the clock of that run. The model bench's band decks all came from the oscillator bench (model.cpu_band_s = 0 at every corner) and the bench took 3,069, 3,057 and 3,083 s of CPU at typ, slow and fast against 6,186 s at typ before. The loop bench started about 10 minutes in, behind the detector and rx samples, and its chains ended about 85 minutes in. The oscillator benches at nice 10 got about 9 % of a core a deck while the loop bench, the samples and pytest ran, and ended last, followed by the model bench's own model runs;
+- the fault group 636 s; the timing check 81 s.
+
+The run is still about 5 minutes over CI's limit, so a sign-off run of this tree does not fit. What remains is the CPU of the settled decks themselves, about two minutes each for 30 band decks at three corners and at the slow, cold crossing. Cuts not yet tried: one deck for both ends of a band, stepping the code once the tank has settled and reading again after it settles; a longer time step with the trapezoidal rule's frequency warping taken out, as the report of the slow, cold overlap did at 4 ps; and the schematic and pushing decks, which only budget lines read, into a target of their own.
