@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= 8
 # Runs at a time in a sign-off run, which starts them in the order of the
-# specification's rows; the loop bench's chains come after 64 detector and
+# specification's rows; the loop bench's chains come after 32 detector and
 # 64 rx samples in that order (signoff/clockgen.toml, the benches' note)
 SIGNOFF_JOBS ?= 16
 CORNER  ?= typ

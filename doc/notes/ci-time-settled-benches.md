@@ -10,7 +10,7 @@ Since the oscillator bench reads every frequency from a settled tank (doc/oscill
 
 - The model bench ran its own 30 band decks and 3 gain decks at each corner beside the oscillator bench's same decks. At typ on the working tree of 2026-12-23 (`signoff sim signoff/clockgen.toml model --corner typ`, schematic, beside a second model bench) the bench took 6,186 s of CPU (model.cpu_total_s), of which 3,301 s were band decks (model.cpu_band_s) and 363 s gain decks (model.cpu_gain_s). The oscillator bench's 39 decks at typ in a run beside it took 4,810 s, counted as the sum of each deck's wall time.
 - The fault fine_unit_half_width was judged at cold_start, so the fault group reran the whole model bench at three corners on the faulted core, about 19,000 s of CPU after the spec group.
-- A sign-off run starts its runs in the order of the specification's rows, eight at a time under the Makefile's JOBS. The loop bench, whose corners are chains of runs about half an hour long end to end, comes after the oscillator bench, 64 detector samples, 64 rx samples, the divider and the model bench in that order, so it started late and its chains shared the cores with every other run. Putting its [[bench]] table first changed nothing: in CI on commit af70929 the first runs were still the oscillator bench at three corners and the detector samples, and the loop bench had not started 8 minutes into the sign-off run, when that CI run was stopped.
+- A sign-off run starts its runs in the order of the specification's rows, eight at a time under the Makefile's JOBS. The loop bench, whose corners are chains of runs about half an hour long end to end, comes after the oscillator bench, 32 detector samples, 64 rx samples, the divider and the model bench in that order, so it started late and its chains shared the cores with every other run. Putting its [[bench]] table first changed nothing: in CI on commit af70929 the first runs were still the oscillator bench at three corners and the detector samples, and the loop bench had not started 8 minutes into the sign-off run, when that CI run was stopped.
 
 ## Fix
 
