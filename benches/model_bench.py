@@ -190,10 +190,6 @@ def static_decks(directory, header, netlist, vdd):
             [("band", name, bands[name], f"tran_{name}.dat") for name in reversed(list(bands))])
 
 
-def band_name(count, code):
-    return osc.run_name(count, code)
-
-
 def gain_name(code, prop=osc.PROP_MID):
     return f"gain_{osc.run_name(PRESET_BAND, code, prop)}"
 
@@ -366,7 +362,7 @@ def measure(directory, header, netlist, vdd):
     def written(name):
         return done[name][1] / f"tran_{name}.dat"
 
-    ends = [band_ends(written(band_name(count, osc.CODE_LOW)), written(band_name(count, osc.CODE_HIGH)))
+    ends = [band_ends(written(osc.run_name(count, osc.CODE_LOW)), written(osc.run_name(count, osc.CODE_HIGH)))
             for count in range(BANDS)]
     preset, fine_unit, prop_unit = gains(written(gain_name(PRESET_FINE)),
                                          written(gain_name(PRESET_FINE + FINE_STEP)),
@@ -937,27 +933,15 @@ def element_nodes(line):
 
 def cell_text(netlist, name):
     """Ports, every node and the element lines of one cell in the netlist."""
-    lines, inside, ports = [], False, None
-    for raw in Path(netlist).read_text().splitlines():
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-            continue
-        lines.append(line)
-    body = []
-    for line in lines:
-        tokens = line.split()
-        if tokens[0].lower() == ".subckt" and tokens[1] == name:
-            inside, ports = True, tokens[2:]
-            continue
-        if inside and tokens[0].lower() == ".ends":
-            break
-        if inside:
-            body.append(line)
-    if ports is None or not body:
+    try:
+        _, cells = shared_runs.split_cells(Path(netlist).read_text())
+    except (OSError, shared_runs.SharedRunError) as error:
+        raise MeasurementError(f"cannot read the cells of {netlist}: {error}") from error
+    lines = cells.get(name.lower(), "").splitlines()
+    body = [line.strip() for line in lines[1:-1]]
+    if not body:
         raise MeasurementError(f"{netlist} holds no cell {name}")
+    ports = lines[0].split()[2:]
     nodes = list(ports)
     for line in body:
         for node in element_nodes(line):

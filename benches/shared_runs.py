@@ -61,7 +61,8 @@ def logical_lines(text):
 
 
 def split_cells(text):
-    """(top-level lines, cell name to its definition) of a netlist, in order."""
+    """(top-level lines, cell name to its definition) of a netlist, in order,
+    names in lower case; the model bench reads its held cells through it too."""
     top, cells, name, body = [], {}, None, []
     for line in logical_lines(text):
         word = line.split()[0].lower()
