@@ -75,9 +75,19 @@ loop-full: rtl
 	$(SIGNOFF) sim benches/loop_full.toml full --corner typ
 	$(PYTHON) model/plot_lock.py build/signoff/loop_full.sim.full/spec/full/typ doc/plots/lock_transient_full.png
 
+# The whole oscillator bench with the decks that only the budget lines read
+# (schematic, gain and pushing decks), outside CI: 38 decks a corner, most of
+# them about two minutes of CPU. The figures go into doc/oscillator.md.
+OSC_BUDGET = benches/osc_budget.toml
+
+.PHONY: osc-budget
+osc-budget: rtl
+	$(SIGNOFF) sim $(OSC_BUDGET) budget -j $(JOBS) --corner typ,slow,fast --out build/osc_budget
+
 # Shortest bench of each block at the crossings of the specification's ranges,
-# outside CI; the figures go into doc/crossings.md
-CROSSING_BENCHES = rx div bbpd osc
+# with the whole oscillator bench, outside CI; the figures go into
+# doc/crossings.md
+CROSSING_BENCHES = rx div bbpd
 
 crossings:
 	@status=0; \
@@ -85,9 +95,13 @@ crossings:
 	  --at temp=-40 --out build/crossings/slow_cold || status=1; \
 	$(SIGNOFF) sim signoff/clockgen.toml $(CROSSING_BENCHES) -j $(JOBS) --corner fast \
 	  --at temp=125 --at vdd=1.14 --out build/crossings/fast_hot_low || status=1; \
-	$(SIGNOFF) sim signoff/clockgen.toml osc -j $(JOBS) --corner slow \
+	$(SIGNOFF) sim $(OSC_BUDGET) budget -j $(JOBS) --corner slow \
+	  --at temp=-40 --out build/crossings/slow_cold_osc || status=1; \
+	$(SIGNOFF) sim $(OSC_BUDGET) budget -j $(JOBS) --corner fast \
+	  --at temp=125 --at vdd=1.14 --out build/crossings/fast_hot_low_osc || status=1; \
+	$(SIGNOFF) sim $(OSC_BUDGET) budget -j $(JOBS) --corner slow \
 	  --at ring_r=0.90 --at ring_c=0.95 --out build/crossings/slow_ring_fast || status=1; \
-	$(SIGNOFF) sim signoff/clockgen.toml osc -j $(JOBS) --corner fast \
+	$(SIGNOFF) sim $(OSC_BUDGET) budget -j $(JOBS) --corner fast \
 	  --at ring_r=1.10 --at ring_c=1.05 --out build/crossings/fast_ring_slow || status=1; \
 	exit $$status
 

@@ -195,14 +195,16 @@ def preset_delay(anchor, at_preset):
 # ==============================================================================
 
 def model_settings(bench):
-    """Detector offset, fd window and kickback from the model bench's own decks."""
+    """Detector offset, fd window and kickback from the model bench's own
+    decks, which run once in a sign-off run for both benches
+    (benches/shared_runs.py)."""
     header, netlist = str(bench.header), str(bench.netlist)
     jobs = (("detector", model_bench.detector_deck(header, netlist, bench.vdd), None),
             ("divider", model_bench.divider_deck(), "fine.dat"),
             ("shift", model_bench.shift_deck(header, netlist, bench.vdd), "shift.dat"))
     done = {}
     for name, text, output in jobs:
-        folder, log, seconds = model_bench.simulate(bench.directory, f"model_{name}", text, output)
+        folder, log, seconds = model_bench.simulate_shared(bench.directory, f"model_{name}", text, output)
         bench.cpu_seconds[f"model_{name}"] = seconds
         done[name] = folder, log
     offset = model_bench.detector(done["detector"][1], bench.vdd)

@@ -128,8 +128,9 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(directory, name, text, output):
-    """One ngspice run in its own folder; returns (folder, log, CPU seconds)."""
+def simulate(directory, name, text, output, lower=0):
+    """One ngspice run in its own folder, lower steps of niceness below this
+    process; returns (folder, log, CPU seconds)."""
     folder = directory / name
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -137,7 +138,8 @@ def simulate(directory, name, text, output):
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+        command = (["nice", "-n", str(lower)] if lower else []) + ["ngspice", "-b", f"{name}.sp"]
+        process = subprocess.Popen(command, cwd=folder, env=environment,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, wait_status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(wait_status)
@@ -153,10 +155,10 @@ def simulate(directory, name, text, output):
     return folder, log, usage.ru_utime + usage.ru_stime
 
 
-def simulate_shared(directory, name, text, output):
-    """A static deck of the oscillator bench, run once in a sign-off run
-    (benches/shared_runs.py); a deck that the oscillator bench ran here costs
-    this bench no CPU."""
+def simulate_shared(directory, name, text, output, lower=0):
+    """A deck that another bench of a sign-off run runs too, run once in it
+    (benches/shared_runs.py); a deck that the other bench ran here costs this
+    bench no CPU."""
     folder = directory / name
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -164,7 +166,7 @@ def simulate_shared(directory, name, text, output):
     ran = []
     try:
         shared_runs.run(directory, folder, name, text, (folder / ".spiceinit").read_text(),
-                        lambda: ran.append(simulate(directory, name, text, output)))
+                        lambda: ran.append(simulate(directory, name, text, output, lower)))
     except shared_runs.SharedRunError as error:
         raise RunError(str(error)) from error
     if ran:
@@ -326,12 +328,14 @@ def divider(folder, vdd):
 # ==============================================================================
 
 def measure(directory, header, netlist, vdd):
-    """Every parameter of the sampled loop, with the CPU seconds of each part
-    and the finished runs by name."""
+    """Every parameter of the sampled loop, with the CPU seconds of each part,
+    the finished runs by name and the noise inputs of the corner."""
     gain_jobs, band_jobs = static_decks(directory, header, netlist, vdd)
-    shared = {name for _, name, _, _ in gain_jobs + band_jobs}
-    # the longest run starts first, and the gain decks, which the oscillator
-    # bench runs last, before the band decks
+    # decks that the oscillator bench (band decks) or the loop bench
+    # (detector, divider and shift) runs too in a sign-off run
+    shared = {name for _, name, _, _ in band_jobs} | {"detector", "divider", "shift"}
+    # The longest run starts first, and the band decks, which the oscillator
+    # bench runs too and which run below this bench's own decks, come last
     jobs = [("switch", "band_switch", band_switch.deck(header, netlist), "switch.dat"),
             ("isf", "isf", isf_deck(header, netlist), "tank_impedance.dat"),
             *gain_jobs,
@@ -339,21 +343,38 @@ def measure(directory, header, netlist, vdd):
             ("divider", "divider", divider_deck(), "fine.dat"),
             ("detector", "detector", detector_deck(header, netlist, vdd), None),
             ("shift", "shift", shift_deck(header, netlist, vdd), "shift.dat"),
-            *band_jobs,
-            ("divider_wave", "divider_wave", divider_wave_deck(header, netlist), "wave_x_div125.dat")]
+            ("divider_wave", "divider_wave", divider_wave_deck(header, netlist), "wave_x_div125.dat"),
+            *band_jobs]
+    bands = {name for _, name, _, _ in band_jobs}
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: (part, pool.submit(simulate_shared if name in shared else simulate,
-                                            directory, name, text, output))
+    def submit(pool, name, text, output):
+        if name in shared:
+            lower = shared_runs.BAND_LOWER if name in bands else 0
+            return pool.submit(simulate_shared, directory, name, text, output, lower)
+        return pool.submit(simulate, directory, name, text, output)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool, \
+            concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        futures = {name: (part, submit(pool, name, text, output))
                    for part, name, text, output in jobs}
+
+        # the sensitivity, pair and divider noise decks follow their block
+        # runs while the band decks still run
+        def noise():
+            ready = {name: (futures[name][0], *futures[name][1].result())
+                     for name in ("isf", "edge", "divider", "divider_wave")}
+            return noise_inputs(directory, ready, header, netlist, vdd)
+
+        noise_future = side.submit(noise)
         done = {}
-        for name, (part, future) in futures.items():
-            try:
+        try:
+            for name, (part, future) in futures.items():
                 done[name] = (part, *future.result())
-            except RunError:
-                for _, other in futures.values():
-                    other.cancel()
-                raise
+            inputs = noise_future.result()
+        except (RunError, MeasurementError):
+            for _, other in futures.values():
+                other.cancel()
+            raise
 
     cpu = {}
     for part, _, _, seconds in done.values():
@@ -393,7 +414,7 @@ def measure(directory, header, netlist, vdd):
         "kickback_shifts":  shifts,
     }
     parameters.update(switching(done["band_switch"][1], vdd, parameters))
-    return parameters, cpu, done
+    return parameters, cpu, done, inputs
 
 
 def switching(folder, vdd, parameters):
@@ -1329,12 +1350,11 @@ def main():
     shared_runs.lower_priority()
 
     try:
-        parameters, cpu, done = measure(directory, header, netlist, vdd)
+        parameters, cpu, done, inputs = measure(directory, header, netlist, vdd)
         parameters.setdefault("output_delay", output_delay_estimate(
             os.environ.get("SIGNOFF_CORNER", ""), parameters["t_ref"]))
         # The measured set, for model runs outside the bench
         (directory / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-        inputs = noise_inputs(directory, done, header, netlist, vdd)
         cpu["pair"] = inputs["pair_seconds"]
         cpu["divider_noise"] = inputs["divider_noise_seconds"]
         figures = parameter_figures(parameters)
@@ -1342,24 +1362,33 @@ def main():
         figures.update({f"cpu_{part}_s": seconds for part, seconds in cpu.items()})
         print_figures(figures)
 
-        # the model runs in this process
-        start = time.process_time()
-        results, misses = run_model(parameters)
-        results["cpu_model_s"] = time.process_time() - start
-        print_figures(results)
-
-        errors = run_errors(parameters)
-        print_figures(errors)
+        # The model runs, the sweep and the jitter run each take a process of
+        # their own beside the cold starts with register errors, each run
+        # with its own seeds. They print in this order, and a run that stops
+        # stops the bench after the figures of the runs before it.
+        with concurrent.futures.ProcessPoolExecutor(max_workers=3) as pool:
+            model_run = pool.submit(timed_model, parameters)
+            sweep_run = pool.submit(run_sweep, parameters)
+            jitter_run = pool.submit(jitter_figures, directory, parameters, inputs)
+            try:
+                errors = run_errors(parameters)
+            except RunError as error:
+                errors = error
+            results, misses = model_run.result()
+            print_figures(results)
+            if isinstance(errors, RunError):
+                raise errors
+            print_figures(errors)
+            sweep, sweep_misses = sweep_run.result()
+            jitter = jitter_run.result()
 
         # The sweep judges a budget of the plan and no row, so a crossing
         # without a figure is printed and counted and voids no row's figure
-        sweep, sweep_misses = run_sweep(parameters)
         sweep["drift_sweep_unmeasured"] = len(sweep_misses)
         print_figures(sweep)
         for miss in sweep_misses:
             print(f"drift sweep gives no figure: {miss}", file=sys.stderr)
 
-        jitter = jitter_figures(directory, parameters, inputs)
         own = resource.getrusage(resource.RUSAGE_SELF)
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
         jitter["cpu_total_s"] = (own.ru_utime + own.ru_stime
@@ -1369,6 +1398,14 @@ def main():
             fail("; ".join(misses))
     except (MeasurementError, RunError) as error:
         fail(str(error))
+
+
+def timed_model(parameters):
+    """run_model with the CPU seconds of its process."""
+    start = time.process_time()
+    results, misses = run_model(parameters)
+    results["cpu_model_s"] = time.process_time() - start
+    return results, misses
 
 
 def jitter_figures(directory, parameters, inputs, run=None):

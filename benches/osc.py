@@ -108,7 +108,7 @@ def simulate(run, name, text):
 
 
 def simulate_shared(run, name, text):
-    """A static deck, which the model bench runs too: run once in a sign-off
+    """A band deck, which the model bench runs too: run once in a sign-off
     run (benches/shared_runs.py)."""
     (run / f"{name}.sp").write_text(text)
     shared_runs.run(run, run, name, text, (run / ".spiceinit").read_text(),
@@ -610,18 +610,19 @@ def main(bands_only=False):
     without the schematic deck's loaded Q and switch currents and without the
     gain and pushing decks."""
     run, header, netlist, vdd = environment()
-    shared_runs.lower_priority()
+    # the band decks run below the model bench's own decks
+    shared_runs.lower_priority(shared_runs.NICENESS + shared_runs.BAND_LOWER)
     figures = {}
 
     decks = {"ring": ring_deck(header, netlist)}
     if not bands_only:
         decks["schematic"] = schematic_deck(run, header, netlist, vdd)
     cells = oscillator_cells(run, netlist)
-    static = band_decks(header, cells, vdd)
+    bands = band_decks(header, cells, vdd)
+    decks.update(bands)
     if not bands_only:
-        static.update(gain_decks(header, cells, vdd))
-    decks.update(static)
-    run_all(run, decks, shared=static)
+        decks.update(gain_decks(header, cells, vdd))
+    run_all(run, decks, shared=bands)
 
     # ring alone, for its Q with every strip open
     freq, ring = read_ac(run / "ac_ring.dat", [f"z{count}" for count in range(BANDS)])

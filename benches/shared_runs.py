@@ -2,14 +2,16 @@
 # shared_runs.py      Deck runs shared by the benches of one sign-off run
 # ------------------------------------------------------------------------------
 
-"""The oscillator and model benches run the same settled band and gain decks
-at a corner, each about two minutes of CPU. In one sign-off run each such
-deck runs once: its written files are kept in the run's spec folder under a
-key made of the deck's text, the contents of the files it includes and the
-simulator's start-up file, and a bench that reaches a key already run links
-those files into its own folder in place of running the deck again. A bench
-that reaches a key while another bench runs it waits for that run. A run
-that failed leaves no entry, so the next bench runs the deck itself.
+"""The oscillator and model benches run the same settled band decks at a
+corner, each about two minutes of CPU, and the loop and model benches the
+same detector, divider and shift decks. In one sign-off run each such deck
+runs once: its written files and its log are kept in the run's spec folder
+under a key made of the deck's text, the contents of the files it includes
+(their comments left out) and the simulator's start-up file, and a bench
+that reaches a key already run links those files into its own folder in
+place of running the deck again. A bench that reaches a key while another
+bench runs it waits for that run. A run that failed leaves no entry, so the
+next bench runs the deck itself.
 
 The store lies in the spec folder of the sign-off run (SPEC/BENCH/CORNER is
 the bench's folder), which every sign-off run empties first, so nothing is
@@ -25,9 +27,12 @@ from pathlib import Path
 STORE = "shared_runs"
 DONE = "done"
 
-# Both benches run at this niceness, below the loop bench, whose corners are
-# chains of runs that set the length of a sign-off run (signoff/clockgen.toml)
+# The model bench runs at this niceness, below the loop bench, whose corners
+# are chains of runs that set the length of a sign-off run, and the band
+# decks BAND_LOWER below it, so that the model bench's own decks and their
+# sensitivity runs are over before the last band deck (signoff/clockgen.toml)
 NICENESS = 10
+BAND_LOWER = 5
 
 INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE | re.MULTILINE)
 WRDATA = re.compile(r"^\s*wrdata\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -37,9 +42,9 @@ class SharedRunError(RuntimeError):
     pass
 
 
-def lower_priority():
-    """Runs this process and the simulators it starts at NICENESS."""
-    os.nice(NICENESS)
+def lower_priority(niceness=NICENESS):
+    """Runs this process and the simulators it starts at niceness."""
+    os.nice(niceness)
 
 
 # ==============================================================================
@@ -131,8 +136,9 @@ def store_folder(bench_folder):
 
 
 def deck_key(text, spiceinit, folder):
-    """Digest of the deck with each included file's contents in place of its
-    path, and of the start-up file."""
+    """Digest of the deck with each included file's logical lines in place of
+    its path, and of the start-up file; two benches' netlists that differ in
+    a comment alone give one key."""
     digest = hashlib.sha256()
     digest.update(spiceinit.encode())
     position = 0
@@ -141,8 +147,9 @@ def deck_key(text, spiceinit, folder):
         path = Path(match.group(1))
         path = path if path.is_absolute() else Path(folder) / path
         try:
-            digest.update(hashlib.sha256(path.read_bytes()).digest())
-        except OSError as error:
+            lines = logical_lines(path.read_text(errors="strict"))
+            digest.update(hashlib.sha256("\n".join(lines).encode()).digest())
+        except (OSError, UnicodeDecodeError) as error:
             raise SharedRunError(f"cannot read the included file {path}: {error}") from error
         position = match.end()
     digest.update(text[position:].encode())
@@ -150,11 +157,9 @@ def deck_key(text, spiceinit, folder):
 
 
 def written_files(text):
-    """Files that the deck's wrdata lines write."""
-    files = WRDATA.findall(text)
-    if not files:
-        raise SharedRunError("the deck writes no file")
-    return files
+    """Files that the deck's wrdata lines write; a deck that measures into
+    its log alone writes none."""
+    return WRDATA.findall(text)
 
 
 def link(source, target):
@@ -188,7 +193,7 @@ def run(bench_folder, folder, name, text, spiceinit, simulate, log_name=None):
             (folder / f"{name}.shared").write_text((entry / DONE).read_text())
             return False
         simulate()
-        missing = [file for file in files if not (folder / file).exists()]
+        missing = [file for file in files + [log_name] if not (folder / file).exists()]
         if missing:
             raise SharedRunError(f"{name} wrote no {', '.join(missing)}")
         entry.mkdir(exist_ok=True)

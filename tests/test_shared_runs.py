@@ -24,7 +24,7 @@ x2 m
 """
 
 
-def deck(folder, header_text="* typ\n", cells_text=NETLIST, tail="tran 1p 1n\nwrdata out.dat v(a)\n"):
+def deck(folder, header_text=".lib models.lib typ\n", cells_text=NETLIST, tail="tran 1p 1n\nwrdata out.dat v(a)\n"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
@@ -73,7 +73,7 @@ def test_key_changes_with_an_included_file_and_the_start_up_file(tmp_path):
     changed = deck(tmp_path / "two", cells_text=NETLIST.replace("1k", "2k"))
     assert shared_runs.deck_key(changed, "init", tmp_path) != base
     assert shared_runs.deck_key(deck(tmp_path / "one"), "other init", tmp_path) != base
-    assert shared_runs.deck_key(deck(tmp_path / "three", header_text="* slow\n"), "init", tmp_path) != base
+    assert shared_runs.deck_key(deck(tmp_path / "three", header_text=".lib models.lib slow\n"), "init", tmp_path) != base
 
 
 def test_key_of_a_missing_include_fails(tmp_path):
@@ -99,7 +99,7 @@ def test_a_different_deck_runs_again(tmp_path):
     calls = []
     first, second = bench_folder(tmp_path, "osc"), bench_folder(tmp_path, "model")
     shared_runs.run(first, first, "d", deck(first), "init", writer(first, calls=calls))
-    slow = deck(second, header_text="* slow\n")
+    slow = deck(second, header_text=".lib models.lib slow\n")
     assert shared_runs.run(second, second, "d", slow, "init", writer(second, "3 4\n", calls))
     assert calls == [first, second]
     assert (second / "out.dat").read_text() == "3 4\n"
@@ -132,10 +132,34 @@ def test_a_run_that_writes_nothing_fails(tmp_path):
         shared_runs.run(folder, folder, "d", deck(folder), "init", lambda: None)
 
 
-def test_a_deck_without_wrdata_fails(tmp_path):
-    folder = bench_folder(tmp_path, "osc")
+def test_a_deck_without_wrdata_shares_its_log(tmp_path):
+    calls = []
+    first, second = bench_folder(tmp_path, "loop"), bench_folder(tmp_path, "model")
+    tail = "tran 1p 1n\nmeas tran t when v(a)=0.5 rise=1\n"
+
+    def measurer(folder, text):
+        def simulate():
+            calls.append(folder)
+            (folder / "d.log").write_text(text)
+        return simulate
+
+    assert shared_runs.run(first, first, "d", deck(first, tail=tail), "init", measurer(first, "t = 1\n"))
+    assert not shared_runs.run(second, second, "d", deck(second, tail=tail), "init",
+                               measurer(second, "t = 2\n"))
+    assert calls == [first]
+    assert (second / "d.log").read_text() == "t = 1\n"
+
+
+def test_a_deck_without_wrdata_whose_run_leaves_no_log_fails(tmp_path):
+    folder = bench_folder(tmp_path, "loop")
     with pytest.raises(shared_runs.SharedRunError):
-        shared_runs.run(folder, folder, "d", deck(folder, tail="tran 1p 1n\n"), "init", writer(folder))
+        shared_runs.run(folder, folder, "d", deck(folder, tail="tran 1p 1n\n"), "init", lambda: None)
+
+
+def test_key_leaves_out_comments_of_an_included_file(tmp_path):
+    base = shared_runs.deck_key(deck(tmp_path / "one"), "init", tmp_path)
+    commented = deck(tmp_path / "two", cells_text="* The cells of bench loop\n" + NETLIST)
+    assert shared_runs.deck_key(commented, "init", tmp_path) == base
 
 
 def test_a_bench_waits_for_the_run_in_progress(tmp_path):

@@ -21,14 +21,14 @@ The oscillator is a two-conductor TopMetal2 ring closed with a half twist, susta
 
 ## 2. Results
 
-The table below gives each row of the specification with its figure on this design. No block is drawn yet, so every figure comes from the schematic, or from the model on schematic parameters, and the Run column names the bench and the run. The oscillator rows come from the oscillator bench of this revision, which reads every frequency once the tank has settled, on the working tree of 2026-12-23 (doc/oscillator.md, section 7). The model and logic rows come from runs on the same tree with the present typical band table and reset registers (doc/model.md, doc/logic.md). The loop rows come from the sign-off run of commit e752baa, whose core had fine units 0.13 µm long and the former reset registers. Its loop bench printed them at every corner, but stopped at typ and slow on the start margin that commit 9cc407c mends, so signoff judged no lock or power figure there. CI's sign-off run gives them anew for this revision. The loop bench at typ on the working tree of 2026-12-23 (`signoff sim signoff/clockgen.toml loop --corner typ`, the present core) gave settle_cycles 26 in its settling run, 19.44 mW and model_agreement 29.3 %, still missed, and the CI run of commit 76976d7 gave 22 cycles, 21.68 mW and 43.9 % at fast. The lock figures hold for a loop started with the oscillator already running at the preset codes and the divider running (doc/logic.md, section 3.8). Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
+The table below gives each row of the specification with its figure on this design. No block is drawn yet, so every figure comes from the schematic, or from the model on schematic parameters, and the Run column names the bench and the run. The oscillator rows come from the oscillator bench of this revision, which reads every frequency once the tank has settled, on the working tree of 2026-12-23 (doc/oscillator.md, section 7), and the CI run on a fresh clone of commit aa1e267 printed the same figures to the digits given. The loop and model rows come from that CI run, and the logic rows from runs on the working tree of 2026-12-23 with the present typical band table and reset registers (doc/model.md, doc/logic.md). The lock figures hold for a loop started with the oscillator already running at the preset codes and the divider running (doc/logic.md, section 3.8). Rows marked pending are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
 | band_cover_low (GHz) | ≤ 3.90 | 3.538 | 3.594 | 3.448 | osc, read settled, working tree of 2026-12-23 | met |
 | band_cover_high (GHz) | ≥ 4.10 | 4.481 | 4.445 | 4.437 | as band_cover_low | met |
 | band_overlap (%) | ≥ 25 | 46.1 | 52.5 | 45.6 | as band_cover_low | met |
-| band_overlap_cold (%) | ≥ 25 at ss, 1.14 V, −40 °C | | 33.0 | | osc at −40 °C, as band_cover_low; judged by the bench bands, the same band decks alone | met |
+| band_overlap_cold (%) | ≥ 25 at ss, 1.14 V, −40 °C | | 33.0 | | osc at −40 °C, as band_cover_low | met |
 | ring_q | 10 to 12 at typ | 11.08 | | | as band_cover_low | met |
 | static_phase_error (ps) | ±8 at slow, 32 samples | | −1.79 to 11.48 | | bbpd driven as the loop drives it, 32 mismatch samples, working tree of 2026-12-22 | pending, one sample out after eleven recorded attempts |
 | static_phase_error_cold (ps) | ±8 at ss, 1.14 V, −40 °C, 32 samples | | −8.45 to 5.61 | | as static_phase_error, at −40 °C | pending, one sample out after eleven recorded attempts |
@@ -66,7 +66,7 @@ Two commands do all the work. Both need the tools listed in section 4.
 | `make loop` | Loop bench at the typical corner; prints the lock figures and writes doc/plots/lock_transient.png |
 | `make test` | What CI runs: the logic build, pytest, `signoff run` on every configuration in signoff/, the pending list and the logic's pre-layout timing check (`make timing`) |
 
-Other targets are `make bench BENCH=osc CORNER=slow` (one bench at one corner), `make rtl`, `make rtl-synth`, `make ring` (writes analog/swo_ring.sp from its geometry), `make crossings` (the shortest bench of each block at the crossings of the specification's ranges, recorded in doc/crossings.md), `make jitter-plot` (the model bench at CORNER and doc/plots/phase_noise.png) and `make loop-full` (the whole transistor loop for 64 reference cycles at typical, about 100 minutes of CPU; recorded in doc/loop_full.md).
+Other targets are `make bench BENCH=osc CORNER=slow` (one bench at one corner), `make rtl`, `make rtl-synth`, `make ring` (writes analog/swo_ring.sp from its geometry), `make osc-budget` (the whole oscillator bench at typ, slow and fast, with the schematic, gain and pushing decks that only the budget lines read; recorded in doc/oscillator.md), `make crossings` (the shortest bench of each block at the crossings of the specification's ranges, with the whole oscillator bench, recorded in doc/crossings.md), `make jitter-plot` (the model bench at CORNER and doc/plots/phase_noise.png) and `make loop-full` (the whole transistor loop for 64 reference cycles at typical, about 100 minutes of CPU; recorded in doc/loop_full.md).
 
 ## 4. Tools
 

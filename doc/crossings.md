@@ -15,7 +15,7 @@ The three corners of the sign-off pair slow silicon with the low supply and 125 
 
 The two oscillator runs at the first crossings first stopped at the bench's 20 minutes, each in the gain deck's second transient, which follows the first in the same deck. Run again with a longer time-out, both stalled there again, while the band transients, which reset the circuit before each band, ran through. The gain deck now resets the circuit before each of its runs as well, and the figures below come from that third run of each, made with a copy of this revision's bench.
 
-The rx rows hold 16 mismatch samples and the detector row 32, as at the corners. The ring only enters the oscillator bench, so the ring crossings run that bench alone. The loop and model benches, which take every block, were not run at the crossings.
+The rx rows hold 16 mismatch samples and the detector row 32, as at the corners. Every oscillator run of this document was made while the osc bench of signoff/clockgen.toml was the whole bench; `make crossings` now runs the whole bench at the crossings from benches/osc_budget.toml, and the osc bench of signoff/clockgen.toml holds the ring and band decks alone. The ring only enters the oscillator bench, so the ring crossings run that bench alone. The loop and model benches, which take every block, were not run at the crossings.
 
 ## 2. Results
 

@@ -43,7 +43,7 @@ The controller captures bb and fd at the falling clock edge and returns the code
 
 ## 2. Parameters
 
-The model bench (benches/model_bench.py) measures the parameters in its own ngspice runs at each corner and then runs the model with them in the same command. The band table comes from the oscillator bench's 30 band decks (b00_c000 to b14_c255, one per wire count and end of the fine range, 2.5 ps step), and the three gain runs are that bench's gain decks, which hold the preset band at fine code 128, at 144, and at 144 with 32 proportional half-units (1.25 ps step). Each deck holds its codes from the operating point and is read over 10 to 12 ns, once the tank has settled, as the oscillator bench reads it (section 8 of "Standing-wave oscillator"). The bench writes the same decks as the oscillator bench, on the cells of its netlist that they reach, so in a sign-off run each runs once at a corner: the bench that reaches a deck second links the first one's files into its own folder (benches/shared_runs.py), leaves a file NAME.shared beside them that names the run they came from, and counts no CPU for it in model.cpu_band_s and model.cpu_gain_s. Run alone, as under `signoff sim ... model`, the bench runs every deck itself. Before commit 82625e1 the gain runs were decks of this bench's own at a 2.5 ps step, which the figures below still hold. The detector run is the bbpd deck, one run at the corner. The divider run drives the chain at 4.0 GHz and gives the early and late boundaries of e at which fd flips. The model keeps its window 4 ns wide and centres it on the measured one, t_rt = −(early + late) / 2. The output delay is not measured by any run of this bench. It is estimated at each corner (output_delay_estimate) as the latest clock-to-code delay of the logic's timing check, read from benches/logic_delay.toml (doc/logic.md, section 6.1), plus the path from the reference at the flops to the bank gates beyond the logic, which the loop bench's transistor runs of revision 6cd7983 measured as 0.128, 0.176 and 0.104 ns at typ, slow and fast (their model output delay less their 1 ns logic delay, doc/loop.md section 6). On commit 7bb42f0 that gives 0.049, 0.075 and 0.035 of a cycle. Before revision 4 of the logic it was one estimate of 0.133 of a cycle (1.06 ns) at every corner, which the tables below still hold. Detector noise is 0 in the runs of section 3. The jitter run of section 5 sets it from the noise of the detector, the reference buffer and the divider chain and from an assumed reference floor.
+The model bench (benches/model_bench.py) measures the parameters in its own ngspice runs at each corner and then runs the model with them in the same command. The band table comes from the oscillator bench's 30 band decks (b00_c000 to b14_c255, one per wire count and end of the fine range, 2.5 ps step), and the three gain runs are that bench's gain decks, which hold the preset band at fine code 128, at 144, and at 144 with 32 proportional half-units (1.25 ps step). Each deck holds its codes from the operating point and is read over 10 to 12 ns, once the tank has settled, as the oscillator bench reads it (section 8 of "Standing-wave oscillator"). The bench writes the same band decks as the oscillator bench, on the cells of its netlist that they reach, and the same detector, divider and shift decks as the loop bench, so in a sign-off run each runs once at a corner: the bench that reaches a deck second links the first one's files and log into its own folder (benches/shared_runs.py), leaves a file NAME.shared beside them that names the run they came from, and counts no CPU for it in model.cpu_band_s, model.cpu_detector_s, model.cpu_divider_s and model.cpu_shift_s. The gain decks are the bench's own in a sign-off run, since the osc bench there runs the band decks alone. Run alone, as under `signoff sim ... model`, the bench runs every deck itself. The bench runs at niceness 10 and the band decks at 15, so that its own decks are over before the last band deck, and its sensitivity, pair and divider noise runs start as soon as their block runs are done. The model runs, the drift sweep, the jitter run and the cold starts with register errors then run side by side, each in its own process with its own seeds. Before commit 82625e1 the gain runs were decks of this bench's own at a 2.5 ps step, which the figures below still hold. The detector run is the bbpd deck, one run at the corner. The divider run drives the chain at 4.0 GHz and gives the early and late boundaries of e at which fd flips. The model keeps its window 4 ns wide and centres it on the measured one, t_rt = −(early + late) / 2. The output delay is not measured by any run of this bench. It is estimated at each corner (output_delay_estimate) as the latest clock-to-code delay of the logic's timing check, read from benches/logic_delay.toml (doc/logic.md, section 6.1), plus the path from the reference at the flops to the bank gates beyond the logic, which the loop bench's transistor runs of revision 6cd7983 measured as 0.128, 0.176 and 0.104 ns at typ, slow and fast (their model output delay less their 1 ns logic delay, doc/loop.md section 6). On commit 7bb42f0 that gives 0.049, 0.075 and 0.035 of a cycle. Before revision 4 of the logic it was one estimate of 0.133 of a cycle (1.06 ns) at every corner, which the tables below still hold. Detector noise is 0 in the runs of section 3. The jitter run of section 5 sets it from the noise of the detector, the reference buffer and the divider chain and from an assumed reference floor.
 
 The scalar parameters are listed below, all from `signoff sim signoff/clockgen.toml model --corner C` on the schematic, on the working tree of 2026-12-23 with fine units 0.15 µm long. The fine and proportional units are those of the gain runs at the preset. The model takes only their ratio and draws the size of a fine unit from the band table, which gives 0.610 MHz at the target in band 7 at typ.
 
@@ -93,7 +93,7 @@ The band table at each corner is given below in GHz, from the band runs of the s
 
 The cold start runs 240 cases, every one of the 15 bands at fine code 128 with 16 start phases. Phase k puts the first divided edge (k/16 − 1/2)·T from the load edge, −4 to +3.5 ns in steps of 0.5 ns, wrapped into half a divided period of that band. The logic starts cold in the frequency state and runs 2,500 cycles (20 µs). Each case is judged as the cold_start row describes, by the time from reset release to the first edge after which the mean of |e − t_os| over 32 reference cycles stays under 5 ps to the end of the run. A case that never gets there counts as the run's 20 µs, a lower bound that fails the row's 10 µs, and model.coldstart_unsettled counts such cases. Before commit abb975d such a case failed the bench, which left the row without a value: in the CI run of commit c0245c2 the fault fine_unit_half_width (every fine unit at half its width) stranded 9 of 240 starts at typ, and the fault check found no row failing.
 
-The fault check plants fine_unit_half_width (every fine unit at half its width, so that gaps open between the bands) and judges it at band_overlap_cold, from one run of the band decks (the bench bands). Judged at cold_start it reran this bench at three corners, about five hours of CPU in a sign-off run. With that fault planted in a copy, this bench at typ printed model.coldstart_us = 14.544 µs, over the row's 10 µs, with no start unsettled (`signoff sim signoff/clockgen.toml model --corner typ` on the working tree of 2026-12-23, commit 82625e1 with the patch applied, schematic, model); the run without it printed 8.568 µs.
+The fault check plants fine_unit_half_width (every fine unit at half its width, so that gaps open between the bands) and judges it at band_overlap_cold, from one run of the osc bench, the ring and the band decks, at the slow, cold crossing. Judged at cold_start it reran this bench at three corners, about five hours of CPU in a sign-off run. With that fault planted in a copy, this bench at typ printed model.coldstart_us = 14.544 µs, over the row's 10 µs, with no start unsettled (`signoff sim signoff/clockgen.toml model --corner typ` on the working tree of 2026-12-23, commit 82625e1 with the patch applied, schematic, model); the run without it printed 8.568 µs.
 
 The cold start of the row starts from the reset registers. Beside it the bench runs the same starts with FINE_GAIN 35 % above and below the corner's own gain, with every band step 20 % above and below the corner's own, and with the four combinations of the two, eight phases a band (120 starts) for each, in a process pool. For each it prints the worst start, the count of starts over 10 µs (model.coldstart_gain_p35_over and the like), the count never settled and the count that set cal_fail, and the sums model.coldstart_errors_unsettled and model.coldstart_errors_cal_fail. These figures hold no row. They show that the frequency state converges across the registers' errors, as section 2 of the architecture asks.
 

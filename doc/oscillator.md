@@ -188,7 +188,7 @@ A unit that is on is not in strong inversion over the whole cycle, because the t
 
 ## 7. Results
 
-The figures of sections 7.1 to 7.6 come from the schematic (swo_ring, swo_core, cml_div2, rx_amp with rx_dcc, and bias) in the runs listed below, made on the working tree of 2026-12-23 with the core and bench of this revision. Every frequency is the mean over 10 to 12 ns of a run that holds its codes from the operating point, once the tank has settled (section 8). The figure step of these runs stopped on the rounding of the last sample's time, which this revision mends, and the bench's figure code was then run again on the same run folders with no simulation repeated. The tables of sections 7.1 to 7.3 were printed from the folders by `python3 benches/osc_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
+The figures of sections 7.1 to 7.6 come from the schematic (swo_ring, swo_core, cml_div2, rx_amp with rx_dcc, and bias) in the runs listed below, made on the working tree of 2026-12-23 with the core and bench of this revision. The osc bench of signoff/clockgen.toml was then the whole bench. It now runs the ring and the 30 band decks alone (`python3 benches/osc.py --bands`), which give every row it judges, and the whole bench, with the schematic, gain and pushing decks that only the budget lines read, runs outside CI as `make osc-budget` (benches/osc_budget.toml). Every frequency is the mean over 10 to 12 ns of a run that holds its codes from the operating point, once the tank has settled (section 8). The figure step of these runs stopped on the rounding of the last sample's time, which this revision mends, and the bench's figure code was then run again on the same run folders with no simulation repeated. The tables of sections 7.1 to 7.3 were printed from the folders by `python3 benches/osc_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
 
 | Run | Command | Folder under the --out |
 | --- | --- | --- |
@@ -209,7 +209,7 @@ The rows of the specification that the oscillator bench prints, and the project'
 | ring_q | 10 to 12 (typ) | 11.08 | 8.17 | 14.96 |
 | device_v_max | ≤ 1.32 V | 1.238 | 1.181 | 1.291 |
 
-The slow, cold crossing has a band_overlap row of its own, band_overlap_cold, which a sign-off run judges with the bench bands (`python3 benches/osc.py --bands`): the ring and the 30 band decks alone, without the schematic deck, the gain decks and the pushing decks, so its figures are those of the band decks here. There the least overlap is 33.0 %, between wire counts 1 and 2, the coverage runs from 3.6253 to 4.5501 GHz, the smallest fine span is 97.6 MHz and device_v_max is 1.186 V.
+The slow, cold crossing has a band_overlap row of its own, band_overlap_cold, which a sign-off run judges with the same osc bench at that crossing. There the least overlap is 33.0 %, between wire counts 1 and 2, the coverage runs from 3.6253 to 4.5501 GHz, the smallest fine span is 97.6 MHz and device_v_max is 1.186 V.
 
 The least overlap lies between wire counts 1 and 2 at typ, fast and the slow, cold crossing, and between wire counts 5 and 6 at slow. The overlap of every edge is listed below in percent of the larger fine span of the pair.
 

@@ -19,7 +19,7 @@ Since the oscillator bench reads every frequency from a settled tank (doc/oscill
 - The fault fine_unit_half_width is judged at band_overlap_cold, from one run of the bench bands. With the fault planted, the model bench at typ still printed a cold start of 14.544 µs against the row's 10 µs (doc/model.md, section 3).
 - The sign-off run holds 16 runs at a time (SIGNOFF_JOBS in the Makefile), so that the loop bench starts once the short samples ahead of it have run, and the oscillator and model benches run at niceness 10, below the loop bench's chains. The oscillator bench runs eight decks at a time, so that the fault group's one run is short.
 
-## After the fix
+## After the first fix
 
 A CI run on a fresh clone of commit aa1e267 (`CI=true bash .ci/run` with an empty HOME, on this 8-core machine) passed every check that is not on the pending list, with the fault group 3 of 3, but took 125 min 19 s against CI's 120 minutes:
 
@@ -27,4 +27,13 @@ A CI run on a fresh clone of commit aa1e267 (`CI=true bash .ci/run` with an empt
 - the spec group 6,770 s, from about 22:51 to 00:44 by the clock of that run. The model bench's band decks all came from the oscillator bench (model.cpu_band_s = 0 at every corner) and the bench took 3,069, 3,057 and 3,083 s of CPU at typ, slow and fast against 6,186 s at typ before. The loop bench started about 10 minutes in, behind the detector and rx samples, and its chains ended about 85 minutes in. The oscillator benches at nice 10 got about 9 % of a core a deck while the loop bench, the samples and pytest ran, and ended last, followed by the model bench's own model runs;
 - the fault group 636 s; the timing check 81 s.
 
-The run is still about 5 minutes over CI's limit, so a sign-off run of this tree does not fit. What remains is the CPU of the settled decks themselves, about two minutes each for 30 band decks at three corners and at the slow, cold crossing. Cuts not yet tried: one deck for both ends of a band, stepping the code once the tank has settled and reading again after it settles; a longer time step with the trapezoidal rule's frequency warping taken out, as the report of the slow, cold overlap did at 4 ps; and the schematic and pushing decks, which only budget lines read, into a target of their own.
+The run was 5 minutes over CI's limit, and the CI run of commit 850613c, the same benches, stopped at the limit in the timing check after the sign-off run. The machine was busy for nearly the whole run (922 minutes of user CPU in 125 minutes on 8 cores), so the length is set by the CPU of all runs together, and by a tail: the model benches at the three corners ran their sensitivity deck isf_kick, their pair and divider noise decks and then their model runs one after another for 14 minutes after the last band deck, with five cores idle. Their own decks had run at the same niceness as the band decks and ended with them.
+
+## Second fix
+
+Only repeated runs, budget decks and the order of the work were changed; no deck that a row reads changed, so every row's figure stays as it was.
+
+- The osc bench of the sign-off run runs the ring and its 30 band decks alone (`benches/osc.py --bands`, as the bench bands did), which give every row it judges. Its schematic deck (412 s of CPU at typ), its preset deck at the band table's step and its two pushing decks, which only the budget lines read, run in the whole bench outside CI (`make osc-budget`, benches/osc_budget.toml), and `make crossings` runs that bench at the crossings. The bench bands is gone, and band_overlap_cold and the fault fine_unit_half_width are judged by the osc bench at the slow, cold crossing. The model bench runs its three gain decks itself.
+- The loop bench's detector, divider and shift decks are the model bench's own decks and now run once at a corner for both (benches/shared_runs.py), about 300 s of CPU a corner. The store's key leaves out the comments of the included files, since the two benches' netlists differ only in their first comment, and it keeps a deck that measures into its log alone by that log.
+- The model bench runs at niceness 10 and the band decks at 15, below it, so that its own decks end before the last band deck, and its sensitivity, pair and divider noise decks start as soon as their block runs are done. After the band table, its model runs, drift sweep and jitter run take a process each beside the cold starts with register errors, which before ran one after another (116, 94, 27 and 268 s of CPU at typ in the CI run of aa1e267).
+
