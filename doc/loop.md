@@ -49,7 +49,7 @@ The logic's output delay is measured in the same run, from each rising edge of t
 
 ## 4. Model agreement
 
-The bench runs the sampled model of doc/model.md beside the transistor run. It is the model of the model rows: the band table, loop parameters and controller that benches/model_bench.py builds through model_inputs and loop_settings, with the registers at their reset values and warm_start high as in the decks. The preset band follows the LC law through the frequency of the last divided period that the open run at the preset codes holds after the start edge (loop.settled_f_ghz), with the fitted gain of whole segments, and the other bands keep its shape, scaled by the survey. The tank still speeds up over the open run's window, and its mean frequency from 18 ns left the model's held-open slip 0.47 ps a cycle longer than the transistors' at typ, which moved the model's later decisions a cycle earlier. The detector offset, fd window and kickback come from the model bench's detector, divider and shift decks, run by this bench at the same corner. The code feedthrough comes from the two open runs and the output delay from the transistor run. With a preset within 4 units of code 128 the feedthrough would come from the fit run's step over whole segments, which none of the three corners needs. The model starts from the preset codes with the transistor run's first phase error and meets the same two reference steps.
+The bench runs the sampled model of doc/model.md beside the transistor run. It is the model of the model rows: the band table, loop parameters and controller that benches/model_bench.py builds through model_inputs and loop_settings, with the registers at their reset values and warm_start high as in the decks. The preset band follows the LC law through the frequency of the last divided period that the open run at the preset codes holds after the start edge (loop.settled_f_ghz), with the fitted gain of whole segments, and the other bands keep its shape, scaled by the survey. The tank still speeds up over the open run's window, and its mean frequency from 18 ns left the model's held-open slip 0.47 ps a cycle longer than the transistors' at typ, which moved the model's later decisions a cycle earlier. The detector offset, fd window and kickback come from the model bench's detector, divider and shift decks at the same corner, which run once in a sign-off run for both benches, so that the bench that reaches them second reads the first one's files (benches/shared_runs.py). The code feedthrough comes from the two open runs and the output delay from the transistor run. With a preset within 4 units of code 128 the feedthrough would come from the fit run's step over whole segments, which none of the three corners needs. The model starts from the preset codes with the transistor run's first phase error and meets the same two reference steps.
 
 Each run's correction is its e less the e that the same run would have with the loop held open, that is its first error, the slips of its cycles at the preset codes and the reference steps. The model's slip comes from its band table. The transistors' slips come cycle by cycle from the divided periods that follow the start edge in the open run at the preset codes, and the last of them is held for the later cycles. The mismatch over a step is the rms over the eight cycles from that step of the model's correction less the transistors', over the rms of the transistors' correction. It is printed for the later reference's step (cycles 1 to 8, loop.step_later_mismatch_pct) and for the earlier reference's (cycles 9 to 16, loop.step_earlier_mismatch_pct), and loop.step_mismatch_pct, the row's figure, is the worse of the two. Beside each, the bench prints for both runs the peak |e|, the recovery slope (the least-squares slope of the correction over the eight cycles) and the first cycle after the step whose correction has moved 1 ps toward undoing it.
 

@@ -37,3 +37,14 @@ Only repeated runs, budget decks and the order of the work were changed; no deck
 - The loop bench's detector, divider and shift decks are the model bench's own decks and now run once at a corner for both (benches/shared_runs.py), about 300 s of CPU a corner. The store's key leaves out the comments of the included files, since the two benches' netlists differ only in their first comment, and it keeps a deck that measures into its log alone by that log.
 - The model bench runs at niceness 10 and the band decks at 15, below it, so that its own decks end before the last band deck, and its sensitivity, pair and divider noise decks start as soon as their block runs are done. After the band table, its model runs, drift sweep and jitter run take a process each beside the cold starts with register errors, which before ran one after another (116, 94, 27 and 268 s of CPU at typ in the CI run of aa1e267).
 
+
+## After the second fix
+
+A CI run on a fresh clone of commit b7b3b0d (`CI=true bash .ci/run` with an empty HOME, on this 8-core machine, nothing else running) exited 0 in 115 min 54 s, under CI's 120 minutes by about 4 minutes:
+
+- packages and the logic build about half a minute; pytest 18 min 41 s beside the sign-off run (1,312 passed, 1 xfailed);
+- the spec group 6,094 s against 6,770 s. Every spec figure of its report equals that of the CI run of aa1e267. The loop bench started 9 minutes in and its chains ended about 91 minutes in; the model benches linked the detector, divider and shift decks from the loop bench (model.cpu_detector_s and model.cpu_shift_s 0 at every corner), read 24 of their 30 band decks from the osc bench and ran 6 themselves, and ended before the last band deck of the slow, cold crossing, with which the spec group ended;
+- the fault group 733 s, 3 of 3 passed; the timing check 90 s;
+- 895 minutes of user CPU against 922. Eight copies of one band deck of that run (wire count 7, code 255, typ) side by side on the otherwise idle machine took 106 to 127 s of CPU each, and two side by side 86 and 96 s, so a deck costs more CPU the busier the machine is.
+
+The margin is small, and the run is still bound by the CPU of its decks: the band decks (30 at each of four corners and 30 in the fault group) and the loop bench's chains, about 85 minutes of CPU a corner. A cut that would leave more room changes figures and was not made: a longer time step for the band decks with the trapezoidal rule's frequency warping taken out (hand decks of wire counts 1 and 2 at the slow, cold crossing, copied from the CI run of aa1e267: at 4 ps one took 67 s of CPU against 89 s at 2.5 ps, three side by side, and with the warping taken out at both steps the two spans moved by 0.06 and 0.05 MHz and the frequencies by 0.19 to 0.25 MHz). On the 2-core machine the brief mentions, the present benches cannot fit.
