@@ -188,7 +188,7 @@ A unit that is on is not in strong inversion over the whole cycle, because the t
 
 ## 7. Results
 
-The figures of sections 7.1 to 7.6 come from the schematic (swo_ring, swo_core, cml_div2, rx_amp with rx_dcc, and bias) in the runs listed below, made on the working tree of 2026-12-23 with the core and bench of this revision. The osc bench of signoff/clockgen.toml was then the whole bench. It now runs the ring and the 30 band decks alone (`python3 benches/osc.py --bands`), which give every row it judges, and the whole bench, with the schematic, gain and pushing decks that only the budget lines read, runs outside CI as `make osc-budget` (benches/osc_budget.toml). Every frequency is the mean over 10 to 12 ns of a run that holds its codes from the operating point, once the tank has settled (section 8). The figure step of these runs stopped on the rounding of the last sample's time, which this revision mends, and the bench's figure code was then run again on the same run folders with no simulation repeated. The tables of sections 7.1 to 7.3 were printed from the folders by `python3 benches/osc_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
+The figures of sections 7.1 to 7.6 come from the schematic (swo_ring, swo_core, cml_div2, rx_amp with rx_dcc, and bias) in the runs listed below, made on the working tree of 2026-12-23 with the core and bench of this revision. The osc bench of signoff/clockgen.toml was then the whole bench. It now runs the ring and the 30 band decks alone (`python3 benches/osc.py --bands`), which give every row it judges, and the whole bench, with the schematic, gain and pushing decks that only the budget lines read, runs outside CI as `make osc-budget` (benches/osc_budget.toml), which on commit 475e5c9 printed every figure of section 7.2 at typ, slow and fast to the digits given there (31 minutes on 8 cores). Every frequency is the mean over 10 to 12 ns of a run that holds its codes from the operating point, once the tank has settled (section 8). The figure step of these runs stopped on the rounding of the last sample's time, which this revision mends, and the bench's figure code was then run again on the same run folders with no simulation repeated. The tables of sections 7.1 to 7.3 were printed from the folders by `python3 benches/osc_tables.py FOLDER_TYP FOLDER_SLOW FOLDER_FAST`.
 
 | Run | Command | Folder under the --out |
 | --- | --- | --- |
