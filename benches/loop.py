@@ -247,11 +247,15 @@ def survey_lines(survey):
 
 
 def model_step(parameters, preset, start_error, cycles=CLOSED_CYCLES, steps=STEPS,
-               hold_open=0):
+               hold_open=0, held_open_slips=None):
     """The model's run of the closed transistor run: the band-table model of
     the model rows with its controller, from the same preset codes and first
     error, held in acquisition, with the same reference steps. The logic's
-    registers keep their reset values, as in the loop decks."""
+    registers keep their reset values, as in the loop decks.
+
+    held_open_slips, one for each cycle from the second on, are the slips of
+    the transistors' oscillator held open at the preset codes; the model's
+    oscillator then follows them (oscillator_path)."""
     table, settings = model_bench.model_inputs(parameters)
     factory = sampled_loop.controller_factory(table, settings.t_ref, reset_registers=True)
     controller = factory(preset.band, preset.fine, 1)
@@ -261,10 +265,31 @@ def model_step(parameters, preset, start_error, cycles=CLOSED_CYCLES, steps=STEP
     undisturbed = start_error
     for _ in range(4):
         undisturbed = start_error - settings.edge_shift.kickback(undisturbed)
+    path = None
+    if held_open_slips is not None:
+        frequency = table.frequency(preset.band, preset.fine)
+        path = oscillator_path(held_open_slips, DIVIDE / frequency - REF_PERIOD, cycles)
     trace = sampled_loop.run_loop(settings, table, controller, cycles, codes,
                                   start_error=undisturbed, hold_acquisition=1,
-                                  hold_open=hold_open, reference_steps=steps)
+                                  hold_open=hold_open, reference_steps=steps,
+                                  frequency_path=path)
     return trace, table, settings
+
+
+def oscillator_path(slips, table_slip, cycles):
+    """Relative frequency of the model's oscillator in each cycle, above its
+    band table, that makes it slip as the transistors' oscillator held open
+    at the preset codes: slips[n] is the divided period less one reference
+    period from edge n to edge n + 1, and the last is held for the last
+    cycle. A longer period is a lower frequency."""
+    slips = np.asarray(slips, dtype=float)
+    if slips.shape != (cycles - 1,) or not np.all(np.isfinite(slips)) \
+            or np.any(np.abs(slips) > REF_PERIOD / 8):
+        raise MeasurementError(f"{slips.size} held-open slips for a model run of {cycles} cycles")
+    if not np.isfinite(table_slip) or not abs(table_slip) < REF_PERIOD / 8:
+        raise MeasurementError(f"band table slip {table_slip!r} is not within an eighth of a period")
+    periods = REF_PERIOD + np.concatenate([slips, slips[-1:]])
+    return (REF_PERIOD + table_slip) / periods - 1
 
 
 # ==============================================================================
@@ -372,6 +397,27 @@ def pre_step_decisions(transistors, model, first_step):
             raise MeasurementError(f"the {name} run's decisions {values.tolist()} are not bits")
         lists.append([int(value) for value in values])
     return lists[0], lists[1], lists[0] == lists[1]
+
+
+def parting_cycle(transistors, model):
+    """First cycle at which the two runs' decisions differ, with each run's
+    decision there; None when they agree at every cycle."""
+    lists = []
+    for name, decisions in (("transistor", transistors), ("model", model)):
+        values = np.asarray(decisions)
+        if values.ndim != 1 or values.size == 0:
+            raise MeasurementError(f"the {name} run has no decisions")
+        if not np.all(np.isin(values, (0, 1))):
+            raise MeasurementError(f"the {name} run's decisions {values.tolist()} are not bits")
+        lists.append(values.astype(int))
+    if lists[0].size != lists[1].size:
+        raise MeasurementError(f"{lists[0].size} transistor decisions cannot be compared with "
+                               f"{lists[1].size} of the model")
+    parted = np.nonzero(lists[0] != lists[1])[0]
+    if not parted.size:
+        return None
+    cycle = int(parted[0])
+    return cycle, int(lists[0][cycle]), int(lists[1][cycle])
 
 
 def start_aim(offset, margin=START_MARGIN):
@@ -613,16 +659,20 @@ def main():
                              "output_delay": closed.code_delay / REF_PERIOD})
 
     try:
-        model, table, settings = model_step(model_parameters, preset, errors[0])
+        model, table, settings = model_step(model_parameters, preset, errors[0],
+                                            held_open_slips=slips)
     except (sampled_loop.LoopError, oscillator_model.OscillatorError, ControllerError) as error:
         fail(f"the model's step run stopped: {error}")
 
     # each run held open at the preset codes: the transistors' open run cycle
-    # by cycle, the model's band table
+    # by cycle, the model's band table on the same path
     start_slip = open_run.period - REF_PERIOD
     model_slip = DIVIDE / table.frequency(preset.band, preset.fine) - REF_PERIOD
+    path = oscillator_path(slips, model_slip, errors.size)
+    model_slips = DIVIDE / (table.frequency(preset.band, preset.fine) * (1 + path[:-1])) \
+        - REF_PERIOD
     transistor_open = open_errors(errors[0], slips, errors.size, STEPS)
-    model_open = open_errors(model.errors[0], model_slip, model.errors.size, STEPS)
+    model_open = open_errors(model.errors[0], model_slips, model.errors.size, STEPS)
     transistor_correction = correction(errors, transistor_open)
     model_correction = correction(model.errors, model_open)
 
@@ -681,11 +731,17 @@ def main():
         figures[f"pre_step_transistor_decision_{cycle}"] = transistor
         figures[f"pre_step_model_decision_{cycle}"] = modelled
     figures["pre_step_decisions_agree"] = int(decisions_agree)
+    # where the two runs first decide apart, -1 when they never do
+    parted = parting_cycle(closed.decisions, model.decisions)
+    parted = (-1, -1, -1) if parted is None else parted
+    for name, value in zip(("cycle", "transistor_decision", "model_decision"), parted):
+        figures[f"parting_{name}"] = value
     figures["start_period_slip_ps"] = start_slip * 1e12
     figures["held_open_slip_ps"] = float(np.mean(slips)) * 1e12
     figures["held_open_last_slip_ps"] = slips[-1] * 1e12
     figures["held_open_periods"] = held_periods
     figures["model_slip_ps"] = model_slip * 1e12
+    figures["model_held_open_slip_ps"] = float(np.mean(model_slips)) * 1e12
 
     units = np.array([row["frequency_units"] for row in closed.codes])
     mismatches, signs = [], []

@@ -264,6 +264,29 @@ def test_garbled_pre_step_decisions_fail(transistors, model, first_step):
         loop.pre_step_decisions(transistors, model, first_step)
 
 
+@pytest.mark.parametrize("transistors, model, parted", [
+    ([0, 1, 1, 0], [0, 1, 0, 0], (2, 1, 0)),
+    ([0, 1, 0, 0], [0, 1, 1, 0], (2, 0, 1)),
+    ([1, 0, 0], [0, 0, 0], (0, 1, 0)),
+    ([0, 1, 1], [0, 1, 1], None),
+], ids=["transistors high", "model high", "first cycle", "never"])
+def test_parting_cycle(transistors, model, parted):
+    assert loop.parting_cycle(np.array(transistors), model) == parted
+
+
+@pytest.mark.parametrize("transistors, model", [
+    ([], [0, 1]),
+    ([0, 1], []),
+    ([0, 1, 1], [0, 1]),
+    ([0, 2], [0, 1]),
+    ([0, 1], [0.5, 1]),
+    ([[0, 1]], [[0, 1]]),
+], ids=["missing transistors", "missing model", "lengths", "not a bit", "half", "not a row"])
+def test_garbled_parting_decisions_fail(transistors, model):
+    with pytest.raises(MeasurementError):
+        loop.parting_cycle(transistors, model)
+
+
 # ==============================================================================
 # Worst step
 # ==============================================================================
@@ -318,6 +341,47 @@ def test_model_held_open_has_only_the_kickback():
     trace, moved = model_correction(parameters(), hold_open=1)
     assert np.max(np.abs(moved)) < 0.5 * PS
     assert list(trace.prop) == [16] * loop.CLOSED_CYCLES
+
+
+# Held-open slips of the slow open run at the preset codes on the core with
+# 0.15 um units (loop bench at slow, working tree of 2026-12-24, schematic):
+# the tank still settles over four divided periods after the start edge
+SETTLING_SLIPS = np.array([-1.03, -0.23, 0.23] + [0.48] * 13) * PS
+
+
+@pytest.mark.parametrize("slip, path", [(0.0, 0.0), (1.0 * PS, -1.25e-4), (2.0 * PS, -2.5e-4),
+                                        (-1.0 * PS, 1.25e-4)],
+                         ids=["table", "one ps longer", "two ps longer", "one ps shorter"])
+def test_oscillator_path_known_answers(slip, path):
+    """A period longer than the table's is a lower frequency, in proportion."""
+    values = loop.oscillator_path(np.full(loop.CLOSED_CYCLES - 1, slip), 0.0, loop.CLOSED_CYCLES)
+    assert values.shape == (loop.CLOSED_CYCLES,)
+    assert values == pytest.approx(np.full(loop.CLOSED_CYCLES, path), rel=1e-3)
+
+
+def test_model_held_open_follows_the_transistor_slips():
+    """Held open on the path, the model slips as the slips given, cycle by
+    cycle; on its table alone it slips evenly. The run starts 70 ps from the
+    reference, where the kickback holds its end value."""
+    values = parameters()
+    on_path, _, _ = loop.model_step(values, PRESET, -70 * PS, steps=(), hold_open=1,
+                                    held_open_slips=SETTLING_SLIPS)
+    on_table, table, _ = loop.model_step(values, PRESET, -70 * PS, steps=(), hold_open=1)
+    table_slip = 32 / table.frequency(PRESET.band, PRESET.fine) - 8e-9
+    assert np.diff(on_path.errors) == pytest.approx(SETTLING_SLIPS, abs=0.01 * PS)
+    assert np.diff(on_table.errors) == pytest.approx(np.full(16, table_slip), abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("slips, table_slip", [
+    (SETTLING_SLIPS[:-1], 0.0),
+    (np.where(np.arange(16) == 2, np.nan, SETTLING_SLIPS), 0.0),
+    (np.full(16, 1.1e-9), 0.0),
+    (SETTLING_SLIPS, np.inf),
+    (SETTLING_SLIPS.reshape(4, 4), 0.0),
+], ids=["short", "nan", "not a period", "table slip", "shape"])
+def test_garbled_oscillator_path_fails(slips, table_slip):
+    with pytest.raises(MeasurementError):
+        loop.oscillator_path(slips, table_slip, loop.CLOSED_CYCLES)
 
 
 def test_model_answers_each_step_against_it():
