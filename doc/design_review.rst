@@ -788,3 +788,8 @@ layout exists yet.
      - blocks band_overlap
      - Settled reading; fine units 0.15 µm long. doc/notes/osc-overlap-read-settled.md.
      - band_overlap_cold: 33.0 % (osc bench).
+   * - S8
+     - The 0.15 µm units' tank still settles after the start edge.
+     - blocks model_agreement
+     - The model follows the held-open path.
+     - Slow 16.35 %; typ 29.23, fast 43.61 % (doc/notes/loop-agreement-settling-tank.md).

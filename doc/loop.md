@@ -43,19 +43,19 @@ The run must meet the start and sign conditions below, or the bench fails.
 | Code move | the codes of the three cycles after the step lie on the step's side of the preset and have not moved back from the step cycle's own codes |
 | Recovery | e moves back toward zero over the six cycles after the step |
 
-In acquisition the proportional code follows the latest decision and the integral is held until the first sign change, so the codes do not move at a step whose decision repeats the one before it. One of the two steps always follows a decision of the other sign, and a loop frozen after its first cycle fails one of the two (doc/notes/loop-step-sign.md). The bench prints the aimed and reached first error (loop.start_aim_ps and loop.start_error_ps), the start drift, the margin and the acquisition step, and each run's decisions before the step (loop.pre_step_transistor_decision_0 and loop.pre_step_model_decision_0).
+In acquisition the proportional code follows the latest decision and the integral is held until the first sign change, so the codes do not move at a step whose decision repeats the one before it. One of the two steps always follows a decision of the other sign, and a loop frozen after its first cycle fails one of the two (doc/notes/loop-step-sign.md). The bench prints the aimed and reached first error (loop.start_aim_ps and loop.start_error_ps), the start drift, the margin and the acquisition step, each run's decisions before the step (loop.pre_step_transistor_decision_0 and loop.pre_step_model_decision_0), and the first cycle of the 17 at which the two runs decide apart, with each run's decision there (loop.parting_cycle, loop.parting_transistor_decision and loop.parting_model_decision, all −1 when they never part).
 
 The logic's output delay is measured in the same run, from each rising edge of the clock root to the first change of the proportional bank's gates (propb15 or propb16 inside the core) within half a cycle, and its median is printed as loop.logic_delay_ns. The same delay from the reference crossing at the flops sets the model's output delay.
 
 ## 4. Model agreement
 
-The bench runs the sampled model of doc/model.md beside the transistor run. It is the model of the model rows: the band table, loop parameters and controller that benches/model_bench.py builds through model_inputs and loop_settings, with the registers at their reset values and warm_start high as in the decks. The preset band follows the LC law through the frequency of the last divided period that the open run at the preset codes holds after the start edge (loop.settled_f_ghz), with the fitted gain of whole segments, and the other bands keep its shape, scaled by the survey. The tank still speeds up over the open run's window, and its mean frequency from 18 ns left the model's held-open slip 0.47 ps a cycle longer than the transistors' at typ, which moved the model's later decisions a cycle earlier. The detector offset, fd window and kickback come from the model bench's detector, divider and shift decks at the same corner, which run once in a sign-off run for both benches, so that the bench that reaches them second reads the first one's files (benches/shared_runs.py). The code feedthrough comes from the two open runs and the output delay from the transistor run. With a preset within 4 units of code 128 the feedthrough would come from the fit run's step over whole segments, which none of the three corners needs. The model starts from the preset codes with the transistor run's first phase error and meets the same two reference steps.
+The bench runs the sampled model of doc/model.md beside the transistor run. It is the model of the model rows: the band table, loop parameters and controller that benches/model_bench.py builds through model_inputs and loop_settings, with the registers at their reset values and warm_start high as in the decks. The preset band follows the LC law through the frequency of the last divided period that the open run at the preset codes holds after the start edge (loop.settled_f_ghz), with the fitted gain of whole segments, and the other bands keep its shape, scaled by the survey. The tank still speeds up over the open run's window, and its mean frequency from 18 ns left the model's held-open slip 0.47 ps a cycle longer than the transistors' at typ, which moved the model's later decisions a cycle earlier. The detector offset, fd window and kickback come from the model bench's detector, divider and shift decks at the same corner, which run once in a sign-off run for both benches, so that the bench that reaches them second reads the first one's files (benches/shared_runs.py). The code feedthrough comes from the two open runs and the output delay from the transistor run. With a preset within 4 units of code 128 the feedthrough would come from the fit run's step over whole segments, which none of the three corners needs. The model starts from the preset codes with the transistor run's first phase error and meets the same two reference steps. Its oscillator follows the transistors' held-open path: in each cycle it runs at the relative frequency above its band table that makes it slip as the open run at the preset codes does in the same cycle, the last slip held (loop.oscillator_path). The tank still settles over the first divided periods after the start edge, by about 1.5 ps a period at slow and 2.1 ps at fast on the core with 0.15 µm units, and a model held at its settled frequency from the first cycle met its later decisions with its e several picoseconds away from the transistors'.
 
-Each run's correction is its e less the e that the same run would have with the loop held open, that is its first error, the slips of its cycles at the preset codes and the reference steps. The model's slip comes from its band table. The transistors' slips come cycle by cycle from the divided periods that follow the start edge in the open run at the preset codes, and the last of them is held for the later cycles. The mismatch over a step is the rms over the eight cycles from that step of the model's correction less the transistors', over the rms of the transistors' correction. It is printed for the later reference's step (cycles 1 to 8, loop.step_later_mismatch_pct) and for the earlier reference's (cycles 9 to 16, loop.step_earlier_mismatch_pct), and loop.step_mismatch_pct, the row's figure, is the worse of the two. Beside each, the bench prints for both runs the peak |e|, the recovery slope (the least-squares slope of the correction over the eight cycles) and the first cycle after the step whose correction has moved 1 ps toward undoing it.
+Each run's correction is its e less the e that the same run would have with the loop held open, that is its first error, the slips of its cycles at the preset codes and the reference steps. The model's slips come from its band table on that path, so held open they equal the transistors'. The transistors' slips come cycle by cycle from the divided periods that follow the start edge in the open run at the preset codes, and the last of them is held for the later cycles. The mismatch over a step is the rms over the eight cycles from that step of the model's correction less the transistors', over the rms of the transistors' correction. It is printed for the later reference's step (cycles 1 to 8, loop.step_later_mismatch_pct) and for the earlier reference's (cycles 9 to 16, loop.step_earlier_mismatch_pct), and loop.step_mismatch_pct, the row's figure, is the worse of the two. Beside each, the bench prints for both runs the peak |e|, the recovery slope (the least-squares slope of the correction over the eight cycles) and the first cycle after the step whose correction has moved 1 ps toward undoing it.
 
 The second window follows the first step's recovery, so it starts from whatever codes that recovery left in each run. Both runs start from the same codes and first error and must take the same decisions before the first step, so a difference in the second window is the loop's own and counts as well.
 
-The held-open run is taken from the open run at the preset codes, whose deck is the transistor run's until the release. The period that ends at the start edge is not used alone, because it carries the divider's start drift and the tank still speeds up for a few cycles after it. In the CI run of commit 0591436 at typ (schematic) that period exceeded 8 ns by 0.42 ps, and the three periods after it fell short by 0.27, 0.51 and 0.59 ps, so one period held for every cycle left about 1 ps a cycle in the transistors' correction. The open run already holds three to four divided periods after the start edge at every corner. The same typical deck, run on to 176.5 ns past the transistor run's end outside the bench (working tree of 2026-12-22, schematic), took 1,055 s of CPU against 392 s, which would add a quarter to the bench's 2,430 s. Its periods settled 0.63 to 0.64 ps short of 8 ns from the fourth period after the start edge on, so holding the third period leaves 0.19 ps in the held-open error by cycle 8 and 0.54 ps by cycle 16, where the one period at the start edge left 7.9 and 16.3 ps. The bench therefore takes the periods the open run holds and holds the last one beyond them. Both slips are printed, the one period at the start edge (loop.start_period_slip_ps) and the mean of the slips taken (loop.held_open_slip_ps), with the last slip and the count of periods taken cycle by cycle. The CPU of the bench is unchanged.
+The held-open run is taken from the open run at the preset codes, whose deck is the transistor run's until the release. The period that ends at the start edge is not used alone, because it carries the divider's start drift and the tank still speeds up for a few cycles after it. In the CI run of commit 0591436 at typ (schematic) that period exceeded 8 ns by 0.42 ps, and the three periods after it fell short by 0.27, 0.51 and 0.59 ps, so one period held for every cycle left about 1 ps a cycle in the transistors' correction. The open run already holds three to four divided periods after the start edge at every corner. The same typical deck, run on to 176.5 ns past the transistor run's end outside the bench (working tree of 2026-12-22, schematic), took 1,055 s of CPU against 392 s, which would add a quarter to the bench's 2,430 s. Its periods settled 0.63 to 0.64 ps short of 8 ns from the fourth period after the start edge on, so holding the third period leaves 0.19 ps in the held-open error by cycle 8 and 0.54 ps by cycle 16, where the one period at the start edge left 7.9 and 16.3 ps. The bench therefore takes the periods the open run holds and holds the last one beyond them. Both slips are printed, the one period at the start edge (loop.start_period_slip_ps) and the mean of the slips taken (loop.held_open_slip_ps), with the last slip and the count of periods taken cycle by cycle, and beside them the band table's slip at the preset (loop.model_slip_ps) and the mean of the model's held-open slips on its path (loop.model_held_open_slip_ps). The CPU of the bench is unchanged.
 
 The shift deck drives one last divider stage (tspc_div2 with the tap buffer, its dummy, the retiming flop and the wire loads of the divider) from a 250 MHz source through a kit inverter, and the reference through 50 ohm into refbuf, both sa_flop and the clock root, as in the analog top. Its reference edges lead the divided edge by −50 to +50 ps, one lead a divided cycle, after two cycles 2 ns behind that give the undisturbed crossing. A last cycle 2 ns behind must return within 0.05 ps. The sampled model adds the shift at each cycle's lead to the error it reports, holding the end values beyond ±50 ps, and leaves the decision alone. A code change moves every later divided edge by the code feedthrough times the fine units of the change, a proportional half-unit counting half a unit. The feedthrough is the preset's delay change, the divided edge's shift at the start edge between the two open runs less the tank's, over the fine units from code 128 to the preset (doc/notes/loop-preset-delay.md). The fit run also prints the tank's phase step and the CML stage's delay change a fine unit where its codes change. Its windows begin 1.5 ns after each change, and at slow they gave 0.55 and −0.15 ps a unit for the proportional rise and fall and 0.03 ps a unit over whole segments. They are printed, and only the segment figure can serve, as the fallback above.
 
@@ -91,7 +91,7 @@ On the present core, with fine units 0.15 µm long, the CI run on a fresh clone 
 
 lock_typical, lock_corners and power are met at every corner. The open runs at the preset start within 1.4 fine units of 4.000 GHz, and the tank no longer creeps after the open run's window opens (doc/notes/loop-tank-creep.md). Every transistor run passes its sign check: the step edge's decision has the step's sign and the codes move 8.5 units against it.
 
-model_agreement is missed at every corner. The later reference's step is compared in the table below.
+At revision 6cd7983 model_agreement was missed at every corner. Its later reference's step is compared in the table below.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -102,9 +102,21 @@ model_agreement is missed at every corner. The later reference's step is compare
 | Recovery slope (ps a cycle), transistors and model | 2.37, 3.50 | 2.76, 3.23 | 3.75, 3.90 |
 | First cycle that answers the step, transistors and model | 4, 1 | 3, 1 | 3, 1 |
 
-At every corner the transistor run decides bb = 0 at its first edge, with e[0] = −0.49 ps, while the model, with the bbpd deck's offset of +1.50 to +2.49 ps, decides 1. The two loops then meet the step with their codes 16 half-units apart (the transistors' proportional code at 24, the model's at 8), and the corrections differ by 3 to 6 ps from the step on. From the third cycle after the step the slopes of the two corrections agree (3.41 and 3.60 ps a cycle at typ, cycles 3 to 8), as doc/plots/step_response_typ.png shows; it was made from the typ records by `python3 model/plot_lock.py RUN doc/plots/lock_transient.png doc/plots/step_response_typ.png`. The settling runs settle to a mean e of −6.71, −7.69 and −5.01 ps, where the bbpd deck puts the detector's offset at +1.50, +2.49 and +1.50 ps, which is the same difference (doc/notes/loop-detector-offset.md). Bringing the bbpd deck, or the offset the model takes from it, to the detector as the loop drives it is the open fix.
+At every corner the transistor run decides bb = 0 at its first edge, with e[0] = −0.49 ps, while the model, with the bbpd deck's offset of +1.50 to +2.49 ps, decides 1. The two loops then meet the step with their codes 16 half-units apart (the transistors' proportional code at 24, the model's at 8), and the corrections differ by 3 to 6 ps from the step on. From the third cycle after the step the slopes of the two corrections agree (3.41 and 3.60 ps a cycle at typ, cycles 3 to 8), as doc/plots/step_response_typ.png shows; it was made from the typ records by `python3 model/plot_lock.py RUN doc/plots/lock_transient.png doc/plots/step_response_typ.png`. The settling runs settle to a mean e of −6.71, −7.69 and −5.01 ps, where the bbpd deck puts the detector's offset at +1.50, +2.49 and +1.50 ps, which is the same difference (doc/notes/loop-detector-offset.md). That detector deck was replaced by the one that drives the flop as the loop does (doc/detector.md, section 4), and on the present core the settling runs settle within 0.7 ps of its offset at slow and fast (+2.89 and +1.33 ps against +3.26 and +2.02 ps) and at typ within 0.1 ps (+1.41 against +1.44 ps).
 
-The attempts on model_agreement are recorded below. The rule changed twice, so only the last three rows score the same figure.
+On the present core the loop bench at each corner on the working tree of 2026-12-24 (`signoff sim signoff/clockgen.toml loop --corner C`, schematic) gave 29.23, 31.77 and 43.61 % at typ, slow and fast before the model followed the held-open path, and runs at commits 9cc407c and a7372c4 showed that the core with 0.15 µm units moved the slow and fast figures (doc/notes/loop-agreement-settling-tank.md). With the model on the held-open path (section 4), the same records give the figures below; the transistor runs do not depend on the model.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Detector offset, detector deck, and settling run's final mean (ps) | 1.44, 1.41 | 3.26, 2.89 | 2.02, 1.33 |
+| Held-open slips after the start edge, first four (ps) | −1.77, −0.68, −0.11, +0.17 | −1.03, −0.23, +0.23, +0.48 | −1.98, −0.76, −0.21, +0.02 |
+| step_later_mismatch_pct, step_earlier_mismatch_pct | 16.56, 29.23 | 16.35, 11.76 | 12.56, 43.61 |
+| step_mismatch_pct (limit 20) | 29.23 | 16.35 | 43.61 |
+| First cycle at which the decisions part, transistors and model there | 7: 1, 0 | none | 15: 1, 0 |
+
+model_agreement is met at slow and missed at typ and fast. At every corner the transistors' correction trails the model's by about 2 ps over the two cycles after the codes fall at the step, and at fast they then answer the proportional code more strongly than the fit's unit gives; the failure note has the cycles and the attempts.
+
+The attempts on model_agreement are recorded below. The rule changed twice, so only the last six rows score the same figure.
 
 | Attempt | Revision | Form | typ | slow | fast |
 |---|---|---|---|---|---|
@@ -115,6 +127,9 @@ The attempts on model_agreement are recorded below. The rule changed twice, so o
 | Filtered source mirror, fit lead | 6cd7983 | present rule | 141.3 | 68.0 | 49.7 |
 | Start 3 ps above the detector deck's offset, held-open run cycle by cycle, worst of both steps | 64c755a with the working tree of 2026-12-22 | present rule | 71.5 | | |
 | As above, model anchored on the settled period | 64c755a with the working tree of 2026-12-22 | present rule | 134.2 | | |
+| Model on the transistors' held-open path, core with 0.15 µm units | 8808131 on the records of the working tree of 2026-12-24 | present rule | 29.23 | 16.35 | 43.61 |
+| As above, proportional unit read settled by the oscillator bench | the same records | present rule, not kept | | | 35.36 |
+| As above (path), codes acting 0.15 of a cycle later | the same records | present rule, not kept | 19.35 | 13.42 | 46.97 |
 
 The loop bench with the rules of sections 3 and 4 was run at typ, `signoff sim -j 2 signoff/clockgen.toml loop --corner typ` on commit 64c755a with benches/loop.py and benches/loopdeck.py of the working tree of 2026-12-22 (schematic). Its figures are given below. An earlier run of the same tree, with the model still anchored on the open run's mean frequency from 18 ns (model slip −0.119 ps), gave the same transistor records and 1.23 and 71.53 %.
 
@@ -134,7 +149,7 @@ The loop bench with the rules of sections 3 and 4 was run at typ, `signoff sim -
 | settle_cycles, settling run | 23 |
 | Power, transistor run (mW) | 19.21 |
 
-Both runs decided bb = 0 before the step, and their corrections after the later reference's step agree within 1.21 %, with e within 0.6 ps of each other up to cycle 8. The transistors turned to bb = 0 at cycle 7 (e = −2.99 ps), which places their threshold between −7.01 and −2.99 ps. The model, with the detector deck's offset of +1.50 ps, turned only at cycle 9, at the earlier reference's step itself, so it met that step two cycles behind the transistors. Passed again through the same measurement with the model's offset set to the settling run's final mean of −6.97 ps, the same records give 1.21 and 2.18 %, and so does every offset tried from −6 to −3.2 ps (−6, −5, −4 and −3.2), while −7.5 and −2.5 ps give 69.4 and 71.5 % over the earlier step. The transistor run at that offset would start about 8.5 ps lower, so these figures show the size of the remaining difference and are not the row's. The row waits on the detector deck's offset (design review finding R53).
+Both runs decided bb = 0 before the step, and their corrections after the later reference's step agree within 1.21 %, with e within 0.6 ps of each other up to cycle 8. The transistors turned to bb = 0 at cycle 7 (e = −2.99 ps), which places their threshold between −7.01 and −2.99 ps. The model, with the detector deck's offset of +1.50 ps, turned only at cycle 9, at the earlier reference's step itself, so it met that step two cycles behind the transistors. Passed again through the same measurement with the model's offset set to the settling run's final mean of −6.97 ps, the same records give 1.21 and 2.18 %, and so does every offset tried from −6 to −3.2 ps (−6, −5, −4 and −3.2), while −7.5 and −2.5 ps give 69.4 and 71.5 % over the earlier step. The transistor run at that offset would start about 8.5 ps lower, so these figures show the size of the remaining difference and are not the row's. That detector deck has since been replaced (above).
 
 The CPU time of each run of revision 6cd7983 is given below in seconds. The three corners ran side by side with other benches on the machine's eight cores. The two typical runs of the working tree of 2026-12-22 above hold the same runs over the same spans as before and took 2,312 and 2,525 s in all (the second: survey 172, fit 111, open 419, open at the preset 405, settling 246, model decks 143, transistor 1,029), against 2,430 s in the CI run of commit 0591436, with other benches on the machine. Each took 43 minutes on two cores. The model decks now run after the settling run, beside the open run at the preset, and the transistor run runs alone.
 
