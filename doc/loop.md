@@ -104,7 +104,7 @@ At revision 6cd7983 model_agreement was missed at every corner. Its later refere
 
 At every corner the transistor run decides bb = 0 at its first edge, with e[0] = −0.49 ps, while the model, with the bbpd deck's offset of +1.50 to +2.49 ps, decides 1. The two loops then meet the step with their codes 16 half-units apart (the transistors' proportional code at 24, the model's at 8), and the corrections differ by 3 to 6 ps from the step on. From the third cycle after the step the slopes of the two corrections agree (3.41 and 3.60 ps a cycle at typ, cycles 3 to 8), as doc/plots/step_response_typ.png shows; it was made from the typ records by `python3 model/plot_lock.py RUN doc/plots/lock_transient.png doc/plots/step_response_typ.png`. The settling runs settle to a mean e of −6.71, −7.69 and −5.01 ps, where the bbpd deck puts the detector's offset at +1.50, +2.49 and +1.50 ps, which is the same difference (doc/notes/loop-detector-offset.md). That detector deck was replaced by the one that drives the flop as the loop does (doc/detector.md, section 4), and on the present core the settling runs settle within 0.7 ps of its offset at slow and fast (+2.89 and +1.33 ps against +3.26 and +2.02 ps) and at typ within 0.1 ps (+1.41 against +1.44 ps).
 
-On the present core the loop bench at each corner on the working tree of 2026-12-24 (`signoff sim signoff/clockgen.toml loop --corner C`, schematic) gave 29.23, 31.77 and 43.61 % at typ, slow and fast before the model followed the held-open path, and runs at commits 9cc407c and a7372c4 showed that the core with 0.15 µm units moved the slow and fast figures (doc/notes/loop-agreement-settling-tank.md). With the model on the held-open path (section 4), the same records give the figures below; the transistor runs do not depend on the model.
+On the present core the loop bench at each corner on the working tree of 2026-12-24 (`signoff sim signoff/clockgen.toml loop --corner C`, schematic) gave 29.23, 31.77 and 43.61 % at typ, slow and fast before the model followed the held-open path, and runs at commits 9cc407c and a7372c4 showed that the core with 0.15 µm units moved the slow and fast figures (doc/notes/loop-agreement-settling-tank.md). With the model on the held-open path (section 4), the same records give the figures below; the transistor runs do not depend on the model. The loop bench on commit 8808131 at slow and fast printed the same slow and fast figures.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|

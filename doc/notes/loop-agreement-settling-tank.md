@@ -20,7 +20,7 @@ The core change moved both figures. The registers and the nudge moved them by un
 
 Held open at the preset codes, the new core's tank still settles over the four divided periods after the start edge: at slow its periods differ from 8 ns by −1.03, −0.23, +0.23 and +0.48 ps (old core −0.88, −0.42, −0.16 and −0.01 ps), at fast by −1.98 to +0.12 ps. The held-open correction took each run's own slips, but the model's oscillator ran at its band table's frequency from the first cycle, so its e lay 2.5 ps above the transistors' by cycle 3 at slow (1.4 ps on the old core). At cycle 7 the transistors decided 1 at e = +1.48 ps and the model 0 at +5.23 ps, and the second window began from codes apart.
 
-Fix: the model's oscillator follows the transistors' held-open path, cycle by cycle (doc/loop.md, section 4). The slow records of the loop bench on the working tree of 2026-12-24, passed again through the measurement of commit 8808131, give 16.35 and 11.76 % for the two steps, with both runs' decisions equal at all 17 cycles. Typ stays at 29.23 % (16.56 % for the later step) and fast at 43.61 %.
+Fix: the model's oscillator follows the transistors' held-open path, cycle by cycle (doc/loop.md, section 4). The slow records of the loop bench on the working tree of 2026-12-24, passed again through the measurement of commit 8808131, give 16.35 and 11.76 % for the two steps, with both runs' decisions equal at all 17 cycles. The loop bench run on commit 8808131 at slow and fast gave the same figures, 16.35 % at slow with no parting decision and 43.61 % at fast with the runs parting at cycle 15 (transistors 1, model 0), and the model's held-open slips equal the transistors' (mean +0.325 and −0.094 ps). Typ, from its records passed through the same measurement, stays at 29.23 % (16.56 % for the later step).
 
 ## 4. Fast and typ: the transistors answer the codes late and then more strongly
 
