@@ -344,7 +344,7 @@ def test_model_held_open_has_only_the_kickback():
 
 
 # Held-open slips of the slow open run at the preset codes on the core with
-# 0.15 um units (loop bench at slow, working tree of 2026-12-24, schematic):
+# 0.15 um units (loop bench at slow on commit afa21bc, schematic):
 # the tank still settles over four divided periods after the start edge
 SETTLING_SLIPS = np.array([-1.03, -0.23, 0.23] + [0.48] * 13) * PS
 

@@ -40,7 +40,7 @@ The table below gives each row of the specification with its figure on this desi
 | lock_typical (cycles) | ≤ 40 at typ | 26 | | | loop, settling run, whose oscillator and dividers are behavioural, CI run on a fresh clone of commit aa1e267; the whole transistor loop took 30 (`make loop-full`, doc/loop_full.md, section 4, on an earlier core) | met |
 | lock_corners (cycles) | ≤ 40 | 26 | 20 | 22 | loop, settling run, behavioural oscillator and dividers, CI run on a fresh clone of commit aa1e267 | met |
 | power (mW) | ≤ 90 at typ | 19.44 | 17.88 | 21.68 | loop, transistor run, CI run on a fresh clone of commit aa1e267 | met |
-| model_agreement (%) | ≤ 20 | 29.23 | 16.35 | 43.61 | loop, transistor run and model: slow and fast from `signoff sim` on commit 8808131, typ from the records of the working tree of 2026-12-24 passed through its measurement | pending, missed at typ and fast (fast after three recorded attempts) |
+| model_agreement (%) | ≤ 20 | 29.23 | 16.35 | 43.61 | loop, transistor run and model: slow and fast from `signoff sim` on commit 8808131, typ from the loop bench's records on commit afa21bc passed through its measurement | pending, missed at typ and fast (fast after three recorded attempts) |
 | cold_start (µs) | ≤ 10, model | 8.568 | 6.616 | 5.560 | model, worst of 240 starts from the reset registers, CI run on a fresh clone of commit aa1e267 | met |
 | random_jitter (ps) | ≤ 1.5, model | 0.781 | 0.742 | 0.828 | model, estimate from simulated sensitivities and device noise, CI run on a fresh clone of commit aa1e267 | met |
 | random_jitter_stretch (ps) | ≤ 1.2, model, gates nothing | 0.781 | 0.742 | 0.828 | as random_jitter | printed, met |

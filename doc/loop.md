@@ -49,7 +49,7 @@ The logic's output delay is measured in the same run, from each rising edge of t
 
 ## 4. Model agreement
 
-The bench runs the sampled model of doc/model.md beside the transistor run. It is the model of the model rows: the band table, loop parameters and controller that benches/model_bench.py builds through model_inputs and loop_settings, with the registers at their reset values and warm_start high as in the decks. The preset band follows the LC law through the frequency of the last divided period that the open run at the preset codes holds after the start edge (loop.settled_f_ghz), with the fitted gain of whole segments, and the other bands keep its shape, scaled by the survey. The tank still speeds up over the open run's window, and its mean frequency from 18 ns left the model's held-open slip 0.47 ps a cycle longer than the transistors' at typ, which moved the model's later decisions a cycle earlier. The detector offset, fd window and kickback come from the model bench's detector, divider and shift decks at the same corner, which run once in a sign-off run for both benches, so that the bench that reaches them second reads the first one's files (benches/shared_runs.py). The code feedthrough comes from the two open runs and the output delay from the transistor run. With a preset within 4 units of code 128 the feedthrough would come from the fit run's step over whole segments, which none of the three corners needs. The model starts from the preset codes with the transistor run's first phase error and meets the same two reference steps. Its oscillator follows the transistors' held-open path: in each cycle it runs at the relative frequency above its band table that makes it slip as the open run at the preset codes does in the same cycle, the last slip held (loop.oscillator_path). The tank still settles over the first divided periods after the start edge, by about 1.5 ps a period at slow and 2.1 ps at fast on the core with 0.15 µm units, and a model held at its settled frequency from the first cycle met its later decisions with its e several picoseconds away from the transistors'.
+The bench runs the sampled model of doc/model.md beside the transistor run. It is the model of the model rows: the band table, loop parameters and controller that benches/model_bench.py builds through model_inputs and loop_settings, with the registers at their reset values and warm_start high as in the decks. The preset band follows the LC law through the frequency of the last divided period that the open run at the preset codes holds after the start edge (loop.settled_f_ghz), with the fitted gain of whole segments, and the other bands keep its shape, scaled by the survey. The tank still speeds up over the open run's window, and its mean frequency from 18 ns left the model's held-open slip 0.47 ps a cycle longer than the transistors' at typ, which moved the model's later decisions a cycle earlier. The detector offset, fd window and kickback come from the model bench's detector, divider and shift decks at the same corner, which run once in a sign-off run for both benches, so that the bench that reaches them second reads the first one's files (benches/shared_runs.py). The code feedthrough comes from the two open runs and the output delay from the transistor run. With a preset within 4 units of code 128 the feedthrough would come from the fit run's step over whole segments, which none of the three corners needs. The model starts from the preset codes with the transistor run's first phase error and meets the same two reference steps. Its oscillator follows the transistors' held-open path: in each cycle it runs at the relative frequency above its band table that makes it slip as the open run at the preset codes does in the same cycle, the last slip held (loop.oscillator_path). The tank still settles over the first divided periods after the start edge: on the core with 0.15 µm units its held-open period grows by 1.5 ps over the four periods after the start edge at slow and by 2.1 ps at fast, and a model held at its settled frequency from the first cycle met its later decisions with its e several picoseconds away from the transistors'.
 
 Each run's correction is its e less the e that the same run would have with the loop held open, that is its first error, the slips of its cycles at the preset codes and the reference steps. The model's slips come from its band table on that path, so held open they equal the transistors'. The transistors' slips come cycle by cycle from the divided periods that follow the start edge in the open run at the preset codes, and the last of them is held for the later cycles. The mismatch over a step is the rms over the eight cycles from that step of the model's correction less the transistors', over the rms of the transistors' correction. It is printed for the later reference's step (cycles 1 to 8, loop.step_later_mismatch_pct) and for the earlier reference's (cycles 9 to 16, loop.step_earlier_mismatch_pct), and loop.step_mismatch_pct, the row's figure, is the worse of the two. Beside each, the bench prints for both runs the peak |e|, the recovery slope (the least-squares slope of the correction over the eight cycles) and the first cycle after the step whose correction has moved 1 ps toward undoing it.
 
@@ -104,7 +104,7 @@ At revision 6cd7983 model_agreement was missed at every corner. Its later refere
 
 At every corner the transistor run decides bb = 0 at its first edge, with e[0] = −0.49 ps, while the model, with the bbpd deck's offset of +1.50 to +2.49 ps, decides 1. The two loops then meet the step with their codes 16 half-units apart (the transistors' proportional code at 24, the model's at 8), and the corrections differ by 3 to 6 ps from the step on. From the third cycle after the step the slopes of the two corrections agree (3.41 and 3.60 ps a cycle at typ, cycles 3 to 8), as doc/plots/step_response_typ.png shows; it was made from the typ records by `python3 model/plot_lock.py RUN doc/plots/lock_transient.png doc/plots/step_response_typ.png`. The settling runs settle to a mean e of −6.71, −7.69 and −5.01 ps, where the bbpd deck puts the detector's offset at +1.50, +2.49 and +1.50 ps, which is the same difference (doc/notes/loop-detector-offset.md). That detector deck was replaced by the one that drives the flop as the loop does (doc/detector.md, section 4), and on the present core the settling runs settle within 0.7 ps of its offset at slow and fast (+2.89 and +1.33 ps against +3.26 and +2.02 ps) and at typ within 0.1 ps (+1.41 against +1.44 ps).
 
-On the present core the loop bench at each corner on the working tree of 2026-12-24 (`signoff sim signoff/clockgen.toml loop --corner C`, schematic) gave 29.23, 31.77 and 43.61 % at typ, slow and fast before the model followed the held-open path, and runs at commits 9cc407c and a7372c4 showed that the core with 0.15 µm units moved the slow and fast figures (doc/notes/loop-agreement-settling-tank.md). With the model on the held-open path (section 4), the same records give the figures below; the transistor runs do not depend on the model. The loop bench on commit 8808131 at slow and fast printed the same slow and fast figures.
+On the present core the loop bench at each corner on commit afa21bc (`signoff sim signoff/clockgen.toml loop --corner C`, schematic) gave 29.23, 31.77 and 43.61 % at typ, slow and fast before the model followed the held-open path, and runs at commits 9cc407c and a7372c4 showed that the core with 0.15 µm units moved the slow and fast figures (doc/notes/loop-agreement-settling-tank.md). With the model on the held-open path (section 4), the same records give the figures below; the transistor runs do not depend on the model. The loop bench on commit 8808131 at slow and fast printed the same slow and fast figures.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -127,7 +127,7 @@ The attempts on model_agreement are recorded below. The rule changed twice, so o
 | Filtered source mirror, fit lead | 6cd7983 | present rule | 141.3 | 68.0 | 49.7 |
 | Start 3 ps above the detector deck's offset, held-open run cycle by cycle, worst of both steps | 64c755a with the working tree of 2026-12-22 | present rule | 71.5 | | |
 | As above, model anchored on the settled period | 64c755a with the working tree of 2026-12-22 | present rule | 134.2 | | |
-| Model on the transistors' held-open path, core with 0.15 µm units | 8808131 on the records of the working tree of 2026-12-24 | present rule | 29.23 | 16.35 | 43.61 |
+| Model on the transistors' held-open path, core with 0.15 µm units | 8808131 on the records of commit afa21bc | present rule | 29.23 | 16.35 | 43.61 |
 | As above, proportional unit read settled by the oscillator bench | the same records | present rule, not kept | | | 35.36 |
 | As above (path), codes acting 0.15 of a cycle later | the same records | present rule, not kept | 19.35 | 13.42 | 46.97 |
 
